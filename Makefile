@@ -1,0 +1,43 @@
+# lark-prescaler: set-up, views, sign-off and tests.
+# `make setup` once on a fresh machine; `make` builds every cell's views and
+# runs `signoff run`; `make test` runs the tests.
+
+# The image's Python 3.12 (klayout-pex needs 3.12); pyenv names it.
+PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CELLS   := lark_tspc_div2
+SIGNOFF_CONF := signoff/lark.toml
+
+.PHONY: all setup apt cells views signoff test clean $(addprefix cell-,$(CELLS))
+
+all: views signoff
+
+setup: apt $(VENV)/.done
+
+# Debian packages the project calls (ngspice, magic, netgen, klayout and
+# openroad come with the machine image; these are what the project adds).
+apt:
+	@command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
+
+$(VENV)/.done: pyproject.toml
+	$(PY312) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+views cells: $(addprefix cell-,$(CELLS))
+
+# One cell's views: layout, schematic, LEF and Verilog.  A fault's build calls
+# only its own cell's target (review finding R15).
+cell-%:
+	$(PY) -m lark_prescaler.build $*
+
+signoff:
+	signoff run $(SIGNOFF_CONF)
+
+test:
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""lark-prescaler: full-custom divider cells for IHP SG13G2."""

@@ -1,0 +1,42 @@
+"""Build one cell's views: `python -m lark_prescaler.build CELL`.
+
+Writes build/gds/CELL.gds (never committed), and the committed views
+cells/CELL/CELL.cdl, cells/CELL/CELL.lef and cells/CELL/CELL.v.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from . import cdl, lef, sizingfile, verilog
+from .cells import get
+
+
+def build(name: str, root: Path = Path(".")) -> None:
+    cell = get(name)
+    devices = {d: v[0] for d, v in cell.DEVICES.items()}
+    sizing = sizingfile.load(root / "cells" / name / "sizing.toml", name, devices)
+    from .layoutgen import generate       # PDKMaster import is slow; only here
+    ly = generate(cell, sizing)
+    gds = root / "build" / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds))
+    out = root / "cells" / name
+    cdl.write(cell, sizing, out / f"{name}.cdl")
+    lef.write(gds, name, out / f"{name}.lef")
+    verilog.write(cell, out / f"{name}.v")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("cell")
+    args = ap.parse_args(argv)
+    try:
+        build(args.cell)
+    except (ValueError, KeyError, RuntimeError) as exc:
+        print(f"build {args.cell}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+"""Layout generator: places a cell's device columns in the slice template and
+wires them, drawing with PDKMaster primitives of c4m-pdk-ihpsg13g2.
+
+Path (architecture, section 4): circuit module + sizing -> device columns ->
+template shapes -> grid routing -> klayout.db layout (pdkmaster.io.klayout)
+-> pins, labels and prBoundary -> GDS.
+"""
+import math
+
+import klayout.db as kdb
+from c4m.pdk import ihpsg13g2 as ihp
+from pdkmaster.io.klayout import export2db
+from pdkmaster.technology import geometry as geo
+from pdkmaster.technology import property_ as prp
+
+from . import template as tp
+from .geom import Rect, box
+from .router import Router, Shape
+
+_P = ihp.tech.primitives
+MOS = {"n": _P["sg13g2_lv_nmos"], "p": _P["sg13g2_lv_pmos"]}
+CONT, VIA = _P["Cont"], {"Via1": _P["Via1"], "Via2": _P["Via2"]}
+ACTIV, POLY, NWELL, PSD = _P["Activ"], _P["GatPoly"], _P["NWell"], _P["pSD"]
+METAL = {m: _P[m] for m in ("Metal1", "Metal2", "Metal3")}
+
+CONT_W, CONT_SP = 0.16, 0.18        # Cnt.a, Cnt.b
+CONT_ACT_ENC = 0.07                 # Cnt.c
+STRIP_W = 0.26                      # Metal1 over a contact column: M1.c1 on the long sides
+STRIP_MIN_H = 0.36                  # M1.d: 0.26 x 0.36 um > 0.09 um2
+GATE_PAD = (0.26, 0.36)             # Metal1 on a gate contact, same area reason
+END_ACT = 0.15                      # Activ past an end slot's centre: Cnt.c around the contact
+LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+PIN_LAYER = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+PRBOUNDARY = (189, 4)
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def slice_width(cell) -> float:
+    ncol = max(len(r["columns"]) for r in cell.PLACEMENT.values())
+    w = 2 * tp.FIRST_SLOT_X + (ncol - 1) * tp.COL_PITCH + tp.COL_PITCH
+    tp.check_width(w)
+    return w
+
+
+def _slot_x(k: int) -> float:
+    return tp.FIRST_SLOT_X + k * tp.COL_PITCH
+
+
+def _internal_nets(cell) -> set:
+    """Nets that join exactly two source/drain terminals and nothing else:
+    a shared diffusion needs no contact there."""
+    count = {}
+    for kind, d, g, s in cell.DEVICES.values():
+        for n, what in ((d, "sd"), (s, "sd"), (g, "g")):
+            count.setdefault(n, []).append(what)
+    return {n for n, uses in count.items()
+            if uses == ["sd", "sd"] and n not in cell.PORTS}
+
+
+class SliceBuilder:
+    def __init__(self, cell, sizing):
+        self.cell, self.sizing = cell, sizing
+        self.width = slice_width(cell)
+        self.lay = ihp.layoutfab.new_layout()
+        self.shapes = []            # Metal shapes for the router
+        self.strips = {}            # (row, kind, slot) -> Metal1 Rect
+        self.internal = _internal_nets(cell)
+
+    # -- drawing helpers ----------------------------------------------------
+    def _y(self, row, y):
+        return y if row == "lower" else tp.mirror_y(y)
+
+    def _r(self, row, r: Rect) -> Rect:
+        return r if row == "lower" else r.mirrored(tp.HEIGHT)
+
+    def rect(self, prim, r: Rect, net=None, terminal=False):
+        self.lay.add_shape(layer=prim, net=None,
+                           shape=geo.Rect(left=r.x1, bottom=r.y1, right=r.x2, top=r.y2))
+        if prim.name in METAL and net is not None:
+            self.shapes.append(Shape(prim.name, r, net, terminal))
+
+    # -- template -------------------------------------------------------------
+    def draw_template(self):
+        w = self.width
+        for y, net in tp.RAILS:
+            self.rect(METAL["Metal1"], Rect(0, y - tp.RAIL_W / 2, w, y + tp.RAIL_W / 2), net)
+            self.rect(ACTIV, Rect(0, y - tp.TAP_ACTIV_HALF, w, y + tp.TAP_ACTIV_HALF))
+            n = int(round((w - tp.TAP_CONT_X0) / tp.SITE_W)) + 1
+            for k in range(n):
+                x = tp.TAP_CONT_X0 + k * tp.SITE_W
+                if x < w:
+                    self.lay.add_primitive(CONT, x=x, y=y, bottom=ACTIV,
+                                           top_enclosure=prp.Enclosure((0.05, 0.0)))
+        for y1, y2 in tp.PSD_PTAP + tp.PSD_BANDS:
+            self.rect(PSD, Rect(-tp.PSD_X_EXT, y1, w + tp.PSD_X_EXT, y2))
+        self.rect(NWELL, Rect(-tp.NWELL_X_EXT, tp.NWELL_Y[0], w + tp.NWELL_X_EXT, tp.NWELL_Y[1]))
+
+    # -- devices --------------------------------------------------------------
+    def _check_slots(self, row, spec):
+        for ci, pair in enumerate(spec["columns"]):
+            if pair == (None, None):
+                continue            # a spacer column: no gate
+            for kind, dev in zip("np", pair):
+                if dev is None:
+                    continue
+                dkind, d, g, s = self.cell.DEVICES[dev]
+                if dkind != kind:
+                    raise LayoutError(f"{dev} is type {dkind}, placed in the {kind} row")
+                left, right = spec[kind][ci], spec[kind][ci + 1]
+                if {left, right} != {d, s}:
+                    raise LayoutError(
+                        f"{row} row: {dev} joins {d}/{s} but sits between slots {left}/{right}")
+            gates = {self.cell.DEVICES[d][2] for d in pair if d is not None}
+            if len(gates) != 1:
+                raise LayoutError(f"{row} row, column {ci}: no single gate net {gates}")
+        return [d for pair in spec["columns"] for d in pair if d is not None]
+
+    def _active(self, kind, w):
+        """Activ span (lower-row y) of a device of width w."""
+        return (tp.NMOS_EDGE, tp.NMOS_EDGE + w) if kind == "n" else (tp.PMOS_EDGE - w, tp.PMOS_EDGE)
+
+    def draw_row(self, row, spec):
+        l = self.sizing["l"]
+        for ci, pair in enumerate(spec["columns"]):
+            if pair == (None, None):
+                continue
+            x = _slot_x(ci) + tp.COL_PITCH / 2
+            gate = None
+            for kind, dev in zip("np", pair):
+                if dev is None:
+                    continue
+                w = self.sizing["w"][dev]
+                a1, a2 = self._active(kind, w)
+                self.lay.add_primitive(MOS[kind], x=x, y=self._y(row, (a1 + a2) / 2),
+                                       l=l, w=w, sd_width=(tp.COL_PITCH - l) / 2)
+                # poly from the device to the gate contact row
+                y1, y2 = (a2, tp.GATE_Y) if kind == "n" else (tp.GATE_Y, a1)
+                self.rect(POLY, self._r(row, Rect(x - l / 2, y1, x + l / 2, y2)))
+                gate = self.cell.DEVICES[dev][2]
+            self.lay.add_primitive(CONT, x=x, y=self._y(row, tp.GATE_Y), bottom=POLY)
+            self.rect(METAL["Metal1"], self._r(row, box(x, tp.GATE_Y, *GATE_PAD)), gate, True)
+        for kind in "np":
+            self._draw_slots(row, spec, kind)
+
+    def _draw_slots(self, row, spec, kind):
+        cols = spec["columns"]
+        idx = 0 if kind == "n" else 1
+        for k, net in enumerate(spec[kind]):
+            if net is None:
+                continue
+            neigh = [cols[c][idx] for c in (k - 1, k) if 0 <= c < len(cols) and cols[c][idx]]
+            if not neigh:
+                raise LayoutError(f"{row} row: slot {k} ({net}) has no {kind} device beside it")
+            wmin = min(self.sizing["w"][d] for d in neigh)
+            x = _slot_x(k)
+            a1, a2 = self._active(kind, wmin)
+            if len(neigh) == 1:     # end of a diffusion: Activ around the contact
+                self.rect(ACTIV, self._r(row, Rect(x - END_ACT, a1, x + END_ACT, a2)))
+            if net in self.internal:
+                continue
+            c1, c2 = a1 + CONT_ACT_ENC, a2 - CONT_ACT_ENC
+            ncont = math.floor((c2 - c1 + CONT_SP) / (CONT_W + CONT_SP))
+            if ncont < 1:
+                raise LayoutError(f"{row} row: slot {k} too narrow ({wmin} um) for a contact")
+            yc = (c1 + c2) / 2
+            self.lay.add_primitive(CONT, x=x, y=self._y(row, yc), bottom=ACTIV, rows=ncont,
+                                   columns=1, top_enclosure=prp.Enclosure((0.05, 0.0)))
+            h = max(c2 - c1, STRIP_MIN_H)
+            strip = box(x, yc, STRIP_W, h)
+            supply = net in ("VDD", "VSS")
+            self.rect(METAL["Metal1"], self._r(row, strip), net, not supply)
+            self.strips[(row, kind, k)] = self._r(row, strip)
+            if supply:
+                rail_y = 0.0 if kind == "n" else tp.ROW
+                y1, y2 = sorted((rail_y, yc))
+                self.rect(METAL["Metal1"], self._r(row, Rect(x - STRIP_W / 2, y1, x + STRIP_W / 2, y2)), net)
+
+    # -- pins and routing -----------------------------------------------------
+    def draw_pins(self):
+        self.pins = {}
+        for port, spec in self.cell.PINS.items():
+            if spec[0] == "track":
+                x = tp.track_x(tp.M3_TRACKS[spec[1]])
+                r = Rect(x - tp.M3_W / 2, tp.KEEPOUT, x + tp.M3_W / 2, tp.HEIGHT - tp.KEEPOUT)
+                self.rect(METAL["Metal3"], r, port, True)
+                self.pins[port] = ("Metal3", r)
+            elif spec[0] == "slot":
+                _, row, k = spec
+                key = next(kk for kk in self.strips if kk[0] == row and kk[2] == k)
+                self.pins[port] = ("Metal1", self.strips[key])
+            else:
+                raise LayoutError(f"pin {port}: unknown kind {spec[0]!r}")
+
+    def route(self):
+        xs = [tp.SITE_W * i for i in range(1, int(round(self.width / tp.SITE_W)))]
+        nets = sorted({s.net for s in self.shapes if s.terminal})
+        router = Router(xs, tp.route_levels(), self.shapes)
+        routed = router.route(nets)
+        for layer, r, net in routed.wires:
+            tp.check_keepout(r.y1, r.y2, f"{layer} wire of {net}")
+            self.rect(METAL[layer], r)
+        for name, x, y, net in routed.vias:
+            self.lay.add_primitive(VIA[name], x=x, y=y,
+                                   bottom_enclosure="tall", top_enclosure="tall")
+        return routed
+
+    def build(self) -> kdb.Layout:
+        placed = []
+        for row, spec in self.cell.PLACEMENT.items():
+            placed += self._check_slots(row, spec)
+        if sorted(placed) != sorted(self.cell.DEVICES):
+            raise LayoutError(f"placement holds {sorted(placed)}, circuit {sorted(self.cell.DEVICES)}")
+        self.draw_template()
+        for row, spec in self.cell.PLACEMENT.items():
+            self.draw_row(row, spec)
+        self.draw_pins()
+        self.route()
+        ly = export2db(self.lay, gds_layers=ihp.gds_layers, cell_name=self.cell.NAME, merge=True)
+        ly.dbu = tp.DBU
+        top = ly.cell(self.cell.NAME)
+        self._finish(ly, top)
+        return ly
+
+    def _finish(self, ly, top):
+        """prBoundary, pin shapes and labels, as the kit cells carry them."""
+        def li(spec):
+            return ly.layer(*spec)
+        top.shapes(li(PRBOUNDARY)).insert(kdb.DBox(0, 0, self.width, tp.HEIGHT))
+        for y, net in tp.RAILS:
+            r = kdb.DBox(0, y - tp.RAIL_W / 2, self.width, y + tp.RAIL_W / 2)
+            top.shapes(li(PIN_LAYER["Metal1"])).insert(r)
+            top.shapes(li(LABEL_LAYER["Metal1"])).insert(kdb.DText(net, self.width / 2, y))
+        for port, (layer, r) in self.pins.items():
+            top.shapes(li(PIN_LAYER[layer])).insert(kdb.DBox(r.x1, r.y1, r.x2, r.y2))
+            top.shapes(li(LABEL_LAYER[layer])).insert(
+                kdb.DText(port, (r.x1 + r.x2) / 2, (r.y1 + r.y2) / 2))
+
+
+def generate(cell, sizing) -> kdb.Layout:
+    return SliceBuilder(cell, sizing).build()
