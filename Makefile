@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2
 SIGNOFF_CONF := signoff/lark.toml
 
-.PHONY: all setup apt cells views signoff test clean $(addprefix cell-,$(CELLS))
+.PHONY: all setup apt cells views install-views signoff test clean $(addprefix cell-,$(CELLS))
 
 all: views signoff
 
@@ -30,8 +30,13 @@ views cells: $(addprefix cell-,$(CELLS))
 
 # One cell's views: layout, schematic, LEF and Verilog.  A fault's build calls
 # only its own cell's target (review finding R15).
-cell-%:
+$(addprefix cell-,$(CELLS)): cell-%:
 	$(PY) -m lark_prescaler.build $*
+
+# Developers: after a change to a generator or sizing file, copy the rebuilt
+# views to cells/ and commit them ([[rebuilt]] in signoff/lark.toml checks).
+install-views: views
+	for c in $(CELLS); do cp build/views/$$c/$$c.cdl build/views/$$c/$$c.lef build/views/$$c/$$c.v cells/$$c/; done
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

@@ -1,7 +1,9 @@
 """Build one cell's views: `python -m lark_prescaler.build CELL`.
 
-Writes build/gds/CELL.gds (never committed), and the committed views
-cells/CELL/CELL.cdl, cells/CELL/CELL.lef and cells/CELL/CELL.v.
+Writes build/gds/CELL.gds (never committed) and build/views/CELL/CELL.cdl,
+CELL.lef and CELL.v.  `make install-views` copies the latter into cells/CELL/,
+where they are committed; signoff's [[rebuilt]] check compares the two, so a
+committed view that its sources no longer make fails CI.
 """
 import argparse
 import sys
@@ -20,7 +22,8 @@ def build(name: str, root: Path = Path(".")) -> None:
     gds = root / "build" / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(gds))
-    out = root / "cells" / name
+    out = root / "build" / "views" / name
+    out.mkdir(parents=True, exist_ok=True)
     cdl.write(cell, sizing, out / f"{name}.cdl")
     lef.write(gds, name, out / f"{name}.lef")
     verilog.write(cell, out / f"{name}.v")

@@ -84,7 +84,10 @@ def lef_text(gds, cell_name: str) -> str:
         if use != "SIGNAL":
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
+        by_layer = {}
         for layer, region in pins[port]:
+            by_layer[layer] = by_layer.get(layer, kdb.Region()) + region
+        for layer, region in by_layer.items():
             out.append(f"      LAYER {layer} ;")
             for b in _rects(region):
                 out.append(f"        RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} "

@@ -43,7 +43,6 @@ MACRO lark_tspc_div2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 4.800 0.220 ;
-      LAYER Metal1 ;
         RECT 0.000 7.340 4.800 7.780 ;
     END
   END VSS

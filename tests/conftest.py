@@ -1,0 +1,28 @@
+"""Shared fixtures: the generated GDS of lark_tspc_div2 (built once a session
+into a temporary folder, never into the work tree's views)."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def div2_gds(tmp_path_factory):
+    from lark_prescaler import sizingfile
+    from lark_prescaler.cells import get
+    from lark_prescaler.layoutgen import generate
+    cell = get("lark_tspc_div2")
+    sizing = sizingfile.load(ROOT / "cells/lark_tspc_div2/sizing.toml", cell.NAME,
+                             {d: v[0] for d, v in cell.DEVICES.items()})
+    out = tmp_path_factory.mktemp("gds") / "lark_tspc_div2.gds"
+    generate(cell, sizing).write(str(out))
+    return out
+
+
+@pytest.fixture
+def gds_copy(div2_gds, tmp_path):
+    dst = tmp_path / div2_gds.name
+    shutil.copy(div2_gds, dst)
+    return dst

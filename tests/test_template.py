@@ -1,0 +1,126 @@
+"""The slice template, read back from a generated GDS with klayout.db
+(architecture, section 3; review finding R2)."""
+import klayout.db as kdb
+import pytest
+
+from lark_prescaler import template as tp
+from lark_prescaler.templatecheck import TemplateError, check
+
+CELL = "lark_tspc_div2"
+
+
+def _edit(path, fn):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    fn(ly, ly.cell(CELL))
+    ly.write(str(path))
+
+
+def _box(ly, x1, y1, x2, y2):
+    return kdb.Box(*(int(round(v / ly.dbu)) for v in (x1, y1, x2, y2)))
+
+
+def _width(path):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return ly.cell(CELL).dbbox_per_layer(ly.layer(189, 4)).width()
+
+
+def test_generated_slice_meets_template(div2_gds):
+    check(div2_gds, CELL)
+
+
+def test_height_rails_wells_and_taps_read_back(div2_gds):
+    ly = kdb.Layout()
+    ly.read(str(div2_gds))
+    top = ly.cell(CELL)
+    bnd = top.dbbox_per_layer(ly.layer(189, 4))
+    assert bnd.height() == pytest.approx(tp.HEIGHT)
+    assert tp.on_grid(bnd.width(), tp.SITE_W)
+    nwell = kdb.Region(top.begin_shapes_rec(ly.layer(31, 0))).merged()
+    assert nwell.count() == 1
+    b = nwell.bbox().to_dtype(ly.dbu)
+    assert (b.bottom, b.top) == pytest.approx(tp.NWELL_Y)
+    labels = sorted((t.text_string, round(t.text_pos.y * ly.dbu, 3))
+                    for t in top.shapes(ly.layer(8, 25)).each() if t.is_text())
+    assert ("VDD", 3.78) in labels and ("VSS", 0.0) in labels and ("VSS", 7.56) in labels
+
+
+def test_width_just_off_the_site_grid_is_refused(gds_copy):
+    w = _width(gds_copy)
+
+    def widen(ly, top):
+        li = ly.layer(189, 4)
+        top.shapes(li).clear()
+        top.shapes(li).insert(_box(ly, 0, 0, w + 0.01, tp.HEIGHT))
+    _edit(gds_copy, widen)
+    with pytest.raises(TemplateError, match="not a multiple of the 0.48 um site"):
+        check(gds_copy, CELL)
+    with pytest.raises(ValueError, match="not a multiple"):
+        tp.check_width(10 * tp.SITE_W + 0.01)
+    tp.check_width(10 * tp.SITE_W)
+
+
+@pytest.mark.parametrize("gap, refused", [(0.104, True), (0.105, False)])
+def test_wire_near_the_top_edge(gds_copy, gap, refused):
+    def add_wire(ly, top):
+        top.shapes(ly.layer(10, 0)).insert(
+            _box(ly, 1.0, tp.HEIGHT - gap - 0.5, 1.2, tp.HEIGHT - gap))
+    _edit(gds_copy, add_wire)
+    if refused:
+        with pytest.raises(TemplateError, match="within 0.105 um of the top or bottom edge"):
+            check(gds_copy, CELL)
+        with pytest.raises(ValueError, match="closer than 0.105"):
+            tp.check_keepout(tp.HEIGHT - gap - 0.5, tp.HEIGHT - gap, "test wire")
+    else:
+        check(gds_copy, CELL)
+        tp.check_keepout(tp.HEIGHT - gap - 0.5, tp.HEIGHT - gap, "test wire")
+
+
+def test_wire_near_the_bottom_edge_is_refused(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(30, 0)).insert(
+        _box(ly, 1.34, 0.104, 1.54, 1.0)))
+    with pytest.raises(TemplateError, match="Metal3 wire within"):
+        check(gds_copy, CELL)
+
+
+def test_metal3_off_its_track_is_refused(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(30, 0)).insert(
+        _box(ly, tp.track_x(2) - 0.095, 1.0, tp.track_x(2) + 0.105, 2.0)))
+    with pytest.raises(TemplateError, match="not a 0.2 um wire on a track"):
+        check(gds_copy, CELL)
+
+
+def test_nwell_edge_moved_is_refused(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(31, 0)).insert(
+        _box(ly, 0, tp.NWELL_Y[1] - 0.1, 1.0, tp.NWELL_Y[1] + 0.005)))
+    with pytest.raises(TemplateError, match="NWell"):
+        check(gds_copy, CELL)
+
+
+def test_psd_over_the_ntap_is_refused(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(14, 0)).insert(
+        _box(ly, 0, tp.ROW - 0.2, 1.0, tp.ROW + 0.2)))
+    with pytest.raises(TemplateError, match="pSD"):
+        check(gds_copy, CELL)
+
+
+def test_missing_rail_label_is_refused(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(8, 25)).clear())
+    with pytest.raises(TemplateError, match="labelled"):
+        check(gds_copy, CELL)
+
+
+def test_missing_or_garbled_gds_is_an_error(tmp_path):
+    with pytest.raises(TemplateError, match="no such GDS"):
+        check(tmp_path / "none.gds", CELL)
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06garbled" * 8)
+    with pytest.raises(TemplateError):
+        check(bad, CELL)
+
+
+def test_missing_boundary_is_an_error(gds_copy):
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(189, 4)).clear())
+    with pytest.raises(TemplateError, match="no prBoundary"):
+        check(gds_copy, CELL)
