@@ -47,7 +47,7 @@ def test_build_remakes_only_its_cell(fault):
     cell = _cell_of(ROOT / fault["patch"])
     cmd = fault["build"].split()
     assert cmd[0] == "make"
-    r = subprocess.run(cmd[:1] + ["-n"] + cmd[1:], cwd=ROOT, capture_output=True, text=True)
+    r = subprocess.run(cmd[:1] + ["-n", "--no-print-directory"] + cmd[1:], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     lines = [l for l in r.stdout.splitlines() if l.strip()]
     assert lines, "the build does nothing"

@@ -29,6 +29,6 @@ The cases of the second review of the plan (issue 7) are in "Second review of th
 | R12 | Counted CI came to about 7,600 ngspice runs, 90 to 215 minutes on 2 cores, two thirds of them constraint bisections. | Step 4: characteriser with bracketed searches, one table per ngspice process, edge-only runs from .ic, `set num_threads=1`. The CI budget's dry-count test (plan, section 10). | not built yet |
 | R13 | A fixed 1 ps step over the microseconds that f_min and retention need: about 44 hours for one run. | Benches of steps 2, 3 and 7: PWL breakpoints and a maximum step per phase; f_min from one stretched-phase transient, confirmed by 80-cycle runs at 0.9x and 1.1x. | not built yet |
 | R14 | Nelder-Mead over ungrouped widths and four stack depths: about 880 evaluations, 15 to 29 hours for `make sizing`. | Step 6: maxfev budget, grouped factors, depths screened to two, bisection bracketed around the previous f_max, one cell at a time, resume from reports/sizing/CELL.csv. | not built yet |
-| R15 | A fault that patches a sizing file rebuilt every downstream view in the copy (Liberty at two corners, the block): about 80 CPU-minutes more. | A test that a fault's `build` touches no other cell (plan, section 7). It matters first for the lark_pgen faults of step 2, whose sizing file also feeds the dividers' generators. | not built yet |
+| R15 | A fault that patches a sizing file rebuilt every downstream view in the copy (Liberty at two corners, the block): about 80 CPU-minutes more. | Each [[fault]] `build` is `make cell-CELL`, which remakes one cell's layout and views. tests/test_faults.py (test_build_remakes_only_its_cell) runs `make -n` on every fault's build and fails where a command names another cell. | test written |
 | R16 | Planted TSPC cut inside a series stack, not a gate wire: a floating gate can crash the simulation, and a crash is no catch. | tests/faults/tspc_inner_cut.patch (a diffusion link cut inside a series stack of lark_tspc_div2), its [[fault]] entry in signoff/lark.toml, and tests/test_faults.py. | test written |
-| R17 | CI build order: `make` before `make test` and `signoff run`. | .ci/run runs, in order: `make setup`, `make`, `make test`, `signoff run`. | script written |
+| R17 | CI build order: `make` before `make test` and `signoff run`. | .ci/run runs, in order: `make setup`, `make` (every cell's views, then `signoff run signoff/lark.toml`), `make test`. | script written |
