@@ -1,0 +1,82 @@
+"""The LEF writer and the Verilog model: what they must carry, and refusals."""
+import shutil
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from lark_prescaler import lef, verilog
+from lark_prescaler.cells import get
+from lark_prescaler.lef import LefError
+
+CELL = "lark_tspc_div2"
+
+
+def test_lef_pins_site_and_obs(div2_gds):
+    text = lef.lef_text(div2_gds, CELL)
+    assert "SITE lark_dsite ;" in text and "CLASS CORE ;" in text
+    assert "SIZE 4.800 BY 7.560 ;" in text
+    ck = text[text.index("PIN CK"):text.index("END CK")]
+    assert "DIRECTION INPUT" in ck and "LAYER Metal3" in ck
+    q = text[text.index("PIN Q"):text.index("END Q")]
+    assert "DIRECTION OUTPUT" in q and "LAYER Metal1" in q
+    vss = text[text.index("PIN VSS"):text.index("END VSS")]
+    assert "USE GROUND" in vss and vss.count(" RECT ") == 2
+    assert "USE POWER" in text[text.index("PIN VDD"):text.index("END VDD")]
+    assert "  OBS" in text
+
+
+def test_lef_refuses_a_label_off_its_pin(gds_copy):
+    ly = kdb.Layout()
+    ly.read(str(gds_copy))
+    top = ly.cell(CELL)
+    li = ly.layer(30, 25)
+    top.shapes(li).clear()
+    top.shapes(li).insert(kdb.DText("CK", 2.0, 3.0))
+    ly.write(str(gds_copy))
+    with pytest.raises(LefError, match="lies on no pin shape"):
+        lef.lef_text(gds_copy, CELL)
+
+
+def test_lef_refuses_a_missing_port_and_boundary(gds_copy):
+    ly = kdb.Layout()
+    ly.read(str(gds_copy))
+    top = ly.cell(CELL)
+    top.shapes(ly.layer(8, 25)).clear()
+    ly.write(str(gds_copy))
+    with pytest.raises(LefError, match="ports without a labelled pin"):
+        lef.lef_text(gds_copy, CELL)
+    top.shapes(ly.layer(189, 4)).clear()
+    ly.write(str(gds_copy))
+    with pytest.raises(LefError, match="no prBoundary"):
+        lef.lef_text(gds_copy, CELL)
+
+
+def test_verilog_model_divides_by_two(tmp_path):
+    """Icarus runs the model: Q starts at 0 (the `start` state) and toggles on
+    every rising CK, never on a falling one."""
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH: the model test cannot run"
+    model = tmp_path / f"{CELL}.v"
+    model.write_text(verilog.verilog_text(get(CELL)))
+    tb = tmp_path / "tb.v"
+    tb.write_text("""`timescale 1ns/1ps
+module tb;
+  reg CK = 0; wire Q;
+  lark_tspc_div2 dut (.CK(CK), .Q(Q));
+  integer k;
+  initial begin
+    #1 $display("q=%b", Q);
+    for (k = 0; k < 4; k = k + 1) begin
+      #1 CK = 1; #1 $display("q=%b", Q);
+      #1 CK = 0; #1 $display("q=%b", Q);
+    end
+    $finish;
+  end
+endmodule
+""")
+    out = tmp_path / "sim"
+    subprocess.run([iverilog, "-o", str(out), str(tb), str(model)], check=True)
+    r = subprocess.run(["vvp", str(out)], capture_output=True, text=True, check=True)
+    qs = [l.split("=")[1] for l in r.stdout.splitlines() if l.startswith("q=")]
+    assert qs == ["0", "1", "1", "0", "0", "1", "1", "0", "0"]
