@@ -9,22 +9,20 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cdl, lef, sizingfile, verilog
-from .cells import get
+from . import cdl, lef, verilog
+from .cells import load
 
 
 def build(name: str, root: Path = Path(".")) -> None:
-    cell = get(name)
-    devices = {d: v[0] for d, v in cell.DEVICES.items()}
-    sizing = sizingfile.load(root / "cells" / name / "sizing.toml", name, devices)
+    cell, _, circuit = load(name, root)
     from .layoutgen import generate       # PDKMaster import is slow; only here
-    ly = generate(cell, sizing)
+    ly = generate(circuit)
     gds = root / "build" / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(gds))
     out = root / "build" / "views" / name
     out.mkdir(parents=True, exist_ok=True)
-    cdl.write(cell, sizing, out / f"{name}.cdl")
+    cdl.write(cell, circuit, out / f"{name}.cdl")
     lef.write(gds, name, out / f"{name}.lef")
     verilog.write(cell, out / f"{name}.v")
 

@@ -13,7 +13,7 @@ def _um(v: float) -> str:
     return f"{v:.3f}u"
 
 
-def cdl_text(cell, sizing: dict) -> str:
+def cdl_text(cell, circuit) -> str:
     lines = [
         f"* {cell.NAME}: schematic written by lark_prescaler.cdl from",
         f"* lark_prescaler/cells/{cell.NAME}.py and cells/{cell.NAME}/sizing.toml.",
@@ -21,14 +21,13 @@ def cdl_text(cell, sizing: dict) -> str:
         f".SUBCKT {cell.NAME} {' '.join(cell.PORTS)}",
         "*.PININFO " + " ".join(f"{p}:{cell.PININFO[p]}" for p in cell.PORTS),
     ]
-    for name, (kind, d, g, s) in cell.DEVICES.items():
-        w = sizing["w"][name]
-        lines.append(f"{name} {d} {g} {s} {BULK[kind]} {MODEL[kind]} "
-                     f"m=1 w={_um(w)} l={_um(sizing['l'])} ng=1")
+    for name, dv in circuit.devices.items():
+        lines.append(f"{name} {dv.d} {dv.g} {dv.s} {BULK[dv.kind]} {MODEL[dv.kind]} "
+                     f"m=1 w={_um(dv.w)} l={_um(dv.l)} ng=1")
     lines += [".ENDS", ""]
     return "\n".join(lines)
 
 
-def write(cell, sizing: dict, path) -> None:
+def write(cell, circuit, path) -> None:
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(cdl_text(cell, sizing))
+    Path(path).write_text(cdl_text(cell, circuit))

@@ -25,6 +25,7 @@ METAL = {m: _P[m] for m in ("Metal1", "Metal2", "Metal3")}
 
 CONT_W, CONT_SP = 0.16, 0.18        # Cnt.a, Cnt.b
 CONT_ACT_ENC = 0.07                 # Cnt.c
+CONT_GATE = 0.11                    # Cnt.f
 STRIP_W = 0.26                      # Metal1 over a contact column: M1.c1 on the long sides
 STRIP_MIN_H = 0.36                  # M1.d: 0.26 x 0.36 um > 0.09 um2
 GATE_PAD = (0.26, 0.36)             # Metal1 on a gate contact, same area reason
@@ -38,36 +39,51 @@ class LayoutError(ValueError):
     pass
 
 
-def slice_width(cell) -> float:
-    ncol = max(len(r["columns"]) for r in cell.PLACEMENT.values())
-    w = 2 * tp.FIRST_SLOT_X + (ncol - 1) * tp.COL_PITCH + tp.COL_PITCH
+def column_width(l: float) -> float:
+    """A column is a whole number of 0.96 um pitches: room for the gate and, on
+    each side, half a contacted slot (Cnt.f to the gate, Cnt.a)."""
+    k = math.ceil((l + 2 * CONT_GATE + CONT_W) / tp.COL_PITCH - 1e-9)
+    return k * tp.COL_PITCH
+
+
+def _row_columns(circuit, spec):
+    """Widths of a row's columns (a spacer column takes one pitch)."""
+    out = []
+    for pair in spec["columns"]:
+        ls = [circuit.devices[d].l for d in pair if d is not None]
+        out.append(column_width(max(ls)) if ls else tp.COL_PITCH)
+    return out
+
+
+def slice_width(circuit) -> float:
+    w = 2 * tp.FIRST_SLOT_X + max(sum(_row_columns(circuit, r))
+                                  for r in circuit.placement.values())
+    w = round(w / tp.SITE_W) * tp.SITE_W
     tp.check_width(w)
     return w
 
 
-def _slot_x(k: int) -> float:
-    return tp.FIRST_SLOT_X + k * tp.COL_PITCH
-
-
-def _internal_nets(cell) -> set:
+def _internal_nets(circuit) -> set:
     """Nets that join exactly two source/drain terminals and nothing else:
     a shared diffusion needs no contact there."""
     count = {}
-    for kind, d, g, s in cell.DEVICES.values():
-        for n, what in ((d, "sd"), (s, "sd"), (g, "g")):
+    for dv in circuit.devices.values():
+        for n, what in ((dv.d, "sd"), (dv.s, "sd"), (dv.g, "g")):
             count.setdefault(n, []).append(what)
     return {n for n, uses in count.items()
-            if uses == ["sd", "sd"] and n not in cell.PORTS}
+            if uses == ["sd", "sd"] and n not in circuit.ports}
 
 
 class SliceBuilder:
-    def __init__(self, cell, sizing):
-        self.cell, self.sizing = cell, sizing
-        self.width = slice_width(cell)
+    def __init__(self, circuit):
+        self.circuit = circuit
+        self.dev = circuit.devices
+        self.width = slice_width(circuit)
         self.lay = ihp.layoutfab.new_layout()
         self.shapes = []            # Metal shapes for the router
         self.strips = {}            # (row, kind, slot) -> Metal1 Rect
-        self.internal = _internal_nets(cell)
+        self.internal = _internal_nets(circuit)
+        self.slot_xs = {}           # row -> x of each slot
 
     # -- drawing helpers ----------------------------------------------------
     def _y(self, row, y):
@@ -106,14 +122,15 @@ class SliceBuilder:
             for kind, dev in zip("np", pair):
                 if dev is None:
                     continue
-                dkind, d, g, s = self.cell.DEVICES[dev]
+                dv = self.dev[dev]
+                dkind, d, s = dv.kind, dv.d, dv.s
                 if dkind != kind:
                     raise LayoutError(f"{dev} is type {dkind}, placed in the {kind} row")
                 left, right = spec[kind][ci], spec[kind][ci + 1]
                 if {left, right} != {d, s}:
                     raise LayoutError(
                         f"{row} row: {dev} joins {d}/{s} but sits between slots {left}/{right}")
-            gates = {self.cell.DEVICES[d][2] for d in pair if d is not None}
+            gates = {self.dev[d].g for d in pair if d is not None}
             if len(gates) != 1:
                 raise LayoutError(f"{row} row, column {ci}: no single gate net {gates}")
         return [d for pair in spec["columns"] for d in pair if d is not None]
@@ -123,23 +140,27 @@ class SliceBuilder:
         return (tp.NMOS_EDGE, tp.NMOS_EDGE + w) if kind == "n" else (tp.PMOS_EDGE - w, tp.PMOS_EDGE)
 
     def draw_row(self, row, spec):
-        l = self.sizing["l"]
+        widths = _row_columns(self.circuit, spec)
+        xs = [tp.FIRST_SLOT_X]
+        for cw in widths:
+            xs.append(xs[-1] + cw)
+        self.slot_xs[row] = xs
         for ci, pair in enumerate(spec["columns"]):
             if pair == (None, None):
                 continue
-            x = _slot_x(ci) + tp.COL_PITCH / 2
+            x = (xs[ci] + xs[ci + 1]) / 2
             gate = None
             for kind, dev in zip("np", pair):
                 if dev is None:
                     continue
-                w = self.sizing["w"][dev]
-                a1, a2 = self._active(kind, w)
+                dv = self.dev[dev]
+                a1, a2 = self._active(kind, dv.w)
                 self.lay.add_primitive(MOS[kind], x=x, y=self._y(row, (a1 + a2) / 2),
-                                       l=l, w=w, sd_width=(tp.COL_PITCH - l) / 2)
+                                       l=dv.l, w=dv.w, sd_width=(widths[ci] - dv.l) / 2)
                 # poly from the device to the gate contact row
                 y1, y2 = (a2, tp.GATE_Y) if kind == "n" else (tp.GATE_Y, a1)
-                self.rect(POLY, self._r(row, Rect(x - l / 2, y1, x + l / 2, y2)))
-                gate = self.cell.DEVICES[dev][2]
+                self.rect(POLY, self._r(row, Rect(x - dv.l / 2, y1, x + dv.l / 2, y2)))
+                gate = dv.g
             self.lay.add_primitive(CONT, x=x, y=self._y(row, tp.GATE_Y), bottom=POLY)
             self.rect(METAL["Metal1"], self._r(row, box(x, tp.GATE_Y, *GATE_PAD)), gate, True)
         for kind in "np":
@@ -154,8 +175,8 @@ class SliceBuilder:
             neigh = [cols[c][idx] for c in (k - 1, k) if 0 <= c < len(cols) and cols[c][idx]]
             if not neigh:
                 raise LayoutError(f"{row} row: slot {k} ({net}) has no {kind} device beside it")
-            wmin = min(self.sizing["w"][d] for d in neigh)
-            x = _slot_x(k)
+            wmin = min(self.dev[d].w for d in neigh)
+            x = self.slot_xs[row][k]
             a1, a2 = self._active(kind, wmin)
             if len(neigh) == 1:     # end of a diffusion: Activ around the contact
                 self.rect(ACTIV, self._r(row, Rect(x - END_ACT, a1, x + END_ACT, a2)))
@@ -181,7 +202,7 @@ class SliceBuilder:
     # -- pins and routing -----------------------------------------------------
     def draw_pins(self):
         self.pins = {}
-        for port, spec in self.cell.PINS.items():
+        for port, spec in self.circuit.pins.items():
             if spec[0] == "track":
                 x = tp.track_x(tp.M3_TRACKS[spec[1]])
                 r = Rect(x - tp.M3_W / 2, tp.KEEPOUT, x + tp.M3_W / 2, tp.HEIGHT - tp.KEEPOUT)
@@ -209,18 +230,18 @@ class SliceBuilder:
 
     def build(self) -> kdb.Layout:
         placed = []
-        for row, spec in self.cell.PLACEMENT.items():
+        for row, spec in self.circuit.placement.items():
             placed += self._check_slots(row, spec)
-        if sorted(placed) != sorted(self.cell.DEVICES):
-            raise LayoutError(f"placement holds {sorted(placed)}, circuit {sorted(self.cell.DEVICES)}")
+        if sorted(placed) != sorted(self.dev):
+            raise LayoutError(f"placement holds {sorted(placed)}, circuit {sorted(self.dev)}")
         self.draw_template()
-        for row, spec in self.cell.PLACEMENT.items():
+        for row, spec in self.circuit.placement.items():
             self.draw_row(row, spec)
         self.draw_pins()
         self.route()
-        ly = export2db(self.lay, gds_layers=ihp.gds_layers, cell_name=self.cell.NAME, merge=True)
+        ly = export2db(self.lay, gds_layers=ihp.gds_layers, cell_name=self.circuit.name, merge=True)
         ly.dbu = tp.DBU
-        top = ly.cell(self.cell.NAME)
+        top = ly.cell(self.circuit.name)
         self._finish(ly, top)
         return ly
 
@@ -239,5 +260,5 @@ class SliceBuilder:
                 kdb.DText(port, (r.x1 + r.x2) / 2, (r.y1 + r.y2) / 2))
 
 
-def generate(cell, sizing) -> kdb.Layout:
-    return SliceBuilder(cell, sizing).build()
+def generate(circuit) -> kdb.Layout:
+    return SliceBuilder(circuit).build()

@@ -21,12 +21,15 @@ def _on_grid(v: float) -> bool:
     return abs(v / GRID - round(v / GRID)) < 1e-6
 
 
-def load(path, cell: str, devices: dict) -> dict:
-    """Return {'l': float, 'w': {device: float}} for `cell`.
+def load(path, cell) -> dict:
+    """Return the checked sizing of cell module `cell`: {'cell', 'l', 'w', ...}.
 
-    `devices` maps device name -> 'n' or 'p' (from the cell's circuit); every
-    device needs a width, and no other name may appear.
+    `cell.WIDTHS` maps each sized device name to 'n' or 'p'; every one needs a
+    width, and no other name may appear.  A cell with more parameters checks
+    them in its own `check_params(data)`, which raises SizingError.
     """
+    devices = cell.WIDTHS
+    name = cell.NAME
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"sizing file {path} is missing")
@@ -34,8 +37,8 @@ def load(path, cell: str, devices: dict) -> dict:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as exc:
         raise SizingError(f"sizing file {path} is not valid TOML: {exc}") from exc
-    if data.get("cell") != cell:
-        raise SizingError(f"sizing file {path} names cell {data.get('cell')!r}, not {cell!r}")
+    if data.get("cell") != name:
+        raise SizingError(f"sizing file {path} names cell {data.get('cell')!r}, not {name!r}")
     l = data.get("l")
     if not isinstance(l, (int, float)) or l < L_MIN or not _on_grid(l):
         raise SizingError(f"sizing file {path}: l = {l!r} is not a length >= {L_MIN} um on the {GRID} um grid")
@@ -47,13 +50,19 @@ def load(path, cell: str, devices: dict) -> dict:
     if missing or extra:
         raise SizingError(f"sizing file {path}: devices missing {missing}, unknown {extra}")
     out = {}
-    for name, w in widths.items():
-        w_max = tp.NMOS_W_MAX if devices[name] == "n" else tp.PMOS_W_MAX
+    for dev, w in widths.items():
+        w_max = tp.NMOS_W_MAX if devices[dev] == "n" else tp.PMOS_W_MAX
         if not isinstance(w, (int, float)) or isinstance(w, bool):
-            raise SizingError(f"sizing file {path}: w.{name} = {w!r} is not a number")
+            raise SizingError(f"sizing file {path}: w.{dev} = {w!r} is not a number")
         if w < W_MIN or w > w_max + 1e-9 or not _on_grid(w):
             raise SizingError(
-                f"sizing file {path}: w.{name} = {w} um outside {W_MIN}..{w_max} um "
+                f"sizing file {path}: w.{dev} = {w} um outside {W_MIN}..{w_max} um "
                 f"or off the {GRID} um grid")
-        out[name] = float(w)
-    return {"l": float(l), "w": out}
+        out[dev] = float(w)
+    data["l"], data["w"] = float(l), out
+    if hasattr(cell, "check_params"):
+        try:
+            cell.check_params(data)
+        except (KeyError, TypeError, ValueError) as exc:
+            raise SizingError(f"sizing file {path}: {exc}") from exc
+    return data

@@ -10,14 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="session")
 def div2_gds(tmp_path_factory):
-    from lark_prescaler import sizingfile
-    from lark_prescaler.cells import get
+    from lark_prescaler.cells import load
     from lark_prescaler.layoutgen import generate
-    cell = get("lark_tspc_div2")
-    sizing = sizingfile.load(ROOT / "cells/lark_tspc_div2/sizing.toml", cell.NAME,
-                             {d: v[0] for d, v in cell.DEVICES.items()})
+    _, _, circuit = load("lark_tspc_div2", ROOT)
     out = tmp_path_factory.mktemp("gds") / "lark_tspc_div2.gds"
-    generate(cell, sizing).write(str(out))
+    generate(circuit).write(str(out))
     return out
 
 

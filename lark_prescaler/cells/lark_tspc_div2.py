@@ -6,6 +6,7 @@ stage 3 (MP4, MN4, MN5) drives qb = !Y while CK = 1.  D is qb, so qb toggles
 on every rising CK edge.  The output inverter (MPI, MNI) gives Q = !qb and
 isolates the dynamic node qb from the load.
 """
+from ..circuit import Circuit, from_table
 
 NAME = "lark_tspc_div2"
 PORTS = ("CK", "Q", "VDD", "VSS")
@@ -45,6 +46,14 @@ PLACEMENT = {
 # Pins: CK on Metal3 track 0 (the clock track of the plan); Q on the Metal1 of
 # its output slot.
 PINS = {"CK": ("track", "clock"), "Q": ("slot", "upper", 0)}
+
+# Sized devices: one width each in the sizing file's [w] table.
+WIDTHS = {name: v[0] for name, v in DEVICES.items()}
+
+
+def circuit(sizing: dict) -> Circuit:
+    return Circuit(NAME, PORTS, from_table(NAME, DEVICES, sizing), PLACEMENT, PINS)
+
 
 # Verilog function: Q toggles on every rising CK; power-up state Q = 0 (the
 # `start` nets of signoff/lark.toml: qb high).

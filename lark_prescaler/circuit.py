@@ -1,0 +1,31 @@
+"""A cell's circuit as the generators see it: devices with their nets and
+sizes, and their placement in device columns.  Both the CDL writer and the
+layout generator read this one object, made from the cell module and its
+sizing file."""
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str       # "n" (sg13_lv_nmos) or "p" (sg13_lv_pmos)
+    d: str
+    g: str
+    s: str
+    w: float        # um
+    l: float        # um
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: tuple
+    devices: dict                    # name -> Device, in schematic order
+    placement: dict                  # row -> {"columns": [(n, p)], "n": [...], "p": [...]}
+    pins: dict = field(default_factory=dict)
+
+
+def from_table(cell, table: dict, sizing: dict) -> dict:
+    """Devices from a {name: (kind, d, g, s)} table, sized by the [w] table
+    and the common length `l` of the sizing file."""
+    return {name: Device(kind, d, g, s, sizing["w"][name], sizing["l"])
+            for name, (kind, d, g, s) in table.items()}
