@@ -6,7 +6,7 @@
 PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := lark_tspc_div2
+CELLS   := lark_tspc_div2 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 
 .PHONY: all setup apt cells views install-views signoff test clean $(addprefix cell-,$(CELLS))
@@ -36,7 +36,7 @@ $(addprefix cell-,$(CELLS)): cell-%:
 # Developers: after a change to a generator or sizing file, copy the rebuilt
 # views to cells/ and commit them ([[rebuilt]] in signoff/lark.toml checks).
 install-views: views
-	for c in $(CELLS); do cp build/views/$$c/$$c.cdl build/views/$$c/$$c.lef build/views/$$c/$$c.v cells/$$c/; done
+	for c in $(CELLS); do mkdir -p cells/$$c && cp build/views/$$c/$$c.cdl build/views/$$c/$$c.lef build/views/$$c/$$c.v cells/$$c/; done
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

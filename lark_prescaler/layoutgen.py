@@ -84,6 +84,7 @@ class SliceBuilder:
         self.strips = {}            # (row, kind, slot) -> Metal1 Rect
         self.internal = _internal_nets(circuit)
         self.slot_xs = {}           # row -> x of each slot
+        self.gate_pads = {}         # (row, column) -> Metal1 Rect
 
     # -- drawing helpers ----------------------------------------------------
     def _y(self, row, y):
@@ -162,7 +163,9 @@ class SliceBuilder:
                 self.rect(POLY, self._r(row, Rect(x - dv.l / 2, y1, x + dv.l / 2, y2)))
                 gate = dv.g
             self.lay.add_primitive(CONT, x=x, y=self._y(row, tp.GATE_Y), bottom=POLY)
-            self.rect(METAL["Metal1"], self._r(row, box(x, tp.GATE_Y, *GATE_PAD)), gate, True)
+            pad = self._r(row, box(x, tp.GATE_Y, *GATE_PAD))
+            self.rect(METAL["Metal1"], pad, gate, True)
+            self.gate_pads[(row, ci)] = pad
         for kind in "np":
             self._draw_slots(row, spec, kind)
 
@@ -183,7 +186,7 @@ class SliceBuilder:
             if net in self.internal:
                 continue
             c1, c2 = a1 + CONT_ACT_ENC, a2 - CONT_ACT_ENC
-            ncont = math.floor((c2 - c1 + CONT_SP) / (CONT_W + CONT_SP))
+            ncont = math.floor((c2 - c1 + CONT_SP) / (CONT_W + CONT_SP) + 1e-9)
             if ncont < 1:
                 raise LayoutError(f"{row} row: slot {k} too narrow ({wmin} um) for a contact")
             yc = (c1 + c2) / 2
@@ -208,10 +211,16 @@ class SliceBuilder:
                 r = Rect(x - tp.M3_W / 2, tp.KEEPOUT, x + tp.M3_W / 2, tp.HEIGHT - tp.KEEPOUT)
                 self.rect(METAL["Metal3"], r, port, True)
                 self.pins[port] = ("Metal3", r)
-            elif spec[0] == "slot":
-                _, row, k = spec
-                key = next(kk for kk in self.strips if kk[0] == row and kk[2] == k)
-                self.pins[port] = ("Metal1", self.strips[key])
+            elif spec[0] == "slot":         # ("slot", row, "n" or "p", slot index)
+                _, row, kind, k = spec
+                if (row, kind, k) not in self.strips:
+                    raise LayoutError(f"pin {port}: no contacted slot {kind}{k} in the {row} row")
+                self.pins[port] = ("Metal1", self.strips[(row, kind, k)])
+            elif spec[0] == "gate":         # ("gate", row, column index)
+                _, row, ci = spec
+                if (row, ci) not in self.gate_pads:
+                    raise LayoutError(f"pin {port}: no gate in column {ci} of the {row} row")
+                self.pins[port] = ("Metal1", self.gate_pads[(row, ci)])
             else:
                 raise LayoutError(f"pin {port}: unknown kind {spec[0]!r}")
 
@@ -220,7 +229,7 @@ class SliceBuilder:
         nets = sorted({s.net for s in self.shapes if s.terminal})
         router = Router(xs, tp.route_levels(), self.shapes)
         routed = router.route(nets)
-        for layer, r, net in routed.wires:
+        for layer, r, net in routed.wires + router.notch_fills():
             tp.check_keepout(r.y1, r.y2, f"{layer} wire of {net}")
             self.rect(METAL[layer], r)
         for name, x, y, net in routed.vias:

@@ -158,8 +158,36 @@ class Router:
                 groups.remove(g)
                 tree |= g
 
+    def notch_fills(self):
+        """Rectangles that close the gaps under the layer's spacing between two
+        shapes of one net (M1.b and Mn.b count a notch as a space).  Two
+        shapes that overlap in x (or y) are bridged across the gap; nothing of
+        another net can lie in a gap narrower than the spacing."""
+        fills = []
+        for layer in ("Metal1", "Metal2"):
+            own = [s for s in self.shapes if s.layer == layer]
+            for a_i, a in enumerate(own):
+                for b in own[a_i + 1:]:
+                    if a.net != b.net or not a.rect.grown(SPACE[layer]).overlaps(b.rect):
+                        continue
+                    ra, rb = a.rect, b.rect
+                    if ra.grown(1e-6).overlaps(rb):
+                        continue                        # touching or overlapping
+                    x1, x2 = max(ra.x1, rb.x1), min(ra.x2, rb.x2)
+                    y1, y2 = max(ra.y1, rb.y1), min(ra.y2, rb.y2)
+                    if x2 > x1:
+                        fills.append((layer, Rect(x1, min(ra.y2, rb.y2), x2, max(ra.y1, rb.y1)), a.net))
+                    elif y2 > y1:
+                        fills.append((layer, Rect(min(ra.x2, rb.x2), y1, max(ra.x1, rb.x1), y2), a.net))
+                    else:
+                        raise RouteError(f"net {a.net}: corner notch on {layer} between {ra} and {rb}")
+        return fills
+
     def route(self, nets, max_orders=200):
-        """Route `nets`; on failure try other net orders (a fixed count)."""
+        """Route `nets`; on failure try other net orders (a fixed count).
+        A net whose metal is one piece already (one terminal) needs no wire."""
+        nets = [n for n in nets
+                if sum(1 for s in self.shapes if s.net == n and s.terminal) > 1]
         base = list(self.shapes)
         last = None
         for k, order in enumerate(permutations(nets)):

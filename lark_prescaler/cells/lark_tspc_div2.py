@@ -45,7 +45,7 @@ PLACEMENT = {
 
 # Pins: CK on Metal3 track 0 (the clock track of the plan); Q on the Metal1 of
 # its output slot.
-PINS = {"CK": ("track", "clock"), "Q": ("slot", "upper", 0)}
+PINS = {"CK": ("track", "clock"), "Q": ("slot", "upper", "n", 0)}
 
 # Sized devices: one width each in the sizing file's [w] table.
 WIDTHS = {name: v[0] for name, v in DEVICES.items()}

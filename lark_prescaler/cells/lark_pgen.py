@@ -1,0 +1,89 @@
+"""lark_pgen: rising-edge pulse generator ("Saving power and area with
+multi-bit pulsed latches", section 4.1, Figures 4.9 and 4.11), re-sized for
+sg13_lv.
+
+CK -> P, PN.  A stacked delay inverter (depth devices in series in each half,
+channel length delay.l) makes CKD = !CK late; the NAND of CK and CKD gives
+PN = 0 from a rising CK until CKD falls; the output inverter gives P.  `drive`
+sets the output inverter's fingers, so the pulsed-latch dividers reuse this
+generator and this sizing file for their local generators (review finding R1).
+"""
+from ..circuit import Circuit, Device
+
+NAME = "lark_pgen"
+PORTS = ("CK", "P", "PN", "VDD", "VSS")
+PININFO = {"CK": "I", "P": "O", "PN": "O", "VDD": "B", "VSS": "B"}
+
+WIDTHS = {"MND": "n", "MPD": "p", "MNA": "n", "MNB": "n", "MPA": "p", "MPB": "p",
+          "MNO": "n", "MPO": "p"}
+
+DELAY_L_MAX = 2.0
+DEPTH_MAX = 4
+DRIVE_MAX = 4
+
+
+def check_params(s: dict) -> None:
+    d = s.get("delay")
+    if not isinstance(d, dict):
+        raise KeyError("no [delay] table")
+    l, depth, drive = d.get("l"), d.get("depth"), s.get("drive")
+    if not isinstance(l, (int, float)) or not s["l"] <= l <= DELAY_L_MAX \
+            or abs(l / 0.005 - round(l / 0.005)) > 1e-6:
+        raise ValueError(f"delay.l = {l!r} is not a length from {s['l']} to {DELAY_L_MAX} um on the 0.005 um grid")
+    if not isinstance(depth, int) or isinstance(depth, bool) or not 1 <= depth <= DEPTH_MAX:
+        raise ValueError(f"delay.depth = {depth!r} is not a whole number from 1 to {DEPTH_MAX}")
+    if not isinstance(drive, int) or isinstance(drive, bool) or not 1 <= drive <= DRIVE_MAX:
+        raise ValueError(f"drive = {drive!r} is not a whole number from 1 to {DRIVE_MAX}")
+
+
+def circuit(s: dict) -> Circuit:
+    w, l = s["w"], s["l"]
+    k, ld, m = s["delay"]["depth"], s["delay"]["l"], s["drive"]
+    dev = {}
+    # delay inverter: CKD .. nd1 .. VSS and CKD .. pd1 .. VDD, every gate on CK
+    for kind, rail, pre in (("n", "VSS", "nd"), ("p", "VDD", "pd")):
+        nets = ["CKD"] + [f"{pre}{i}" for i in range(1, k)] + [rail]
+        for i in range(k):
+            dev[f"M{kind.upper()}D{i + 1}"] = Device(kind, nets[i], "CK", nets[i + 1],
+                                                     w[f"M{kind.upper()}D"], ld)
+    # NAND2: PN = !(CK & CKD)
+    dev["MNA"] = Device("n", "PN", "CK", "na", w["MNA"], l)
+    dev["MNB"] = Device("n", "na", "CKD", "VSS", w["MNB"], l)
+    dev["MPA"] = Device("p", "PN", "CK", "VDD", w["MPA"], l)
+    dev["MPB"] = Device("p", "PN", "CKD", "VDD", w["MPB"], l)
+    # output inverter P = !PN, m fingers
+    for i in range(m):
+        dev[f"MNO{i + 1}"] = Device("n", "P", "PN", "VSS", w["MNO"], l)
+        dev[f"MPO{i + 1}"] = Device("p", "P", "PN", "VDD", w["MPO"], l)
+
+    # Lower row: the output fingers, then the NAND; the fingers alternate
+    # P and the rail so that the rail slot meets the NAND's.
+    fn = [("P" if (m - i) % 2 else "VSS") for i in range(m + 1)]
+    lower = {
+        "columns": [(f"MNO{i + 1}", f"MPO{i + 1}") for i in range(m)]
+                   + [("MNB", "MPB"), ("MNA", "MPA")],
+        "n": fn + ["na", "PN"],
+        "p": [("VDD" if n == "VSS" else n) for n in fn] + ["PN", "VDD"],
+    }
+    # Upper row: the delay stack, rail at the left, CKD at the right.
+    upper = {
+        "columns": [(f"MND{i}", f"MPD{i}") for i in range(k, 0, -1)],
+        "n": ["VSS"] + [f"nd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
+        "p": ["VDD"] + [f"pd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
+    }
+    pins = {"CK": ("track", "clock"),
+            "P": ("slot", "lower", "n", fn.index("P")),
+            "PN": ("slot", "lower", "n", m + 2)}
+    return Circuit(NAME, PORTS, dev, {"lower": lower, "upper": upper}, pins)
+
+
+# Verilog function of a bench cell: a pulse on P after each rising CK.  Its
+# width is the nominal one until the Liberty of step 4 gives the delays.
+FUNCTION = """
+parameter real PULSE_NS = 0.05;
+reg p;
+initial p = 1'b0;
+always @(posedge CK) begin p = 1'b1; #(PULSE_NS) p = 1'b0; end
+assign P = p;
+assign PN = ~p;
+"""
