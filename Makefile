@@ -9,9 +9,10 @@ PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 
-.PHONY: all setup apt cells views install-views signoff test clean $(addprefix cell-,$(CELLS))
+.PHONY: all setup apt cells views install-views extract signoff studies test clean \
+        $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views signoff
+all: views extract signoff
 
 setup: apt $(VENV)/.done
 
@@ -33,10 +34,21 @@ views cells: $(addprefix cell-,$(CELLS))
 $(addprefix cell-,$(CELLS)): cell-%:
 	$(PY) -m lark_prescaler.build $*
 
+# One cell's views, built and copied to cells/CELL/: what a fault's build
+# runs after its patch changes a schematic or a sizing file.
+$(addprefix view-,$(CELLS)): view-%: cell-%
+	mkdir -p cells/$* && cp build/views/$*/$*.cdl build/views/$*/$*.lef build/views/$*/$*.v cells/$*/
+
 # Developers: after a change to a generator or sizing file, copy the rebuilt
 # views to cells/ and commit them ([[rebuilt]] in signoff/lark.toml checks).
-install-views: views
-	for c in $(CELLS); do mkdir -p cells/$$c && cp build/views/$$c/$$c.cdl build/views/$$c/$$c.lef build/views/$$c/$$c.v cells/$$c/; done
+install-views: $(addprefix view-,$(CELLS))
+
+# The netlists that signoff's checks simulate, for the own studies and benches.
+extract: views
+	signoff extract $(SIGNOFF_CONF)
+
+studies: extract
+	$(PY) -m lark_prescaler.study.min_pulse_width
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

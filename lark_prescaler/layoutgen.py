@@ -64,14 +64,15 @@ def slice_width(circuit) -> float:
 
 
 def _internal_nets(circuit) -> set:
-    """Nets that join exactly two source/drain terminals and nothing else:
-    a shared diffusion needs no contact there."""
-    count = {}
+    """Nets that join exactly two source/drain terminals of one device type
+    and nothing else: a shared diffusion needs no contact there."""
+    uses = {}
     for dv in circuit.devices.values():
-        for n, what in ((dv.d, "sd"), (dv.s, "sd"), (dv.g, "g")):
-            count.setdefault(n, []).append(what)
-    return {n for n, uses in count.items()
-            if uses == ["sd", "sd"] and n not in circuit.ports}
+        for n, what in ((dv.d, "sd" + dv.kind), (dv.s, "sd" + dv.kind), (dv.g, "g")):
+            uses.setdefault(n, []).append(what)
+    return {n for n, u in uses.items()
+            if len(u) == 2 and u[0] == u[1] and u[0].startswith("sd")
+            and n not in circuit.ports}
 
 
 class SliceBuilder:

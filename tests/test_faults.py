@@ -56,6 +56,18 @@ def test_build_remakes_only_its_cell(fault):
         assert cell in line and not others, f"build line reaches beyond {cell}: {line}"
 
 
+@pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
+def test_patched_copy_builds(fault, tmp_path):
+    """The patch applies to a clean copy and its cell's generator accepts it:
+    a fault that breaks the build would be a crash, not a catch."""
+    cell = _cell_of(ROOT / fault["patch"])
+    copy = _copy(tmp_path)
+    _apply(copy, ROOT / fault["patch"])
+    r = subprocess.run([sys.executable, "-m", "lark_prescaler.build", cell], cwd=copy,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
 def _activ_pieces(gds: Path, cell: str, y1: float, y2: float) -> int:
     ly = kdb.Layout()
     ly.read(str(gds))

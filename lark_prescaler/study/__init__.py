@@ -1,0 +1,1 @@
+"""Studies: one-off measurements whose figures feed the limits and the reports."""

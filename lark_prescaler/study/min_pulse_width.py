@@ -1,0 +1,284 @@
+"""Minimum pulse width of lark_ppcla on its extracted netlist, at tt and ss.
+
+The method of "Saving power and area with multi-bit pulsed latches", section
+4.2, Table 4.5: ideal P/PN pulses, the least width at which the latch
+captures both a 1 and a 0.  One probe is one transient with two instances,
+one capturing a 1 and one capturing a 0.  Bracketed bisection gives w_min;
+a second method checks it: 0.95 w_min must fail and 1.05 w_min must pass.
+
+    python -m lark_prescaler.study.min_pulse_width
+
+Writes reports/studies/min_pulse_width.md; runs in
+build/studies/min_pulse_width/<corner>/<probe number>/.  Exits non-zero on
+any error.
+"""
+import datetime
+import shutil
+import subprocess
+import sys
+
+from ..benches.bisect import bisect
+from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT,
+                             BenchError, Result, corner, corner_header,
+                             extracted_netlist, instance, read_subckt, run,
+                             schematic, wrapper_pins)
+
+CELL = "lark_ppcla"
+CORNERS = ("tt", "ss")
+INTERNAL = ("s", "qy", "fb")     # storage, its inverse, the feedback node
+RAMP_PS = 20.0                   # linear P/PN edges, 0 to 100%
+T0_PS = 100.0                    # P starts to rise: settles the .ic state first
+READ_PS = 1000.0                 # Q read this long after the pulse ends
+TSTEP_PS, TMAX_PS = 1, 2         # .tran print step and maximum step
+LO_PS, HI_PS, RES_PS, MAX_PROBES = 20.0, 300.0, 0.5, 40
+CHECKS = ((0.95, FAIL), (1.05, PASS))
+HIGH, LOW = 0.9, 0.1             # decided levels, fractions of vdd
+RUNS = ROOT / "build" / "studies" / "min_pulse_width"
+REPORT = ROOT / "reports" / "studies" / "min_pulse_width.md"
+REPORT_REL = "reports/studies/min_pulse_width.md"
+NETLIST_REL = f"build/extracted/{CELL}.spice"
+
+
+def edges(w_ps: float) -> tuple:
+    """P's edge times (ps): rise start, rise end, fall start, fall end.
+
+    w is the width at vdd/2, so the flat top is w - RAMP_PS.
+    """
+    if w_ps < RAMP_PS:
+        raise ValueError(f"pulse width {w_ps} ps is below the {RAMP_PS:g} ps ramp")
+    return T0_PS, T0_PS + RAMP_PS, T0_PS + w_ps, T0_PS + w_ps + RAMP_PS
+
+
+def deck(w_ps: float, c, netlist, pins) -> str:
+    r0, r1, f0, f1 = edges(w_ps)
+    t_read = f1 + READ_PS
+    ps = lambda t: f"{t:.4f}p"
+    common = {"P": "p", "PN": "pn", "VDD": "vdd", "VSS": "0"}
+    lines = [
+        f"* {CELL} minimum pulse width probe: w = {w_ps:.4f} ps at vdd/2, corner {c.name}",
+        *corner_header(c),
+        f".include {netlist}",
+        "VDD vdd 0 {vdd}",
+        # PN is P's exact complement, with the same edge times.
+        f"VP p 0 PWL(0 0 {ps(r0)} 0 {ps(r1)} {{vdd}} {ps(f0)} {{vdd}} {ps(f1)} 0)",
+        f"VPN pn 0 PWL(0 {{vdd}} {ps(r0)} {{vdd}} {ps(r1)} 0 {ps(f0)} 0 {ps(f1)} {{vdd}})",
+        "VDA da 0 {vdd}",
+        "VDB db 0 0",
+        # A captures a 1 from s = 0; B captures a 0 from s = vdd.
+        instance("xa", CELL, pins, dict(common, D="da", Q="qa")),
+        instance("xb", CELL, pins, dict(common, D="db", Q="qb")),
+        ".ic v(xa.s)=0 v(xa.qy)={vdd} v(xa.fb)=0 v(qa)=0",
+        ".ic v(xb.s)={vdd} v(xb.qy)=0 v(xb.fb)={vdd} v(qb)={vdd}",
+        # PWL corners are breakpoints; the maximum step bounds the rest.
+        f".tran {TSTEP_PS}p {ps(t_read + 50)} 0 {TMAX_PS}p",
+        f".meas tran qa find v(qa) at={ps(t_read)}",
+        f".meas tran qb find v(qb) at={ps(t_read)}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def classify(qa: float, qb: float, vdd: float) -> Result:
+    """pass: both captured; fail: both decided, one or both missed; else error."""
+    def level(v):
+        return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
+    a, b = level(qa), level(qb)
+    seen = f"Qa = {qa:.4g} V, Qb = {qb:.4g} V"
+    if a is None or b is None:
+        return Result.error(f"undecided: {seen} (between {LOW:g} and {HIGH:g} vdd)")
+    if a == 1 and b == 0:
+        return Result(PASS, f"both captured: {seen}", {"qa": qa, "qb": qb})
+    missed = [n for n, ok in (("A (1)", a == 1), ("B (0)", b == 0)) if not ok]
+    return Result(FAIL, f"{' and '.join(missed)} not captured: {seen}", {"qa": qa, "qb": qb})
+
+
+def probe(w_ps: float, c, folder, netlist, pins) -> Result:
+    try:
+        text = deck(w_ps, c, netlist, pins)
+    except (ValueError, BenchError) as exc:
+        return Result.error(str(exc))
+    r = run(text, folder, ["qa", "qb"])
+    if r.status != PASS:
+        return Result.error(f"{_rel(folder)}: {r.detail}")
+    return classify(r.values["qa"], r.values["qb"], c.vdd)
+
+
+def _rel(path) -> str:
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def setup():
+    """The extracted netlist and its pin order; BenchError if either is unusable."""
+    netlist = extracted_netlist(CELL)
+    pins = wrapper_pins(netlist, schematic(CELL), CELL)
+    # The .ic lines name the internal nets: they must exist in the extraction.
+    missing = [n for n in INTERNAL if n not in read_subckt(netlist, CELL).nets]
+    if missing:
+        raise BenchError(f"{NETLIST_REL} has no net(s) {', '.join(missing)} for the .ic state")
+    return netlist, pins
+
+
+def study_corner(name: str, netlist, pins) -> dict:
+    row = {"corner": name, "errors": []}
+    try:
+        c = corner(name)
+        corner_header(c)
+    except BenchError as exc:
+        row["errors"].append(str(exc))
+        return row
+    row["c"] = c
+    folder = RUNS / name
+    if folder.exists():
+        shutil.rmtree(folder)        # one folder a run: no probe of an older study stays
+    count = 0
+
+    def numbered(w):
+        nonlocal count
+        count += 1
+        r = probe(w, c, folder / str(count), netlist, pins)
+        print(f"{name} #{count}: w = {w:.4f} ps: {r.status}: {r.detail}", flush=True)
+        return r
+
+    s = bisect(numbered, LO_PS, HI_PS, RES_PS, MAX_PROBES)
+    row["search"] = s
+    if s.result.status != PASS:
+        row["errors"].append(f"bisection: {s.result.detail}")
+        return row
+    row["checks"] = []
+    for factor, want in CHECKS:
+        w = factor * s.x
+        r = numbered(w)
+        row["checks"].append((factor, w, want, r))
+        if r.status != want:
+            row["errors"].append(f"second method: {factor:g} w_min = {w:.2f} ps gave {r.status}, "
+                                 f"expected {want}: {r.detail}")
+    return row
+
+
+def _git(*args) -> str:
+    out = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if out.returncode != 0:
+        raise BenchError(f"git {' '.join(args)} failed: {out.stderr.strip()}")
+    return out.stdout
+
+
+def tree_state() -> tuple:
+    """Short HEAD and the uncommitted paths, this report excepted."""
+    head = _git("rev-parse", "--short", "HEAD").strip()
+    status = _git("status", "--porcelain", "--", ".", f":(exclude){REPORT_REL}")
+    return head, [l[3:] for l in status.splitlines() if l.strip()]
+
+
+def _check_cell(row, i) -> str:
+    if len(row.get("checks", [])) <= i:
+        return "not run"
+    _, w, want, r = row["checks"][i]
+    mark = "" if r.status == want else f" (expected {want})"
+    return f"{w:.2f} ps: {r.status}{mark}"
+
+
+def report(rows, head, dirty, when, ok) -> str:
+    corners = [r["c"] for r in rows if "c" in r]
+    L = [
+        "# lark_ppcla: minimum pulse width",
+        "",
+        "Written by `python -m lark_prescaler.study.min_pulse_width`. The least",
+        "width of an ideal P pulse at which lark_ppcla captures both a 1 and a 0:",
+        'the minimum pulse width of "Saving power and area with multi-bit pulsed',
+        'latches", section 4.2, Table 4.5, measured on the extracted netlist.',
+        "",
+        "## 1. What was run",
+        "",
+        f"1. Netlist: `{NETLIST_REL}` (`signoff extract signoff/lark.toml {CELL}`).",
+        f"   Instances are wired by pin name; the pin set is checked against `cells/{CELL}/{CELL}.cdl`.",
+        f"2. Models: `$PDK_ROOT/{KIT}/{MOS_LIB}`; corners from `signoff/lark.limits.toml`:",
+        "",
+        "   | corner | model section | vdd (V) | temp (C) |",
+        "   |---|---|---|---|",
+        *[f"   | {c.name} | mos_{c.process} | {c.vdd:.2f} | {c.temp:g} |" for c in corners],
+        "",
+        "3. Fixture: two instances on one ideal P/PN pair, Q unloaded, ideal D sources.",
+        "   A starts from s = 0 (Q = 0, qy = vdd, fb = 0) with D = vdd; B starts from",
+        "   s = vdd (Q = vdd, qy = 0, fb = vdd) with D = 0 (`.ic` on the internal nets).",
+        f"4. Pulse: one PWL pulse on P, PN its exact complement with the same edge times;",
+        f"   {RAMP_PS:g} ps linear ramps, P starts to rise at {T0_PS:g} ps. The width w is taken",
+        f"   at vdd/2, so the flat top is w - {RAMP_PS:g} ps.",
+        f"5. Criterion: Q of each instance read {READ_PS:g} ps after the pulse ends (end of the",
+        f"   falling ramp). Pass: Qa > {HIGH:g} vdd and Qb < {LOW:g} vdd. Fail: neither Q between",
+        f"   {LOW:g} and {HIGH:g} vdd, and at least one instance did not capture. A Q between",
+        f"   {LOW:g} and {HIGH:g} vdd, an ngspice error or a missing measure is an error, never a figure.",
+        f"6. Search: bracketed bisection over w, {LO_PS:g} ps (must fail) to {HI_PS:g} ps (must pass),",
+        f"   resolution {RES_PS:g} ps, at most {MAX_PROBES} probes a corner. w_min is the least width",
+        "   that passed; the last failing width is less than the resolution below it.",
+        "7. Second method: one transient at 0.95 x w_min must fail and one at",
+        "   1.05 x w_min must pass.",
+        f"8. Simulator: ngspice, `.tran {TSTEP_PS}p <stop> 0 {TMAX_PS}p` (PWL breakpoints and a",
+        f"   {TMAX_PS} ps maximum step), one thread, one run folder a probe.",
+        "",
+        "## 2. Figures",
+        "",
+        "| corner | w_min (ps, width at vdd/2) | probes | 0.95 w_min | 1.05 w_min |",
+        "|---|---|---|---|---|",
+    ]
+    for row in rows:
+        s = row.get("search")
+        wmin = f"{s.x:.2f}" if s is not None and s.x is not None else "error"
+        probes = str(s.probes) if s is not None else "not run"
+        L.append(f"| {row['corner']} | {wmin} | {probes} | {_check_cell(row, 0)} | {_check_cell(row, 1)} |")
+    L += ["", "Q read in the second method:", "",
+          "| corner | w (ps) | Qa (V) | Qb (V) | result |", "|---|---|---|---|---|"]
+    for row in rows:
+        for _, w, _, r in row.get("checks", []):
+            qa = f"{r.values['qa']:.3f}" if r.values else "-"
+            qb = f"{r.values['qb']:.3f}" if r.values else "-"
+            L.append(f"| {row['corner']} | {w:.2f} | {qa} | {qb} | {r.status} |")
+    errors = [f"{row['corner']}: {e}" for row in rows for e in row["errors"]]
+    if errors:
+        L += ["", "Errors (no figure is given where one stands):", ""]
+        L += [f"- {e}" for e in errors]
+    L += [
+        "",
+        "Not run: the window configuration's corners (ss_cold, ff_hot), mismatch",
+        "samples, a loaded Q, and pulses from lark_pgen instead of ideal sources.",
+        "",
+        "## 3. The run",
+        "",
+        f"- Date: {when} UTC",
+        f"- Tree: `{head}`" + (", with uncommitted changes (this report excepted) in:" if dirty
+                              else ", no uncommitted changes (this report excepted)"),
+        *[f"  `{p}`" for p in dirty],
+        f"- Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes",
+        "  first, then the two second-method runs (not committed).",
+        f"- Outcome: {'every corner gave a figure and passed the second method' if ok else 'ERROR (the study exited non-zero)'}.",
+        "",
+    ]
+    return "\n".join(L)
+
+
+def main() -> int:
+    try:
+        netlist, pins = setup()
+        head, dirty = tree_state()
+    except BenchError as exc:
+        print(f"min_pulse_width: error: {exc}", file=sys.stderr)
+        return 1
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    rows = [study_corner(name, netlist, pins) for name in CORNERS]
+    ok = not any(row["errors"] for row in rows)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(report(rows, head, dirty, when, ok))
+    for row in rows:
+        s = row.get("search")
+        fig = f"w_min = {s.x:.2f} ps in {s.probes} probes" if s and s.x is not None else "no figure"
+        print(f"{row['corner']}: {fig}")
+        for e in row["errors"]:
+            print(f"{row['corner']}: error: {e}", file=sys.stderr)
+    print(f"wrote {REPORT_REL}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
