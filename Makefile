@@ -47,8 +47,11 @@ install-views: $(addprefix view-,$(CELLS))
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 
+# The studies of the plan, section 6, that exist so far; each writes its
+# report in reports/studies/.
 studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
+	$(PY) -m lark_prescaler.study.retention_decay
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

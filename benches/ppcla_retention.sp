@@ -1,6 +1,6 @@
 * lark_ppcla: retention.  Two latches store opposite values with a 300 ps
 * pulse; then P = 0 and each D flips to oppose what its latch holds, for
-* 100 us.  hold_min is the worse of the two outputs' distance from the wrong
+* 151 us.  hold_min is the worse of the two outputs' distance from the wrong
 * rail, as a share of vdd, over the whole hold (architecture, section 7).
 *
 * Steps: the PWL breakpoints force fine steps at every edge; the maximum step
@@ -14,8 +14,8 @@ Vda DA 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)
 Vdb DB 0 PWL(0 0 1n 0 1.02n {vdd})
 Xa DA P PN QA VDD VSS lark_ppcla
 Xb DB P PN QB VDD VSS lark_ppcla
-.tran 10p 101.1u 0 2n
-.meas tran qa_min MIN v(QA) FROM=1.1n TO=101.1u
-.meas tran qb_max MAX v(QB) FROM=1.1n TO=101.1u
+.tran 10p 151.1u 0 2n
+.meas tran qa_min MIN v(QA) FROM=1.1n TO=151.1u
+.meas tran qb_max MAX v(QB) FROM=1.1n TO=151.1u
 .meas tran hold_min PARAM='min(qa_min/vdd, 1 - qb_max/vdd)'
 .end

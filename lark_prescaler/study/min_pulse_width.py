@@ -133,13 +133,13 @@ def study_corner(name: str, netlist, pins) -> dict:
     folder = RUNS / name
     if folder.exists():
         shutil.rmtree(folder)        # one folder a run: no probe of an older study stays
-    count = 0
+    row["probes"] = {}                # w -> Result, for the report's Q table
 
     def numbered(w):
-        nonlocal count
-        count += 1
-        r = probe(w, c, folder / str(count), netlist, pins)
-        print(f"{name} #{count}: w = {w:.4f} ps: {r.status}: {r.detail}", flush=True)
+        n = len(row["probes"]) + 1
+        r = probe(w, c, folder / str(n), netlist, pins)
+        row["probes"][w] = r
+        print(f"{name} #{n}: w = {w:.4f} ps: {r.status}: {r.detail}", flush=True)
         return r
 
     s = bisect(numbered, LO_PS, HI_PS, RES_PS, MAX_PROBES)
@@ -159,6 +159,8 @@ def study_corner(name: str, netlist, pins) -> dict:
 
 
 def _git(*args) -> str:
+    if shutil.which("git") is None:
+        raise BenchError("git is not on the PATH: the report could not name its tree")
     out = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if out.returncode != 0:
         raise BenchError(f"git {' '.join(args)} failed: {out.stderr.strip()}")
@@ -180,7 +182,17 @@ def _check_cell(row, i) -> str:
     return f"{w:.2f} ps: {r.status}{mark}"
 
 
-def report(rows, head, dirty, when, ok) -> str:
+def ngspice_version() -> str:
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    found = [t for t in out.stdout.split() if t.startswith("ngspice-")]
+    if out.returncode != 0 or not found:
+        raise BenchError("`ngspice -v` did not name a version")
+    return found[0]
+
+
+def report(rows, head, dirty, when, ok, version) -> str:
     corners = [r["c"] for r in rows if "c" in r]
     L = [
         "# lark_ppcla: minimum pulse width",
@@ -215,7 +227,7 @@ def report(rows, head, dirty, when, ok) -> str:
         "   that passed; the last failing width is less than the resolution below it.",
         "7. Second method: one transient at 0.95 x w_min must fail and one at",
         "   1.05 x w_min must pass.",
-        f"8. Simulator: ngspice, `.tran {TSTEP_PS}p <stop> 0 {TMAX_PS}p` (PWL breakpoints and a",
+        f"8. Simulator: {version}, `.tran {TSTEP_PS}p <stop> 0 {TMAX_PS}p` (PWL breakpoints and a",
         f"   {TMAX_PS} ps maximum step), one thread, one run folder a probe.",
         "",
         "## 2. Figures",
@@ -228,13 +240,16 @@ def report(rows, head, dirty, when, ok) -> str:
         wmin = f"{s.x:.2f}" if s is not None and s.x is not None else "error"
         probes = str(s.probes) if s is not None else "not run"
         L.append(f"| {row['corner']} | {wmin} | {probes} | {_check_cell(row, 0)} | {_check_cell(row, 1)} |")
-    L += ["", "Q read in the second method:", "",
-          "| corner | w (ps) | Qa (V) | Qb (V) | result |", "|---|---|---|---|---|"]
+    L += ["", f"Q read {READ_PS:g} ps after the pulse, at w_min and in the second method:", "",
+          "| corner | run | w (ps) | Qa (V) | Qb (V) | result |", "|---|---|---|---|---|---|"]
     for row in rows:
-        for _, w, _, r in row.get("checks", []):
+        s = row.get("search")
+        runs = [("w_min", s.x, row["probes"][s.x])] if s is not None and s.x is not None else []
+        runs += [(f"{f:g} w_min", w, r) for f, w, _, r in row.get("checks", [])]
+        for label, w, r in runs:
             qa = f"{r.values['qa']:.3f}" if r.values else "-"
             qb = f"{r.values['qb']:.3f}" if r.values else "-"
-            L.append(f"| {row['corner']} | {w:.2f} | {qa} | {qb} | {r.status} |")
+            L.append(f"| {row['corner']} | {label} | {w:.2f} | {qa} | {qb} | {r.status} |")
     errors = [f"{row['corner']}: {e}" for row in rows for e in row["errors"]]
     if errors:
         L += ["", "Errors (no figure is given where one stands):", ""]
@@ -262,6 +277,7 @@ def main() -> int:
     try:
         netlist, pins = setup()
         head, dirty = tree_state()
+        version = ngspice_version()
     except BenchError as exc:
         print(f"min_pulse_width: error: {exc}", file=sys.stderr)
         return 1
@@ -269,7 +285,7 @@ def main() -> int:
     rows = [study_corner(name, netlist, pins) for name in CORNERS]
     ok = not any(row["errors"] for row in rows)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(report(rows, head, dirty, when, ok))
+    REPORT.write_text(report(rows, head, dirty, when, ok, version))
     for row in rows:
         s = row.get("search")
         fig = f"w_min = {s.x:.2f} ps in {s.probes} probes" if s and s.x is not None else "no figure"

@@ -1,0 +1,129 @@
+"""How long lark_ppcla's storage node holds without its feedback pass gate.
+
+Run as `python -m lark_prescaler.study.retention_decay`.  The planted fault
+tests/faults/ppcla_feedback_removed.patch is applied to a copy of the tree in
+build/studies/retention_decay/copy; the copy's lark_ppcla is built and
+extracted by `signoff extract`, and benches/ppcla_decay.sp runs on it at ss
+(the slowest corner of the cells configuration; leakage at 125 C is what
+empties a floating node).  The report gives the decay time, the time from D
+turning against the stored value until an output crosses vdd/2, and its ratio
+to the retention row's hold (the plan asks for ten times at least).
+"""
+import datetime
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from ..benches.spice import (PASS, BenchError, corner, corner_header, run)
+from .min_pulse_width import ngspice_version, tree_state
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "lark_ppcla"
+PATCH = "tests/faults/ppcla_feedback_removed.patch"
+DECK = "benches/ppcla_decay.sp"
+WORK = ROOT / "build" / "studies" / "retention_decay"
+REPORT_REL = "reports/studies/retention_decay.md"
+RETENTION = "benches/ppcla_retention.sp"
+D_TURNS_NS = 1.02           # both decks turn D against the stored value here
+RATIO_MIN = 10.0            # the plan: the hold is at least ten decay times
+CORNER = "ss"
+
+
+def _sh(cmd, cwd):
+    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"`{' '.join(cmd)}` failed in {cwd.name}: {(r.stderr or r.stdout).strip()[-400:]}")
+
+
+def make_copy() -> Path:
+    """A copy of the tracked tree with the fault applied and lark_ppcla rebuilt."""
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff is not on the PATH: the copy cannot be extracted")
+    copy = WORK / "copy"
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    copy.mkdir(parents=True)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    for f in files:
+        (copy / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / f, copy / f)
+    _sh(["patch", "-p1", "-s", "-i", str(ROOT / PATCH)], copy)
+    _sh([sys.executable, "-m", "lark_prescaler.build", CELL], copy)
+    _sh(["make", "--no-print-directory", f"view-{CELL}", f"PY={sys.executable}"], copy)
+    _sh(["signoff", "extract", "signoff/lark.toml", CELL], copy)
+    return copy
+
+
+def hold_ns() -> float:
+    """The retention row's hold: its deck's stop time less the time D turns."""
+    for line in (ROOT / RETENTION).read_text().splitlines():
+        f = line.split()
+        if f and f[0].lower() == ".tran" and len(f) >= 3 and f[2].lower().endswith("u"):
+            return float(f[2][:-1]) * 1000.0 - D_TURNS_NS
+    raise BenchError(f"{RETENTION} has no .tran line with a stop time in us")
+
+
+def main() -> int:
+    try:
+        HOLD_NS = hold_ns()
+        copy = make_copy()
+        c = corner(CORNER)
+        netlist = copy / "build" / "extracted" / f"{CELL}.spice"
+        body = (ROOT / DECK).read_text().splitlines()
+        deck = [body[0], *corner_header(c), f".include {netlist}", *body[1:]]
+        r = run("\n".join(deck) + "\n", WORK / "run", ["ta_flip", "tb_flip", "decay_ns"])
+        head, dirty = tree_state()
+        version = ngspice_version()
+    except BenchError as exc:
+        print(f"retention_decay: {exc}", file=sys.stderr)
+        return 1
+    if r.status != PASS:
+        print(f"retention_decay: {r.detail}", file=sys.stderr)
+        return 1
+    decay = r.values["decay_ns"]
+    ratio = HOLD_NS / decay
+    when = datetime.date.today().isoformat()
+    state = "a clean tree" if not dirty else f"uncommitted changes in {', '.join(dirty)}"
+    text = f"""# lark_ppcla: decay of the storage node without feedback
+
+Written by `python -m lark_prescaler.study.retention_decay`, {when}, on commit
+{head} ({state}), {version}.
+
+## 1. What was run
+
+1. A copy of the tracked tree with the planted fault "the latch feedback pass
+   gate removed" ({PATCH}) applied; its lark_ppcla rebuilt and extracted by
+   `signoff extract` in the copy.
+2. Deck: {DECK}, the drive of the retention row: a 300 ps pulse stores 1 in
+   one latch and 0 in the other; P then stays 0 and each D turns against the
+   stored value at 1.02 ns. Maximum step 2 ns in the hold.
+3. Corner: {c.name} (mos_{c.process}, {c.vdd:.2f} V, {c.temp:g} C), the
+   leakiest corner of the cells configuration.
+
+## 2. Figures
+
+| figure | value | unit |
+|---|---|---|
+| output that holds 1 crosses vdd/2 | {(r.values['ta_flip'] * 1e9):.1f} | ns |
+| output that holds 0 crosses vdd/2 | {(r.values['tb_flip'] * 1e9):.1f} | ns |
+| decay time (the sooner, from D turning) | {decay:.1f} | ns |
+| retention row's hold / decay time | {ratio:.0f} | - |
+
+The retention row holds for {HOLD_NS / 1000:.0f} us ({RETENTION}), {ratio:.0f} times this decay
+time; the plan asks for at least {RATIO_MIN:.0f}.
+
+Not run: other corners (the window corners ff_hot and ss_cold come with the
+window configuration), mismatch samples.
+"""
+    (ROOT / REPORT_REL).write_text(text)
+    print(text)
+    if ratio < RATIO_MIN:
+        print(f"retention_decay: hold is only {ratio:.1f} decay times", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,271 @@
+"""Bench framework: bisection, ngspice output, pin wrapper, corners; one real probe."""
+import re
+
+import pytest
+
+from lark_prescaler.benches import spice
+from lark_prescaler.benches.bisect import bisect
+from lark_prescaler.benches.spice import ERROR, FAIL, PASS, BenchError, Result
+from lark_prescaler.study import min_pulse_width as mpw
+
+ROOT = spice.ROOT
+
+
+# --- bisection ---------------------------------------------------------------
+
+def _step(threshold, log=None):
+    """A monotone probe: pass at and above threshold."""
+    def probe(x):
+        if log is not None:
+            log.append(x)
+        return Result(PASS if x >= threshold else FAIL)
+    return probe
+
+
+def test_threshold_just_inside_the_low_end_is_found():
+    s = bisect(_step(20.001), 20, 300, 0.5, 40)
+    assert s.result.status == PASS
+    assert 20.001 <= s.x < 20.001 + 0.5
+
+
+def test_threshold_at_or_just_outside_the_low_end_is_an_error():
+    for t in (20.0, 19.999):
+        s = bisect(_step(t), 20, 300, 0.5, 40)
+        assert s.result.status == ERROR and "low end" in s.result.detail
+        assert s.x is None
+
+
+def test_threshold_at_the_high_end_is_found():
+    s = bisect(_step(300.0), 20, 300, 0.5, 40)
+    assert s.result.status == PASS and s.x == 300.0
+
+
+def test_threshold_just_outside_the_high_end_is_an_error():
+    s = bisect(_step(300.001), 20, 300, 0.5, 40)
+    assert s.result.status == ERROR and "high end" in s.result.detail
+    assert s.x is None
+
+
+@pytest.mark.parametrize("res", [0.5, 0.1])
+def test_resolution(res):
+    s = bisect(_step(52.3), 20, 300, res, 40)
+    fails = [x for x, st in s.trace if st == FAIL]
+    assert s.x - max(fails) <= res          # bracket closed to the resolution
+    assert 52.3 <= s.x < 52.3 + res
+
+
+def test_both_ends_wrong_is_an_error():
+    # Pass at lo, fail at hi: a probe read the wrong way round.
+    s = bisect(lambda x: Result(PASS if x < 100 else FAIL), 20, 300, 0.5, 40)
+    assert s.result.status == ERROR and s.x is None
+
+
+def test_error_mid_search_stops_it():
+    log = []
+
+    def probe(x):
+        log.append(x)
+        if 20 < x < 300:
+            return Result.error("ngspice: timestep too small")
+        return _step(50)(x)
+    s = bisect(probe, 20, 300, 0.5, 40)
+    assert s.result.status == ERROR and "timestep" in s.result.detail
+    assert s.x is None and len(log) == 3
+
+
+def test_probe_count_limit():
+    need = bisect(_step(52.3), 20, 300, 0.5, 40).probes     # 2 ends + 10 halvings
+    assert need == 12
+    assert bisect(_step(52.3), 20, 300, 0.5, need).result.status == PASS
+    s = bisect(_step(52.3), 20, 300, 0.5, need - 1)
+    assert s.result.status == ERROR and "probes used" in s.result.detail
+    assert s.probes == need - 1
+
+
+def test_an_error_result_is_never_a_figure():
+    with pytest.raises(ValueError):
+        Result(ERROR, "why", {"qa": 1.2})
+    with pytest.raises(ValueError):
+        Result(ERROR)
+
+
+# --- ngspice output ----------------------------------------------------------
+
+GOOD = """
+No. of Data Rows : 621
+  Measurements for Transient Analysis
+
+qa                  =  1.200000e+00
+qb                  =  5.557081e-08
+
+Total analysis time (seconds) = 0.1548
+"""
+
+
+def test_clean_output_passes():
+    r = spice.parse_output(GOOD, 0, ["qa", "qb"])
+    assert r.status == PASS and r.values == {"qa": 1.2, "qb": 5.557081e-08}
+
+
+def test_error_line_is_an_error():
+    text = "Error: Could not find include file build/extracted/x.spice\n" + GOOD
+    r = spice.parse_output(text, 0, ["qa", "qb"])
+    assert r.status == ERROR and "include file" in r.detail
+
+
+def test_failed_measure_is_an_error():
+    text = GOOD + " .meas tran qc find v(qa) at=5n failed!\n"
+    r = spice.parse_output(text, 0, ["qa", "qb"])
+    assert r.status == ERROR and "failed!" in r.detail
+
+
+def test_missing_measure_is_an_error():
+    r = spice.parse_output(GOOD, 0, ["qa", "qb", "qc"])
+    assert r.status == ERROR and "qc" in r.detail
+
+
+def test_non_zero_exit_is_an_error():
+    r = spice.parse_output(GOOD, 1, ["qa", "qb"])
+    assert r.status == ERROR and "exit status 1" in r.detail
+
+
+def test_ic_on_a_missing_node_is_an_error():
+    text = "Warning : IC on non-existent node - xa.zz, ignored\n" + GOOD
+    assert spice.parse_output(text, 0, ["qa"]).status == ERROR
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    r = spice.run("* t\n.end\n", tmp_path / "run", ["qa"])
+    assert r.status == ERROR and "ngspice" in r.detail
+
+
+# --- pin wrapper -------------------------------------------------------------
+
+CDL = ".SUBCKT lark_ppcla D P PN Q VDD VSS\nMNT s P D VSS sg13_lv_nmos w=0.5u l=0.13u\n.ENDS\n"
+NETS = {"D": "da", "P": "p", "PN": "pn", "Q": "qa", "VDD": "vdd", "VSS": "0"}
+
+
+def _files(tmp_path, netlist):
+    (tmp_path / "n.spice").write_text(netlist)
+    (tmp_path / "c.cdl").write_text(CDL)
+    return tmp_path / "n.spice", tmp_path / "c.cdl"
+
+
+def test_pins_unlike_the_schematic_are_an_error(tmp_path):
+    n, c = _files(tmp_path, ".subckt lark_ppcla D P PN QN VDD VSS\nX0 a b c d m\n.ends\n")
+    with pytest.raises(BenchError, match="differ from the schematic"):
+        spice.wrapper_pins(n, c, "lark_ppcla")
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                              # empty
+    ".subckt lark_ppcla D P PN Q VDD VSS\nX0 qy s VSS VSS sg13_lv_nmos w=0.5u\n",  # no .ends
+    "X0 qy s VSS VSS sg13_lv_nmos w=0.5u\n.ends\n",                  # no .subckt
+])
+def test_truncated_netlist_is_an_error(tmp_path, text):
+    n, c = _files(tmp_path, text)
+    with pytest.raises(BenchError, match="truncated"):
+        spice.wrapper_pins(n, c, "lark_ppcla")
+
+
+def test_missing_netlist_says_make_extract(tmp_path):
+    with pytest.raises(BenchError, match="make extract"):
+        spice.extracted_netlist("lark_ppcla", tmp_path)
+
+
+def test_permuted_pin_order_maps_by_name(tmp_path):
+    n, c = _files(tmp_path, ".subckt lark_ppcla VSS Q\n+ PN D VDD P\nX0 qy s VSS VSS sg13_lv_nmos\n.ends lark_ppcla\n")
+    pins = spice.wrapper_pins(n, c, "lark_ppcla")
+    assert pins == ("VSS", "Q", "PN", "D", "VDD", "P")
+    assert spice.instance("xa", "lark_ppcla", pins, NETS) == "xa 0 qa pn da vdd p lark_ppcla"
+
+
+def test_instance_with_a_pin_left_open_is_an_error():
+    pins = ("D", "P", "PN", "Q", "VDD", "VSS")
+    with pytest.raises(BenchError, match="not connected"):
+        spice.instance("xa", "lark_ppcla", pins, {k: v for k, v in NETS.items() if k != "PN"})
+
+
+# --- corners -----------------------------------------------------------------
+
+def test_committed_corners_give_the_header():
+    c = spice.corner("ss")
+    assert (c.process, c.vdd, c.temp) == ("ss", 1.08, 125.0)
+    lines = spice.corner_header(c)
+    assert lines[0].endswith("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss")
+    assert lines[1:] == [".temp 125", ".param vdd=1.08"]
+
+
+def test_unknown_corner_is_an_error():
+    with pytest.raises(BenchError, match="not in limits file"):
+        spice.corner("nokit_ff")
+
+
+def test_garbled_limits_file_is_an_error(tmp_path):
+    p = tmp_path / "limits.toml"
+    p.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(BenchError, match="not valid TOML"):
+        spice.corner("tt", p)
+
+
+def test_missing_limits_file_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        spice.corner("tt", tmp_path / "nope.toml")
+
+
+def test_corner_without_vdd_is_an_error(tmp_path):
+    p = tmp_path / "limits.toml"
+    p.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(BenchError, match="vdd"):
+        spice.corner("tt", p)
+
+
+def test_process_without_a_model_section_is_an_error():
+    with pytest.raises(BenchError, match="no section mos_nokit"):
+        spice.corner_header(spice.Corner("x", "nokit", 1.2, 25))
+
+
+# --- the probe's criterion -----------------------------------------------------
+
+@pytest.mark.parametrize("qa, qb, want", [
+    (1.081, 0.119, PASS),       # just past 0.9 vdd and 0.1 vdd at 1.2 V
+    (1.079, 0.0, ERROR),        # Qa just short of 0.9 vdd: undecided
+    (1.2, 0.121, ERROR),        # Qb just above 0.1 vdd: undecided
+    (0.0, 0.0, FAIL),           # A missed
+    (1.2, 1.2, FAIL),           # B missed
+    (0.0, 1.2, FAIL),           # both missed
+])
+def test_criterion_limits(qa, qb, want):
+    assert mpw.classify(qa, qb, 1.2).status == want
+
+
+def test_pulse_narrower_than_its_ramps_is_refused():
+    assert mpw.edges(20.0) == (100.0, 120.0, 120.0, 140.0)
+    with pytest.raises(ValueError):
+        mpw.edges(19.99)
+
+
+# --- one real probe at tt ------------------------------------------------------
+
+def _tt_figure() -> float:
+    report = ROOT / mpw.REPORT_REL
+    if not report.is_file():
+        pytest.fail(f"{mpw.REPORT_REL} is missing: run python -m lark_prescaler.study.min_pulse_width")
+    m = re.search(r"^\| tt \| ([0-9.]+) \|", report.read_text(), re.M)
+    if not m:
+        pytest.fail(f"{mpw.REPORT_REL} gives no tt figure")
+    return float(m.group(1))
+
+
+def test_probe_around_the_tt_figure(tmp_path):
+    w_min = _tt_figure()
+    try:
+        netlist, pins = mpw.setup()
+    except BenchError as exc:
+        pytest.fail(str(exc))
+    c = spice.corner("tt")
+    below = mpw.probe(0.95 * w_min, c, tmp_path / "below", netlist, pins)
+    above = mpw.probe(1.05 * w_min, c, tmp_path / "above", netlist, pins)
+    assert below.status == FAIL, below.detail
+    assert above.status == PASS, above.detail

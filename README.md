@@ -15,7 +15,7 @@ Two commands set up a fresh machine and prove the set-up:
     make setup    # Debian packages the project adds (patch), and .venv from the
                   # image's Python 3.12 with pinned pdkmaster, c4m-flexcell,
                   # c4m-pdk-ihpsg13g2, klayout, klayout-pex, scipy, numpy, pytest
-    make test     # template, sizing-file and planted-fault tests (pytest)
+    make test     # template, sizing-file, view, bench and planted-fault tests (pytest)
 
 The main job:
 
@@ -41,6 +41,8 @@ with its reason; no release is cut while that list holds a row.
 | cell | function | ports | state |
 |---|---|---|---|
 | lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment pass; Liberty not yet |
+| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass |
+| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, retention row pass; Liberty not yet |
 
 Every other cell of the plan is a `brief:cell:` row in `signoff/pending`.
 
@@ -49,6 +51,16 @@ Figures (signoff run of `make` on this tree, `lvs` figure):
 | cell | area (um2) | kit reference |
 |---|---|---|
 | lark_tspc_div2 | 36.288 (4.80 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 (13.92 x 3.78 um, kit LEF) |
+| lark_pgen | 29.030 (3.84 x 7.56 um) | |
+| lark_ppcla | 36.288 (4.80 x 7.56 um) | |
+
+Pulse and latch figures (signoff rows; own studies in `reports/studies/`):
+
+| figure | tt | ss | source |
+|---|---|---|---|
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_* |
+| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, min_pulse_width.md |
+| lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, retention_decay.md |
 
 ## What is drawn with klayout.db
 
@@ -60,7 +72,7 @@ No primitive has failed the kit's deck in the template so far, so
 
 | cell | parts drawn with klayout.db | reason |
 |---|---|---|
-| lark_tspc_div2 | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
+| lark_tspc_div2, lark_pgen, lark_ppcla | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
 
 ## Layout of the repository
 
@@ -73,6 +85,9 @@ No primitive has failed the kit's deck in the template so far, so
 | `lark_prescaler/sizingfile.py` | reads and checks `cells/CELL/sizing.toml` |
 | `lark_prescaler/cdl.py`, `lef.py`, `verilog.py` | CDL from circuit and sizing; LEF from the GDS; Verilog from the function |
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
+| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection |
+| `lark_prescaler/study/` | studies: minimum pulse width, retention decay (`make studies`) |
+| `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml and the committed CDL, LEF and Verilog |
 | `lef/lark_site.lef` | SITE lark_dsite, 0.48 x 7.56 um |
 | `signoff/` | lark.toml, lark.limits.toml, pending |

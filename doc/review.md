@@ -15,7 +15,7 @@ The cases of the second review of the plan (issue 7) are in "Second review of th
 
 | id | finding | what covers it | state |
 |---|---|---|---|
-| R1 | lark_pgen's pulse row was bounded by w_min and w_race of cells drawn later, so the first central cell could not pass; the dividers' generators had their own sizing, so the row judged a generator no divider uses. | Step 2: lark_pgen's pulse-width row with the specification's absolute limits at a stated load (lark_ppcla P/PN fixture), tt and ss. Step 7: the dividers' generators built from cells/lark_pgen/sizing.toml; margins as rows of the dividers. | not built yet |
+| R1 | lark_pgen's pulse row was bounded by w_min and w_race of cells drawn later, so the first central cell could not pass; the dividers' generators had their own sizing, so the row judged a generator no divider uses. | Rows pgen_pulse_min_tt and pgen_pulse_min_ss in signoff/lark.limits.toml: absolute bounds (1.25 x lark_ppcla's w_min, written in with the study that measured it) at a stated load, one lark_ppcla P/PN pair (benches/pgen_pulse.sp); pgen_pulse_max is a stretch row until w_race exists. cells/lark_pgen/sizing.toml has the `drive` parameter for the dividers' generators (step 7). | rows written and run by signoff; dividers not built yet |
 | R2 | Metal2/Metal3 tracks ending on a slice's top or bottom edge touch the next slice when slices stack (a short in `routed`); "everything else OBS" turned signal pins into obstructions. | tests/test_template.py: every non-rail wire, pins included, at least 0.105 um inside the top and bottom edges, and a wire 0.104 um from the top edge refused. signoff's `lef` check in signoff/lark.toml: each pin on its own net's metal, all other metal under PIN or OBS. The chain's boundary bridges come with step 8, the `routed` check with step 5. | test written (bridges and `routed`: not built yet) |
 | R3 | Chain order ckbuf, stages, retime, endtap gave retime a stage clock instead of the input clock, left modctl without a clock, and put the modulus chain and MC on one track. | Step 8: `lark_prescaler.chain` with lark_retime beside lark_ckbuf, modctl below its divider with the stage clock on Metal3 track 2, MC on Metal2 inside the pair, and one per-boundary track table that also writes the chain's CDL. | not built yet |
 | R4 | The sizing objective min(f_tt, f_ss/k) accepted a move that lowers tt; 20 iterations do not fill the first simplex for 11 widths; L and stack depth lived in cells without a toggle rate; klayout-pex ranking can differ from `signoff extract`. | Step 6: ratio objective with no corner allowed to fall; at most 4 grouped factors; L and depth searched on the pulsed-latch dividers; start and final re-measured on `signoff extract` netlists. | not built yet |
@@ -23,11 +23,11 @@ The cases of the second review of the plan (issue 7) are in "Second review of th
 | R6 | The pulse window: the loop can narrow the pulse to zero margin at tt; no cross corners; the 2/3 divider's latch-to-latch race unmeasured; fixed width limits can't follow corners; a flat divider can't sweep its own pulse. | Step 7: cores lark_pl_div2_core and lark_pl_div23_core with P/PN pins for w_min and w_race; margin rows in signoff/lark_window.toml at tt, ss_cold, ss, ff_hot and 30 mismatch samples at tt; latch 2's D from latch 1's Q stage. Step 6: margins as bounds of the sizing loop. | not built yet |
 | R7 | Dividers without reset start from whatever ngspice finds; a literal sequence compare fails a good divider in the other phase; an unused state of a 2/3 divider may lock up unseen. | `start` (power-up nets) for lark_tspc_div2 in signoff/lark.toml. Step 3: phase-free compare in the f_max bench; power-up bench from every state with MC = 0, 1 and toggling. Each later cell without reset sets its own `start` when drawn. | partly: `start` entry written for lark_tspc_div2; power-up bench not built yet |
 | R8 | modctl had no clock, so MC reaches stage 1 after the ripple of every later stage and can land in the MC setup window: wrong ratio. | Step 8: modctl clocked by its stage clock; the k = 2 chain's bench counts N for every P code at f_max at every window corner. Step 4: MC setup and hold against CK in Liberty. | not built yet |
-| R9 | A crashed probe read as "fails here", a vacuous compare read as 20 GHz, klayout-pex pin order differs from the CDL's, and parallel iterations shared one signoff folder. | Step 3: probes return pass, fail or error; an error or a result at a bracket end is never a figure; a test for each. Step 4: characteriser instantiates pins by name through a wrapper. Step 6: one configuration name per worker (iter-CELL-WORKER). | not built yet |
-| R10 | f_min was taken at ss 125 C while leakage is worst at ff 1.32 V 150 C; divide-by-3 holds a node for two thirds of a period; a chain's tail stages run slowest; the retention bench must outlast the node's decay. | f_min bench at ff_hot, per mode, 1:2 duty in divide-by-3, in the window configuration (step 7; section 11 names no step for the f_min bench itself). Step 8: chain generator checks each TSPC stage against f_min. Step 2: retention hold = measured decay at ss times a stated factor. | not built yet |
+| R9 | A crashed probe read as "fails here", a vacuous compare read as 20 GHz, klayout-pex pin order differs from the CDL's, and parallel iterations shared one signoff folder. | lark_prescaler.benches: every probe returns pass, fail or error, and an error carries no value; bisection refuses a result at either end of its bracket; the wrapper instantiates by pin name and refuses pins unlike the CDL's; one run folder a probe. tests/test_benches.py has a test for each. Step 6: one configuration name per worker. | test written (sizing loop not built yet) |
+| R10 | f_min was taken at ss 125 C while leakage is worst at ff 1.32 V 150 C; divide-by-3 holds a node for two thirds of a period; a chain's tail stages run slowest; the retention bench must outlast the node's decay. | Retention: row ppcla_retention holds 151 us, 13 times the 11.3 us decay measured at ss on a copy without the feedback pass gate (`python -m lark_prescaler.study.retention_decay`, reports/studies/retention_decay.md). f_min bench at ff_hot (step 7) and the chain's f_min check (step 8) not built yet. | retention: run; f_min: not built yet |
 | R11 | The chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs, 28 CPU-hours. | Step 8: the signed-off chain is k = 2 in the window configuration with an every-code bench; longer chains only under `make demo`. | not built yet |
 | R12 | Counted CI came to about 7,600 ngspice runs, 90 to 215 minutes on 2 cores, two thirds of them constraint bisections. | Step 4: characteriser with bracketed searches, one table per ngspice process, edge-only runs from .ic, `set num_threads=1`. The CI budget's dry-count test (plan, section 10). | not built yet |
-| R13 | A fixed 1 ps step over the microseconds that f_min and retention need: about 44 hours for one run. | Benches of steps 2, 3 and 7: PWL breakpoints and a maximum step per phase; f_min from one stretched-phase transient, confirmed by 80-cycle runs at 0.9x and 1.1x. | not built yet |
+| R13 | A fixed 1 ps step over the microseconds that f_min and retention need: about 44 hours for one run. | benches/ppcla_retention.sp and benches/ppcla_decay.sp: PWL breakpoints and a 2 ns maximum step over the hold (one run: about 12 s). The minimum-pulse-width probes use a 2 ps maximum step over 1.4 ns. f_min (step 7) not built yet. | retention and studies: run; f_min: not built yet |
 | R14 | Nelder-Mead over ungrouped widths and four stack depths: about 880 evaluations, 15 to 29 hours for `make sizing`. | Step 6: maxfev budget, grouped factors, depths screened to two, bisection bracketed around the previous f_max, one cell at a time, resume from reports/sizing/CELL.csv. | not built yet |
 | R15 | A fault that patches a sizing file rebuilt every downstream view in the copy (Liberty at two corners, the block): about 80 CPU-minutes more. | Each [[fault]] `build` is `make cell-CELL`, which remakes one cell's layout and views. tests/test_faults.py (test_build_remakes_only_its_cell) runs `make -n` on every fault's build and fails where a command names another cell. | test written |
 | R16 | Planted TSPC cut inside a series stack, not a gate wire: a floating gate can crash the simulation, and a crash is no catch. | tests/faults/tspc_inner_cut.patch (a diffusion link cut inside a series stack of lark_tspc_div2), its [[fault]] entry in signoff/lark.toml, and tests/test_faults.py. | test written |
