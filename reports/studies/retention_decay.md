@@ -1,7 +1,7 @@
 # lark_ppcla: decay of the storage node without feedback
 
 Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-19, on commit
-4973ac4 (uncommitted changes in benches/ppcla_retention.sp, lark_prescaler/study/min_pulse_width.py, pyproject.toml, signoff/lark.limits.toml, benches/ppcla_decay.sp, lark_prescaler/study/retention_decay.py, reports/, tests/test_benches.py), ngspice-45.
+fa4c615 (a clean tree), ngspice-45.
 
 ## 1. What was run
 
