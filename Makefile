@@ -43,9 +43,13 @@ $(addprefix view-,$(CELLS)): view-%: cell-%
 # views to cells/ and commit them ([[rebuilt]] in signoff/lark.toml checks).
 install-views: $(addprefix view-,$(CELLS))
 
-# The netlists that signoff's checks simulate, for the own studies and benches.
+# The netlists that signoff's checks simulate, for the own studies and benches;
+# and the kit cells that the benches use: the reference divider's flip-flop
+# and the input driver.
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
 extract: views
 	signoff extract $(SIGNOFF_CONF)
+	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
 
 # The studies of the plan, section 6, that exist so far; each writes its
 # report in reports/studies/.

@@ -8,13 +8,15 @@ counts are those of the tree as it stands (one cell, one planted fault).
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 41 | 36 | 300 |
-| `make` views | cell generator (PDKMaster, router, GDS, CDL, LEF, Verilog) | 1 cell | 3 | 3 | 60 |
-| `make` signoff run | drc 1 cell; abutment 1 array; lvs + pex 1 cell; lef 3 items; original 1; rebuilt 3 views; faults 1 (patch, build, lvs in a copy) | 1 run | 15 | 24 | 600 |
-| `make test` | pytest: template, sizing, views, faults (3 generator builds in temporary copies, 1 Icarus run) | 35 tests | 11 | 11 | 120 |
-| total |  |  | 70 | 74 | 1080 |
+| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 45 | 36 | 300 |
+| `make` views and extract | 3 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 3 cells and 2 kit cells | 3 cells | 5 | 5 | 60 |
+| `make` signoff run | drc 3 cells; abutment 1 array; lvs + pex 3 cells; lef 9 items; original 3; rebuilt 9 views; logic 2 items; spec: 2 ngspice runs of benches/pgen_pulse.sp (tt, ss) and 2 of benches/ppcla_retention.sp (151 us each); faults 3 (a patched copy each; 1 lvs, 2 spec rows) | 1 run, 4 + about 3 ngspice runs | 63 | not timed | 900 |
+| `make test` | pytest: template, sizing, views, benches, faults (5 generator builds in temporary copies, 1 Icarus run, 2 ngspice probes of lark_ppcla) | 80 tests | 25 | not timed | 180 |
+| total |  |  | 138 | not timed | 1440 |
 
-No ngspice run is in CI yet: the benches (f_max, E_cyc, function, power-up,
-pulse width, retention) and the characteriser add theirs in steps 2 to 4 of
-the plan, each counted here when it lands, at 8 and at 2 cores.  The dry-count
-test of the plan, section 10, comes with the first bench.
+The 8-core times are `.ci/run`'s step times on a fresh clone of main with an
+empty HOME (2026-12-19, after lark_pgen and lark_ppcla landed).  The first
+run, with lark_tspc_div2 alone, took 70 s on 8 cores and 74 s pinned to 2
+cores; the 2-core column is retimed when the benches of step 3 land, the step
+that adds most ngspice runs.  The dry-count test of the plan, section 10,
+comes with those benches.
