@@ -6,7 +6,7 @@
 PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := lark_tspc_div2 lark_pgen lark_ppcla
+CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 
 .PHONY: all setup apt cells views install-views extract signoff studies test clean \

@@ -38,21 +38,58 @@ class Routed:
     vias: list = field(default_factory=list)     # (via name, x, y, net)
 
 
+BUCKET = 1.0                # um: side of the spatial index's squares
+
+
+class _Index:
+    """Shapes by layer and by BUCKET-sized square, so a spacing test looks at
+    the few shapes nearby instead of every shape of the slice."""
+
+    def __init__(self, shapes):
+        self.shapes = []
+        self.cells = {}
+        for s in shapes:
+            self.add(s)
+
+    def _keys(self, layer, r):
+        for i in range(int(r.x1 // BUCKET) - 1, int(r.x2 // BUCKET) + 2):
+            for j in range(int(r.y1 // BUCKET) - 1, int(r.y2 // BUCKET) + 2):
+                yield (layer, i, j)
+
+    def add(self, s):
+        self.shapes.append(s)
+        for k in self._keys(s.layer, s.rect):
+            self.cells.setdefault(k, []).append(s)
+
+    def near(self, layer, r):
+        seen = set()
+        for k in self._keys(layer, r):
+            for s in self.cells.get(k, ()):
+                if id(s) not in seen:
+                    seen.add(id(s))
+                    yield s
+
+
 class Router:
     def __init__(self, xs, ys, shapes):
         self.xs, self.ys = list(xs), list(ys)
-        self.shapes = list(shapes)
+        self.index = _Index(shapes)
+
+    @property
+    def shapes(self):
+        return self.index.shapes
 
     # -- geometry tests -------------------------------------------------
     def _free(self, layer, rect, net):
-        for s in self.shapes:
-            if s.layer == layer and s.net != net and rect.grown(SPACE[layer]).overlaps(s.rect):
+        grown = rect.grown(SPACE[layer])
+        for s in self.index.near(layer, grown):
+            if s.net != net and grown.overlaps(s.rect):
                 return False
         return True
 
     def _owns(self, layer, x, y, net):
-        return any(s.layer == layer and s.net == net and s.rect.contains(x, y)
-                   for s in self.shapes)
+        return any(s.net == net and s.rect.contains(x, y)
+                   for s in self.index.near(layer, Rect(x, y, x, y)))
 
     def _node_ok(self, layer, i, j, net):
         x, y = self.xs[i], self.ys[j]
@@ -125,20 +162,20 @@ class Router:
             pad = box(x, y, PAD_W, PAD_H)
             if layer != "Metal3":
                 out.wires.append((layer, pad, net))
-                self.shapes.append(Shape(layer, pad, net))
+                self.index.add(Shape(layer, pad, net))
             if k == 0:
                 continue
             pl, pi, pj = path[k - 1]
             if pl == layer:
                 r = self._edge_rect(pi, pj, i, j)
                 out.wires.append((layer, r, net))
-                self.shapes.append(Shape(layer, r, net))
+                self.index.add(Shape(layer, r, net))
             else:
                 lo = min(LAYERS.index(pl), LAYERS.index(layer))
                 out.vias.append((("Via1", "Via2")[lo], x, y, net))
                 for lay in (pl, layer):
                     if lay != "Metal3":
-                        self.shapes.append(Shape(lay, pad, net))
+                        self.index.add(Shape(lay, pad, net))
 
     def route_net(self, net, out):
         groups = [self._terminal_nodes(s) for s in self.shapes
@@ -184,21 +221,27 @@ class Router:
         return fills
 
     def route(self, nets, max_orders=200):
-        """Route `nets`; on failure try other net orders (a fixed count).
-        A net whose metal is one piece already (one terminal) needs no wire."""
+        """Route `nets`.  A net whose metal is one piece already (one terminal)
+        needs no wire.  When a net finds no path, the routing starts again
+        with that net first (at most max_orders tries, a count, not a time)."""
         nets = [n for n in nets
                 if sum(1 for s in self.shapes if s.net == n and s.terminal) > 1]
         base = list(self.shapes)
-        last = None
-        for k, order in enumerate(permutations(nets)):
-            if k >= max_orders:
-                break
-            self.shapes = list(base)
+        order, last, tried = list(nets), None, set()
+        for _ in range(max_orders):
+            tried.add(tuple(order))
+            self.index = _Index(base)
             out = Routed()
             try:
                 for net in order:
+                    failed = net
                     self.route_net(net, out)
                 return out
             except RouteError as exc:
                 last = exc
-        raise RouteError(f"no routing in {max_orders} net orders: {last}")
+                order = [failed] + [n for n in order if n != failed]
+                if tuple(order) in tried:       # move-to-front cycles: rotate instead
+                    order = order[1:] + order[:1]
+                    if tuple(order) in tried:
+                        break
+        raise RouteError(f"no routing in {len(tried)} net orders: {last}")

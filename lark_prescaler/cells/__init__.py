@@ -4,7 +4,7 @@ Circuit that the CDL writer and the layout generator share."""
 from importlib import import_module
 from pathlib import Path
 
-CELLS = ("lark_tspc_div2", "lark_pgen", "lark_ppcla")
+CELLS = ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla")
 
 
 def get(name: str):

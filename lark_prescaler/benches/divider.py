@@ -1,0 +1,411 @@
+"""Divider bench: f_max, function, power-up and E_cyc of one divider at one
+corner (architecture, section 1), on its extracted netlist.
+
+    python -m lark_prescaler.benches.divider CELL [--mode 0|1] [--corner NAME] [--jobs N]
+
+Under signoff (a [[bench]] command) the corner, models and netlist come from
+the SIGNOFF_* environment and the runs go under $SIGNOFF_DIR/divider; with
+--corner they come from the limits file and build/extracted/, and the runs go
+under build/benches/divider/.  Figures are printed as `name = number` lines:
+fmax_ghz, function (1 = matches the model), powerup (1 = every state joined),
+ecyc_2g_fj (where f_max reaches 2 GHz), ecyc_09_fj.  Any error exits 1.
+
+1. Probe at rate f: 16 input cycles of settling, then 64 measured; pass when
+   every output period from the first settled rising edge is N input periods
+   within a quarter period (divider_compare.phase_free).
+2. f_max: bracketed bisection over the input period, 0.5 GHz (must pass) to
+   40 GHz (must fail), to 1%; then 0.25, 0.5 and 0.75 f_max must pass.
+3. function: the output at those four rates, sampled once an input cycle over
+   the measured cycles, equals the Verilog model's for the same edges and MC,
+   N cycles late at most.
+4. power-up: from every state, with each MC pattern, at 1 GHz: from cycle N
+   on the output equals the model's started from that state.
+5. E_cyc at 2 GHz and at 0.9 f_max, where the probe at that rate passes.
+"""
+import argparse
+import math
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .bisect import bisect
+from .divider_cells import DRIVER, KIT_CDL, Divider, divider
+from .divider_compare import (HIGH, LOW, decide, full_swing, match_model, phase_free,
+                               sample_phase)
+from .divider_deck import (C_FIX_F, VECTORS, WAVE, Clock, Setup, cin_deck,
+                           divider_deck)
+from .divider_energy import c_in, charge, e_cyc
+from .divider_model import run_model
+from .divider_wave import at, crossings, read
+from .spice import (ERROR, FAIL, KIT, PASS, ROOT, BenchError, Corner, Result,
+                    corner, corner_header, extracted_netlist, pdk_root,
+                    read_subckt, run, wrapper_pins)
+
+SETTLE, MEASURED = 16, 64
+CYCLES = SETTLE + MEASURED
+F_LO, F_HI = 0.5e9, 40e9        # bracket: must pass, must fail
+RESOLUTION = 0.01               # relative, on the period
+MAX_PROBES = 14                 # 11 needed for this bracket and resolution
+CHECKS = (0.25, 0.5, 0.75)
+PU_F, PU_CYCLES, MC_EVERY = 1e9, 48, 6
+ECYC_F = 2e9
+ECYC_SHARE = 0.9
+RUNS = ROOT / "build" / "benches" / "divider"
+
+
+def log(msg: str) -> None:
+    # stderr; signoff reads both streams, so no line starts with `name =`.
+    print(f"divider: {msg}", file=sys.stderr, flush=True)
+
+
+def _rel(path) -> str:
+    try:
+        return str(Path(path).relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# --- set-up --------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Where:
+    """The corner a bench runs at and where its runs go."""
+    name: str
+    vdd: float
+    header: tuple
+    netlist: Path
+    folder: Path
+
+
+def where_signoff(div: Divider, env) -> Where:
+    """Corner, models and netlist from signoff's environment."""
+    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [k for k in need if not env.get(k)]
+    if missing:
+        raise BenchError(f"not run by signoff, or signoff set no {', '.join(missing)}: use --corner")
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number") from None
+    header = Path(env["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
+    lines = tuple(l for l in header.read_text().splitlines() if l.strip())
+    if not any(l.lower().startswith((".lib", ".include")) for l in lines):
+        raise BenchError(f"SIGNOFF_HEADER {header} loads no models")
+    given = Path(env["SIGNOFF_NETLIST"])
+    # signoff gives the bench's cell; the reference is read from build/extracted/
+    # (`make extract`), and signoff's copy must hold the same cell.
+    read_subckt(given, div.cell)
+    netlist = extracted_netlist(div.cell) if div.kit else given
+    return Where(env["SIGNOFF_CORNER"], vdd, lines, netlist, Path(env["SIGNOFF_DIR"]) / "divider")
+
+
+def where_corner(div: Divider, name: str, mode) -> Where:
+    c: Corner = corner(name)
+    tag = div.cell + (f"-mc{mode}" if div.mode else "")
+    return Where(c.name, c.vdd, tuple(corner_header(c)), extracted_netlist(div.cell), RUNS / tag / c.name)
+
+
+def make_setup(div: Divider, w: Where) -> Setup:
+    pins = wrapper_pins(w.netlist, div.schematic(), div.cell)
+    nets = frozenset(n.lower() for n in read_subckt(w.netlist, div.cell).nets)
+    drv = extracted_netlist(DRIVER)
+    kit_cdl = pdk_root() / KIT / KIT_CDL
+    drv_pins = wrapper_pins(drv, kit_cdl, DRIVER)
+    if not (ROOT / div.model.path).is_file():
+        raise BenchError(f"function model {div.model.path} is missing")
+    return Setup(div, w.header, w.vdd, w.netlist, pins, nets, drv, drv_pins)
+
+
+# --- one run -------------------------------------------------------------------
+
+@dataclass
+class Run:
+    result: Result
+    f: float
+    folder: Path
+    clock: Clock | None = None
+    wave: dict | None = None
+    extra: dict = field(default_factory=dict)
+
+
+def _simulate(s: Setup, clock: Clock, mc, state, folder, title) -> tuple:
+    """(wave, None) or (None, error Result)."""
+    try:
+        text = divider_deck(s, clock, mc, state, title)
+    except BenchError as exc:
+        return None, Result.error(str(exc))
+    r = run(text, folder, [])
+    if r.status != PASS:
+        return None, Result.error(f"{_rel(folder)}: {r.detail}")
+    try:
+        return read(Path(folder) / WAVE, VECTORS, clock.stop), None
+    except BenchError as exc:
+        return None, Result.error(f"{_rel(folder)}: {exc}")
+
+
+def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
+    """The output before the first edge: the state's, or 0 after a reset pulse."""
+    div = s.div
+    if state is None and div.reset:
+        return 0
+    return div.levels(state or div.start, mc)[div.out]
+
+
+def probe(s: Setup, f: float, folder, mc: int | None = None) -> Run:
+    """pass, fail or error at input rate f from the start state (architecture, section 1)."""
+    try:
+        clock = Clock(f, CYCLES)
+        n = s.div.ratio(mc)
+    except (BenchError, KeyError) as exc:
+        return Run(Result.error(f"probe at {f!r} Hz: {exc}"), f, Path(folder))
+    seq = (mc,) * CYCLES if s.div.mode else None
+    wave, err = _simulate(s, clock, seq, None, folder, f"{s.div.cell} probe at {f / 1e9:.4f} GHz")
+    if err:
+        return Run(err, f, Path(folder))
+    t, q = wave["time"], wave["v(q)"]
+    # The start state must hold until the first edge: else the .ic or reset did not take.
+    want = _first_output(s, mc, None)
+    try:
+        got = decide(at(t, q, [clock.rise(0)]), s.vdd, LOW, HIGH)[0]
+    except BenchError as exc:
+        return Run(Result.error(f"{_rel(folder)}: output before the first edge: {exc}"), f, Path(folder))
+    if got != want:
+        return Run(Result.error(f"{_rel(folder)}: output before the first edge is {got}, "
+                                f"the start state's is {want}: the start state did not take"), f, Path(folder))
+    t0, t1 = clock.rise(SETTLE), clock.rise(CYCLES)
+    edges = crossings(t, q, s.vdd / 2, rising=True)
+    r = phase_free(edges, t0, t1, clock.T, n, MEASURED)
+    if r.status == PASS:
+        # The periods are right; each must also reach both decided levels.
+        sw = full_swing(t, q, edges[(edges >= t0) & (edges <= t1)], s.vdd)
+        if sw.status != PASS:
+            r = sw
+        else:
+            r = Result(PASS, f"{r.detail}; {sw.detail}", {**r.values, **sw.values})
+    return Run(r, f, Path(folder), clock, wave)
+
+
+def sampled(s: Setup, wave: dict, clock: Clock, first: int) -> dict:
+    """{cycle k: output bit} for k in first..cycles-1, at the phase farthest from the output's edges."""
+    t, q = wave["time"], wave["v(q)"]
+    ks = list(range(first, clock.cycles))
+    phi = sample_phase(t, q, s.vdd / 2, clock.rise(0), clock.T, ks)
+    bits = decide(at(t, q, [clock.rise(k) + phi * clock.T for k in ks]), s.vdd)
+    return dict(zip(ks, bits))
+
+
+# --- figures -------------------------------------------------------------------
+
+class Bench:
+    """One cell, one mode, one corner: the runs and figures of the divider bench."""
+
+    def __init__(self, s: Setup, mode, folder: Path, jobs: int):
+        self.s, self.mode, self.folder, self.jobs = s, mode, Path(folder), max(1, jobs)
+        self.n = s.div.ratio(mode)
+        self.errors, self.figures, self.notes = [], {}, []
+
+    def _probe(self, f, sub) -> Run:
+        r = probe(self.s, f, self.folder / sub, self.mode)
+        log(f"{sub}: {f / 1e9:.4f} GHz: {r.result.status}: {r.result.detail}")
+        return r
+
+    def fmax(self, pool) -> tuple:
+        """(f_max, {share: Run}) or (None, {}) with the error recorded."""
+        runs = {}
+
+        def p(x):
+            f = math.exp(-x)
+            r = self._probe(f, f"fmax/{len(runs) + 1:02d}")
+            runs[x] = r
+            return r.result
+
+        # x = ln(1/f): passing is monotone in x (slower passes).
+        s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES)
+        if s.result.status != PASS:
+            self.errors.append(f"f_max: {s.result.detail}")
+            return None, {}
+        fmax = math.exp(-s.x)
+        log(f"f_max = {fmax / 1e9:.4f} GHz after {s.probes} probes")
+        checks = {share: pool.submit(self._probe, share * fmax, f"check/{share:g}") for share in CHECKS}
+        self.at09 = pool.submit(self._probe, ECYC_SHARE * fmax, "ecyc/0.9")
+        out = {1.0: runs[s.x]}
+        for share, fut in checks.items():
+            r = fut.result()
+            out[share] = r
+            if r.result.status != PASS:
+                self.errors.append(f"f_max re-check at {share:g} f_max = {share * fmax / 1e9:.4f} GHz gave "
+                                   f"{r.result.status}: {r.result.detail}")
+        return fmax, out
+
+    def function(self, runs: dict) -> Result:
+        """The four rates' outputs against the model, over the measured cycles."""
+        seq = (self.mode,) * CYCLES if self.s.div.mode else None
+        try:
+            m = run_model(self.s.div.model, CYCLES, seq, None, self.folder / "model" / "function")
+        except BenchError as exc:
+            return Result.error(f"function model: {exc}")
+        worst = Result(PASS, "")
+        for share in sorted(runs):
+            r = runs[share]
+            try:
+                bits = sampled(self.s, r.wave, r.clock, SETTLE)
+            except BenchError as exc:
+                return Result.error(f"function at {share:g} f_max: {exc}")
+            res = match_model(bits, m, self.n)
+            log(f"function at {share:g} f_max ({r.f / 1e9:.4f} GHz): {res.status}: {res.detail}")
+            if res.status == ERROR:
+                return res
+            if res.status == FAIL and worst.status == PASS:
+                worst = Result(FAIL, f"at {share:g} f_max: {res.detail}")
+        return worst
+
+    def patterns(self) -> dict:
+        """MC waveforms of the power-up runs: held at 0, at 1, and toggling."""
+        if not self.s.div.mode:
+            return {"": None}
+        return {"mc0": (0,) * PU_CYCLES, "mc1": (1,) * PU_CYCLES,
+                "mctog": tuple((k // MC_EVERY) % 2 for k in range(PU_CYCLES))}
+
+    def power_up_one(self, state: str, tag: str, mc) -> Result:
+        div = self.s.div
+        name = f"{state}{'_' + tag if tag else ''}".replace("=", "")
+        folder = self.folder / "powerup" / name
+        clock = Clock(PU_F, PU_CYCLES)
+        wave, err = _simulate(self.s, clock, mc, state, folder, f"{div.cell} power-up from {state} {tag}")
+        if err:
+            return err
+        n = max(div.ratio(level) for level in (set(mc) if mc else {None}))
+        try:
+            m = run_model(div.model, PU_CYCLES, mc, state, self.folder / "model" / name)
+            bits = sampled(self.s, wave, clock, n)
+        except BenchError as exc:
+            return Result.error(f"power-up {name}: {exc}")
+        r = match_model(bits, m, n)
+        log(f"powerup/{name}: {r.status}: {r.detail}")
+        return r if r.status == PASS else (r if r.status == ERROR else Result(FAIL, f"{name}: {r.detail}"))
+
+    def c_load(self) -> float:
+        folder = self.folder / "cin"
+        try:
+            text = cin_deck(self.s, f"{self.s.div.cell} CK input charge")
+        except BenchError as exc:
+            raise BenchError(f"C_in deck: {exc}") from None
+        r = run(text, folder, ["q_rise", "q_fall"])
+        if r.status != PASS:
+            raise BenchError(f"{_rel(folder)}: {r.detail}")
+        cin = c_in(r.values["q_rise"], r.values["q_fall"], self.s.vdd)
+        log(f"C_in({self.s.div.clock}) = {cin * 1e15:.4f} fF (fall gives back "
+            f"{r.values['q_fall'] / self.s.vdd * 1e15:.4f} fF x vdd); C_load = {(cin + C_FIX_F) * 1e15:.4f} fF")
+        return cin + C_FIX_F
+
+    def energy(self, r: Run, cload: float) -> float:
+        """E_cyc (J) of a passing probe."""
+        if r.result.status != PASS:
+            raise BenchError(f"probe at {r.f / 1e9:.4f} GHz gave {r.result.status}: {r.result.detail}")
+        t, clock = r.wave["time"], r.clock
+        t0, t1 = clock.rise(SETTLE), clock.rise(CYCLES)
+        q = charge(t, r.wave["i(vdut)"], t0, t1)
+        rises = int(sum(1 for e in crossings(t, r.wave["v(q)"], self.s.vdd / 2, True) if t0 <= e < t1))
+        e = e_cyc(q, self.s.vdd, rises, cload, MEASURED)
+        r.extra.update(q=q, rises=rises)
+        log(f"E_cyc at {r.f / 1e9:.4f} GHz: Q = {q * 1e15:.3f} fC over {MEASURED} cycles, "
+            f"{rises} output rises, C_load = {cload * 1e15:.4f} fF: {e * 1e15:.4f} fJ")
+        return e
+
+    def all(self) -> None:
+        with ThreadPoolExecutor(max_workers=max(1, self.jobs - 1)) as pool:
+            # Runs that need no f_max start at once, beside the bisection.
+            cin = pool.submit(self.c_load)
+            at2g = pool.submit(self._probe, ECYC_F, "ecyc/2g")
+            pu = {(st, tag): pool.submit(self.power_up_one, st, tag, mc)
+                  for st in self.s.div.states for tag, mc in self.patterns().items()}
+            self.at09 = None
+            fmax, runs = self.fmax(pool)
+            if fmax:
+                self.figures["fmax_ghz"] = fmax / 1e9
+            if runs and not self.errors:
+                fn = self.function(runs)
+                if fn.status == ERROR:
+                    self.errors.append(f"function: {fn.detail}")
+                else:
+                    self.figures["function"] = 1 if fn.status == PASS else 0
+                    if fn.status == FAIL:
+                        self.notes.append(f"function: {fn.detail}")
+            pus = {k: v.result() for k, v in pu.items()}
+            errs = [f"power-up {st} {tag}: {r.detail}" for (st, tag), r in pus.items() if r.status == ERROR]
+            if errs:
+                self.errors += errs
+            else:
+                self.figures["powerup"] = int(all(r.status == PASS for r in pus.values()))
+                self.notes += [f"power-up: {r.detail}" for r in pus.values() if r.status == FAIL]
+            try:
+                cload = cin.result()
+            except BenchError as exc:
+                self.errors.append(f"C_load: {exc}")
+                cload = None
+            r2 = at2g.result()
+            r09 = self.at09.result() if self.at09 else None
+        if cload is None or not fmax:
+            return
+        if fmax < ECYC_F:
+            log(f"ecyc_2g_fj: not reachable: f_max = {fmax / 1e9:.4f} GHz is below {ECYC_F / 1e9:g} GHz; no figure")
+        else:
+            try:
+                self.figures["ecyc_2g_fj"] = self.energy(r2, cload) * 1e15
+            except BenchError as exc:
+                self.errors.append(f"E_cyc at 2 GHz: {exc}")
+        try:
+            self.figures["ecyc_09_fj"] = self.energy(r09, cload) * 1e15
+        except BenchError as exc:
+            self.errors.append(f"E_cyc at 0.9 f_max: {exc}")
+
+
+FORMATS = {"fmax_ghz": "{:.4f}", "function": "{:d}", "powerup": "{:d}",
+           "ecyc_2g_fj": "{:.4f}", "ecyc_09_fj": "{:.4f}"}
+
+
+def main(argv=None, env=None) -> int:
+    env = os.environ if env is None else env
+    ap = argparse.ArgumentParser(prog="python -m lark_prescaler.benches.divider",
+                                 description="f_max, function, power-up and E_cyc of one divider at one corner")
+    ap.add_argument("cell")
+    ap.add_argument("--mode", type=int, choices=(0, 1), help="MC level, for a divider with MC")
+    ap.add_argument("--corner", help="a corner of signoff/lark.limits.toml (else signoff's)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="worker processes, one ngspice run each (default: nproc)")
+    a = ap.parse_args(argv)
+    try:
+        div = divider(a.cell)
+        if div.mode and a.mode is None:
+            raise BenchError(f"{div.cell} has MC: give --mode 0 or --mode 1")
+        if not div.mode and a.mode is not None:
+            raise BenchError(f"{div.cell} has no MC: --mode does not apply")
+        w = where_corner(div, a.corner, a.mode) if a.corner else where_signoff(div, env)
+        s = make_setup(div, w)
+    except BenchError as exc:
+        log(f"error: {exc}")
+        return 1
+    if w.folder.exists():
+        shutil.rmtree(w.folder)     # one folder a run: nothing of an older run stays
+    w.folder.mkdir(parents=True)
+    log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), "
+        f"netlist {_rel(w.netlist)}, runs in {_rel(w.folder)}, {a.jobs} worker(s)")
+    b = Bench(s, a.mode, w.folder, a.jobs)
+    b.all()
+    for k, fmt in FORMATS.items():
+        if k in b.figures:
+            print(f"{k} = {fmt.format(b.figures[k])}", flush=True)
+    for note in b.notes:
+        log(f"miss: {note}")
+    for e in b.errors:
+        log(f"error: {e}")
+    return 1 if b.errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

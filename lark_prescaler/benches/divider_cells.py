@@ -1,0 +1,118 @@
+"""The dividers that the divider bench measures: pins, states and models.
+
+One entry a cell.  A state is a set of levels (1 = vdd, 0 = ground) on the
+cell's own nets, as named in its extracted netlist; ports among them are
+reached through the nets they are wired to.  `start` is the power-up state of
+a cell without reset (the `start` nets of the cells configuration); a cell
+with a reset starts from a reset pulse instead, and its states are used only
+by the power-up runs.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spice import KIT, ROOT, BenchError, pdk_root
+
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+DRIVER = "sg13g2_inv_2"                 # input driver: two in series, pins A Y VDD VSS
+
+
+@dataclass(frozen=True)
+class Model:
+    """The function model run under Icarus, and how to set its state."""
+    path: str                   # relative to the project root
+    module: str
+    clock: str
+    out: str
+    mode: str | None = None
+    # state -> Verilog statements that put instance `dut` in it after time 0
+    init: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Divider:
+    cell: str
+    clock: str
+    out: str
+    mode: str | None            # MC pin: divide by ratios[0] while 0, ratios[1] while 1
+    reset: str | None           # active-low reset pin, pulsed at the start
+    ties: dict                  # other pins -> a net of the instance (D and Q_N -> qn)
+    ratios: dict                # MC level (None: no MC) -> N
+    start: str | None           # state at power-up for a cell without reset
+    states: tuple               # every state, for the power-up runs
+    model: Model
+    kit: bool = False           # a kit cell: schematic from the kit's CDL
+    supplies: tuple = ("VDD", "VSS")
+
+    def levels(self, state: str, mc: int | None) -> dict:
+        """{net: 0 or 1} of `state`; mc is the MC level at the start."""
+        if state not in self.states:
+            raise BenchError(f"{self.cell} has no state {state!r}; known: {', '.join(self.states)}")
+        return _LEVELS[self.cell](state, mc)
+
+    def schematic(self) -> Path:
+        if self.kit:
+            path = pdk_root() / KIT / KIT_CDL
+            if not path.is_file():
+                raise BenchError(f"$PDK_ROOT/{KIT}/{KIT_CDL} is missing")
+            return path
+        path = ROOT / "cells" / self.cell / f"{self.cell}.cdl"
+        if not path.is_file():
+            raise BenchError(f"schematic cells/{self.cell}/{self.cell}.cdl is missing")
+        return path
+
+    def ratio(self, mc: int | None) -> int:
+        return self.ratios[mc if self.mode else None]
+
+
+def _div2(state, mc):
+    # Stage 1 makes x = !qb while CK = 0; y is precharged while CK = 0.
+    qb = {"qb=1": 1, "qb=0": 0}[state]
+    return {"qb": qb, "Q": 1 - qb, "x": 1 - qb, "y": 1}
+
+
+def _div23(state, mc):
+    # Q1 <= Q2; Q2 <= !(Q2 | (MC & Q1)).  Stage 1 of each flip-flop makes
+    # x = !D while CK = 0: x1 = !Q2, x2 = Q2 | (MC & Q1); y1, y2 precharged.
+    q1, q2 = int(state[0]), int(state[1])
+    return {"qb1": 1 - q1, "qb2": 1 - q2, "Q": q2, "x1": 1 - q2, "y1": 1,
+            "x2": q2 | ((mc or 0) & q1), "y2": 1}
+
+
+def _dfrbp(state, mc):
+    # Slave net5 = Q (Q = !net1, net1 = !net5), net2 = !net5 its feedback;
+    # with D = Q_N the master, transparent while CLK = 0, holds db = !D = Q,
+    # net6 = db, net4 = !net6.
+    q = {"Q=0": 0, "Q=1": 1}[state]
+    return {"net5": q, "net1": 1 - q, "Q": q, "Q_N": 1 - q, "net2": 1 - q,
+            "db": q, "net6": q, "net4": 1 - q}
+
+
+_LEVELS = {"lark_tspc_div2": _div2, "lark_tspc_div23": _div23, "sg13g2_dfrbp_1": _dfrbp}
+
+CELLS = {
+    "lark_tspc_div2": Divider(
+        cell="lark_tspc_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
+        ratios={None: 2}, start="qb=1", states=("qb=1", "qb=0"),
+        model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
+                    init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
+    # Drawn by the lead; the model's register names (q1, q2) are to be checked
+    # against cells/lark_tspc_div23/lark_tspc_div23.v when the cell lands.
+    "lark_tspc_div23": Divider(
+        cell="lark_tspc_div23", clock="CK", out="Q", mode="MC", reset=None, ties={},
+        ratios={0: 2, 1: 3}, start="00", states=("00", "01", "10", "11"),
+        model=Model("cells/lark_tspc_div23/lark_tspc_div23.v", "lark_tspc_div23", "CK", "Q", "MC",
+                    init={s: f"dut.q1 = 1'b{s[0]}; dut.q2 = 1'b{s[1]};" for s in ("00", "01", "10", "11")})),
+    # Reference divider: the kit's flip-flop with Q_N fed to D, reset at the start.
+    "sg13g2_dfrbp_1": Divider(
+        cell="sg13g2_dfrbp_1", clock="CLK", out="Q", mode=None, reset="RESET_B",
+        ties={"D": "qn", "Q_N": "qn"}, ratios={None: 2}, start=None, states=("Q=0", "Q=1"),
+        model=Model("benches/dfrbp_div2.v", "dfrbp_div2", "CLK", "Q",
+                    init={"Q=0": "", "Q=1": "dut.q = 1'b1;"}),
+        kit=True),
+}
+
+
+def divider(cell: str) -> Divider:
+    if cell not in CELLS:
+        raise BenchError(f"the divider bench knows no cell {cell!r}; known: {', '.join(CELLS)}")
+    return CELLS[cell]

@@ -1,0 +1,196 @@
+"""ngspice decks of the divider bench (architecture, section 1).
+
+The input is an ideal PWL clock at rate f through two sg13g2_inv_2 (extracted)
+into the DUT's CK.  The DUT's output is loaded by the clock input of a second
+instance of the same cell plus 1 fF.  Driver, DUT and load each have their own
+supply source (VDRV, VDUT, VLOAD, all at vdd); ground is shared.  The run
+writes time, v(q), v(ck) and i(vdut) with `wrdata`; the bench reads that file.
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .divider_cells import DRIVER, Divider
+from .spice import BenchError, instance
+
+LEAD_S = 0.4e-9         # clock low before its first edge: reset and .ic settle
+RESET_S = (0.15e-9, 0.17e-9)   # a reset cell's RESET_B rises here
+RAMP_MAX_S = 20e-12     # input ramp, 0 to 100%: 10% of T, at most this
+STEPS = 40              # maximum time step T/STEPS
+C_FIX_F = 1e-15         # the fixed part of the load
+WAVE = "wave.txt"
+VECTORS = ("v(q)", "v(ck)", "i(vdut)")
+
+
+@dataclass(frozen=True)
+class Clock:
+    """The input source: `cycles` rising edges at rate f, then low for a period."""
+    f: float                    # Hz
+    cycles: int
+
+    def __post_init__(self):
+        if not (isinstance(self.f, (int, float)) and math.isfinite(self.f) and self.f > 0):
+            raise BenchError(f"input rate {self.f!r} is not a positive number")
+        if not (isinstance(self.cycles, int) and self.cycles > 0):
+            raise BenchError(f"cycle count {self.cycles!r} is not a positive whole number")
+
+    @property
+    def T(self) -> float:
+        return 1.0 / self.f
+
+    @property
+    def ramp(self) -> float:
+        return min(0.1 * self.T, RAMP_MAX_S)
+
+    def rise(self, k: float) -> float:
+        """Time at which the source crosses vdd/2 rising in cycle k."""
+        return LEAD_S + k * self.T + 0.5 * self.ramp
+
+    @property
+    def stop(self) -> float:
+        return LEAD_S + (self.cycles + 1) * self.T
+
+    @property
+    def tmax(self) -> float:
+        return self.T / STEPS
+
+    def points(self) -> list:
+        """(time, level 0/1) corners of the PWL source."""
+        pts = [(0.0, 0)]
+        for k in range(self.cycles):
+            t = LEAD_S + k * self.T
+            pts += [(t, 0), (t + self.ramp, 1), (t + self.T / 2, 1), (t + self.T / 2 + self.ramp, 0)]
+        return pts
+
+    def mc_points(self, mc: tuple) -> list:
+        """MC for edge k changes at the clock's fall before edge k: far from both edges."""
+        pts = [(0.0, mc[0])]
+        for k in range(1, self.cycles):
+            if mc[k] != mc[k - 1]:
+                t = LEAD_S + (k - 1) * self.T + self.T / 2
+                pts += [(t, mc[k - 1]), (t + self.ramp, mc[k])]
+        return pts
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Everything a deck needs besides the rate: cell, files, corner."""
+    div: Divider
+    header: tuple               # model, temperature and vdd lines
+    vdd: float
+    netlist: Path               # the DUT's extracted netlist
+    pins: tuple                 # its pin order
+    nets: frozenset             # its nets, lower case
+    driver: Path                # sg13g2_inv_2 extracted netlist
+    driver_pins: tuple
+
+
+def _pwl(name, node, pts) -> list:
+    body = [f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in pts]
+    lines = [f"{name} {node} 0 PWL("]
+    for i in range(0, len(body), 8):
+        lines.append("+ " + " ".join(body[i:i + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def _nets(div: Divider, prefix: str, ck: str, out: str, vdd: str, reset: str) -> dict:
+    pins = {div.clock: ck, div.out: out, div.supplies[0]: vdd, div.supplies[1]: "0"}
+    pins.update({p: prefix + n for p, n in div.ties.items()})
+    if div.mode:
+        pins[div.mode] = "mc"
+    if div.reset:
+        pins[div.reset] = reset
+    return pins
+
+
+def ic_line(s: Setup, inst: str, nets: dict, levels: dict) -> str:
+    """.ic of `levels` on instance `inst`: ports by their wired nets, the rest inside it."""
+    by_lower = {p.lower(): p for p in s.pins}
+    parts = []
+    for net, level in levels.items():
+        pin = by_lower.get(net.lower())
+        if pin is not None:
+            node = nets[pin]
+        elif net.lower() in s.nets:
+            node = f"{inst}.{net.lower()}"
+        else:
+            raise BenchError(f"{s.div.cell}: net {net} of the .ic state is not in {s.netlist.name}")
+        parts.append(f"v({node})={'{vdd}' if level else '0'}")
+    return ".ic " + " ".join(parts)
+
+
+def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, title: str) -> str:
+    """A run of `clock.cycles` input cycles.
+
+    mc: MC level for each edge (cells with MC); state: a power-up state set by
+    .ic (None: the cell's start, or its reset pulse for a cell with reset).
+    """
+    div = s.div
+    if div.mode and (mc is None or len(mc) != clock.cycles or set(mc) - {0, 1}):
+        raise BenchError(f"{div.cell}: MC needs one level 0 or 1 for each of {clock.cycles} edges")
+    if not div.mode and mc is not None:
+        raise BenchError(f"{div.cell} has no MC pin")
+    dut = _nets(div, "", "ck", "q", "vdut", "rbd")
+    load = _nets(div, "l", "q", "ql", "vload", "rbl")
+    mc0 = mc[0] if mc else None
+    lines = [f"* {title}", *s.header,
+             f".include {s.driver}", f".include {s.netlist}",
+             "VDRV vdrv 0 {vdd}", "VDUT vdut 0 {vdd}", "VLOAD vload 0 {vdd}"]
+    lines += _pwl("VIN", "in", clock.points())
+    lines += [instance("xdrv1", DRIVER, s.driver_pins, {"A": "in", "Y": "ckm", "VDD": "vdrv", "VSS": "0"}),
+              instance("xdrv2", DRIVER, s.driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"}),
+              instance("xdut", div.cell, s.pins, dut),
+              instance("xload", div.cell, s.pins, load),
+              f"CFIX q 0 {C_FIX_F:g}"]
+    if div.mode:
+        if len(set(mc)) == 1:
+            lines.append(f"VMC mc 0 {'{vdd}' if mc0 else '0'}")
+        else:
+            lines += _pwl("VMC", "mc", clock.mc_points(mc))
+    if div.reset:
+        pulse = [(0.0, 0), (RESET_S[0], 0), (RESET_S[1], 1)]
+        # The load always starts from reset; the DUT too, unless a power-up state is set.
+        lines += _pwl("VRBL", "rbl", pulse)
+        lines += _pwl("VRBD", "rbd", pulse) if state is None else ["VRBD rbd 0 {vdd}"]
+    else:
+        lines.append(ic_line(s, "xload", load, div.levels(div.start, mc0)))
+    if state is not None or not div.reset:
+        lines.append(ic_line(s, "xdut", dut, div.levels(state or div.start, mc0)))
+    lines += [f".tran {clock.tmax:.6e} {clock.stop:.6e} 0 {clock.tmax:.6e}",
+              ".control", "set numdgt=10", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {WAVE} {' '.join(VECTORS)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CIN_RISE_S, CIN_RAMP_S, CIN_HOLD_S = 100e-12, 20e-12, 500e-12
+
+
+def cin_deck(s: Setup, title: str) -> str:
+    """One instance from its start state, CK from an ideal source: one rise, one fall.
+
+    The charge that the source gives over the rise and the 500 ps after it is
+    what a DUT's output gives its load's CK on a rising edge.
+    """
+    div = s.div
+    nets = _nets(div, "", "ck", "ql", "vsup", "rb")
+    state = div.start or div.states[0]
+    t1 = CIN_RISE_S + CIN_RAMP_S + CIN_HOLD_S
+    lines = [f"* {title}", *s.header, f".include {s.netlist}", "VSUP vsup 0 {vdd}"]
+    lines += _pwl("VCK", "ck", [(0.0, 0), (CIN_RISE_S, 0), (CIN_RISE_S + CIN_RAMP_S, 1),
+                                (t1, 1), (t1 + CIN_RAMP_S, 0)])
+    if div.mode:
+        lines.append("VMC mc 0 0")
+    if div.reset:
+        lines.append("VRB rb 0 {vdd}")
+    lines += [instance("xl", div.cell, s.pins, nets),
+              ic_line(s, "xl", nets, div.levels(state, 0 if div.mode else None)),
+              f".tran 1e-12 {t1 + CIN_RAMP_S + CIN_HOLD_S:.6e} 0 2e-12",
+              f".meas tran int_rise integ i(vck) from={CIN_RISE_S:.6e} to={t1:.6e}",
+              f".meas tran int_fall integ i(vck) from={t1:.6e} to={t1 + CIN_RAMP_S + CIN_HOLD_S:.6e}",
+              # param measures print `name = value` alone, as spice.run reads them
+              ".meas tran q_rise param='int_rise'",
+              ".meas tran q_fall param='int_fall'",
+              ".end"]
+    return "\n".join(lines) + "\n"
+

@@ -1,0 +1,91 @@
+"""lark_tspc_div23: divide by 2 (MC = 0) or by 3 (MC = 1) from two TSPC
+flip-flops, with the mode gate merged into the first stage of the second.
+
+CK, MC -> Q.  State (Q1, Q2): Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1); Q = Q2.
+With MC = 1 the states run 00 -> 01 -> 10 -> 00, so Q is high for exactly one
+input cycle per output period in both modes (the state signal that case 3 of
+the second review asks of both 2/3 dividers).  From the unused state 11 the
+next state is 10 (MC = 1) or 01 (MC = 0): no lock-up.
+
+FF1 samples Q (stage 1 MP11, MP12, MN11; stage 2 MP13, MN12, MN13; stage 3
+MP14, MN14, MN15 drive qb1 = !Q1).  FF2's stage 1 computes
+x2 = !D2 = Q2 | MC & Q1 = !(qb2 & (MCB | qb1)) in one complex gate clocked
+on its pull-up (MP21); stages 2 and 3 as in lark_tspc_div2 drive qb2 = !Q2;
+the output inverter gives Q.  MPM, MNM make MCB = !MC.
+"""
+from ..circuit import Circuit, from_table
+
+NAME = "lark_tspc_div23"
+PORTS = ("CK", "MC", "Q", "VDD", "VSS")
+PININFO = {"CK": "I", "MC": "I", "Q": "O", "VDD": "B", "VSS": "B"}
+
+# name: (type, drain, gate, source)
+DEVICES = {
+    # FF1, D1 = Q
+    "MP11": ("p", "a1", "Q", "VDD"),
+    "MP12": ("p", "x1", "CK", "a1"),
+    "MN11": ("n", "x1", "Q", "VSS"),
+    "MP13": ("p", "y1", "CK", "VDD"),
+    "MN12": ("n", "y1", "x1", "b1"),
+    "MN13": ("n", "b1", "CK", "VSS"),
+    "MP14": ("p", "qb1", "y1", "VDD"),
+    "MN14": ("n", "qb1", "CK", "c1"),
+    "MN15": ("n", "c1", "y1", "VSS"),
+    # FF2 stage 1: x2 = !(qb2 & (MCB | qb1)), pull-up clocked by CK
+    "MP21": ("p", "x2", "CK", "e2"),
+    "MP22": ("p", "e2", "qb2", "VDD"),
+    "MP23": ("p", "f2", "MCB", "VDD"),
+    "MP24": ("p", "e2", "qb1", "f2"),
+    "MN21": ("n", "x2", "qb2", "d2"),
+    "MN22": ("n", "d2", "MCB", "VSS"),
+    "MN23": ("n", "d2", "qb1", "VSS"),
+    # FF2 stages 2 and 3
+    "MP25": ("p", "y2", "CK", "VDD"),
+    "MN24": ("n", "y2", "x2", "g2"),
+    "MN25": ("n", "g2", "CK", "VSS"),
+    "MP26": ("p", "qb2", "y2", "VDD"),
+    "MN26": ("n", "qb2", "CK", "h2"),
+    "MN27": ("n", "h2", "y2", "VSS"),
+    # output inverter Q = !qb2, mode inverter MCB = !MC
+    "MPO": ("p", "Q", "qb2", "VDD"),
+    "MNO": ("n", "Q", "qb2", "VSS"),
+    "MPM": ("p", "MCB", "MC", "VDD"),
+    "MNM": ("n", "MCB", "MC", "VSS"),
+}
+
+# Lower row: mode inverter, FF1 stage 3, FF1 stages 1 and 2, a spacer, the
+# output inverter.  Upper row: FF2 stage 2, stage 3 (sharing the rails' slot),
+# then the complex stage 1.  Islands meet where one has no diffusion of a type.
+PLACEMENT = {
+    "lower": {
+        "columns": [("MNM", "MPM"), ("MN15", "MP14"), ("MN14", None), (None, "MP12"),
+                    ("MN11", "MP11"), ("MN13", "MP13"), ("MN12", None), (None, None),
+                    ("MNO", "MPO")],
+        "n": ["MCB", "VSS", "c1", "qb1", "x1", "VSS", "b1", "y1", "Q", "VSS"],
+        "p": ["MCB", "VDD", "qb1", "x1", "a1", "VDD", "y1", None, "Q", "VDD"],
+    },
+    "upper": {
+        "columns": [("MN24", None), ("MN25", "MP25"), ("MN27", "MP26"), ("MN26", None),
+                    (None, "MP21"), ("MN21", "MP22"), ("MN22", "MP23"), ("MN23", "MP24")],
+        "n": ["y2", "g2", "VSS", "h2", "qb2", "x2", "d2", "VSS", "d2"],
+        "p": [None, "y2", "VDD", "qb2", "x2", "e2", "VDD", "f2", "e2"],
+    },
+}
+
+PINS = {"CK": ("track", "clock"), "MC": ("gate", "lower", 0), "Q": ("slot", "lower", "n", 8)}
+
+WIDTHS = {name: v[0] for name, v in DEVICES.items()}
+
+
+def circuit(sizing: dict) -> Circuit:
+    return Circuit(NAME, PORTS, from_table(NAME, DEVICES, sizing), PLACEMENT, PINS)
+
+
+# Verilog function; power-up state Q1 = Q2 = 0 (the `start` nets of
+# signoff/lark.toml: qb1 and qb2 high).
+FUNCTION = """
+reg q1, q2;
+initial begin q1 = 1'b0; q2 = 1'b0; end
+always @(posedge CK) begin q1 <= q2; q2 <= ~(q2 | (MC & q1)); end
+assign Q = q2;
+"""
