@@ -56,6 +56,7 @@ extract: views
 studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
 	$(PY) -m lark_prescaler.study.retention_decay
+	$(PY) -m lark_prescaler.study.retention_decay_check
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

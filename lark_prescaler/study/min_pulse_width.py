@@ -167,10 +167,10 @@ def _git(*args) -> str:
     return out.stdout
 
 
-def tree_state() -> tuple:
-    """Short HEAD and the uncommitted paths, this report excepted."""
+def tree_state(report=REPORT_REL) -> tuple:
+    """Short HEAD and the uncommitted paths, the study's own report excepted."""
     head = _git("rev-parse", "--short", "HEAD").strip()
-    status = _git("status", "--porcelain", "--", ".", f":(exclude){REPORT_REL}")
+    status = _git("status", "--porcelain", "--", ".", f":(exclude){report}")
     return head, [l[3:] for l in status.splitlines() if l.strip()]
 
 

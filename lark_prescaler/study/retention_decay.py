@@ -74,7 +74,7 @@ def main() -> int:
         body = (ROOT / DECK).read_text().splitlines()
         deck = [body[0], *corner_header(c), f".include {netlist}", *body[1:]]
         r = run("\n".join(deck) + "\n", WORK / "run", ["ta_flip", "tb_flip", "decay_ns"])
-        head, dirty = tree_state()
+        head, dirty = tree_state(REPORT_REL)
         version = ngspice_version()
     except BenchError as exc:
         print(f"retention_decay: {exc}", file=sys.stderr)

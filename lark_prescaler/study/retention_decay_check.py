@@ -26,7 +26,7 @@ from pathlib import Path
 
 from ..benches.spice import (KIT, MOS_LIB, PASS, BenchError, _lines, corner,
                              corner_header, instance, parse_output, read_subckt, run)
-from .min_pulse_width import _git, ngspice_version
+from .min_pulse_width import ngspice_version, tree_state
 from .retention_decay import CELL, CORNER, D_TURNS_NS, WORK
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -277,12 +277,6 @@ def study_matches(header) -> None:
                          f"(no line {missing[0]!r}): run the study again: {STUDY_CMD}")
 
 
-def tree_state() -> tuple:
-    head = _git("rev-parse", "--short", "HEAD").strip()
-    status = _git("status", "--porcelain", "--", ".", f":(exclude){REPORT_REL}")
-    return head, [l[3:] for l in status.splitlines() if l.strip()]
-
-
 def measure() -> dict:
     pins, body = copy_netlist()
     c = corner(CORNER)
@@ -388,7 +382,7 @@ def report(m, head, dirty, when, version) -> str:
 def main() -> int:
     try:
         m = measure()
-        head, dirty = tree_state()
+        head, dirty = tree_state(REPORT_REL)
         version = ngspice_version()
     except (BenchError, ValueError) as exc:
         print(f"retention_decay_check: error: {exc}", file=sys.stderr)
