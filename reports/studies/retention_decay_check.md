@@ -74,12 +74,8 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:42 UTC
-- Tree: `f0799a0`, with uncommitted changes (this report excepted) in:
-  `Makefile`
-  `lark_prescaler/cells/__init__.py`
-  `cells/lark_tspc_div23/`
-  `lark_prescaler/cells/lark_tspc_div23.py`
-  `lark_prescaler/study/retention_decay_check.py`
-  `tests/test_retention_check.py`
+- Date: 2026-12-19 20:55 UTC
+- Tree: `88c3203`, with uncommitted changes (this report excepted) in:
+  `reports/studies/min_pulse_width.md`
+  `reports/studies/retention_decay.md`
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).
