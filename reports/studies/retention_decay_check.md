@@ -74,8 +74,9 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:55 UTC
-- Tree: `88c3203`, with uncommitted changes (this report excepted) in:
-  `reports/studies/min_pulse_width.md`
-  `reports/studies/retention_decay.md`
+- Date: 2026-12-19 20:57 UTC
+- Tree: `da6dc93`, with uncommitted changes (this report excepted) in:
+  `doc/ci-budget.md`
+  `lark_prescaler/study/min_pulse_width.py`
+  `lark_prescaler/study/divider_check.py`
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).

@@ -1,0 +1,112 @@
+# lark_tspc_div2: f_max and E_cyc, second methods
+
+Written by `python -m lark_prescaler.study.divider_check`. The divider bench's f_max
+and E_cyc of lark_tspc_div2 at tt, each beside a second method, as the architecture
+asks in section 5 (figures that signoff does not re-simulate).
+
+## 1. What was run
+
+1. Netlist: `build/extracted/lark_tspc_div2.spice` (`make extract`); corner tt: mos_tt of
+   `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`, 1.20 V, 25 C (`signoff/lark.limits.toml`).
+2. Bench: `lark_prescaler.benches.divider`, as signoff runs it: ideal PWL clock through two
+   sg13g2_inv_2, load one lark_tspc_div2 CK plus 1 fF, 16 cycles of settling and 64
+   measured, bracketed bisection 0.5 to 40 GHz to 1%.
+3. Stage delay: FO4 delay of an inverter with the geometry of lark_tspc_div2's output
+   inverter (MPI, MNI as extracted), each stage of a four-stage chain loaded by the next
+   and three copies; stage 3, mean of its fall and rise delay at vdd/2; 20 ps input edges.
+4. Hand count: the critical loop is stage 1 -> 2 -> 3 of the TSPC flip-flop, closed by
+   the qb wire to stage 1 (the output inverter is outside the loop). Stages 2 and 3
+   evaluate while CK is high, stage 1 while CK is low; each half of a 50% input period
+   holds two stage delays, so T_min = 4 t_stage and f_hand = 1 / (4 t_stage).
+   Asked: 1/2 <= f_max / f_hand <= 2.
+5. Fixed rates: one bench probe at 1.05 f_max (must fail) and one at 0.95 f_max (must pass).
+6. C_sw: for each net of the DUT that toggles, its wiring capacitors (C lines of the
+   extracted netlist, each counted whole on both its nets) plus its device terminals, each
+   device of the netlist alone in one run with that terminal ramped over the full swing
+   (100 ps ramp) and the others at the device's rail (nmos 0, pmos vdd); C = |charge| / vdd.
+   Weights: rising edges per input cycle (table below). CK is charged by the driver and
+   the output's load is taken off E_cyc, so neither is in C_sw. Asked: 1/1.5 <=
+   E_cyc / (C_sw vdd^2) <= 1.5.
+7. Simulator: ngspice-45, one thread, one run folder a run.
+
+## 2. Figures
+
+### 2.1 f_max against the hand count
+
+| quantity | value |
+|---|---|
+| FO4 stage delay, fall / rise (ps) | 60.26 / 55.63 |
+| t_stage (ps) | 57.95 |
+| f_hand = 1 / (4 t_stage) (GHz) | 4.314 |
+| f_max, bench (GHz) | 5.3987 (11 probes) |
+| f_max / f_hand | 1.251 |
+
+| fixed run | rate (GHz) | expected | result | detail |
+|---|---|---|---|---|
+| 1.05 f_max | 5.6686 | fail | fail | output period 28 of 31 falls only to 0.243 V, not below 0.1 vdd: no decided low level |
+| 0.95 f_max | 5.1288 | pass | pass | 31 periods of 2 T, worst off by 0.0188 T; every period below 0.051 V and above 1.228 V |
+
+### 2.2 E_cyc against C_sw vdd^2
+
+| net | rises per input cycle | wiring (fF) | devices (fF) | total (fF) |
+|---|---|---|---|---|
+| n1 | 0.5 | 0.081 | 1.325 | 1.406 |
+| n2 | 0.5 | 0.053 | 1.256 | 1.309 |
+| n3 | 0.5 | 0.049 | 1.256 | 1.305 |
+| q | 0.5 | 0.541 | 1.417 | 1.958 |
+| qb | 0.5 | 3.286 | 4.924 | 8.209 |
+| x | 0.5 | 1.780 | 2.360 | 4.140 |
+| y | 0.5 | 1.773 | 3.260 | 5.033 |
+
+| quantity | value |
+|---|---|
+| C_sw (fF) | 11.680 |
+| C_sw vdd^2 (fJ) | 16.820 |
+| charge from VDUT over 64 cycles at 2 GHz (fC) | 1329.94 |
+| output rises in those cycles | 32 |
+| C_load = 1 fF + C_in(CK) (fF) | 7.269 (C_in 6.269) |
+| E_cyc at 2 GHz, bench (fJ) | 19.702 |
+| E_cyc / (C_sw vdd^2) | 1.171 |
+
+Device terminal capacitances (fF):
+
+| device | terminal | net | C (fF) |
+|---|---|---|---|
+| X0 | g | qb | 0.766 |
+| X0 | s | x | 0.607 |
+| X1 | d | qb | 0.810 |
+| X1 | g | y | 0.919 |
+| X2 | d | n2 | 0.628 |
+| X3 | d | y | 0.743 |
+| X3 | g | x | 0.944 |
+| X3 | s | n2 | 0.628 |
+| X4 | g | qb | 0.919 |
+| X4 | s | q | 0.810 |
+| X5 | g | qb | 0.766 |
+| X5 | s | q | 0.607 |
+| X6 | g | qb | 0.919 |
+| X6 | s | n1 | 0.663 |
+| X7 | d | n1 | 0.663 |
+| X7 | s | x | 0.810 |
+| X8 | d | n3 | 0.628 |
+| X8 | g | y | 0.944 |
+| X9 | d | qb | 0.743 |
+| X9 | s | n3 | 0.628 |
+| X10 | d | y | 0.654 |
+
+Misses and errors: none.
+
+
+Not run: ss, lark_tspc_div23 and the reference divider (the bench gives their figures;
+the second methods are asked once), short-circuit and leakage terms of E_cyc (not in
+C_sw vdd^2), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
+
+## 3. The run
+
+- Date: 2026-12-19 20:57 UTC
+- Tree: `da6dc93`, with uncommitted changes (this report excepted) in:
+  `doc/ci-budget.md`
+  `lark_prescaler/study/min_pulse_width.py`
+  `lark_prescaler/study/divider_check.py`
+- Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
+- Outcome: both comparisons agree and both fixed runs gave the expected result.
