@@ -57,11 +57,9 @@ samples, a loaded Q, and pulses from lark_pgen instead of ideal sources.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:56 UTC
-- Tree: `da6dc93`, with uncommitted changes (this report excepted) in:
-  `doc/ci-budget.md`
-  `lark_prescaler/study/min_pulse_width.py`
-  `lark_prescaler/study/divider_check.py`
+- Date: 2026-12-19 20:57 UTC
+- Tree: `e31347a`, with uncommitted changes (this report excepted) in:
+  `lark_prescaler/benches/divider.py`
 - Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes
   first, then the two second-method runs (not committed).
 - Outcome: every corner gave a figure and passed the second method.

@@ -74,9 +74,9 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:57 UTC
-- Tree: `da6dc93`, with uncommitted changes (this report excepted) in:
-  `doc/ci-budget.md`
-  `lark_prescaler/study/min_pulse_width.py`
+- Date: 2026-12-19 20:58 UTC
+- Tree: `e31347a`, with uncommitted changes (this report excepted) in:
+  `lark_prescaler/benches/divider.py`
   `lark_prescaler/study/divider_check.py`
+  `tests/test_divider.py`
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).
