@@ -80,3 +80,53 @@ endmodule
     r = subprocess.run(["vvp", str(out)], capture_output=True, text=True, check=True)
     qs = [l.split("=")[1] for l in r.stdout.splitlines() if l.startswith("q=")]
     assert qs == ["0", "1", "1", "0", "0", "1", "1", "0", "0"]
+
+
+def _run_model(tmp_path, cell, tb_body):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH: the model test cannot run"
+    model = tmp_path / f"{cell}.v"
+    model.write_text(verilog.verilog_text(get(cell)))
+    tb = tmp_path / "tb.v"
+    tb.write_text(tb_body)
+    out = tmp_path / "sim"
+    subprocess.run([iverilog, "-o", str(out), str(tb), str(model)], check=True)
+    r = subprocess.run(["vvp", str(out)], capture_output=True, text=True, check=True)
+    return [l.split("=")[1] for l in r.stdout.splitlines() if l.startswith("q=")]
+
+
+DIV23_TB = """`timescale 1ns/1ps
+module tb;
+  reg CK = 0; reg MC = %d; wire Q;
+  lark_tspc_div23 dut (.CK(CK), .MC(MC), .Q(Q));
+  integer k;
+  initial begin
+    %s
+    for (k = 0; k < 12; k = k + 1) begin
+      #1 CK = 1; #1 $display("q=%%b", Q);
+      #1 CK = 0; #1;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("mc, n", [(0, 2), (1, 3)])
+def test_div23_model_divides_and_q_is_high_one_cycle(tmp_path, mc, n):
+    """Q after each rising CK: period n, high for exactly one input cycle per
+    period in both modes (second review, case 3: the state signal)."""
+    qs = _run_model(tmp_path, "lark_tspc_div23", DIV23_TB % (mc, ""))
+    want = (["1"] + ["0"] * (n - 1)) * 12
+    assert qs == want[:len(qs)]
+
+
+@pytest.mark.parametrize("mc", [0, 1])
+def test_div23_model_leaves_the_unused_state(tmp_path, mc):
+    """From state 11 the model joins its cycle within n input cycles."""
+    force = "force dut.q1 = 1'b1; force dut.q2 = 1'b1; #0.5 release dut.q1; release dut.q2;"
+    qs = _run_model(tmp_path, "lark_tspc_div23", DIV23_TB % (mc, force))
+    n = 3 if mc else 2
+    tail = qs[n:]
+    ones = [i for i, q in enumerate(tail) if q == "1"]
+    assert len(ones) >= 2 and all(b - a == n for a, b in zip(ones, ones[1:]))
