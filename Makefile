@@ -57,6 +57,7 @@ studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
 	$(PY) -m lark_prescaler.study.retention_decay
 	$(PY) -m lark_prescaler.study.retention_decay_check
+	$(PY) -m lark_prescaler.study.divider_check
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

@@ -12,12 +12,16 @@ ecyc_2g_fj (where f_max reaches 2 GHz), ecyc_09_fj.  Any error exits 1.
 
 1. Probe at rate f: 16 input cycles of settling, then 64 measured; pass when
    every output period from the first settled rising edge is N input periods
-   within a quarter period (divider_compare.phase_free).
+   within a quarter period (divider_compare.phase_free) and goes below 0.1 vdd
+   and above 0.9 vdd (divider_compare.full_swing: a runt that crosses vdd/2
+   is no decided level, so it fails).  An output off its start level before
+   the first edge (the .ic or reset did not take) is an error.
 2. f_max: bracketed bisection over the input period, 0.5 GHz (must pass) to
    40 GHz (must fail), to 1%; then 0.25, 0.5 and 0.75 f_max must pass.
 3. function: the output at those four rates, sampled once an input cycle over
-   the measured cycles, equals the Verilog model's for the same edges and MC,
-   N cycles late at most.
+   the measured cycles (at the phase of divider_compare.sample_phase; a sample
+   between 0.3 and 0.7 vdd is an error), equals the Verilog model's for the
+   same edges and MC, a constant 0..N cycles late.
 4. power-up: from every state, with each MC pattern, at 1 GHz: from cycle N
    on the output equals the model's started from that state.
 5. E_cyc at 2 GHz and at 0.9 f_max, where the probe at that rate passes.
@@ -35,8 +39,8 @@ from .bisect import bisect
 from .divider_cells import DRIVER, KIT_CDL, Divider, divider
 from .divider_compare import (HIGH, LOW, decide, full_swing, match_model, phase_free,
                                sample_phase)
-from .divider_deck import (C_FIX_F, VECTORS, WAVE, Clock, Setup, cin_deck,
-                           divider_deck)
+from .divider_deck import (C_FIX_F, WAVE, Clock, Setup, cin_deck, divider_deck,
+                           vectors)
 from .divider_energy import c_in, charge, e_cyc
 from .divider_model import run_model
 from .divider_wave import at, crossings, read
@@ -54,6 +58,7 @@ PU_F, PU_CYCLES, MC_EVERY = 1e9, 48, 6
 ECYC_F = 2e9
 ECYC_SHARE = 0.9
 RUNS = ROOT / "build" / "benches" / "divider"
+PARTS = ("fmax", "powerup")    # f_max brings function and E_cyc with it
 
 
 def log(msg: str) -> None:
@@ -143,7 +148,7 @@ def _simulate(s: Setup, clock: Clock, mc, state, folder, title) -> tuple:
     if r.status != PASS:
         return None, Result.error(f"{_rel(folder)}: {r.detail}")
     try:
-        return read(Path(folder) / WAVE, VECTORS, clock.stop), None
+        return read(Path(folder) / WAVE, vectors(s.div), clock.stop), None
     except BenchError as exc:
         return None, Result.error(f"{_rel(folder)}: {exc}")
 
@@ -187,11 +192,22 @@ def probe(s: Setup, f: float, folder, mc: int | None = None) -> Run:
             r = sw
         else:
             r = Result(PASS, f"{r.detail}; {sw.detail}", {**r.values, **sw.values})
+    for net in s.div.watch if r.status == PASS else ():
+        # A watched state bit divides like the output, with full swing.
+        v = wave[f"v(xdut.{net})"]
+        ew = crossings(t, v, s.vdd / 2, rising=True)
+        rw = phase_free(ew, t0, t1, clock.T, n, MEASURED)
+        if rw.status == PASS:
+            rw = full_swing(t, v, ew[(ew >= t0) & (ew <= t1)], s.vdd)
+        if rw.status != PASS:
+            r = Result(rw.status, f"inner net {net}: {rw.detail}") if rw.status == FAIL else \
+                Result.error(f"inner net {net}: {rw.detail}")
+            break
     return Run(r, f, Path(folder), clock, wave)
 
 
 def sampled(s: Setup, wave: dict, clock: Clock, first: int) -> dict:
-    """{cycle k: output bit} for k in first..cycles-1, at the phase farthest from the output's edges."""
+    """{cycle k: output bit} for k in first..cycles-1, one sample a cycle at one phase."""
     t, q = wave["time"], wave["v(q)"]
     ks = list(range(first, clock.cycles))
     phi = sample_phase(t, q, s.vdd / 2, clock.rise(0), clock.T, ks)
@@ -201,11 +217,26 @@ def sampled(s: Setup, wave: dict, clock: Clock, first: int) -> dict:
 
 # --- figures -------------------------------------------------------------------
 
+def _bracket_error(search) -> str:
+    """The search's error in GHz: its probes run over x = ln(1/f)."""
+    probes = ", ".join(f"{math.exp(-x) / 1e9:.4g} GHz {st}" for x, st in search.trace)
+    first = dict(search.trace)
+    lo, hi = math.log(1 / F_HI), math.log(1 / F_LO)
+    if first.get(lo) == PASS:
+        why = f"the probe passes at {F_HI / 1e9:g} GHz, the top of the bracket"
+    elif first.get(hi) == FAIL:
+        why = f"the probe fails at {F_LO / 1e9:g} GHz, the bottom of the bracket"
+    else:
+        return f"{search.result.detail} (probes: {probes})"
+    return f"{why}: a result at either end of the bracket is an error, never a figure (probes: {probes})"
+
+
 class Bench:
     """One cell, one mode, one corner: the runs and figures of the divider bench."""
 
-    def __init__(self, s: Setup, mode, folder: Path, jobs: int):
+    def __init__(self, s: Setup, mode, folder: Path, jobs: int, parts=PARTS):
         self.s, self.mode, self.folder, self.jobs = s, mode, Path(folder), max(1, jobs)
+        self.parts = set(parts)
         self.n = s.div.ratio(mode)
         self.errors, self.figures, self.notes = [], {}, []
 
@@ -227,7 +258,7 @@ class Bench:
         # x = ln(1/f): passing is monotone in x (slower passes).
         s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES)
         if s.result.status != PASS:
-            self.errors.append(f"f_max: {s.result.detail}")
+            self.errors.append(f"f_max: {_bracket_error(s)}")
             return None, {}
         fmax = math.exp(-s.x)
         log(f"f_max = {fmax / 1e9:.4f} GHz after {s.probes} probes")
@@ -276,7 +307,7 @@ class Bench:
         name = f"{state}{'_' + tag if tag else ''}".replace("=", "")
         folder = self.folder / "powerup" / name
         clock = Clock(PU_F, PU_CYCLES)
-        wave, err = _simulate(self.s, clock, mc, state, folder, f"{div.cell} power-up from {state} {tag}")
+        wave, err = _simulate(self.s, clock, mc, state, folder, f"{div.cell} power-up from {state}" + (f", {tag}" if tag else ""))
         if err:
             return err
         n = max(div.ratio(level) for level in (set(mc) if mc else {None}))
@@ -317,13 +348,33 @@ class Bench:
             f"{rises} output rises, C_load = {cload * 1e15:.4f} fF: {e * 1e15:.4f} fJ")
         return e
 
+    def powerup(self) -> None:
+        """Power-up alone: every state and MC pattern at a fixed rate, so a
+        cell that divides at no rate still gives a figure (0), not an error."""
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            pu = {(st, tag): pool.submit(self.power_up_one, st, tag, mc)
+                  for st in self.s.div.states for tag, mc in self.patterns().items()}
+            self._powerup_figure({k: v.result() for k, v in pu.items()})
+
+    def _powerup_figure(self, pus) -> None:
+        errs = [f"power-up {st} {tag}: {r.detail}" for (st, tag), r in pus.items() if r.status == ERROR]
+        if errs:
+            self.errors += errs
+        else:
+            self.figures["powerup"] = int(all(r.status == PASS for r in pus.values()))
+            self.notes += [f"power-up: {r.detail}" for r in pus.values() if r.status == FAIL]
+
     def all(self) -> None:
+        if self.parts == {"powerup"}:
+            self.powerup()
+            return
         with ThreadPoolExecutor(max_workers=max(1, self.jobs - 1)) as pool:
             # Runs that need no f_max start at once, beside the bisection.
             cin = pool.submit(self.c_load)
             at2g = pool.submit(self._probe, ECYC_F, "ecyc/2g")
             pu = {(st, tag): pool.submit(self.power_up_one, st, tag, mc)
-                  for st in self.s.div.states for tag, mc in self.patterns().items()}
+                  for st in self.s.div.states for tag, mc in self.patterns().items()} \
+                if "powerup" in self.parts else {}
             self.at09 = None
             fmax, runs = self.fmax(pool)
             if fmax:
@@ -336,13 +387,8 @@ class Bench:
                     self.figures["function"] = 1 if fn.status == PASS else 0
                     if fn.status == FAIL:
                         self.notes.append(f"function: {fn.detail}")
-            pus = {k: v.result() for k, v in pu.items()}
-            errs = [f"power-up {st} {tag}: {r.detail}" for (st, tag), r in pus.items() if r.status == ERROR]
-            if errs:
-                self.errors += errs
-            else:
-                self.figures["powerup"] = int(all(r.status == PASS for r in pus.values()))
-                self.notes += [f"power-up: {r.detail}" for r in pus.values() if r.status == FAIL]
+            if pu:
+                self._powerup_figure({k: v.result() for k, v in pu.items()})
             try:
                 cload = cin.result()
             except BenchError as exc:
@@ -378,6 +424,8 @@ def main(argv=None, env=None) -> int:
     ap.add_argument("--corner", help="a corner of signoff/lark.limits.toml (else signoff's)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                     help="worker processes, one ngspice run each (default: nproc)")
+    ap.add_argument("--only", choices=PARTS,
+                    help="fmax: f_max, function and E_cyc; powerup: the power-up runs alone")
     a = ap.parse_args(argv)
     try:
         div = divider(a.cell)
@@ -395,7 +443,7 @@ def main(argv=None, env=None) -> int:
     w.folder.mkdir(parents=True)
     log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), "
         f"netlist {_rel(w.netlist)}, runs in {_rel(w.folder)}, {a.jobs} worker(s)")
-    b = Bench(s, a.mode, w.folder, a.jobs)
+    b = Bench(s, a.mode, w.folder, a.jobs, (a.only,) if a.only else PARTS)
     b.all()
     for k, fmt in FORMATS.items():
         if k in b.figures:

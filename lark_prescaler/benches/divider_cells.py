@@ -41,6 +41,8 @@ class Divider:
     states: tuple               # every state, for the power-up runs
     model: Model
     kit: bool = False           # a kit cell: schematic from the kit's CDL
+    watch: tuple = ()           # inner nets that must divide like the output: a
+                                # state bit the output does not show in every mode
     supplies: tuple = ("VDD", "VSS")
 
     def levels(self, state: str, mc: int | None) -> dict:
@@ -100,6 +102,9 @@ CELLS = {
     "lark_tspc_div23": Divider(
         cell="lark_tspc_div23", clock="CK", out="Q", mode="MC", reset=None, ties={},
         ratios={0: 2, 1: 3}, start="00", states=("00", "01", "10", "11"),
+        # Q1 (qb1 = !Q1) follows Q2 in both modes; with MC = 0 the output
+        # does not show it, yet a switch to MC = 1 needs it.
+        watch=("qb1",),
         model=Model("cells/lark_tspc_div23/lark_tspc_div23.v", "lark_tspc_div23", "CK", "Q", "MC",
                     init={s: f"dut.q1 = 1'b{s[0]}; dut.q2 = 1'b{s[1]};" for s in ("00", "01", "10", "11")})),
     # Reference divider: the kit's flip-flop with Q_N fed to D, reset at the start.

@@ -22,6 +22,11 @@ WAVE = "wave.txt"
 VECTORS = ("v(q)", "v(ck)", "i(vdut)")
 
 
+def vectors(div) -> tuple:
+    """What a run writes: VECTORS and the DUT's watched inner nets."""
+    return VECTORS + tuple(f"v(xdut.{n})" for n in div.watch)
+
+
 @dataclass(frozen=True)
 class Clock:
     """The input source: `cycles` rising edges at rate f, then low for a period."""
@@ -159,7 +164,7 @@ def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, ti
         lines.append(ic_line(s, "xdut", dut, div.levels(state or div.start, mc0)))
     lines += [f".tran {clock.tmax:.6e} {clock.stop:.6e} 0 {clock.tmax:.6e}",
               ".control", "set numdgt=10", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {WAVE} {' '.join(VECTORS)}", ".endc", ".end"]
+              f"wrdata {WAVE} {' '.join(vectors(div))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -41,7 +41,7 @@ from ..benches.divider_wave import crossings, read
 from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError, _lines,
                              run)
 from .min_pulse_width import ngspice_version, tree_state
-from .retention_decay_check import agreement, spice_number, wire_caps
+from .retention_decay_check import agreement, wire_caps
 
 CELL, CORNER = "lark_tspc_div2", "tt"
 WORK = ROOT / "build" / "studies" / "divider_check"

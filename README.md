@@ -41,6 +41,7 @@ with its reason; no release is cut while that list holds a row.
 | cell | function | ports | state |
 |---|---|---|---|
 | lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment pass; Liberty not yet |
+| lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, f_max, function and power-up rows pass; Liberty not yet |
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, retention row pass; Liberty not yet |
 
@@ -51,6 +52,7 @@ Figures (signoff run of `make` on this tree, `lvs` figure):
 | cell | area (um2) | kit reference |
 |---|---|---|
 | lark_tspc_div2 | 36.288 (4.80 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 (13.92 x 3.78 um, kit LEF) |
+| lark_tspc_div23 | 72.576 (9.60 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
 
@@ -72,7 +74,7 @@ No primitive has failed the kit's deck in the template so far, so
 
 | cell | parts drawn with klayout.db | reason |
 |---|---|---|
-| lark_tspc_div2, lark_pgen, lark_ppcla | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
+| lark_tspc_div2, lark_tspc_div23, lark_pgen, lark_ppcla | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
 
 ## Layout of the repository
 
@@ -85,8 +87,8 @@ No primitive has failed the kit's deck in the template so far, so
 | `lark_prescaler/sizingfile.py` | reads and checks `cells/CELL/sizing.toml` |
 | `lark_prescaler/cdl.py`, `lef.py`, `verilog.py` | CDL from circuit and sizing; LEF from the GDS; Verilog from the function |
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
-| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection |
-| `lark_prescaler/study/` | studies: minimum pulse width, retention decay (`make studies`) |
+| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
+| `lark_prescaler/study/` | studies and second methods: minimum pulse width, retention decay and its hand check, divider f_max and E_cyc checks (`make studies`) |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml and the committed CDL, LEF and Verilog |
 | `lef/lark_site.lef` | SITE lark_dsite, 0.48 x 7.56 um |
