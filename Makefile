@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 
-.PHONY: all setup apt cells views install-views extract signoff studies test clean \
+.PHONY: all setup apt cells views install-views extract signoff studies reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
 all: views extract signoff
@@ -61,6 +61,10 @@ studies: extract
 
 signoff:
 	signoff run $(SIGNOFF_CONF)
+
+# reports/reference.md from the last whole signoff run.
+reference:
+	$(PY) -m lark_prescaler.report_reference
 
 test:
 	$(PY) -m pytest -q

@@ -16,9 +16,14 @@ FAULTS = tomllib.loads((ROOT / "signoff/lark.toml").read_text())["fault"]
 CELLS = [p.stem for p in (ROOT / "lark_prescaler/cells").glob("lark_*.py")]
 
 
+def _names(cell: str, text: str) -> bool:
+    """`text` names `cell` as a whole word (lark_tspc_div2 is not in lark_tspc_div23)."""
+    return re.search(rf"(?<![A-Za-z0-9_]){re.escape(cell)}(?![A-Za-z0-9_])", text) is not None
+
+
 def _cell_of(patch: Path) -> str:
     touched = re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
-    cells = {c for f in touched for c in CELLS if c in f}
+    cells = {c for f in touched for c in CELLS if _names(c, f)}
     assert len(cells) == 1, f"{patch} touches cells {cells}"
     return cells.pop()
 
@@ -52,8 +57,8 @@ def test_build_remakes_only_its_cell(fault):
     lines = [l for l in r.stdout.splitlines() if l.strip()]
     assert lines, "the build does nothing"
     for line in lines:
-        others = [c for c in CELLS if c != cell and c in line]
-        assert cell in line and not others, f"build line reaches beyond {cell}: {line}"
+        others = [c for c in CELLS if c != cell and _names(c, line)]
+        assert _names(cell, line) and not others, f"build line reaches beyond {cell}: {line}"
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])

@@ -1,0 +1,163 @@
+"""reports/reference.md: our dividers beside the kit's flip-flop divider.
+
+Run as `python -m lark_prescaler.report_reference` after a whole
+`signoff run signoff/lark.toml` (as `make` does).  Reads the run's
+spec/values.csv and report.json; areas of our cells are signoff's figures,
+the reference's is the kit LEF's SIZE; transistor counts are the device lines
+of each schematic (ours: cells/CELL/CELL.cdl; the reference: the kit's CDL).
+A missing run, row or figure is an error, never a blank.
+"""
+import csv
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "signoff" / "lark"
+OUT = ROOT / "reports" / "reference.md"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+REF = "sg13g2_dfrbp_1"
+
+# (label, cell, row prefix)
+DIVIDERS = (
+    ("lark_tspc_div2", "lark_tspc_div2", "div2"),
+    ("lark_tspc_div23, MC = 0 (divide by 2)", "lark_tspc_div23", "div23_mc0"),
+    ("lark_tspc_div23, MC = 1 (divide by 3)", "lark_tspc_div23", "div23_mc1"),
+    ("sg13g2_dfrbp_1, Q_N to D (kit reference)", REF, "ref"),
+)
+POWERUP = {"div2": "div2_powerup", "div23_mc0": "div23_powerup", "div23_mc1": "div23_powerup",
+           "ref": "ref_powerup"}
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def values(run: Path) -> dict:
+    """{(row, corner): value} from the run's spec/values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing: run `make` (signoff run) first")
+    out = {}
+    with path.open() as f:
+        for rec in csv.DictReader(f):
+            try:
+                out[(rec["row"], rec["where"])] = float(rec["value"])
+            except (KeyError, TypeError, ValueError) as exc:
+                raise ReportError(f"{path}: unreadable line {rec}: {exc}") from None
+    return out
+
+
+def get(vals: dict, row: str, corner: str) -> float:
+    if (row, corner) not in vals:
+        raise ReportError(f"the run has no figure for row {row} at {corner}")
+    return vals[(row, corner)]
+
+
+def pdk_root() -> Path:
+    import os
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT_LEF).is_file():
+        raise ReportError("PDK_ROOT is unset or holds no ihp-sg13g2 standard-cell LEF")
+    return Path(root)
+
+
+def kit_area(cell: str) -> float:
+    text = (pdk_root() / KIT_LEF).read_text()
+    m = re.search(rf"MACRO {cell}\s.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
+    if not m:
+        raise ReportError(f"the kit LEF has no SIZE for {cell}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def devices(cdl_text: str, cell: str) -> int:
+    m = re.search(rf"^\.SUBCKT {cell}\b.*?^\.ENDS", cdl_text, re.S | re.M | re.I)
+    if not m:
+        raise ReportError(f"no .SUBCKT {cell} in its schematic")
+    return sum(1 for l in m.group(0).splitlines() if re.match(r"^[Mm]\S*\s", l))
+
+
+def area_and_count(cell: str, report: dict) -> tuple:
+    if cell == REF:
+        return kit_area(cell), devices((pdk_root() / KIT_CDL).read_text(), cell)
+    fig = report.get("figures", {}).get(f"{cell}.area_um2")
+    if not fig:
+        raise ReportError(f"the run has no figure {cell}.area_um2")
+    area = fig["value"] if isinstance(fig, dict) else float(fig)
+    return area, devices((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
+
+
+def tree() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ReportError("git could not name the tree")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)reports"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return f"`{head.stdout.strip()}`" + (", with uncommitted changes" if dirty else ", a clean tree")
+
+
+def render(vals: dict, report: dict, when: str, where: str) -> str:
+    if report.get("verdict") == "PARTIAL":
+        raise ReportError("the run was partial (--only): run the whole configuration")
+    L = ["# Reference: our dividers beside the kit's flip-flop divider", "",
+         "Written by `python -m lark_prescaler.report_reference` from the run",
+         f"`signoff run signoff/lark.toml` of {when} on {where}. Every figure is",
+         "that run's, on extracted netlists (architecture, section 1): f_max by the",
+         "divider bench's bracketed bisection, function and power-up against the",
+         "Verilog models, E_cyc from the DUT's own supply less its load's C V^2.", "",
+         "## 1. Per corner", "",
+         "| divider | corner | f_max (GHz) | E_cyc at 2 GHz (fJ) | E_cyc at 0.9 f_max (fJ) | function | power-up |",
+         "|---|---|---|---|---|---|---|"]
+    for label, cell, p in DIVIDERS:
+        for c in ("tt", "ss"):
+            e2 = f"{get(vals, p + '_ecyc_2g', c):.2f}" if c == "tt" else "not run (row at tt only)"
+            L.append(f"| {label} | {c} | {get(vals, f'{p}_fmax_{c}', c):.3f} | {e2} | "
+                     f"{get(vals, f'{p}_ecyc_09_{c}', c):.2f} | "
+                     f"{'matches' if get(vals, p + '_function', c) == 1 else 'differs'} | "
+                     f"{'all states join' if get(vals, POWERUP[p], c) == 1 else 'a state does not join'} |")
+    L += ["", "## 2. Size", "",
+          "| divider | area (um2) | transistors | source |", "|---|---|---|---|"]
+    seen = set()
+    for label, cell, p in DIVIDERS:
+        if cell in seen:
+            continue
+        seen.add(cell)
+        area, n = area_and_count(cell, report)
+        src = "kit LEF SIZE, kit CDL" if cell == REF else "signoff lvs figure, cells/CELL/CELL.cdl"
+        L.append(f"| {cell} | {area:.3f} | {n} | {src} |")
+    L += ["", "## 3. Notes", "",
+          "1. The reference is one sg13g2_dfrbp_1 with Q_N fed to D and RESET_B",
+          "   high after a reset pulse; its clock inverters are inside the cell, so",
+          "   its E_cyc counts them, while our cells' CK input charge comes from the",
+          "   driver and is not in their E_cyc (the plan's definition).",
+          "2. E_cyc at 2 GHz is run at tt only: the reference does not reach 2 GHz at ss.",
+          "3. lark_tspc_div23's f_max in each mode requires its first flip-flop (qb1)",
+          "   to divide too, so a switch of MC finds a valid state.", ""]
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    import datetime
+    try:
+        vals = values(RUN)
+        rep = RUN / "report.json"
+        if not rep.is_file():
+            raise ReportError(f"{rep} is missing")
+        report = json.loads(rep.read_text())
+        when = datetime.datetime.fromtimestamp((RUN / "spec" / "values.csv").stat().st_mtime,
+                                               datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        text = render(vals, report, when, tree())
+    except (ReportError, json.JSONDecodeError) as exc:
+        print(f"report_reference: {exc}", file=sys.stderr)
+        return 1
+    OUT.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
