@@ -100,8 +100,11 @@ Where
 
 Requirements
    1. lark_modctl has a state input ST (ports CK, mod_in, PB, ST -> MC, mod_out).
-   2. lark_tspc_div23 and lark_pl_div23 each have a state output ST, high for exactly
-      one input cycle per output period in both modes (MC = 0 and MC = 1).
+   2. lark_tspc_div23 and lark_pl_div23 each give a state signal high for exactly
+      one input cycle per output period in both modes (MC = 0 and MC = 1). In
+      lark_tspc_div23 as drawn this is Q itself (Q = Q2; with MC = 1 the states run
+      00, 01, 10), so lark_modctl's ST takes the divider's Q and no extra port is
+      needed.
    3. These ports and the ST timing are fixed in the cells' descriptions (port
       lists, sizing files, CDL) before lark_tspc_div23 is drawn (step 3).
    4. Each 2/3 divider's datasheet states which level of Q is the long one in
@@ -110,8 +113,13 @@ Requirements
       P1 P0 = 11.
 
 State
-   Not built yet (lark_tspc_div23: step 3, not drawn yet; lark_pl_div23: step 7;
-   lark_modctl: step 8). On the pending list as ``brief:review2:case3``.
+   lark_tspc_div23 meets requirement 2: tests/test_views.py runs its Verilog
+   model (Q high one cycle in three with MC = 1, one in two with MC = 0, and the
+   unused state 11 left within N cycles), and the divider bench's function rows
+   compare the extracted cell with that model at four rates at tt and ss.
+   Requirement 4 waits for the datasheets (step 4); lark_pl_div23 (step 7) and
+   lark_modctl with its ST input (step 8) are not built yet. On the pending list
+   as ``brief:review2:case3``.
 
 
 Case 4: pulse margins are not checked at the cross corners
