@@ -1,0 +1,85 @@
+"""Dry count of the ngspice runs that one CI run makes (architecture,
+section 10; review finding R12): from signoff/lark.toml and the benches'
+own limits, without running anything.  tests/test_budget.py compares each
+count with its line in doc/ci-budget.md.
+"""
+import re
+import tomllib
+from pathlib import Path
+
+from .benches import divider as dv
+from .benches.divider_cells import CELLS as DIVIDERS
+
+ROOT = Path(__file__).resolve().parents[1]
+CONF = ROOT / "signoff" / "lark.toml"
+LIMITS = ROOT / "signoff" / "lark.limits.toml"
+DOC = ROOT / "doc" / "ci-budget.md"
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def divider_runs(command: str) -> int:
+    """At most this many ngspice runs for one corner of a divider bench command."""
+    words = command.split()
+    cell = next((w for w in words if w in DIVIDERS), None)
+    if cell is None:
+        raise BudgetError(f"divider bench command names no known divider: {command}")
+    only = words[words.index("--only") + 1] if "--only" in words else None
+    div = DIVIDERS[cell]
+    patterns = 3 if div.mode else 1                 # MC = 0, 1, toggling
+    powerup = len(div.states) * patterns
+    fmax = dv.MAX_PROBES + len(dv.CHECKS) + 2 + 1   # bisection, re-checks, E_cyc runs, C_in
+    return {"powerup": powerup, "fmax": fmax, None: fmax + powerup}[only]
+
+
+def bench_runs(bench: dict) -> int:
+    """ngspice runs of one [[bench]] at one corner."""
+    if "deck" in bench:
+        return 1
+    cmd = bench.get("command", "")
+    if "lark_prescaler.benches.divider" in cmd:
+        return divider_runs(cmd)
+    raise BudgetError(f"bench {bench.get('name')}: no count for its command {cmd!r}")
+
+
+def count() -> dict:
+    """{'signoff spec': n, 'signoff faults': n}: ngspice runs at most."""
+    conf = tomllib.loads(CONF.read_text())
+    lim = tomllib.loads(LIMITS.read_text())
+    corners = [c["name"] for c in lim.get("corner", [])]
+    benches = {b["name"]: b for b in conf.get("bench", [])}
+    rows = lim.get("spec", [])
+    used = {r["figure"].split(".")[0] for r in rows}
+    spec = 0
+    for name in used:
+        if name not in benches:
+            raise BudgetError(f"a row uses bench {name}, which signoff/lark.toml does not define")
+        spec += bench_runs(benches[name]) * len(corners)
+    faults = 0
+    by_row = {r["name"]: r for r in rows}
+    for f in conf.get("fault", []):
+        fails = f.get("fails", "")
+        if fails.startswith("spec:"):
+            row = by_row.get(fails[5:])
+            if row is None:
+                raise BudgetError(f"fault {f.get('name')} fails unknown row {fails}")
+            n = len(row.get("corners", corners))
+            faults += bench_runs(benches[row["figure"].split(".")[0]]) * n
+    return {"signoff spec": spec, "signoff faults": faults}
+
+
+def lines() -> dict:
+    """{'step': limit} from the `ngspice runs` table of doc/ci-budget.md."""
+    text = DOC.read_text()
+    m = re.search(r"^\| ngspice runs of \| at most \|\n\|[-| ]+\|\n((?:\|.*\|\n)+)", text, re.M)
+    if not m:
+        raise BudgetError(f"{DOC.name} has no `ngspice runs of | at most` table")
+    out = {}
+    for line in m.group(1).splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) != 2 or not cells[1].isdigit():
+            raise BudgetError(f"{DOC.name}: unreadable budget line {line!r}")
+        out[cells[0]] = int(cells[1])
+    return out

@@ -2,20 +2,42 @@
 
 Budget (architecture, section 10): `.ci/run` ends within 60 minutes on 8 cores
 and is planned to finish on 2.  Each step below was timed by `.ci/run`'s own
-step timer on fresh clones of main with an empty HOME, on 2026-12-19: once on
-all 8 cores of this machine, once pinned to 2 cores (`taskset -c 0,1`).  The
-counts are those of the tree as it stands (one cell, one planted fault).
+step timer on a fresh clone of main with an empty HOME.
+
+## 1. Steps, counted and timed
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 45 | 53 | 300 |
-| `make` views and extract | 3 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 3 cells | 3 cells | 5 | 5 | 60 |
-| `make` signoff run | drc 3 cells; abutment 1 array; lvs + pex 3 cells; lef 9 items; original 3; rebuilt 9 views; logic 2 items; spec: 2 ngspice runs of benches/pgen_pulse.sp (tt, ss) and 2 of benches/ppcla_retention.sp (151 us each); faults 3 (a patched copy each; 1 lvs, 2 spec rows) | 1 run, 4 + about 3 ngspice runs | 63 | 114 | 900 |
-| `make test` | pytest: template, sizing, views, benches, faults (5 generator builds in temporary copies, 1 Icarus run, 2 ngspice probes of lark_ppcla) | 80 tests | 25 | 30 | 180 |
-| total |  |  | 138 | 202 | 1440 |
+| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 44 | 53 | 300 |
+| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | 20 | not timed | 120 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 12 views; logic 2 items; spec: 33 rows from 9 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 241 | not timed | 2400 |
+| `make test` | pytest: template, sizing, views, benches, divider bench, faults, budget, reference report (7 generator builds in temporary copies, Icarus runs, 3 short ngspice runs) | 230 tests | 49 | not timed | 300 |
+| total |  |  | 354 | not timed | 3120 |
 
-The 8-core times are `.ci/run`'s step times on a fresh clone of main with an
-empty HOME (2026-12-19, after lark_pgen and lark_ppcla landed); the 2-core
-times are the same run pinned to 2 cores (`taskset -c 0,1`).  The first run,
-with lark_tspc_div2 alone, took 70 s on 8 cores and 74 s on 2.  The dry-count test of the plan, section 10,
-comes with those benches.
+The 8-core times are from the run of 2026-12-19 21:29 UTC (commit d69ff79),
+after the divider benches landed; another session's helper ran ngspice on the
+same machine during it, so they are high rather than low.  The 2-core column
+was last taken before the divider benches (lark_tspc_div2, lark_pgen and
+lark_ppcla: setup 53 s, `make` 119 s, tests 30 s, total 202 s); it is retimed
+when the characteriser lands.  A planning figure for 2 cores: the divider
+benches are 22 CPU-minutes of the signoff run at 8 cores, so about 11 minutes
+of wall time on 2 cores, and CI about 15 minutes in all.
+
+## 2. ngspice runs, dry count
+
+`lark_prescaler.budget` counts, from signoff/lark.toml and the benches' own
+limits, the most ngspice runs that one signoff run can make;
+tests/test_budget.py fails when a count exceeds its line here.
+
+| ngspice runs of | at most |
+|---|---|
+| signoff spec | 220 |
+| signoff faults | 40 |
+
+Counted on 2026-12-19: 196 for the spec rows (per corner: pgen_pulse 1,
+ppcla_retention 1; each divider `--only fmax` bench at most 20: 14 bisection
+probes, 3 re-checks, 2 E_cyc runs, 1 C_in run, for lark_tspc_div2,
+lark_tspc_div23 in each mode and the reference; power-up 2 runs for
+lark_tspc_div2 and the reference, 12 for lark_tspc_div23), and 27 for the
+faults whose catch is a spec row.  The logic, liberty and arcs checks'
+own runs are signoff's and not counted here.
