@@ -1,12 +1,14 @@
-"""Write a cell's Verilog model from its circuit module's FUNCTION.
-
-Function only: delays come from the Liberty files in a later step (the plan,
-section 5), so no specify block is written yet.
+"""Write a cell's Verilog model: its circuit module's FUNCTION and a specify
+block generated from the committed Liberty at tt (lark_prescaler.specify).
 """
 from pathlib import Path
 
+from . import libread, specify
 
-def verilog_text(cell) -> str:
+LIB_TT = Path(__file__).resolve().parents[1] / "lib" / "lark_tt.lib"
+
+
+def verilog_text(cell, lib=None) -> str:
     signals = [p for p in cell.PORTS if p not in ("VDD", "VSS")]
     lines = [
         f"// {cell.NAME}: function model written by lark_prescaler.verilog from",
@@ -17,9 +19,15 @@ def verilog_text(cell) -> str:
     for p in signals:
         lines.append(f"    {'input ' if cell.PININFO[p] == 'I' else 'output'} {p};")
     lines += [f"    {line}" for line in cell.FUNCTION.strip().splitlines()]
+    spec = specify.specify_lines(lib, cell.NAME) if lib is not None else []
+    if spec:
+        lines.insert(2, "// Delays (ns): lib/lark_tt.lib, through lark_prescaler.specify.")
+        lines += [f"    {line}" for line in spec]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
 def write(cell, path) -> None:
-    Path(path).write_text(verilog_text(cell))
+    """The model, with delays where lib/lark_tt.lib has the cell's arcs."""
+    lib = libread.read(LIB_TT) if LIB_TT.is_file() else None
+    Path(path).write_text(verilog_text(cell, lib))
