@@ -80,6 +80,15 @@ State
    Not built yet (lark_pgen: step 2; the pulsed-latch dividers, their cores and
    margin benches: step 7). On the pending list as ``brief:review2:case2``.
 
+Simulation
+   The shortest run that shows the case: tests/cases/review2/case2_skew.sp,
+   ngspice 45 on this tree's extracted lark_pgen with one lark_ppcla P/PN load,
+   2026-12-19. PN falls 35.0 ps before P rises and rises 42.0 ps before P falls
+   at tt (1.20 V, 25 C), beside a 94.9 ps pulse; at sf 32.1 / 44.6 ps, at fs
+   37.9 / 38.4 ps (1.20 V, 25 C). The skew is about three times the case's
+   example, so the transmission gate is open for about w_pulse + 42 ps: the case
+   holds, and the margin bench of step 7 must use these edges.
+
 
 Case 3: lark_modctl has no input for the divider state
 ------------------------------------------------------
@@ -150,3 +159,14 @@ Requirements
 State
    Not built yet (window configuration and margin rows: step 7). On the pending
    list as ``brief:review2:case4``.
+
+Simulation
+   The half of the margin that exists today, m_low = w_pulse - w_min, at one
+   block per corner, 2026-12-19, ngspice 45 on this tree's extracted netlists:
+   lark_pgen's pulse (tests/cases/review2/case2_skew.sp) is 94.9 ps at tt,
+   101.0 ps at sf and 90.2 ps at fs (1.20 V, 25 C), 106.1 ps at sf 1.08 V and
+   84.9 ps at fs 1.32 V; lark_ppcla captures both levels with a 35 ps flat top
+   (55 ps at vdd/2) and not with 30 ps at tt, sf and fs alike
+   (tests/cases/review2/case4_capture.sp). So m_low moves by about -10 to +11 ps
+   across the cross corners and supplies while w_min stays put; m_high needs the
+   pulsed-latch dividers of step 7, where the case's rows belong.
