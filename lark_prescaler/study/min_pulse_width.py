@@ -168,11 +168,11 @@ def _git(*args) -> str:
 
 
 def tree_state(report=REPORT_REL) -> tuple:
-    """Short HEAD and the uncommitted paths, the study reports excepted (the
-    studies of `make studies` rewrite theirs one after another)."""
+    """Short HEAD and the uncommitted paths, the reports excepted (the studies
+    of `make studies` and `make reference` rewrite theirs one after another)."""
     head = _git("rev-parse", "--short", "HEAD").strip()
     status = _git("status", "--porcelain", "--", ".", f":(exclude){report}",
-                  ":(exclude)reports/studies")
+                  ":(exclude)reports")
     return head, [l[3:] for l in status.splitlines() if l.strip()]
 
 
