@@ -103,10 +103,7 @@ C_sw vdd^2), partial swings of the stack nodes n1, n2, n3 (counted as full swing
 
 ## 3. The run
 
-- Date: 2026-12-19 21:08 UTC
-- Tree: `9861fe8`, with uncommitted changes (study reports excepted) in:
-  `lark_prescaler/benches/divider.py`
-  `lark_prescaler/study/divider_check.py`
-  `tests/test_divider.py`
+- Date: 2026-12-19 22:50 UTC
+- Tree: `22023f4`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.

@@ -57,9 +57,8 @@ samples, a loaded Q, and pulses from lark_pgen instead of ideal sources.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:57 UTC
-- Tree: `e31347a`, with uncommitted changes (this report excepted) in:
-  `lark_prescaler/benches/divider.py`
+- Date: 2026-12-19 22:48 UTC
+- Tree: `22023f4`, no uncommitted changes (this report excepted)
 - Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes
   first, then the two second-method runs (not committed).
 - Outcome: every corner gave a figure and passed the second method.

@@ -1,7 +1,7 @@
 # lark_ppcla: decay of the storage node without feedback
 
 Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-19, on commit
-e31347a (uncommitted changes in lark_prescaler/benches/divider.py, lark_prescaler/study/divider_check.py, tests/test_divider.py), ngspice-45.
+22023f4 (a clean tree), ngspice-45.
 
 ## 1. What was run
 

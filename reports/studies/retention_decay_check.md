@@ -74,9 +74,6 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-19 20:58 UTC
-- Tree: `e31347a`, with uncommitted changes (this report excepted) in:
-  `lark_prescaler/benches/divider.py`
-  `lark_prescaler/study/divider_check.py`
-  `tests/test_divider.py`
+- Date: 2026-12-19 22:49 UTC
+- Tree: `22023f4`, no uncommitted changes (this report excepted)
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).
