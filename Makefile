@@ -9,10 +9,11 @@ PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 
-.PHONY: all setup apt cells views install-views extract signoff studies reference test clean \
+.PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
+        signoff studies reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract signoff
+all: views extract characterise signoff
 
 setup: apt $(VENV)/.done
 
@@ -50,6 +51,21 @@ KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
+
+# Liberty at tt and ss from ngspice on the extracted netlists, into build/lib;
+# [[rebuilt]] in signoff/lark.toml compares it with the committed lib/.
+characterise: extract
+	$(PY) -m lark_prescaler.characterise --out build/lib
+
+# Developers: after a change that moves the Liberty, copy it to lib/ and
+# rebuild the views (their specify blocks come from lib/lark_tt.lib).
+install-lib: characterise
+	mkdir -p lib && cp build/lib/lark_tt.lib build/lib/lark_ss.lib lib/
+	$(MAKE) install-views
+
+# One-page datasheets from lib/ and the last whole signoff run.
+datasheets:
+	$(PY) -m lark_prescaler.datasheet
 
 # The studies of the plan, section 6, that exist so far; each writes its
 # report in reports/studies/.

@@ -1,5 +1,6 @@
 // lark_tspc_div23: function model written by lark_prescaler.verilog from
 // lark_prescaler/cells/lark_tspc_div23.py.  Generated file.
+// Delays (ns): lib/lark_tt.lib, through lark_prescaler.specify.
 `timescale 1ns/1ps
 module lark_tspc_div23 (CK, MC, Q);
     input  CK;
@@ -9,4 +10,10 @@ module lark_tspc_div23 (CK, MC, Q);
     initial begin q1 = 1'b0; q2 = 1'b0; end
     always @(posedge CK) begin q1 <= q2; q2 <= ~(q2 | (MC & q1)); end
     assign Q = q2;
+    specify
+        (posedge CK => (Q : CK)) = (0.1168, 0.1523);
+        $width(posedge CK, 0.2791);
+        $width(negedge CK, 0.1373);
+        $setuphold(posedge CK, MC, 0.4396, 0.0142);
+    endspecify
 endmodule

@@ -1,0 +1,180 @@
+"""python -m lark_prescaler.characterise [--corner tt|ss] [--cells ...] [--jobs N]
+                                         [--check-interp]
+
+Characterises the cells at each corner in build/characterise/CORNER/CELL/
+(one folder an ngspice run), keeps each cell's figures in
+build/characterise/CORNER/CELL.json with the hash of the netlist they came
+from, and writes lib/lark_CORNER.lib from the figures of every cell of the
+library.  A cell left out by --cells is taken from its earlier figures if
+they were made from the same netlist; otherwise the library is not written.
+Prints the ngspice run count and the wall time per cell and corner.  Exits
+non-zero on any error.
+"""
+import argparse
+import hashlib
+import json
+import os
+import sys
+from pathlib import Path
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from importlib import import_module
+
+from ..benches.spice import ROOT, BenchError, extracted_netlist, load_corners
+from .common import context
+from .grid import GRID
+from .interp import check as interp_check
+from .liberty import LibertyError, library
+from .runner import CharError, Runner
+
+CELLS = ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla")
+MODULES = {"lark_tspc_div2": "tspc_div2", "lark_tspc_div23": "tspc_div23",
+           "lark_pgen": "pgen", "lark_ppcla": "ppcla"}
+BUILD = ROOT / "build" / "characterise"
+LIB = ROOT / "lib"
+
+
+def module(cell: str):
+    return import_module(f".{MODULES[cell]}", __package__)
+
+
+def netlist_hash(cell: str) -> str:
+    return hashlib.sha256(extracted_netlist(cell).read_bytes()).hexdigest()
+
+
+def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=None) -> dict:
+    m = module(cell)
+    runner = Runner(BUILD / corner / cell, jobs, slots)
+    runner.clear()
+    ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner)
+    t = time.monotonic()
+    result = m.characterise(ctx)
+    result["runs"] = runner.count
+    result["wall_s"] = round(time.monotonic() - t, 2)
+    result["ngspice_s"] = round(runner.cpu_s, 2)
+    result["netlist_sha256"] = netlist_hash(cell)
+    result["grid"] = {"transitions": GRID.transitions, "loads": GRID.loads,
+                      "constraint": GRID.constraint}
+    print(f"{cell} {corner}: {result['runs']} ngspice runs, wall {result['wall_s']:.1f} s "
+          f"(sharing {jobs} jobs with the other cells), ngspice {result['ngspice_s']:.1f} s "
+          "(the runs' own times added up)", flush=True)
+    if check_interp and hasattr(m, "delay_tables"):
+        n0, t0 = runner.count, time.monotonic()
+        arcs = {f"{a['related_pin']}->{a['pin']}": a for a in result["arcs"]}
+        rows = interp_check(ctx, m, arcs)
+        worst = max(rows, key=lambda r: r[-1])
+        ok = worst[6] <= 1.0
+        result["interp"] = {"points": len(rows), "worst": list(worst), "pass": ok}
+        print(f"{cell} {corner}: interpolation check {'passed' if ok else 'FAILED'}, "
+              f"{len(rows)} mid-points in {runner.count - n0} runs, "
+              f"{time.monotonic() - t0:.1f} s; worst {worst[0]} {worst[1]} at {worst[2]:g} ns, "
+              f"{worst[3]:g} pF: ngspice {worst[4] * 1e3:.2f} ps, interpolated "
+              f"{worst[5] * 1e3:.2f} ps, {worst[6]:.0%} of the 5%-or-2-ps bound", flush=True)
+    return result
+
+
+def write_library(corner, cells_done: dict, out=None) -> list:
+    """Write lib/lark_CORNER.lib if every cell has figures of its current netlist;
+    the reasons it was not written otherwise."""
+    missing, pairs = [], []
+    for cell in CELLS:
+        path = BUILD / corner.name / f"{cell}.json"
+        if cell in cells_done:
+            result = cells_done[cell]
+        elif path.is_file():
+            try:
+                result = json.loads(path.read_text())
+            except json.JSONDecodeError as exc:
+                missing.append(f"{cell}: {path.name} is not valid JSON ({exc})")
+                continue
+            try:
+                current = netlist_hash(cell)
+            except BenchError as exc:
+                missing.append(f"{cell}: {exc}")
+                continue
+            if result.get("netlist_sha256") != current:
+                missing.append(f"{cell}: figures in {path.name} come from another netlist; "
+                               "characterise it again")
+                continue
+            print(f"{cell} {corner.name}: figures of an earlier run (same netlist)")
+        else:
+            missing.append(f"{cell}: not characterised at {corner.name}")
+            continue
+        pairs.append((result, module(cell).LIBERTY))
+    if missing:
+        return missing
+    text = library(f"lark_{corner.name}", corner, pairs)
+    out = Path(out) if out else LIB
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"lark_{corner.name}.lib").write_text(text)
+    print(f"wrote {out / f'lark_{corner.name}.lib'}")
+    return []
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lark_prescaler.characterise",
+                                 description="Liberty of the lark-prescaler cells from ngspice.")
+    ap.add_argument("--corner", choices=("tt", "ss"), help="one corner (default: both)")
+    ap.add_argument("--cells", nargs="+", choices=CELLS, metavar="CELL",
+                    help=f"cells to characterise (default: all: {' '.join(CELLS)})")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="ngspice processes at once (default: the number of cores)")
+    ap.add_argument("--out", help="folder of the written libraries (default: lib/); "
+                                  "CI writes build/lib and compares it with lib/")
+    ap.add_argument("--check-interp", action="store_true",
+                    help="also simulate the delay tables' mid-points and report the worst "
+                         "interpolation error")
+    a = ap.parse_args(argv)
+    if a.jobs < 1:
+        ap.error("--jobs must be at least 1")
+    try:
+        corners = load_corners()
+    except BenchError as exc:
+        print(f"characterise: error: {exc}", file=sys.stderr)
+        return 1
+    names = [a.corner] if a.corner else ["tt", "ss"]
+    errors = []
+    for name in names:
+        if name not in corners:
+            errors.append(f"corner {name} is not in the limits file")
+    names = [n for n in names if n in corners]
+    # Every cell at every corner at once: the long constraint chains of one
+    # cell leave cores that the others use; `jobs` slots bound the ngspice
+    # processes of all of them together.
+    slots = threading.BoundedSemaphore(a.jobs)
+    pairs = [(n, cell) for n in names for cell in (a.cells or CELLS)]
+    t0 = time.monotonic()
+    done = {n: {} for n in names}
+    with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
+        futures = {p: pool.submit(characterise, p[1], p[0], a.jobs, a.check_interp, slots)
+                   for p in pairs}
+        for (name, cell), fut in futures.items():
+            try:
+                result = fut.result()
+            except (CharError, BenchError, LibertyError) as exc:
+                errors.append(f"{cell} {name}: {exc}")
+                print(f"{cell} {name}: error: {exc}", file=sys.stderr, flush=True)
+                continue
+            done[name][cell] = result
+            path = BUILD / name / f"{cell}.json"
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            if not result.get("interp", {}).get("pass", True):
+                errors.append(f"{cell} {name}: linear interpolation between grid points is "
+                              "off by more than 5% or 2 ps: the grid needs more points")
+    print(f"all: {sum(r['runs'] for d in done.values() for r in d.values())} ngspice runs, "
+          f"wall {time.monotonic() - t0:.1f} s on {a.jobs} jobs")
+    for name in names:
+        try:
+            why = write_library(corners[name], done[name], a.out)
+        except LibertyError as exc:
+            why = [str(exc)]
+        for w in why:
+            errors.append(f"lib/lark_{name}.lib not written: {w}")
+    for e in errors:
+        print(f"characterise: error: {e}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
