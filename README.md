@@ -19,11 +19,16 @@ Two commands set up a fresh machine and prove the set-up:
 
 The main job:
 
-    make          # every cell's views (build/gds, build/views), then
+    make          # every cell's views (build/gds, build/views), the extracted
+                  # netlists, the Liberty (build/lib), then
                   # signoff run signoff/lark.toml
 
-After a change to a generator or a sizing file, `make install-views` copies the
-rebuilt CDL, LEF and Verilog into `cells/CELL/`; commit them. The [[rebuilt]]
+After a change to a generator or a sizing file, `make install-lib` copies the
+rebuilt Liberty into `lib/` and the rebuilt CDL, LEF and Verilog (whose
+specify blocks come from `lib/lark_tt.lib`) into `cells/CELL/`; commit them.
+`make datasheets` writes `cells/CELL/CELL.md` from the Liberty and the last
+whole signoff run; `make reference` writes `reports/reference.md`;
+`make studies` runs the studies and second methods into `reports/studies/`. The [[rebuilt]]
 entries of `signoff/lark.toml` fail when a committed view differs from the one
 its sources make. `.ci/run` runs `make setup`, prints `signoff/pending`, runs
 `make` and `make test`, and fails when any of them fails.
@@ -40,10 +45,13 @@ with its reason; no release is cut while that list holds a row.
 
 | cell | function | ports | state |
 |---|---|---|---|
-| lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment pass; Liberty not yet |
-| lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, f_max, function and power-up rows pass; Liberty not yet |
-| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass |
-| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, retention row pass; Liberty not yet |
+| lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
+| lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
+| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass; a bench cell (Liberty: pins, capacitance, area) |
+| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
+
+Each cell has a one-page datasheet, `cells/CELL/CELL.md`.  The routed block
+(the `routed` check) is not built yet: it stands in `signoff/pending`.
 
 Every other cell of the plan is a `brief:cell:` row in `signoff/pending`.
 
@@ -88,6 +96,10 @@ No primitive has failed the kit's deck in the template so far, so
 | `lark_prescaler/cdl.py`, `lef.py`, `verilog.py` | CDL from circuit and sizing; LEF from the GDS; Verilog from the function |
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
 | `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
+| `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
+| `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
+| `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
+| `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
 | `lark_prescaler/study/` | studies and second methods: minimum pulse width, retention decay and its hand check, divider f_max and E_cyc checks (`make studies`) |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml and the committed CDL, LEF and Verilog |
