@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-19 22:42 UTC on `22023f4`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-19 23:26 UTC on `dd89edc`, a clean tree. Every figure is
 that run's, on extracted netlists (architecture, section 1): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply less its load's C V^2.
