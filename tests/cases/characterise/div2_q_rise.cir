@@ -1,5 +1,5 @@
 * lark_tspc_div2: CK rising, Q rising from the power-up state, corner tt.
-* Written by hand, apart from the characteriser, for the characteriser's
+* A plain deck, written apart from the characteriser's deck builder, for its
 * table-point test: CK a straight ramp of 40 ps from 20% to 80%
 * (66.667 ps from 0 to 100%) starting at 100 ps; Q loaded by 3 fF.  The test
 * fills in @MODELS@ (the kit's cornerMOSlv.lib) and @NETLIST@ (the extracted
