@@ -28,6 +28,11 @@ when the characteriser lands.  A planning figure for 2 cores: the divider
 benches are 22 CPU-minutes of the signoff run at 8 cores, so about 11 minutes
 of wall time on 2 cores, and CI about 15 minutes in all.
 
+The last whole run before this page was last written, on a fresh clone of
+5b940e9 (2026-12-19 23:31 UTC, 8 cores, `make` now including the
+characteriser): setup 49 s, `make` 327 s, tests 36 s (302 tests), 412 s in
+all.
+
 ## 2. ngspice runs, dry count
 
 `lark_prescaler.budget` counts, from signoff/lark.toml and the benches' own
