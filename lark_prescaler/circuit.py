@@ -24,7 +24,7 @@ class Circuit:
     pins: dict = field(default_factory=dict)
 
 
-def from_table(cell, table: dict, sizing: dict) -> dict:
+def from_table(table: dict, sizing: dict) -> dict:
     """Devices from a {name: (kind, d, g, s)} table, sized by the [w] table
     and the common length `l` of the sizing file."""
     return {name: Device(kind, d, g, s, sizing["w"][name], sizing["l"])

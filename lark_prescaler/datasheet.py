@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import libread as lr
 from .cells import CELLS, get
-from .report_reference import DIVIDERS, POWERUP
+from .report_reference import DIVIDERS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "lark"

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import template as tp
 from .cells import get
 
 METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30))

@@ -9,7 +9,6 @@ a net may use only Metal3 that it already owns (its pin).
 """
 import heapq
 from dataclasses import dataclass, field
-from itertools import permutations
 
 from .geom import Rect, box
 

@@ -3,10 +3,9 @@
 The sizing file is the one source of device sizes: the CDL writer and the
 layout generator both read it through `load`, so a garbled file stops both.
 """
-import tomllib
 from pathlib import Path
 
-from . import template as tp
+from . import template as tp, tomlfile
 
 L_MIN = 0.13            # sg13_lv devices, Gat.a
 W_MIN = 0.15            # Act.a
@@ -31,12 +30,7 @@ def load(path, cell) -> dict:
     devices = cell.WIDTHS
     name = cell.NAME
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"sizing file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise SizingError(f"sizing file {path} is not valid TOML: {exc}") from exc
+    data = tomlfile.load(path, "sizing file", SizingError)
     if data.get("cell") != name:
         raise SizingError(f"sizing file {path} names cell {data.get('cell')!r}, not {name!r}")
     l = data.get("l")

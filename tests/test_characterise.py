@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from lark_prescaler.benches import spice
-from lark_prescaler.benches.spice import ERROR, FAIL, PASS, Result
+from lark_prescaler.benches.spice import FAIL, PASS, Result
 from lark_prescaler.characterise import (__main__ as cli, common, dcleak, grid, interp, liberty,
                                          measure, runner as runner_mod, search, tables,
                                          tspc_div2, tspc_div23, ppcla)

@@ -1,6 +1,4 @@
 """Second method for the decay time: the arithmetic, without ngspice."""
-import math
-
 import pytest
 
 from lark_prescaler.benches.spice import BenchError

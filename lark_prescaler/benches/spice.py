@@ -10,9 +10,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .. import tomlfile
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lark.limits.toml"
@@ -65,12 +66,7 @@ def _number(v) -> bool:
 def load_corners(path=LIMITS) -> dict:
     """The [[corner]] rows of the limits file, by name."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"limits file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise BenchError(f"limits file {path} is not valid TOML: {exc}") from exc
+    data = tomlfile.load(path, "limits file", BenchError)
     rows = data.get("corner")
     if not isinstance(rows, list) or not rows:
         raise BenchError(f"limits file {path} has no [[corner]] rows")

@@ -56,7 +56,7 @@ WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
 
 def circuit(sizing: dict) -> Circuit:
-    return Circuit(NAME, PORTS, from_table(NAME, DEVICES, sizing), PLACEMENT, PINS)
+    return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
 
 
 # Verilog function: a latch, transparent while P = 1.  Power-up state Q = 0

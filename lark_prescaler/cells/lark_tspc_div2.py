@@ -52,7 +52,7 @@ WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
 
 def circuit(sizing: dict) -> Circuit:
-    return Circuit(NAME, PORTS, from_table(NAME, DEVICES, sizing), PLACEMENT, PINS)
+    return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
 
 
 # Verilog function: Q toggles on every rising CK; power-up state Q = 0 (the

@@ -78,7 +78,7 @@ WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
 
 def circuit(sizing: dict) -> Circuit:
-    return Circuit(NAME, PORTS, from_table(NAME, DEVICES, sizing), PLACEMENT, PINS)
+    return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
 
 
 # Verilog function; power-up state Q1 = Q2 = 0 (the `start` nets of

@@ -2,10 +2,10 @@
 corner, grid, runner), its power-up state from the cells configuration, its
 area from the committed LEF."""
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import tomlfile
 from ..benches.spice import (ROOT, BenchError, corner, corner_header, extracted_netlist,
                              read_subckt, schematic, wrapper_pins)
 from .grid import GRID, Grid
@@ -57,12 +57,7 @@ def check_state(ctx: Ctx, state: dict) -> None:
 def start_state(cell: str, path=CONFIG) -> dict:
     """The cell's `start` nets in the cells configuration, as levels 0 or 1."""
     path = Path(path)
-    if not path.is_file():
-        raise CharError(f"cells configuration {path.name} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise CharError(f"cells configuration {path.name} is not valid TOML: {exc}") from exc
+    data = tomlfile.load(path, "cells configuration", CharError)
     rows = [r for r in data.get("cell", []) if isinstance(r, dict) and r.get("name") == cell]
     if len(rows) != 1 or not isinstance(rows[0].get("start"), dict):
         raise CharError(f"cells configuration {path.name} gives no start for {cell}")
