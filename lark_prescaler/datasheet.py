@@ -13,15 +13,13 @@ import sys
 from pathlib import Path
 
 from . import libread as lr
+from .libread import POINT, table_at
 from .cells import CELLS, get
 from .report_reference import DIVIDERS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "lark"
 CORNERS = ("tt", "ss")
-# The delay table point a datasheet quotes: a CK edge of 0.04 ns (20-80%)
-# into 0.003 pF, both grid points of the library's delay template.
-POINT = (0.04, 0.003)
 
 
 class DatasheetError(RuntimeError):
@@ -52,18 +50,6 @@ def run_name() -> str:
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True).stdout.strip() or "unknown"
     return f"signoff run of {when:%Y-%m-%d %H:%M} UTC, tree {head}"
-
-
-def table_at(tab: lr.Group, lib: lr.Group, point) -> float:
-    """The table's value at the grid point `point` (index_1, index_2)."""
-    tmpl = lib.one("lu_table_template", tab.args[0]) if tab.args else None
-    idx = {k: [float(x) for x in (tab.complex.get(k) or tmpl.complex[k])[0].split(",")]
-           for k in ("index_1", "index_2")}
-    try:
-        i, j = idx["index_1"].index(point[0]), idx["index_2"].index(point[1])
-    except ValueError:
-        raise DatasheetError(f"{tab.kind} has no grid point {point}") from None
-    return lr.numbers(tab.complex["values"])[i][j]
 
 
 def cell_group(lib, name):

@@ -128,6 +128,24 @@ def read(path) -> Group:
         raise LibertyError(f"{path}: {exc}") from None
 
 
+# The delay table point that the datasheets and the Verilog specify blocks
+# quote: an input edge of 0.04 ns (20-80%) into 0.003 pF, both grid points of
+# the library's delay template.
+POINT = (0.04, 0.003)
+
+
+def table_at(tab: Group, lib: Group, point) -> float:
+    """The table's value at the grid point `point` (index_1, index_2)."""
+    tmpl = lib.one("lu_table_template", tab.args[0]) if tab.args else None
+    idx = {k: [float(x) for x in (tab.complex.get(k) or tmpl.complex[k])[0].split(",")]
+           for k in ("index_1", "index_2")}
+    try:
+        i, j = idx["index_1"].index(point[0]), idx["index_2"].index(point[1])
+    except ValueError:
+        raise LibertyError(f"{tab.kind} has no grid point {point}") from None
+    return numbers(tab.complex["values"])[i][j]
+
+
 def numbers(values: list) -> list:
     """A table's values(...) as rows of floats."""
     return [[float(x) for x in row.replace(" ", "").split(",") if x] for row in values]

@@ -3,7 +3,7 @@ from the Liberty file).  Delays are the tt table values at the datasheet's
 grid point; constraints and pulse widths the largest value of their table, so
 each lies within its table's range, as signoff's liberty check asks."""
 from . import libread as lr
-from .datasheet import POINT, table_at
+from .libread import POINT, table_at
 
 EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
 CONSTRAINT = {"setup_rising": ("posedge", "setup"), "hold_rising": ("posedge", "hold"),

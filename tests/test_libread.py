@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 from lark_prescaler import libread as lr, specify
-from lark_prescaler.datasheet import DatasheetError, table_at
 
 MINI = Path(__file__).parent / "cases" / "mini.lib"
 
@@ -20,10 +19,10 @@ def test_reads_groups_attributes_and_tables():
 def test_table_point_is_a_grid_point_or_an_error():
     lib = lr.read(MINI)
     t = lib.one("cell", "toggler").one("pin", "Q").one("timing")
-    assert table_at(t.one("cell_rise"), lib, (0.04, 0.003)) == 0.08
-    assert table_at(t.one("cell_rise"), lib, (0.01, 0.003)) == 0.06
-    with pytest.raises(DatasheetError):
-        table_at(t.one("cell_rise"), lib, (0.041, 0.003))
+    assert lr.table_at(t.one("cell_rise"), lib, (0.04, 0.003)) == 0.08
+    assert lr.table_at(t.one("cell_rise"), lib, (0.01, 0.003)) == 0.06
+    with pytest.raises(lr.LibertyError, match="no grid point"):
+        lr.table_at(t.one("cell_rise"), lib, (0.041, 0.003))
 
 
 def test_specify_takes_the_point_rise_and_fall_in_order():
