@@ -1,14 +1,13 @@
-"""Dry count of the ngspice runs that one CI run makes (architecture,
-section 10; review finding R12): from signoff/lark.toml and the benches'
-own limits, without running anything.  tests/test_budget.py compares each
-count with its line in doc/ci-budget.md.
-"""
+"""Dry count of CI's ngspice runs, for the lines of doc/ci-budget.md."""
 import re
 import tomllib
 from pathlib import Path
 
 from .benches import divider as dv
 from .benches.divider_cells import CELLS as DIVIDERS
+from .characterise import __main__ as char
+from .characterise.grid import GRID
+from .characterise.runner import bound
 
 ROOT = Path(__file__).resolve().parents[1]
 CONF = ROOT / "signoff" / "lark.toml"
@@ -67,7 +66,12 @@ def count() -> dict:
                 raise BudgetError(f"fault {f.get('name')} fails unknown row {fails}")
             n = len(row.get("corners", corners))
             faults += bench_runs(benches[row["figure"].split(".")[0]]) * n
-    return {"signoff spec": spec, "signoff faults": faults}
+    return {"signoff spec": spec, "signoff faults": faults, "characterise": characterise_runs()}
+
+
+def characterise_runs() -> int:
+    """ngspice runs of `make characterise` at most: every cell's plan at tt and ss."""
+    return len(char.CORNERS) * sum(bound(char.module(cell).plan(GRID)) for cell in char.CELLS)
 
 
 def lines() -> dict:

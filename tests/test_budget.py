@@ -1,7 +1,12 @@
 """The dry count of CI's ngspice runs against doc/ci-budget.md (R12)."""
+import json
+
 import pytest
 
 from lark_prescaler import budget
+from lark_prescaler.characterise import __main__ as char
+from lark_prescaler.characterise.grid import GRID
+from lark_prescaler.characterise.runner import CharError, bound, check_plan
 
 
 def test_every_step_within_its_line():
@@ -30,3 +35,45 @@ def test_a_line_just_under_the_count_fails(monkeypatch):
     monkeypatch.setattr(budget, "lines", lambda: {k: v - 1 for k, v in counted.items()})
     with pytest.raises(AssertionError):
         test_every_step_within_its_line()
+
+
+PLAN = {"tables": 4, "batches": {"a": {"x": 30, "y": 50}, "b": {"z": 20}}}
+
+
+def test_plan_bound_takes_each_batch_busiest_member():
+    assert bound(PLAN) == 4 + 50 + 20
+    assert bound({**PLAN, "batches": {"a": {"x": 50, "y": 30}, "b": {"z": 20}}}) == 74
+
+
+@pytest.mark.parametrize("count, rounds, ok", [
+    (74, {"a": 50, "b": 20}, True),
+    (75, {"a": 51, "b": 20}, False),            # a batch one round past its busiest member
+    (75, {"a": 50, "b": 20}, False),            # a table run more than planned
+    (73, {"a": 50, "b": 20}, False),            # ... or one fewer
+    (30, {"a": 20, "c": 6}, False),             # a batch the plan does not know
+])
+def test_runs_against_the_plan(count, rounds, ok):
+    if ok:
+        check_plan("nokit_cell", PLAN, count, rounds)
+    else:
+        with pytest.raises(CharError):
+            check_plan("nokit_cell", PLAN, count, rounds)
+
+
+def test_characterise_count_is_every_cell_at_both_corners():
+    per_corner = [bound(char.module(c).plan(GRID)) for c in char.CELLS]
+    assert budget.characterise_runs() == 2 * sum(per_corner)
+    # lark_tspc_div2: four tables and a pulse-width search of 24 probes at
+    # each of three transitions (the two members run in lockstep)
+    assert per_corner[char.CELLS.index("lark_tspc_div2")] == 4 + 3 * 24
+
+
+def test_characterise_runs_of_the_last_build_fit_their_plans():
+    """The plans against the runs that `make characterise` recorded."""
+    for corner in char.CORNERS:
+        for cell in char.CELLS:
+            path = char.BUILD / corner / f"{cell}.json"
+            if not path.is_file():
+                pytest.fail(f"{path} is missing: run `make characterise` first")
+            rec = json.loads(path.read_text())
+            check_plan(cell, char.module(cell).plan(GRID), rec["runs"], rec["rounds"])

@@ -133,6 +133,19 @@ def test_error_probe_stops_the_search():
         search.search(probe, (-100.0, 500.0), 1.0, 24, first=(-50.0, 400.0))
 
 
+@pytest.mark.parametrize("limit, ok", [(10, True), (9, False)])
+def test_probe_limit_counts_the_moved_brackets(limit, ok):
+    # bracket 100 +- 5 moves up twice to the figure at 140: 10 probes in all
+    log = []
+    args = (_threshold(140.0, log), (-100.0, 500.0), 1.0, limit)
+    if ok:
+        assert 140.0 <= search.search(*args, near=100.0, span=5.0).x <= 141.0
+    else:
+        with pytest.raises(CharError, match="9 probes"):
+            search.search(*args, near=100.0, span=5.0)
+    assert len(log) <= limit
+
+
 def _setup_probe(t, undecided=0.0):
     """New value caught from t up; old kept below t - undecided; between: undecided."""
     def probe_for(a, b):

@@ -26,9 +26,10 @@ from .common import context
 from .grid import GRID
 from .interp import check as interp_check
 from .liberty import LibertyError, library
-from .runner import CharError, Runner
+from .runner import CharError, Runner, check_plan
 
 CELLS = ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla")
+CORNERS = ("tt", "ss")
 MODULES = {"lark_tspc_div2": "tspc_div2", "lark_tspc_div23": "tspc_div23",
            "lark_pgen": "pgen", "lark_ppcla": "ppcla"}
 BUILD = ROOT / "build" / "characterise"
@@ -51,6 +52,8 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     t = time.monotonic()
     result = m.characterise(ctx)
     result["runs"] = runner.count
+    result["rounds"] = dict(runner.rounds)
+    check_plan(cell, m.plan(ctx.grid), runner.count, runner.rounds)
     result["wall_s"] = round(time.monotonic() - t, 2)
     result["ngspice_s"] = round(runner.cpu_s, 2)
     result["netlist_sha256"] = netlist_hash(cell)
@@ -115,7 +118,7 @@ def write_library(corner, cells_done: dict, out=None) -> list:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lark_prescaler.characterise",
                                  description="Liberty of the lark-prescaler cells from ngspice.")
-    ap.add_argument("--corner", choices=("tt", "ss"), help="one corner (default: both)")
+    ap.add_argument("--corner", choices=CORNERS, help="one corner (default: both)")
     ap.add_argument("--cells", nargs="+", choices=CELLS, metavar="CELL",
                     help=f"cells to characterise (default: all: {' '.join(CELLS)})")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
@@ -133,7 +136,7 @@ def main(argv=None) -> int:
     except BenchError as exc:
         print(f"characterise: error: {exc}", file=sys.stderr)
         return 1
-    names = [a.corner] if a.corner else ["tt", "ss"]
+    names = [a.corner] if a.corner else list(CORNERS)
     errors = []
     for name in names:
         if name not in corners:

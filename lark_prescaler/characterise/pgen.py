@@ -25,6 +25,11 @@ LIBERTY = {
 }
 
 
+def plan(grid) -> dict:
+    """The most ngspice runs at one corner (lark_prescaler.budget): one table."""
+    return {"tables": 1, "batches": {}}
+
+
 def characterise(ctx) -> dict:
     g = ctx.grid
     up, up_t = line_points(g, "u", {"CK": (0, 1)}, {}, IDLE, ("CK",), tail_s=TAIL_S)

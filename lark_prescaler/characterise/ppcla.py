@@ -148,6 +148,16 @@ def constraints(ctx) -> dict:
             "setup_fall": out["fall"][0], "hold_fall": out["fall"][1], "mpw": out["mpw"]}
 
 
+def plan(grid) -> dict:
+    """The most ngspice runs at one corner (lark_prescaler.budget): four delay
+    tables and the quiet one; the setup and hold searches of D (a setup and a
+    hold search a point) and P's pulse-width search, in one batch."""
+    n = len(grid.constraint)
+    edge = 2 * n * n * CON_MAX_PROBES
+    return {"tables": 5, "batches": {"constraints": {"rise": edge, "fall": edge,
+                                                     "mpw": n * PULSE_MAX_PROBES}}}
+
+
 def characterise(ctx) -> dict:
     require_start(CELL, STATE0)
     for p in (0, 1):

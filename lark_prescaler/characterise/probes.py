@@ -61,6 +61,7 @@ class Lockstep:
             return
         specs, self.pending = self.pending, {}
         self.rounds += 1
+        self.ctx.runner.rounds[self.name] = self.rounds
         try:
             out = self._round(specs)
         except BenchError as exc:

@@ -30,6 +30,7 @@ class Runner:
         self.jobs = jobs
         self.count = 0
         self.cpu_s = 0.0                # sum of the runs' own times
+        self.rounds = {}                # lockstep batch -> rounds run
         self._lock = threading.Lock()
         self._slots = slots or threading.BoundedSemaphore(jobs)   # ngspice processes at once
         self._names = set()
@@ -77,3 +78,25 @@ class Runner:
         if errors:
             raise CharError("; ".join(errors))
         return out
+
+
+def bound(plan: dict) -> int:
+    """The most ngspice runs of a cell's plan: its tables, and for each lockstep
+    batch its busiest member's probes (every round holds every member still
+    searching, so a batch runs as many rounds as its longest search chain)."""
+    return plan["tables"] + sum(max(m.values()) for m in plan["batches"].values())
+
+
+def check_plan(cell: str, plan: dict, count: int, rounds: dict) -> None:
+    """The runs a cell made fit its plan: the planned table runs exactly, each
+    batch within its busiest member's probes.  CharError otherwise."""
+    tables = count - sum(rounds.values())
+    if tables != plan["tables"]:
+        raise CharError(f"{cell}: {tables} table runs, its plan says {plan['tables']}: "
+                        "the dry count (lark_prescaler.budget) no longer holds")
+    for name, n in sorted(rounds.items()):
+        if name not in plan["batches"]:
+            raise CharError(f"{cell}: lockstep batch {name} is not in its plan")
+        most = max(plan["batches"][name].values())
+        if n > most:
+            raise CharError(f"{cell}: batch {name} ran {n} rounds, more than its plan's {most}")

@@ -43,7 +43,9 @@ class Found:
 def search(probe, whole: tuple, resolution: float, max_probes: int,
            near: float | None = None, span: float | None = None,
            first: tuple | None = None, known: dict | None = None) -> Found:
-    """The least passing x.  probe(x) -> Result; x in any unit.
+    """The least passing x.  probe(x) -> Result; x in any unit.  At most
+    max_probes probes run in all, the moved brackets' included, so that a
+    table's searches bound its ngspice runs (lark_prescaler.budget).
 
     whole: the range no bracket leaves; first: the bracket without a
     neighbour (default: whole); near, span: the neighbour's figure and the
@@ -58,6 +60,10 @@ def search(probe, whole: tuple, resolution: float, max_probes: int,
     def cached(x):
         key = round(x, 9)
         if key not in cache:
+            if len(trace) >= max_probes:
+                raise CharError(f"search used its {max_probes} probes, moved brackets "
+                                "included, and found no edge; probes "
+                                + ", ".join(f"{x:g}: {st}" for x, st in trace))
             r = probe(x)
             if not isinstance(r, Result):
                 raise CharError(f"probe({x:g}) gave {r!r}, not a Result")

@@ -119,6 +119,13 @@ def delay_tables(ctx, axes, name="") -> dict:
     }, "_figs": {"rise": rise, "fall": fall}}
 
 
+def plan(grid) -> dict:
+    """The most ngspice runs at one corner (lark_prescaler.budget): the rise,
+    fall, CK-fall and leakage tables; each pulse-width search's probes."""
+    pulse = len(grid.constraint) * PULSE_MAX_PROBES
+    return {"tables": 4, "batches": {"mpw": {"high": pulse, "low": pulse}}}
+
+
 def characterise(ctx) -> dict:
     require_start(CELL, STATE0)
     for ck in (0, 1):

@@ -264,6 +264,18 @@ def constraints(ctx) -> dict:
             "mpw_high": out["mpw_high"], "mpw_low": out["mpw_low"]}
 
 
+def plan(grid) -> dict:
+    """The most ngspice runs at one corner (lark_prescaler.budget): a delay
+    table a RISE and FALL state, the quiet and leakage tables; the setup and
+    hold searches (a setup and a hold search a point) and each pulse-width
+    search's probes."""
+    n = len(grid.constraint)
+    edge, pulse = 2 * n * n * CON_MAX_PROBES, n * PULSE_MAX_PROBES
+    return {"tables": len(RISE) + len(FALL) + 2,
+            "batches": {"setup_hold": {"rise": edge, "fall": edge},
+                        "mpw_high": {"mpw_high": pulse}, "mpw_low": {"mpw_low": pulse}}}
+
+
 def characterise(ctx) -> dict:
     check_statetable()
     require_start(CELL, STATE0)

@@ -26,7 +26,7 @@ The cases of the second review of the plan (issue 7) are in "Second review of th
 | R9 | A crashed probe read as "fails here", a vacuous compare read as 20 GHz, klayout-pex pin order differs from the CDL's, and parallel iterations shared one signoff folder. | lark_prescaler.benches: every probe returns pass, fail or error, and an error carries no value; bisection refuses a result at either end of its bracket (a divider that fails at 0.5 GHz or passes at 40 GHz gives no f_max); the wrapper instantiates by pin name and refuses pins unlike the CDL's; one run folder a probe. tests/test_benches.py and tests/test_divider.py test each. Step 6: one configuration name per worker. | test written (sizing loop not built yet) |
 | R10 | f_min was taken at ss 125 C while leakage is worst at ff 1.32 V 150 C; divide-by-3 holds a node for two thirds of a period; a chain's tail stages run slowest; the retention bench must outlast the node's decay. | Retention: row ppcla_retention holds 151 us, 13 times the 11.3 us decay measured at ss on a copy without the feedback pass gate (`python -m lark_prescaler.study.retention_decay`, reports/studies/retention_decay.md). f_min bench at ff_hot (step 7) and the chain's f_min check (step 8) not built yet. | retention: run; f_min: not built yet |
 | R11 | The chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs, 28 CPU-hours. | Step 8: the signed-off chain is k = 2 in the window configuration with an every-code bench; longer chains only under `make demo`. | not built yet |
-| R12 | Counted CI came to about 7,600 ngspice runs, 90 to 215 minutes on 2 cores, two thirds of them constraint bisections. | lark_prescaler.characterise: constraint searches bracketed from the neighbouring grid point, edge-only runs from .ic states, `set num_threads=1`, one run folder a run; 587 runs for four cells at two corners (96 s on 8 jobs, 238 s on 2). doc/ci-budget.md counts each step at 8 and 2 cores; tests/test_budget.py dry-counts signoff's bench and fault runs against their lines. The characteriser's runs are not in the dry count yet (brief:budget:characterise-dry-count). | counted and timed; characteriser dry count not written |
+| R12 | Counted CI came to about 7,600 ngspice runs, 90 to 215 minutes on 2 cores, two thirds of them constraint bisections. | lark_prescaler.characterise: constraint searches bracketed from the neighbouring grid point, edge-only runs from .ic states, `set num_threads=1`, one run folder a run; 587 runs for four cells at two corners (96 s on 8 jobs, 238 s on 2). doc/ci-budget.md counts each step at 8 and 2 cores; tests/test_budget.py dry-counts signoff's bench and fault runs and the characteriser's runs (each cell's plan: a run a table, each lockstep batch's busiest member's probes, at most 24 a search) against their lines, and the characteriser stops when a cell's runs leave its plan. | counted, timed and dry-counted |
 | R13 | A fixed 1 ps step over the microseconds that f_min and retention need: about 44 hours for one run. | benches/ppcla_retention.sp and benches/ppcla_decay.sp: PWL breakpoints and a 2 ns maximum step over the hold (one run: about 12 s). The minimum-pulse-width probes use a 2 ps maximum step over 1.4 ns. f_min (step 7) not built yet. | retention and studies: run; f_min: not built yet |
 | R14 | Nelder-Mead over ungrouped widths and four stack depths: about 880 evaluations, 15 to 29 hours for `make sizing`. | Step 6: maxfev budget, grouped factors, depths screened to two, bisection bracketed around the previous f_max, one cell at a time, resume from reports/sizing/CELL.csv. | not built yet |
 | R15 | A fault that patches a sizing file rebuilt every downstream view in the copy (Liberty at two corners, the block): about 80 CPU-minutes more. | Each [[fault]] `build` is `make cell-CELL`, which remakes one cell's layout and views. tests/test_faults.py (test_build_remakes_only_its_cell) runs `make -n` on every fault's build and fails where a command names another cell. | test written |
