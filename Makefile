@@ -1,13 +1,27 @@
-# lark-prescaler: set-up, views, sign-off and tests.
-# `make setup` once on a fresh machine; `make` builds every cell's views and
-# runs `signoff run`; `make test` runs the tests.
-
-# The image's Python 3.12 (klayout-pex needs 3.12); pyenv names it.
+# klayout-pex needs Python 3.12: the image's, which pyenv names.
 PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
+# ngspice runs at once in the characteriser; empty takes one a core.
+JOBS    ?=
+
+# the kit cells that the benches use: the reference divider's flip-flop and
+# the input driver
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
+
+BUILD_CELL   := $(PY) -m lark_prescaler.build
+CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib $(if $(JOBS),--jobs $(JOBS))
+
+GDS           := $(CELLS:%=build/gds/%.gds)
+EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+LIBS          := build/lib/lark_tt.lib build/lib/lark_ss.lib
+CHARACTERISED := $(foreach corner,tt ss,$(CELLS:%=build/characterise/$(corner)/%.json))
+GENERATOR     := $(wildcard lark_prescaler/*.py lark_prescaler/cells/*.py)
+CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/benches/spice.py \
+                 signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
         signoff studies reference test clean \
@@ -17,8 +31,8 @@ all: views extract characterise signoff
 
 setup: apt $(VENV)/.done
 
-# Debian packages the project calls (ngspice, magic, netgen, klayout and
-# openroad come with the machine image; these are what the project adds).
+# ngspice, magic, netgen, klayout, iverilog, OpenSTA and yosys come with the
+# machine image; patch is the one Debian package the project adds.
 apt:
 	@command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
 
@@ -30,40 +44,31 @@ $(VENV)/.done: pyproject.toml
 
 views cells: $(addprefix cell-,$(CELLS))
 
-# One cell's views: layout, schematic, LEF and Verilog.  A fault's build calls
-# only its own cell's target (review finding R15).
+# One cell's views, always rebuilt.  A fault's build calls only its own
+# cell's target (review finding R15).
 $(addprefix cell-,$(CELLS)): cell-%:
-	$(PY) -m lark_prescaler.build $*
+	$(BUILD_CELL) $*
 
-# One cell's views, built and copied to cells/CELL/: what a fault's build
-# runs after its patch changes a schematic or a sizing file.
+# one cell's views copied to cells/CELL/
 $(addprefix view-,$(CELLS)): view-%: cell-%
 	mkdir -p cells/$* && cp build/views/$*/$*.cdl build/views/$*/$*.lef build/views/$*/$*.v cells/$*/
 
-# Developers: after a change to a generator or sizing file, copy the rebuilt
-# views to cells/ and commit them ([[rebuilt]] in signoff/lark.toml checks).
 install-views: $(addprefix view-,$(CELLS))
 
-# The netlists that signoff's checks simulate, for the own studies and benches;
-# and the kit cells that the benches use: the reference divider's flip-flop
-# and the input driver.
-KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
+# the netlists that signoff's checks simulate, for the benches and studies
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
 
-# Liberty at tt and ss from ngspice on the extracted netlists, into build/lib;
-# [[rebuilt]] in signoff/lark.toml compares it with the committed lib/.
 characterise: extract
-	$(PY) -m lark_prescaler.characterise --out build/lib
+	$(CHARACTERISE)
 
-# Developers: after a change that moves the Liberty, copy it to lib/ and
-# rebuild the views (their specify blocks come from lib/lark_tt.lib).
+# Copies the Liberty to lib/ and rebuilds the views, whose specify blocks
+# come from lib/lark_tt.lib.
 install-lib: characterise
 	mkdir -p lib && cp build/lib/lark_tt.lib build/lib/lark_ss.lib lib/
 	$(MAKE) install-views
 
-# One-page datasheets from lib/ and the last whole signoff run.
 datasheets:
 	$(PY) -m lark_prescaler.datasheet
 
@@ -78,11 +83,25 @@ studies: extract
 signoff:
 	signoff run $(SIGNOFF_CONF)
 
-# reports/reference.md from the last whole signoff run.
 reference:
 	$(PY) -m lark_prescaler.report_reference
 
-test:
+# What the tests read, built by file: on a fresh clone `make test` builds it,
+# after `make` it is up to date and nothing is built twice.
+$(GDS): build/gds/%.gds: cells/%/sizing.toml $(GENERATOR) | $(VENV)/.done
+	$(BUILD_CELL) $*
+
+.SECONDEXPANSION:
+$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(SIGNOFF_CONF) $*
+
+$(KIT_EXTRACTED) &:
+	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
+
+$(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CHARACTERISER)
+	$(CHARACTERISE)
+
+test: $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
 	$(PY) -m pytest -q
 
 clean:
