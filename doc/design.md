@@ -1,0 +1,369 @@
+# lark-prescaler design reference
+
+lark-prescaler is a library of full-custom divider slices for IHP SG13G2, for a
+PLL front end. Half of the dividers are TSPC stages. The other half use pulsed
+latches after "Saving power and area with multi-bit pulsed latches", master's
+thesis, Brno University of Technology, 2022 (the thesis): a pulse generator
+drives a modified PPCLA latch. Every cell is judged by `signoff run`. This
+reference says what is built and what is decided. Open items stand in
+`signoff/pending`, and sections 2, 7 and 11 name what is not built yet.
+
+## 1. Template
+
+Every slice is drawn in one template, and `lark_prescaler.template` holds its
+numbers once. `lark_prescaler.templatecheck` checks a generated GDS against them.
+
+| item | value |
+|---|---|
+| height | 7.56 um, two 3.78 um CoreSite rows |
+| width | a multiple of 0.48 um |
+| site | lark_dsite, 0.48 x 7.56 um (lef/lark_site.lef) |
+| origin | lower left |
+| boundary | prBoundary, 189/4 |
+| rails | Metal1, 0.44 um wide, centred on the row lines: VSS at y = 0 and y = 7.56 um, VDD at y = 3.78 um |
+| NWell | y = 1.75 to 5.81 um, 0.24 um past the left and right edges |
+| pSD | the kit cells' edges, mirrored into the upper row; nSD is not drawn, as in the kit cells |
+| taps | ntap1 under VDD and ptap1 under each VSS rail, in every slice |
+| devices | sg13g2_lv_nmos and sg13g2_lv_pmos |
+| Metal3 tracks | vertical, 0.20 um wide, at 0.96 um pitch from x = 0.48 um: track 0 clock, track 1 modulus chain, track 2 stage clock |
+| Metal2 | stage-to-stage data, vertical, 0.48 um pitch |
+| edge keep-out | every non-rail wire, pins included, 0.105 um (half of M3.b) inside the top and bottom edges |
+
+The lower row is unflipped and the upper row flipped, so a slice abuts kit
+cells on both rows. Slices also stack in a column without flipping and share
+the outer VSS rails.
+
+The LEF of a slice is CLASS CORE, SITE lark_dsite, SYMMETRY X. VDD and VSS are
+PINs with USE POWER and USE GROUND. Every signal port is a PIN on its own metal,
+and all other metal is under OBS.
+
+Two rules for the routed block are decided and not checked yet. Every signal
+pin is reachable from above: a Via1 landing on it is free of every other net's
+Metal2. A Metal3 clock strip ends far enough from the slice edge that a rail's
+Metal3 via pad in the block's power grid keeps M3.b, or the block's power grid
+puts no Metal3 over slice rails.
+
+### Generation
+
+Each cell is generated from its sizing file, `cells/CELL/sizing.toml`:
+circuit (`lark_prescaler/cells/CELL.py`), device columns placed in the template,
+wiring by `lark_prescaler.router` on Metal1 and Metal2, then GDS through
+pdkmaster.io.klayout into `build/gds/CELL.gds`. PDKMaster primitives of
+c4m-pdk-ihpsg13g2 draw the devices, contacts, vias and wires. The prBoundary,
+the pin shapes and the pin labels are drawn with klayout.db, because
+c4m-pdk-ihpsg13g2 maps prBoundary to 189/0. c4m-flexcell's canvas is not used:
+at 3.78 um rows and a 0.48 um grid it breaks the kit's rules. No primitive has
+failed the kit's deck in the template, so a klayout.db fallback for primitives
+is not written.
+
+## 2. Cells and ports
+
+### Central cells (built)
+
+| cell | function | size (um) |
+|---|---|---|
+| lark_tspc_div2 | divide by 2: a TSPC flip-flop with its output fed back, and an output inverter | 4.80 x 7.56 |
+| lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage | 9.60 x 7.56 |
+| lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
+| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
+
+| cell | port | direction | pin |
+|---|---|---|---|
+| lark_tspc_div2 | CK | input | Metal3, track 0 |
+| | Q | output | Metal1 |
+| lark_tspc_div23 | CK | input | Metal3, track 0 |
+| | MC | input | Metal1 |
+| | Q | output | Metal1 |
+| lark_pgen | CK | input | Metal3, track 0 |
+| | P | output | Metal1 |
+| | PN | output | Metal1 |
+| lark_ppcla | D | input | Metal1 |
+| | P | input | Metal1 |
+| | PN | input | Metal1 |
+| | Q | output | Metal1 |
+
+Every cell also has VDD and VSS on its Metal1 rails. No cell has a reset.
+
+lark_tspc_div23 holds two state bits: Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1), with
+Q = Q2. Q is high for exactly one input cycle per output period in both modes,
+so Q serves as the state signal that lark_modctl takes. The unused state 11 leaves
+within one cycle. PN is P's complement: lark_pgen makes both, and lark_ppcla
+takes both.
+
+The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
+by `signoff extract` and measured by the same benches. The benches drive every
+divider through the kit's sg13g2_inv_2.
+
+### Cells not built yet
+
+| cell | function |
+|---|---|
+| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core (one latch, inverted feedback) |
+| lark_pl_div23 | pulsed-latch divide by 2 or 3: a local generator and lark_pl_div23_core (two latches; latch 2's D from latch 1's Q output stage) |
+| lark_modctl | modulus-control slice, ports CK, mod_in, PB, ST -> MC, mod_out, clocked by its stage's clock; ST is its divider's Q |
+| lark_ckbuf | clock input buffer |
+| lark_retime | output retiming slice, re-sampling the chain's output on the input clock |
+| lark_endtap | end and tap slice: closes a column, carries ntap1 and ptap1, ends the tracks |
+
+The two cores are the dividers without their generators, with P and PN as pins.
+The dividers' local generators come from lark_pgen's generator and sizing file,
+whose `drive` parameter sets the output inverter's fingers. lark_modctl's
+shortest CK-to-MC delay must exceed lark_pl_div23's MC hold time at every corner.
+Multi-bit pulsed-latch counter slices and a divide-by-4/5 are the next release.
+
+### Sizing
+
+Each sizing file holds the start sizing: one width for each device, one channel
+length for the cell, and for lark_pgen the delay inverter's length and stack
+depth. The sizing file is the one source of sizes for the schematic and the
+layout. The sizing loop that moves these sizes (`lark_prescaler.sizing`) is not
+built yet. Its decisions are these: at most four grouped scale factors a cell,
+stack depth screened to two at the start point, L and depth searched on the
+pulsed-latch dividers, the objective min(f_tt / f_tt0, f_ss / f_ss0) with no
+corner allowed to fall, and start and final re-measured on `signoff extract`
+netlists.
+
+## 3. Figures and their definitions
+
+| figure | definition |
+|---|---|
+| f_max | The highest input rate at which every output period equals N input periods, and the output goes below 0.1 vdd and above 0.9 vdd in every period. Periods are counted phase-free from the first settled rising output edge, over 64 input cycles after 16 of settling, from the `start` state. Found by bisection (section 5), then re-checked at 0.25, 0.5 and 0.75 of it. |
+| function | The output at 0.25, 0.5, 0.75 and 1 x f_max equals the Verilog model's for the same input edges and MC, a constant 0 to N cycles late. |
+| power-up | From every state of the divider (4 for a 2/3 divider), with MC = 0, MC = 1 and MC toggling, the output equals the model's from input cycle N on. |
+| E_cyc | The energy per input cycle drawn for the cell, including the charge its own CK (and MC) input takes from the driver: the DUT's supply, plus the driver's supply charge with the DUT less the driver's own with no DUT at the same rate, less C_load V^2 per output rising edge that the DUT charges. The same for the reference divider. Taken only where the function passes at that rate, at 2 GHz (at tt) and at 0.9 f_max. |
+| area | prBoundary width x 7.56 um: signoff's figure CELL.area_um2. |
+| pulse width | The time P of lark_pgen spends above vdd/2 after a rising CK, loaded by one lark_ppcla P/PN pair. In the same run PN spends a matching time below vdd/2. |
+| w_min | The least width at vdd/2 of an ideal P pulse (PN its complement) at which lark_ppcla captures both a 1 and a 0. |
+| retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
+| stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
+| pulse margins (not built) | The open time of the latch's gate is the P width plus the skew s from PN's fall to P's rise, since PN opens the gate first and P closes it last. The rows are w_pulse + s >= 1.25 (w_min + s) and w_race + s >= 1.25 (w_pulse + s), so the skew counts once. w_pulse, w_min and w_race are read on P at the same threshold. w_race is the least width at which one pulse advances the state by more than one step, in any state and mode. |
+| f_min (not built) | The lowest input rate of a TSPC cell: the time for each dynamic node to cross vdd/2 in one transient with one stretched clock phase, per mode, with 1:2 duty in divide-by-3. |
+
+The specification asks each custom divider to beat the reference divider. The
+f_max rows are bounded by the reference's f_max at the same corner. The row for
+the pulse width at each corner is bounded below by 1.25 x lark_ppcla's w_min at
+that corner, and above by a stretch bound until w_race exists.
+
+The Liberty figures follow the library's thresholds: delay at 50% of vdd,
+transition from 20% to 80%, input edges straight ramps. A pin's capacitance is
+its charge over the swing.
+
+Every probe of every bench returns pass, fail or error. An error is never a
+figure: an ngspice error, a missing measure, a run that reaches its count, an
+empty or truncated netlist, pins unlike the schematic's, or a result at either
+end of a bracket. The bench then exits non-zero and says why, and prints no
+figure.
+
+## 4. Corners
+
+| corner | configuration | models | vdd (V) | temp (C) |
+|---|---|---|---|---|
+| tt | cells, window | mos_tt | 1.20 | 25 |
+| ss | cells, window | mos_ss | 1.08 | 125 |
+| ss_cold | window | mos_ss | 1.08 | -40 |
+| ff_hot | window | mos_ff | 1.32 | 150 |
+| sf, fs | window | mos_sf, mos_fs | 1.08 and 1.32 | not chosen yet |
+
+tt and ss are the kit's Liberty corners, so the kit's own cells compare on the
+same terms. ss_cold is the thesis's slow corner (its Table 4.3). ff_hot is its
+fast corner and the leakiest, where f_min belongs. The cross corners sf and fs
+serve the margin rows, since NMOS and PMOS moving apart move the pulse width
+and the race time apart. The window configuration also runs 30 mismatch samples
+at tt. The window configuration is not built yet, and the temperature of each
+cross corner is chosen and stated with it. `make sweep-temp`, from -40 to 150 C
+in 10 C steps at 1.08, 1.20 and 1.32 V, is not built yet and is not run in CI.
+
+## 5. Benches
+
+Every bench runs on the netlist that `signoff extract` writes
+(`build/extracted/CELL.spice`), with the kit's models of the corner. Each
+ngspice run has one thread (`set num_threads=1`) and its own run folder, and is
+bounded by a count of time points, never by seconds. Long runs take PWL
+breakpoints and a maximum step per phase, never a fixed picosecond step over
+microseconds.
+
+| bench | kind | cell | figures |
+|---|---|---|---|
+| pgen_pulse | deck, benches/pgen_pulse.sp | lark_pgen | pulse width at P and PN |
+| ppcla_retention | deck, benches/ppcla_retention.sp | lark_ppcla | retention |
+| divider_div2, divider_div23_mc0, divider_div23_mc1, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
+| divider_div2_powerup, divider_div23_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
+
+pgen_pulse drives CK with 40 ps edges and measures the second pulse, so that the
+first settles the delay stack. ppcla_retention stores opposite values in two
+latches with a 300 ps pulse, then turns each D against its latch for 151 us,
+with a 2 ns maximum step over the hold.
+
+### Divider bench
+
+| item | value |
+|---|---|
+| input | ideal PWL clock, ramp 10% of the period and at most 20 ps, through two sg13g2_inv_2 |
+| load | the CK input of a second instance of the same cell, plus 1 fF |
+| supplies | driver VDRV, DUT VDUT and load VLOAD, each at vdd; ground shared |
+| start | the cell's `start` nets of signoff/lark.toml as .ic; the reference gets a reset pulse |
+| time step | at most a fortieth of the input period |
+| f_max search | bracketed bisection over the period, 0.5 GHz (must pass) to 40 GHz (must fail), to 1%, at most 14 probes |
+| compare | phase-free: each output period within a quarter input period of N periods |
+| power-up | 48 cycles at 1 GHz, MC toggling every 6 cycles in the toggling pattern |
+
+A divider that fails at 0.5 GHz or passes at 40 GHz has no f_max. A run whose
+output leaves its start level before the first edge is an error.
+
+The f_min bench at ff_hot, the pulse-margin benches on the two cores and the
+chain's every-code bench are not built yet (section 7).
+
+## 6. Characterisation and views
+
+| view | written by | committed |
+|---|---|---|
+| CDL schematic | `lark_prescaler.cdl`, from the circuit and the sizing file, never from a layout | cells/CELL/CELL.cdl |
+| GDS | the generator (section 1) | no: build/gds/CELL.gds |
+| LEF | `lark_prescaler.lef`, from the GDS | cells/CELL/CELL.lef |
+| Verilog | `lark_prescaler.verilog`, the cell's function, and a specify block from lib/lark_tt.lib (`lark_prescaler.specify`) | cells/CELL/CELL.v |
+| Liberty | `lark_prescaler.characterise`, at tt and ss | lib/lark_tt.lib, lib/lark_ss.lib |
+| datasheet | `lark_prescaler.datasheet`, from the Liberty and the last whole signoff run | cells/CELL/CELL.md |
+
+Everything generated is rebuilt from source on every CI run. signoff's
+[[rebuilt]] entries fail when a committed view differs from the one its sources
+make now.
+
+The characteriser runs ngspice on the extracted netlists. It instantiates pins
+by name through a wrapper, runs one table per ngspice process, and simulates
+only the edge it measures, from an .ic state. Constraint searches are bracketed
+from the neighbouring grid point and take at most 24 probes. It keeps each
+cell's figures in `build/characterise/CORNER/CELL.json` with the hash of the
+netlist they came from. A cell that fails leaves no library behind.
+
+| table | index 1 | index 2 |
+|---|---|---|
+| delay, transition, energy | input transition 0.01, 0.04, 0.2, 0.5 ns | output load 0.0005, 0.003, 0.012, 0.04 pF |
+| setup, hold | constrained pin transition 0.01, 0.1, 0.5 ns | related pin transition, the same |
+| minimum pulse width | constrained pin transition, as above | |
+
+The grid is chosen so that linear interpolation between points lies within 5%
+or 2 ps of ngspice at the mid-points (`--check-interp`).
+
+| cell | Liberty |
+|---|---|
+| lark_tspc_div2 | ff; CK -> Q rising_edge; CK minimum pulse width; leakage of each state from its DC operating point |
+| lark_tspc_div23 | statetable of (Q1, Q2); CK -> Q; MC setup and hold against CK; CK minimum pulse width; leakage of each state |
+| lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
+| lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
+
+The reference report, `reports/reference.md`, puts our dividers beside the
+reference divider, from the last whole signoff run.
+
+## 7. Sign-off configurations
+
+`signoff/lark.toml` is the cells configuration, run whole by CI. Its
+specification part, `signoff/lark.limits.toml`, holds the kind, kit, corners and
+rows. It lists the four central cells and runs drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs, spec, rebuilt and faults.
+
+| entry | what it says |
+|---|---|
+| `start` | the power-up nets of every cell without reset; the own benches use the same nets as .ic |
+| `precharge = "!CK"` | the TSPC cells' dynamic stages precharge while CK is low |
+| `legal = "P ^ PN"` | lark_ppcla's P and PN switch together |
+| `bench = "pgen_pulse"` | lark_pgen has no static logic, so its pulse-width rows stand in for logic |
+| [[bench]], [[spec]] | section 5's benches and the rows on their figures; stretch rows are printed and gate nothing |
+| [[fault]] | section 8 |
+| [[rebuilt]] | LEF, Verilog, CDL and Liberty against the ones built in the run |
+
+Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
+stands in `signoff/pending` with its reason. A row whose key starts with
+`brief:` names a part of this reference that is not built yet, and a row whose
+reason starts with `tool:` names a check that signoff cannot make, with the own
+check that stands in.
+
+Not built yet:
+
+- The routed block (`[routed]`, flow/block): OpenROAD places every row cell with
+  sg13g2_stdcell glue on CoreSite rows with lark_dsite as an additional site,
+  with a Metal3 and Metal2 core ring and Metal1 follow-pins. Its netlist is
+  written from the cell list, and every pin of every lark instance has a driver
+  and a load, since the routed LVS takes its schematic from the DEF.
+- The window configuration, `signoff/lark_window.toml` (kind analog, section 4's
+  window corners): the two cores, the margin rows of both pulsed-latch dividers,
+  TSPC f_min, retention of lark_ppcla, and the chains.
+- The chain (`lark_prescaler.chain`): a divide-by-N column, bottom to top
+  lark_ckbuf, lark_retime, then k stages of lark_modctl under its 2/3 divider,
+  then lark_endtap. One per-boundary track table says which net crosses where
+  and writes the chain's CDL. The signed-off chains are k = 2, and k = 3 with a
+  TSPC-to-pulsed-latch and a pulsed-latch-to-pulsed-latch junction. Each has a
+  bench that sets every P code and counts N input periods per output period at
+  every window corner.
+- `make demo` (flow/demo, not CI): the chain as a macro beside the same divider
+  built from sg13g2_dfrbp_1, compared in reports/demo.md.
+
+## 8. Planted faults
+
+Each fault is a patch in tests/faults/ whose first line says it is a deliberate
+test bug. signoff applies it to a copy of the project, runs its `build`, and
+requires the named item to fail. Each build remakes only the patched cell's
+views (`make cell-CELL` or `make view-CELL`).
+
+| fault | patch | what it breaks | fails |
+|---|---|---|---|
+| tspc_inner_cut | tspc_inner_cut.patch | a diffusion link cut inside lark_tspc_div2's MN3-MN2 series stack, so no gate floats | lvs:lark_tspc_div2 |
+| pgen_delay_cut_pulse | pgen_delay_cut.patch | lark_pgen's delay inverter length cut from 0.25 to 0.13 um | spec:pgen_pulse_min_tt |
+| ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
+| tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
+| tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
+
+The delay cut failing lark_pl_div2's m_low row waits for that divider.
+
+## 9. Studies and second methods
+
+Every figure that signoff does not re-simulate (f_max, E_cyc, w_min, the decay
+time and, when built, the margins and f_min) is compared once with a second
+method that can fail on a factor of 2. Each study writes a report in
+reports/studies/ that names its run. `make studies` runs them.
+
+| study | figure | method |
+|---|---|---|
+| `study.min_pulse_width` | w_min at tt and ss | bracketed bisection over the width of an ideal P pulse, 20 ps (must fail) to 300 ps (must pass), to 0.5 ps |
+| `study.retention_decay` | decay time of the storage node without feedback, at ss | the retention drive on a copy with the planted feedback fault |
+| `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
+| `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
+
+The second method for w_min reads capture and the pulse's width from the
+waveform of transients below and above w_min. The prediction of E_cyc is C_sw
+V^2 of the inner nets (each net's capacitance times its rising edges per input
+cycle), plus C_CK V^2 and C_MC V^2 per MC toggle, less C_load V^2 per output
+rising edge. Each study's band and its reason are stated in its report. CI runs
+one point of each second method.
+
+Not built yet: the delay of the delay inverter against its channel length
+(the thesis, Table 4.1), and the pulse margins of the pulsed-latch dividers at
+tt, ss and ss_cold.
+
+## 10. Budgets
+
+CI (`.ci/run`) ends within 60 minutes on 8 cores and is planned to finish on
+2. doc/ci-budget.md counts it step by step, with each step's line, and
+`lark_prescaler.budget` dry-counts the ngspice runs of signoff's spec rows and
+faults and of the characteriser. tests/test_budget.py fails when a count
+exceeds its line. The characteriser stops when a cell's runs leave its plan.
+
+The sizing loop's budget is counted in evaluations (scipy's maxfev), with a
+fixed seed and each bisection bracketed around the previous f_max. `make sizing`
+takes one cell at a time and resumes from reports/sizing/CELL.csv.
+
+Runs share the cores by worker count: one run folder a worker, one thread an
+ngspice run.
+
+## 11. Order of work
+
+| step | work | state |
+|---|---|---|
+| 1 | template, lark_tspc_div2 through `signoff run` in CI, its inner-node fault | built |
+| 2 | lark_pgen and lark_ppcla, pulse-width and retention rows, their faults | built |
+| 3 | lark_tspc_div23; f_max, function, power-up and E_cyc benches; reference divider; its swap fault | built |
+| 4 | Liberty characteriser and datasheets of the central cells | built |
+| 5 | routed block with every row cell | not built |
+| 6 | sizing loop, one cell at a time; the studies of section 9 | not built |
+| 7 | pulsed-latch dividers with cores and margins; window configuration | not built |
+| 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
+| 9 | next-release cells | not built |
