@@ -4,42 +4,81 @@ Full-custom divider cells for IHP SG13G2, for a PLL front end: divide-by-2 and
 divide-by-2/3 slices, half TSPC and half pulsed-latch (after "Saving power and
 area with multi-bit pulsed latches", master's thesis, Brno University of
 Technology, 2022). Each cell is generated from a sizing file, drawn in a 7.56 um
-slice template with sg13_lv devices, and ships CDL, LEF, Verilog and (later)
-Liberty and a datasheet. The plan is the project's architecture document; the
-open items are in `signoff/pending`.
+slice template with sg13_lv devices, and ships CDL, LEF, Verilog, Liberty and a
+datasheet. The project's design reference (doc/design.md) says what is built and
+what is decided. The open items are in `signoff/pending`.
 
-## Set-up, main job, tests
+## Prerequisites
 
-Two commands set up a fresh machine and prove the set-up:
+| what | where it comes from |
+|---|---|
+| root | `make setup` installs Debian's `patch` with apt-get when it is missing |
+| Python 3.12 | the machine image's, found with `pyenv prefix 3.12.1` (klayout-pex needs 3.12); `make setup PY312=/path/to/python3.12` names another |
+| PDK_ROOT | set in the environment, naming the folder that holds the kit `ihp-sg13g2` (its ngspice models, standard-cell CDL and LEF) |
+| tools on the PATH | `signoff`, ngspice, Magic, Netgen and KLayout (which signoff calls), Icarus Verilog (`iverilog`, `vvp`), OpenSTA (`sta`), Yosys and make; `.ci/run` stops when one is missing |
 
-    make setup    # Debian packages the project adds (patch), and .venv from the
-                  # image's Python 3.12 with pinned pdkmaster, c4m-flexcell,
-                  # c4m-pdk-ihpsg13g2, klayout, klayout-pex, scipy, numpy, pytest
-    make test     # template, sizing-file, view, bench and planted-fault tests (pytest)
+## Commands
 
-The main job:
+| command | what it does | time | run |
+|---|---|---|---|
+| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 49 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), then `signoff run signoff/lark.toml` | 327 s | A |
+| `make test` after `make` | the tests (pytest) | 36 s | A |
+| `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
+| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 412 s | A |
 
-    make          # every cell's views (build/gds, build/views), the extracted
-                  # netlists, the Liberty (build/lib), then
-                  # signoff run signoff/lark.toml
+Runs named in the table:
 
-After a change to a generator or a sizing file, `make install-lib` copies the
-rebuilt Liberty into `lib/` and the rebuilt CDL, LEF and Verilog (whose
-specify blocks come from `lib/lark_tt.lib`) into `cells/CELL/`; commit them.
-`make datasheets` writes `cells/CELL/CELL.md` from the Liberty and the last
-whole signoff run; `make reference` writes `reports/reference.md`;
-`make studies` runs the studies and second methods into `reports/studies/`. The [[rebuilt]]
-entries of `signoff/lark.toml` fail when a committed view differs from the one
-its sources make. `.ci/run` runs `make setup`, prints `signoff/pending`, runs
-`make` and `make test`, and fails when any of them fails.
+- A: `.ci/run` on a fresh clone of 5b940e9, 8 cores, 2026-12-19 23:31 UTC
+  (doc/ci-budget.md, section 1).
+- B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
+  2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
+  characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
+
+`make test` builds by file: what `make` has built is up to date, so after `make`
+it only runs the tests. `JOBS=N` sets the characteriser's ngspice runs at once
+(the default is one a core).
+
+Per-cell targets:
+
+| target | what it does |
+|---|---|
+| `make cell-CELL` | one cell's views in build/gds and build/views/CELL |
+| `make view-CELL` | the same, then copies the CDL, LEF and Verilog to cells/CELL/ |
+| `make extract` | every cell's views, then `signoff extract` of the cells and of the kit cells |
+| `make characterise` | the Liberty at tt and ss in build/lib |
+
+These commands rewrite committed files, to be committed after a change that
+moves them:
+
+| command | rewrites |
+|---|---|
+| `make install-views` | cells/CELL/CELL.cdl, .lef and .v of every cell |
+| `make install-lib` | lib/lark_tt.lib and lib/lark_ss.lib, then the views (the Verilog's specify blocks come from lib/lark_tt.lib) |
+| `make datasheets` | cells/CELL/CELL.md, from lib/ and the last whole signoff run |
+| `make reference` | reports/reference.md, from the last whole signoff run |
+| `make studies` | reports/studies/*.md |
+
+The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
+differs from the one its sources make.
 
 ## Sign-off
 
-The project needs the machine's sign-off command `signoff` on the PATH (with
-KLayout, Magic, Netgen and ngspice, which it calls). `make` runs
-`signoff run signoff/lark.toml`. Only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`
-with its reason; no release is cut while that list holds a row.
+`make` ends with `signoff run signoff/lark.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in
+`signoff/pending` with its reason, and no release is cut while that list holds a
+row.
+
+The run's results land in build/signoff/lark/, which each run empties first:
+
+| file | what it holds |
+|---|---|
+| report.json | `verdict` (PASS, OPEN, PARTIAL, FAIL or ERROR); `checks`, one a check (drc, lvs, spec, faults and so on), each with its `status`, `seconds`, `notes` and `items` (each with `name`, `status`, `text` and, where it is open, its `pending` reason); `figures`, such as `lark_tspc_div2.area_um2` and `spec.div2_fmax_tt` |
+| spec/table.md, spec/values.csv | every spec row with its limit, worst value, corner and status |
+| CHECK/ | each tool's script, command line and log |
+
+`signoff run signoff/lark.toml --only GROUP` runs a part while working, and
+`-v` prints the passed items too.
 
 ## Cells
 
@@ -50,12 +89,11 @@ with its reason; no release is cut while that list holds a row.
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass; a bench cell (Liberty: pins, capacitance, area) |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
 
-Each cell has a one-page datasheet, `cells/CELL/CELL.md`.  The routed block
-(the `routed` check) is not built yet: it stands in `signoff/pending`.
+Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
+(the `routed` check) is not built yet and stands in `signoff/pending`, as does
+every other cell of the design reference (`brief:cell:` rows).
 
-Every other cell of the plan is a `brief:cell:` row in `signoff/pending`.
-
-Figures (signoff run of `make` on this tree, `lvs` figure):
+Figures of the signoff run of `make` on 6e9f94d (2026-12-20), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -64,13 +102,13 @@ Figures (signoff run of `make` on this tree, `lvs` figure):
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
 
-Pulse and latch figures (signoff rows; own studies in `reports/studies/`):
+Pulse and latch figures:
 
 | figure | tt | ss | source |
 |---|---|---|---|
-| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_* |
-| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, min_pulse_width.md |
-| lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, retention_decay.md |
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 6e9f94d |
+| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
+| lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 
 ## What is drawn with klayout.db
 
@@ -83,6 +121,21 @@ No primitive has failed the kit's deck in the template so far, so
 | cell | parts drawn with klayout.db | reason |
 |---|---|---|
 | lark_tspc_div2, lark_tspc_div23, lark_pgen, lark_ppcla | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
+
+## Dependencies
+
+The packages of pyproject.toml, pinned, installed into .venv by `make setup`:
+
+| package | what it is for |
+|---|---|
+| pdkmaster 0.12.1 | circuits and primitive layouts (MOSFETs, contacts, vias, wires), and the GDS export through pdkmaster.io.klayout |
+| c4m-pdk-ihpsg13g2 0.1.3 | PDKMaster's technology of IHP SG13G2: layers, rules and device primitives |
+| c4m-flexcell 0.4.7 | a dependency of c4m-pdk-ihpsg13g2; its canvas is not used (the design reference, section 1) |
+| klayout 0.30.12 | klayout.db: GDS reading and writing, markers and pin shapes, the template check, the LEF writer's geometry |
+| klayout-pex 0.6.12 | 2.5D extraction for the sizing loop, not built yet; it sets the Python to 3.12 |
+| scipy 1.18.1 | the sizing loop's optimiser, not built yet |
+| numpy 2.5.5 | waveforms and integrals of the benches and studies |
+| pytest 9.2.0 | the tests (`.[test]`) |
 
 ## Layout of the repository
 
@@ -99,13 +152,14 @@ No primitive has failed the kit's deck in the template so far, so
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
-| `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
 | `lark_prescaler/study/` | studies and second methods: minimum pulse width, retention decay and its hand check, divider f_max and E_cyc checks (`make studies`) |
+| `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
-| `cells/CELL/` | sizing.toml and the committed CDL, LEF and Verilog |
+| `cells/CELL/` | sizing.toml, the committed CDL, LEF and Verilog, and the datasheet |
 | `lef/lark_site.lef` | SITE lark_dsite, 0.48 x 7.56 um |
 | `signoff/` | lark.toml, lark.limits.toml, pending |
-| `tests/` | pytest; `faults/` holds the planted faults |
-| `doc/` | review.md (review table), design_review.rst (second review), ci-budget.md |
+| `reports/` | reports/reference.md and the studies' reports, each naming its run |
+| `tests/` | pytest; `cases/` holds the own inputs, `faults/` the planted faults |
+| `doc/` | design.md (the design reference), design_review.rst (the review table), ci-budget.md (the CI budget) |
 
 GDS, extraction output and waveforms are built under `build/` and never committed.
