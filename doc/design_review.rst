@@ -1,172 +1,233 @@
-Second review of the plan: cases
-================================
+Review table
+============
 
-The cases below come from a second review of the plan (issue 7). They were found
-by reading the plan and the specification; nothing was simulated in that review,
-and nothing has been simulated for them since. Each case was read against the
-plan's text and holds for it as written.
+One row for each finding of the project's reviews:
 
-All four concern parts that are not built yet. For each, the rule is written as
-requirements that the part must meet when it is built, and the case stands in
-signoff/pending under ``brief:review2:caseN`` until then. The steps named are those
-of the plan, section 11.
+- R1 to R15 of "Design review of the architecture", and its two smaller findings
+  as R16 and R17;
+- T2-1 to T2-9 of its part "Review of the central cells";
+- cases 1 to 4 of the second review of the plan (issue 7);
+- I9-1 to I9-7, the items of issue 9.
 
-Each entry gives the case, where it sits in the plan, the requirements it adds,
-and its state.
+Severity: **high** where a faulty cell or a wrong figure could pass sign-off,
+**medium** where a check, a test or a budget is weaker than asked with no wrong
+figure known, **low** for order and wording. The last column names the test
+(file and function), signoff item or run that covers the finding, only where it
+exists and covers it. The fixes that are decided and not built are described in
+the design reference, and each part not built stands in ``signoff/pending``
+under a ``brief:`` key.
 
-.. contents::
-   :local:
-   :depth: 1
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - lark_pgen's pulse row was bounded by w_min and w_race of cells drawn later, so it could never pass
+     - high
+     - absolute bounds of 1.25 x lark_ppcla's w_min at a stated load (one lark_ppcla P/PN pair); the upper bound is a stretch row until w_race exists; the dividers' generators take lark_pgen's sizing file
+     - signoff rows pgen_pulse_min_tt and pgen_pulse_min_ss; fault pgen_delay_cut_pulse
+   * - R2
+     - Metal2 and Metal3 ending on a slice's top or bottom edge short stacked slices; OBS swallowed the signal pins
+     - high
+     - every non-rail wire 0.105 um inside the edges; every signal port a LEF PIN; the chain's bridges come with the chain
+     - tests/test_template.py: test_wire_near_the_top_edge, test_wire_near_the_bottom_edge_is_refused, test_generated_slice_meets_template; tests/test_views.py: test_lef_pins_site_and_obs; signoff lef; bridges: nothing yet
+   * - R3
+     - chain order gave lark_retime a stage clock, left lark_modctl unclocked and put the modulus chain and MC on one track
+     - high
+     - lark_retime beside lark_ckbuf, lark_modctl under its divider with the stage clock on track 2, MC on Metal2 inside the pair, one per-boundary track table
+     - nothing yet: the chain is not built
+   * - R4
+     - the sizing objective accepted a move that lowers tt; 20 iterations do not fill the first simplex; klayout-pex ranking can differ from signoff extract
+     - medium
+     - ratio objective with no corner allowed to fall, at most 4 grouped factors, L and depth searched on the pulsed-latch dividers, start and final re-measured on signoff extract netlists
+     - nothing yet: the sizing loop is not built
+   * - R5
+     - E_cyc from one shared supply counted the inv_2 driver and the load cell too
+     - high
+     - separate sources for driver, DUT and load; the load's C V^2 taken off; T2-1 found the driver's share of the DUT's own CK charge still missing
+     - tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step, test_bench_energy_counts_rises_and_charge
+   * - R6
+     - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
+     - high
+     - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
+     - nothing yet: the pulsed-latch dividers are not built
+   * - R7
+     - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
+     - high
+     - ``start`` on every cell without reset and the same .ic in the benches; phase-free compare; power-up from every state with MC = 0, 1 and toggling
+     - signoff rows div2_powerup and div23_powerup; tests/test_divider.py: test_clean_output_passes, test_period_off_by_about_a_quarter; tests/test_views.py: test_div23_model_leaves_the_unused_state
+   * - R8
+     - lark_modctl had no clock, so MC could land in stage 1's setup window
+     - high
+     - lark_modctl clocked by its stage clock; MC setup and hold against CK in Liberty; the chain's every-code bench
+     - signoff arcs on lark_tspc_div23's MC setup and hold; the chain: nothing yet
+   * - R9
+     - a crashed probe read as a fail, a vacuous compare read as 20 GHz, pin order differed from the CDL's, iterations shared a folder
+     - high
+     - pass, fail or error from every probe, an error never a figure; results at a bracket end are errors; pins mapped by name; one run folder a run
+     - tests/test_benches.py: test_an_error_result_is_never_a_figure, test_error_mid_search_stops_it, test_pins_unlike_the_schematic_are_an_error, test_permuted_pin_order_maps_by_name; tests/test_divider.py: test_result_at_either_end_of_the_bracket_is_an_error; tests/test_characterise.py: test_a_run_folder_is_used_once; per-worker configurations: nothing yet
+   * - R10
+     - f_min taken where leakage is least; the retention bench must outlast the node's decay
+     - high
+     - retention held 151 us, 13 times the decay without feedback at ss; f_min at ff_hot per mode with 1:2 duty
+     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: nothing yet
+   * - R11
+     - the chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs
+     - medium
+     - the signed-off chain is k = 2 with an every-code bench; longer chains only under ``make demo``
+     - nothing yet: the chain is not built
+   * - R12
+     - counted CI came to about 7,600 ngspice runs, 90 to 215 minutes on 2 cores
+     - medium
+     - bracketed searches, one table a run, edge-only runs from .ic, one thread a run, a counted budget with a dry count
+     - tests/test_budget.py: test_every_step_within_its_line, test_characterise_count_is_every_cell_at_both_corners, test_characterise_runs_of_the_last_build_fit_their_plans
+   * - R13
+     - a fixed 1 ps step over microseconds: about 44 hours for one run
+     - medium
+     - PWL breakpoints and a maximum step per phase
+     - signoff row ppcla_retention (2 ns maximum step over the hold); tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step; f_min: nothing yet
+   * - R14
+     - Nelder-Mead over ungrouped widths and four depths: 15 to 29 hours for ``make sizing``
+     - medium
+     - an evaluation budget, grouped factors, depths screened to two, bracketed bisection, resume from the record
+     - nothing yet: the sizing loop is not built
+   * - R15
+     - a fault patching a sizing file rebuilt every downstream view in the copy
+     - medium
+     - each fault's build remakes only its cell's views
+     - tests/test_faults.py: test_build_remakes_only_its_cell
+   * - R16
+     - a planted TSPC cut on a gate wire can crash the simulation, and a crash is no catch
+     - medium
+     - the cut is a diffusion link inside a series stack
+     - tests/test_faults.py: test_tspc_inner_cut_cuts_diffusion_not_a_gate; fault tspc_inner_cut
+   * - R17
+     - CI ran the tests before everything was built
+     - low
+     - ``.ci/run`` runs ``make setup``, ``make``, then ``make test``
+     - every run of ``.ci/run``
+   * - T2-1
+     - E_cyc leaves out the DUT's CK charge taken from the driver, while the reference's clock inverters are counted
+     - high
+     - E_cyc counts the driver charge that the DUT's inputs take, for ours and the reference
+     - I9-1
+   * - T2-2
+     - lark_tspc_div23's MC and lark_ppcla's P are Metal1 pads under another net's Metal2, with no access point; left open, the block still passes ``routed``
+     - high
+     - a pin-access rule in the template, a pin-access test a cell, and a block netlist in which every pin is driven and loaded
+     - nothing yet: the routed block is not built
+   * - T2-3
+     - the block's power grid puts Metal3 via pads 5 nm from a slice's Metal3 CK strip end (M3.b)
+     - high
+     - a strip-end rule in the template, or no Metal3 over slice rails in the block's power grid
+     - nothing yet: the routed block is not built
+   * - T2-4
+     - f_max's second method accepts 0.5x to 2x and w_min is re-probed with the same deck; the second methods had no tests and no CI run
+     - high
+     - second methods tight enough to catch 2x, with tests, run once in CI
+     - I9-2
+   * - T2-5
+     - a Liberty table with a row deleted gives wrong figures with exit 0; a missing Liberty gives Verilog without specify; ``make test`` fails on a fresh clone
+     - high
+     - every reader checks shapes and fails on a missing file; ``make test`` builds what the tests read
+     - I9-4, I9-5
+   * - T2-6
+     - E_cyc's second method saw the DUT's supply only, so a driver difference taken the wrong way round or a doubled load term passes
+     - high
+     - the second method predicts the whole figure, C_CK V^2 included, with tests for both errors
+     - I9-1
+   * - T2-7
+     - the race rule w_race >= 1.25 (w_pulse + s) counts the skew twice
+     - high
+     - open times compared like with like: w_race + s >= 1.25 (w_pulse + s) and w_pulse + s >= 1.25 (w_min + s)
+     - nothing yet: the margin rows are not built
+   * - T2-8
+     - the cross corners were named for the margin rows but not among the window configuration's corners
+     - medium
+     - sf and fs at 1.08 V and 1.32 V in the window configuration, with their temperatures
+     - nothing yet: the window configuration is not built
+   * - T2-9
+     - bisecting both edges at 8 corners and 30 samples takes 3,300 to 5,400 transients
+     - medium
+     - bisection at tt, ss and ss_cold; pass/fail probes at the margin points elsewhere, about 1,200 runs, counted
+     - nothing yet: the margin benches are not built
+   * - case 1
+     - pulsed-latch tail stages meet lark_modctl's MC during the pulse and are never signed off in a chain: N can be wrong
+     - high
+     - lark_modctl's shortest CK-to-MC delay above lark_pl_div23's MC hold time at every corner; a k = 3 window chain with both pulsed-latch junctions; ``make demo`` uses only junctions that it runs
+     - nothing yet (``brief:review2:case1``)
+   * - case 2
+     - ideal, skew-free P/PN pulses overstate the race margin by the P-to-PN skew
+     - high
+     - w_min and w_race bisected with the P/PN edges and skew of the extracted divider; w_pulse, w_min and w_race read on P at one threshold; the margin bench reports the skew
+     - the run of tests/cases/review2/case2_skew.sp (below); the margin benches: nothing yet (``brief:review2:case2``)
+   * - case 3
+     - lark_modctl has no input for its divider's state, so a 2/3 stage can divide by 3 every time
+     - high
+     - lark_modctl's ST input takes its divider's Q, high for exactly one input cycle per output period in both modes; each 2/3 divider's datasheet says which level of Q is the long one
+     - tests/test_views.py: test_div23_model_divides_and_q_is_high_one_cycle; signoff rows div23_mc0_function and div23_mc1_function; lark_modctl and lark_pl_div23: nothing yet (``brief:review2:case3``)
+   * - case 4
+     - pulse margins are not checked at the cross corners, where pulse width and race time move apart
+     - high
+     - mos_sf and mos_fs at 1.08 V and 1.32 V for both pulsed-latch dividers' margin rows, at temperatures stated with the window configuration
+     - the run of tests/cases/review2/case4_capture.sp (below); the margin rows: nothing yet (``brief:review2:case4``)
+   * - I9-1
+     - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
+     - high
+     - E_cyc as the design reference, section 3 defines it, for our cells and the reference; the rows renamed, with no bound carried over; the second method predicts the whole figure
+     - (to be named)
+   * - I9-2
+     - second methods that cannot fail: f_max within 0.5x to 2x, w_min re-probed with the same deck, no tests, no CI run
+     - high
+     - a second f_max simulation with another stimulus and a narrower hand-count band, an independent look at w_min, tests of each study, one point of each second method in CI
+     - (to be named)
+   * - I9-3
+     - worst-value picks and limits that no test pins down: mutations of each left all tests passing
+     - medium
+     - a test that fails on each mutation, with unequal values in both orders and a case just past each limit; templatecheck on every cell
+     - (to be named)
+   * - I9-4
+     - inputs that must fail pass instead: a misshapen Liberty table, a missing Liberty, a negative charge, a stale library after a failed cell, figures printed before an error, unbounded ngspice runs, a FAIL run rendered, P and PN swapped in the pulse bench
+     - high
+     - each fails with a message naming the file, cell and table or part; every ngspice run bounded by a count
+     - (to be named)
+   * - I9-5
+     - ``make test`` fails 4 tests on a fresh clone after ``make setup``; the README lacks prerequisites, times and where results land
+     - medium
+     - ``make test`` builds what the tests read by file targets; the README gives prerequisites, times with their runs, results, per-cell targets and the commands that rewrite committed files
+     - (to be named)
+   * - I9-6
+     - two review documents, and code citing a plan that is not in the project
+     - low
+     - this one review table; the design reference, doc/design.md
+     - (to be named)
+   * - I9-7
+     - lark_pgen ships no timing; a TSPC divider with its clock stopped draws 13 to 40 uW at tt, stated nowhere
+     - medium
+     - lark_pgen's arcs at tt and ss and its specify block from them; the stopped-clock supply current on the TSPC dividers' datasheets
+     - (to be named)
 
-Case 1: pulsed-latch tail stages are never signed off in a chain
-----------------------------------------------------------------
+Runs of the second review
+-------------------------
 
-Case
-   The k = 2 chain is signed off at f_max, so both of its stages are TSPC. Longer
-   chains put lark_pl_div23 in the tail, where it meets lark_modctl on the same
-   CK. The latch stays transparent for the whole pulse, so an MC change from
-   modctl during the pulse is taken in the same cycle, where a TSPC stage would
-   take the old value. The swallow then comes one count early or is lost, and N is
-   wrong. This is a hold fault: a slower clock does not help. The margin rows never
-   move MC during a pulse and ``make demo`` does not check codes, so every row can
-   pass on a divider that miscounts.
+Both runs are the shortest simulations that show the case, from the decks in
+tests/cases/review2/ (committed in 253974e), ngspice 45 on the extracted
+netlists of the tree at the time, 2026-12-19.
 
-Where
-   The plan, section 8 (chain, k = 2, tail stages); section 5 (window
-   configuration).
+Case 2, case2_skew.sp (lark_pgen loaded by one lark_ppcla P/PN pair): at tt
+(1.20 V, 25 C) PN falls 35.0 ps before P rises and rises 42.0 ps before P falls,
+beside a 94.9 ps pulse. At sf the skews are 32.1 and 44.6 ps, at fs 37.9 and
+38.4 ps (1.20 V, 25 C). The skew is about three times the case's example, so the
+case holds.
 
-Requirements
-   1. At every corner of both configurations, lark_modctl's shortest CK-to-MC delay
-      exceeds lark_pl_div23's MC hold time, both taken from the same rising CK edge.
-   2. The window configuration holds a chain with a TSPC-to-pulsed-latch junction
-      and a pulsed-latch-to-pulsed-latch junction (for example k = 3: one
-      lark_tspc_div23 stage, then two lark_pl_div23 stages). Its bench sets every P
-      code and counts N input periods per output period, at every window corner.
-   3. The chains of ``make demo`` use only junctions that the window configuration
-      runs.
-
-State
-   Not built yet (lark_pl_div23: step 7; lark_modctl and the chain: step 8). On the
-   pending list as ``brief:review2:case1``.
-
-
-Case 2: ideal P/PN pulses overstate the race margin
----------------------------------------------------
-
-Case
-   lark_pgen makes PN at its NAND and P one inverter later, so the latch's
-   transmission gate opens on its PMOS first and closes on its NMOS last. The time
-   open to a race is w_pulse plus that inverter delay. The margin bench finds
-   w_race with ideal, skew-free pulses and reads w_pulse on P alone, so m_high is
-   high by one inverter delay. With w_race = 90 ps, w_pulse = 70 ps and 12 ps of
-   skew, the row reports 20 ps where the true margin is 8 ps; a 15 ps limit passes
-   when it should fail.
-
-Where
-   The plan, section 1 (pulse margins); section 2 (lark_pgen).
-
-Requirements
-   1. w_min and w_race are bisected on each core with P and PN waveforms that keep
-      the edge times and the P-to-PN skew measured on the extracted divider
-      (lark_pl_div2, lark_pl_div23) at the same corner; only the pulse width
-      changes.
-   2. w_pulse, w_min and w_race are read on the same net (P) at the same threshold,
-      so that m_low and m_high compare like with like.
-   3. The margin bench reports the skew it took from the extracted divider beside
-      the margins, per corner.
-
-State
-   Not built yet (lark_pgen: step 2; the pulsed-latch dividers, their cores and
-   margin benches: step 7). On the pending list as ``brief:review2:case2``.
-
-Simulation
-   The shortest run that shows the case: tests/cases/review2/case2_skew.sp,
-   ngspice 45 on this tree's extracted lark_pgen with one lark_ppcla P/PN load,
-   2026-12-19. PN falls 35.0 ps before P rises and rises 42.0 ps before P falls
-   at tt (1.20 V, 25 C), beside a 94.9 ps pulse; at sf 32.1 / 44.6 ps, at fs
-   37.9 / 38.4 ps (1.20 V, 25 C). The skew is about three times the case's
-   example, so the transmission gate is open for about w_pulse + 42 ps: the case
-   holds, and the margin bench of step 7 must use these edges.
-
-
-Case 3: lark_modctl has no input for the divider state
-------------------------------------------------------
-
-Case
-   Section 8 brings the divider state to lark_modctl, but section 2 gives lark_modctl
-   only CK, mod_in and PB. Without the state, stage 2's mod_out stays high while its
-   mod_in is tied high: with k = 2, P0 = 1 and P1 = 0, stage 1 then always divides
-   by 3, and N = 6 instead of 5. Q could serve as the state only if it is high for
-   one input cycle in divide-by-3; the plan gives a 1:2 duty but not which level is
-   the long one. If Q is high for two cycles, code 11 gives 3 + 3 + 2 = 8 instead
-   of 7. The 2/3 dividers are signed off in steps 3 and 7 and lark_modctl is drawn
-   in step 8, so a late fix would reopen finished cells.
-
-Where
-   The plan, section 2 (ports of lark_modctl and lark_tspc_div23); section 8
-   (state to modctl on Metal2 inside the pair).
-
-Requirements
-   1. lark_modctl has a state input ST (ports CK, mod_in, PB, ST -> MC, mod_out).
-   2. lark_tspc_div23 and lark_pl_div23 each give a state signal high for exactly
-      one input cycle per output period in both modes (MC = 0 and MC = 1). In
-      lark_tspc_div23 as drawn this is Q itself (Q = Q2; with MC = 1 the states run
-      00, 01, 10), so lark_modctl's ST takes the divider's Q and no extra port is
-      needed.
-   3. These ports and the ST timing are fixed in the cells' descriptions (port
-      lists, sizing files, CDL) before lark_tspc_div23 is drawn (step 3).
-   4. Each 2/3 divider's datasheet states which level of Q is the long one in
-      divide-by-3.
-   5. The k = 2 chain's every-code bench counts N = 5 for P1 P0 = 01 and N = 7 for
-      P1 P0 = 11.
-
-State
-   lark_tspc_div23 meets requirement 2: tests/test_views.py runs its Verilog
-   model (Q high one cycle in three with MC = 1, one in two with MC = 0, and the
-   unused state 11 left within N cycles), and the divider bench's function rows
-   compare the extracted cell with that model at four rates at tt and ss.
-   Requirement 4 waits for the datasheets (step 4); lark_pl_div23 (step 7) and
-   lark_modctl with its ST input (step 8) are not built yet. On the pending list
-   as ``brief:review2:case3``.
-
-
-Case 4: pulse margins are not checked at the cross corners
-----------------------------------------------------------
-
-Case
-   The window corners are tt, ss_cold, ss and ff_hot, where NMOS and PMOS move
-   together, so pulse width and race time scale alike and the margin hardly moves.
-   The pulse ends through the NMOS of the stacked delay inverter, while in one state
-   the race path runs mostly through PMOS-driven edges. Example at tt: pulse 70 ps,
-   race 90 ps, margin 20 ps. With NMOS 10% slower and PMOS 10% faster, the pulse
-   is 77 ps and the race about 87 ps: the margin halves to 10 ps. The 30 mismatch
-   samples at tt model local variation, not this global shift, so a divider can
-   pass every margin row and double-step on a skewed wafer.
-
-Where
-   The plan, section 1 (corners of the window configuration); section 5.
-
-Requirements
-   1. The window configuration adds the kit's mos_sf and mos_fs corners at the
-      lowest (1.08 V) and highest (1.32 V) supply for the margin rows of both
-      pulsed-latch dividers, lark_pl_div2 and lark_pl_div23.
-   2. At these corners m_low and m_high are bounded by the specification's margin,
-      as at the other window corners.
-   3. The case sets no temperature; the window configuration states the temperature
-      of each added corner and why.
-
-State
-   Not built yet (window configuration and margin rows: step 7). On the pending
-   list as ``brief:review2:case4``.
-
-Simulation
-   The half of the margin that exists today, m_low = w_pulse - w_min, at one
-   block per corner, 2026-12-19, ngspice 45 on this tree's extracted netlists:
-   lark_pgen's pulse (tests/cases/review2/case2_skew.sp) is 94.9 ps at tt,
-   101.0 ps at sf and 90.2 ps at fs (1.20 V, 25 C), 106.1 ps at sf 1.08 V and
-   84.9 ps at fs 1.32 V; lark_ppcla captures both levels with a 35 ps flat top
-   (55 ps at vdd/2) and not with 30 ps at tt, sf and fs alike
-   (tests/cases/review2/case4_capture.sp). So m_low moves by about -10 to +11 ps
-   across the cross corners and supplies while w_min stays put; m_high needs the
-   pulsed-latch dividers of step 7, where the case's rows belong.
+Case 4, case2_skew.sp and case4_capture.sp, for m_low = w_pulse - w_min: the
+pulse is 94.9 ps at tt, 101.0 ps at sf and 90.2 ps at fs (1.20 V, 25 C), 106.1 ps
+at sf 1.08 V and 84.9 ps at fs 1.32 V. lark_ppcla captures both levels with a
+35 ps flat top (55 ps at vdd/2) and not with 30 ps, at tt, sf and fs alike. So
+m_low moves by about -10 to +11 ps across the cross corners and supplies while
+w_min stays put. m_high needs the pulsed-latch dividers.
