@@ -3,8 +3,8 @@
 lark-prescaler is a library of full-custom divider slices for IHP SG13G2, for a
 PLL front end. Half of the dividers are TSPC stages. The other half use pulsed
 latches after "Saving power and area with multi-bit pulsed latches", master's
-thesis, Brno University of Technology, 2022 (the thesis): a pulse generator
-drives a modified PPCLA latch. Every cell is judged by `signoff run`. This
+thesis, Brno University of Technology, 2022 (the thesis), in which a pulse
+generator drives a modified PPCLA latch. Every cell is judged by `signoff run`. This
 reference says what is built and what is decided. Open items stand in
 `signoff/pending`, and sections 2, 7 and 11 name what is not built yet.
 
@@ -38,21 +38,21 @@ PINs with USE POWER and USE GROUND. Every signal port is a PIN on its own metal,
 and all other metal is under OBS.
 
 Two rules for the routed block are decided and not checked yet. Every signal
-pin is reachable from above: a Via1 landing on it is free of every other net's
-Metal2. A Metal3 clock strip ends far enough from the slice edge that a rail's
+pin is reachable from above, so a Via1 landing on it is free of every other
+net's Metal2. A Metal3 clock strip ends far enough from the slice edge that a rail's
 Metal3 via pad in the block's power grid keeps M3.b, or the block's power grid
 puts no Metal3 over slice rails.
 
 ### Generation
 
-Each cell is generated from its sizing file, `cells/CELL/sizing.toml`:
-circuit (`lark_prescaler/cells/CELL.py`), device columns placed in the template,
-wiring by `lark_prescaler.router` on Metal1 and Metal2, then GDS through
-pdkmaster.io.klayout into `build/gds/CELL.gds`. PDKMaster primitives of
+Each cell is generated from its sizing file, `cells/CELL/sizing.toml`, and
+its circuit, `lark_prescaler/cells/CELL.py`. The generator places device columns
+in the template, `lark_prescaler.router` wires the nets on Metal1 and Metal2, and
+pdkmaster.io.klayout writes `build/gds/CELL.gds`. PDKMaster primitives of
 c4m-pdk-ihpsg13g2 draw the devices, contacts, vias and wires. The prBoundary,
 the pin shapes and the pin labels are drawn with klayout.db, because
-c4m-pdk-ihpsg13g2 maps prBoundary to 189/0. c4m-flexcell's canvas is not used:
-at 3.78 um rows and a 0.48 um grid it breaks the kit's rules. No primitive has
+c4m-pdk-ihpsg13g2 maps prBoundary to 189/0. c4m-flexcell's canvas is not used,
+since at 3.78 um rows and a 0.48 um grid it breaks the kit's rules. No primitive has
 failed the kit's deck in the template, so a klayout.db fallback for primitives
 is not written.
 
@@ -87,7 +87,7 @@ Every cell also has VDD and VSS on its Metal1 rails. No cell has a reset.
 lark_tspc_div23 holds two state bits: Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1), with
 Q = Q2. Q is high for exactly one input cycle per output period in both modes,
 so Q serves as the state signal that lark_modctl takes. The unused state 11 leaves
-within one cycle. PN is P's complement: lark_pgen makes both, and lark_ppcla
+within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
 takes both.
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
@@ -117,10 +117,10 @@ Each sizing file holds the start sizing: one width for each device, one channel
 length for the cell, and for lark_pgen the delay inverter's length and stack
 depth. The sizing file is the one source of sizes for the schematic and the
 layout. The sizing loop that moves these sizes (`lark_prescaler.sizing`) is not
-built yet. Its decisions are these: at most four grouped scale factors a cell,
-stack depth screened to two at the start point, L and depth searched on the
-pulsed-latch dividers, the objective min(f_tt / f_tt0, f_ss / f_ss0) with no
-corner allowed to fall, and start and final re-measured on `signoff extract`
+built yet. It moves at most four grouped scale factors a cell, screens the
+stack depth to two at the start point, and searches L and depth on the
+pulsed-latch dividers. Its objective is min(f_tt / f_tt0, f_ss / f_ss0) with no
+corner allowed to fall, and start and final are re-measured on `signoff extract`
 netlists.
 
 ## 3. Figures and their definitions
@@ -144,14 +144,14 @@ f_max rows are bounded by the reference's f_max at the same corner. The row for
 the pulse width at each corner is bounded below by 1.25 x lark_ppcla's w_min at
 that corner, and above by a stretch bound until w_race exists.
 
-The Liberty figures follow the library's thresholds: delay at 50% of vdd,
-transition from 20% to 80%, input edges straight ramps. A pin's capacitance is
+The Liberty figures take delay at 50% of vdd and transition from 20% to 80%,
+with straight input ramps. A pin's capacitance is
 its charge over the swing.
 
-Every probe of every bench returns pass, fail or error. An error is never a
-figure: an ngspice error, a missing measure, a run that reaches its count, an
-empty or truncated netlist, pins unlike the schematic's, or a result at either
-end of a bracket. The bench then exits non-zero and says why, and prints no
+Every probe of every bench returns pass, fail or error, and an error is never
+a figure. An ngspice error, a missing measure, a run that reaches its count, an
+empty or truncated netlist, pins unlike the schematic's and a result at either
+end of a bracket are errors. The bench then exits non-zero and says why, and prints no
 figure.
 
 ## 4. Corners
@@ -211,7 +211,12 @@ A divider that fails at 0.5 GHz or passes at 40 GHz has no f_max. A run whose
 output leaves its start level before the first edge is an error.
 
 The f_min bench at ff_hot, the pulse-margin benches on the two cores and the
-chain's every-code bench are not built yet (section 7).
+chain's every-code bench are not built yet (section 7). The margin benches
+bisect w_min and w_race on each core with P and PN waveforms that keep the edge
+times and the P-to-PN skew measured on the extracted divider at that corner,
+only the width changed, and report that skew beside the margins. They bisect
+both edges at tt, ss and ss_cold, and probe pass or fail at the two margin
+points at the other window corners and samples.
 
 ## 6. Characterisation and views
 
@@ -351,8 +356,8 @@ The sizing loop's budget is counted in evaluations (scipy's maxfev), with a
 fixed seed and each bisection bracketed around the previous f_max. `make sizing`
 takes one cell at a time and resumes from reports/sizing/CELL.csv.
 
-Runs share the cores by worker count: one run folder a worker, one thread an
-ngspice run.
+Runs share the cores by worker count, with one run folder a worker and one
+thread an ngspice run.
 
 ## 11. Order of work
 
