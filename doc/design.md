@@ -38,10 +38,11 @@ PINs with USE POWER and USE GROUND. Every signal port is a PIN on its own metal,
 and all other metal is under OBS.
 
 Two rules for the routed block are decided and not checked yet. Every signal
-pin is reachable from above, so a Via1 landing on it is free of every other
-net's Metal2. A Metal3 clock strip ends far enough from the slice edge that a rail's
-Metal3 via pad in the block's power grid keeps M3.b, or the block's power grid
-puts no Metal3 over slice rails.
+pin must be reachable from above, with a Via1 landing on it free of every other
+net's Metal2. lark_tspc_div23's MC and lark_ppcla's P do not meet this yet
+(finding T2-2 of the review table). A Metal3 clock strip ends far enough from
+the slice edge that a rail's Metal3 via pad in the block's power grid keeps
+M3.b, or the block's power grid puts no Metal3 over slice rails.
 
 ### Generation
 
@@ -145,14 +146,13 @@ the pulse width at each corner is bounded below by 1.25 x lark_ppcla's w_min at
 that corner, and above by a stretch bound until w_race exists.
 
 The Liberty figures take delay at 50% of vdd and transition from 20% to 80%,
-with straight input ramps. A pin's capacitance is
-its charge over the swing.
+with straight input ramps. A pin's capacitance is its charge over the swing.
 
 Every probe of every bench returns pass, fail or error, and an error is never
 a figure. An ngspice error, a missing measure, a run that reaches its count, an
 empty or truncated netlist, pins unlike the schematic's and a result at either
-end of a bracket are errors. The bench then exits non-zero and says why, and prints no
-figure.
+end of a bracket are errors. The bench then exits non-zero, says why and
+prints no figure.
 
 ## 4. Corners
 
@@ -178,7 +178,7 @@ in 10 C steps at 1.08, 1.20 and 1.32 V, is not built yet and is not run in CI.
 Every bench runs on the netlist that `signoff extract` writes
 (`build/extracted/CELL.spice`), with the kit's models of the corner. Each
 ngspice run has one thread (`set num_threads=1`) and its own run folder, and is
-bounded by a count of time points, never by seconds. Long runs take PWL
+bounded by a count (time points or iterations), never by seconds. Long runs take PWL
 breakpoints and a maximum step per phase, never a fixed picosecond step over
 microseconds.
 
@@ -368,7 +368,7 @@ thread an ngspice run.
 | 3 | lark_tspc_div23; f_max, function, power-up and E_cyc benches; reference divider; its swap fault | built |
 | 4 | Liberty characteriser and datasheets of the central cells | built |
 | 5 | routed block with every row cell | not built |
-| 6 | sizing loop, one cell at a time; the studies of section 9 | not built |
+| 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
 | 7 | pulsed-latch dividers with cores and margins; window configuration | not built |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
 | 9 | next-release cells | not built |
