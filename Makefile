@@ -19,7 +19,10 @@ EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS          := build/lib/lark_tt.lib build/lib/lark_ss.lib
 CHARACTERISED := $(foreach corner,tt ss,$(CELLS:%=build/characterise/$(corner)/%.json))
-GENERATOR     := $(wildcard lark_prescaler/*.py lark_prescaler/cells/*.py)
+# the modules that draw a GDS, and those that the characteriser runs
+GENERATOR     := $(wildcard lark_prescaler/cells/*.py) \
+                 $(addprefix lark_prescaler/,build.py circuit.py sizingfile.py tomlfile.py \
+                   template.py geom.py layoutgen.py router.py)
 CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/benches/spice.py \
                  signoff/lark.limits.toml
 
