@@ -12,7 +12,7 @@ JOBS    ?=
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
 
 BUILD_CELL   := $(PY) -m lark_prescaler.build
-CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib $(if $(JOBS),--jobs $(JOBS))
+CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS), --jobs $(JOBS))
 
 GDS           := $(CELLS:%=build/gds/%.gds)
 EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
