@@ -75,8 +75,12 @@ studies: extract
 	$(PY) -m lark_prescaler.study.retention_decay_check
 	$(PY) -m lark_prescaler.study.divider_check
 
+# signoff's report does not name the commit it judged: runrecord notes the
+# tree before the run and binds it to the report after it.
 signoff:
+	$(PY) -m lark_prescaler.runrecord start
 	signoff run $(SIGNOFF_CONF)
+	$(PY) -m lark_prescaler.runrecord finish
 
 # reports/reference.md from the last whole signoff run.
 reference:

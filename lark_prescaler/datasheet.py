@@ -6,19 +6,16 @@ and signs off).  Every figure names its source: the Liberty file and the
 command that wrote it, or the signoff run (its date and commit).  A missing
 Liberty, cell, pin or row is an error, never a blank.
 """
-import csv
-import datetime
-import subprocess
 import sys
 from pathlib import Path
 
-from . import libread as lr
+from . import libread as lr, report_reference, runrecord
 from .libread import POINT, table_at
 from .cells import CELLS, get
 from .report_reference import DIVIDERS
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "signoff" / "lark"
+RUN = runrecord.RUN
 CORNERS = ("tt", "ss")
 
 
@@ -36,20 +33,16 @@ def libs() -> dict:
     return out
 
 
-def run_values() -> dict:
-    path = RUN / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing: run `make` first")
-    with path.open() as f:
-        return {(r["row"], r["where"]): float(r["value"]) for r in csv.DictReader(f)}
-
-
-def run_name() -> str:
-    path = RUN / "spec" / "values.csv"
-    when = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
-    return f"signoff run of {when:%Y-%m-%d %H:%M} UTC, tree {head}"
+def run() -> tuple:
+    """({(row, corner): value}, name) of the last whole signoff run; a run
+    that failed, a partial one or one whose tree is not recorded is refused."""
+    try:
+        runrecord.report(RUN)
+        record = runrecord.tree(RUN)
+        vals = report_reference.values(RUN)
+    except (runrecord.RunError, report_reference.ReportError) as exc:
+        raise DatasheetError(str(exc)) from None
+    return vals, f"signoff run of {record['started']}, tree {runrecord.describe(record)}"
 
 
 def cell_group(lib, name):
@@ -57,6 +50,17 @@ def cell_group(lib, name):
         return lib.one("cell", name)
     except lr.LibertyError as exc:
         raise DatasheetError(str(exc)) from None
+
+
+def capacitance(pin: lr.Group, direction: str) -> str:
+    """The pin's capacitance in fF, or "output" for an output; the
+    Liberty's direction must be the cell's."""
+    if pin.attrs.get("direction") != direction:
+        raise DatasheetError(f"{pin.where()}: direction {pin.attrs.get('direction')}, "
+                             f"the cell's port is an {direction}")
+    if direction == "output":
+        return "output"
+    return f"{lr.number(pin, 'capacitance') * 1000:.2f}"
 
 
 def render(name: str, libsd: dict, vals: dict, run: str) -> str:
@@ -73,12 +77,10 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
         if p in ("VDD", "VSS"):
             lines.append(f"| {p} | supply | | |")
             continue
-        caps = []
-        for c in CORNERS:
-            pin = cell_group(libsd[c], name).one("pin", p)
-            caps.append(f"{float(pin.attrs['capacitance']) * 1000:.2f}" if "capacitance" in pin.attrs else "output")
-        lines.append(f"| {p} | {dict(I='input', O='output', B='inout')[cell.PININFO[p]]} | {caps[0]} | {caps[1]} |")
-    area = float(cell_group(libsd["tt"], name).attrs["area"])
+        direction = dict(I="input", O="output", B="inout")[cell.PININFO[p]]
+        caps = [capacitance(cell_group(libsd[c], name).one("pin", p), direction) for c in CORNERS]
+        lines.append(f"| {p} | {direction} | {caps[0]} | {caps[1]} |")
+    area = lr.number(cell_group(libsd["tt"], name), "area")
     lines += ["", "## Figures", "", "| figure | tt | ss | unit | source |", "|---|---|---|---|---|",
               f"| area | {area:.3f} | {area:.3f} | um2 | Liberty (signoff lvs figure) |"]
     for pin in cell_group(libsd["tt"], name).find("pin"):
@@ -94,7 +96,7 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
                     ts = [tt for tt in cell_group(lib, name).one("pin", pin.args[0]).find("timing")
                           if tt.attrs.get("related_pin") == t.attrs.get("related_pin")
                           and tt.attrs.get("timing_type") == t.attrs.get("timing_type")]
-                    row.append(max(table_at(tt.one(kind), lib, POINT) for tt in ts) * 1000)
+                    row.append(max(table_at(tt.one(kind), POINT) for tt in ts) * 1000)
                 edge = "rise" if kind == "cell_rise" else "fall"
                 lines.append(f"| delay {t.attrs['related_pin']} -> {pin.args[0]} ({edge}), "
                              f"{POINT[0] * 1000:.0f} ps edge, {POINT[1] * 1000:.0f} fF | {row[0]:.1f} | {row[1]:.1f} | ps | Liberty |")
@@ -128,9 +130,10 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
 
 def main(argv=None) -> int:
     try:
-        libsd, vals, run = libs(), run_values(), run_name()
+        libsd = libs()
+        vals, label = run()
         for name in CELLS:
-            text = render(name, libsd, vals, run)
+            text = render(name, libsd, vals, label)
             (ROOT / "cells" / name / f"{name}.md").write_text(text)
             print(f"wrote cells/{name}/{name}.md")
     except (DatasheetError, lr.LibertyError, KeyError) as exc:

@@ -1,37 +1,64 @@
-"""A small Liberty reader: groups, simple and complex attributes.
+"""A small Liberty reader for the datasheets and the Verilog specify blocks.
 
-Enough for the datasheets and the Verilog specify blocks, which read areas,
-pin capacitances and timing tables of the project's own lib/lark_*.lib.  A
-file it cannot parse is an error with the line, never a partial result.
+It reads groups, simple and complex attributes of the project's own
+lib/lark_*.lib, and checks every table against its index when the file is
+read.  Any fault is a LibertyError that names the file, cell, pin and table.
 """
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 _TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+TEMPLATES = ("lu_table_template", "power_lut_template")
 
 
 class LibertyError(ValueError):
     pass
 
 
-@dataclass
+@dataclass(eq=False)
 class Group:
     kind: str
     args: list
     attrs: dict = field(default_factory=dict)      # simple: name -> value
     complex: dict = field(default_factory=dict)    # complex: name -> [args]
     groups: list = field(default_factory=list)
+    parent: "Group | None" = field(default=None, repr=False)
+    source: str = ""
+
+    def label(self) -> str:
+        if self.kind == "timing":
+            return " ".join(["timing"] + [self.attrs[k] for k in ("related_pin", "timing_type")
+                                          if k in self.attrs])
+        return " ".join([self.kind] + self.args)
+
+    def where(self) -> str:
+        """The file and the groups down to this one, for messages."""
+        parts, g = [], self
+        while g.parent is not None:
+            parts.append(g.label())
+            g = g.parent
+        parts.append(g.source or g.label())
+        return ", ".join(reversed(parts))
 
     def find(self, kind, name=None):
         return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
 
     def one(self, kind, name=None):
         found = self.find(kind, name)
-        if len(found) != 1:
-            raise LibertyError(f"{self.kind}({', '.join(self.args)}) has {len(found)} {kind}"
-                               f"{'(' + name + ')' if name else ''} groups, expected one")
+        what = f"{kind} {name}" if name else kind
+        if not found:
+            raise LibertyError(f"{self.where()}: no {what}")
+        if len(found) > 1:
+            raise LibertyError(f"{self.where()}: {len(found)} groups {what}, expected one")
         return found[0]
+
+    def top(self) -> "Group":
+        g = self
+        while g.parent is not None:
+            g = g.parent
+        return g
 
 
 def _tokens(text):
@@ -51,9 +78,9 @@ def _unquote(t):
     return t[1:-1] if t.startswith('"') else t
 
 
-def parse(text: str) -> Group:
-    toks = list(_tokens(text))
-    i = 0
+def parse(text: str, source: str = "") -> Group:
+    """The library group of `text`, its tables checked; `source` names it in messages."""
+    toks, i = [], 0
 
     def expect(t):
         nonlocal i
@@ -96,7 +123,7 @@ def parse(text: str) -> Group:
             elif toks[i][0] == "(":
                 a = args()
                 if i < len(toks) and toks[i][0] == "{":
-                    sub = Group(name, a)
+                    sub = Group(name, a, parent=g)
                     body(sub)
                     g.groups.append(sub)
                 else:
@@ -107,14 +134,19 @@ def parse(text: str) -> Group:
                 raise LibertyError(f"line {line}: {name} is followed by {toks[i][0]!r}")
         expect("}")
 
-    if not toks:
-        raise LibertyError("empty file")
-    kind = toks[0][0]
-    i = 1
-    top = Group(kind, args())
-    body(top)
-    if i != len(toks):
-        raise LibertyError(f"line {toks[i][1]}: text after the library group")
+    try:
+        toks = list(_tokens(text))
+        if not toks:
+            raise LibertyError("empty file")
+        kind = toks[0][0]
+        i = 1
+        top = Group(kind, args(), source=source)
+        body(top)
+        if i != len(toks):
+            raise LibertyError(f"line {toks[i][1]}: text after the library group")
+    except LibertyError as exc:
+        raise LibertyError(f"{source}: {exc}" if source else str(exc)) from None
+    _check_tables(top)
     return top
 
 
@@ -122,10 +154,90 @@ def read(path) -> Group:
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path} is missing")
+    return parse(path.read_text(), str(path))
+
+
+def _float(text: str, where: str) -> float:
     try:
-        return parse(path.read_text())
-    except LibertyError as exc:
-        raise LibertyError(f"{path}: {exc}") from None
+        v = float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {text.strip()!r} is not a number") from None
+    if not math.isfinite(v):
+        raise LibertyError(f"{where}: {text.strip()!r} is not a finite number")
+    return v
+
+
+def _list(text: str, where: str) -> list:
+    return [_float(x, where) for x in text.split(",")]
+
+
+def number(g: Group, name: str) -> float:
+    """A simple attribute as a number: a missing or garbled one is an error."""
+    if name not in g.attrs:
+        raise LibertyError(f"{g.where()}: no {name}")
+    return _float(g.attrs[name], f"{g.where()}, {name}")
+
+
+def template(tab: Group) -> Group | None:
+    if not tab.args or tab.args[0] == "scalar":
+        return None
+    found = [t for k in TEMPLATES for t in tab.top().find(k, tab.args[0])]
+    if len(found) != 1:
+        raise LibertyError(f"{tab.where()}: {len(found)} templates {tab.args[0]}, expected one")
+    return found[0]
+
+
+def index(tab: Group, n: int) -> list:
+    """index_n of a table, its own or its template's, strictly increasing."""
+    tmpl = template(tab)
+    key = f"index_{n}"
+    raw = tab.complex.get(key) or (tmpl.complex.get(key) if tmpl else None)
+    where = f"{tab.where()}, {key}"
+    if not raw or len(raw) != 1:
+        raise LibertyError(f"{where}: missing or not one quoted list")
+    points = _list(raw[0], where)
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise LibertyError(f"{where}: {raw[0]!r} is not increasing")
+    return points
+
+
+def dimensions(tab: Group) -> int:
+    tmpl = template(tab)
+    if tmpl is None:
+        return sum(1 for n in (1, 2, 3) if f"index_{n}" in tab.complex)
+    return sum(1 for n in (1, 2, 3) if f"variable_{n}" in tmpl.attrs)
+
+
+def values(tab: Group) -> list:
+    """A table's values as rows of floats, checked against its index: one
+    row of index_1's length for a one-dimensional table, one row per point
+    of index_1 of index_2's length for a two-dimensional one."""
+    where = f"{tab.where()}, values"
+    raw = tab.complex.get("values")
+    if raw is None:
+        raise LibertyError(f"{tab.where()}: no values")
+    rows = [_list(r, where) for r in raw]
+    dims = dimensions(tab)
+    if dims == 0:
+        shape = (1, 1)
+    elif dims == 1:
+        shape = (1, len(index(tab, 1)))
+    elif dims == 2:
+        shape = (len(index(tab, 1)), len(index(tab, 2)))
+    else:
+        raise LibertyError(f"{tab.where()}: a table of {dims} dimensions is not read here")
+    if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
+        got = " x ".join(str(len(r)) for r in rows) or "no rows"
+        raise LibertyError(f"{where}: rows of {got} values do not fit its index "
+                           f"({shape[0]} rows of {shape[1]})")
+    return rows
+
+
+def _check_tables(g: Group) -> None:
+    if "values" in g.complex:
+        values(g)
+    for sub in g.groups:
+        _check_tables(sub)
 
 
 # The delay table point that the datasheets and the Verilog specify blocks
@@ -134,18 +246,17 @@ def read(path) -> Group:
 POINT = (0.04, 0.003)
 
 
-def table_at(tab: Group, lib: Group, point) -> float:
-    """The table's value at the grid point `point` (index_1, index_2)."""
-    tmpl = lib.one("lu_table_template", tab.args[0]) if tab.args else None
-    idx = {k: [float(x) for x in (tab.complex.get(k) or tmpl.complex[k])[0].split(",")]
-           for k in ("index_1", "index_2")}
+def table_at(tab: Group, point) -> float:
+    """The two-dimensional table's value at the grid point `point` (index_1, index_2)."""
+    if dimensions(tab) != 2:
+        raise LibertyError(f"{tab.where()}: not a two-dimensional table")
     try:
-        i, j = idx["index_1"].index(point[0]), idx["index_2"].index(point[1])
+        i, j = index(tab, 1).index(point[0]), index(tab, 2).index(point[1])
     except ValueError:
-        raise LibertyError(f"{tab.kind} has no grid point {point}") from None
-    return numbers(tab.complex["values"])[i][j]
+        raise LibertyError(f"{tab.where()}: no grid point {point}") from None
+    return values(tab)[i][j]
 
 
-def numbers(values: list) -> list:
-    """A table's values(...) as rows of floats."""
-    return [[float(x) for x in row.replace(" ", "").split(",") if x] for row in values]
+def numbers(raw: list) -> list:
+    """values(...) strings as rows of floats, unchecked against an index."""
+    return [_list(r, "values") for r in raw]

@@ -1,21 +1,22 @@
 """reports/reference.md: our dividers beside the kit's flip-flop divider.
 
-Run as `python -m lark_prescaler.report_reference` after a whole
-`signoff run signoff/lark.toml` (as `make` does).  Reads the run's
-spec/values.csv and report.json; areas of our cells are signoff's figures,
-the reference's is the kit LEF's SIZE; transistor counts are the device lines
-of each schematic (ours: cells/CELL/CELL.cdl; the reference: the kit's CDL).
+Run as `python -m lark_prescaler.report_reference` after a whole signoff
+run made by `make` (lark_prescaler.runrecord names its tree).  Reads the
+run's spec/values.csv and report.json and refuses a run that failed.  Areas
+of our cells are signoff's figures, the reference's is the kit LEF's SIZE;
+transistor counts are the device lines of each schematic (ours:
+cells/CELL/CELL.cdl; the reference: the kit's CDL).
 A missing run, row or figure is an error, never a blank.
 """
 import csv
-import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from . import runrecord
+
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "signoff" / "lark"
+RUN = runrecord.RUN
 OUT = ROOT / "reports" / "reference.md"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -90,19 +91,10 @@ def area_and_count(cell: str, report: dict) -> tuple:
     return area, devices((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
 
 
-def tree() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if head.returncode != 0:
-        raise ReportError("git could not name the tree")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)reports"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return f"`{head.stdout.strip()}`" + (", with uncommitted changes" if dirty else ", a clean tree")
-
-
 def render(vals: dict, report: dict, when: str, where: str) -> str:
-    if report.get("verdict") == "PARTIAL":
-        raise ReportError("the run was partial (--only): run the whole configuration")
+    fault = runrecord.unsigned(report)
+    if fault:
+        raise ReportError(fault)
     L = ["# Reference: our dividers beside the kit's flip-flop divider", "",
          "Written by `python -m lark_prescaler.report_reference` from the run",
          f"`signoff run signoff/lark.toml` of {when} on {where}. Every figure is",
@@ -141,17 +133,11 @@ def render(vals: dict, report: dict, when: str, where: str) -> str:
 
 
 def main(argv=None) -> int:
-    import datetime
     try:
-        vals = values(RUN)
-        rep = RUN / "report.json"
-        if not rep.is_file():
-            raise ReportError(f"{rep} is missing")
-        report = json.loads(rep.read_text())
-        when = datetime.datetime.fromtimestamp((RUN / "spec" / "values.csv").stat().st_mtime,
-                                               datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        text = render(vals, report, when, tree())
-    except (ReportError, json.JSONDecodeError) as exc:
+        report = runrecord.report(RUN)
+        record = runrecord.tree(RUN)
+        text = render(values(RUN), report, record["started"], runrecord.describe(record))
+    except (ReportError, runrecord.RunError) as exc:
         print(f"report_reference: {exc}", file=sys.stderr)
         return 1
     OUT.write_text(text)

@@ -1,7 +1,10 @@
-"""Verilog specify blocks from the Liberty (architecture, section 2: delays
-from the Liberty file).  Delays are the tt table values at the datasheet's
-grid point; constraints and pulse widths the largest value of their table, so
-each lies within its table's range, as signoff's liberty check asks."""
+"""Verilog specify blocks from the Liberty (the design reference, section 6).
+
+Delays are the tt table values at the datasheet's grid point.  Setup, hold
+and pulse-width checks take the largest value of all their tables, so each
+lies within its tables' range, as signoff's liberty check asks, and no
+corner of a table is looser than the check.
+"""
 from . import libread as lr
 from .libread import POINT, table_at
 
@@ -11,7 +14,14 @@ CONSTRAINT = {"setup_rising": ("posedge", "setup"), "hold_rising": ("posedge", "
 
 
 def _max(tab: lr.Group) -> float:
-    return max(max(r) for r in lr.numbers(tab.complex["values"]))
+    return max(max(r) for r in lr.values(tab))
+
+
+def _constraints(t: lr.Group) -> list:
+    tables = [g for g in t.groups if g.kind in ("rise_constraint", "fall_constraint")]
+    if not tables:
+        raise lr.LibertyError(f"{t.where()}: no rise_constraint or fall_constraint")
+    return tables
 
 
 def _ns(v: float) -> str:
@@ -19,10 +29,9 @@ def _ns(v: float) -> str:
 
 
 def specify_lines(lib: lr.Group, cell_name: str) -> list:
-    cells = lib.find("cell", cell_name)
-    if not cells:
-        return []
-    cell = cells[0]
+    """The cell's specify block; a cell the library lacks is an error, a
+    cell without arcs or checks has none."""
+    cell = lib.one("cell", cell_name)
     latch = cell.find("latch")
     data_in = latch[0].attrs.get("data_in") if latch else None
     paths, checks, setups = [], [], {}
@@ -30,10 +39,9 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
         out = pin.args[0]
         for t in pin.find("timing"):
             kind, rel = t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin")
-            if kind in ("combinational", "rising_edge", "falling_edge") and t.find("cell_rise") \
-                    and t.find("cell_fall"):
-                r = table_at(t.one("cell_rise"), lib, POINT)
-                f = table_at(t.one("cell_fall"), lib, POINT)
+            if kind in ("combinational", "rising_edge", "falling_edge"):
+                r = table_at(t.one("cell_rise"), POINT)
+                f = table_at(t.one("cell_fall"), POINT)
                 if kind == "combinational":
                     line = f"({rel} => {out}) = ({_ns(r)}, {_ns(f)});"
                 else:
@@ -45,15 +53,21 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
                     paths.append(line)
             elif kind in CONSTRAINT:
                 edge, what = CONSTRAINT[kind]
-                v = max(_max(g) for g in t.groups if g.kind in ("rise_constraint", "fall_constraint"))
+                tables = _constraints(t)
+                v = max(_max(g) for g in tables)
                 key = (edge, rel, out)
                 setups.setdefault(key, {})[what] = max(v, setups.get(key, {}).get(what, v))
             elif kind == "min_pulse_width":
-                for g in t.groups:
+                for g in _constraints(t):
                     edge = "posedge" if g.kind == "rise_constraint" else "negedge"
                     checks.append(f"$width({edge} {out}, {_ns(_max(g))});")
+            else:
+                raise lr.LibertyError(f"{t.where()}: timing type {kind} has no specify form here")
     for (edge, rel, data), v in setups.items():
-        checks.append(f"$setuphold({edge} {rel}, {data}, {_ns(v.get('setup', 0.0))}, {_ns(v.get('hold', 0.0))});")
+        if set(v) != {"setup", "hold"}:
+            raise lr.LibertyError(f"{cell.where()}: {data} to {rel} has "
+                                  f"{' and '.join(sorted(v))} but not both setup and hold")
+        checks.append(f"$setuphold({edge} {rel}, {data}, {_ns(v['setup'])}, {_ns(v['hold'])});")
     if not paths and not checks:
         return []
     return ["specify"] + [f"    {l}" for l in paths + checks] + ["endspecify"]

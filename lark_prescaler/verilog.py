@@ -27,7 +27,7 @@ def verilog_text(cell, lib=None) -> str:
     return "\n".join(lines)
 
 
-def write(cell, path) -> None:
-    """The model, with delays where lib/lark_tt.lib has the cell's arcs."""
-    lib = libread.read(LIB_TT) if LIB_TT.is_file() else None
-    Path(path).write_text(verilog_text(cell, lib))
+def write(cell, path, lib_path=LIB_TT) -> None:
+    """The model with the delays of the cell's arcs in lib/lark_tt.lib; a
+    missing or unreadable library, or a cell it lacks, is an error."""
+    Path(path).write_text(verilog_text(cell, libread.read(lib_path)))
