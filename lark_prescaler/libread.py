@@ -182,7 +182,9 @@ def template(tab: Group) -> Group | None:
     if not tab.args or tab.args[0] == "scalar":
         return None
     found = [t for k in TEMPLATES for t in tab.top().find(k, tab.args[0])]
-    if len(found) != 1:
+    if not found:
+        raise LibertyError(f"{tab.where()}: no template {tab.args[0]}")
+    if len(found) > 1:
         raise LibertyError(f"{tab.where()}: {len(found)} templates {tab.args[0]}, expected one")
     return found[0]
 
@@ -227,9 +229,9 @@ def values(tab: Group) -> list:
     else:
         raise LibertyError(f"{tab.where()}: a table of {dims} dimensions is not read here")
     if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
-        got = " x ".join(str(len(r)) for r in rows) or "no rows"
-        raise LibertyError(f"{where}: rows of {got} values do not fit its index "
-                           f"({shape[0]} rows of {shape[1]})")
+        got = ", ".join(str(len(r)) for r in rows)
+        raise LibertyError(f"{where}: {len(rows)} rows of {got} values where its index "
+                           f"asks {shape[0]} rows of {shape[1]}")
     return rows
 
 

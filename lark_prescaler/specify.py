@@ -1,9 +1,9 @@
 """Verilog specify blocks from the Liberty (the design reference, section 6).
 
-Delays are the tt table values at the datasheet's grid point.  Setup, hold
-and pulse-width checks take the largest value of all their tables, so each
-lies within its tables' range, as signoff's liberty check asks, and no
-corner of a table is looser than the check.
+Delays are the tt table values at the datasheet's grid point, the greater
+where an arc has several timing groups.  Setup, hold and pulse-width checks
+take the largest value of all their tables, so each lies within its tables'
+range, as signoff's liberty check asks, and no table asks more than the check.
 """
 from . import libread as lr
 from .libread import POINT, table_at
@@ -34,23 +34,15 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
     cell = lib.one("cell", cell_name)
     latch = cell.find("latch")
     data_in = latch[0].attrs.get("data_in") if latch else None
-    paths, checks, setups = [], [], {}
+    paths, widths, setups = {}, {}, {}
     for pin in cell.find("pin"):
         out = pin.args[0]
         for t in pin.find("timing"):
             kind, rel = t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin")
             if kind in ("combinational", "rising_edge", "falling_edge"):
-                r = table_at(t.one("cell_rise"), POINT)
-                f = table_at(t.one("cell_fall"), POINT)
-                if kind == "combinational":
-                    line = f"({rel} => {out}) = ({_ns(r)}, {_ns(f)});"
-                else:
-                    # A latch's enable path carries its data input; a divider's
-                    # next state is its own, so the clock stands as the source.
-                    src = data_in or rel
-                    line = f"({EDGE[kind]} {rel} => ({out} : {src})) = ({_ns(r)}, {_ns(f)});"
-                if line not in paths:
-                    paths.append(line)
+                delays = [table_at(t.one(k), POINT) for k in ("cell_rise", "cell_fall")]
+                key = (kind, rel, out)
+                paths[key] = [max(a, b) for a, b in zip(delays, paths.get(key, delays))]
             elif kind in CONSTRAINT:
                 edge, what = CONSTRAINT[kind]
                 tables = _constraints(t)
@@ -59,15 +51,24 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
                 setups.setdefault(key, {})[what] = max(v, setups.get(key, {}).get(what, v))
             elif kind == "min_pulse_width":
                 for g in _constraints(t):
-                    edge = "posedge" if g.kind == "rise_constraint" else "negedge"
-                    checks.append(f"$width({edge} {out}, {_ns(_max(g))});")
+                    key = ("posedge" if g.kind == "rise_constraint" else "negedge", out)
+                    widths[key] = max(_max(g), widths.get(key, _max(g)))
             else:
                 raise lr.LibertyError(f"{t.where()}: timing type {kind} has no specify form here")
+    lines = []
+    for (kind, rel, out), (r, f) in paths.items():
+        if kind == "combinational":
+            lines.append(f"({rel} => {out}) = ({_ns(r)}, {_ns(f)});")
+        else:
+            # A latch's enable path carries its data input; a divider's
+            # next state is its own, so the clock stands as the source.
+            lines.append(f"({EDGE[kind]} {rel} => ({out} : {data_in or rel})) = ({_ns(r)}, {_ns(f)});")
+    checks = [f"$width({edge} {pin}, {_ns(v)});" for (edge, pin), v in widths.items()]
     for (edge, rel, data), v in setups.items():
         if set(v) != {"setup", "hold"}:
             raise lr.LibertyError(f"{cell.where()}: {data} to {rel} has "
                                   f"{' and '.join(sorted(v))} but not both setup and hold")
         checks.append(f"$setuphold({edge} {rel}, {data}, {_ns(v['setup'])}, {_ns(v['hold'])});")
-    if not paths and not checks:
+    if not lines and not checks:
         return []
-    return ["specify"] + [f"    {l}" for l in paths + checks] + ["endspecify"]
+    return ["specify"] + [f"    {l}" for l in lines + checks] + ["endspecify"]

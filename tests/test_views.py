@@ -1,13 +1,16 @@
 """The LEF writer and the Verilog model: what they must carry, and refusals."""
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from lark_prescaler import lef, verilog
+from lark_prescaler import datasheet, lef, verilog
 from lark_prescaler.cells import get
+from lark_prescaler.datasheet import DatasheetError
 from lark_prescaler.lef import LefError
+from lark_prescaler.libread import LibertyError, read
 
 CELL = "lark_tspc_div2"
 
@@ -130,3 +133,58 @@ def test_div23_model_leaves_the_unused_state(tmp_path, mc):
     tail = qs[n:]
     ones = [i for i, q in enumerate(tail) if q == "1"]
     assert len(ones) >= 2 and all(b - a == n for a, b in zip(ones, ones[1:]))
+
+
+# views from the Liberty: refusals
+LIBS = Path(__file__).parent / "cases" / "liberty"
+
+
+def test_verilog_carries_the_specify_block_of_its_liberty(tmp_path):
+    out = tmp_path / f"{CELL}.v"
+    verilog.write(get(CELL), out, LIBS / "div2.lib")
+    assert "        (posedge CK => (Q : CK)) = (0.0800, 0.1200);" in out.read_text().splitlines()
+
+
+@pytest.mark.parametrize("case, says", [
+    ("none.lib", r"none\.lib is missing"),
+    ("../mini.lib", rf"mini\.lib: no cell {CELL}"),
+    ("div2_row_deleted.lib", rf"div2_row_deleted\.lib, cell {CELL}, pin Q, timing CK rising_edge, "
+                             r"cell_rise d2, values: 1 rows of 2 values where its index asks 2 rows of 2"),
+])
+def test_verilog_without_a_readable_liberty_for_its_cell_is_an_error(tmp_path, case, says):
+    out = tmp_path / f"{CELL}.v"
+    with pytest.raises(LibertyError, match=says):
+        verilog.write(get(CELL), out, LIBS / case)
+    assert not out.exists()
+
+
+def _datasheet(case):
+    lib = read(LIBS / case)
+    vals = {(f"div2_{k}_{c}", c): 1.0 for k in ("fmax", "ecyc_09") for c in ("tt", "ss")}
+    return datasheet.render(CELL, {"tt": lib, "ss": lib}, vals, "signoff run of a test")
+
+
+def test_datasheet_ports_and_delays_come_from_the_liberty():
+    text = _datasheet("div2.lib").splitlines()
+    assert "| CK | input | 6.20 | 6.20 |" in text
+    assert "| Q | output | output | output |" in text
+    assert "| delay CK -> Q (rise), 40 ps edge, 3 fF | 80.0 | 80.0 | ps | Liberty |" in text
+    assert "| delay CK -> Q (fall), 40 ps edge, 3 fF | 120.0 | 120.0 | ps | Liberty |" in text
+
+
+def test_datasheet_delay_is_the_greater_of_an_arcs_timing_groups():
+    text = _datasheet("div2_two_arcs.lib").splitlines()
+    assert "| delay CK -> Q (rise), 40 ps edge, 3 fF | 80.0 | 80.0 | ps | Liberty |" in text
+    assert "| delay CK -> Q (fall), 40 ps edge, 3 fF | 130.0 | 130.0 | ps | Liberty |" in text
+
+
+@pytest.mark.parametrize("case, error, says", [
+    ("div2_no_capacitance.lib", LibertyError, rf"div2_no_capacitance\.lib, cell {CELL}, pin CK: no capacitance"),
+    ("div2_garbled_capacitance.lib", LibertyError,
+     rf"div2_garbled_capacitance\.lib, cell {CELL}, pin CK, capacitance: '0.0O62' is not a number"),
+    ("div2_ck_output.lib", DatasheetError,
+     rf"div2_ck_output\.lib, cell {CELL}, pin CK: direction output, the cell's port is an input"),
+])
+def test_datasheet_refuses_a_pin_it_cannot_read(case, error, says):
+    with pytest.raises(error, match=says):
+        _datasheet(case)
