@@ -1,8 +1,14 @@
-"""reports/reference.md's generator: every figure from the run, or an error."""
+"""reports/reference.md's generator and the datasheets' run: every figure
+from a whole signed run whose tree is recorded, or an error."""
+import json
+import shutil
+import subprocess
+
 import pytest
 
-from lark_prescaler import report_reference as rr
-from lark_prescaler.report_reference import ReportError
+from lark_prescaler import datasheet, report_reference as rr, runrecord
+from lark_prescaler.cells import CELLS
+from lark_prescaler.report_reference import ReportError, ROOT
 
 ROWS = [f"{p}_{k}" for p in ("div2", "div23_mc0", "div23_mc1", "ref")
         for k in ("fmax_tt", "fmax_ss", "function", "ecyc_2g", "ecyc_09_tt", "ecyc_09_ss")]
@@ -64,3 +70,148 @@ def test_devices_are_counted_in_their_subckt_only():
 def test_kit_reference_counts_and_area():
     area, n = rr.area_and_count(rr.REF, {})
     assert area == pytest.approx(13.92 * 3.78) and n > 20
+
+
+# the run: a whole one that signoff passed or left open, its tree recorded
+@pytest.mark.parametrize("verdict", ["PASS", "OPEN"])
+def test_a_signed_run_is_rendered(monkeypatch, verdict):
+    monkeypatch.setattr(rr, "area_and_count", lambda cell, report: (1.0, 1))
+    assert "| lark_tspc_div2 | tt |" in rr.render(_vals(), {"verdict": verdict}, "now", "tree")
+
+
+@pytest.mark.parametrize("report", [{"verdict": "FAIL"}, {"verdict": "ERROR"}, {"verdict": "pass"}, {}])
+def test_a_failed_or_unknown_verdict_is_refused(monkeypatch, report):
+    monkeypatch.setattr(rr, "area_and_count", lambda cell, report: (1.0, 1))
+    with pytest.raises(ReportError, match=f"verdict is {report.get('verdict')}"):
+        rr.render(_vals(), report, "now", "tree")
+
+
+GIT = ["git", "-c", "user.name=lark tests", "-c", "user.email=tests@lark.invalid"]
+
+
+def _repo(path):
+    path.mkdir()
+    (path / "a.txt").write_text("a\n")
+    for cmd in (["init", "-q"], ["add", "a.txt"], ["commit", "-q", "-m", "a"]):
+        subprocess.run(GIT + cmd, cwd=path, check=True)
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=path, capture_output=True,
+                          text=True, check=True).stdout.strip()
+
+
+def _run(tmp_path, verdict="OPEN", root=None):
+    """A run folder as `make signoff` leaves it, the tree taken from `root`."""
+    run = tmp_path / "signoff" / "lark"
+    runrecord.start(run, root or tmp_path)
+    run.mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({"verdict": verdict, "figures": {}}))
+    lines = ["row,where,value,unit,netlist"] + [f"{r},{c},1.0,x,layout" for (r, c) in _vals()]
+    (run / "spec").mkdir()
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    runrecord.finish(run)
+    return run
+
+
+def test_the_report_names_the_tree_of_the_run_not_of_the_writing(tmp_path, monkeypatch):
+    commit = _repo(tmp_path / "repo")
+    run = _run(tmp_path, root=tmp_path / "repo")
+    (tmp_path / "repo" / "a.txt").write_text("changed after the run\n")
+    monkeypatch.setattr(rr, "RUN", run)
+    monkeypatch.setattr(rr, "OUT", tmp_path / "reference.md")
+    monkeypatch.setattr(rr, "area_and_count", lambda cell, report: (1.0, 1))
+    assert rr.main() == 0
+    text = (tmp_path / "reference.md").read_text()
+    assert f"on `{commit[:7]}`, a clean tree" in text
+    monkeypatch.setattr(datasheet, "RUN", run)
+    vals, label = datasheet.run()
+    assert vals[("div2_fmax_tt", "tt")] == 1.0
+    assert label.startswith("signoff run of ") and label.endswith(f", tree `{commit[:7]}`, a clean tree")
+
+
+def test_uncommitted_changes_at_the_start_of_the_run_are_named(tmp_path):
+    _repo(tmp_path / "repo")
+    (tmp_path / "repo" / "a.txt").write_text("changed before the run\n")
+    record = runrecord.tree(_run(tmp_path, root=tmp_path / "repo"))
+    assert record["changed"] == ["a.txt"]
+    assert runrecord.describe(record).endswith(", with uncommitted changes")
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "ERROR", "PARTIAL"])
+def test_report_and_datasheets_refuse_a_run_that_is_not_signed(tmp_path, monkeypatch, capsys, verdict):
+    _repo(tmp_path / "repo")
+    run = _run(tmp_path, verdict, root=tmp_path / "repo")
+    monkeypatch.setattr(rr, "RUN", run)
+    monkeypatch.setattr(rr, "OUT", tmp_path / "reference.md")
+    assert rr.main() == 1
+    assert not (tmp_path / "reference.md").exists()
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "lib", root / "lib")
+    for cell in CELLS:
+        (root / "cells" / cell).mkdir(parents=True)
+    monkeypatch.setattr(datasheet, "RUN", run)
+    monkeypatch.setattr(datasheet, "ROOT", root)
+    assert datasheet.main() == 1
+    assert not list((root / "cells").glob("*/*.md"))
+    err = capsys.readouterr().err
+    assert err.count("partial" if verdict == "PARTIAL" else f"verdict is {verdict}") == 2
+
+
+def test_a_run_without_its_tree_record_is_refused(tmp_path, monkeypatch):
+    _repo(tmp_path / "repo")
+    run = _run(tmp_path, root=tmp_path / "repo")
+    (run / runrecord.RECORD).unlink()
+    with pytest.raises(runrecord.RunError, match="tree.json is missing"):
+        runrecord.tree(run)
+    monkeypatch.setattr(datasheet, "RUN", run)
+    with pytest.raises(datasheet.DatasheetError, match="tree.json is missing"):
+        datasheet.run()
+
+
+def test_a_tree_record_of_another_run_is_refused(tmp_path):
+    _repo(tmp_path / "repo")
+    run = _run(tmp_path, root=tmp_path / "repo")
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {"x": 1}}))
+    with pytest.raises(runrecord.RunError, match="belongs to another run"):
+        runrecord.tree(run)
+
+
+def test_a_run_outside_git_has_no_tree_and_is_refused(tmp_path):
+    run = _run(tmp_path, root=tmp_path)
+    with pytest.raises(runrecord.RunError, match="the run's tree is unknown: git could not name the tree"):
+        runrecord.tree(run)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"commit": "abc"}', "[1]"])
+def test_a_garbled_tree_record_is_refused(tmp_path, text):
+    _repo(tmp_path / "repo")
+    run = _run(tmp_path, root=tmp_path / "repo")
+    (run / runrecord.RECORD).write_text(text)
+    with pytest.raises(runrecord.RunError, match="garbled"):
+        runrecord.tree(run)
+
+
+def test_finish_without_start_or_report_is_an_error(tmp_path):
+    run = tmp_path / "signoff" / "lark"
+    run.mkdir(parents=True)
+    with pytest.raises(runrecord.RunError, match="start.json is missing"):
+        runrecord.finish(run)
+    runrecord.start(run, tmp_path)
+    with pytest.raises(runrecord.RunError, match="report.json is missing"):
+        runrecord.finish(run)
+
+
+@pytest.mark.parametrize("text, says", [(None, "missing"), ("{", "not JSON"), ('{"figures": {}}', "verdict is None")])
+def test_a_missing_or_garbled_report_is_refused(tmp_path, text, says):
+    if text is not None:
+        (tmp_path / "report.json").write_text(text)
+    with pytest.raises(runrecord.RunError, match=says):
+        runrecord.report(tmp_path)
+
+
+def test_make_signoff_records_the_tree_around_the_run():
+    r = subprocess.run(["make", "-n", "signoff"], cwd=ROOT, capture_output=True, text=True, check=True)
+    steps = r.stdout.splitlines()
+    start = [i for i, l in enumerate(steps) if l.endswith("-m lark_prescaler.runrecord start")]
+    run = [i for i, l in enumerate(steps) if l.startswith("signoff run signoff/lark.toml")]
+    finish = [i for i, l in enumerate(steps) if l.endswith("-m lark_prescaler.runrecord finish")]
+    assert len(start) == len(run) == len(finish) == 1
+    assert start[0] < run[0] < finish[0]
