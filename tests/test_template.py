@@ -1,19 +1,51 @@
 """The slice template, read back from a generated GDS with klayout.db
 (architecture, section 3; review finding R2)."""
+import shutil
+import tomllib
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
 from lark_prescaler import template as tp
 from lark_prescaler.templatecheck import TemplateError, check
 
+ROOT = Path(__file__).resolve().parents[1]
 CELL = "lark_tspc_div2"
+LIBRARY = tomllib.loads((ROOT / "signoff" / "lark.toml").read_text())["library"]["cells"]
 
 
-def _edit(path, fn):
+def _edit(path, fn, cell=CELL):
     ly = kdb.Layout()
     ly.read(str(path))
-    fn(ly, ly.cell(CELL))
+    fn(ly, ly.cell(cell))
     ly.write(str(path))
+
+
+@pytest.fixture(scope="session", params=LIBRARY)
+def library_gds(request, tmp_path_factory):
+    """(cell, GDS) of each cell of signoff/lark.toml, built into a temporary folder."""
+    from lark_prescaler.cells import load
+    from lark_prescaler.layoutgen import generate
+    _, _, circuit = load(request.param, ROOT)
+    out = tmp_path_factory.mktemp("gds") / f"{request.param}.gds"
+    generate(circuit).write(str(out))
+    return request.param, out
+
+
+def test_every_cell_of_the_library_meets_the_template(library_gds):
+    check(library_gds[1], library_gds[0])
+
+
+def test_every_cell_of_the_library_is_refused_with_a_wire_at_the_edge(library_gds, tmp_path):
+    cell, gds = library_gds
+    copy = tmp_path / gds.name
+    shutil.copy(gds, copy)
+    _edit(copy, lambda ly, top: top.shapes(ly.layer(10, 0)).insert(
+        _box(ly, 1.0, tp.HEIGHT - 0.104 - 0.5, 1.2, tp.HEIGHT - 0.104)), cell)
+    with pytest.raises(TemplateError,
+                       match=rf"(?s)\({cell}\) breaks the template:.*Metal2 wire within 0.105 um of the top"):
+        check(copy, cell)
 
 
 def _box(ly, x1, y1, x2, y2):
