@@ -60,6 +60,7 @@ def test_missing_liberty_is_an_error(tmp_path):
     ("value_extra.lib", "cell_rise", r"values: 2 rows of 2, 3 values where"),
     ("garbled_number.lib", "cell_fall", r"'0.1x2' is not a number"),
     ("empty_value.lib", "cell_fall", r"'' is not a number"),
+    ("not_finite.lib", "cell_fall", r"'inf' is not a finite number"),
     ("no_template.lib", "cell_rise", r"cell_rise d3: no template d3"),
 ])
 def test_a_table_that_cannot_be_read_names_file_cell_pin_and_table(case, table, says):
