@@ -258,7 +258,3 @@ def table_at(tab: Group, point) -> float:
         raise LibertyError(f"{tab.where()}: no grid point {point}") from None
     return values(tab)[i][j]
 
-
-def numbers(raw: list) -> list:
-    """values(...) strings as rows of floats, unchecked against an index."""
-    return [_list(r, "values") for r in raw]

@@ -16,7 +16,7 @@ def test_reads_groups_attributes_and_tables():
     cell = lib.one("cell", "toggler")
     assert cell.attrs["area"] == "36.288"
     t = cell.one("pin", "Q").one("timing")
-    assert lr.numbers(t.one("cell_fall").complex["values"]) == [[0.09, 0.10], [0.11, 0.12]]
+    assert lr.values(t.one("cell_fall")) == [[0.09, 0.10], [0.11, 0.12]]
 
 
 def test_table_point_is_a_grid_point_or_an_error():
