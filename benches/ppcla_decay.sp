@@ -1,7 +1,8 @@
 * lark_ppcla without its feedback pass gate (the planted fault's copy): how
 * long a floating storage node holds.  Same drive as ppcla_retention.sp; the
-* hold runs until each output crosses vdd/2, which gives the decay time that
-* the retention row's hold (ppcla_retention.sp) must exceed ten times over.
+* hold runs until each output crosses vdd/2; the study takes the sooner
+* crossing as the decay time, which the retention row's hold
+* (ppcla_retention.sp) must exceed ten times over.
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vp P 0 PWL(0 0 200p 0 220p {vdd} 500p {vdd} 520p 0)
@@ -13,5 +14,4 @@ Xb DB P PN QB VDD VSS lark_ppcla
 .tran 10p 301.1u 0 2n
 .meas tran ta_flip WHEN v(QA)='vdd/2' FALL=1
 .meas tran tb_flip WHEN v(QB)='vdd/2' RISE=1
-.meas tran decay_ns PARAM='(min(ta_flip, tb_flip) - 1.02n)*1e9'
 .end

@@ -11,8 +11,10 @@ Run as `python -m lark_prescaler.study.divider_check`.
     back to stage 1 (the output inverter is outside it).  Stages 2 and 3
     evaluate while CK is high and stage 1 while CK is low, so each half of a
     50% input period must hold two stage delays: T_min = 4 t_stage and
-    f_hand = 1 / (4 t_stage).  Asked: 1/2 <= f_max / f_hand <= 2.  Then one
-    probe at 1.05 f_max must fail and one at 0.95 f_max must pass.
+    f_hand = 1 / (4 t_stage).  Asked: 1/1.5 <= f_max / f_hand <= 1.5, so a
+    bench figure off by a factor of 2 misses.  Then one probe at 1.05 f_max
+    must fail and one at 0.95 f_max must pass.  The second simulation of
+    every divider at tt and ss is study.fmax_check.
 (b) E_cyc at 2 GHz against C_sw vdd^2.  C_sw sums, over the DUT's nets that
     toggle, the net's capacitance times its rising edges per input cycle.  A
     net's capacitance is its wiring capacitors in the extracted netlist (each
@@ -46,7 +48,7 @@ from .retention_decay_check import agreement, wire_caps
 CELL, CORNER = "lark_tspc_div2", "tt"
 WORK = ROOT / "build" / "studies" / "divider_check"
 REPORT_REL = "reports/studies/divider_check.md"
-F_FACTOR, E_FACTOR = 2.0, 1.5
+F_FACTOR, E_FACTOR = 1.5, 1.5
 FIXED = ((1.05, FAIL), (0.95, PASS))
 STAGES_PER_PERIOD = 4           # two stage delays in each half period
 FANOUT = 4

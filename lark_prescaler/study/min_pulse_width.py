@@ -5,6 +5,9 @@ The method of "Saving power and area with multi-bit pulsed latches", section
 captures both a 1 and a 0.  One probe is one transient with two instances,
 one capturing a 1 and one capturing a 0.  Bracketed bisection gives w_min;
 a second method checks it: 0.95 w_min must fail and 1.05 w_min must pass.
+A look of its own at 0.8 and 1.2 w_min writes the old state with a long
+pulse instead of `.ic`, and reads P's width and the capture from the
+waveform (the design reference, section 9).
 
     python -m lark_prescaler.study.min_pulse_width
 
@@ -18,7 +21,8 @@ import subprocess
 import sys
 
 from ..benches.bisect import bisect
-from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT,
+from ..benches.divider_wave import at, crossings, read
+from ..benches.spice import (ERROR, FAIL, KIT, MOS_LIB, PASS, ROOT,
                              BenchError, Result, corner, corner_header,
                              extracted_netlist, instance, read_subckt, run,
                              schematic, wrapper_pins)
@@ -33,6 +37,12 @@ TSTEP_PS, TMAX_PS = 1, 2         # .tran print step and maximum step
 LO_PS, HI_PS, RES_PS, MAX_PROBES = 20.0, 300.0, 0.5, 40
 CHECKS = ((0.95, FAIL), (1.05, PASS))
 HIGH, LOW = 0.9, 0.1             # decided levels, fractions of vdd
+# the waveform look: the old state written by a long pulse, then D turns
+LOOK = ((0.8, FAIL), (1.2, PASS))
+WRITE_PS, D_TURNS_PS, TEST_PS = 300.0, 700.0, 1000.0
+WIDTH_TOL_PS = RES_PS            # P's width on the waveform against the asked width
+LOOK_WAVE = "look.txt"
+LOOK_VECTORS = ("v(p)", "v(pn)", "v(qa)", "v(qb)")
 RUNS = ROOT / "build" / "studies" / "min_pulse_width"
 REPORT = ROOT / "reports" / "studies" / "min_pulse_width.md"
 REPORT_REL = "reports/studies/min_pulse_width.md"
@@ -103,6 +113,113 @@ def probe(w_ps: float, c, folder, netlist, pins) -> Result:
     return classify(r.values["qa"], r.values["qb"], c.vdd)
 
 
+def look_deck(w_ps: float, c, netlist, pins) -> str:
+    """A writes 0 and then gets D = vdd; B writes 1 and then gets D = 0; then
+    one pulse of width w at vdd/2."""
+    ps = lambda t: f"{t:.4f}p"
+    w0, w1 = T0_PS, T0_PS + WRITE_PS
+    t0, t1 = TEST_PS, TEST_PS + w_ps
+    if w_ps < RAMP_PS:
+        raise ValueError(f"pulse width {w_ps} ps is below the {RAMP_PS:g} ps ramp")
+    half = RAMP_PS / 2
+    p_pts = [(0, 0), (w0 - half, 0), (w0 + half, 1), (w1 - half, 1), (w1 + half, 0),
+             (t0 - half, 0), (t0 + half, 1), (t1 - half, 1), (t1 + half, 0)]
+    rail = lambda on: "{vdd}" if on else "0"
+    p = " ".join(f"{ps(t)} {rail(v)}" for t, v in p_pts)
+    pn = " ".join(f"{ps(t)} {rail(1 - v)}" for t, v in p_pts)
+    d = lambda first: (f"PWL(0 {rail(first)} {ps(D_TURNS_PS)} {rail(first)} "
+                       f"{ps(D_TURNS_PS + RAMP_PS)} {rail(1 - first)})")
+    common = {"P": "p", "PN": "pn", "VDD": "vdd", "VSS": "0"}
+    stop = look_read_ps(w_ps) + 50
+    return "\n".join([
+        f"* {CELL} pulse width look: w = {w_ps:.4f} ps at vdd/2, corner {c.name}",
+        *corner_header(c),
+        f".include {netlist}",
+        "VDD vdd 0 {vdd}",
+        f"VP p 0 PWL({p})",
+        f"VPN pn 0 PWL({pn})",
+        f"VDA da 0 {d(0)}",
+        f"VDB db 0 {d(1)}",
+        instance("xa", CELL, pins, dict(common, D="da", Q="qa")),
+        instance("xb", CELL, pins, dict(common, D="db", Q="qb")),
+        f".tran {TSTEP_PS}p {ps(stop)} 0 {TMAX_PS}p",
+        ".control", "set numdgt=10", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {LOOK_WAVE} {' '.join(LOOK_VECTORS)}", ".endc",
+        ".end"]) + "\n"
+
+
+def look_read_ps(w_ps: float) -> float:
+    """Q is read this long after the end of the test pulse's falling ramp."""
+    return TEST_PS + w_ps + RAMP_PS / 2 + READ_PS
+
+
+def widths(t, v, vdd: float, rising_first: bool) -> list:
+    """Widths (s) of the pulses of v at vdd/2: high pulses, or low ones for PN."""
+    up, down = crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)
+    first, second = (up, down) if rising_first else (down, up)
+    if len(first) != len(second) or any(b <= a for a, b in zip(first, second)):
+        raise BenchError(f"pulse edges at vdd/2 do not pair: {len(up)} rising, {len(down)} falling")
+    return [float(b - a) for a, b in zip(first, second)]
+
+
+def level(v: float, vdd: float):
+    return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
+
+
+def judge_look(wave: dict, vdd: float, read_s: float) -> Result:
+    """pass: both captured; fail: both decided, one or both not; error: the
+    write did not take, P or PN is not the two pulses, or a level is undecided."""
+    t = wave["time"]
+    wp = widths(t, wave["v(p)"], vdd, True)
+    wpn = widths(t, wave["v(pn)"], vdd, False)
+    if len(wp) != 2 or len(wpn) != 2:
+        return Result.error(f"P shows {len(wp)} pulses and PN {len(wpn)} at vdd/2, expected 2 each")
+    before = at(t, wave["v(qa)"], [D_TURNS_PS * 1e-12])[0], at(t, wave["v(qb)"], [D_TURNS_PS * 1e-12])[0]
+    if (level(before[0], vdd), level(before[1], vdd)) != (0, 1):
+        return Result.error(f"the write pulse did not set the old state: Qa = {before[0]:.4g} V, "
+                            f"Qb = {before[1]:.4g} V before D turns")
+    qa, qb = at(t, wave["v(qa)"], [read_s])[0], at(t, wave["v(qb)"], [read_s])[0]
+    a, b = level(qa, vdd), level(qb, vdd)
+    values = {"w_p": wp[1], "w_pn": wpn[1], "qa": float(qa), "qb": float(qb)}
+    seen = f"Qa = {qa:.4g} V, Qb = {qb:.4g} V; P {wp[1] * 1e12:.2f} ps, PN {wpn[1] * 1e12:.2f} ps wide"
+    if a is None or b is None:
+        return Result.error(f"undecided: {seen}")
+    if a == 1 and b == 0:
+        return Result(PASS, f"both captured: {seen}", values)
+    return Result(FAIL, f"not both captured: {seen}", values)
+
+
+def look(w_ps: float, c, folder, netlist, pins) -> Result:
+    try:
+        text = look_deck(w_ps, c, netlist, pins)
+    except (ValueError, BenchError) as exc:
+        return Result.error(str(exc))
+    r = run(text, folder, [])
+    if r.status != PASS:
+        return Result.error(f"{_rel(folder)}: {r.detail}")
+    read_s = look_read_ps(w_ps) * 1e-12
+    try:
+        wave = read(folder / LOOK_WAVE, LOOK_VECTORS, read_s)
+        return judge_look(wave, c.vdd, read_s)
+    except BenchError as exc:
+        return Result.error(f"{_rel(folder)}: {exc}")
+
+
+def look_misses(share: float, w_ps: float, want: str, r: Result) -> list:
+    """What the look at share x w_min got wrong: capture, or P's or PN's width."""
+    if r.status == ERROR:
+        return [f"look at {share:g} w_min: {r.detail}"]
+    out = []
+    if r.status != want:
+        out.append(f"look at {share:g} w_min = {w_ps:.2f} ps gave {r.status}, expected {want}: {r.detail}")
+    for name in ("w_p", "w_pn"):
+        off = r.values[name] * 1e12 - w_ps
+        if abs(off) > WIDTH_TOL_PS:
+            out.append(f"look at {share:g} w_min: {name[2:].upper()} is {r.values[name] * 1e12:.2f} ps wide "
+                       f"at vdd/2, asked {w_ps:.2f} ps (more than {WIDTH_TOL_PS:g} ps off)")
+    return out
+
+
 def _rel(path) -> str:
     try:
         return str(path.relative_to(ROOT))
@@ -155,6 +272,13 @@ def study_corner(name: str, netlist, pins) -> dict:
         if r.status != want:
             row["errors"].append(f"second method: {factor:g} w_min = {w:.2f} ps gave {r.status}, "
                                  f"expected {want}: {r.detail}")
+    row["looks"] = []
+    for share, want in LOOK:
+        w = share * s.x
+        r = look(w, c, folder / f"look_{share:g}", netlist, pins)
+        print(f"{name} look at {share:g} w_min = {w:.4f} ps: {r.status}: {r.detail}", flush=True)
+        row["looks"].append((share, w, want, r))
+        row["errors"] += look_misses(share, w, want, r)
     return row
 
 
@@ -229,7 +353,13 @@ def report(rows, head, dirty, when, ok, version) -> str:
         "   that passed; the last failing width is less than the resolution below it.",
         "7. Second method: one transient at 0.95 x w_min must fail and one at",
         "   1.05 x w_min must pass.",
-        f"8. Simulator: {version}, `.tran {TSTEP_PS}p <stop> 0 {TMAX_PS}p` (PWL breakpoints and a",
+        "8. Waveform look: another deck at 0.8 x w_min (must not capture) and 1.2 x w_min",
+        f"   (must capture). A {WRITE_PS:g} ps pulse first writes the old state (A 0, B 1) with no",
+        f"   `.ic`; D turns at {D_TURNS_PS:g} ps and the pulse under test is centred on its edges from",
+        f"   {TEST_PS:g} ps. P's and PN's widths at vdd/2 are read from the simulated waveform and",
+        f"   must lie within {WIDTH_TOL_PS:g} ps of the asked width; Q is read from the waveform",
+        f"   {READ_PS:g} ps after the pulse (levels as in step 5).",
+        f"9. Simulator: {version}, `.tran {TSTEP_PS}p <stop> 0 {TMAX_PS}p` (PWL breakpoints and a",
         f"   {TMAX_PS} ps maximum step), one thread, one run folder a probe.",
         "",
         "## 2. Figures",
@@ -252,6 +382,15 @@ def report(rows, head, dirty, when, ok, version) -> str:
             qa = f"{r.values['qa']:.3f}" if r.values else "-"
             qb = f"{r.values['qb']:.3f}" if r.values else "-"
             L.append(f"| {row['corner']} | {label} | {w:.2f} | {qa} | {qb} | {r.status} |")
+    L += ["", "Waveform look (widths at vdd/2 read from the simulated P and PN):", "",
+          "| corner | run | asked w (ps) | P width (ps) | PN width (ps) | Qa (V) | Qb (V) | expected | result |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        for share, w, want, r in row.get("looks", []):
+            v = r.values
+            cells = [f"{v['w_p'] * 1e12:.2f}", f"{v['w_pn'] * 1e12:.2f}", f"{v['qa']:.3f}", f"{v['qb']:.3f}"] \
+                if v else ["-"] * 4
+            L.append(f"| {row['corner']} | {share:g} w_min | {w:.2f} | {' | '.join(cells)} | {want} | {r.status} |")
     errors = [f"{row['corner']}: {e}" for row in rows for e in row["errors"]]
     if errors:
         L += ["", "Errors (no figure is given where one stands):", ""]
@@ -268,7 +407,8 @@ def report(rows, head, dirty, when, ok, version) -> str:
                               else ", no uncommitted changes (this report excepted)"),
         *[f"  `{p}`" for p in dirty],
         f"- Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes",
-        "  first, then the two second-method runs (not committed).",
+        "  first, then the two second-method runs; the looks in `look_0.8/` and `look_1.2/`",
+        "  (not committed).",
         f"- Outcome: {'every corner gave a figure and passed the second method' if ok else 'ERROR (the study exited non-zero)'}.",
         "",
     ]

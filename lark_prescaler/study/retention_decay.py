@@ -7,9 +7,11 @@ extracted by `signoff extract`, and benches/ppcla_decay.sp runs on it at ss
 (the slowest corner of the cells configuration; leakage at 125 C is what
 empties a floating node).  The report gives the decay time, the time from D
 turning against the stored value until an output crosses vdd/2, and its ratio
-to the retention row's hold (the plan asks for ten times at least).
+to the retention row's hold (the design reference, section 9, asks for ten
+times at least).
 """
 import datetime
+import math
 import shutil
 import subprocess
 import sys
@@ -26,7 +28,7 @@ WORK = ROOT / "build" / "studies" / "retention_decay"
 REPORT_REL = "reports/studies/retention_decay.md"
 RETENTION = "benches/ppcla_retention.sp"
 D_TURNS_NS = 1.02           # both decks turn D against the stored value here
-RATIO_MIN = 10.0            # the plan: the hold is at least ten decay times
+RATIO_MIN = 10.0            # the hold is at least ten decay times
 CORNER = "ss"
 
 
@@ -36,13 +38,13 @@ def _sh(cmd, cwd):
         raise BenchError(f"`{' '.join(cmd)}` failed in {cwd.name}: {(r.stderr or r.stdout).strip()[-400:]}")
 
 
-def make_copy() -> Path:
+def make_copy(work: Path = WORK) -> Path:
     """A copy of the tracked tree with the fault applied and lark_ppcla rebuilt."""
     if shutil.which("signoff") is None:
         raise BenchError("signoff is not on the PATH: the copy cannot be extracted")
-    copy = WORK / "copy"
-    if WORK.exists():
-        shutil.rmtree(WORK)
+    copy = work / "copy"
+    if work.exists():
+        shutil.rmtree(work)
     copy.mkdir(parents=True)
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
                            check=True).stdout.split()
@@ -56,34 +58,57 @@ def make_copy() -> Path:
     return copy
 
 
-def hold_ns() -> float:
+def hold_ns(text: str) -> float:
     """The retention row's hold: its deck's stop time less the time D turns."""
-    for line in (ROOT / RETENTION).read_text().splitlines():
-        f = line.split()
-        if f and f[0].lower() == ".tran" and len(f) >= 3 and f[2].lower().endswith("u"):
-            return float(f[2][:-1]) * 1000.0 - D_TURNS_NS
-    raise BenchError(f"{RETENTION} has no .tran line with a stop time in us")
+    tran = [l.split() for l in text.splitlines() if l.split()[:1] and l.split()[0].lower() == ".tran"]
+    if len(tran) != 1 or len(tran[0]) < 3 or not tran[0][2].lower().endswith("u"):
+        raise BenchError(f"{RETENTION} has no single .tran line with a stop time in us")
+    try:
+        stop_ns = float(tran[0][2][:-1]) * 1000.0
+    except ValueError:
+        raise BenchError(f"{RETENTION}: .tran stop time {tran[0][2]!r} is not a number") from None
+    if not (math.isfinite(stop_ns) and stop_ns > D_TURNS_NS):
+        raise BenchError(f"{RETENTION}: .tran stops at {stop_ns:g} ns, not after D turns at {D_TURNS_NS:g} ns")
+    return stop_ns - D_TURNS_NS
+
+
+def decay_ns(ta_flip: float, tb_flip: float) -> float:
+    """The sooner of the two outputs' crossings, from D turning (ns)."""
+    for name, t in (("ta_flip", ta_flip), ("tb_flip", tb_flip)):
+        if isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t):
+            raise BenchError(f"{name} {t!r} is not a number")
+        if t * 1e9 <= D_TURNS_NS:
+            raise BenchError(f"{name} {t!r} s is not after D turns at {D_TURNS_NS:g} ns")
+    return min(ta_flip, tb_flip) * 1e9 - D_TURNS_NS
+
+
+def holds(hold: float, decay: float) -> tuple:
+    """(hold / decay, at least RATIO_MIN)."""
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+               for x in (hold, decay)):
+        raise BenchError(f"hold {hold!r} ns and decay {decay!r} ns must both be positive")
+    ratio = hold / decay
+    return ratio, ratio >= RATIO_MIN
 
 
 def main() -> int:
     try:
-        HOLD_NS = hold_ns()
+        hold = hold_ns((ROOT / RETENTION).read_text())
         copy = make_copy()
         c = corner(CORNER)
         netlist = copy / "build" / "extracted" / f"{CELL}.spice"
         body = (ROOT / DECK).read_text().splitlines()
         deck = [body[0], *corner_header(c), f".include {netlist}", *body[1:]]
-        r = run("\n".join(deck) + "\n", WORK / "run", ["ta_flip", "tb_flip", "decay_ns"])
+        r = run("\n".join(deck) + "\n", WORK / "run", ["ta_flip", "tb_flip"])
+        if r.status != PASS:
+            raise BenchError(r.detail)
+        decay = decay_ns(r.values["ta_flip"], r.values["tb_flip"])
+        ratio, ok = holds(hold, decay)
         head, dirty = tree_state(REPORT_REL)
         version = ngspice_version()
     except BenchError as exc:
         print(f"retention_decay: {exc}", file=sys.stderr)
         return 1
-    if r.status != PASS:
-        print(f"retention_decay: {r.detail}", file=sys.stderr)
-        return 1
-    decay = r.values["decay_ns"]
-    ratio = HOLD_NS / decay
     when = datetime.date.today().isoformat()
     state = "a clean tree" if not dirty else f"uncommitted changes in {', '.join(dirty)}"
     text = f"""# lark_ppcla: decay of the storage node without feedback
@@ -111,15 +136,15 @@ Written by `python -m lark_prescaler.study.retention_decay`, {when}, on commit
 | decay time (the sooner, from D turning) | {decay:.1f} | ns |
 | retention row's hold / decay time | {ratio:.0f} | - |
 
-The retention row holds for {HOLD_NS / 1000:.0f} us ({RETENTION}), {ratio:.0f} times this decay
-time; the plan asks for at least {RATIO_MIN:.0f}.
+The retention row holds for {hold / 1000:.0f} us ({RETENTION}), {ratio:.0f} times this decay
+time; at least {RATIO_MIN:.0f} are asked.
 
 Not run: other corners (the window corners ff_hot and ss_cold come with the
 window configuration), mismatch samples.
 """
     (ROOT / REPORT_REL).write_text(text)
     print(text)
-    if ratio < RATIO_MIN:
+    if not ok:
         print(f"retention_decay: hold is only {ratio:.1f} decay times", file=sys.stderr)
         return 1
     return 0

@@ -164,16 +164,23 @@ def _rel(path) -> str:
         return str(path)
 
 
-def copy_netlist():
-    """Pins and logical body lines of the copy's lark_ppcla; BenchError if unusable."""
+def study_ran() -> None:
     if not COPY.is_dir() or not NETLIST.is_file() or not STUDY_LOG.is_file():
         raise BenchError(f"the study's fault copy or run is missing ({_rel(NETLIST)}, {_rel(STUDY_LOG)}): "
                          f"run the study first: {STUDY_CMD}")
-    sub = read_subckt(NETLIST, CELL)
+
+
+def copy_netlist(netlist=None):
+    """Pins and logical body lines of the copy's lark_ppcla (the study's, by
+    default); BenchError if unusable."""
+    if netlist is None:
+        study_ran()
+    netlist = Path(netlist or NETLIST)
+    sub = read_subckt(netlist, CELL)
     for net in (STORAGE, FORWARD):
         if net in sub.pins or net not in sub.nets:
-            raise BenchError(f"{_rel(NETLIST)}: {net} is not an internal net of {CELL}")
-    lines = _lines(NETLIST.read_text())
+            raise BenchError(f"{_rel(netlist)}: {net} is not an internal net of {CELL}")
+    lines = _lines(netlist.read_text())
     start = next(i for i, l in enumerate(lines)
                  if l.split()[0].lower() == ".subckt" and l.split()[1].lower() == CELL.lower())
     end = next(i for i in range(start + 1, len(lines)) if lines[i].split()[0].lower() == ".ends")
@@ -184,10 +191,10 @@ def copy_netlist():
         # Only devices and capacitors: a resistor would split s, and the Cw sum would miss part of it.
         if (kind == "x" and toks[-1] in DEVICES) or kind == "c":
             continue
-        raise BenchError(f"{_rel(NETLIST)}: line {line!r} is neither an {' or '.join(DEVICES)} "
+        raise BenchError(f"{_rel(netlist)}: line {line!r} is neither an {' or '.join(DEVICES)} "
                          "nor a wiring capacitor: the hand calculation knows no other element")
     if not any(l.split()[0][0].lower() == "x" for l in body):
-        raise BenchError(f"{_rel(NETLIST)}: {CELL} has no devices")
+        raise BenchError(f"{_rel(netlist)}: {CELL} has no devices")
     return sub.pins, body
 
 
@@ -202,7 +209,7 @@ def _bias(pins, tag: str = "") -> dict:
     # s, qy and Q get the instance's tag, so two instances share only sources.
     nets = {"D": "d", "P": "0", "PN": "pn", "Q": f"q{tag}", "VDD": "vdd", "VSS": "0"}
     if set(nets) != set(pins):
-        raise BenchError(f"{CELL} in {_rel(NETLIST)} has pins {' '.join(pins)}, not {' '.join(nets)}")
+        raise BenchError(f"{CELL} has pins {' '.join(pins)}, not {' '.join(nets)}")
     return dict(nets, **{STORAGE: f"s{tag}", FORWARD: f"qy{tag}"})
 
 
@@ -258,10 +265,10 @@ def cap_deck(c, pins, body) -> str:
         ".end"]) + "\n"
 
 
-def _run(name: str, text: str, measures) -> dict:
-    r = run(text, RUNS / name, measures)
+def _run(folder: Path, text: str, measures) -> dict:
+    r = run(text, folder, measures)
     if r.status != PASS:
-        raise BenchError(f"run {_rel(RUNS / name)}: {r.detail}")
+        raise BenchError(f"run {_rel(folder)}: {r.detail}")
     return r.values
 
 
@@ -277,29 +284,33 @@ def study_matches(header) -> None:
                          f"(no line {missing[0]!r}): run the study again: {STUDY_CMD}")
 
 
-def measure() -> dict:
-    pins, body = copy_netlist()
+def hand(netlist, runs: Path) -> dict:
+    """The hand figure t_hand and its parts, from three runs on `netlist` in `runs`."""
+    pins, body = copy_netlist(netlist)
     c = corner(CORNER)
-    header = corner_header(c)
-    study_matches(header)
-    t_sim = read_t_sim(STUDY_LOG.read_text())
     caps = wire_caps(body, STORAGE)      # ValueError on a garbled line: main fails
-    if RUNS.exists():
-        shutil.rmtree(RUNS)            # one folder a run: no run of an older check stays
-    v_trip = _run("trip", trip_deck(c, pins, body), ["v_trip"])["v_trip"]
+    if runs.exists():
+        shutil.rmtree(runs)            # one folder a run: no run of an older check stays
+    v_trip = _run(runs / "trip", trip_deck(c, pins, body), ["v_trip"])["v_trip"]
     grid = voltage_grid(v_trip)
-    leak = _run("leak", leak_deck(c, pins, body, grid), [f"i_{k:02d}" for k in range(len(grid))])
+    leak = _run(runs / "leak", leak_deck(c, pins, body, grid), [f"i_{k:02d}" for k in range(len(grid))])
     amps = [leak[f"i_{k:02d}"] for k in range(len(grid))]
-    cap = _run("cap", cap_deck(c, pins, body), ["c_whole", "c_dev"])
+    cap = _run(runs / "cap", cap_deck(c, pins, body), ["c_whole", "c_dev"])
     c_w = sum(f for _, _, f in caps)
     c_s = c_w + cap["c_dev"]
     diff, cap_ok = cap_matches(c_s, cap["c_whole"])
-    t_hand = decay_time(grid, amps, c_s)
-    ratio, ratio_ok = agreement(t_hand, t_sim)
     return dict(c=c, caps=caps, c_w=c_w, c_dev=cap["c_dev"], c_whole=cap["c_whole"], c_s=c_s,
                 diff=diff, cap_ok=cap_ok, v_trip=v_trip, grid=grid, amps=amps,
-                t_hand=t_hand, t_sim=t_sim, ratio=ratio, ratio_ok=ratio_ok,
-                ok=ratio_ok and cap_ok)
+                t_hand=decay_time(grid, amps, c_s))
+
+
+def measure() -> dict:
+    copy_netlist()
+    study_matches(corner_header(corner(CORNER)))
+    t_sim = read_t_sim(STUDY_LOG.read_text())
+    m = hand(NETLIST, RUNS)
+    ratio, ratio_ok = agreement(m["t_hand"], t_sim)
+    return dict(m, t_sim=t_sim, ratio=ratio, ratio_ok=ratio_ok, ok=ratio_ok and m["cap_ok"])
 
 
 def report(m, head, dirty, when, version) -> str:
