@@ -24,6 +24,7 @@ from ..benches.divider_wave import at, crossings, read
 from ..benches.spice import (ERROR, FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError,
                              Result, corner, corner_header, extracted_netlist,
                              instance, read_subckt, run, wrapper_pins)
+from . import committed
 from . import divider_check as dc
 from .min_pulse_width import ngspice_version, tree_state
 
@@ -261,19 +262,7 @@ def run_bench(point: Point, jobs: int) -> float:
 def committed_figure(text: str, point: Point) -> float:
     """The bench's f_max (Hz) of `point` in the committed report's table."""
     mc = "-" if point.mode is None else str(point.mode)
-    rows = [l for l in text.splitlines()
-            if [c.strip() for c in l.strip().strip("|").split("|")][:3] == [point.cell, mc, point.corner]]
-    if len(rows) != 1:
-        raise BenchError(f"{REPORT_REL}: {len(rows)} rows for {point.tag} at {point.corner}, expected one")
-    cell = rows[0].strip().strip("|").split("|")[3].strip()
-    try:
-        ghz = float(cell)
-    except ValueError:
-        raise BenchError(f"{REPORT_REL}: bench f_max {cell!r} of {point.tag} at {point.corner} "
-                         "is not a number") from None
-    if not (math.isfinite(ghz) and ghz > 0):
-        raise BenchError(f"{REPORT_REL}: bench f_max {ghz!r} of {point.tag} at {point.corner} is not positive")
-    return ghz * 1e9
+    return committed.figure(text, REPORT_REL, (point.cell, mc, point.corner), "f_max, bench (GHz)") * 1e9
 
 
 def hand_count(name: str, folder) -> dict:

@@ -26,6 +26,7 @@ from ..benches.spice import (ERROR, FAIL, KIT, MOS_LIB, PASS, ROOT,
                              BenchError, Result, corner, corner_header,
                              extracted_netlist, instance, read_subckt, run,
                              schematic, wrapper_pins)
+from . import committed
 
 CELL = "lark_ppcla"
 CORNERS = ("tt", "ss")
@@ -203,6 +204,11 @@ def look(w_ps: float, c, folder, netlist, pins) -> Result:
         return judge_look(wave, c.vdd, read_s)
     except BenchError as exc:
         return Result.error(f"{_rel(folder)}: {exc}")
+
+
+def committed_wmin(text: str, name: str) -> float:
+    """w_min (ps) at corner `name` in the committed report's figure table."""
+    return committed.figure(text, REPORT_REL, (name,), "w_min (ps, width at vdd/2)")
 
 
 def look_misses(share: float, w_ps: float, want: str, r: Result) -> list:

@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 from ..benches.spice import (PASS, BenchError, corner, corner_header, run)
+from . import committed
 from .min_pulse_width import ngspice_version, tree_state
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -89,6 +90,11 @@ def holds(hold: float, decay: float) -> tuple:
         raise BenchError(f"hold {hold!r} ns and decay {decay!r} ns must both be positive")
     ratio = hold / decay
     return ratio, ratio >= RATIO_MIN
+
+
+def committed_tb_flip(text: str) -> float:
+    """The stored-0 output's crossing (s) in the committed report."""
+    return committed.figure(text, REPORT_REL, ("output that holds 0 crosses vdd/2",), "value") * 1e-9
 
 
 def main() -> int:
