@@ -67,13 +67,14 @@ install-lib: characterise
 datasheets:
 	$(PY) -m lark_prescaler.datasheet
 
-# The studies of the plan, section 6, that exist so far; each writes its
-# report in reports/studies/.
+# The studies and second methods of the design reference, section 9; each
+# writes its report in reports/studies/.
 studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
 	$(PY) -m lark_prescaler.study.retention_decay
 	$(PY) -m lark_prescaler.study.retention_decay_check
 	$(PY) -m lark_prescaler.study.divider_check
+	$(PY) -m lark_prescaler.study.fmax_check
 
 signoff:
 	signoff run $(SIGNOFF_CONF)

@@ -191,3 +191,12 @@ def test_wrong_start_level_is_an_error():
 
 def test_division_by_the_wrong_ratio_fails():
     assert fc.judge(S2, 5e9, _wave(5e9, n=3)).status == FAIL
+
+
+def test_a_watched_inner_net_that_stops_fails():
+    pins = ("CK", "MC", "Q", "VDD", "VSS")
+    s = _setup("lark_tspc_div23", 0, pins, pins + ("qb1", "qb2", "x1", "y1", "x2", "y2"))
+    w = _wave(5e9)
+    good = fc.judge(s, 5e9, dict(w, **{"v(xdut.qb1)": w["v(q)"]}))
+    bad = fc.judge(s, 5e9, dict(w, **{"v(xdut.qb1)": np.zeros_like(w["v(q)"])}))
+    assert good.status == PASS and bad.status == FAIL and "qb1" in bad.detail
