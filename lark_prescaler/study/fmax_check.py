@@ -337,7 +337,7 @@ def _ghz(row, key) -> str:
     return f"{row[key] / 1e9:.4f}" if key in row else "error"
 
 
-def report(rows, hands, head, dirty, when, version) -> str:
+def report(rows, hands, head, dirty, when, version, jobs) -> str:
     ps = 1e12
     L = [
         "# Dividers: f_max, second methods",
@@ -407,7 +407,7 @@ def report(rows, hands, head, dirty, when, version) -> str:
         f"- Tree: `{head}`" + (", with uncommitted changes (study reports excepted) in:" if dirty
                               else ", no uncommitted changes (study reports excepted)"),
         *[f"  `{p}`" for p in dirty],
-        "- Command: `python -m lark_prescaler.study.fmax_check --jobs 2`",
+        f"- Command: `python -m lark_prescaler.study.fmax_check --jobs {jobs}`",
         "- Run folders: `build/studies/fmax_check/CORNER/CELL/` and `build/benches/divider/` (not committed).",
         f"- Outcome: {'every comparison within its band' if not errors and not misses else 'MISS or ERROR (the study exited non-zero)'}.",
         "",
@@ -430,7 +430,7 @@ def main(argv=None) -> int:
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     path = ROOT / REPORT_REL
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(rows, hands, head, dirty, when, version))
+    path.write_text(report(rows, hands, head, dirty, when, version, a.jobs))
     bad = False
     for r in rows + hands:
         where = f"{r['point'].tag} {r['point'].corner}" if "point" in r else f"hand count {r['corner']}"
