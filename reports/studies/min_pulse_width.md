@@ -31,7 +31,13 @@ latches", section 4.2, Table 4.5, measured on the extracted netlist.
    that passed; the last failing width is less than the resolution below it.
 7. Second method: one transient at 0.95 x w_min must fail and one at
    1.05 x w_min must pass.
-8. Simulator: ngspice-45, `.tran 1p <stop> 0 2p` (PWL breakpoints and a
+8. Waveform look: another deck at 0.8 x w_min (must not capture) and 1.2 x w_min
+   (must capture). A 300 ps pulse first writes the old state (A 0, B 1) with no
+   `.ic`; D turns at 700 ps and the pulse under test is centred on its edges from
+   1000 ps. P's and PN's widths at vdd/2 are read from the simulated waveform and
+   must lie within 0.5 ps of the asked width; Q is read from the waveform
+   1000 ps after the pulse (levels as in step 5).
+9. Simulator: ngspice-45, `.tran 1p <stop> 0 2p` (PWL breakpoints and a
    2 ps maximum step), one thread, one run folder a probe.
 
 ## 2. Figures
@@ -52,13 +58,23 @@ Q read 1000 ps after the pulse, at w_min and in the second method:
 | ss | 0.95 w_min | 75.89 | 0.000 | 0.000 | fail |
 | ss | 1.05 w_min | 83.88 | 1.080 | 0.000 | pass |
 
+Waveform look (widths at vdd/2 read from the simulated P and PN):
+
+| corner | run | asked w (ps) | P width (ps) | PN width (ps) | Qa (V) | Qb (V) | expected | result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 w_min | 41.81 | 41.81 | 41.81 | 0.000 | 1.200 | fail | fail |
+| tt | 1.2 w_min | 62.72 | 62.72 | 62.72 | 1.200 | 0.000 | pass | pass |
+| ss | 0.8 w_min | 63.91 | 63.91 | 63.91 | 0.000 | 1.080 | fail | fail |
+| ss | 1.2 w_min | 95.86 | 95.86 | 95.86 | 1.080 | 0.000 | pass | pass |
+
 Not run: the window configuration's corners (ss_cold, ff_hot), mismatch
 samples, a loaded Q, and pulses from lark_pgen instead of ideal sources.
 
 ## 3. The run
 
-- Date: 2026-12-19 22:48 UTC
-- Tree: `22023f4`, no uncommitted changes (this report excepted)
+- Date: 2026-12-20 04:20 UTC
+- Tree: `41e90aa`, no uncommitted changes (this report excepted)
 - Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes
-  first, then the two second-method runs (not committed).
+  first, then the two second-method runs; the looks in `look_0.8/` and `look_1.2/`
+  (not committed).
 - Outcome: every corner gave a figure and passed the second method.

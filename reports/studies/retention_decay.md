@@ -1,7 +1,7 @@
 # lark_ppcla: decay of the storage node without feedback
 
-Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-19, on commit
-22023f4 (a clean tree), ngspice-45.
+Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-20, on commit
+41e90aa (a clean tree), ngspice-45.
 
 ## 1. What was run
 
@@ -24,7 +24,7 @@ Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-19, on comm
 | retention row's hold / decay time | 13 | - |
 
 The retention row holds for 151 us (benches/ppcla_retention.sp), 13 times this decay
-time; the plan asks for at least 10.
+time; at least 10 are asked.
 
 Not run: other corners (the window corners ff_hot and ss_cold come with the
 window configuration), mismatch samples.

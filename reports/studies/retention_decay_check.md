@@ -74,6 +74,6 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-19 22:49 UTC
-- Tree: `22023f4`, no uncommitted changes (this report excepted)
+- Date: 2026-12-20 04:22 UTC
+- Tree: `41e90aa`, no uncommitted changes (this report excepted)
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).
