@@ -1,4 +1,6 @@
-"""Minimum pulse width: the capture levels, the pulse, and the waveform look, without ngspice."""
+"""Minimum pulse width: the waveform look and the committed figure, without ngspice.
+
+The probe's levels and pulse edges are tested in test_benches.py."""
 import numpy as np
 import pytest
 
@@ -6,34 +8,6 @@ from lark_prescaler.benches.spice import ERROR, FAIL, PASS, BenchError, Result
 from lark_prescaler.study import min_pulse_width as mp
 
 VDD = 1.2
-
-
-# --- the probe's levels --------------------------------------------------------
-
-@pytest.mark.parametrize("qa, qb, want", [
-    (0.9001 * VDD, 0.0999 * VDD, PASS),
-    (0.8999 * VDD, 0.0, ERROR),          # A just below the high level: undecided
-    (VDD, 0.1001 * VDD, ERROR),          # B just above the low level
-    (0.0, 0.0, FAIL),                    # A missed
-    (VDD, VDD, FAIL),                    # B missed
-    (0.0, VDD, FAIL),                    # both missed
-])
-def test_classify_limits_and_each_instance(qa, qb, want):
-    assert mp.classify(qa, qb, VDD).status == want
-
-
-def test_edges_put_w_at_half_height():
-    r0, r1, f0, f1 = mp.edges(50.0)
-    assert (0.5 * (r0 + r1), 0.5 * (f0 + f1)) == (mp.T0_PS + 10, mp.T0_PS + 60)
-
-
-@pytest.mark.parametrize("w, ok", [(20.0, True), (19.99, False)])
-def test_width_just_past_the_ramp(w, ok):
-    if ok:
-        mp.edges(w)
-    else:
-        with pytest.raises(ValueError):
-            mp.edges(w)
 
 
 # --- the look: pulse widths on the waveform ----------------------------------
