@@ -16,13 +16,20 @@ VDD = 1.2
 @pytest.mark.parametrize("band", [fc.BAND, fc.HAND_BAND])
 @pytest.mark.parametrize("ratio, ok", [(0.9999, True), (1.0001, False)])
 def test_just_past_the_upper_edge(band, ratio, ok):
-    assert fc.within(ratio * band * 1e9, 1e9, band)[1] is ok
+    assert fc.within(ratio * band[1] * 1e9, 1e9, band)[1] is ok
 
 
 @pytest.mark.parametrize("band", [fc.BAND, fc.HAND_BAND])
 @pytest.mark.parametrize("ratio, ok", [(1.0001, True), (0.9999, False)])
 def test_just_past_the_lower_edge(band, ratio, ok):
-    assert fc.within(ratio / band * 1e9, 1e9, band)[1] is ok
+    assert fc.within(ratio * band[0] * 1e9, 1e9, band)[1] is ok
+
+
+@pytest.mark.parametrize("expected", [1.0, 1.3, 1.45])
+def test_a_bench_at_half_or_twice_the_true_figure_misses(expected):
+    # expected: f_second / f_bench of a right bench, anywhere the stimuli put it
+    assert not fc.within(expected * 2e9, 1e9, fc.BAND)[1]
+    assert not fc.within(expected * 0.5e9, 1e9, fc.BAND)[1]
 
 
 @pytest.mark.parametrize("band", [fc.BAND, fc.HAND_BAND])
@@ -32,12 +39,14 @@ def test_a_factor_of_two_misses_both_ways(band):
 
 def test_unequal_figures_in_both_orders():
     assert fc.within(5.4e9, 5.0e9, fc.BAND) == pytest.approx((1.08, True))
-    assert fc.within(5.0e9, 5.4e9, fc.BAND)[0] == pytest.approx(1 / 1.08)
+    assert fc.within(5.0e9, 5.4e9, fc.BAND) == pytest.approx((1 / 1.08, True))
+    assert not fc.within(5.0e9, 5.6e9, fc.BAND)[1] and fc.within(5.6e9, 5.0e9, fc.BAND)[1]
 
 
-@pytest.mark.parametrize("a, b, band", [(0.0, 1e9, 1.25), (-1e9, 1e9, 1.25), (1e9, None, 1.25),
-                                        (1e9, float("nan"), 1.25), (True, 1e9, 1.25), ("5e9", 1e9, 1.25),
-                                        (1e9, 1e9, 1.0), (1e9, 1e9, 0.8)])
+@pytest.mark.parametrize("a, b, band", [(0.0, 1e9, fc.BAND), (-1e9, 1e9, fc.BAND), (1e9, None, fc.BAND),
+                                        (1e9, float("nan"), fc.BAND), (True, 1e9, fc.BAND),
+                                        ("5e9", 1e9, fc.BAND), (1e9, 1e9, (1.0, 1.0)), (1e9, 1e9, (1.1, 1.6)),
+                                        (1e9, 1e9, (0.5, 0.9)), (1e9, 1e9, 1.25), (1e9, 1e9, (0.8,))])
 def test_garbled_comparison_is_an_error(a, b, band):
     with pytest.raises(BenchError):
         fc.within(a, b, band)
@@ -45,7 +54,7 @@ def test_garbled_comparison_is_an_error(a, b, band):
 
 def test_edge_points_decide_the_band():
     lo, hi = fc.edge_points(5e9)
-    assert lo == pytest.approx(4e9) and hi == pytest.approx(6.25e9)
+    assert lo == pytest.approx(5e9 / 1.1) and hi == pytest.approx(8e9)
 
 
 # --- the bench's figure ------------------------------------------------------

@@ -23,15 +23,15 @@ def test_fmax_second_simulation_within_its_band(tmp_path):
     low, high = fc.edge_points(f_bench)
     s = fc.setup(POINT)
     at_low, at_high = fc.probe(s, low, tmp_path / "low"), fc.probe(s, high, tmp_path / "high")
-    assert at_low.status == PASS, f"second simulation at f_bench / {fc.BAND:g}: {at_low.detail}"
-    assert at_high.status == FAIL, f"second simulation at f_bench x {fc.BAND:g}: {at_high.detail}"
+    assert at_low.status == PASS, f"second simulation at {fc.BAND[0]:.3f} f_bench: {at_low.detail}"
+    assert at_high.status == FAIL, f"second simulation at {fc.BAND[1]:g} f_bench: {at_high.detail}"
 
 
 def test_fmax_hand_count_within_its_band(tmp_path):
     f_bench = fc.committed_figure(_report(fc.REPORT_REL), POINT)
     h = fc.hand_count("tt", tmp_path / "fo4")
     ratio, ok = fc.within(f_bench, h["f_hand"], fc.HAND_BAND)
-    assert ok, f"f_bench / f_hand = {ratio:.3f}, outside 1/{fc.HAND_BAND:g} .. {fc.HAND_BAND:g}"
+    assert ok, f"f_bench / f_hand = {ratio:.3f}, outside {fc.HAND_BAND[0]:.3f} .. {fc.HAND_BAND[1]:g}"
 
 
 @pytest.mark.parametrize("share, want", mp.LOOK)

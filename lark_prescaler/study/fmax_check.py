@@ -42,12 +42,13 @@ STEPS = 40                      # maximum time step T / STEPS
 # The top must leave each half period longer than one ramp.
 F_LO, F_HI = 0.5e9, 20e9
 RESOLUTION, MAX_PROBES = 0.01, 14
-# The bench's CK comes through two sg13g2_inv_2 with the load's CK plus 1 fF
-# on Q; here CK is ideal and Q sees 3 fF.  The edges differ by about a stage
-# delay at ss, which moves f_max by tens of percent at most; a factor of 2
-# lies well outside the band.
-BAND = 1.25
-HAND_BAND = dc.F_FACTOR
+# f_second / f_bench.  The bench's CK comes through two sg13g2_inv_2 and
+# reaches the cell with 25 to 67 ps edges (10 to 90% at tt), against 12 ps
+# here, and its Q carries the load's CK plus 1 fF against 3 fF here: the
+# second simulation can only be faster, by up to the half period those slow
+# edges take.  A bench figure half or twice the true one lands outside.
+BAND = (1 / 1.1, 1.6)
+HAND_BAND = (1 / dc.F_FACTOR, dc.F_FACTOR)
 WAVE = "wave.txt"
 WORK = ROOT / "build" / "studies" / "fmax_check"
 REPORT_REL = "reports/studies/fmax_check.md"
@@ -213,21 +214,25 @@ def fmax(s: Setup, folder) -> tuple:
 
 # --- comparisons -----------------------------------------------------------------
 
-def within(a: float, b: float, band: float) -> tuple:
-    """(a / b, 1 / band <= a / b <= band)."""
-    for x, what in ((a, "first figure"), (b, "second figure"), (band, "band")):
+def within(a: float, b: float, band: tuple) -> tuple:
+    """(a / b, low <= a / b <= high) for band = (low, high)."""
+    try:
+        low, high = band
+    except (TypeError, ValueError):
+        raise BenchError(f"band {band!r} is not a pair (low, high)") from None
+    for x, what in ((a, "first figure"), (b, "second figure"), (low, "band's low end"), (high, "band's high end")):
         if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
             raise BenchError(f"{what} {x!r} is not a positive number")
-    if band <= 1:
-        raise BenchError(f"band {band} is not above 1")
+    if not low <= 1 <= high or low == high:
+        raise BenchError(f"band {low:g} .. {high:g} does not hold 1")
     ratio = a / b
-    return ratio, 1.0 / band <= ratio <= band
+    return ratio, low <= ratio <= high
 
 
-def edge_points(f_bench: float, band: float = BAND) -> tuple:
+def edge_points(f_bench: float, band: tuple = BAND) -> tuple:
     """The two rates that decide the band without a search: (must pass, must fail)."""
     within(f_bench, f_bench, band)
-    return f_bench / band, f_bench * band
+    return f_bench * band[0], f_bench * band[1]
 
 
 _FIGURE = re.compile(r"^fmax_ghz\s*=\s*(\S+)\s*$")
@@ -361,14 +366,17 @@ def report(rows, hands, head, dirty, when, version, jobs) -> str:
         "   inner net divide by N within a quarter period and reach below 0.1 vdd and above",
         f"   0.9 vdd in every output period. Bracketed bisection over ln(1/f), {F_LO / 1e9:g} GHz (must",
         f"   pass) to {F_HI / 1e9:g} GHz (must fail), to {RESOLUTION:.0%}, at most {MAX_PROBES} probes.",
-        f"4. Band of the second simulation: 1/{BAND:g} <= f_second / f_bench <= {BAND:g}. The two",
-        "   stimuli differ in CK's edge (the bench's comes from an inverter and slows with the",
-        "   corner and with the cell's CK load) and in Q's load. That moves f_max by tens of",
-        "   percent at most, and a bench figure off by a factor of 2 lies far outside the band.",
+        f"4. Band of the second simulation: {BAND[0]:.3f} <= f_second / f_bench <= {BAND[1]:g}. The bench's CK",
+        "   reaches the cell through two sg13g2_inv_2 with 10 to 90% edges of 52 ps (rise) and",
+        "   25 ps (fall) for lark_tspc_div2 and 67 ps and 40 ps for lark_tspc_div23 at tt (read",
+        "   from the bench's waveforms at 0.75 f_max), against 12 ps here, and its Q carries the",
+        "   load's CK plus 1 fF. The second simulation can only be faster, by up to the share of",
+        "   the half period that the slow edges take; the low end leaves two bisection",
+        "   resolutions. A bench figure half or twice the true one lands outside the band.",
         "5. Hand count (lark_tspc_div2 only): FO4 delay of an inverter with the geometry of its",
         "   output inverter, mean of fall and rise at vdd/2. The critical loop is stages 1, 2 and 3",
         "   of the TSPC flip-flop, two stage delays in each half period, so",
-        f"   f_hand = 1 / ({dc.STAGES_PER_PERIOD} t_stage). Band: 1/{HAND_BAND:g} <= f_bench / f_hand <= {HAND_BAND:g}.",
+        f"   f_hand = 1 / ({dc.STAGES_PER_PERIOD} t_stage). Band: {HAND_BAND[0]:.3f} <= f_bench / f_hand <= {HAND_BAND[1]:g}.",
         f"6. Simulator: {version}, one thread, one run folder a run.",
         "",
         "## 2. Figures",
