@@ -18,7 +18,7 @@ asks in section 5 (figures that signoff does not re-simulate).
    the qb wire to stage 1 (the output inverter is outside the loop). Stages 2 and 3
    evaluate while CK is high, stage 1 while CK is low; each half of a 50% input period
    holds two stage delays, so T_min = 4 t_stage and f_hand = 1 / (4 t_stage).
-   Asked: 1/2 <= f_max / f_hand <= 2.
+   Asked: 1/1.5 <= f_max / f_hand <= 1.5.
 5. Fixed rates: one bench probe at 1.05 f_max (must fail) and one at 0.95 f_max (must pass).
 6. C_sw: for each net of the DUT that toggles, its wiring capacitors (C lines of the
    extracted netlist, each counted whole on both its nets) plus its device terminals, each
@@ -103,7 +103,7 @@ C_sw vdd^2), partial swings of the stack nodes n1, n2, n3 (counted as full swing
 
 ## 3. The run
 
-- Date: 2026-12-19 22:50 UTC
-- Tree: `22023f4`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 04:55 UTC
+- Tree: `5fbab1c`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.
