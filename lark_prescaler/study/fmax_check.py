@@ -21,7 +21,7 @@ from ..benches.bisect import bisect
 from ..benches.divider_cells import divider
 from ..benches.divider_compare import HIGH, LOW, decide, full_swing, phase_free
 from ..benches.divider_wave import at, crossings, read
-from ..benches.spice import (ERROR, FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError,
+from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError,
                              Result, corner, corner_header, extracted_netlist,
                              instance, read_subckt, run, wrapper_pins)
 from . import committed
