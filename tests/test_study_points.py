@@ -27,6 +27,16 @@ def test_fmax_second_simulation_within_its_band(tmp_path):
     assert at_high.status == FAIL, f"second simulation at {fc.BAND[1]:g} f_bench: {at_high.detail}"
 
 
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_fmax_second_simulation_catches_a_bench_off_by_two(tmp_path, factor):
+    # a bench that reported factor x its figure: one of the band's edge probes turns
+    f_wrong = factor * fc.committed_figure(_report(fc.REPORT_REL), POINT)
+    low, high = fc.edge_points(f_wrong)
+    s = fc.setup(POINT)
+    r = fc.probe(s, high, tmp_path / "high") if factor < 1 else fc.probe(s, low, tmp_path / "low")
+    assert r.status == (PASS if factor < 1 else FAIL), r.detail
+
+
 def test_fmax_hand_count_within_its_band(tmp_path):
     f_bench = fc.committed_figure(_report(fc.REPORT_REL), POINT)
     h = fc.hand_count("tt", tmp_path / "fo4")
