@@ -18,8 +18,13 @@ class Search:
     trace: tuple                # (x, status) of every probe, in order
 
 
-def bisect(probe, lo: float, hi: float, resolution: float, max_probes: int) -> Search:
-    """Least passing x in [lo, hi], to within `resolution`, in at most `max_probes` probes."""
+def bisect(probe, lo: float, hi: float, resolution: float, max_probes: int, label=None) -> Search:
+    """Least passing x in [lo, hi], to within `resolution`, in at most `max_probes` probes.
+
+    label(x) names a probe point in the messages, in the caller's unit (a
+    search over ln(1/f) names its points in GHz).
+    """
+    name = label or (lambda x: f"{x:g}")
     if not lo < hi:
         raise ValueError(f"bracket [{lo}, {hi}] is empty")
     if not resolution > 0:
@@ -40,24 +45,24 @@ def bisect(probe, lo: float, hi: float, resolution: float, max_probes: int) -> S
 
     r = ask(lo)
     if r.status == ERROR:
-        return stop(f"probe at the low end {lo:g}: {r.detail}")
+        return stop(f"probe at the low end {name(lo)}: {r.detail}")
     if r.status == PASS:
-        return stop(f"probe passes at the low end {lo:g}: a result at either end of the bracket is an error")
+        return stop(f"probe passes at the low end {name(lo)}: a result at either end of the bracket is an error")
     r = ask(hi)
     if r.status == ERROR:
-        return stop(f"probe at the high end {hi:g}: {r.detail}")
+        return stop(f"probe at the high end {name(hi)}: {r.detail}")
     if r.status == FAIL:
-        return stop(f"probe fails at the high end {hi:g}: a result at either end of the bracket is an error")
+        return stop(f"probe fails at the high end {name(hi)}: a result at either end of the bracket is an error")
     while hi - lo > resolution:
         if len(trace) >= max_probes:
-            return stop(f"{max_probes} probes used and the bracket [{lo:g}, {hi:g}] "
+            return stop(f"{max_probes} probes used and the bracket [{name(lo)}, {name(hi)}] "
                         f"is still wider than {resolution:g}")
         mid = 0.5 * (lo + hi)
         r = ask(mid)
         if r.status == ERROR:
-            return stop(f"probe at {mid:g}: {r.detail}")
+            return stop(f"probe at {name(mid)}: {r.detail}")
         if r.status == PASS:
             hi = mid
         else:
             lo = mid
-    return Search(Result(PASS, f"fails at {lo:g}, passes at {hi:g}"), hi, len(trace), tuple(trace))
+    return Search(Result(PASS, f"fails at {name(lo)}, passes at {name(hi)}"), hi, len(trace), tuple(trace))

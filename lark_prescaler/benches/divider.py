@@ -1,5 +1,5 @@
 """Divider bench: f_max, function, power-up and E_cyc of one divider at one
-corner (architecture, section 1), on its extracted netlist.
+corner (the design reference, section 5), on its extracted netlist.
 
     python -m lark_prescaler.benches.divider CELL [--mode 0|1] [--corner NAME] [--jobs N]
 
@@ -8,7 +8,8 @@ the SIGNOFF_* environment and the runs go under $SIGNOFF_DIR/divider; with
 --corner they come from the limits file and build/extracted/, and the runs go
 under build/benches/divider/.  Figures are printed as `name = number` lines:
 fmax_ghz, function (1 = matches the model), powerup (1 = every state joined),
-ecyc_2g_fj (where f_max reaches 2 GHz), ecyc_09_fj.  Any error exits 1.
+ecyc_total_2g_fj (where f_max reaches 2 GHz), ecyc_total_09_fj.  Any error
+exits 1 and prints no figure.
 
 1. Probe at rate f: 16 input cycles of settling, then 64 measured; pass when
    every output period from the first settled rising edge is N input periods
@@ -24,7 +25,9 @@ ecyc_2g_fj (where f_max reaches 2 GHz), ecyc_09_fj.  Any error exits 1.
    same edges and MC, a constant 0..N cycles late.
 4. power-up: from every state, with each MC pattern, at 1 GHz: from cycle N
    on the output equals the model's started from that state.
-5. E_cyc at 2 GHz and at 0.9 f_max, where the probe at that rate passes.
+5. E_cyc at 2 GHz and at 0.9 f_max, where the probe at that rate passes,
+   with the CK input's charge from the driver (divider_energy): each rate
+   has a driver run with nothing on CK beside the probe.
 """
 import argparse
 import math
@@ -39,9 +42,9 @@ from .bisect import bisect
 from .divider_cells import DRIVER, KIT_CDL, Divider, divider
 from .divider_compare import (HIGH, LOW, decide, full_swing, match_model, phase_free,
                                sample_phase)
-from .divider_deck import (C_FIX_F, WAVE, Clock, Setup, cin_deck, divider_deck,
-                           vectors)
-from .divider_energy import c_in, charge, e_cyc
+from .divider_deck import (C_FIX_F, DRIVER_VECTORS, WAVE, Clock, Setup, cin_deck,
+                           divider_deck, driver_deck, vectors)
+from .divider_energy import c_in, charge, ck_charge, e_cyc
 from .divider_model import run_model
 from .divider_wave import at, crossings, read
 from .spice import (ERROR, FAIL, KIT, PASS, ROOT, BenchError, Corner, Result,
@@ -116,6 +119,8 @@ def where_corner(div: Divider, name: str, mode) -> Where:
 
 
 def make_setup(div: Divider, w: Where) -> Setup:
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
     pins = wrapper_pins(w.netlist, div.schematic(), div.cell)
     nets = frozenset(n.lower() for n in read_subckt(w.netlist, div.cell).nets)
     drv = extracted_netlist(DRIVER)
@@ -144,7 +149,7 @@ def _simulate(s: Setup, clock: Clock, mc, state, folder, title) -> tuple:
         text = divider_deck(s, clock, mc, state, title)
     except BenchError as exc:
         return None, Result.error(str(exc))
-    r = run(text, folder, [])
+    r = run(text, folder, [], clock.count)
     if r.status != PASS:
         return None, Result.error(f"{_rel(folder)}: {r.detail}")
     try:
@@ -239,6 +244,7 @@ class Bench:
         self.parts = set(parts)
         self.n = s.div.ratio(mode)
         self.errors, self.figures, self.notes = [], {}, []
+        self.at09 = self.drv09 = None
 
     def _probe(self, f, sub) -> Run:
         r = probe(self.s, f, self.folder / sub, self.mode)
@@ -256,7 +262,8 @@ class Bench:
             return r.result
 
         # x = ln(1/f): passing is monotone in x (slower passes).
-        s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES)
+        s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES,
+                   label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
         if s.result.status != PASS:
             self.errors.append(f"f_max: {_bracket_error(s)}")
             return None, {}
@@ -264,6 +271,7 @@ class Bench:
         log(f"f_max = {fmax / 1e9:.4f} GHz after {s.probes} probes")
         checks = {share: pool.submit(self._probe, share * fmax, f"check/{share:g}") for share in CHECKS}
         self.at09 = pool.submit(self._probe, ECYC_SHARE * fmax, "ecyc/0.9")
+        self.drv09 = pool.submit(self.driver_charge, ECYC_SHARE * fmax, "driver/0.9")
         out = {1.0: runs[s.x]}
         for share, fut in checks.items():
             r = fut.result()
@@ -334,18 +342,37 @@ class Bench:
             f"{r.values['q_fall'] / self.s.vdd * 1e15:.4f} fF x vdd); C_load = {(cin + C_FIX_F) * 1e15:.4f} fF")
         return cin + C_FIX_F
 
-    def energy(self, r: Run, cload: float) -> float:
-        """E_cyc (J) of a passing probe."""
+    def driver_charge(self, f: float, sub: str) -> float:
+        """The driver's own charge over the measured cycles at rate f, nothing on CK (C)."""
+        folder = self.folder / sub
+        clock = Clock(f, CYCLES)
+        r = run(driver_deck(self.s, clock, f"{self.s.div.cell} bench driver alone at {f / 1e9:.4f} GHz"),
+                folder, [], clock.count)
+        if r.status != PASS:
+            raise BenchError(f"{_rel(folder)}: {r.detail}")
+        try:
+            wave = read(folder / WAVE, DRIVER_VECTORS, clock.stop)
+        except BenchError as exc:
+            raise BenchError(f"{_rel(folder)}: {exc}") from None
+        q = charge(wave["time"], wave["i(vdrv)"], clock.rise(SETTLE), clock.rise(CYCLES))
+        log(f"{sub}: {f / 1e9:.4f} GHz: driver alone gives {q * 1e15:.3f} fC over {MEASURED} cycles")
+        return q
+
+    def energy(self, r: Run, cload: float, q_alone: float) -> float:
+        """E_cyc (J) of a passing probe; q_alone: the driver's own charge at its rate."""
         if r.result.status != PASS:
             raise BenchError(f"probe at {r.f / 1e9:.4f} GHz gave {r.result.status}: {r.result.detail}")
         t, clock = r.wave["time"], r.clock
         t0, t1 = clock.rise(SETTLE), clock.rise(CYCLES)
         q = charge(t, r.wave["i(vdut)"], t0, t1)
+        q_drv = charge(t, r.wave["i(vdrv)"], t0, t1)
+        q_ck = ck_charge(q_drv, q_alone)
         rises = int(sum(1 for e in crossings(t, r.wave["v(q)"], self.s.vdd / 2, True) if t0 <= e < t1))
-        e = e_cyc(q, self.s.vdd, rises, cload, MEASURED)
-        r.extra.update(q=q, rises=rises)
-        log(f"E_cyc at {r.f / 1e9:.4f} GHz: Q = {q * 1e15:.3f} fC over {MEASURED} cycles, "
-            f"{rises} output rises, C_load = {cload * 1e15:.4f} fF: {e * 1e15:.4f} fJ")
+        e = e_cyc(q, q_ck, self.s.vdd, rises, cload, MEASURED)
+        r.extra.update(q=q, q_drv=q_drv, q_alone=q_alone, q_ck=q_ck, rises=rises)
+        log(f"E_cyc at {r.f / 1e9:.4f} GHz over {MEASURED} cycles: DUT supply {q * 1e15:.3f} fC, "
+            f"driver {q_drv * 1e15:.3f} fC with the DUT and {q_alone * 1e15:.3f} fC alone, so CK "
+            f"{q_ck * 1e15:.3f} fC; {rises} output rises, C_load = {cload * 1e15:.4f} fF: {e * 1e15:.4f} fJ")
         return e
 
     def powerup(self) -> None:
@@ -372,10 +399,11 @@ class Bench:
             # Runs that need no f_max start at once, beside the bisection.
             cin = pool.submit(self.c_load)
             at2g = pool.submit(self._probe, ECYC_F, "ecyc/2g")
+            drv2g = pool.submit(self.driver_charge, ECYC_F, "driver/2g")
             pu = {(st, tag): pool.submit(self.power_up_one, st, tag, mc)
                   for st in self.s.div.states for tag, mc in self.patterns().items()} \
                 if "powerup" in self.parts else {}
-            self.at09 = None
+            self.at09 = self.drv09 = None
             fmax, runs = self.fmax(pool)
             if fmax:
                 self.figures["fmax_ghz"] = fmax / 1e9
@@ -396,23 +424,31 @@ class Bench:
                 cload = None
             r2 = at2g.result()
             r09 = self.at09.result() if self.at09 else None
+            alone = {"2g": drv2g, "09": self.drv09}
+            for k, fut in list(alone.items()):
+                try:
+                    alone[k] = fut.result() if fut else None
+                except BenchError as exc:
+                    self.errors.append(f"driver run: {exc}")
+                    alone[k] = None
         if cload is None or not fmax:
             return
         if fmax < ECYC_F:
-            log(f"ecyc_2g_fj: not reachable: f_max = {fmax / 1e9:.4f} GHz is below {ECYC_F / 1e9:g} GHz; no figure")
-        else:
+            log(f"ecyc_total_2g_fj: not reachable: f_max = {fmax / 1e9:.4f} GHz is below {ECYC_F / 1e9:g} GHz; no figure")
+        elif alone["2g"] is not None:
             try:
-                self.figures["ecyc_2g_fj"] = self.energy(r2, cload) * 1e15
+                self.figures["ecyc_total_2g_fj"] = self.energy(r2, cload, alone["2g"]) * 1e15
             except BenchError as exc:
                 self.errors.append(f"E_cyc at 2 GHz: {exc}")
-        try:
-            self.figures["ecyc_09_fj"] = self.energy(r09, cload) * 1e15
-        except BenchError as exc:
-            self.errors.append(f"E_cyc at 0.9 f_max: {exc}")
+        if alone["09"] is not None:
+            try:
+                self.figures["ecyc_total_09_fj"] = self.energy(r09, cload, alone["09"]) * 1e15
+            except BenchError as exc:
+                self.errors.append(f"E_cyc at 0.9 f_max: {exc}")
 
 
 FORMATS = {"fmax_ghz": "{:.4f}", "function": "{:d}", "powerup": "{:d}",
-           "ecyc_2g_fj": "{:.4f}", "ecyc_09_fj": "{:.4f}"}
+           "ecyc_total_2g_fj": "{:.4f}", "ecyc_total_09_fj": "{:.4f}"}
 
 
 def main(argv=None, env=None) -> int:
@@ -445,14 +481,22 @@ def main(argv=None, env=None) -> int:
         f"netlist {_rel(w.netlist)}, runs in {_rel(w.folder)}, {a.jobs} worker(s)")
     b = Bench(s, a.mode, w.folder, a.jobs, (a.only,) if a.only else PARTS)
     b.all()
-    for k, fmt in FORMATS.items():
-        if k in b.figures:
-            print(f"{k} = {fmt.format(b.figures[k])}", flush=True)
+    return report(b)
+
+
+def report(b: Bench) -> int:
+    """Figures on stdout only when every part ran; misses and errors on stderr."""
     for note in b.notes:
         log(f"miss: {note}")
     for e in b.errors:
         log(f"error: {e}")
-    return 1 if b.errors else 0
+    if b.errors:
+        log(f"no figure printed: {len(b.errors)} error(s)")
+        return 1
+    for k, fmt in FORMATS.items():
+        if k in b.figures:
+            print(f"{k} = {fmt.format(b.figures[k])}", flush=True)
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
-"""ngspice decks of the divider bench (architecture, section 1).
+"""ngspice decks of the divider bench (the design reference, section 5).
 
 The input is an ideal PWL clock at rate f through two sg13g2_inv_2 (extracted)
 into the DUT's CK.  The DUT's output is loaded by the clock input of a second
 instance of the same cell plus 1 fF.  Driver, DUT and load each have their own
 supply source (VDRV, VDUT, VLOAD, all at vdd); ground is shared.  The run
-writes time, v(q), v(ck) and i(vdut) with `wrdata`; the bench reads that file.
+writes time, v(q), v(ck), i(vdut) and i(vdrv) with `wrdata`; the bench reads
+that file.  The driver run is the same clock and driver with nothing on CK:
+its VDRV charge is the driver's own.
 """
 import math
 from dataclasses import dataclass
@@ -17,9 +19,11 @@ LEAD_S = 0.4e-9         # clock low before its first edge: reset and .ic settle
 RESET_S = (0.15e-9, 0.17e-9)   # a reset cell's RESET_B rises here
 RAMP_MAX_S = 20e-12     # input ramp, 0 to 100%: 10% of T, at most this
 STEPS = 40              # maximum time step T/STEPS
+POINT_FACTOR = 4        # a run may take this many times its stop / maximum step in points
 C_FIX_F = 1e-15         # the fixed part of the load
 WAVE = "wave.txt"
-VECTORS = ("v(q)", "v(ck)", "i(vdut)")
+VECTORS = ("v(q)", "v(ck)", "i(vdut)", "i(vdrv)")
+DRIVER_VECTORS = ("v(ck)", "i(vdrv)")
 
 
 def vectors(div) -> tuple:
@@ -58,6 +62,11 @@ class Clock:
     @property
     def tmax(self) -> float:
         return self.T / STEPS
+
+    @property
+    def count(self) -> int:
+        """Time points a run of this clock may take before it is an error."""
+        return int(POINT_FACTOR * self.stop / self.tmax)
 
     def points(self) -> list:
         """(time, level 0/1) corners of the PWL source."""
@@ -162,9 +171,23 @@ def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, ti
         lines.append(ic_line(s, "xload", load, div.levels(div.start, mc0)))
     if state is not None or not div.reset:
         lines.append(ic_line(s, "xdut", dut, div.levels(state or div.start, mc0)))
-    lines += [f".tran {clock.tmax:.6e} {clock.stop:.6e} 0 {clock.tmax:.6e}",
-              ".control", "set numdgt=10", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {WAVE} {' '.join(vectors(div))}", ".endc", ".end"]
+    lines += _tran(clock, vectors(div))
+    return "\n".join(lines) + "\n"
+
+
+def _tran(clock: Clock, vecs) -> list:
+    return [f".tran {clock.tmax:.6e} {clock.stop:.6e} 0 {clock.tmax:.6e}",
+            ".control", "set numdgt=10", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {WAVE} {' '.join(vecs)}", ".endc", ".end"]
+
+
+def driver_deck(s: Setup, clock: Clock, title: str) -> str:
+    """The divider run's clock and driver with nothing on CK: the driver's own charge."""
+    lines = [f"* {title}", *s.header, f".include {s.driver}", "VDRV vdrv 0 {vdd}"]
+    lines += _pwl("VIN", "in", clock.points())
+    lines += [instance("xdrv1", DRIVER, s.driver_pins, {"A": "in", "Y": "ckm", "VDD": "vdrv", "VSS": "0"}),
+              instance("xdrv2", DRIVER, s.driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"})]
+    lines += _tran(clock, DRIVER_VECTORS)
     return "\n".join(lines) + "\n"
 
 

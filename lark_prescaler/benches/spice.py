@@ -224,8 +224,14 @@ def instance(name: str, cell: str, pins, nets: dict) -> str:
 
 # Lines that make a run an error.  ngspice only warns on an .ic for a node that
 # does not exist, and that would start a probe from the wrong state.
-_FATAL = ("Error", "failed!", "non-existent node", "aborted", "Timestep too small")
+_FATAL = ("Error", "failed!", "non-existent node", "aborted", "Timestep too small",
+          "simulation interrupted")
+# Time points of one analysis at most: ngspice's `stop after N`, armed at the
+# start of the control section and again after each `reset`, which clears it.
+# The longest deck here, benches/ppcla_decay.sp, needs about 151,000.
+MAX_POINTS = 400_000
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+_STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 _FLOAT = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -247,6 +253,9 @@ def parse_output(text: str, returncode: int, measures) -> Result:
         elif name in {x.lower() for x in measures}:
             garbled.append(line.strip())
     reasons = []
+    stopped = _STOPPED.search(text)
+    if stopped:
+        reasons.append(f"an analysis reached its count of {stopped.group(1)} time points before its end")
     if returncode != 0:
         reasons.append(f"ngspice exit status {returncode}")
     reasons += problems[:5]
@@ -262,24 +271,37 @@ def parse_output(text: str, returncode: int, measures) -> Result:
                   {x.lower(): values[x.lower()] for x in measures})
 
 
-def _one_thread(deck: str) -> str:
-    """The deck with `set num_threads=1` in its control section."""
+def bounded(deck: str, points: int) -> str:
+    """The deck with one thread and at most `points` time points an analysis."""
+    if not (isinstance(points, int) and points >= 2):
+        raise BenchError(f"time point count {points!r} is not a whole number of at least 2")
+    arm = f"stop after {points}"
     lines = deck.splitlines()
-    for i, line in enumerate(lines):
-        if line.strip().lower() == ".control":
-            lines.insert(i + 1, "set num_threads=1")
-            return "\n".join(lines) + "\n"
-    # The first line of a deck is its title: the control block goes after it.
-    lines[1:1] = [".control", "set num_threads=1", ".endc"]
-    return "\n".join(lines) + "\n"
+    start = next((i for i, l in enumerate(lines) if l.strip().lower() == ".control"), None)
+    if start is None:
+        # The first line of a deck is its title: the control block goes after it.
+        lines[1:1] = [".control", "set num_threads=1", arm, ".endc"]
+        return "\n".join(lines) + "\n"
+    out = lines[:start + 1] + ["set num_threads=1", arm]
+    inside = True
+    for line in lines[start + 1:]:
+        out.append(line)
+        word = line.strip().lower()
+        if word == ".endc":
+            inside = False
+        elif word == ".control":
+            inside = True
+        elif inside and word.split()[:1] == ["reset"]:
+            out.append(arm)
+    return "\n".join(out) + "\n"
 
 
-def run(deck_text: str, folder, measures) -> Result:
+def run(deck_text: str, folder, measures, points: int = MAX_POINTS) -> Result:
     """Run one deck in its own folder; pass carries the measures, error says why.
 
-    The folder must be new or empty (one folder a run).  No wall-clock limit:
-    the decks bound the work by their stop time and maximum step, and ngspice
-    stops by itself on a step that shrinks too far.
+    The folder must be new or empty (one folder a run).  The run is bounded
+    by a count, not by time: an analysis that needs more than `points` time
+    points stops there, and the run is an error.
     """
     folder = Path(folder)
     body = [l.strip().lower() for l in deck_text.splitlines() if l.strip()]
@@ -298,7 +320,11 @@ def run(deck_text: str, folder, measures) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     if any(folder.iterdir()):
         return Result.error(f"run folder {folder} is not empty: one folder a run")
-    (folder / DECK).write_text(_one_thread(deck_text))
+    try:
+        text = bounded(deck_text, points)
+    except BenchError as exc:
+        return Result.error(str(exc))
+    (folder / DECK).write_text(text)
     shutil.copy(spiceinit, folder / ".spiceinit")
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", DECK], cwd=folder, env=env,
