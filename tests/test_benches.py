@@ -1,4 +1,5 @@
 """Bench framework: bisection, ngspice output, pin wrapper, corners; one real probe."""
+import math
 import re
 
 import pytest
@@ -82,6 +83,15 @@ def test_probe_count_limit():
     assert s.probes == need - 1
 
 
+def test_messages_name_points_by_the_callers_label():
+    lo, hi = math.log(1 / 40e9), math.log(1 / 0.5e9)
+    s = bisect(lambda x: Result.error("ngspice is not on the PATH"), lo, hi, 0.01, 14,
+               label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
+    assert s.result.detail == "probe at the low end 40 GHz: ngspice is not on the PATH"
+    s = bisect(_step(52.3), 20, 300, 0.5, 40, label=lambda x: f"{x:.1f} ps")
+    assert s.result.detail.startswith("fails at 52.") and s.result.detail.endswith(" ps")
+
+
 def test_an_error_result_is_never_a_figure():
     with pytest.raises(ValueError):
         Result(ERROR, "why", {"qa": 1.2})
@@ -132,6 +142,56 @@ def test_non_zero_exit_is_an_error():
 def test_ic_on_a_missing_node_is_an_error():
     text = "Warning : IC on non-existent node - xa.zz, ignored\n" + GOOD
     assert spice.parse_output(text, 0, ["qa"]).status == ERROR
+
+
+STOPPED = """
+1 : condition met: stop  after 500
+doAnalyses: pause requested
+tran simulation interrupted
+""" + GOOD
+
+
+def test_run_stopped_by_its_count_is_an_error():
+    r = spice.parse_output(STOPPED, 0, ["qa", "qb"])
+    assert r.status == ERROR and "count of 500 time points" in r.detail
+
+
+def test_bound_is_armed_at_the_start_and_after_each_reset():
+    deck = "* t\nR1 a 0 1k\n.control\ntran 1p 1n\nalterparam x=1\nreset\ntran 1p 2n\n.endc\n.end\n"
+    lines = spice.bounded(deck, 700).splitlines()
+    assert lines[:5] == ["* t", "R1 a 0 1k", ".control", "set num_threads=1", "stop after 700"]
+    assert lines[lines.index("reset") + 1] == "stop after 700"
+    assert lines.count("stop after 700") == 2
+
+
+def test_bound_without_a_control_section_goes_after_the_title():
+    lines = spice.bounded("* t\nR1 a 0 1k\n.tran 1p 1n\n.end\n", 700).splitlines()
+    assert lines[:5] == ["* t", ".control", "set num_threads=1", "stop after 700", ".endc"]
+
+
+@pytest.mark.parametrize("points", [1, 0, 2.5, None])
+def test_unusable_count_is_an_error(points):
+    with pytest.raises(BenchError, match="time point count"):
+        spice.bounded("* t\n.end\n", points)
+
+
+RC = """* RC, 1 ps steps over 10 ns
+V1 a 0 PULSE(0 1 0 10p 10p 1n 2n)
+R1 a b 1k
+C1 b 0 1p
+.tran 1e-12 10e-9 0 1e-12
+.meas tran vb find v(b) at=9e-9
+.end
+"""
+
+
+@pytest.mark.parametrize("points, want", [(20000, PASS), (5000, ERROR)])
+def test_deck_that_cannot_finish_within_its_count_is_an_error(tmp_path, points, want):
+    # about 10,000 time points: inside 20,000, past 5,000
+    r = spice.run(RC, tmp_path / "run", ["vb"], points)
+    assert r.status == want, r.detail
+    if want == ERROR:
+        assert "count of 5000 time points" in r.detail
 
 
 def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):

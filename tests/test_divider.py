@@ -10,8 +10,9 @@ from lark_prescaler.benches import spice
 from lark_prescaler.benches.divider_cells import CELLS, divider
 from lark_prescaler.benches.divider_compare import (decide, full_swing, least_periods,
                                                     match_model, phase_free, sample_phase)
-from lark_prescaler.benches.divider_deck import VECTORS, Clock, Setup, divider_deck, ic_line
-from lark_prescaler.benches.divider_energy import c_in, charge, e_cyc
+from lark_prescaler.benches.divider_deck import (VECTORS, Clock, Setup, divider_deck, driver_deck,
+                                                 ic_line)
+from lark_prescaler.benches.divider_energy import c_in, charge, ck_charge, e_cyc
 from lark_prescaler.benches.divider_model import run_model
 from lark_prescaler.benches.divider_wave import read
 from lark_prescaler.benches.spice import ERROR, FAIL, PASS, BenchError, Result
@@ -85,11 +86,13 @@ def test_unusable_input_is_an_error():
 # --- levels and samples ----------------------------------------------------------
 
 def _square(lows, highs, dt=1e-12):
-    """A waveform of periods 2 T from T0: high, then low for 0.5 T, at the given levels."""
+    """A waveform of periods 2 T from T0: low for 0.5 T, then high, at levels taken in turn."""
     t = np.arange(0, T1 + 4 * T, dt)
     v = np.full_like(t, highs[0])
     k = ((t - T0) // (2 * T)).astype(int)
     low = (t >= T0) & (((t - T0) % (2 * T)) < 0.5 * T)
+    for i in range(len(highs)):
+        v[~low & (t >= T0) & (k % len(highs) == i)] = highs[i]
     for i in range(len(lows)):
         v[low & (k % len(lows) == i)] = lows[i]
     return t, v
@@ -108,6 +111,23 @@ def test_full_swing_limit(low, want):
     t, v = _square((low,), (1.2,))
     edges = [T0 + (0.5 + 2 * k) * T for k in range(31)]
     assert full_swing(t, v, edges, 1.2).status == want
+
+
+@pytest.mark.parametrize("highs", [(1.2, 1.05), (1.05, 1.2)])
+def test_full_swing_names_the_lowest_high_in_either_order(highs):
+    t, v = _square((0.0,), highs)
+    edges = [T0 + (0.5 + 2 * k) * T for k in range(31)]
+    r = full_swing(t, v, edges, 1.2)
+    assert r.status == FAIL and "1.050 V" in r.detail
+
+
+@pytest.mark.parametrize("high, want", [(1.081, PASS), (1.079, FAIL)])
+def test_full_swing_high_limit(high, want):
+    # 0.9 vdd = 1.08 V; the swing's low is 0 V, so only the high level decides
+    t, v = _square((0.0,), (high,))
+    edges = [T0 + (0.5 + 2 * k) * T for k in range(31)]
+    r = full_swing(t, v, edges, 1.2)
+    assert r.status == want, r.detail
 
 
 @pytest.mark.parametrize("v, bit", [(0.359, 0), (0.841, 1)])
@@ -208,23 +228,23 @@ def test_missing_icarus_is_an_error(tmp_path, monkeypatch):
 
 # --- waveform file ---------------------------------------------------------------
 
-def _wave(path, rows, head="time v(q) v(ck) i(vdut)"):
+def _wave(path, rows, head="time v(q) v(ck) i(vdut) i(vdrv)"):
     path.write_text(head + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in r) for r in rows) + "\n")
     return path
 
 
 def test_waveform_reads_back(tmp_path):
-    w = read(_wave(tmp_path / "w", [(0, 0, 0, 0), (1e-9, 1.2, 0, -1e-4)]), VECTORS, 1e-9)
+    w = read(_wave(tmp_path / "w", [(0, 0, 0, 0, 0), (1e-9, 1.2, 0, -1e-4, -2e-4)]), VECTORS, 1e-9)
     assert list(w["v(q)"]) == [0, 1.2]
 
 
 @pytest.mark.parametrize("text, why", [
     ("", "empty"),
-    ("time v(q) v(ck)\n0 0 0\n1e-9 0 0\n", "header"),
-    ("time v(q) v(ck) i(vdut)\n0 0 0 0\n1e-9 0 0\n", "columns"),          # cut mid-row
-    ("time v(q) v(ck) i(vdut)\n0 0 0 0\n1e-9 0 zz 0\n", "not numbers"),
-    ("time v(q) v(ck) i(vdut)\n0 0 0 0\n0 0 0 0\n1e-9 0 0 0\n", "does not increase"),
-    ("time v(q) v(ck) i(vdut)\n0 0 0 0\n0.5e-9 0 0 0\n", "before the stop"),  # run stopped early
+    ("time v(q) v(ck) i(vdut)\n0 0 0 0\n1e-9 0 0 0\n", "header"),
+    ("time v(q) v(ck) i(vdut) i(vdrv)\n0 0 0 0 0\n1e-9 0 0 0\n", "columns"),          # cut mid-row
+    ("time v(q) v(ck) i(vdut) i(vdrv)\n0 0 0 0 0\n1e-9 0 zz 0 0\n", "not numbers"),
+    ("time v(q) v(ck) i(vdut) i(vdrv)\n0 0 0 0 0\n0 0 0 0 0\n1e-9 0 0 0 0\n", "does not increase"),
+    ("time v(q) v(ck) i(vdut) i(vdrv)\n0 0 0 0 0\n0.5e-9 0 0 0 0\n", "before the stop"),  # run stopped early
 ])
 def test_garbled_or_truncated_waveform_is_an_error(tmp_path, text, why):
     (tmp_path / "w").write_text(text)
@@ -389,23 +409,125 @@ def test_c_in_and_its_signs():
 
 
 def test_e_cyc_against_a_hand_number():
-    # 1.3 pC at 1.2 V over 64 cycles, 32 rises into 7 fF: (1.56 pJ - 32 x 10.08 fJ) / 64
-    assert e_cyc(1.3e-12, 1.2, 32, 7e-15, 64) == pytest.approx((1.56e-12 - 32 * 10.08e-15) / 64)
+    # 1.3 pC from VDUT and 0.5 pC into CK at 1.2 V over 64 cycles, 32 rises into 7 fF:
+    # (2.16 pJ - 32 x 10.08 fJ) / 64
+    assert e_cyc(1.3e-12, 0.5e-12, 1.2, 32, 7e-15, 64) == pytest.approx((2.16e-12 - 32 * 10.08e-15) / 64)
+
+
+def test_e_cyc_counts_the_ck_input_once():
+    base = e_cyc(1.3e-12, 0.0, 1.2, 32, 7e-15, 64)
+    assert e_cyc(1.3e-12, 0.5e-12, 1.2, 32, 7e-15, 64) - base == pytest.approx(0.5e-12 * 1.2 / 64)
+
+
+@pytest.mark.parametrize("q_dut, q_ck", [(-1e-15, 0.5e-12), (1.3e-12, -1e-15)])
+def test_negative_charge_is_refused(q_dut, q_ck):
+    with pytest.raises(BenchError, match="negative charge"):
+        e_cyc(q_dut, q_ck, 1.2, 32, 7e-15, 64)
+
+
+@pytest.mark.parametrize("c_load, ok", [(0.999e-15, True), (1.001e-15, False)])
+def test_load_just_past_the_charge_is_refused(c_load, ok):
+    # drawn: 38.4 fC x 1.2 V = 46.08 fJ; load: 32 x C_load x 1.44 V^2, equal at 1 fF
+    if ok:
+        assert e_cyc(30e-15, 8.4e-15, 1.2, 32, c_load, 64) > 0
+    else:
+        with pytest.raises(BenchError, match="exceeds"):
+            e_cyc(30e-15, 8.4e-15, 1.2, 32, c_load, 64)
+
+
+@pytest.mark.parametrize("q_with, q_alone, want", [(1.56e-12, 1.03e-12, 0.53e-12), (1.03e-12, 1.03e-12, 0.0)])
+def test_ck_charge_is_the_driver_difference(q_with, q_alone, want):
+    assert ck_charge(q_with, q_alone) == pytest.approx(want, abs=1e-18)
+
+
+def test_ck_charge_taken_the_wrong_way_round_is_refused():
+    with pytest.raises(BenchError, match="runs swapped"):
+        ck_charge(1.03e-12, 1.56e-12)
+    with pytest.raises(BenchError, match="takes charge back"):
+        ck_charge(-1e-15, 1.03e-12)
+
+
+def _fake_run(tmp_path, c, i_dut, i_drv):
+    t = np.linspace(0, c.stop, 20001)
+    v = np.where(((t - c.rise(0) - 0.3 * c.T) % (2 * c.T)) < c.T, 1.2, 0.0)
+    v[t < c.rise(0) + 0.3 * c.T] = 0.0
+    return dv.Run(Result(PASS, "fake"), c.f, tmp_path, c,
+                  {"time": t, "v(q)": v, "i(vdut)": np.full_like(t, i_dut), "i(vdrv)": np.full_like(t, i_drv)})
 
 
 def test_bench_energy_counts_rises_and_charge(tmp_path):
     c = Clock(2e9, 80)
-    t = np.linspace(0, c.stop, 20001)
-    v = np.where(((t - c.rise(0) - 0.3 * c.T) % (2 * c.T)) < c.T, 1.2, 0.0)
-    v[t < c.rise(0) + 0.3 * c.T] = 0.0
-    run = dv.Run(Result(PASS, "fake"), c.f, tmp_path, c, {"time": t, "v(q)": v, "i(vdut)": np.full_like(t, -20e-6)})
+    run = _fake_run(tmp_path, c, -20e-6, -30e-6)
     b = dv.Bench(_setup(), None, tmp_path, 1)
-    e = b.energy(run, 7e-15)
-    q = 20e-6 * 64 * c.T                                  # 0.64 pC
+    q_alone = 20e-6 * 64 * c.T                            # 0.64 pC, the driver alone
+    e = b.energy(run, 7e-15, q_alone)
+    q, q_ck = 20e-6 * 64 * c.T, 10e-6 * 64 * c.T          # 0.64 pC, 0.32 pC
     assert run.extra["rises"] == 32
-    assert e == pytest.approx((q * 1.2 - 32 * 7e-15 * 1.44) / 64, rel=1e-6)
+    assert run.extra["q_ck"] == pytest.approx(q_ck, rel=1e-6)
+    assert e == pytest.approx(((q + q_ck) * 1.2 - 32 * 7e-15 * 1.44) / 64, rel=1e-6)
     with pytest.raises(BenchError, match="gave fail"):
-        b.energy(dv.Run(Result(FAIL, "x"), c.f, tmp_path), 7e-15)
+        b.energy(dv.Run(Result(FAIL, "x"), c.f, tmp_path), 7e-15, q_alone)
+
+
+def test_bench_energy_refuses_a_driver_run_that_draws_more_alone(tmp_path):
+    c = Clock(2e9, 80)
+    b = dv.Bench(_setup(), None, tmp_path, 1)
+    with pytest.raises(BenchError, match="runs swapped"):
+        b.energy(_fake_run(tmp_path, c, -20e-6, -30e-6), 7e-15, 40e-6 * 64 * c.T)
+
+
+def test_driver_deck_has_the_clock_and_driver_and_no_cell():
+    c = Clock(2e9, 80)
+    s = _setup()
+    d = driver_deck(s, c, "t").splitlines()
+    full = divider_deck(s, c, None, None, "t").splitlines()
+    assert "xdrv2 ck ckm vdrv 0 sg13g2_inv_2" in d and "VDRV vdrv 0 {vdd}" in d
+    assert not any(l.lower().startswith(("xdut", "xload", "vdut", "cfix")) for l in d)
+    pwl = [l for l in d if l.startswith(("VIN", "+"))]
+    assert pwl == [l for l in full if l.startswith(("VIN", "+"))][:len(pwl)]
+    assert next(l for l in d if l.startswith(".tran")) == next(l for l in full if l.startswith(".tran"))
+    assert "i(vdrv)" in next(l for l in full if l.startswith("wrdata"))
+
+
+def test_clock_count_bounds_a_run_by_its_steps():
+    c = Clock(2e9, 80)
+    assert c.count == int(4 * c.stop / c.tmax)
+    assert 3 * c.stop / c.tmax < c.count < 5 * c.stop / c.tmax
+
+
+# --- what the bench prints -------------------------------------------------------
+
+def test_figures_are_printed_only_without_errors(tmp_path, capsys):
+    b = dv.Bench(_setup(), None, tmp_path, 1)
+    b.figures = {"fmax_ghz": 5.4, "ecyc_total_2g_fj": 29.6}
+    assert dv.report(b) == 0
+    out = capsys.readouterr().out
+    assert "fmax_ghz = 5.4000" in out and "ecyc_total_2g_fj = 29.6000" in out
+    b.errors = ["E_cyc at 0.9 f_max: driver run failed"]
+    assert dv.report(b) == 1
+    got = capsys.readouterr()
+    assert got.out == "" and "driver run failed" in got.err
+
+
+def test_missing_ngspice_is_named_before_any_probe(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert dv.main(["lark_tspc_div2", "--corner", "tt"]) == 1
+    err = capsys.readouterr().err
+    assert "ngspice is not on the PATH" in err and "-24.4" not in err
+
+
+def test_search_error_names_the_rate_in_ghz(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def probe(s, f, folder, mc=None):
+        return dv.Run(Result.error("ngspice is not on the PATH"), f, Path(folder))
+    monkeypatch.setattr(dv, "probe", probe)
+    b = dv.Bench(_setup(), None, tmp_path, 2)
+    with ThreadPoolExecutor(2) as pool:
+        fmax, _ = b.fmax(pool)
+    assert fmax is None
+    assert "probe at the low end 40 GHz: ngspice is not on the PATH" in b.errors[0]
+    assert "-24.4" not in b.errors[0]
 
 
 # --- one real probe ------------------------------------------------------------------

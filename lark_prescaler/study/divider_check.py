@@ -13,15 +13,19 @@ Run as `python -m lark_prescaler.study.divider_check`.
     50% input period must hold two stage delays: T_min = 4 t_stage and
     f_hand = 1 / (4 t_stage).  Asked: 1/2 <= f_max / f_hand <= 2.  Then one
     probe at 1.05 f_max must fail and one at 0.95 f_max must pass.
-(b) E_cyc at 2 GHz against C_sw vdd^2.  C_sw sums, over the DUT's nets that
-    toggle, the net's capacitance times its rising edges per input cycle.  A
+(b) E_cyc at 2 GHz against a prediction from the extracted capacitances:
+    E_hand = C_sw vdd^2 + C_CK vdd^2 + C_MC vdd^2 m - C_load vdd^2 a_Q.
+    C_sw sums, over the DUT's nets that toggle, the net's capacitance times
+    its rising edges per input cycle, the output's with the load on it.  A
     net's capacitance is its wiring capacitors in the extracted netlist (each
     counted whole on both of its nets) plus the device terminals on it, each
     measured in one small run: every device of the netlist alone, one
     terminal ramped over the full swing with the others at the rail that
     holds the device as in the cell (nmos: 0, pmos: vdd); C = |charge| / vdd.
-    CK is left out (the driver charges it), and so is the load.  Asked:
-    1/1.5 <= E_cyc / (C_sw vdd^2) <= 1.5.
+    C_CK is the CK net's capacitance the same way, charged once an input
+    cycle; lark_tspc_div2 has no MC (m = 0).  C_load is the bench's 1 fF plus
+    the load cell's C_CK, charged a_Q = 1/2 times an input cycle.  Asked:
+    E_BAND[0] <= E_cyc / E_hand <= E_BAND[1].
 
 Writes reports/studies/divider_check.md; runs in build/studies/divider_check/.
 Exits non-zero when a comparison misses or a run fails.
@@ -46,7 +50,13 @@ from .retention_decay_check import agreement, wire_caps
 CELL, CORNER = "lark_tspc_div2", "tt"
 WORK = ROOT / "build" / "studies" / "divider_check"
 REPORT_REL = "reports/studies/divider_check.md"
-F_FACTOR, E_FACTOR = 2.0, 1.5
+F_FACTOR = 2.0
+# The prediction leaves out the short-circuit current of every stage, which
+# only adds to the bench's figure; it counts the stack nodes n1, n2, n3 as
+# full swings, which they are not, by a smaller amount.  The band is that
+# asymmetry: a bench figure below the prediction by more than 5%, or above
+# it by more than 35%, is a miss.
+E_BAND = (0.95, 1.35)
 FIXED = ((1.05, FAIL), (0.95, PASS))
 STAGES_PER_PERIOD = 4           # two stage delays in each half period
 FANOUT = 4
@@ -57,7 +67,8 @@ RAILS = ("vdd", "vss")
 # stack nodes n1, n2, n3 follow their stage every other cycle (counted as full
 # swings: an upper bound, as they stop a threshold short of a rail).
 TOGGLES = {"q": 0.5, "qb": 0.5, "x": 0.5, "y": 0.5, "n1": 0.5, "n2": 0.5, "n3": 0.5}
-NOT_DUT = ("ck",)               # charged by the driver, not by VDUT
+CLOCK = "ck"                    # charged by the driver once an input cycle
+CLOCK_RISES = 1.0
 RAMP = (50e-12, 150e-12, 350e-12)   # ramp start, ramp end, stop
 
 
@@ -101,6 +112,45 @@ def c_sw(caps: dict, toggles: dict) -> float:
     if missing:
         raise BenchError(f"no capacitance for net(s) {', '.join(missing)}")
     return sum((caps[n][0] + caps[n][1]) * a for n, a in toggles.items())
+
+
+def e_hand(caps: dict, toggles: dict, vdd: float, c_fix: float, out: str = "q",
+           clock: str = CLOCK, clock_rises: float = CLOCK_RISES) -> dict:
+    """The prediction of E_cyc (J) and its terms from net capacitances.
+
+    The output net carries the load (c_fix plus one more CK input of the
+    same cell) while it is charged, and the load's share is taken off again:
+    the bench counts the load cell's input as the load's energy.
+    """
+    if not (vdd > 0 and c_fix >= 0):
+        raise BenchError(f"unusable vdd {vdd!r} V or fixed load {c_fix!r} F")
+    if out not in toggles:
+        raise BenchError(f"the output net {out} has no toggle count")
+    if clock not in caps:
+        raise BenchError(f"no capacitance for the clock net {clock}")
+    c_ck = caps[clock][0] + caps[clock][1]
+    c_load = c_fix + c_ck
+    loaded = {n: c for n, c in caps.items() if n != clock}
+    if out not in loaded:
+        raise BenchError(f"no capacitance for the output net {out}")
+    loaded[out] = (loaded[out][0] + c_load, loaded[out][1])
+    sw = c_sw(loaded, toggles)
+    terms = {"c_sw": sw, "c_ck": c_ck, "c_load": c_load,
+             "e_sw": sw * vdd ** 2, "e_ck": c_ck * clock_rises * vdd ** 2,
+             "e_load": c_load * toggles[out] * vdd ** 2}
+    terms["e_hand"] = terms["e_sw"] + terms["e_ck"] - terms["e_load"]
+    return terms
+
+
+def e_agree(e_bench: float, e_pred: float, band: tuple = E_BAND) -> tuple:
+    """(E_cyc / E_hand, within band)."""
+    lo, hi = band
+    if not (0 < lo < 1 < hi):
+        raise BenchError(f"band {band!r} does not hold 1")
+    if not (math.isfinite(e_bench) and math.isfinite(e_pred) and e_bench > 0 and e_pred > 0):
+        raise BenchError(f"E_cyc {e_bench!r} J or its prediction {e_pred!r} J is not a positive number")
+    ratio = e_bench / e_pred
+    return ratio, lo <= ratio <= hi
 
 
 def f_hand(t_stage: float, stages: int = STAGES_PER_PERIOD) -> float:
@@ -196,7 +246,7 @@ def study(jobs: int) -> dict:
     out = {"vdd": s.vdd, "netlist": w.netlist, "errors": [], "misses": []}
     devs = devices(w.netlist)
     nets = {n for d in devs for n in d[2].values()} - set(RAILS)
-    if nets - set(NOT_DUT) != set(TOGGLES):
+    if nets - {CLOCK} != set(TOGGLES):
         raise BenchError(f"nets of {CELL} are {sorted(nets)}; the hand count knows {sorted(TOGGLES)} and CK")
 
     # (a) hand count of gate delays
@@ -208,7 +258,8 @@ def study(jobs: int) -> dict:
     with ThreadPoolExecutor(max_workers=max(1, jobs - 1)) as pool:
         cin = pool.submit(b.c_load)
         at2g = pool.submit(b._probe, dv.ECYC_F, "ecyc/2g")
-        b.at09 = None
+        alone = pool.submit(b.driver_charge, dv.ECYC_F, "driver/2g")
+        b.at09 = b.drv09 = None
         fmax, runs = b.fmax(pool)
         if not fmax:
             raise BenchError("; ".join(b.errors) or "f_max: no figure")
@@ -217,6 +268,7 @@ def study(jobs: int) -> dict:
         out["fixed"] = [(share, share * fmax, want, fixed[share].result().result) for share, want in FIXED]
         cload = cin.result()
         r2 = at2g.result()
+        q_alone = alone.result()
     out["errors"] += b.errors
     out["ratio_f"], ok = _agree(out["fmax"], out["f_hand"], F_FACTOR)
     if not ok:
@@ -226,21 +278,21 @@ def study(jobs: int) -> dict:
             out["misses"].append(f"fixed run at {share:g} f_max = {f / 1e9:.4f} GHz gave {r.status}, "
                                  f"expected {want}: {r.detail}")
 
-    # (b) E_cyc against C_sw vdd^2
+    # (b) E_cyc against the capacitances
     out["cload"] = cload
-    out["ecyc"] = b.energy(r2, cload)
-    out["q_2g"], out["rises_2g"] = r2.extra["q"], r2.extra["rises"]
-    deck, meas = cap_deck(w.header, devs, set(TOGGLES))
+    out["ecyc"] = b.energy(r2, cload, q_alone)
+    out["bench_2g"] = dict(r2.extra)
+    deck, meas = cap_deck(w.header, devs, set(TOGGLES) | {CLOCK})
     wave = _run_wave(deck, WORK / "caps", "caps.txt", [f"i({m})" for _, _, m in meas], RAMP[2])
     dev_caps = {(name, term): abs(charge(wave["time"], wave[f"i({src})"], 0.0, RAMP[2])) / s.vdd
                 for name, term, src in meas}
     out["dev_caps"] = dev_caps
-    out["caps"] = net_caps(w.netlist, sorted(TOGGLES), dev_caps)
-    out["c_sw"] = c_sw(out["caps"], TOGGLES)
-    out["e_hand"] = out["c_sw"] * s.vdd ** 2
-    out["ratio_e"], ok = _agree(out["ecyc"], out["e_hand"], E_FACTOR)
+    out["caps"] = net_caps(w.netlist, sorted(TOGGLES) + [CLOCK], dev_caps)
+    out["hand"] = e_hand(out["caps"], TOGGLES, s.vdd, C_FIX_F)
+    out["e_hand"] = out["hand"]["e_hand"]
+    out["ratio_e"], ok = e_agree(out["ecyc"], out["e_hand"])
     if not ok:
-        out["misses"].append(f"E_cyc / (C_sw vdd^2) = {out['ratio_e']:.3f}, outside 1/{E_FACTOR:g} .. {E_FACTOR:g}")
+        out["misses"].append(f"E_cyc / E_hand = {out['ratio_e']:.3f}, outside {E_BAND[0]:g} .. {E_BAND[1]:g}")
     return out
 
 
@@ -277,13 +329,18 @@ def report(o, head, dirty, when, version) -> str:
         f"   holds two stage delays, so T_min = {STAGES_PER_PERIOD} t_stage and f_hand = 1 / ({STAGES_PER_PERIOD} t_stage).",
         f"   Asked: 1/{F_FACTOR:g} <= f_max / f_hand <= {F_FACTOR:g}.",
         "5. Fixed rates: one bench probe at 1.05 f_max (must fail) and one at 0.95 f_max (must pass).",
-        "6. C_sw: for each net of the DUT that toggles, its wiring capacitors (C lines of the",
-        "   extracted netlist, each counted whole on both its nets) plus its device terminals, each",
-        "   device of the netlist alone in one run with that terminal ramped over the full swing",
-        "   (100 ps ramp) and the others at the device's rail (nmos 0, pmos vdd); C = |charge| / vdd.",
-        "   Weights: rising edges per input cycle (table below). CK is charged by the driver and",
-        f"   the output's load is taken off E_cyc, so neither is in C_sw. Asked: 1/{E_FACTOR:g} <=",
-        f"   E_cyc / (C_sw vdd^2) <= {E_FACTOR:g}.",
+        "6. E_cyc prediction: E_hand = C_sw vdd^2 + C_CK vdd^2 - C_load vdd^2 a_Q. For each net",
+        "   of the DUT that toggles, and for CK, its wiring capacitors (C lines of the extracted",
+        "   netlist, each counted whole on both its nets) plus its device terminals, each device of",
+        "   the netlist alone in one run with that terminal ramped over the full swing (100 ps",
+        "   ramp) and the others at the device's rail (nmos 0, pmos vdd); C = |charge| / vdd.",
+        "   C_sw weighs each net by its rising edges per input cycle (table below), the output",
+        "   with its load C_load = 1 fF + the load cell's C_CK; CK rises once an input cycle;",
+        "   lark_tspc_div2 has no MC. The load's share, C_load vdd^2 per output rise (a_Q = 1/2),",
+        "   is taken off as the bench takes it off. The bench's E_cyc counts the DUT's supply",
+        "   and the charge its CK takes from the driver (the driver's charge less that of a run",
+        "   with nothing on CK). The prediction leaves out short-circuit current, which only",
+        f"   adds. Asked: {E_BAND[0]:g} <= E_cyc / E_hand <= {E_BAND[1]:g}.",
         f"7. Simulator: {version}, one thread, one run folder a run.",
         "",
         "## 2. Figures",
@@ -303,22 +360,28 @@ def report(o, head, dirty, when, version) -> str:
         *[f"| {share:g} f_max | {f / 1e9:.4f} | {want} | {r.status} | {r.detail} |"
           for share, f, want, r in o["fixed"]],
         "",
-        "### 2.2 E_cyc against C_sw vdd^2",
+        "### 2.2 E_cyc against the capacitances",
         "",
         "| net | rises per input cycle | wiring (fF) | devices (fF) | total (fF) |",
         "|---|---|---|---|---|",
-        *[f"| {n} | {TOGGLES[n]:g} | {w * 1e15:.3f} | {d * 1e15:.3f} | {(w + d) * 1e15:.3f} |"
+        *[f"| {n} | {TOGGLES.get(n, CLOCK_RISES):g} | {w * 1e15:.3f} | {d * 1e15:.3f} | {(w + d) * 1e15:.3f} |"
           for n, (w, d) in o["caps"].items()],
         "",
         "| quantity | value |",
         "|---|---|",
-        f"| C_sw (fF) | {o['c_sw'] * 1e15:.3f} |",
-        f"| C_sw vdd^2 (fJ) | {o['e_hand'] * 1e15:.3f} |",
-        f"| charge from VDUT over 64 cycles at 2 GHz (fC) | {o['q_2g'] * 1e15:.2f} |",
-        f"| output rises in those cycles | {o['rises_2g']} |",
-        f"| C_load = 1 fF + C_in(CK) (fF) | {o['cload'] * 1e15:.3f} (C_in {(o['cload'] - C_FIX_F) * 1e15:.3f}) |",
+        f"| C_load = 1 fF + C_CK (fF) | {o['hand']['c_load'] * 1e15:.3f} |",
+        f"| C_sw, the output with C_load (fF) | {o['hand']['c_sw'] * 1e15:.3f} |",
+        f"| C_sw vdd^2 (fJ) | {o['hand']['e_sw'] * 1e15:.3f} |",
+        f"| C_CK vdd^2 (fJ) | {o['hand']['e_ck'] * 1e15:.3f} |",
+        f"| C_load vdd^2 a_Q (fJ) | {o['hand']['e_load'] * 1e15:.3f} |",
+        f"| E_hand (fJ) | {o['e_hand'] * 1e15:.3f} |",
+        f"| charge from VDUT over 64 cycles at 2 GHz (fC) | {o['bench_2g']['q'] * 1e15:.2f} |",
+        f"| charge from VDRV, with the DUT / alone (fC) | {o['bench_2g']['q_drv'] * 1e15:.2f} / {o['bench_2g']['q_alone'] * 1e15:.2f} |",
+        f"| CK input charge, the difference (fC) | {o['bench_2g']['q_ck'] * 1e15:.2f} |",
+        f"| output rises in those cycles | {o['bench_2g']['rises']} |",
+        f"| bench C_load = 1 fF + C_in(CK) (fF) | {o['cload'] * 1e15:.3f} (C_in {(o['cload'] - C_FIX_F) * 1e15:.3f}) |",
         f"| E_cyc at 2 GHz, bench (fJ) | {o['ecyc'] * 1e15:.3f} |",
-        f"| E_cyc / (C_sw vdd^2) | {o['ratio_e']:.3f} |",
+        f"| E_cyc / E_hand | {o['ratio_e']:.3f} |",
         "",
         "Device terminal capacitances (fF):",
         "",
@@ -333,7 +396,7 @@ def report(o, head, dirty, when, version) -> str:
         "",
         "Not run: ss, lark_tspc_div23 and the reference divider (the bench gives their figures;",
         "the second methods are asked once), short-circuit and leakage terms of E_cyc (not in",
-        "C_sw vdd^2), partial swings of the stack nodes n1, n2, n3 (counted as full swings).",
+        "E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).",
         "",
         "## 3. The run",
         "",
@@ -362,7 +425,7 @@ def main() -> int:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(o, head, dirty, when, version))
     print(f"f_max {o['fmax'] / 1e9:.4f} GHz, f_hand {o['f_hand'] / 1e9:.3f} GHz, ratio {o['ratio_f']:.3f}")
-    print(f"E_cyc {o['ecyc'] * 1e15:.3f} fJ, C_sw vdd^2 {o['e_hand'] * 1e15:.3f} fJ, ratio {o['ratio_e']:.3f}")
+    print(f"E_cyc {o['ecyc'] * 1e15:.3f} fJ, E_hand {o['e_hand'] * 1e15:.3f} fJ, ratio {o['ratio_e']:.3f}")
     for m in o["misses"]:
         print(f"divider_check: miss: {m}", file=sys.stderr)
     for e in o["errors"]:
