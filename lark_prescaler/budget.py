@@ -29,7 +29,8 @@ def divider_runs(command: str) -> int:
     div = DIVIDERS[cell]
     patterns = 3 if div.mode else 1                 # MC = 0, 1, toggling
     powerup = len(div.states) * patterns
-    fmax = dv.MAX_PROBES + len(dv.CHECKS) + 2 + 1   # bisection, re-checks, E_cyc runs, C_in
+    # bisection, re-checks, E_cyc at two rates with a driver run each, C_in
+    fmax = dv.MAX_PROBES + len(dv.CHECKS) + 2 * 2 + 1
     return {"powerup": powerup, "fmax": fmax, None: fmax + powerup}[only]
 
 

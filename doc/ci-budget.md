@@ -45,9 +45,10 @@ tests/test_budget.py fails when a count exceeds its line here.
 | signoff faults | 40 |
 | characterise | 2200 |
 
-Counted on 2026-12-19: 196 for the spec rows (per corner: pgen_pulse 1,
-ppcla_retention 1; each divider `--only fmax` bench at most 20: 14 bisection
-probes, 3 re-checks, 2 E_cyc runs, 1 C_in run, for lark_tspc_div2,
+Counted on 2026-12-20: 212 for the spec rows (per corner: pgen_pulse 1,
+ppcla_retention 1; each divider `--only fmax` bench at most 22: 14 bisection
+probes, 3 re-checks, 2 E_cyc runs, 2 driver runs with nothing on CK (one for
+each E_cyc rate), 1 C_in run, for lark_tspc_div2,
 lark_tspc_div23 in each mode and the reference; power-up 2 runs for
 lark_tspc_div2 and the reference, 12 for lark_tspc_div23), and 27 for the
 faults whose catch is a spec row.  The logic, liberty and arcs checks'
