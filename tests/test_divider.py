@@ -16,6 +16,7 @@ from lark_prescaler.benches.divider_energy import c_in, charge, ck_charge, e_cyc
 from lark_prescaler.benches.divider_model import run_model
 from lark_prescaler.benches.divider_wave import read
 from lark_prescaler.benches.spice import ERROR, FAIL, PASS, BenchError, Result
+from lark_prescaler.study import divider_check as dc
 
 ROOT = spice.ROOT
 T = 200e-12
@@ -493,6 +494,92 @@ def test_clock_count_bounds_a_run_by_its_steps():
     c = Clock(2e9, 80)
     assert c.count == int(4 * c.stop / c.tmax)
     assert 3 * c.stop / c.tmax < c.count < 5 * c.stop / c.tmax
+
+
+# --- E_cyc second method (study.divider_check) ---------------------------------------
+
+CAPS = {"q": (0.5e-15, 1.5e-15), "qb": (3e-15, 5e-15), "ck": (2e-15, 4e-15)}
+HALF = {"q": 0.5, "qb": 0.5}
+
+
+def test_e_hand_against_a_hand_number():
+    # C_CK 6 fF, C_load 7 fF; C_sw = (2 + 7) 0.5 + 8 x 0.5 = 8.5 fF
+    h = dc.e_hand(CAPS, HALF, 1.2, 1e-15)
+    assert h["c_ck"] == pytest.approx(6e-15) and h["c_load"] == pytest.approx(7e-15)
+    assert h["c_sw"] == pytest.approx(8.5e-15)
+    assert h["e_load"] == pytest.approx(7e-15 * 0.5 * 1.44)
+    # the load goes on and off again: (0.5 x 2 fF + 0.5 x 8 fF + 6 fF) 1.44 V^2
+    assert h["e_hand"] == pytest.approx(11e-15 * 1.44)
+
+
+def test_e_hand_needs_the_clock_and_output_nets():
+    with pytest.raises(BenchError, match="clock net"):
+        dc.e_hand({k: v for k, v in CAPS.items() if k != "ck"}, HALF, 1.2, 1e-15)
+    with pytest.raises(BenchError, match="output net"):
+        dc.e_hand({k: v for k, v in CAPS.items() if k != "q"}, HALF, 1.2, 1e-15)
+    with pytest.raises(BenchError, match="toggle count"):
+        dc.e_hand(CAPS, {"qb": 0.5}, 1.2, 1e-15)
+    with pytest.raises(BenchError, match="no capacitance"):
+        dc.e_hand(CAPS, {**HALF, "y": 0.5}, 1.2, 1e-15)
+
+
+@pytest.mark.parametrize("ratio, ok", [(0.949, False), (0.951, True), (1.349, True), (1.351, False)])
+def test_e_agree_just_inside_and_past_each_end(ratio, ok):
+    assert dc.E_BAND == (0.95, 1.35)
+    got, agrees = dc.e_agree(ratio * 20e-15, 20e-15)
+    assert got == pytest.approx(ratio) and agrees == ok
+
+
+@pytest.mark.parametrize("a, b", [(float("nan"), 20e-15), (20e-15, 0.0), (-1e-15, 20e-15), (20e-15, float("inf"))])
+def test_e_agree_refuses_unusable_figures(a, b):
+    with pytest.raises(BenchError):
+        dc.e_agree(a, b)
+
+
+# lark_tspc_div2 at tt, 2 GHz: the charges of the bench's run and the hand terms of the
+# study run of 2026-12-20 (reports/studies/divider_check.md)
+RUN = {"q": 1329.936e-15, "q_drv": 1560.740e-15, "q_alone": 1030.400e-15, "rises": 32,
+       "c_load": 7.2692e-15, "vdd": 1.2, "cycles": 64}
+HAND = {"e_sw": 21.804e-15, "e_ck": 8.530e-15, "e_load": 4.985e-15, "e_hand": 25.349e-15}
+
+
+def _bench_terms(q_ck, c_load):
+    r = RUN
+    return dc.bench_terms(r["q"], q_ck, r["rises"], c_load, r["vdd"], r["cycles"])
+
+
+def test_the_run_agrees_with_the_hand_terms():
+    r = RUN
+    q_ck = ck_charge(r["q_drv"], r["q_alone"])
+    bench = _bench_terms(q_ck, r["c_load"])
+    assert bench["total"] == pytest.approx(
+        e_cyc(r["q"], q_ck, r["vdd"], r["rises"], r["c_load"], r["cycles"]), rel=1e-12)
+    assert all(ok for _, ok in dc.e_compare(bench, HAND).values())
+
+
+def test_driver_difference_the_wrong_way_round_misses():
+    r = RUN
+    with pytest.raises(BenchError, match="runs swapped"):
+        ck_charge(r["q_alone"], r["q_drv"])
+    wrong = _bench_terms(r["q_alone"] - r["q_drv"], r["c_load"])
+    ratio, ok = dc.e_agree(wrong["total"], HAND["e_hand"])
+    assert not ok and ratio < 0.5
+    with pytest.raises(BenchError, match="not a positive number"):
+        dc.e_compare(wrong, HAND)
+
+
+def test_load_taken_off_twice_misses():
+    r = RUN
+    wrong = _bench_terms(r["q_drv"] - r["q_alone"], 2 * r["c_load"])
+    got = dc.e_compare(wrong, HAND)
+    assert not got["supply"][1] and got["supply"][0] < 0.9
+
+
+def test_load_left_on_misses():
+    r = RUN
+    wrong = _bench_terms(r["q_drv"] - r["q_alone"], 0.0)
+    got = dc.e_compare(wrong, HAND)
+    assert not got["supply"][1] and got["supply"][0] > 1.4
 
 
 # --- what the bench prints -------------------------------------------------------

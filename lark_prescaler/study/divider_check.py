@@ -25,7 +25,8 @@ Run as `python -m lark_prescaler.study.divider_check`.
     C_CK is the CK net's capacitance the same way, charged once an input
     cycle; lark_tspc_div2 has no MC (m = 0).  C_load is the bench's 1 fF plus
     the load cell's C_CK, charged a_Q = 1/2 times an input cycle.  Asked:
-    E_BAND[0] <= E_cyc / E_hand <= E_BAND[1].
+    E_BAND[0] <= bench / hand <= E_BAND[1] for the whole figure and for each
+    of its terms: the DUT's supply less the load, and the CK input.
 
 Writes reports/studies/divider_check.md; runs in build/studies/divider_check/.
 Exits non-zero when a comparison misses or a run fails.
@@ -51,12 +52,14 @@ CELL, CORNER = "lark_tspc_div2", "tt"
 WORK = ROOT / "build" / "studies" / "divider_check"
 REPORT_REL = "reports/studies/divider_check.md"
 F_FACTOR = 2.0
-# The prediction leaves out the short-circuit current of every stage, which
-# only adds to the bench's figure; it counts the stack nodes n1, n2, n3 as
-# full swings, which they are not, by a smaller amount.  The band is that
-# asymmetry: a bench figure below the prediction by more than 5%, or above
-# it by more than 35%, is a miss.
+# The prediction leaves out short-circuit current, which adds to the bench's
+# figure, and counts the stack nodes n1, n2, n3 as full swings, which takes
+# from it: the study run of 2026-12-20 measured 1.17 for the whole figure and
+# for each term.  The band is narrow enough that the load taken off twice
+# (0.86 on the supply term) or the driver difference taken the wrong way
+# round (a negative CK term, 0.39 on the whole) misses.
 E_BAND = (0.95, 1.35)
+TERMS = ("total", "supply", "ck")
 FIXED = ((1.05, FAIL), (0.95, PASS))
 STAGES_PER_PERIOD = 4           # two stage delays in each half period
 FANOUT = 4
@@ -140,6 +143,19 @@ def e_hand(caps: dict, toggles: dict, vdd: float, c_fix: float, out: str = "q",
              "e_load": c_load * toggles[out] * vdd ** 2}
     terms["e_hand"] = terms["e_sw"] + terms["e_ck"] - terms["e_load"]
     return terms
+
+
+def bench_terms(q: float, q_ck: float, rises: int, c_load: float, vdd: float, cycles: int) -> dict:
+    """The bench's E_cyc (J) and its terms, from the charges of its run."""
+    supply = (q * vdd - rises * c_load * vdd ** 2) / cycles
+    ck = q_ck * vdd / cycles
+    return {"total": supply + ck, "supply": supply, "ck": ck}
+
+
+def e_compare(bench: dict, hand: dict, band: tuple = E_BAND) -> dict:
+    """{term: (bench / hand, within band)} for the whole figure and each term."""
+    want = {"total": hand["e_hand"], "supply": hand["e_sw"] - hand["e_load"], "ck": hand["e_ck"]}
+    return {k: e_agree(bench[k], want[k], band) for k in TERMS}
 
 
 def e_agree(e_bench: float, e_pred: float, band: tuple = E_BAND) -> tuple:
@@ -290,9 +306,13 @@ def study(jobs: int) -> dict:
     out["caps"] = net_caps(w.netlist, sorted(TOGGLES) + [CLOCK], dev_caps)
     out["hand"] = e_hand(out["caps"], TOGGLES, s.vdd, C_FIX_F)
     out["e_hand"] = out["hand"]["e_hand"]
-    out["ratio_e"], ok = e_agree(out["ecyc"], out["e_hand"])
-    if not ok:
-        out["misses"].append(f"E_cyc / E_hand = {out['ratio_e']:.3f}, outside {E_BAND[0]:g} .. {E_BAND[1]:g}")
+    x = r2.extra
+    out["bench_terms"] = bench_terms(x["q"], x["q_ck"], x["rises"], cload, s.vdd, dv.MEASURED)
+    out["agree"] = e_compare(out["bench_terms"], out["hand"])
+    out["ratio_e"] = out["agree"]["total"][0]
+    for k, (ratio, ok) in out["agree"].items():
+        if not ok:
+            out["misses"].append(f"E_cyc {k}: bench / hand = {ratio:.3f}, outside {E_BAND[0]:g} .. {E_BAND[1]:g}")
     return out
 
 
@@ -340,7 +360,8 @@ def report(o, head, dirty, when, version) -> str:
         "   is taken off as the bench takes it off. The bench's E_cyc counts the DUT's supply",
         "   and the charge its CK takes from the driver (the driver's charge less that of a run",
         "   with nothing on CK). The prediction leaves out short-circuit current, which only",
-        f"   adds. Asked: {E_BAND[0]:g} <= E_cyc / E_hand <= {E_BAND[1]:g}.",
+        f"   adds. Asked: {E_BAND[0]:g} <= bench / hand <= {E_BAND[1]:g} for E_cyc and for each of its",
+        "   terms, the DUT's supply less the load and the CK input.",
         f"7. Simulator: {version}, one thread, one run folder a run.",
         "",
         "## 2. Figures",
@@ -381,7 +402,13 @@ def report(o, head, dirty, when, version) -> str:
         f"| output rises in those cycles | {o['bench_2g']['rises']} |",
         f"| bench C_load = 1 fF + C_in(CK) (fF) | {o['cload'] * 1e15:.3f} (C_in {(o['cload'] - C_FIX_F) * 1e15:.3f}) |",
         f"| E_cyc at 2 GHz, bench (fJ) | {o['ecyc'] * 1e15:.3f} |",
-        f"| E_cyc / E_hand | {o['ratio_e']:.3f} |",
+        "",
+        "| term | bench (fJ) | hand (fJ) | bench / hand |",
+        "|---|---|---|---|",
+        f"| DUT supply less the load | {o['bench_terms']['supply'] * 1e15:.3f} | "
+        f"{(o['hand']['e_sw'] - o['hand']['e_load']) * 1e15:.3f} | {o['agree']['supply'][0]:.3f} |",
+        f"| CK input | {o['bench_terms']['ck'] * 1e15:.3f} | {o['hand']['e_ck'] * 1e15:.3f} | {o['agree']['ck'][0]:.3f} |",
+        f"| E_cyc | {o['bench_terms']['total'] * 1e15:.3f} | {o['e_hand'] * 1e15:.3f} | {o['agree']['total'][0]:.3f} |",
         "",
         "Device terminal capacitances (fF):",
         "",

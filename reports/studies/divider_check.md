@@ -20,13 +20,18 @@ asks in section 5 (figures that signoff does not re-simulate).
    holds two stage delays, so T_min = 4 t_stage and f_hand = 1 / (4 t_stage).
    Asked: 1/2 <= f_max / f_hand <= 2.
 5. Fixed rates: one bench probe at 1.05 f_max (must fail) and one at 0.95 f_max (must pass).
-6. C_sw: for each net of the DUT that toggles, its wiring capacitors (C lines of the
-   extracted netlist, each counted whole on both its nets) plus its device terminals, each
-   device of the netlist alone in one run with that terminal ramped over the full swing
-   (100 ps ramp) and the others at the device's rail (nmos 0, pmos vdd); C = |charge| / vdd.
-   Weights: rising edges per input cycle (table below). CK is charged by the driver and
-   the output's load is taken off E_cyc, so neither is in C_sw. Asked: 1/1.5 <=
-   E_cyc / (C_sw vdd^2) <= 1.5.
+6. E_cyc prediction: E_hand = C_sw vdd^2 + C_CK vdd^2 - C_load vdd^2 a_Q. For each net
+   of the DUT that toggles, and for CK, its wiring capacitors (C lines of the extracted
+   netlist, each counted whole on both its nets) plus its device terminals, each device of
+   the netlist alone in one run with that terminal ramped over the full swing (100 ps
+   ramp) and the others at the device's rail (nmos 0, pmos vdd); C = |charge| / vdd.
+   C_sw weighs each net by its rising edges per input cycle (table below), the output
+   with its load C_load = 1 fF + the load cell's C_CK; CK rises once an input cycle;
+   lark_tspc_div2 has no MC. The load's share, C_load vdd^2 per output rise (a_Q = 1/2),
+   is taken off as the bench takes it off. The bench's E_cyc counts the DUT's supply
+   and the charge its CK takes from the driver (the driver's charge less that of a run
+   with nothing on CK). The prediction leaves out short-circuit current, which only
+   adds. Asked: 0.95 <= E_cyc / E_hand <= 1.35.
 7. Simulator: ngspice-45, one thread, one run folder a run.
 
 ## 2. Figures
@@ -46,7 +51,7 @@ asks in section 5 (figures that signoff does not re-simulate).
 | 1.05 f_max | 5.6686 | fail | fail | output period 28 of 31 falls only to 0.243 V, not below 0.1 vdd: no decided low level |
 | 0.95 f_max | 5.1288 | pass | pass | 31 periods of 2 T, worst off by 0.0188 T; every period below 0.051 V and above 1.228 V |
 
-### 2.2 E_cyc against C_sw vdd^2
+### 2.2 E_cyc against the capacitances
 
 | net | rises per input cycle | wiring (fF) | devices (fF) | total (fF) |
 |---|---|---|---|---|
@@ -57,16 +62,23 @@ asks in section 5 (figures that signoff does not re-simulate).
 | qb | 0.5 | 3.286 | 4.924 | 8.209 |
 | x | 0.5 | 1.780 | 2.360 | 4.140 |
 | y | 0.5 | 1.773 | 3.260 | 5.033 |
+| ck | 1 | 2.382 | 3.541 | 5.923 |
 
 | quantity | value |
 |---|---|
-| C_sw (fF) | 11.680 |
-| C_sw vdd^2 (fJ) | 16.820 |
+| C_load = 1 fF + C_CK (fF) | 6.923 |
+| C_sw, the output with C_load (fF) | 15.142 |
+| C_sw vdd^2 (fJ) | 21.804 |
+| C_CK vdd^2 (fJ) | 8.530 |
+| C_load vdd^2 a_Q (fJ) | 4.985 |
+| E_hand (fJ) | 25.349 |
 | charge from VDUT over 64 cycles at 2 GHz (fC) | 1329.94 |
+| charge from VDRV, with the DUT / alone (fC) | 1560.74 / 1030.40 |
+| CK input charge, the difference (fC) | 530.34 |
 | output rises in those cycles | 32 |
-| C_load = 1 fF + C_in(CK) (fF) | 7.269 (C_in 6.269) |
-| E_cyc at 2 GHz, bench (fJ) | 19.702 |
-| E_cyc / (C_sw vdd^2) | 1.171 |
+| bench C_load = 1 fF + C_in(CK) (fF) | 7.269 (C_in 6.269) |
+| E_cyc at 2 GHz, bench (fJ) | 29.646 |
+| E_cyc / E_hand | 1.170 |
 
 Device terminal capacitances (fF):
 
@@ -77,6 +89,7 @@ Device terminal capacitances (fF):
 | X1 | d | qb | 0.810 |
 | X1 | g | y | 0.919 |
 | X2 | d | n2 | 0.628 |
+| X2 | g | ck | 0.944 |
 | X3 | d | y | 0.743 |
 | X3 | g | x | 0.944 |
 | X3 | s | n2 | 0.628 |
@@ -87,23 +100,27 @@ Device terminal capacitances (fF):
 | X6 | g | qb | 0.919 |
 | X6 | s | n1 | 0.663 |
 | X7 | d | n1 | 0.663 |
+| X7 | g | ck | 0.919 |
 | X7 | s | x | 0.810 |
 | X8 | d | n3 | 0.628 |
 | X8 | g | y | 0.944 |
 | X9 | d | qb | 0.743 |
+| X9 | g | ck | 0.944 |
 | X9 | s | n3 | 0.628 |
 | X10 | d | y | 0.654 |
+| X10 | g | ck | 0.734 |
 
 Misses and errors: none.
 
 
 Not run: ss, lark_tspc_div23 and the reference divider (the bench gives their figures;
 the second methods are asked once), short-circuit and leakage terms of E_cyc (not in
-C_sw vdd^2), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
+E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
 
 ## 3. The run
 
-- Date: 2026-12-19 22:50 UTC
-- Tree: `22023f4`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 04:36 UTC
+- Tree: `877e176`, with uncommitted changes (study reports excepted) in:
+  `tests/test_divider.py`
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.
