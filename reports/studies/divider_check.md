@@ -31,7 +31,8 @@ asks in section 5 (figures that signoff does not re-simulate).
    is taken off as the bench takes it off. The bench's E_cyc counts the DUT's supply
    and the charge its CK takes from the driver (the driver's charge less that of a run
    with nothing on CK). The prediction leaves out short-circuit current, which only
-   adds. Asked: 0.95 <= E_cyc / E_hand <= 1.35.
+   adds. Asked: 0.95 <= bench / hand <= 1.35 for E_cyc and for each of its
+   terms, the DUT's supply less the load and the CK input.
 7. Simulator: ngspice-45, one thread, one run folder a run.
 
 ## 2. Figures
@@ -78,7 +79,12 @@ asks in section 5 (figures that signoff does not re-simulate).
 | output rises in those cycles | 32 |
 | bench C_load = 1 fF + C_in(CK) (fF) | 7.269 (C_in 6.269) |
 | E_cyc at 2 GHz, bench (fJ) | 29.646 |
-| E_cyc / E_hand | 1.170 |
+
+| term | bench (fJ) | hand (fJ) | bench / hand |
+|---|---|---|---|
+| DUT supply less the load | 19.702 | 16.820 | 1.171 |
+| CK input | 9.944 | 8.530 | 1.166 |
+| E_cyc | 29.646 | 25.349 | 1.170 |
 
 Device terminal capacitances (fF):
 
@@ -119,8 +125,7 @@ E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
 
 ## 3. The run
 
-- Date: 2026-12-20 04:36 UTC
-- Tree: `877e176`, with uncommitted changes (study reports excepted) in:
-  `tests/test_divider.py`
+- Date: 2026-12-20 04:38 UTC
+- Tree: `33088d7`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.
