@@ -104,14 +104,14 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
         def v(row, c):
             return vals.get((row, c))
         f = [v(f"{p}_fmax_{c}", c) for c in CORNERS]
-        e = [v(f"{p}_ecyc_09_{c}", c) for c in CORNERS]
+        e = [v(f"{p}_ecyc_total_09_{c}", c) for c in CORNERS]
         if None in f or None in e:
             raise DatasheetError(f"the run lacks f_max or E_cyc rows of {label}")
         lines.append(f"| f_max, {label} | {f[0]:.3f} | {f[1]:.3f} | GHz | signoff rows {p}_fmax_* |")
-        e2 = v(f"{p}_ecyc_2g", "tt")
+        e2 = v(f"{p}_ecyc_total_2g", "tt")
         if e2 is not None:
-            lines.append(f"| E_cyc at 2 GHz, {label} | {e2:.2f} | not run | fJ | signoff row {p}_ecyc_2g |")
-        lines.append(f"| E_cyc at 0.9 f_max, {label} | {e[0]:.2f} | {e[1]:.2f} | fJ | signoff rows {p}_ecyc_09_* |")
+            lines.append(f"| E_cyc at 2 GHz, {label} | {e2:.2f} | not run | fJ | signoff row {p}_ecyc_total_2g |")
+        lines.append(f"| E_cyc at 0.9 f_max, {label} | {e[0]:.2f} | {e[1]:.2f} | fJ | signoff rows {p}_ecyc_total_09_* |")
     for row, label, unit, scale in (("pgen_pulse_min_tt", "pulse width at P, lark_ppcla load", "ps", 1),
                                     ("ppcla_retention", "retention over 151 us, D opposing", "share of vdd", 1)):
         owner = "lark_pgen" if row.startswith("pgen") else "lark_ppcla"

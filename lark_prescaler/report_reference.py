@@ -108,15 +108,16 @@ def render(vals: dict, report: dict, when: str, where: str) -> str:
          f"`signoff run signoff/lark.toml` of {when} on {where}. Every figure is",
          "that run's, on extracted netlists (architecture, section 1): f_max by the",
          "divider bench's bracketed bisection, function and power-up against the",
-         "Verilog models, E_cyc from the DUT's own supply less its load's C V^2.", "",
+         "Verilog models, E_cyc from the DUT's own supply and its CK input's charge",
+         "from the driver, less its load's C V^2.", "",
          "## 1. Per corner", "",
          "| divider | corner | f_max (GHz) | E_cyc at 2 GHz (fJ) | E_cyc at 0.9 f_max (fJ) | function | power-up |",
          "|---|---|---|---|---|---|---|"]
     for label, cell, p in DIVIDERS:
         for c in ("tt", "ss"):
-            e2 = f"{get(vals, p + '_ecyc_2g', c):.2f}" if c == "tt" else "not run (row at tt only)"
+            e2 = f"{get(vals, p + '_ecyc_total_2g', c):.2f}" if c == "tt" else "not run (row at tt only)"
             L.append(f"| {label} | {c} | {get(vals, f'{p}_fmax_{c}', c):.3f} | {e2} | "
-                     f"{get(vals, f'{p}_ecyc_09_{c}', c):.2f} | "
+                     f"{get(vals, f'{p}_ecyc_total_09_{c}', c):.2f} | "
                      f"{'matches' if get(vals, p + '_function', c) == 1 else 'differs'} | "
                      f"{'all states join' if get(vals, POWERUP[p], c) == 1 else 'a state does not join'} |")
     L += ["", "## 2. Size", "",
@@ -131,9 +132,9 @@ def render(vals: dict, report: dict, when: str, where: str) -> str:
         L.append(f"| {cell} | {area:.3f} | {n} | {src} |")
     L += ["", "## 3. Notes", "",
           "1. The reference is one sg13g2_dfrbp_1 with Q_N fed to D and RESET_B",
-          "   high after a reset pulse; its clock inverters are inside the cell, so",
-          "   its E_cyc counts them, while our cells' CK input charge comes from the",
-          "   driver and is not in their E_cyc (the plan's definition).",
+          "   high after a reset pulse. E_cyc counts each cell's CK input, so the",
+          "   reference's inner clock inverters and our cells' CK input charge from",
+          "   the driver are counted alike.",
           "2. E_cyc at 2 GHz is run at tt only: the reference does not reach 2 GHz at ss.",
           "3. lark_tspc_div23's f_max in each mode requires its first flip-flop (qb1)",
           "   to divide too, so a switch of MC finds a valid state.", ""]

@@ -5,7 +5,7 @@ from lark_prescaler import report_reference as rr
 from lark_prescaler.report_reference import ReportError
 
 ROWS = [f"{p}_{k}" for p in ("div2", "div23_mc0", "div23_mc1", "ref")
-        for k in ("fmax_tt", "fmax_ss", "function", "ecyc_2g", "ecyc_09_tt", "ecyc_09_ss")]
+        for k in ("fmax_tt", "fmax_ss", "function", "ecyc_total_2g", "ecyc_total_09_tt", "ecyc_total_09_ss")]
 
 
 def _vals(drop=None):
