@@ -167,7 +167,7 @@ def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
 
 
 def probe(s: Setup, f: float, folder, mc: int | None = None) -> Run:
-    """pass, fail or error at input rate f from the start state (architecture, section 1)."""
+    """pass, fail or error at input rate f from the start state (the design reference, section 5)."""
     try:
         clock = Clock(f, CYCLES)
         n = s.div.ratio(mc)

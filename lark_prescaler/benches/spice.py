@@ -1,10 +1,11 @@
 """ngspice for the own benches: results, corners, the pin wrapper and one run.
 
 Every probe returns a Result: pass, fail or error.  An error carries its
-reason and no values, so it can never be read as a figure (architecture,
-section 1; review finding R9).  Inputs that cannot be used (a missing or
-garbled limits file, an unknown corner, a truncated netlist, pins unlike the
-schematic's) raise BenchError with a message that says what to do.
+reason and no values, so it can never be read as a figure (the design
+reference, section 5; review finding R9).  Inputs that cannot be used (a
+missing or garbled limits file, an unknown corner, a truncated netlist, pins
+unlike the schematic's) raise BenchError with a message that says what to do.
+A run is bounded by a count of time points, never by time.
 """
 import os
 import re
