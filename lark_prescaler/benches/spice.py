@@ -229,7 +229,8 @@ _FATAL = ("Error", "failed!", "non-existent node", "aborted", "Timestep too smal
           "simulation interrupted")
 # Time points of one analysis at most: ngspice's `stop after N`, armed at the
 # start of the control section and again after each `reset`, which clears it.
-# The longest deck here, benches/ppcla_decay.sp, needs about 151,000.
+# The longest deck here, benches/ppcla_decay.sp, takes at least 150,550
+# (301.1 us at a 2 ns maximum step).
 MAX_POINTS = 400_000
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 _STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)")
