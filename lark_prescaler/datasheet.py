@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 from . import libread as lr
-from .libread import POINT, table_at
+from .libread import table_at
+from .specify import point_for
 from .cells import CELLS, get
 from .report_reference import DIVIDERS
 
@@ -59,6 +60,36 @@ def cell_group(lib, name):
         raise DatasheetError(str(exc)) from None
 
 
+def stopped_clock_rows(name: str, libsd: dict) -> list:
+    """Supply current with CK stopped low and high: the least and greatest of
+    the Liberty's leakage states at that CK level (each state's DC operating
+    point, the limit of a long stop)."""
+    rows = []
+    for level, label in (("!CK", "low"), ("CK", "high")):
+        cells = []
+        for c in CORNERS:
+            lib = libsd[c]
+            vdd = float(lib.one("operating_conditions").attrs["voltage"])
+            ua = []
+            for g in cell_group(lib, name).find("leakage_power"):
+                terms = g.attrs.get("when", "").strip('"').split("&")
+                if level in terms:
+                    ua.append(float(g.attrs["value"]) * 1e-9 / vdd * 1e6)
+            cells.append(ua)
+        if not any(cells):
+            continue
+        if not all(cells):
+            raise DatasheetError(f"{name}: leakage states with CK {label} at one corner only")
+        text = []
+        for u in cells:
+            lo, hi = f"{min(u):.3g}", f"{max(u):.3g}"
+            text.append(lo if lo == hi else f"{lo} to {hi}")
+        rows.append(f"| supply current, CK stopped {label} (over the other inputs and states) | "
+                    f"{text[0]} | {text[1]} | uA | Liberty leakage_power: each state's DC "
+                    "operating point (dcleak) |")
+    return rows
+
+
 def render(name: str, libsd: dict, vals: dict, run: str) -> str:
     cell = get(name)
     doc = (cell.__doc__ or "").strip().split("\n\n")
@@ -94,10 +125,13 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
                     ts = [tt for tt in cell_group(lib, name).one("pin", pin.args[0]).find("timing")
                           if tt.attrs.get("related_pin") == t.attrs.get("related_pin")
                           and tt.attrs.get("timing_type") == t.attrs.get("timing_type")]
-                    row.append(max(table_at(tt.one(kind), lib, POINT) for tt in ts) * 1000)
+                    row.append(max(table_at(tt.one(kind), lib, point_for(tt.one(kind), lib))
+                                   for tt in ts) * 1000)
+                at = point_for(t.one(kind), libsd["tt"])
                 edge = "rise" if kind == "cell_rise" else "fall"
                 lines.append(f"| delay {t.attrs['related_pin']} -> {pin.args[0]} ({edge}), "
-                             f"{POINT[0] * 1000:.0f} ps edge, {POINT[1] * 1000:.0f} fF | {row[0]:.1f} | {row[1]:.1f} | ps | Liberty |")
+                             f"{at[0] * 1000:.0f} ps edge, {at[1] * 1000:g} fF | {row[0]:.1f} | {row[1]:.1f} | ps | Liberty |")
+    lines += stopped_clock_rows(name, libsd)
     for label, cname, p in DIVIDERS:
         if cname != name:
             continue

@@ -10,6 +10,17 @@ CONSTRAINT = {"setup_rising": ("posedge", "setup"), "hold_rising": ("posedge", "
               "setup_falling": ("negedge", "setup"), "hold_falling": ("negedge", "hold")}
 
 
+def point_for(tab: lr.Group, lib: lr.Group) -> tuple:
+    """POINT, or where a cell's own grid ends below POINT's load, POINT's
+    transition at that grid's last load (lark_pgen's pulse does not reach
+    full swing into 3 fF)."""
+    tmpl = lib.one("lu_table_template", tab.args[0]) if tab.args else None
+    loads = [float(x) for x in (tab.complex.get("index_2") or tmpl.complex["index_2"])[0].split(",")]
+    if POINT[1] in loads or loads[-1] > POINT[1]:
+        return POINT
+    return POINT[0], loads[-1]
+
+
 def _max(tab: lr.Group) -> float:
     return max(max(r) for r in lr.numbers(tab.complex["values"]))
 
@@ -32,8 +43,8 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
             kind, rel = t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin")
             if kind in ("combinational", "rising_edge", "falling_edge") and t.find("cell_rise") \
                     and t.find("cell_fall"):
-                r = table_at(t.one("cell_rise"), lib, POINT)
-                f = table_at(t.one("cell_fall"), lib, POINT)
+                r = table_at(t.one("cell_rise"), lib, point_for(t.one("cell_rise"), lib))
+                f = table_at(t.one("cell_fall"), lib, point_for(t.one("cell_fall"), lib))
                 if kind == "combinational":
                     line = f"({rel} => {out}) = ({_ns(r)}, {_ns(f)});"
                 else:

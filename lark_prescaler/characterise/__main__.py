@@ -48,7 +48,7 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     m = module(cell)
     runner = Runner(BUILD / corner / cell, jobs, slots)
     runner.clear()
-    ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner)
+    ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner, m.LIBERTY.get("grid", GRID))
     t = time.monotonic()
     result = m.characterise(ctx)
     result["runs"] = runner.count
@@ -57,8 +57,8 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     result["wall_s"] = round(time.monotonic() - t, 2)
     result["ngspice_s"] = round(runner.cpu_s, 2)
     result["netlist_sha256"] = netlist_hash(cell)
-    result["grid"] = {"transitions": GRID.transitions, "loads": GRID.loads,
-                      "constraint": GRID.constraint}
+    result["grid"] = {"transitions": ctx.grid.transitions, "loads": ctx.grid.loads,
+                      "constraint": ctx.grid.constraint}
     print(f"{cell} {corner}: {result['runs']} ngspice runs, wall {result['wall_s']:.1f} s "
           f"(sharing {jobs} jobs with the other cells), ngspice {result['ngspice_s']:.1f} s "
           "(the runs' own times added up)", flush=True)

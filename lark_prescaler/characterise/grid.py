@@ -33,15 +33,19 @@ def _axis(name: str, values) -> tuple:
 @dataclass(frozen=True)
 class Grid:
     """Delay, slew and energy tables: transitions (ns) x loads (pF);
-    constraint tables: `constraint` transitions (ns) on both axes."""
+    constraint tables: `constraint` transitions (ns) on both axes.  `name`
+    starts the names of the grid's templates."""
     transitions: tuple
     loads: tuple
     constraint: tuple
+    name: str = "lark"
 
     def __post_init__(self):
         object.__setattr__(self, "transitions", _axis("transitions", self.transitions))
         object.__setattr__(self, "loads", _axis("loads", self.loads))
         object.__setattr__(self, "constraint", _axis("constraint transitions", self.constraint))
+        if not (isinstance(self.name, str) and self.name.isidentifier()):
+            raise GridError(f"grid name {self.name!r} is not a plain name")
 
     @property
     def shape(self) -> tuple:
@@ -58,24 +62,35 @@ GRID = Grid(
     constraint=(0.01, 0.1, 0.5),
 )
 
+# lark_pgen's own grid.  Into more than about 1.5 fF, or from a CK edge slower
+# than about 0.2 ns, its pulse at P no longer reaches 80% of vdd (tt and ss),
+# so no 20-80% slew exists there: the grid ends inside that range.
+PGEN_GRID = Grid(
+    transitions=(0.01, 0.04, 0.2),
+    loads=(0.0005, 0.001, 0.0015),
+    constraint=(0.01, 0.1, 0.5),
+    name="lark_pgen",
+)
+
 
 def templates(grid: Grid = GRID) -> dict:
     """Template name -> (group, variables, indices) for the library header."""
     nt, nl = grid.shape
     nc = len(grid.constraint)
+    n = grid.name
     return {
-        f"lark_delay_{nt}x{nl}": ("lu_table_template",
+        f"{n}_delay_{nt}x{nl}": ("lu_table_template",
                                   ("input_net_transition", "total_output_net_capacitance"),
                                   (grid.transitions, grid.loads)),
-        f"lark_energy_{nt}x{nl}": ("power_lut_template",
+        f"{n}_energy_{nt}x{nl}": ("power_lut_template",
                                    ("input_transition_time", "total_output_net_capacitance"),
                                    (grid.transitions, grid.loads)),
-        f"lark_passive_{nt}": ("power_lut_template", ("input_transition_time",),
+        f"{n}_passive_{nt}": ("power_lut_template", ("input_transition_time",),
                                (grid.transitions,)),
-        f"lark_constraint_{nc}x{nc}": ("lu_table_template",
+        f"{n}_constraint_{nc}x{nc}": ("lu_table_template",
                                        ("constrained_pin_transition", "related_pin_transition"),
                                        (grid.constraint, grid.constraint)),
-        f"lark_mpw_{nc}": ("lu_table_template", ("constrained_pin_transition",),
+        f"{n}_mpw_{nc}": ("lu_table_template", ("constrained_pin_transition",),
                            (grid.constraint,)),
     }
 
@@ -83,7 +98,7 @@ def templates(grid: Grid = GRID) -> dict:
 def template_name(kind: str, grid: Grid = GRID) -> str:
     """delay, energy, passive, constraint or mpw."""
     for name in templates(grid):
-        if name.startswith(f"lark_{kind}_"):
+        if name.startswith(f"{grid.name}_{kind}_"):
             return name
     raise KeyError(f"no template of kind {kind!r}")
 

@@ -48,7 +48,7 @@ def _table(name: str, template: str, indices, values, ind: str) -> list:
     return L
 
 
-def header(lib_name: str, corner, grid=GRID) -> list:
+def header(lib_name: str, corner, grids=(GRID,)) -> list:
     c = corner
     L = [
         f"/* {lib_name}: Liberty of the lark-prescaler cells at corner {c.name}",
@@ -82,9 +82,14 @@ def header(lib_name: str, corner, grid=GRID) -> list:
         f"    voltage : {num(c.vdd)};",
         "  }",
         f"  default_operating_conditions : {lib_name};",
-        f"  default_max_transition : {num(grid.transitions[-1])};",
+        f"  default_max_transition : {num(grids[0].transitions[-1])};",
     ]
-    for name, (group, variables, indices) in templates(grid).items():
+    seen = {}
+    for grid in grids:
+        for name, template in templates(grid).items():
+            if seen.setdefault(name, template) != template:
+                raise LibertyError(f"two grids give template {name} different indices")
+    for name, (group, variables, indices) in seen.items():
         L.append(f"  {group} ({name}) {{")
         for k, var in enumerate(variables, 1):
             L.append(f"    variable_{k} : {var};")
@@ -196,9 +201,11 @@ def cell_group(result: dict, static: dict, grid=GRID) -> list:
 
 
 def library(lib_name: str, corner, cells, grid=GRID) -> str:
-    """cells: (result, static) pairs in library order."""
-    L = header(lib_name, corner, grid)
+    """cells: (result, static) pairs in library order; a cell whose static
+    names a grid has its tables on that grid, the others on `grid`."""
+    grids = [grid] + [s["grid"] for _, s in cells if s.get("grid") not in (None, grid)]
+    L = header(lib_name, corner, tuple(dict.fromkeys(grids)))
     for result, static in cells:
-        L += cell_group(result, static, grid)
+        L += cell_group(result, static, static.get("grid", grid))
     L.append("}")
     return "\n".join(L) + "\n"

@@ -1,23 +1,41 @@
 """lark_pgen: CK -> P, PN, a rising-edge pulse generator.
 
-A bench cell: its pulse-width rows stand in for logic and arcs, so its
-Liberty holds what a bench cell can: area, pins and CK's capacitance.  No
-function, no timing, no energy, no leakage.
+With CK steady the pulse is over: P = 0 and PN = 1.  A rising CK makes both
+edges of P, so P has one rising_edge arc from CK whose two tables are its
+two edges: cell_rise is CK to P rising, cell_fall CK to P falling again at
+the pulse's end.  The pulse width at P is the cell_fall table less the
+cell_rise table at the same point.  A falling CK changes no output.
 
-Runs: CK rising (P pulses and returns to 0) and CK falling (no output
-change), both outputs loaded by the least grid load, over the transitions:
-CK's charge over swing.
+PN has no arc.  Its low pulse is a runt: the NAND's pull-down lets go
+before PN reaches 20% of vdd at almost every point of the grid, so the
+library's 20-80% slew does not exist for it, and OpenSTA refuses an arc
+without one.
+
+The tables are on the cell's own grid (PGEN_GRID): past it the pulse at P
+does not reach 80% of vdd.
+
+Runs:
+1. One table deck: CK rising with each edge of P measured, transitions x
+   loads, both outputs loaded alike (delays, slews, CK's rising charge); CK
+   falling over the transitions at the least load (CK's falling charge).
 """
+from dataclasses import replace
+
 from .common import area_um2
-from .measure import mean_of, run_table
-from .tables import line_points
+from .grid import PGEN_GRID
+from .measure import mean_of, run_table, table_2d
+from .tables import grid_points, line_points
 
 CELL = "lark_pgen"
 INPUTS = ("CK",)
 OUTPUTS = ("P", "PN")
 IDLE = {"P": 0, "PN": 1}        # with CK steady, the pulse is over
 TAIL_S = 1e-9                   # the pulse (165 ps at ss) and its delay end in this
+RISE = {"CK": (0, 1)}
+# the measured output edge of each group of points, all from a rising CK
+EDGES = {"pr": ("P", "rise"), "pf": ("P", "fall")}
 LIBERTY = {
+    "grid": PGEN_GRID,
     "state": None,
     "pins": {"CK": {"direction": "input", "clock": True},
              "P": {"direction": "output"},
@@ -26,20 +44,54 @@ LIBERTY = {
 
 
 def plan(grid) -> dict:
-    """The most ngspice runs at one corner (lark_prescaler.budget): one table."""
+    """The most ngspice runs at one corner (lark_prescaler.budget): one table
+    deck holds the arcs' points and CK's falling edges."""
     return {"tables": 1, "batches": {}}
+
+
+def _arc_points(axes):
+    points, tags = [], {}
+    for key, (out, d) in EDGES.items():
+        pts, tg = grid_points(axes, key, RISE, {}, IDLE, out, d, ("CK",))
+        # the pulse and its return end inside the window at every load
+        pts = [replace(p, tail_s=max(p.tail_s, TAIL_S)) for p in pts]
+        points += pts
+        tags[key] = tg
+    return points, tags
+
+
+def _arcs(figs, tags) -> dict:
+    def tab(key, name):
+        return table_2d(figs, tags[key], name)
+    return {
+        "CK->P": {"cell_rise": tab("pr", "delay_ns"), "rise_transition": tab("pr", "slew_ns"),
+                  "cell_fall": tab("pf", "delay_ns"), "fall_transition": tab("pf", "slew_ns")},
+    }
+
+
+def delay_tables(ctx, axes, name="") -> dict:
+    """CK -> P tables over axes = (transitions, loads); also used
+    at mid-points by the interpolation check."""
+    points, tags = _arc_points(axes)
+    figs = run_table(ctx, f"ck_rise{name}", points)
+    return {**_arcs(figs, tags), "_figs": figs, "_tags": tags}
 
 
 def characterise(ctx) -> dict:
     g = ctx.grid
-    up, up_t = line_points(g, "u", {"CK": (0, 1)}, {}, IDLE, ("CK",), tail_s=TAIL_S)
+    points, tags = _arc_points((g.transitions, g.loads))
     down, down_t = line_points(g, "d", {"CK": (1, 0)}, {}, IDLE, ("CK",), tail_s=TAIL_S)
-    figs = run_table(ctx, "ck_edges", up + down)
+    figs = run_table(ctx, "ck_edges", points + down)
+    arcs = _arcs(figs, tags)
+    up = [f["cap_CK_pf"] for k in tags for row in tags[k] for f in (figs[t] for t in row)]
     return {
         "cell": CELL,
         "area": area_um2(CELL),
-        "pins": {"CK": {"rise_capacitance": mean_of(figs[t]["cap_CK_pf"] for t in up_t),
-                        "fall_capacitance": mean_of(figs[t]["cap_CK_pf"] for t in down_t)}},
-        "arcs": [],
+        "pins": {"CK": {"rise_capacitance": mean_of(up),
+                        "fall_capacitance": mean_of(figs[t]["cap_CK_pf"] for t in down_t)},
+                 "P": {"max_capacitance": g.loads[-1]},
+                 "PN": {"max_capacitance": g.loads[-1]}},
+        "arcs": [dict(pin="P", related_pin="CK", timing_type="rising_edge",
+                      timing_sense="non_unate", **arcs["CK->P"])],
         "constraints": [],
     }
