@@ -450,3 +450,100 @@ def test_garbled_op_output_is_an_error(tmp_path, monkeypatch):
     r = Runner(tmp_path / "runs", 1)
     with pytest.raises(CharError, match="unparsed measure line: c0q0_i1"):
         r.values("* t\n.end\n", "dc_leakage", dcleak.names("c0q0", ("Q",)))
+
+
+# --- the interpolation check's bound and its worst row ---------------------------------
+
+@pytest.mark.parametrize("sim, error, ok", [
+    (0.010, 0.0019, True),      # 5% is 0.5 ps: the 2 ps floor holds
+    (0.010, 0.0021, False),     # ... just past the floor
+    (0.100, 0.0049, True),      # 5% is 5 ps, above the floor
+    (0.100, 0.0051, False),     # ... just past 5%
+])
+def test_interpolation_bound_is_five_percent_or_two_ps(sim, error, ok):
+    g = grid.Grid((0.01, 0.03), (0.001, 0.003), (0.01, 0.1))
+    lib = {"X": {k: [[sim + error] * 2] * 2 for k in liberty.DELAY_KEYS}}
+    mid = {"X": {k: [[sim]] for k in liberty.DELAY_KEYS}}
+    rows = interp.compare(lib, mid, g)
+    assert all((r[-1] <= 1.0) == ok for r in rows)
+
+
+def _row(arc, share):
+    return (arc, "cell_rise", 0.025, 0.002, 0.1, 0.1, share)
+
+
+@pytest.mark.parametrize("shares", [(0.4, 1.02), (1.02, 0.4)])
+def test_interpolation_worst_row_is_the_greatest_in_both_orders(shares):
+    rows = [_row(f"a{k}", s) for k, s in enumerate(shares)]
+    summary = cli.interp_summary(rows)
+    assert summary["worst"][-1] == 1.02 and summary["pass"] is False
+    assert summary["points"] == 2
+
+
+@pytest.mark.parametrize("share, ok", [(1.0, True), (1.0001, False)])
+def test_interpolation_worst_row_just_past_the_bound_fails(share, ok):
+    assert cli.interp_summary([_row("a", 0.2), _row("b", share)])["pass"] is ok
+
+
+def test_interpolation_check_with_no_row_is_an_error():
+    with pytest.raises(CharError):
+        cli.interp_summary([])
+
+
+# --- a cell that fails leaves no library behind ------------------------------------------
+
+def _fake_runs(tmp_path, monkeypatch, fails):
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "netlist_hash", lambda cell: "1" * 64)
+    monkeypatch.setattr(cli, "library", lambda name, corner, pairs: f"library ({name}) {{\n}}\n")
+    for cell in cli.CELLS:
+        p = tmp_path / "build" / "tt" / f"{cell}.json"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps({"cell": cell, "netlist_sha256": "1" * 64, "runs": 1}))
+
+    def fake(cell, corner, jobs, check_interp, slots=None):
+        if cell in fails:
+            raise CharError("nokit: a run failed")
+        return {"cell": cell, "netlist_sha256": "1" * 64, "runs": 1}
+    monkeypatch.setattr(cli, "characterise", fake)
+
+
+def test_a_failed_cell_removes_the_library_of_an_earlier_run(tmp_path, monkeypatch):
+    _fake_runs(tmp_path, monkeypatch, {"lark_pgen"})
+    out = tmp_path / "lib"
+    out.mkdir()
+    (out / "lark_tt.lib").write_text("library (lark_tt) { }\n")
+    assert cli.main(["--corner", "tt", "--out", str(out), "--jobs", "1"]) == 1
+    assert not (out / "lark_tt.lib").exists()
+
+
+def test_a_failed_cell_is_not_taken_from_earlier_figures(tmp_path, monkeypatch, capsys):
+    _fake_runs(tmp_path, monkeypatch, {"lark_pgen"})
+    out = tmp_path / "lib"
+    assert cli.main(["--corner", "tt", "--cells", "lark_pgen", "--out", str(out),
+                     "--jobs", "1"]) == 1
+    err = capsys.readouterr().err
+    assert "lark_pgen: failed in this run" in err
+    assert not (out / "lark_tt.lib").exists()
+
+
+def test_with_no_failure_the_library_is_written(tmp_path, monkeypatch):
+    _fake_runs(tmp_path, monkeypatch, set())
+    out = tmp_path / "lib"
+    assert cli.main(["--corner", "tt", "--cells", "lark_pgen", "--out", str(out),
+                     "--jobs", "1"]) == 0
+    assert (out / "lark_tt.lib").read_text().startswith("library (lark_tt)")
+
+
+def test_a_cell_run_that_fails_deletes_its_earlier_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    old = tmp_path / "build" / "tt" / "lark_pgen.json"
+    old.parent.mkdir(parents=True)
+    old.write_text(json.dumps({"cell": "lark_pgen", "netlist_sha256": "1" * 64}))
+
+    def no_context(*args, **kw):
+        raise CharError("nokit: no netlist")
+    monkeypatch.setattr(cli, "context", no_context)
+    with pytest.raises(CharError):
+        cli.characterise("lark_pgen", "tt", 1, False)
+    assert not old.exists()

@@ -6,7 +6,9 @@ Characterises the cells at each corner in build/characterise/CORNER/CELL/
 build/characterise/CORNER/CELL.json with the hash of the netlist they came
 from, and writes lib/lark_CORNER.lib from the figures of every cell of the
 library.  A cell left out by --cells is taken from its earlier figures if
-they were made from the same netlist; otherwise the library is not written.
+they were made from the same netlist.  A cell that fails loses its earlier
+figures, and a library that is not written is removed from the output
+folder.
 Prints the ngspice run count and the wall time per cell and corner.  Exits
 non-zero on any error.
 """
@@ -46,6 +48,8 @@ def netlist_hash(cell: str) -> str:
 
 def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=None) -> dict:
     m = module(cell)
+    # the figures of an earlier run go first: a run that fails leaves none behind
+    (BUILD / corner / f"{cell}.json").unlink(missing_ok=True)
     runner = Runner(BUILD / corner / cell, jobs, slots)
     runner.clear()
     ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner, m.LIBERTY.get("grid", GRID))
@@ -66,9 +70,8 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
         n0, t0 = runner.count, time.monotonic()
         arcs = {f"{a['related_pin']}->{a['pin']}": a for a in result["arcs"]}
         rows = interp_check(ctx, m, arcs)
-        worst = max(rows, key=lambda r: r[-1])
-        ok = worst[6] <= 1.0
-        result["interp"] = {"points": len(rows), "worst": list(worst), "pass": ok}
+        result["interp"] = interp_summary(rows)
+        worst, ok = result["interp"]["worst"], result["interp"]["pass"]
         print(f"{cell} {corner}: interpolation check {'passed' if ok else 'FAILED'}, "
               f"{len(rows)} mid-points in {runner.count - n0} runs, "
               f"{time.monotonic() - t0:.1f} s; worst {worst[0]} {worst[1]} at {worst[2]:g} ns, "
@@ -77,12 +80,39 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     return result
 
 
-def write_library(corner, cells_done: dict, out=None) -> list:
-    """Write lib/lark_CORNER.lib if every cell has figures of its current netlist;
-    the reasons it was not written otherwise."""
+def interp_summary(rows) -> dict:
+    """The mid-point rows' count, the worst row (greatest share of its bound)
+    and whether it lies within the bound."""
+    if not rows:
+        raise CharError("the interpolation check compared no mid-point")
+    worst = max(rows, key=lambda r: r[-1])
+    return {"points": len(rows), "worst": list(worst), "pass": worst[-1] <= 1.0}
+
+
+def write_library(corner, cells_done: dict, out=None, failed=()) -> list:
+    """Write lib/lark_CORNER.lib if every cell has figures of its current netlist
+    and none failed in this run; the reasons it was not written otherwise.
+    A library that is not written is removed: none from an earlier run stays
+    to look like this run's."""
+    out = Path(out) if out else LIB
+    target = out / f"lark_{corner.name}.lib"
+    try:
+        missing = _write_library(corner, cells_done, target, failed)
+    except LibertyError:
+        target.unlink(missing_ok=True)
+        raise
+    if missing:
+        target.unlink(missing_ok=True)
+    return missing
+
+
+def _write_library(corner, cells_done: dict, target: Path, failed) -> list:
     missing, pairs = [], []
     for cell in CELLS:
         path = BUILD / corner.name / f"{cell}.json"
+        if cell in failed:
+            missing.append(f"{cell}: failed in this run")
+            continue
         if cell in cells_done:
             result = cells_done[cell]
         elif path.is_file():
@@ -108,10 +138,9 @@ def write_library(corner, cells_done: dict, out=None) -> list:
     if missing:
         return missing
     text = library(f"lark_{corner.name}", corner, pairs)
-    out = Path(out) if out else LIB
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"lark_{corner.name}.lib").write_text(text)
-    print(f"wrote {out / f'lark_{corner.name}.lib'}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
     return []
 
 
@@ -149,6 +178,7 @@ def main(argv=None) -> int:
     pairs = [(n, cell) for n in names for cell in (a.cells or CELLS)]
     t0 = time.monotonic()
     done = {n: {} for n in names}
+    failed = {n: set() for n in names}
     with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
         futures = {p: pool.submit(characterise, p[1], p[0], a.jobs, a.check_interp, slots)
                    for p in pairs}
@@ -157,6 +187,7 @@ def main(argv=None) -> int:
                 result = fut.result()
             except (CharError, BenchError, LibertyError) as exc:
                 errors.append(f"{cell} {name}: {exc}")
+                failed[name].add(cell)
                 print(f"{cell} {name}: error: {exc}", file=sys.stderr, flush=True)
                 continue
             done[name][cell] = result
@@ -169,7 +200,7 @@ def main(argv=None) -> int:
           f"wall {time.monotonic() - t0:.1f} s on {a.jobs} jobs")
     for name in names:
         try:
-            why = write_library(corners[name], done[name], a.out)
+            why = write_library(corners[name], done[name], a.out, failed[name])
         except LibertyError as exc:
             why = [str(exc)]
         for w in why:
