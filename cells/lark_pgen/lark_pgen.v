@@ -1,5 +1,6 @@
 // lark_pgen: function model written by lark_prescaler.verilog from
 // lark_prescaler/cells/lark_pgen.py.  Generated file.
+// Delays (ns): lib/lark_tt.lib, through lark_prescaler.specify.
 `timescale 1ns/1ps
 module lark_pgen (CK, P, PN);
     input  CK;
@@ -11,4 +12,7 @@ module lark_pgen (CK, P, PN);
     always @(posedge CK) begin p = 1'b1; #(PULSE_NS) p = 1'b0; end
     assign P = p;
     assign PN = ~p;
+    specify
+        (posedge CK => (P : CK)) = (0.0817, 0.1764);
+    endspecify
 endmodule
