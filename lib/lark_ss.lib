@@ -57,21 +57,21 @@ library (lark_ss) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.1, 0.5");
   }
-  lu_table_template (lark_pgen_delay_3x3) {
+  lu_table_template (lark_pgen_delay_4x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
     index_2 ("0.0005, 0.001, 0.0015");
   }
-  power_lut_template (lark_pgen_energy_3x3) {
+  power_lut_template (lark_pgen_energy_4x3) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
     index_2 ("0.0005, 0.001, 0.0015");
   }
-  power_lut_template (lark_pgen_passive_3) {
+  power_lut_template (lark_pgen_passive_4) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
   }
   lu_table_template (lark_pgen_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -426,9 +426,9 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00651913;
-      rise_capacitance : 0.00655065;
-      fall_capacitance : 0.0064876;
+      capacitance : 0.00651947;
+      rise_capacitance : 0.00655146;
+      fall_capacitance : 0.00648747;
       max_transition : 0.2;
     }
     pin (P) {
@@ -438,39 +438,43 @@ library (lark_ss) {
         related_pin : "CK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        cell_rise (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0915394, 0.102334, 0.114324", \
             "0.103348, 0.114229, 0.126325", \
+            "0.129593, 0.140846, 0.153542", \
             "0.16995, 0.18307, 0.197507" \
           );
         }
-        rise_transition (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        rise_transition (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0329446, 0.0409999, 0.0520092", \
             "0.0328664, 0.0409727, 0.0521766", \
+            "0.0339584, 0.0427865, 0.0554721", \
             "0.0389193, 0.0481323, 0.0626958" \
           );
         }
-        cell_fall (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        cell_fall (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.275151, 0.280013, 0.283601", \
             "0.286304, 0.291122, 0.294592", \
+            "0.307566, 0.312085, 0.314765", \
             "0.34556, 0.349537, 0.350661" \
           );
         }
-        fall_transition (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        fall_transition (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0371824, 0.0416308, 0.0467068", \
             "0.0371117, 0.0416237, 0.0467793", \
+            "0.0372386, 0.0417922, 0.0475882", \
             "0.0374315, 0.0421559, 0.0495099" \
           );
         }

@@ -57,21 +57,21 @@ library (lark_tt) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.1, 0.5");
   }
-  lu_table_template (lark_pgen_delay_3x3) {
+  lu_table_template (lark_pgen_delay_4x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
     index_2 ("0.0005, 0.001, 0.0015");
   }
-  power_lut_template (lark_pgen_energy_3x3) {
+  power_lut_template (lark_pgen_energy_4x3) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
     index_2 ("0.0005, 0.001, 0.0015");
   }
-  power_lut_template (lark_pgen_passive_3) {
+  power_lut_template (lark_pgen_passive_4) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.04, 0.2");
+    index_1 ("0.01, 0.04, 0.1, 0.2");
   }
   lu_table_template (lark_pgen_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -426,9 +426,9 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00675823;
-      rise_capacitance : 0.00678639;
-      fall_capacitance : 0.00673008;
+      capacitance : 0.00675836;
+      rise_capacitance : 0.0067874;
+      fall_capacitance : 0.00672932;
       max_transition : 0.2;
     }
     pin (P) {
@@ -438,39 +438,43 @@ library (lark_tt) {
         related_pin : "CK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        cell_rise (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0559063, 0.0621801, 0.0690756", \
             "0.0681221, 0.0745648, 0.0817184", \
+            "0.0925744, 0.0998174, 0.107826", \
             "0.12077, 0.130067, 0.140186" \
           );
         }
-        rise_transition (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        rise_transition (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0196044, 0.0243048, 0.0305506", \
             "0.0199961, 0.0248628, 0.0316872", \
+            "0.0223407, 0.0275071, 0.0358248", \
             "0.0273241, 0.0331249, 0.0429044" \
           );
         }
-        cell_fall (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        cell_fall (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.162, 0.164843, 0.166924", \
             "0.171993, 0.174696, 0.176395", \
+            "0.192936, 0.195228, 0.195838", \
             "0.228625, 0.230554, 0.230389" \
           );
         }
-        fall_transition (lark_pgen_delay_3x3) {
-          index_1 ("0.01, 0.04, 0.2");
+        fall_transition (lark_pgen_delay_4x3) {
+          index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
             "0.0225844, 0.0253692, 0.0285451", \
             "0.0225888, 0.0254347, 0.0288789", \
+            "0.0227605, 0.025666, 0.0301611", \
             "0.0231231, 0.0261827, 0.0315201" \
           );
         }

@@ -66,7 +66,7 @@ GRID = Grid(
 # than about 0.2 ns, its pulse at P no longer reaches 80% of vdd (tt and ss),
 # so no 20-80% slew exists there: the grid ends inside that range.
 PGEN_GRID = Grid(
-    transitions=(0.01, 0.04, 0.2),
+    transitions=(0.01, 0.04, 0.1, 0.2),
     loads=(0.0005, 0.001, 0.0015),
     constraint=(0.01, 0.1, 0.5),
     name="lark_pgen",
