@@ -6,6 +6,7 @@ from pathlib import Path
 from .benches import divider as dv
 from .benches.divider_cells import CELLS as DIVIDERS
 from .characterise import __main__ as char
+from .characterise import pgen_check
 from .characterise.grid import GRID
 from .characterise.runner import bound
 
@@ -40,6 +41,8 @@ def bench_runs(bench: dict) -> int:
     cmd = bench.get("command", "")
     if "lark_prescaler.benches.divider" in cmd:
         return divider_runs(cmd)
+    if "lark_prescaler.characterise.pgen_check" in cmd:
+        return pgen_check.RUNS
     raise BudgetError(f"bench {bench.get('name')}: no count for its command {cmd!r}")
 
 

@@ -34,6 +34,7 @@ from .tables import grid_points
 
 # (transition ns, load pF): a grid point, and a point between grid points
 POINTS = ((0.04, 0.001), (0.15, 0.00125))
+RUNS = 1                # ngspice runs a corner (lark_prescaler.budget)
 TABLES = {"cell_rise": ("rise", "delay_ns"), "rise_transition": ("rise", "slew_ns"),
           "cell_fall": ("fall", "delay_ns"), "fall_transition": ("fall", "slew_ns")}
 

@@ -45,11 +45,11 @@ tests/test_budget.py fails when a count exceeds its line here.
 | signoff faults | 40 |
 | characterise | 2200 |
 
-Counted on 2026-12-19: 196 for the spec rows (per corner: pgen_pulse 1,
-ppcla_retention 1; each divider `--only fmax` bench at most 20: 14 bisection
+Counted on 2026-12-20: 198 for the spec rows (per corner: pgen_pulse 1,
+pgen_arcs 1, ppcla_retention 1; each divider `--only fmax` bench at most 20: 14 bisection
 probes, 3 re-checks, 2 E_cyc runs, 1 C_in run, for lark_tspc_div2,
 lark_tspc_div23 in each mode and the reference; power-up 2 runs for
-lark_tspc_div2 and the reference, 12 for lark_tspc_div23), and 27 for the
+lark_tspc_div2 and the reference, 12 for lark_tspc_div23), and 29 for the
 faults whose catch is a spec row.  The logic, liberty and arcs checks'
 own runs are signoff's and not counted here.
 
@@ -59,6 +59,8 @@ lockstep batch of searches the probes of its busiest member, since every
 round holds each member still searching.  A search runs at most 24 probes,
 its moved brackets included.  Counted: 1,099 runs a corner (lark_tspc_div2
 76, lark_tspc_div23 585, lark_pgen 1, lark_ppcla 437), 2,198 at tt and ss.
+lark_pgen's one run holds its CK -> P tables (both edges of P, 24 points)
+and CK's falling edges (4 points).
 The characteriser stops with an error when a cell's table runs differ from
 its plan or a batch runs more rounds than its plan allows, so the count
 holds for every run that writes a library.  At the time per run of the
