@@ -547,3 +547,33 @@ def test_a_cell_run_that_fails_deletes_its_earlier_figures(tmp_path, monkeypatch
     with pytest.raises(CharError):
         cli.characterise("lark_pgen", "tt", 1, False)
     assert not old.exists()
+
+
+# --- stopped clock: the DC operating point against a long transient -----------------------
+
+@pytest.mark.parametrize("corner", ["ss", "tt"])
+def test_stopped_clock_current_settles_at_the_dc_figure(corner, tmp_path):
+    """lark_tspc_div2 with CK stopped high from Q = 0: the supply current of a
+    transient long enough to settle (100 us at ss, 2 ms at tt) against the
+    committed Liberty's CK&!Q leakage (dcleak's DC operating point).  Q is
+    lost on the way: the state DC does not hold."""
+    from lark_prescaler import libread
+    cell = "lark_tspc_div2"
+    try:
+        netlist = spice.extracted_netlist(cell)
+        models = spice.pdk_root() / spice.KIT / spice.MOS_LIB
+    except spice.BenchError as exc:
+        pytest.fail(str(exc))
+    assert spice.read_subckt(netlist, cell).pins == ("CK", "Q", "VDD", "VSS")
+    hand = (CASES / f"div2_ck_stopped_high_{corner}.cir").read_text()
+    hand = hand.replace("@MODELS@", str(models)).replace("@NETLIST@", str(netlist))
+    r = spice.run(hand, tmp_path / "hand", ["isupply", "qend"])
+    assert r.status == PASS, r.detail
+    vdd = spice.corner(corner).vdd
+    lib = libread.read(ROOT / "lib" / f"lark_{corner}.lib")
+    leak = [g for g in lib.one("cell", cell).find("leakage_power")
+            if g.attrs.get("when", "").strip('"') == "CK&!Q"]
+    assert len(leak) == 1
+    dc_w = float(leak[0].attrs["value"]) * 1e-9
+    assert -r.values["isupply"] * vdd == pytest.approx(dc_w, rel=0.02)
+    assert r.values["qend"] > 0.9 * vdd

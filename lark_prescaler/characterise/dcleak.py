@@ -3,7 +3,11 @@
 A stopped clock is a real state of a TSPC cell, and in it the dynamic nodes
 settle where DC puts them, not where the last edge left them.  So the
 Liberty leakage_power of a TSPC cell is taken here, not from the quiet time
-before a transient edge:
+before a transient edge.  It is also the cell's supply current with the
+clock stopped: a transient from the state an edge leaves ends at this
+operating point, after about 100 us at ss and 2 ms at tt (the stopped-clock
+test of lark_tspc_div2), where a transient would have to run that long in
+every state.
 
 1. One copy of the cell a state, each with its own VDD source and its own
    input sources held at the state's levels.
