@@ -63,8 +63,11 @@ GRID = Grid(
 )
 
 # lark_pgen's own grid.  Into more than about 1.5 fF, or from a CK edge slower
-# than about 0.2 ns, its pulse at P no longer reaches 80% of vdd (tt and ss),
-# so no 20-80% slew exists there: the grid ends inside that range.
+# than about 0.2 ns, its pulse at P no longer reaches 80% of vdd, so no 20-80%
+# slew exists there: the grid ends inside that range.  The range comes from a
+# sweep of the extracted cell at tt and ss (loads 0.5 to 3 fF, edges 10 to
+# 500 ps) run while the grid was chosen and not kept; the mid-point check
+# (`--check-interp`) passes on it.
 PGEN_GRID = Grid(
     transitions=(0.01, 0.04, 0.1, 0.2),
     loads=(0.0005, 0.001, 0.0015),
@@ -80,18 +83,18 @@ def templates(grid: Grid = GRID) -> dict:
     n = grid.name
     return {
         f"{n}_delay_{nt}x{nl}": ("lu_table_template",
-                                  ("input_net_transition", "total_output_net_capacitance"),
-                                  (grid.transitions, grid.loads)),
+                                ("input_net_transition", "total_output_net_capacitance"),
+                                (grid.transitions, grid.loads)),
         f"{n}_energy_{nt}x{nl}": ("power_lut_template",
-                                   ("input_transition_time", "total_output_net_capacitance"),
-                                   (grid.transitions, grid.loads)),
+                                 ("input_transition_time", "total_output_net_capacitance"),
+                                 (grid.transitions, grid.loads)),
         f"{n}_passive_{nt}": ("power_lut_template", ("input_transition_time",),
-                               (grid.transitions,)),
+                             (grid.transitions,)),
         f"{n}_constraint_{nc}x{nc}": ("lu_table_template",
-                                       ("constrained_pin_transition", "related_pin_transition"),
-                                       (grid.constraint, grid.constraint)),
+                                     ("constrained_pin_transition", "related_pin_transition"),
+                                     (grid.constraint, grid.constraint)),
         f"{n}_mpw_{nc}": ("lu_table_template", ("constrained_pin_transition",),
-                           (grid.constraint,)),
+                         (grid.constraint,)),
     }
 
 

@@ -7,8 +7,9 @@ the pulse's end.  The pulse width at P is the cell_fall table less the
 cell_rise table at the same point.  A falling CK changes no output.
 
 PN has no arc.  Its low pulse is a runt: the NAND's pull-down lets go
-before PN reaches 20% of vdd at almost every point of the grid, so the
-library's 20-80% slew does not exist for it, and OpenSTA refuses an arc
+before PN reaches 20% of vdd at every point of the grid but the sharpest
+edges into the least load (the sweep of PGEN_GRID's comment), so the
+library's 20-80% slew does not exist for it, and OpenSTA warns of an arc
 without one.
 
 The tables are on the cell's own grid (PGEN_GRID): past it the pulse at P
