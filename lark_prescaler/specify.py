@@ -13,6 +13,14 @@ CONSTRAINT = {"setup_rising": ("posedge", "setup"), "hold_rising": ("posedge", "
               "setup_falling": ("negedge", "setup"), "hold_falling": ("negedge", "hold")}
 
 
+def point_for(tab: lr.Group) -> tuple:
+    """POINT, or where a cell's own grid ends below POINT's load, POINT's
+    transition at that grid's last load (lark_pgen's pulse does not reach
+    full swing into 3 fF)."""
+    last = lr.index(tab, 2)[-1]
+    return POINT if last >= POINT[1] else (POINT[0], last)
+
+
 def _max(tab: lr.Group) -> float:
     return max(max(r) for r in lr.values(tab))
 
@@ -40,7 +48,7 @@ def specify_lines(lib: lr.Group, cell_name: str) -> list:
         for t in pin.find("timing"):
             kind, rel = t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin")
             if kind in ("combinational", "rising_edge", "falling_edge"):
-                delays = [table_at(t.one(k), POINT) for k in ("cell_rise", "cell_fall")]
+                delays = [table_at(t.one(k), point_for(t.one(k))) for k in ("cell_rise", "cell_fall")]
                 key = (kind, rel, out)
                 paths[key] = [max(a, b) for a, b in zip(delays, paths.get(key, delays))]
             elif kind in CONSTRAINT:
