@@ -73,11 +73,11 @@ def stopped_clock_rows(name: str, libsd: dict) -> list:
         cells = []
         for c in CORNERS:
             lib = libsd[c]
-            vdd = lr.number(lib.one("operating_conditions"), "voltage")
             ua = []
             for g in cell_group(lib, name).find("leakage_power"):
                 terms = g.attrs.get("when", "").strip('"').split("&")
                 if level in terms:
+                    vdd = lr.number(lib.one("operating_conditions"), "voltage")
                     ua.append(lr.number(g, "value") * 1e-9 / vdd * 1e6)
             cells.append(ua)
         if not any(cells):

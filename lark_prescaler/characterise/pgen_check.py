@@ -55,10 +55,8 @@ def liberty_tables(path: Path) -> dict:
         out = {}
         for name in TABLES:
             tab = arcs[0].one(name)
-            tmpl = lib.one("lu_table_template", tab.args[0]) if tab.args else None
-            idx = [[float(x) for x in (tab.complex.get(k) or tmpl.complex[k])[0].split(",")]
-                   for k in ("index_1", "index_2")]
-            out[name] = (libread.numbers(tab.complex["values"]), tuple(idx[0]), tuple(idx[1]))
+            out[name] = (libread.values(tab), tuple(libread.index(tab, 1)),
+                         tuple(libread.index(tab, 2)))
     except (libread.LibertyError, KeyError, ValueError, TypeError) as exc:
         raise CheckError(f"{path.name}: {CELL} CK -> P: {exc}") from None
     return out
