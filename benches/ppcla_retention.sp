@@ -1,7 +1,7 @@
 * lark_ppcla: retention.  Two latches store opposite values with a 300 ps
 * pulse; then P = 0 and each D flips to oppose what its latch holds, for
 * 151 us.  hold_min is the worse of the two outputs' distance from the wrong
-* rail, as a share of vdd, over the whole hold (architecture, section 7).
+* rail, as a share of vdd, over the whole hold (the design reference, section 3).
 *
 * Steps: the PWL breakpoints force fine steps at every edge; the maximum step
 * is 2 ns in the hold, never a fixed picosecond step over microseconds

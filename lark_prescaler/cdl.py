@@ -1,7 +1,7 @@
 """Write a cell's CDL schematic from its circuit module and sizing file.
 
 The schematic comes from the circuit description (ports, devices) and the
-sizes; it never reads a layout (architecture, section 4).
+sizes; it never reads a layout (the design reference, section 6).
 """
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 """One-page datasheets, cells/CELL/CELL.md, generated from the Liberty files
-and the last whole signoff run (architecture, section 2).
+and the last whole signoff run (the design reference, section 6).
 
 Run as `python -m lark_prescaler.datasheet` after `make` (which characterises
 and signs off).  Every figure names its source: the Liberty file and the

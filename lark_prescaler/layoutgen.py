@@ -1,7 +1,7 @@
 """Layout generator: places a cell's device columns in the slice template and
 wires them, drawing with PDKMaster primitives of c4m-pdk-ihpsg13g2.
 
-Path (architecture, section 4): circuit module + sizing -> device columns ->
+Path (the design reference, section 1): circuit module + sizing -> device columns ->
 template shapes -> grid routing -> klayout.db layout (pdkmaster.io.klayout)
 -> pins, labels and prBoundary -> GDS.
 """

@@ -98,7 +98,7 @@ def render(vals: dict, report: dict, when: str, where: str) -> str:
     L = ["# Reference: our dividers beside the kit's flip-flop divider", "",
          "Written by `python -m lark_prescaler.report_reference` from the run",
          f"`signoff run signoff/lark.toml` of {when} on {where}. Every figure is",
-         "that run's, on extracted netlists (architecture, section 1): f_max by the",
+         "that run's, on extracted netlists (the design reference, section 3): f_max by the",
          "divider bench's bracketed bisection, function and power-up against the",
          "Verilog models, E_cyc from the DUT's own supply and its CK input's charge",
          "from the driver, less its load's C V^2.", "",

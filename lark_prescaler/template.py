@@ -1,4 +1,4 @@
-"""The slice template: every number of the architecture, section 3, held once.
+"""The slice template: every number of the design reference, section 1, held once.
 
 All lengths in um. A slice is two CoreSite rows high: the lower row unflipped
 (VSS at y = 0, VDD at 3.78), the upper row flipped (VDD at 3.78, VSS at 7.56),
@@ -44,7 +44,7 @@ FIRST_SLOT_X = 0.48
 # 0.22 um apart, above M2.b).
 ROUTE_LEVELS = (0.60, 1.12, 1.64, 2.16, 2.68, 3.20)
 
-# Signal tracks (architecture, section 3): Metal3 vertical at 0.96 um pitch
+# Signal tracks (the design reference, section 1): Metal3 vertical at 0.96 um pitch
 # from x = 0.48 um; stage-to-stage data on Metal2 at 0.48 um pitch.
 M3_TRACK_X0 = 0.48
 M3_TRACK_PITCH = 0.96

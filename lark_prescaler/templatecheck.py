@@ -1,4 +1,4 @@
-"""Check a generated slice GDS against the template (architecture, section 3).
+"""Check a generated slice GDS against the template (the design reference, section 1).
 
 Reads the GDS with klayout.db and refuses, with every reason at once, a slice
 whose height, width grid, rails, NWell, pSD, taps, Metal3 tracks or top/bottom
@@ -100,7 +100,7 @@ def check(gds, cell_name: str) -> None:
         k = round((xc - tp.M3_TRACK_X0) / tp.M3_TRACK_PITCH)
         if not poly.is_box() or abs(tp.track_x(k) - xc) > 1e-6 or k < 0 \
                 or abs(b.width() * ly.dbu - tp.M3_W) > 1e-6:
-            errors.append(f"Metal3 {b} is not a {tp.M3_W} um wire on a track of the plan")
+            errors.append(f"Metal3 {b} is not a {tp.M3_W} um wire on a track of the template")
 
     edge = box(-1, -1, w + 1, tp.KEEPOUT) + box(-1, tp.HEIGHT - tp.KEEPOUT, w + 1, tp.HEIGHT + 1)
     for name, reg in (("Metal1", m1 - rails), ("Metal2", region("Metal2")),

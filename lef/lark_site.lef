@@ -1,5 +1,5 @@
 # lark_dsite: the slice site of lark-prescaler, two 3.78 um CoreSite rows high
-# (architecture, section 3).
+# (the design reference, section 1).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,6 +1,6 @@
 """Planted faults: each patch says it is a deliberate test bug, applies to a
 copy, does what it claims, and its build remakes only its own cell
-(architecture, section 7; review findings R15, R16)."""
+(the design reference, section 8; review findings R15, R16)."""
 import re
 import shutil
 import subprocess

@@ -1,5 +1,5 @@
 """The slice template, read back from a generated GDS with klayout.db
-(architecture, section 3; review finding R2)."""
+(the design reference, section 1; review finding R2)."""
 import shutil
 import tomllib
 from pathlib import Path

@@ -43,7 +43,7 @@ PLACEMENT = {
     },
 }
 
-# Pins: CK on Metal3 track 0 (the clock track of the plan); Q on the Metal1 of
+# Pins: CK on Metal3 track 0 (the template's clock track); Q on the Metal1 of
 # its output slot.
 PINS = {"CK": ("track", "clock"), "Q": ("slot", "upper", "n", 0)}
 

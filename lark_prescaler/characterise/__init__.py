@@ -1,5 +1,5 @@
 """Liberty characterisation of the central cells from ngspice runs on their
-extracted netlists (architecture, section 5; issue "Liberty and Verilog timing
+extracted netlists (the design reference, section 6; issue "Liberty and Verilog timing
 for the central cells").
 
     python -m lark_prescaler.characterise [--corner tt|ss] [--cells ...] [--jobs N]

@@ -1,5 +1,5 @@
 """Second methods for the divider bench's f_max and E_cyc, once each, on
-lark_tspc_div2 at tt (architecture, section 5).
+lark_tspc_div2 at tt (the design reference, section 9).
 
 Run as `python -m lark_prescaler.study.divider_check`.
 
@@ -332,8 +332,8 @@ def report(o, head, dirty, when, version) -> str:
         "# lark_tspc_div2: f_max and E_cyc, second methods",
         "",
         "Written by `python -m lark_prescaler.study.divider_check`. The divider bench's f_max",
-        "and E_cyc of lark_tspc_div2 at tt, each beside a second method, as the architecture",
-        "asks in section 5 (figures that signoff does not re-simulate).",
+        "and E_cyc of lark_tspc_div2 at tt, each beside a second method, as the design",
+        "reference asks in section 9 (figures that signoff does not re-simulate).",
         "",
         "## 1. What was run",
         "",

@@ -1,6 +1,6 @@
 # CI budget
 
-Budget (architecture, section 10): `.ci/run` ends within 60 minutes on 8 cores
+Budget (the design reference, section 10): `.ci/run` ends within 60 minutes on 8 cores
 and is planned to finish on 2.  Each step below was timed by `.ci/run`'s own
 step timer on a fresh clone of main with an empty HOME.
 
