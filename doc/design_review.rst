@@ -6,7 +6,7 @@ One row for each finding of the project's reviews:
 - R1 to R15 of "Design review of the architecture", and its two smaller findings
   as R16 and R17;
 - T2-1 to T2-9 of its part "Review of the central cells";
-- cases 1 to 4 of the second review of the plan (issue 7);
+- cases 1 to 4 of the second review (issue 7);
 - I9-1 to I9-7, the items of issue 9.
 
 Severity: **high** where a faulty cell or a wrong figure could pass sign-off,
@@ -180,37 +180,37 @@ under a ``brief:`` key.
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high
      - E_cyc as the design reference, section 3 defines it, for our cells and the reference; the rows renamed, with no bound carried over; the second method predicts the whole figure
-     - (to be named)
+     - tests/test_divider.py: test_e_cyc_counts_the_ck_input_once, test_ck_charge_is_the_driver_difference, test_ck_charge_taken_the_wrong_way_round_is_refused, test_bench_energy_refuses_a_driver_run_that_draws_more_alone, test_driver_deck_has_the_clock_and_driver_and_no_cell, test_e_agree_just_inside_and_past_each_end, test_driver_difference_the_wrong_way_round_misses, test_load_taken_off_twice_misses, test_load_left_on_misses, test_the_run_agrees_with_the_hand_terms; signoff rows \*_ecyc_total_\*; the miss of div23_mc0_ecyc_total_2g stands in ``signoff/pending``
    * - I9-2
      - second methods that cannot fail: f_max within 0.5x to 2x, w_min re-probed with the same deck, no tests, no CI run
      - high
      - a second f_max simulation with another stimulus and a narrower hand-count band, an independent look at w_min, tests of each study, one point of each second method in CI
-     - (to be named)
+     - tests/test_study_fmax_check.py (bands, stimulus, deck and judge), tests/test_study_divider_fmax.py, tests/test_study_min_pulse_width.py, tests/test_study_retention_decay.py; one real point of each second method in CI: tests/test_study_points.py; reports/studies/fmax_check.md
    * - I9-3
      - worst-value picks and limits that no test pins down: mutations of each left all tests passing
      - medium
      - a test that fails on each mutation, with unequal values in both orders and a case just past each limit; templatecheck on every cell
-     - (to be named)
+     - tests/test_divider.py: test_full_swing_names_the_lowest_high_in_either_order, test_full_swing_high_limit; tests/test_characterise.py: test_interpolation_worst_row_is_the_greatest_in_both_orders, test_interpolation_bound_is_five_percent_or_two_ps, test_interpolation_worst_row_just_past_the_bound_fails; tests/test_libread.py: test_specify_checks_take_the_greatest_of_every_table_in_either_order; tests/test_template.py: test_every_cell_of_the_library_meets_the_template, test_every_cell_of_the_library_is_refused_with_a_wire_at_the_edge; tests/test_study_retention_decay.py: test_decay_is_the_sooner_crossing_in_both_orders
    * - I9-4
      - inputs that must fail pass instead: a misshapen Liberty table, a missing Liberty, a negative charge, a stale library after a failed cell, figures printed before an error, unbounded ngspice runs, a FAIL run rendered, P and PN swapped in the pulse bench
      - high
      - each fails with a message naming the file, cell and table or part; every ngspice run bounded by a count
-     - (to be named)
+     - tests/test_libread.py: test_a_table_that_cannot_be_read_names_file_cell_pin_and_table, test_a_number_attribute_that_is_missing_or_garbled_is_an_error, test_specify_of_a_cell_the_library_lacks_is_an_error; tests/test_views.py: test_verilog_without_a_readable_liberty_for_its_cell_is_an_error, test_datasheet_refuses_a_pin_it_cannot_read; tests/test_divider.py: test_negative_charge_is_refused, test_load_just_past_the_charge_is_refused, test_figures_are_printed_only_without_errors, test_missing_ngspice_is_named_before_any_probe, test_search_error_names_the_rate_in_ghz; tests/test_benches.py: test_run_stopped_by_its_count_is_an_error, test_deck_that_cannot_finish_within_its_count_is_an_error; tests/test_characterise.py: test_a_failed_cell_removes_the_library_of_an_earlier_run, test_a_failed_cell_is_not_taken_from_earlier_figures; tests/test_report_reference.py: test_report_and_datasheets_refuse_a_run_that_is_not_signed, test_the_report_names_the_tree_of_the_run_not_of_the_writing; signoff rows pgen_pn_complement, pgen_p_idle, pgen_pn_idle and fault pgen_outputs_swapped
    * - I9-5
      - ``make test`` fails 4 tests on a fresh clone after ``make setup``; the README lacks prerequisites, times and where results land
      - medium
      - ``make test`` builds what the tests read by file targets; the README gives prerequisites, times with their runs, results, per-cell targets and the commands that rewrite committed files
-     - (to be named)
+     - ``make test`` on a fresh clone of 13ba56f after ``make setup``: 312 passed (README, run B); the last ``.ci/run`` on a fresh clone
    * - I9-6
      - two review documents, and code citing a plan that is not in the project
      - low
      - this one review table; the design reference, doc/design.md
-     - (to be named)
+     - this table and doc/design.md; no automated check
    * - I9-7
      - lark_pgen ships no timing; a TSPC divider with its clock stopped draws 13 to 40 uW at tt, stated nowhere
      - medium
      - lark_pgen's arcs at tt and ss and its specify block from them; the stopped-clock supply current on the TSPC dividers' datasheets
-     - (to be named)
+     - lark_pgen's CK -> P arc in lib/lark_tt.lib and lib/lark_ss.lib and its specify block; the signoff row pgen_arcs and tests/test_pgen_check.py stand in for the logic and arcs items of lark_pgen, which signoff cannot judge ('tool:' rows in ``signoff/pending``); PN has no arc, since its low pulse stays above 20% of vdd at all but the sharpest edges into the least load; tests/test_characterise.py: test_stopped_clock_current_settles_at_the_dc_figure; tests/test_datasheet_figures.py
 
 Runs of the second review
 -------------------------
