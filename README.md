@@ -76,6 +76,7 @@ The run's results land in build/signoff/lark/, which each run empties first:
 | report.json | `verdict` (PASS, OPEN, PARTIAL, FAIL or ERROR); `checks`, one a check (drc, lvs, spec, faults and so on), each with its `status`, `seconds`, `notes` and `items` (each with `name`, `status`, `text` and, where it is open, its `pending` reason); `figures`, such as `lark_tspc_div2.area_um2` and `spec.div2_fmax_tt` |
 | spec/table.md, spec/values.csv | every spec row with its limit, worst value, corner and status |
 | CHECK/ | each tool's script, command line and log |
+| tree.json | the commit and any uncommitted changes at the start of the run, and the hash of report.json; written by `make signoff` (`lark_prescaler.runrecord`), and read by `make datasheets` and `make reference`, which refuse a run without it or with a FAIL, ERROR or PARTIAL verdict |
 
 `signoff run signoff/lark.toml --only GROUP` runs a part while working, and
 `-v` prints the passed items too.
@@ -137,6 +138,14 @@ The packages of pyproject.toml, pinned, installed into .venv by `make setup`:
 | numpy 2.5.5 | waveforms and integrals of the benches and studies |
 | pytest 9.2.0 | the tests (`.[test]`) |
 
+The Liberty files are read by the project's own `lark_prescaler.libread`, not
+by a kept package. liberty-parser 0.0.29 was tried on lib/lark_tt.lib and
+lib/lark_ss.lib: it reads both whole, statetable and constraint tables
+included, but it accepts a group with a missing `;`, does not check a table's
+shape against its index, turns a garbled number into a bare ValueError with no
+place, and brings sympy, mpmath and lark with it. The shape and place checks
+would still be the project's, so libread stays.
+
 ## Layout of the repository
 
 | path | what |
@@ -151,8 +160,9 @@ The packages of pyproject.toml, pinned, installed into .venv by `make setup`:
 | `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
+| `lark_prescaler/runrecord.py` | records the tree of each `make signoff` run (build/signoff/lark/tree.json), which the datasheets and the reference report name |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
-| `lark_prescaler/study/` | studies and second methods: minimum pulse width, retention decay and its hand check, divider f_max and E_cyc checks (`make studies`) |
+| `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation (`make studies`) |
 | `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml, the committed CDL, LEF and Verilog, and the datasheet |
