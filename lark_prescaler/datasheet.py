@@ -12,6 +12,7 @@ from pathlib import Path
 from . import libread as lr, report_reference, runrecord
 from .libread import table_at
 from .specify import point_for
+from .benches.divider_energy import DEFINITION
 from .cells import CELLS, get
 from .report_reference import DIVIDERS
 
@@ -159,6 +160,8 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
                 raise DatasheetError(f"the run lacks row {row}")
             lines.append(f"| {label} | {tt:g} | {ss:g} | {unit} | signoff rows {base}* |")
     lines += ["", "Corners: tt = mos_tt, 1.20 V, 25 C; ss = mos_ss, 1.08 V, 125 C; on extracted netlists.", ""]
+    if any(cname == name for _, cname, _ in DIVIDERS):
+        lines += [DEFINITION, ""]
     return "\n".join(lines)
 
 

@@ -15,14 +15,14 @@ load's energy.  MC is held in the E_cyc runs, so it takes no charge.
 """
 import numpy as np
 
+from .spice import BenchError
+
 # The definition as the limits file and the datasheets state it.
 DEFINITION = ("E_cyc is the energy per input cycle drawn for the cell: its own supply, plus the "
               "charge its CK input takes from the driver (the driver's charge with the cell less "
               "its charge with nothing on CK, at the same rate), at vdd, less C_load vdd^2 for each "
               "output rising edge, C_load being 1 fF and the CK input of a second instance of the "
               "cell. MC is held, so it takes no charge.")
-
-from .spice import BenchError
 
 
 def charge(t, i, t_from: float, t_to: float) -> float:

@@ -21,16 +21,16 @@ what is decided. The open items are in `signoff/pending`.
 
 | command | what it does | time | run |
 |---|---|---|---|
-| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 49 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), then `signoff run signoff/lark.toml` | 327 s | A |
-| `make test` after `make` | the tests (pytest) | 36 s | A |
+| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 66 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), then `signoff run signoff/lark.toml` | 544 s | A |
+| `make test` after `make` | the tests (pytest, 590 tests) | 125 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
-| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 412 s | A |
+| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 735 s | A |
 
 Runs named in the table:
 
-- A: `.ci/run` on a fresh clone of 5b940e9, 8 cores, 2026-12-19 23:31 UTC
-  (doc/ci-budget.md, section 1).
+- A: `.ci/run` on a fresh clone of 18d2d8d with an empty HOME, 8 cores,
+  2026-12-20 05:08 UTC; other jobs started on the machine during its test step.
 - B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
   2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
   characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
@@ -87,14 +87,14 @@ The run's results land in build/signoff/lark/, which each run empties first:
 |---|---|---|---|
 | lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
-| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, pulse-width rows pass; a bench cell (Liberty: pins, capacitance, area) |
+| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN and pgen_arcs rows pass; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
 
 Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
 (the `routed` check) is not built yet and stands in `signoff/pending`, as does
 every other cell of the design reference (`brief:cell:` rows).
 
-Figures of the signoff run of `make` on 6e9f94d (2026-12-20), `lvs` figure:
+Figures of the signoff run of `.ci/run` on a fresh clone of 18d2d8d (2026-12-20 05:12 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -103,11 +103,14 @@ Figures of the signoff run of `make` on 6e9f94d (2026-12-20), `lvs` figure:
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
 
+Divider figures of the same run, beside the kit flip-flop divider, are in
+reports/reference.md and on each datasheet.
+
 Pulse and latch figures:
 
 | figure | tt | ss | source |
 |---|---|---|---|
-| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 6e9f94d |
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 18d2d8d |
 | lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 

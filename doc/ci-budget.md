@@ -8,29 +8,25 @@ step timer on a fresh clone of main with an empty HOME.
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 44 | 53 | 300 |
-| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | 20 | not timed | 120 |
-| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs on 2026-12-19: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 121 | 238 | 900 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 12 views; logic 2 items; spec: 33 rows from 9 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 241 | not timed | 2400 |
-| `make test` | pytest: template, sizing, views, benches, divider bench, faults, budget, reference report (7 generator builds in temporary copies, Icarus runs, 3 short ngspice runs) | 230 tests | 49 | not timed | 300 |
-| total |  |  | 354 | not timed | 3120 |
+| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 66 | 53 | 300 |
+| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
+| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 169 | 238 | 900 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 375 | not timed | 2400 |
+| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records | 590 tests | 125 | not timed | 300 |
+| total |  |  | 735 | not timed | 3720 |
 
-The characterise row was timed on this machine with `make characterise`
-(121 s with the extraction before it; the characteriser's own wall time 96 s
-on 8 jobs) and, for 2 cores, by the characteriser run with `--jobs 2` (238 s
-on 2026-12-19); the other 8-core times are from the run of 2026-12-19 21:29
-UTC (commit d69ff79),
-after the divider benches landed; another session's helper ran ngspice on the
-same machine during it, so they are high rather than low.  The 2-core column
-was last taken before the divider benches (lark_tspc_div2, lark_pgen and
-lark_ppcla: setup 53 s, `make` 119 s, tests 30 s, total 202 s); it is retimed
-when the characteriser lands.  A planning figure for 2 cores: the divider
-benches are 22 CPU-minutes of the signoff run at 8 cores, so about 11 minutes
-of wall time on 2 cores, and CI about 15 minutes in all.
+The 8-core column is the run of `.ci/run` on a fresh clone of 18d2d8d with
+an empty HOME (2026-12-20 05:08 UTC): setup 66 s, `make` 544 s (of which
+the characteriser's own wall time was 169 s, so views, extraction and the
+signoff run took 375 s), tests 125 s.  Other jobs started on the machine
+during its test step, so that time is high rather than low.  The signoff
+run's checks ran in parallel; their own times were spec 260 s, arcs 78 s,
+faults 78 s, logic 47 s, abutment 19 s, drc 16 s and the rest under 3 s.
 
-The last whole run before this page was last written, on a fresh clone of
-5b940e9 (2026-12-19 23:31 UTC, 8 cores, `make` now including the
-characteriser): setup 49 s, `make` 327 s, tests 36 s (302 tests), 412 s in
+The 2-core column is older: setup 53 s before the divider benches, and the
+characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A planning figure
+for 2 cores: the divider benches are about 22 CPU-minutes of the signoff
+run, so about 11 minutes of wall time on 2 cores, and CI about 20 minutes in
 all.
 
 ## 2. ngspice runs, dry count
