@@ -13,7 +13,9 @@ step timer on a fresh clone of main with an empty HOME.
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 169 | 238 | 900 |
 | `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 375 | not timed | 2400 |
 | `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records | 590 tests | 125 | not timed | 300 |
-| total |  |  | 735 | not timed | 3720 |
+| total |  |  | 735 | not timed | 3600 |
+
+The total's line is the budget itself; the steps' lines are each step's own ceiling and add up to more.
 
 The 8-core column is the run of `.ci/run` on a fresh clone of 18d2d8d with
 an empty HOME (2026-12-20 05:08 UTC): setup 66 s, `make` 544 s (of which
