@@ -15,7 +15,8 @@ step timer on a fresh clone of main with an empty HOME.
 | `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records | 590 tests | 125 | not timed | 300 |
 | total |  |  | 735 | not timed | 3600 |
 
-The total's line is the budget itself; the steps' lines are each step's own ceiling and add up to more.
+The total's line is the budget itself. The steps' lines are each step's own
+ceiling and add up to more.
 
 The 8-core column is the run of `.ci/run` on a fresh clone of 18d2d8d with
 an empty HOME (2026-12-20 05:08 UTC): setup 66 s, `make` 544 s (of which
