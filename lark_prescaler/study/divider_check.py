@@ -47,7 +47,7 @@ from ..benches.divider_energy import charge
 from ..benches.divider_wave import crossings, read
 from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError, _lines,
                              run)
-from .min_pulse_width import ngspice_version, tree_state
+from .min_pulse_width import ngspice_version, tree_lines, tree_state
 from .retention_decay_check import agreement, wire_caps
 
 CELL, CORNER = "lark_tspc_div2", "tt"
@@ -430,9 +430,7 @@ def report(o, head, dirty, when, version) -> str:
         "## 3. The run",
         "",
         f"- Date: {when} UTC",
-        f"- Tree: `{head}`" + (", with uncommitted changes (study reports excepted) in:" if dirty
-                              else ", no uncommitted changes (study reports excepted)"),
-        *[f"  `{p}`" for p in dirty],
+        *tree_lines(head, dirty),
         "- Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).",
         f"- Outcome: {'both comparisons agree and both fixed runs gave the expected result' if ok else 'MISS or ERROR (the study exited non-zero)'}.",
         "",

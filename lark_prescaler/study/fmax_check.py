@@ -26,7 +26,7 @@ from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError,
                              instance, read_subckt, run, wrapper_pins)
 from . import committed
 from . import divider_check as dc
-from .min_pulse_width import ngspice_version, tree_state
+from .min_pulse_width import ngspice_version, tree_lines, tree_state
 
 CONFIGS = (("lark_tspc_div2", None), ("lark_tspc_div23", 0), ("lark_tspc_div23", 1),
            ("sg13g2_dfrbp_1", None))
@@ -412,9 +412,7 @@ def report(rows, hands, head, dirty, when, version, jobs) -> str:
         "## 3. The run",
         "",
         f"- Date: {when} UTC",
-        f"- Tree: `{head}`" + (", with uncommitted changes (study reports excepted) in:" if dirty
-                              else ", no uncommitted changes (study reports excepted)"),
-        *[f"  `{p}`" for p in dirty],
+        *tree_lines(head, dirty),
         f"- Command: `python -m lark_prescaler.study.fmax_check --jobs {jobs}`",
         "- Run folders: `build/studies/fmax_check/CORNER/CELL/` and `build/benches/divider/` (not committed).",
         f"- Outcome: {'every comparison within its band' if not errors and not misses else 'MISS or ERROR (the study exited non-zero)'}.",

@@ -306,6 +306,13 @@ def tree_state(report=REPORT_REL) -> tuple:
     return head, [l[3:] for l in status.splitlines() if l.strip()]
 
 
+def tree_lines(head: str, dirty: list) -> list:
+    """The report's lines naming its tree."""
+    return [f"- Tree: `{head}`" + (", with uncommitted changes (study reports excepted) in:" if dirty
+                                  else ", no uncommitted changes (study reports excepted)"),
+            *[f"  `{p}`" for p in dirty]]
+
+
 def _check_cell(row, i) -> str:
     if len(row.get("checks", [])) <= i:
         return "not run"
