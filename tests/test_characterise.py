@@ -364,16 +364,21 @@ def test_committed_library_reads_with_no_warning(corner, tmp_path):
 
 # --- one table point against a hand-set ngspice deck --------------------------------------
 
-def test_table_point_against_a_hand_set_deck(tmp_path):
-    cell = "lark_tspc_div2"
+def _div2_deck(name: str) -> str:
+    """A deck of tests/cases/characterise on lark_tspc_div2's extracted netlist."""
     try:
-        netlist = spice.extracted_netlist(cell)
+        netlist = spice.extracted_netlist("lark_tspc_div2")
         models = spice.pdk_root() / spice.KIT / spice.MOS_LIB
     except spice.BenchError as exc:
         pytest.fail(str(exc))
-    assert spice.read_subckt(netlist, cell).pins == ("CK", "Q", "VDD", "VSS")
-    hand = (CASES / "div2_q_rise.cir").read_text()
-    hand = hand.replace("@MODELS@", str(models)).replace("@NETLIST@", str(netlist))
+    assert spice.read_subckt(netlist, "lark_tspc_div2").pins == ("CK", "Q", "VDD", "VSS")
+    text = (CASES / name).read_text()
+    return text.replace("@MODELS@", str(models)).replace("@NETLIST@", str(netlist))
+
+
+def test_table_point_against_a_hand_set_deck(tmp_path):
+    cell = "lark_tspc_div2"
+    hand = _div2_deck("div2_q_rise.cir")
     r = spice.run(hand, tmp_path / "hand", ["delay", "slew"])
     assert r.status == PASS, r.detail
     ctx = common.context(cell, "tt", tspc_div2.INPUTS, tspc_div2.OUTPUTS, Runner(tmp_path / "char", 1))
@@ -559,14 +564,7 @@ def test_stopped_clock_current_settles_at_the_dc_figure(corner, tmp_path):
     lost on the way: the state DC does not hold."""
     from lark_prescaler import libread
     cell = "lark_tspc_div2"
-    try:
-        netlist = spice.extracted_netlist(cell)
-        models = spice.pdk_root() / spice.KIT / spice.MOS_LIB
-    except spice.BenchError as exc:
-        pytest.fail(str(exc))
-    assert spice.read_subckt(netlist, cell).pins == ("CK", "Q", "VDD", "VSS")
-    hand = (CASES / f"div2_ck_stopped_high_{corner}.cir").read_text()
-    hand = hand.replace("@MODELS@", str(models)).replace("@NETLIST@", str(netlist))
+    hand = _div2_deck(f"div2_ck_stopped_high_{corner}.cir")
     r = spice.run(hand, tmp_path / "hand", ["isupply", "qend"])
     assert r.status == PASS, r.detail
     vdd = spice.corner(corner).vdd
