@@ -1,8 +1,8 @@
 # lark_tspc_div2: f_max and E_cyc, second methods
 
 Written by `python -m lark_prescaler.study.divider_check`. The divider bench's f_max
-and E_cyc of lark_tspc_div2 at tt, each beside a second method, as the architecture
-asks in section 5 (figures that signoff does not re-simulate).
+and E_cyc of lark_tspc_div2 at tt, each beside a second method, as the design
+reference asks in section 9 (figures that signoff does not re-simulate).
 
 ## 1. What was run
 
@@ -18,7 +18,7 @@ asks in section 5 (figures that signoff does not re-simulate).
    the qb wire to stage 1 (the output inverter is outside the loop). Stages 2 and 3
    evaluate while CK is high, stage 1 while CK is low; each half of a 50% input period
    holds two stage delays, so T_min = 4 t_stage and f_hand = 1 / (4 t_stage).
-   Asked: 1/2 <= f_max / f_hand <= 2.
+   Asked: 1/1.5 <= f_max / f_hand <= 1.5.
 5. Fixed rates: one bench probe at 1.05 f_max (must fail) and one at 0.95 f_max (must pass).
 6. E_cyc prediction: E_hand = C_sw vdd^2 + C_CK vdd^2 - C_load vdd^2 a_Q. For each net
    of the DUT that toggles, and for CK, its wiring capacitors (C lines of the extracted
@@ -125,7 +125,11 @@ E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
 
 ## 3. The run
 
-- Date: 2026-12-20 04:38 UTC
-- Tree: `33088d7`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 05:22 UTC
+- Tree: `18d2d8d`, with uncommitted changes (study reports excepted) in:
+  `cells/lark_pgen/lark_pgen.md`
+  `cells/lark_ppcla/lark_ppcla.md`
+  `cells/lark_tspc_div2/lark_tspc_div2.md`
+  `cells/lark_tspc_div23/lark_tspc_div23.md`
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.
