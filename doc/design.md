@@ -37,12 +37,30 @@ The LEF of a slice is CLASS CORE, SITE lark_dsite, SYMMETRY X. VDD and VSS are
 PINs with USE POWER and USE GROUND. Every signal port is a PIN on its own metal,
 and all other metal is under OBS.
 
-Two rules for the routed block are decided and not checked yet. Every signal
-pin must be reachable from above, with a Via1 landing on it free of every other
-net's Metal2. lark_tspc_div23's MC and lark_ppcla's P do not meet this yet
-(finding T2-2 of the review table). A Metal3 clock strip ends far enough from
-the slice edge that a rail's Metal3 via pad in the block's power grid keeps
-M3.b, or the block's power grid puts no Metal3 over slice rails.
+### Rules for the routed block
+
+Every Metal1 signal pin has a Via1 landing. A 0.29 um square centred on the
+pin, the Metal2 of the kit's Via1 in either direction, stays 0.21 um (M2.b)
+from all other Metal2 of the slice, the pin's own net included, since the LEF
+gives that Metal2 as OBS. The router keeps the square free as if it were
+another net's wire, and `lark_prescaler.templatecheck` refuses a slice without
+it. The test test_every_pin_of_every_cell_has_an_access_point runs OpenROAD's
+pin access on every cell of the library, unflipped and flipped. Before this
+rule lark_tspc_div23's MC and lark_ppcla's P lay under another net's Metal2
+and had no access point (finding T2-2 of the review table).
+
+The block's power grid puts no via on a slice's rails and no Metal2 or Metal3
+over a slice. The rails are Metal1 follow-pins fed from a Metal2 and Metal3
+core ring at the row ends. Metal4 and above may cross a slice with no via into
+it. Every slice's clock strip on Metal3 track 0, and some of its Metal2 wires,
+cross the VDD rail at y = 3.78 um, where a via stack would short them. At the
+outer VSS rails a stack's Metal3 pad came 5 nm from the end of a clock strip,
+which stops 0.105 um from the rail centre where M3.b asks 0.21 um (finding
+T2-3). Ending the strips farther from the edge would leave the VDD rail as it
+is, so the rule belongs to the block. The slice's part is the edge keep-out of
+the table above, which templatecheck checks, so that two slices stacked in a
+column leave exactly M3.b between their strips. A 0.44 um Metal1 rail at the
+kit's 0.135 ohm per square has 0.31 ohm per um of row.
 
 ### Generation
 
