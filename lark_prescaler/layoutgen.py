@@ -228,7 +228,10 @@ class SliceBuilder:
     def route(self):
         xs = [tp.SITE_W * i for i in range(1, int(round(self.width / tp.SITE_W)))]
         nets = sorted({s.net for s in self.shapes if s.terminal})
-        router = Router(xs, tp.route_levels(), self.shapes)
+        # each Metal1 pin's Via1 landing, held free of every net's Metal2
+        access = [Shape("Metal2", Rect(*tp.access_square(r.x1, r.y1, r.x2, r.y2)), f"{port} access")
+                  for port, (layer, r) in self.pins.items() if layer == "Metal1"]
+        router = Router(xs, tp.route_levels(), self.shapes + access)
         routed = router.route(nets)
         for layer, r, net in routed.wires + router.notch_fills():
             tp.check_keepout(r.y1, r.y2, f"{layer} wire of {net}")

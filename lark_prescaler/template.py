@@ -52,6 +52,13 @@ M3_TRACKS = {"clock": 0, "modulus": 1, "stage_clock": 2}
 M3_W = 0.20
 M2_PITCH = 0.48
 
+# Via1 landing of a Metal1 signal pin: a square of the Metal2 of the kit's Via1
+# in either direction (0.20 x 0.29 um), centred on the pin and kept M2.b from
+# all other Metal2 of the slice.  The LEF gives every other Metal2 as OBS, the
+# pin's own net included, so the block's router can land only there.
+ACCESS_PAD = 0.29
+ACCESS_SPACE = 0.21
+
 # Every non-rail wire, pins included, stays this far inside the top and bottom
 # edges: half of M3.b, so stacked slices never touch (review finding R2).
 KEEPOUT = 0.105
@@ -82,6 +89,12 @@ def check_width(width: float) -> None:
     if width <= 0 or not on_grid(width, SITE_W):
         raise ValueError(
             f"slice width {width:.3f} um is not a multiple of the {SITE_W} um site")
+
+
+def access_square(x1: float, y1: float, x2: float, y2: float) -> tuple:
+    """The Via1 landing of a Metal1 pin spanning x1..x2, y1..y2, as (x1, y1, x2, y2)."""
+    cx, cy, h = (x1 + x2) / 2, (y1 + y2) / 2, ACCESS_PAD / 2
+    return (cx - h, cy - h, cx + h, cy + h)
 
 
 def check_keepout(y_bottom: float, y_top: float, what: str) -> None:

@@ -2,7 +2,8 @@
 
 Reads the GDS with klayout.db and refuses, with every reason at once, a slice
 whose height, width grid, rails, NWell, pSD, taps, Metal3 tracks or top/bottom
-keep-out differ from `lark_prescaler.template`.  A missing or unreadable GDS
+keep-out differ from `lark_prescaler.template`, or a Metal1 signal pin whose Via1
+landing is not free of Metal2.  A missing or unreadable GDS
 is an error, never a pass.
 """
 from pathlib import Path
@@ -11,7 +12,8 @@ import klayout.db as kdb
 
 from . import template as tp
 
-L = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
+L = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+     "Metal1.text": (8, 25),
      "Metal2": (10, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
      "prBoundary": (189, 4)}
 
@@ -108,6 +110,18 @@ def check(gds, cell_name: str) -> None:
         bad = reg & edge
         if not bad.is_empty():
             errors.append(f"{name} wire within {tp.KEEPOUT} um of the top or bottom edge: {bad.bbox()}")
+
+    m2 = region("Metal2")
+    space = _dbu(tp.ACCESS_SPACE, ly)
+    for pin in region("Metal1.pin").merged().each():
+        if not rails.interacting(kdb.Region(pin)).is_empty():
+            continue
+        b = pin.bbox()
+        square = box(*tp.access_square(*(v * ly.dbu for v in (b.left, b.bottom, b.right, b.top))))
+        near = m2 & kdb.Region(square.bbox().enlarged(space, space))
+        if not near.is_empty():
+            errors.append(f"Metal1 pin {b.to_dtype(ly.dbu)}: Metal2 {near.bbox().to_dtype(ly.dbu)} "
+                          f"within {tp.ACCESS_SPACE} um of its Via1 landing")
 
     if errors:
         raise TemplateError(f"{gds} ({cell_name}) breaks the template:\n  " + "\n  ".join(errors))

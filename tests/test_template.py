@@ -156,3 +156,34 @@ def test_missing_boundary_is_an_error(gds_copy):
     _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(189, 4)).clear())
     with pytest.raises(TemplateError, match="no prBoundary"):
         check(gds_copy, CELL)
+
+
+def _pin_square(path, port):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.cell(CELL)
+    label = next(t for t in top.shapes(ly.layer(8, 25)).each() if t.is_text() and t.text_string == port)
+    pins = kdb.Region(top.begin_shapes_rec(ly.layer(8, 2)))
+    hit = pins.interacting(kdb.Region(kdb.Box(label.text_pos, label.text_pos).enlarged(1, 1)))
+    b = hit.bbox().to_dtype(ly.dbu)
+    return tp.access_square(b.left, b.bottom, b.right, b.top)
+
+
+@pytest.mark.parametrize("gap, refused", [(0.20, True), (0.21, False)])
+def test_metal2_beside_a_pins_via1_landing(gds_copy, gap, refused):
+    x1, y1, x2, y2 = _pin_square(gds_copy, "Q")
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(10, 0)).insert(
+        _box(ly, x2 + gap, y1 - 0.3, x2 + gap + 0.2, y2 + 0.3)))
+    if refused:
+        with pytest.raises(TemplateError, match=r"Metal1 pin .*: Metal2 .* within 0.21 um of its Via1 landing"):
+            check(gds_copy, CELL)
+    else:
+        check(gds_copy, CELL)
+
+
+def test_metal2_over_a_pin_is_refused(gds_copy):
+    x1, y1, x2, y2 = _pin_square(gds_copy, "Q")
+    _edit(gds_copy, lambda ly, top: top.shapes(ly.layer(10, 0)).insert(
+        _box(ly, (x1 + x2) / 2 - 0.1, y1 - 0.5, (x1 + x2) / 2 + 0.1, y2 + 0.5)))
+    with pytest.raises(TemplateError, match="within 0.21 um of its Via1 landing"):
+        check(gds_copy, CELL)

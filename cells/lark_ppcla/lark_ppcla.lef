@@ -86,21 +86,18 @@ MACRO lark_ppcla
       RECT 0.850 4.990 1.070 5.030 ;
       RECT 0.850 5.250 1.070 5.290 ;
       RECT 0.850 5.510 1.070 5.550 ;
-      RECT 0.850 6.290 1.070 6.850 ;
-      RECT 0.850 6.850 1.570 7.070 ;
-      RECT 0.850 7.070 1.070 7.110 ;
       RECT 1.310 0.220 1.570 0.930 ;
       RECT 1.310 2.670 1.570 3.560 ;
       RECT 1.310 4.280 1.570 4.640 ;
       RECT 1.310 4.640 1.550 4.770 ;
-      RECT 1.310 6.730 1.570 6.850 ;
-      RECT 1.310 7.070 1.570 7.090 ;
+      RECT 1.310 6.730 1.570 7.090 ;
       RECT 1.330 2.010 1.550 2.050 ;
       RECT 1.330 2.270 1.550 2.310 ;
       RECT 1.330 4.210 1.550 4.280 ;
       RECT 1.330 4.990 1.550 5.030 ;
       RECT 1.330 5.250 1.550 5.290 ;
       RECT 1.330 5.510 1.550 5.550 ;
+      RECT 1.330 5.770 1.550 6.730 ;
       RECT 1.330 7.090 1.550 7.110 ;
       RECT 1.790 1.460 2.050 1.820 ;
       RECT 1.810 2.010 2.030 2.050 ;
@@ -144,11 +141,15 @@ MACRO lark_ppcla
       RECT 0.850 3.090 3.470 3.310 ;
       RECT 0.850 3.310 1.070 4.510 ;
       RECT 0.850 4.730 1.070 4.770 ;
-      RECT 0.850 4.990 1.070 6.590 ;
+      RECT 0.850 4.990 1.070 5.290 ;
+      RECT 0.850 5.290 1.550 5.510 ;
+      RECT 0.850 5.510 1.070 5.550 ;
       RECT 1.330 1.490 1.550 1.530 ;
       RECT 1.330 1.750 1.550 1.790 ;
       RECT 1.330 3.050 1.550 3.090 ;
       RECT 1.330 3.310 1.550 3.350 ;
+      RECT 1.330 5.250 1.550 5.290 ;
+      RECT 1.330 5.510 1.550 6.070 ;
       RECT 1.810 1.490 2.030 1.530 ;
       RECT 1.810 1.750 2.030 1.790 ;
       RECT 1.810 3.050 2.030 3.090 ;
