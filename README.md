@@ -157,6 +157,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/sizingfile.py` | reads and checks `cells/CELL/sizing.toml` |
 | `lark_prescaler/cdl.py`, `lef.py`, `verilog.py` | CDL from circuit and sizing; LEF from the GDS; Verilog from the function |
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
+| `lark_prescaler/pinaccess.py` | OpenROAD's pin access on every cell's LEF (`python -m lark_prescaler.pinaccess`, and a test) |
 | `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
