@@ -119,13 +119,13 @@ under a ``brief:`` key.
    * - T2-2
      - lark_tspc_div23's MC and lark_ppcla's P are Metal1 pads under another net's Metal2, with no access point; left open, the block still passes ``routed``
      - high
-     - a pin-access rule in the template, a pin-access test a cell, and a block netlist in which every pin is driven and loaded
-     - nothing yet: the routed block is not built
+     - a free Via1 landing on every Metal1 signal pin, held by the router and checked by templatecheck (the design reference, section 1); OpenROAD's pin access on every cell; a block netlist in which every pin is driven and loaded
+     - tests/test_pin_access.py: test_every_pin_of_every_cell_has_an_access_point, test_the_cells_of_bf0a998_miss_div23_mc_and_ppcla_p; tests/test_template.py: test_metal2_beside_a_pins_via1_landing, test_metal2_over_a_pin_is_refused; the block netlist: nothing yet
    * - T2-3
      - the block's power grid puts Metal3 via pads 5 nm from a slice's Metal3 CK strip end (M3.b)
      - high
-     - a strip-end rule in the template, or no Metal3 over slice rails in the block's power grid
-     - nothing yet: the routed block is not built
+     - the block's power grid puts no via on a slice rail and no Metal2 or Metal3 over a slice, and feeds the Metal1 follow-pins from a Metal2 and Metal3 core ring (the design reference, section 1); the slice's part is the 0.105 um edge keep-out
+     - the slice's part: tests/test_template.py: test_wire_near_the_top_edge, test_wire_near_the_bottom_edge_is_refused; the block's power grid: nothing yet
    * - T2-4
      - f_max's second method accepts 0.5x to 2x and w_min is re-probed with the same deck; the second methods had no tests and no CI run
      - high

@@ -251,38 +251,38 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0127641;
-      rise_capacitance : 0.0128305;
-      fall_capacitance : 0.0126977;
+      capacitance : 0.0133617;
+      rise_capacitance : 0.0134548;
+      fall_capacitance : 0.0132686;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.131758, 0.178697, 0.399833");
+          values ("0.132334, 0.18444, 0.402311");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0614648, 0.128308, 0.253408");
+          values ("0.062041, 0.128347, 0.25108");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0137506, 0.0132075, 0.0123337, 0.0124249");
+          values ("0.0133146, 0.0126782, 0.0116414, 0.0117301");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0167866, 0.016574, 0.0162334, 0.0162127");
+          values ("0.0165223, 0.0162997, 0.0159502, 0.0159444");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00184543;
-      rise_capacitance : 0.00184505;
-      fall_capacitance : 0.00184582;
+      capacitance : 0.00183821;
+      rise_capacitance : 0.00183788;
+      fall_capacitance : 0.00183854;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.261719, 0.300977, 0.425129", \
-            "0.305884, 0.345142, 0.463428", \
-            "0.466473, 0.505731, 0.624017" \
+            "0.266406, 0.306367, 0.432744", \
+            "0.311362, 0.346932, 0.473308", \
+            "0.474828, 0.516777, 0.635114" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.125781, 0.0856885, 0.00856885", \
-            "0.168232, 0.126538, 0.0481683", \
-            "0.32595, 0.284256, 0.20846" \
+            "0.127344, 0.0867529, 0.0103019", \
+            "0.167935, 0.125752, 0.0505509", \
+            "0.328522, 0.28276, 0.207559" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.207037, -0.24577, -0.371518", \
-            "-0.248377, -0.290142, -0.413428", \
-            "-0.406252, -0.445731, -0.574017" \
+            "-0.207849, -0.250172, -0.371351", \
+            "-0.252826, -0.291932, -0.413308", \
+            "-0.413528, -0.456777, -0.575114" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.109668, -0.0702115, 0.00830107", \
-            "-0.150692, -0.109038, -0.0331683", \
-            "-0.305841, -0.264256, -0.19096" \
+            "-0.110254, -0.0700391, 0.00563386", \
+            "-0.150698, -0.110752, -0.0349259", \
+            "-0.307858, -0.26276, -0.190059" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00582449, 0.00584566, 0.00600127, 0.00624197");
+          values ("0.00480764, 0.00483285, 0.00500358, 0.00525689");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00644961, 0.00640725, 0.00635025, 0.0064309");
+          values ("0.0077561, 0.00771846, 0.00766481, 0.0077426");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.14725, 0.164541, 0.216097, 0.353969", \
-            "0.161903, 0.179284, 0.23132, 0.369647", \
-            "0.232883, 0.250276, 0.302596, 0.441789", \
-            "0.339424, 0.359143, 0.413379, 0.552668" \
+            "0.153901, 0.170803, 0.220599, 0.357081", \
+            "0.168601, 0.185659, 0.235992, 0.372839", \
+            "0.239542, 0.256588, 0.30727, 0.445155", \
+            "0.34911, 0.367598, 0.41939, 0.557742" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.059708, 0.0770721, 0.136703, 0.326895", \
-            "0.0602539, 0.0776401, 0.137302, 0.327023", \
-            "0.0617451, 0.0789662, 0.137965, 0.326894", \
-            "0.0757999, 0.090249, 0.14272, 0.327312" \
+            "0.0641287, 0.0803615, 0.137995, 0.327785", \
+            "0.0647675, 0.0810341, 0.138543, 0.327786", \
+            "0.0663084, 0.0824033, 0.139242, 0.327684", \
+            "0.0790605, 0.0919573, 0.143114, 0.328366" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.205099, 0.220544, 0.269447, 0.402876", \
-            "0.220778, 0.236217, 0.284972, 0.41819", \
-            "0.288261, 0.303717, 0.352343, 0.485186", \
-            "0.36962, 0.385127, 0.433764, 0.566681" \
+            "0.209668, 0.224802, 0.27335, 0.406807", \
+            "0.225317, 0.240445, 0.288819, 0.422055", \
+            "0.292782, 0.307936, 0.356168, 0.488967", \
+            "0.374317, 0.389528, 0.437754, 0.570526" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0521092, 0.0679292, 0.121792, 0.288669", \
-            "0.0520519, 0.0678644, 0.121576, 0.288554", \
-            "0.0522073, 0.067891, 0.121308, 0.288425", \
-            "0.0526277, 0.0682477, 0.121664, 0.288844" \
+            "0.0560362, 0.0718123, 0.1255, 0.292443", \
+            "0.0561034, 0.0718077, 0.125286, 0.292338", \
+            "0.0561545, 0.0717465, 0.125012, 0.292223", \
+            "0.0566462, 0.0720994, 0.125371, 0.292636" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0205565, 0.020812, 0.0210642, 0.0209583", \
-            "0.0200969, 0.0203618, 0.0206623, 0.0205953", \
-            "0.0191823, 0.0194059, 0.0197099, 0.0197806", \
-            "0.0188957, 0.0190711, 0.0192978, 0.0194232" \
+            "0.0187033, 0.0188272, 0.0189188, 0.0187521", \
+            "0.0182168, 0.0183436, 0.0184703, 0.0183409", \
+            "0.0172146, 0.0173056, 0.017446, 0.0174721", \
+            "0.0168544, 0.0169192, 0.0170343, 0.0171403" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0157063, 0.0158395, 0.0160042, 0.0162133", \
-            "0.0151888, 0.0152978, 0.0154492, 0.0156477", \
-            "0.014278, 0.0143458, 0.0144782, 0.0146401", \
-            "0.0140847, 0.0141429, 0.0142691, 0.0143981" \
+            "0.0158789, 0.0160268, 0.0162094, 0.0164544", \
+            "0.0153504, 0.015469, 0.0156333, 0.0158648", \
+            "0.0144414, 0.0145107, 0.0146487, 0.014832", \
+            "0.0142625, 0.0143241, 0.0144564, 0.0145955" \
           );
         }
       }
@@ -487,30 +487,30 @@ library (lark_ss) {
   }
   cell (lark_ppcla) {
     area : 36.288;
-    cell_leakage_power : 0.652086;
+    cell_leakage_power : 0.652469;
     leakage_power () {
       when : "!D&!P&!Q";
-      value : 0.823649;
+      value : 0.823761;
     }
     leakage_power () {
       when : "D&!P&Q";
-      value : 0.424894;
+      value : 0.425057;
     }
     leakage_power () {
       when : "D&!P&!Q";
-      value : 0.719112;
+      value : 0.719383;
     }
     leakage_power () {
       when : "!D&!P&Q";
-      value : 0.691249;
+      value : 0.693007;
     }
     leakage_power () {
       when : "!D&P&!Q";
-      value : 0.842987;
+      value : 0.842998;
     }
     leakage_power () {
       when : "D&P&Q";
-      value : 0.410627;
+      value : 0.410606;
     }
     latch (IQ, IQN) {
       enable : "P";
@@ -518,9 +518,9 @@ library (lark_ss) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0051661;
-      rise_capacitance : 0.00516694;
-      fall_capacitance : 0.00516525;
+      capacitance : 0.00513903;
+      rise_capacitance : 0.00513989;
+      fall_capacitance : 0.00513817;
       max_transition : 0.5;
       timing () {
         related_pin : "P";
@@ -529,18 +529,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0757813, 0.0985156, 0.216734", \
-            "0.111304, 0.134038, 0.249104", \
-            "0.274085, 0.289399, 0.4348" \
+            "0.075, 0.0975, 0.216328", \
+            "0.110156, 0.132656, 0.248341", \
+            "0.27126, 0.290088, 0.431133" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.065625, 0.0926953, 0.210882", \
-            "0.10377, 0.13084, 0.249026", \
-            "0.263315, 0.283126, 0.436427" \
+            "0.0671875, 0.0936426, 0.211281", \
+            "0.10498, 0.131436, 0.249074", \
+            "0.266388, 0.285522, 0.438437" \
           );
         }
       }
@@ -551,18 +551,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0701416, -0.0956738, -0.214887", \
-            "-0.10491, -0.130687, -0.24595", \
-            "-0.264694, -0.281979, -0.429744" \
+            "-0.0695313, -0.0946875, -0.2145", \
+            "-0.103828, -0.12934, -0.245197", \
+            "-0.265063, -0.279072, -0.426061" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0597656, -0.0902344, -0.209144", \
-            "-0.0973096, -0.127569, -0.242801", \
-            "-0.255289, -0.273126, -0.431411" \
+            "-0.0607422, -0.0904932, -0.209525", \
+            "-0.0974219, -0.12815, -0.245961", \
+            "-0.258268, -0.278201, -0.433397" \
           );
         }
       }
@@ -570,45 +570,45 @@ library (lark_ss) {
         when : "!P";
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("-0.000928808, -0.000927526, -0.000928389, -0.000928344");
+          values ("-0.000898056, -0.000896691, -0.000897362, -0.000897272");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.000925528, 0.000926296, 0.000928206, 0.000929107");
+          values ("0.000894864, 0.000895514, 0.000897189, 0.000898006");
         }
       }
     }
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138865;
-      rise_capacitance : 0.00138886;
-      fall_capacitance : 0.00138843;
+      capacitance : 0.0013693;
+      rise_capacitance : 0.00136952;
+      fall_capacitance : 0.00136908;
       max_transition : 0.5;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0816309, 0.147446, 0.307793");
+          values ("0.0804785, 0.146873, 0.306598");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("1.738e-05, 1.55e-05, 7.19784e-06, 2.28201e-06");
+          values ("1.86611e-05, 1.84227e-05, 1.55458e-05, 1.42365e-05");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("-1.89008e-06, -1.84294e-07, 2.22849e-06, 2.44804e-06");
+          values ("-3.36454e-05, -2.81321e-05, -1.88806e-05, -1.59671e-05");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00134836;
-      rise_capacitance : 0.00134824;
-      fall_capacitance : 0.00134848;
+      capacitance : 0.00137242;
+      rise_capacitance : 0.00137229;
+      fall_capacitance : 0.00137256;
       max_transition : 0.5;
     }
     pin (Q) {
@@ -623,40 +623,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.142824, 0.159883, 0.212102, 0.363433", \
-            "0.157942, 0.174995, 0.22721, 0.37855", \
-            "0.230974, 0.248004, 0.300179, 0.451585", \
-            "0.323227, 0.34057, 0.392864, 0.544349" \
+            "0.142743, 0.159797, 0.212002, 0.363328", \
+            "0.157857, 0.174905, 0.227106, 0.37844", \
+            "0.230937, 0.247962, 0.300121, 0.451523", \
+            "0.322943, 0.340281, 0.392561, 0.544042" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0287287, 0.0461988, 0.113173, 0.324295", \
-            "0.0287234, 0.0461911, 0.113182, 0.32433", \
-            "0.028794, 0.046243, 0.113195, 0.324332", \
-            "0.0303745, 0.0472792, 0.113453, 0.324324" \
+            "0.0287205, 0.0461812, 0.113149, 0.32429", \
+            "0.0287024, 0.0461665, 0.11316, 0.324326", \
+            "0.0287773, 0.0462278, 0.113172, 0.324328", \
+            "0.0303529, 0.0472593, 0.113426, 0.324318" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.141038, 0.158618, 0.208185, 0.340674", \
-            "0.155829, 0.173396, 0.222957, 0.35545", \
-            "0.228482, 0.245998, 0.295566, 0.428111", \
-            "0.320602, 0.338292, 0.388042, 0.52067" \
+            "0.140374, 0.157948, 0.207495, 0.339978", \
+            "0.155176, 0.172737, 0.222278, 0.354765", \
+            "0.227581, 0.245095, 0.294644, 0.427186", \
+            "0.319251, 0.336935, 0.38666, 0.519277" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0294018, 0.0451472, 0.0999947, 0.267749", \
-            "0.0294278, 0.0451264, 0.0999728, 0.267754", \
-            "0.0294921, 0.0451708, 0.0999968, 0.267746", \
-            "0.0305039, 0.0459494, 0.100209, 0.267719" \
+            "0.0293818, 0.0451353, 0.0999605, 0.267745", \
+            "0.0294206, 0.0450915, 0.0999587, 0.267747", \
+            "0.0294551, 0.0451884, 0.0999754, 0.267749", \
+            "0.0304883, 0.0459444, 0.100145, 0.267709" \
           );
         }
       }
@@ -670,40 +670,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.137085, 0.154138, 0.206356, 0.357698", \
-            "0.145718, 0.162766, 0.214965, 0.366326", \
-            "0.219119, 0.236133, 0.288229, 0.439717", \
-            "0.337072, 0.356977, 0.410876, 0.56237" \
+            "0.137007, 0.154054, 0.206258, 0.357595", \
+            "0.145682, 0.162724, 0.214909, 0.366265", \
+            "0.219178, 0.236185, 0.288265, 0.439749", \
+            "0.337176, 0.357059, 0.410928, 0.562417" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0287342, 0.0461986, 0.11318, 0.324336", \
-            "0.0287175, 0.0461874, 0.113184, 0.324335", \
-            "0.0292232, 0.0465217, 0.113223, 0.324308", \
-            "0.0391455, 0.0542243, 0.116105, 0.32455" \
+            "0.0287151, 0.0461753, 0.113158, 0.324332", \
+            "0.0287, 0.0461652, 0.113162, 0.324331", \
+            "0.0292104, 0.0465027, 0.113198, 0.324303", \
+            "0.0390981, 0.0541735, 0.116061, 0.324542" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.135739, 0.153313, 0.202876, 0.335361", \
-            "0.145579, 0.163137, 0.212692, 0.345191", \
-            "0.219187, 0.236656, 0.286231, 0.418876", \
-            "0.335457, 0.355642, 0.408106, 0.541305" \
+            "0.135697, 0.153266, 0.202809, 0.335288", \
+            "0.145552, 0.163105, 0.212639, 0.345133", \
+            "0.219219, 0.236681, 0.286236, 0.418876", \
+            "0.335526, 0.355696, 0.408128, 0.541321" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0293873, 0.0451457, 0.0999699, 0.267758", \
-            "0.0294074, 0.0451643, 0.0999889, 0.26776", \
-            "0.0297549, 0.045419, 0.100019, 0.267717", \
-            "0.038933, 0.0534388, 0.104438, 0.268316" \
+            "0.0293805, 0.0451253, 0.0999394, 0.267754", \
+            "0.0293962, 0.0451454, 0.0999598, 0.267755", \
+            "0.0297417, 0.0453981, 0.0999903, 0.267713", \
+            "0.0389007, 0.0533921, 0.104391, 0.268308" \
           );
         }
       }
@@ -713,20 +713,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00578776, 0.00588197, 0.00599889, 0.00590507", \
-            "0.00575769, 0.00584749, 0.00596451, 0.0058816", \
-            "0.00564785, 0.00572488, 0.00584012, 0.00581628", \
-            "0.00555867, 0.00562289, 0.00573316, 0.00579022" \
+            "0.00579256, 0.00588735, 0.00600451, 0.00591058", \
+            "0.00576248, 0.00585272, 0.00597002, 0.005887", \
+            "0.00565072, 0.00572784, 0.00584314, 0.00581931", \
+            "0.00555985, 0.00562413, 0.00573446, 0.00579162" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00988898, 0.00998797, 0.0101048, 0.0101481", \
-            "0.00987083, 0.00996765, 0.0100835, 0.0101274", \
-            "0.0097824, 0.00986993, 0.00998504, 0.0100377", \
-            "0.00978012, 0.00985401, 0.00997009, 0.0100421" \
+            "0.00992523, 0.0100243, 0.0101412, 0.0101843", \
+            "0.00990997, 0.0100069, 0.0101227, 0.0101666", \
+            "0.00983222, 0.00991962, 0.0100349, 0.0100876", \
+            "0.00983526, 0.00990923, 0.0100253, 0.0100974" \
           );
         }
       }
@@ -737,20 +737,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0051216, 0.00521271, 0.00532976, 0.00524224", \
-            "0.00505154, 0.00513697, 0.00525315, 0.0051841", \
-            "0.00488616, 0.00495061, 0.00505507, 0.00505373", \
-            "0.00489449, 0.0049299, 0.00501231, 0.00507772" \
+            "0.00512515, 0.00521674, 0.00533397, 0.00524645", \
+            "0.00505474, 0.00514051, 0.00525682, 0.00518766", \
+            "0.00488778, 0.00495232, 0.0050569, 0.00505546", \
+            "0.0048937, 0.00492918, 0.00501177, 0.00507707" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0106388, 0.0107366, 0.0108532, 0.0108971", \
-            "0.0105779, 0.0106722, 0.010787, 0.0108328", \
-            "0.0104335, 0.0105073, 0.0106195, 0.0106914", \
-            "0.0104265, 0.0104676, 0.0105629, 0.0106621" \
+            "0.0106674, 0.0107655, 0.0108821, 0.0109258", \
+            "0.0106066, 0.010701, 0.0108159, 0.0108617", \
+            "0.010462, 0.0105358, 0.0106481, 0.0107199", \
+            "0.0104528, 0.0104941, 0.0105894, 0.0106887" \
           );
         }
       }

@@ -212,38 +212,38 @@ library (lark_tt) {
   }
   cell (lark_tspc_div23) {
     area : 72.576;
-    cell_leakage_power : 13354.7;
+    cell_leakage_power : 13353.9;
     leakage_power () {
       when : "!CK&!MC&!Q";
-      value : 265.363;
+      value : 264.478;
     }
     leakage_power () {
       when : "!CK&MC&!Q";
-      value : 299.563;
+      value : 298.328;
     }
     leakage_power () {
       when : "!CK&!MC&Q";
-      value : 265.36;
+      value : 264.478;
     }
     leakage_power () {
       when : "!CK&MC&Q";
-      value : 299.566;
+      value : 298.328;
     }
     leakage_power () {
       when : "CK&!MC&!Q";
-      value : 13348.9;
+      value : 13348.3;
     }
     leakage_power () {
       when : "CK&MC&!Q";
-      value : 39504.8;
+      value : 39504.4;
     }
     leakage_power () {
       when : "CK&!MC&Q";
-      value : 13348.9;
+      value : 13348.3;
     }
     leakage_power () {
       when : "CK&MC&Q";
-      value : 39504.8;
+      value : 39504.4;
     }
     statetable ("CK MC", "IQ1 IQ2") {
       table : "~R - : - - : N N, R L : L L : L H, R L : L H : H L, R L : H L : L H, R L : H H : H L, R H : L L : L H, R H : L H : H L, R H : H L : L L, R H : H H : H L";
@@ -251,38 +251,38 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0130623;
-      rise_capacitance : 0.0131291;
-      fall_capacitance : 0.0129955;
+      capacitance : 0.013659;
+      rise_capacitance : 0.0137522;
+      fall_capacitance : 0.0135659;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0775977, 0.138706, 0.279145");
+          values ("0.0775977, 0.140161, 0.279446");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0361133, 0.0923146, 0.137318");
+          values ("0.0361133, 0.0923146, 0.135587");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0170104, 0.0160125, 0.0148774, 0.0159651");
+          values ("0.0162546, 0.0151919, 0.0140428, 0.0151323");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0207469, 0.0204222, 0.0200802, 0.020385");
+          values ("0.020414, 0.0200754, 0.0197401, 0.0200751");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00191104;
-      rise_capacitance : 0.00191061;
-      fall_capacitance : 0.00191147;
+      capacitance : 0.00190384;
+      rise_capacitance : 0.0019034;
+      fall_capacitance : 0.00190427;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.159375, 0.195234, 0.279429", \
-            "0.201211, 0.234107, 0.318302", \
-            "0.318165, 0.355449, 0.439644" \
+            "0.161719, 0.198105, 0.283538", \
+            "0.20417, 0.23755, 0.322983", \
+            "0.322844, 0.360676, 0.446109" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0742188, 0.0436035, -0.00299774", \
-            "0.113184, 0.0813184, 0.0365921", \
-            "0.236271, 0.199295, 0.158433" \
+            "0.0742188, 0.0436035, -0.00218018", \
+            "0.113184, 0.0813184, 0.0367847", \
+            "0.232026, 0.197659, 0.156954" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.128613, -0.163857, -0.243738", \
-            "-0.169834, -0.204107, -0.283302", \
-            "-0.286333, -0.320449, -0.404644" \
+            "-0.130298, -0.163993, -0.247322", \
+            "-0.169678, -0.20505, -0.282983", \
+            "-0.290543, -0.325676, -0.411109" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0654297, -0.0357758, 0.0141626", \
-            "-0.104834, -0.0738184, -0.0253421", \
-            "-0.220354, -0.186795, -0.143433" \
+            "-0.0654297, -0.0357758, 0.0132173", \
+            "-0.104834, -0.0738184, -0.0261597", \
+            "-0.219293, -0.185159, -0.144454" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00783448, 0.00776855, 0.00773397, 0.00803628");
+          values ("0.00662423, 0.00656139, 0.00652655, 0.00682276");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0080947, 0.00800138, 0.00796124, 0.00827578");
+          values ("0.00971338, 0.00962503, 0.00958137, 0.00988848");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0919565, 0.103025, 0.135995, 0.224166", \
-            "0.10566, 0.116753, 0.150003, 0.238555", \
-            "0.170073, 0.181603, 0.214917, 0.3037", \
-            "0.242669, 0.257217, 0.293737, 0.383481" \
+            "0.0959585, 0.106773, 0.138721, 0.22608", \
+            "0.109687, 0.120555, 0.152832, 0.240533", \
+            "0.174726, 0.185749, 0.217956, 0.306172", \
+            "0.250525, 0.263565, 0.298223, 0.387397" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0387685, 0.0499384, 0.0887825, 0.211613", \
-            "0.0391019, 0.0503819, 0.0891692, 0.211586", \
-            "0.0431487, 0.0532774, 0.089749, 0.211274", \
-            "0.0603575, 0.0681261, 0.0977647, 0.213683" \
+            "0.0414112, 0.051914, 0.0896468, 0.212135", \
+            "0.0418468, 0.0524715, 0.090015, 0.212041", \
+            "0.0454234, 0.0549008, 0.0904791, 0.211895", \
+            "0.0607354, 0.0677319, 0.0973503, 0.214186" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.128456, 0.138, 0.167851, 0.247857", \
-            "0.142722, 0.152268, 0.181996, 0.26183", \
-            "0.195151, 0.204752, 0.23448, 0.314062", \
-            "0.246605, 0.256222, 0.285942, 0.365472" \
+            "0.131287, 0.140629, 0.170236, 0.250247", \
+            "0.145535, 0.154867, 0.184344, 0.264172", \
+            "0.198024, 0.207421, 0.236868, 0.316383", \
+            "0.249486, 0.258895, 0.288329, 0.367808" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0327657, 0.0422917, 0.0744549, 0.173946", \
-            "0.0327036, 0.0422711, 0.0742969, 0.173856", \
-            "0.0329597, 0.0424022, 0.0742423, 0.173809", \
-            "0.0333939, 0.0427843, 0.0744876, 0.174022" \
+            "0.0351397, 0.0446852, 0.0766666, 0.176208", \
+            "0.0351682, 0.0446569, 0.0765245, 0.176121", \
+            "0.0352975, 0.0447432, 0.0764253, 0.176081", \
+            "0.0357944, 0.0450766, 0.0767476, 0.176402" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0252222, 0.0255273, 0.0258732, 0.0258831", \
-            "0.0244835, 0.0247936, 0.0251934, 0.0252717", \
-            "0.0233918, 0.0236046, 0.023902, 0.0240946", \
-            "0.0235395, 0.0236713, 0.0238615, 0.0240757" \
+            "0.0229021, 0.0230539, 0.0232091, 0.0231502", \
+            "0.0221328, 0.0222776, 0.022466, 0.0224745", \
+            "0.0208784, 0.0209574, 0.021111, 0.0212728", \
+            "0.0209706, 0.0209998, 0.0210931, 0.0212808" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0191045, 0.0191899, 0.0193654, 0.0196158", \
-            "0.01826, 0.0183397, 0.0185014, 0.0187342", \
-            "0.0172228, 0.0173007, 0.0174569, 0.0176317", \
-            "0.0173818, 0.0174497, 0.0175952, 0.0177644" \
+            "0.0193539, 0.0194377, 0.0196222, 0.0199154", \
+            "0.0184816, 0.0185594, 0.0187274, 0.018999", \
+            "0.0174404, 0.0175204, 0.0176846, 0.017881", \
+            "0.0175972, 0.017667, 0.0178213, 0.0180098" \
           );
         }
       }
@@ -487,22 +487,22 @@ library (lark_tt) {
   }
   cell (lark_ppcla) {
     area : 36.288;
-    cell_leakage_power : 0.106417;
+    cell_leakage_power : 0.106499;
     leakage_power () {
       when : "!D&!P&!Q";
-      value : 0.113679;
+      value : 0.113696;
     }
     leakage_power () {
       when : "D&!P&Q";
-      value : 0.0930767;
+      value : 0.0931867;
     }
     leakage_power () {
       when : "D&!P&!Q";
-      value : 0.11177;
+      value : 0.111816;
     }
     leakage_power () {
       when : "!D&!P&Q";
-      value : 0.130391;
+      value : 0.130711;
     }
     leakage_power () {
       when : "!D&P&!Q";
@@ -510,7 +510,7 @@ library (lark_tt) {
     }
     leakage_power () {
       when : "D&P&Q";
-      value : 0.07482;
+      value : 0.0748201;
     }
     latch (IQ, IQN) {
       enable : "P";
@@ -518,9 +518,9 @@ library (lark_tt) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00509916;
-      rise_capacitance : 0.00510022;
-      fall_capacitance : 0.00509811;
+      capacitance : 0.00507204;
+      rise_capacitance : 0.00507311;
+      fall_capacitance : 0.00507098;
       max_transition : 0.5;
       timing () {
         related_pin : "P";
@@ -531,16 +531,16 @@ library (lark_tt) {
           values ( \
             "0.0460938, 0.0746143, 0.155757", \
             "0.0841211, 0.108418, 0.1943", \
-            "0.203994, 0.222583, 0.389437" \
+            "0.202416, 0.221045, 0.387495" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0390625, 0.0705566, 0.149933", \
-            "0.0793457, 0.106683, 0.190711", \
-            "0.193901, 0.212942, 0.389773" \
+            "0.0398438, 0.0712207, 0.150009", \
+            "0.0801855, 0.107379, 0.190821", \
+            "0.195953, 0.214779, 0.391415" \
           );
         }
       }
@@ -551,18 +551,18 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0453125, -0.07375, -0.154358", \
-            "-0.0832568, -0.10701, -0.19193", \
-            "-0.202416, -0.219729, -0.385581" \
+            "-0.0443359, -0.07375, -0.154358", \
+            "-0.0823926, -0.10701, -0.19193", \
+            "-0.200839, -0.218211, -0.383659" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0375, -0.0698242, -0.14861", \
-            "-0.0782471, -0.105298, -0.188385", \
-            "-0.192413, -0.210177, -0.386061" \
+            "-0.0386719, -0.0697266, -0.148673", \
+            "-0.0786914, -0.105984, -0.188494", \
+            "-0.19445, -0.211989, -0.387687" \
           );
         }
       }
@@ -570,45 +570,45 @@ library (lark_tt) {
         when : "!P";
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("-0.00107252, -0.0010705, -0.00107034, -0.00106981");
+          values ("-0.00103414, -0.00103211, -0.00103191, -0.0010314");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00106955, 0.00106948, 0.00107014, 0.00107072");
+          values ("0.00103117, 0.00103109, 0.00103171, 0.00103227");
         }
       }
     }
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00142283;
-      rise_capacitance : 0.00142315;
-      fall_capacitance : 0.0014225;
+      capacitance : 0.00140348;
+      rise_capacitance : 0.00140382;
+      fall_capacitance : 0.00140314;
       max_transition : 0.5;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0510938, 0.11049, 0.205788");
+          values ("0.0505176, 0.109244, 0.205516");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("1.44742e-05, 1.15133e-05, 9.11182e-07, -3.20407e-06");
+          values ("1.66546e-05, 1.67938e-05, 1.39336e-05, 1.33231e-05");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("1.9373e-07, 3.3344e-06, 6.06162e-06, 6.06433e-06");
+          values ("-3.81492e-05, -2.85784e-05, -1.77109e-05, -1.52704e-05");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00138304;
-      rise_capacitance : 0.00138286;
-      fall_capacitance : 0.00138323;
+      capacitance : 0.00140713;
+      rise_capacitance : 0.00140691;
+      fall_capacitance : 0.00140735;
       max_transition : 0.5;
     }
     pin (Q) {
@@ -623,40 +623,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0884271, 0.0993988, 0.132785, 0.229454", \
-            "0.103189, 0.11416, 0.147534, 0.244223", \
-            "0.162918, 0.173938, 0.207317, 0.304073", \
-            "0.223029, 0.234553, 0.268177, 0.364952" \
+            "0.0883736, 0.0993413, 0.13272, 0.229386", \
+            "0.103148, 0.114116, 0.147482, 0.244167", \
+            "0.16283, 0.173849, 0.207222, 0.303974", \
+            "0.222696, 0.23421, 0.267825, 0.364596" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0181084, 0.0293206, 0.0725175, 0.209243", \
-            "0.0181679, 0.0293682, 0.0725128, 0.20926", \
-            "0.018526, 0.0296506, 0.0725856, 0.209272", \
-            "0.0204122, 0.0310818, 0.0730049, 0.20927" \
+            "0.0181038, 0.0293077, 0.0725062, 0.209241", \
+            "0.0181575, 0.0293576, 0.0724984, 0.209256", \
+            "0.018534, 0.0296385, 0.0725774, 0.209269", \
+            "0.020455, 0.0310528, 0.0729955, 0.209266" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0873198, 0.0983709, 0.128727, 0.207964", \
-            "0.10169, 0.112741, 0.143092, 0.222335", \
-            "0.160134, 0.171166, 0.201576, 0.280869", \
-            "0.220833, 0.232192, 0.262905, 0.342241" \
+            "0.0869298, 0.0979728, 0.128317, 0.207549", \
+            "0.10129, 0.112337, 0.142674, 0.221914", \
+            "0.159467, 0.170489, 0.20088, 0.280171", \
+            "0.219815, 0.231179, 0.261871, 0.341196" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0182407, 0.0278635, 0.0606576, 0.160794", \
-            "0.0182157, 0.0277893, 0.0606437, 0.160806", \
-            "0.0183975, 0.0280426, 0.0606812, 0.160786", \
-            "0.0198742, 0.0290928, 0.0610706, 0.160762" \
+            "0.0182633, 0.0278498, 0.0606335, 0.16079", \
+            "0.018219, 0.0278139, 0.0606357, 0.160802", \
+            "0.0184253, 0.0279843, 0.0606609, 0.160788", \
+            "0.0197115, 0.029047, 0.0610224, 0.160755" \
           );
         }
       }
@@ -670,40 +670,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.083628, 0.0945822, 0.127976, 0.224656", \
-            "0.0937856, 0.104753, 0.138114, 0.234819", \
-            "0.161632, 0.173252, 0.206785, 0.303542", \
-            "0.241068, 0.256539, 0.293469, 0.3907" \
+            "0.0835901, 0.09454, 0.127926, 0.224604", \
+            "0.0937912, 0.104756, 0.138107, 0.23481", \
+            "0.161693, 0.173307, 0.206829, 0.303582", \
+            "0.241155, 0.256598, 0.29348, 0.390703" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0181338, 0.0292856, 0.0725287, 0.209275", \
-            "0.018107, 0.0293418, 0.0725118, 0.209273", \
-            "0.0210705, 0.0314051, 0.072989, 0.20926", \
-            "0.0319718, 0.041632, 0.0782102, 0.210432" \
+            "0.0181248, 0.0292792, 0.072516, 0.209272", \
+            "0.0180981, 0.0293299, 0.0724991, 0.209271", \
+            "0.0210442, 0.0313873, 0.0729713, 0.209256", \
+            "0.0319207, 0.0415616, 0.0781432, 0.210421" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0833958, 0.0944437, 0.124796, 0.20403", \
-            "0.0945648, 0.105597, 0.135946, 0.215195", \
-            "0.16192, 0.17359, 0.204444, 0.283822", \
-            "0.23929, 0.254374, 0.289825, 0.371117" \
+            "0.083378, 0.0944224, 0.124762, 0.203991", \
+            "0.0945637, 0.105592, 0.135929, 0.215174", \
+            "0.161953, 0.173618, 0.204457, 0.28383", \
+            "0.23934, 0.254403, 0.289809, 0.371088" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0182338, 0.0278637, 0.0606523, 0.160792", \
-            "0.0181917, 0.0277736, 0.0606142, 0.1608", \
-            "0.0208614, 0.0299325, 0.0613234, 0.160789", \
-            "0.0309563, 0.0401115, 0.068981, 0.163607" \
+            "0.0182298, 0.0278521, 0.0606339, 0.160789", \
+            "0.0181849, 0.0277605, 0.0605953, 0.160797", \
+            "0.0208457, 0.0299136, 0.0613019, 0.160785", \
+            "0.0309168, 0.0400489, 0.0689159, 0.163592" \
           );
         }
       }
@@ -713,20 +713,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00708809, 0.00719182, 0.00735534, 0.00743652", \
-            "0.00701361, 0.00711667, 0.00727817, 0.00736163", \
-            "0.00683852, 0.00692914, 0.00708014, 0.00718556", \
-            "0.00676265, 0.00682809, 0.00696381, 0.00708914" \
+            "0.00709466, 0.00719861, 0.0073623, 0.00744324", \
+            "0.00701917, 0.00712242, 0.00728405, 0.00736739", \
+            "0.00684074, 0.00693142, 0.00708254, 0.00718784", \
+            "0.00676226, 0.00682777, 0.00696357, 0.0070889" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0120354, 0.0121616, 0.0123143, 0.0123741", \
-            "0.0119879, 0.0121117, 0.0122632, 0.0123245", \
-            "0.0119085, 0.0120166, 0.0121693, 0.0122517", \
-            "0.0121257, 0.0122049, 0.0123529, 0.0124612" \
+            "0.0120807, 0.0122069, 0.0123597, 0.0124195", \
+            "0.0120389, 0.012163, 0.0123146, 0.0123758", \
+            "0.011974, 0.0120819, 0.0122345, 0.0123169", \
+            "0.0121948, 0.0122742, 0.0124221, 0.0125305" \
           );
         }
       }
@@ -737,20 +737,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00632999, 0.00643263, 0.00659514, 0.00667751", \
-            "0.00619163, 0.00629221, 0.00644957, 0.00653867", \
-            "0.00602765, 0.00608504, 0.00620594, 0.00633236", \
-            "0.0064964, 0.00649394, 0.00655136, 0.00666662" \
+            "0.0063347, 0.00643752, 0.00660018, 0.00668231", \
+            "0.00619557, 0.00629631, 0.00645377, 0.00654263", \
+            "0.00602751, 0.00608501, 0.00620606, 0.00633236", \
+            "0.00649337, 0.00649097, 0.00654848, 0.00666386" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.012885, 0.013008, 0.0131605, 0.013221", \
-            "0.0127787, 0.0128955, 0.0130459, 0.013111", \
-            "0.0126382, 0.01271, 0.0128483, 0.0129667", \
-            "0.0130733, 0.0130773, 0.0131566, 0.0132836" \
+            "0.0129204, 0.0130435, 0.0131961, 0.0132566", \
+            "0.0128142, 0.0129312, 0.0130816, 0.0131466", \
+            "0.0126715, 0.0127433, 0.0128818, 0.0130002", \
+            "0.0131034, 0.0131076, 0.0131871, 0.0133141" \
           );
         }
       }

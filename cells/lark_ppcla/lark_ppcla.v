@@ -12,9 +12,9 @@ module lark_ppcla (D, P, PN, Q);
     always @(*) if (P) q = D;
     assign Q = q;
     specify
-        (posedge P => (Q : D)) = (0.1142, 0.1127);
+        (posedge P => (Q : D)) = (0.1141, 0.1123);
         (D => Q) = (0.1048, 0.1056);
-        $width(posedge P, 0.2058);
-        $setuphold(negedge P, D, 0.3898, -0.0375);
+        $width(posedge P, 0.2055);
+        $setuphold(negedge P, D, 0.3914, -0.0387);
     endspecify
 endmodule

@@ -11,9 +11,9 @@ module lark_tspc_div23 (CK, MC, Q);
     always @(posedge CK) begin q1 <= q2; q2 <= ~(q2 | (MC & q1)); end
     assign Q = q2;
     specify
-        (posedge CK => (Q : CK)) = (0.1168, 0.1523);
-        $width(posedge CK, 0.2791);
-        $width(negedge CK, 0.1373);
-        $setuphold(posedge CK, MC, 0.4396, 0.0142);
+        (posedge CK => (Q : CK)) = (0.1206, 0.1549);
+        $width(posedge CK, 0.2794);
+        $width(negedge CK, 0.1356);
+        $setuphold(posedge CK, MC, 0.4461, 0.0132);
     endspecify
 endmodule
