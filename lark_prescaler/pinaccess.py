@@ -50,7 +50,7 @@ def read_macro(lef: Path) -> dict:
     macros = re.findall(r"^MACRO (\S+)$", text, re.M)
     if len(macros) != 1:
         raise PinAccessError(f"{lef}: {len(macros)} MACROs, not one")
-    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;$", text, re.M)
+    size = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;$", text, re.M)
     pins = re.findall(r"^\s*PIN (\S+)\n(?:(?!\s*END ).*\n)*?\s*USE SIGNAL ;$", text, re.M)
     if size is None or not pins:
         raise PinAccessError(f"{lef}: no SIZE or no signal PIN in MACRO {macros[0]}")
@@ -71,7 +71,7 @@ def design(macros: list) -> tuple:
         place.append(f"place_inst -name {inst} -location {{0 {k * tp.HEIGHT:.2f}}} "
                      f"-orientation {orient} -status FIRM")
     lines.append("endmodule")
-    width = tp.SITE_W * math.ceil(max(m["width"] for m in macros) / tp.SITE_W + 1e-9)
+    width = tp.SITE_W * math.ceil(max(m["width"] for m in macros) / tp.SITE_W - 1e-9)
     height = tp.HEIGHT * len(macros) * len(ORIENTATIONS)
     return "\n".join(lines) + "\n", place, (width, height)
 

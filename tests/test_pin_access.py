@@ -55,6 +55,13 @@ def test_lef_with_no_signal_pin_is_an_error(tmp_path):
         run([lef], ROOT / "lef" / "lark_site.lef", tmp_path / "run")
 
 
+def test_lef_with_a_garbled_size_is_an_error(tmp_path):
+    lef = tmp_path / "lark_tspc_div2.lef"
+    lef.write_text(BF0A998[0].read_text().replace("SIZE 4.800 BY", "SIZE 4.8O0 BY"))
+    with pytest.raises(PinAccessError, match="no SIZE or no signal PIN"):
+        run([lef], ROOT / "lef" / "lark_site.lef", tmp_path / "run")
+
+
 def test_garbled_lef_stops_openroad_and_is_an_error(tmp_path):
     lef = tmp_path / "lark_tspc_div2.lef"
     lef.write_text(BF0A998[0].read_text().replace("LAYER Metal3 ;", "LAYER Metal33 ;"))
