@@ -1,23 +1,24 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-19 23:26 UTC on `dd89edc`, a clean tree. Every figure is
-that run's, on extracted netlists (architecture, section 1): f_max by the
+`signoff run signoff/lark.toml` of 2026-12-20 05:45 UTC on `4c3c1a9`, a clean tree. Every figure is
+that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
-Verilog models, E_cyc from the DUT's own supply less its load's C V^2.
+Verilog models, E_cyc from the DUT's own supply and its CK input's charge
+from the driver, less its load's C V^2.
 
 ## 1. Per corner
 
 | divider | corner | f_max (GHz) | E_cyc at 2 GHz (fJ) | E_cyc at 0.9 f_max (fJ) | function | power-up |
 |---|---|---|---|---|---|---|
-| lark_tspc_div2 | tt | 5.399 | 19.70 | 17.65 | matches | all states join |
-| lark_tspc_div2 | ss | 3.314 | not run (row at tt only) | 14.49 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.611 | 42.32 | 40.55 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.198 | not run (row at tt only) | 33.27 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.519 | 39.23 | 38.46 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.161 | not run (row at tt only) | 31.33 | matches | all states join |
-| sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 56.41 | 55.00 | matches | all states join |
-| sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 44.50 | matches | all states join |
+| lark_tspc_div2 | tt | 5.399 | 29.65 | 27.04 | matches | all states join |
+| lark_tspc_div2 | ss | 3.314 | not run (row at tt only) | 21.92 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.736 | 62.12 | 58.54 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.274 | not run (row at tt only) | 47.46 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.736 | 58.94 | 56.94 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.294 | not run (row at tt only) | 45.86 | matches | all states join |
+| sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 61.69 | 60.30 | matches | all states join |
+| sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 48.64 | matches | all states join |
 
 ## 2. Size
 
@@ -30,9 +31,9 @@ Verilog models, E_cyc from the DUT's own supply less its load's C V^2.
 ## 3. Notes
 
 1. The reference is one sg13g2_dfrbp_1 with Q_N fed to D and RESET_B
-   high after a reset pulse; its clock inverters are inside the cell, so
-   its E_cyc counts them, while our cells' CK input charge comes from the
-   driver and is not in their E_cyc (the plan's definition).
+   high after a reset pulse. E_cyc counts each cell's CK input, so the
+   reference's inner clock inverters and our cells' CK input charge from
+   the driver are counted alike.
 2. E_cyc at 2 GHz is run at tt only: the reference does not reach 2 GHz at ss.
 3. lark_tspc_div23's f_max in each mode requires its first flip-flop (qb1)
    to divide too, so a switch of MC finds a valid state.
