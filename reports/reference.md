@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-20 05:12 UTC on `18d2d8d`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-20 05:45 UTC on `4c3c1a9`, a clean tree. Every figure is
 that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply and its CK input's charge
@@ -13,10 +13,10 @@ from the driver, less its load's C V^2.
 |---|---|---|---|---|---|---|
 | lark_tspc_div2 | tt | 5.399 | 29.65 | 27.04 | matches | all states join |
 | lark_tspc_div2 | ss | 3.314 | not run (row at tt only) | 21.92 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.611 | 62.69 | 59.85 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.198 | not run (row at tt only) | 48.50 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.519 | 59.86 | 58.24 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.161 | not run (row at tt only) | 46.87 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.736 | 62.12 | 58.54 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.274 | not run (row at tt only) | 47.46 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.736 | 58.94 | 56.94 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.294 | not run (row at tt only) | 45.86 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 61.69 | 60.30 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 48.64 | matches | all states join |
 
