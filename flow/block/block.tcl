@@ -1,0 +1,69 @@
+# lark_block: floorplan, placement, power grid, filler, routing and the
+# views that KLayout and OpenSTA read.  Run from the project's root by
+# `make block`; paths come from the environment that the Makefile sets.
+
+set out $::env(BLOCK_DIR)
+set kit $::env(KIT_DIR)
+source $out/cells.tcl
+
+set_thread_count $::env(BLOCK_THREADS)
+
+# libraries and netlist
+read_lef $kit/lef/sg13g2_tech.lef
+read_lef $kit/lef/sg13g2_stdcell.lef
+read_lef lef/lark_site.lef
+foreach lef $lark_lefs {
+  read_lef $lef
+}
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty $::env(LARK_LIB)
+read_verilog $out/lark_block.v
+link_design lark_block
+read_sdc $out/lark_block.sdc
+
+# floorplan: CoreSite rows and the slices' double rows together
+initialize_floorplan -site CoreSite -additional_sites lark_dsite \
+  -utilization $::env(BLOCK_UTILISATION) -aspect_ratio 1 -core_space $::env(BLOCK_CORE_SPACE)
+source flow/block/tracks.tcl
+place_pins -hor_layers Metal3 -ver_layers Metal2
+
+# power grid
+source flow/block/pdn.tcl
+pdngen
+
+# placement
+global_placement -density $::env(BLOCK_DENSITY)
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+filler_placement {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
+check_placement -verbose
+
+# routing
+set_routing_layers -signal Metal2-Metal5
+global_route -congestion_iterations 30
+detailed_route -droute_end_iter 64 -output_drc $out/route_drc.rpt -verbose 0
+set drc [detailed_route_num_drvs]
+if {$drc != 0} {
+  error "detailed_route left $drc violations ($out/route_drc.rpt)"
+}
+
+# views
+write_def $out/lark_block.def
+write_db $out/lark_block.odb
+write_verilog $out/lark_block_routed.v
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $out/lark_block.spef
+
+# figures
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set die [$block getDieArea]
+set dbu [$block getDbUnitsPerMicron]
+set f [open $out/figures.tcl w]
+puts $f "set die_um2 [expr {[$die dx] * [$die dy] / double($dbu) / $dbu}]"
+puts $f "set core_um2 [expr {[$core dx] * [$core dy] / double($dbu) / $dbu}]"
+puts $f "set instances [llength [$block getInsts]]"
+close $f
+report_design_area
+report_wire_length -net * -summary

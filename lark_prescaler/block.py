@@ -1,0 +1,456 @@
+"""The routed block lark_block: its structural netlist and constraints,
+written from the cell list of signoff/lark.toml, and the check that every pin
+of every lark instance sits on a net with one driver and a load (the design
+reference, section 7)."""
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import libread, tomlfile
+
+TOP = "lark_block"
+CLOCK_PORT = "CK"
+KIT = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT_LEF = f"{KIT}/lef/sg13g2_stdcell.lef"
+
+# kit glue: (cell, input, output)
+BUFFER = ("sg13g2_buf_4", "A", "X")
+# rising-edge flip-flop with an active-low reset, tied off
+FLOP = {"cell": "sg13g2_dfrbpq_1", "clock": "CLK", "d": "D", "q": "Q", "reset": "RESET_B"}
+TIE_HIGH = ("sg13g2_tiehi", "L_HI")
+
+SEQUENTIAL = ("ff", "statetable")
+
+
+class BlockError(Exception):
+    pass
+
+
+def expand(path: str) -> Path:
+    """A path of the configuration, with $PDK_ROOT and the like filled in."""
+    out = os.path.expandvars(path)
+    if "$" in out:
+        raise BlockError(f"{path}: an environment variable is not set")
+    return Path(out)
+
+
+# LEF pins
+
+def lef_pins(path) -> dict:
+    """{macro: {pin: direction}} of the signal pins of every MACRO in a LEF."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"LEF {path} is missing")
+    macros, macro, pin, attrs = {}, None, None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].replace(";", " ").split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "MACRO" and len(words) == 2:
+            macro = words[1]
+            macros[macro] = {}
+        elif macro is None:
+            continue
+        elif key == "PIN" and len(words) == 2 and pin is None:
+            pin, attrs = words[1], {}
+        elif pin is not None and key in ("DIRECTION", "USE") and len(words) >= 2:
+            attrs[key] = words[1].lower()
+        elif key == "END" and len(words) == 2 and words[1] == pin:
+            if "DIRECTION" not in attrs:
+                raise BlockError(f"{path}, line {number}: pin {macro}/{pin} has no DIRECTION")
+            if attrs.get("USE", "signal") not in ("power", "ground"):
+                macros[macro][pin] = attrs["DIRECTION"]
+            pin = None
+        elif key == "END" and len(words) == 2 and words[1] == macro:
+            if pin is not None:
+                raise BlockError(f"{path}, line {number}: {macro} ends inside pin {pin}")
+            macro = None
+    if macro is not None or pin is not None:
+        raise BlockError(f"{path}: the file ends inside MACRO {macro}")
+    if not macros:
+        raise BlockError(f"{path} holds no MACRO")
+    return macros
+
+
+# cell descriptions
+
+@dataclass
+class Cell:
+    name: str
+    lef: Path
+    pins: dict                       # signal pin -> input, output or inout
+    clocks: tuple = ()               # Liberty pins with clock : true
+    sequential: bool = False         # an ff or a statetable: an edge-triggered cell
+    edge_inputs: dict = field(default_factory=dict)    # input -> clock it is set up to, rising
+
+    def inputs(self):
+        return [p for p, d in self.pins.items() if d == "input"]
+
+    def outputs(self):
+        return [p for p, d in self.pins.items() if d == "output"]
+
+
+def cell_names(config: dict) -> list:
+    names = list(config.get("library", {}).get("cells", []))
+    for entry in config.get("cell", []):
+        if entry["name"] not in names:
+            names.append(entry["name"])
+    if not names:
+        raise BlockError("the configuration lists no cell")
+    return names
+
+
+def cell_lef(config: dict, name: str, root: Path) -> Path:
+    for entry in config.get("cell", []):
+        if entry["name"] == name and "lef" in entry:
+            patterns = entry["lef"]
+            break
+    else:
+        patterns = config.get("library", {}).get("lef", [])
+    patterns = [patterns] if isinstance(patterns, str) else patterns
+    own = [p for p in patterns if "{cell}" in p]
+    if len(own) != 1:
+        raise BlockError(f"cell {name}: the configuration names {len(own)} LEF files of its own, expected one")
+    path = root / own[0].format(cell=name)
+    if not path.is_file():
+        raise BlockError(f"cell {name}: its LEF {own[0].format(cell=name)} is missing")
+    return path
+
+
+def liberty_cell(lib: libread.Group, name: str, lef: dict, source: str) -> Cell:
+    found = lib.find("cell", name)
+    if not found:
+        raise BlockError(f"cell {name} has no Liberty in {source}")
+    group = found[0]
+    pins = {g.args[0]: g for g in group.find("pin")}
+    signal = {p: g.attrs.get("direction") for p, g in pins.items()
+              if g.attrs.get("direction") != "internal"}
+    if signal != lef:
+        raise BlockError(f"cell {name}: the pins of {source} {sorted(signal.items())} "
+                         f"differ from its LEF's {sorted(lef.items())}")
+    clocks = tuple(p for p, g in pins.items() if g.attrs.get("clock") == "true")
+    edge_inputs = {}
+    for p, g in pins.items():
+        for timing in g.find("timing"):
+            if timing.attrs.get("timing_type") == "setup_rising":
+                edge_inputs[p] = timing.attrs["related_pin"]
+    sequential = any(group.find(kind) for kind in SEQUENTIAL)
+    return Cell(name, None, lef, clocks, sequential, edge_inputs)
+
+
+def describe(config_path, liberty, root=Path(".")) -> list:
+    """One Cell a cell of the configuration, from its LEF and the Liberty."""
+    root = Path(root)
+    config = tomlfile.load(root / config_path, "configuration", BlockError)
+    lib = libread.read(root / liberty)
+    cells = []
+    for name in cell_names(config):
+        lef = cell_lef(config, name, root)
+        macros = lef_pins(lef)
+        if name not in macros:
+            raise BlockError(f"cell {name}: its LEF {lef} has no MACRO {name}")
+        cell = liberty_cell(lib, name, macros[name], str(liberty))
+        cell.lef = lef
+        cells.append(cell)
+    return cells
+
+
+# wiring
+
+@dataclass
+class Instance:
+    name: str
+    master: str
+    pins: dict                       # pin -> net
+
+
+@dataclass
+class Netlist:
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    generated: list = field(default_factory=list)     # (clock name, source pin, pin)
+
+    def nets(self):
+        out = set(self.inputs) | set(self.outputs)
+        for inst in self.instances:
+            out |= set(inst.pins.values())
+        return sorted(out)
+
+    def check_case(self):
+        # SPICE folds case, so the routed LVS would join ck and CK
+        seen = {}
+        for w in self.nets():
+            if w.lower() in seen:
+                raise BlockError(f"nets {seen[w.lower()]} and {w} differ only in case")
+            seen[w.lower()] = w
+
+
+def instance_name(cell: str) -> str:
+    return f"u_{cell}"
+
+
+def wire(cells: list) -> Netlist:
+    """The block's netlist: an input named like another cell's output takes
+    that output; the edge-triggered cells are cascaded, each output clocking
+    the next; every other clock comes from the block clock; an input set up to
+    a rising clock takes a kit flip-flop on that clock; every other input comes
+    from a port, and every output that no cell takes by name goes to a port,
+    each through a kit buffer."""
+    net = {}                         # (cell, pin) -> net
+    producers = {}
+    for c in cells:
+        for p in c.outputs():
+            producers.setdefault(p, []).append(c.name)
+            net[c.name, p] = f"{instance_name(c.name)}_{p}"
+    taken = set()
+    for c in cells:
+        for p in c.inputs():
+            makers = [m for m in producers.get(p, []) if m != c.name]
+            if len(makers) > 1:
+                raise BlockError(f"{c.name}/{p}: {', '.join(makers)} all have an output {p}")
+            if makers:
+                net[c.name, p] = net[makers[0], p]
+                taken.add((makers[0], p))
+
+    n = Netlist()
+    clock = f"{CLOCK_PORT}_in"
+    n.inputs.append(CLOCK_PORT)
+    glue = [Instance(f"in_{CLOCK_PORT}", BUFFER[0], {BUFFER[1]: CLOCK_PORT, BUFFER[2]: clock})]
+
+    upstream = clock
+    for c in cells:
+        free = [p for p in c.clocks if (c.name, p) not in net]
+        if c.sequential and len(free) == 1 and len(c.outputs()) == 1:
+            net[c.name, free[0]] = upstream
+            upstream = net[c.name, c.outputs()[0]]
+            n.generated.append((upstream, f"{instance_name(c.name)}/{free[0]}",
+                                f"{instance_name(c.name)}/{c.outputs()[0]}"))
+        for p in free:
+            net.setdefault((c.name, p), clock)
+
+    tie = None
+    for c in cells:
+        for p in c.inputs():
+            if (c.name, p) in net:
+                continue
+            port = f"{c.name}_{p}"
+            n.inputs.append(port)
+            if p in c.edge_inputs:
+                if (c.name, c.edge_inputs[p]) not in net:
+                    raise BlockError(f"{c.name}/{p} is set up to {c.edge_inputs[p]}, which has no net")
+                if tie is None:
+                    tie = "logic_one"
+                    glue.append(Instance("tie_high", TIE_HIGH[0], {TIE_HIGH[1]: tie}))
+                net[c.name, p] = f"{port}_q"
+                glue.append(Instance(f"in_{port}", BUFFER[0], {BUFFER[1]: port, BUFFER[2]: f"{port}_d"}))
+                glue.append(Instance(f"flop_{port}", FLOP["cell"], {
+                    FLOP["clock"]: net[c.name, c.edge_inputs[p]], FLOP["d"]: f"{port}_d",
+                    FLOP["reset"]: tie, FLOP["q"]: net[c.name, p]}))
+            else:
+                net[c.name, p] = f"{port}_in"
+                glue.append(Instance(f"in_{port}", BUFFER[0], {BUFFER[1]: port, BUFFER[2]: net[c.name, p]}))
+        for p in c.outputs():
+            if (c.name, p) in taken:
+                continue
+            port = f"{c.name}_{p}"
+            n.outputs.append(port)
+            glue.append(Instance(f"out_{port}", BUFFER[0], {BUFFER[1]: net[c.name, p], BUFFER[2]: port}))
+        for p, d in c.pins.items():
+            if d not in ("input", "output"):
+                raise BlockError(f"{c.name}/{p} is {d}: the block wires inputs and outputs only")
+
+    n.instances = [Instance(instance_name(c.name), c.name, {p: net[c.name, p] for p in c.pins})
+                   for c in cells] + glue
+    n.check_case()
+    return n
+
+
+def verilog(n: Netlist) -> str:
+    ports = n.inputs + n.outputs
+    lines = [f"// {TOP}: written by lark_prescaler.block from the cell list of signoff/lark.toml.",
+             f"module {TOP} ({', '.join(ports)});"]
+    lines += [f"  input {p};" for p in n.inputs]
+    lines += [f"  output {p};" for p in n.outputs]
+    lines += [f"  wire {w};" for w in n.nets() if w not in ports]
+    for inst in n.instances:
+        conns = ", ".join(f".{p}({w})" for p, w in inst.pins.items())
+        lines.append(f"  {inst.master} {inst.name} ({conns});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def sdc(n: Netlist, period_ns: float) -> str:
+    # Each divider's output is a clock of half the input's rate: no divider
+    # of the list divides by less than 2, so this is the tightest case.
+    lines = [f"# {TOP}: written by lark_prescaler.block.",
+             f"create_clock -name {CLOCK_PORT} -period {period_ns:.4f} [get_ports {CLOCK_PORT}]"]
+    for name, source, pin in n.generated:
+        lines.append(f"create_generated_clock -name {name} -source [get_pins {source}] "
+                     f"-divide_by 2 [get_pins {pin}]")
+    lines.append("set_propagated_clock [all_clocks]")
+    others = [p for p in n.inputs if p != CLOCK_PORT]
+    if others:
+        lines.append(f"set_input_delay 0 -clock {CLOCK_PORT} [get_ports {{{' '.join(others)}}}]")
+    if n.outputs:
+        lines.append(f"set_output_delay 0 -clock {CLOCK_PORT} [get_ports {{{' '.join(n.outputs)}}}]")
+        lines.append(f"set_load 0.005 [get_ports {{{' '.join(n.outputs)}}}]")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def clock_period(limits_path, row: str) -> float:
+    """1 / the row's lower bound in GHz, in ns."""
+    limits = tomlfile.load(limits_path, "limits file", BlockError)
+    rows = [s for s in limits.get("spec", []) if s.get("name") == row]
+    if len(rows) != 1 or rows[0].get("unit") != "GHz" or not isinstance(rows[0].get("min"), (int, float)):
+        raise BlockError(f"{limits_path}: no row {row} with a lower bound in GHz")
+    return 1.0 / rows[0]["min"]
+
+
+def inputs_tcl(cells: list) -> str:
+    """The lark cells for the OpenROAD and KLayout scripts."""
+    lefs = " ".join(str(c.lef) for c in cells)
+    names = " ".join(c.name for c in cells)
+    return f"set lark_cells {{{names}}}\nset lark_lefs {{{lefs}}}\n"
+
+
+# netlist check
+
+_MODULE = re.compile(r"\bmodule\s+(\S+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.S)
+_DECL = re.compile(r"^\s*(input|output|inout|wire)\s+(?:\[[^\]]*\]\s*)?(.*)$")
+_INSTANCE = re.compile(r"^(\S+)\s+(\S+)\s*\((.*)\)$", re.S)
+_CONN = re.compile(r"^\.(\S+?)\s*\((.*)\)$", re.S)
+
+
+def _name(text: str) -> str:
+    text = text.strip()
+    return text[1:].strip() if text.startswith("\\") else text
+
+
+def read_netlist(text: str, source: str = "netlist") -> tuple:
+    """({port: direction}, [Instance]) of the one module of a structural netlist."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    modules = _MODULE.findall(text)
+    if len(modules) != 1:
+        raise BlockError(f"{source}: {len(modules)} modules, expected one")
+    _, _, body = modules[0]
+    ports, instances = {}, []
+    for number, statement in enumerate(body.split(";"), 1):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        decl = _DECL.match(statement)
+        if decl:
+            if decl.group(1) != "wire":
+                for p in decl.group(2).split(","):
+                    ports[_name(p)] = decl.group(1)
+            continue
+        if statement.startswith("assign "):
+            raise BlockError(f"{source}: an assign ({statement}) is not a cell")
+        inst = _INSTANCE.match(statement)
+        if not inst:
+            raise BlockError(f"{source}: cannot read statement {number}: {statement[:60]!r}")
+        pins = {}
+        body_conns = inst.group(3).strip()
+        for conn in re.split(r",\s*(?=\.)", body_conns) if body_conns else []:
+            m = _CONN.match(conn.strip())
+            if not m:
+                raise BlockError(f"{source}: instance {inst.group(2)}: cannot read {conn.strip()!r}")
+            pins[m.group(1)] = _name(m.group(2))
+        instances.append(Instance(_name(inst.group(2)), inst.group(1), pins))
+    return ports, instances
+
+
+def check(text: str, cells: list, kit: dict, source: str = "netlist") -> list:
+    """Every cell of the list has an instance, every signal pin of every lark
+    instance is connected, and each of those nets has one driver and a load.
+    Returns the lark instances; any fault is a BlockError naming them all."""
+    ports, instances = read_netlist(text, source)
+    lark = {c.name: c.pins for c in cells}
+    masters = {**kit, **lark}
+    faults = []
+    drivers, loads = {}, {}
+    for p, d in ports.items():
+        (drivers if d == "input" else loads).setdefault(p, []).append(f"port {p}")
+    for inst in instances:
+        if inst.master not in masters:
+            faults.append(f"{inst.name}: no LEF has its cell {inst.master}")
+            continue
+        for p, w in inst.pins.items():
+            d = masters[inst.master].get(p)
+            if d is None:
+                if inst.master in lark:
+                    faults.append(f"{inst.name}: {inst.master} has no signal pin {p}")
+                continue
+            if w:
+                (drivers if d == "output" else loads).setdefault(w, []).append(f"{inst.name}/{p}")
+    used = [i for i in instances if i.master in lark]
+    for c in cells:
+        if not any(i.master == c.name for i in used):
+            faults.append(f"cell {c.name} has no instance in {source}")
+    for inst in used:
+        for p, d in lark[inst.master].items():
+            w = inst.pins.get(p)
+            if not w:
+                faults.append(f"{inst.name}/{p} is not connected")
+                continue
+            have = len(drivers.get(w, []))
+            if have != 1:
+                faults.append(f"{inst.name}/{p}: net {w} has {have} drivers"
+                              + (f" ({', '.join(drivers[w])})" if have else ""))
+            if not loads.get(w):
+                faults.append(f"{inst.name}/{p}: net {w} has no load")
+    if faults:
+        raise BlockError(f"{source}: " + "; ".join(faults))
+    return used
+
+
+def kit_pins() -> dict:
+    return lef_pins(expand(KIT_LEF))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lark_prescaler.block")
+    ap.add_argument("--config", default="signoff/lark.toml")
+    ap.add_argument("--liberty", default="lib/lark_tt.lib")
+    sub = ap.add_subparsers(dest="command", required=True)
+    w = sub.add_parser("netlist", help="write the netlist, constraints and cell list")
+    w.add_argument("--out", default="build/block")
+    w.add_argument("--limits", default="signoff/lark.limits.toml")
+    w.add_argument("--clock-row", default="div2_fmax_tt")
+    c = sub.add_parser("check", help="check a netlist of the block")
+    c.add_argument("netlist")
+    args = ap.parse_args(argv)
+    try:
+        cells = describe(args.config, args.liberty)
+        kit = kit_pins()
+        if args.command == "netlist":
+            n = wire(cells)
+            text = verilog(n)
+            check(text, cells, kit, "the written netlist")
+            out = Path(args.out)
+            out.mkdir(parents=True, exist_ok=True)
+            (out / f"{TOP}.v").write_text(text)
+            (out / f"{TOP}.sdc").write_text(sdc(n, clock_period(args.limits, args.clock_row)))
+            (out / "cells.tcl").write_text(inputs_tcl(cells))
+            print(f"{TOP}: {len(cells)} lark cells, {len(n.instances) - len(cells)} kit cells, "
+                  f"{len(n.inputs)} inputs, {len(n.outputs)} outputs")
+        else:
+            path = Path(args.netlist)
+            if not path.is_file():
+                raise BlockError(f"netlist {path} is missing")
+            used = check(path.read_text(), cells, kit, str(path))
+            print(f"{path}: {len(used)} lark instances, every pin on a net with one driver and a load")
+    except (BlockError, libread.LibertyError) as exc:
+        print(f"block: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
