@@ -86,6 +86,7 @@ class Cell:
     clocks: tuple = ()               # Liberty pins with clock : true
     sequential: bool = False         # an ff or a statetable: an edge-triggered cell
     edge_inputs: dict = field(default_factory=dict)    # input -> clock it is set up to, rising
+    edge_outputs: dict = field(default_factory=dict)   # output -> clock whose rising edge starts it
 
     def inputs(self):
         return [p for p, d in self.pins.items() if d == "input"]
@@ -133,13 +134,16 @@ def liberty_cell(lib: libread.Group, name: str, lef: dict, source: str) -> Cell:
         raise BlockError(f"cell {name}: the pins of {source} {sorted(signal.items())} "
                          f"differ from its LEF's {sorted(lef.items())}")
     clocks = tuple(p for p, g in pins.items() if g.attrs.get("clock") == "true")
-    edge_inputs = {}
+    edge_inputs, edge_outputs = {}, {}
     for p, g in pins.items():
         for timing in g.find("timing"):
-            if timing.attrs.get("timing_type") == "setup_rising":
-                edge_inputs[p] = timing.attrs["related_pin"]
+            kind, related = timing.attrs.get("timing_type"), timing.attrs.get("related_pin")
+            if kind == "setup_rising":
+                edge_inputs[p] = related
+            if kind == "rising_edge" and related in clocks:
+                edge_outputs[p] = related
     sequential = any(group.find(kind) for kind in SEQUENTIAL)
-    return Cell(name, None, lef, clocks, sequential, edge_inputs)
+    return Cell(name, None, lef, clocks, sequential, edge_inputs, edge_outputs)
 
 
 def describe(config_path, liberty, root=Path(".")) -> list:
@@ -173,7 +177,7 @@ class Netlist:
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     instances: list = field(default_factory=list)
-    generated: list = field(default_factory=list)     # (clock name, source pin, pin)
+    generated: list = field(default_factory=list)     # (clock name, source, pin, edges)
 
     def nets(self):
         out = set(self.inputs) | set(self.outputs)
@@ -222,16 +226,32 @@ def wire(cells: list) -> Netlist:
     n.inputs.append(CLOCK_PORT)
     glue = [Instance(f"in_{CLOCK_PORT}", BUFFER[0], {BUFFER[1]: CLOCK_PORT, BUFFER[2]: clock})]
 
+    # Each divider's output is a clock of half its input's rate: no divider
+    # of the list divides by less than 2, so this is the tightest case.
+    # OpenSTA wants a generated clock's source where its master clock is
+    # defined, not at the divider's own clock pin: there it never returns.
+    source = {clock: f"[get_ports {CLOCK_PORT}]"}
     upstream = clock
     for c in cells:
         free = [p for p in c.clocks if (c.name, p) not in net]
         if c.sequential and len(free) == 1 and len(c.outputs()) == 1:
             net[c.name, free[0]] = upstream
-            upstream = net[c.name, c.outputs()[0]]
-            n.generated.append((upstream, f"{instance_name(c.name)}/{free[0]}",
-                                f"{instance_name(c.name)}/{c.outputs()[0]}"))
+            out = c.outputs()[0]
+            pin = f"[get_pins {instance_name(c.name)}/{out}]"
+            n.generated.append((net[c.name, out], source[upstream], pin, "-divide_by 2"))
+            upstream = net[c.name, out]
+            source[upstream] = pin
         for p in free:
             net.setdefault((c.name, p), clock)
+    # A pulse that clocks another cell rises and falls after the same rising
+    # edge of its cell's clock: the arc's rise and fall delays place both.
+    clock_pins = {net[c.name, p] for c in cells for p in c.clocks if (c.name, p) in net}
+    for c in cells:
+        for p, related in c.edge_outputs.items():
+            w = net[c.name, p]
+            if not c.sequential and w in clock_pins and net.get((c.name, related)) in source:
+                n.generated.append((w, source[net[c.name, related]],
+                                    f"[get_pins {instance_name(c.name)}/{p}]", "-edges {1 1 3}"))
 
     tie = None
     for c in cells:
@@ -285,19 +305,14 @@ def verilog(n: Netlist) -> str:
 
 
 def sdc(n: Netlist, period_ns: float) -> str:
-    # Each divider's output is a clock of half the input's rate: no divider
-    # of the list divides by less than 2, so this is the tightest case.
     lines = [f"# {TOP}: written by lark_prescaler.block.",
              f"create_clock -name {CLOCK_PORT} -period {period_ns:.4f} [get_ports {CLOCK_PORT}]"]
-    for name, source, pin in n.generated:
-        lines.append(f"create_generated_clock -name {name} -source [get_pins {source}] "
-                     f"-divide_by 2 [get_pins {pin}]")
+    for name, source, pin, edges in n.generated:
+        lines.append(f"create_generated_clock -name {name} -source {source} {edges} {pin}")
     lines.append("set_propagated_clock [all_clocks]")
-    others = [p for p in n.inputs if p != CLOCK_PORT]
-    if others:
-        lines.append(f"set_input_delay 0 -clock {CLOCK_PORT} [get_ports {{{' '.join(others)}}}]")
+    # The ports are a test harness's: the inputs are held still while the
+    # block runs and the outputs are divided clocks, so no port is timed.
     if n.outputs:
-        lines.append(f"set_output_delay 0 -clock {CLOCK_PORT} [get_ports {{{' '.join(n.outputs)}}}]")
         lines.append(f"set_load 0.005 [get_ports {{{' '.join(n.outputs)}}}]")
     lines.append("")
     return "\n".join(lines)
