@@ -27,10 +27,10 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        signoff studies reference test clean \
+        block signoff studies reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract characterise signoff
+all: views extract characterise block signoff
 
 setup: apt $(VENV)/.done
 
@@ -83,6 +83,12 @@ studies: extract
 	$(PY) -m lark_prescaler.study.retention_decay_check
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
+
+# The routed block of every row cell (flow/block) in build/block, which
+# signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.
+BLOCK_THREADS ?= 3
+block: $(GDS)
+	$(PY) -m lark_prescaler.block run --threads $(BLOCK_THREADS)
 
 # signoff's report does not name the commit it judged: runrecord notes the
 # tree before the run and binds it to the report after it.

@@ -3,9 +3,13 @@ written from the cell list of signoff/lark.toml, and the check that every pin
 of every lark instance sits on a net with one driver and a load (the design
 reference, section 7)."""
 import argparse
+import json
 import os
 import re
+import shutil
+import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -429,6 +433,158 @@ def kit_pins() -> dict:
     return lef_pins(expand(KIT_LEF))
 
 
+# the flow
+
+FLOW = Path("flow/block")
+KIT_GDS = f"{KIT}/gds/sg13g2_stdcell.gds"
+KIT_MAP = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
+RCX_RULES = "$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules"
+# the floorplan: core utilisation, room for the core ring, placement density
+FLOORPLAN = {"BLOCK_UTILISATION": "30", "BLOCK_CORE_SPACE": "4", "BLOCK_DENSITY": "0.5"}
+_FIGURE = re.compile(r"^block: (\w+) (\S+)$")
+_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+
+
+def tool(name: str) -> str:
+    found = shutil.which(name)
+    if found is None:
+        raise BlockError(f"{name} is not on the PATH")
+    return found
+
+
+def step(command, log: Path, env=None) -> tuple:
+    """Runs a tool into its log; its exit status or an [ERROR line fails it."""
+    started = time.monotonic()
+    with open(log, "w") as f:
+        done = subprocess.run(command, stdout=f, stderr=subprocess.STDOUT, env=env)
+    seconds = time.monotonic() - started
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if line.startswith(("[ERROR", "Error"))]
+    if done.returncode != 0 or errors:
+        raise BlockError(f"{Path(command[0]).name} stopped (exit {done.returncode}): "
+                         + ("; ".join(errors[:5]) or text.strip().splitlines()[-1:][0] if text.strip() else "no output")
+                         + f"; log {log}")
+    return text, seconds
+
+
+def wire_length(text: str, source: str) -> float:
+    """The sum of OpenROAD's table of detailed route wire length by layer."""
+    lines = text.splitlines()
+    heads = [i for i, line in enumerate(lines) if "Detailed route wire length by layer" in line]
+    if len(heads) != 1:
+        raise BlockError(f"{source}: {len(heads)} tables of detailed route wire length, expected one")
+    start = heads[0] + 3
+    if len(lines) < start or not lines[start - 2].startswith("Layer") or not lines[start - 1].startswith("---"):
+        raise BlockError(f"{source}: the wire length table has no Layer heading")
+    total, rows = 0.0, 0
+    for line in lines[start:]:
+        if line.startswith("---"):
+            break
+        m = re.match(r"^(\w+)\s+([\d.]+)um\s+\d+%$", line.strip())
+        if not m:
+            raise BlockError(f"{source}: cannot read {line.strip()!r} in the wire length table")
+        total += float(m.group(2))
+        rows += 1
+    if not rows:
+        raise BlockError(f"{source}: the wire length table is empty")
+    return total
+
+
+def figures(text: str, source: str) -> dict:
+    out = {"wire_um": wire_length(text, source)}
+    for line in text.splitlines():
+        m = _FIGURE.match(line.strip())
+        if m and m.group(1) != "pin":
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise BlockError(f"{source}: cannot read {line.strip()!r}") from None
+    return out
+
+
+def sta_result(text: str, lark: list, source: str) -> dict:
+    """Worst slacks, and the lark pins that STA leaves unconstrained,
+    unclocked or without parasitics."""
+    slack = {}
+    for line in text.splitlines():
+        m = _SLACK.match(line.strip())
+        if m:
+            try:
+                slack[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise BlockError(f"{source}: cannot read {line.strip()!r}") from None
+    if set(slack) != {"max", "min"}:
+        raise BlockError(f"{source}: no worst slack {' and '.join(sorted({'max', 'min'} - set(slack)))}")
+    lists, current = {}, None
+    heads = {"unconstrained endpoint": "unconstrained", "unclocked register/latch pin": "unclocked",
+             "unannotated driver": "unannotated", "partially unannotated driver": "partially unannotated"}
+    for line in text.splitlines():
+        head = line.strip().rstrip(".")
+        key = next((k for h, k in heads.items()
+                    if re.search(rf"\d+ {re.escape(h)}s?$", head) and not head.endswith("partially " + h + "s")
+                    and not (h == "unannotated driver" and "partially" in head)), None)
+        if key:
+            current = lists.setdefault(key, [])
+        elif current is not None and line.startswith(" ") and line.strip() and " " not in line.strip():
+            current.append(line.strip())
+        else:
+            current = None
+    prefixes = tuple(f"{instance_name(c)}/" for c in lark)
+    return {"setup_ns": slack["max"], "hold_ns": slack["min"],
+            **{k: sorted(p for p in v if p.startswith(prefixes)) for k, v in lists.items()}}
+
+
+def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
+    for name in ("openroad", "sta"):
+        tool(name)
+    cells = describe(config, liberty)
+    kit = kit_pins()
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    started = time.monotonic()
+    n = wire(cells)
+    text = verilog(n)
+    check(text, cells, kit, "the written netlist")
+    (out / f"{TOP}.v").write_text(text)
+    (out / f"{TOP}.sdc").write_text(sdc(n, clock_period(limits, clock_row)))
+    (out / "cells.tcl").write_text(inputs_tcl(cells))
+
+    env = dict(os.environ, BLOCK_DIR=str(out), KIT_DIR=str(expand(KIT)), LARK_LIB=str(liberty),
+               BLOCK_THREADS=str(threads), RCX_RULES=str(expand(RCX_RULES)), **FLOORPLAN)
+    log, seconds = step(["openroad", "-exit", "-no_init", str(FLOW / "block.tcl")], out / "openroad.log", env)
+    result = {"seconds": {"openroad": round(seconds, 1)}, **figures(log, "openroad.log")}
+    for key in ("die_um2", "core_um2", "cell_um2", "instances", "wire_um"):
+        if key not in result:
+            raise BlockError(f"{out / 'openroad.log'}: no figure {key}")
+
+    routed = out / f"{TOP}_routed.v"
+    if not routed.is_file():
+        raise BlockError(f"OpenROAD wrote no {routed}")
+    check(routed.read_text(), cells, kit, str(routed))
+
+    config_data = tomlfile.load(config, "configuration", BlockError)
+    layout = config_data["library"]["layout"]
+    lefs = [expand(f"{KIT}/lef/sg13g2_tech.lef"), expand(f"{KIT}/lef/sg13g2_stdcell.lef"), Path("lef/lark_site.lef")]
+    command = [sys.executable, str(FLOW / "merge.py"), str(out / f"{TOP}.def"), str(out / f"{TOP}.gds"),
+               "--map", str(expand(KIT_MAP)), "--gds", str(expand(KIT_GDS))]
+    for c in cells:
+        lefs.append(c.lef)
+        command += ["--gds", layout.format(cell=c.name)]
+    for lef in lefs:
+        command += ["--lef", str(lef)]
+    _, seconds = step(command, out / "merge.log")
+    result["seconds"]["merge"] = round(seconds, 1)
+
+    log, seconds = step(["sta", "-exit", str(FLOW / "sta.tcl")], out / "sta.log", env)
+    result["seconds"]["sta"] = round(seconds, 1)
+    result["sta"] = sta_result(log, [c.name for c in cells], "sta.log")
+    result["seconds"]["block"] = round(time.monotonic() - started, 1)
+    result["clock_ns"] = clock_period(limits, clock_row)
+    (out / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lark_prescaler.block")
     ap.add_argument("--config", default="signoff/lark.toml")
@@ -440,8 +596,23 @@ def main(argv=None) -> int:
     w.add_argument("--clock-row", default="div2_fmax_tt")
     c = sub.add_parser("check", help="check a netlist of the block")
     c.add_argument("netlist")
+    r = sub.add_parser("run", help="the whole flow into one folder")
+    r.add_argument("--out", default="build/block")
+    r.add_argument("--limits", default="signoff/lark.limits.toml")
+    r.add_argument("--clock-row", default="div2_fmax_tt")
+    r.add_argument("--threads", type=int, default=3)
     args = ap.parse_args(argv)
     try:
+        if args.command == "run":
+            result = run(args.config, args.liberty, args.limits, args.clock_row, Path(args.out), args.threads)
+            sta = result["sta"]
+            print(f"{TOP}: {int(result['instances'])} cells, {result['wire_um']:.1f} um of wire, "
+                  f"worst slack {sta['setup_ns']} ns setup, {sta['hold_ns']} ns hold, "
+                  f"{result['seconds']['block']} s")
+            for key in ("unconstrained", "unclocked", "unannotated", "partially unannotated"):
+                if sta.get(key):
+                    print(f"{TOP}: {key} lark pins: {', '.join(sta[key])}")
+            return 0
         cells = describe(args.config, args.liberty)
         kit = kit_pins()
         if args.command == "netlist":

@@ -55,15 +55,26 @@ write_verilog $out/lark_block_routed.v
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $out/lark_block.spef
 
-# figures
+# figures, read by lark_prescaler.block
 set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
 set core [$block getCoreArea]
 set die [$block getDieArea]
-set dbu [$block getDbUnitsPerMicron]
-set f [open $out/figures.tcl w]
-puts $f "set die_um2 [expr {[$die dx] * [$die dy] / double($dbu) / $dbu}]"
-puts $f "set core_um2 [expr {[$core dx] * [$core dy] / double($dbu) / $dbu}]"
-puts $f "set instances [llength [$block getInsts]]"
-close $f
-report_design_area
-report_wire_length -net * -summary
+set cells 0
+set fillers 0
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[string match sg13g2_fill_* [$master getName]]} {
+    incr fillers
+  } else {
+    incr cells
+    set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / double($dbu) / $dbu}]
+  }
+}
+puts "block: die_um2 [expr {[$die dx] * [$die dy] / double($dbu) / $dbu}]"
+puts "block: core_um2 [expr {[$core dx] * [$core dy] / double($dbu) / $dbu}]"
+puts "block: cell_um2 $cell_area"
+puts "block: instances $cells"
+puts "block: fillers $fillers"
+report_wire_length -net * -detailed_route -summary
