@@ -27,7 +27,7 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        block signoff studies reference test clean \
+        block block-report signoff studies reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
 all: views extract characterise block signoff
@@ -89,6 +89,11 @@ studies: extract
 BLOCK_THREADS ?= 3
 block: $(GDS)
 	$(PY) -m lark_prescaler.block run --threads $(BLOCK_THREADS)
+
+# reports/block.md, from the last `make block` on a clean tree and the signoff
+# run that judged its GDS
+block-report:
+	$(PY) -m lark_prescaler.block report
 
 # signoff's report does not name the commit it judged: runrecord notes the
 # tree before the run and binds it to the report after it.

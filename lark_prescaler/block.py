@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import libread, tomlfile
+from . import libread, runrecord, tomlfile
 
 TOP = "lark_block"
 CLOCK_PORT = "CK"
@@ -494,44 +494,80 @@ def figures(text: str, source: str) -> dict:
     out = {"wire_um": wire_length(text, source)}
     for line in text.splitlines():
         m = _FIGURE.match(line.strip())
-        if m and m.group(1) != "pin":
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BlockError(f"{source}: cannot read {line.strip()!r}") from None
+        if m:
+            out[m.group(1)] = _number(m.group(2), line, source)
     return out
 
 
+def def_wire_length(text: str, source: str) -> float:
+    """Routed wire length from the DEF's NETS segments, as a second count
+    beside OpenROAD's table; vias and patches add nothing."""
+    units = re.search(r"\bUNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text)
+    start, end = text.find("\nNETS "), text.find("\nEND NETS")
+    if units is None or start < 0 or end < start:
+        raise BlockError(f"{source}: no UNITS or no NETS section")
+    total = 0
+    for statement in re.split(r"\b(?:ROUTED|NEW)\b", text[start:end])[1:]:
+        statement = re.split(r"[;+]|\n\s*- ", statement)[0]
+        points = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", statement)
+        x = y = None
+        for px, py in points:
+            try:
+                nx = x if px == "*" else int(px)
+                ny = y if py == "*" else int(py)
+            except ValueError:
+                raise BlockError(f"{source}: cannot read the point ({px} {py})") from None
+            if nx is None or ny is None:
+                raise BlockError(f"{source}: a segment starts with *")
+            if x is not None:
+                total += abs(nx - x) + abs(ny - y)
+            x, y = nx, ny
+    return total / int(units.group(1))
+
+
+_LISTS = (("unconstrained", re.compile(r"There (?:is|are) (\d+) unconstrained endpoints?\.$")),
+          ("unclocked", re.compile(r"There (?:is|are) (\d+) unclocked register/latch pins?\.$")),
+          ("unannotated", re.compile(r"^Found (\d+) unannotated drivers?\.$")),
+          ("partially unannotated", re.compile(r"^Found (\d+) partially unannotated drivers?\.$")))
+_PIN = re.compile(r"^block: pin (\S+) (input|output|internal) (\S+) (\S+)$")
+
+
 def sta_result(text: str, lark: list, source: str) -> dict:
-    """Worst slacks, and the lark pins that STA leaves unconstrained,
-    unclocked or without parasitics."""
-    slack = {}
-    for line in text.splitlines():
+    """Worst slacks, the lark pins that STA times, and those it leaves
+    unconstrained, unclocked or without parasitics."""
+    slack, lists, timed = {}, {}, []
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
         m = _SLACK.match(line.strip())
         if m:
-            try:
-                slack[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BlockError(f"{source}: cannot read {line.strip()!r}") from None
-    if set(slack) != {"max", "min"}:
-        raise BlockError(f"{source}: no worst slack {' and '.join(sorted({'max', 'min'} - set(slack)))}")
-    lists, current = {}, None
-    heads = {"unconstrained endpoint": "unconstrained", "unclocked register/latch pin": "unclocked",
-             "unannotated driver": "unannotated", "partially unannotated driver": "partially unannotated"}
-    for line in text.splitlines():
-        head = line.strip().rstrip(".")
-        key = next((k for h, k in heads.items()
-                    if re.search(rf"\d+ {re.escape(h)}s?$", head) and not head.endswith("partially " + h + "s")
-                    and not (h == "unannotated driver" and "partially" in head)), None)
-        if key:
-            current = lists.setdefault(key, [])
-        elif current is not None and line.startswith(" ") and line.strip() and " " not in line.strip():
-            current.append(line.strip())
-        else:
-            current = None
+            slack[m.group(1)] = _number(m.group(2), line, source)
+        m = _PIN.match(line.strip())
+        if m and m.group(3) != "INF":
+            _number(m.group(3), line, source)
+            timed.append(m.group(1))
+        for key, head in _LISTS:
+            m = head.search(line.strip())
+            if m:
+                items = [x.strip() for x in lines[i + 1:i + 1 + int(m.group(1))]]
+                if len(items) != int(m.group(1)) or any(not x or " " in x for x in items):
+                    raise BlockError(f"{source}: cannot read the {m.group(1)} pins after {line.strip()!r}")
+                lists[key] = items
+    missing = [k for k in ("max", "min") if k not in slack]
+    if missing:
+        raise BlockError(f"{source}: no worst slack {' or '.join(missing)}")
+    missing = [k for k, _ in _LISTS if k not in lists and k != "unclocked"]
+    if missing:
+        raise BlockError(f"{source}: no count of {', '.join(missing)} pins")
     prefixes = tuple(f"{instance_name(c)}/" for c in lark)
-    return {"setup_ns": slack["max"], "hold_ns": slack["min"],
-            **{k: sorted(p for p in v if p.startswith(prefixes)) for k, v in lists.items()}}
+    return {"setup_ns": slack["max"], "hold_ns": slack["min"], "timed": timed,
+            **{k: [p for p in lists.get(k, []) if p.startswith(prefixes)] for k, _ in _LISTS}}
+
+
+def _number(text: str, line: str, source: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise BlockError(f"{source}: cannot read {line.strip()!r}") from None
 
 
 def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
@@ -542,6 +578,7 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
+    tree = runrecord.tree_now(Path.cwd())
     started = time.monotonic()
     n = wire(cells)
     text = verilog(n)
@@ -554,7 +591,7 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
                BLOCK_THREADS=str(threads), RCX_RULES=str(expand(RCX_RULES)), **FLOORPLAN)
     log, seconds = step(["openroad", "-exit", "-no_init", str(FLOW / "block.tcl")], out / "openroad.log", env)
     result = {"seconds": {"openroad": round(seconds, 1)}, **figures(log, "openroad.log")}
-    for key in ("die_um2", "core_um2", "cell_um2", "instances", "wire_um"):
+    for key in ("die_x_um", "die_y_um", "core_um2", "cell_um2", "instances", "fillers", "wire_um"):
         if key not in result:
             raise BlockError(f"{out / 'openroad.log'}: no figure {key}")
 
@@ -581,8 +618,84 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
     result["sta"] = sta_result(log, [c.name for c in cells], "sta.log")
     result["seconds"]["block"] = round(time.monotonic() - started, 1)
     result["clock_ns"] = clock_period(limits, clock_row)
+    result["clock_row"] = clock_row
+    result["tree"] = tree
+    result["def_wire_um"] = def_wire_length((out / f"{TOP}.def").read_text(), f"{TOP}.def")
+    result["lark_instances"] = len(cells)
     (out / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+# the report
+
+def routed_verdict(report_path: Path, gds: Path) -> dict:
+    """signoff's routed items, from a run that judged this very GDS."""
+    import hashlib
+    if not report_path.is_file():
+        raise BlockError(f"{report_path} is missing: run signoff run signoff/lark.toml --only routed")
+    report = json.loads(report_path.read_text())
+    routed = report.get("checks", {}).get("routed")
+    if routed is None:
+        raise BlockError(f"{report_path} has no routed check")
+    judged = report.get("inputs", {}).get(str(gds))
+    if judged != hashlib.sha256(gds.read_bytes()).hexdigest():
+        raise BlockError(f"{report_path} judged another {gds} than the one in build/block")
+    items = {i["name"]: i for i in routed["items"]}
+    for name in ("lvs", "drc/KLayout"):
+        if name not in items:
+            raise BlockError(f"{report_path}: the routed check has no item {name}")
+    return {"status": routed["status"], "seconds": routed["seconds"], "items": items}
+
+
+def report_text(result: dict, routed: dict) -> str:
+    tree = result["tree"]
+    if not tree.get("commit") or tree.get("changed"):
+        raise BlockError("the block's run was not made on a clean tree: "
+                         + (tree.get("reason") or ", ".join(tree.get("changed", []))))
+    sta = result["sta"]
+    die = result["die_x_um"] * result["die_y_um"]
+    lvs, drc = routed["items"]["lvs"], routed["items"]["drc/KLayout"]
+    none = "none"
+    lines = [
+        f"# {TOP}, the routed block",
+        "",
+        f"Written by `python -m lark_prescaler.block report` from the run of `make block` on "
+        f"{tree['commit'][:7]} ({tree['started']}, a clean tree) and the run of "
+        f"`signoff run signoff/lark.toml --only routed` that judged its GDS. The block and "
+        f"its flow are described in the design reference, section 7.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| die | {result['die_x_um']:.3f} x {result['die_y_um']:.3f} um, {die:.1f} um2 |",
+        f"| core | {result['core_um2']:.1f} um2 |",
+        f"| cells | {int(result['instances'])}: {result['lark_instances']} lark slices and "
+        f"{int(result['instances']) - result['lark_instances']} kit cells, {result['cell_um2']:.2f} um2 |",
+        f"| utilisation | {100 * result['cell_um2'] / result['core_um2']:.1f}% of the core |",
+        f"| filler cells | {int(result['fillers'])} |",
+        f"| routed wire | {result['wire_um']:.1f} um (OpenROAD's table), "
+        f"{result['def_wire_um']:.1f} um (the DEF's segments summed) |",
+        f"| DRC of the GDS | {drc['status']}: {drc['text']} |",
+        f"| LVS of the GDS against the DEF | {lvs['status']}: {lvs['text']} |",
+        f"| routed check | {routed['status']} |",
+        f"| clock | {result['clock_ns']:.4f} ns, 1 / the bound of {result['clock_row']} |",
+        f"| worst setup slack | {sta['setup_ns']:.4f} ns |",
+        f"| worst hold slack | {sta['hold_ns']:.4f} ns |",
+        f"| lark pins with a finite slack | {', '.join(sta['timed']) or none} |",
+        f"| unconstrained lark pins | {', '.join(sta['unconstrained']) or none} |",
+        f"| unclocked lark pins | {', '.join(sta['unclocked']) or none} |",
+        f"| lark drivers without parasitics | "
+        f"{', '.join(sta['unannotated'] + sta['partially unannotated']) or none} |",
+        "",
+        "| step | seconds |",
+        "|---|---|",
+        f"| OpenROAD, floorplan to parasitics | {result['seconds']['openroad']} |",
+        f"| GDS merge (KLayout) | {result['seconds']['merge']} |",
+        f"| STA (OpenSTA) | {result['seconds']['sta']} |",
+        f"| `make block` in all | {result['seconds']['block']} |",
+        f"| signoff's routed check | {routed['seconds']} |",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def main(argv=None) -> int:
@@ -596,6 +709,10 @@ def main(argv=None) -> int:
     w.add_argument("--clock-row", default="div2_fmax_tt")
     c = sub.add_parser("check", help="check a netlist of the block")
     c.add_argument("netlist")
+    w = sub.add_parser("report", help="reports/block.md from the last run and signoff's routed check")
+    w.add_argument("--out", default="build/block")
+    w.add_argument("--signoff", default="build/signoff/lark/report.json")
+    w.add_argument("--report", default="reports/block.md")
     r = sub.add_parser("run", help="the whole flow into one folder")
     r.add_argument("--out", default="build/block")
     r.add_argument("--limits", default="signoff/lark.limits.toml")
@@ -603,6 +720,15 @@ def main(argv=None) -> int:
     r.add_argument("--threads", type=int, default=3)
     args = ap.parse_args(argv)
     try:
+        if args.command == "report":
+            figures_path = Path(args.out) / "figures.json"
+            if not figures_path.is_file():
+                raise BlockError(f"{figures_path} is missing: run make block")
+            result = json.loads(figures_path.read_text())
+            routed = routed_verdict(Path(args.signoff), Path(args.out) / f"{TOP}.gds")
+            Path(args.report).write_text(report_text(result, routed))
+            print(f"wrote {args.report}")
+            return 0
         if args.command == "run":
             result = run(args.config, args.liberty, args.limits, args.clock_row, Path(args.out), args.threads)
             sta = result["sta"]

@@ -72,7 +72,8 @@ foreach inst [$block getInsts] {
     set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / double($dbu) / $dbu}]
   }
 }
-puts "block: die_um2 [expr {[$die dx] * [$die dy] / double($dbu) / $dbu}]"
+puts "block: die_x_um [expr {[$die dx] / double($dbu)}]"
+puts "block: die_y_um [expr {[$die dy] / double($dbu)}]"
 puts "block: core_um2 [expr {[$core dx] * [$core dy] / double($dbu) / $dbu}]"
 puts "block: cell_um2 $cell_area"
 puts "block: instances $cells"
