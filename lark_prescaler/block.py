@@ -343,7 +343,7 @@ def inputs_tcl(cells: list) -> str:
 _MODULE = re.compile(r"\bmodule\s+(\S+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.S)
 _DECL = re.compile(r"^\s*(input|output|inout|wire)\s+(?:\[[^\]]*\]\s*)?(.*)$")
 _INSTANCE = re.compile(r"^(\S+)\s+(\S+)\s*\((.*)\)$", re.S)
-_CONN = re.compile(r"^\.(\S+?)\s*\((.*)\)$", re.S)
+_CONN = re.compile(r"^\.(\w+)\s*\(\s*(\\\S+\s|[^()\s,]*)\s*\)$")
 
 
 def _name(text: str) -> str:

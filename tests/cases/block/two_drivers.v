@@ -1,0 +1,32 @@
+// lark_block with a second driver on lark_pgen's PN.
+module lark_block (CK, lark_tspc_div23_MC, lark_ppcla_D, lark_tspc_div2_Q, lark_tspc_div23_Q, lark_ppcla_Q);
+  input CK;
+  input lark_tspc_div23_MC;
+  input lark_ppcla_D;
+  output lark_tspc_div2_Q;
+  output lark_tspc_div23_Q;
+  output lark_ppcla_Q;
+  wire CK_in;
+  wire lark_ppcla_D_in;
+  wire lark_tspc_div23_MC_d;
+  wire lark_tspc_div23_MC_q;
+  wire logic_one;
+  wire u_lark_pgen_P;
+  wire u_lark_pgen_PN;
+  wire u_lark_ppcla_Q;
+  wire u_lark_tspc_div23_Q;
+  wire u_lark_tspc_div2_Q;
+  lark_tspc_div2 u_lark_tspc_div2 (.CK(CK_in), .Q(u_lark_tspc_div2_Q));
+  lark_tspc_div23 u_lark_tspc_div23 (.CK(u_lark_tspc_div2_Q), .MC(lark_tspc_div23_MC_q), .Q(u_lark_tspc_div23_Q));
+  lark_pgen u_lark_pgen (.CK(CK_in), .P(u_lark_pgen_P), .PN(u_lark_pgen_PN));
+  lark_ppcla u_lark_ppcla (.D(lark_ppcla_D_in), .P(u_lark_pgen_P), .PN(u_lark_pgen_PN), .Q(u_lark_ppcla_Q));
+  sg13g2_buf_4 in_CK (.A(CK), .X(CK_in));
+  sg13g2_buf_4 out_lark_tspc_div2_Q (.A(u_lark_tspc_div2_Q), .X(lark_tspc_div2_Q));
+  sg13g2_tiehi tie_high (.L_HI(logic_one));
+  sg13g2_buf_4 in_lark_tspc_div23_MC (.A(lark_tspc_div23_MC), .X(lark_tspc_div23_MC_d));
+  sg13g2_dfrbpq_1 flop_lark_tspc_div23_MC (.CLK(u_lark_tspc_div2_Q), .D(lark_tspc_div23_MC_d), .RESET_B(logic_one), .Q(lark_tspc_div23_MC_q));
+  sg13g2_buf_4 out_lark_tspc_div23_Q (.A(u_lark_tspc_div23_Q), .X(lark_tspc_div23_Q));
+  sg13g2_buf_4 in_lark_ppcla_D (.A(lark_ppcla_D), .X(lark_ppcla_D_in));
+  sg13g2_buf_4 out_lark_ppcla_Q (.A(u_lark_ppcla_Q), .X(lark_ppcla_Q));
+  sg13g2_buf_4 extra_driver (.A(CK_in), .X(u_lark_pgen_PN));
+endmodule
