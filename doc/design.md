@@ -282,7 +282,8 @@ reference divider, from the last whole signoff run.
 `signoff/lark.toml` is the cells configuration, run whole by CI. Its
 specification part, `signoff/lark.limits.toml`, holds the kind, kit, corners and
 rows. It lists the four central cells and runs drc, abutment, lvs, pex, lef,
-original, logic, liberty, arcs, spec, rebuilt and faults.
+original, routed, logic, liberty, arcs, spec, rebuilt and faults. Its
+`[routed]` table names the routed block, described at the end of this section.
 
 | entry | what it says |
 |---|---|
@@ -302,11 +303,6 @@ check that stands in.
 
 Not built yet:
 
-- The routed block (`[routed]`, flow/block): OpenROAD places every row cell with
-  sg13g2_stdcell glue on CoreSite rows with lark_dsite as an additional site,
-  with a Metal3 and Metal2 core ring and Metal1 follow-pins. Its netlist is
-  written from the cell list, and every pin of every lark instance has a driver
-  and a load, since the routed LVS takes its schematic from the DEF.
 - The window configuration, `signoff/lark_window.toml` (kind analog, section 4's
   window corners): the two cores, the margin rows of both pulsed-latch dividers,
   TSPC f_min, retention of lark_ppcla, and the chains.
@@ -319,6 +315,63 @@ Not built yet:
   every window corner.
 - `make demo` (flow/demo, not CI): the chain as a macro beside the same divider
   built from sg13g2_dfrbp_1, compared in reports/demo.md.
+
+### Routed block
+
+`make block` builds lark_block in build/block, and signoff's routed check
+judges its GDS (DRC) and the GDS against the DEF (LVS). `make` runs it before
+`signoff run`. Nothing of build/block is committed.
+
+`lark_prescaler.block` writes the structural netlist from the cell list of
+`signoff/lark.toml`, one instance a cell. It reads each cell's pins and
+directions from its LEF, and its clock pins, sequential groups and timing arcs
+from lib/lark_tt.lib, so a new row cell joins the block without an edit.
+
+| pin | wired to |
+|---|---|
+| an input named like another cell's output | that output (lark_ppcla's P and PN from lark_pgen) |
+| the one clock input of an ff or statetable cell with one output | the block clock for the first such cell in the list, else the output of the one before (lark_tspc_div2, then lark_tspc_div23) |
+| any other clock input | the block clock (lark_pgen's CK) |
+| an input with setup_rising against a clock pin | a sg13g2_dfrbpq_1 on that pin's net, its D from a port and its reset tied high by sg13g2_tiehi (lark_tspc_div23's MC) |
+| any other input | a port |
+| an output that no cell takes by name | a port |
+
+Every port passes through a sg13g2_buf_4, and the block clock is the port CK.
+The writer refuses a cell with no LEF or no Liberty cell, LEF and Liberty pins
+that differ, an inout pin, an input that two cells could drive and nets whose
+names differ only in case, since the LVS netlist folds case. It then checks the
+netlist it wrote, and after routing the netlist that OpenROAD writes: every
+cell of the list has an instance, every signal pin of every lark instance is
+connected, and each such net has one driver and a load. The routed LVS takes
+its schematic from the DEF, so a pin left open would pass it.
+
+flow/block/block.tcl runs OpenROAD.
+
+| step | what it does |
+|---|---|
+| floorplan | `initialize_floorplan -site CoreSite -additional_sites lark_dsite`, 30% utilisation, aspect 1, 4 um around the core; the kit flow's tracks |
+| power grid | the rule of section 1: a Metal3 and Metal2 core ring, Metal1 follow-pins extended to it, vias only at the ring |
+| placement | global and detailed placement, mirroring, `check_placement` |
+| filler | sg13g2_fill_8, 4, 2 and 1; no metal density fill |
+| routing | Metal2 to Metal5, global and detailed route; any violation left stops the flow |
+| views | DEF, ODB, the routed Verilog, and SPEF from OpenRCX with the kit flow's rcx_patterns.rules |
+
+flow/block/merge.py reads the DEF with KLayout through the kit's sg13g2.map,
+which puts pins on datatype 2 and port labels on datatype 25, and replaces
+every cell with its GDS, the kit's sg13g2_stdcell.gds and build/gds. A cell
+left as a LEF abstract stops it.
+
+flow/block/sta.tcl times the routed block with OpenSTA at tt, with the kit's
+typical Liberty, lib/lark_tt.lib and the SPEF. The block clock's period is
+1 / the bound of the row div2_fmax_tt, the reference divider's f_max at tt.
+Each divider's output is a generated clock at half its input's rate, the
+fastest any divider of the list gives. lark_pgen's P is a generated clock whose
+two edges both follow the rising edge of CK, placed by the CK -> P arc. The
+ports are not timed, since the inputs are held still while the block runs and
+the outputs are divided clocks. The run reports the worst setup and hold slack
+and every lark pin that is unconstrained, unclocked or has no parasitics.
+`make block-report` writes reports/block.md from a run on a clean tree and the
+signoff run that judged its GDS.
 
 ## 8. Planted faults
 
@@ -385,7 +438,7 @@ thread an ngspice run.
 | 2 | lark_pgen and lark_ppcla, pulse-width and retention rows, their faults | built |
 | 3 | lark_tspc_div23; f_max, function, power-up and E_cyc benches; reference divider; its swap fault | built |
 | 4 | Liberty characteriser and datasheets of the central cells | built |
-| 5 | routed block with every row cell | not built |
+| 5 | routed block with every row cell | built |
 | 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
 | 7 | pulsed-latch dividers with cores and margins; window configuration | not built |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
