@@ -11,9 +11,16 @@ step timer on a fresh clone of main with an empty HOME.
 | `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 44 | 53 | 300 |
 | `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | 20 | not timed | 120 |
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs on 2026-12-19: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 121 | 238 | 900 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 12 views; logic 2 items; spec: 33 rows from 9 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 241 | not timed | 2400 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 19 | not timed | 120 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; routed 1 block; lef 12 items; original 4; rebuilt 12 views; logic 2 items; spec: 33 rows from 9 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 241 | not timed | 2400 |
 | `make test` | pytest: template, sizing, views, benches, divider bench, faults, budget, reference report (7 generator builds in temporary copies, Icarus runs, 3 short ngspice runs) | 230 tests | 49 | not timed | 300 |
-| total |  |  | 354 | not timed | 3120 |
+| total |  |  | 354 | not timed | 3240 |
+
+The block row was timed with `make block` on 3104057 (2026-12-20 05:40 UTC),
+on 8 cores shared with two other sessions' jobs: 18.5 s with OpenROAD on 3
+threads (the default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD
+took about 17 s.  The total time above is of the run of d69ff79, before the
+block; its line includes the block's.
 
 The characterise row was timed on this machine with `make characterise`
 (121 s with the extraction before it; the characteriser's own wall time 96 s
