@@ -234,7 +234,7 @@ LARK = list(CENTRAL)
 
 def test_sta_result_of_the_routed_block():
     r = block.sta_result((FIXTURES / "sta.txt").read_text(), LARK, "sta")
-    assert r["setup_ns"] == pytest.approx(0.2181) and r["hold_ns"] == pytest.approx(0.2378)
+    assert r["setup_ns"] == pytest.approx(0.2137) and r["hold_ns"] == pytest.approx(0.2383)
     assert r["unconstrained"] == ["u_lark_ppcla/D"]
     assert r["timed"] == ["u_lark_tspc_div2/Q", "u_lark_tspc_div23/MC"]
     assert r["unannotated"] == [] and r["unclocked"] == []
@@ -256,8 +256,8 @@ def test_unannotated_and_unclocked_lark_pins_are_listed():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("worst slack min 0.2378", "", "no worst slack min"),
-    ("worst slack max 0.2181", "worst slack max 0.21x", "cannot read 'worst slack max 0.21x'"),
+    ("worst slack min 0.2383", "", "no worst slack min"),
+    ("worst slack max 0.2137", "worst slack max 0.21x", "cannot read 'worst slack max 0.21x'"),
     ("There are 5 unconstrained endpoints.", "There are 9 unconstrained endpoints.", "cannot read the 9 pins"),
     ("Found 0 unannotated drivers.", "", "no count of unannotated pins"),
 ])
