@@ -3,6 +3,7 @@ written from the cell list of signoff/lark.toml, and the check that every pin
 of every lark instance sits on a net with one driver and a load (the design
 reference, section 7)."""
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -331,6 +332,18 @@ def clock_period(limits_path, row: str) -> float:
     return 1.0 / rows[0]["min"]
 
 
+def write_inputs(cells: list, kit: dict, out: Path, period_ns: float) -> Netlist:
+    """The netlist, checked, its constraints and the cell list into `out`."""
+    n = wire(cells)
+    text = verilog(n)
+    check(text, cells, kit, "the written netlist")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{TOP}.v").write_text(text)
+    (out / f"{TOP}.sdc").write_text(sdc(n, period_ns))
+    (out / "cells.tcl").write_text(inputs_tcl(cells))
+    return n
+
+
 def inputs_tcl(cells: list) -> str:
     """The lark cells for the OpenROAD and KLayout scripts."""
     lefs = " ".join(str(c.lef) for c in cells)
@@ -439,8 +452,6 @@ FLOW = Path("flow/block")
 KIT_GDS = f"{KIT}/gds/sg13g2_stdcell.gds"
 KIT_MAP = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
 RCX_RULES = "$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules"
-# the floorplan: core utilisation, room for the core ring, placement density
-FLOORPLAN = {"BLOCK_UTILISATION": "30", "BLOCK_CORE_SPACE": "4", "BLOCK_DENSITY": "0.5"}
 _FIGURE = re.compile(r"^block: (\w+) (\S+)$")
 _SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 
@@ -461,9 +472,9 @@ def step(command, log: Path, env=None) -> tuple:
     text = log.read_text()
     errors = [line for line in text.splitlines() if line.startswith(("[ERROR", "Error"))]
     if done.returncode != 0 or errors:
+        last = text.strip().splitlines()[-1] if text.strip() else "no output"
         raise BlockError(f"{Path(command[0]).name} stopped (exit {done.returncode}): "
-                         + ("; ".join(errors[:5]) or text.strip().splitlines()[-1:][0] if text.strip() else "no output")
-                         + f"; log {log}")
+                         f"{'; '.join(errors[:5]) or last}; log {log}")
     return text, seconds
 
 
@@ -580,15 +591,10 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
     out.mkdir(parents=True)
     tree = runrecord.tree_now(Path.cwd())
     started = time.monotonic()
-    n = wire(cells)
-    text = verilog(n)
-    check(text, cells, kit, "the written netlist")
-    (out / f"{TOP}.v").write_text(text)
-    (out / f"{TOP}.sdc").write_text(sdc(n, clock_period(limits, clock_row)))
-    (out / "cells.tcl").write_text(inputs_tcl(cells))
+    write_inputs(cells, kit, out, clock_period(limits, clock_row))
 
     env = dict(os.environ, BLOCK_DIR=str(out), KIT_DIR=str(expand(KIT)), LARK_LIB=str(liberty),
-               BLOCK_THREADS=str(threads), RCX_RULES=str(expand(RCX_RULES)), **FLOORPLAN)
+               BLOCK_THREADS=str(threads), RCX_RULES=str(expand(RCX_RULES)))
     log, seconds = step(["openroad", "-exit", "-no_init", str(FLOW / "block.tcl")], out / "openroad.log", env)
     result = {"seconds": {"openroad": round(seconds, 1)}, **figures(log, "openroad.log")}
     for key in ("die_x_um", "die_y_um", "core_um2", "cell_um2", "instances", "fillers", "wire_um"):
@@ -630,10 +636,12 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
 
 def routed_verdict(report_path: Path, gds: Path) -> dict:
     """signoff's routed items, from a run that judged this very GDS."""
-    import hashlib
     if not report_path.is_file():
         raise BlockError(f"{report_path} is missing: run signoff run signoff/lark.toml --only routed")
-    report = json.loads(report_path.read_text())
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as exc:
+        raise BlockError(f"{report_path} cannot be read: {exc}") from None
     routed = report.get("checks", {}).get("routed")
     if routed is None:
         raise BlockError(f"{report_path} has no routed check")
@@ -702,33 +710,17 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lark_prescaler.block")
     ap.add_argument("--config", default="signoff/lark.toml")
     ap.add_argument("--liberty", default="lib/lark_tt.lib")
+    ap.add_argument("--out", default="build/block")
     sub = ap.add_subparsers(dest="command", required=True)
-    w = sub.add_parser("netlist", help="write the netlist, constraints and cell list")
-    w.add_argument("--out", default="build/block")
-    w.add_argument("--limits", default="signoff/lark.limits.toml")
-    w.add_argument("--clock-row", default="div2_fmax_tt")
-    c = sub.add_parser("check", help="check a netlist of the block")
-    c.add_argument("netlist")
-    w = sub.add_parser("report", help="reports/block.md from the last run and signoff's routed check")
-    w.add_argument("--out", default="build/block")
-    w.add_argument("--signoff", default="build/signoff/lark/report.json")
-    w.add_argument("--report", default="reports/block.md")
     r = sub.add_parser("run", help="the whole flow into one folder")
-    r.add_argument("--out", default="build/block")
     r.add_argument("--limits", default="signoff/lark.limits.toml")
     r.add_argument("--clock-row", default="div2_fmax_tt")
     r.add_argument("--threads", type=int, default=3)
+    p = sub.add_parser("report", help="reports/block.md from the last run and signoff's routed check")
+    p.add_argument("--signoff", default="build/signoff/lark/report.json")
+    p.add_argument("--report", default="reports/block.md")
     args = ap.parse_args(argv)
     try:
-        if args.command == "report":
-            figures_path = Path(args.out) / "figures.json"
-            if not figures_path.is_file():
-                raise BlockError(f"{figures_path} is missing: run make block")
-            result = json.loads(figures_path.read_text())
-            routed = routed_verdict(Path(args.signoff), Path(args.out) / f"{TOP}.gds")
-            Path(args.report).write_text(report_text(result, routed))
-            print(f"wrote {args.report}")
-            return 0
         if args.command == "run":
             result = run(args.config, args.liberty, args.limits, args.clock_row, Path(args.out), args.threads)
             sta = result["sta"]
@@ -738,26 +730,17 @@ def main(argv=None) -> int:
             for key in ("unconstrained", "unclocked", "unannotated", "partially unannotated"):
                 if sta.get(key):
                     print(f"{TOP}: {key} lark pins: {', '.join(sta[key])}")
-            return 0
-        cells = describe(args.config, args.liberty)
-        kit = kit_pins()
-        if args.command == "netlist":
-            n = wire(cells)
-            text = verilog(n)
-            check(text, cells, kit, "the written netlist")
-            out = Path(args.out)
-            out.mkdir(parents=True, exist_ok=True)
-            (out / f"{TOP}.v").write_text(text)
-            (out / f"{TOP}.sdc").write_text(sdc(n, clock_period(args.limits, args.clock_row)))
-            (out / "cells.tcl").write_text(inputs_tcl(cells))
-            print(f"{TOP}: {len(cells)} lark cells, {len(n.instances) - len(cells)} kit cells, "
-                  f"{len(n.inputs)} inputs, {len(n.outputs)} outputs")
         else:
-            path = Path(args.netlist)
-            if not path.is_file():
-                raise BlockError(f"netlist {path} is missing")
-            used = check(path.read_text(), cells, kit, str(path))
-            print(f"{path}: {len(used)} lark instances, every pin on a net with one driver and a load")
+            figures_path = Path(args.out) / "figures.json"
+            if not figures_path.is_file():
+                raise BlockError(f"{figures_path} is missing: run make block")
+            try:
+                result = json.loads(figures_path.read_text())
+            except json.JSONDecodeError as exc:
+                raise BlockError(f"{figures_path} cannot be read: {exc}") from None
+            routed = routed_verdict(Path(args.signoff), Path(args.out) / f"{TOP}.gds")
+            Path(args.report).write_text(report_text(result, routed))
+            print(f"wrote {args.report}")
     except (BlockError, libread.LibertyError) as exc:
         print(f"block: {exc}", file=sys.stderr)
         return 1

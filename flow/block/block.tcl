@@ -1,6 +1,5 @@
-# lark_block: floorplan, placement, power grid, filler, routing and the
-# views that KLayout and OpenSTA read.  Run from the project's root by
-# `make block`; paths come from the environment that the Makefile sets.
+# Run from the project's root by `make block`, whose lark_prescaler.block
+# sets the environment.
 
 set out $::env(BLOCK_DIR)
 set kit $::env(KIT_DIR)
@@ -21,9 +20,10 @@ read_verilog $out/lark_block.v
 link_design lark_block
 read_sdc $out/lark_block.sdc
 
-# floorplan: CoreSite rows and the slices' double rows together
+# floorplan: CoreSite rows and the slices' double rows together, 4 um
+# around the core for the ring
 initialize_floorplan -site CoreSite -additional_sites lark_dsite \
-  -utilization $::env(BLOCK_UTILISATION) -aspect_ratio 1 -core_space $::env(BLOCK_CORE_SPACE)
+  -utilization 30 -aspect_ratio 1 -core_space 4
 source flow/block/tracks.tcl
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
@@ -32,7 +32,7 @@ source flow/block/pdn.tcl
 pdngen
 
 # placement
-global_placement -density $::env(BLOCK_DENSITY)
+global_placement -density 0.5
 detailed_placement
 optimize_mirroring
 check_placement -verbose

@@ -1,6 +1,5 @@
-# lark_block's timing at tt: the kit's typical Liberty and lib/lark_tt.lib,
-# with the routed block's parasitics.  The lines that start with "block:"
-# and "worst slack" are read by lark_prescaler.block.
+# The lines that start with "block:" and "worst slack" are read by
+# lark_prescaler.block.
 set out $::env(BLOCK_DIR)
 source $out/cells.tcl
 

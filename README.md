@@ -14,15 +14,16 @@ what is decided. The open items are in `signoff/pending`.
 |---|---|
 | root | `make setup` installs Debian's `patch` with apt-get when it is missing |
 | Python 3.12 | the machine image's, found with `pyenv prefix 3.12.1` (klayout-pex needs 3.12); `make setup PY312=/path/to/python3.12` names another |
-| PDK_ROOT | set in the environment, naming the folder that holds the kit `ihp-sg13g2` (its ngspice models, standard-cell CDL and LEF) |
-| tools on the PATH | `signoff`, ngspice, Magic, Netgen and KLayout (which signoff calls), Icarus Verilog (`iverilog`, `vvp`), OpenSTA (`sta`), Yosys and make; `.ci/run` stops when one is missing |
+| PDK_ROOT | set in the environment, naming the folder that holds the kit `ihp-sg13g2` (its ngspice models, standard-cell CDL, LEF, Liberty and GDS) |
+| FLOW_HOME | set in the environment, naming OpenROAD-flow-scripts' `flow` folder, whose platforms/ihp-sg13g2 gives the routed block its OpenRCX rules |
+| tools on the PATH | `signoff`, ngspice, Magic, Netgen and KLayout (which signoff calls), Icarus Verilog (`iverilog`, `vvp`), OpenROAD (`openroad`), OpenSTA (`sta`), Yosys and make; `.ci/run` stops when one is missing |
 
 ## Commands
 
 | command | what it does | time | run |
 |---|---|---|---|
 | `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 49 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), then `signoff run signoff/lark.toml` | 327 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block, since run A), then `signoff run signoff/lark.toml` | 327 s | A |
 | `make test` after `make` | the tests (pytest) | 36 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
 | `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 412 s | A |
@@ -47,6 +48,7 @@ Per-cell targets:
 | `make view-CELL` | the same, then copies the CDL, LEF and Verilog to cells/CELL/ |
 | `make extract` | every cell's views, then `signoff extract` of the cells and of the kit cells |
 | `make characterise` | the Liberty at tt and ss in build/lib |
+| `make block` | the routed block lark_block in build/block (flow/block), which `make` builds before the signoff run |
 
 These commands rewrite committed files, to be committed after a change that
 moves them:
@@ -57,6 +59,7 @@ moves them:
 | `make install-lib` | lib/lark_tt.lib and lib/lark_ss.lib, then the views (the Verilog's specify blocks come from lib/lark_tt.lib) |
 | `make datasheets` | cells/CELL/CELL.md, from lib/ and the last whole signoff run |
 | `make reference` | reports/reference.md, from the last whole signoff run |
+| `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
 | `make studies` | reports/studies/*.md |
 
 The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
@@ -91,8 +94,9 @@ The run's results land in build/signoff/lark/, which each run empties first:
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
 
 Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
-(the `routed` check) is not built yet and stands in `signoff/pending`, as does
-every other cell of the design reference (`brief:cell:` rows).
+lark_block places and routes every cell with kit glue (`make block`,
+reports/block.md). Every other cell of the design reference stands in
+`signoff/pending` (`brief:cell:` rows).
 
 Figures of the signoff run of `make` on 6e9f94d (2026-12-20), `lvs` figure:
 
@@ -157,6 +161,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/sizingfile.py` | reads and checks `cells/CELL/sizing.toml` |
 | `lark_prescaler/cdl.py`, `lef.py`, `verilog.py` | CDL from circuit and sizing; LEF from the GDS; Verilog from the function |
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
+| `lark_prescaler/block.py`, `flow/block/` | the routed block: netlist and constraints from the cell list, its checks and report; OpenROAD, KLayout and OpenSTA scripts |
 | `lark_prescaler/pinaccess.py` | OpenROAD's pin access on every cell's LEF (`python -m lark_prescaler.pinaccess`, and a test) |
 | `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
