@@ -120,12 +120,12 @@ under a ``brief:`` key.
      - lark_tspc_div23's MC and lark_ppcla's P are Metal1 pads under another net's Metal2, with no access point; left open, the block still passes ``routed``
      - high
      - a free Via1 landing on every Metal1 signal pin, held by the router and checked by templatecheck (the design reference, section 1); OpenROAD's pin access on every cell; a block netlist in which every pin is driven and loaded
-     - tests/test_pin_access.py: test_every_pin_of_every_cell_has_an_access_point, test_the_cells_of_bf0a998_miss_div23_mc_and_ppcla_p; tests/test_template.py: test_metal2_beside_a_pins_via1_landing, test_metal2_over_a_pin_is_refused; the block netlist: tests/test_block.py: test_a_faulty_netlist_is_refused (a pin left out, a pin on no net, a net with no driver, two drivers or no load, a cell left out), test_written_netlist_passes_its_check, test_make_block_stops_on_a_cell_the_netlist_leaves_out, and ``make block``, which checks the netlist it writes and the one OpenROAD routes; signoff routed on the block of 935e96d: LVS, 117 devices match with every lark pin connected (reports/block.md)
+     - tests/test_pin_access.py: test_every_pin_of_every_cell_has_an_access_point, test_the_cells_of_bf0a998_miss_div23_mc_and_ppcla_p; tests/test_template.py: test_metal2_beside_a_pins_via1_landing, test_metal2_over_a_pin_is_refused; the block netlist: tests/test_block.py: test_a_faulty_netlist_is_refused (a pin left out, a pin on no net, a net with no driver, two drivers or no load, a cell left out), test_written_netlist_passes_its_check, test_make_block_stops_on_a_cell_the_netlist_leaves_out, and ``make block``, which checks the netlist it writes and the one OpenROAD routes; signoff routed in the whole run of ``make`` on 5deeaec: LVS, 117 devices match with every lark pin connected (reports/block.md)
    * - T2-3
      - the block's power grid puts Metal3 via pads 5 nm from a slice's Metal3 CK strip end (M3.b)
      - high
      - the block's power grid puts no via on a slice rail and no Metal2 or Metal3 over a slice, and feeds the Metal1 follow-pins from a Metal2 and Metal3 core ring (the design reference, section 1); the slice's part is the 0.105 um edge keep-out
-     - the slice's part: tests/test_template.py: test_wire_near_the_top_edge, test_wire_near_the_bottom_edge_is_refused; the block's power grid (flow/block/pdn.tcl): signoff routed on the block of 935e96d, the kit's DRC deck finds no violation in its GDS (reports/block.md)
+     - the slice's part: tests/test_template.py: test_wire_near_the_top_edge, test_wire_near_the_bottom_edge_is_refused; the block's power grid (flow/block/pdn.tcl): signoff routed in the whole run of ``make`` on 5deeaec, the kit's DRC deck finds no violation in the block's GDS (reports/block.md)
    * - T2-4
      - f_max's second method accepts 0.5x to 2x and w_min is re-probed with the same deck; the second methods had no tests and no CI run
      - high

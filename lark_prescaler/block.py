@@ -652,7 +652,9 @@ def routed_verdict(report_path: Path, gds: Path) -> dict:
     for name in ("lvs", "drc/KLayout"):
         if name not in items:
             raise BlockError(f"{report_path}: the routed check has no item {name}")
-    return {"status": routed["status"], "seconds": routed["seconds"], "items": items}
+    run = ("the whole signoff run" if not report.get("not_run")
+           else f"the signoff run of {', '.join(sorted(report.get('checks', {})))} alone")
+    return {"status": routed["status"], "seconds": routed["seconds"], "items": items, "run": run}
 
 
 def report_text(result: dict, routed: dict) -> str:
@@ -668,9 +670,9 @@ def report_text(result: dict, routed: dict) -> str:
         f"# {TOP}, the routed block",
         "",
         f"Written by `python -m lark_prescaler.block report` from the run of `make block` on "
-        f"{tree['commit'][:7]} ({tree['started']}, a clean tree) and the run of "
-        f"`signoff run signoff/lark.toml --only routed` that judged its GDS. The block and "
-        f"its flow are described in the design reference, section 7.",
+        f"{tree['commit'][:7]} ({tree['started']}, a clean tree) and {routed['run']} "
+        f"(signoff/lark.toml) that judged its GDS. The block and its flow are described in "
+        f"the design reference, section 7.",
         "",
         "| figure | value |",
         "|---|---|",

@@ -287,7 +287,7 @@ def _result():
 
 
 def _routed():
-    return {"status": "pass", "seconds": 9.0,
+    return {"status": "pass", "seconds": 9.0, "run": "the whole signoff run",
             "items": {"lvs": {"status": "pass", "text": "117 devices match"},
                       "drc/KLayout": {"status": "pass", "text": "no violation"}}}
 
@@ -400,3 +400,20 @@ def test_mode_slack_agrees_with_a_hand_count():
     # slack by half the period, out of the band
     assert r["setup_ns"] - period / 2 < setup_band[0]
     assert r["hold_ns"] - period / 2 < hold_band[0] and r["hold_ns"] + period / 2 > hold_band[1]
+
+
+def _sizes(path):
+    text = Path(path).read_text()
+    return {m.group(1): float(m.group(2)) * float(m.group(3)) for m in
+            re.finditer(r"^MACRO (\S+)\n(?:(?!^END \1).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)}
+
+
+def test_cell_area_is_the_sum_of_the_lef_sizes(cells):
+    sizes = _sizes(block.expand(block.KIT_LEF))
+    for c in cells:
+        sizes.update(_sizes(c.lef))
+    _, instances = block.read_netlist((CASES / "lark_block.v").read_text())
+    hand = sum(sizes[i.master] for i in instances)
+    f = block.figures((FIXTURES / "openroad.txt").read_text(), "openroad")
+    assert f["cell_um2"] == pytest.approx(hand, abs=0.01)
+    assert f["instances"] == len(instances)

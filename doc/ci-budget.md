@@ -20,7 +20,9 @@ The block row was timed with `make block` on 3104057 (2026-12-20 05:40 UTC),
 on 8 cores shared with two other sessions' jobs: 18.5 s with OpenROAD on 3
 threads (the default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD
 took about 17 s.  The total time above is of the run of d69ff79, before the
-block; its line includes the block's.
+block; its line includes the block's.  In the whole `make JOBS=3` on 5deeaec
+(2026-12-20 05:43 UTC, 13 min 26 s on 8 cores under a load of up to 19 from
+other sessions) the block took 21 s and signoff's routed check 74 s.
 
 The characterise row was timed on this machine with `make characterise`
 (121 s with the extraction before it; the characteriser's own wall time 96 s

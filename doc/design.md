@@ -349,11 +349,11 @@ flow/block/block.tcl runs OpenROAD.
 
 | step | what it does |
 |---|---|
-| floorplan | `initialize_floorplan -site CoreSite -additional_sites lark_dsite`, 30% utilisation, aspect 1, 4 um around the core; the kit flow's tracks |
-| power grid | the rule of section 1: a Metal3 and Metal2 core ring, Metal1 follow-pins extended to it, vias only at the ring |
+| floorplan | `initialize_floorplan -site CoreSite -additional_sites lark_dsite` at 30% utilisation and aspect 1 with 4 um around the core, and the kit flow's tracks |
+| power grid | the rule of section 1, a Metal3 and Metal2 core ring with Metal1 follow-pins extended to it and vias only at the ring |
 | placement | global and detailed placement, mirroring, `check_placement` |
-| filler | sg13g2_fill_8, 4, 2 and 1; no metal density fill |
-| routing | Metal2 to Metal5, global and detailed route; any violation left stops the flow |
+| filler | sg13g2_fill_8, 4, 2 and 1, with no metal density fill |
+| routing | global and detailed route on Metal2 to Metal5, where any violation left stops the flow |
 | views | DEF, ODB, the routed Verilog, and SPEF from OpenRCX with the kit flow's rcx_patterns.rules |
 
 flow/block/merge.py reads the DEF with KLayout through the kit's sg13g2.map,
