@@ -1,7 +1,4 @@
-"""The routed block lark_block: its structural netlist and constraints,
-written from the cell list of signoff/lark.toml, and the check that every pin
-of every lark instance sits on a net with one driver and a load (the design
-reference, section 7)."""
+"""The routed block lark_block (the design reference, section 7)."""
 import argparse
 import hashlib
 import json

@@ -1,5 +1,3 @@
-"""The routed block's netlist writer, its netlist check, the figures it reads
-from OpenROAD and OpenSTA, and the inputs that must stop `make block`."""
 import json
 import os
 import re
