@@ -27,10 +27,10 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        signoff studies reference test clean \
+        block block-report signoff studies reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract characterise signoff
+all: views extract characterise block signoff
 
 setup: apt $(VENV)/.done
 
@@ -83,6 +83,17 @@ studies: extract
 	$(PY) -m lark_prescaler.study.retention_decay_check
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
+
+# The routed block of every row cell (flow/block) in build/block, which
+# signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.
+BLOCK_THREADS ?= 3
+block: $(GDS)
+	$(PY) -m lark_prescaler.block run --threads $(BLOCK_THREADS)
+
+# reports/block.md, from the last `make block` on a clean tree and the signoff
+# run that judged its GDS
+block-report:
+	$(PY) -m lark_prescaler.block report
 
 # signoff's report does not name the commit it judged: runrecord notes the
 # tree before the run and binds it to the report after it.

@@ -11,9 +11,18 @@ step timer on a fresh clone of main with an empty HOME.
 | `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 66 | 53 | 300 |
 | `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 169 | 238 | 900 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 19 | not timed | 120 |
 | `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 375 | not timed | 2400 |
 | `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records | 590 tests | 125 | not timed | 300 |
 | total |  |  | 735 | not timed | 3600 |
+
+The block row was timed with `make block` on 3104057 (2026-12-20 05:40 UTC),
+on 8 cores shared with other jobs: 18.5 s with OpenROAD on 3 threads (the
+default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD took about
+17 s.  The run of 18d2d8d below was before the block.  In the whole `make
+JOBS=3` on 5deeaec (2026-12-20 05:43 UTC, 13 min 26 s on 8 cores under a
+load of up to 19 from other jobs) the block took 21 s and signoff's routed
+check 74 s.
 
 The total's line is the budget itself. The steps' lines are each step's own
 ceiling and add up to more.
