@@ -8,32 +8,30 @@ step timer on a fresh clone of main with an empty HOME.
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 66 | 53 | 300 |
+| `make setup` | venv from Python 3.12; pip installs the 7 pinned packages and pytest with their dependencies | 1 install | 57 | 53 | 300 |
 | `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
-| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (587 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 77 + 91) | 1 run | 169 | 238 | 900 |
-| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 19 | not timed | 120 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each) | 1 run; ngspice runs in section 2 | 375 | not timed | 2400 |
-| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records | 590 tests | 125 | not timed | 300 |
-| total |  |  | 735 | not timed | 3600 |
+| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (586 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 176 | 238 | 900 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 23 | not timed | 120 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 493 | not timed | 2400 |
+| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies | 668 tests | 202 | not timed | 300 |
+| total |  |  | 951 | not timed | 3600 |
 
-The block row was timed with `make block` on 3104057 (2026-12-20 05:40 UTC),
-on 8 cores shared with other jobs: 18.5 s with OpenROAD on 3 threads (the
+The block alone was timed with `make block` on 3104057 (2026-12-20 05:40
+UTC, 8 cores shared with other jobs): 18.5 s with OpenROAD on 3 threads (the
 default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD took about
-17 s.  The run of 18d2d8d below was before the block.  In the whole `make
-JOBS=3` on 5deeaec (2026-12-20 05:43 UTC, 13 min 26 s on 8 cores under a
-load of up to 19 from other jobs) the block took 21 s and signoff's routed
-check 74 s.
+17 s.
 
 The total's line is the budget itself. The steps' lines are each step's own
 ceiling and add up to more.
 
-The 8-core column is the run of `.ci/run` on a fresh clone of 18d2d8d with
-an empty HOME (2026-12-20 05:08 UTC): setup 66 s, `make` 544 s (of which
-the characteriser's own wall time was 169 s, so views, extraction and the
-signoff run took 375 s), tests 125 s.  Other jobs started on the machine
-during its test step, so that time is high rather than low.  The signoff
-run's checks ran in parallel; their own times were spec 260 s, arcs 78 s,
-faults 78 s, logic 47 s, abutment 19 s, drc 16 s and the rest under 3 s.
+The 8-core column is the run of `.ci/run` on a fresh clone of 52b61b5 with
+an empty HOME (2026-12-20 06:05 UTC): setup 57 s, `make` 692 s (of which
+the characteriser's own wall time was 176 s and `make block` 23 s, so views,
+extraction and the signoff run took 493 s), tests 202 s.  Three other jobs
+ran ngspice on the machine from the signoff step on, so the later times are
+high rather than low.  The signoff run's checks ran in parallel; their own
+times were spec 348 s, faults 109 s, arcs 81 s, logic 54 s, routed 32 s,
+abutment 15 s, drc 14 s and the rest under 2 s.
 
 The 2-core column is older: setup 53 s before the divider benches, and the
 characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A planning figure

@@ -1,6 +1,6 @@
 # lark_block, the routed block
 
-Written by `python -m lark_prescaler.block report` from the run of `make block` on 5deeaec (2026-12-20 05:48 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
+Written by `python -m lark_prescaler.block report` from the run of `make block` on 52b61b5 (2026-12-20 06:08 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
 
 | figure | value |
 |---|---|
@@ -23,8 +23,8 @@ Written by `python -m lark_prescaler.block report` from the run of `make block` 
 
 | step | seconds |
 |---|---|
-| OpenROAD, floorplan to parasitics | 20.1 |
-| GDS merge (KLayout) | 0.6 |
+| OpenROAD, floorplan to parasitics | 22.1 |
+| GDS merge (KLayout) | 0.5 |
 | STA (OpenSTA) | 0.3 |
-| `make block` in all | 21.0 |
-| signoff's routed check | 73.9 |
+| `make block` in all | 22.9 |
+| signoff's routed check | 31.7 |
