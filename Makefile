@@ -83,6 +83,7 @@ studies: extract
 	$(PY) -m lark_prescaler.study.retention_decay_check
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
+	$(PY) -m lark_prescaler.study.delay_vs_length
 
 # The routed block of every row cell (flow/block) in build/block, which
 # signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.

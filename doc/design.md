@@ -403,6 +403,7 @@ reports/studies/ that names its run. `make studies` runs them.
 | `study.retention_decay` | decay time of the storage node without feedback, at ss | the retention drive on a copy with the planted feedback fault |
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
+| `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed; at every length, a hand estimate (Q_load + Q_CK) / I_on of the falling edge |
 
 The second method for w_min reads capture and the pulse's width from the
 waveform of transients below and above w_min. The prediction of E_cyc is C_sw
@@ -411,9 +412,13 @@ cycle), plus C_CK V^2 and C_MC V^2 per MC toggle, less C_load V^2 per output
 rising edge. Each study's band and its reason are stated in its report. CI runs
 one point of each second method.
 
-Not built yet: the delay of the delay inverter against its channel length
-(the thesis, Table 4.1), and the pulse margins of the pulsed-latch dividers at
-tt, ss and ss_cold.
+The hand estimate of the delay study counts the charge that CK's edge couples
+into CKD through the delay devices' gates (Q_CK) beside the load's C V / 2. That
+charge grows with the length, and C_load V / (2 I_on) alone falls outside the
+study's band at the drawn length.
+
+Not built yet: the pulse margins of the pulsed-latch dividers at tt, ss and
+ss_cold.
 
 ## 10. Budgets
 
