@@ -522,11 +522,11 @@ def report(m, head, dirty, when, version) -> str:
           "![delay against length](delay_vs_length.svg)", "",
           "## 3. Beside the thesis",
           "",
-          f"The thesis sweeps a simple inverter, two transistors, in {THESIS_PROCESS}, from 60 to",
-          "300 nm (its Table 4.1, values read from its Figure 4.7). It names neither the edge, the",
-          "load nor the input edge. Here the delay inverter is double-stacked, so the",
-          "comparison is of the trend: each delay over the delay at the least length.",
-          "The thesis's minimum length is 60 nm, ours 0.13 um.",
+          f"The thesis sweeps a simple inverter of two transistors in {THESIS_PROCESS}",
+          "from 60 to 300 nm. Its Table 4.1 gives a few values from the graph of its",
+          "Figure 4.7, and it names neither the edge, the load nor the input's edge. Here",
+          "the delay inverter is double-stacked, so the comparison is of the trend: each",
+          f"delay over the delay at the least length, {THESIS[0][0]} nm there and {L_MIN:g} um here.",
           "",
           "| L / L_min | thesis L (nm) | thesis delay (ps) | thesis ratio | delay.l (um) | "
           "tt t_p (ps) | tt ratio | ss t_p (ps) | ss ratio |",
@@ -539,9 +539,10 @@ def report(m, head, dirty, when, version) -> str:
     rows = thesis_rows(m)
     last = rows[-1]
     if all(last[5].values()):
-        L += ["", f"t_p = (t_fall + t_rise) / 2. From L_min to {last[0]} L_min the delay rises "
+        L += ["", "t_p = (t_fall + t_rise) / 2. From L_min to "
+              f"{last[0]} L_min the delay rises "
               + " and ".join(f"{last[5][n][1]:.2f} x at {n}" for n in CORNERS)
-              + f", the thesis's {last[3]:.2f} x."]
+              + f",", f"the thesis's {last[3]:.2f} x."]
     else:
         L += ["", "t_p = (t_fall + t_rise) / 2."]
     L += ["",
