@@ -1,9 +1,11 @@
+import json
 import math
 import shutil
 import xml.etree.ElementTree as ET
 
 import pytest
 
+from lark_prescaler import cells, sizingfile
 from lark_prescaler.benches.spice import ROOT, BenchError, corner
 from lark_prescaler.study import committed
 from lark_prescaler.study import delay_vs_length as d
@@ -87,6 +89,59 @@ def test_ck_rises_first_and_alternates():
     assert pts[0] == ("0", "0")
     levels = [v for _, v in pts[1:]]
     assert levels == ["0", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+
+
+def test_delay_length_is_set_in_the_delay_table_only(tmp_path):
+    text = (ROOT / "cells" / d.CELL / "sizing.toml").read_text()
+    path = tmp_path / "sizing.toml"
+    path.write_text(d.set_delay_l(text, 0.78))
+    got = sizingfile.load(path, cells.get(d.CELL))
+    assert got["delay"]["l"] == pytest.approx(0.78)
+    assert got["l"] == pytest.approx(0.13) and got["w"] == sizingfile.load(
+        ROOT / "cells" / d.CELL / "sizing.toml", cells.get(d.CELL))["w"]
+
+
+@pytest.mark.parametrize("text", ["cell = \"lark_pgen\"\nl = 0.13\n[w]\nMND = 0.3\n",
+                                  "[delay]\ndepth = 2\n[w]\nl = 0.3\n", ""])
+def test_sizing_text_without_a_delay_length_is_refused(text):
+    with pytest.raises(BenchError, match="no l line"):
+        d.set_delay_l(text, 0.78)
+
+
+def _report(drc="pass", lvs="pass", port="pass", drop=None):
+    checks = {"drc": {"status": "error", "items": [
+                  {"name": "lark_pgen", "status": drc, "text": "no violation"},
+                  {"name": "lark_ppcla", "status": "error", "text": "no file"}]},
+              "lvs": {"status": "pass", "items": [
+                  {"name": "lark_pgen", "status": lvs, "text": "10 devices and 5 ports match"},
+                  {"name": "lark_pgen/port_order", "status": port, "text": "as the LEF's pins"}]}}
+    if drop:
+        del checks[drop]
+    return json.dumps({"verdict": "FAIL", "checks": checks})
+
+
+def test_gates_pass_on_the_cells_own_items_only():
+    assert d.gate_problems(_report()) == []
+
+
+@pytest.mark.parametrize("over", [{"drc": "fail"}, {"lvs": "error"}, {"port": "fail"}])
+def test_a_failing_item_of_the_cell_is_a_problem(over):
+    assert len(d.gate_problems(_report(**over))) == 1
+
+
+@pytest.mark.parametrize("drop", ["drc", "lvs"])
+def test_a_missing_check_is_a_problem(drop):
+    assert d.gate_problems(_report(drop=drop)) == [f"signoff's report has no {drop} check"]
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", json.dumps({"verdict": "PASS"})])
+def test_a_missing_or_garbled_report_is_a_problem(text):
+    assert d.gate_problems(text) != []
+
+
+def test_a_report_without_an_item_for_the_cell_is_a_problem():
+    text = _report().replace('"lark_pgen"', '"lark_other"').replace('"lark_pgen/port_order"', '"x"')
+    assert any("no item for lark_pgen" in p for p in d.gate_problems(text))
 
 
 # the bench's figures
@@ -253,7 +308,7 @@ def test_report_of_a_failed_point_says_error_and_fails():
     text = d.report(_m(f, ["sim ss 0.260 um: run build/x: missing measure(s): t_fall"]),
                     "abc1234", [], "2026-12-20 00:00", "ngspice-45")
     assert "Verdict: FAIL." in text and "missing measure(s): t_fall" in text
-    assert "| 0.260 | 70.0 | 130.0 | error | error |" in text
+    assert "| 0.260 | 70.0 | error | 130.0 | error | error | error | error | error |" in text
 
 
 def test_plot_is_a_small_svg_without_a_date(tmp_path):

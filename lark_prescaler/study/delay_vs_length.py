@@ -4,9 +4,9 @@ The sweep of "Saving power and area with multi-bit pulsed latches", section
 4.1, Table 4.1, repeated on the double-stacked delay inverter of lark_pgen
 with sg13_lv devices.  Each point is a schematic-level deck written from the
 cell's circuit and sizing file with only delay.l changed: the inverter drives
-the cell's own NAND input, with no wiring parasitics.  One more run of the
-same bench on the extracted cell at its drawn length shows what the wiring
-adds.  The falling edge of every point is compared with a hand estimate (the
+the cell's own NAND input, with no wiring parasitics.  The same bench also
+runs at each length on the cell drawn in a copy of the tree, passed by
+signoff's drc and lvs and extracted by `signoff extract`.  The falling edge of every point is compared with a hand estimate (the
 design reference, section 9).
 
     python -m lark_prescaler.study.delay_vs_length
@@ -17,10 +17,14 @@ comparison outside its band.
 """
 import copy
 import datetime
-from concurrent.futures import ThreadPoolExecutor
+import json
 import math
+import re
 import shutil
+import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 from .. import cells
 from ..benches.spice import (KIT, MOS_LIB, PASS, ROOT, BenchError, corner,
@@ -39,11 +43,11 @@ BULK = {"n": "VSS", "p": "VDD"}
 # CK: the pgen_pulse bench's 40 ps edges; the second edge of each sense is
 # measured, so the first settles the stack's inner nodes.
 RAMP_PS = 40.0
-EDGES_NS = (0.5, 3.0, 5.5, 8.0)         # rise, fall, rise, fall (start of the ramp)
-STOP_NS = 10.5
+EDGES_NS = (0.5, 5.5, 10.5, 15.5)       # rise, fall, rise, fall (start of the ramp)
+STOP_NS = 20.5
 TSTEP_PS = 1.0                          # print step and maximum step
 SETTLED = 0.1                           # CKD within this share of vdd of its rail before an edge
-POINTS = 40_000                         # time points a run at most (10.5 ns at 1 ps: 10,500)
+POINTS = 40_000                         # time points a run at most (20.5 ns at 1 ps: 20,500)
 
 JOBS = 3                                # ngspice runs at once
 FACTOR = 1.5                            # t_hand / t_sim within 1/FACTOR .. FACTOR: catches a factor of 2
@@ -59,6 +63,9 @@ RUNS = ROOT / "build" / "studies" / "delay_vs_length"
 REPORT_REL = "reports/studies/delay_vs_length.md"
 PLOT_REL = "reports/studies/delay_vs_length.svg"
 NETLIST_REL = f"build/extracted/{CELL}.spice"
+SIGNOFF_CONF = "signoff/lark.toml"
+SIGNOFF_REPORT = "build/signoff/lark/report.json"
+GATES = ("drc", "lvs")                  # signoff's checks that a drawn length must pass
 
 
 # the swept circuit
@@ -185,11 +192,87 @@ def schematic_point(cell, sizing, l: float, c, folder) -> dict:
     return point(corner_header(c), body, cell.PORTS, c.vdd, folder, title)
 
 
-def extracted_point(c, folder) -> dict:
-    netlist = extracted_netlist(CELL)
-    pins = wrapper_pins(netlist, schematic(CELL), CELL)
-    title = f"{CELL} delay inverter, drawn cell, corner {c.name}, extracted"
+def extracted_point(c, folder, netlist, cdl) -> dict:
+    pins = wrapper_pins(netlist, cdl, CELL)
+    title = f"{CELL} delay inverter, {_rel(netlist)}, corner {c.name}, extracted"
     return point(corner_header(c), [f".include {netlist}"], pins, c.vdd, folder, title)
+
+
+# a drawn and extracted copy at each length
+
+def set_delay_l(text: str, l: float) -> str:
+    """The sizing file's text with the [delay] table's l set to l."""
+    m = re.search(r"^\[delay\][^\n]*\n(?:(?!\[)[^\n]*\n)*?(l\s*=\s*)([0-9.]+)", text, re.M)
+    if not m:
+        raise BenchError(f"the sizing file of {CELL} has no l line in its [delay] table")
+    return text[:m.start(2)] + f"{l:.3f}" + text[m.end(2):]
+
+
+def gate_problems(text: str) -> list:
+    """What keeps lark_pgen's drc and lvs items in signoff's report.json from
+    passing; an unreadable report or a missing section is a problem too."""
+    try:
+        checks = json.loads(text)["checks"]
+    except (ValueError, KeyError, TypeError):
+        return ["signoff's report.json is not readable or has no checks"]
+    out = []
+    for name in GATES:
+        items = checks.get(name, {}).get("items") if isinstance(checks.get(name), dict) else None
+        if not isinstance(items, list):
+            out.append(f"signoff's report has no {name} check")
+            continue
+        own = [i for i in items if isinstance(i, dict)
+               and str(i.get("name", "")).split("/")[0] == CELL]
+        if not own:
+            out.append(f"signoff's {name} check has no item for {CELL}")
+        out += [f"{name} {i.get('name')}: {i.get('status')}: {i.get('text', '')}"
+                for i in own if i.get("status") != "pass"]
+    return out
+
+
+def _sh(cmd, cwd) -> None:
+    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"`{' '.join(cmd)}` failed in {_rel(cwd)}: {(r.stderr or r.stdout).strip()[-400:]}")
+
+
+def drawn_copy(l: float, work) -> tuple:
+    """(netlist, schematic) of lark_pgen drawn at delay.l = l in a copy of the
+    tracked tree, once signoff's drc and lvs pass it and `signoff extract` ran."""
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff is not on the PATH: the copies cannot be judged or extracted")
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True)
+    if files.returncode != 0:
+        raise BenchError(f"git ls-files failed: {files.stderr.strip()}")
+    if work.exists():
+        shutil.rmtree(work)
+    for f in files.stdout.split():
+        (work / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / f, work / f)
+    # signoff's drc and lvs judge every cell of the configuration: the others as built.
+    for name in cells.CELLS:
+        if name != CELL:
+            gds = ROOT / "build" / "gds" / f"{name}.gds"
+            if not gds.is_file():
+                raise BenchError(f"build/gds/{name}.gds is missing: run `make views`")
+            (work / "build" / "gds").mkdir(parents=True, exist_ok=True)
+            shutil.copy2(gds, work / "build" / "gds" / gds.name)
+    sizing = work / "cells" / CELL / "sizing.toml"
+    sizing.write_text(set_delay_l(sizing.read_text(), l))
+    _cell, got = start(work)
+    if abs(got["delay"]["l"] - l) > 1e-9:
+        raise BenchError(f"the copy's sizing file gives delay.l = {got['delay']['l']}, not {l}")
+    _sh([sys.executable, "-m", "lark_prescaler.build", CELL], work)
+    for ext in ("cdl", "lef", "v"):
+        shutil.copy2(work / "build" / "views" / CELL / f"{CELL}.{ext}", work / "cells" / CELL / f"{CELL}.{ext}")
+    subprocess.run(["signoff", "run", SIGNOFF_CONF, "--only", ",".join(GATES)], cwd=work,
+                   capture_output=True, text=True)
+    report = work / SIGNOFF_REPORT
+    problems = gate_problems(report.read_text() if report.is_file() else "")
+    if problems:
+        raise BenchError(f"delay.l = {l:.3f} um: " + "; ".join(problems))
+    _sh(["signoff", "extract", SIGNOFF_CONF, CELL], work)
+    return extracted_netlist(CELL, work), schematic(CELL, work)
 
 
 # checks on the figures (no ngspice)
@@ -357,15 +440,29 @@ def measure(jobs: int = JOBS) -> dict:
     for name in CORNERS:
         cs[name] = corner(name)
         corner_header(cs[name])
-    extracted_netlist(CELL)
     if RUNS.exists():
         shutil.rmtree(RUNS)          # one folder a run: no run of an older study stays
+    one_signoff = threading.Lock()
+
+    def extracted(l):
+        # signoff runs one copy at a time: its checks take their own threads.
+        with one_signoff:
+            netlist, cdl = drawn_copy(l, RUNS / "copies" / f"{l:.3f}")
+        out = {}
+        for name, c in cs.items():
+            try:
+                out[name] = extracted_point(c, RUNS / name / f"{l:.3f}_extracted", netlist, cdl)
+            except BenchError as exc:
+                out[name] = exc
+        return out
+
     tasks = {}
-    for name, c in cs.items():
-        for l in ls:
+    for l in ls:
+        for name, c in cs.items():
             tasks[("sim", name, l)] = (schematic_point, (cell, sizing, l, c, RUNS / name / f"{l:.3f}"))
             tasks[("hand", name, l)] = (hand, (cell, sizing, l, c, RUNS / name / f"{l:.3f}_hand"))
-        tasks[("extracted", name, drawn)] = (extracted_point, (c, RUNS / name / "extracted"))
+    for l in ls:
+        tasks[("copy", None, l)] = (extracted, (l,))
 
     def one(key):
         fn, args = tasks[key]
@@ -376,8 +473,18 @@ def measure(jobs: int = JOBS) -> dict:
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = list(pool.map(one, tasks))
-    figures = {k: v for k, v, e in done if e is None}
-    errors = [f"{k[0]} {k[1]} {k[2]:.3f} um: {e}" for k, v, e in done if e is not None]
+    figures, errors = {}, []
+    for (kind, name, l), v, e in done:
+        if e is not None:
+            errors.append(f"{'extracted' if kind == 'copy' else kind}{f' {name}' if name else ''} {l:.3f} um: {e}")
+        elif kind == "copy":
+            for n, x in v.items():
+                if isinstance(x, BenchError):
+                    errors.append(f"extracted {n} {l:.3f} um: {x}")
+                else:
+                    figures[("extracted", n, l)] = x
+        else:
+            figures[(kind, name, l)] = v
     return dict(cell=cell, sizing=sizing, drawn=drawn, lengths=ls, corners=cs,
                 figures=figures, errors=errors, **judge(ls, figures))
 
@@ -386,10 +493,10 @@ def judge(ls, figures) -> dict:
     """The checks on the figures: delay rises with L, hand within its band."""
     problems, ratios = [], {}
     for name in CORNERS:
-        for edge in ("t_fall", "t_rise"):
-            got = [figures.get(("sim", name, l)) for l in ls]
+        for kind, edge in ((k, e) for k in ("sim", "extracted") for e in ("t_fall", "t_rise")):
+            got = [figures.get((kind, name, l)) for l in ls]
             if all(got):
-                problems += [f"{name} {edge}: {p}" for p in rises(ls, [g[edge] for g in got])]
+                problems += [f"{name} {kind} {edge}: {p}" for p in rises(ls, [g[edge] for g in got])]
         for l in ls:
             sim, h = figures.get(("sim", name, l)), figures.get(("hand", name, l))
             if sim and h:
@@ -443,10 +550,13 @@ def plot(m, path) -> None:
                    if ("sim", name, l) in m["figures"]]
             a.plot([l for l, _ in pts], [t * 1e12 for _, t in pts], dash, marker="o", ms=3,
                    color=style[name], label=f"{name}, {edge}")
+            pts = [(l, m["figures"][("extracted", name, l)][edge]) for l in m["lengths"]
+                   if ("extracted", name, l) in m["figures"]]
+            a.plot([l for l, _ in pts], [t * 1e12 for _, t in pts], "x", ms=4, color=style[name])
     a.axvline(m["drawn"], color="grey", lw=0.6)
     a.set_xlabel("delay.l (um)")
     a.set_ylabel("delay (ps)")
-    a.set_title("lark_pgen delay inverter, schematic")
+    a.set_title("lark_pgen delay inverter (x: extracted)")
     a.legend(frameon=False, loc="upper left")
     rows = thesis_rows(m)
     b.plot([r[0] for r in rows], [r[3] for r in rows], "k-", marker="s", ms=3,
@@ -476,7 +586,8 @@ def report(m, head, dirty, when, version) -> str:
         "Written by `python -m lark_prescaler.study.delay_vs_length`. The sweep of",
         '"Saving power and area with multi-bit pulsed latches", section 4.1, Table 4.1,',
         "repeated on lark_pgen's double-stacked delay inverter with sg13_lv devices.",
-        "The figures are a trend from schematic-level decks, with no wiring parasitics.",
+        "The sweep is schematic-level, with no wiring parasitics. Beside each point, the same",
+        "bench runs on the cell drawn at that length and extracted.",
         "",
         "## 1. What was run",
         "",
@@ -501,21 +612,23 @@ def report(m, head, dirty, when, version) -> str:
         "5. Figures: t_fall from CK rising to CKD falling, which ends the pulse, and t_rise from CK",
         "   falling to CKD rising, both at vdd/2. A run whose CKD is not within",
         f"   {SETTLED:.0%} of vdd of its rail just before each measured edge and at the end is an error.",
-        f"6. Extracted: the same bench on `{NETLIST_REL}` (`signoff extract`), the drawn cell",
-        "   only, to show what the wiring adds at the drawn length.",
+        "6. Extracted: at each length the generator draws lark_pgen in a copy of the tracked",
+        f"   tree with only delay.l changed in its sizing file. `signoff run {SIGNOFF_CONF} --only",
+        f"   {','.join(GATES)}` must pass every lark_pgen item of the copy, the other cells as built.",
+        f"   `signoff extract` then writes its netlist, and the same bench runs on it. The drawn",
+        f"   length's copy is the cell of `{NETLIST_REL}`.",
         f"7. Simulator: {version}, `.tran {TSTEP_PS:g}p {STOP_NS:g}n 0 {TSTEP_PS:g}p`, one thread, one run folder a run.",
         "",
         "## 2. Figures",
         "",
-        "| delay.l (um) | tt t_fall (ps) | tt t_rise (ps) | ss t_fall (ps) | ss t_rise (ps) |",
-        "|---|---|---|---|---|",
+        "| delay.l (um) | " + " | ".join(f"{n} {e} (ps) | {n} {e}, extracted (ps)" for n in CORNERS
+                                        for e in ("t_fall", "t_rise")) + " |",
+        "|---" * 9 + "|",
     ]
     for l in ls:
         label = f"{l:.3f}" + (" (drawn)" if abs(l - drawn) < 1e-9 else "")
-        L.append(f"| {label} | " + " | ".join(_ps(f, ("sim", n, l), e) for n in CORNERS
-                                             for e in ("t_fall", "t_rise")) + " |")
-    L.append(f"| {drawn:.3f}, extracted | " + " | ".join(_ps(f, ("extracted", n, drawn), e) for n in CORNERS
-                                                         for e in ("t_fall", "t_rise")) + " |")
+        L.append(f"| {label} | " + " | ".join(f"{_ps(f, ('sim', n, l), e)} | {_ps(f, ('extracted', n, l), e)}"
+                                             for n in CORNERS for e in ("t_fall", "t_rise")) + " |")
     falls = [p for p in m["problems"] if "is not above" in p]
     L += ["", "Check, each delay rising with the length at each corner: "
           + ("failed, see section 4." if falls else "passed."), "",
@@ -602,9 +715,8 @@ def report(m, head, dirty, when, version) -> str:
         L += [""]
     L += [f"Verdict: {'PASS: every run gave a figure, each delay rises with the length and every hand estimate is within its band' if ok else 'FAIL'}.",
           "",
-          "Not run: an extracted netlist at each length (the generator draws the drawn length",
-          "only here), the window corners, mismatch samples, and the stacked depths other than",
-          f"the drawn {m['sizing']['delay']['depth']}.",
+          "Not run: the hand estimate on the extracted netlists, the window corners, mismatch",
+          f"samples, and stack depths other than the drawn {m['sizing']['delay']['depth']}.",
           "",
           "## 5. The run",
           "",
@@ -612,7 +724,7 @@ def report(m, head, dirty, when, version) -> str:
           f"- Date: {when} UTC",
           *tree_lines(head, dirty),
           f"- Run folders: `{_rel(RUNS)}/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,",
-          "  and `extracted/` (not committed).",
+          "  `<delay.l>_extracted/`, and the drawn copies in `copies/<delay.l>/` (not committed).",
           f"- Plot: `{PLOT_REL}`, written by the same run with matplotlib.",
           ""]
     return "\n".join(L)
