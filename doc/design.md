@@ -403,7 +403,7 @@ reports/studies/ that names its run. `make studies` runs them.
 | `study.retention_decay` | decay time of the storage node without feedback, at ss | the retention drive on a copy with the planted feedback fault |
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
-| `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed; at every length, a hand estimate (Q_load + Q_CK) / I_on of the falling edge |
+| `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed, beside the same bench on the cell drawn at each length in a copy, passed by signoff's drc and lvs and extracted; at every length, a hand estimate (Q_load + Q_CK) / I_on of the schematic's falling edge |
 
 The second method for w_min reads capture and the pulse's width from the
 waveform of transients below and above w_min. The prediction of E_cyc is C_sw
