@@ -46,7 +46,9 @@ RAMP_PS = 40.0
 EDGES_NS = (0.5, 5.5, 10.5, 15.5)       # rise, fall, rise, fall (start of the ramp)
 STOP_NS = 20.5
 TSTEP_PS = 1.0                          # print step and maximum step
-SETTLED = 0.1                           # CKD within this share of vdd of its rail before an edge
+# CKD within this share of vdd of its rail before an edge: with 2.5 ns phases
+# CKD started at 91% of vdd at 1.04 um and ss, and t_fall read 8% low.
+SETTLED = 0.01
 POINTS = 40_000                         # time points a run at most (20.5 ns at 1 ps: 20,500)
 
 JOBS = 3                                # ngspice runs at once
@@ -612,6 +614,8 @@ def report(m, head, dirty, when, version) -> str:
         "5. Figures: t_fall from CK rising to CKD falling, which ends the pulse, and t_rise from CK",
         "   falling to CKD rising, both at vdd/2. A run whose CKD is not within",
         f"   {SETTLED:.0%} of vdd of its rail just before each measured edge and at the end is an error.",
+        "   The delay depends on where CKD starts: with 2.5 ns phases (the study on the tree of",
+        "   eed3026), CKD started at 91% of vdd at 1.04 um and ss, and t_fall read 517.7 ps.",
         "6. Extracted: at each length the generator draws lark_pgen in a copy of the tracked",
         f"   tree with only delay.l changed in its sizing file. `signoff run {SIGNOFF_CONF} --only",
         f"   {','.join(GATES)}` must pass every lark_pgen item of the copy, the other cells as built.",
