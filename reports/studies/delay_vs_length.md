@@ -3,7 +3,8 @@
 Written by `python -m lark_prescaler.study.delay_vs_length`. The sweep of
 "Saving power and area with multi-bit pulsed latches", section 4.1, Table 4.1,
 repeated on lark_pgen's double-stacked delay inverter with sg13_lv devices.
-The figures are a trend from schematic-level decks, with no wiring parasitics.
+The sweep is schematic-level, with no wiring parasitics. Beside each point, the same
+bench runs on the cell drawn at that length and extracted.
 
 ## 1. What was run
 
@@ -23,30 +24,34 @@ The figures are a trend from schematic-level decks, with no wiring parasitics.
    | ss | mos_ss | 1.08 | 125 |
 
 4. Stimulus: CK from an ideal PWL source with 40 ps linear edges (0 to 100%), the
-   pgen_pulse bench's, rising at 0.5 and 5.5 ns and falling at 3 and
-   8 ns. The second edge of each sense is measured, so the first settles the
+   pgen_pulse bench's, rising at 0.5 and 10.5 ns and falling at 5.5 and
+   15.5 ns. The second edge of each sense is measured, so the first settles the
    stack's inner nodes.
 5. Figures: t_fall from CK rising to CKD falling, which ends the pulse, and t_rise from CK
    falling to CKD rising, both at vdd/2. A run whose CKD is not within
-   10% of vdd of its rail just before each measured edge and at the end is an error.
-6. Extracted: the same bench on `build/extracted/lark_pgen.spice` (`signoff extract`), the drawn cell
-   only, to show what the wiring adds at the drawn length.
-7. Simulator: ngspice-45, `.tran 1p 10.5n 0 1p`, one thread, one run folder a run.
+   1% of vdd of its rail just before each measured edge and at the end is an error.
+   The delay depends on where CKD starts: with 2.5 ns phases (the study on the tree of
+   eed3026), CKD started at 91% of vdd at 1.04 um and ss, and t_fall read 517.7 ps.
+6. Extracted: at each length the generator draws lark_pgen in a copy of the tracked
+   tree with only delay.l changed in its sizing file. `signoff run signoff/lark.toml --only
+   drc,lvs` must pass every lark_pgen item of the copy, the other cells as built.
+   `signoff extract` then writes its netlist, and the same bench runs on it. The drawn
+   length's copy is the cell of `build/extracted/lark_pgen.spice`.
+7. Simulator: ngspice-45, `.tran 1p 20.5n 0 1p`, one thread, one run folder a run.
 
 ## 2. Figures
 
-| delay.l (um) | tt t_fall (ps) | tt t_rise (ps) | ss t_fall (ps) | ss t_rise (ps) |
-|---|---|---|---|---|
-| 0.130 | 51.8 | 71.9 | 77.8 | 106.1 |
-| 0.250 (drawn) | 65.5 | 145.1 | 103.6 | 214.6 |
-| 0.260 | 67.0 | 151.5 | 106.3 | 224.3 |
-| 0.390 | 92.5 | 242.3 | 152.7 | 365.2 |
-| 0.520 | 128.2 | 346.8 | 216.4 | 527.9 |
-| 0.650 | 171.1 | 464.1 | 290.6 | 709.6 |
-| 0.780 | 219.9 | 594.4 | 369.8 | 908.0 |
-| 0.910 | 273.2 | 737.7 | 447.7 | 1121.1 |
-| 1.040 | 328.4 | 893.8 | 517.7 | 1348.9 |
-| 0.250, extracted | 71.5 | 167.3 | 116.5 | 252.0 |
+| delay.l (um) | tt t_fall (ps) | tt t_fall, extracted (ps) | tt t_rise (ps) | tt t_rise, extracted (ps) | ss t_fall (ps) | ss t_fall, extracted (ps) | ss t_rise (ps) | ss t_rise, extracted (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 0.130 | 51.9 | 56.9 | 72.2 | 83.7 | 78.1 | 88.6 | 106.7 | 127.4 |
+| 0.250 (drawn) | 65.7 | 71.7 | 145.6 | 167.7 | 104.0 | 116.8 | 215.5 | 252.9 |
+| 0.260 | 67.1 | 73.2 | 151.9 | 174.9 | 106.6 | 119.7 | 225.4 | 264.2 |
+| 0.390 | 92.7 | 100.3 | 242.9 | 279.0 | 153.3 | 169.6 | 366.7 | 427.0 |
+| 0.520 | 128.5 | 138.8 | 347.6 | 397.7 | 217.2 | 239.4 | 530.1 | 613.8 |
+| 0.650 | 171.4 | 193.4 | 465.4 | 580.8 | 292.1 | 337.3 | 712.9 | 900.0 |
+| 0.780 | 220.5 | 248.6 | 596.4 | 738.7 | 375.0 | 433.6 | 913.0 | 1149.5 |
+| 0.910 | 274.5 | 310.4 | 740.8 | 908.0 | 464.8 | 537.5 | 1128.8 | 1413.0 |
+| 1.040 | 332.2 | 376.6 | 898.5 | 1088.7 | 561.5 | 646.6 | 1360.7 | 1687.8 |
 
 Check, each delay rising with the length at each corner: passed.
 
@@ -62,11 +67,11 @@ delay over the delay at the least length, 60 nm there and 0.13 um here.
 
 | L / L_min | thesis L (nm) | thesis delay (ps) | thesis ratio | delay.l (um) | tt t_p (ps) | tt ratio | ss t_p (ps) | ss ratio |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 60 | 7.705 | 1.00 | 0.13 | 61.9 | 1.00 | 91.9 | 1.00 |
-| 2 | 120 | 17.56 | 2.28 | 0.26 | 109.2 | 1.77 | 165.3 | 1.80 |
-| 3 | 180 | 26.99 | 3.50 | 0.39 | 167.4 | 2.71 | 258.9 | 2.82 |
-| 4 | 240 | 36.65 | 4.76 | 0.52 | 237.5 | 3.84 | 372.2 | 4.05 |
-| 5 | 300 | 47.04 | 6.11 | 0.65 | 317.6 | 5.13 | 500.1 | 5.44 |
+| 1 | 60 | 7.705 | 1.00 | 0.13 | 62.0 | 1.00 | 92.4 | 1.00 |
+| 2 | 120 | 17.56 | 2.28 | 0.26 | 109.5 | 1.77 | 166.0 | 1.80 |
+| 3 | 180 | 26.99 | 3.50 | 0.39 | 167.8 | 2.70 | 260.0 | 2.81 |
+| 4 | 240 | 36.65 | 4.76 | 0.52 | 238.0 | 3.84 | 373.6 | 4.04 |
+| 5 | 300 | 47.04 | 6.11 | 0.65 | 318.4 | 5.13 | 502.5 | 5.44 |
 
 t_p = (t_fall + t_rise) / 2. From L_min to 5 L_min the delay rises 5.13 x at tt and 5.44 x at ss,
 the thesis's 6.11 x.
@@ -89,27 +94,27 @@ asked of every length at both corners.
 
 | corner | delay.l (um) | I_on (uA) | Q_load (fC) | Q_CK (fC) | t_hand (ps) | t_fall (ps) | t_hand / t_fall |
 |---|---|---|---|---|---|---|---|
-| tt | 0.130 | 60.95 | 1.889 | 0.689 | 42.3 | 51.8 | 0.816 |
-| tt | 0.250 | 53.55 | 1.916 | 1.361 | 61.2 | 65.5 | 0.934 |
-| tt | 0.260 | 52.76 | 1.918 | 1.415 | 63.2 | 67.0 | 0.943 |
-| tt | 0.390 | 42.73 | 1.942 | 2.121 | 95.1 | 92.5 | 1.028 |
-| tt | 0.520 | 35.15 | 1.969 | 2.826 | 136.4 | 128.2 | 1.064 |
-| tt | 0.650 | 29.71 | 1.998 | 3.529 | 186.1 | 171.1 | 1.088 |
-| tt | 0.780 | 25.67 | 2.029 | 4.226 | 243.6 | 219.9 | 1.108 |
-| tt | 0.910 | 22.59 | 2.060 | 4.916 | 308.8 | 273.2 | 1.130 |
-| tt | 1.040 | 20.16 | 2.092 | 5.597 | 381.4 | 328.4 | 1.161 |
-| ss | 0.130 | 31.89 | 1.627 | 0.595 | 69.7 | 77.8 | 0.896 |
-| ss | 0.250 | 27.00 | 1.650 | 1.146 | 103.5 | 103.6 | 0.999 |
-| ss | 0.260 | 26.53 | 1.652 | 1.190 | 107.1 | 106.3 | 1.007 |
-| ss | 0.390 | 20.92 | 1.672 | 1.762 | 164.1 | 152.7 | 1.075 |
-| ss | 0.520 | 16.95 | 1.696 | 2.331 | 237.6 | 216.4 | 1.098 |
-| ss | 0.650 | 14.19 | 1.721 | 2.897 | 325.4 | 290.6 | 1.120 |
-| ss | 0.780 | 12.19 | 1.747 | 3.457 | 426.8 | 369.8 | 1.154 |
-| ss | 0.910 | 10.69 | 1.774 | 4.006 | 541.0 | 447.7 | 1.208 |
-| ss | 1.040 | 9.51 | 1.801 | 4.543 | 667.1 | 517.7 | 1.289 |
+| tt | 0.130 | 60.95 | 1.889 | 0.689 | 42.3 | 51.9 | 0.814 |
+| tt | 0.250 | 53.55 | 1.916 | 1.361 | 61.2 | 65.7 | 0.932 |
+| tt | 0.260 | 52.76 | 1.918 | 1.415 | 63.2 | 67.1 | 0.941 |
+| tt | 0.390 | 42.73 | 1.942 | 2.121 | 95.1 | 92.7 | 1.026 |
+| tt | 0.520 | 35.15 | 1.969 | 2.826 | 136.4 | 128.5 | 1.062 |
+| tt | 0.650 | 29.71 | 1.998 | 3.529 | 186.1 | 171.4 | 1.085 |
+| tt | 0.780 | 25.67 | 2.029 | 4.226 | 243.6 | 220.5 | 1.105 |
+| tt | 0.910 | 22.59 | 2.060 | 4.916 | 308.8 | 274.5 | 1.125 |
+| tt | 1.040 | 20.16 | 2.092 | 5.597 | 381.4 | 332.2 | 1.148 |
+| ss | 0.130 | 31.89 | 1.627 | 0.595 | 69.7 | 78.1 | 0.892 |
+| ss | 0.250 | 27.00 | 1.650 | 1.146 | 103.5 | 104.0 | 0.996 |
+| ss | 0.260 | 26.53 | 1.652 | 1.190 | 107.1 | 106.6 | 1.004 |
+| ss | 0.390 | 20.92 | 1.672 | 1.762 | 164.1 | 153.3 | 1.071 |
+| ss | 0.520 | 16.95 | 1.696 | 2.331 | 237.6 | 217.2 | 1.094 |
+| ss | 0.650 | 14.19 | 1.721 | 2.897 | 325.4 | 292.1 | 1.114 |
+| ss | 0.780 | 12.19 | 1.747 | 3.457 | 426.8 | 375.0 | 1.138 |
+| ss | 0.910 | 10.69 | 1.774 | 4.006 | 541.0 | 464.8 | 1.164 |
+| ss | 1.040 | 9.51 | 1.801 | 4.543 | 667.1 | 561.5 | 1.188 |
 
 At the drawn length and tt, Q_load alone, C_load V / (2 I_on) with C_load = Q_load /
-(vdd / 2) = 3.194 fF, gives 35.8 ps, 0.546 of t_fall. The coupled charge Q_CK grows
+(vdd / 2) = 3.194 fF, gives 35.8 ps, 0.545 of t_fall. The coupled charge Q_CK grows
 with the gate area of the delay devices, so without it the estimate falls further
 behind as L grows. I_on at V_CKD = vdd/2 is 48.10 uA, 90% of I_on.
 
@@ -137,15 +142,14 @@ trapezoids weigh it by one step.
 
 Verdict: PASS: every run gave a figure, each delay rises with the length and every hand estimate is within its band.
 
-Not run: an extracted netlist at each length (the generator draws the drawn length
-only here), the window corners, mismatch samples, and the stacked depths other than
-the drawn 2.
+Not run: the hand estimate on the extracted netlists, the window corners, mismatch
+samples, and stack depths other than the drawn 2.
 
 ## 5. The run
 
 - Command: `python -m lark_prescaler.study.delay_vs_length` (`make studies`)
-- Date: 2026-12-20 06:18 UTC
-- Tree: `eed3026`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 06:40 UTC
+- Tree: `1c7256d`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/delay_vs_length/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,
-  and `extracted/` (not committed).
+  `<delay.l>_extracted/`, and the drawn copies in `copies/<delay.l>/` (not committed).
 - Plot: `reports/studies/delay_vs_length.svg`, written by the same run with matplotlib.
