@@ -261,7 +261,7 @@ def drawn_copy(l: float, work) -> tuple:
             shutil.copy2(gds, work / "build" / "gds" / gds.name)
     sizing = work / "cells" / CELL / "sizing.toml"
     sizing.write_text(set_delay_l(sizing.read_text(), l))
-    _cell, got = start(work)
+    got = start(work)[1]
     if abs(got["delay"]["l"] - l) > 1e-9:
         raise BenchError(f"the copy's sizing file gives delay.l = {got['delay']['l']}, not {l}")
     _sh([sys.executable, "-m", "lark_prescaler.build", CELL], work)
