@@ -57,9 +57,9 @@ AC_HZ = 1e8                             # small-signal C of CKD; the models are 
 CAP_POINTS = 13                         # bias points of each swept voltage
 
 # "Saving power and area with multi-bit pulsed latches", Table 4.1: a simple
-# inverter in onsemi 65 nm technology, length (nm) and delay (ps).
+# inverter in a 65 nm process, length (nm) and delay (ps).
 THESIS = ((60, 7.705), (120, 17.56), (180, 26.99), (240, 36.65), (300, 47.04))
-THESIS_PROCESS = "onsemi 65 nm technology"
+THESIS_PROCESS = "a 65 nm process"
 
 RUNS = ROOT / "build" / "studies" / "delay_vs_length"
 REPORT_REL = "reports/studies/delay_vs_length.md"

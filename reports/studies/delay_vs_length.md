@@ -59,7 +59,7 @@ Check, each delay rising with the length at each corner: passed.
 
 ## 3. Beside the thesis
 
-The thesis sweeps a simple inverter of two transistors in onsemi 65 nm technology
+The thesis sweeps a simple inverter of two transistors in a 65 nm process
 from 60 to 300 nm. Its Table 4.1 gives a few values from the graph of its
 Figure 4.7, and it names neither the edge, the load nor the input's edge. Here
 the delay inverter is double-stacked, so the comparison is of the trend: each
