@@ -61,7 +61,7 @@ moves them:
 | `make datasheets` | cells/CELL/CELL.md, from lib/ and the last whole signoff run |
 | `make reference` | reports/reference.md, from the last whole signoff run |
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
-| `make studies` | reports/studies/*.md |
+| `make studies` | reports/studies/*.md and *.svg |
 
 The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
 differs from the one its sources make.
@@ -144,6 +144,7 @@ The packages of pyproject.toml, pinned, installed into .venv by `make setup`:
 | klayout-pex 0.6.12 | 2.5D extraction for the sizing loop, not built yet; it sets the Python to 3.12 |
 | scipy 1.18.1 | the sizing loop's optimiser, not built yet |
 | numpy 2.5.5 | waveforms and integrals of the benches and studies |
+| matplotlib 3.11.2 | the studies' plots (reports/studies/*.svg); klayout-pex brings it too |
 | pytest 9.2.0 | the tests (`.[test]`) |
 
 The Liberty files are read by the project's own `lark_prescaler.libread`, not
