@@ -1,0 +1,199 @@
+"""What limits lark_tspc_div23: the study's verdict band, picks, edge times and
+netlist edits, and one real probe of its finding."""
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from lark_prescaler.benches import divider as bench
+from lark_prescaler.benches.spice import PASS, ROOT, BenchError, FAIL
+from lark_prescaler.cells import lark_tspc_div23 as drawn
+from lark_prescaler.study import div23_limit as dl
+from lark_prescaler.study.committed import figure
+
+BAND = dl.GAIN_BAND
+
+
+# --- verdict band ----------------------------------------------------------------
+
+@pytest.mark.parametrize("r, want", [
+    (1 + BAND * 1.01, "gains"), (1 + BAND * 0.99, "none"),
+    (1 - BAND * 1.01, "loses"), (1 - BAND * 0.99, "none"), (1.0, "none"),
+])
+def test_verdict_just_past_each_edge(r, want):
+    assert dl.verdict(r) == want
+
+
+@pytest.mark.parametrize("r", [0.0, -1.1, float("nan"), float("inf"), True, "1.1", None])
+def test_garbled_ratio_is_an_error(r):
+    with pytest.raises(BenchError):
+        dl.verdict(r)
+
+
+@pytest.mark.parametrize("band", [0.0, 1.0, -0.02, float("nan")])
+def test_band_outside_zero_to_one_is_an_error(band):
+    with pytest.raises(BenchError):
+        dl.verdict(1.1, band)
+
+
+def test_ratio_in_both_orders():
+    assert dl.ratio(4.4e9, 3.7e9) == pytest.approx(4.4 / 3.7)
+    assert dl.ratio(3.7e9, 4.4e9) == pytest.approx(3.7 / 4.4)
+    assert dl.verdict(dl.ratio(4.4e9, 3.7e9)) == "gains"
+    assert dl.verdict(dl.ratio(3.7e9, 4.4e9)) == "loses"
+
+
+@pytest.mark.parametrize("f, base", [(0, 3e9), (3e9, 0), (float("nan"), 3e9), (3e9, None), ("3e9", 3e9)])
+def test_garbled_f_max_is_an_error(f, base):
+    with pytest.raises(BenchError):
+        dl.ratio(f, base)
+
+
+# --- greatest ---------------------------------------------------------------------
+
+def test_greatest_in_both_orders():
+    assert dl.greatest({"a": 1.10, "b": 1.20}) == "b"
+    assert dl.greatest({"b": 1.20, "a": 1.10}) == "b"
+    assert dl.greatest({"a": 1.20, "b": 1.10}) == "a"
+    assert dl.greatest({"a": 0.90, "b": 0.95}) == "b"
+
+
+@pytest.mark.parametrize("ratios", [{}, {"a": 1.1, "b": 1.1}, {"a": 1.1, "b": float("nan")},
+                                    {"a": 1.1, "b": -1.2}, {"a": "1.2"}])
+def test_greatest_of_nothing_a_tie_or_garbled_is_an_error(ratios):
+    with pytest.raises(BenchError):
+        dl.greatest(ratios)
+
+
+# --- edge times -------------------------------------------------------------------
+
+def ramps(t_rise, t_fall=None, vdd=1.2, period=500e-12, cycles=6, step=1e-12):
+    """Trapezoid wave: a rise of t_rise and a fall of t_fall (0 to 100%) every period."""
+    t_fall = t_rise if t_fall is None else t_fall
+    t = np.arange(0, cycles * period, step)
+    ph = np.mod(t, period)
+    up = np.clip(ph / t_rise, 0, 1)
+    down = np.clip((ph - period / 2) / t_fall, 0, 1)
+    return t, (up - down) * vdd
+
+
+@pytest.mark.parametrize("t_ramp", [50e-12, 100e-12])
+def test_edge_time_of_a_linear_ramp(t_ramp):
+    t, v = ramps(t_ramp)
+    for rising in (True, False):
+        assert dl.edge_time(t, v, 1.2, rising, 0.0, t[-1]) == pytest.approx(0.8 * t_ramp, rel=0.03)
+
+
+@pytest.mark.parametrize("t_rise, t_fall", [(40e-12, 100e-12), (100e-12, 40e-12)])
+def test_unequal_rise_and_fall_in_both_orders(t_rise, t_fall):
+    t, v = ramps(t_rise, t_fall)
+    assert dl.edge_time(t, v, 1.2, True, 0, t[-1]) == pytest.approx(0.8 * t_rise, rel=0.03)
+    assert dl.edge_time(t, v, 1.2, False, 0, t[-1]) == pytest.approx(0.8 * t_fall, rel=0.03)
+
+
+def test_a_runt_that_misses_90_percent_has_no_edge():
+    t, v = ramps(100e-12)
+    with pytest.raises(BenchError):
+        dl.edge_time(t, 0.85 * v, 1.2, True, 0, t[-1])
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan"), None])
+def test_edge_time_with_garbled_vdd_is_an_error(vdd):
+    t, v = ramps(100e-12)
+    with pytest.raises(BenchError):
+        dl.edge_time(t, v, vdd, True, 0, t[-1])
+
+
+# --- netlist edits ------------------------------------------------------------------
+
+NETLIST = """* test
+.subckt lark_tspc_div23 CK MC Q VDD VSS
+X0 a1 Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+X1 VSS Q x1 VSS sg13_lv_nmos w=0.6u l=0.13u
+X2 x2 qb2 d2 VSS sg13_lv_nmos w=0.74u l=0.13u
+X3 d2 MCB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+Cw0 d2 VSS 1e-16
+Cw1 Q x1 2e-16
+.ends
+"""
+DEVICES = {"MP11": ("p", "a1", "Q", "VDD"), "MN11": ("n", "x1", "Q", "VSS"),
+           "MN21": ("n", "x2", "qb2", "d2"), "MN22": ("n", "d2", "MCB", "VSS")}
+
+
+def test_rewire_moves_one_terminal():
+    out = dl.apply(NETLIST, (dl.Edit("rewire", "MN11", "Q", "d1"),), DEVICES)
+    assert "X1 VSS d1 x1 VSS sg13_lv_nmos" in out and "X0 a1 Q VDD" in out
+
+
+def test_drop_holds_the_net_it_leaves_with_capacitors_only():
+    out = dl.apply(NETLIST, (dl.Edit("rewire", "MN21", "d2", "VSS"), dl.Edit("drop", "MN22")), DEVICES)
+    assert "X3" not in out and "Rkeep_d2 d2 VSS" in out and "X2 x2 qb2 VSS VSS" in out
+
+
+def test_width_edit():
+    out = dl.apply(NETLIST, (dl.Edit("width", "MP11", new="1.24"),), DEVICES)
+    assert "X0 a1 Q VDD VDD sg13_lv_pmos w=1.24u" in out
+
+
+@pytest.mark.parametrize("edits", [
+    (dl.Edit("drop", "MP99"),),                         # no such device
+    (dl.Edit("rewire", "MN11", "qb2", "d1"),),          # the net is not on it
+    (dl.Edit("drop", "MN22"), dl.Edit("drop", "MN22")),  # dropped twice
+    (dl.Edit("bend", "MN11"),),
+])
+def test_an_edit_that_does_not_fit_is_an_error(edits):
+    with pytest.raises(BenchError):
+        dl.apply(NETLIST, edits, DEVICES)
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace(".ends\n", ""), NETLIST.replace("X0 a1 Q VDD VDD", "X0 a1 Q VDD VDD"
+                                                                                  ).replace("sg13_lv_pmos", "garbled")])
+def test_garbled_netlist_is_an_error(text):
+    with pytest.raises(BenchError):
+        dl.apply(text, (dl.Edit("rewire", "MN11", "Q", "d1"), dl.Edit("add", line="Xn d1 qb2 VSS VSS sg13_lv_nmos")),
+                 DEVICES)
+
+
+def test_merge_replaces_the_same_form_and_keeps_the_others():
+    a = ["## Run on `aaa`: cell 9.60 um wide, FF1 samples Q", "", "old a", ""]
+    b = ["## Run on `bbb`: cell 10.56 um wide, FF1 samples its own inverter", "", "old b", ""]
+    text = dl.merge(dl.merge("", a), b)
+    again = dl.merge(text, ["## Run on `ccc`: cell 10.56 um wide, FF1 samples its own inverter", "", "new b", ""])
+    assert "old a" in again and "new b" in again and "old b" not in again
+    assert again.count("## Run on ") == 2
+
+
+def test_feed_of_mixed_gates_is_an_error():
+    with pytest.raises(BenchError):
+        dl.feeds_from_q({"MP11": ("p", "a1", "Q", "VDD"), "MN11": ("n", "x1", dl.FEED, "VSS")})
+
+
+# --- one real point -------------------------------------------------------------------
+
+def current_section(text: str) -> str:
+    tail = dl.section_tail()
+    found = [s for s in text.split("\n## ") if s.startswith("Run on ") and s.split("\n")[0].endswith(tail)]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} sections of {dl.REPORT_REL} for {tail!r}")
+    return found[0]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_the_feed_variant_fails_where_the_drawn_cell_passes(tmp_path):
+    # MC = 1 at tt, halfway (in ln f) between the two f_max of the report: the
+    # cell as drawn must pass there and the cell with FF1's other input fail,
+    # or the other way round when the other input is the faster one.
+    text = current_section((ROOT / dl.REPORT_REL).read_text())
+    feed = "feed_inverter" if dl.feeds_from_q(dict(drawn.DEVICES)) else "feed_q"
+    f_drawn = figure(text, dl.REPORT_REL, ("drawn", dl.CELL, "1", "tt"), "f_max (GHz)") * 1e9
+    f_feed = figure(text, dl.REPORT_REL, (feed, dl.CELL, "1", "tt"), "f_max (GHz)") * 1e9
+    assert abs(math.log(f_feed / f_drawn)) > 2 * math.log(1 + bench.RESOLUTION)
+    f = math.sqrt(f_drawn * f_feed)
+    vs = {v.name: v for v in dl.variants(dict(drawn.DEVICES), 7e-15, ("Y", "A", "VDD", "VSS"))}
+    got = {}
+    for name in ("drawn", feed):
+        s = dl.make_setup(vs[name], "tt", tmp_path / name / "netlist")
+        got[name] = bench.probe(s, f, tmp_path / name / "run", 1).result.status
+    fast, slow = ("drawn", feed) if f_drawn > f_feed else (feed, "drawn")
+    assert got == {fast: PASS, slow: FAIL}
