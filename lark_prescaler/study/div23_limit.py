@@ -42,7 +42,7 @@ EDGE_F = 2e9                    # rate of the runs that give CK's edges
 EDGE_LEVELS = (0.1, 0.9)
 KEEP_OHM = 1e9                  # holds a net that an edit leaves with capacitors only
 FEED = "d1"                     # FF1's input net when it has its own inverter
-FEED_W = {"p": 0.30, "n": 0.20}
+FEED_W = {"p": 0.40, "n": 0.30}
 WORK = ROOT / "build" / "studies" / "div23_limit"
 REPORT_REL = "reports/studies/div23_limit.md"
 
