@@ -197,3 +197,23 @@ def test_the_feed_variant_fails_where_the_drawn_cell_passes(tmp_path):
         got[name] = bench.probe(s, f, tmp_path / name / "run", 1).result.status
     fast, slow = ("drawn", feed) if f_drawn > f_feed else (feed, "drawn")
     assert got == {fast: PASS, slow: FAIL}
+
+
+# --- the edge cross-check --------------------------------------------------------------
+
+@pytest.mark.parametrize("share, ok", [(1 + dl.EDGE_BAND * 0.99, True), (1 + dl.EDGE_BAND * 1.01, False),
+                                       (1 - dl.EDGE_BAND * 0.99, True), (1 - dl.EDGE_BAND * 1.01, False)])
+def test_edges_agree_just_inside_and_past_the_band(share, ok):
+    b = {"rise": 52e-12, "fall": 38e-12}
+    assert dl.edges_agree({"rise": 52e-12 * share, "fall": 38e-12}, b) is ok
+    assert dl.edges_agree({"rise": 52e-12, "fall": 38e-12 * share}, b) is ok
+
+
+def test_edges_swapped_rise_and_fall_miss():
+    assert not dl.edges_agree({"rise": 38e-12, "fall": 52e-12}, {"rise": 52e-12, "fall": 38e-12})
+
+
+@pytest.mark.parametrize("a", [{"rise": 52e-12}, {"rise": 0.0, "fall": 38e-12}, {"rise": float("nan"), "fall": 1e-12}])
+def test_garbled_edges_are_an_error(a):
+    with pytest.raises(BenchError):
+        dl.edges_agree(a, {"rise": 52e-12, "fall": 38e-12})

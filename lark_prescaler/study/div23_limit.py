@@ -23,10 +23,11 @@ import numpy as np
 from ..benches import divider as bench
 from ..benches.bisect import bisect
 from ..benches.divider_cells import DRIVER, KIT_CDL, divider
-from ..benches.divider_deck import C_FIX_F, Setup
-from ..benches.divider_wave import crossings
+from ..benches.divider_deck import (C_FIX_F, POINT_FACTOR, WAVE, Clock, Setup, divider_deck,
+                                    vectors)
+from ..benches.divider_wave import crossings, read
 from ..benches.spice import (KIT, PASS, ROOT, BenchError, corner, corner_header,
-                             extracted_netlist, instance, pdk_root, read_subckt,
+                             extracted_netlist, instance, pdk_root, read_subckt, run,
                              wrapper_pins)
 from .. import template as tp
 from ..cells import lark_tspc_div23 as drawn
@@ -39,7 +40,12 @@ CORNERS = ("tt", "ss")
 # resolutions: two searches of the same circuit can land one resolution apart.
 GAIN_BAND = 2 * bench.RESOLUTION
 EDGE_F = 2e9                    # rate of the runs that give CK's edges
+EDGE_CYCLES = 24
+EDGE_STEP = 0.5e-12
 EDGE_LEVELS = (0.1, 0.9)
+# lark_tspc_div2 with the C_in difference on CK must see lark_tspc_div23's CK
+# edges: the edge follows the load's capacitance, whichever cell carries it.
+EDGE_BAND = 0.10
 KEEP_OHM = 1e9                  # holds a net that an edit leaves with capacitors only
 FEED = "d1"                     # FF1's input net when it has its own inverter
 FEED_W = {"p": 0.40, "n": 0.30}
@@ -232,6 +238,17 @@ def greatest(ratios: dict) -> str:
     return names[0]
 
 
+def edges_agree(a: dict, b: dict, band: float = EDGE_BAND) -> bool:
+    """Rise and fall of a within `band` of b's, both ways."""
+    if not 0 < band < 1:
+        raise BenchError(f"band {band!r} is not a share between 0 and 1")
+    for k in ("rise", "fall"):
+        if k not in a or k not in b:
+            raise BenchError(f"no {k} time to compare")
+    return all(abs(_positive(a[k], f"{k} time") / _positive(b[k], f"{k} time") - 1) <= band
+               for k in ("rise", "fall"))
+
+
 def edge_time(t, v, vdd: float, rising: bool, t_from: float, t_to: float) -> float:
     """Median 10 to 90% time of v's edges in [t_from, t_to] (s); none is an error."""
     lo, hi = (lvl * _positive(vdd, "vdd") for lvl in EDGE_LEVELS)
@@ -310,13 +327,25 @@ def c_in(cell: str, folder: Path) -> float:
 
 
 def edges(v: Variant, mode, folder: Path) -> dict:
-    """CK's 10 to 90% rise and fall at the cell at EDGE_F, tt (s)."""
+    """CK's 10 to 90% rise and fall at the cell at EDGE_F, tt (s).
+
+    The bench's deck with a fixed EDGE_STEP: its own maximum step, T / 40, would
+    put three or four points on an edge.
+    """
     s = make_setup(v, "tt", folder / "netlist")
-    r = bench.probe(s, EDGE_F, folder / "run", mode)
-    if r.wave is None:
-        raise BenchError(f"edge run at {EDGE_F / 1e9:g} GHz: {r.result.detail}")
-    t0, t1 = r.clock.rise(bench.SETTLE), r.clock.rise(bench.CYCLES)
-    t, ck = r.wave["time"], r.wave["v(ck)"]
+    clock = Clock(EDGE_F, EDGE_CYCLES)
+    mc = (mode,) * EDGE_CYCLES if s.div.mode else None
+    text = divider_deck(s, clock, mc, None, f"{v.name}: CK edges at {EDGE_F / 1e9:g} GHz")
+    tran = [l for l in text.splitlines() if l.startswith(".tran ")]
+    if len(tran) != 1:
+        raise BenchError(f"the bench's deck has {len(tran)} .tran lines, expected one")
+    text = text.replace(tran[0], f".tran {EDGE_STEP:.6e} {clock.stop:.6e} 0 {EDGE_STEP:.6e}")
+    r = run(text, folder / "run", [], int(POINT_FACTOR * clock.stop / EDGE_STEP))
+    if r.status != PASS:
+        raise BenchError(f"edge run: {r.detail}")
+    wave = read(folder / "run" / WAVE, vectors(s.div), clock.stop)
+    t0, t1 = clock.rise(bench.SETTLE), clock.rise(EDGE_CYCLES)
+    t, ck = wave["time"], wave["v(ck)"]
     return {"rise": edge_time(t, ck, s.vdd, True, t0, t1), "fall": edge_time(t, ck, s.vdd, False, t0, t1)}
 
 
@@ -400,6 +429,46 @@ def section_tail() -> str:
     return f"{CELL} {float(m.group(1)):.2f} um wide, {feed}"
 
 
+def _fig(o: dict, name: str, mode, corner_name: str = "tt") -> str:
+    v = next((v for v in o["variants"] if v.name == name), None)
+    row = o["rows"].get(Point(v, mode, corner_name).tag, {}) if v else {}
+    return f"{row['f'] / 1e9:.2f} GHz" if "f" in row else "no figure"
+
+
+def _edge(o: dict, name: str) -> str:
+    e = o["edges"].get(name)
+    return f"{e['rise'] * 1e12:.0f} ps" if e else "no figure"
+
+
+def findings(o: dict) -> list:
+    """The causes in words, each with its figures (tt unless named)."""
+    feed = next(v.name for v in o["variants"] if v.name.startswith("feed_"))
+    cin = o.get("cin", {})
+    dc = (cin[CELL] - cin[TWIN]) * 1e15 if CELL in cin and TWIN in cin else float("nan")
+    f = lambda name, mode, c="tt": _fig(o, name, mode, c)
+    return [
+        f"1. FF1 against Q. Judged on Q alone, f_max is {f('output_only', 0)} (MC = 0) and "
+        f"{f('output_only', 1)} (MC = 1), against {f('drawn', 0)} and {f('drawn', 1)} with qb1 watched: "
+        f"FF1 fails first in a mode where output_only gains.",
+        f"2. FF1's input ({feed}: {next(v.what for v in o['variants'] if v.name == feed)}). "
+        f"f_max is {f(feed, 0)} and {f(feed, 1)} "
+        f"at tt, {f(feed, 0, 'ss')} and {f(feed, 1, 'ss')} at ss (MC = 0 and 1), against {f('drawn', 0)} and "
+        f"{f('drawn', 1)} at tt, {f('drawn', 0, 'ss')} and {f('drawn', 1, 'ss')} at ss as drawn.",
+        f"3. The mode gate merged into FF2's stage 1, with its stacks two high: FF2's stage 1 as a "
+        f"plain inverter gives {f('gate_inverter', 0)} on Q alone with MC = 0, against {f('output_only', 0)}.",
+        f"4. The clock load, on the driver: CK's input capacitance is {cin[CELL] * 1e15:.2f} fF against "
+        f"{cin[TWIN] * 1e15:.2f} fF for {TWIN}, and CK rises at the cell in {_edge(o, 'drawn')} against "
+        f"{_edge(o, 'twin')} (10 to 90%). A third driver inverter makes it {_edge(o, 'strong_clock')} and gives "
+        f"{f('strong_clock', 0)} on Q alone with MC = 0, against {f('output_only', 0)}. On {TWIN}, "
+        f"{dc:.2f} fF more on CK ({_edge(o, 'twin_ck_load')}) gives {f('twin_ck_load', None)} against "
+        f"{f('twin', None)}." if CELL in cin and TWIN in cin else "4. The clock load: no C_in figure.",
+        f"5. The clock load, on the stage before: in the bench Q drives a second instance's CK. "
+        f"{dc:.2f} fF more on {TWIN}'s Q gives {f('twin_q_load', None)} against {f('twin', None)}, and the output "
+        f"inverter at the template's width limits gives {f('output_wide', 0)} and {f('output_wide', 1)} "
+        f"(MC = 0 and 1) against {f('drawn', 0)} and {f('drawn', 1)}.",
+    ]
+
+
 def section(o: dict, head: str, dirty: list, when: str, version: str, jobs: int) -> list:
     ps, ff = 1e12, 1e15
     L = [f"## Run on `{head}`: {section_tail()}", "",
@@ -415,6 +484,15 @@ def section(o: dict, head: str, dirty: list, when: str, version: str, jobs: int)
         c = f"{cin[cell] * ff:.2f}" if name in ("drawn", "twin") and cell in cin else ""
         L.append(f"| {name} | {c} | {e['rise'] * ps:.1f} | {e['fall'] * ps:.1f} |" if e else
                  f"| {name} | {c} | error | error |")
+    d, t = o["edges"].get("drawn"), o["edges"].get("twin_ck_load")
+    if d and t:
+        ok = edges_agree(t, d)
+        if not ok:
+            o["errors"].append(f"CK's edges of twin_ck_load are not within {EDGE_BAND:.0%} of drawn's")
+        L += ["", f"Check: twin_ck_load's edges against drawn's, within {EDGE_BAND:.0%}: "
+              f"{'agree' if ok else 'MISS'} (the edge follows the capacitance on CK, whichever cell carries it)."]
+    else:
+        L += ["", "Check: twin_ck_load's edges against drawn's: not run, an edge run failed."]
     L += ["", "Variants:", "", "| variant | what |", "|---|---|"]
     L += [f"| {v.name} | {v.what} |" for v in o["variants"]]
     L += ["", "f_max by the bench's probe and bracketed bisection (to 1%):", "",
@@ -439,6 +517,7 @@ def section(o: dict, head: str, dirty: list, when: str, version: str, jobs: int)
         if v.cell != CELL:
             cells.append("")
         L.append(f"| {CAUSES[v.name]} | {v.name} | {cells[0]} | {cells[1]} |")
+    L += ["", "In words:", "", *findings(o)]
     g = o.get("greatest", {})
     L += ["", "Greatest ratio among the variants of the cell at tt: " +
           ", ".join(f"MC = {m}: {g[m]}" for m in sorted(g)) + "." if g else "Greatest ratio: not decided."]
