@@ -56,6 +56,7 @@ CYCLES = SETTLE + MEASURED
 F_LO, F_HI = 0.5e9, 40e9        # bracket: must pass, must fail
 RESOLUTION = 0.01               # relative, on the period
 MAX_PROBES = 14                 # 11 needed for this bracket and resolution
+AROUND = 0.8                    # narrow bracket: 0.8 to 1.25 x the last f_max, 8 probes
 CHECKS = (0.25, 0.5, 0.75)
 PU_F, PU_CYCLES, MC_EVERY = 1e9, 48, 6
 ECYC_F = 2e9
@@ -239,9 +240,11 @@ def _bracket_error(search) -> str:
 class Bench:
     """One cell, one mode, one corner: the runs and figures of the divider bench."""
 
-    def __init__(self, s: Setup, mode, folder: Path, jobs: int, parts=PARTS):
+    def __init__(self, s: Setup, mode, folder: Path, jobs: int, parts=PARTS, around=None):
         self.s, self.mode, self.folder, self.jobs = s, mode, Path(folder), max(1, jobs)
         self.parts = set(parts)
+        # The sizing loop starts each search around the last f_max (Hz).
+        self.around = around
         self.n = s.div.ratio(mode)
         self.errors, self.figures, self.notes = [], {}, []
         self.at09 = self.drv09 = None
@@ -262,8 +265,18 @@ class Bench:
             return r.result
 
         # x = ln(1/f): passing is monotone in x (slower passes).
-        s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES,
-                   label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
+        s = None
+        if self.around:
+            lo, hi = self.around * AROUND, self.around / AROUND
+            s = bisect(p, math.log(1 / hi), math.log(1 / lo), math.log(1 + RESOLUTION), MAX_PROBES,
+                       label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
+            if s.result.status != PASS and s.trace[-1][1] != ERROR:
+                # f_max moved out of the narrow bracket: the whole bracket decides.
+                log(f"around {self.around / 1e9:.4f} GHz: {s.result.detail}; searching the whole bracket")
+                s = None
+        if s is None:
+            s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES,
+                       label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
         if s.result.status != PASS:
             self.errors.append(f"f_max: {_bracket_error(s)}")
             return None, {}

@@ -1,0 +1,309 @@
+"""One evaluation of the sizing loop, in its own run folder.
+
+The run folder is a small project root: the candidate's sizing file, GDS,
+CDL and LEF, a copy of the limits file and a configuration of its own under
+signoff/, so that `signoff run` and `signoff extract` write only inside it.
+"""
+import contextlib
+import json
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..benches import divider as bench
+from ..benches.spice import ROOT, BenchError, corner, corner_header
+from . import variables
+
+STEPS = ("generate", "drc_lvs", "extract", "bench")
+CORNERS = ("tt", "ss")
+ECYC_CORNER = "tt"
+KPEX = ROOT / ".venv" / "bin" / "kpex"
+# 2.5D extraction of the kit; one thread, CC mode: coupling capacitance, no resistance
+KPEX_ARGS = ("--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
+             "--tool-version-checks", "off")
+SIGNOFF_MINUTES = 10
+KPEX_MINUTES = 10
+
+
+class EvaluationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Outcome:
+    figures: dict = field(default_factory=dict)
+    reasons: list = field(default_factory=list)
+    times: dict = field(default_factory=dict)
+    drc_lvs: str = ""
+    per_tag: dict = field(default_factory=dict)
+    failed: bool = False            # no figure: a step stopped with an error
+
+    def stop(self, why: str) -> "Outcome":
+        self.failed = True
+        self.reasons.append(why)
+        self.figures = {}
+        return self
+
+
+def tags(modes) -> list:
+    """(tag, corner, mode) of each bench run: every corner, every mode."""
+    if not modes:
+        return [(c, c, None) for c in CORNERS]
+    return [(f"{c}_mc{m}", c, m) for c in CORNERS for m in modes]
+
+
+# --- the steps ------------------------------------------------------------------
+
+def generate(cell_name: str, sizing: dict, folder: Path) -> None:
+    """Sizing file, GDS, CDL and LEF of the candidate, by the generator of `make`."""
+    from .. import cdl, lef, sizingfile
+    from ..cells import get
+    from ..layoutgen import generate as draw
+    cell = get(cell_name)
+    path = folder / "sizing.toml"
+    variables.write(sizing, path)
+    s = sizingfile.load(path, cell)
+    circuit = cell.circuit(s)
+    gds = folder / f"{cell_name}.gds"
+    draw(circuit).write(str(gds))
+    cdl.write(cell, circuit, folder / f"{cell_name}.cdl")
+    lef.write(gds, cell_name, folder / f"{cell_name}.lef")
+
+
+def configuration(cell_name: str, name: str, folder: Path) -> Path:
+    """signoff/NAME.toml in the run folder: the limits file and this one cell."""
+    (folder / "signoff").mkdir(parents=True, exist_ok=True)
+    (folder / "lef").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "signoff" / "lark.limits.toml", folder / "signoff" / "lark.limits.toml")
+    shutil.copy(ROOT / "lef" / "lark_site.lef", folder / "lef" / "lark_site.lef")
+    conf = folder / "signoff" / f"{name}.toml"
+    conf.write_text(
+        'include = "signoff/lark.limits.toml"\n'
+        f'name = "{name}"\n\n'
+        "[library]\n"
+        f'cells = ["{cell_name}"]\n'
+        'layout = "{cell}.gds"\n'
+        'schematic = "{cell}.cdl"\n'
+        'lef = ["{cell}.lef", "lef/lark_site.lef"]\n'
+        'joined = ["VSS"]\n')
+    return conf
+
+
+def drc_lvs(cell_name: str, name: str, folder: Path) -> tuple:
+    """(status, area um2, reasons) from report.json of `signoff run --only drc,lvs`."""
+    conf = configuration(cell_name, name, folder)
+    report = folder / "build" / "signoff" / name / "report.json"
+    try:
+        p = subprocess.run(["signoff", "run", str(conf.relative_to(folder)), "--only", "drc,lvs"],
+                           cwd=folder, capture_output=True, text=True, timeout=SIGNOFF_MINUTES * 60)
+    except FileNotFoundError:
+        raise EvaluationError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise EvaluationError(f"signoff run took over {SIGNOFF_MINUTES} minutes") from None
+    (folder / "signoff.log").write_text(p.stdout + p.stderr)
+    if not report.is_file():
+        raise EvaluationError(f"signoff run wrote no report.json (exit {p.returncode})")
+    try:
+        r = json.loads(report.read_text())
+        checks = r["checks"]
+    except (ValueError, KeyError) as exc:
+        raise EvaluationError(f"report.json of {name} is not signoff's report: {exc}") from None
+    reasons = []
+    for check in ("drc", "lvs"):
+        c = checks.get(check)
+        if c is None:
+            raise EvaluationError(f"report.json of {name} has no {check} check")
+        for item in c.get("items", []):
+            if item.get("status") != "pass":
+                reasons.append(f"{check} {item.get('name')}: {item.get('status')}: {item.get('text')}")
+        if c.get("status") != "pass" and not reasons:
+            reasons.append(f"{check}: {c.get('status')}")
+    if reasons:
+        return "fail", None, reasons
+    area = r.get("figures", {}).get(f"{cell_name}.area_um2")
+    if not isinstance(area, (int, float)):
+        raise EvaluationError(f"report.json of {name} has no figure {cell_name}.area_um2")
+    return "pass", float(area), []
+
+
+def _xref(lvsdb: Path, cell_name: str) -> dict:
+    """{layout net: schematic net} of the one circuit pair; every net must match."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    x = lvs.xref()
+    pairs = [cp for cp in x.each_circuit_pair()
+             if cp.first() and cp.first().name.lower() == cell_name.lower()]
+    if len(pairs) != 1:
+        raise EvaluationError(f"klayout-pex LVS database holds no circuit pair {cell_name}")
+    names = {}
+    for np_ in x.each_net_pair(pairs[0]):
+        a, b = np_.first(), np_.second()
+        if a is None or b is None or np_.status() != kdb.NetlistCrossReference.Match:
+            raise EvaluationError(f"klayout-pex LVS: net {a.expanded_name() if a else None} against "
+                                  f"{b.expanded_name() if b else None} does not match")
+        names[a.expanded_name()] = b.name.lower()
+    return names
+
+
+def kpex(cell_name: str, folder: Path) -> Path:
+    """klayout-pex 2.5D netlist with the schematic's net names: folder/CELL.kpex.spice."""
+    out = folder / "kpex"
+    raw = folder / f"{cell_name}.kpex.raw.spice"
+    cmd = [str(KPEX), "extract", *KPEX_ARGS, "--gds", str(folder / f"{cell_name}.gds"),
+           "--schematic", str(folder / f"{cell_name}.cdl"), "--cell", cell_name,
+           "--out-dir", str(out), "--out-netlist", str(raw)]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=KPEX_MINUTES * 60)
+    except FileNotFoundError:
+        raise EvaluationError(f"klayout-pex is missing ({KPEX.relative_to(ROOT)}): run `make setup`") from None
+    except subprocess.TimeoutExpired:
+        raise EvaluationError(f"klayout-pex took over {KPEX_MINUTES} minutes") from None
+    (folder / "kpex.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not raw.is_file():
+        raise EvaluationError(f"klayout-pex exit {p.returncode}, netlist {'written' if raw.is_file() else 'missing'}")
+    dbs = list(out.glob(f"*/{cell_name}.lvsdb.gz"))
+    if len(dbs) != 1:
+        raise EvaluationError(f"klayout-pex left {len(dbs)} LVS databases, not one")
+    names = _xref(dbs[0], cell_name)
+    text = raw.read_text()
+    if f".SUBCKT {cell_name}" not in text or ".ENDS" not in text:
+        raise EvaluationError("klayout-pex netlist holds no complete subcircuit")
+
+    def rename(m):
+        net = m.group(0).replace("\\", "")
+        if net not in names:
+            raise EvaluationError(f"klayout-pex netlist net {net} is not in its LVS cross-reference")
+        return names[net]
+
+    text = re.sub(r"\\\$\d+", rename, text)
+    # device names X$1: ngspice reads no '$' in an instance name
+    text = re.sub(r"^X\$(\d+)", r"Xk\1", text, flags=re.M)
+    net = folder / f"{cell_name}.kpex.spice"
+    net.write_text(text)
+    return net
+
+
+def _one_bench(cell_name, tag, corner_name, mode, netlist, folder, jobs, around, powerup) -> dict:
+    div = bench.divider(cell_name)
+    c = corner(corner_name)
+    where = bench.Where(c.name, c.vdd, tuple(corner_header(c)), Path(netlist), folder / tag)
+    s = bench.make_setup(div, where)
+    if where.folder.exists():
+        shutil.rmtree(where.folder)
+    where.folder.mkdir(parents=True)
+    parts = ("fmax", "powerup") if powerup else ("fmax",)
+    b = bench.Bench(s, mode, where.folder, jobs, parts, around=around)
+    b.all()
+    if b.errors:
+        raise BenchError("; ".join(b.errors))
+    return dict(b.figures)
+
+
+def benches(cell_name: str, modes, netlist: Path, folder: Path, jobs: int, around: dict) -> tuple:
+    """({tag: figures}, [errors]) of every corner and mode, two runs at a time."""
+    runs = tags(modes)
+    last_mode = modes[-1] if modes else None
+    out, errors = {}, []
+    with open(folder / "bench.log", "w") as logf, contextlib.redirect_stderr(logf), \
+            ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {tag: pool.submit(_one_bench, cell_name, tag, c, m, netlist, folder / "bench", jobs,
+                                 around.get(tag), m == last_mode)
+                for tag, c, m in runs}
+        for tag, fut in futs.items():
+            try:
+                out[tag] = fut.result()
+            except Exception as exc:            # any crash of a run is an error, never a figure
+                errors.append(f"bench {tag}: {type(exc).__name__}: {exc}")
+    return out, errors
+
+
+def figures(per_tag: dict, modes) -> dict:
+    """The loop's figures from the runs: worst f_max a corner, worst E_cyc, and verdicts."""
+    f = {}
+    for tag, c, m in tags(modes):
+        g = per_tag[tag]
+        if "fmax_ghz" not in g:
+            raise BenchError(f"bench {tag} printed no f_max")
+        if m is not None:
+            f[f"fmax_{tag}_ghz"] = g["fmax_ghz"]
+    for c in CORNERS:
+        f[f"fmax_{c}_ghz"] = min(per_tag[t]["fmax_ghz"] for t, cc, _ in tags(modes) if cc == c)
+    e = [per_tag[t].get("ecyc_total_2g_fj") for t, cc, _ in tags(modes) if cc == ECYC_CORNER]
+    f["ecyc_2g_fj"] = None if None in e else max(e)
+    f["function"] = min(per_tag[t].get("function", 0) for t, _, _ in tags(modes))
+    pu = [per_tag[t]["powerup"] for t in per_tag if "powerup" in per_tag[t]]
+    if len(pu) != len(CORNERS):
+        raise BenchError(f"power-up figures from {len(pu)} runs, not one a corner")
+    f["powerup"] = min(pu)
+    return f
+
+
+# --- the evaluation ---------------------------------------------------------------
+
+def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jobs=2,
+             around=None, extractor="kpex") -> Outcome:
+    """Generate, drc and lvs, extract, benches: an Outcome with figures or with
+    the reason there are none.  extractor "signoff" takes `signoff extract`'s
+    netlist in place of klayout-pex's (the final re-measure)."""
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)               # one run folder an evaluation
+    folder.mkdir(parents=True)
+    o = Outcome()
+    step = "generate"
+    t = time.monotonic()
+
+    def lap(s):
+        nonlocal step, t
+        now = time.monotonic()
+        o.times[step] = now - t
+        step, t = s, now
+
+    try:
+        generate(cell_name, sizing, folder)
+        lap("drc_lvs")
+        o.drc_lvs, area, reasons = drc_lvs(cell_name, name, folder)
+        if reasons:
+            lap("extract")
+            return o.stop("; ".join(reasons))
+        o.figures["area_um2"] = area
+        lap("extract")
+        if extractor == "kpex":
+            netlist = kpex(cell_name, folder)
+        else:
+            netlist = signoff_extract(cell_name, name, folder)
+        lap("bench")
+        per_tag, errors = benches(cell_name, modes, netlist, folder, jobs, around or {})
+        if errors:
+            lap("done")
+            return o.stop("; ".join(errors))
+        o.figures.update(figures(per_tag, modes))
+        o.per_tag = per_tag
+        lap("done")
+    except (EvaluationError, BenchError, ValueError, KeyError, OSError) as exc:
+        lap("done")
+        return o.stop(f"{step}: {type(exc).__name__}: {exc}")
+    return o
+
+
+def signoff_extract(cell_name: str, name: str, folder: Path) -> Path:
+    """The netlist that `signoff extract` writes for the candidate, in the run folder."""
+    conf = folder / "signoff" / f"{name}.toml"
+    try:
+        p = subprocess.run(["signoff", "extract", str(conf.relative_to(folder))], cwd=folder,
+                           capture_output=True, text=True, timeout=SIGNOFF_MINUTES * 60)
+    except FileNotFoundError:
+        raise EvaluationError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise EvaluationError(f"signoff extract took over {SIGNOFF_MINUTES} minutes") from None
+    (folder / "extract.log").write_text(p.stdout + p.stderr)
+    net = folder / "build" / "extracted" / f"{cell_name}.spice"
+    if p.returncode != 0 or not net.is_file():
+        raise EvaluationError(f"signoff extract exit {p.returncode}, netlist {'written' if net.is_file() else 'missing'}")
+    return net
+
