@@ -56,7 +56,7 @@ CYCLES = SETTLE + MEASURED
 F_LO, F_HI = 0.5e9, 40e9        # bracket: must pass, must fail
 RESOLUTION = 0.01               # relative, on the period
 MAX_PROBES = 14                 # 11 needed for this bracket and resolution
-AROUND = 0.8                    # narrow bracket: 0.8 to 1.25 x the last f_max, 8 probes
+AROUND_DEPTH = 3                # narrow bracket: an eighth of the whole, 8 probes
 CHECKS = (0.25, 0.5, 0.75)
 PU_F, PU_CYCLES, MC_EVERY = 1e9, 48, 6
 ECYC_F = 2e9
@@ -267,8 +267,13 @@ class Bench:
         # x = ln(1/f): passing is monotone in x (slower passes).
         s = None
         if self.around:
-            lo, hi = self.around * AROUND, self.around / AROUND
-            s = bisect(p, math.log(1 / hi), math.log(1 / lo), math.log(1 + RESOLUTION), MAX_PROBES,
+            # One cell of the whole bracket's bisection, aligned to it, so the
+            # search ends on the same grid of rates as a whole search.
+            x_lo, x_hi = math.log(1 / F_HI), math.log(1 / F_LO)
+            cells = 2 ** AROUND_DEPTH
+            span = (x_hi - x_lo) / cells
+            i = min(max(int((math.log(1 / self.around) - x_lo) // span), 0), cells - 1)
+            s = bisect(p, x_lo + i * span, x_lo + (i + 1) * span, math.log(1 + RESOLUTION), MAX_PROBES,
                        label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
             if s.result.status != PASS and s.trace[-1][1] != ERROR:
                 # f_max moved out of the narrow bracket: the whole bracket decides.

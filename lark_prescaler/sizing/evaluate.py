@@ -204,13 +204,13 @@ def _one_bench(cell_name, tag, corner_name, mode, netlist, folder, jobs, around,
     return dict(b.figures)
 
 
-def benches(cell_name: str, modes, netlist: Path, folder: Path, jobs: int, around: dict) -> tuple:
-    """({tag: figures}, [errors]) of every corner and mode, two runs at a time."""
+def benches(cell_name: str, modes, netlist: Path, folder: Path, jobs: int, around: dict, at_once=2) -> tuple:
+    """({tag: figures}, [errors]) of every corner and mode, at_once runs at a time."""
     runs = tags(modes)
     last_mode = modes[-1] if modes else None
     out, errors = {}, []
     with open(folder / "bench.log", "w") as logf, contextlib.redirect_stderr(logf), \
-            ThreadPoolExecutor(max_workers=2) as pool:
+            ThreadPoolExecutor(max_workers=at_once) as pool:
         futs = {tag: pool.submit(_one_bench, cell_name, tag, c, m, netlist, folder / "bench", jobs,
                                  around.get(tag), m == last_mode)
                 for tag, c, m in runs}
@@ -246,7 +246,7 @@ def figures(per_tag: dict, modes) -> dict:
 # --- the evaluation ---------------------------------------------------------------
 
 def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jobs=2,
-             around=None, extractor="kpex") -> Outcome:
+             around=None, extractor="kpex", at_once=2) -> Outcome:
     """Generate, drc and lvs, extract, benches: an Outcome with figures or with
     the reason there are none.  extractor "signoff" takes `signoff extract`'s
     netlist in place of klayout-pex's (the final re-measure)."""
@@ -278,7 +278,7 @@ def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jo
         else:
             netlist = signoff_extract(cell_name, name, folder)
         lap("bench")
-        per_tag, errors = benches(cell_name, modes, netlist, folder, jobs, around or {})
+        per_tag, errors = benches(cell_name, modes, netlist, folder, jobs, around or {}, at_once)
         if errors:
             lap("done")
             return o.stop("; ".join(errors))

@@ -3,11 +3,16 @@ group factors, snapped to the kit's grid and clipped to the template."""
 import copy
 import math
 
-from ..sizingfile import GRID, W_MIN, SizingError, check_width, w_max
+from ..sizingfile import W_MIN, SizingError, check_width, w_max
+
+# Widths snap to 10 nm, twice the kit's grid: the generator centres contacts
+# in a device, so an odd multiple of 5 nm puts them off the grid
+# (cont_drw_Offgrid; tests/cases/sizing/drc_offgrid.toml).
+STEP = 0.01
 
 
-def snap(w: float) -> float:
-    return round(round(w / GRID) * GRID, 3)
+def snap(w: float, step=STEP) -> float:
+    return round(round(w / step) * step, 3)
 
 
 def widths(start: dict, kinds: dict, groups, x) -> dict:
@@ -27,7 +32,7 @@ def params(groups, x) -> dict:
     out = {}
     for g, v in zip(groups, x):
         if g.param == "delay.l":
-            out[g.param] = snap(v)
+            out[g.param] = snap(v, 0.005)
         elif g.param == "delay.depth":
             out[g.param] = int(math.floor(v + 0.5))
     return out

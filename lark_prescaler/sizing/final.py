@@ -1,0 +1,171 @@
+"""The final of the sizing loop: the start and the best point re-measured on
+the netlists that `signoff extract` writes.  Only these figures decide; the
+record's klayout-pex figures of the same two points stand beside them.
+
+Writes reports/sizing/CELL.final.json and reports/sizing/CELL.md, and, where
+the final beats the start at both corners, the final widths into the [w]
+table of cells/CELL/sizing.toml with the start kept in its [start] table.
+"""
+import datetime
+import json
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import sizingfile
+from ..benches.spice import ROOT
+from . import record
+from .evaluate import CORNERS, STEPS, evaluate, tags
+from .loop import Loop, LoopError
+from .objective import judge
+
+
+def _git(*args) -> str:
+    p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    return p.stdout.strip()
+
+
+def remeasure(loop: Loop, row: dict, name: str) -> dict:
+    x = [row[f"x_{g.name}"] for g in loop.groups]
+    s, _ = loop.candidate(x)
+    folder = loop.root / "build" / "sizing" / loop.cell / "final" / name
+    o = evaluate(loop.cell, s, folder, f"final-{loop.cell}-{name}", loop.conf.modes, loop.conf.jobs,
+                 None, extractor="signoff")
+    return {"k": row["k"], "sizes": row["sizes"], "failed": o.failed, "reasons": o.reasons,
+            "figures": o.figures, "runs": o.per_tag, "times": o.times}
+
+
+def decide(start: dict, final: dict, loop: Loop) -> dict:
+    """The verdict of the final against the start, both on signoff extract netlists."""
+    if start["failed"]:
+        raise LoopError(f"the start gives no figures on signoff extract netlists: {'; '.join(start['reasons'])}")
+    v = judge(final["figures"], final["reasons"] if final["failed"] else [], start["figures"], loop.conf.bounds)
+    beats = v.feasible and v.score is not None and v.score > 1
+    return {"feasible": v.feasible, "score": v.score, "reasons": list(v.reasons), "beats_start": beats}
+
+
+def write_sizing(loop: Loop, s: dict) -> None:
+    """The final widths into [w] of the sizing file; [start] keeps the start's."""
+    text = loop.sizing_path.read_text()
+    head, sep, rest = text.partition("\n[w]\n")
+    if not sep:
+        raise LoopError(f"{loop.sizing_path} has no [w] table")
+    body, nxt, tail = rest.partition("\n[")
+    for dev, w in s["w"].items():
+        body, n = re.subn(rf"^({dev}\s*=\s*)[0-9.]+", rf"\g<1>{w:.3f}", body, flags=re.M)
+        if n != 1:
+            raise LoopError(f"{loop.sizing_path}: [w] gives {dev} {n} times, not once")
+    out = head + sep + body + nxt + tail
+    if "\n[start]\n" not in out:
+        start = "\n".join(f"{d} = {w:.3f}" for d, w in loop.start.items())
+        out = out.rstrip("\n") + ("\n\n# The start sizing of the sizing loop, from which its factors scale.\n"
+                                  f"[start]\n{start}\n")
+    loop.sizing_path.write_text(out)
+    sizingfile.load_groups(loop.sizing_path, loop.module)
+
+
+def main_final(cell: str) -> int:
+    try:
+        loop = Loop(cell)
+        if not loop.rows:
+            raise LoopError(f"{loop.csv.relative_to(ROOT)} holds no evaluation: run the loop first")
+        best = loop.best() or loop.rows[0]
+        start = remeasure(loop, loop.rows[0], "start")
+        final = remeasure(loop, best, "final") if best["k"] != 0 else start
+        verdict = decide(start, final, loop)
+        out = {"cell": cell, "commit": _git("rev-parse", "--short", "HEAD"),
+               "dirty": bool(_git("status", "--porcelain")),
+               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+               "start": start, "final": final, "verdict": verdict}
+        path = loop.root / "reports" / "sizing" / f"{cell}.final.json"
+        path.write_text(json.dumps(out, indent=1) + "\n")
+        if verdict["beats_start"]:
+            s, _ = loop.candidate([best[f"x_{g.name}"] for g in loop.groups])
+            write_sizing(loop, s)
+        (loop.root / "reports" / "sizing" / f"{cell}.md").write_text(report(loop, out))
+    except (LoopError, record.RecordError, sizingfile.SizingError) as exc:
+        print(f"sizing {cell} final: {exc}", file=sys.stderr)
+        return 1
+    print(f"{cell}: final {'beats' if verdict['beats_start'] else 'does not beat'} the start "
+          f"on signoff extract netlists (score {verdict['score']})", flush=True)
+    return 0
+
+
+# --- the report -------------------------------------------------------------------
+
+def _f(v, fmt="{:.3f}") -> str:
+    return "none" if v is None else fmt.format(v)
+
+
+def report(loop: Loop, out: dict) -> str:
+    cell, rows = loop.cell, loop.rows
+    start, final, verdict = out["start"], out["final"], out["verdict"]
+    row_s, row_f = rows[0], rows[final["k"]]
+    lines = [f"# Sizing loop: {cell}", "",
+             f"Run: `make sizing CELL={cell}` (`python -m lark_prescaler.sizing {cell}`), "
+             f"{len(rows)} evaluations of a budget of {loop.budget}, Nelder-Mead over "
+             f"{len(loop.groups)} grouped factors, one worker with two bench runs at a time of "
+             f"{loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
+             f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "
+             "The machine has 8 cores, shared with other jobs during the run.", "",
+             "## Variables", "",
+             "| group | devices or parameter | range | start | final |", "|---|---|---|---|---|"]
+    for g in loop.groups:
+        what = ", ".join(g.devices) if g.devices else g.param
+        lines.append(f"| {g.name} | {what} | {g.low:g} to {g.high:g} | {row_s['x_' + g.name]:.4f} | "
+                     f"{row_f['x_' + g.name]:.4f} |")
+    lines += ["", f"Final sizes (k = {final['k']}): {row_f['sizes']}.", "",
+              "## Start and final on signoff extract netlists", "",
+              "These figures decide. f_max per corner is the worst of the cell's modes.", "",
+              "| point | k | f_max tt (GHz) | f_max ss (GHz) | E_cyc 2 GHz tt (fJ) | area (um2) | function | power-up |",
+              "|---|---|---|---|---|---|---|---|"]
+    for name, m in (("start", start), ("final", final)):
+        f = m["figures"]
+        lines.append(f"| {name} | {m['k']} | {_f(f.get('fmax_tt_ghz'), '{:.4f}')} | {_f(f.get('fmax_ss_ghz'), '{:.4f}')} | "
+                     f"{_f(f.get('ecyc_2g_fj'), '{:.2f}')} | {_f(f.get('area_um2'))} | "
+                     f"{f.get('function', 'none')} | {f.get('powerup', 'none')} |")
+    if loop.conf.modes:
+        lines += ["", "| point | run | f_max (GHz) | E_cyc 2 GHz (fJ) |", "|---|---|---|---|"]
+        for name, m in (("start", start), ("final", final)):
+            for t, _, _ in tags(loop.conf.modes):
+                r = m["runs"].get(t, {})
+                lines.append(f"| {name} | {t} | {_f(r.get('fmax_ghz'), '{:.4f}')} | {_f(r.get('ecyc_total_2g_fj'), '{:.2f}')} |")
+    sc = verdict["score"]
+    lines += ["", f"Score of the final, min(f_tt / f_tt0, f_ss / f_ss0): {_f(sc, '{:.4f}')}; "
+              + ("it beats the start, and cells/" + cell + "/sizing.toml holds its widths." if verdict["beats_start"]
+                 else "it does not beat the start, and cells/" + cell + "/sizing.toml keeps the start."
+                 + (" Reasons: " + "; ".join(verdict["reasons"]) + "." if verdict["reasons"] else "")), "",
+              "## The same two points by klayout-pex", "",
+              "| point | k | f_max tt (GHz) | f_max ss (GHz) | score | verdict |", "|---|---|---|---|---|---|"]
+    for name, r in (("start", row_s), ("final", row_f)):
+        lines.append(f"| {name} | {r['k']} | {_f(r['fmax_tt_ghz'], '{:.4f}')} | {_f(r['fmax_ss_ghz'], '{:.4f}')} | "
+                     f"{_f(r['score'], '{:.4f}')} | {r['verdict']} |")
+    kp = {c: (row_f[f"fmax_{c}_ghz"] or 0) / row_s[f"fmax_{c}_ghz"] for c in CORNERS}
+    se = {c: (final["figures"].get(f"fmax_{c}_ghz") or 0) / start["figures"][f"fmax_{c}_ghz"] for c in CORNERS}
+    same = all((kp[c] > 1) == (se[c] > 1) for c in CORNERS)
+    lines += ["", "Final over start, by klayout-pex: " + ", ".join(f"{c} {kp[c]:.4f}" for c in CORNERS)
+              + "; by signoff extract: " + ", ".join(f"{c} {se[c]:.4f}" for c in CORNERS)
+              + (". The two extractions rank the two points alike at both corners." if same
+                 else ". The two extractions rank the two points differently."), ""]
+    feas = sum(1 for r in rows if r["verdict"] == "feasible")
+    lines += ["## Evaluations", "",
+              f"{len(rows)} evaluations, {feas} feasible. Infeasible points by their first reason:", ""]
+    why = {}
+    for r in rows:
+        if r["verdict"] == "infeasible":
+            first = r["reasons"].split(";")[0].split(":")[0]
+            why[first] = why.get(first, 0) + 1
+    lines += [f"- {k}: {v}" for k, v in sorted(why.items(), key=lambda kv: -kv[1])] or ["- none"]
+    lines += ["", "## Time of one evaluation", "",
+              f"Median over the {len(rows)} evaluations of the record, on 8 cores shared with other jobs:", "",
+              "| step | median (s) |", "|---|---|"]
+    for st in STEPS:
+        vals = [r[f"t_{st}_s"] for r in rows if r[f"t_{st}_s"] is not None]
+        lines.append(f"| {st} | {_f(statistics.median(vals) if vals else None, '{:.1f}')} |")
+    tot = [r["t_total_s"] for r in rows if r["t_total_s"] is not None]
+    lines.append(f"| one evaluation | {_f(statistics.median(tot) if tot else None, '{:.1f}')} |")
+    lines += ["", "The record is reports/sizing/" + cell + ".csv, the final's figures "
+              "reports/sizing/" + cell + ".final.json, both written by the run.", ""]
+    return "\n".join(lines)

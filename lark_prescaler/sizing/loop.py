@@ -1,0 +1,195 @@
+"""The sizing loop of one cell: Nelder-Mead over the grouped factors,
+budgeted by evaluations, resumed from its record."""
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from .. import sizingfile, tomlfile
+from ..benches.spice import ROOT
+from ..cells import get
+from . import record, variables
+from .evaluate import STEPS, evaluate, tags
+from .objective import Bounds, judge
+
+CONFIG = Path(__file__).with_name("loop.toml")
+LIMITS = ROOT / "signoff" / "lark.limits.toml"
+WORKER = "0"
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Config:
+    budget: int
+    simplex: float
+    jobs: int
+    at_once: int
+    modes: tuple
+    bounds: Bounds
+
+
+def _limit(rows: list, names, path) -> float:
+    spec = {r.get("name"): r for r in rows if isinstance(r, dict)}
+    out = []
+    for n in names:
+        if n not in spec or not isinstance(spec[n].get("max"), (int, float)):
+            raise LoopError(f"limits file {path} has no row {n} with a max")
+        out.append(float(spec[n]["max"]))
+    return min(out)
+
+
+def config(cell: str, path=CONFIG, limits=LIMITS) -> Config:
+    data = tomlfile.load(path, "sizing loop configuration", LoopError)
+    c = data.get("cell", {}).get(cell)
+    if not isinstance(c, dict):
+        raise LoopError(f"sizing loop configuration {path} has no [cell.{cell}] table")
+    budget, simplex, jobs, at_once = (data.get(k) for k in ("budget", "simplex", "jobs", "at_once"))
+    if not isinstance(budget, int) or budget < 2:
+        raise LoopError(f"{path}: budget = {budget!r} is not a count of at least 2 evaluations")
+    if not isinstance(simplex, float) or not 0 < simplex < 1:
+        raise LoopError(f"{path}: simplex = {simplex!r} is not a share between 0 and 1")
+    for k, v in (("jobs", jobs), ("at_once", at_once)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise LoopError(f"{path}: {k} = {v!r} is not a positive count")
+    area = c.get("area_max_um2")
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise LoopError(f"{path}: cell {cell}: area_max_um2 = {area!r} is not a positive area")
+    rows = tomlfile.load(limits, "limits file", LoopError).get("spec", [])
+    ecyc = _limit(rows, c.get("ecyc_rows", []), limits) if c.get("ecyc_rows") else None
+    if ecyc is None:
+        raise LoopError(f"{path}: cell {cell} names no ecyc_rows")
+    budget = c.get("budget", budget)
+    if not isinstance(budget, int) or budget < 2:
+        raise LoopError(f"{path}: budget = {budget!r} is not a count of at least 2 evaluations")
+    return Config(budget, simplex, jobs, at_once, tuple(c.get("modes", ())), Bounds(ecyc, float(area)))
+
+
+class Budget(Exception):
+    pass
+
+
+class Loop:
+    def __init__(self, cell: str, budget=None, root=ROOT, csv=None, conf=None, at_once=None):
+        self.cell, self.root = cell, Path(root)
+        self.module = get(cell)
+        self.sizing_path = self.root / "cells" / cell / "sizing.toml"
+        self.sizing, self.start, self.groups = sizingfile.load_groups(self.sizing_path, self.module)
+        self.conf = conf or config(cell)
+        self.budget = budget or self.conf.budget
+        self.at_once = at_once or self.conf.at_once
+        self.csv = Path(csv) if csv else self.root / "reports" / "sizing" / f"{cell}.csv"
+        self.rows = record.read(self.csv, self.groups, self.conf.modes)
+        self.memo = {r["sizes"]: r for r in self.rows}
+        self.calls = 0
+
+    # the variables
+    def x0(self) -> list:
+        out = []
+        for g in self.groups:
+            if g.param:
+                table, key = g.param.split(".")
+                out.append(float(self.sizing[table][key]))
+            else:
+                out.append(1.0)
+        return out
+
+    def candidate(self, x) -> dict:
+        x = [min(max(float(v), g.low), g.high) for v, g in zip(x, self.groups)]
+        return variables.candidate(self.sizing, self.start, self.module.WIDTHS, self.groups, x), x
+
+    def around(self) -> dict:
+        """The last measured f_max of each bench run (Hz), where the searches start."""
+        for r in reversed(self.rows):
+            if r["fmax_tt_ghz"] is not None:
+                return {t: r[self._fmax_col(t, c, m)] * 1e9 for t, c, m in tags(self.conf.modes)}
+        return {}
+
+    @staticmethod
+    def _fmax_col(tag, c, m):
+        return f"fmax_{tag}_ghz" if m is not None else f"fmax_{c}_ghz"
+
+    # one evaluation, recorded
+    def evaluate(self, x, folder=None) -> dict:
+        s, x = self.candidate(x)
+        key = variables.key(s)
+        if key in self.memo:
+            return self.memo[key]
+        if len(self.rows) >= self.budget:
+            raise Budget()
+        k = len(self.rows)
+        folder = Path(folder) if folder else self.root / "build" / "sizing" / self.cell / WORKER / str(k)
+        t = time.monotonic()
+        o = evaluate(self.cell, s, folder, f"iter-{self.cell}-{WORKER}", self.conf.modes,
+                     self.conf.jobs, self.around(), at_once=self.at_once)
+        total = time.monotonic() - t
+        start = self.rows[0] if self.rows else None
+        if start is None and o.failed:
+            raise LoopError(f"the start sizing gives no figures: {'; '.join(o.reasons)}")
+        v = judge(o.figures, o.reasons if o.failed else [], start or o.figures, self.conf.bounds)
+        row = {"k": k, "folder": str(folder.relative_to(self.root)) if folder.is_relative_to(self.root) else str(folder),
+               "sizes": key, "drc_lvs": o.drc_lvs, "verdict": "feasible" if v.feasible else "infeasible",
+               "score": v.score, "cost": v.cost, "reasons": "; ".join(v.reasons), "t_total_s": total}
+        row.update({f"x_{g.name}": val for g, val in zip(self.groups, x)})
+        for c in record.columns(self.groups, self.conf.modes):
+            if c.startswith(("fmax_", "ecyc_", "area_", "function", "powerup")):
+                row[c] = o.figures.get(c)
+        row.update({f"t_{st}_s": o.times.get(st) for st in STEPS})
+        record.append(self.csv, self.groups, self.conf.modes, row)
+        row = record.read(self.csv, self.groups, self.conf.modes)[-1]
+        self.rows.append(row)
+        self.memo[key] = row
+        self.progress(row)
+        return row
+
+    def best(self):
+        ok = [r for r in self.rows if r["verdict"] == "feasible"]
+        return max(ok, key=lambda r: (r["score"], -r["k"])) if ok else None
+
+    def progress(self, row) -> None:
+        b = self.best()
+        steps = {st: row[f"t_{st}_s"] for st in STEPS if row[f"t_{st}_s"] is not None}
+        longest = max(steps, key=steps.get) if steps else "none"
+        score = f"{row['score']:.4f}" if row["score"] is not None else "none"
+        best = f"{b['score']:.4f} (k {b['k']})" if b else "none feasible"
+        print(f"{self.cell} {row['k'] + 1} of {self.budget}: {row['verdict']} score {score}; best {best}; "
+              f"longest step {longest} {steps.get(longest, 0):.1f} s of {row['t_total_s']:.1f} s"
+              + (f"; {row['reasons']}" if row["reasons"] else ""), flush=True)
+
+    def cost(self, x) -> float:
+        self.calls += 1
+        return self.evaluate(x)["cost"]
+
+    def run(self) -> None:
+        """Nelder-Mead from the start, each evaluation recorded.  On a resume
+        the search is replayed: the recorded rows answer every point already
+        evaluated, so it continues where the record ends."""
+        x0 = self.x0()
+        self.evaluate(x0)
+        simplex = [x0]
+        for i, g in enumerate(self.groups):
+            x = list(x0)
+            x[i] = max(g.low, x0[i] * self.conf.simplex) if not g.param else min(g.high, x0[i] / self.conf.simplex)
+            simplex.append(x)
+        bounds = [(g.low, g.high) for g in self.groups]
+        try:
+            minimize(self.cost, np.array(x0), method="Nelder-Mead", bounds=bounds,
+                     options={"initial_simplex": np.array(simplex), "maxfev": 4 * self.budget,
+                              "xatol": 0.005, "fatol": 0.002})
+        except Budget:
+            pass
+        print(f"{self.cell}: {len(self.rows)} evaluations recorded in {self.csv.relative_to(self.root)}", flush=True)
+
+
+def main_loop(cell, budget=None, at_once=None) -> int:
+    try:
+        Loop(cell, budget, at_once=at_once).run()
+    except (LoopError, record.RecordError, sizingfile.SizingError) as exc:
+        print(f"sizing {cell}: {exc}", file=sys.stderr)
+        return 1
+    return 0
