@@ -27,7 +27,7 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        block block-report signoff studies reference test clean \
+        block block-report signoff studies sizing reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
 all: views extract characterise block signoff
@@ -104,6 +104,13 @@ signoff:
 
 reference:
 	$(PY) -m lark_prescaler.report_reference
+
+# The sizing loop of one cell (the design reference, section 2), resumed from
+# reports/sizing/CELL.csv; its final re-measure writes reports/sizing/CELL.md.
+# Not run by CI.  BUDGET sets the evaluations, AT_ONCE the bench runs at once.
+sizing: $(VENV)/.done $(KIT_EXTRACTED)
+	@test -n "$(CELL)" || { echo "make sizing CELL=NAME: name a cell"; exit 1; }
+	$(PY) -m lark_prescaler.sizing $(CELL)$(if $(BUDGET), --budget $(BUDGET))$(if $(AT_ONCE), --at-once $(AT_ONCE))
 
 # What the tests read, built by file: on a fresh clone `make test` builds it,
 # after `make` it is up to date and nothing is built twice.

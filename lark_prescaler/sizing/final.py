@@ -32,7 +32,7 @@ def remeasure(loop: Loop, row: dict, name: str) -> dict:
     s, _ = loop.candidate(x)
     folder = loop.root / "build" / "sizing" / loop.cell / "final" / name
     o = evaluate(loop.cell, s, folder, f"final-{loop.cell}-{name}", loop.conf.modes, loop.conf.jobs,
-                 None, extractor="signoff")
+                 None, extractor="signoff", at_once=loop.at_once)
     return {"k": row["k"], "sizes": row["sizes"], "failed": o.failed, "reasons": o.reasons,
             "figures": o.figures, "runs": o.per_tag, "times": o.times}
 

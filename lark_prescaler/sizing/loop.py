@@ -74,6 +74,11 @@ class Budget(Exception):
     pass
 
 
+def _rel(path: Path, root: Path) -> str:
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else path.name
+
+
 class Loop:
     def __init__(self, cell: str, budget=None, root=ROOT, csv=None, conf=None, at_once=None):
         self.cell, self.root = cell, Path(root)
@@ -120,6 +125,10 @@ class Loop:
         key = variables.key(s)
         if key in self.memo:
             return self.memo[key]
+        return self.evaluate_sizing(s, x, folder)
+
+    def evaluate_sizing(self, s: dict, x, folder=None) -> dict:
+        """Evaluate sizing s, whose factors are x, and append its row."""
         if len(self.rows) >= self.budget:
             raise Budget()
         k = len(self.rows)
@@ -132,9 +141,9 @@ class Loop:
         if start is None and o.failed:
             raise LoopError(f"the start sizing gives no figures: {'; '.join(o.reasons)}")
         v = judge(o.figures, o.reasons if o.failed else [], start or o.figures, self.conf.bounds)
-        row = {"k": k, "folder": str(folder.relative_to(self.root)) if folder.is_relative_to(self.root) else str(folder),
-               "sizes": key, "drc_lvs": o.drc_lvs, "verdict": "feasible" if v.feasible else "infeasible",
-               "score": v.score, "cost": v.cost, "reasons": "; ".join(v.reasons), "t_total_s": total}
+        row = {"k": k, "folder": _rel(folder, self.root), "sizes": variables.key(s), "drc_lvs": o.drc_lvs,
+               "verdict": "feasible" if v.feasible else "infeasible", "score": v.score, "cost": v.cost,
+               "reasons": "; ".join(v.reasons), "t_total_s": total}
         row.update({f"x_{g.name}": val for g, val in zip(self.groups, x)})
         for c in record.columns(self.groups, self.conf.modes):
             if c.startswith(("fmax_", "ecyc_", "area_", "function", "powerup")):
@@ -143,7 +152,7 @@ class Loop:
         record.append(self.csv, self.groups, self.conf.modes, row)
         row = record.read(self.csv, self.groups, self.conf.modes)[-1]
         self.rows.append(row)
-        self.memo[key] = row
+        self.memo[row["sizes"]] = row
         self.progress(row)
         return row
 

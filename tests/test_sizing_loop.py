@@ -1,0 +1,291 @@
+"""The sizing loop: variables, objective, record, and real evaluations of
+lark_tspc_div2."""
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from lark_prescaler import sizingfile, template as tp
+from lark_prescaler.benches import divider as bench_module
+from lark_prescaler.benches.spice import FAIL, PASS, Result
+from lark_prescaler.cells import get
+from lark_prescaler.sizing import evaluate as ev, record, variables
+from lark_prescaler.sizing.loop import Loop, LoopError, config
+from lark_prescaler.sizing.objective import FAILED_COST, Bounds, judge
+from lark_prescaler.sizingfile import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+DIV2 = get("lark_tspc_div2")
+BOUNDS = Bounds(ecyc_max_fj=61.69, area_max_um2=52.618)
+START = {"fmax_tt_ghz": 5.0, "fmax_ss_ghz": 3.0}
+
+
+def _figures(**over):
+    f = {"fmax_tt_ghz": 5.0, "fmax_ss_ghz": 3.0, "ecyc_2g_fj": 30.0, "area_um2": 36.288,
+         "function": 1, "powerup": 1}
+    f.update(over)
+    return f
+
+
+def _loop(tmp_path, csv_case=None, budget=5):
+    csv = tmp_path / "lark_tspc_div2.csv"
+    if csv_case:
+        shutil.copy(CASES / csv_case, csv)
+    return Loop("lark_tspc_div2", budget, root=ROOT, csv=csv)
+
+
+# --- variables ---------------------------------------------------------------
+
+def test_committed_groups_load():
+    for cell in ("lark_tspc_div2", "lark_tspc_div23"):
+        _, start, groups = sizingfile.load_groups(ROOT / "cells" / cell / "sizing.toml", get(cell))
+        assert 1 <= len(groups) <= sizingfile.MAX_GROUPS
+        assert set(start) == set(get(cell).WIDTHS)
+
+
+@pytest.mark.parametrize("dev, w, ok", [
+    ("MN1", tp.NMOS_W_MAX, True), ("MN1", tp.NMOS_W_MAX + 0.005, False),
+    ("MP1", tp.PMOS_W_MAX, True), ("MP1", tp.PMOS_W_MAX + 0.005, False),
+    ("MN1", sizingfile.W_MIN, True), ("MN1", sizingfile.W_MIN - 0.005, False),
+    ("MP1", sizingfile.W_MIN - 0.005, False)])
+def test_a_width_just_past_each_template_limit_is_refused(dev, w, ok):
+    if ok:
+        assert sizingfile.check_width(dev, DIV2.WIDTHS[dev], w, "case") == w
+    else:
+        with pytest.raises(SizingError, match=f"w.{dev}"):
+            sizingfile.check_width(dev, DIV2.WIDTHS[dev], w, "case")
+
+
+def test_a_start_width_just_past_a_limit_is_refused(tmp_path):
+    text = (ROOT / "cells/lark_tspc_div2/sizing.toml").read_text()
+    start = "\n".join(f"{d} = 0.74" for d in DIV2.WIDTHS if d != "MN1")
+    p = tmp_path / "sizing.toml"
+    p.write_text(text + f"\n[start]\n{start}\nMN1 = {tp.NMOS_W_MAX + 0.005:.3f}\n")
+    with pytest.raises(SizingError, match=r"\[start\]: w.MN1"):
+        sizingfile.load_groups(p, DIV2)
+
+
+def test_factors_scale_snap_and_clip():
+    s, start, groups = sizingfile.load_groups(ROOT / "cells/lark_tspc_div2/sizing.toml", DIV2)
+    names = [g.name for g in groups]
+    x = [1.0] * len(groups)
+    x[names.index("output")] = 0.777
+    c = variables.candidate(s, start, DIV2.WIDTHS, groups, x)
+    assert c["w"]["MNI"] == pytest.approx(0.47)          # 0.6 x 0.777 = 0.4662, to 10 nm
+    assert c["w"]["MPI"] == pytest.approx(0.78)
+    x = [g.high for g in groups]
+    c = variables.candidate(s, start, DIV2.WIDTHS, groups, x)
+    for dev, w in c["w"].items():
+        assert w <= (tp.NMOS_W_MAX if DIV2.WIDTHS[dev] == "n" else tp.PMOS_W_MAX) + 1e-9
+    assert c["w"]["MP1"] == tp.PMOS_W_MAX                # 1.0 x 1.3 x 1.3, clipped
+
+
+@pytest.mark.parametrize("past", ["low", "high"])
+def test_a_factor_just_past_its_range_is_refused(past):
+    s, start, groups = sizingfile.load_groups(ROOT / "cells/lark_tspc_div2/sizing.toml", DIV2)
+    x = [1.0] * len(groups)
+    x[0] = groups[0].low - 0.001 if past == "low" else groups[0].high + 0.001
+    with pytest.raises(SizingError, match=f"group {groups[0].name}"):
+        variables.candidate(s, start, DIV2.WIDTHS, groups, x)
+
+
+def test_delay_length_and_depth_are_read_as_variables():
+    pgen = get("lark_pgen")
+    s, start, groups = sizingfile.load_groups(CASES / "pgen_groups.toml", pgen)
+    assert [g.param for g in groups] == ["delay.l", "delay.depth", None]
+    c = variables.candidate(s, start, pgen.WIDTHS, groups, [0.4321, 2.6, 1.0])
+    assert c["delay"] == {"l": 0.43, "depth": 3}
+    assert c["w"] == start
+
+
+def test_five_width_groups_are_refused(tmp_path):
+    text = (ROOT / "cells/lark_tspc_div2/sizing.toml").read_text()
+    p = tmp_path / "sizing.toml"
+    p.write_text(text + '\n[groups.fifth]\ndevices = ["MN1"]\nrange = [0.5, 1.5]\n')
+    with pytest.raises(SizingError, match="5 width groups"):
+        sizingfile.load_groups(p, DIV2)
+
+
+def test_a_group_of_an_unknown_device_is_refused(tmp_path):
+    text = (ROOT / "cells/lark_tspc_div2/sizing.toml").read_text().replace('"MPI", "MNI"]', '"MPI", "MX9"]')
+    p = tmp_path / "sizing.toml"
+    p.write_text(text)
+    with pytest.raises(SizingError, match="group output"):
+        sizingfile.load_groups(p, DIV2)
+
+
+# --- objective ---------------------------------------------------------------
+
+def test_objective_with_tt_worse():
+    v = judge(_figures(fmax_tt_ghz=4.9, fmax_ss_ghz=3.3), [], START, BOUNDS)
+    assert not v.feasible and v.score == pytest.approx(0.98)
+    assert v.reasons == ("f_max at tt 4.9000 GHz is below the start's 5.0000 GHz",)
+    assert v.cost == pytest.approx(0.02)
+
+
+def test_objective_with_ss_worse():
+    v = judge(_figures(fmax_tt_ghz=5.5, fmax_ss_ghz=2.94), [], START, BOUNDS)
+    assert not v.feasible and v.score == pytest.approx(0.98)
+    assert v.reasons == ("f_max at ss 2.9400 GHz is below the start's 3.0000 GHz",)
+
+
+@pytest.mark.parametrize("tt, ss, score", [(5.5, 3.15, 1.05), (5.25, 3.3, 1.05)])
+def test_objective_takes_the_worse_corner_in_either_order(tt, ss, score):
+    v = judge(_figures(fmax_tt_ghz=tt, fmax_ss_ghz=ss), [], START, BOUNDS)
+    assert v.feasible and v.score == pytest.approx(score) and v.cost == pytest.approx(-score)
+
+
+def test_the_start_itself_is_feasible_and_a_hair_below_is_not():
+    assert judge(_figures(), [], START, BOUNDS).feasible
+    assert not judge(_figures(fmax_ss_ghz=3.0 * (1 - 1e-6)), [], START, BOUNDS).feasible
+
+
+@pytest.mark.parametrize("key, at, past", [("ecyc_2g_fj", 61.69, 61.70), ("area_um2", 52.618, 52.619)])
+def test_a_bound_holds_at_its_value_and_fails_just_past(key, at, past):
+    assert judge(_figures(**{key: at}), [], START, BOUNDS).feasible
+    v = judge(_figures(**{key: past}), [], START, BOUNDS)
+    assert not v.feasible and "above the bound" in v.reasons[0] and v.cost >= 0
+
+
+@pytest.mark.parametrize("key", ["function", "powerup"])
+def test_a_failed_function_or_power_up_is_infeasible(key):
+    v = judge(_figures(**{key: 0}), [], START, BOUNDS)
+    assert not v.feasible and v.reasons == (f"{key} fails",)
+
+
+def test_no_ecyc_at_2ghz_is_infeasible():
+    v = judge(_figures(ecyc_2g_fj=None), [], START, BOUNDS)
+    assert not v.feasible and "no E_cyc" in v.reasons[0]
+
+
+def test_a_failed_step_has_no_score_and_the_highest_cost():
+    v = judge({}, ["drc_lvs: fail"], START, BOUNDS)
+    assert not v.feasible and v.score is None and v.cost == FAILED_COST
+
+
+# --- configuration and record ----------------------------------------------------
+
+def test_the_loop_configuration_reads_its_bounds_from_the_limits_file():
+    c = config("lark_tspc_div2")
+    assert c.bounds == Bounds(61.69, 52.618) and c.modes == ()
+    c = config("lark_tspc_div23")
+    assert c.modes == (0, 1) and c.bounds.area_max_um2 == pytest.approx(2 * 13.92 * 3.78 + 2.40 * 3.78, abs=0.001)
+
+
+def test_an_ecyc_row_missing_from_the_limits_file_stops_the_loop(tmp_path):
+    p = tmp_path / "loop.toml"
+    p.write_text((ROOT / "lark_prescaler/sizing/loop.toml").read_text().replace(
+        '"div2_ecyc_total_2g"', '"nokit_ecyc_total_2g"'))
+    with pytest.raises(LoopError, match="no row nokit_ecyc_total_2g"):
+        config("lark_tspc_div2", p)
+
+
+def test_resume_from_a_csv_with_a_garbled_row_fails(tmp_path):
+    with pytest.raises(record.RecordError, match=r"lark_tspc_div2.csv line 3: fmax_tt_ghz is 'fast'"):
+        _loop(tmp_path, "div2_garbled.csv")
+
+
+def test_resume_answers_a_recorded_point_from_the_record(tmp_path):
+    loop = _loop(tmp_path, "div2_start.csv")
+    t = time.monotonic()
+    row = loop.evaluate(loop.x0())
+    assert time.monotonic() - t < 1 and row["k"] == 0 and len(loop.rows) == 1
+
+
+def test_a_record_of_other_columns_is_refused(tmp_path):
+    csv = tmp_path / "lark_tspc_div2.csv"
+    csv.write_text((CASES / "div2_start.csv").read_text().replace("x_clocked", "x_clock", 1))
+    with pytest.raises(record.RecordError, match="line 1: the header"):
+        Loop("lark_tspc_div2", 5, root=ROOT, csv=csv)
+
+
+# --- real evaluations ---------------------------------------------------------
+
+def test_a_drc_failing_width_is_recorded_infeasible_with_its_reason(tmp_path):
+    loop = _loop(tmp_path, "div2_start.csv")
+    s = sizingfile.load(CASES / "drc_offgrid.toml", DIV2)
+    row = loop.evaluate_sizing(s, loop.x0(), tmp_path / "run")
+    assert row["verdict"] == "infeasible" and row["drc_lvs"] == "fail"
+    assert "cont_drw_Offgrid" in row["reasons"]
+    assert row["fmax_tt_ghz"] is None and row["score"] is None and row["cost"] == FAILED_COST
+    assert record.read(loop.csv, loop.groups, ())[-1]["reasons"] == row["reasons"]
+
+
+def test_a_bench_error_is_recorded_infeasible_never_a_figure(tmp_path, monkeypatch):
+    # klayout-pex's netlist replaced by one cut off after a device
+    def truncated(cell, folder):
+        net = folder / "truncated.spice"
+        shutil.copy(CASES / "truncated.spice", net)
+        return net
+    monkeypatch.setattr(ev, "kpex", truncated)
+    loop = _loop(tmp_path, "div2_start.csv")
+    s, _ = loop.candidate(loop.x0())
+    row = loop.evaluate_sizing(s, loop.x0(), tmp_path / "run")
+    assert row["verdict"] == "infeasible" and row["drc_lvs"] == "pass"
+    assert row["reasons"].startswith("bench ")
+    for c in ("fmax_tt_ghz", "fmax_ss_ghz", "ecyc_2g_fj", "function", "powerup", "score", "area_um2"):
+        assert row[c] is None
+    assert row["cost"] == FAILED_COST
+
+
+def test_one_real_evaluation_of_lark_tspc_div2(tmp_path):
+    # no stub: generator, signoff drc and lvs, klayout-pex, both benches (about 110 s)
+    loop = Loop("lark_tspc_div2", 1, root=ROOT, csv=tmp_path / "lark_tspc_div2.csv")
+    row = loop.evaluate(loop.x0(), tmp_path / "run")
+    assert row["verdict"] == "feasible" and row["score"] == 1.0 and row["drc_lvs"] == "pass"
+    assert row["function"] == 1 and row["powerup"] == 1
+    assert row["area_um2"] == pytest.approx(4.80 * 7.56)
+    # the kit flip-flop divider's f_max is 3.2 GHz at tt and 1.9 at ss
+    assert 3.2 < row["fmax_tt_ghz"] < 10 and 1.9 < row["fmax_ss_ghz"] < row["fmax_tt_ghz"]
+    assert 0 < row["ecyc_2g_fj"] < 61.69
+    assert all(row[f"t_{st}_s"] > 0 for st in ev.STEPS)
+    assert (tmp_path / "run" / "build" / "signoff" / "iter-lark_tspc_div2-0" / "report.json").is_file()
+    net = (tmp_path / "run" / "lark_tspc_div2.kpex.spice").read_text()
+    assert " qb " in net and "$" not in net
+
+
+# --- the search around the last f_max -------------------------------------------
+
+class _Threshold(bench_module.Bench):
+    """A bench whose probe passes below a set rate: no ngspice."""
+
+    def __init__(self, f_true, around):
+        self.f_true, self.around, self.errors, self.probed = f_true, around, [], []
+        self.at09 = self.drv09 = None
+
+    def _probe(self, f, sub):
+        self.probed.append(sub)
+        status = PASS if f <= self.f_true else FAIL
+        return bench_module.Run(Result(status, "threshold"), f, Path(sub))
+
+    def driver_charge(self, f, sub):
+        return 0.0
+
+
+@pytest.mark.parametrize("f_true", [3.31e9, 5.4e9, 9.61e9])
+def test_a_search_around_the_last_fmax_ends_where_a_whole_search_does(f_true):
+    from concurrent.futures import ThreadPoolExecutor
+    found = {}
+    for around in (None, f_true * 1.05, f_true / 1.3):
+        b = _Threshold(f_true, around)
+        with ThreadPoolExecutor(1) as pool:
+            found[around], _ = b.fmax(pool)
+        assert not b.errors
+        bisection = [p for p in b.probed if p.startswith("fmax/")]
+        assert len(bisection) <= (11 if around is None else 8 + 11)
+    assert len(set(found.values())) == 1
+    f = found[None]
+    assert f_true / 1.01 < f <= f_true
+
+
+def test_a_search_around_a_far_fmax_falls_back_to_the_whole_bracket():
+    from concurrent.futures import ThreadPoolExecutor
+    b = _Threshold(5.4e9, 1.0e9)
+    with ThreadPoolExecutor(1) as pool:
+        f, _ = b.fmax(pool)
+    whole = _Threshold(5.4e9, None)
+    with ThreadPoolExecutor(1) as pool:
+        g, _ = whole.fmax(pool)
+    assert f == g and len(b.probed) > len(whole.probed)

@@ -132,15 +132,74 @@ Multi-bit pulsed-latch counter slices and a divide-by-4/5 are the next release.
 
 ### Sizing
 
-Each sizing file holds the start sizing: one width for each device, one channel
-length for the cell, and for lark_pgen the delay inverter's length and stack
-depth. The sizing file is the one source of sizes for the schematic and the
-layout. The sizing loop that moves these sizes (`lark_prescaler.sizing`) is not
-built yet. It moves at most four grouped scale factors a cell, screens the
-stack depth to two at the start point, and searches L and depth on the
-pulsed-latch dividers. Its objective is min(f_tt / f_tt0, f_ss / f_ss0) with no
-corner allowed to fall, and start and final are re-measured on `signoff extract`
-netlists.
+Each sizing file holds one width for each device, one channel length for the
+cell, and for lark_pgen the delay inverter's length and stack depth. The sizing
+file is the one source of sizes for the schematic and the layout.
+
+The sizing loop, `make sizing CELL=NAME` (`python -m lark_prescaler.sizing
+NAME`), tunes a cell for the highest input rate after extraction. Its variables
+are the groups of the sizing file's [groups] table, at most four width groups a
+cell. A width group scales its devices' start widths by one factor within its
+range, and a device in two groups takes both factors. A candidate's widths are
+snapped to 10 nm and clipped to the template's limits (0.15 to 0.92 um NMOS,
+0.15 to 1.24 um PMOS). The snap is twice the kit's grid because the generator
+centres a device's contacts, so a width on an odd 5 nm puts them off the grid
+and fails the kit's deck. A width past a limit and a factor past its range are
+refused. A parameter group sets the delay inverter's length (`delay.l`, snapped
+to 5 nm) or its stack depth (`delay.depth`). The loop reads both now, and the
+pulsed-latch dividers will use them when they are drawn.
+
+| cell | group | devices | range |
+|---|---|---|---|
+| lark_tspc_div2 | clocked | MP2, MP3, MN3, MN4 (gates on CK) | 0.5 to 1.3 |
+| | data | MP1, MN1, MN2, MP4, MN5 | 0.5 to 1.3 |
+| | output | MPI, MNI | 0.4 to 1.3 |
+| | pn | every PMOS | 0.6 to 1.3 |
+| lark_tspc_div23 | clocked | MP12, MP13, MN13, MN14, MP21, MP25, MN25, MN26 | 0.5 to 1.3 |
+| | data | the other devices of both flip-flops | 0.5 to 1.3 |
+| | output | MPO, MNO | 0.4 to 1.3 |
+| | pn | every PMOS but MPM | 0.6 to 1.3 |
+
+The mode inverter of lark_tspc_div23 keeps its start widths.
+
+Each evaluation has its own run folder, build/sizing/CELL/WORKER/K/, which is a
+small project root, so that signoff writes only inside it.
+
+| step | what it does |
+|---|---|
+| generate | writes the candidate's sizing file and draws its GDS, CDL and LEF with the generator of `make` |
+| drc_lvs | `signoff run signoff/iter-CELL-WORKER.toml --only drc,lvs` on a configuration of the one cell that includes the limits file. Its report.json decides, and a failure is an infeasible point with its reason. The area is signoff's figure CELL.area_um2 |
+| extract | klayout-pex 2.5D (`kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`), with inner nets renamed to the schematic's through its LVS cross-reference |
+| bench | the divider bench at tt and ss, every mode: f_max, function, power-up and E_cyc at 2 GHz, tt. Each search starts in the eighth of the whole bracket that holds the last f_max, aligned to the whole bracket's bisection so that it ends on the same rates, and searches the whole bracket when f_max lies outside it |
+
+A bench error is an infeasible point with its reason, and the record keeps no
+figure of it. The objective is min(f_tt / f_tt0, f_ss / f_ss0), f_tt0 and
+f_ss0 being the start's figures of the same evaluation. For a 2/3 divider each
+corner's f_max is the worse of the two modes. A point is infeasible when either
+corner falls below the start, function or power-up fails, E_cyc at 2 GHz, tt,
+exceeds the reference divider's at the same rate, or the area exceeds that of
+the kit flip-flop divider of the same function.
+
+| cell | E_cyc bound | area bound |
+|---|---|---|
+| lark_tspc_div2 | row div2_ecyc_total_2g of the limits file, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 |
+| lark_tspc_div23 | rows div23_mc0_ecyc_total_2g and div23_mc1_ecyc_total_2g, 61.69 fJ | two sg13g2_dfrbp_1 and one sg13g2_a21oi_1, 114.307 um2 |
+
+The bounds, the budget and the first simplex are in
+lark_prescaler/sizing/loop.toml. scipy's Nelder-Mead minimises -score for a
+feasible point. An infeasible point with figures costs its summed shortfalls,
+and one without figures costs 10, so any feasible point ranks above it.
+Nelder-Mead draws no random number, so a run is fixed by its start, its
+simplex and its record. Each evaluation appends a row to
+reports/sizing/CELL.csv and prints one progress line. The loop resumes by
+replaying the search, the record answering every point already evaluated, and
+a garbled row stops it with its line number.
+
+The final re-measures the start and the best feasible point on the netlists
+that `signoff extract` writes, and only these figures decide. Where the final
+beats the start at both corners, its widths go into the sizing file's [w]
+table, and its [start] table keeps the start, from which the factors scale.
+reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 
 ## 3. Figures and their definitions
 
@@ -423,9 +482,14 @@ CI (`.ci/run`) ends within 60 minutes on 8 cores and is planned to finish on
 faults and of the characteriser. tests/test_budget.py fails when a count
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
-The sizing loop's budget is counted in evaluations (scipy's maxfev), with a
-fixed seed and each bisection bracketed around the previous f_max. `make sizing`
-takes one cell at a time and resumes from reports/sizing/CELL.csv.
+The sizing loop's budget is counted in evaluations, the start included: 20 for
+lark_tspc_div2 and 14 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
+Each search starts in an eighth of the whole bracket around the previous f_max.
+An evaluation runs two bench runs at once of two ngspice runs each, so four
+ngspice runs in all. `make sizing` takes one cell at a time, resumes from
+reports/sizing/CELL.csv and is not run by CI. Its time is a benchmark, not a
+timed test: reports/sizing/CELL.md gives the median time of one evaluation and
+of each step.
 
 Runs share the cores by worker count, with one run folder a worker and one
 thread an ngspice run.
