@@ -45,7 +45,7 @@ under a ``brief:`` key.
      - the sizing objective accepted a move that lowers tt; 20 iterations do not fill the first simplex; klayout-pex ranking can differ from signoff extract
      - medium
      - ratio objective with no corner allowed to fall, at most 4 grouped factors, L and depth searched on the pulsed-latch dividers, start and final re-measured on signoff extract netlists
-     - nothing yet: the sizing loop is not built
+     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex has 5 points for 4 groups, within each budget; L and depth searched on the pulsed-latch dividers: nothing yet
    * - R5
      - E_cyc from one shared supply counted the inv_2 driver and the load cell too
      - high
@@ -70,7 +70,7 @@ under a ``brief:`` key.
      - a crashed probe read as a fail, a vacuous compare read as 20 GHz, pin order differed from the CDL's, iterations shared a folder
      - high
      - pass, fail or error from every probe, an error never a figure; results at a bracket end are errors; pins mapped by name; one run folder a run
-     - tests/test_benches.py: test_an_error_result_is_never_a_figure, test_error_mid_search_stops_it, test_pins_unlike_the_schematic_are_an_error, test_permuted_pin_order_maps_by_name; tests/test_divider.py: test_result_at_either_end_of_the_bracket_is_an_error; tests/test_characterise.py: test_a_run_folder_is_used_once; per-worker configurations: nothing yet
+     - tests/test_benches.py: test_an_error_result_is_never_a_figure, test_error_mid_search_stops_it, test_pins_unlike_the_schematic_are_an_error, test_permuted_pin_order_maps_by_name; tests/test_divider.py: test_result_at_either_end_of_the_bracket_is_an_error; tests/test_characterise.py: test_a_run_folder_is_used_once; per-worker configurations: tests/test_sizing_loop.py: test_one_real_evaluation_of_lark_tspc_div2, test_a_drc_failing_width_is_recorded_infeasible_with_its_reason, test_a_bench_error_is_recorded_infeasible_never_a_figure
    * - R10
      - f_min taken where leakage is least; the retention bench must outlast the node's decay
      - high
@@ -95,7 +95,7 @@ under a ``brief:`` key.
      - Nelder-Mead over ungrouped widths and four depths: 15 to 29 hours for ``make sizing``
      - medium
      - an evaluation budget, grouped factors, depths screened to two, bracketed bisection, resume from the record
-     - nothing yet: the sizing loop is not built
+     - tests/test_sizing_loop.py: test_a_search_around_the_last_fmax_ends_where_a_whole_search_does, test_a_search_around_a_far_fmax_falls_back_to_the_whole_bracket, test_resume_answers_a_recorded_point_from_the_record, test_resume_from_a_csv_with_a_garbled_row_fails; the evaluation times of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md
    * - R15
      - a fault patching a sizing file rebuilt every downstream view in the copy
      - medium
