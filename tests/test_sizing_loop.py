@@ -137,9 +137,10 @@ def test_objective_takes_the_worse_corner_in_either_order(tt, ss, score):
     assert v.feasible and v.score == pytest.approx(score) and v.cost == pytest.approx(-score)
 
 
-def test_the_start_itself_is_feasible_and_a_hair_below_is_not():
-    assert judge(_figures(), [], START, BOUNDS).feasible
-    assert not judge(_figures(fmax_ss_ghz=3.0 * (1 - 1e-6)), [], START, BOUNDS).feasible
+@pytest.mark.parametrize("share, ok", [(1.0, True), (1 - 5e-6, True), (1 - 2e-5, False)])
+def test_the_start_itself_is_feasible_and_a_hair_below_is_not(share, ok):
+    # within 1e-5: the record's rounding of one rate of the search's grid
+    assert judge(_figures(fmax_ss_ghz=3.0 * share), [], START, BOUNDS).feasible == ok
 
 
 @pytest.mark.parametrize("key, at, past", [("ecyc_2g_fj", 61.69, 61.70), ("area_um2", 52.618, 52.619)])

@@ -22,9 +22,8 @@ STEPS = ("generate", "drc_lvs", "extract", "bench")
 CORNERS = ("tt", "ss")
 ECYC_CORNER = "tt"
 KPEX = ROOT / ".venv" / "bin" / "kpex"
-# 2.5D extraction of the kit; one thread, CC mode: coupling capacitance, no resistance
-KPEX_ARGS = ("--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
-             "--tool-version-checks", "off")
+# capacitance only (CC), as signoff's pex of these cells
+KPEX_ARGS = ("--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--threads", "1")
 SIGNOFF_MINUTES = 10
 KPEX_MINUTES = 10
 

@@ -1,11 +1,5 @@
 """The final of the sizing loop: the start and the best point re-measured on
-the netlists that `signoff extract` writes.  Only these figures decide; the
-record's klayout-pex figures of the same two points stand beside them.
-
-Writes reports/sizing/CELL.final.json and reports/sizing/CELL.md, and, where
-the final beats the start at both corners, the final widths into the [w]
-table of cells/CELL/sizing.toml with the start kept in its [start] table.
-"""
+the netlists that `signoff extract` writes.  Only these figures decide."""
 import datetime
 import json
 import re

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 # cost of a point with no figures (a failed step): above any point with figures
 FAILED_COST = 10.0
-# Searches end on one grid of rates, so equal f_max are equal but for rounding.
-TIE = 1e-9
+# Searches end on one grid of rates, 1% apart, so two equal f_max differ
+# only by rounding; the record keeps 12 digits.
+TIE = 1e-5
 
 
 @dataclass(frozen=True)

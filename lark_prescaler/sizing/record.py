@@ -91,7 +91,7 @@ def _text(v) -> str:
     if v is None:
         return ""
     if isinstance(v, float):
-        return f"{v:.6g}"
+        return f"{v:.12g}"
     return str(v)
 
 
