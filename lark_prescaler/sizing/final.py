@@ -100,8 +100,8 @@ def report(loop: Loop, out: dict) -> str:
     lines = [f"# Sizing loop: {cell}", "",
              f"Run: `make sizing CELL={cell}` (`python -m lark_prescaler.sizing {cell}`), "
              f"{len(rows)} evaluations of a budget of {loop.budget}, Nelder-Mead over "
-             f"{len(loop.groups)} grouped factors, one worker with two bench runs at a time of "
-             f"{loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
+             f"{len(loop.groups)} grouped factors, one evaluation at a time with {loop.at_once} bench "
+             f"run(s) at once of {loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
              f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "
              "The machine has 8 cores, shared with other jobs during the run.", "",
              "## Variables", "",

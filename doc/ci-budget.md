@@ -29,7 +29,7 @@ ceiling and add up to more.
 
 `make sizing CELL=NAME` is not part of CI and has no line here. The sizing
 loop is a benchmark (the design reference, sections 2 and 10), counted in
-evaluations, 20 for lark_tspc_div2 and 14 for lark_tspc_div23, and timed in
+evaluations, 20 for lark_tspc_div2 and 10 for lark_tspc_div23, and timed in
 reports/sizing/CELL.md.
 
 The 8-core column is the run of `.ci/run` on a fresh clone of 18d2d8d with

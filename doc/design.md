@@ -483,7 +483,7 @@ faults and of the characteriser. tests/test_budget.py fails when a count
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
 The sizing loop's budget is counted in evaluations, the start included: 20 for
-lark_tspc_div2 and 14 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
+lark_tspc_div2 and 10 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
 Each search starts in an eighth of the whole bracket around the previous f_max.
 An evaluation runs two bench runs at once of two ngspice runs each, so four
 ngspice runs in all. `make sizing` takes one cell at a time, resumes from
