@@ -232,8 +232,8 @@ def test_a_bench_error_is_recorded_infeasible_never_a_figure(tmp_path, monkeypat
 
 
 def test_one_real_evaluation_of_lark_tspc_div2(tmp_path):
-    # no stub: generator, signoff drc and lvs, klayout-pex, both benches (about 110 s)
-    loop = Loop("lark_tspc_div2", 1, root=ROOT, csv=tmp_path / "lark_tspc_div2.csv")
+    # no stub: generator, signoff drc and lvs, klayout-pex, the benches one at a time
+    loop = Loop("lark_tspc_div2", 1, root=ROOT, csv=tmp_path / "lark_tspc_div2.csv", at_once=1)
     row = loop.evaluate(loop.x0(), tmp_path / "run")
     assert row["verdict"] == "feasible" and row["score"] == 1.0 and row["drc_lvs"] == "pass"
     assert row["function"] == 1 and row["powerup"] == 1
@@ -290,3 +290,21 @@ def test_a_search_around_a_far_fmax_falls_back_to_the_whole_bracket():
     with ThreadPoolExecutor(1) as pool:
         g, _ = whole.fmax(pool)
     assert f == g and len(b.probed) > len(whole.probed)
+
+
+def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
+    from types import SimpleNamespace
+    from lark_prescaler.sizing.final import write_sizing
+    path = tmp_path / "sizing.toml"
+    shutil.copy(ROOT / "cells/lark_tspc_div2/sizing.toml", path)
+    s, start, groups = sizingfile.load_groups(path, DIV2)
+    x = [1.0, 1.0, 0.8, 1.1]
+    c = variables.candidate(s, start, DIV2.WIDTHS, groups, x)
+    write_sizing(SimpleNamespace(sizing_path=path, start=start, module=DIV2), c)
+    s2, start2, groups2 = sizingfile.load_groups(path, DIV2)
+    assert s2["w"] == c["w"] and s2["w"]["MNI"] == 0.48 and s2["w"]["MPI"] == 0.88
+    assert start2 == start and groups2 == groups
+    assert "# output inverter Q = !qb" in path.read_text()
+    # the factors of a second final still scale the start
+    write_sizing(SimpleNamespace(sizing_path=path, start=start2, module=DIV2), c)
+    assert sizingfile.load_groups(path, DIV2)[1] == start

@@ -145,11 +145,11 @@ def report(loop: Loop, out: dict) -> str:
                  else ". The two extractions rank the two points differently."), ""]
     feas = sum(1 for r in rows if r["verdict"] == "feasible")
     lines += ["## Evaluations", "",
-              f"{len(rows)} evaluations, {feas} feasible. Infeasible points by their first reason:", ""]
+              f"{len(rows)} evaluations, {feas} feasible. Infeasible points by the first words of their first reason:", ""]
     why = {}
     for r in rows:
         if r["verdict"] == "infeasible":
-            first = r["reasons"].split(";")[0].split(":")[0]
+            first = re.match(r"(.*?)(?=\s\d|:|;|$)", r["reasons"]).group(1)
             why[first] = why.get(first, 0) + 1
     lines += [f"- {k}: {v}" for k, v in sorted(why.items(), key=lambda kv: -kv[1])] or ["- none"]
     lines += ["", "## Time of one evaluation", "",
