@@ -18,7 +18,7 @@ def main(argv=None) -> int:
         if rc:
             return rc
     from .final import main_final
-    return main_final(a.cell)
+    return main_final(a.cell, a.at_once)
 
 
 if __name__ == "__main__":

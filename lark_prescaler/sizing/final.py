@@ -60,9 +60,9 @@ def write_sizing(loop: Loop, s: dict) -> None:
     sizingfile.load_groups(loop.sizing_path, loop.module)
 
 
-def main_final(cell: str) -> int:
+def main_final(cell: str, at_once=None) -> int:
     try:
-        loop = Loop(cell)
+        loop = Loop(cell, at_once=at_once)
         if not loop.rows:
             raise LoopError(f"{loop.csv.relative_to(ROOT)} holds no evaluation: run the loop first")
         best = loop.best() or loop.rows[0]

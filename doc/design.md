@@ -485,8 +485,8 @@ exceeds its line. The characteriser stops when a cell's runs leave its plan.
 The sizing loop's budget is counted in evaluations, the start included: 20 for
 lark_tspc_div2 and 10 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
 Each search starts in an eighth of the whole bracket around the previous f_max.
-An evaluation runs two bench runs at once of two ngspice runs each, so four
-ngspice runs in all. `make sizing` takes one cell at a time, resumes from
+An evaluation runs its bench runs one at a time, two ngspice runs each
+(`AT_ONCE=2` runs two at a time). `make sizing` takes one cell at a time, resumes from
 reports/sizing/CELL.csv and is not run by CI. Its time is a benchmark, not a
 timed test: reports/sizing/CELL.md gives the median time of one evaluation and
 of each step.
