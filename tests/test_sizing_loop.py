@@ -308,3 +308,12 @@ def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
     # the factors of a second final still scale the start
     write_sizing(SimpleNamespace(sizing_path=path, start=start2, module=DIV2), c)
     assert sizingfile.load_groups(path, DIV2)[1] == start
+
+
+def test_a_generator_crash_is_recorded_infeasible_with_its_step(tmp_path):
+    loop = _loop(tmp_path, "div2_start.csv")
+    s = sizingfile.load(CASES / "generator_crash.toml", DIV2)
+    row = loop.evaluate_sizing(s, loop.x0(), tmp_path / "run")
+    assert row["verdict"] == "infeasible" and row["cost"] == FAILED_COST
+    assert row["reasons"] == "generate: AssertionError: no message"
+    assert row["drc_lvs"] == "" and row["fmax_tt_ghz"] is None

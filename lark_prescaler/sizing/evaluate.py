@@ -284,9 +284,10 @@ def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jo
         o.figures.update(figures(per_tag, modes))
         o.per_tag = per_tag
         lap("done")
-    except (EvaluationError, BenchError, ValueError, KeyError, OSError) as exc:
+    except Exception as exc:                # a crash of any step is an infeasible point, never a figure
+        failed = step
         lap("done")
-        return o.stop(f"{step}: {type(exc).__name__}: {exc}")
+        return o.stop(f"{failed}: {type(exc).__name__}: {str(exc) or 'no message'}")
     return o
 
 
