@@ -25,8 +25,11 @@ def remeasure(loop: Loop, row: dict, name: str) -> dict:
     x = [row[f"x_{g.name}"] for g in loop.groups]
     s, _ = loop.candidate(x)
     folder = loop.root / "build" / "sizing" / loop.cell / "final" / name
+    # Searches start around klayout-pex's f_max and end on the whole search's grid.
+    around = {t: row[loop._fmax_col(t, c, m)] * 1e9 for t, c, m in tags(loop.conf.modes)
+              if row[loop._fmax_col(t, c, m)] is not None}
     o = evaluate(loop.cell, s, folder, f"final-{loop.cell}-{name}", loop.conf.modes, loop.conf.jobs,
-                 None, extractor="signoff", at_once=loop.at_once)
+                 around, extractor="signoff", at_once=loop.at_once)
     return {"k": row["k"], "sizes": row["sizes"], "failed": o.failed, "reasons": o.reasons,
             "figures": o.figures, "runs": o.per_tag, "times": o.times}
 
