@@ -90,6 +90,24 @@ def main_final(cell: str, at_once=None) -> int:
     return 0
 
 
+def main_report(cell: str) -> int:
+    """reports/sizing/CELL.md again from the record and the final's figures, with no run."""
+    try:
+        loop = Loop(cell)
+        path = loop.root / "reports" / "sizing" / f"{cell}.final.json"
+        if not path.is_file():
+            raise LoopError(f"{path.relative_to(ROOT)} is missing: run the final first")
+        try:
+            out = json.loads(path.read_text())
+        except ValueError as exc:
+            raise LoopError(f"{path.relative_to(ROOT)} is not JSON: {exc}") from None
+        (loop.root / "reports" / "sizing" / f"{cell}.md").write_text(report(loop, out))
+    except (LoopError, record.RecordError, sizingfile.SizingError) as exc:
+        print(f"sizing {cell} report: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # --- the report -------------------------------------------------------------------
 
 def _f(v, fmt="{:.3f}") -> str:
@@ -103,8 +121,9 @@ def report(loop: Loop, out: dict) -> str:
     lines = [f"# Sizing loop: {cell}", "",
              f"Run: `make sizing CELL={cell}` (`python -m lark_prescaler.sizing {cell}`), "
              f"{len(rows)} evaluations of a budget of {loop.budget}, Nelder-Mead over "
-             f"{len(loop.groups)} grouped factors, one evaluation at a time with {loop.at_once} bench "
-             f"run(s) at once of {loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
+             f"{len(loop.groups)} grouped factors, one evaluation at a time, "
+             + ("one bench run at a time" if loop.at_once == 1 else f"{loop.at_once} bench runs at a time")
+             + f" of {loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
              f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "
              "The machine has 8 cores, shared with other jobs during the run.", "",
              "## Variables", "",

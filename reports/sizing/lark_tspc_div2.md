@@ -1,6 +1,6 @@
 # Sizing loop: lark_tspc_div2
 
-Run: `make sizing CELL=lark_tspc_div2` (`python -m lark_prescaler.sizing lark_tspc_div2`), 20 evaluations of a budget of 20, Nelder-Mead over 4 grouped factors, one evaluation at a time with 1 bench run(s) at once of 2 ngspice runs each. The final re-measure ran on f108a3e with uncommitted changes, 2026-12-20 07:18 UTC. The machine has 8 cores, shared with other jobs during the run.
+Run: `make sizing CELL=lark_tspc_div2` (`python -m lark_prescaler.sizing lark_tspc_div2`), 20 evaluations of a budget of 20, Nelder-Mead over 4 grouped factors, one evaluation at a time, one bench run at a time of 2 ngspice runs each. The final re-measure ran on f108a3e with uncommitted changes, 2026-12-20 07:18 UTC. The machine has 8 cores, shared with other jobs during the run.
 
 ## Variables
 
