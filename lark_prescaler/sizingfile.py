@@ -72,7 +72,7 @@ def load(path, cell) -> dict:
     return data
 
 
-# --- the sizing loop's variables ---------------------------------------------
+# the sizing loop's variables
 
 MAX_GROUPS = 4
 PARAMS = ("delay.l", "delay.depth")

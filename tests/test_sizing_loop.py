@@ -36,7 +36,7 @@ def _loop(tmp_path, csv_case=None, budget=5):
     return Loop("lark_tspc_div2", budget, root=ROOT, csv=csv)
 
 
-# --- variables ---------------------------------------------------------------
+# variables
 
 def test_committed_groups_load():
     for cell in ("lark_tspc_div2", "lark_tspc_div23"):
@@ -116,7 +116,7 @@ def test_a_group_of_an_unknown_device_is_refused(tmp_path):
         sizingfile.load_groups(p, DIV2)
 
 
-# --- objective ---------------------------------------------------------------
+# objective
 
 def test_objective_with_tt_worse():
     v = judge(_figures(fmax_tt_ghz=4.9, fmax_ss_ghz=3.3), [], START, BOUNDS)
@@ -166,7 +166,7 @@ def test_a_failed_step_has_no_score_and_the_highest_cost():
     assert not v.feasible and v.score is None and v.cost == FAILED_COST
 
 
-# --- configuration and record ----------------------------------------------------
+# configuration and record
 
 def test_the_loop_configuration_reads_its_bounds_from_the_limits_file():
     c = config("lark_tspc_div2")
@@ -202,7 +202,7 @@ def test_a_record_of_other_columns_is_refused(tmp_path):
         Loop("lark_tspc_div2", 5, root=ROOT, csv=csv)
 
 
-# --- real evaluations ---------------------------------------------------------
+# real evaluations
 
 def test_a_drc_failing_width_is_recorded_infeasible_with_its_reason(tmp_path):
     loop = _loop(tmp_path, "div2_start.csv")
@@ -247,7 +247,7 @@ def test_one_real_evaluation_of_lark_tspc_div2(tmp_path):
     assert " qb " in net and "$" not in net
 
 
-# --- the search around the last f_max -------------------------------------------
+# the search around the last f_max
 
 class _Threshold(bench_module.Bench):
     """A bench whose probe passes below a set rate: no ngspice."""

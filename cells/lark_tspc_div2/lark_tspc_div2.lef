@@ -24,7 +24,7 @@ MACRO lark_tspc_div2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 6.530 0.610 6.990 ;
+        RECT 0.350 6.600 0.610 6.990 ;
     END
   END Q
   PIN VDD
@@ -48,13 +48,13 @@ MACRO lark_tspc_div2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.350 2.370 0.610 3.230 ;
-      RECT 0.350 4.330 0.610 5.190 ;
+      RECT 0.350 2.580 0.610 3.230 ;
+      RECT 0.350 4.330 0.610 4.980 ;
       RECT 0.370 0.970 0.590 1.010 ;
-      RECT 0.370 1.010 1.570 1.030 ;
-      RECT 0.370 1.030 1.550 1.230 ;
-      RECT 0.370 1.230 0.590 2.370 ;
-      RECT 0.370 5.190 0.590 6.530 ;
+      RECT 0.370 1.010 1.570 1.210 ;
+      RECT 0.370 1.210 1.550 1.230 ;
+      RECT 0.370 1.230 0.590 2.580 ;
+      RECT 0.370 4.980 0.590 6.600 ;
       RECT 0.370 6.990 0.590 7.110 ;
       RECT 0.830 1.460 1.090 1.820 ;
       RECT 0.830 5.740 1.090 6.100 ;
@@ -65,9 +65,8 @@ MACRO lark_tspc_div2
       RECT 0.850 2.270 1.070 2.310 ;
       RECT 0.850 4.730 1.070 5.740 ;
       RECT 1.310 0.570 1.570 1.010 ;
-      RECT 1.310 4.000 1.570 5.190 ;
-      RECT 1.310 6.530 1.570 7.340 ;
-      RECT 1.330 0.450 1.550 0.570 ;
+      RECT 1.310 4.000 1.570 4.980 ;
+      RECT 1.310 6.600 1.570 7.340 ;
       RECT 1.330 1.230 1.550 1.790 ;
       RECT 1.330 2.010 1.550 2.050 ;
       RECT 1.330 2.270 1.550 2.310 ;
@@ -77,10 +76,10 @@ MACRO lark_tspc_div2
       RECT 1.810 2.010 2.030 2.050 ;
       RECT 1.810 2.270 2.030 2.310 ;
       RECT 1.810 4.210 2.030 5.740 ;
-      RECT 2.270 0.220 2.530 1.030 ;
-      RECT 2.270 2.570 2.530 3.560 ;
+      RECT 2.270 0.220 2.530 1.090 ;
+      RECT 2.270 2.740 2.530 3.560 ;
       RECT 2.270 4.330 4.430 4.470 ;
-      RECT 2.270 4.470 2.530 5.190 ;
+      RECT 2.270 4.470 2.530 5.340 ;
       RECT 2.290 1.490 2.510 1.530 ;
       RECT 2.290 1.530 3.010 1.750 ;
       RECT 2.290 1.750 2.510 2.050 ;
@@ -96,22 +95,22 @@ MACRO lark_tspc_div2
       RECT 2.750 6.030 3.010 6.100 ;
       RECT 2.770 4.210 2.990 4.250 ;
       RECT 2.770 4.470 2.990 4.510 ;
-      RECT 3.230 2.570 3.490 3.230 ;
-      RECT 3.230 6.390 3.490 6.990 ;
+      RECT 3.230 2.740 3.490 3.230 ;
+      RECT 3.230 6.470 3.490 6.990 ;
       RECT 3.250 0.970 3.470 1.010 ;
-      RECT 3.250 1.010 4.450 1.170 ;
-      RECT 3.250 1.170 4.430 1.230 ;
-      RECT 3.250 1.230 3.470 2.570 ;
+      RECT 3.250 1.010 4.450 1.230 ;
+      RECT 3.250 1.230 3.470 2.740 ;
       RECT 3.250 3.230 3.470 3.350 ;
       RECT 3.250 4.210 3.470 4.250 ;
-      RECT 3.250 4.470 3.470 6.390 ;
+      RECT 3.250 4.470 3.470 6.470 ;
+      RECT 3.250 6.990 3.470 7.110 ;
       RECT 3.710 1.460 3.970 1.820 ;
       RECT 3.730 0.970 3.950 1.010 ;
       RECT 3.730 1.230 3.950 1.270 ;
       RECT 3.730 4.210 3.950 4.250 ;
       RECT 3.730 4.470 3.950 4.510 ;
       RECT 4.190 0.570 4.450 1.010 ;
-      RECT 4.210 1.230 4.430 1.270 ;
+      RECT 4.190 1.230 4.450 1.350 ;
       RECT 4.210 4.210 4.430 4.250 ;
       RECT 4.210 4.470 4.430 4.510 ;
     LAYER Metal2 ;

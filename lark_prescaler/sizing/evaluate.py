@@ -55,7 +55,7 @@ def tags(modes) -> list:
     return [(f"{c}_mc{m}", c, m) for c in CORNERS for m in modes]
 
 
-# --- the steps ------------------------------------------------------------------
+# the steps
 
 def generate(cell_name: str, sizing: dict, folder: Path) -> None:
     """Sizing file, GDS, CDL and LEF of the candidate, by the generator of `make`."""
@@ -242,7 +242,7 @@ def figures(per_tag: dict, modes) -> dict:
     return f
 
 
-# --- the evaluation ---------------------------------------------------------------
+# the evaluation
 
 def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jobs=2,
              around=None, extractor="kpex", at_once=2) -> Outcome:

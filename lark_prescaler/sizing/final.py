@@ -108,7 +108,7 @@ def main_report(cell: str) -> int:
     return 0
 
 
-# --- the report -------------------------------------------------------------------
+# the report
 
 def _f(v, fmt="{:.3f}") -> str:
     return "none" if v is None else fmt.format(v)
