@@ -85,22 +85,22 @@ library (lark_ss) {
   }
   cell (lark_tspc_div2) {
     area : 36.288;
-    cell_leakage_power : 2736.94;
+    cell_leakage_power : 3371.26;
     leakage_power () {
       when : "!CK&!Q";
-      value : 2.78112;
+      value : 1.72346;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 2.78112;
+      value : 1.72346;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 5471.1;
+      value : 6740.8;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 5471.1;
+      value : 6740.8;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -109,20 +109,20 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00604787;
-      rise_capacitance : 0.00609342;
-      fall_capacitance : 0.00600232;
+      capacitance : 0.00554502;
+      rise_capacitance : 0.00558503;
+      fall_capacitance : 0.00550502;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.119658, 0.166774, 0.345013");
+          values ("0.115625, 0.171992, 0.368708");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0695313, 0.134717, 0.266066");
+          values ("0.0758691, 0.152687, 0.333048");
         }
       }
       internal_power () {
@@ -132,7 +132,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00700471, 0.0069178, 0.00675546, 0.00672023");
+          values ("0.00697805, 0.00689143, 0.00673757, 0.00669344");
         }
       }
     }
@@ -148,40 +148,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.116964, 0.136291, 0.187068, 0.324214", \
-            "0.131097, 0.150578, 0.201638, 0.338954", \
-            "0.200905, 0.220517, 0.271861, 0.409659", \
-            "0.294411, 0.318195, 0.37352, 0.512906" \
+            "0.120876, 0.143416, 0.204299, 0.375814", \
+            "0.134856, 0.157481, 0.218536, 0.390144", \
+            "0.206409, 0.229059, 0.290284, 0.462339", \
+            "0.307491, 0.334338, 0.398989, 0.571846" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.035425, 0.0512612, 0.107631, 0.295654", \
-            "0.0359225, 0.0517702, 0.108013, 0.295854", \
-            "0.0372688, 0.0530223, 0.108815, 0.296102", \
-            "0.0509767, 0.0647837, 0.115537, 0.297877" \
+            "0.0371304, 0.0563772, 0.128176, 0.367391", \
+            "0.0373805, 0.056616, 0.128372, 0.367493", \
+            "0.0383704, 0.057524, 0.128831, 0.367623", \
+            "0.0517471, 0.0680995, 0.133885, 0.368411" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.185209, 0.204104, 0.255953, 0.38801", \
-            "0.202025, 0.220918, 0.272608, 0.404599", \
-            "0.269185, 0.288053, 0.339576, 0.471494", \
-            "0.351483, 0.370399, 0.421926, 0.554125" \
+            "0.186896, 0.207786, 0.263124, 0.412617", \
+            "0.203544, 0.224427, 0.279622, 0.429101", \
+            "0.27404, 0.294906, 0.349958, 0.499398", \
+            "0.36554, 0.386503, 0.44175, 0.59143" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.03255, 0.0490514, 0.101097, 0.267027", \
-            "0.0325927, 0.0490523, 0.100905, 0.267046", \
-            "0.0326037, 0.0490651, 0.100719, 0.267039", \
-            "0.0330207, 0.0493019, 0.100928, 0.267402" \
+            "0.0316449, 0.0500975, 0.107798, 0.301883", \
+            "0.0316939, 0.0500352, 0.107677, 0.301925", \
+            "0.0318598, 0.0499962, 0.107575, 0.301956", \
+            "0.0323282, 0.0504125, 0.107941, 0.302241" \
           );
         }
       }
@@ -191,20 +191,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00515953, 0.0052462, 0.00538363, 0.00539114", \
-            "0.00509442, 0.00517822, 0.00531824, 0.0053386", \
-            "0.0049466, 0.00499974, 0.0051133, 0.00519683", \
-            "0.00491055, 0.00493005, 0.00500465, 0.00511368" \
+            "0.00515636, 0.00524085, 0.00534632, 0.00507826", \
+            "0.00510894, 0.00519135, 0.00530382, 0.00506147", \
+            "0.00497562, 0.0050301, 0.00513368, 0.00502902", \
+            "0.00492879, 0.00495341, 0.00502908, 0.00505737" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0120201, 0.0121506, 0.0123427, 0.0125012", \
-            "0.0116671, 0.0117897, 0.0119781, 0.0121328", \
-            "0.010981, 0.0110844, 0.011261, 0.0114055", \
-            "0.0108091, 0.0109012, 0.0110671, 0.0112093" \
+            "0.012233, 0.012356, 0.0125262, 0.0126614", \
+            "0.0119348, 0.0120527, 0.0122195, 0.0123522", \
+            "0.011285, 0.0113883, 0.0115445, 0.0116661", \
+            "0.0110419, 0.0111327, 0.0112807, 0.0113983" \
           );
         }
       }
@@ -212,38 +212,38 @@ library (lark_ss) {
   }
   cell (lark_tspc_div23) {
     area : 72.576;
-    cell_leakage_power : 5409.01;
+    cell_leakage_power : 5384.61;
     leakage_power () {
       when : "!CK&!MC&!Q";
-      value : 3.75252;
+      value : 2.74644;
     }
     leakage_power () {
       when : "!CK&MC&!Q";
-      value : 4.90748;
+      value : 3.52083;
     }
     leakage_power () {
       when : "!CK&!MC&Q";
-      value : 3.75251;
+      value : 2.74644;
     }
     leakage_power () {
       when : "!CK&MC&Q";
-      value : 4.90748;
+      value : 3.52083;
     }
     leakage_power () {
       when : "CK&!MC&!Q";
-      value : 5450.17;
+      value : 5430.35;
     }
     leakage_power () {
       when : "CK&MC&!Q";
-      value : 16177.2;
+      value : 16101.8;
     }
     leakage_power () {
       when : "CK&!MC&Q";
-      value : 5450.17;
+      value : 5430.35;
     }
     leakage_power () {
       when : "CK&MC&Q";
-      value : 16177.2;
+      value : 16101.8;
     }
     statetable ("CK MC", "IQ1 IQ2") {
       table : "~R - : - - : N N, R L : L L : L H, R L : L H : H L, R L : H L : L H, R L : H H : H L, R H : L L : L H, R H : L H : H L, R H : H L : L L, R H : H H : H L";
@@ -251,38 +251,38 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0133617;
-      rise_capacitance : 0.0134548;
-      fall_capacitance : 0.0132686;
+      capacitance : 0.0112738;
+      rise_capacitance : 0.011345;
+      fall_capacitance : 0.0112026;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.132334, 0.18444, 0.402311");
+          values ("0.139824, 0.19488, 0.443352");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.062041, 0.128347, 0.25108");
+          values ("0.0873926, 0.154576, 0.284999");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0133146, 0.0126782, 0.0116414, 0.0117301");
+          values ("0.0150915, 0.0146601, 0.0137988, 0.0137659");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0165223, 0.0162997, 0.0159502, 0.0159444");
+          values ("0.0155263, 0.0153434, 0.0150502, 0.0150249");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00183821;
-      rise_capacitance : 0.00183788;
-      fall_capacitance : 0.00183854;
+      capacitance : 0.00183635;
+      rise_capacitance : 0.0018358;
+      fall_capacitance : 0.0018369;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.266406, 0.306367, 0.432744", \
-            "0.311362, 0.346932, 0.473308", \
-            "0.474828, 0.516777, 0.635114" \
+            "0.326563, 0.369424, 0.501031", \
+            "0.369424, 0.407132, 0.545473", \
+            "0.521811, 0.559519, 0.69786" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.127344, 0.0867529, 0.0103019", \
-            "0.167935, 0.125752, 0.0505509", \
-            "0.328522, 0.28276, 0.207559" \
+            "0.107813, 0.0694043, -0.00737421", \
+            "0.148242, 0.108461, 0.0329326", \
+            "0.298337, 0.252092, 0.178771" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.207849, -0.250172, -0.371351", \
-            "-0.252826, -0.291932, -0.413308", \
-            "-0.413528, -0.456777, -0.575114" \
+            "-0.254785, -0.294608, -0.440422", \
+            "-0.294608, -0.337132, -0.475473", \
+            "-0.447782, -0.489519, -0.62786" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.110254, -0.0700391, 0.00563386", \
-            "-0.150698, -0.110752, -0.0349259", \
-            "-0.307858, -0.26276, -0.190059" \
+            "-0.0879395, -0.0513373, 0.0261622", \
+            "-0.127775, -0.0909611, -0.0148076", \
+            "-0.275232, -0.232092, -0.158771" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00480764, 0.00483285, 0.00500358, 0.00525689");
+          values ("0.00432086, 0.00434671, 0.00457074, 0.00494688");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0077561, 0.00771846, 0.00766481, 0.0077426");
+          values ("0.00718181, 0.00714607, 0.00710314, 0.00719335");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.153901, 0.170803, 0.220599, 0.357081", \
-            "0.168601, 0.185659, 0.235992, 0.372839", \
-            "0.239542, 0.256588, 0.30727, 0.445155", \
-            "0.34911, 0.367598, 0.41939, 0.557742" \
+            "0.155297, 0.173296, 0.224782, 0.362179", \
+            "0.169833, 0.187925, 0.239842, 0.377588", \
+            "0.241721, 0.259814, 0.312155, 0.450877", \
+            "0.355806, 0.376093, 0.430262, 0.569204" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0641287, 0.0803615, 0.137995, 0.327785", \
-            "0.0647675, 0.0810341, 0.138543, 0.327786", \
-            "0.0663084, 0.0824033, 0.139242, 0.327684", \
-            "0.0790605, 0.0919573, 0.143114, 0.328366" \
+            "0.061436, 0.0779372, 0.135139, 0.323505", \
+            "0.0618375, 0.0783995, 0.135608, 0.323515", \
+            "0.0632356, 0.0797332, 0.136497, 0.323495", \
+            "0.0769301, 0.0905961, 0.141007, 0.323926" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.209668, 0.224802, 0.27335, 0.406807", \
-            "0.225317, 0.240445, 0.288819, 0.422055", \
-            "0.292782, 0.307936, 0.356168, 0.488967", \
-            "0.374317, 0.389528, 0.437754, 0.570526" \
+            "0.21523, 0.231153, 0.281794, 0.417092", \
+            "0.230293, 0.246212, 0.296765, 0.431823", \
+            "0.297575, 0.313504, 0.364011, 0.498607", \
+            "0.385089, 0.401143, 0.451846, 0.586461" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0560362, 0.0718123, 0.1255, 0.292443", \
-            "0.0561034, 0.0718077, 0.125286, 0.292338", \
-            "0.0561545, 0.0717465, 0.125012, 0.292223", \
-            "0.0566462, 0.0720994, 0.125371, 0.292636" \
+            "0.05336, 0.0699202, 0.125493, 0.290275", \
+            "0.053399, 0.0699103, 0.125327, 0.290138", \
+            "0.0534279, 0.0699287, 0.125034, 0.289924", \
+            "0.0540576, 0.0704326, 0.125464, 0.290194" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0187033, 0.0188272, 0.0189188, 0.0187521", \
-            "0.0182168, 0.0183436, 0.0184703, 0.0183409", \
-            "0.0172146, 0.0173056, 0.017446, 0.0174721", \
-            "0.0168544, 0.0169192, 0.0170343, 0.0171403" \
+            "0.018198, 0.0184293, 0.0186348, 0.0185103", \
+            "0.0177425, 0.0179876, 0.0182414, 0.0181529", \
+            "0.0168281, 0.0170406, 0.0173105, 0.0173624", \
+            "0.0165144, 0.016672, 0.0168656, 0.0169826" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0158789, 0.0160268, 0.0162094, 0.0164544", \
-            "0.0153504, 0.015469, 0.0156333, 0.0158648", \
-            "0.0144414, 0.0145107, 0.0146487, 0.014832", \
-            "0.0142625, 0.0143241, 0.0144564, 0.0145955" \
+            "0.016425, 0.0167585, 0.016957, 0.0171492", \
+            "0.0161415, 0.0163891, 0.0165597, 0.016742", \
+            "0.0155433, 0.0156223, 0.0157459, 0.0158959", \
+            "0.0153632, 0.0154247, 0.0155433, 0.0156639" \
           );
         }
       }

@@ -85,22 +85,22 @@ library (lark_tt) {
   }
   cell (lark_tspc_div2) {
     area : 36.288;
-    cell_leakage_power : 6710.44;
+    cell_leakage_power : 8271.88;
     leakage_power () {
       when : "!CK&!Q";
-      value : 180.203;
+      value : 55.5254;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 180.208;
+      value : 55.5259;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 13238.2;
+      value : 16488.2;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 13243.2;
+      value : 16488.2;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -109,20 +109,20 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00619621;
-      rise_capacitance : 0.00623584;
-      fall_capacitance : 0.00615658;
+      capacitance : 0.00567005;
+      rise_capacitance : 0.00570429;
+      fall_capacitance : 0.00563581;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.075293, 0.128939, 0.240149");
+          values ("0.0724121, 0.13351, 0.258675");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0407227, 0.0964618, 0.148913");
+          values ("0.045332, 0.11588, 0.207136");
         }
       }
       internal_power () {
@@ -132,7 +132,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00865176, 0.00851573, 0.0083287, 0.00839159");
+          values ("0.00858934, 0.00845738, 0.00826902, 0.0083072");
         }
       }
     }
@@ -148,40 +148,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0720082, 0.0843848, 0.116863, 0.204492", \
-            "0.0853878, 0.0978575, 0.130495, 0.218275", \
-            "0.145897, 0.159485, 0.193115, 0.281233", \
-            "0.204412, 0.222248, 0.260513, 0.350425" \
+            "0.0742687, 0.0886988, 0.127643, 0.237286", \
+            "0.0876784, 0.102151, 0.141194, 0.250937", \
+            "0.15099, 0.166475, 0.206163, 0.316188", \
+            "0.216132, 0.236209, 0.280243, 0.391635" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0222112, 0.0324571, 0.068882, 0.190695", \
-            "0.0225133, 0.0327502, 0.0691614, 0.190805", \
-            "0.0269053, 0.0364366, 0.0708906, 0.191047", \
-            "0.0394306, 0.0487078, 0.0785747, 0.194092" \
+            "0.0232251, 0.0356805, 0.0821845, 0.237027", \
+            "0.0233566, 0.0359021, 0.0823094, 0.237101", \
+            "0.0275519, 0.0389654, 0.0833685, 0.237199", \
+            "0.0401056, 0.0506964, 0.0898585, 0.239244" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.115289, 0.127181, 0.15903, 0.238135", \
-            "0.130258, 0.142148, 0.173867, 0.252917", \
-            "0.182217, 0.194174, 0.225919, 0.304951", \
-            "0.235656, 0.247643, 0.279396, 0.358355" \
+            "0.115907, 0.128981, 0.16278, 0.251839", \
+            "0.131106, 0.144167, 0.177844, 0.266885", \
+            "0.187627, 0.200753, 0.234445, 0.323475", \
+            "0.247508, 0.260765, 0.294619, 0.383626" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0201971, 0.0302011, 0.0614589, 0.160408", \
-            "0.0201554, 0.0302421, 0.061322, 0.160386", \
-            "0.0203778, 0.0304345, 0.061316, 0.160413", \
-            "0.0207264, 0.0307239, 0.0614091, 0.160241" \
+            "0.019586, 0.030832, 0.0651808, 0.180623", \
+            "0.019707, 0.0307108, 0.065051, 0.180673", \
+            "0.0198735, 0.0308757, 0.0650829, 0.180699", \
+            "0.0204261, 0.0314039, 0.0653194, 0.180725" \
           );
         }
       }
@@ -191,20 +191,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.00628951, 0.00639323, 0.00657687, 0.00667639", \
-            "0.00618802, 0.00628425, 0.00646179, 0.00657834", \
-            "0.00602887, 0.0060576, 0.00617398, 0.0063335", \
-            "0.0061507, 0.00612037, 0.00614883, 0.00626874" \
+            "0.00629071, 0.006394, 0.00655515, 0.00662383", \
+            "0.00621259, 0.0063092, 0.00646887, 0.00655206", \
+            "0.00605199, 0.0060902, 0.00620434, 0.00634082", \
+            "0.00613807, 0.00612116, 0.00616251, 0.00627846" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0145506, 0.0146887, 0.0149129, 0.0150963", \
-            "0.0139706, 0.0141007, 0.0143189, 0.0144968", \
-            "0.0131704, 0.0132916, 0.0135059, 0.0136742", \
-            "0.0133663, 0.0134715, 0.0136742, 0.0138529" \
+            "0.0149336, 0.0150717, 0.0152684, 0.0154202", \
+            "0.0144372, 0.0145687, 0.0147603, 0.0149087", \
+            "0.0136101, 0.0137308, 0.0139186, 0.0140557", \
+            "0.0136364, 0.0137397, 0.013921, 0.014067" \
           );
         }
       }
@@ -212,38 +212,38 @@ library (lark_tt) {
   }
   cell (lark_tspc_div23) {
     area : 72.576;
-    cell_leakage_power : 13353.9;
+    cell_leakage_power : 13313.5;
     leakage_power () {
       when : "!CK&!MC&!Q";
-      value : 264.478;
+      value : 108.765;
     }
     leakage_power () {
       when : "!CK&MC&!Q";
-      value : 298.328;
+      value : 120.179;
     }
     leakage_power () {
       when : "!CK&!MC&Q";
-      value : 264.478;
+      value : 108.765;
     }
     leakage_power () {
       when : "!CK&MC&Q";
-      value : 298.328;
+      value : 120.18;
     }
     leakage_power () {
       when : "CK&!MC&!Q";
-      value : 13348.3;
+      value : 13669.4;
     }
     leakage_power () {
       when : "CK&MC&!Q";
-      value : 39504.4;
+      value : 39355.4;
     }
     leakage_power () {
       when : "CK&!MC&Q";
-      value : 13348.3;
+      value : 13669.4;
     }
     leakage_power () {
       when : "CK&MC&Q";
-      value : 39504.4;
+      value : 39355.4;
     }
     statetable ("CK MC", "IQ1 IQ2") {
       table : "~R - : - - : N N, R L : L L : L H, R L : L H : H L, R L : H L : L H, R L : H H : H L, R H : L L : L H, R H : L H : H L, R H : H L : L L, R H : H H : H L";
@@ -251,38 +251,38 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.013659;
-      rise_capacitance : 0.0137522;
-      fall_capacitance : 0.0135659;
+      capacitance : 0.0115306;
+      rise_capacitance : 0.0116;
+      fall_capacitance : 0.0114612;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0775977, 0.140161, 0.279446");
+          values ("0.0833594, 0.152131, 0.323278");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0361133, 0.0923146, 0.135587");
+          values ("0.0499414, 0.106125, 0.163831");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0162546, 0.0151919, 0.0140428, 0.0151323");
+          values ("0.0188473, 0.0179869, 0.0167133, 0.0175068");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.020414, 0.0200754, 0.0197401, 0.0200751");
+          values ("0.0191916, 0.0189085, 0.0185988, 0.0188473");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00190384;
-      rise_capacitance : 0.0019034;
-      fall_capacitance : 0.00190427;
+      capacitance : 0.00190233;
+      rise_capacitance : 0.00190185;
+      fall_capacitance : 0.00190282;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.161719, 0.198105, 0.283538", \
-            "0.20417, 0.23755, 0.322983", \
-            "0.322844, 0.360676, 0.446109" \
+            "0.202344, 0.236489, 0.351778", \
+            "0.244077, 0.274745, 0.390033", \
+            "0.353912, 0.389387, 0.504675" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0742188, 0.0436035, -0.00218018", \
-            "0.113184, 0.0813184, 0.0367847", \
-            "0.232026, 0.197659, 0.156954" \
+            "0.0640625, 0.0340332, -0.0112735", \
+            "0.1025, 0.0712207, 0.027164", \
+            "0.215891, 0.177688, 0.135302" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.130298, -0.163993, -0.247322", \
-            "-0.169678, -0.20505, -0.282983", \
-            "-0.290543, -0.325676, -0.411109" \
+            "-0.159814, -0.194993, -0.307436", \
+            "-0.199261, -0.234745, -0.345033", \
+            "-0.308147, -0.344387, -0.454675" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0654297, -0.0357758, 0.0132173", \
-            "-0.104834, -0.0738184, -0.0261597", \
-            "-0.219293, -0.185159, -0.144454" \
+            "-0.0535156, -0.0261505, 0.0237735", \
+            "-0.0916895, -0.0624707, -0.015289", \
+            "-0.197393, -0.162688, -0.120302" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00662423, 0.00656139, 0.00652655, 0.00682276");
+          values ("0.00622654, 0.00616297, 0.00615191, 0.00647466");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00971338, 0.00962503, 0.00958137, 0.00988848");
+          values ("0.00905846, 0.00896123, 0.00891483, 0.00923685");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0959585, 0.106773, 0.138721, 0.22608", \
-            "0.109687, 0.120555, 0.152832, 0.240533", \
-            "0.174726, 0.185749, 0.217956, 0.306172", \
-            "0.250525, 0.263565, 0.298223, 0.387397" \
+            "0.0963847, 0.10788, 0.140839, 0.22875", \
+            "0.1101, 0.121617, 0.154835, 0.243063", \
+            "0.176509, 0.188291, 0.221675, 0.310365", \
+            "0.256967, 0.271886, 0.30861, 0.398344" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0414112, 0.051914, 0.0896468, 0.212135", \
-            "0.0418468, 0.0524715, 0.090015, 0.212041", \
-            "0.0454234, 0.0549008, 0.0904791, 0.211895", \
-            "0.0607354, 0.0677319, 0.0973503, 0.214186" \
+            "0.0396605, 0.0502863, 0.0876603, 0.209255", \
+            "0.0398911, 0.0506886, 0.087945, 0.209184", \
+            "0.043552, 0.0533657, 0.0887704, 0.209093", \
+            "0.0612863, 0.0687746, 0.0970106, 0.211374" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.131287, 0.140629, 0.170236, 0.250247", \
-            "0.145535, 0.154867, 0.184344, 0.264172", \
-            "0.198024, 0.207421, 0.236868, 0.316383", \
-            "0.249486, 0.258895, 0.288329, 0.367808" \
+            "0.134012, 0.143861, 0.174789, 0.256107", \
+            "0.147845, 0.157685, 0.18854, 0.269649", \
+            "0.201895, 0.211791, 0.242697, 0.3235", \
+            "0.258549, 0.268502, 0.299526, 0.380445" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0351397, 0.0446852, 0.0766666, 0.176208", \
-            "0.0351682, 0.0446569, 0.0765245, 0.176121", \
-            "0.0352975, 0.0447432, 0.0764253, 0.176081", \
-            "0.0357944, 0.0450766, 0.0767476, 0.176402" \
+            "0.0335508, 0.0435188, 0.0768013, 0.175089", \
+            "0.0335671, 0.0435488, 0.0766752, 0.174976", \
+            "0.0337527, 0.0436742, 0.0765713, 0.174869", \
+            "0.0342865, 0.0441945, 0.0770133, 0.175273" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0229021, 0.0230539, 0.0232091, 0.0231502", \
-            "0.0221328, 0.0222776, 0.022466, 0.0224745", \
-            "0.0208784, 0.0209574, 0.021111, 0.0212728", \
-            "0.0209706, 0.0209998, 0.0210931, 0.0212808" \
+            "0.0222845, 0.0225649, 0.0228628, 0.0228556", \
+            "0.0215555, 0.0218479, 0.0222009, 0.0222567", \
+            "0.0204485, 0.0206478, 0.0209184, 0.0210998", \
+            "0.0205126, 0.0206238, 0.0207846, 0.020983" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0193539, 0.0194377, 0.0196222, 0.0199154", \
-            "0.0184816, 0.0185594, 0.0187274, 0.018999", \
-            "0.0174404, 0.0175204, 0.0176846, 0.017881", \
-            "0.0175972, 0.017667, 0.0178213, 0.0180098" \
+            "0.020458, 0.0205372, 0.020687, 0.0209128", \
+            "0.0198186, 0.019892, 0.0200317, 0.0202424", \
+            "0.0188569, 0.0189327, 0.0190792, 0.019242", \
+            "0.0189738, 0.019039, 0.0191778, 0.0193376" \
           );
         }
       }

@@ -10,8 +10,8 @@ module lark_tspc_div2 (CK, Q);
     always @(posedge CK) q <= ~q;
     assign Q = q;
     specify
-        (posedge CK => (Q : CK)) = (0.0979, 0.1421);
-        $width(posedge CK, 0.2401);
-        $width(negedge CK, 0.1489);
+        (posedge CK => (Q : CK)) = (0.1022, 0.1442);
+        $width(posedge CK, 0.2587);
+        $width(negedge CK, 0.2071);
     endspecify
 endmodule
