@@ -27,6 +27,12 @@ check 74 s.
 The total's line is the budget itself. The steps' lines are each step's own
 ceiling and add up to more.
 
+The `make test` row was timed before tests/test_sizing_loop.py. Its one real
+evaluation of lark_tspc_div2 took 190 s on 8 cores while a signoff run shared
+them (2026-12-20 07:28 UTC), and its DRC-failing, bench-error and
+generator-crash cases about 25 s, 25 s and 5 s, so the row's 125 s is to be
+timed again against its 300 s line.
+
 `make sizing CELL=NAME` is not part of CI and has no line here. The sizing
 loop is a benchmark (the design reference, sections 2 and 10), counted in
 evaluations, 20 for lark_tspc_div2 and 10 for lark_tspc_div23, and timed in
