@@ -45,7 +45,7 @@ under a ``brief:`` key.
      - the sizing objective accepted a move that lowers tt; 20 iterations do not fill the first simplex; klayout-pex ranking can differ from signoff extract
      - medium
      - ratio objective with no corner allowed to fall, at most 4 grouped factors, L and depth searched on the pulsed-latch dividers, start and final re-measured on signoff extract netlists
-     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex has 5 points for 4 groups, within each budget; L and depth searched on the pulsed-latch dividers: nothing yet
+     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex of 5 points was filled in lark_tspc_div2's run of 20 evaluations, while lark_tspc_div23's stopped at 4 (signoff/pending, brief:sizing:lark_tspc_div23); L and depth searched on the pulsed-latch dividers: nothing yet
    * - R5
      - E_cyc from one shared supply counted the inv_2 driver and the load cell too
      - high
