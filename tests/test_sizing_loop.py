@@ -59,7 +59,7 @@ def test_a_width_just_past_each_template_limit_is_refused(dev, w, ok):
 
 
 def test_a_start_width_just_past_a_limit_is_refused(tmp_path):
-    text = (ROOT / "cells/lark_tspc_div2/sizing.toml").read_text()
+    text = (ROOT / "cells/lark_tspc_div2/sizing.toml").read_text().split("\n[start]\n")[0]
     start = "\n".join(f"{d} = 0.74" for d in DIV2.WIDTHS if d != "MN1")
     p = tmp_path / "sizing.toml"
     p.write_text(text + f"\n[start]\n{start}\nMN1 = {tp.NMOS_W_MAX + 0.005:.3f}\n")
