@@ -24,6 +24,11 @@ default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD took about
 The total's line is the budget itself. The steps' lines are each step's own
 ceiling and add up to more.
 
+`make sizing CELL=NAME` is not part of CI and has no line here. The sizing
+loop is a benchmark (the design reference, sections 2 and 10), counted in
+evaluations, 20 for lark_tspc_div2 and 10 for lark_tspc_div23, and timed in
+reports/sizing/CELL.md.
+
 The 8-core column is the run of `.ci/run` on a fresh clone of 52b61b5 with
 an empty HOME (2026-12-20 06:05 UTC): setup 57 s, `make` 692 s (of which
 the characteriser's own wall time was 176 s and `make block` 23 s, so views,
