@@ -62,6 +62,7 @@ moves them:
 | `make reference` | reports/reference.md, from the last whole signoff run |
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
 | `make studies` | reports/studies/*.md and *.svg |
+| `make sizing CELL=NAME` | cells/NAME/sizing.toml (the final widths, where the final beats the start at both corners), reports/sizing/NAME.csv, NAME.final.json and NAME.md; it resumes from the CSV, and `BUDGET=N` sets the evaluations |
 
 The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
 differs from the one its sources make.
@@ -141,8 +142,8 @@ The packages of pyproject.toml, pinned, installed into .venv by `make setup`:
 | c4m-pdk-ihpsg13g2 0.1.3 | PDKMaster's technology of IHP SG13G2: layers, rules and device primitives |
 | c4m-flexcell 0.4.7 | a dependency of c4m-pdk-ihpsg13g2; its canvas is not used (the design reference, section 1) |
 | klayout 0.30.12 | klayout.db: GDS reading and writing, markers and pin shapes, the template check, the LEF writer's geometry |
-| klayout-pex 0.6.12 | 2.5D extraction for the sizing loop, not built yet; it sets the Python to 3.12 |
-| scipy 1.18.1 | the sizing loop's optimiser, not built yet |
+| klayout-pex 0.6.12 | 2.5D extraction inside the sizing loop (`kpex --2.5D`); it sets the Python to 3.12 |
+| scipy 1.18.1 | the sizing loop's optimiser (Nelder-Mead) |
 | numpy 2.5.5 | waveforms and integrals of the benches and studies |
 | matplotlib 3.11.2 | the studies' plots (reports/studies/*.svg); klayout-pex brings it too |
 | pytest 9.2.0 | the tests (`.[test]`) |
@@ -172,6 +173,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
 | `lark_prescaler/runrecord.py` | records the tree of each `make signoff` run (build/signoff/lark/tree.json), which the datasheets and the reference report name |
+| `lark_prescaler/sizing/` | the sizing loop: grouped factors from the sizing file, one evaluation (generate, signoff drc and lvs, klayout-pex, the divider bench at tt and ss), Nelder-Mead, the record and the final re-measure (`make sizing CELL=NAME`) |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
 | `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation (`make studies`) |
 | `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
