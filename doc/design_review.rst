@@ -180,7 +180,7 @@ under a ``brief:`` key.
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high
      - E_cyc as the design reference, section 3 defines it, for our cells and the reference; the rows renamed, with no bound carried over; the second method predicts the whole figure
-     - tests/test_divider.py: test_e_cyc_counts_the_ck_input_once, test_ck_charge_is_the_driver_difference, test_ck_charge_taken_the_wrong_way_round_is_refused, test_bench_energy_refuses_a_driver_run_that_draws_more_alone, test_driver_deck_has_the_clock_and_driver_and_no_cell, test_e_agree_just_inside_and_past_each_end, test_driver_difference_the_wrong_way_round_misses, test_load_taken_off_twice_misses, test_load_left_on_misses, test_the_run_agrees_with_the_hand_terms; signoff rows \*_ecyc_total_\*; the miss of div23_mc0_ecyc_total_2g stands in ``signoff/pending``
+     - tests/test_divider.py: test_e_cyc_counts_the_ck_input_once, test_ck_charge_is_the_driver_difference, test_ck_charge_taken_the_wrong_way_round_is_refused, test_bench_energy_refuses_a_driver_run_that_draws_more_alone, test_driver_deck_has_the_clock_and_driver_and_no_cell, test_e_agree_just_inside_and_past_each_end, test_driver_difference_the_wrong_way_round_misses, test_load_taken_off_twice_misses, test_load_left_on_misses, test_the_run_agrees_with_the_hand_terms; signoff rows \*_ecyc_total_\*, all met since the sizing loop (div23_mc0_ecyc_total_2g 59.41 against 61.69 fJ, run of 2ff5ca8)
    * - I9-2
      - second methods that cannot fail: f_max within 0.5x to 2x, w_min re-probed with the same deck, no tests, no CI run
      - high

@@ -22,17 +22,16 @@ what is decided. The open items are in `signoff/pending`.
 
 | command | what it does | time | run |
 |---|---|---|---|
-| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 57 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` | 692 s | A |
-| `make test` after `make` | the tests (pytest, 668 tests) | 202 s | A |
+| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 65 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` | 665 s | A |
+| `make test` after `make` | the tests (pytest, 850 tests) | 443 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
-| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 951 s | A |
+| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1173 s | A |
 
 Runs named in the table:
 
-- A: `.ci/run` on a fresh clone of 52b61b5 with an empty HOME, 8 cores,
-  2026-12-20 06:05 UTC, with three other jobs running ngspice on the machine
-  from its signoff step on, so its later times are high rather than low.
+- A: `.ci/run` on a fresh clone of 2ff5ca8 with an empty HOME, 8 cores,
+  2026-12-20 07:39 UTC, with no other job on the machine.
 - B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
   2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
   characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
@@ -100,7 +99,7 @@ lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
 
-Figures of the signoff run of `.ci/run` on a fresh clone of 52b61b5 (2026-12-20 06:09 UTC), `lvs` figure:
+Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 07:44 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -116,7 +115,7 @@ Pulse and latch figures:
 
 | figure | tt | ss | source |
 |---|---|---|---|
-| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 52b61b5 |
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 2ff5ca8 |
 | lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 

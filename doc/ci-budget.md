@@ -8,13 +8,13 @@ step timer on a fresh clone of main with an empty HOME.
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 57 | 53 | 300 |
+| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 65 | 53 | 300 |
 | `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
-| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (586 ngspice runs: lark_tspc_div2 33 + 33, lark_tspc_div23 176 + 175, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 176 | 238 | 900 |
-| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 23 | not timed | 120 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 493 | not timed | 2400 |
-| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies | 668 tests | 202 | not timed | 300 |
-| total |  |  | 951 | not timed | 3600 |
+| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
+| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 850 tests | 443, over its line | not timed | 300 |
+| total |  |  | 1173 | not timed | 3600 |
 
 The block alone was timed with `make block` on 3104057 (2026-12-20 05:40
 UTC, 8 cores shared with other jobs): 18.5 s with OpenROAD on 3 threads (the
@@ -29,14 +29,15 @@ loop is a benchmark (the design reference, sections 2 and 10), counted in
 evaluations, 20 for lark_tspc_div2 and 10 for lark_tspc_div23, and timed in
 reports/sizing/CELL.md.
 
-The 8-core column is the run of `.ci/run` on a fresh clone of 52b61b5 with
-an empty HOME (2026-12-20 06:05 UTC): setup 57 s, `make` 692 s (of which
-the characteriser's own wall time was 176 s and `make block` 23 s, so views,
-extraction and the signoff run took 493 s), tests 202 s.  Three other jobs
-ran ngspice on the machine from the signoff step on, so the later times are
-high rather than low.  The signoff run's checks ran in parallel; their own
-times were spec 348 s, faults 109 s, arcs 81 s, logic 54 s, routed 32 s,
-abutment 15 s, drc 14 s and the rest under 2 s.
+The 8-core column is the run of `.ci/run` on a fresh clone of 2ff5ca8 with
+an empty HOME (2026-12-20 07:39 UTC, no other job on the machine): setup
+65 s, `make` 665 s (of which the characteriser's own wall time was 193 s and
+`make block` 15 s, so views, extraction and the signoff run took 457 s),
+tests 443 s.  The signoff run's checks ran in parallel; their own times were
+spec 305 s, arcs 155 s, faults 102 s, logic 74 s, abutment 36 s, drc 19 s,
+routed 18 s and the rest under 2 s.  `make test` is over its 300 s line: the
+sizing loop's one real evaluation of lark_tspc_div2 takes about 190 s of it
+(signoff/pending, brief:budget:make-test).
 
 The 2-core column is older: setup 53 s before the divider benches, and the
 characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A planning figure

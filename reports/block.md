@@ -1,6 +1,6 @@
 # lark_block, the routed block
 
-Written by `python -m lark_prescaler.block report` from the run of `make block` on 52b61b5 (2026-12-20 06:08 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
+Written by `python -m lark_prescaler.block report` from the run of `make block` on 2ff5ca8 (2026-12-20 07:44 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
 
 | figure | value |
 |---|---|
@@ -9,13 +9,13 @@ Written by `python -m lark_prescaler.block report` from the run of `make block` 
 | cells | 12: 4 lark slices and 8 kit cells, 317.52 um2 |
 | utilisation | 37.3% of the core |
 | filler cells | 54 |
-| routed wire | 208.9 um (OpenROAD's table), 210.0 um (the DEF's segments summed) |
+| routed wire | 208.8 um (OpenROAD's table), 209.9 um (the DEF's segments summed) |
 | DRC of the GDS | pass: no violation |
 | LVS of the GDS against the DEF | pass: 117 devices match |
 | routed check | pass |
 | clock | 0.3122 ns, 1 / the bound of div2_fmax_tt |
-| worst setup slack | 0.2137 ns |
-| worst hold slack | 0.2383 ns |
+| worst setup slack | 0.1664 ns |
+| worst hold slack | 0.2309 ns |
 | lark pins with a finite slack | u_lark_tspc_div2/Q, u_lark_tspc_div23/MC |
 | unconstrained lark pins | u_lark_ppcla/D |
 | unclocked lark pins | none |
@@ -23,8 +23,8 @@ Written by `python -m lark_prescaler.block report` from the run of `make block` 
 
 | step | seconds |
 |---|---|
-| OpenROAD, floorplan to parasitics | 22.1 |
-| GDS merge (KLayout) | 0.5 |
-| STA (OpenSTA) | 0.3 |
-| `make block` in all | 22.9 |
-| signoff's routed check | 31.7 |
+| OpenROAD, floorplan to parasitics | 14.9 |
+| GDS merge (KLayout) | 0.3 |
+| STA (OpenSTA) | 0.1 |
+| `make block` in all | 15.4 |
+| signoff's routed check | 17.7 |

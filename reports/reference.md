@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-20 06:09 UTC on `52b61b5`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-20 07:44 UTC on `2ff5ca8`, a clean tree. Every figure is
 that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply and its CK input's charge
@@ -11,12 +11,12 @@ from the driver, less its load's C V^2.
 
 | divider | corner | f_max (GHz) | E_cyc at 2 GHz (fJ) | E_cyc at 0.9 f_max (fJ) | function | power-up |
 |---|---|---|---|---|---|---|
-| lark_tspc_div2 | tt | 5.399 | 29.65 | 27.04 | matches | all states join |
-| lark_tspc_div2 | ss | 3.314 | not run (row at tt only) | 21.92 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.736 | 62.12 | 58.54 | matches | all states join |
-| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.274 | not run (row at tt only) | 47.46 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.736 | 58.94 | 56.94 | matches | all states join |
-| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.294 | not run (row at tt only) | 45.86 | matches | all states join |
+| lark_tspc_div2 | tt | 5.539 | 29.12 | 26.65 | matches | all states join |
+| lark_tspc_div2 | ss | 3.372 | not run (row at tt only) | 21.64 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | tt | 3.769 | 59.41 | 55.80 | matches | all states join |
+| lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.294 | not run (row at tt only) | 45.19 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | tt | 3.834 | 55.82 | 53.81 | matches | all states join |
+| lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.334 | not run (row at tt only) | 43.37 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 61.69 | 60.30 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 48.64 | matches | all states join |
 
