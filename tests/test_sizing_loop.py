@@ -317,3 +317,12 @@ def test_a_generator_crash_is_recorded_infeasible_with_its_step(tmp_path):
     assert row["verdict"] == "infeasible" and row["cost"] == FAILED_COST
     assert row["reasons"] == "generate: AssertionError: no message"
     assert row["drc_lvs"] == "" and row["fmax_tt_ghz"] is None
+
+
+def test_the_final_refuses_a_tree_git_cannot_name(monkeypatch, capsys):
+    from lark_prescaler import runrecord
+    from lark_prescaler.sizing import final
+    monkeypatch.setattr(runrecord, "tree_now", lambda root: {
+        "started": "2026-12-20 00:00 UTC", "commit": None, "reason": "git did not run: nokit"})
+    assert final.main_final("lark_tspc_div2") != 0
+    assert "cannot name its tree" in capsys.readouterr().err

@@ -1,24 +1,17 @@
 """The final of the sizing loop: the start and the best point re-measured on
 the netlists that `signoff extract` writes.  Only these figures decide."""
-import datetime
 import json
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
-from .. import sizingfile
+from .. import runrecord, sizingfile
 from ..benches.spice import ROOT
 from . import record
 from .evaluate import CORNERS, STEPS, evaluate, tags
 from .loop import Loop, LoopError
 from .objective import judge
-
-
-def _git(*args) -> str:
-    p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    return p.stdout.strip()
 
 
 def remeasure(loop: Loop, row: dict, name: str) -> dict:
@@ -68,14 +61,15 @@ def main_final(cell: str, at_once=None) -> int:
         loop = Loop(cell, at_once=at_once)
         if not loop.rows:
             raise LoopError(f"{loop.csv.relative_to(ROOT)} holds no evaluation: run the loop first")
+        tree = runrecord.tree_now(loop.root)
+        if tree["commit"] is None:
+            raise LoopError(f"the final's report cannot name its tree: {tree['reason']}")
         best = loop.best() or loop.rows[0]
         start = remeasure(loop, loop.rows[0], "start")
         final = remeasure(loop, best, "final") if best["k"] != 0 else start
         verdict = decide(start, final, loop)
-        out = {"cell": cell, "commit": _git("rev-parse", "--short", "HEAD"),
-               "dirty": bool(_git("status", "--porcelain")),
-               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-               "start": start, "final": final, "verdict": verdict}
+        out = {"cell": cell, "commit": tree["commit"][:7], "dirty": bool(tree["changed"]),
+               "date": tree["started"], "start": start, "final": final, "verdict": verdict}
         path = loop.root / "reports" / "sizing" / f"{cell}.final.json"
         path.write_text(json.dumps(out, indent=1) + "\n")
         if verdict["beats_start"]:
