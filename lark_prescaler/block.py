@@ -631,14 +631,18 @@ def run(config, liberty, limits, clock_row, out: Path, threads: int) -> dict:
 
 # the report
 
+def _read_json(path: Path, remedy: str) -> dict:
+    if not path.is_file():
+        raise BlockError(f"{path} is missing: {remedy}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise BlockError(f"{path} cannot be read: {exc}") from None
+
+
 def routed_verdict(report_path: Path, gds: Path) -> dict:
     """signoff's routed items, from a run that judged this very GDS."""
-    if not report_path.is_file():
-        raise BlockError(f"{report_path} is missing: run signoff run signoff/lark.toml --only routed")
-    try:
-        report = json.loads(report_path.read_text())
-    except json.JSONDecodeError as exc:
-        raise BlockError(f"{report_path} cannot be read: {exc}") from None
+    report = _read_json(report_path, "run signoff run signoff/lark.toml --only routed")
     routed = report.get("checks", {}).get("routed")
     if routed is None:
         raise BlockError(f"{report_path} has no routed check")
@@ -730,13 +734,7 @@ def main(argv=None) -> int:
                 if sta.get(key):
                     print(f"{TOP}: {key} lark pins: {', '.join(sta[key])}")
         else:
-            figures_path = Path(args.out) / "figures.json"
-            if not figures_path.is_file():
-                raise BlockError(f"{figures_path} is missing: run make block")
-            try:
-                result = json.loads(figures_path.read_text())
-            except json.JSONDecodeError as exc:
-                raise BlockError(f"{figures_path} cannot be read: {exc}") from None
+            result = _read_json(Path(args.out) / "figures.json", "run make block")
             routed = routed_verdict(Path(args.signoff), Path(args.out) / f"{TOP}.gds")
             Path(args.report).write_text(report_text(result, routed))
             print(f"wrote {args.report}")
