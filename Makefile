@@ -128,8 +128,24 @@ $(KIT_EXTRACTED) &:
 $(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CHARACTERISER)
 	$(CHARACTERISE)
 
-test: $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
-	$(PY) -m pytest -q
+TEST_INPUTS := $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
+
+# The test groups run at once, each in its own pytest with its own run
+# folders in build/test/GROUP.  The group rest takes every file that the
+# others do not name.  -k lets every group finish and print its failures,
+# and the target fails when any group fails.
+TEST_GROUPS := sizing layout rest
+TEST_FILES_sizing := tests/test_sizing_loop.py
+TEST_FILES_layout := tests/test_faults.py tests/test_template.py
+TEST_FILES_rest   := $(foreach f,$(TEST_FILES_sizing) $(TEST_FILES_layout),--ignore=$(f))
+.PHONY: $(TEST_GROUPS:%=test-%)
+
+test: $(TEST_INPUTS)
+	@$(MAKE) --no-print-directory -k -j $(words $(TEST_GROUPS)) --output-sync=target \
+		$(TEST_GROUPS:%=test-%)
+
+$(TEST_GROUPS:%=test-%): test-%: $(TEST_INPUTS)
+	$(PY) -m pytest -q --basetemp=build/test/$* $(TEST_FILES_$*)
 
 clean:
 	rm -rf build

@@ -61,15 +61,28 @@ def test_build_remakes_only_its_cell(fault):
         assert _names(cell, line) and not others, f"build line reaches beyond {cell}: {line}"
 
 
+@pytest.fixture(scope="module")
+def patched_build(tmp_path_factory):
+    """The generator's run on a clean copy with one patch applied.  Faults
+    that plant the same patch share one run."""
+    done = {}
+
+    def build(patch: str):
+        if patch not in done:
+            cell = _cell_of(ROOT / patch)
+            copy = _copy(tmp_path_factory.mktemp("patched"))
+            _apply(copy, ROOT / patch)
+            done[patch] = subprocess.run([sys.executable, "-m", "lark_prescaler.build", cell], cwd=copy,
+                                         capture_output=True, text=True)
+        return done[patch]
+    return build
+
+
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
-def test_patched_copy_builds(fault, tmp_path):
+def test_patched_copy_builds(fault, patched_build):
     """The patch applies to a clean copy and its cell's generator accepts it:
     a fault that breaks the build would be a crash, not a catch."""
-    cell = _cell_of(ROOT / fault["patch"])
-    copy = _copy(tmp_path)
-    _apply(copy, ROOT / fault["patch"])
-    r = subprocess.run([sys.executable, "-m", "lark_prescaler.build", cell], cwd=copy,
-                       capture_output=True, text=True)
+    r = patched_build(fault["patch"])
     assert r.returncode == 0, r.stderr
 
 

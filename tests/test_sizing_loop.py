@@ -12,7 +12,7 @@ from lark_prescaler.benches.spice import FAIL, PASS, Result
 from lark_prescaler.cells import get
 from lark_prescaler.sizing import evaluate as ev, record, variables
 from lark_prescaler.sizing.loop import Loop, LoopError, config
-from lark_prescaler.sizing.objective import FAILED_COST, Bounds, judge
+from lark_prescaler.sizing.objective import FAILED_COST, TIE, Bounds, judge
 from lark_prescaler.sizingfile import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,10 +232,23 @@ def test_a_bench_error_is_recorded_infeasible_never_a_figure(tmp_path, monkeypat
 
 
 def test_one_real_evaluation_of_lark_tspc_div2(tmp_path):
-    # no stub: generator, signoff drc and lvs, klayout-pex, the benches one at a time
-    loop = Loop("lark_tspc_div2", 1, root=ROOT, csv=tmp_path / "lark_tspc_div2.csv", at_once=1)
-    row = loop.evaluate(loop.x0(), tmp_path / "run")
-    assert row["verdict"] == "feasible" and row["score"] == 1.0 and row["drc_lvs"] == "pass"
+    # no stub: generator, signoff drc and lvs, klayout-pex, the tt and ss benches at once
+    csv = tmp_path / "lark_tspc_div2.csv"
+    shutil.copy(CASES / "div2_start.csv", csv)
+    loop = Loop("lark_tspc_div2", 2, root=ROOT, csv=csv, at_once=2)
+    s, x = loop.candidate(loop.x0())
+    # The start is evaluated again beside its recorded row, so each search
+    # starts around the recorded f_max as on a resume of the loop.
+    row = loop.evaluate_sizing(s, x, tmp_path / "run")
+    for corner in ("tt", "ss"):
+        # the eighth of the bracket takes 8 probes, the whole bracket 11
+        assert len(list((tmp_path / "run" / "bench" / corner / "fmax").iterdir())) <= 8
+    # the recorded start again, to the record's rounding
+    start = loop.rows[0]
+    assert row["k"] == 1 and row["verdict"] == "feasible" and row["drc_lvs"] == "pass"
+    assert row["score"] == pytest.approx(1.0, abs=TIE)
+    for corner in ("tt", "ss"):
+        assert row[f"fmax_{corner}_ghz"] == pytest.approx(start[f"fmax_{corner}_ghz"], rel=TIE)
     assert row["function"] == 1 and row["powerup"] == 1
     assert row["area_um2"] == pytest.approx(4.80 * 7.56)
     # the kit flip-flop divider's f_max is 3.2 GHz at tt and 1.9 at ss
