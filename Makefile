@@ -145,6 +145,7 @@ test: $(TEST_INPUTS)
 		$(TEST_GROUPS:%=test-%)
 
 $(TEST_GROUPS:%=test-%): test-%: $(TEST_INPUTS)
+	mkdir -p build/test
 	$(PY) -m pytest -q --basetemp=build/test/$* $(TEST_FILES_$*)
 
 clean:
