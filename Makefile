@@ -130,10 +130,10 @@ $(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CHARACTERISER)
 
 TEST_INPUTS := $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
 
-# The test groups run at once, each in its own pytest with its own run
-# folders in build/test/GROUP.  The group rest takes every file that the
-# others do not name.  -k lets every group finish and print its failures,
-# and the target fails when any group fails.
+# The test groups run at once, each in its own pytest, which numbers its own
+# run folder outside the work tree (tests of runs outside git need one).  The
+# group rest takes every file that the others do not name.  -k lets every
+# group finish and print its failures, and the target fails when any does.
 TEST_GROUPS := sizing layout rest
 TEST_FILES_sizing := tests/test_sizing_loop.py
 TEST_FILES_layout := tests/test_faults.py tests/test_template.py
@@ -145,8 +145,7 @@ test: $(TEST_INPUTS)
 		$(TEST_GROUPS:%=test-%)
 
 $(TEST_GROUPS:%=test-%): test-%: $(TEST_INPUTS)
-	mkdir -p build/test
-	$(PY) -m pytest -q --basetemp=build/test/$* $(TEST_FILES_$*)
+	$(PY) -m pytest -q $(TEST_FILES_$*)
 
 clean:
 	rm -rf build
