@@ -24,7 +24,7 @@ what is decided. The open items are in `signoff/pending`.
 |---|---|---|---|
 | `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 65 s | A |
 | `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` | 665 s | A |
-| `make test` after `make` | the tests (pytest, 850 tests) | 443 s | A |
+| `make test` after `make` | the tests (851), in three pytest groups at once | 156 s on 2 cores | C |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
 | `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1173 s | A |
 
@@ -35,10 +35,13 @@ Runs named in the table:
 - B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
   2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
   characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
+- C: d61ba1d on 2 of the 8 cores (`taskset -c 6,7`) shared with other jobs,
+  2026-12-20 10:14 UTC (CI budget, section 1).
 
 `make test` builds by file: what `make` has built is up to date, so after `make`
 it only runs the tests. `JOBS=N` sets the characteriser's ngspice runs at once
-(the default is one a core).
+(the default is one a core). `make test-sizing`, `make test-layout` and
+`make test-rest` run one of the test groups.
 
 Per-cell targets:
 

@@ -2,7 +2,8 @@
 
 Budget (the design reference, section 10): `.ci/run` ends within 60 minutes on 8 cores
 and is planned to finish on 2.  Each step below was timed by `.ci/run`'s own
-step timer on a fresh clone of main with an empty HOME.
+step timer on a fresh clone of main with an empty HOME, unless the text
+names another run.
 
 ## 1. Steps, counted and timed
 
@@ -13,7 +14,7 @@ step timer on a fresh clone of main with an empty HOME.
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
 | `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
 | `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
-| `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 850 tests | 443, over its line | not timed | 300 |
+| `make test` | pytest in three groups at once: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 851 tests | 443 before the groups | 156 | 300 |
 | total |  |  | 1173 | not timed | 3600 |
 
 The block alone was timed with `make block` on 3104057 (2026-12-20 05:40
@@ -35,15 +36,36 @@ an empty HOME (2026-12-20 07:39 UTC, no other job on the machine): setup
 `make block` 15 s, so views, extraction and the signoff run took 457 s),
 tests 443 s.  The signoff run's checks ran in parallel; their own times were
 spec 305 s, arcs 155 s, faults 102 s, logic 74 s, abutment 36 s, drc 19 s,
-routed 18 s and the rest under 2 s.  `make test` is over its 300 s line: the
-sizing loop's one real evaluation of lark_tspc_div2 takes about 190 s of it
-(signoff/pending, brief:budget:make-test).
+routed 18 s and the rest under 2 s.  That `make test` was one pytest, and
+the sizing loop's one real evaluation of lark_tspc_div2 took about 190 s of
+it.
 
-The 2-core column is older: setup 53 s before the divider benches, and the
-characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A planning figure
-for 2 cores: the divider benches are about 22 CPU-minutes of the signoff
-run, so about 11 minutes of wall time on 2 cores, and CI about 20 minutes in
-all.
+Since d61ba1d, `make test` runs three pytest groups at once: the sizing
+loop's tests, the faults' and template's tests, and the rest.  The real
+evaluation runs its tt and ss benches at once, and its searches start
+around the f_max of the start's recorded row, as on a resume of the loop.
+The two faults that plant one patch share its build.  `.ci/run` has not
+been run since, so the 8-core column still holds the one pytest's 443 s.
+
+The old and new `make test` were timed back to back on 2 of the machine's
+cores (`taskset -c 6,7`, `/usr/bin/time make test`) on 2026-12-20 between
+09:55 and 10:20 UTC, while other jobs held the load average between 4 and 11.
+
+| commit | make test | wall time (s) |
+|---|---|---|
+| 1113782 | one pytest | 318 and 326 |
+| d61ba1d | three groups | 212, 156, and 154 with an empty HOME |
+
+In the 156 s run the groups' own times were 156 s for the sizing loop (its
+real evaluation 90 s), 137 s for faults and template and 139 s for the rest.
+Every run of the three groups on 2 cores ended under the row's line, which
+is set for 8.
+
+The 2-core column's setup and characteriser figures are older.  Setup took
+53 s before the divider benches, and the characteriser 238 s with `--jobs 2`
+on 2026-12-19.  For planning on 2 cores, the divider benches are about 22
+CPU-minutes of the signoff run, so about 11 minutes of wall time, and CI
+takes about 20 minutes in all.
 
 ## 2. ngspice runs, dry count
 
