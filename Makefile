@@ -2,7 +2,7 @@
 PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
+CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core lark_pl_div2
 SIGNOFF_CONF := signoff/lark.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=

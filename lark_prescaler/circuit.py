@@ -1,7 +1,7 @@
 """A cell's circuit as the generators see it: devices with their nets and
-sizes, and their placement in device columns.  Both the CDL writer and the
-layout generator read this one object, made from the cell module and its
-sizing file."""
+sizes, their placement in device columns, and the sub-cells placed beside
+them.  Both the CDL writer and the layout generator read this one object,
+made from the cell module and its sizing file."""
 from dataclasses import dataclass, field
 
 
@@ -22,6 +22,10 @@ class Circuit:
     devices: dict                    # name -> Device, in schematic order
     placement: dict                  # row -> {"columns": [(n, p)], "n": [...], "p": [...]}
     pins: dict = field(default_factory=dict)
+    # instance -> (cell, {sub-cell port: net}), placed left to right after
+    # the devices; `cells.load` fills children with each one's Circuit
+    subcells: dict = field(default_factory=dict)
+    children: dict = field(default_factory=dict)    # cell -> Circuit
 
 
 def from_table(table: dict, sizing: dict) -> dict:

@@ -3,7 +3,9 @@ wires them, drawing with PDKMaster primitives of c4m-pdk-ihpsg13g2.
 
 Path (the design reference, section 1): circuit module + sizing -> device columns ->
 template shapes -> grid routing -> klayout.db layout (pdkmaster.io.klayout)
--> pins, labels and prBoundary -> GDS.
+-> pins, labels and prBoundary -> GDS.  A sub-cell is generated the same way,
+placed as an instance to the right of the devices, and its pins are wired
+by the parent's router.
 """
 import math
 
@@ -33,6 +35,7 @@ END_ACT = 0.15                      # Activ past an end slot's centre: Cnt.c aro
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 PIN_LAYER = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 PRBOUNDARY = (189, 4)
+_GDS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
 
 
 class LayoutError(ValueError):
@@ -55,12 +58,33 @@ def _row_columns(circuit, spec):
     return out
 
 
-def slice_width(circuit) -> float:
+def own_width(circuit) -> float:
+    """Width of the device columns, without the sub-cells."""
     w = 2 * tp.FIRST_SLOT_X + max(sum(_row_columns(circuit, r))
                                   for r in circuit.placement.values())
     w = round(w / tp.SITE_W) * tp.SITE_W
     tp.check_width(w)
     return w
+
+
+def slice_width(circuit) -> float:
+    return own_width(circuit) + sum(slice_width(_child(circuit, inst))
+                                    for inst in circuit.subcells)
+
+
+def _child(circuit, inst):
+    sub = circuit.subcells[inst][0]
+    if sub not in circuit.children:
+        raise LayoutError(f"instance {inst}: sub-cell {sub} is not loaded")
+    return circuit.children[sub]
+
+
+def _rects(region: kdb.Region, dbu: float) -> list:
+    out = []
+    for poly in region.merged().decompose_trapezoids_to_region().each():
+        b = poly.bbox()
+        out.append(Rect(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
+    return out
 
 
 def _internal_nets(circuit) -> set:
@@ -70,6 +94,9 @@ def _internal_nets(circuit) -> set:
     for dv in circuit.devices.values():
         for n, what in ((dv.d, "sd" + dv.kind), (dv.s, "sd" + dv.kind), (dv.g, "g")):
             uses.setdefault(n, []).append(what)
+    for _, conns in circuit.subcells.values():
+        for n in conns.values():
+            uses.setdefault(n, []).append("sub")
     return {n for n, u in uses.items()
             if len(u) == 2 and u[0] == u[1] and u[0].startswith("sd")
             and n not in circuit.ports}
@@ -79,6 +106,7 @@ class SliceBuilder:
     def __init__(self, circuit):
         self.circuit = circuit
         self.dev = circuit.devices
+        self.own = own_width(circuit)
         self.width = slice_width(circuit)
         self.lay = ihp.layoutfab.new_layout()
         self.shapes = []            # Metal shapes for the router
@@ -102,7 +130,7 @@ class SliceBuilder:
 
     # -- template -------------------------------------------------------------
     def draw_template(self):
-        w = self.width
+        w = self.own
         for y, net in tp.RAILS:
             self.rect(METAL["Metal1"], Rect(0, y - tp.RAIL_W / 2, w, y + tp.RAIL_W / 2), net)
             self.rect(ACTIV, Rect(0, y - tp.TAP_ACTIV_HALF, w, y + tp.TAP_ACTIV_HALF))
@@ -222,6 +250,15 @@ class SliceBuilder:
                 if (row, ci) not in self.gate_pads:
                     raise LayoutError(f"pin {port}: no gate in column {ci} of the {row} row")
                 self.pins[port] = ("Metal1", self.gate_pads[(row, ci)])
+            elif spec[0] == "sub":          # ("sub", instance, sub-cell port)
+                _, inst, sub_port = spec
+                pin = self.sub_pins.get((inst, sub_port))
+                if pin is None:
+                    raise LayoutError(f"pin {port}: instance {inst} has no pin {sub_port}")
+                if self.circuit.subcells[inst][1][sub_port] != port:
+                    raise LayoutError(f"pin {port}: {inst}/{sub_port} is wired to "
+                                      f"{self.circuit.subcells[inst][1][sub_port]}, not {port}")
+                self.pins[port] = pin
             else:
                 raise LayoutError(f"pin {port}: unknown kind {spec[0]!r}")
 
@@ -250,13 +287,65 @@ class SliceBuilder:
         self.draw_template()
         for row, spec in self.circuit.placement.items():
             self.draw_row(row, spec)
+        subs = self.place_subcells()
         self.draw_pins()
         self.route()
         ly = export2db(self.lay, gds_layers=ihp.gds_layers, cell_name=self.circuit.name, merge=True)
         ly.dbu = tp.DBU
         top = ly.cell(self.circuit.name)
+        for sub_ly, x in subs:
+            name = sub_ly.top_cell().name
+            cell = ly.cell(name) or ly.create_cell(name)
+            if cell.is_empty():
+                cell.copy_tree(sub_ly.top_cell())
+            top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(x, 0)))
         self._finish(ly, top)
         return ly
+
+    # -- sub-cells --------------------------------------------------------------
+    def place_subcells(self) -> list:
+        """Generate each sub-cell and place it right of the devices.  Its metal
+        joins the router's shapes: each piece that touches one of its pins on
+        the pin's layer carries the net the pin is wired to, and the pin itself
+        is a terminal where that net is a parent net of more than one shape;
+        all other metal belongs to the instance alone."""
+        self.sub_pins = {}
+        out, x = [], self.own
+        for inst, (sub, conns) in self.circuit.subcells.items():
+            child = _child(self.circuit, inst)
+            ports = [p for p in child.ports if p not in ("VDD", "VSS")]
+            if set(conns) != set(child.ports):
+                raise LayoutError(f"instance {inst} of {sub} connects {sorted(conns)}, "
+                                  f"its ports are {sorted(child.ports)}")
+            builder = SliceBuilder(child)
+            sub_ly = builder.build()
+            dbu = sub_ly.dbu
+            top = sub_ly.top_cell()
+            moved = {p: (layer, Rect(r.x1 + x, r.y1, r.x2 + x, r.y2))
+                     for p, (layer, r) in builder.pins.items()}
+            for p in ports:
+                if p not in moved:
+                    raise LayoutError(f"instance {inst} of {sub}: port {p} has no pin")
+                self.sub_pins[(inst, p)] = moved[p]
+            for layer in METAL:
+                region = kdb.Region(top.begin_shapes_rec(sub_ly.layer(*_GDS[layer]))).merged()
+                pin_of = {}
+                for p in ports:
+                    pl, pr = builder.pins[p]
+                    if pl == layer:
+                        box_ = kdb.Region(kdb.DBox(pr.x1, pr.y1, pr.x2, pr.y2).to_itype(dbu))
+                        for piece in region.interacting(box_).each():
+                            pin_of[piece.to_s()] = conns[p]
+                for piece in region.each():
+                    net = pin_of.get(piece.to_s(), f"{inst}/*")
+                    for r in _rects(kdb.Region(piece), dbu):
+                        self.shapes.append(Shape(layer, Rect(r.x1 + x, r.y1, r.x2 + x, r.y2), net))
+            for p in ports:
+                layer, r = moved[p]
+                self.shapes.append(Shape(layer, r, conns[p], True))
+            out.append((sub_ly, x))
+            x += builder.width
+        return out
 
     def _finish(self, ly, top):
         """prBoundary, pin shapes and labels, as the kit cells carry them."""

@@ -111,9 +111,11 @@ def check(gds, cell_name: str) -> None:
         if not bad.is_empty():
             errors.append(f"{name} wire within {tp.KEEPOUT} um of the top or bottom edge: {bad.bbox()}")
 
+    # The slice's own pins are the top cell's: a sub-cell's pins are wired
+    # inside the slice, where its Via1 landings carry the parent's wires.
     m2 = region("Metal2")
     space = _dbu(tp.ACCESS_SPACE, ly)
-    for pin in region("Metal1.pin").merged().each():
+    for pin in kdb.Region(top.shapes(ly.layer(*L["Metal1.pin"]))).merged().each():
         if not rails.interacting(kdb.Region(pin)).is_empty():
             continue
         b = pin.bbox()

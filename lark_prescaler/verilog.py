@@ -29,5 +29,9 @@ def verilog_text(cell, lib=None) -> str:
 
 def write(cell, path, lib_path=LIB_TT) -> None:
     """The model with the delays of the cell's arcs in lib/lark_tt.lib; a
-    missing or unreadable library, or a cell it lacks, is an error."""
-    Path(path).write_text(verilog_text(cell, libread.read(lib_path)))
+    missing or unreadable library, or a cell it lacks, is an error.  A cell
+    that the characteriser does not take has no Liberty, and its model no
+    specify block."""
+    from .characterise.__main__ import CELLS as CHARACTERISED
+    lib = libread.read(lib_path) if cell.NAME in CHARACTERISED else None
+    Path(path).write_text(verilog_text(cell, lib))

@@ -1,0 +1,34 @@
+* lark_pl_div2: schematic written by lark_prescaler.cdl from
+* lark_prescaler/cells/lark_pl_div2.py and cells/lark_pl_div2/sizing.toml, with those of lark_pl_div2_core.
+* Generated file: edit the sources, then `make cell-lark_pl_div2`.
+.SUBCKT lark_pl_div2_core P PN Q VDD VSS
+*.PININFO P:I PN:I Q:O VDD:B VSS:B
+MNT s P D VSS sg13_lv_nmos m=1 w=0.500u l=0.130u ng=1
+MPT s PN D VDD sg13_lv_pmos m=1 w=0.700u l=0.130u ng=1
+MNF qy s VSS VSS sg13_lv_nmos m=1 w=0.500u l=0.130u ng=1
+MPF qy s VDD VDD sg13_lv_pmos m=1 w=0.700u l=0.130u ng=1
+MNO Q qy VSS VSS sg13_lv_nmos m=1 w=0.600u l=0.130u ng=1
+MPO Q qy VDD VDD sg13_lv_pmos m=1 w=0.900u l=0.130u ng=1
+MNB fb qy VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MPB fb qy VDD VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MNG s PN fb VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MPG s P fb VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MND D fb VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
+MPD D fb VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
+.ENDS
+.SUBCKT lark_pl_div2 CK Q VDD VSS
+*.PININFO CK:I Q:O VDD:B VSS:B
+MND1 CKD CK nd1 VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MND2 nd1 CK nd2 VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MND3 nd2 CK VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MPD1 CKD CK pd1 VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MPD2 pd1 CK pd2 VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MPD3 pd2 CK VDD VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MNA PN CK na VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
+MNB na CKD VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
+MPA PN CK VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.130u ng=1
+MPB PN CKD VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.130u ng=1
+MNO1 P PN VSS VSS sg13_lv_nmos m=1 w=0.600u l=0.130u ng=1
+MPO1 P PN VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
+xcore P PN Q VDD VSS lark_pl_div2_core
+.ENDS

@@ -1,0 +1,18 @@
+* lark_pl_div2_core: schematic written by lark_prescaler.cdl from
+* lark_prescaler/cells/lark_pl_div2_core.py and cells/lark_pl_div2_core/sizing.toml.
+* Generated file: edit the sources, then `make cell-lark_pl_div2_core`.
+.SUBCKT lark_pl_div2_core P PN Q VDD VSS
+*.PININFO P:I PN:I Q:O VDD:B VSS:B
+MNT s P D VSS sg13_lv_nmos m=1 w=0.500u l=0.130u ng=1
+MPT s PN D VDD sg13_lv_pmos m=1 w=0.700u l=0.130u ng=1
+MNF qy s VSS VSS sg13_lv_nmos m=1 w=0.500u l=0.130u ng=1
+MPF qy s VDD VDD sg13_lv_pmos m=1 w=0.700u l=0.130u ng=1
+MNO Q qy VSS VSS sg13_lv_nmos m=1 w=0.600u l=0.130u ng=1
+MPO Q qy VDD VDD sg13_lv_pmos m=1 w=0.900u l=0.130u ng=1
+MNB fb qy VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MPB fb qy VDD VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MNG s PN fb VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
+MPG s P fb VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
+MND D fb VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
+MPD D fb VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
+.ENDS

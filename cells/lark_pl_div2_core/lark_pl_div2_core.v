@@ -1,0 +1,12 @@
+// lark_pl_div2_core: function model written by lark_prescaler.verilog from
+// lark_prescaler/cells/lark_pl_div2_core.py.  Generated file.
+`timescale 1ns/1ps
+module lark_pl_div2_core (P, PN, Q);
+    input  P;
+    input  PN;
+    output Q;
+    reg q;
+    initial q = 1'b0;
+    always @(posedge P) q <= ~q;
+    assign Q = q;
+endmodule
