@@ -1,5 +1,6 @@
 """Divider bench: phase-free compare, model compare, bracket, inputs, E_cyc; one real probe."""
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -629,3 +630,25 @@ def test_probe_div2_at_1ghz_tt(tmp_path):
     r = dv.probe(s, 1e9, tmp_path / "probe")
     assert r.result.status == PASS, r.result.detail
     assert r.result.values["periods"] == 31
+
+
+# lark_pl_div2's description, from its cell module
+def test_pl_div2_states_come_from_its_cell_module():
+    d = divider("lark_pl_div2")
+    assert d.states == ("Q=0", "Q=1") and d.start == "Q=0" and d.ratio(None) == 2
+    assert d.levels("Q=0", None) == {"CKD": 1, "PN": 1, "P": 0, "xcore_s": 0, "xcore_qy": 1,
+                                     "xcore_fb": 0, "xcore_db": 0, "xcore_D": 1, "Q": 0}
+    assert d.levels("Q=1", None)["xcore_s"] == 1 and d.levels("Q=1", None)["xcore_D"] == 0
+
+
+def test_pl_div2_state_past_its_list_is_refused():
+    with pytest.raises(BenchError, match=r"lark_pl_div2 has no state 'Q=2'; known: Q=0, Q=1"):
+        divider("lark_pl_div2").levels("Q=2", None)
+
+
+def test_pl_div2_start_is_the_start_nets_of_the_cells_configuration():
+    conf = tomllib.loads((ROOT / "signoff" / "lark.toml").read_text())
+    start = next(c["start"] for c in conf["cell"] if c["name"] == "lark_pl_div2")
+    levels = divider("lark_pl_div2").levels("Q=0", None)
+    assert {k.lower(): (1 if v == "vdd" else 0) for k, v in start.items()} == \
+        {k.lower(): v for k, v in levels.items()}

@@ -1,4 +1,4 @@
-"""OpenROAD's pin access on every cell of signoff/lark.toml (the design
+"""OpenROAD's pin access on every cell of signoff/lark.toml and the cores (the design
 reference, section 1, rules for the routed block; finding T2-2)."""
 import shutil
 from pathlib import Path
@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from lark_prescaler import pinaccess
+from lark_prescaler.cells import CELLS
 from lark_prescaler.pinaccess import PinAccessError, library, parse, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +17,10 @@ BF0A998 = [CASES / "bf0a998" / f"{c}.lef"
 
 
 def test_every_pin_of_every_cell_has_an_access_point(tmp_path):
-    assert run(*library(ROOT), tmp_path / "run") == set()
+    lefs, site = library(ROOT)
+    cores = [ROOT / "cells" / c / f"{c}.lef" for c in CELLS if c.endswith("_core")]
+    assert cores and not set(cores) & set(lefs)
+    assert run(lefs + cores, site, tmp_path / "run") == set()
 
 
 def test_the_cells_of_bf0a998_miss_div23_mc_and_ppcla_p(tmp_path):

@@ -1,18 +1,17 @@
 """The slice template, read back from a generated GDS with klayout.db
 (the design reference, section 1; review finding R2)."""
 import shutil
-import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from lark_prescaler import template as tp
+from lark_prescaler.cells import CELLS
 from lark_prescaler.templatecheck import TemplateError, check
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "lark_tspc_div2"
-LIBRARY = tomllib.loads((ROOT / "signoff" / "lark.toml").read_text())["library"]["cells"]
 
 
 def _edit(path, fn, cell=CELL):
@@ -22,9 +21,9 @@ def _edit(path, fn, cell=CELL):
     ly.write(str(path))
 
 
-@pytest.fixture(scope="session", params=LIBRARY)
+@pytest.fixture(scope="session", params=CELLS)
 def library_gds(request, tmp_path_factory):
-    """(cell, GDS) of each cell of signoff/lark.toml, built into a temporary folder."""
+    """(cell, GDS) of each cell, built into a temporary folder."""
     from lark_prescaler.cells import load
     from lark_prescaler.layoutgen import generate
     _, _, circuit = load(request.param, ROOT)

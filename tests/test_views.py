@@ -55,18 +55,20 @@ def test_lef_refuses_a_missing_port_and_boundary(gds_copy):
         lef.lef_text(gds_copy, CELL)
 
 
-def test_verilog_model_divides_by_two(tmp_path):
+@pytest.mark.parametrize("cell, clock", [(CELL, "CK"), ("lark_pl_div2", "CK"), ("lark_pl_div2_core", "P")])
+def test_verilog_model_divides_by_two(tmp_path, cell, clock):
     """Icarus runs the model: Q starts at 0 (the `start` state) and toggles on
-    every rising CK, never on a falling one."""
+    every rising CK (the core: every pulse on P), never on a falling one."""
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH: the model test cannot run"
-    model = tmp_path / f"{CELL}.v"
-    model.write_text(verilog.verilog_text(get(CELL)))
+    model = tmp_path / f"{cell}.v"
+    model.write_text(verilog.verilog_text(get(cell)))
     tb = tmp_path / "tb.v"
+    ports = ".P(CK), .PN(~CK), .Q(Q)" if clock == "P" else ".CK(CK), .Q(Q)"
     tb.write_text("""`timescale 1ns/1ps
 module tb;
   reg CK = 0; wire Q;
-  lark_tspc_div2 dut (.CK(CK), .Q(Q));
+  CELLNAME dut (PORTLIST);
   integer k;
   initial begin
     #1 $display("q=%b", Q);
@@ -77,7 +79,7 @@ module tb;
     $finish;
   end
 endmodule
-""")
+""".replace("CELLNAME", cell).replace("PORTLIST", ports))
     out = tmp_path / "sim"
     subprocess.run([iverilog, "-o", str(out), str(tb), str(model)], check=True)
     r = subprocess.run(["vvp", str(out)], capture_output=True, text=True, check=True)
@@ -188,3 +190,9 @@ def test_datasheet_delay_is_the_greater_of_an_arcs_timing_groups():
 def test_datasheet_refuses_a_pin_it_cannot_read(case, error, says):
     with pytest.raises(error, match=says):
         _datasheet(case)
+
+
+def test_verilog_of_a_cell_the_characteriser_does_not_take_has_no_specify(tmp_path):
+    out = tmp_path / "lark_pl_div2.v"
+    verilog.write(get("lark_pl_div2"), out, LIBS / "none.lib")
+    assert "specify" not in out.read_text()

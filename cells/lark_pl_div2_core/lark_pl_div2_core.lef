@@ -8,7 +8,7 @@ MACRO lark_pl_div2_core
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lark_pl_div2_core 0 0 ;
-  SIZE 4.800 BY 7.560 ;
+  SIZE 5.760 BY 7.560 ;
   SYMMETRY X ;
   SITE lark_dsite ;
   PIN P
@@ -41,7 +41,7 @@ MACRO lark_pl_div2_core
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 0.000 3.560 5.760 4.000 ;
     END
   END VDD
   PIN VSS
@@ -50,8 +50,8 @@ MACRO lark_pl_div2_core
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.800 0.220 ;
-        RECT 0.000 7.340 4.800 7.780 ;
+        RECT 0.000 -0.220 5.760 0.220 ;
+        RECT 0.000 7.340 5.760 7.780 ;
     END
   END VSS
   OBS
@@ -128,13 +128,24 @@ MACRO lark_pl_div2_core
       RECT 3.250 3.280 3.470 3.350 ;
       RECT 3.250 4.210 3.470 4.250 ;
       RECT 3.250 5.190 3.470 6.390 ;
-      RECT 3.710 1.460 3.970 1.820 ;
+      RECT 3.710 1.460 3.970 1.530 ;
+      RECT 3.710 1.530 4.930 1.750 ;
+      RECT 3.710 1.750 3.970 1.820 ;
       RECT 3.710 5.740 3.970 6.100 ;
       RECT 3.730 4.210 3.950 5.740 ;
       RECT 4.190 0.220 4.450 0.830 ;
       RECT 4.190 2.920 4.450 3.560 ;
       RECT 4.190 4.000 4.450 5.190 ;
       RECT 4.190 6.390 4.450 7.340 ;
+      RECT 4.210 1.490 4.430 1.530 ;
+      RECT 4.210 1.750 4.430 1.790 ;
+      RECT 4.670 1.460 4.930 1.530 ;
+      RECT 4.670 1.750 4.930 1.820 ;
+      RECT 5.150 0.470 5.410 0.830 ;
+      RECT 5.150 2.920 5.410 3.280 ;
+      RECT 5.170 0.450 5.390 0.470 ;
+      RECT 5.170 0.830 5.390 2.920 ;
+      RECT 5.170 3.280 5.390 3.350 ;
     LAYER Metal2 ;
       RECT 0.370 1.490 0.590 1.530 ;
       RECT 0.370 1.530 2.030 1.750 ;
@@ -143,40 +154,47 @@ MACRO lark_pl_div2_core
       RECT 0.370 4.990 0.590 5.030 ;
       RECT 0.850 1.490 1.070 1.530 ;
       RECT 0.850 1.750 1.070 1.790 ;
-      RECT 0.850 4.210 1.070 4.250 ;
-      RECT 0.850 4.250 3.950 4.470 ;
-      RECT 0.850 4.470 1.070 4.510 ;
+      RECT 0.850 3.050 1.070 3.090 ;
+      RECT 0.850 3.090 3.470 3.310 ;
+      RECT 0.850 3.310 1.070 4.510 ;
       RECT 0.850 4.730 1.070 4.770 ;
       RECT 0.850 4.990 1.070 5.290 ;
       RECT 0.850 5.290 1.550 5.510 ;
       RECT 0.850 5.510 1.070 5.550 ;
       RECT 1.330 1.490 1.550 1.530 ;
       RECT 1.330 1.750 1.550 1.790 ;
-      RECT 1.330 4.210 1.550 4.250 ;
-      RECT 1.330 4.470 1.550 4.510 ;
+      RECT 1.330 3.050 1.550 3.090 ;
+      RECT 1.330 3.310 1.550 3.350 ;
       RECT 1.330 5.250 1.550 5.290 ;
       RECT 1.330 5.510 1.550 6.070 ;
       RECT 1.810 1.490 2.030 1.530 ;
       RECT 1.810 1.750 2.030 1.790 ;
-      RECT 1.810 4.210 2.030 4.250 ;
-      RECT 1.810 4.470 2.030 4.510 ;
+      RECT 1.810 3.050 2.030 3.090 ;
+      RECT 1.810 3.310 2.030 3.350 ;
       RECT 2.290 1.490 2.510 1.530 ;
       RECT 2.290 1.530 3.950 1.750 ;
       RECT 2.290 1.750 2.510 1.790 ;
-      RECT 2.290 4.210 2.510 4.250 ;
-      RECT 2.290 4.470 2.510 5.550 ;
+      RECT 2.290 3.050 2.510 3.090 ;
+      RECT 2.290 3.310 2.510 5.550 ;
       RECT 2.770 1.490 2.990 1.530 ;
       RECT 2.770 1.750 2.990 1.790 ;
-      RECT 2.770 4.210 2.990 4.250 ;
-      RECT 2.770 4.470 2.990 4.510 ;
+      RECT 2.770 3.050 2.990 3.090 ;
+      RECT 2.770 3.310 2.990 3.350 ;
       RECT 3.250 1.490 3.470 1.530 ;
       RECT 3.250 1.750 3.470 1.790 ;
-      RECT 3.250 3.050 3.470 4.250 ;
-      RECT 3.250 4.470 3.470 4.510 ;
+      RECT 3.250 3.050 3.470 3.090 ;
+      RECT 3.250 3.310 3.470 3.350 ;
       RECT 3.730 1.490 3.950 1.530 ;
       RECT 3.730 1.750 3.950 1.790 ;
-      RECT 3.730 4.210 3.950 4.250 ;
-      RECT 3.730 4.470 3.950 4.510 ;
+      RECT 3.730 3.050 3.950 3.090 ;
+      RECT 3.730 3.090 5.390 3.310 ;
+      RECT 3.730 3.310 3.950 4.510 ;
+      RECT 4.210 3.050 4.430 3.090 ;
+      RECT 4.210 3.310 4.430 3.350 ;
+      RECT 4.690 3.050 4.910 3.090 ;
+      RECT 4.690 3.310 4.910 3.350 ;
+      RECT 5.170 3.050 5.390 3.090 ;
+      RECT 5.170 3.310 5.390 3.350 ;
   END
 END lark_pl_div2_core
 

@@ -2,7 +2,8 @@
 
 One entry a cell.  A state is a set of levels (1 = vdd, 0 = ground) on the
 cell's own nets, as named in its extracted netlist; ports among them are
-reached through the nets they are wired to.  `start` is the power-up state of
+reached through the nets they are wired to.  A lark cell's states and their
+levels are in its cell module (STATES, levels).  `start` is the power-up state of
 a cell without reset (the `start` nets of the cells configuration); a cell
 with a reset starts from a reset pulse instead, and its states are used only
 by the power-up runs.
@@ -10,6 +11,7 @@ by the power-up runs.
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cells import get
 from .spice import KIT, ROOT, BenchError, pdk_root
 
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -49,7 +51,7 @@ class Divider:
         """{net: 0 or 1} of `state`; mc is the MC level at the start."""
         if state not in self.states:
             raise BenchError(f"{self.cell} has no state {state!r}; known: {', '.join(self.states)}")
-        return _LEVELS[self.cell](state, mc)
+        return _levels(self.cell)(state, mc)
 
     def schematic(self) -> Path:
         if self.kit:
@@ -66,20 +68,6 @@ class Divider:
         return self.ratios[mc if self.mode else None]
 
 
-def _div2(state, mc):
-    # Stage 1 makes x = !qb while CK = 0; y is precharged while CK = 0.
-    qb = {"qb=1": 1, "qb=0": 0}[state]
-    return {"qb": qb, "Q": 1 - qb, "x": 1 - qb, "y": 1}
-
-
-def _div23(state, mc):
-    # Q1 <= Q2; Q2 <= !(Q2 | (MC & Q1)).  Stage 1 of each flip-flop makes
-    # x = !D while CK = 0: x1 = !Q2, x2 = Q2 | (MC & Q1); y1, y2 precharged.
-    q1, q2 = int(state[0]), int(state[1])
-    return {"qb1": 1 - q1, "qb2": 1 - q2, "Q": q2, "x1": 1 - q2, "y1": 1,
-            "x2": q2 | ((mc or 0) & q1), "y2": 1}
-
-
 def _dfrbp(state, mc):
     # Slave net5 = Q (Q = !net1, net1 = !net5), net2 = !net5 its feedback;
     # with D = Q_N the master, transparent while CLK = 0, holds db = !D = Q,
@@ -89,24 +77,29 @@ def _dfrbp(state, mc):
             "db": q, "net6": q, "net4": 1 - q}
 
 
-_LEVELS = {"lark_tspc_div2": _div2, "lark_tspc_div23": _div23, "sg13g2_dfrbp_1": _dfrbp}
+def _levels(cell: str):
+    """A lark cell's levels come from its cell module, the reference's from here."""
+    return _dfrbp if cell == "sg13g2_dfrbp_1" else get(cell).levels
 
 CELLS = {
     "lark_tspc_div2": Divider(
         cell="lark_tspc_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
-        ratios={None: 2}, start="qb=1", states=("qb=1", "qb=0"),
+        ratios={None: 2}, start="qb=1", states=get("lark_tspc_div2").STATES,
         model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
                     init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
-    # Drawn by the lead; the model's register names (q1, q2) are to be checked
-    # against cells/lark_tspc_div23/lark_tspc_div23.v when the cell lands.
     "lark_tspc_div23": Divider(
         cell="lark_tspc_div23", clock="CK", out="Q", mode="MC", reset=None, ties={},
-        ratios={0: 2, 1: 3}, start="00", states=("00", "01", "10", "11"),
+        ratios={0: 2, 1: 3}, start="00", states=get("lark_tspc_div23").STATES,
         # Q1 (qb1 = !Q1) follows Q2 in both modes; with MC = 0 the output
         # does not show it, yet a switch to MC = 1 needs it.
         watch=("qb1",),
         model=Model("cells/lark_tspc_div23/lark_tspc_div23.v", "lark_tspc_div23", "CK", "Q", "MC",
                     init={s: f"dut.q1 = 1'b{s[0]}; dut.q2 = 1'b{s[1]};" for s in ("00", "01", "10", "11")})),
+    "lark_pl_div2": Divider(
+        cell="lark_pl_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
+        ratios={None: 2}, start="Q=0", states=get("lark_pl_div2").STATES,
+        model=Model("cells/lark_pl_div2/lark_pl_div2.v", "lark_pl_div2", "CK", "Q",
+                    init={"Q=0": "", "Q=1": "dut.q = 1'b1;"})),
     # Reference divider: the kit's flip-flop with Q_N fed to D, reset at the start.
     "sg13g2_dfrbp_1": Divider(
         cell="sg13g2_dfrbp_1", clock="CLK", out="Q", mode=None, reset="RESET_B",

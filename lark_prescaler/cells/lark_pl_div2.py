@@ -24,7 +24,7 @@ PINS = {"CK": ("track", "clock"), "Q": ("sub", CORE, "Q")}
 STATES = core.STATES
 
 
-def levels(state: str) -> dict:
+def levels(state: str, mc=None) -> dict:
     """Levels of `state`, the core's nets named as the extracted netlist
     names them (instance_net)."""
     at_rest = {"CKD": 1, "PN": 1, "P": 0}
@@ -35,7 +35,11 @@ def levels(state: str) -> dict:
 def circuit(sizing: dict):
     generator = lark_pgen.circuit(sizing)
     conns = {"P": "P", "PN": "PN", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
-    return replace(generator, name=NAME, ports=PORTS, pins=PINS,
+    # The generator's rows are swapped, which puts P and PN in the upper row
+    # beside the core's gates on P and PN: the wires to them were 2 fF longer
+    # on each net the other way up, enough to leave PN a runt.
+    rows = {"lower": generator.placement["upper"], "upper": generator.placement["lower"]}
+    return replace(generator, name=NAME, ports=PORTS, pins=PINS, placement=rows,
                    subcells={CORE: (core.NAME, conns)})
 
 

@@ -5,12 +5,15 @@ back to D.
 P, PN -> Q.  The input transmission gate (MNT, MPT) passes D to the storage
 node s while P = 1; the forward inverter (MNF, MPF) gives qy = !s, the output
 inverter (MNO, MPO) Q = !qy and the feedback inverter (MNB, MPB) fb = !qy,
-which closes the loop through the pass gate (MNG, MPG) while P = 0.  The
-D driver (MND, MPD) gives D = !fb = !Q, so each pulse on P toggles Q.
+which closes the loop through the pass gate (MNG, MPG) while P = 0.  Two
+inverters take D from qy: MNE, MPE give db = !qy and MND, MPD D = !db = !s,
+so each pulse on P toggles Q.
 
-The race limit w_race is set by the loop s -> qy -> fb -> D -> s: a pulse
+The race limit w_race is set by the loop s -> qy -> db -> D -> s: a pulse
 longer than the loop's delay lets the new D through the open gate and
-toggles the latch twice.
+toggles the latch twice.  D is not taken from fb, whose weak inverter must
+flip before the gate closes: the D driver's gates on fb made the least
+pulse that captures about twice as long.
 """
 from ..circuit import Circuit, from_table
 
@@ -30,18 +33,21 @@ DEVICES = {
     "MPB": ("p", "fb", "qy", "VDD"),
     "MNG": ("n", "s", "PN", "fb"),
     "MPG": ("p", "s", "P", "fb"),
-    "MND": ("n", "D", "fb", "VSS"),
-    "MPD": ("p", "D", "fb", "VDD"),
+    "MNE": ("n", "db", "qy", "VSS"),
+    "MPE": ("p", "db", "qy", "VDD"),
+    "MND": ("n", "D", "db", "VSS"),
+    "MPD": ("p", "D", "db", "VDD"),
 }
 
-# Lower row as in lark_ppcla.  Upper row: both gates of the loop around s,
-# then the D driver after a spacer, since the gates end on D below and fb
-# above.
+# Lower row: lark_ppcla's, then the first inverter to D beside the feedback
+# inverter's rail slot.  Upper row: both gates of the loop around s, then the
+# D driver after a spacer, since the gates end on D below and fb above.
 PLACEMENT = {
     "lower": {
-        "columns": [("MNO", "MPO"), ("MNF", "MPF"), (None, None), ("MNB", "MPB")],
-        "n": ["Q", "VSS", "qy", "fb", "VSS"],
-        "p": ["Q", "VDD", "qy", "fb", "VDD"],
+        "columns": [("MNO", "MPO"), ("MNF", "MPF"), (None, None), ("MNB", "MPB"),
+                    ("MNE", "MPE")],
+        "n": ["Q", "VSS", "qy", "fb", "VSS", "db"],
+        "p": ["Q", "VDD", "qy", "fb", "VDD", "db"],
     },
     "upper": {
         "columns": [("MNT", "MPG"), ("MNG", "MPT"), (None, None), ("MND", "MPD")],
@@ -58,13 +64,13 @@ PINS = {
 
 WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
-# divider bench: the state is Q; PN and P idle high and low
+# each state's levels, with P low and PN high
 STATES = ("Q=0", "Q=1")
 
 
-def levels(state: str) -> dict:
+def levels(state: str, mc=None) -> dict:
     q = {"Q=0": 0, "Q=1": 1}[state]
-    return {"s": q, "qy": 1 - q, "Q": q, "fb": q, "D": 1 - q}
+    return {"s": q, "qy": 1 - q, "Q": q, "fb": q, "db": q, "D": 1 - q}
 
 
 def circuit(sizing: dict) -> Circuit:

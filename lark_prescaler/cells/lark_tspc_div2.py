@@ -50,6 +50,15 @@ PINS = {"CK": ("track", "clock"), "Q": ("slot", "upper", "n", 0)}
 # Sized devices: one width each in the sizing file's [w] table.
 WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
+# divider bench: each state's levels, with CK low
+STATES = ("qb=1", "qb=0")
+
+
+def levels(state: str, mc=None) -> dict:
+    # Stage 1 makes x = !qb while CK = 0; y is precharged while CK = 0.
+    qb = {"qb=1": 1, "qb=0": 0}[state]
+    return {"qb": qb, "Q": 1 - qb, "x": 1 - qb, "y": 1}
+
 
 def circuit(sizing: dict) -> Circuit:
     return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)

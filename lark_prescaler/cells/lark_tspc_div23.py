@@ -76,6 +76,17 @@ PINS = {"CK": ("track", "clock"), "MC": ("gate", "lower", 0), "Q": ("slot", "low
 
 WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
+# divider bench: each state (Q1, Q2), with CK low and MC at level mc
+STATES = ("00", "01", "10", "11")
+
+
+def levels(state: str, mc) -> dict:
+    # Q1 <= Q2; Q2 <= !(Q2 | (MC & Q1)).  Stage 1 of each flip-flop makes
+    # x = !D while CK = 0: x1 = !Q2, x2 = Q2 | (MC & Q1); y1, y2 precharged.
+    q1, q2 = int(state[0]), int(state[1])
+    return {"qb1": 1 - q1, "qb2": 1 - q2, "Q": q2, "x1": 1 - q2, "y1": 1,
+            "x2": q2 | ((mc or 0) & q1), "y2": 1}
+
 
 def circuit(sizing: dict) -> Circuit:
     return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
