@@ -3,6 +3,9 @@ PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core lark_pl_div2
+# the row cells of the cells configuration, and the cells the characteriser takes
+ROW_CELLS  := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2
+CHAR_CELLS := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
@@ -15,10 +18,10 @@ BUILD_CELL   := $(PY) -m lark_prescaler.build
 CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS), --jobs $(JOBS))
 
 GDS           := $(CELLS:%=build/gds/%.gds)
-EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED     := $(ROW_CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS          := build/lib/lark_tt.lib build/lib/lark_ss.lib
-CHARACTERISED := $(foreach corner,tt ss,$(CELLS:%=build/characterise/$(corner)/%.json))
+CHARACTERISED := $(foreach corner,tt ss,$(CHAR_CELLS:%=build/characterise/$(corner)/%.json))
 # the modules that draw a GDS, and those that the characteriser runs
 GENERATOR     := $(wildcard lark_prescaler/cells/*.py) \
                  $(addprefix lark_prescaler/,build.py circuit.py sizingfile.py tomlfile.py \
@@ -117,6 +120,9 @@ sizing: $(VENV)/.done $(KIT_EXTRACTED)
 # after `make` it is up to date and nothing is built twice.
 $(GDS): build/gds/%.gds: cells/%/sizing.toml $(GENERATOR) | $(VENV)/.done
 	$(BUILD_CELL) $*
+
+# a sub-cell's sizing file draws its parent too
+build/gds/lark_pl_div2.gds: cells/lark_pl_div2_core/sizing.toml
 
 .SECONDEXPANSION:
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl

@@ -36,8 +36,7 @@ def circuit(sizing: dict):
     generator = lark_pgen.circuit(sizing)
     conns = {"P": "P", "PN": "PN", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
     # The generator's rows are swapped, which puts P and PN in the upper row
-    # beside the core's gates on P and PN: the wires to them were 2 fF longer
-    # on each net the other way up, enough to leave PN a runt.
+    # beside the core's gates on P and PN.
     rows = {"lower": generator.placement["upper"], "upper": generator.placement["lower"]}
     return replace(generator, name=NAME, ports=PORTS, pins=PINS, placement=rows,
                    subcells={CORE: (core.NAME, conns)})

@@ -11,9 +11,9 @@ so each pulse on P toggles Q.
 
 The race limit w_race is set by the loop s -> qy -> db -> D -> s: a pulse
 longer than the loop's delay lets the new D through the open gate and
-toggles the latch twice.  D is not taken from fb, whose weak inverter must
-flip before the gate closes: the D driver's gates on fb made the least
-pulse that captures about twice as long.
+toggles the latch twice.  D is taken from qy rather than fb, so that the
+weak feedback inverter, which must flip before the gate closes, keeps
+lark_ppcla's load.
 """
 from ..circuit import Circuit, from_table
 

@@ -44,7 +44,7 @@ Per-cell targets:
 
 | target | what it does |
 |---|---|
-| `make cell-CELL` | one cell's views in build/gds and build/views/CELL |
+| `make cell-CELL` | one cell's views in build/gds and build/views/CELL; CELL is lark_tspc_div2, lark_tspc_div23, lark_pgen, lark_ppcla, lark_pl_div2_core or lark_pl_div2 |
 | `make view-CELL` | the same, then copies the CDL, LEF and Verilog to cells/CELL/ |
 | `make extract` | every cell's views, then `signoff extract` of the cells and of the kit cells |
 | `make characterise` | the Liberty at tt and ss in build/lib |
@@ -93,8 +93,10 @@ The run's results land in build/signoff/lark/, which each run empties first:
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN and pgen_arcs rows pass; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
+| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, f_max, function and power-up rows pass (`make signoff` on a9021f3); liberty and arcs stand open in `signoff/pending` until its Liberty exists, and `make block` refuses it until then |
+| lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; not a row cell of `signoff/lark.toml` | P, PN -> Q | drawn; drc and lvs pass in a one-cell configuration; its window configuration is not built yet |
 
-Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
+Each cell of the first four rows has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
 lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
@@ -107,6 +109,7 @@ Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 
 | lark_tspc_div23 | 72.576 (9.60 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
+| lark_pl_div2 | 72.576 (9.60 x 7.56 um), from `make signoff` on a9021f3 | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
 
 Divider figures of the same run, beside the kit flip-flop divider, are in
 reports/reference.md and on each datasheet.
@@ -129,7 +132,7 @@ No primitive has failed the kit's deck in the template so far, so
 
 | cell | parts drawn with klayout.db | reason |
 |---|---|---|
-| lark_tspc_div2, lark_tspc_div23, lark_pgen, lark_ppcla | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25) | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them |
+| lark_tspc_div2, lark_tspc_div23, lark_pgen, lark_ppcla, lark_pl_div2, lark_pl_div2_core | prBoundary (189/4); pin shapes (Metal1 8/2, Metal3 30/2) and pin labels (8/25, 30/25); lark_pl_div2's instance of its core | markers, not primitives: c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit cells and the LEF writer use 189/4; labels go where the kit cells put them. The core is a GDS cell generated on its own, copied into the divider's layout after export and placed there |
 
 ## Dependencies
 
@@ -160,7 +163,7 @@ would still be the project's, so libread stays.
 | path | what |
 |---|---|
 | `lark_prescaler/template.py` | the slice template's numbers, once |
-| `lark_prescaler/layoutgen.py` | device columns, template shapes, pins; GDS through PDKMaster |
+| `lark_prescaler/layoutgen.py` | device columns, template shapes, pins, sub-cell instances; GDS through PDKMaster |
 | `lark_prescaler/router.py` | grid router for signal nets on Metal1 and Metal2 |
 | `lark_prescaler/cells/CELL.py` | a cell's circuit (ports, devices), placement and Verilog function |
 | `lark_prescaler/sizingfile.py` | reads and checks `cells/CELL/sizing.toml` |

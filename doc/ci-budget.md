@@ -53,17 +53,18 @@ tests/test_budget.py fails when a count exceeds its line here.
 
 | ngspice runs of | at most |
 |---|---|
-| signoff spec | 220 |
+| signoff spec | 280 |
 | signoff faults | 40 |
 | characterise | 2200 |
 
-Counted on 2026-12-20: 214 for the spec rows (per corner: pgen_pulse 1,
-pgen_arcs 1, ppcla_retention 1; each divider `--only fmax` bench at most 22: 14 bisection
-probes, 3 re-checks, 2 E_cyc runs, 2 driver runs with nothing on CK (one for
-each E_cyc rate), 1 C_in run, for lark_tspc_div2,
-lark_tspc_div23 in each mode and the reference; power-up 2 runs for
-lark_tspc_div2 and the reference, 12 for lark_tspc_div23), and 29 for the
-faults whose catch is a spec row.  The logic, liberty and arcs checks'
+Counted on 2026-12-20 with lark_pl_div2's benches: 262 for the spec rows (per
+corner: pgen_pulse 1, pgen_arcs 1, ppcla_retention 1; each divider `--only fmax`
+bench at most 22: 14 bisection probes, 3 re-checks, 2 E_cyc runs, 2 driver
+runs with nothing on CK (one for each E_cyc rate), 1 C_in run, for
+lark_tspc_div2, lark_tspc_div23 in each mode, lark_pl_div2 and the
+reference; power-up 2 runs for lark_tspc_div2, lark_pl_div2 and the
+reference, 12 for lark_tspc_div23), and 29 for the faults whose catch is a
+spec row.  The logic, liberty and arcs checks'
 own runs are signoff's and not counted here.
 
 The characteriser's count comes from each cell's plan (the `plan` of its

@@ -39,12 +39,13 @@ and all other metal is under OBS.
 
 ### Rules for the routed block
 
-Every Metal1 signal pin has a Via1 landing. A 0.29 um square centred on the
+Every Metal1 signal pin of the slice, that is every pin shape of its top
+cell, has a Via1 landing. A 0.29 um square centred on the
 pin, the Metal2 of the kit's Via1 in either direction, stays 0.21 um (M2.b)
 from all other Metal2 of the slice, the pin's own net included, since the LEF
 gives that Metal2 as OBS. The router keeps the square free as if it were
 another net's wire, and `lark_prescaler.templatecheck` refuses a slice without
-it. The test test_every_pin_of_every_cell_has_an_access_point runs OpenROAD's
+it. A sub-cell's pins are not the slice's: the parent's wires land on them. The test test_every_pin_of_every_cell_has_an_access_point runs OpenROAD's
 pin access on every cell of the library, unflipped and flipped. Before this
 rule lark_tspc_div23's MC and lark_ppcla's P lay under another net's Metal2
 and had no access point (finding T2-2 of the review table).
@@ -67,7 +68,16 @@ kit's 0.135 ohm per square has 0.31 ohm per um of row.
 Each cell is generated from its sizing file, `cells/CELL/sizing.toml`, and
 its circuit, `lark_prescaler/cells/CELL.py`. The generator places device columns
 in the template, `lark_prescaler.router` wires the nets on Metal1 and Metal2, and
-pdkmaster.io.klayout writes `build/gds/CELL.gds`. PDKMaster primitives of
+pdkmaster.io.klayout writes `build/gds/CELL.gds`.
+
+A cell may place sub-cells right of its devices, each generated from its own
+module and sizing file and placed as an instance of the same GDS cell. The
+circuit names each instance's cell and the net on each of its ports, and the
+generator refuses an instance whose ports differ from the sub-cell's. The
+sub-cell's metal joins the parent's router as fixed shapes. A piece that
+touches one of its pins carries the net of that pin, and the pin is a
+terminal of that net. A parent pin may be a sub-cell's pin (lark_pl_div2's Q).
+The parent's CDL holds the sub-cell's subcircuit and an instance of it. PDKMaster primitives of
 c4m-pdk-ihpsg13g2 draw the devices, contacts, vias and wires. The prBoundary,
 the pin shapes and the pin labels are drawn with klayout.db, because
 c4m-pdk-ihpsg13g2 maps prBoundary to 189/0. c4m-flexcell's canvas is not used,
@@ -85,6 +95,8 @@ is not written.
 | lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage | 9.60 x 7.56 |
 | lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
+| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 9.60 x 7.56 |
+| lark_pl_div2_core | one modified PPCLA latch, D from qy through two inverters | 5.76 x 7.56 |
 
 | cell | port | direction | pin |
 |---|---|---|---|
@@ -100,6 +112,11 @@ is not written.
 | | P | input | Metal1 |
 | | PN | input | Metal1 |
 | | Q | output | Metal1 |
+| lark_pl_div2 | CK | input | Metal3, track 0 |
+| | Q | output | Metal1, the core's Q |
+| lark_pl_div2_core | P | input | Metal1 |
+| | PN | input | Metal1 |
+| | Q | output | Metal1 |
 
 Every cell also has VDD and VSS on its Metal1 rails. No cell has a reset.
 
@@ -109,6 +126,15 @@ so Q serves as the state signal that lark_modctl takes. The unused state 11 leav
 within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
 takes both.
 
+lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
+each pulse: two inverters (MNE, MPE and MND, MPD) make D = !s from qy, and
+the loop s, qy, db, D sets the race limit w_race. D is taken from qy rather
+than fb, so that the weak feedback inverter, which must flip before the gate
+closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
+swapped, so that P and PN leave it in the upper row beside the core's gates.
+Its sizing file, in lark_pgen's format, sets a deeper and wider delay stack
+than lark_pgen's and says why.
+
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
 by `signoff extract` and measured by the same benches. The benches drive every
 divider through the kit's sg13g2_inv_2.
@@ -117,23 +143,24 @@ divider through the kit's sg13g2_inv_2.
 
 | cell | function |
 |---|---|
-| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core (one latch, inverted feedback) |
 | lark_pl_div23 | pulsed-latch divide by 2 or 3: a local generator and lark_pl_div23_core (two latches; latch 2's D from latch 1's Q output stage) |
 | lark_modctl | modulus-control slice, ports CK, mod_in, PB, ST -> MC, mod_out, clocked by its stage's clock; ST is its divider's Q |
 | lark_ckbuf | clock input buffer |
 | lark_retime | output retiming slice, re-sampling the chain's output on the input clock |
 | lark_endtap | end and tap slice: closes a column, carries ntap1 and ptap1, ends the tracks |
 
-The two cores are the dividers without their generators, with P and PN as pins.
-The dividers' local generators come from lark_pgen's generator and sizing file,
-whose `drive` parameter sets the output inverter's fingers. lark_modctl's
+lark_pl_div23_core is lark_pl_div23 without its generator, with P and PN as
+pins. Its local generator comes from lark_pgen's generator and sizing-file
+format, as lark_pl_div2's does. lark_modctl's
 shortest CK-to-MC delay must exceed lark_pl_div23's MC hold time at every corner.
 Multi-bit pulsed-latch counter slices and a divide-by-4/5 are the next release.
 
 ### Sizing
 
 Each sizing file holds one width for each device, one channel length for the
-cell, and for lark_pgen the delay inverter's length and stack depth. The sizing
+cell, and for lark_pgen and lark_pl_div2's generator the delay inverter's
+length and stack depth. lark_pl_div2's file sizes its generator only, and the
+core's own file sizes the core, alone and as the sub-cell. The sizing
 file is the one source of sizes for the schematic and the layout.
 
 The sizing loop, `make sizing CELL=NAME` (`python -m lark_prescaler.sizing
@@ -146,8 +173,8 @@ snapped to 10 nm and clipped to the template's limits (0.15 to 0.92 um NMOS,
 centres a device's contacts, so a width on an odd 5 nm puts them off the grid
 and fails the kit's deck. A width past a limit and a factor past its range are
 refused. A parameter group sets the delay inverter's length (`delay.l`, snapped
-to 5 nm) or its stack depth (`delay.depth`). The loop reads both now, and the
-pulsed-latch dividers will use them when they are drawn.
+to 5 nm) or its stack depth (`delay.depth`). The loop reads both now. lark_pl_div2
+has no [groups] table yet, and the loop has not run on it.
 
 | cell | group | devices | range |
 |---|---|---|---|
@@ -263,8 +290,8 @@ microseconds.
 |---|---|---|---|
 | pgen_pulse | deck, benches/pgen_pulse.sp | lark_pgen | pulse width at P and PN |
 | ppcla_retention | deck, benches/ppcla_retention.sp | lark_ppcla | retention |
-| divider_div2, divider_div23_mc0, divider_div23_mc1, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
-| divider_div2_powerup, divider_div23_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
+| divider_div2, divider_div23_mc0, divider_div23_mc1, divider_pldiv2, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
+| divider_div2_powerup, divider_div23_powerup, divider_pldiv2_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
 
 pgen_pulse drives CK with 40 ps edges and measures the second pulse, so that the
 first settles the delay stack. ppcla_retention stores opposite values in two
@@ -340,7 +367,7 @@ reference divider, from the last whole signoff run.
 
 `signoff/lark.toml` is the cells configuration, run whole by CI. Its
 specification part, `signoff/lark.limits.toml`, holds the kind, kit, corners and
-rows. It lists the four central cells and runs drc, abutment, lvs, pex, lef,
+rows. It lists the four central cells and lark_pl_div2, and runs drc, abutment, lvs, pex, lef,
 original, routed, logic, liberty, arcs, spec, rebuilt and faults. Its
 `[routed]` table names the routed block, described at the end of this section.
 
@@ -385,6 +412,8 @@ judges its GDS (DRC) and the GDS against the DEF (LVS). `make` runs it before
 `signoff/lark.toml`, one instance a cell. It reads each cell's pins and
 directions from its LEF, and its clock pins, sequential groups and timing arcs
 from lib/lark_tt.lib, so a new row cell joins the block without an edit.
+lark_pl_div2 is in the cell list, and `make block` refuses it until
+lib/lark_tt.lib holds its cell.
 
 | pin | wired to |
 |---|---|
@@ -509,6 +538,6 @@ thread an ngspice run.
 | 4 | Liberty characteriser and datasheets of the central cells | built |
 | 5 | routed block with every row cell | built |
 | 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
-| 7 | pulsed-latch dividers with cores and margins; window configuration | not built |
+| 7 | pulsed-latch dividers with cores and margins; window configuration | lark_pl_div2 and its core drawn, with the divider rows of the cells configuration |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
 | 9 | next-release cells | not built |
