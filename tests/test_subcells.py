@@ -101,3 +101,42 @@ def test_loading_a_sub_cell_whose_ports_differ_is_refused(monkeypatch):
     monkeypatch.setattr(cell, "circuit", wrong)
     with pytest.raises(ValueError, match=r"instance xcore of lark_pl_div2_core connects"):
         load(DIVIDER, ROOT)
+
+
+# the divider's own pins keep their Via1 landing; the core's are wired over
+def _pin_box(gds, cell, port, layer=(8, 25)):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    label = next(t for t in top.shapes(ly.layer(*layer)).each() if t.is_text() and t.text_string == port)
+    pins = kdb.Region(top.begin_shapes_rec(ly.layer(layer[0], 2)))
+    return pins.interacting(kdb.Region(kdb.Box(label.text_pos, label.text_pos).enlarged(1, 1))).bbox()
+
+
+def test_metal2_on_the_dividers_q_landing_is_refused(divider, tmp_path):
+    from lark_prescaler.templatecheck import TemplateError, check
+    gds = tmp_path / f"{DIVIDER}.gds"
+    gds.write_bytes(divider[1].read_bytes())
+    check(gds, DIVIDER)
+    b = _pin_box(gds, DIVIDER, "Q")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    ly.cell(DIVIDER).shapes(ly.layer(10, 0)).insert(b.enlarged(0, 200))
+    ly.write(str(gds))
+    with pytest.raises(TemplateError, match="within 0.21 um of its Via1 landing"):
+        check(gds, DIVIDER)
+
+
+def test_the_cores_p_pin_carries_the_generators_wire(divider):
+    """The parent's router lands on the core's P pin, which is no pin of the divider."""
+    ly = kdb.Layout()
+    ly.read(str(divider[1]))
+    top = ly.cell(DIVIDER)
+    inst = next(top.each_inst())
+    core = ly.cell(CORE)
+    label = next(t for t in core.shapes(ly.layer(8, 25)).each() if t.is_text() and t.text_string == "P")
+    pin = kdb.Region(core.shapes(ly.layer(8, 2))).interacting(
+        kdb.Region(kdb.Box(label.text_pos, label.text_pos).enlarged(1, 1))).transformed(inst.trans)
+    own_m1 = kdb.Region(top.shapes(ly.layer(8, 0)))
+    own_via1 = kdb.Region(top.shapes(ly.layer(19, 0)))
+    assert not (own_m1.interacting(pin).is_empty() and own_via1.interacting(pin).is_empty())
