@@ -8,7 +8,7 @@ MACRO lark_pl_div2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lark_pl_div2 0 0 ;
-  SIZE 9.600 BY 7.560 ;
+  SIZE 10.560 BY 7.560 ;
   SYMMETRY X ;
   SITE lark_dsite ;
   PIN CK
@@ -33,7 +33,7 @@ MACRO lark_pl_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.600 4.000 ;
+        RECT 0.000 3.560 10.560 4.000 ;
     END
   END VDD
   PIN VSS
@@ -42,8 +42,8 @@ MACRO lark_pl_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.600 0.220 ;
-        RECT 0.000 7.340 9.600 7.780 ;
+        RECT 0.000 -0.220 10.560 0.220 ;
+        RECT 0.000 7.340 10.560 7.780 ;
     END
   END VSS
   OBS
@@ -170,7 +170,7 @@ MACRO lark_pl_div2
       RECT 7.090 4.210 7.310 4.250 ;
       RECT 7.090 5.190 7.310 6.390 ;
       RECT 7.550 1.460 7.810 1.530 ;
-      RECT 7.550 1.530 8.770 1.750 ;
+      RECT 7.550 1.530 9.730 1.750 ;
       RECT 7.550 1.750 7.810 1.820 ;
       RECT 7.550 5.740 7.810 6.100 ;
       RECT 7.570 4.210 7.790 5.740 ;
@@ -182,11 +182,15 @@ MACRO lark_pl_div2
       RECT 8.050 1.750 8.270 1.790 ;
       RECT 8.510 1.460 8.770 1.530 ;
       RECT 8.510 1.750 8.770 1.820 ;
-      RECT 8.990 0.470 9.250 0.830 ;
-      RECT 8.990 2.920 9.250 3.280 ;
-      RECT 9.010 0.450 9.230 0.470 ;
-      RECT 9.010 0.830 9.230 2.920 ;
-      RECT 9.010 3.280 9.230 3.350 ;
+      RECT 9.010 1.490 9.230 1.530 ;
+      RECT 9.010 1.750 9.230 1.790 ;
+      RECT 9.470 1.460 9.730 1.530 ;
+      RECT 9.470 1.750 9.730 1.820 ;
+      RECT 9.950 0.545 10.210 0.905 ;
+      RECT 9.950 2.770 10.210 3.230 ;
+      RECT 9.970 0.450 10.190 0.545 ;
+      RECT 9.970 0.905 10.190 2.770 ;
+      RECT 9.970 3.230 10.190 3.350 ;
     LAYER Metal2 ;
       RECT 0.370 1.490 0.590 1.530 ;
       RECT 0.370 1.530 1.070 1.750 ;
@@ -296,7 +300,7 @@ MACRO lark_pl_div2
       RECT 7.570 1.490 7.790 1.530 ;
       RECT 7.570 1.750 7.790 1.790 ;
       RECT 7.570 3.050 7.790 3.090 ;
-      RECT 7.570 3.090 9.230 3.310 ;
+      RECT 7.570 3.090 10.190 3.310 ;
       RECT 7.570 3.310 7.790 4.510 ;
       RECT 8.050 3.050 8.270 3.090 ;
       RECT 8.050 3.310 8.270 3.350 ;
@@ -304,6 +308,10 @@ MACRO lark_pl_div2
       RECT 8.530 3.310 8.750 3.350 ;
       RECT 9.010 3.050 9.230 3.090 ;
       RECT 9.010 3.310 9.230 3.350 ;
+      RECT 9.490 3.050 9.710 3.090 ;
+      RECT 9.490 3.310 9.710 3.350 ;
+      RECT 9.970 3.050 10.190 3.090 ;
+      RECT 9.970 3.310 10.190 3.350 ;
   END
 END lark_pl_div2
 

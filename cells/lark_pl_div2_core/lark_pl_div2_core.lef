@@ -8,7 +8,7 @@ MACRO lark_pl_div2_core
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lark_pl_div2_core 0 0 ;
-  SIZE 5.760 BY 7.560 ;
+  SIZE 6.720 BY 7.560 ;
   SYMMETRY X ;
   SITE lark_dsite ;
   PIN P
@@ -41,7 +41,7 @@ MACRO lark_pl_div2_core
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.760 4.000 ;
+        RECT 0.000 3.560 6.720 4.000 ;
     END
   END VDD
   PIN VSS
@@ -50,8 +50,8 @@ MACRO lark_pl_div2_core
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.760 0.220 ;
-        RECT 0.000 7.340 5.760 7.780 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+        RECT 0.000 7.340 6.720 7.780 ;
     END
   END VSS
   OBS
@@ -129,7 +129,7 @@ MACRO lark_pl_div2_core
       RECT 3.250 4.210 3.470 4.250 ;
       RECT 3.250 5.190 3.470 6.390 ;
       RECT 3.710 1.460 3.970 1.530 ;
-      RECT 3.710 1.530 4.930 1.750 ;
+      RECT 3.710 1.530 5.890 1.750 ;
       RECT 3.710 1.750 3.970 1.820 ;
       RECT 3.710 5.740 3.970 6.100 ;
       RECT 3.730 4.210 3.950 5.740 ;
@@ -141,11 +141,15 @@ MACRO lark_pl_div2_core
       RECT 4.210 1.750 4.430 1.790 ;
       RECT 4.670 1.460 4.930 1.530 ;
       RECT 4.670 1.750 4.930 1.820 ;
-      RECT 5.150 0.470 5.410 0.830 ;
-      RECT 5.150 2.920 5.410 3.280 ;
-      RECT 5.170 0.450 5.390 0.470 ;
-      RECT 5.170 0.830 5.390 2.920 ;
-      RECT 5.170 3.280 5.390 3.350 ;
+      RECT 5.170 1.490 5.390 1.530 ;
+      RECT 5.170 1.750 5.390 1.790 ;
+      RECT 5.630 1.460 5.890 1.530 ;
+      RECT 5.630 1.750 5.890 1.820 ;
+      RECT 6.110 0.545 6.370 0.905 ;
+      RECT 6.110 2.770 6.370 3.230 ;
+      RECT 6.130 0.450 6.350 0.545 ;
+      RECT 6.130 0.905 6.350 2.770 ;
+      RECT 6.130 3.230 6.350 3.350 ;
     LAYER Metal2 ;
       RECT 0.370 1.490 0.590 1.530 ;
       RECT 0.370 1.530 2.030 1.750 ;
@@ -187,7 +191,7 @@ MACRO lark_pl_div2_core
       RECT 3.730 1.490 3.950 1.530 ;
       RECT 3.730 1.750 3.950 1.790 ;
       RECT 3.730 3.050 3.950 3.090 ;
-      RECT 3.730 3.090 5.390 3.310 ;
+      RECT 3.730 3.090 6.350 3.310 ;
       RECT 3.730 3.310 3.950 4.510 ;
       RECT 4.210 3.050 4.430 3.090 ;
       RECT 4.210 3.310 4.430 3.350 ;
@@ -195,6 +199,10 @@ MACRO lark_pl_div2_core
       RECT 4.690 3.310 4.910 3.350 ;
       RECT 5.170 3.050 5.390 3.090 ;
       RECT 5.170 3.310 5.390 3.350 ;
+      RECT 5.650 3.050 5.870 3.090 ;
+      RECT 5.650 3.310 5.870 3.350 ;
+      RECT 6.130 3.050 6.350 3.090 ;
+      RECT 6.130 3.310 6.350 3.350 ;
   END
 END lark_pl_div2_core
 

@@ -6,8 +6,8 @@ P, PN -> Q.  The input transmission gate (MNT, MPT) passes D to the storage
 node s while P = 1; the forward inverter (MNF, MPF) gives qy = !s, the output
 inverter (MNO, MPO) Q = !qy and the feedback inverter (MNB, MPB) fb = !qy,
 which closes the loop through the pass gate (MNG, MPG) while P = 0.  Two
-inverters take D from qy: MNE, MPE give db = !qy and MND, MPD D = !db = !s,
-so each pulse on P toggles Q.
+inverters take D from qy: a double stack (MNE1, MNE2, MPE1, MPE2) gives
+db = !qy and MND, MPD D = !db = !s, so each pulse on P toggles Q.
 
 The race limit w_race is set by the loop s -> qy -> db -> D -> s: a pulse
 longer than the loop's delay lets the new D through the open gate and
@@ -33,21 +33,23 @@ DEVICES = {
     "MPB": ("p", "fb", "qy", "VDD"),
     "MNG": ("n", "s", "PN", "fb"),
     "MPG": ("p", "s", "P", "fb"),
-    "MNE": ("n", "db", "qy", "VSS"),
-    "MPE": ("p", "db", "qy", "VDD"),
+    "MNE1": ("n", "db", "qy", "ne"),
+    "MNE2": ("n", "ne", "qy", "VSS"),
+    "MPE1": ("p", "db", "qy", "pe"),
+    "MPE2": ("p", "pe", "qy", "VDD"),
     "MND": ("n", "D", "db", "VSS"),
     "MPD": ("p", "D", "db", "VDD"),
 }
 
-# Lower row: lark_ppcla's, then the first inverter to D beside the feedback
+# Lower row: lark_ppcla's, then the stack to db beside the feedback
 # inverter's rail slot.  Upper row: both gates of the loop around s, then the
 # D driver after a spacer, since the gates end on D below and fb above.
 PLACEMENT = {
     "lower": {
         "columns": [("MNO", "MPO"), ("MNF", "MPF"), (None, None), ("MNB", "MPB"),
-                    ("MNE", "MPE")],
-        "n": ["Q", "VSS", "qy", "fb", "VSS", "db"],
-        "p": ["Q", "VDD", "qy", "fb", "VDD", "db"],
+                    ("MNE2", "MPE2"), ("MNE1", "MPE1")],
+        "n": ["Q", "VSS", "qy", "fb", "VSS", "ne", "db"],
+        "p": ["Q", "VDD", "qy", "fb", "VDD", "pe", "db"],
     },
     "upper": {
         "columns": [("MNT", "MPG"), ("MNG", "MPT"), (None, None), ("MND", "MPD")],

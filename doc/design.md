@@ -95,8 +95,8 @@ is not written.
 | lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage | 9.60 x 7.56 |
 | lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
-| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 9.60 x 7.56 |
-| lark_pl_div2_core | one modified PPCLA latch, D from qy through two inverters | 5.76 x 7.56 |
+| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 10.56 x 7.56 |
+| lark_pl_div2_core | one modified PPCLA latch, D from qy through two inverters | 6.72 x 7.56 |
 
 | cell | port | direction | pin |
 |---|---|---|---|
@@ -127,8 +127,10 @@ within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
 takes both.
 
 lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
-each pulse: two inverters (MNE, MPE and MND, MPD) make D = !s from qy, and
-the loop s, qy, db, D sets the race limit w_race. D is taken from qy rather
+each pulse: a double-stacked inverter (MNE1, MNE2, MPE1, MPE2) and an
+inverter (MND, MPD) make D = !s from qy, and the loop s, qy, db, D sets the
+race limit w_race. The stack lengthens the loop for the race limit, and the
+loop's length also bounds f_max. D is taken from qy rather
 than fb, so that the weak feedback inverter, which must flip before the gate
 closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
 swapped, so that P and PN leave it in the upper row beside the core's gates.
