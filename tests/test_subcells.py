@@ -140,3 +140,33 @@ def test_the_cores_p_pin_carries_the_generators_wire(divider):
     own_m1 = kdb.Region(top.shapes(ly.layer(8, 0)))
     own_via1 = kdb.Region(top.shapes(ly.layer(19, 0)))
     assert not (own_m1.interacting(pin).is_empty() and own_via1.interacting(pin).is_empty())
+
+
+# the core's [delay] table
+@pytest.mark.parametrize("key, value, says", [
+    ("depth", 5, r"delay.depth = 5 is not a whole number from 1 to 4"),
+    ("depth", 0, r"delay.depth = 0 is not a whole number from 1 to 4"),
+    ("l", 2.005, r"delay.l = 2.005 is not a length from 0.13 to 2.0 um"),
+    ("l", 0.125, r"delay.l = 0.125 is not a length from 0.13 to 2.0 um"),
+    ("l", 0.162, r"delay.l = 0.162 is not a length"),
+])
+def test_core_stack_past_its_limits_is_refused(tmp_path, key, value, says):
+    import re
+    from lark_prescaler import sizingfile
+    text = (ROOT / "cells" / CORE / "sizing.toml").read_text()
+    text = re.sub(rf"(?m)^(\[delay\][^\[]*?^){key} = \S+", rf"\g<1>{key} = {value}", text)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizingfile.SizingError, match=says):
+        sizingfile.load(path, get(CORE))
+
+
+def test_core_stack_at_its_limits_is_drawn_in_the_schematic():
+    from lark_prescaler import sizingfile
+    sizing = sizingfile.load(ROOT / "cells" / CORE / "sizing.toml", get(CORE))
+    for depth in (1, 4):
+        sizing["delay"]["depth"] = depth
+        circuit = get(CORE).circuit(sizing)
+        stack = sorted(n for n in circuit.devices if n.startswith(("MNE", "MPE")))
+        assert len(stack) == 2 * depth
+        assert all(circuit.devices[n].l == sizing["delay"]["l"] for n in stack)

@@ -6,8 +6,9 @@ P, PN -> Q.  The input transmission gate (MNT, MPT) passes D to the storage
 node s while P = 1; the forward inverter (MNF, MPF) gives qy = !s, the output
 inverter (MNO, MPO) Q = !qy and the feedback inverter (MNB, MPB) fb = !qy,
 which closes the loop through the pass gate (MNG, MPG) while P = 0.  Two
-inverters take D from qy: a double stack (MNE1, MNE2, MPE1, MPE2) gives
-db = !qy and MND, MPD D = !db = !s, so each pulse on P toggles Q.
+inverters take D from qy: a stack (MNE1.., MPE1..; depth and length from
+the sizing file's [delay] table, as in lark_pgen's generator) gives db = !qy
+and MND, MPD D = !db = !s, so each pulse on P toggles Q.
 
 The race limit w_race is set by the loop s -> qy -> db -> D -> s: a pulse
 longer than the loop's delay lets the new D through the open gate and
@@ -15,7 +16,7 @@ toggles the latch twice.  D is taken from qy rather than fb, so that the
 weak feedback inverter, which must flip before the gate closes, keeps
 lark_ppcla's load.
 """
-from ..circuit import Circuit, from_table
+from ..circuit import Circuit, Device, from_table
 
 NAME = "lark_pl_div2_core"
 PORTS = ("P", "PN", "Q", "VDD", "VSS")
@@ -33,10 +34,6 @@ DEVICES = {
     "MPB": ("p", "fb", "qy", "VDD"),
     "MNG": ("n", "s", "PN", "fb"),
     "MPG": ("p", "s", "P", "fb"),
-    "MNE1": ("n", "db", "qy", "ne"),
-    "MNE2": ("n", "ne", "qy", "VSS"),
-    "MPE1": ("p", "db", "qy", "pe"),
-    "MPE2": ("p", "pe", "qy", "VDD"),
     "MND": ("n", "D", "db", "VSS"),
     "MPD": ("p", "D", "db", "VDD"),
 }
@@ -44,13 +41,12 @@ DEVICES = {
 # Lower row: lark_ppcla's, then the stack to db beside the feedback
 # inverter's rail slot.  Upper row: both gates of the loop around s, then the
 # D driver after a spacer, since the gates end on D below and fb above.
+LOWER = {
+    "columns": [("MNO", "MPO"), ("MNF", "MPF"), (None, None), ("MNB", "MPB")],
+    "n": ["Q", "VSS", "qy", "fb", "VSS"],
+    "p": ["Q", "VDD", "qy", "fb", "VDD"],
+}
 PLACEMENT = {
-    "lower": {
-        "columns": [("MNO", "MPO"), ("MNF", "MPF"), (None, None), ("MNB", "MPB"),
-                    ("MNE2", "MPE2"), ("MNE1", "MPE1")],
-        "n": ["Q", "VSS", "qy", "fb", "VSS", "ne", "db"],
-        "p": ["Q", "VDD", "qy", "fb", "VDD", "pe", "db"],
-    },
     "upper": {
         "columns": [("MNT", "MPG"), ("MNG", "MPT"), (None, None), ("MND", "MPD")],
         "n": ["D", "s", "fb", "D", "VSS"],
@@ -64,7 +60,22 @@ PINS = {
     "Q": ("slot", "lower", "n", 0),
 }
 
-WIDTHS = {name: v[0] for name, v in DEVICES.items()}
+WIDTHS = {**{name: v[0] for name, v in DEVICES.items()}, "MNE": "n", "MPE": "p"}
+
+DELAY_L_MAX = 2.0
+DEPTH_MAX = 4
+
+
+def check_params(s: dict) -> None:
+    d = s.get("delay")
+    if not isinstance(d, dict):
+        raise KeyError("no [delay] table")
+    l, depth = d.get("l"), d.get("depth")
+    if not isinstance(l, (int, float)) or not s["l"] <= l <= DELAY_L_MAX \
+            or abs(l / 0.005 - round(l / 0.005)) > 1e-6:
+        raise ValueError(f"delay.l = {l!r} is not a length from {s['l']} to {DELAY_L_MAX} um on the 0.005 um grid")
+    if not isinstance(depth, int) or isinstance(depth, bool) or not 1 <= depth <= DEPTH_MAX:
+        raise ValueError(f"delay.depth = {depth!r} is not a whole number from 1 to {DEPTH_MAX}")
 
 # each state's levels, with P low and PN high
 STATES = ("Q=0", "Q=1")
@@ -76,7 +87,20 @@ def levels(state: str, mc=None) -> dict:
 
 
 def circuit(sizing: dict) -> Circuit:
-    return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
+    dev = from_table(DEVICES, sizing)
+    k, ld, w = sizing["delay"]["depth"], sizing["delay"]["l"], sizing["w"]
+    # the stack qy -> db: db .. ne1 .. VSS and db .. pe1 .. VDD
+    for kind, rail, pre in (("n", "VSS", "ne"), ("p", "VDD", "pe")):
+        nets = ["db"] + [f"{pre}{i}" for i in range(1, k)] + [rail]
+        for i in range(k):
+            dev[f"M{kind.upper()}E{i + 1}"] = Device(kind, nets[i], "qy", nets[i + 1],
+                                                     w[f"M{kind.upper()}E"], ld)
+    lower = {
+        "columns": LOWER["columns"] + [(f"MNE{i}", f"MPE{i}") for i in range(k, 0, -1)],
+        "n": LOWER["n"] + [f"ne{i}" for i in range(k - 1, 0, -1)] + ["db"],
+        "p": LOWER["p"] + [f"pe{i}" for i in range(k - 1, 0, -1)] + ["db"],
+    }
+    return Circuit(NAME, PORTS, dev, {"lower": lower, **PLACEMENT}, PINS)
 
 
 # Verilog function: Q toggles on each pulse on P; power-up state Q = 0 (s

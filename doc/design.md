@@ -127,10 +127,10 @@ within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
 takes both.
 
 lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
-each pulse: a double-stacked inverter (MNE1, MNE2, MPE1, MPE2) and an
-inverter (MND, MPD) make D = !s from qy, and the loop s, qy, db, D sets the
-race limit w_race. The stack lengthens the loop for the race limit, and the
-loop's length also bounds f_max. D is taken from qy rather
+each pulse: a stacked inverter (MNE1, MPE1 and on, its depth and length in
+the core's [delay] table) and an inverter (MND, MPD) make D = !s from qy,
+and the loop s, qy, db, D sets the race limit w_race. The stack lengthens
+the loop for the race limit, and the loop's length also bounds f_max. D is taken from qy rather
 than fb, so that the weak feedback inverter, which must flip before the gate
 closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
 swapped, so that P and PN leave it in the upper row beside the core's gates.
@@ -160,8 +160,8 @@ Multi-bit pulsed-latch counter slices and a divide-by-4/5 are the next release.
 ### Sizing
 
 Each sizing file holds one width for each device, one channel length for the
-cell, and for lark_pgen and lark_pl_div2's generator the delay inverter's
-length and stack depth. lark_pl_div2's file sizes its generator only, and the
+cell, and for lark_pgen, lark_pl_div2's generator and lark_pl_div2_core a
+stacked inverter's length and depth ([delay]). lark_pl_div2's file sizes its generator only, and the
 core's own file sizes the core, alone and as the sub-cell. The sizing
 file is the one source of sizes for the schematic and the layout.
 
