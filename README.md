@@ -93,7 +93,7 @@ The run's results land in build/signoff/lark/, which each run empties first:
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN and pgen_arcs rows pass; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
-| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, f_max, function and power-up rows pass (`make signoff` on e470d3f); liberty and arcs stand open in `signoff/pending` until its Liberty exists, and `make block` refuses it until then |
+| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, f_max, function and power-up rows pass (`make signoff` on b92443d); liberty and arcs stand open in `signoff/pending` until its Liberty exists, and `make block` refuses it until then |
 | lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; not a row cell of `signoff/lark.toml` | P, PN -> Q | drawn; drc and lvs pass in a one-cell configuration; its window configuration is not built yet |
 
 Each cell of the first four rows has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
@@ -109,7 +109,7 @@ Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 
 | lark_tspc_div23 | 72.576 (9.60 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
-| lark_pl_div2 | 79.834 (10.56 x 7.56 um), from `make signoff` on e470d3f | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
+| lark_pl_div2 | 79.834 (10.56 x 7.56 um), from `make signoff` on b92443d | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
 
 Divider figures of the same run, beside the kit flip-flop divider, are in
 reports/reference.md and on each datasheet.
