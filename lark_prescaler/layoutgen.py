@@ -35,7 +35,7 @@ END_ACT = 0.15                      # Activ past an end slot's centre: Cnt.c aro
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 PIN_LAYER = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 PRBOUNDARY = (189, 4)
-_GDS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
+DRAW_LAYER = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
 
 
 class LayoutError(ValueError):
@@ -307,8 +307,8 @@ class SliceBuilder:
         """Generate each sub-cell and place it right of the devices.  Its metal
         joins the router's shapes: each piece that touches one of its pins on
         the pin's layer carries the net the pin is wired to, and the pin itself
-        is a terminal where that net is a parent net of more than one shape;
-        all other metal belongs to the instance alone."""
+        is a terminal of that net; all other metal belongs to the instance
+        alone."""
         self.sub_pins = {}
         out, x = [], self.own
         for inst, (sub, conns) in self.circuit.subcells.items():
@@ -328,7 +328,7 @@ class SliceBuilder:
                     raise LayoutError(f"instance {inst} of {sub}: port {p} has no pin")
                 self.sub_pins[(inst, p)] = moved[p]
             for layer in METAL:
-                region = kdb.Region(top.begin_shapes_rec(sub_ly.layer(*_GDS[layer]))).merged()
+                region = kdb.Region(top.begin_shapes_rec(sub_ly.layer(*DRAW_LAYER[layer]))).merged()
                 pin_of = {}
                 for p in ports:
                     pl, pr = builder.pins[p]
