@@ -167,10 +167,11 @@ def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
     return div.levels(state or div.start, mc)[div.out]
 
 
-def probe(s: Setup, f: float, folder, mc: int | None = None) -> Run:
-    """pass, fail or error at input rate f from the start state (the design reference, section 5)."""
+def probe(s: Setup, f: float, folder, mc: int | None = None, high: float = 0.5) -> Run:
+    """pass, fail or error at input rate f from the start state (the design reference, section 5);
+    high is the share of the period that CK is high."""
     try:
-        clock = Clock(f, CYCLES)
+        clock = Clock(f, CYCLES, high)
         n = s.div.ratio(mc)
     except (BenchError, KeyError) as exc:
         return Run(Result.error(f"probe at {f!r} Hz: {exc}"), f, Path(folder))

@@ -44,6 +44,7 @@ class Divider:
     watch: tuple = ()           # inner nets that must divide like the output: a
                                 # state bit the output does not show in every mode
     supplies: tuple = ("VDD", "VSS")
+    dynamic: tuple = ()         # nets that float in one clock phase (TSPC stages)
 
     def levels(self, state: str, mc: int | None) -> dict:
         """{net: 0 or 1} of `state`; mc is the MC level at the start."""
@@ -94,7 +95,7 @@ _LEVELS = {"lark_tspc_div2": _div2, "lark_tspc_div23": _div23, "sg13g2_dfrbp_1":
 CELLS = {
     "lark_tspc_div2": Divider(
         cell="lark_tspc_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
-        ratios={None: 2}, start="qb=1", states=("qb=1", "qb=0"),
+        ratios={None: 2}, start="qb=1", states=("qb=1", "qb=0"), dynamic=("x", "y", "qb"),
         model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
                     init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
     # Drawn by the lead; the model's register names (q1, q2) are to be checked
@@ -105,6 +106,7 @@ CELLS = {
         # Q1 (qb1 = !Q1) follows Q2 in both modes; with MC = 0 the output
         # does not show it, yet a switch to MC = 1 needs it.
         watch=("qb1",),
+        dynamic=("x1", "y1", "qb1", "x2", "y2", "qb2"),
         model=Model("cells/lark_tspc_div23/lark_tspc_div23.v", "lark_tspc_div23", "CK", "Q", "MC",
                     init={s: f"dut.q1 = 1'b{s[0]}; dut.q2 = 1'b{s[1]};" for s in ("00", "01", "10", "11")})),
     # Reference divider: the kit's flip-flop with Q_N fed to D, reset at the start.

@@ -36,12 +36,17 @@ class Clock:
     """The input source: `cycles` rising edges at rate f, then low for a period."""
     f: float                    # Hz
     cycles: int
+    high: float = 0.5           # share of the period that CK is high
 
     def __post_init__(self):
         if not (isinstance(self.f, (int, float)) and math.isfinite(self.f) and self.f > 0):
             raise BenchError(f"input rate {self.f!r} is not a positive number")
         if not (isinstance(self.cycles, int) and self.cycles > 0):
             raise BenchError(f"cycle count {self.cycles!r} is not a positive whole number")
+        if not (isinstance(self.high, (int, float)) and 0 < self.high < 1):
+            raise BenchError(f"high share {self.high!r} of the period is not between 0 and 1")
+        if min(self.high, 1 - self.high) * self.T < self.ramp:
+            raise BenchError(f"a phase of {min(self.high, 1 - self.high) * self.T:.3e} s is shorter than the ramp")
 
     @property
     def T(self) -> float:
@@ -73,7 +78,8 @@ class Clock:
         pts = [(0.0, 0)]
         for k in range(self.cycles):
             t = LEAD_S + k * self.T
-            pts += [(t, 0), (t + self.ramp, 1), (t + self.T / 2, 1), (t + self.T / 2 + self.ramp, 0)]
+            fall = t + self.high * self.T
+            pts += [(t, 0), (t + self.ramp, 1), (fall, 1), (fall + self.ramp, 0)]
         return pts
 
     def mc_points(self, mc: tuple) -> list:
@@ -81,7 +87,7 @@ class Clock:
         pts = [(0.0, mc[0])]
         for k in range(1, self.cycles):
             if mc[k] != mc[k - 1]:
-                t = LEAD_S + (k - 1) * self.T + self.T / 2
+                t = LEAD_S + (k - 1) * self.T + self.high * self.T
                 pts += [(t, mc[k - 1]), (t + self.ramp, mc[k])]
         return pts
 
@@ -134,11 +140,13 @@ def ic_line(s: Setup, inst: str, nets: dict, levels: dict) -> str:
     return ".ic " + " ".join(parts)
 
 
-def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, title: str) -> str:
+def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, title: str,
+                 inner: tuple = ()) -> str:
     """A run of `clock.cycles` input cycles.
 
     mc: MC level for each edge (cells with MC); state: a power-up state set by
-    .ic (None: the cell's start, or its reset pulse for a cell with reset).
+    .ic (None: the cell's start, or its reset pulse for a cell with reset);
+    inner: more DUT nets that the run writes after the usual vectors.
     """
     div = s.div
     if div.mode and (mc is None or len(mc) != clock.cycles or set(mc) - {0, 1}):
@@ -171,7 +179,7 @@ def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, ti
         lines.append(ic_line(s, "xload", load, div.levels(div.start, mc0)))
     if state is not None or not div.reset:
         lines.append(ic_line(s, "xdut", dut, div.levels(state or div.start, mc0)))
-    lines += _tran(clock, vectors(div))
+    lines += _tran(clock, vectors(div) + tuple(f"v(xdut.{n})" for n in inner))
     return "\n".join(lines) + "\n"
 
 
