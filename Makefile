@@ -4,6 +4,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
+WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
 
@@ -27,10 +28,10 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        block block-report signoff studies sizing reference test clean \
+        block block-report signoff signoff-window studies sizing reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract characterise block signoff
+all: views extract characterise block signoff signoff-window
 
 setup: apt $(VENV)/.done
 
@@ -102,6 +103,12 @@ signoff:
 	$(PY) -m lark_prescaler.runrecord start
 	signoff run $(SIGNOFF_CONF)
 	$(PY) -m lark_prescaler.runrecord finish
+
+# the window configuration, after the cells configuration
+signoff-window:
+	$(PY) -m lark_prescaler.runrecord start lark_window
+	signoff run $(WINDOW_CONF)
+	$(PY) -m lark_prescaler.runrecord finish lark_window
 
 reference:
 	$(PY) -m lark_prescaler.report_reference

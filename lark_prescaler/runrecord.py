@@ -118,14 +118,12 @@ def describe(record: dict) -> str:
 
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
+    if len(args) not in (1, 2) or args[0] not in ("start", "finish"):
+        print("usage: python -m lark_prescaler.runrecord start|finish [CONFIGURATION]", file=sys.stderr)
+        return 2
+    run = RUN.parent / args[1] if len(args) == 2 else RUN
     try:
-        if args == ["start"]:
-            start()
-        elif args == ["finish"]:
-            finish()
-        else:
-            print("usage: python -m lark_prescaler.runrecord start|finish", file=sys.stderr)
-            return 2
+        (start if args[0] == "start" else finish)(run)
     except (RunError, OSError, json.JSONDecodeError) as exc:
         print(f"runrecord: {exc}", file=sys.stderr)
         return 1
