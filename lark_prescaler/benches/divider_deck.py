@@ -20,6 +20,7 @@ RESET_S = (0.15e-9, 0.17e-9)   # a reset cell's RESET_B rises here
 RAMP_MAX_S = 20e-12     # input ramp, 0 to 100%: 10% of T, at most this
 STEPS = 40              # maximum time step T/STEPS
 POINT_FACTOR = 4        # a run may take this many times its stop / maximum step in points
+EDGE_POINTS = 200       # and this many more for each input cycle, for the fine steps at its edges
 C_FIX_F = 1e-15         # the fixed part of the load
 WAVE = "wave.txt"
 VECTORS = ("v(q)", "v(ck)", "i(vdut)", "i(vdrv)")
@@ -71,7 +72,7 @@ class Clock:
     @property
     def count(self) -> int:
         """Time points a run of this clock may take before it is an error."""
-        return int(POINT_FACTOR * self.stop / self.tmax)
+        return int(POINT_FACTOR * self.stop / self.tmax) + EDGE_POINTS * self.cycles
 
     def points(self) -> list:
         """(time, level 0/1) corners of the PWL source."""

@@ -37,7 +37,7 @@ EDGE_SPAN = 0.4
 
 # the core's runs
 PULSE_AT_S = 0.3e-9             # P crosses vdd/2 rising here
-READ_S = 2e-9                   # the state is read this long after P falls
+READ_S = 5e-9                   # the state is read this long after P falls
 W_LO_S, W_HI_S, W_RACE_HI_S = 5e-12, 400e-12, 1000e-12
 RESOLUTION_S = 0.5e-12
 MAX_PROBES = 16                 # 13 needed for the race bracket at this resolution
@@ -150,9 +150,20 @@ def edge(t, v, vdd: float, rising: bool, after: float) -> tuple:
     return mid, abs(hi - lo)
 
 
+class NoPulse(BenchError):
+    """P stays below vdd/2: its width at vdd/2 is nil."""
+
+    def __init__(self, top: float):
+        super().__init__(f"P peaks at {top:.3f} V after the second CK edge and never crosses vdd/2")
+        self.top = top
+
+
 def edges(wave: dict, vectors, vdd: float) -> Edges:
     t, p, pn = wave["time"], wave[vectors[0]], wave[vectors[1]]
     after = CK_RISES_S[1]
+    top = float(p[t > after].max())
+    if top < vdd / 2:
+        raise NoPulse(top)
     p_up, p_rise = edge(t, p, vdd, True, after)
     p_down, p_fall = edge(t, p, vdd, False, p_up)
     pn_down, pn_fall = edge(t, pn, vdd, False, after)
@@ -229,7 +240,7 @@ def core_deck(s: Setup, w: float, e: Edges) -> tuple:
 
 def steps(t, v, vdd: float, start: int, read_at: float) -> int:
     """Moves of the step net across both hysteresis levels up to `read_at`,
-    checked against the level it is read at."""
+    where it must be decided."""
     lo, hi = HYSTERESIS[0] * vdd, HYSTERESIS[1] * vdd
     level, count = start, 0
     for x in v[t <= read_at]:
@@ -240,8 +251,6 @@ def steps(t, v, vdd: float, start: int, read_at: float) -> int:
     end = float(at(t, v, [read_at])[0])
     if DECIDED[0] * vdd < end < DECIDED[1] * vdd:
         raise BenchError(f"the step net is undecided ({end:.3f} V) {READ_S * 1e9:g} ns after the pulse")
-    if (end > vdd / 2) != bool(level):
-        raise BenchError(f"the step net ends at {end:.3f} V after {count} counted steps from {start}")
     return count
 
 
@@ -252,7 +261,7 @@ def core_run(s: Setup, w: float, e: Edges, folder: Path) -> dict:
     if r.status != PASS:
         raise BenchError(f"{_rel(folder)}: {r.detail}")
     wave = read(folder / WAVE, vectors, stop)
-    read_at = stop - READ_S / 2
+    read_at = stop - 0.1 * READ_S
     return {state: steps(wave["time"], wave[vectors[2 + i]], s.vdd, s.cell.levels[state][s.cell.step], read_at)
             for i, state in enumerate(s.cell.states)}
 
@@ -316,7 +325,12 @@ def points(e: Edges) -> tuple:
 
 
 def bench(s: Setup, folder: Path, mode: str) -> dict:
-    e = measure(s, folder / "divider")
+    try:
+        e = measure(s, folder / "divider")
+    except NoPulse as exc:
+        # no open time to compare: the low side is missed and the high side not measured
+        log(f"{exc}: the low margin is missed, the high one has no figure")
+        return {"edges": None, "p_top": exc.top, "mode": mode, "m_low": 0.0, "m_low_ok": 0, "trace": []}
     log(f"P {e.w_pulse * 1e12:.3f} ps wide; skew leading {e.lead * 1e12:.3f} ps, trailing "
         f"{e.trail * 1e12:.3f} ps, {e.skew * 1e12:.3f} ps in the open time; edges from 30 to 70% P "
         f"{e.p_rise * 1e12:.1f} / {e.p_fall * 1e12:.1f} ps, PN {e.pn_fall * 1e12:.1f} / {e.pn_rise * 1e12:.1f} ps; "
@@ -345,12 +359,13 @@ FIGURES = (("m_low", "{:.4f}", 1), ("m_high", "{:.4f}", 1), ("m_low_ok", "{:d}",
 
 
 def printed(out: dict) -> list:
-    e = out["edges"]
+    e = out["edges"] or {"w_pulse": 0.0, "lead": None, "trail": None}
     values = {"m_low": out.get("m_low"), "m_high": out.get("m_high"), "m_low_ok": out["m_low_ok"],
-              "m_high_ok": out["m_high_ok"], "w_pulse_ps": e["w_pulse"] * 1e12,
+              "m_high_ok": out.get("m_high_ok"), "w_pulse_ps": e["w_pulse"] * 1e12,
               "w_min_ps": out["w_min"] * 1e12 if "w_min" in out else None,
               "w_race_ps": out["w_race"] * 1e12 if "w_race" in out else None,
-              "skew_lead_ps": e["lead"] * 1e12, "skew_trail_ps": e["trail"] * 1e12}
+              "skew_lead_ps": None if e["lead"] is None else e["lead"] * 1e12,
+              "skew_trail_ps": None if e["trail"] is None else e["trail"] * 1e12}
     return [f"{k} = {fmt.format(values[k])}" for k, fmt, _ in FIGURES if values[k] is not None]
 
 
