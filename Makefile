@@ -85,6 +85,9 @@ studies: extract
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
 	$(PY) -m lark_prescaler.study.delay_vs_length
+	$(PY) -m lark_prescaler.study.fmin_check
+	# the stand-in of tests/cases/window until lark_pl_div2 is drawn
+	$(PY) -m lark_prescaler.study.pulse_window --standin
 
 # The routed block of every row cell (flow/block) in build/block, which
 # signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.

@@ -55,7 +55,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - nothing yet: the pulsed-latch dividers are not built
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, open in ``signoff/pending`` until lark_pl_div2 and its core are drawn; the 2/3 divider's latch-to-latch race and the sizing loop's margin bounds: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high
@@ -75,7 +75,7 @@ under a ``brief:`` key.
      - f_min taken where leakage is least; the retention bench must outlast the node's decay
      - high
      - retention held 151 us, 13 times the decay without feedback at ss; f_min at ff_hot per mode with 1:2 duty
-     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: nothing yet
+     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: the window configuration's rows div2_fmin, div23_mc0_fmin and div23_mc1_fmin at ff_hot; tests/test_fmin.py: test_the_figure_takes_the_shortest_hold_in_either_order, test_divide_by_three_counts_the_long_phase_of_a_one_to_two_duty, test_a_decaying_net_is_timed_and_a_held_one_is_none, test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot, test_the_check_runs_the_long_phase_that_set_the_figure; the 80-cycle check of reports/studies/fmin_check.md, where lark_tspc_div2 does not divide at 1.1 f_min (``signoff/pending``, brief:benches:f_min)
    * - R11
      - the chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs
      - medium
@@ -90,7 +90,7 @@ under a ``brief:`` key.
      - a fixed 1 ps step over microseconds: about 44 hours for one run
      - medium
      - PWL breakpoints and a maximum step per phase
-     - signoff row ppcla_retention (2 ns maximum step over the hold); tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step; f_min: nothing yet
+     - signoff row ppcla_retention (2 ns maximum step over the hold); tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step; f_min: a 0.5 ns maximum step over a 2 us stretch with PWL breakpoints at every edge, tests/test_fmin.py: test_stretched_phase_lasts_the_stretch
    * - R14
      - Nelder-Mead over ungrouped widths and four depths: 15 to 29 hours for ``make sizing``
      - medium
@@ -145,17 +145,17 @@ under a ``brief:`` key.
      - the race rule w_race >= 1.25 (w_pulse + s) counts the skew twice
      - high
      - open times compared like with like: w_race + s >= 1.25 (w_pulse + s) and w_pulse + s >= 1.25 (w_min + s)
-     - nothing yet: the margin rows are not built
+     - tests/test_margin.py: test_margins_count_the_skew_once, test_the_skew_counts_what_widens_the_open_time; the rows on lark_pl_div2: open until it is drawn
    * - T2-8
      - the cross corners were named for the margin rows but not among the window configuration's corners
      - medium
      - sf and fs at 1.08 V and 1.32 V in the window configuration, with their temperatures
-     - nothing yet: the window configuration is not built
+     - the corners sf_cold, fs_cold (1.08 V, -40 C), sf_hot and fs_hot (1.32 V, 150 C) of signoff/lark_window.limits.toml and the rows pl_div2_m_low_probe and pl_div2_m_high_probe at them, open until lark_pl_div2 is drawn
    * - T2-9
      - bisecting both edges at 8 corners and 30 samples takes 3,300 to 5,400 transients
      - medium
      - bisection at tt, ss and ss_cold; pass/fail probes at the margin points elsewhere, about 1,200 runs, counted
-     - nothing yet: the margin benches are not built
+     - tests/test_budget.py: test_window_counts_by_bench_corner_and_sample, test_every_step_within_its_line (218 runs for lark_pl_div2 and f_min, doc/ci-budget.md); lark_pl_div23: nothing yet
    * - case 1
      - pulsed-latch tail stages meet lark_modctl's MC during the pulse and are never signed off in a chain: N can be wrong
      - high
@@ -165,7 +165,7 @@ under a ``brief:`` key.
      - ideal, skew-free P/PN pulses overstate the race margin by the P-to-PN skew
      - high
      - w_min and w_race bisected with the P/PN edges and skew of the extracted divider; w_pulse, w_min and w_race read on P at one threshold; the margin bench reports the skew
-     - the run of tests/cases/review2/case2_skew.sp (below); the margin benches: nothing yet (``brief:review2:case2``)
+     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; on lark_pl_div2: open until it is drawn (``brief:review2:case2``)
    * - case 3
      - lark_modctl has no input for its divider's state, so a 2/3 stage can divide by 3 every time
      - high
@@ -175,7 +175,7 @@ under a ``brief:`` key.
      - pulse margins are not checked at the cross corners, where pulse width and race time move apart
      - high
      - mos_sf and mos_fs at 1.08 V and 1.32 V for both pulsed-latch dividers' margin rows, at temperatures stated with the window configuration
-     - the run of tests/cases/review2/case4_capture.sp (below); the margin rows: nothing yet (``brief:review2:case4``)
+     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration; on lark_pl_div2: open until it is drawn (``brief:review2:case4``)
    * - I9-1
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high

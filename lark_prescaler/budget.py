@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from .benches import divider as dv
+from .benches import fmin, margin
 from .benches.divider_cells import CELLS as DIVIDERS
 from .characterise import __main__ as char
 from .characterise import pgen_check
@@ -14,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONF = ROOT / "signoff" / "lark.toml"
 LIMITS = ROOT / "signoff" / "lark.limits.toml"
 DOC = ROOT / "doc" / "ci-budget.md"
+WINDOW = ROOT / "signoff" / "lark_window.toml"
+WINDOW_LIMITS = ROOT / "signoff" / "lark_window.limits.toml"
 
 
 class BudgetError(ValueError):
@@ -70,7 +73,42 @@ def count() -> dict:
                 raise BudgetError(f"fault {f.get('name')} fails unknown row {fails}")
             n = len(row.get("corners", corners))
             faults += bench_runs(benches[row["figure"].split(".")[0]]) * n
-    return {"signoff spec": spec, "signoff faults": faults, "characterise": characterise_runs()}
+    return {"signoff spec": spec, "signoff faults": faults, "characterise": characterise_runs(),
+            "signoff window spec": window_count()}
+
+
+def window_bench_runs(bench: dict, corner: str, sample: int) -> int:
+    """ngspice runs of one [[bench]] of the window configuration at one corner and sample (0: none)."""
+    words = bench.get("command", "").split()
+    if "lark_prescaler.benches.fmin" in words:
+        cell = next((w for w in words if w in DIVIDERS), None)
+        if cell is None:
+            raise BudgetError(f"f_min bench command names no known divider: {bench['command']}")
+        mode = int(words[words.index("--mode") + 1]) if "--mode" in words else None
+        return len(fmin.PHASES) * DIVIDERS[cell].ratio(mode)
+    if "lark_prescaler.benches.margin" in words:
+        # the divider's run, then both bisections or the two margin points
+        if corner in margin.BISECTED and not sample:
+            return 1 + 2 * margin.MAX_PROBES
+        return 3
+    raise BudgetError(f"bench {bench.get('name')}: no count for its command {bench.get('command')!r}")
+
+
+def window_count() -> int:
+    """ngspice runs of the window configuration's rows at most: each bench once
+    at each corner and sample that one of its rows asks for."""
+    conf = tomllib.loads(WINDOW.read_text())
+    lim = tomllib.loads(WINDOW_LIMITS.read_text())
+    corners = [c["name"] for c in lim.get("corner", [])]
+    benches = {b["name"]: b for b in conf.get("bench", [])}
+    need = {}
+    for row in lim.get("spec", []):
+        name = row["figure"].split(".")[0]
+        if name not in benches:
+            raise BudgetError(f"row {row['name']} uses bench {name}, which {WINDOW.name} does not define")
+        samples = range(1, row["samples"] + 1) if row.get("samples") else (0,)
+        need.setdefault(name, set()).update((c, k) for c in row.get("corners", corners) for k in samples)
+    return sum(window_bench_runs(benches[name], c, k) for name, points in need.items() for c, k in points)
 
 
 def characterise_runs() -> int:

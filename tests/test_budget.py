@@ -23,6 +23,16 @@ def test_divider_counts_by_part():
     assert budget.divider_runs("x -m lark_prescaler.benches.divider lark_tspc_div2") == fm + 2
 
 
+def test_window_counts_by_bench_corner_and_sample():
+    fm = {"name": "f", "command": "x -m lark_prescaler.benches.fmin lark_tspc_div23 --mode 1"}
+    assert budget.window_bench_runs(fm, "ff_hot", 0) == 6
+    mg = {"name": "m", "command": "x -m lark_prescaler.benches.margin lark_pl_div2"}
+    assert budget.window_bench_runs(mg, "tt", 0) == 33
+    assert budget.window_bench_runs(mg, "tt", 4) == 3 and budget.window_bench_runs(mg, "ff_hot", 0) == 3
+    with pytest.raises(budget.BudgetError):
+        budget.window_bench_runs({"name": "n", "command": "x -m lark_prescaler.benches.fmin nokit_div2"}, "tt", 0)
+
+
 def test_unknown_bench_or_divider_is_an_error():
     with pytest.raises(budget.BudgetError):
         budget.bench_runs({"name": "x", "command": "python -m nokit.bench"})

@@ -23,7 +23,7 @@ what is decided. The open items are in `signoff/pending`.
 | command | what it does | time | run |
 |---|---|---|---|
 | `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 65 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` | 665 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 665 s before the window run | A |
 | `make test` after `make` | the tests (pytest, 850 tests) | 443 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
 | `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1173 s | A |
@@ -61,6 +61,7 @@ moves them:
 | `make reference` | reports/reference.md, from the last whole signoff run |
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
 | `make studies` | reports/studies/*.md and *.svg |
+| `make signoff-window` | build/signoff/lark_window/, the window configuration's run and its tree.json, which `make datasheets` reads for f_min |
 | `make sizing CELL=NAME` | cells/NAME/sizing.toml (the final widths, where the final beats the start at both corners), reports/sizing/NAME.csv, NAME.final.json and NAME.md; it resumes from the CSV, and `BUDGET=N` sets the evaluations |
 
 The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
@@ -84,6 +85,13 @@ The run's results land in build/signoff/lark/, which each run empties first:
 
 `signoff run signoff/lark.toml --only GROUP` runs a part while working, and
 `-v` prints the passed items too.
+
+`make` then runs the window configuration, `signoff/lark_window.toml`, whose
+results land in build/signoff/lark_window/ in the same form. It holds the
+window corners of the design reference, section 4, the TSPC cells' f_min rows
+at ff_hot and lark_pl_div2's pulse-margin rows. Until lark_pl_div2 and its
+core are drawn, their items stand in `signoff/pending` and the run ends
+`SIGNOFF OPEN`.
 
 ## Cells
 
@@ -168,18 +176,18 @@ would still be the project's, so libread stays.
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
 | `lark_prescaler/block.py`, `flow/block/` | the routed block: netlist and constraints from the cell list, its checks and report; OpenROAD, KLayout and OpenSTA scripts |
 | `lark_prescaler/pinaccess.py` | OpenROAD's pin access on every cell's LEF (`python -m lark_prescaler.pinaccess`, and a test) |
-| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc) |
+| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc); the f_min bench (`fmin`) and the pulsed-latch margin bench (`margin`, its cells in `pulsed_cells`) of the window configuration |
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
 | `lark_prescaler/runrecord.py` | records the tree of each `make signoff` run (build/signoff/lark/tree.json), which the datasheets and the reference report name |
 | `lark_prescaler/sizing/` | the sizing loop: grouped factors from the sizing file, one evaluation (generate, signoff drc and lvs, klayout-pex, the divider bench at tt and ss), Nelder-Mead, the record and the final re-measure (`make sizing CELL=NAME`) |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
-| `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation (`make studies`) |
+| `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation, the f_min check and the pulse window (`make studies`) |
 | `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml, the committed CDL, LEF and Verilog, and the datasheet |
 | `lef/lark_site.lef` | SITE lark_dsite, 0.48 x 7.56 um |
-| `signoff/` | lark.toml, lark.limits.toml, pending |
+| `signoff/` | lark.toml, lark.limits.toml, lark_window.toml, lark_window.limits.toml, pending |
 | `reports/` | reports/reference.md and the studies' reports, each naming its run |
 | `tests/` | pytest; `cases/` holds the own inputs, `faults/` the planted faults |
 | `doc/` | design.md (the design reference), design_review.rst (the review table), ci-budget.md (the CI budget) |

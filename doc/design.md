@@ -214,8 +214,8 @@ reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 | w_min | The least width at vdd/2 of an ideal P pulse (PN its complement) at which lark_ppcla captures both a 1 and a 0. |
 | retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
 | stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
-| pulse margins (not built) | The open time of the latch's gate is the P width plus the skew s from PN's fall to P's rise, since PN opens the gate first and P closes it last. The rows are w_pulse + s >= 1.25 (w_min + s) and w_race + s >= 1.25 (w_pulse + s), so the skew counts once. w_pulse, w_min and w_race are read on P at the same threshold. w_race is the least width at which one pulse advances the state by more than one step, in any state and mode. |
-| f_min (not built) | The lowest input rate of a TSPC cell: the time for each dynamic node to cross vdd/2 in one transient with one stretched clock phase, per mode, with 1:2 duty in divide-by-3. |
+| pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse moves the core's state in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
+| f_min | The lowest input rate of a TSPC cell. Each transient stretches one clock phase, and each dynamic node's time from that phase's edge to its crossing of vdd/2 is a hold. f_min is the longer phase's share of the period over the shortest hold of every phase and position of the mode's cycle. The share is 1/2, and 2/3 in divide-by-3, whose output hands the next stage a clock of 1:2 duty. |
 
 The specification asks each custom divider to beat the reference divider. The
 f_max rows are bounded by the reference's f_max at the same corner. The row for
@@ -239,15 +239,17 @@ prints no figure.
 | ss | cells, window | mos_ss | 1.08 | 125 |
 | ss_cold | window | mos_ss | 1.08 | -40 |
 | ff_hot | window | mos_ff | 1.32 | 150 |
-| sf, fs | window | mos_sf, mos_fs | 1.08 and 1.32 | not chosen yet |
+| sf_cold, fs_cold | window | mos_sf, mos_fs | 1.08 | -40 |
+| sf_hot, fs_hot | window | mos_sf, mos_fs | 1.32 | 150 |
 
 tt and ss are the kit's Liberty corners, so the kit's own cells compare on the
 same terms. ss_cold is the thesis's slow corner (its Table 4.3). ff_hot is its
 fast corner and the leakiest, where f_min belongs. The cross corners sf and fs
 serve the margin rows, since NMOS and PMOS moving apart move the pulse width
-and the race time apart. The window configuration also runs 30 mismatch samples
-at tt. The window configuration is not built yet, and the temperature of each
-cross corner is chosen and stated with it. `make sweep-temp`, from -40 to 150 C
+and the race time apart. Each cross corner takes the temperature of the
+extreme corner at its supply, ss_cold at 1.08 V and ff_hot at 1.32 V, so that
+it differs from that corner only in NMOS and PMOS moving apart. The window
+configuration also runs 30 mismatch samples at tt. `make sweep-temp`, from -40 to 150 C
 in 10 C steps at 1.08, 1.20 and 1.32 V, is not built yet and is not run in CI.
 
 ## 5. Benches
@@ -265,6 +267,8 @@ microseconds.
 | ppcla_retention | deck, benches/ppcla_retention.sp | lark_ppcla | retention |
 | divider_div2, divider_div23_mc0, divider_div23_mc1, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
 | divider_div2_powerup, divider_div23_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
+| fmin_div2, fmin_div23_mc0, fmin_div23_mc1 (window) | command, `lark_prescaler.benches.fmin CELL [--mode M]` | each TSPC divider and mode | f_min |
+| margin_div2 (window) | command, `lark_prescaler.benches.margin lark_pl_div2` | lark_pl_div2 and lark_pl_div2_core | w_pulse, both skews, w_min, w_race, both margins |
 
 pgen_pulse drives CK with 40 ps edges and measures the second pulse, so that the
 first settles the delay stack. ppcla_retention stores opposite values in two
@@ -287,13 +291,50 @@ with a 2 ns maximum step over the hold.
 A divider that fails at 0.5 GHz or passes at 40 GHz has no f_max. A run whose
 output leaves its start level before the first edge is an error.
 
-The f_min bench at ff_hot, the pulse-margin benches on the two cores and the
-chain's every-code bench are not built yet (section 7). The margin benches
-bisect w_min and w_race on each core with P and PN waveforms that keep the edge
-times and the P-to-PN skew measured on the extracted divider at that corner,
-only the width changed, and report that skew beside the margins. They bisect
-both edges at tt, ss and ss_cold, and probe pass or fail at the two margin
-points at the other window corners and samples.
+### f_min bench
+
+The f_min bench takes its cells from the divider bench's descriptions, which
+name each TSPC cell's dynamic nets, and refuses a cell without a `precharge`
+entry in signoff/lark.toml. It drives the divider bench's deck.
+
+| item | value |
+|---|---|
+| warm-up | the cell's `start` state, then 4 cycles at 1 GHz and one more a position |
+| stretch | 2 us of one phase, after edge 5 + k for each position k of the mode's cycle, both phases |
+| hold | from the stretched phase's edge at the cell's CK to the net's first crossing of vdd/2 after 0.3 ns |
+| state | read in each low-phase run from every net of the cell's states; the N positions must show N states |
+| steps | at most 0.5 ns, with `.options reltol=1e-4 rshunt=1e15` |
+
+A net undecided 0.3 ns after the edge, a wrong count of edges at the cell's CK
+and a run in no state of the cell are errors. A mode in which no net crosses
+within the stretch prints the stretch's bound as its figure and says so. At
+the default reltol, a 47 ns hold moved by 10% between maximum steps of 0.5 and
+0.05 ns, and at 1e-4 by 0.1% between 0.5 and 0.2 ns. Without rshunt, runs with
+phases of hundreds of nanoseconds stopped on a time step too small at the
+driver's inner node; it leaks under 1.5 fA from a net, against the nA that
+discharge one at ff_hot.
+
+### Margin bench
+
+The margin bench takes the divider and its core from
+`lark_prescaler.benches.pulsed_cells`, which names P and PN among the
+divider's nets, the core's states by their nets' levels and the net that
+changes on every step. Under signoff it bisects both edges at tt, ss and
+ss_cold, and probes the two margin points at the other corners and at every
+mismatch sample.
+
+| item | value |
+|---|---|
+| divider run | CK with 40 ps edges, Q loaded by 1 fF; P and PN on the second pulse |
+| edges | times at vdd/2, each edge's time from 30% to 70% of vdd, P's top and PN's bottom (PN's low pulse need not reach 20%) |
+| core run | one instance a state from its `.ic`, one P/PN pulse of linear edges that keep the divider's slopes, levels and skews, only the width changed; the state read 5 ns after the pulse |
+| step | a move of the step net across both 30% and 70% of vdd |
+| w_min search | least width that steps every state, 5 ps (must fail) to 400 ps (must pass), to 0.5 ps |
+| w_race search | least width that steps some state twice, 5 ps (must fail) to 1000 ps (must pass), to 0.5 ps |
+| margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice |
+
+A step net undecided at the read is an error. A divider whose P never crosses
+vdd/2 has no pulse: the bench prints m_low = 0 and no high margin.
 
 ## 6. Characterisation and views
 
@@ -360,11 +401,38 @@ stands in `signoff/pending` with its reason. A row whose key starts with
 reason starts with `tool:` names a check that signoff cannot make, with the own
 check that stands in.
 
+### Window configuration
+
+`signoff/lark_window.toml` is the window configuration, kind analog, with the
+corners of section 4. `make` runs it after the cells configuration, and
+`.ci/run` fails on its FAIL or ERROR as on the cells configuration's. Its
+specification part, `signoff/lark_window.limits.toml`, holds the corners and
+rows. Its run lands in build/signoff/lark_window/, with its own tree.json.
+
+| cell | why it is listed | checks |
+|---|---|---|
+| lark_tspc_div2, lark_tspc_div23 | the f_min benches measure them | drc, lvs, pex, lef |
+| lark_pl_div2 | the margin bench measures its P and PN | drc, lvs, pex, lef |
+| lark_pl_div2_core | the margin bench bisects its window | drc, lvs, pex, lef |
+
+| rows | figure | bound | corners |
+|---|---|---|---|
+| div2_fmin, div23_mc0_fmin, div23_mc1_fmin | f_min | at most 500 MHz | ff_hot |
+| pl_div2_m_low, pl_div2_m_high | m_low, m_high | at least 1.25 | tt, ss, ss_cold |
+| pl_div2_m_low_probe, pl_div2_m_high_probe | the margin points pass (1) | 1 | ff_hot and the four cross corners |
+| pl_div2_m_low_samples, pl_div2_m_high_samples | the margin points pass (1) | 1 | 30 mismatch samples at tt |
+
+The specification gives f_min no number. Its bound is the divider bench's
+lowest rate, 0.5 GHz, at which every divider of the cells configuration must
+divide for its f_max search to start. An f_min above it would contradict that
+search at ff_hot.
+
 Not built yet:
 
-- The window configuration, `signoff/lark_window.toml` (kind analog, section 4's
-  window corners): the two cores, the margin rows of both pulsed-latch dividers,
-  TSPC f_min, retention of lark_ppcla, and the chains.
+- In the window configuration: lark_pl_div23 and its core with their margin
+  rows, retention of lark_ppcla, the chains, and the planted fault
+  pgen_delay_cut_margin (section 8). lark_pl_div2 and its core are listed with
+  their rows and stand in `signoff/pending` until they are drawn.
 - The chain (`lark_prescaler.chain`): a divide-by-N column, bottom to top
   lark_ckbuf, lark_retime, then k stages of lark_modctl under its 2/3 divider,
   then lark_endtap. One per-boundary track table says which net crosses where
@@ -452,7 +520,7 @@ The delay cut failing lark_pl_div2's m_low row waits for that divider.
 ## 9. Studies and second methods
 
 Every figure that signoff does not re-simulate (f_max, E_cyc, w_min, the decay
-time and, when built, the margins and f_min) is compared once with a second
+time, the margins and f_min) is compared once with a second
 method that can fail on a factor of 2. Each study writes a report in
 reports/studies/ that names its run. `make studies` runs them.
 
@@ -463,6 +531,8 @@ reports/studies/ that names its run. `make studies` runs them.
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
 | `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed, beside the same bench on the cell drawn at each length in a copy, passed by signoff's drc and lvs and extracted; at every length, a hand estimate (Q_load + Q_CK) / I_on of the schematic's falling edge |
+| `study.fmin_check` | f_min of the TSPC dividers at ff_hot | the divider bench's 80-cycle probe at 0.9 and 1.1 f_min, the phase that set f_min being the longer; where 1.1 f_min fails, the lowest rate that divides, bisected to 1% |
+| `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at tt, ss and ss_cold; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's |
 
 The second method for w_min reads capture and the pulse's width from the
 waveform of transients below and above w_min. The prediction of E_cyc is C_sw
@@ -476,15 +546,16 @@ into CKD through the delay devices' gates (Q_CK) beside the load's C V / 2. That
 charge grows with the length, and C_load V / (2 I_on) alone falls outside the
 study's band at the drawn length.
 
-Not built yet: the pulse margins of the pulsed-latch dividers at tt, ss and
-ss_cold.
+Until lark_pl_div2 is drawn, `study.pulse_window --standin` measures the
+stand-in of tests/cases/window, lark_pgen driving lark_ppcla's devices with Q
+inverted back to D at schematic level.
 
 ## 10. Budgets
 
 CI (`.ci/run`) ends within 60 minutes on 8 cores and is planned to finish on
 2. doc/ci-budget.md counts it step by step, with each step's line, and
 `lark_prescaler.budget` dry-counts the ngspice runs of signoff's spec rows and
-faults and of the characteriser. tests/test_budget.py fails when a count
+faults, of the window configuration's rows and of the characteriser. tests/test_budget.py fails when a count
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
 The sizing loop's budget is counted in evaluations, the start included: 20 for
@@ -509,6 +580,6 @@ thread an ngspice run.
 | 4 | Liberty characteriser and datasheets of the central cells | built |
 | 5 | routed block with every row cell | built |
 | 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
-| 7 | pulsed-latch dividers with cores and margins; window configuration | not built |
+| 7 | pulsed-latch dividers with cores and margins; window configuration | window configuration, f_min and margin benches built; dividers not drawn |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
 | 9 | next-release cells | not built |
