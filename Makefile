@@ -77,8 +77,7 @@ datasheets:
 	$(PY) -m lark_prescaler.datasheet
 
 # The studies and second methods of the design reference, section 9; each
-# writes its report in reports/studies/.  pulse_window measures the stand-in
-# of tests/cases/window until lark_pl_div2 is drawn.
+# writes its report in reports/studies/.
 studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
 	$(PY) -m lark_prescaler.study.retention_decay
@@ -87,7 +86,7 @@ studies: extract
 	$(PY) -m lark_prescaler.study.fmax_check
 	$(PY) -m lark_prescaler.study.delay_vs_length
 	$(PY) -m lark_prescaler.study.fmin_check
-	$(PY) -m lark_prescaler.study.pulse_window --standin
+	$(PY) -m lark_prescaler.study.pulse_window
 
 # The routed block of every row cell (flow/block) in build/block, which
 # signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.

@@ -12,7 +12,8 @@ import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = tomllib.loads((ROOT / "signoff/lark.toml").read_text())["fault"]
+FAULTS = [f for conf in ("lark.toml", "lark_window.toml")
+          for f in tomllib.loads((ROOT / "signoff" / conf).read_text())["fault"]]
 CELLS = [p.stem for p in (ROOT / "lark_prescaler/cells").glob("lark_*.py")]
 
 

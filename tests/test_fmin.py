@@ -162,3 +162,16 @@ def test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot(tmp_path):
     assert h.state == "qb=0"
     assert h.times["y"] is None
     assert 200e-9 < h.times["x"] < h.times["qb"] < 400e-9
+
+
+def test_the_committed_figure_of_lark_tspc_div23_divides_at_1_1_and_not_at_0_9(tmp_path):
+    from dataclasses import replace
+    from lark_prescaler.benches import divider as dv
+    from lark_prescaler.study import committed
+    text = (fmin.ROOT / fmin_check.REPORT_REL).read_text()
+    f_min = committed.figure(text, fmin_check.REPORT_REL, ("lark_tspc_div23", "0"), "f_min (MHz)") * 1e6
+    div = divider("lark_tspc_div23")
+    s = make_setup(div, fmin.where_window(div, "ff_hot", 0))
+    s = replace(s, header=s.header + (fmin.OPTIONS,))
+    assert dv.probe(s, 1.1 * f_min, tmp_path / "above", 0).result.status == "pass"
+    assert dv.probe(s, 0.9 * f_min, tmp_path / "below", 0).result.status == "fail"

@@ -42,12 +42,18 @@ def test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews(w):
         assert down[0] - pn_up[0] == pytest.approx(e.trail, abs=1e-14)
 
 
-def test_the_edges_keep_their_slope_and_the_levels_their_top_and_bottom():
-    e = _edges()
-    p, pn = margin.waveforms(200e-12, e, VDD)
+def test_the_edges_keep_their_slope_rail_to_rail():
+    e = _edges(p_top=0.8, pn_bottom=0.4)
+    p, pn = margin.waveforms(600e-12, e, VDD)
     (_, _), (a0, _), (a1, top), _, _ = p
     assert top == VDD and (a1 - a0) == pytest.approx(e.p_rise / margin.EDGE_SPAN)
-    assert min(v for _, v in pn) == pytest.approx(0.3)
+    assert min(v for _, v in pn) == 0.0
+
+
+def test_a_narrow_pulse_is_a_triangle_of_the_same_slopes():
+    e = _edges()
+    p, _ = margin.waveforms(10e-12, e, VDD)
+    assert len(p) == 4 and VDD / 2 < p[2][1] < VDD
 
 
 def test_a_pulse_whose_edges_never_reach_the_middle_is_flat():
@@ -63,7 +69,7 @@ def test_the_skew_counts_what_widens_the_open_time(lead, trail, skew):
 def test_ideal_edges_have_no_skew_and_rail_to_rail_levels():
     e = margin.ideal(VDD, 20e-12)
     assert e.skew == 0 and e.p_top == VDD and e.pn_bottom == 0
-    assert e.p_rise == pytest.approx(8e-12)
+    assert e.p_rise == pytest.approx(4e-12)          # 20% of a 20 ps ramp
 
 
 # --- edges on the divider ----------------------------------------------------------------
@@ -71,9 +77,10 @@ def test_ideal_edges_have_no_skew_and_rail_to_rail_levels():
 def _divider_wave(swap=False, top=VDD):
     t = np.linspace(0, margin.DIVIDER_STOP_S, 32001)
     e = _edges(p_top=top, pn_bottom=0.0)
-    p = _sample(margin.pulse(2.5e-9, 2.6e-9, 0.4 * top / 17e-12, 0.4 * top / 17e-12, 0.0, top, VDD / 2), t)
-    pn = VDD - _sample(margin.pulse(2.5e-9 - 35e-12, 2.6e-9 - 42e-12, 0.4 * VDD / 23e-12,
-                                    0.4 * VDD / 58e-12, 0.0, VDD, VDD / 2), t)
+    k = margin.EDGE_SPAN
+    p = _sample(margin.pulse(2.5e-9, 2.6e-9, k * top / 17e-12, k * top / 17e-12, 0.0, top, VDD / 2), t)
+    pn = VDD - _sample(margin.pulse(2.5e-9 - 35e-12, 2.6e-9 - 42e-12, k * VDD / 23e-12,
+                                    k * VDD / 58e-12, 0.0, VDD, VDD / 2), t)
     if swap:
         p, pn = VDD - pn, VDD - p
     return {"time": t, "v(p)": p, "v(pn)": pn}, e
@@ -99,10 +106,18 @@ def test_a_p_that_stays_below_vdd_2_is_no_pulse():
         margin.edges(wave, ("v(p)", "v(pn)"), VDD)
 
 
-def test_a_pn_that_stays_above_30_percent_is_an_error():
+def test_a_runt_p_is_timed_over_the_middle_of_its_reach():
+    wave, _ = _divider_wave(top=0.55 * VDD)
+    e = margin.edges(wave, ("v(p)", "v(pn)"), VDD)
+    # the runt's slope: 20% of 0.55 vdd in 17 ps, so 20% of vdd takes 17 / 0.55 ps
+    assert e.p_rise == pytest.approx(17e-12 / 0.55, rel=0.02)
+    assert e.p_top == pytest.approx(0.55 * VDD, rel=1e-3)
+
+
+def test_a_pn_that_never_falls_is_an_error():
     wave, _ = _divider_wave()
-    wave["v(pn)"] = np.maximum(wave["v(pn)"], 0.31 * VDD)
-    with pytest.raises(BenchError, match="0.3 vdd"):
+    wave["v(pn)"] = np.full_like(wave["v(pn)"], VDD)
+    with pytest.raises(BenchError, match="falling crossing"):
         margin.edges(wave, ("v(p)", "v(pn)"), VDD)
 
 
@@ -166,9 +181,12 @@ def test_the_margin_points_are_the_bounds_widths():
     assert low == pytest.approx(74e-12) and high == pytest.approx(132.5e-12)
 
 
-def test_a_low_point_below_the_bracket_is_an_error():
-    with pytest.raises(BenchError, match="below"):
-        margin.points(_edges(w_pulse=1e-12, lead=0.0))
+def test_a_low_point_below_zero_is_a_p_that_stays_under_vdd_2():
+    e = _edges(w_pulse=20e-12, lead=100e-12)
+    low, _ = margin.points(e)
+    assert low == pytest.approx(120e-12 / 1.25 - 100e-12)
+    p, _ = margin.waveforms(low, e, VDD)
+    assert max(v for _, v in p) < VDD / 2
 
 
 def test_no_pulse_prints_a_missed_low_margin_and_no_high_one():

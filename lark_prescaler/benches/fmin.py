@@ -30,10 +30,11 @@ STRETCH_S = 2e-6        # a node that holds this long sets no limit
 STRETCH_STEPS = 4000    # maximum step over the run: STRETCH_S / STRETCH_STEPS
 # ngspice's default reltol of 1e-3 moved a 47 ns hold by 10% between maximum
 # steps of 0.5 and 0.05 ns; at 1e-4 it moves by 0.1% between 0.5 and 0.2 ns.
-# rshunt=1e15: without it, runs with phases of hundreds of ns stopped with
-# "Timestep too small" at the driver's inner node.  It leaks under 1.5 fA a
-# net, against the nA that discharge a dynamic net at ff_hot.
-OPTIONS = ".options reltol=1e-4 rshunt=1e15"
+# rshunt=1e15 and xmu=0.4: without them, runs with phases of hundreds of ns
+# stopped with "Timestep too small" at the driver's inner node.  rshunt leaks
+# under 1.5 fA a net, against the nA that discharge a dynamic net at ff_hot;
+# xmu damps the trapezoidal rule a little, and moved no hold by 0.5%.
+OPTIONS = ".options reltol=1e-4 rshunt=1e15 xmu=0.4"
 SETTLE_S = 0.3e-9       # a node's level is read this long after the edge
 UNDECIDED = 0.1         # a node within this share of vdd of vdd/2 at the read is undecided
 PHASES = ("high", "low")

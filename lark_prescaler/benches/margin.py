@@ -31,9 +31,10 @@ CK_RISES_S = (0.2e-9, 2.2e-9)
 CK_FALL_S = 1.2e-9
 DIVIDER_STOP_S = 3.2e-9
 C_LOAD_F = 1e-15
-# PN's low pulse need not reach 20% of vdd: each edge is timed from 30% to 70%
-EDGE_MARKS = (0.3, 0.5, 0.7)
-EDGE_SPAN = 0.4
+# Each edge is timed from 40% to 60% of vdd, or over the middle half of how
+# far its pulse goes past vdd/2 where that is less: lark_pl_div2's P peaks
+# at 66% of vdd at tt and below 60% at ss, and PN stays above 30%.
+EDGE_SPAN = 0.2
 
 # the core's runs
 PULSE_AT_S = 0.3e-9             # P crosses vdd/2 rising here
@@ -53,7 +54,8 @@ def log(msg: str) -> None:
 @dataclass(frozen=True)
 class Edges:
     """P and PN on the divider, seconds and volts: widths and skews at vdd/2,
-    each edge's time from 30% to 70% of vdd, P's top and PN's bottom."""
+    each edge's time for 20% of vdd at its slope at vdd/2, and, for the
+    record, P's top and PN's bottom."""
     w_pulse: float              # P above vdd/2
     lead: float                 # PN's fall to P's rise
     trail: float                # PN's rise to P's fall
@@ -134,20 +136,23 @@ def divider_deck(s: Setup) -> tuple:
     return "\n".join(lines) + "\n", vectors
 
 
-def edge(t, v, vdd: float, rising: bool, after: float) -> tuple:
-    """(time at vdd/2, time from 30% to 70% of vdd) of v's first edge after `after`."""
+def edge(t, v, vdd: float, rising: bool, after: float, reach: float) -> tuple:
+    """(time at vdd/2, time for EDGE_SPAN of vdd at its slope there) of v's first
+    edge after `after`; reach is how far past vdd/2 the pulse goes, a share of vdd."""
+    half = min(EDGE_SPAN / 2, reach / 2)
     marks = []
-    for share in EDGE_MARKS:
+    for share in (0.5 - half, 0.5, 0.5 + half):
         c = crossings(t, v, share * vdd, rising)
         c = c[c > after]
         if not len(c):
-            raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {share:g} vdd "
+            raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {share:.3g} vdd "
                              f"after {after * 1e9:.3f} ns")
         marks.append(float(c[0]))
     lo, mid, hi = marks
     if not (lo < mid < hi if rising else hi < mid < lo):
-        raise BenchError(f"the edge at {mid * 1e9:.3f} ns does not pass 30, 50 and 70% of vdd in order")
-    return mid, abs(hi - lo)
+        raise BenchError(f"the edge at {mid * 1e9:.3f} ns does not pass {0.5 - half:.3g}, 0.5 and "
+                         f"{0.5 + half:.3g} vdd in order")
+    return mid, abs(hi - lo) * EDGE_SPAN / (2 * half)
 
 
 class NoPulse(BenchError):
@@ -161,13 +166,14 @@ class NoPulse(BenchError):
 def edges(wave: dict, vectors, vdd: float) -> Edges:
     t, p, pn = wave["time"], wave[vectors[0]], wave[vectors[1]]
     after = CK_RISES_S[1]
-    top = float(p[t > after].max())
+    top, bottom = float(p[t > after].max()), float(pn[t > after].min())
     if top < vdd / 2:
         raise NoPulse(top)
-    p_up, p_rise = edge(t, p, vdd, True, after)
-    p_down, p_fall = edge(t, p, vdd, False, p_up)
-    pn_down, pn_fall = edge(t, pn, vdd, False, after)
-    pn_up, pn_rise = edge(t, pn, vdd, True, pn_down)
+    p_reach, pn_reach = top / vdd - 0.5, 0.5 - bottom / vdd
+    p_up, p_rise = edge(t, p, vdd, True, after, p_reach)
+    p_down, p_fall = edge(t, p, vdd, False, p_up, p_reach)
+    pn_down, pn_fall = edge(t, pn, vdd, False, after, pn_reach)
+    pn_up, pn_rise = edge(t, pn, vdd, True, pn_down, pn_reach)
     inside = (t >= min(p_up, pn_down)) & (t <= max(p_down, pn_up))
     return Edges(p_down - p_up, p_up - pn_down, p_down - pn_up, p_rise, p_fall, pn_fall, pn_rise,
                  float(p[inside].max()), float(pn[inside].min()))
@@ -203,11 +209,13 @@ def pulse(up: float, down: float, k_up: float, k_down: float, base: float, peak:
 
 
 def waveforms(w: float, e: Edges, vdd: float) -> tuple:
-    """P and PN corners (volts) for a P width w at vdd/2, with e's edges and skews."""
+    """P and PN corners (volts) for a P width w at vdd/2, with e's edges and
+    skews, rail to rail: a narrow pulse becomes a triangle of those slopes, as
+    the divider's own runt does."""
     k = EDGE_SPAN * vdd
-    p = pulse(PULSE_AT_S, PULSE_AT_S + w, k / e.p_rise, k / e.p_fall, 0.0, e.p_top, vdd / 2)
+    p = pulse(PULSE_AT_S, PULSE_AT_S + w, k / e.p_rise, k / e.p_fall, 0.0, vdd, vdd / 2)
     pn = pulse(PULSE_AT_S - e.lead, PULSE_AT_S + w - e.trail, k / e.pn_fall, k / e.pn_rise,
-               vdd, e.pn_bottom, vdd / 2)
+               vdd, 0.0, vdd / 2)
     return p, pn
 
 
@@ -316,12 +324,10 @@ def margins(e: Edges, w_min: float, w_race: float) -> dict:
 
 def points(e: Edges) -> tuple:
     """P widths at the two margin points: the narrowest pulse that must capture
-    and the widest that must not race."""
+    and the widest that must not race.  The low one is below zero where the
+    skew alone exceeds the open time over 1.25: a P that stays below vdd/2."""
     o_pulse = e.w_pulse + e.skew
-    low, high = o_pulse / MARGIN - e.skew, MARGIN * o_pulse - e.skew
-    if low < W_LO_S:
-        raise BenchError(f"the low margin point {low * 1e12:.3f} ps is below {W_LO_S * 1e12:g} ps")
-    return low, high
+    return o_pulse / MARGIN - e.skew, MARGIN * o_pulse - e.skew
 
 
 def bench(s: Setup, folder: Path, mode: str) -> dict:
@@ -332,7 +338,7 @@ def bench(s: Setup, folder: Path, mode: str) -> dict:
         log(f"{exc}: the low margin is missed, the high one has no figure")
         return {"edges": None, "p_top": exc.top, "mode": mode, "m_low": 0.0, "m_low_ok": 0, "trace": []}
     log(f"P {e.w_pulse * 1e12:.3f} ps wide; skew leading {e.lead * 1e12:.3f} ps, trailing "
-        f"{e.trail * 1e12:.3f} ps, {e.skew * 1e12:.3f} ps in the open time; edges from 30 to 70% P "
+        f"{e.trail * 1e12:.3f} ps, {e.skew * 1e12:.3f} ps in the open time; edges from 40 to 60% P "
         f"{e.p_rise * 1e12:.1f} / {e.p_fall * 1e12:.1f} ps, PN {e.pn_fall * 1e12:.1f} / {e.pn_rise * 1e12:.1f} ps; "
         f"P up to {e.p_top:.3f} V, PN down to {e.pn_bottom:.3f} V")
     core = Core(s, e, folder / "core")

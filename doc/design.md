@@ -303,16 +303,16 @@ entry in signoff/lark.toml. It drives the divider bench's deck.
 | stretch | 2 us of one phase, after edge 5 + k for each position k of the mode's cycle, both phases |
 | hold | from the stretched phase's edge at the cell's CK to the net's first crossing of vdd/2 after 0.3 ns |
 | state | read in each low-phase run from every net of the cell's states; the N positions must show N states |
-| steps | at most 0.5 ns, with `.options reltol=1e-4 rshunt=1e15` |
+| steps | at most 0.5 ns, with `.options reltol=1e-4 rshunt=1e15 xmu=0.4` |
 
 A net undecided 0.3 ns after the edge, a wrong count of edges at the cell's CK
 and a run in no state of the cell are errors. A mode in which no net crosses
 within the stretch prints the stretch's bound as its figure and says so. At
 the default reltol, a 47 ns hold moved by 10% between maximum steps of 0.5 and
-0.05 ns, and at 1e-4 by 0.1% between 0.5 and 0.2 ns. Without rshunt, runs with
-phases of hundreds of nanoseconds stopped on a time step too small at the
-driver's inner node; it leaks under 1.5 fA from a net, against the nA that
-discharge one at ff_hot.
+0.05 ns, and at 1e-4 by 0.1% between 0.5 and 0.2 ns. Without rshunt and xmu,
+runs with phases of hundreds of nanoseconds stopped on a time step too small
+at the driver's inner node. rshunt leaks under 1.5 fA from a net, against the
+nA that discharge one at ff_hot, and xmu moved no hold by 0.5%.
 
 ### Margin bench
 
@@ -326,7 +326,7 @@ mismatch sample.
 | item | value |
 |---|---|
 | divider run | CK with 40 ps edges, Q loaded by 1 fF; P and PN on the second pulse |
-| edges | times at vdd/2, each edge's time from 30% to 70% of vdd, P's top and PN's bottom (PN's low pulse need not reach 20%) |
+| edges | times at vdd/2, each edge's time from 40% to 60% of vdd, P's top and PN's bottom (at tt, lark_pl_div2's P peaks at 66% of vdd) |
 | core run | one instance a state from its `.ic`, one P/PN pulse of linear edges that keep the divider's slopes, levels and skews, only the width changed; the state read 5 ns after the pulse |
 | step | a move of the step net across both 30% and 70% of vdd |
 | w_min search | least width that steps every state, 5 ps (must fail) to 400 ps (must pass), to 0.5 ps |
@@ -430,9 +430,7 @@ search at ff_hot.
 Not built yet:
 
 - In the window configuration: lark_pl_div23 and its core with their margin
-  rows, retention of lark_ppcla, the chains, and the planted fault
-  pgen_delay_cut_margin (section 8). lark_pl_div2 and its core are listed with
-  their rows and stand in `signoff/pending` until they are drawn.
+  rows, retention of lark_ppcla, and the chains.
 - The chain (`lark_prescaler.chain`): a divide-by-N column, bottom to top
   lark_ckbuf, lark_retime, then k stages of lark_modctl under its 2/3 divider,
   then lark_endtap. One per-boundary track table says which net crosses where
@@ -514,8 +512,7 @@ views (`make cell-CELL` or `make view-CELL`).
 | ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
 | tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
 | tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
-
-The delay cut failing lark_pl_div2's m_low row waits for that divider.
+| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter cut from three devices a half to one, since it is drawn at the least length | spec:pl_div2_m_low |
 
 ## 9. Studies and second methods
 
@@ -546,9 +543,9 @@ into CKD through the delay devices' gates (Q_CK) beside the load's C V / 2. That
 charge grows with the length, and C_load V / (2 I_on) alone falls outside the
 study's band at the drawn length.
 
-Until lark_pl_div2 is drawn, `study.pulse_window --standin` measures the
-stand-in of tests/cases/window, lark_pgen driving lark_ppcla's devices with Q
-inverted back to D at schematic level.
+`study.pulse_window --standin` measures the stand-in of tests/cases/window,
+on which the tests run the margin bench: lark_pgen driving lark_ppcla's
+devices with Q inverted back to D, at schematic level.
 
 ## 10. Budgets
 
