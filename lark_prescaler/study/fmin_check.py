@@ -112,7 +112,12 @@ def report(rows, head, dirty, when, version) -> str:
         if "lowest" in row:
             found = row["lowest"]
             if found.x is None:
+                fails = [math.exp(x) for x, st in found.trace if st == "fail"]
+                passes = [math.exp(x) for x, st in found.trace if st == PASS]
                 text = f"no figure: {found.result.detail}"
+                if fails and passes:
+                    text += (f" The runs before it fail at {max(fails) / 1e6:.4f} MHz and divide at "
+                             f"{min(passes) / 1e6:.4f} MHz")
             else:
                 f = math.exp(found.x)
                 text = (f"{f / 1e6:.4f} MHz, {f / (row['fig']['fmin_mhz'] * 1e6):.3f} times the f_min figure "
