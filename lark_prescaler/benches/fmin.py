@@ -1,9 +1,7 @@
-"""f_min bench: the lowest input rate of a TSPC divider, from one stretched
-clock phase (the design reference, sections 3 and 5).
+"""The lowest input rate of a TSPC divider, from one stretched clock phase at
+a time (the design reference, sections 3 and 5).
 
     python -m lark_prescaler.benches.fmin CELL [--mode 0|1] [--corner NAME]
-
-Prints fmin_mhz and hold_ns; any error exits 1 and prints no figure.
 """
 import argparse
 import json

@@ -1,10 +1,7 @@
-"""Margin bench of a pulsed-latch divider: P's and PN's edges on the divider,
-w_min and w_race on its core, and the two margins of the pulse window (the
-design reference, sections 3 and 5).
+"""The pulse window of a pulsed-latch divider, its P and PN measured on the
+divider and its edges on the core (the design reference, sections 3 and 5).
 
     python -m lark_prescaler.benches.margin CELL [--corner NAME] [--bisect | --probe]
-
-Any error exits 1 and prints no figure.
 """
 import argparse
 import json

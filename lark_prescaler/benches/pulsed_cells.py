@@ -1,7 +1,7 @@
-"""The pulsed-latch dividers that the margin bench measures: the divider, its
-core, where P and PN run inside the divider, and the core's states."""
+"""The pulsed-latch dividers that the margin bench measures."""
 from dataclasses import dataclass, field
 
+from ..cells import get
 from .spice import BenchError
 
 
@@ -22,11 +22,15 @@ class Pulsed:
         return tuple(self.levels)
 
 
+def _states(core: str) -> dict:
+    """The core's states and their nets' levels, from its cell module."""
+    module = get(core)
+    return {state: module.levels(state) for state in module.STATES}
+
+
 CELLS = {
-    "lark_pl_div2": Pulsed(
-        cell="lark_pl_div2", core="lark_pl_div2_core", p="p", pn="pn", step="s",
-        levels={"Q=0": {"s": 0, "qy": 1, "fb": 0, "Q": 0},
-                "Q=1": {"s": 1, "qy": 0, "fb": 1, "Q": 1}}),
+    "lark_pl_div2": Pulsed(cell="lark_pl_div2", core="lark_pl_div2_core", p="p", pn="pn", step="s",
+                           levels=_states("lark_pl_div2_core")),
 }
 
 

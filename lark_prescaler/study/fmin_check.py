@@ -2,8 +2,6 @@
 and 1.1 times it (the design reference, section 9).
 
     python -m lark_prescaler.study.fmin_check
-
-Writes reports/studies/fmin_check.md; runs in build/studies/fmin_check/.
 """
 import datetime
 import math

@@ -1,15 +1,8 @@
-"""The pulse window of a pulsed-latch divider at tt, ss and ss_cold: w_min,
-w_race, w_pulse, both skews and both margins from the margin bench, each
-window edge beside a pulse train on either side of it, and the core's
-minimum pulse width by the thesis's method beside lark_ppcla's (the design
-reference, sections 3 and 9).
+"""The pulse window of a pulsed-latch divider at tt, ss and ss_cold, each
+window edge beside a pulse train, and the core's minimum pulse width by the
+thesis's method (the design reference, sections 3 and 9).
 
     python -m lark_prescaler.study.pulse_window [--standin]
-
---standin measures the stand-in of tests/cases/window (lark_pgen driving
-lark_ppcla's devices with Q inverted back to D) where the divider is not
-drawn.  Writes reports/studies/pulse_window.md; runs in
-build/studies/pulse_window/.
 """
 import argparse
 import datetime
