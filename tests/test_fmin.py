@@ -164,14 +164,16 @@ def test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot(tmp_path):
     assert 200e-9 < h.times["x"] < h.times["qb"] < 400e-9
 
 
-def test_the_committed_figure_of_lark_tspc_div23_divides_at_1_1_and_not_at_0_9(tmp_path):
+def test_the_committed_figure_of_lark_tspc_div23_in_divide_by_3_holds_at_1_1_and_not_at_0_9(tmp_path):
     from dataclasses import replace
     from lark_prescaler.benches import divider as dv
     from lark_prescaler.study import committed
     text = (fmin.ROOT / fmin_check.REPORT_REL).read_text()
-    f_min = committed.figure(text, fmin_check.REPORT_REL, ("lark_tspc_div23", "0"), "f_min (MHz)") * 1e6
+    key = ("lark_tspc_div23", "1")
+    f_min = committed.figure(text, fmin_check.REPORT_REL, key, "f_min (MHz)") * 1e6
+    high = committed.figure(text, fmin_check.REPORT_REL, key, "CK high share")
     div = divider("lark_tspc_div23")
-    s = make_setup(div, fmin.where_window(div, "ff_hot", 0))
+    s = make_setup(div, fmin.where_window(div, "ff_hot", 1))
     s = replace(s, header=s.header + (fmin.OPTIONS,))
-    assert dv.probe(s, 1.1 * f_min, tmp_path / "above", 0).result.status == "pass"
-    assert dv.probe(s, 0.9 * f_min, tmp_path / "below", 0).result.status == "fail"
+    assert dv.probe(s, 1.1 * f_min, tmp_path / "above", 1, high).result.status == "pass"
+    assert dv.probe(s, 0.9 * f_min, tmp_path / "below", 1, high).result.status == "fail"

@@ -48,6 +48,8 @@ def train_deck(s: margin.Setup, w: float, e: margin.Edges) -> tuple:
              *[f".include {path}" for path in s.netlists], "VDD vdd 0 {vdd}",
              margin._pwl("VP", "p", pts_p), margin._pwl("VPN", "pn", pts_pn),
              instance("xcore", c.core, s.core_pins, {"P": "p", "PN": "pn", c.out: "q", "VDD": "vdd", "VSS": "0"}),
+             # Q alone: the DC point of the bare loop sat at 0.62 V, between the rails
+             ".ic v(q)=0",
              f".tran 1e-12 {stop:.6e} 0 2e-12", ".control", "set numdgt=10", "run", "set wr_singlescale",
              "set wr_vecnames", f"wrdata {TRAIN_WAVE} v(p) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -170,7 +172,7 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
         L.append(f"| {row['corner']} | {ps(e['w_pulse'])} | {ps(e['lead'])} | {ps(e['trail'])} | "
                  f"{ps(o['skew'])} | {ps(o['w_min'])} | {ps(o['w_race'])} | {o['m_low']:.3f} | {o['m_high']:.3f} |")
     L += ["", "## Each window edge beside a pulse train", "",
-          f"One core instance from its DC state (no `.ic`), {PULSES} pulses {GAP_S * 1e9:g} ns apart with the",
+          f"One core instance from its DC state (`.ic` on Q alone), {PULSES} pulses {GAP_S * 1e9:g} ns apart with the",
           "corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);",
           f"P's width at vdd/2 is read from the waveform and must lie within {WIDTH_TOL_S * 1e12:g} ps of the asked width.",
           "", "| corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |", "|---|---|---|---|---|---|---|"]
