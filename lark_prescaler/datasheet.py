@@ -18,7 +18,7 @@ from .report_reference import DIVIDERS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = runrecord.RUN
-WINDOW_RUN = RUN.parent / "lark_window"
+WINDOW = "lark_window"          # the window configuration's run, beside RUN
 # rows of the window configuration on the TSPC datasheets: (row, label)
 FMIN = {"lark_tspc_div2": (("div2_fmin", "f_min"),),
         "lark_tspc_div23": (("div23_mc0_fmin", "f_min, MC = 0 (divide by 2, 1:1 duty)"),
@@ -40,9 +40,11 @@ def libs() -> dict:
     return out
 
 
-def run(folder: Path = RUN) -> tuple:
-    """({(row, corner): value}, name) of the last whole signoff run; a run
-    that failed, a partial one or one whose tree is not recorded is refused."""
+def run(folder: Path | None = None) -> tuple:
+    """({(row, corner): value}, name) of the last whole signoff run (of the
+    cells configuration unless `folder` names another); a run that failed, a
+    partial one or one whose tree is not recorded is refused."""
+    folder = folder or RUN
     try:
         runrecord.report(folder)
         record = runrecord.tree(folder)
@@ -194,7 +196,7 @@ def main(argv=None) -> int:
     try:
         libsd = libs()
         vals, label = run()
-        window = run(WINDOW_RUN)
+        window = run(RUN.parent / WINDOW)
         for name in CELLS:
             text = render(name, libsd, vals, label, window)
             (ROOT / "cells" / name / f"{name}.md").write_text(text)

@@ -10,7 +10,7 @@ from lark_prescaler.benches import spice
 from lark_prescaler.benches.divider_cells import CELLS, divider
 from lark_prescaler.benches.divider_compare import (decide, full_swing, least_periods,
                                                     match_model, phase_free, sample_phase)
-from lark_prescaler.benches.divider_deck import (VECTORS, Clock, Setup, divider_deck, driver_deck,
+from lark_prescaler.benches.divider_deck import (EDGE_POINTS, VECTORS, Clock, Setup, divider_deck, driver_deck,
                                                  ic_line)
 from lark_prescaler.benches.divider_energy import c_in, charge, ck_charge, e_cyc
 from lark_prescaler.benches.divider_model import run_model
@@ -492,8 +492,8 @@ def test_driver_deck_has_the_clock_and_driver_and_no_cell():
 
 def test_clock_count_bounds_a_run_by_its_steps():
     c = Clock(2e9, 80)
-    assert c.count == int(4 * c.stop / c.tmax)
-    assert 3 * c.stop / c.tmax < c.count < 5 * c.stop / c.tmax
+    assert c.count == int(4 * c.stop / c.tmax) + EDGE_POINTS * 80
+    assert 3 * c.stop / c.tmax < c.count < 5 * c.stop / c.tmax + EDGE_POINTS * 80
 
 
 # --- E_cyc second method (study.divider_check) ---------------------------------------

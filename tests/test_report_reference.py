@@ -215,3 +215,19 @@ def test_make_signoff_records_the_tree_around_the_run():
     finish = [i for i, l in enumerate(steps) if l.endswith("-m lark_prescaler.runrecord finish")]
     assert len(start) == len(run) == len(finish) == 1
     assert start[0] < run[0] < finish[0]
+
+
+def test_datasheets_refuse_a_missing_window_run(tmp_path, monkeypatch):
+    run = _run(tmp_path)
+    monkeypatch.setattr(datasheet, "RUN", run)
+    with pytest.raises(datasheet.DatasheetError, match="lark_window"):
+        datasheet.run(run.parent / datasheet.WINDOW)
+
+
+def test_the_tspc_datasheets_take_f_min_from_the_window_run_and_refuse_a_missing_row():
+    lines = datasheet.fmin_lines("lark_tspc_div23", {("div23_mc0_fmin", "ff_hot"): 9.93,
+                                                     ("div23_mc1_fmin", "ff_hot"): 14.05}, "run x")
+    assert any("| 9.93 | MHz | signoff row div23_mc0_fmin |" in l for l in lines)
+    assert datasheet.fmin_lines("lark_pgen", {}, "run x") == []
+    with pytest.raises(datasheet.DatasheetError, match="div2_fmin"):
+        datasheet.fmin_lines("lark_tspc_div2", {("div2_fmin", "tt"): 1.0}, "run x")

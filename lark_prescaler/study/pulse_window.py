@@ -29,7 +29,8 @@ STANDIN = Pulsed(cell="standin_pl_div2", core="standin_pl_div2_core", p="p", pn=
                          "Q=1": {"s": 1, "qy": 0, "fb": 1, "Q": 1, "D": 0}})
 
 # the pulse train: one core instance from its DC state, PULSES pulses GAP apart
-PULSES, GAP_S = 4, 2e-9
+# after LEAD, since the first pulse 0.3 ns after the .ic raced where the rest did not
+PULSES, GAP_S, LEAD_S = 4, 2e-9, 2e-9
 LOOKS = (("w_min", 0.9, "misses"), ("w_min", 1.1, "one step"),
          ("w_race", 0.9, "one step"), ("w_race", 1.1, "races"))
 WIDTH_TOL_S = 0.5e-12
@@ -40,9 +41,9 @@ def train_deck(s: margin.Setup, w: float, e: margin.Edges) -> tuple:
     p, pn = margin.waveforms(w, e, s.vdd)
     pts_p, pts_pn = [p[0]], [pn[0]]
     for k in range(PULSES):
-        pts_p += [(t + k * GAP_S, v) for t, v in p[1:]]
-        pts_pn += [(t + k * GAP_S, v) for t, v in pn[1:]]
-    stop = margin.PULSE_AT_S + PULSES * GAP_S
+        pts_p += [(t + LEAD_S + k * GAP_S, v) for t, v in p[1:]]
+        pts_pn += [(t + LEAD_S + k * GAP_S, v) for t, v in pn[1:]]
+    stop = LEAD_S + margin.PULSE_AT_S + PULSES * GAP_S
     c = s.cell
     lines = [f"* {c.core}: {PULSES} P pulses of {w * 1e12:.4f} ps at vdd/2 from the DC state", *s.header,
              *[f".include {path}" for path in s.netlists], "VDD vdd 0 {vdd}",
@@ -84,7 +85,7 @@ def judge_train(wave: dict, vdd: float, w: float) -> Result:
     if abs(widths - w).max() > WIDTH_TOL_S:
         return Result.error(f"P is {widths.min() * 1e12:.2f} to {widths.max() * 1e12:.2f} ps wide at vdd/2, "
                             f"asked {w * 1e12:.2f} ps")
-    starts = [margin.PULSE_AT_S - 0.5 * margin.PULSE_AT_S + k * GAP_S for k in range(PULSES + 1)]
+    starts = [LEAD_S + 0.5 * margin.PULSE_AT_S + k * GAP_S for k in range(PULSES + 1)]
     try:
         counts = [toggles(t, q, vdd, starts[k], starts[k + 1]) for k in range(PULSES)]
     except BenchError as exc:
@@ -152,9 +153,10 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
          "The margin bench (`lark_prescaler.benches.margin`) measures P and PN on the divider's second",
          "pulse after a 40 ps CK edge, then bisects w_min (the least P width at which the core takes a",
          "step in every state) and w_race (the least at which one pulse takes more than one step in",
-         "some state) on the core, with P and PN PWL waveforms that keep the divider's edges (40 to",
-         "60% of vdd), P's top, PN's bottom and both skews, only the width changed. Widths are read",
-         "on P at vdd/2. The open time is the width plus s, the share of the skews that widens it",
+         "some state) on the core, with rail-to-rail P and PN PWL waveforms that keep the slopes of",
+         "the divider's edges at vdd/2 and both skews, only the width changed, so that a narrow pulse",
+         "is a triangle like the divider's own runt. Widths are read on P at vdd/2. The open time is",
+         "the width plus s, the share of the skews that widens it",
          "(the leading skew where PN falls first, the trailing one where PN rises last).",
          "m_low = (w_pulse + s) / (w_min + s) and m_high = (w_race + s) / (w_pulse + s), each bound",
          "at 1.25.", "",
@@ -172,7 +174,8 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
         L.append(f"| {row['corner']} | {ps(e['w_pulse'])} | {ps(e['lead'])} | {ps(e['trail'])} | "
                  f"{ps(o['skew'])} | {ps(o['w_min'])} | {ps(o['w_race'])} | {o['m_low']:.3f} | {o['m_high']:.3f} |")
     L += ["", "## Each window edge beside a pulse train", "",
-          f"One core instance from its DC state (`.ic` on Q alone), {PULSES} pulses {GAP_S * 1e9:g} ns apart with the",
+          f"One core instance from its DC state (`.ic` on Q alone), {PULSES} pulses {GAP_S * 1e9:g} ns apart from "
+          f"{LEAD_S * 1e9:g} ns on, with the",
           "corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);",
           f"P's width at vdd/2 is read from the waveform and must lie within {WIDTH_TOL_S * 1e12:g} ps of the asked width.",
           "", "| corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |", "|---|---|---|---|---|---|---|"]
