@@ -326,12 +326,12 @@ mismatch sample.
 | item | value |
 |---|---|
 | divider run | CK with 40 ps edges, Q loaded by 1 fF; P and PN on the second pulse |
-| edges | times at vdd/2, each edge's time from 40% to 60% of vdd, P's top and PN's bottom (at tt, lark_pl_div2's P peaks at 66% of vdd) |
-| core run | one instance a state from its `.ic`, one P/PN pulse of linear edges that keep the divider's slopes, levels and skews, only the width changed; the state read 5 ns after the pulse |
+| edges | each edge's time at vdd/2 and its slope there, taken from 40% to 60% of vdd, or over the middle half of how far a runt goes past vdd/2; P's top and PN's bottom are recorded |
+| core run | one instance a state from its `.ic`, one rail-to-rail P/PN pulse of linear edges with the divider's slopes and skews, only the width changed, so that a narrow pulse is a triangle like the divider's runt; the state read 5 ns after the pulse |
 | step | a move of the step net across both 30% and 70% of vdd |
 | w_min search | least width that steps every state, 5 ps (must fail) to 400 ps (must pass), to 0.5 ps |
 | w_race search | least width that steps some state twice, 5 ps (must fail) to 1000 ps (must pass), to 0.5 ps |
-| margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice |
+| margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice; a low point below zero is a P that stays under vdd/2 |
 
 A step net undecided at the read is an error. A divider whose P never crosses
 vdd/2 has no pulse: the bench prints m_low = 0 and no high margin.

@@ -23,20 +23,20 @@ at 1.25.
 
 ## Each window edge beside a pulse train
 
-One core instance from its DC state (no `.ic`), 4 pulses 2 ns apart with the
+One core instance from its DC state (`.ic` on Q alone), 4 pulses 2 ns apart with the
 corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);
 P's width at vdd/2 is read from the waveform and must lie within 0.5 ps of the asked width.
 
 | corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |
 |---|---|---|---|---|---|---|
-| tt | w_min | 0.9 | 86.78 | misses | error (miss) | Q is undecided (0.773 V) before a pulse |
-| tt | w_min | 1.1 | 106.06 | one step | error (miss) | Q is undecided (0.773 V) before a pulse |
-| tt | w_race | 0.9 | 217.44 | one step | error (miss) | Q is undecided (0.773 V) before a pulse |
-| tt | w_race | 1.1 | 265.76 | races | error (miss) | Q is undecided (0.773 V) before a pulse |
-| ss | w_min | 0.9 | 161.07 | misses | error (miss) | Q is undecided (0.624 V) before a pulse |
-| ss | w_min | 1.1 | 196.87 | one step | error (miss) | Q is undecided (0.624 V) before a pulse |
-| ss | w_race | 0.9 | 371.36 | one step | error (miss) | Q is undecided (0.624 V) before a pulse |
-| ss | w_race | 1.1 | 453.88 | races | error (miss) | Q is undecided (0.624 V) before a pulse |
+| tt | w_min | 0.9 | 86.78 | misses | misses | [1, 0, 0, 0] |
+| tt | w_min | 1.1 | 106.06 | one step | one step | [1, 1, 1, 1] |
+| tt | w_race | 0.9 | 217.44 | one step | races (miss) | [2, 1, 1, 1] |
+| tt | w_race | 1.1 | 265.76 | races | races | [2, 2, 2, 2] |
+| ss | w_min | 0.9 | 161.07 | misses | misses | [1, 0, 0, 0] |
+| ss | w_min | 1.1 | 196.87 | one step | one step | [1, 1, 1, 1] |
+| ss | w_race | 0.9 | 371.36 | one step | one step | [1, 1, 1, 1] |
+| ss | w_race | 1.1 | 453.88 | races | races | [2, 2, 2, 2] |
 
 ## Minimum pulse width by the thesis's method
 
@@ -52,7 +52,9 @@ a 0 from D, reports/studies/min_pulse_width.md).
 
 ## The run
 
-- Date: 2026-12-20 10:44 UTC
-- Tree: `efa2a90`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 10:50 UTC
+- Tree: `516f3d7`, with uncommitted changes (study reports excepted) in:
+  `doc/design.md`
+  `lark_prescaler/study/pulse_window.py`
 - Corners of signoff/lark_window.limits.toml; ngspice-45; one thread, one folder a run
   (build/studies/pulse_window/, not committed).
