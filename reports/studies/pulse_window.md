@@ -6,9 +6,10 @@ Subject: lark_pl_div2 and lark_pl_div2_core, extracted by `signoff extract signo
 The margin bench (`lark_prescaler.benches.margin`) measures P and PN on the divider's second
 pulse after a 40 ps CK edge, then bisects w_min (the least P width at which the core takes a
 step in every state) and w_race (the least at which one pulse takes more than one step in
-some state) on the core, with P and PN PWL waveforms that keep the divider's edges (40 to
-60% of vdd), P's top, PN's bottom and both skews, only the width changed. Widths are read
-on P at vdd/2. The open time is the width plus s, the share of the skews that widens it
+some state) on the core, with rail-to-rail P and PN PWL waveforms that keep the slopes of
+the divider's edges at vdd/2 and both skews, only the width changed, so that a narrow pulse
+is a triangle like the divider's own runt. Widths are read on P at vdd/2. The open time is
+the width plus s, the share of the skews that widens it
 (the leading skew where PN falls first, the trailing one where PN rises last).
 m_low = (w_pulse + s) / (w_min + s) and m_high = (w_race + s) / (w_pulse + s), each bound
 at 1.25.
@@ -23,15 +24,15 @@ at 1.25.
 
 ## Each window edge beside a pulse train
 
-One core instance from its DC state (`.ic` on Q alone), 4 pulses 2 ns apart with the
+One core instance from its DC state (`.ic` on Q alone), 4 pulses 2 ns apart from 2 ns on, with the
 corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);
 P's width at vdd/2 is read from the waveform and must lie within 0.5 ps of the asked width.
 
 | corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |
 |---|---|---|---|---|---|---|
-| tt | w_min | 0.9 | 86.78 | misses | misses | [1, 0, 0, 0] |
+| tt | w_min | 0.9 | 86.78 | misses | misses | [0, 0, 0, 0] |
 | tt | w_min | 1.1 | 106.06 | one step | one step | [1, 1, 1, 1] |
-| tt | w_race | 0.9 | 217.44 | one step | races (miss) | [2, 1, 1, 1] |
+| tt | w_race | 0.9 | 217.44 | one step | one step | [1, 1, 1, 1] |
 | tt | w_race | 1.1 | 265.76 | races | races | [2, 2, 2, 2] |
 | ss | w_min | 0.9 | 161.07 | misses | misses | [1, 0, 0, 0] |
 | ss | w_min | 1.1 | 196.87 | one step | one step | [1, 1, 1, 1] |
@@ -52,9 +53,7 @@ a 0 from D, reports/studies/min_pulse_width.md).
 
 ## The run
 
-- Date: 2026-12-20 10:50 UTC
-- Tree: `516f3d7`, with uncommitted changes (study reports excepted) in:
-  `doc/design.md`
-  `lark_prescaler/study/pulse_window.py`
+- Date: 2026-12-20 10:53 UTC
+- Tree: `6fad7d8`, no uncommitted changes (study reports excepted)
 - Corners of signoff/lark_window.limits.toml; ngspice-45; one thread, one folder a run
   (build/studies/pulse_window/, not committed).
