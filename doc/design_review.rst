@@ -55,7 +55,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, open in ``signoff/pending`` until lark_pl_div2 and its core are drawn; the 2/3 divider's latch-to-latch race and the sizing loop's margin bounds: nothing yet
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows on lark_pl_div2 as drawn in ba36ead, which misses the low margin at every corner (``signoff/pending``, reports/studies/pulse_window.md); the 2/3 divider's latch-to-latch race and the sizing loop's margin bounds: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high
@@ -145,12 +145,12 @@ under a ``brief:`` key.
      - the race rule w_race >= 1.25 (w_pulse + s) counts the skew twice
      - high
      - open times compared like with like: w_race + s >= 1.25 (w_pulse + s) and w_pulse + s >= 1.25 (w_min + s)
-     - tests/test_margin.py: test_margins_count_the_skew_once, test_the_skew_counts_what_widens_the_open_time; the rows on lark_pl_div2: open until it is drawn
+     - tests/test_margin.py: test_margins_count_the_skew_once, test_the_skew_counts_what_widens_the_open_time; the window configuration's rows pl_div2_m_low and pl_div2_m_high
    * - T2-8
      - the cross corners were named for the margin rows but not among the window configuration's corners
      - medium
      - sf and fs at 1.08 V and 1.32 V in the window configuration, with their temperatures
-     - the corners sf_cold, fs_cold (1.08 V, -40 C), sf_hot and fs_hot (1.32 V, 150 C) of signoff/lark_window.limits.toml and the rows pl_div2_m_low_probe and pl_div2_m_high_probe at them, open until lark_pl_div2 is drawn
+     - the corners sf_cold, fs_cold (1.08 V, -40 C), sf_hot and fs_hot (1.32 V, 150 C) of signoff/lark_window.limits.toml and the rows pl_div2_m_low_probe and pl_div2_m_high_probe at them
    * - T2-9
      - bisecting both edges at 8 corners and 30 samples takes 3,300 to 5,400 transients
      - medium
@@ -165,7 +165,7 @@ under a ``brief:`` key.
      - ideal, skew-free P/PN pulses overstate the race margin by the P-to-PN skew
      - high
      - w_min and w_race bisected with the P/PN edges and skew of the extracted divider; w_pulse, w_min and w_race read on P at one threshold; the margin bench reports the skew
-     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; on lark_pl_div2: open until it is drawn (``brief:review2:case2``)
+     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; the skews of lark_pl_div2 in reports/studies/pulse_window.md; lark_pl_div23: nothing yet (``brief:review2:case2``)
    * - case 3
      - lark_modctl has no input for its divider's state, so a 2/3 stage can divide by 3 every time
      - high
@@ -175,7 +175,7 @@ under a ``brief:`` key.
      - pulse margins are not checked at the cross corners, where pulse width and race time move apart
      - high
      - mos_sf and mos_fs at 1.08 V and 1.32 V for both pulsed-latch dividers' margin rows, at temperatures stated with the window configuration
-     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration; on lark_pl_div2: open until it is drawn (``brief:review2:case4``)
+     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration on lark_pl_div2; lark_pl_div23: nothing yet (``brief:review2:case4``)
    * - I9-1
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high

@@ -127,6 +127,10 @@ Pulse and latch figures:
 | lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 
+f_min of the TSPC dividers at ff_hot and its 80-cycle check are in
+reports/studies/fmin_check.md, and lark_pl_div2's pulse window at tt, ss and
+ss_cold in reports/studies/pulse_window.md (`make studies`).
+
 ## What is drawn with klayout.db
 
 Devices, contacts, vias and wires are PDKMaster primitives of
