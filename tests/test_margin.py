@@ -152,6 +152,47 @@ def test_capture_needs_every_state_and_a_race_any_in_either_order(order):
     assert margin.raced({"Q=0": 1, "Q=1": 1}).status == FAIL
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_step_that_falls_back_is_no_capture_in_either_order(order):
+    items = [("Q=0", 2), ("Q=1", 1)]
+    counts = dict(items[k] for k in order)
+    assert margin.captured(counts).status == FAIL
+    assert margin.captured({"Q=0": 3, "Q=1": 1}).status == PASS
+
+
+class _Core:
+    """Canned step counts by width, in the bench's Core's shape."""
+
+    def __init__(self, rule):
+        self.rule, self.trace = rule, []
+
+    def counts(self, w, tag):
+        c = self.rule(w)
+        self.trace.append((tag, w, c))
+        return c
+
+    def probe(self, judge, tag):
+        return lambda w: judge(self.counts(w, tag))
+
+
+def test_the_window_takes_w_min_below_the_widest_pulse_that_did_not_race():
+    # Q=0 falls back between 170 and 190 ps, captures from 190 ps, races from 380 ps
+    def rule(w):
+        w *= 1e12
+        q0 = 0 if w < 170 else 2 if w < 190 else 1 if w < 380 else 2
+        q1 = 0 if w < 100 else 1 if w < 400 else 3
+        return {"Q=0": q0, "Q=1": q1}
+    w_min, w_race = margin.window(_Core(rule))
+    assert 190e-12 <= w_min < 190.5e-12
+    assert 380e-12 <= w_race < 380.5e-12
+
+
+def test_no_capturing_width_below_the_race_is_an_empty_window():
+    rule = lambda w: {"Q=0": 0 if w < 200e-12 else 2, "Q=1": 1 if w > 50e-12 else 0}
+    with pytest.raises(margin.NoWindow, match="empty"):
+        margin.window(_Core(rule))
+
+
 # --- margins and their points ---------------------------------------------------------------
 
 def test_margins_count_the_skew_once():

@@ -36,7 +36,7 @@ EDGE_SPAN = 0.2
 # the core's runs
 PULSE_AT_S = 0.3e-9             # P crosses vdd/2 rising here
 READ_S = 5e-9                   # the state is read this long after P falls
-W_LO_S, W_HI_S, W_RACE_HI_S = 5e-12, 400e-12, 1000e-12
+W_LO_S, W_RACE_HI_S = 5e-12, 1000e-12
 RESOLUTION_S = 0.5e-12
 MAX_PROBES = 16                 # 13 needed for the race bracket at this resolution
 HYSTERESIS = (0.3, 0.7)         # a step is a move of the step net across both levels
@@ -272,9 +272,11 @@ def core_run(s: Setup, w: float, e: Edges, folder: Path) -> dict:
 
 
 def captured(counts: dict) -> Result:
-    """pass: the state moved in every state."""
+    """pass: every state ends advanced.  A state that steps and falls back
+    (2 steps) did not capture: at ss_cold the core did so from Q = 0 with
+    pulses just over its least capturing width."""
     shown = ", ".join(f"{k}: {v}" for k, v in counts.items())
-    return Result(PASS if all(v >= 1 for v in counts.values()) else FAIL, f"steps {shown}")
+    return Result(PASS if all(v % 2 == 1 for v in counts.values()) else FAIL, f"steps {shown}")
 
 
 def raced(counts: dict) -> Result:
@@ -306,12 +308,27 @@ class Core:
         return p
 
 
-def search(core: Core, judge, tag: str, hi: float) -> float:
+class NoWindow(BenchError):
+    """No width below w_race captures in every state."""
+
+
+def search(core: Core, judge, tag: str, hi: float):
     s = bisect(core.probe(judge, tag), W_LO_S, hi, RESOLUTION_S, MAX_PROBES,
                label=lambda w: f"{w * 1e12:.3f} ps")
     if s.result.status != PASS:
         raise BenchError(f"{tag}: {s.result.detail}")
-    return s.x
+    return s
+
+
+def window(core: Core) -> tuple:
+    """(w_min, w_race): w_race first, then w_min below the widest pulse that did not race."""
+    race = search(core, raced, "race", W_RACE_HI_S)
+    top = max(w for w, st in race.trace if st == FAIL)
+    counts = {w: c for tag, w, c in core.trace if tag == "race"}
+    if captured(counts[top]).status != PASS:
+        raise NoWindow(f"the widest pulse that does not race, {top * 1e12:.3f} ps, does not capture "
+                       f"in every state: the window is empty")
+    return search(core, captured, "capture", top).x, race.x
 
 
 def margins(e: Edges, w_min: float, w_race: float) -> dict:
@@ -341,8 +358,12 @@ def bench(s: Setup, folder: Path, mode: str) -> dict:
     core = Core(s, e, folder / "core")
     out = {"edges": asdict(e), "skew": e.skew, "mode": mode}
     if mode == "bisect":
-        w_min = search(core, captured, "capture", W_HI_S)
-        w_race = search(core, raced, "race", W_RACE_HI_S)
+        try:
+            w_min, w_race = window(core)
+        except NoWindow as exc:
+            log(f"{exc}: both margins are missed")
+            out.update(m_low=0.0, m_high=0.0, m_low_ok=0, m_high_ok=0, trace=list(core.trace))
+            return out
         out.update(w_min=w_min, w_race=w_race, **margins(e, w_min, w_race))
         out["m_low_ok"] = int(out["m_low"] >= MARGIN)
         out["m_high_ok"] = int(out["m_high"] >= MARGIN)

@@ -116,7 +116,7 @@ def train(s: margin.Setup, w: float, e: margin.Edges, folder: Path) -> Result:
 def thesis_wmin(s: margin.Setup, folder: Path) -> float:
     """The core's w_min with ideal complementary pulses of 20 ps ramps (the thesis's Table 4.5)."""
     core = margin.Core(s, margin.ideal(s.vdd, RAMP_PS * 1e-12), folder)
-    return margin.search(core, margin.captured, "thesis", margin.W_HI_S)
+    return margin.window(core)[0]
 
 
 def study_corner(cell: Pulsed, name: str, netlists, cdl) -> dict:
