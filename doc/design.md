@@ -214,7 +214,7 @@ reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 | w_min | The least width at vdd/2 of an ideal P pulse (PN its complement) at which lark_ppcla captures both a 1 and a 0. |
 | retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
 | stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
-| pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse moves the core's state in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
+| pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse leaves the core advanced in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
 | f_min | The lowest input rate of a TSPC cell. Each transient stretches one clock phase, and each dynamic node's time from that phase's edge to its crossing of vdd/2 is a hold. f_min is the longer phase's share of the period over the shortest hold of every phase and position of the mode's cycle. The share is 1/2, and 2/3 in divide-by-3, whose output hands the next stage a clock of 1:2 duty. |
 
 The specification asks each custom divider to beat the reference divider. The
@@ -329,12 +329,16 @@ mismatch sample.
 | edges | each edge's time at vdd/2 and its slope there, taken from 40% to 60% of vdd, or over the middle half of how far a runt goes past vdd/2; P's top and PN's bottom are recorded |
 | core run | one instance a state from its `.ic`, one rail-to-rail P/PN pulse of linear edges with the divider's slopes and skews, only the width changed, so that a narrow pulse is a triangle like the divider's runt; the state read 5 ns after the pulse |
 | step | a move of the step net across both 30% and 70% of vdd |
-| w_min search | least width that steps every state, 5 ps (must fail) to 400 ps (must pass), to 0.5 ps |
 | w_race search | least width that steps some state twice, 5 ps (must fail) to 1000 ps (must pass), to 0.5 ps |
+| w_min search | least width that leaves every state advanced, 5 ps (must fail) to the widest probe of the w_race search that did not race (must pass), to 0.5 ps |
 | margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice; a low point below zero is a P that stays under vdd/2 |
 
-A step net undecided at the read is an error. A divider whose P never crosses
-vdd/2 has no pulse: the bench prints m_low = 0 and no high margin.
+A step net undecided at the read is an error. A state that steps and falls
+back has not captured: at ss_cold the core did so from Q = 0 with pulses of
+172 to 189 ps, while 200 ps captured. Where the widest pulse that did not race
+leaves some state unadvanced, the window is empty and the bench prints both
+margins as 0. A divider whose P never crosses vdd/2 has no pulse: the bench
+prints m_low = 0 and no high margin.
 
 ## 6. Characterisation and views
 
