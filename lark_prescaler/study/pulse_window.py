@@ -151,9 +151,9 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
          "Written by `python -m lark_prescaler.study.pulse_window" + (" --standin`." if standin else "`."),
          f"Subject: {subject}.", "",
          "The margin bench (`lark_prescaler.benches.margin`) measures P and PN on the divider's second",
-         "pulse after a 40 ps CK edge, then bisects w_min (the least P width at which the core takes a",
-         "step in every state) and w_race (the least at which one pulse takes more than one step in",
-         "some state) on the core, with rail-to-rail P and PN PWL waveforms that keep the slopes of",
+         "pulse after a 40 ps CK edge, then bisects w_race (the least P width at which one pulse takes",
+         "more than one step in some state) and below it w_min (the least at which one pulse leaves",
+         "every state advanced) on the core, with rail-to-rail P and PN PWL waveforms that keep the slopes of",
          "the divider's edges at vdd/2 and both skews, only the width changed, so that a narrow pulse",
          "is a triangle like the divider's own runt. Widths are read on P at vdd/2. The open time is",
          "the width plus s, the share of the skews that widens it",
@@ -186,7 +186,7 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
             L.append(f"| {row['corner']} | {edge} | {share:g} | {ps(w)} | {want} | {got}{mark} | {counts} |")
     L += ["", "## Minimum pulse width by the thesis's method", "",
           f"Ideal P and PN, exact complements, {RAMP_PS:g} ps ramps from 0 to 100%, no skew; the least width at",
-          "vdd/2 at which the core takes a step in every state, beside lark_ppcla's (capturing a 1 and",
+          "vdd/2 at which one pulse leaves the core advanced in every state, beside lark_ppcla's (capturing a 1 and",
           f"a 0 from D, {PPCLA_REPORT}).", "",
           "| corner | core (ps) | lark_ppcla (ps) |", "|---|---|---|"]
     for row in rows:

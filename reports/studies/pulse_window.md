@@ -18,9 +18,9 @@ at 1.25.
 
 | corner | w_pulse (ps) | skew leading (ps) | skew trailing (ps) | s (ps) | w_min (ps) | w_race (ps) | m_low | m_high |
 |---|---|---|---|---|---|---|---|---|
-| tt | 176.43 | 39.38 | 52.67 | 39.38 | 107.22 | 230.92 | 1.472 | 1.252 |
-| ss | 319.69 | 68.02 | 91.42 | 68.02 | 177.04 | 377.64 | 1.582 | 1.149 |
-| ss_cold | 271.55 | 75.38 | 97.50 | 75.38 | 172.03 | 384.44 | 1.402 | 1.325 |
+| tt | 176.43 | 39.38 | 52.67 | 39.38 | 114.19 | 230.92 | 1.405 | 1.252 |
+| ss | 319.69 | 68.02 | 91.42 | 68.02 | 189.62 | 377.64 | 1.505 | 1.149 |
+| ss_cold | 271.55 | 75.38 | 97.50 | 75.38 | 193.00 | 384.44 | 1.293 | 1.325 |
 
 ## Each window edge beside a pulse train
 
@@ -30,16 +30,16 @@ P's width at vdd/2 is read from the waveform and must lie within 0.5 ps of the a
 
 | corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |
 |---|---|---|---|---|---|---|
-| tt | w_min | 0.9 | 96.50 | misses | misses | [0, 0, 0, 0] |
-| tt | w_min | 1.1 | 117.94 | one step | one step | [1, 1, 1, 1] |
+| tt | w_min | 0.9 | 102.77 | misses | misses | [0, 0, 0, 0] |
+| tt | w_min | 1.1 | 125.61 | one step | one step | [1, 1, 1, 1] |
 | tt | w_race | 0.9 | 207.82 | one step | one step | [1, 1, 1, 1] |
 | tt | w_race | 1.1 | 254.01 | races | races | [2, 2, 2, 2] |
-| ss | w_min | 0.9 | 159.34 | misses | misses | [0, 0, 0, 0] |
-| ss | w_min | 1.1 | 194.75 | one step | one step | [1, 1, 1, 1] |
+| ss | w_min | 0.9 | 170.66 | misses | misses | [0, 0, 0, 0] |
+| ss | w_min | 1.1 | 208.59 | one step | one step | [1, 1, 1, 1] |
 | ss | w_race | 0.9 | 339.88 | one step | one step | [1, 1, 1, 1] |
 | ss | w_race | 1.1 | 415.40 | races | races | [2, 2, 2, 2] |
-| ss_cold | w_min | 0.9 | 154.82 | misses | misses | [0, 1, 1, 0] |
-| ss_cold | w_min | 1.1 | 189.23 | one step | misses (miss) | [1, 1, 0, 0] |
+| ss_cold | w_min | 0.9 | 173.70 | misses | misses | [1, 1, 0, 0] |
+| ss_cold | w_min | 1.1 | 212.30 | one step | one step | [1, 1, 1, 1] |
 | ss_cold | w_race | 0.9 | 346.00 | one step | one step | [1, 1, 1, 1] |
 | ss_cold | w_race | 1.1 | 422.89 | races | races | [1, 1, 2, 2] |
 
@@ -51,13 +51,13 @@ a 0 from D, reports/studies/min_pulse_width.md).
 
 | corner | core (ps) | lark_ppcla (ps) |
 |---|---|---|
-| tt | 54.76 | 52.27 |
-| ss | 80.22 | 79.88 |
-| ss_cold | 80.99 | not run |
+| tt | 76.82 | 52.27 |
+| ss | 120.68 | 79.88 |
+| ss_cold | 124.84 | not run |
 
 ## The run
 
-- Date: 2026-12-20 11:18 UTC
-- Tree: `24933b2`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 11:24 UTC
+- Tree: `ac0c5ee`, no uncommitted changes (study reports excepted)
 - Corners of signoff/lark_window.limits.toml; ngspice-45; one thread, one folder a run
   (build/studies/pulse_window/, not committed).
