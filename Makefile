@@ -59,10 +59,12 @@ $(addprefix view-,$(CELLS)): view-%: cell-%
 
 install-views: $(addprefix view-,$(CELLS))
 
-# the netlists that signoff's checks simulate, for the benches and studies
+# the netlists that signoff's checks simulate, for the benches and studies;
+# lark_pl_div2_core is a cell of the window configuration only
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
+	signoff extract $(WINDOW_CONF) lark_pl_div2_core
 
 characterise: extract
 	$(CHARACTERISE)
