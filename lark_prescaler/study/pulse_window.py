@@ -146,7 +146,7 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
     ps = lambda x: f"{x * 1e12:.2f}"
     subject = ("the stand-in of tests/cases/window (lark_pgen driving lark_ppcla's devices with Q "
                "inverted back to D, schematic level), since lark_pl_div2 is not drawn yet") if standin \
-        else f"{cell.cell} and {cell.core}, extracted by `signoff extract signoff/lark.toml`"
+        else f"{cell.cell} and {cell.core}, extracted by `make extract` (signoff extract)"
     L = ["# Pulse window of the pulsed-latch divider", "",
          "Written by `python -m lark_prescaler.study.pulse_window" + (" --standin`." if standin else "`."),
          f"Subject: {subject}.", "",
