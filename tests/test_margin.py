@@ -136,10 +136,18 @@ def test_steps_count_moves_across_both_levels(levels, start, count):
     assert margin.steps(t, v, VDD, start, t[-1]) == count
 
 
-def test_an_undecided_end_is_an_error():
-    t, v = _step_wave([0, 0.5])
-    with pytest.raises(BenchError, match="undecided"):
-        margin.steps(t, v, VDD, 0, t[-1])
+@pytest.mark.parametrize("end, undecided", [(0.21, True), (0.19, False), (0.79, True), (0.81, False)])
+def test_an_end_just_inside_the_decided_levels_is_undecided(end, undecided):
+    t, v = _step_wave([0, end])
+    assert (margin.steps(t, v, VDD, 0, t[-1]) is None) == undecided
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_an_undecided_state_narrows_the_window_in_either_order(order):
+    items = [("Q=0", None), ("Q=1", 1)]
+    counts = dict(items[k] for k in order)
+    assert margin.captured(counts).status == FAIL
+    assert margin.raced(counts).status == PASS
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -243,9 +243,9 @@ def core_deck(s: Setup, w: float, e: Edges) -> tuple:
     return "\n".join(lines + _tran(stop, vectors)) + "\n", tuple(vectors), stop
 
 
-def steps(t, v, vdd: float, start: int, read_at: float) -> int:
-    """Moves of the step net across both hysteresis levels up to `read_at`,
-    where it must be decided."""
+def steps(t, v, vdd: float, start: int, read_at: float):
+    """Moves of the step net across both hysteresis levels up to `read_at`, or
+    None where it is still undecided there."""
     lo, hi = HYSTERESIS[0] * vdd, HYSTERESIS[1] * vdd
     level, count = start, 0
     for x in v[t <= read_at]:
@@ -255,7 +255,7 @@ def steps(t, v, vdd: float, start: int, read_at: float) -> int:
             level, count = 0, count + 1
     end = float(at(t, v, [read_at])[0])
     if DECIDED[0] * vdd < end < DECIDED[1] * vdd:
-        raise BenchError(f"the step net is undecided ({end:.3f} V) {READ_S * 1e9:g} ns after the pulse")
+        return None
     return count
 
 
@@ -271,18 +271,25 @@ def core_run(s: Setup, w: float, e: Edges, folder: Path) -> dict:
             for i, state in enumerate(s.cell.states)}
 
 
+# A state still undecided READ_S after the pulse (None) counts on the side that
+# narrows the window: not captured, and raced.  The bisection can land within a
+# fraction of a ps of a metastable width, as it did at ss_cold.
+
 def captured(counts: dict) -> Result:
     """pass: every state ends advanced.  A state that steps and falls back
     (2 steps) did not capture: at ss_cold the core did so from Q = 0 with
     pulses just over its least capturing width."""
-    shown = ", ".join(f"{k}: {v}" for k, v in counts.items())
-    return Result(PASS if all(v % 2 == 1 for v in counts.values()) else FAIL, f"steps {shown}")
+    shown = ", ".join(f"{k}: {'undecided' if v is None else v}" for k, v in counts.items())
+    ok = all(v is not None and v % 2 == 1 for v in counts.values())
+    return Result(PASS if ok else FAIL, f"steps {shown}")
 
 
 def raced(counts: dict) -> Result:
-    """pass: one pulse moved the state by more than one step in some state."""
-    shown = ", ".join(f"{k}: {v}" for k, v in counts.items())
-    return Result(PASS if any(v >= 2 for v in counts.values()) else FAIL, f"steps {shown}")
+    """pass: one pulse moved the state by more than one step, or left it
+    undecided, in some state."""
+    shown = ", ".join(f"{k}: {'undecided' if v is None else v}" for k, v in counts.items())
+    hit = any(v is None or v >= 2 for v in counts.values())
+    return Result(PASS if hit else FAIL, f"steps {shown}")
 
 
 class Core:

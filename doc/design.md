@@ -362,7 +362,9 @@ mismatch sample.
 | w_min search | least width that leaves every state advanced, 5 ps (must fail) to the widest probe of the w_race search that did not race (must pass), to 0.5 ps |
 | margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice; a low point below zero is a P that stays under vdd/2 |
 
-A step net undecided at the read is an error. A state that steps and falls
+A state still undecided at the read counts as not captured and as raced, the
+side that narrows the window: a bisection landed within a fraction of a
+picosecond of a metastable width at ss_cold. A state that steps and falls
 back has not captured: at ss_cold the core did so from Q = 0 with pulses of
 172 to 189 ps, while 200 ps captured. Where the widest pulse that did not race
 leaves some state unadvanced, the window is empty and the bench prints both
