@@ -549,7 +549,7 @@ views (`make cell-CELL` or `make view-CELL`).
 | ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
 | tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
 | tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
-| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter cut from 0.16 to 0.13 um and from three devices a half to one; the length alone left m_low above 1.25 at tt, ss and ss_cold | spec:pl_div2_m_low |
+| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter length cut from 0.19 to 0.13 um | spec:pl_div2_m_low |
 
 ## 9. Studies and second methods
 
