@@ -13,7 +13,7 @@ step timer on a fresh clone of main with an empty HOME.
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
 | `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
 | `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
-| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 4 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 232 | 600 |
+| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 4 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 252 | 600 |
 | `make test` | pytest: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 850 tests | 443, over its line | not timed | 300 |
 | total |  |  | 1173 | not timed | 3600 |
 
@@ -81,10 +81,10 @@ so the states and the mode add no runs. The issue's plan of about 1,200
 transients counted a run a state and both pulsed-latch dividers;
 lark_pl_div23 adds its own when it is drawn.
 
-The window run's 2-core time is `make signoff-window` on 62194c2 under
-`taskset -c 0,1`, 2026-12-20 11:34 UTC, with other jobs on the machine: 232 s,
-of which its spec check took 216 s, drc 36 s and the fault 14 s. It has not
-been timed inside `.ci/run`.
+The window run's 2-core time is `make signoff-window` on 3741791 under
+`taskset -c 0,1`, 2026-12-20 12:01 UTC, with other jobs on the machine: 252 s,
+of which its spec check took 170 s and the fault 82 s, the checks partly at
+once. It has not been timed inside `.ci/run`.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
 module in lark_prescaler.characterise): one run a table, and for each
