@@ -89,9 +89,9 @@ The run's results land in build/signoff/lark/, which each run empties first:
 `make` then runs the window configuration, `signoff/lark_window.toml`, whose
 results land in build/signoff/lark_window/ in the same form. It holds the
 window corners of the design reference, section 4, the TSPC cells' f_min rows
-at ff_hot and lark_pl_div2's pulse-margin rows. Until lark_pl_div2 and its
-core are drawn, their items stand in `signoff/pending` and the run ends
-`SIGNOFF OPEN`.
+at ff_hot, lark_pl_div2's pulse-margin rows and their planted fault. Its run
+of `make signoff-window` on 3741791 ended `SIGNOFF OPEN`, the high margin's
+misses standing in `signoff/pending`.
 
 ## Cells
 
