@@ -7,6 +7,7 @@ CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core
 ROW_CELLS  := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2
 CHAR_CELLS := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
 SIGNOFF_CONF := signoff/lark.toml
+WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
 
@@ -30,10 +31,10 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        block block-report signoff studies sizing reference test clean \
+        block block-report signoff signoff-window studies sizing reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract characterise block signoff
+all: views extract characterise block signoff signoff-window
 
 setup: apt $(VENV)/.done
 
@@ -61,10 +62,12 @@ $(addprefix view-,$(CELLS)): view-%: cell-%
 
 install-views: $(addprefix view-,$(CELLS))
 
-# the netlists that signoff's checks simulate, for the benches and studies
+# the netlists that signoff's checks simulate, for the benches and studies;
+# lark_pl_div2_core is a cell of the window configuration only
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
+	signoff extract $(WINDOW_CONF) lark_pl_div2_core
 
 characterise: extract
 	$(CHARACTERISE)
@@ -87,6 +90,8 @@ studies: extract
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
 	$(PY) -m lark_prescaler.study.delay_vs_length
+	$(PY) -m lark_prescaler.study.fmin_check
+	$(PY) -m lark_prescaler.study.pulse_window
 
 # The routed block of every row cell (flow/block) in build/block, which
 # signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.
@@ -105,6 +110,12 @@ signoff:
 	$(PY) -m lark_prescaler.runrecord start
 	signoff run $(SIGNOFF_CONF)
 	$(PY) -m lark_prescaler.runrecord finish
+
+# the window configuration, after the cells configuration
+signoff-window:
+	$(PY) -m lark_prescaler.runrecord start lark_window
+	signoff run $(WINDOW_CONF)
+	$(PY) -m lark_prescaler.runrecord finish lark_window
 
 reference:
 	$(PY) -m lark_prescaler.report_reference

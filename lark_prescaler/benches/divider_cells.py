@@ -46,6 +46,7 @@ class Divider:
     watch: tuple = ()           # inner nets that must divide like the output: a
                                 # state bit the output does not show in every mode
     supplies: tuple = ("VDD", "VSS")
+    dynamic: tuple = ()         # nets that float in one clock phase (TSPC stages)
 
     def levels(self, state: str, mc: int | None) -> dict:
         """{net: 0 or 1} of `state`; mc is the MC level at the start."""
@@ -84,7 +85,7 @@ def _levels(cell: str):
 CELLS = {
     "lark_tspc_div2": Divider(
         cell="lark_tspc_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
-        ratios={None: 2}, start="qb=1", states=get("lark_tspc_div2").STATES,
+        ratios={None: 2}, start="qb=1", states=get("lark_tspc_div2").STATES, dynamic=("x", "y", "qb"),
         model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
                     init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
     "lark_tspc_div23": Divider(
@@ -93,6 +94,7 @@ CELLS = {
         # Q1 (qb1 = !Q1) follows Q2 in both modes; with MC = 0 the output
         # does not show it, yet a switch to MC = 1 needs it.
         watch=("qb1",),
+        dynamic=("x1", "y1", "qb1", "x2", "y2", "qb2"),
         model=Model("cells/lark_tspc_div23/lark_tspc_div23.v", "lark_tspc_div23", "CK", "Q", "MC",
                     init={s: f"dut.q1 = 1'b{s[0]}; dut.q2 = 1'b{s[1]};" for s in ("00", "01", "10", "11")})),
     "lark_pl_div2": Divider(
