@@ -207,7 +207,7 @@ class Router:
                     if a.net != b.net or not a.rect.grown(SPACE[layer]).overlaps(b.rect):
                         continue
                     ra, rb = a.rect, b.rect
-                    if ra.grown(1e-6).overlaps(rb):
+                    if ra.grown(1e-6).overlaps(rb, eps=0):
                         continue                        # touching or overlapping
                     x1, x2 = max(ra.x1, rb.x1), min(ra.x2, rb.x2)
                     y1, y2 = max(ra.y1, rb.y1), min(ra.y2, rb.y2)

@@ -73,10 +73,11 @@ def _div2(state, mc):
 
 
 def _div23(state, mc):
-    # Q1 <= Q2; Q2 <= !(Q2 | (MC & Q1)).  Stage 1 of each flip-flop makes
-    # x = !D while CK = 0: x1 = !Q2, x2 = Q2 | (MC & Q1); y1, y2 precharged.
+    # Q1 <= Q2; Q2 <= !(Q2 | (MC & Q1)).  FF1's input d1 is Q2 from its own
+    # inverter.  Stage 1 of each flip-flop makes x = !D while CK = 0:
+    # x1 = !Q2, x2 = Q2 | (MC & Q1); y1, y2 precharged.
     q1, q2 = int(state[0]), int(state[1])
-    return {"qb1": 1 - q1, "qb2": 1 - q2, "Q": q2, "x1": 1 - q2, "y1": 1,
+    return {"qb1": 1 - q1, "qb2": 1 - q2, "Q": q2, "d1": q2, "x1": 1 - q2, "y1": 1,
             "x2": q2 | ((mc or 0) & q1), "y2": 1}
 
 
@@ -97,8 +98,6 @@ CELLS = {
         ratios={None: 2}, start="qb=1", states=("qb=1", "qb=0"),
         model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
                     init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
-    # Drawn by the lead; the model's register names (q1, q2) are to be checked
-    # against cells/lark_tspc_div23/lark_tspc_div23.v when the cell lands.
     "lark_tspc_div23": Divider(
         cell="lark_tspc_div23", clock="CK", out="Q", mode="MC", reset=None, ties={},
         ratios={0: 2, 1: 3}, start="00", states=("00", "01", "10", "11"),

@@ -1,17 +1,16 @@
 """lark_tspc_div23: divide by 2 (MC = 0) or by 3 (MC = 1) from two TSPC
 flip-flops, with the mode gate merged into the first stage of the second.
 
-CK, MC -> Q.  State (Q1, Q2): Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1); Q = Q2.
-With MC = 1 the states run 00 -> 01 -> 10 -> 00, so Q is high for exactly one
-input cycle per output period in both modes (the state signal that case 3 of
-the second review asks of both 2/3 dividers).  From the unused state 11 the
-next state is 10 (MC = 1) or 01 (MC = 0): no lock-up.
+With MC = 1 the states (Q1, Q2) run 00 -> 01 -> 10 -> 00, so Q is high for
+exactly one input cycle per output period in both modes (the state signal
+that case 3 of the second review asks of both 2/3 dividers).  From the unused
+state 11 the next state is 10 (MC = 1) or 01 (MC = 0), so there is no lock-up.
 
-FF1 samples Q (stage 1 MP11, MP12, MN11; stage 2 MP13, MN12, MN13; stage 3
-MP14, MN14, MN15 drive qb1 = !Q1).  FF2's stage 1 computes
-x2 = !D2 = Q2 | MC & Q1 = !(qb2 & (MCB | qb1)) in one complex gate clocked
-on its pull-up (MP21); stages 2 and 3 as in lark_tspc_div2 drive qb2 = !Q2;
-the output inverter gives Q.  MPM, MNM make MCB = !MC.
+FF1 samples its own small inverter of qb2 (MPD, MND) rather than Q, so that
+it neither loads Q nor waits for it.  The output inverter has two fingers
+because Q drives the next stage's CK.  FF2's stage 1 computes
+x2 = Q2 | MC & Q1 = !(qb2 & (MCB | qb1)) in one complex gate clocked on its
+pull-up (MP21).
 """
 from ..circuit import Circuit, from_table
 
@@ -21,10 +20,10 @@ PININFO = {"CK": "I", "MC": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 
 # name: (type, drain, gate, source)
 DEVICES = {
-    # FF1, D1 = Q
-    "MP11": ("p", "a1", "Q", "VDD"),
+    # FF1, D1 = d1
+    "MP11": ("p", "a1", "d1", "VDD"),
     "MP12": ("p", "x1", "CK", "a1"),
-    "MN11": ("n", "x1", "Q", "VSS"),
+    "MN11": ("n", "x1", "d1", "VSS"),
     "MP13": ("p", "y1", "CK", "VDD"),
     "MN12": ("n", "y1", "x1", "b1"),
     "MN13": ("n", "b1", "CK", "VSS"),
@@ -46,33 +45,42 @@ DEVICES = {
     "MP26": ("p", "qb2", "y2", "VDD"),
     "MN26": ("n", "qb2", "CK", "h2"),
     "MN27": ("n", "h2", "y2", "VSS"),
-    # output inverter Q = !qb2, mode inverter MCB = !MC
-    "MPO": ("p", "Q", "qb2", "VDD"),
-    "MNO": ("n", "Q", "qb2", "VSS"),
+    # FF1's input inverter d1 = !qb2
+    "MPD": ("p", "d1", "qb2", "VDD"),
+    "MND": ("n", "d1", "qb2", "VSS"),
+    # output inverter Q = !qb2, two fingers
+    "MPO1": ("p", "Q", "qb2", "VDD"),
+    "MNO1": ("n", "Q", "qb2", "VSS"),
+    "MPO2": ("p", "Q", "qb2", "VDD"),
+    "MNO2": ("n", "Q", "qb2", "VSS"),
+    # mode inverter MCB = !MC
     "MPM": ("p", "MCB", "MC", "VDD"),
     "MNM": ("n", "MCB", "MC", "VSS"),
 }
 
-# Lower row: mode inverter, FF1 stage 3, FF1 stages 1 and 2, a spacer, the
-# output inverter.  Upper row: FF2 stage 2, stage 3 (sharing the rails' slot),
-# then the complex stage 1.  Islands meet where one has no diffusion of a type.
+# Lower row: FF1 stage 3, stages 1 and 2, a spacer, FF1's input inverter and
+# the output fingers, all four gated by qb2.  Upper row: FF2 stage 2, stage 3
+# (sharing the rails' slot), the complex stage 1, a spacer and the mode
+# inverter beside the gate it drives.  Islands meet where one has no
+# diffusion of a type.
 PLACEMENT = {
     "lower": {
-        "columns": [("MNM", "MPM"), ("MN15", "MP14"), ("MN14", None), (None, "MP12"),
-                    ("MN11", "MP11"), ("MN13", "MP13"), ("MN12", None), (None, None),
-                    ("MNO", "MPO")],
-        "n": ["MCB", "VSS", "c1", "qb1", "x1", "VSS", "b1", "y1", "Q", "VSS"],
-        "p": ["MCB", "VDD", "qb1", "x1", "a1", "VDD", "y1", None, "Q", "VDD"],
+        "columns": [("MN15", "MP14"), ("MN14", None), (None, "MP12"), ("MN11", "MP11"),
+                    ("MN13", "MP13"), ("MN12", None), (None, None), ("MND", "MPD"),
+                    ("MNO1", "MPO1"), ("MNO2", "MPO2")],
+        "n": ["VSS", "c1", "qb1", "x1", "VSS", "b1", "y1", "d1", "VSS", "Q", "VSS"],
+        "p": ["VDD", "qb1", "x1", "a1", "VDD", "y1", None, "d1", "VDD", "Q", "VDD"],
     },
     "upper": {
         "columns": [("MN24", None), ("MN25", "MP25"), ("MN27", "MP26"), ("MN26", None),
-                    (None, "MP21"), ("MN21", "MP22"), ("MN22", "MP23"), ("MN23", "MP24")],
-        "n": ["y2", "g2", "VSS", "h2", "qb2", "x2", "d2", "VSS", "d2"],
-        "p": [None, "y2", "VDD", "qb2", "x2", "e2", "VDD", "f2", "e2"],
+                    (None, "MP21"), ("MN21", "MP22"), ("MN22", "MP23"), ("MN23", "MP24"),
+                    (None, None), ("MNM", "MPM")],
+        "n": ["y2", "g2", "VSS", "h2", "qb2", "x2", "d2", "VSS", "d2", "MCB", "VSS"],
+        "p": [None, "y2", "VDD", "qb2", "x2", "e2", "VDD", "f2", "e2", "MCB", "VDD"],
     },
 }
 
-PINS = {"CK": ("track", "clock"), "MC": ("gate", "lower", 0), "Q": ("slot", "lower", "n", 8)}
+PINS = {"CK": ("track", "clock"), "MC": ("gate", "upper", 9), "Q": ("slot", "lower", "n", 9)}
 
 WIDTHS = {name: v[0] for name, v in DEVICES.items()}
 
