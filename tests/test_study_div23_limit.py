@@ -136,6 +136,47 @@ def test_width_edit():
     assert "X0 a1 Q VDD VDD sg13_lv_pmos w=1.24u" in out
 
 
+FINGERS = """* test
+.subckt lark_tspc_div23 CK MC Q VDD VSS
+X0 Q qb2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+X1 VDD qb2 Q VDD sg13_lv_pmos w=0.8u l=0.13u
+X2 Q qb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends
+"""
+OUTPUTS = {"MPO1": ("p", "Q", "qb2", "VDD"), "MPO2": ("p", "Q", "qb2", "VDD"), "MNO1": ("n", "Q", "qb2", "VSS")}
+
+
+def test_width_edit_of_each_finger():
+    out = dl.apply(FINGERS, (dl.Edit("width", "MPO2", new="1.24"),), OUTPUTS)
+    assert "X0 Q qb2 VDD VDD sg13_lv_pmos w=0.8u" in out and "X1 VDD qb2 Q VDD sg13_lv_pmos w=1.24u" in out
+    out = dl.apply(FINGERS, (dl.Edit("width", "MPO1", new="1.24"), dl.Edit("width", "MPO2", new="1.24")), OUTPUTS)
+    assert out.count("w=1.24u") == 2
+
+
+def test_a_finger_missing_from_the_extraction_is_an_error():
+    with pytest.raises(BenchError):
+        dl.apply(FINGERS.replace("X1 VDD qb2 Q VDD sg13_lv_pmos w=0.8u l=0.13u\n", ""),
+                 (dl.Edit("width", "MPO1", new="1.24"),), OUTPUTS)
+
+
+@pytest.mark.parametrize("devices, want", [
+    ({"MPO": ("p", "Q", "qb2", "VDD"), "MNO": ("n", "Q", "qb2", "VSS")}, (("MPO",), ("MNO",))),
+    ({"MPO2": ("p", "Q", "qb2", "VDD"), "MPO1": ("p", "Q", "qb2", "VDD"), "MNO1": ("n", "Q", "qb2", "VSS"),
+      "MPM": ("p", "MCB", "MC", "VDD")}, (("MPO1", "MPO2"), ("MNO1",))),
+])
+def test_output_fingers(devices, want):
+    assert dl.output_fingers(devices) == want
+
+
+@pytest.mark.parametrize("devices", [
+    {"MPO": ("p", "Q", "qb2", "VDD")},                                      # no NMOS
+    {"MPO": ("p", "Q", "qb2", "VDD"), "MNO": ("n", "Q", "qb2", "VDD")},     # NMOS to the wrong rail
+])
+def test_no_output_inverter_is_an_error(devices):
+    with pytest.raises(BenchError):
+        dl.output_fingers(devices)
+
+
 @pytest.mark.parametrize("edits", [
     (dl.Edit("drop", "MP99"),),                         # no such device
     (dl.Edit("rewire", "MN11", "qb2", "d1"),),          # the net is not on it

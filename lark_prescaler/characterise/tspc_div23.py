@@ -3,8 +3,8 @@
 Two state bits: Q1 <= Q2, Q2 <= !(Q2 | MC & Q1), Q = Q2 (a statetable in
 Liberty).  A state here is (Q1, Q2) with MC and CK's level:
 
-- CK low: qb1 = !Q1, qb2 = !Q2, Q = Q2, x1 = !Q2 (stage 1 of FF1), y1 and y2
-  precharged, x2 = Q2 | MC & Q1 (the merged mode gate).
+- CK low: qb1 = !Q1, qb2 = !Q2, Q and FF1's input d1 = Q2, x1 = !Q2 (stage
+  1 of FF1), y1 and y2 precharged, x2 = Q2 | MC & Q1 (the merged mode gate).
 - CK high after the edge that made (Q1, Q2): y1 = Q1 and y2 = Q2
   (evaluated), x1 and x2 held, or pulled down by their unclocked stacks:
   x1 = !Q1 & !Q2, x2 = !Q2 & MC & Q1.
@@ -68,9 +68,9 @@ def step(q1: int, q2: int, mc: int) -> tuple:
 def state(ck: int, q1: int, q2: int, mc: int) -> dict:
     n = lambda v: 1 - v
     if ck == 0:
-        return {"qb1": n(q1), "qb2": n(q2), "Q": q2, "x1": n(q2), "y1": 1,
+        return {"qb1": n(q1), "qb2": n(q2), "Q": q2, "d1": q2, "x1": n(q2), "y1": 1,
                 "x2": int(q2 or (mc and q1)), "y2": 1}
-    return {"qb1": n(q1), "qb2": n(q2), "Q": q2, "x1": int(not q1 and not q2), "y1": q1,
+    return {"qb1": n(q1), "qb2": n(q2), "Q": q2, "d1": q2, "x1": int(not q1 and not q2), "y1": q1,
             "x2": int(not q2 and mc and q1), "y2": q2}
 
 

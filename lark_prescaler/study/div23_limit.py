@@ -72,17 +72,27 @@ def _key(words: list) -> tuple:
     return kind, words[2].lower(), frozenset((words[1].lower(), words[3].lower()))
 
 
+def _want(device: tuple) -> tuple:
+    kind, drain, gate, source = device
+    return kind, gate.lower(), frozenset((drain.lower(), source.lower()))
+
+
 def find(lines: list, name: str, devices: dict) -> int:
-    """Index of the one extracted device line of schematic device `name`."""
+    """Index of the extracted device line of schematic device `name`.
+
+    Fingers (devices on the same nets) cannot be told apart in the extracted
+    netlist, so the k-th finger in the schematic takes the k-th matching line.
+    """
     if name not in devices:
         raise BenchError(f"{CELL} has no device {name}")
-    kind, drain, gate, source = devices[name]
-    want = (kind, gate.lower(), frozenset((drain.lower(), source.lower())))
+    want = _want(devices[name])
+    twins = [d for d, v in devices.items() if _want(v) == want]
     hits = [i for i, l in enumerate(lines) if l[:1].lower() == "x" and _key(l.split()) == want]
-    if len(hits) != 1:
+    if len(hits) != len(twins):
+        kind, drain, gate, source = devices[name]
         raise BenchError(f"{len(hits)} extracted devices match {name} ({kind}, gate {gate}, "
-                         f"{drain} and {source}), expected one")
-    return hits[0]
+                         f"{drain} and {source}), expected {len(twins)}")
+    return hits[twins.index(name)]
 
 
 def _end(lines: list) -> int:
@@ -164,6 +174,16 @@ def feeds_from_q(devices: dict) -> bool:
     return gates == {"Q"}
 
 
+def output_fingers(devices: dict) -> tuple:
+    """(PMOS, NMOS) of the output inverter: MPO and MNO, or their fingers MPO1, MNO1 and so on."""
+    out = tuple(tuple(sorted(d for d, v in devices.items() if re.fullmatch(rf"M{k.upper()}O[0-9]*", d)
+                             and v[0] == k and v[1] == "Q" and v[3] == rail))
+                for k, rail in (("p", "VDD"), ("n", "VSS")))
+    if not all(out):
+        raise BenchError(f"{CELL} has no output inverter MPO, MNO (or fingers MPO1, MNO1, ...) driving Q")
+    return out
+
+
 def feed_swap(devices: dict) -> tuple:
     """Edits that give FF1 the other input: its own inverter of qb2, or Q."""
     if feeds_from_q(devices):
@@ -177,6 +197,7 @@ def feed_swap(devices: dict) -> tuple:
 def variants(devices: dict, dc_in: float, driver_pins: tuple) -> list:
     """The variants of the cell as drawn; dc_in: its CK's C_in over the twin's (F)."""
     own = feeds_from_q(devices)
+    pmos, nmos = output_fingers(devices)
     third = instance("xdrv3", DRIVER, driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"})
     cap = f"{dc_in:.4e}"
     return [
@@ -195,9 +216,9 @@ def variants(devices: dict, dc_in: float, driver_pins: tuple) -> list:
         Variant("strong_clock", CELL, "a third sg13g2_inv_2 beside the driver's second stage, "
                 "judged on Q alone", (0,), extra=(third,), watch=(), base="output_only"),
         Variant("output_wide", CELL, f"output inverter at the template's width limits "
-                f"(MPO {tp.PMOS_W_MAX:.2f} um, MNO {tp.NMOS_W_MAX:.2f} um)", (0, 1),
-                edits=(Edit("width", "MPO", new=f"{tp.PMOS_W_MAX:.2f}"),
-                       Edit("width", "MNO", new=f"{tp.NMOS_W_MAX:.2f}")), base="drawn"),
+                f"({', '.join(pmos)} {tp.PMOS_W_MAX:.2f} um, {', '.join(nmos)} {tp.NMOS_W_MAX:.2f} um)",
+                (0, 1), edits=tuple(Edit("width", d, new=f"{tp.PMOS_W_MAX:.2f}") for d in pmos)
+                + tuple(Edit("width", d, new=f"{tp.NMOS_W_MAX:.2f}") for d in nmos), base="drawn"),
         Variant("twin", TWIN, f"{TWIN} as drawn", (None,)),
         Variant("twin_ck_load", TWIN, f"{TWIN} with {dc_in * 1e15:.2f} fF more on CK at the cell "
                 f"(the C_in of {CELL} over its own)", (None,), extra=(f"Cmore ck 0 {cap}",), base="twin"),
