@@ -183,6 +183,27 @@ def test_an_ecyc_row_missing_from_the_limits_file_stops_the_loop(tmp_path):
         config("lark_tspc_div2", p)
 
 
+@pytest.mark.parametrize("earlier", [
+    '{ commit = "not-a-commit", form = "old" }',
+    '{ commit = "1113782" }',
+    '{ commit = "1113782", form = "" }',
+    '"1113782"',
+])
+def test_a_garbled_earlier_record_stops_the_loop(tmp_path, earlier):
+    text = (ROOT / "lark_prescaler/sizing/loop.toml").read_text()
+    lines = [l for l in text.splitlines() if not l.startswith("earlier =")]
+    at = lines.index("[cell.lark_tspc_div23]") + 1
+    p = tmp_path / "loop.toml"
+    p.write_text("\n".join(lines[:at] + [f"earlier = {earlier}"] + lines[at:]) + "\n")
+    with pytest.raises(LoopError, match="earlier"):
+        config("lark_tspc_div23", p)
+
+
+def test_the_earlier_record_is_named():
+    assert config("lark_tspc_div23").earlier["commit"] == "1113782"
+    assert config("lark_tspc_div2").earlier is None
+
+
 def test_resume_from_a_csv_with_a_garbled_row_fails(tmp_path):
     with pytest.raises(record.RecordError, match=r"lark_tspc_div2.csv line 3: fmax_tt_ghz is 'fast'"):
         _loop(tmp_path, "div2_garbled.csv")

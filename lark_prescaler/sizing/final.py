@@ -119,8 +119,12 @@ def report(loop: Loop, out: dict) -> str:
              + ("one bench run at a time" if loop.at_once == 1 else f"{loop.at_once} bench runs at a time")
              + f" of {loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
              f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "
-             "The machine has 8 cores, shared with other jobs during the run.", "",
-             "## Variables", "",
+             "The machine has 8 cores, shared with other jobs during the run.", ""]
+    if loop.conf.earlier:
+        e = loop.conf.earlier
+        lines += [f"The cell's form changed, and this record starts from the new form. The record of the "
+                  f"earlier form ({e['form']}) is in commit {e['commit']}.", ""]
+    lines += ["## Variables", "",
              "| group | devices or parameter | range | start | final |", "|---|---|---|---|---|"]
     for g in loop.groups:
         what = ", ".join(g.devices) if g.devices else g.param

@@ -1,5 +1,6 @@
 """The sizing loop of one cell: Nelder-Mead over the grouped factors,
 budgeted by evaluations, resumed from its record."""
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -32,6 +33,7 @@ class Config:
     at_once: int
     modes: tuple
     bounds: Bounds
+    earlier: dict | None = None     # {"commit", "form"}: the record of the cell's form before this one
 
 
 def _limit(rows: list, names, path) -> float:
@@ -67,7 +69,14 @@ def config(cell: str, path=CONFIG, limits=LIMITS) -> Config:
     budget = c.get("budget", budget)
     if not isinstance(budget, int) or budget < 2:
         raise LoopError(f"{path}: budget = {budget!r} is not a count of at least 2 evaluations")
-    return Config(budget, simplex, jobs, at_once, tuple(c.get("modes", ())), Bounds(ecyc, float(area)))
+    earlier = c.get("earlier")
+    if earlier is not None and not (
+            isinstance(earlier, dict) and set(earlier) == {"commit", "form"}
+            and isinstance(earlier["commit"], str) and re.fullmatch(r"[0-9a-f]{7,40}", earlier["commit"])
+            and isinstance(earlier["form"], str) and earlier["form"].strip()):
+        raise LoopError(f"{path}: cell {cell}: earlier = {earlier!r} is not {{commit = hex, form = text}}")
+    return Config(budget, simplex, jobs, at_once, tuple(c.get("modes", ())), Bounds(ecyc, float(area)),
+                  earlier)
 
 
 class Budget(Exception):
