@@ -32,7 +32,7 @@ MACRO lark_tspc_div23
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.990 0.570 9.250 0.930 ;
+        RECT 8.990 0.520 9.250 0.880 ;
     END
   END Q
   PIN VDD
@@ -58,12 +58,12 @@ MACRO lark_tspc_div23
     LAYER Metal1 ;
       RECT 0.350 0.220 0.610 1.170 ;
       RECT 0.350 2.370 0.610 3.560 ;
-      RECT 0.350 6.390 0.610 6.850 ;
+      RECT 0.350 6.210 0.610 6.850 ;
       RECT 0.350 6.850 1.550 6.990 ;
       RECT 0.370 4.210 0.590 4.250 ;
       RECT 0.370 4.250 1.550 4.330 ;
       RECT 0.370 4.330 1.570 4.470 ;
-      RECT 0.370 4.470 0.590 6.390 ;
+      RECT 0.370 4.470 0.590 6.210 ;
       RECT 0.370 6.990 1.550 7.070 ;
       RECT 0.370 7.070 0.590 7.110 ;
       RECT 0.830 1.460 1.090 1.820 ;
@@ -78,7 +78,7 @@ MACRO lark_tspc_div23
       RECT 0.850 6.810 1.070 6.850 ;
       RECT 0.850 7.070 1.070 7.110 ;
       RECT 1.310 2.370 1.570 3.230 ;
-      RECT 1.310 4.470 1.570 4.870 ;
+      RECT 1.310 4.470 1.570 4.690 ;
       RECT 1.330 0.450 1.550 0.490 ;
       RECT 1.330 0.490 2.510 0.570 ;
       RECT 1.330 0.570 2.530 0.710 ;
@@ -106,13 +106,13 @@ MACRO lark_tspc_div23
       RECT 1.810 6.290 2.030 6.330 ;
       RECT 1.810 6.550 2.030 6.590 ;
       RECT 2.270 0.710 2.530 1.060 ;
-      RECT 2.270 2.520 2.530 3.230 ;
-      RECT 2.270 4.000 2.530 4.870 ;
-      RECT 2.270 6.500 2.530 7.340 ;
+      RECT 2.270 2.330 2.530 3.230 ;
+      RECT 2.270 4.000 2.530 4.690 ;
+      RECT 2.270 6.390 2.530 7.340 ;
       RECT 2.290 0.450 2.510 0.490 ;
       RECT 2.290 1.490 2.510 1.530 ;
       RECT 2.290 1.750 2.510 1.790 ;
-      RECT 2.290 2.010 2.510 2.520 ;
+      RECT 2.290 2.010 2.510 2.330 ;
       RECT 2.750 1.460 3.010 1.530 ;
       RECT 2.750 1.750 3.010 1.820 ;
       RECT 2.750 5.740 3.010 6.100 ;
@@ -148,7 +148,7 @@ MACRO lark_tspc_div23
       RECT 3.730 5.250 3.950 5.290 ;
       RECT 3.730 5.510 3.950 5.550 ;
       RECT 4.190 0.220 4.450 1.030 ;
-      RECT 4.190 2.690 4.450 3.560 ;
+      RECT 4.190 2.870 4.450 3.560 ;
       RECT 4.190 4.470 4.450 5.210 ;
       RECT 4.190 6.500 4.450 6.990 ;
       RECT 4.210 1.490 4.430 1.530 ;
@@ -165,7 +165,7 @@ MACRO lark_tspc_div23
       RECT 4.670 5.740 4.930 5.810 ;
       RECT 4.670 6.030 4.930 6.100 ;
       RECT 4.690 2.010 4.910 2.050 ;
-      RECT 4.690 2.050 5.390 2.270 ;
+      RECT 4.690 2.050 6.350 2.270 ;
       RECT 4.690 2.270 4.910 3.090 ;
       RECT 4.690 3.090 5.410 3.230 ;
       RECT 4.690 3.230 5.390 3.310 ;
@@ -174,36 +174,30 @@ MACRO lark_tspc_div23
       RECT 4.690 6.850 5.410 6.990 ;
       RECT 4.690 6.990 5.390 7.070 ;
       RECT 4.690 7.070 4.910 7.110 ;
-      RECT 5.150 2.690 5.410 3.090 ;
+      RECT 5.150 2.870 5.410 3.090 ;
       RECT 5.150 4.330 5.410 5.210 ;
       RECT 5.150 6.390 5.410 6.850 ;
-      RECT 5.170 0.450 5.390 0.490 ;
-      RECT 5.170 0.490 6.350 0.570 ;
-      RECT 5.170 0.570 6.370 0.710 ;
-      RECT 5.170 0.710 5.390 2.050 ;
+      RECT 5.170 2.010 5.390 2.050 ;
       RECT 5.170 2.270 5.390 2.310 ;
       RECT 5.170 3.310 5.390 3.350 ;
       RECT 5.170 4.210 5.390 4.330 ;
       RECT 5.170 7.070 5.390 7.110 ;
       RECT 5.630 1.460 5.890 1.820 ;
       RECT 5.630 5.740 5.890 6.100 ;
-      RECT 5.650 0.450 5.870 0.490 ;
-      RECT 5.650 0.710 5.870 0.750 ;
       RECT 5.650 0.970 5.870 1.460 ;
+      RECT 5.650 2.010 5.870 2.050 ;
+      RECT 5.650 2.270 5.870 2.310 ;
       RECT 5.650 5.250 5.870 5.740 ;
-      RECT 6.110 0.710 6.370 1.170 ;
+      RECT 6.110 0.570 6.370 1.350 ;
       RECT 6.110 4.000 6.370 5.390 ;
       RECT 6.110 6.390 6.370 6.990 ;
-      RECT 6.130 0.450 6.350 0.490 ;
-      RECT 6.130 1.490 6.350 1.530 ;
-      RECT 6.130 1.530 6.830 1.750 ;
-      RECT 6.130 1.750 6.350 1.790 ;
+      RECT 6.130 1.350 6.350 2.050 ;
+      RECT 6.130 2.270 6.350 2.310 ;
       RECT 6.130 6.290 6.350 6.390 ;
       RECT 6.590 5.740 6.850 6.100 ;
       RECT 6.610 0.450 6.830 0.490 ;
       RECT 6.610 0.490 7.330 0.710 ;
-      RECT 6.610 0.710 6.830 1.530 ;
-      RECT 6.610 1.750 6.830 3.090 ;
+      RECT 6.610 0.710 6.830 3.090 ;
       RECT 6.610 3.090 7.330 3.280 ;
       RECT 6.610 3.280 7.310 3.310 ;
       RECT 6.610 3.310 6.830 3.350 ;
@@ -258,16 +252,17 @@ MACRO lark_tspc_div23
       RECT 8.530 6.850 9.250 7.040 ;
       RECT 8.530 7.040 9.230 7.070 ;
       RECT 8.530 7.070 8.750 7.110 ;
-      RECT 8.990 2.570 9.250 3.230 ;
+      RECT 8.990 2.750 9.250 3.230 ;
       RECT 8.990 4.470 9.250 4.790 ;
       RECT 8.990 6.680 9.250 6.850 ;
-      RECT 9.010 0.450 9.230 0.570 ;
-      RECT 9.010 0.930 9.230 2.570 ;
+      RECT 9.010 0.450 9.230 0.520 ;
+      RECT 9.010 0.880 9.230 2.750 ;
+      RECT 9.010 3.230 9.230 3.350 ;
       RECT 9.010 4.210 9.230 4.250 ;
       RECT 9.010 7.070 9.230 7.110 ;
       RECT 9.470 1.460 9.730 1.820 ;
-      RECT 9.950 0.220 10.210 0.930 ;
-      RECT 9.950 2.570 10.210 3.560 ;
+      RECT 9.950 0.220 10.210 0.880 ;
+      RECT 9.950 2.750 10.210 3.560 ;
       RECT 9.950 4.000 10.210 4.790 ;
       RECT 9.950 6.680 10.210 7.340 ;
     LAYER Metal2 ;
@@ -358,7 +353,7 @@ MACRO lark_tspc_div23
       RECT 3.730 0.970 3.950 1.010 ;
       RECT 3.730 1.230 3.950 1.270 ;
       RECT 3.730 1.490 3.950 1.530 ;
-      RECT 3.730 1.530 6.350 1.750 ;
+      RECT 3.730 1.530 6.830 1.750 ;
       RECT 3.730 1.750 3.950 1.790 ;
       RECT 3.730 2.530 3.950 2.570 ;
       RECT 3.730 2.790 3.950 2.830 ;
@@ -427,6 +422,8 @@ MACRO lark_tspc_div23
       RECT 6.130 6.290 6.350 6.330 ;
       RECT 6.130 6.330 7.790 6.550 ;
       RECT 6.130 6.550 6.350 6.590 ;
+      RECT 6.610 1.490 6.830 1.530 ;
+      RECT 6.610 1.750 6.830 1.790 ;
       RECT 6.610 4.210 6.830 4.250 ;
       RECT 6.610 4.470 6.830 4.510 ;
       RECT 6.610 4.730 6.830 4.770 ;
