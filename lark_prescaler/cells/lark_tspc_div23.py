@@ -58,8 +58,8 @@ DEVICES = {
     "MNM": ("n", "MCB", "MC", "VSS"),
 }
 
-# Lower row: FF1 stage 3, stages 1 and 2, a spacer, FF1's input inverter and
-# the output fingers, all four gated by qb2.  Upper row: FF2 stage 2, stage 3
+# Lower row: FF1 stage 3, stages 1 and 2, a spacer, then FF1's input inverter
+# and the two output fingers, three columns on qb2.  Upper row: FF2 stage 2, stage 3
 # (sharing the rails' slot), the complex stage 1, a spacer and the mode
 # inverter beside the gate it drives.  Islands meet where one has no
 # diffusion of a type.

@@ -82,7 +82,7 @@ is not written.
 | cell | function | size (um) |
 |---|---|---|
 | lark_tspc_div2 | divide by 2: a TSPC flip-flop with its output fed back, and an output inverter | 4.80 x 7.56 |
-| lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage | 9.60 x 7.56 |
+| lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage, the output inverter in two fingers | 10.56 x 7.56 |
 | lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
 
@@ -106,7 +106,11 @@ Every cell also has VDD and VSS on its Metal1 rails. No cell has a reset.
 lark_tspc_div23 holds two state bits: Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1), with
 Q = Q2. Q is high for exactly one input cycle per output period in both modes,
 so Q serves as the state signal that lark_modctl takes. The unused state 11 leaves
-within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
+within one cycle. The first flip-flop samples its own small inverter of Q2's
+complement rather than Q, so that it neither loads Q nor waits for it, and the
+output inverter has two fingers because Q drives the next stage's CK. Both
+changes follow the study of what limits the cell's f_max
+(reports/studies/div23_limit.md). PN is P's complement. lark_pgen makes both and lark_ppcla
 takes both.
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
@@ -156,8 +160,8 @@ pulsed-latch dividers will use them when they are drawn.
 | | output | MPI, MNI | 0.4 to 1.3 |
 | | pn | every PMOS | 0.6 to 1.3 |
 | lark_tspc_div23 | clocked | MP12, MP13, MN13, MN14, MP21, MP25, MN25, MN26 | 0.5 to 1.3 |
-| | data | the other devices of both flip-flops | 0.5 to 1.3 |
-| | output | MPO, MNO | 0.4 to 1.3 |
+| | data | the other devices of both flip-flops, and the first one's input inverter MPD, MND | 0.5 to 1.3 |
+| | output | MPO1, MPO2, MNO1, MNO2 (two fingers) | 0.4 to 1.3 |
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
 
 The mode inverter of lark_tspc_div23 keeps its start widths.
