@@ -10,7 +10,7 @@ MP13 y1 CK VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.130u ng=1
 MN12 y1 x1 b1 VSS sg13_lv_nmos m=1 w=0.920u l=0.130u ng=1
 MN13 b1 CK VSS VSS sg13_lv_nmos m=1 w=0.800u l=0.130u ng=1
 MP14 qb1 y1 VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
-MN14 qb1 CK c1 VSS sg13_lv_nmos m=1 w=0.400u l=0.130u ng=1
+MN14 qb1 CK c1 VSS sg13_lv_nmos m=1 w=0.540u l=0.130u ng=1
 MN15 c1 y1 VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MP21 x2 CK e2 VDD sg13_lv_pmos m=1 w=1.020u l=0.130u ng=1
 MP22 e2 qb2 VDD VDD sg13_lv_pmos m=1 w=1.200u l=0.130u ng=1
@@ -23,7 +23,7 @@ MP25 y2 CK VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.130u ng=1
 MN24 y2 x2 g2 VSS sg13_lv_nmos m=1 w=0.920u l=0.130u ng=1
 MN25 g2 CK VSS VSS sg13_lv_nmos m=1 w=0.800u l=0.130u ng=1
 MP26 qb2 y2 VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
-MN26 qb2 CK h2 VSS sg13_lv_nmos m=1 w=0.400u l=0.130u ng=1
+MN26 qb2 CK h2 VSS sg13_lv_nmos m=1 w=0.540u l=0.130u ng=1
 MN27 h2 y2 VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MPD d1 qb2 VDD VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
 MND d1 qb2 VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1

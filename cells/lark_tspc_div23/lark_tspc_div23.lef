@@ -80,8 +80,8 @@ MACRO lark_tspc_div23
       RECT 1.310 2.370 1.570 3.230 ;
       RECT 1.310 4.470 1.570 4.690 ;
       RECT 1.330 0.450 1.550 0.490 ;
-      RECT 1.330 0.490 2.510 0.520 ;
-      RECT 1.330 0.520 2.530 0.710 ;
+      RECT 1.330 0.490 2.510 0.570 ;
+      RECT 1.330 0.570 2.530 0.710 ;
       RECT 1.330 0.710 1.550 2.370 ;
       RECT 1.330 3.230 1.550 3.350 ;
       RECT 1.330 4.210 1.550 4.250 ;
@@ -105,7 +105,7 @@ MACRO lark_tspc_div23
       RECT 1.810 5.510 2.030 5.550 ;
       RECT 1.810 6.290 2.030 6.330 ;
       RECT 1.810 6.550 2.030 6.590 ;
-      RECT 2.270 0.710 2.530 0.880 ;
+      RECT 2.270 0.710 2.530 0.970 ;
       RECT 2.270 2.330 2.530 3.230 ;
       RECT 2.270 4.000 2.530 4.690 ;
       RECT 2.270 6.390 2.530 7.340 ;
@@ -150,7 +150,7 @@ MACRO lark_tspc_div23
       RECT 4.190 0.220 4.450 1.030 ;
       RECT 4.190 2.870 4.450 3.560 ;
       RECT 4.190 4.470 4.450 5.210 ;
-      RECT 4.190 6.680 4.450 7.040 ;
+      RECT 4.190 6.590 4.450 6.990 ;
       RECT 4.210 1.490 4.430 1.530 ;
       RECT 4.210 1.530 4.930 1.750 ;
       RECT 4.210 1.750 4.430 2.050 ;
@@ -158,8 +158,8 @@ MACRO lark_tspc_div23
       RECT 4.210 4.210 4.430 4.250 ;
       RECT 4.210 5.770 4.430 5.810 ;
       RECT 4.210 6.030 4.430 6.070 ;
-      RECT 4.210 6.290 4.430 6.680 ;
-      RECT 4.210 7.040 4.430 7.110 ;
+      RECT 4.210 6.290 4.430 6.590 ;
+      RECT 4.210 6.990 4.430 7.110 ;
       RECT 4.670 1.460 4.930 1.530 ;
       RECT 4.670 1.750 4.930 1.820 ;
       RECT 4.670 5.740 4.930 5.810 ;

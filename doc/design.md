@@ -110,8 +110,12 @@ within one cycle. The first flip-flop samples its own small inverter of Q2's
 complement rather than Q, so that it neither loads Q nor waits for it, and the
 output inverter has two fingers because Q drives the next stage's CK. Both
 changes follow the study of what limits the cell's f_max
-(reports/studies/div23_limit.md). PN is P's complement. lark_pgen makes both and lark_ppcla
-takes both.
+(reports/studies/div23_limit.md). Its stage-3 clocked pull-downs MN14 and MN26
+start at 0.54 um. At 0.63 um and at 0.50 um the characteriser's operating
+points with the clock stopped hang on gmin at tt, at 0.40 and 0.54 um they
+do not, so the margin is one of luck rather than design.
+
+PN is P's complement. lark_pgen makes both and lark_ppcla takes both.
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
 by `signoff extract` and measured by the same benches. The benches drive every
