@@ -111,9 +111,10 @@ complement rather than Q, so that it neither loads Q nor waits for it, and the
 output inverter has two fingers because Q drives the next stage's CK. Both
 changes follow the study of what limits the cell's f_max
 (reports/studies/div23_limit.md). Its stage-3 clocked pull-downs MN14 and MN26
-start at 0.54 um. At 0.63 um and at 0.50 um the characteriser's operating
-points with the clock stopped hang on gmin at tt, at 0.40 and 0.54 um they
-do not, so the margin is one of luck rather than design.
+start at 0.54 um because the characteriser's operating points with the clock
+stopped hang on gmin at tt with 0.63 or 0.50 um and not with 0.40 or 0.54 um.
+This is no margin. The stage-3 nodes float with the clock stopped, and their
+operating point is decided by leakage alone.
 
 PN is P's complement. lark_pgen makes both and lark_ppcla takes both.
 
