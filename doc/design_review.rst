@@ -45,7 +45,7 @@ under a ``brief:`` key.
      - the sizing objective accepted a move that lowers tt; 20 iterations do not fill the first simplex; klayout-pex ranking can differ from signoff extract
      - medium
      - ratio objective with no corner allowed to fall, at most 4 grouped factors, L and depth searched on the pulsed-latch dividers, start and final re-measured on signoff extract netlists
-     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex of 5 points was filled in lark_tspc_div2's run of 20 evaluations, while lark_tspc_div23's stopped at 4 (signoff/pending, brief:sizing:lark_tspc_div23); L and depth searched on the pulsed-latch dividers: nothing yet
+     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex of 5 points was filled in lark_tspc_div2's run of 20 evaluations and in lark_tspc_div23's run of 10 on the form with FF1's own inverter, whose data-group point could not be drawn (signoff/pending, brief:topology:lark_tspc_div23); L and depth searched on the pulsed-latch dividers: nothing yet
    * - R5
      - E_cyc from one shared supply counted the inv_2 driver and the load cell too
      - high
@@ -180,7 +180,7 @@ under a ``brief:`` key.
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high
      - E_cyc as the design reference, section 3 defines it, for our cells and the reference; the rows renamed, with no bound carried over; the second method predicts the whole figure
-     - tests/test_divider.py: test_e_cyc_counts_the_ck_input_once, test_ck_charge_is_the_driver_difference, test_ck_charge_taken_the_wrong_way_round_is_refused, test_bench_energy_refuses_a_driver_run_that_draws_more_alone, test_driver_deck_has_the_clock_and_driver_and_no_cell, test_e_agree_just_inside_and_past_each_end, test_driver_difference_the_wrong_way_round_misses, test_load_taken_off_twice_misses, test_load_left_on_misses, test_the_run_agrees_with_the_hand_terms; signoff rows \*_ecyc_total_\*, all met since the sizing loop (div23_mc0_ecyc_total_2g 59.41 against 61.69 fJ, run of 2ff5ca8)
+     - tests/test_divider.py: test_e_cyc_counts_the_ck_input_once, test_ck_charge_is_the_driver_difference, test_ck_charge_taken_the_wrong_way_round_is_refused, test_bench_energy_refuses_a_driver_run_that_draws_more_alone, test_driver_deck_has_the_clock_and_driver_and_no_cell, test_e_agree_just_inside_and_past_each_end, test_driver_difference_the_wrong_way_round_misses, test_load_taken_off_twice_misses, test_load_left_on_misses, test_the_run_agrees_with_the_hand_terms; signoff rows \*_ecyc_total_\*, all met since the sizing loop (run of 2ff5ca8); on the form with FF1's own inverter the divider bench gives div23_mc0_ecyc_total_2g's figure as 60.14 against 61.69 fJ in the final of `make sizing` on 69dd8e4, not yet in a signoff run
    * - I9-2
      - second methods that cannot fail: f_max within 0.5x to 2x, w_min re-probed with the same deck, no tests, no CI run
      - high
