@@ -211,39 +211,39 @@ library (lark_ss) {
     }
   }
   cell (lark_tspc_div23) {
-    area : 72.576;
-    cell_leakage_power : 5384.61;
+    area : 79.8336;
+    cell_leakage_power : 7118.73;
     leakage_power () {
       when : "!CK&!MC&!Q";
-      value : 2.74644;
+      value : 2.85068;
     }
     leakage_power () {
       when : "!CK&MC&!Q";
-      value : 3.52083;
+      value : 3.47911;
     }
     leakage_power () {
       when : "!CK&!MC&Q";
-      value : 2.74644;
+      value : 2.85068;
     }
     leakage_power () {
       when : "!CK&MC&Q";
-      value : 3.52083;
+      value : 3.47911;
     }
     leakage_power () {
       when : "CK&!MC&!Q";
-      value : 5430.35;
+      value : 8696.81;
     }
     leakage_power () {
       when : "CK&MC&!Q";
-      value : 16101.8;
+      value : 19771.8;
     }
     leakage_power () {
       when : "CK&!MC&Q";
-      value : 5430.35;
+      value : 8696.82;
     }
     leakage_power () {
       when : "CK&MC&Q";
-      value : 16101.8;
+      value : 19771.8;
     }
     statetable ("CK MC", "IQ1 IQ2") {
       table : "~R - : - - : N N, R L : L L : L H, R L : L H : H L, R L : H L : L H, R L : H H : H L, R H : L L : L H, R H : L H : H L, R H : H L : L L, R H : H H : H L";
@@ -251,38 +251,38 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0112738;
-      rise_capacitance : 0.011345;
-      fall_capacitance : 0.0112026;
+      capacitance : 0.0107018;
+      rise_capacitance : 0.0107735;
+      fall_capacitance : 0.01063;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.139824, 0.19488, 0.443352");
+          values ("0.13291, 0.215148, 0.481394");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0873926, 0.154576, 0.284999");
+          values ("0.0977637, 0.178419, 0.402557");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0150915, 0.0146601, 0.0137988, 0.0137659");
+          values ("0.0141863, 0.0137407, 0.0126666, 0.0125585");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0155263, 0.0153434, 0.0150502, 0.0150249");
+          values ("0.0159994, 0.0157954, 0.015536, 0.0155006");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00183635;
-      rise_capacitance : 0.0018358;
-      fall_capacitance : 0.0018369;
+      capacitance : 0.00172923;
+      rise_capacitance : 0.00172871;
+      fall_capacitance : 0.00172976;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.326563, 0.369424, 0.501031", \
-            "0.369424, 0.407132, 0.545473", \
-            "0.521811, 0.559519, 0.69786" \
+            "0.307031, 0.347329, 0.48409", \
+            "0.347329, 0.387627, 0.524388", \
+            "0.497115, 0.530695, 0.667456" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.107813, 0.0694043, -0.00737421", \
-            "0.148242, 0.108461, 0.0329326", \
-            "0.298337, 0.252092, 0.178771" \
+            "0.103125, 0.0644531, -0.0104736", \
+            "0.14373, 0.103745, 0.0306936", \
+            "0.286563, 0.246578, 0.175695" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.254785, -0.294608, -0.440422", \
-            "-0.294608, -0.337132, -0.475473", \
-            "-0.447782, -0.489519, -0.62786" \
+            "-0.23205, -0.27285, -0.40879", \
+            "-0.27285, -0.312627, -0.444388", \
+            "-0.417745, -0.450695, -0.587456" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0879395, -0.0513373, 0.0261622", \
-            "-0.127775, -0.0909611, -0.0148076", \
-            "-0.275232, -0.232092, -0.158771" \
+            "-0.0898438, -0.0521265, 0.0213501", \
+            "-0.130316, -0.0924954, -0.0200686", \
+            "-0.270982, -0.231578, -0.160695" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00432086, 0.00434671, 0.00457074, 0.00494688");
+          values ("0.00393165, 0.00393559, 0.00410253, 0.00446872");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00718181, 0.00714607, 0.00710314, 0.00719335");
+          values ("0.00639194, 0.00634717, 0.00631578, 0.0064329");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.155297, 0.173296, 0.224782, 0.362179", \
-            "0.169833, 0.187925, 0.239842, 0.377588", \
-            "0.241721, 0.259814, 0.312155, 0.450877", \
-            "0.355806, 0.376093, 0.430262, 0.569204" \
+            "0.149204, 0.171303, 0.222602, 0.339769", \
+            "0.163188, 0.185474, 0.23717, 0.354593", \
+            "0.237805, 0.259891, 0.311187, 0.428703", \
+            "0.365355, 0.388625, 0.44069, 0.558096" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.061436, 0.0779372, 0.135139, 0.323505", \
-            "0.0618375, 0.0783995, 0.135608, 0.323515", \
-            "0.0632356, 0.0797332, 0.136497, 0.323495", \
-            "0.0769301, 0.0905961, 0.141007, 0.323926" \
+            "0.0449492, 0.0594613, 0.102419, 0.245281", \
+            "0.0452614, 0.0600016, 0.103034, 0.245555", \
+            "0.0455222, 0.0600141, 0.103132, 0.245734", \
+            "0.0536872, 0.0657667, 0.105468, 0.246059" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.21523, 0.231153, 0.281794, 0.417092", \
-            "0.230293, 0.246212, 0.296765, 0.431823", \
-            "0.297575, 0.313504, 0.364011, 0.498607", \
-            "0.385089, 0.401143, 0.451846, 0.586461" \
+            "0.19909, 0.215339, 0.258257, 0.364821", \
+            "0.215956, 0.232209, 0.275124, 0.381595", \
+            "0.283555, 0.299826, 0.342738, 0.449112", \
+            "0.361977, 0.378471, 0.421724, 0.52864" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.05336, 0.0699202, 0.125493, 0.290275", \
-            "0.053399, 0.0699103, 0.125327, 0.290138", \
-            "0.0534279, 0.0699287, 0.125034, 0.289924", \
-            "0.0540576, 0.0704326, 0.125464, 0.290194" \
+            "0.0309574, 0.0436035, 0.0857696, 0.21306", \
+            "0.0309996, 0.0436439, 0.0857212, 0.21299", \
+            "0.0312162, 0.0437236, 0.0856931, 0.212911", \
+            "0.0318606, 0.0445115, 0.0864548, 0.213488" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.018198, 0.0184293, 0.0186348, 0.0185103", \
-            "0.0177425, 0.0179876, 0.0182414, 0.0181529", \
-            "0.0168281, 0.0170406, 0.0173105, 0.0173624", \
-            "0.0165144, 0.016672, 0.0168656, 0.0169826" \
+            "0.0185977, 0.0197925, 0.0202297, 0.0204146", \
+            "0.0186308, 0.0195074, 0.0198696, 0.0200579", \
+            "0.0186611, 0.0188111, 0.0189802, 0.0191667", \
+            "0.0185258, 0.0185242, 0.0185877, 0.0187406" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.016425, 0.0167585, 0.016957, 0.0171492", \
-            "0.0161415, 0.0163891, 0.0165597, 0.016742", \
-            "0.0155433, 0.0156223, 0.0157459, 0.0158959", \
-            "0.0153632, 0.0154247, 0.0155433, 0.0156639" \
+            "0.0180759, 0.0185266, 0.0187923, 0.018977", \
+            "0.0178544, 0.0181975, 0.0184469, 0.0186302", \
+            "0.0173612, 0.0174725, 0.0176752, 0.017856", \
+            "0.0171677, 0.0172518, 0.0174329, 0.0176132" \
           );
         }
       }

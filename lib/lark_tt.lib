@@ -211,39 +211,39 @@ library (lark_tt) {
     }
   }
   cell (lark_tspc_div23) {
-    area : 72.576;
-    cell_leakage_power : 13313.5;
+    area : 79.8336;
+    cell_leakage_power : 19227.5;
     leakage_power () {
       when : "!CK&!MC&!Q";
-      value : 108.765;
+      value : 111.218;
     }
     leakage_power () {
       when : "!CK&MC&!Q";
-      value : 120.179;
+      value : 116.224;
     }
     leakage_power () {
       when : "!CK&!MC&Q";
-      value : 108.765;
+      value : 111.218;
     }
     leakage_power () {
       when : "!CK&MC&Q";
-      value : 120.18;
+      value : 116.224;
     }
     leakage_power () {
       when : "CK&!MC&!Q";
-      value : 13669.4;
+      value : 26611.9;
     }
     leakage_power () {
       when : "CK&MC&!Q";
-      value : 39355.4;
+      value : 50070.6;
     }
     leakage_power () {
       when : "CK&!MC&Q";
-      value : 13669.4;
+      value : 26611.9;
     }
     leakage_power () {
       when : "CK&MC&Q";
-      value : 39355.4;
+      value : 50070.6;
     }
     statetable ("CK MC", "IQ1 IQ2") {
       table : "~R - : - - : N N, R L : L L : L H, R L : L H : H L, R L : H L : L H, R L : H H : H L, R H : L L : L H, R H : L H : H L, R H : H L : L L, R H : H H : H L";
@@ -251,38 +251,38 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0115306;
-      rise_capacitance : 0.0116;
-      fall_capacitance : 0.0114612;
+      capacitance : 0.010969;
+      rise_capacitance : 0.0110406;
+      fall_capacitance : 0.0108974;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0833594, 0.152131, 0.323278");
+          values ("0.082207, 0.162359, 0.351101");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0499414, 0.106125, 0.163831");
+          values ("0.0597363, 0.1359, 0.263307");
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0188473, 0.0179869, 0.0167133, 0.0175068");
+          values ("0.0175974, 0.0167525, 0.0154104, 0.0161908");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0191916, 0.0189085, 0.0185988, 0.0188473");
+          values ("0.0197114, 0.0194185, 0.0191391, 0.0193536");
         }
       }
     }
     pin (MC) {
       direction : input;
-      capacitance : 0.00190233;
-      rise_capacitance : 0.00190185;
-      fall_capacitance : 0.00190282;
+      capacitance : 0.00179446;
+      rise_capacitance : 0.0017939;
+      fall_capacitance : 0.00179503;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
@@ -291,18 +291,18 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.202344, 0.236489, 0.351778", \
-            "0.244077, 0.274745, 0.390033", \
-            "0.353912, 0.389387, 0.504675" \
+            "0.185938, 0.220801, 0.336721", \
+            "0.227773, 0.259354, 0.375274", \
+            "0.326001, 0.362051, 0.477971" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0640625, 0.0340332, -0.0112735", \
-            "0.1025, 0.0712207, 0.027164", \
-            "0.215891, 0.177688, 0.135302" \
+            "0.0609375, 0.0300879, -0.0105371", \
+            "0.0997852, 0.0689355, 0.0283105", \
+            "0.20456, 0.171539, 0.13255" \
           );
         }
       }
@@ -313,29 +313,29 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.159814, -0.194993, -0.307436", \
-            "-0.199261, -0.234745, -0.345033", \
-            "-0.308147, -0.344387, -0.454675" \
+            "-0.143457, -0.175479, -0.287041", \
+            "-0.182015, -0.214354, -0.325274", \
+            "-0.279156, -0.317051, -0.427971" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0535156, -0.0261505, 0.0237735", \
-            "-0.0916895, -0.0624707, -0.015289", \
-            "-0.197393, -0.162688, -0.120302" \
+            "-0.0541016, -0.024375, 0.0175684", \
+            "-0.0920728, -0.0626855, -0.0214355", \
+            "-0.193334, -0.161539, -0.12255" \
           );
         }
       }
       internal_power () {
         rise_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00622654, 0.00616297, 0.00615191, 0.00647466");
+          values ("0.00556948, 0.00550516, 0.00554729, 0.00593722");
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.00905846, 0.00896123, 0.00891483, 0.00923685");
+          values ("0.00805323, 0.00795622, 0.00795983, 0.00832774");
         }
       }
     }
@@ -351,40 +351,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0963847, 0.10788, 0.140839, 0.22875", \
-            "0.1101, 0.121617, 0.154835, 0.243063", \
-            "0.176509, 0.188291, 0.221675, 0.310365", \
-            "0.256967, 0.271886, 0.30861, 0.398344" \
+            "0.0911522, 0.105123, 0.137921, 0.212687", \
+            "0.104645, 0.118733, 0.151748, 0.226681", \
+            "0.176523, 0.190039, 0.222036, 0.29669", \
+            "0.267337, 0.28436, 0.32152, 0.39869" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0396605, 0.0502863, 0.0876603, 0.209255", \
-            "0.0398911, 0.0506886, 0.087945, 0.209184", \
-            "0.043552, 0.0533657, 0.0887704, 0.209093", \
-            "0.0612863, 0.0687746, 0.0970106, 0.211374" \
+            "0.0278764, 0.037418, 0.0654249, 0.157589", \
+            "0.028023, 0.0377358, 0.065802, 0.157769", \
+            "0.02915, 0.0376317, 0.0653022, 0.15766", \
+            "0.0393881, 0.0491082, 0.0744938, 0.161212" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.134012, 0.143861, 0.174789, 0.256107", \
-            "0.147845, 0.157685, 0.18854, 0.269649", \
-            "0.201895, 0.211791, 0.242697, 0.3235", \
-            "0.258549, 0.268502, 0.299526, 0.380445" \
+            "0.123521, 0.133755, 0.160209, 0.224133", \
+            "0.13858, 0.148814, 0.175268, 0.239109", \
+            "0.19023, 0.200558, 0.227099, 0.290956", \
+            "0.237317, 0.247767, 0.274687, 0.33887" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0335508, 0.0435188, 0.0768013, 0.175089", \
-            "0.0335671, 0.0435488, 0.0766752, 0.174976", \
-            "0.0337527, 0.0436742, 0.0765713, 0.174869", \
-            "0.0342865, 0.0441945, 0.0770133, 0.175273" \
+            "0.0194314, 0.0270748, 0.0523284, 0.127502", \
+            "0.0194079, 0.0271086, 0.0523394, 0.127416", \
+            "0.0197906, 0.0274586, 0.0524606, 0.127435", \
+            "0.0202358, 0.0278607, 0.0530981, 0.127716" \
           );
         }
       }
@@ -394,20 +394,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0222845, 0.0225649, 0.0228628, 0.0228556", \
-            "0.0215555, 0.0218479, 0.0222009, 0.0222567", \
-            "0.0204485, 0.0206478, 0.0209184, 0.0210998", \
-            "0.0205126, 0.0206238, 0.0207846, 0.020983" \
+            "0.0245436, 0.0246142, 0.0248232, 0.0250599", \
+            "0.0239611, 0.0240273, 0.0242263, 0.0244651", \
+            "0.0229506, 0.0229526, 0.0230474, 0.0232547", \
+            "0.0233021, 0.0232152, 0.0231678, 0.0232654" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.020458, 0.0205372, 0.020687, 0.0209128", \
-            "0.0198186, 0.019892, 0.0200317, 0.0202424", \
-            "0.0188569, 0.0189327, 0.0190792, 0.019242", \
-            "0.0189738, 0.019039, 0.0191778, 0.0193376" \
+            "0.0226761, 0.0227989, 0.0230492, 0.0232619", \
+            "0.0221059, 0.0222223, 0.0224691, 0.0226804", \
+            "0.0212103, 0.0213091, 0.0215394, 0.0217559", \
+            "0.0213121, 0.0214038, 0.021617, 0.0218368" \
           );
         }
       }

@@ -11,9 +11,9 @@ module lark_tspc_div23 (CK, MC, Q);
     always @(posedge CK) begin q1 <= q2; q2 <= ~(q2 | (MC & q1)); end
     assign Q = q2;
     specify
-        (posedge CK => (Q : CK)) = (0.1216, 0.1577);
-        $width(posedge CK, 0.3233);
-        $width(negedge CK, 0.1638);
-        $setuphold(posedge CK, MC, 0.5047, 0.0238);
+        (posedge CK => (Q : CK)) = (0.1187, 0.1488);
+        $width(posedge CK, 0.3511);
+        $width(negedge CK, 0.2633);
+        $setuphold(posedge CK, MC, 0.4780, 0.0176);
     endspecify
 endmodule
