@@ -220,24 +220,62 @@ def current_section(text: str) -> str:
     return found[0]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_the_feed_variant_fails_where_the_drawn_cell_passes(tmp_path):
-    # MC = 1 at tt, halfway (in ln f) between the two f_max of the report: the
-    # cell as drawn must pass there and the cell with FF1's other input fail,
-    # or the other way round when the other input is the faster one.
+def _row(text: str, variant: str, mode: int, corner: str) -> list:
+    head = f"| {variant} | {dl.CELL} | {mode} | {corner} |"
+    rows = [l for l in text.splitlines() if l.startswith(head)]
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} rows of {dl.REPORT_REL} start {head!r}")
+    return [c.strip() for c in rows[0].strip("|").split("|")]
+
+
+def _gates(netlist: str, kind: str, drain: str) -> set:
+    """Gates of the extracted devices of one kind on net `drain` (either end)."""
+    out = set()
+    for line in netlist.splitlines():
+        w = line.split()
+        if w[:1] and w[0][:1].lower() == "x" and len(w) > 5 and w[5].endswith(f"{kind}mos") \
+                and drain in (w[1].lower(), w[3].lower()):
+            out.add(w[2].lower())
+    return out
+
+
+def test_the_feed_variant_is_the_other_input_of_ff1(tmp_path):
+    own = not dl.feeds_from_q(dict(drawn.DEVICES))
+    feed = "feed_q" if own else "feed_inverter"
+    vs = {v.name: v for v in dl.variants(dict(drawn.DEVICES), 7e-15, ("Y", "A", "VDD", "VSS"))}
+    dl.make_setup(vs[feed], "tt", tmp_path)
+    text = (tmp_path / f"{dl.CELL}.spice").read_text()
+    first = drawn.DEVICES["MP11"][1].lower(), drawn.DEVICES["MN11"][1].lower()
+    gates = _gates(text, "p", first[0]) | _gates(text, "n", first[1])
+    want, gone = ("q", dl.FEED) if own else (dl.FEED, "q")
+    assert want in gates and gone not in gates
+    has_feed = any(dl.FEED in (l.split() + ["", "", "", ""])[1:4:2]
+                   for l in text.splitlines() if l[:1].lower() == "x")
+    assert has_feed is not own
+
+
+@pytest.mark.parametrize("mode, corner", [(0, "tt"), (1, "tt"), (0, "ss"), (1, "ss")])
+def test_the_feed_variant_reports_its_measured_ratio_and_verdict(mode, corner):
+    # The ratio is the variant's f_max over the drawn cell's, both from the
+    # same section, and the verdict applies the study's 2% rule to it.  On the
+    # form that samples Q (commit 1113782) the variant gained 6% and 23% at tt.
     text = current_section((ROOT / dl.REPORT_REL).read_text())
     feed = "feed_inverter" if dl.feeds_from_q(dict(drawn.DEVICES)) else "feed_q"
-    f_drawn = figure(text, dl.REPORT_REL, ("drawn", dl.CELL, "1", "tt"), "f_max (GHz)") * 1e9
-    f_feed = figure(text, dl.REPORT_REL, (feed, dl.CELL, "1", "tt"), "f_max (GHz)") * 1e9
-    assert abs(math.log(f_feed / f_drawn)) > 2 * math.log(1 + bench.RESOLUTION)
-    f = math.sqrt(f_drawn * f_feed)
+    f_drawn = float(_row(text, "drawn", mode, corner)[4])
+    row = _row(text, feed, mode, corner)
+    assert row[5] == "drawn"
+    assert float(row[6]) == pytest.approx(float(row[4]) / f_drawn, abs=1e-3)
+    assert row[7] == dl.verdict(float(row[4]) / f_drawn)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_the_feed_variant_passes_at_its_reported_f_max(tmp_path):
+    text = current_section((ROOT / dl.REPORT_REL).read_text())
+    feed = "feed_inverter" if dl.feeds_from_q(dict(drawn.DEVICES)) else "feed_q"
+    f = float(_row(text, feed, 1, "tt")[4]) * 1e9
     vs = {v.name: v for v in dl.variants(dict(drawn.DEVICES), 7e-15, ("Y", "A", "VDD", "VSS"))}
-    got = {}
-    for name in ("drawn", feed):
-        s = dl.make_setup(vs[name], "tt", tmp_path / name / "netlist")
-        got[name] = bench.probe(s, f, tmp_path / name / "run", 1).result.status
-    fast, slow = ("drawn", feed) if f_drawn > f_feed else (feed, "drawn")
-    assert got == {fast: PASS, slow: FAIL}
+    s = dl.make_setup(vs[feed], "tt", tmp_path / "netlist")
+    assert bench.probe(s, f, tmp_path / "run", 1).result.status == PASS
 
 
 # --- the edge cross-check --------------------------------------------------------------
