@@ -331,13 +331,20 @@ def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
     assert sizingfile.load_groups(path, DIV2)[1] == start
 
 
-def test_a_generator_crash_is_recorded_infeasible_with_its_step(tmp_path):
+def test_a_generator_refusal_is_recorded_infeasible_with_its_step(tmp_path):
     loop = _loop(tmp_path, "div2_start.csv")
-    s = sizingfile.load(CASES / "generator_crash.toml", DIV2)
+    s = sizingfile.load(CASES / "contact_floor.toml", DIV2)
     row = loop.evaluate_sizing(s, loop.x0(), tmp_path / "run")
     assert row["verdict"] == "infeasible" and row["cost"] == FAILED_COST
-    assert row["reasons"] == "generate: AssertionError: no message"
+    assert row["reasons"] == "generate: LayoutError: upper row: slot 0 too narrow (0.29 um) for a contact"
     assert row["drc_lvs"] == "" and row["fmax_tt_ghz"] is None
+
+
+def test_the_generator_draws_at_the_contact_floor(tmp_path):
+    s = sizingfile.load(CASES / "contact_floor.toml", DIV2)
+    s["w"]["MNI"] = 0.30
+    ev.generate("lark_tspc_div2", s, tmp_path)
+    assert (tmp_path / "lark_tspc_div2.gds").is_file()
 
 
 def test_the_final_refuses_a_tree_git_cannot_name(monkeypatch, capsys):
