@@ -293,16 +293,16 @@ library (lark_ss) {
           values ( \
             "0.307031, 0.347329, 0.48409", \
             "0.347329, 0.387627, 0.524388", \
-            "0.497115, 0.530695, 0.667456" \
+            "0.497115, 0.537413, 0.665746" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.103125, 0.0644531, -0.0104736", \
-            "0.14373, 0.103745, 0.0306936", \
-            "0.286563, 0.246578, 0.175695" \
+            "0.120313, 0.0729395, -0.010485", \
+            "0.160918, 0.113545, 0.0307454", \
+            "0.311779, 0.2611, 0.176072" \
           );
         }
       }
@@ -313,18 +313,18 @@ library (lark_ss) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.23205, -0.27285, -0.40879", \
-            "-0.27285, -0.312627, -0.444388", \
-            "-0.417745, -0.450695, -0.587456" \
+            "-0.196344, -0.235611, -0.36361", \
+            "-0.239748, -0.277627, -0.404388", \
+            "-0.37806, -0.417413, -0.545746" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0898438, -0.0521265, 0.0213501", \
-            "-0.130316, -0.0924954, -0.0200686", \
-            "-0.270982, -0.231578, -0.160695" \
+            "-0.0873535, -0.048125, 0.0307856", \
+            "-0.127362, -0.0885449, -0.0107454", \
+            "-0.270103, -0.2261, -0.151072" \
           );
         }
       }

@@ -300,9 +300,9 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "0.0609375, 0.0300879, -0.0105371", \
-            "0.0997852, 0.0689355, 0.0283105", \
-            "0.20456, 0.171539, 0.13255" \
+            "0.0726563, 0.0304248, -0.0108252", \
+            "0.110801, 0.0685693, 0.0279443", \
+            "0.220909, 0.171977, 0.131352" \
           );
         }
       }
@@ -313,18 +313,18 @@ library (lark_tt) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.143457, -0.175479, -0.287041", \
-            "-0.182015, -0.214354, -0.325274", \
-            "-0.279156, -0.317051, -0.427971" \
+            "-0.122217, -0.15565, -0.251333", \
+            "-0.160662, -0.194354, -0.290274", \
+            "-0.263541, -0.297051, -0.392971" \
           );
         }
         fall_constraint (lark_constraint_3x3) {
           index_1 ("0.01, 0.1, 0.5");
           index_2 ("0.01, 0.1, 0.5");
           values ( \
-            "-0.0541016, -0.024375, 0.0175684", \
-            "-0.0920728, -0.0626855, -0.0214355", \
-            "-0.193334, -0.161539, -0.12255" \
+            "-0.054248, -0.0231876, 0.0214502", \
+            "-0.0920691, -0.0610693, -0.0179443", \
+            "-0.192084, -0.159477, -0.118852" \
           );
         }
       }

@@ -17,7 +17,8 @@ Runs:
    (CK's rising passive energy), CK falling from each CK-high state, MC
    switching with CK low (MC's passive energy and charge).
 3. setup_rising and hold_rising of MC against CK in state 10, the one state
-   in which MC decides the next Q; both MC edges.
+   in which MC decides the next Q; both MC edges.  Q is read shortly after
+   the last input edge and again after a long CK high phase.
 4. Minimum pulse width of CK, high and low, on four states (01 and 10 with
    MC = 0 and 1): a clock with one narrow phase and two rising edges, Q read
    before the second and at the end; the narrow phase meets every transition
@@ -52,6 +53,10 @@ CELL = "lark_tspc_div23"
 INPUTS = ("CK", "MC")
 OUTPUTS = ("Q",)
 
+LATE_S = 5e-9               # Q read again this long after the first read, CK still high:
+                            # near the hold of MC rising, a partly risen x2 discharges y2
+                            # slowly and Q flips after the first read (tt, MC 100 ps, CK
+                            # 10 ps: hold -182 ps from the first read, -161 ps with both)
 APART_S = 1e-9              # MC's edge at least this long after CK's falling edge before:
                             # with a 0.5 ns CK, 0.3 ns made the setup of MC rising 407 ps
                             # against 249 ps at 1 and 3 ns (CK's low phase itself too short)
@@ -181,11 +186,13 @@ def _setup_hold_spec(kind: str, mc_rise: bool, t_mc: float, t_ck: float, x_ps: f
     ck = edges_pwl(0, [t_up, t_down, tc], [rp, rp, rc])
     mc = edges_pwl(old, [tm], rm)
     read = max(tc + rc / 2, tm + rm / 2) + SETTLE_S
+    late = read + LATE_S
     want = step(1, 0, 1 - old if kind == "setup" else old)[1]
+    reads = tuple((f"q{c}{when}", c, "Q", t) for c in ("a", "i")
+                  for when, t in (("", read), ("late", late)))
     return ProbeSpec({"a": (state(0, 0, 1, old), {"CK": ck, "MC": mc}),
                       "i": (state(0, 1, 0, old), {"CK": edges_pwl(0, [tc], rc), "MC": mc})},
-                     (("qa", "a", "Q", read), ("qi", "i", "Q", read)), {"qa": want, "qi": want},
-                     read + READ_BEFORE_S)
+                     reads, {r[0]: want for r in reads}, late + READ_BEFORE_S)
 
 
 # Target states of the pulse-width copies: with two rising edges each, the

@@ -342,6 +342,11 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 | lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
 | lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
 
+The MC setup and hold probes of lark_tspc_div23 read Q shortly after the last
+input edge and again 5 ns later, with CK still high. Near the hold of MC
+rising, a partly risen x2 discharges y2 slowly and Q flips after the first
+read, so the first read alone gives a hold about 20 ps too early at tt.
+
 The reference report, `reports/reference.md`, puts our dividers beside the
 reference divider, from the last whole signoff run.
 
