@@ -104,9 +104,12 @@ Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 
 | cell | area (um2) | kit reference |
 |---|---|---|
 | lark_tspc_div2 | 36.288 (4.80 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 (13.92 x 3.78 um, kit LEF) |
-| lark_tspc_div23 | 72.576 (9.60 x 7.56 um) | |
+| lark_tspc_div23 | 79.834 (10.56 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
+
+The row of lark_tspc_div23 is of its present form, from the `lvs` figure of
+`signoff run signoff/lark.toml --only arcs,logic,liberty,rebuilt,lvs` on 08c5c5b.
 
 Divider figures of the same run, beside the kit flip-flop divider, are in
 reports/reference.md and on each datasheet.
