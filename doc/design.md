@@ -345,7 +345,8 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 The MC setup and hold probes of lark_tspc_div23 read Q shortly after the last
 input edge and again 5 ns later, with CK still high. Near the hold of MC
 rising, a partly risen x2 discharges y2 slowly and Q flips after the first
-read, so the first read alone gives a hold about 20 ps too early at tt.
+read. At tt, with MC 100 ps and CK 10 ps, the first read alone gave a hold of
+-182 ps (the Liberty of 9d4bf53) and both reads give -161 ps (08c5c5b).
 
 The reference report, `reports/reference.md`, puts our dividers beside the
 reference divider, from the last whole signoff run.
