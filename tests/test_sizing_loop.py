@@ -183,6 +183,27 @@ def test_an_ecyc_row_missing_from_the_limits_file_stops_the_loop(tmp_path):
         config("lark_tspc_div2", p)
 
 
+@pytest.mark.parametrize("earlier", [
+    '{ commit = "not-a-commit", form = "old" }',
+    '{ commit = "1113782" }',
+    '{ commit = "1113782", form = "" }',
+    '"1113782"',
+])
+def test_a_garbled_earlier_record_stops_the_loop(tmp_path, earlier):
+    text = (ROOT / "lark_prescaler/sizing/loop.toml").read_text()
+    lines = [l for l in text.splitlines() if not l.startswith("earlier =")]
+    at = lines.index("[cell.lark_tspc_div23]") + 1
+    p = tmp_path / "loop.toml"
+    p.write_text("\n".join(lines[:at] + [f"earlier = {earlier}"] + lines[at:]) + "\n")
+    with pytest.raises(LoopError, match="earlier"):
+        config("lark_tspc_div23", p)
+
+
+def test_the_earlier_record_is_named():
+    assert config("lark_tspc_div23").earlier["commit"] == "1113782"
+    assert config("lark_tspc_div2").earlier is None
+
+
 def test_resume_from_a_csv_with_a_garbled_row_fails(tmp_path):
     with pytest.raises(record.RecordError, match=r"lark_tspc_div2.csv line 3: fmax_tt_ghz is 'fast'"):
         _loop(tmp_path, "div2_garbled.csv")
@@ -323,13 +344,20 @@ def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
     assert sizingfile.load_groups(path, DIV2)[1] == start
 
 
-def test_a_generator_crash_is_recorded_infeasible_with_its_step(tmp_path):
+def test_a_generator_refusal_is_recorded_infeasible_with_its_step(tmp_path):
     loop = _loop(tmp_path, "div2_start.csv")
-    s = sizingfile.load(CASES / "generator_crash.toml", DIV2)
+    s = sizingfile.load(CASES / "contact_floor.toml", DIV2)
     row = loop.evaluate_sizing(s, loop.x0(), tmp_path / "run")
     assert row["verdict"] == "infeasible" and row["cost"] == FAILED_COST
-    assert row["reasons"] == "generate: AssertionError: no message"
+    assert row["reasons"] == "generate: LayoutError: upper row: slot 0 too narrow (0.29 um) for a contact"
     assert row["drc_lvs"] == "" and row["fmax_tt_ghz"] is None
+
+
+def test_the_generator_draws_at_the_contact_floor(tmp_path):
+    s = sizingfile.load(CASES / "contact_floor.toml", DIV2)
+    s["w"]["MNI"] = 0.30
+    ev.generate("lark_tspc_div2", s, tmp_path)
+    assert (tmp_path / "lark_tspc_div2.gds").is_file()
 
 
 def test_the_final_refuses_a_tree_git_cannot_name(monkeypatch, capsys):

@@ -92,7 +92,7 @@ is not written.
 | cell | function | size (um) |
 |---|---|---|
 | lark_tspc_div2 | divide by 2: a TSPC flip-flop with its output fed back, and an output inverter | 4.80 x 7.56 |
-| lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage | 9.60 x 7.56 |
+| lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage, the output inverter in two fingers | 10.56 x 7.56 |
 | lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
 | lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 10.56 x 7.56 |
@@ -123,8 +123,17 @@ Every cell also has VDD and VSS on its Metal1 rails. No cell has a reset.
 lark_tspc_div23 holds two state bits: Q1 <= Q2 and Q2 <= !(Q2 | MC & Q1), with
 Q = Q2. Q is high for exactly one input cycle per output period in both modes,
 so Q serves as the state signal that lark_modctl takes. The unused state 11 leaves
-within one cycle. PN is P's complement. lark_pgen makes both and lark_ppcla
-takes both.
+within one cycle. The first flip-flop samples its own small inverter of Q2's
+complement rather than Q, so that it neither loads Q nor waits for it, and the
+output inverter has two fingers because Q drives the next stage's CK. Both
+changes follow the study of what limits the cell's f_max
+(reports/studies/div23_limit.md). Its stage-3 clocked pull-downs MN14 and MN26
+start at 0.54 um because the characteriser's operating points with the clock
+stopped hang on gmin at tt with 0.63 or 0.50 um and not with 0.40 or 0.54 um.
+This is no margin. The stage-3 nodes float with the clock stopped, and their
+operating point is decided by leakage alone.
+
+PN is P's complement. lark_pgen makes both and lark_ppcla takes both.
 
 lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
 each pulse: a stacked inverter (MNE1, MPE1 and on, its depth and length in
@@ -185,8 +194,8 @@ has no [groups] table yet, and the loop has not run on it.
 | | output | MPI, MNI | 0.4 to 1.3 |
 | | pn | every PMOS | 0.6 to 1.3 |
 | lark_tspc_div23 | clocked | MP12, MP13, MN13, MN14, MP21, MP25, MN25, MN26 | 0.5 to 1.3 |
-| | data | the other devices of both flip-flops | 0.5 to 1.3 |
-| | output | MPO, MNO | 0.4 to 1.3 |
+| | data | the other devices of both flip-flops, and the first one's input inverter MPD, MND | 0.5 to 1.3 |
+| | output | MPO1, MPO2, MNO1, MNO2 (two fingers) | 0.4 to 1.3 |
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
 
 The mode inverter of lark_tspc_div23 keeps its start widths.
@@ -408,6 +417,12 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 | lark_tspc_div23 | statetable of (Q1, Q2); CK -> Q; MC setup and hold against CK; CK minimum pulse width; leakage of each state |
 | lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
 | lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
+
+The MC setup and hold probes of lark_tspc_div23 read Q shortly after the last
+input edge and again 5 ns later, with CK still high. Near the hold of MC
+rising, a partly risen x2 discharges y2 slowly and Q flips after the first
+read. At tt, with MC 100 ps and CK 10 ps, the first read alone gave a hold of
+-182 ps (the Liberty of 9d4bf53) and both reads give -161 ps (08c5c5b).
 
 The reference report, `reports/reference.md`, puts our dividers beside the
 reference divider, from the last whole signoff run.
