@@ -75,7 +75,8 @@ def count() -> dict:
 
 def characterise_runs() -> int:
     """ngspice runs of `make characterise` at most: every cell's plan at tt and ss."""
-    return len(char.CORNERS) * sum(bound(char.module(cell).plan(GRID)) for cell in char.CELLS)
+    return len(char.CORNERS) * sum(bound(m.plan(m.LIBERTY.get("grid", GRID)))
+                                   for m in map(char.module, char.CELLS))
 
 
 def lines() -> dict:

@@ -11,10 +11,12 @@ from lark_prescaler.benches import spice
 from lark_prescaler.benches.spice import FAIL, PASS, Result
 from lark_prescaler.characterise import (__main__ as cli, common, dcleak, grid, interp, liberty,
                                          measure, runner as runner_mod, search, tables,
-                                         tspc_div2, tspc_div23, ppcla)
+                                         toggle, tspc_div23, ppcla)
 from lark_prescaler.characterise.decks import Point, edges_pwl
 from lark_prescaler.characterise.grid import GridError
 from lark_prescaler.characterise.runner import CharError, Runner
+
+div2 = toggle.describe("lark_tspc_div2")
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -273,7 +275,7 @@ def test_garbled_start_is_an_error(tmp_path, text, why):
         common.start_state("lark_tspc_div2", p)
 
 
-@pytest.mark.parametrize("module", [tspc_div2, tspc_div23, ppcla])
+@pytest.mark.parametrize("module", [div2, tspc_div23, ppcla])
 def test_state_zero_is_the_configured_start(module):
     common.require_start(module.CELL, module.STATE0)
     other = dict(module.STATE0, Q=1)
@@ -307,7 +309,7 @@ def _div2_result(**arc):
 
 
 def test_a_cell_is_written_whole():
-    text = "\n".join(liberty.cell_group(_div2_result(), tspc_div2.LIBERTY))
+    text = "\n".join(liberty.cell_group(_div2_result(), div2.LIBERTY))
     for part in ("cell (lark_tspc_div2)", "ff (IQ, IQN)", 'function : "IQ"', "cell_rise",
                  "fall_transition", "rise_power", "capacitance : 0.006", "area : 36.288"):
         assert part in text
@@ -319,7 +321,7 @@ def test_a_missing_or_misshapen_table_is_refused(arc):
     if None in arc.values():
         result["arcs"][0].pop("cell_rise")
     with pytest.raises(liberty.LibertyError, match="no cell_rise|does not fit"):
-        liberty.cell_group(result, tspc_div2.LIBERTY)
+        liberty.cell_group(result, div2.LIBERTY)
 
 
 def test_figures_of_another_netlist_are_not_written(tmp_path, monkeypatch):
@@ -381,8 +383,8 @@ def test_table_point_against_a_hand_set_deck(tmp_path):
     hand = _div2_deck("div2_q_rise.cir")
     r = spice.run(hand, tmp_path / "hand", ["delay", "slew"])
     assert r.status == PASS, r.detail
-    ctx = common.context(cell, "tt", tspc_div2.INPUTS, tspc_div2.OUTPUTS, Runner(tmp_path / "char", 1))
-    pt = Point("r0", 0.04, 0.003, {"CK": (0, 1)}, tspc_div2.state(0, 0), {"Q": 1}, "Q", "rise",
+    ctx = common.context(cell, "tt", div2.INPUTS, div2.OUTPUTS, Runner(tmp_path / "char", 1))
+    pt = Point("r0", 0.04, 0.003, {"CK": (0, 1)}, div2.state(0, 0), {"Q": 1}, "Q", "rise",
                tables.tail_for(0.003), ("CK",))
     f = measure.run_table(ctx, "one_point", [pt])["r0"]
     assert f["delay_ns"] == pytest.approx(r.values["delay"] * 1e9, rel=0.02)
@@ -500,7 +502,7 @@ def test_interpolation_check_with_no_row_is_an_error():
 def _fake_runs(tmp_path, monkeypatch, fails):
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     monkeypatch.setattr(cli, "netlist_hash", lambda cell: "1" * 64)
-    monkeypatch.setattr(cli, "library", lambda name, corner, pairs: f"library ({name}) {{\n}}\n")
+    monkeypatch.setattr(cli, "library", lambda name, corner, pairs, grid=None: f"library ({name}) {{\n}}\n")
     for cell in cli.CELLS:
         p = tmp_path / "build" / "tt" / f"{cell}.json"
         p.parent.mkdir(parents=True, exist_ok=True)

@@ -63,3 +63,19 @@ initial q = 1'b0;
 always @(posedge CK) q <= ~q;
 assign Q = q;
 """
+
+
+# Characterisation (lark_prescaler.characterise.toggle): Q toggles on each
+# rising CK.
+TOGGLE = {"clock": "CK", "out": "Q"}
+
+
+def state(ck: int, q: int) -> dict:
+    """The nets of (CK, Q) as .ic levels.  With CK low, X = !qb and Y
+    precharged; with CK high after the edge that made Q, Y = !qb evaluated
+    and X low, either held or pulled down by stage 1 (gate qb), whose
+    pull-down is not clocked."""
+    qb = 1 - q
+    if ck == 0:
+        return {"qb": qb, "Q": q, "X": 1 - qb, "Y": 1}
+    return {"qb": qb, "Q": q, "X": 0, "Y": q}

@@ -5,7 +5,8 @@ for the central cells").
     python -m lark_prescaler.characterise [--corner tt|ss] [--cells ...] [--jobs N]
                                           [--check-interp]
 
-writes lib/lark_tt.lib and lib/lark_ss.lib.  Modules, one job each:
+writes lib/lark_tt.lib and lib/lark_ss.lib, and the pulse-clocked cores' own
+lib/lark_cores_tt.lib and lib/lark_cores_ss.lib.  Modules, one job each:
 
 | module | job |
 |---|---|
@@ -18,7 +19,8 @@ writes lib/lark_tt.lib and lib/lark_ss.lib.  Modules, one job each:
 | tables | points, clock trains and search settings every cell shares |
 | runner | run folders, the run count and times, the worker limit |
 | common | a cell's context, its power-up state, its area |
-| tspc_div2, tspc_div23, ppcla, pgen | what each cell runs and what its Liberty holds |
+| toggle | divide-by-2 cells from their cell module's description |
+| tspc_div23, ppcla, pgen | what each of these cells runs and what its Liberty holds |
 | liberty | the library writer |
 | interp | the mid-point check of linear interpolation |
 """

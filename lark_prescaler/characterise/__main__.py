@@ -4,8 +4,9 @@
 Characterises the cells at each corner in build/characterise/CORNER/CELL/
 (one folder an ngspice run), keeps each cell's figures in
 build/characterise/CORNER/CELL.json with the hash of the netlist they came
-from, and writes lib/lark_CORNER.lib from the figures of every cell of the
-library.  A cell left out by --cells is taken from its earlier figures if
+from, and writes lib/LIBRARY_CORNER.lib from the figures of every cell of
+each library: lark, the row cells, and lark_cores, the pulse-clocked cores,
+which are no row cells.  A cell left out by --cells is taken from its earlier figures if
 they were made from the same netlist.  A cell that fails loses its earlier
 figures, and a library that is not written is removed from the output
 folder.
@@ -25,21 +26,29 @@ from importlib import import_module
 
 from ..benches.spice import ROOT, BenchError, extracted_netlist, load_corners
 from .common import context
-from .grid import GRID
+from .grid import GRID, PULSE_GRID
 from .interp import check as interp_check
 from .liberty import LibertyError, library
+from .toggle import describe
 from .runner import CharError, Runner, check_plan
 
-CELLS = ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla")
+LIBRARIES = {"lark": ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla"),
+             "lark_cores": ()}
+CELLS = tuple(c for cells in LIBRARIES.values() for c in cells)
+# a library's first grid, whose templates head it (default GRID)
+HEAD_GRID = {"lark_cores": PULSE_GRID}
 CORNERS = ("tt", "ss")
-MODULES = {"lark_tspc_div2": "tspc_div2", "lark_tspc_div23": "tspc_div23",
-           "lark_pgen": "pgen", "lark_ppcla": "ppcla"}
+# cells of their own module; every other cell is characterised from its
+# description (toggle)
+MODULES = {"lark_tspc_div23": "tspc_div23", "lark_pgen": "pgen", "lark_ppcla": "ppcla"}
 BUILD = ROOT / "build" / "characterise"
 LIB = ROOT / "lib"
 
 
 def module(cell: str):
-    return import_module(f".{MODULES[cell]}", __package__)
+    if cell in MODULES:
+        return import_module(f".{MODULES[cell]}", __package__)
+    return describe(cell)
 
 
 def netlist_hash(cell: str) -> str:
@@ -69,7 +78,7 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     if check_interp and hasattr(m, "delay_tables"):
         n0, t0 = runner.count, time.monotonic()
         arcs = {f"{a['related_pin']}->{a['pin']}": a for a in result["arcs"]}
-        rows = interp_check(ctx, m, arcs)
+        rows = interp_check(ctx, m, arcs, result)
         result["interp"] = interp_summary(rows)
         worst, ok = result["interp"]["worst"], result["interp"]["pass"]
         print(f"{cell} {corner}: interpolation check {'passed' if ok else 'FAILED'}, "
@@ -90,25 +99,31 @@ def interp_summary(rows) -> dict:
 
 
 def write_library(corner, cells_done: dict, out=None, failed=()) -> list:
-    """Write lib/lark_CORNER.lib if every cell has figures of its current netlist
-    and none failed in this run; the reasons it was not written otherwise.
-    A library that is not written is removed: none from an earlier run stays
-    to look like this run's."""
+    """Write lib/LIBRARY_CORNER.lib of each library whose cells all have
+    figures of their current netlists and none failed in this run; the
+    reasons a library was not written otherwise.  A library that is not
+    written is removed: none from an earlier run stays to look like this
+    run's."""
     out = Path(out) if out else LIB
-    target = out / f"lark_{corner.name}.lib"
-    try:
-        missing = _write_library(corner, cells_done, target, failed)
-    except LibertyError:
-        target.unlink(missing_ok=True)
-        raise
-    if missing:
-        target.unlink(missing_ok=True)
-    return missing
+    why = []
+    for name, cells in LIBRARIES.items():
+        if not cells:
+            continue
+        target = out / f"{name}_{corner.name}.lib"
+        try:
+            missing = _write_library(corner, name, cells, cells_done, target, failed)
+        except LibertyError as exc:
+            target.unlink(missing_ok=True)
+            missing = [str(exc)]
+        if missing:
+            target.unlink(missing_ok=True)
+        why += [f"lib/{target.name} not written: {w}" for w in missing]
+    return why
 
 
-def _write_library(corner, cells_done: dict, target: Path, failed) -> list:
+def _write_library(corner, name, cells, cells_done: dict, target: Path, failed) -> list:
     missing, pairs = [], []
-    for cell in CELLS:
+    for cell in cells:
         path = BUILD / corner.name / f"{cell}.json"
         if cell in failed:
             missing.append(f"{cell}: failed in this run")
@@ -137,7 +152,7 @@ def _write_library(corner, cells_done: dict, target: Path, failed) -> list:
         pairs.append((result, module(cell).LIBERTY))
     if missing:
         return missing
-    text = library(f"lark_{corner.name}", corner, pairs)
+    text = library(f"{name}_{corner.name}", corner, pairs, HEAD_GRID.get(name, GRID))
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"wrote {target}")
@@ -199,12 +214,7 @@ def main(argv=None) -> int:
     print(f"all: {sum(r['runs'] for d in done.values() for r in d.values())} ngspice runs, "
           f"wall {time.monotonic() - t0:.1f} s on {a.jobs} jobs")
     for name in names:
-        try:
-            why = write_library(corners[name], done[name], a.out, failed[name])
-        except LibertyError as exc:
-            why = [str(exc)]
-        for w in why:
-            errors.append(f"lib/lark_{name}.lib not written: {w}")
+        errors += write_library(corners[name], done[name], a.out, failed[name])
     for e in errors:
         print(f"characterise: error: {e}", file=sys.stderr)
     return 1 if errors else 0

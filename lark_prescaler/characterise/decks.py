@@ -72,6 +72,8 @@ class Point:
     out_dir: str | None = None
     tail_s: float = 600e-12                 # simulated time after the ramp ends
     charge_pins: tuple = field(default=())  # inputs whose source charge is measured
+    pulse_s: float | None = None            # switching inputs return to their start level
+                                            # this long (50% to 50%) after their edge
 
     @property
     def switching(self) -> tuple:
@@ -79,7 +81,13 @@ class Point:
 
     @property
     def stop_s(self) -> float:
-        return T0 + self.tin_ns * 1e-9 * RAMP_FULL + self.tail_s
+        return T0 + self.tin_ns * 1e-9 * RAMP_FULL + (self.pulse_s or 0.0) + self.tail_s
+
+    @property
+    def turn_s(self) -> float:
+        """Where a pulse's return edge starts, or where its two ramps meet."""
+        r = self.tin_ns * 1e-9 * RAMP_FULL
+        return T0 + max(self.pulse_s, (r + self.pulse_s) / 2)
 
     @property
     def end_s(self) -> float:
@@ -90,6 +98,8 @@ class Point:
 def measure_names(pt: Point, outputs) -> list:
     names = [f"{pt.tag}_q", f"{pt.tag}_l"]
     names += [f"{pt.tag}_c_{p.lower()}" for p in pt.charge_pins]
+    if pt.pulse_s is not None:
+        names += [f"{pt.tag}_r_{p.lower()}" for p in pt.charge_pins]
     names += [f"{pt.tag}_v_{o.lower()}" for o in outputs]
     if pt.out is not None:
         names += [f"{pt.tag}_d", f"{pt.tag}_s"]
@@ -102,9 +112,13 @@ def _edge_word(d: str) -> str:
     return d
 
 
-def _pwl_numbers(a: int, b: int, tin_ns: float, vdd: float) -> str:
+def _pwl_numbers(a: int, b: int, tin_ns: float, vdd: float, pulse_s=None) -> str:
     t1 = T0 + tin_ns * 1e-9 * RAMP_FULL
-    return f"[ 0 {a * vdd:.6g} {T0:.6e} {a * vdd:.6g} {t1:.6e} {b * vdd:.6g} ]"
+    if pulse_s is None or a == b:
+        return f"[ 0 {a * vdd:.6g} {T0:.6e} {a * vdd:.6g} {t1:.6e} {b * vdd:.6g} ]"
+    r = t1 - T0
+    corners = edges_pwl(a, [T0 + r / 2, T0 + r / 2 + pulse_s], r)
+    return "[ " + " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in corners) + " ]"
 
 
 def _point_block(pt: Point, prev, vdd: float, inputs, outputs, state_nets) -> list:
@@ -132,7 +146,7 @@ def _point_block(pt: Point, prev, vdd: float, inputs, outputs, state_nets) -> li
         L.append("reset")
     for p in inputs:
         a, b = pt.levels[p]
-        L.append(f"alter @v{p.lower()}[pwl] = {_pwl_numbers(a, b, pt.tin_ns, vdd)}")
+        L.append(f"alter @v{p.lower()}[pwl] = {_pwl_numbers(a, b, pt.tin_ns, vdd, pt.pulse_s)}")
     for o in outputs:
         L.append(f"alter cl{o.lower()} {pt.load_pf * 1e-12:.6e}")
     L.append(f"tran {ps(TSTEP)} {ps(pt.stop_s)} 0 {ps(TMAX)}")
@@ -140,8 +154,12 @@ def _point_block(pt: Point, prev, vdd: float, inputs, outputs, state_nets) -> li
     t = pt.tag
     L.append(f"meas tran {t}_q integ i(vdd) from={ps(T0 - PRE)} to={ps(stop)}")
     L.append(f"meas tran {t}_l avg i(vdd) from={ps(T0 - QUIET)} to={ps(T0 - PRE)}")
+    # a pulse's two edges: charge to where the return edge starts, and from there
+    first = stop if pt.pulse_s is None else pt.turn_s
     for p in pt.charge_pins:
-        L.append(f"meas tran {t}_c_{p.lower()} integ i(v{p.lower()}) from={ps(T0 - PRE)} to={ps(stop)}")
+        L.append(f"meas tran {t}_c_{p.lower()} integ i(v{p.lower()}) from={ps(T0 - PRE)} to={ps(first)}")
+        if pt.pulse_s is not None:
+            L.append(f"meas tran {t}_r_{p.lower()} integ i(v{p.lower()}) from={ps(first)} to={ps(stop)}")
     for o in outputs:
         L.append(f"meas tran {t}_v_{o.lower()} find v({o.lower()}) at={ps(stop)}")
     if pt.out is not None:
@@ -227,7 +245,8 @@ def probe_deck(title: str, cell: str, corner, netlist, pins, inputs, outputs,
     copies: copy name -> (.ic state: net -> 0 or 1, waves: input -> PWL
     corners (time s, level 0..1)).  Copy K is instance xK; its input and
     output nets are PIN_K, each output loaded by load_pf.  reads: (measure
-    name, copy, output, time s) levels read.
+    name, copy, output, time) levels read, the time in s, or ("max" or
+    "min", from s, to s) for the output's greatest or least level between.
     """
     vdd = corner.vdd
     if set(inputs) | set(outputs) != {p for p in pins if p not in ("VDD", "VSS")}:
@@ -260,6 +279,14 @@ def probe_deck(title: str, cell: str, corner, netlist, pins, inputs, outputs,
     for name, k, o, t in reads:
         if k not in copies or o not in outputs:
             raise BenchError(f"read {name}: no copy {k!r} or output {o!r}")
+        if isinstance(t, tuple):
+            kind, t1, t2 = t
+            if kind not in ("max", "min") or not t1 < t2:
+                raise BenchError(f"read {name}: {t!r} is not a max or min over a window")
+            if t2 > stop_s:
+                raise BenchError(f"read {name} to {ps(t2)} is after the stop time {ps(stop_s)}")
+            L.append(f"meas tran {name} {kind} v({o.lower()}_{k}) from={ps(t1)} to={ps(t2)}")
+            continue
         if t > stop_s:
             raise BenchError(f"read {name} at {ps(t)} is after the stop time {ps(stop_s)}")
         L.append(f"meas tran {name} find v({o.lower()}_{k}) at={ps(t)}")

@@ -75,6 +75,17 @@ PGEN_GRID = Grid(
     name="lark_pgen",
 )
 
+# The pulse-clocked cores' grid.  Their P comes from their divider's own
+# generator, whose P edges take 20 to 63 ps (lark_pgen's Liberty at tt and
+# ss), so the transitions end at 0.07 ns.  The minimum pulse width is taken at
+# the same transitions: it sets the pulse of each table point.
+PULSE_GRID = Grid(
+    transitions=(0.01, 0.03, 0.07),
+    loads=GRID.loads,
+    constraint=(0.01, 0.03, 0.07),
+    name="lark_pulse",
+)
+
 
 def templates(grid: Grid = GRID) -> dict:
     """Template name -> (group, variables, indices) for the library header."""

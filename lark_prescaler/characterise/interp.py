@@ -31,9 +31,12 @@ def compare(lib_arcs: dict, mid_arcs: dict, grid) -> list:
     return rows
 
 
-def check(ctx, module, lib_arcs: dict) -> list:
-    """Run the mid-point tables of one cell; the comparison rows."""
+def check(ctx, module, lib_arcs: dict, result: dict) -> list:
+    """Run the mid-point tables of one cell; the comparison rows.  A module
+    whose tables take more than the axes (a pulse-clocked cell's pulse
+    widths) draws them from its characterisation's result."""
     g = ctx.grid
-    mid = module.delay_tables(ctx, (midpoints(g.transitions), midpoints(g.loads)), "_mid")
+    extra = module.table_args(result) if hasattr(module, "table_args") else {}
+    mid = module.delay_tables(ctx, (midpoints(g.transitions), midpoints(g.loads)), "_mid", **extra)
     mid = {k: v for k, v in mid.items() if not k.startswith("_")}
     return compare(lib_arcs, mid, g)

@@ -65,6 +65,13 @@ def figures(pt: Point, values: dict, vdd: float, outputs) -> dict:
             raise CharError(f"{where}: {p}'s source gave {q:.3g} C over its edge: "
                             "not a capacitance")
         out[f"cap_{p}_pf"] = q / vdd * 1e12
+        if pt.pulse_s is not None:
+            # the return edge moves the pin the other way
+            back = values[f"{t}_r_{p.lower()}"] if b > a else -values[f"{t}_r_{p.lower()}"]
+            if not back > 0:
+                raise CharError(f"{where}: {p}'s source gave {back:.3g} C over its return "
+                                "edge: not a capacitance")
+            out[f"cap_{p}_return_pf"] = back / vdd * 1e12
     if pt.out is not None:
         d, s = values[f"{t}_d"], values[f"{t}_s"]
         if not s > 0:

@@ -1,0 +1,178 @@
+"""Divide-by-2 cells characterised from their description
+(lark_prescaler.characterise.toggle)."""
+from types import SimpleNamespace
+
+import pytest
+
+from lark_prescaler.benches import spice
+from lark_prescaler.characterise import __main__ as cli
+from lark_prescaler.characterise import common, decks, grid, liberty, measure, toggle
+from lark_prescaler.characterise.decks import Point
+from lark_prescaler.characterise.runner import CharError, bound
+
+ROOT = spice.ROOT
+
+
+def _core_state(p, q):
+    return {"s": q, "qy": 1 - q, "fb": q, "Q": q}
+
+
+CORE = SimpleNamespace(PININFO={"P": "I", "PN": "I", "Q": "O", "VDD": "B", "VSS": "B"},
+                       TOGGLE={"clock": "P", "out": "Q", "complements": {"PN": "P"}, "pulse": True},
+                       state=_core_state)
+
+
+def _with_module(monkeypatch, module):
+    monkeypatch.setattr(toggle.cells, "get", lambda name: module)
+
+
+# --- the description -------------------------------------------------------------
+
+def test_a_divider_is_derived_from_its_cell_module():
+    d = toggle.describe("lark_tspc_div2")
+    assert (d.INPUTS, d.OUTPUTS, d.pulse) == (("CK",), ("Q",), False)
+    assert d.STATE0 == {"qb": 1, "Q": 0, "X": 0, "Y": 1}
+    assert 'clocked_on : "CK"' in d.LIBERTY["state"] and 'next_state : "IQN"' in d.LIBERTY["state"]
+    assert list(d.dc_states()) == ["!CK&!Q", "!CK&Q", "CK&!Q", "CK&Q"]
+    assert cli.module("lark_tspc_div2") == d
+
+
+@pytest.mark.parametrize("cell, why", [
+    ("lark_ppcla", "no TOGGLE description"),     # a latch: a cell module with no description
+    ("nokit_div2", "unknown cell"),
+])
+def test_a_cell_with_no_description_is_refused(cell, why):
+    with pytest.raises(CharError, match=why):
+        toggle.describe(cell)
+
+
+@pytest.mark.parametrize("change, why", [
+    ({"clock": "CK"}, "signal pins"),                        # a clock the cell does not have
+    ({"complements": {"PN": "Q"}}, "complements must be of the clock"),
+    ({"mode": "MC"}, "TOGGLE keys"),                         # a divider with modes is no toggle
+    ({"out": None}, "signal pins"),
+])
+def test_a_garbled_description_is_refused(monkeypatch, change, why):
+    _with_module(monkeypatch, SimpleNamespace(**{**vars(CORE), "TOGGLE": {**CORE.TOGGLE, **change}}))
+    with pytest.raises(CharError, match=why):
+        toggle.describe("nokit_core")
+
+
+def test_a_pulse_clocked_core_is_derived(monkeypatch):
+    _with_module(monkeypatch, CORE)
+    d = toggle.describe("nokit_core")
+    assert d.INPUTS == ("P", "PN") and d.clock_levels == (0,)
+    assert d.levels(0, 1) == {"P": (0, 1), "PN": (1, 0)}
+    # no state with P held high: a held pulse races
+    assert d.dc_states() == {"!P&!Q": {"c0q0": ({"P": 0, "PN": 1}, _core_state(0, 0))},
+                             "!P&Q": {"c0q1": ({"P": 0, "PN": 1}, _core_state(0, 1))}}
+    lib = d.LIBERTY
+    assert lib["grid"] is grid.PULSE_GRID
+    assert lib["pins"]["PN"] == {"direction": "input"}
+    assert 'clocked_on : "P"' in lib["state"]
+
+
+def test_plans_of_an_edge_and_a_pulse(monkeypatch):
+    edge = toggle.describe("lark_tspc_div2")
+    assert bound(edge.plan(grid.GRID)) == 4 + 3 * 24
+    _with_module(monkeypatch, CORE)
+    core = toggle.describe("nokit_core")
+    assert core.plan(grid.PULSE_GRID) == {"tables": 3, "batches": {"mpw": {"high": 3 * 24}}}
+
+
+def test_a_missing_netlist_fails_the_derived_characterisation(tmp_path, monkeypatch):
+    real = common.context
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "context", lambda *a, **k: real(*a, **k, root=tmp_path))
+    with pytest.raises(CharError, match="make extract"):
+        cli.characterise("lark_tspc_div2", "tt", 1, False)
+
+
+def test_a_pulse_cell_without_widths_is_refused(monkeypatch):
+    _with_module(monkeypatch, CORE)
+    with pytest.raises(CharError, match="pulse widths"):
+        toggle.describe("nokit_core").delay_tables(None, ((0.01, 0.03), (0.001, 0.003)))
+
+
+# --- pulses in decks ---------------------------------------------------------------
+
+def test_arc_pulse_is_the_margin_over_the_minimum_width():
+    at = toggle._widths((0.01, 0.03, 0.07), [0.050, 0.060, 0.080])
+    assert at(0.01) == pytest.approx(1.25 * 50e-12)
+    assert at(0.05) == pytest.approx(1.25 * 70e-12)
+    with pytest.raises(grid.GridError):
+        at(0.071)
+
+
+PULSE = Point("r0", 0.01, 0.003, {"P": (0, 1), "PN": (1, 0)}, _core_state(0, 0), {"Q": 1},
+              "Q", "rise", 300e-12, ("P", "PN"), pulse_s=60e-12)
+
+
+def test_a_pulse_point_returns_and_splits_its_charge():
+    r = 0.01e-9 / 0.6
+    assert PULSE.stop_s == pytest.approx(decks.T0 + r + 60e-12 + 300e-12)
+    assert PULSE.turn_s == pytest.approx(decks.T0 + 60e-12)
+    text = decks._pwl_numbers(0, 1, 0.01, 1.2, 60e-12)
+    vals = [float(v) for v in text.strip("[] ").split()]
+    times, levels = vals[0::2], vals[1::2]
+    assert levels == [0, 0, 1.2, 1.2, 0]
+    assert times[3] - times[1] == pytest.approx(60e-12)          # 50% to 50%: w
+    # a runt: the two ramps meet halfway, and the charge splits there
+    runt = Point(**{**vars(PULSE), "tin_ns": 0.07, "pulse_s": 60e-12})
+    assert runt.turn_s == pytest.approx(decks.T0 + (0.07e-9 / 0.6 + 60e-12) / 2)
+    block = "\n".join(decks._point_block(PULSE, PULSE, 1.2, ("P", "PN"), ("Q",), sorted(PULSE.state)))
+    assert f"r0_c_p integ i(vp) from={decks.ps(decks.T0 - decks.PRE)} to={decks.ps(PULSE.turn_s)}" in block
+    assert f"r0_r_p integ i(vp) from={decks.ps(PULSE.turn_s)}" in block
+
+
+GOOD = {"r0_q": -1.0e-14, "r0_l": -1.0e-10, "r0_c_p": -2.4e-15, "r0_r_p": 2.2e-15,
+        "r0_c_pn": 1.2e-15, "r0_r_pn": -1.1e-15, "r0_v_q": 1.2, "r0_d": 6e-11, "r0_s": 2e-11}
+
+
+def test_pulse_figures_give_both_edges_charge():
+    f = measure.figures(PULSE, GOOD, 1.2, ("Q",))
+    assert f["cap_P_pf"] == pytest.approx(2.0e-3) and f["cap_P_return_pf"] == pytest.approx(2.2e-15 / 1.2 * 1e12)
+    assert f["cap_PN_pf"] == pytest.approx(1.0e-3) and f["cap_PN_return_pf"] == pytest.approx(1.1e-15 / 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("key", ["r0_r_p", "r0_r_pn"])
+def test_a_return_edge_charge_of_the_wrong_sign_is_an_error(key):
+    with pytest.raises(CharError, match="return edge"):
+        measure.figures(PULSE, dict(GOOD, **{key: -GOOD[key]}), 1.2, ("Q",))
+
+
+def test_pulse_probe_reads_the_extreme_level():
+    d = toggle.Toggle("nokit_core", "P", "Q", {"PN": "P"}, True, _core_state)
+    spec = d._pulse_mpw_spec(0.01, 60.0)
+    (_, _, _, ta), (_, _, _, tb) = spec.reads
+    assert ta[0] == "max" and tb[0] == "min" and spec.want == {"qa": 1, "qb": 0}
+    pn = spec.copies["a"][1]["PN"]
+    assert [v for _, v in pn] == [1 - v for _, v in spec.copies["a"][1]["P"]]
+    corner = SimpleNamespace(vdd=1.2, name="tt", process="tt", temp=25)
+    reads = [("qa", "a", "Q", ta), ("bad", "a", "Q", ("max", 2e-10, 1e-10))]
+    with pytest.raises(spice.BenchError, match="max or min"):
+        decks.probe_deck("t", "nokit_core", corner, "n", ("P", "PN", "Q", "VDD", "VSS"),
+                         ("P", "PN"), ("Q",), 0.001, dict(spec.copies), reads, spec.stop_s)
+
+
+# --- the cores' library ------------------------------------------------------------
+
+def test_a_library_of_own_grid_cells_heads_with_their_grid(monkeypatch):
+    _with_module(monkeypatch, CORE)
+    d = toggle.describe("nokit_core")
+    g = grid.PULSE_GRID
+    table = [[0.05] * len(g.loads) for _ in g.transitions]
+    result = {"cell": "nokit_core", "area": 10.0, "leakage": {"!P&!Q": 0.1, "!P&Q": 0.1},
+              "pins": {"P": {"rise_capacitance": 0.002, "fall_capacitance": 0.002},
+                       "PN": {"rise_capacitance": 0.001, "fall_capacitance": 0.001}},
+              "arcs": [dict(pin="Q", related_pin="P", timing_type="rising_edge",
+                            timing_sense="non_unate",
+                            **{k: table for k in (*liberty.DELAY_KEYS, "rise_power", "fall_power")})],
+              "constraints": [{"pin": "P", "related_pin": "P", "timing_type": "min_pulse_width",
+                               "rise_constraint": [0.05, 0.06, 0.08]}]}
+    text = liberty.library("lark_cores_tt", spice.corner("tt"), [(result, d.LIBERTY)],
+                           cli.HEAD_GRID["lark_cores"])
+    assert "lu_table_template (lark_pulse_delay_3x4)" in text
+    assert "lark_delay_4x4" not in text
+    assert "default_max_transition : 0.07;" in text
+    assert 'rise_constraint (lark_pulse_mpw_3)' in text and "fall_constraint" not in text
