@@ -4,11 +4,17 @@ block generated from the committed Liberty at tt (lark_prescaler.specify).
 from pathlib import Path
 
 from . import libread, specify
+from .characterise.__main__ import library_of
 
-LIB_TT = Path(__file__).resolve().parents[1] / "lib" / "lark_tt.lib"
+LIB = Path(__file__).resolve().parents[1] / "lib"
 
 
-def verilog_text(cell, lib=None) -> str:
+def lib_tt(name: str) -> Path:
+    """The committed Liberty at tt that holds the cell."""
+    return LIB / f"{library_of(name)}_tt.lib"
+
+
+def verilog_text(cell, lib=None, lib_name="lib/lark_tt.lib") -> str:
     signals = [p for p in cell.PORTS if p not in ("VDD", "VSS")]
     lines = [
         f"// {cell.NAME}: function model written by lark_prescaler.verilog from",
@@ -21,13 +27,15 @@ def verilog_text(cell, lib=None) -> str:
     lines += [f"    {line}" for line in cell.FUNCTION.strip().splitlines()]
     spec = specify.specify_lines(lib, cell.NAME) if lib is not None else []
     if spec:
-        lines.insert(2, "// Delays (ns): lib/lark_tt.lib, through lark_prescaler.specify.")
+        lines.insert(2, f"// Delays (ns): {lib_name}, through lark_prescaler.specify.")
         lines += [f"    {line}" for line in spec]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
-def write(cell, path, lib_path=LIB_TT) -> None:
-    """The model with the delays of the cell's arcs in lib/lark_tt.lib; a
-    missing or unreadable library, or a cell it lacks, is an error."""
-    Path(path).write_text(verilog_text(cell, libread.read(lib_path)))
+def write(cell, path, lib_path=None) -> None:
+    """The model with the delays of the cell's arcs in its committed Liberty
+    at tt (default: the library that holds it); a missing or unreadable
+    library, or a cell it lacks, is an error."""
+    lib_path = Path(lib_path) if lib_path else lib_tt(cell.NAME)
+    Path(path).write_text(verilog_text(cell, libread.read(lib_path), f"lib/{lib_path.name}"))

@@ -45,6 +45,14 @@ BUILD = ROOT / "build" / "characterise"
 LIB = ROOT / "lib"
 
 
+def library_of(cell: str) -> str:
+    """The library that holds the cell's Liberty."""
+    for name, cells in LIBRARIES.items():
+        if cell in cells:
+            return name
+    raise KeyError(f"no library holds {cell!r}")
+
+
 def module(cell: str):
     if cell in MODULES:
         return import_module(f".{MODULES[cell]}", __package__)
