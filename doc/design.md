@@ -303,7 +303,7 @@ points at the other window corners and samples.
 | GDS | the generator (section 1) | no: build/gds/CELL.gds |
 | LEF | `lark_prescaler.lef`, from the GDS | cells/CELL/CELL.lef |
 | Verilog | `lark_prescaler.verilog`, the cell's function, and a specify block from lib/lark_tt.lib (`lark_prescaler.specify`) | cells/CELL/CELL.v |
-| Liberty | `lark_prescaler.characterise`, at tt and ss | lib/lark_tt.lib, lib/lark_ss.lib |
+| Liberty | `lark_prescaler.characterise`, at tt and ss | lib/lark_tt.lib, lib/lark_ss.lib; the cores in lib/lark_cores_tt.lib, lib/lark_cores_ss.lib |
 | datasheet | `lark_prescaler.datasheet`, from the Liberty and the last whole signoff run | cells/CELL/CELL.md |
 
 Everything generated is rebuilt from source on every CI run. signoff's
@@ -317,11 +317,31 @@ from the neighbouring grid point and take at most 24 probes. It keeps each
 cell's figures in `build/characterise/CORNER/CELL.json` with the hash of the
 netlist they came from. A cell that fails leaves no library behind.
 
+A divide-by-2 cell is characterised from its description in its cell module
+(`TOGGLE` and `state`): its clock, its output, the clock's complements, whether
+an edge or a pulse toggles Q, and the nets of each state. The start state must
+be the `start` of signoff/lark.toml. From these the characteriser derives the
+runs, the ff group and the pins, so such a cell needs no characteriser module
+of its own. lark_tspc_div2, lark_pl_div2 and lark_pl_div2_core are
+characterised this way.
+
+The pulse-clocked cores are no row cells, so their Liberty is kept in a library
+of its own, lib/lark_cores_CORNER.lib, which the cells configuration does not
+read. A core's minimum pulse width is the least P width at which Q reaches its
+new rail from either state. A pulse past the feedback race toggles Q twice, and
+the window configuration measures that limit. Each point of a core's delay
+tables is one P pulse of 1.25 times the minimum pulse width at its transition,
+the narrowest pulse the specification allows.
+
 | table | index 1 | index 2 |
 |---|---|---|
 | delay, transition, energy | input transition 0.01, 0.04, 0.2, 0.5 ns | output load 0.0005, 0.003, 0.012, 0.04 pF |
 | setup, hold | constrained pin transition 0.01, 0.1, 0.5 ns | related pin transition, the same |
 | minimum pulse width | constrained pin transition, as above | |
+
+The cores' own grid has the transitions 0.01, 0.03 and 0.07 ns on every axis,
+with the same loads. Their P comes from the divider's own generator, whose P
+edges take 20 to 63 ps in lark_pgen's Liberty at tt and ss.
 
 The grid is chosen so that linear interpolation between points lies within 5%
 or 2 ps of ngspice at the mid-points (`--check-interp`).
@@ -329,6 +349,8 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 | cell | Liberty |
 |---|---|
 | lark_tspc_div2 | ff; CK -> Q rising_edge; CK minimum pulse width; leakage of each state from its DC operating point |
+| lark_pl_div2 | as lark_tspc_div2 |
+| lark_pl_div2_core | ff clocked on P; PN an input without function; P -> Q rising_edge; P minimum pulse width; leakage of each state with P low |
 | lark_tspc_div23 | statetable of (Q1, Q2); CK -> Q; MC setup and hold against CK; CK minimum pulse width; leakage of each state |
 | lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
 | lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
