@@ -176,3 +176,21 @@ def test_a_library_of_own_grid_cells_heads_with_their_grid(monkeypatch):
     assert "lark_delay_4x4" not in text
     assert "default_max_transition : 0.07;" in text
     assert 'rise_constraint (lark_pulse_mpw_3)' in text and "fall_constraint" not in text
+
+
+def test_a_failed_core_removes_only_the_cores_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "LIBRARIES", {"lark": ("lark_pgen",), "lark_cores": ("nokit_core",)})
+    monkeypatch.setattr(cli, "CELLS", ("lark_pgen", "nokit_core"))
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "module", lambda cell: SimpleNamespace(LIBERTY={}))
+    monkeypatch.setattr(cli, "library", lambda name, corner, pairs, grid=None: f"library ({name}) {{\n}}\n")
+    out = tmp_path / "lib"
+    out.mkdir()
+    (out / "lark_cores_tt.lib").write_text("library (lark_cores_tt) { }\n")
+    done = {"lark_pgen": {"cell": "lark_pgen"}}
+    why = cli.write_library(spice.corner("tt"), done, out, failed={"nokit_core"})
+    assert why == ["lib/lark_cores_tt.lib not written: nokit_core: failed in this run"]
+    assert (out / "lark_tt.lib").is_file() and not (out / "lark_cores_tt.lib").exists()
+    assert cli.library_of("nokit_core") == "lark_cores"
+    with pytest.raises(KeyError):
+        cli.library_of("nokit_div2")
