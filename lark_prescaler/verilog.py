@@ -4,7 +4,7 @@ block generated from the committed Liberty at tt (lark_prescaler.specify).
 from pathlib import Path
 
 from . import libread, specify
-from .characterise.__main__ import library_of
+from .characterise.__main__ import CELLS, library_of
 
 LIB = Path(__file__).resolve().parents[1] / "lib"
 
@@ -36,6 +36,10 @@ def verilog_text(cell, lib=None, lib_name="lib/lark_tt.lib") -> str:
 def write(cell, path, lib_path=None) -> None:
     """The model with the delays of the cell's arcs in its committed Liberty
     at tt (default: the library that holds it); a missing or unreadable
-    library, or a cell it lacks, is an error."""
+    library, or a cell it lacks, is an error.  A cell that the characteriser
+    does not take has no Liberty, and its model no specify block."""
+    if cell.NAME not in CELLS:
+        Path(path).write_text(verilog_text(cell))
+        return
     lib_path = Path(lib_path) if lib_path else lib_tt(cell.NAME)
     Path(path).write_text(verilog_text(cell, libread.read(lib_path), f"lib/{lib_path.name}"))

@@ -1,0 +1,27 @@
+* lark_pl_div2_core: two P pulses from the power-up state, corner tt.
+* A plain deck, written apart from the characteriser's deck builder, for the
+* second method of the core's P -> Q tables: P straight ramps of 10 ps from
+* 20% to 80% (16.667 ps from 0 to 100%), rising at 100 ps and 1100 ps, each
+* pulse @W@ ps wide at vdd/2; PN the exact complement; Q loaded by 3 fF.
+* Q rises on the first pulse from the .ic state and falls on the second.
+* The test fills in @MODELS@, @NETLIST@, @IC@ and @W@ (1.25 x the Liberty's
+* minimum pulse width at 10 ps) and checks the pin order is P PN Q VDD VSS.
+.lib @MODELS@ mos_tt
+.temp 25
+.include @NETLIST@
+.param w=@W@p
+VDD vdd 0 1.2
+VP p 0 PWL(0 0 100p 0 116.667p 1.2 {100p+w} 1.2 {116.667p+w} 0
++ 1100p 0 1116.667p 1.2 {1100p+w} 1.2 {1116.667p+w} 0)
+VPN pn 0 PWL(0 1.2 100p 1.2 116.667p 0 {100p+w} 0 {116.667p+w} 1.2
++ 1100p 1.2 1116.667p 0 {1100p+w} 0 {1116.667p+w} 1.2)
+X1 p pn q vdd 0 lark_pl_div2_core
+CQ q 0 3f
+.ic @IC@
+.control
+tran 0.5p 2000p 0 0.5p
+meas tran drise trig v(p) val=0.6 rise=1 targ v(q) val=0.6 rise=1
+meas tran dfall trig v(p) val=0.6 rise=2 targ v(q) val=0.6 fall=1
+print drise dfall
+.endc
+.end
