@@ -17,7 +17,7 @@ CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS)
 GDS           := $(CELLS:%=build/gds/%.gds)
 EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-LIBS          := build/lib/lark_tt.lib build/lib/lark_ss.lib
+LIBS          := $(foreach lib,lark lark_cores,build/lib/$(lib)_tt.lib build/lib/$(lib)_ss.lib)
 CHARACTERISED := $(foreach corner,tt ss,$(CELLS:%=build/characterise/$(corner)/%.json))
 # the modules that draw a GDS, and those that the characteriser runs
 GENERATOR     := $(wildcard lark_prescaler/cells/*.py) \
@@ -67,9 +67,9 @@ characterise: extract
 	$(CHARACTERISE)
 
 # Copies the Liberty to lib/ and rebuilds the views, whose specify blocks
-# come from lib/lark_tt.lib.
+# come from the libraries at tt.
 install-lib: characterise
-	mkdir -p lib && cp build/lib/lark_tt.lib build/lib/lark_ss.lib lib/
+	mkdir -p lib && cp $(LIBS) lib/
 	$(MAKE) install-views
 
 datasheets:

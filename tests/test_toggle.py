@@ -194,3 +194,103 @@ def test_a_failed_core_removes_only_the_cores_library(tmp_path, monkeypatch):
     assert cli.library_of("nokit_core") == "lark_cores"
     with pytest.raises(KeyError):
         cli.library_of("nokit_div2")
+
+
+@pytest.mark.parametrize("cell", ["lark_tspc_div2", "lark_pl_div2", "lark_pl_div2_core"])
+def test_state_zero_is_the_power_up_state(cell):
+    d = toggle.describe(cell)
+    d.require_start()
+    wrong = toggle.Toggle(d.cell, d.clock, d.out, d.complements, d.pulse,
+                          lambda ck, q: {**d.state(ck, q), "Q": 1}, d.start)
+    with pytest.raises(CharError, match="state 0"):
+        wrong.require_start()
+
+
+def test_a_core_start_needs_its_holder_instance():
+    d = toggle.describe("lark_pl_div2_core")
+    assert d.start == ("lark_pl_div2", "xcore")
+    moved = toggle.Toggle(d.cell, d.clock, d.out, d.complements, d.pulse, d.state,
+                          ("lark_pl_div2", "nokit_core"))
+    with pytest.raises(CharError, match="no instance nokit_core"):
+        moved.require_start()
+
+
+# --- second methods: plain decks against the committed Liberty at tt ---------------
+
+CASES = ROOT / "tests" / "cases" / "characterise"
+
+
+def _plain_deck(name: str, cell: str, pins: tuple, **fill) -> str:
+    try:
+        netlist = spice.extracted_netlist(cell)
+        models = spice.pdk_root() / spice.KIT / spice.MOS_LIB
+    except spice.BenchError as exc:
+        pytest.fail(str(exc))
+    assert spice.read_subckt(netlist, cell).pins == pins
+    text = (CASES / name).read_text().replace("@MODELS@", str(models)).replace("@NETLIST@", str(netlist))
+    for key, value in fill.items():
+        text = text.replace(f"@{key}@", str(value))
+    return text
+
+
+def _ic(state: dict, instance: str, outputs: dict) -> str:
+    """.ic of a state: outputs on their outer nets, the rest inside the instance."""
+    return " ".join(f"v({outputs[n]})={v * 1.2:g}" if n in outputs else f"v({instance}.{n.lower()})={v * 1.2:g}"
+                    for n, v in sorted(state.items()))
+
+
+def _liberty(library: str, cell: str):
+    from lark_prescaler import libread
+    path = ROOT / "lib" / f"{library}_tt.lib"
+    if not path.is_file():
+        pytest.fail(f"lib/{path.name} is missing: run `make install-lib`")
+    return libread.read(path).one("cell", cell)
+
+
+def _arc(cell_group, pin: str, related: str):
+    return next(t for t in cell_group.one("pin", pin).find("timing")
+                if t.attrs.get("related_pin", "").strip('"') == related
+                and t.attrs.get("timing_type") == "rising_edge")
+
+
+def test_core_delays_against_a_plain_deck(tmp_path):
+    """Two P pulses of 1.25 x the Liberty's minimum width at 10 ps edges: Q
+    rises on the first from the .ic state and falls on the second from
+    where the first left it; the Liberty's P -> Q at (0.01 ns, 3 fF)."""
+    from lark_prescaler.libread import table_at, values
+    cell = "lark_pl_div2_core"
+    lib = _liberty("lark_cores", cell)
+    mpw = next(t for t in lib.one("pin", "P").find("timing")
+               if t.attrs.get("timing_type") == "min_pulse_width")
+    w_ps = 1.25 * values(mpw.one("rise_constraint"))[0][0] * 1000
+    d = toggle.describe(cell)
+    deck = _plain_deck("pl_div2_core_two_pulses.cir", cell, ("P", "PN", "Q", "VDD", "VSS"),
+                       W=f"{w_ps:.3f}", IC=_ic(d.STATE0, "x1", {"Q": "q"}))
+    r = spice.run(deck, tmp_path / "hand", ["drise", "dfall"])
+    assert r.status == spice.PASS, r.detail
+    arc = _arc(lib, "Q", "P")
+    rise, fall = (table_at(arc.one(k), (0.01, 0.003)) for k in ("cell_rise", "cell_fall"))
+    assert r.values["drise"] * 1e9 == pytest.approx(rise, rel=0.03)
+    assert r.values["dfall"] * 1e9 == pytest.approx(fall, rel=0.03)
+    assert abs(rise - fall) > 0.06 * min(rise, fall)          # a swapped edge shows
+
+
+@pytest.mark.parametrize("share, toggles", [(0.9, False), (1.1, True)])
+def test_core_minimum_pulse_width_against_a_plain_deck(tmp_path, share, toggles):
+    """One pulse at 0.9 and 1.1 x the Liberty's minimum width (10 ps edges)
+    into a copy from each state: at 1.1 both reach their new rail, at 0.9
+    at least one does not."""
+    from lark_prescaler.libread import values
+    cell = "lark_pl_div2_core"
+    lib = _liberty("lark_cores", cell)
+    mpw = next(t for t in lib.one("pin", "P").find("timing")
+               if t.attrs.get("timing_type") == "min_pulse_width")
+    w_ps = share * values(mpw.one("rise_constraint"))[0][0] * 1000
+    d = toggle.describe(cell)
+    ic = _ic(d.state(0, 0), "x1", {"Q": "q1"}) + " " + _ic(d.state(0, 1), "x2", {"Q": "q2"})
+    deck = _plain_deck("pl_div2_core_one_pulse.cir", cell, ("P", "PN", "Q", "VDD", "VSS"),
+                       W=f"{w_ps:.3f}", IC=ic)
+    r = spice.run(deck, tmp_path / "hand", ["q1max", "q2min"])
+    assert r.status == spice.PASS, r.detail
+    both = r.values["q1max"] > 0.9 * 1.2 and r.values["q2min"] < 0.1 * 1.2
+    assert both is toggles, r.values

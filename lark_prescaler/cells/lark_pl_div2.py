@@ -47,3 +47,14 @@ initial q = 1'b0;
 always @(posedge CK) q <= ~q;
 assign Q = q;
 """
+
+
+# Characterisation (lark_prescaler.characterise.toggle): Q toggles on each
+# rising CK.
+TOGGLE = {"clock": "CK", "out": "Q"}
+
+
+def state(ck: int, q: int) -> dict:
+    """The nets of (CK, Q): the bench's levels, and with CK high after the
+    pulse CKD low."""
+    return {**levels(f"Q={q}"), **({"CKD": 0} if ck else {})}

@@ -79,3 +79,15 @@ initial q = 1'b0;
 always @(posedge P) q <= ~q;
 assign Q = q;
 """
+
+
+# Characterisation (lark_prescaler.characterise.toggle): Q toggles on each P
+# pulse; its power-up state is the one of lark_pl_div2's instance xcore in
+# the cells configuration.
+TOGGLE = {"clock": "P", "out": "Q", "complements": {"PN": "P"}, "pulse": True,
+          "start": ("lark_pl_div2", "xcore")}
+
+
+def state(p: int, q: int) -> dict:
+    """The nets of Q's state with P low, the bench's levels."""
+    return levels(f"Q={q}")

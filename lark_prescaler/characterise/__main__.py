@@ -32,8 +32,9 @@ from .liberty import LibertyError, library
 from .toggle import describe
 from .runner import CharError, Runner, check_plan
 
-LIBRARIES = {"lark": ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla"),
-             "lark_cores": ()}
+LIBRARIES = {"lark": ("lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla",
+                      "lark_pl_div2"),
+             "lark_cores": ("lark_pl_div2_core",)}
 CELLS = tuple(c for cells in LIBRARIES.values() for c in cells)
 # a library's first grid, whose templates head it (default GRID)
 HEAD_GRID = {"lark_cores": PULSE_GRID}

@@ -6,7 +6,9 @@ The description is the cell module's TOGGLE (the clock, the output, the
 complements of the clock, whether a pulse or an edge toggles) and its
 state(clock, q): the nets of each state as .ic levels, the clock low or
 high (high only where an edge toggles: a pulse held high is no state).  The
-start state, state(0, 0), must be the cells configuration's power-up state.
+start state, state(0, 0), must be the cells configuration's power-up state;
+a core, which is no row cell, names in TOGGLE's `start` the cell and
+instance whose power-up state it has.
 The Liberty follows: an ff clocked on the clock with next_state IQN, and
 Q's function IQ.
 
@@ -37,7 +39,7 @@ from functools import partial
 
 from .. import cells
 from . import dcleak
-from .common import area_um2, check_state, require_start
+from .common import CONFIG, area_um2, check_state, require_start, same_state, start_state
 from .decks import edges_pwl
 from .grid import PULSE_GRID, interpolate_1d, ramp_s
 from .measure import mean_of, run_table, table_2d
@@ -56,7 +58,7 @@ speed), and from the .ic state, where the floating stack nodes sit at their
 DC balance (as after a long idle clock phase: the limit as the phase grows)."""
 
 PULSE_SHARE = 1.25      # the specification's margin above the minimum pulse width
-KEYS = {"clock", "out", "complements", "pulse"}
+KEYS = {"clock", "out", "complements", "pulse", "start"}
 
 
 def describe(cell: str) -> "Toggle":
@@ -78,7 +80,10 @@ def describe(cell: str) -> "Toggle":
     if named != pins or any(v != d["clock"] for v in comp.values()):
         raise CharError(f"{cell}: TOGGLE names {sorted(map(str, named))}, the cell's signal pins are "
                         f"{sorted(pins)}; complements must be of the clock")
-    return Toggle(cell, d["clock"], d["out"], comp, bool(d.get("pulse", False)), m.state)
+    start = d.get("start")
+    if start is not None and not (isinstance(start, tuple) and len(start) == 2):
+        raise CharError(f"{cell}: TOGGLE start {start!r} is not a (cell, instance) pair")
+    return Toggle(cell, d["clock"], d["out"], comp, bool(d.get("pulse", False)), m.state, start)
 
 
 @dataclass(frozen=True)
@@ -89,6 +94,7 @@ class Toggle:
     complements: dict           # pin -> the clock, of which it is the exact complement
     pulse: bool                 # a pulse toggles Q (an edge otherwise)
     state: object               # state(clock level, q) -> .ic nets
+    start: tuple | None = None  # (cell, instance) whose power-up state is this cell's
 
     @property
     def CELL(self):
@@ -250,8 +256,30 @@ class Toggle:
 
     # --- the whole cell ----------------------------------------------------------
 
+    def require_start(self, path=CONFIG) -> None:
+        """State 0 is the power-up state: the cell's own in the cells
+        configuration, or its holder's through the instance."""
+        if self.start is None:
+            require_start(self.cell, self.STATE0, path)
+            return
+        holder, inst = self.start
+        try:
+            conns = cells.load(holder, path.parents[1])[2].subcells[inst][1]
+        except (KeyError, OSError, ValueError) as exc:
+            raise CharError(f"{self.cell}: no instance {inst} in {holder} ({exc})") from exc
+        ports = {outer.lower(): port for port, outer in conns.items() if port in self.OUTPUTS}
+        mine = {}
+        for net, v in start_state(holder, path).items():
+            if net.lower().startswith(f"{inst.lower()}_"):
+                mine[net[len(inst) + 1:]] = v
+            elif net.lower() in ports:
+                mine[ports[net.lower()]] = v
+        if not same_state(mine, self.STATE0):
+            raise CharError(f"{self.cell}: the characteriser's state 0 {self.STATE0} is not "
+                            f"{holder}'s start through {inst} {mine}")
+
     def characterise(self, ctx) -> dict:
-        require_start(self.cell, self.STATE0)
+        self.require_start()
         for ck in self.clock_levels:
             for q in (0, 1):
                 check_state(ctx, self.state(ck, q))
