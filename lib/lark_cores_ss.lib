@@ -34,28 +34,28 @@ library (lark_cores_ss) {
   lu_table_template (lark_pulse_delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
     index_2 ("0.0005, 0.003, 0.012, 0.04");
   }
   power_lut_template (lark_pulse_energy_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
     index_2 ("0.0005, 0.003, 0.012, 0.04");
   }
   power_lut_template (lark_pulse_passive_3) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
   }
   lu_table_template (lark_pulse_constraint_3x3) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.01, 0.03, 0.07");
-    index_2 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
+    index_2 ("0.01, 0.04, 0.07");
   }
   lu_table_template (lark_pulse_mpw_3) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
     area : 36.288;
@@ -83,8 +83,8 @@ library (lark_cores_ss) {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
-          index_1 ("0.01, 0.03, 0.07");
-          values ("0.12542, 0.134826, 0.157578");
+          index_1 ("0.01, 0.04, 0.07");
+          values ("0.12542, 0.13953, 0.157843");
         }
       }
     }
@@ -104,60 +104,60 @@ library (lark_cores_ss) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.178118, 0.197329, 0.255778, 0.413475", \
-            "0.187453, 0.205572, 0.260924, 0.417058", \
-            "0.206582, 0.224597, 0.277653, 0.431733" \
+            "0.192223, 0.21029, 0.264808, 0.420425", \
+            "0.206548, 0.224547, 0.277571, 0.431624" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0321484, 0.0534073, 0.125776, 0.333469", \
-            "0.0312778, 0.050086, 0.120513, 0.331516", \
-            "0.0317475, 0.0489052, 0.115904, 0.328979" \
+            "0.0313984, 0.0495392, 0.11904, 0.330863", \
+            "0.0317068, 0.0488456, 0.115835, 0.328942" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.162053, 0.179339, 0.229675, 0.367071", \
-            "0.171067, 0.1884, 0.237511, 0.373948", \
-            "0.18939, 0.206819, 0.255546, 0.390247" \
+            "0.175598, 0.192948, 0.241842, 0.377873", \
+            "0.189389, 0.206813, 0.255533, 0.390211" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0296104, 0.0454486, 0.104031, 0.274942", \
-            "0.0295867, 0.0447719, 0.101637, 0.273786", \
-            "0.0297603, 0.0449191, 0.0996957, 0.271816" \
+            "0.029633, 0.044805, 0.101015, 0.273322", \
+            "0.0297612, 0.044905, 0.0996756, 0.271792" \
           );
         }
       }
       internal_power () {
         related_pin : "P";
         rise_power (lark_pulse_energy_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.01536, 0.0157273, 0.0161764, 0.0162257", \
-            "0.0155234, 0.015806, 0.0161633, 0.0162135", \
-            "0.0156726, 0.0158532, 0.0160983, 0.0161517" \
+            "0.0155722, 0.0158259, 0.0161519, 0.0162026", \
+            "0.0156736, 0.0158534, 0.0160974, 0.0161508" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0152721, 0.0154162, 0.0155713, 0.0156276", \
-            "0.0152886, 0.0154091, 0.0155522, 0.0156087", \
-            "0.0152637, 0.015361, 0.0154918, 0.0155488" \
+            "0.0152856, 0.0153982, 0.0155373, 0.0155937", \
+            "0.0152636, 0.0153606, 0.0154914, 0.0155483" \
           );
         }
       }

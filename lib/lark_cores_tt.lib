@@ -34,28 +34,28 @@ library (lark_cores_tt) {
   lu_table_template (lark_pulse_delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
     index_2 ("0.0005, 0.003, 0.012, 0.04");
   }
   power_lut_template (lark_pulse_energy_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
     index_2 ("0.0005, 0.003, 0.012, 0.04");
   }
   power_lut_template (lark_pulse_passive_3) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
   }
   lu_table_template (lark_pulse_constraint_3x3) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.01, 0.03, 0.07");
-    index_2 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
+    index_2 ("0.01, 0.04, 0.07");
   }
   lu_table_template (lark_pulse_mpw_3) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.01, 0.03, 0.07");
+    index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
     area : 36.288;
@@ -83,8 +83,8 @@ library (lark_cores_tt) {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
-          index_1 ("0.01, 0.03, 0.07");
-          values ("0.07875, 0.0876094, 0.113892");
+          index_1 ("0.01, 0.04, 0.07");
+          values ("0.07875, 0.0935156, 0.112803");
         }
       }
     }
@@ -104,60 +104,60 @@ library (lark_cores_tt) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.109457, 0.121143, 0.156947, 0.256758", \
-            "0.118745, 0.130282, 0.164541, 0.263366", \
-            "0.137237, 0.148781, 0.182347, 0.279841" \
+            "0.123403, 0.134952, 0.168826, 0.267172", \
+            "0.137439, 0.149014, 0.182643, 0.280186" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0195988, 0.0320479, 0.0776576, 0.213739", \
-            "0.0198728, 0.0310888, 0.074979, 0.212555", \
-            "0.0200922, 0.0307981, 0.0731117, 0.210918" \
+            "0.0197551, 0.0308876, 0.0741249, 0.211988", \
+            "0.0201892, 0.0309286, 0.0732433, 0.211003" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0994249, 0.110303, 0.140438, 0.222372", \
-            "0.108275, 0.119169, 0.148874, 0.229971", \
-            "0.125989, 0.136927, 0.166706, 0.246588" \
+            "0.112727, 0.12364, 0.153345, 0.234008", \
+            "0.126007, 0.13697, 0.166763, 0.246692" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0182105, 0.0275607, 0.0619126, 0.164832", \
-            "0.0183162, 0.0275639, 0.0606682, 0.163892", \
-            "0.0185176, 0.0276785, 0.0600219, 0.162384" \
+            "0.0183023, 0.0275028, 0.0603296, 0.163402", \
+            "0.0184799, 0.0277507, 0.060085, 0.162461" \
           );
         }
       }
       internal_power () {
         related_pin : "P";
         rise_power (lark_pulse_energy_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0195568, 0.0196957, 0.0198863, 0.0199943", \
-            "0.0195172, 0.019636, 0.0198192, 0.0199265", \
-            "0.0194027, 0.0194975, 0.0196635, 0.019772" \
+            "0.0194818, 0.0195949, 0.019772, 0.0198792", \
+            "0.0194093, 0.0195053, 0.0196722, 0.0197813" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
-          index_1 ("0.01, 0.03, 0.07");
+          index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
             "0.0187101, 0.0188337, 0.0189981, 0.0190724", \
-            "0.0186795, 0.01879, 0.0189515, 0.019026", \
-            "0.0186022, 0.0187097, 0.0188659, 0.0189405" \
+            "0.0186514, 0.0187624, 0.018923, 0.0189982", \
+            "0.0186034, 0.0187114, 0.0188684, 0.0189434" \
           );
         }
       }

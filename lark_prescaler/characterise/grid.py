@@ -77,12 +77,13 @@ PGEN_GRID = Grid(
 
 # The pulse-clocked cores' grid.  Their P comes from their divider's own
 # generator, whose P edges take 20 to 63 ps (lark_pgen's Liberty at tt and
-# ss), so the transitions end at 0.07 ns.  The minimum pulse width is taken at
-# the same transitions: it sets the pulse of each table point.
+# ss), so the transitions end at 0.07 ns; 0.04 ns is the specify block's and
+# the datasheet's edge.  The minimum pulse width is taken at the same
+# transitions: it sets the pulse of each table point.
 PULSE_GRID = Grid(
-    transitions=(0.01, 0.03, 0.07),
+    transitions=(0.01, 0.04, 0.07),
     loads=GRID.loads,
-    constraint=(0.01, 0.03, 0.07),
+    constraint=(0.01, 0.04, 0.07),
     name="lark_pulse",
 )
 

@@ -339,7 +339,7 @@ the narrowest pulse the specification allows.
 | setup, hold | constrained pin transition 0.01, 0.1, 0.5 ns | related pin transition, the same |
 | minimum pulse width | constrained pin transition, as above | |
 
-The cores' own grid has the transitions 0.01, 0.03 and 0.07 ns on every axis,
+The cores' own grid has the transitions 0.01, 0.04 and 0.07 ns on every axis,
 with the same loads. Their P comes from the divider's own generator, whose P
 edges take 20 to 63 ps in lark_pgen's Liberty at tt and ss.
 
