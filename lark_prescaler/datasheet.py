@@ -16,7 +16,7 @@ from .benches.divider_energy import DEFINITION
 from .cells import CELLS, get
 from .characterise.__main__ import library_of
 from .characterise.runner import CharError
-from .characterise.toggle import describe
+from .characterise.toggle import PULSE_SHARE, describe
 from .report_reference import DIVIDERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -118,7 +118,7 @@ def pulse_row(name: str, libsd: dict, clock: str) -> str:
         tab = ts[0].one("rise_constraint")
         at = lr.index(tab, 1)[0]
         ps.append(lr.values(tab)[0][0] * 1000)
-    return (f"| least {clock} pulse width that toggles Q, {at * 1000:.0f} ps edges | {ps[0]:.1f} | "
+    return (f"| least {clock} pulse width at which Q reaches its new rail, {at * 1000:.0f} ps edges | {ps[0]:.1f} | "
             f"{ps[1]:.1f} | ps | Liberty min_pulse_width |")
 
 
@@ -191,6 +191,9 @@ def render(name: str, libsd: dict, vals: dict, run: str) -> str:
                 raise DatasheetError(f"the run lacks row {row}")
             lines.append(f"| {label} | {tt:g} | {ss:g} | {unit} | signoff rows {base}* |")
     lines += ["", "Corners: tt = mos_tt, 1.20 V, 25 C; ss = mos_ss, 1.08 V, 125 C; on extracted netlists.", ""]
+    if desc is not None and desc.pulse:
+        lines += [f"Each {desc.clock} -> {desc.out} delay is measured with one {desc.clock} pulse of "
+                  f"{PULSE_SHARE:g} times the least width at the same edge.", ""]
     if any(cname == name for _, cname, _ in DIVIDERS):
         lines += [DEFINITION, ""]
     return "\n".join(lines)
