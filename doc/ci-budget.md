@@ -55,7 +55,7 @@ tests/test_budget.py fails when a count exceeds its line here.
 |---|---|
 | signoff spec | 220 |
 | signoff faults | 40 |
-| characterise | 2200 |
+| characterise | 2600 |
 
 Counted on 2026-12-20: 214 for the spec rows (per corner: pgen_pulse 1,
 pgen_arcs 1, ppcla_retention 1; each divider `--only fmax` bench at most 22: 14 bisection
@@ -67,15 +67,22 @@ faults whose catch is a spec row.  The logic, liberty and arcs checks'
 own runs are signoff's and not counted here.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
-module in lark_prescaler.characterise): one run a table, and for each
-lockstep batch of searches the probes of its busiest member, since every
-round holds each member still searching.  A search runs at most 24 probes,
-its moved brackets included.  Counted: 1,099 runs a corner (lark_tspc_div2
-76, lark_tspc_div23 585, lark_pgen 1, lark_ppcla 437), 2,198 at tt and ss.
+module in lark_prescaler.characterise, or of its description for a
+divide-by-2 cell): one run a table, and for each lockstep batch of searches
+the probes of its busiest member, since every round holds each member still
+searching.  A search runs at most 24 probes, its moved brackets included.
+Counted: 1,250 runs a corner (lark_tspc_div2 76, lark_tspc_div23 585,
+lark_pgen 1, lark_ppcla 437, lark_pl_div2 76, lark_pl_div2_core 75), 2,500
+at tt and ss.  The line was 2,200 before lark_pl_div2 and its core, whose
+302 runs at both corners it could not hold, and is 2,600 since.
 lark_pgen's one run holds its CK -> P tables (both edges of P, 24 points)
 and CK's falling edges (4 points).
 The characteriser stops with an error when a cell's table runs differ from
 its plan or a batch runs more rounds than its plan allows, so the count
 holds for every run that writes a library.  At the time per run of the
 2026-12-19 runs (587 runs in 96 s on 8 jobs and 238 s on 2), the bound
-would take about 360 s on 8 jobs and 890 s on 2.
+would take about 410 s on 8 jobs and 1,010 s on 2, past the step's 900 s
+line on 2 cores; the runs made stay well inside it.  lark_pl_div2_core made
+28 runs a corner, 56 in 10.5 s of wall time on 2 jobs
+(`python -m lark_prescaler.characterise --cells lark_pl_div2_core --jobs 2
+--check-interp`, 2026-12-20, the interpolation check's 4 runs included).
