@@ -294,3 +294,22 @@ def test_core_minimum_pulse_width_against_a_plain_deck(tmp_path, share, toggles)
     assert r.status == spice.PASS, r.detail
     both = r.values["q1max"] > 0.9 * 1.2 and r.values["q2min"] < 0.1 * 1.2
     assert both is toggles, r.values
+
+
+def test_divider_delays_against_a_plain_deck(tmp_path):
+    """lark_pl_div2: two rising CK edges of 40 ps; Q rises on the first from
+    the power-up state and falls on the second from where the first left
+    it; the Liberty's CK -> Q at (0.04 ns, 3 fF)."""
+    from lark_prescaler.libread import table_at
+    cell = "lark_pl_div2"
+    lib = _liberty("lark", cell)
+    d = toggle.describe(cell)
+    deck = _plain_deck("pl_div2_two_edges.cir", cell, ("CK", "Q", "VDD", "VSS"),
+                       IC=_ic(d.STATE0, "x1", {"Q": "q"}))
+    r = spice.run(deck, tmp_path / "hand", ["drise", "dfall"])
+    assert r.status == spice.PASS, r.detail
+    arc = _arc(lib, "Q", "CK")
+    rise, fall = (table_at(arc.one(k), (0.04, 0.003)) for k in ("cell_rise", "cell_fall"))
+    assert r.values["drise"] * 1e9 == pytest.approx(rise, rel=0.03)
+    assert r.values["dfall"] * 1e9 == pytest.approx(fall, rel=0.03)
+    assert abs(rise - fall) > 0.06 * min(rise, fall)          # a swapped edge shows

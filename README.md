@@ -47,7 +47,7 @@ Per-cell targets:
 | `make cell-CELL` | one cell's views in build/gds and build/views/CELL |
 | `make view-CELL` | the same, then copies the CDL, LEF and Verilog to cells/CELL/ |
 | `make extract` | every cell's views, then `signoff extract` of the cells and of the kit cells |
-| `make characterise` | the Liberty at tt and ss in build/lib |
+| `make characterise` | the Liberty at tt and ss in build/lib: the row cells' lark_CORNER.lib and the cores' lark_cores_CORNER.lib |
 | `make block` | the routed block lark_block in build/block (flow/block), which `make` builds before the signoff run |
 
 These commands rewrite committed files, to be committed after a change that
@@ -56,7 +56,7 @@ moves them:
 | command | rewrites |
 |---|---|
 | `make install-views` | cells/CELL/CELL.cdl, .lef and .v of every cell |
-| `make install-lib` | lib/lark_tt.lib and lib/lark_ss.lib, then the views (the Verilog's specify blocks come from lib/lark_tt.lib) |
+| `make install-lib` | lib/lark_tt.lib, lib/lark_ss.lib and the cores' lib/lark_cores_tt.lib, lib/lark_cores_ss.lib, then the views (the Verilog's specify blocks come from the libraries at tt) |
 | `make datasheets` | cells/CELL/CELL.md, from lib/ and the last whole signoff run |
 | `make reference` | reports/reference.md, from the last whole signoff run |
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
@@ -175,7 +175,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/sizing/` | the sizing loop: grouped factors from the sizing file, one evaluation (generate, signoff drc and lvs, klayout-pex, the divider bench at tt and ss), Nelder-Mead, the record and the final re-measure (`make sizing CELL=NAME`) |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
 | `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation (`make studies`) |
-| `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
+| `lib/` | committed Liberty (generated): lark_tt.lib and lark_ss.lib of the row cells, lark_cores_tt.lib and lark_cores_ss.lib of the pulse-clocked cores |
 | `benches/` | ngspice decks that signoff runs as [[bench]] (pulse width, retention) |
 | `cells/CELL/` | sizing.toml, the committed CDL, LEF and Verilog, and the datasheet |
 | `lef/lark_site.lef` | SITE lark_dsite, 0.48 x 7.56 um |
