@@ -253,10 +253,13 @@ def _arc(cell_group, pin: str, related: str):
                 and t.attrs.get("timing_type") == "rising_edge")
 
 
-def test_core_delays_against_a_plain_deck(tmp_path):
+def test_core_figures_against_a_plain_deck(tmp_path):
     """Two P pulses of 1.25 x the Liberty's minimum width at 10 ps edges: Q
     rises on the first from the .ic state and falls on the second from
-    where the first left it; the Liberty's P -> Q at (0.01 ns, 3 fF)."""
+    where the first left it.  The Liberty's P -> Q delays and energy at
+    (0.01 ns, 3 fF), P's rising and PN's falling capacitance: the mean of
+    the two pulses, one from each state, whose charges differ by about 2
+    to 1 (the Liberty's mean is over the four loads too)."""
     from lark_prescaler.libread import table_at, values
     cell = "lark_pl_div2_core"
     lib = _liberty("lark_cores", cell)
@@ -265,14 +268,24 @@ def test_core_delays_against_a_plain_deck(tmp_path):
     w_ps = 1.25 * values(mpw.one("rise_constraint"))[0][0] * 1000
     d = toggle.describe(cell)
     deck = _plain_deck("pl_div2_core_two_pulses.cir", cell, ("P", "PN", "Q", "VDD", "VSS"),
-                       W=f"{w_ps:.3f}", IC=_ic(d.STATE0, "x1", {"Q": "q"}))
-    r = spice.run(deck, tmp_path / "hand", ["drise", "dfall"])
+                       W=f"{w_ps:.3f}", TURN=f"{100 + w_ps:.3f}", TURN2=f"{1100 + w_ps:.3f}",
+                       IC=_ic(d.STATE0, "x1", {"Q": "q"}))
+    r = spice.run(deck, tmp_path / "hand", ["drise", "dfall", "qp", "qpn", "qp2", "qpn2", "qdd"])
     assert r.status == spice.PASS, r.detail
     arc = _arc(lib, "Q", "P")
     rise, fall = (table_at(arc.one(k), (0.01, 0.003)) for k in ("cell_rise", "cell_fall"))
     assert r.values["drise"] * 1e9 == pytest.approx(rise, rel=0.03)
     assert r.values["dfall"] * 1e9 == pytest.approx(fall, rel=0.03)
     assert abs(rise - fall) > 0.06 * min(rise, fall)          # a swapped edge shows
+    # energy: the supply's charge less the load's, leakage under 0.1% here
+    energy_pj = (-r.values["qdd"] * 1.2 - 3e-15 * 1.2 ** 2) * 1e12
+    power = next(g for g in lib.one("pin", "Q").find("internal_power"))
+    assert energy_pj == pytest.approx(table_at(power.one("rise_power"), (0.01, 0.003)), rel=0.05)
+    p_pin, pn_pin = lib.one("pin", "P"), lib.one("pin", "PN")
+    c_p = -(r.values["qp"] + r.values["qp2"]) / 2 / 1.2 * 1e12
+    c_pn = (r.values["qpn"] + r.values["qpn2"]) / 2 / 1.2 * 1e12
+    assert c_p == pytest.approx(float(p_pin.attrs["rise_capacitance"]), rel=0.05)
+    assert c_pn == pytest.approx(float(pn_pin.attrs["fall_capacitance"]), rel=0.05)
 
 
 @pytest.mark.parametrize("share, toggles", [(0.9, False), (1.1, True)])

@@ -4,8 +4,11 @@
 * 20% to 80% (16.667 ps from 0 to 100%), rising at 100 ps and 1100 ps, each
 * pulse @W@ ps wide at vdd/2; PN the exact complement; Q loaded by 3 fF.
 * Q rises on the first pulse from the .ic state and falls on the second.
-* The test fills in @MODELS@, @NETLIST@, @IC@ and @W@ (1.25 x the Liberty's
-* minimum pulse width at 10 ps) and checks the pin order is P PN Q VDD VSS.
+* P's and PN's charge over each pulse up to its return edge (at @TURN@ ps
+* and 1000 ps later), and the supply's charge over the first up to 1000 ps.
+* The test fills in @MODELS@, @NETLIST@, @IC@, @W@ (1.25 x the Liberty's
+* minimum pulse width at 10 ps), @TURN@ and @TURN2@, and checks the pin
+* order is P PN Q VDD VSS.
 .lib @MODELS@ mos_tt
 .temp 25
 .include @NETLIST@
@@ -22,6 +25,11 @@ CQ q 0 3f
 tran 0.5p 2000p 0 0.5p
 meas tran drise trig v(p) val=0.6 rise=1 targ v(q) val=0.6 rise=1
 meas tran dfall trig v(p) val=0.6 rise=2 targ v(q) val=0.6 fall=1
-print drise dfall
+meas tran qp integ i(vp) from=95p to=@TURN@p
+meas tran qpn integ i(vpn) from=95p to=@TURN@p
+meas tran qp2 integ i(vp) from=1095p to=@TURN2@p
+meas tran qpn2 integ i(vpn) from=1095p to=@TURN2@p
+meas tran qdd integ i(vdd) from=95p to=1000p
+print drise dfall qp qpn qp2 qpn2 qdd
 .endc
 .end
