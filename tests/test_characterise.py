@@ -577,3 +577,13 @@ def test_stopped_clock_current_settles_at_the_dc_figure(corner, tmp_path):
     dc_w = float(leak[0].attrs["value"]) * 1e-9
     assert -r.values["isupply"] * vdd == pytest.approx(dc_w, rel=0.02)
     assert r.values["qend"] > 0.9 * vdd
+
+
+def test_a_slow_edge_after_a_sharp_one_starts_where_its_ramp_does():
+    # ramps of 10 and 100 ps are apart from a gap of 55 ps: at 56 ps the slow
+    # ramp is a straight 100 ps from e - 50 ps, at 54 ps the two overlap
+    e = 156e-12
+    c = edges_pwl(0, [100e-12, e], [10e-12, 100e-12])
+    assert c[-2:] == [(pytest.approx(e - 50e-12), 1), (pytest.approx(e + 50e-12), 0)]
+    with pytest.raises(spice.BenchError, match="overlap"):
+        edges_pwl(0, [100e-12, 154e-12], [10e-12, 100e-12])

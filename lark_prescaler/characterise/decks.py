@@ -326,7 +326,8 @@ def edges_pwl(start: int, edges, ramp_s) -> list:
         new, r = 1 - level, rs[k]
         prev_gap = e - es[k - 1] if k > 0 else None
         next_gap = es[k + 1] - e if k + 1 < len(es) else None
-        if prev_gap is None or prev_gap >= r:
+        # the ramp starts at e - r/2 wherever it does not overlap the one before
+        if prev_gap is None or prev_gap >= (rs[k - 1] + r) / 2:
             corners.append((e - r / 2, level))
         if next_gap is not None and next_gap < r:
             # this ramp meets the next one halfway between the two edges
