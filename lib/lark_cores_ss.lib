@@ -58,15 +58,15 @@ library (lark_cores_ss) {
     index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
-    area : 36.288;
-    cell_leakage_power : 1.21357;
+    area : 43.5456;
+    cell_leakage_power : 1.31178;
     leakage_power () {
       when : "!P&!Q";
-      value : 1.1984;
+      value : 1.35603;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 1.22874;
+      value : 1.26754;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138472;
-      rise_capacitance : 0.00139196;
-      fall_capacitance : 0.00137748;
+      capacitance : 0.00138524;
+      rise_capacitance : 0.00138907;
+      fall_capacitance : 0.0013814;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.12542, 0.13953, 0.157843");
+          values ("0.124844, 0.138889, 0.157118");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00133657;
-      rise_capacitance : 0.00133829;
-      fall_capacitance : 0.00133486;
+      capacitance : 0.00133616;
+      rise_capacitance : 0.00133523;
+      fall_capacitance : 0.0013371;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.178118, 0.197329, 0.255778, 0.413475", \
-            "0.192223, 0.21029, 0.264808, 0.420425", \
-            "0.206548, 0.224547, 0.277571, 0.431624" \
+            "0.196589, 0.222734, 0.292247, 0.44799", \
+            "0.208139, 0.230295, 0.293414, 0.448732", \
+            "0.222154, 0.242657, 0.301105, 0.455662" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0321484, 0.0534073, 0.125776, 0.333469", \
-            "0.0313984, 0.0495392, 0.11904, 0.330863", \
-            "0.0317068, 0.0488456, 0.115835, 0.328942" \
+            "0.0434415, 0.0698539, 0.135758, 0.329983", \
+            "0.0374642, 0.0598957, 0.128009, 0.329097", \
+            "0.0357583, 0.0548751, 0.12197, 0.327925" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.162053, 0.179339, 0.229675, 0.367071", \
-            "0.175598, 0.192948, 0.241842, 0.377873", \
-            "0.189389, 0.206813, 0.255533, 0.390211" \
+            "0.17578, 0.196784, 0.256105, 0.393711", \
+            "0.189218, 0.208948, 0.265164, 0.402183", \
+            "0.203194, 0.222764, 0.277227, 0.413419" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0296104, 0.0454486, 0.104031, 0.274942", \
-            "0.029633, 0.044805, 0.101015, 0.273322", \
-            "0.0297612, 0.044905, 0.0996756, 0.271792" \
+            "0.0345038, 0.0552095, 0.113738, 0.273391", \
+            "0.0332452, 0.0514203, 0.109612, 0.272523", \
+            "0.0332514, 0.0502777, 0.10693, 0.271509" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.01536, 0.0157273, 0.0161764, 0.0162257", \
-            "0.0155722, 0.0158259, 0.0161519, 0.0162026", \
-            "0.0156736, 0.0158534, 0.0160974, 0.0161508" \
+            "0.0174557, 0.0176797, 0.0179231, 0.0179287", \
+            "0.0176065, 0.0177527, 0.0179424, 0.0179684", \
+            "0.0176739, 0.0177779, 0.0179353, 0.0179758" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0152721, 0.0154162, 0.0155713, 0.0156276", \
-            "0.0152856, 0.0153982, 0.0155373, 0.0155937", \
-            "0.0152636, 0.0153606, 0.0154914, 0.0155483" \
+            "0.0172915, 0.0173985, 0.0175404, 0.0176066", \
+            "0.0173083, 0.0174059, 0.0175436, 0.01761", \
+            "0.0173123, 0.0174045, 0.0175395, 0.0176061" \
           );
         }
       }

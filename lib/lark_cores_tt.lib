@@ -58,15 +58,15 @@ library (lark_cores_tt) {
     index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
-    area : 36.288;
-    cell_leakage_power : 0.20932;
+    area : 43.5456;
+    cell_leakage_power : 0.229369;
     leakage_power () {
       when : "!P&!Q";
-      value : 0.199061;
+      value : 0.227812;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 0.21958;
+      value : 0.230926;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00141756;
-      rise_capacitance : 0.00143462;
-      fall_capacitance : 0.00140049;
+      capacitance : 0.00142856;
+      rise_capacitance : 0.00143072;
+      fall_capacitance : 0.0014264;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.07875, 0.0935156, 0.112803");
+          values ("0.0764453, 0.0936455, 0.11296");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.0013463;
-      rise_capacitance : 0.00132771;
-      fall_capacitance : 0.00136489;
+      capacitance : 0.0013644;
+      rise_capacitance : 0.00136093;
+      fall_capacitance : 0.00136787;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.109457, 0.121143, 0.156947, 0.256758", \
-            "0.123403, 0.134952, 0.168826, 0.267172", \
-            "0.137439, 0.149014, 0.182643, 0.280186" \
+            "0.12048, 0.136764, 0.179995, 0.279164", \
+            "0.132756, 0.145828, 0.18296, 0.281485", \
+            "0.146858, 0.159629, 0.195468, 0.293514" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0195988, 0.0320479, 0.0776576, 0.213739", \
-            "0.0197551, 0.0308876, 0.0741249, 0.211988", \
-            "0.0201892, 0.0309286, 0.0732433, 0.211003" \
+            "0.0262225, 0.0427987, 0.084958, 0.21237", \
+            "0.0222835, 0.0345156, 0.0775596, 0.211301", \
+            "0.0221728, 0.0335063, 0.0757026, 0.210688" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0994249, 0.110303, 0.140438, 0.222372", \
-            "0.112727, 0.12364, 0.153345, 0.234008", \
-            "0.126007, 0.13697, 0.166763, 0.246692" \
+            "0.108185, 0.121275, 0.157388, 0.240009", \
+            "0.12145, 0.133774, 0.167294, 0.249045", \
+            "0.134891, 0.147224, 0.180287, 0.26139" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0182105, 0.0275607, 0.0619126, 0.164832", \
-            "0.0183023, 0.0275028, 0.0603296, 0.163402", \
-            "0.0184799, 0.0277507, 0.060085, 0.162461" \
+            "0.021143, 0.0336191, 0.0686896, 0.164418", \
+            "0.0205933, 0.0310215, 0.0650584, 0.163344", \
+            "0.0205778, 0.0309384, 0.06407, 0.162621" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0195568, 0.0196957, 0.0198863, 0.0199943", \
-            "0.0194818, 0.0195949, 0.019772, 0.0198792", \
-            "0.0194093, 0.0195053, 0.0196722, 0.0197813" \
+            "0.021703, 0.0218098, 0.0219873, 0.0221056", \
+            "0.0217358, 0.0218228, 0.0219912, 0.0221088", \
+            "0.0216979, 0.02178, 0.0219398, 0.0220585" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0187101, 0.0188337, 0.0189981, 0.0190724", \
-            "0.0186514, 0.0187624, 0.018923, 0.0189982", \
-            "0.0186034, 0.0187114, 0.0188684, 0.0189434" \
+            "0.021138, 0.0212536, 0.0214274, 0.0215141", \
+            "0.0211477, 0.0212603, 0.021434, 0.0215217", \
+            "0.0211286, 0.0212353, 0.0214009, 0.0214872" \
           );
         }
       }

@@ -118,7 +118,7 @@ library (lark_ss) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.115625, 0.171992, 0.368708");
+          values ("0.115625, 0.171992, 0.381608");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
@@ -751,6 +751,133 @@ library (lark_ss) {
             "0.0106066, 0.010701, 0.0108159, 0.0108617", \
             "0.010462, 0.0105358, 0.0106481, 0.0107199", \
             "0.0104528, 0.0104941, 0.0105894, 0.0106887" \
+          );
+        }
+      }
+    }
+  }
+  cell (lark_pl_div2) {
+    area : 72.576;
+    cell_leakage_power : 1.9903;
+    leakage_power () {
+      when : "!CK&!Q";
+      value : 1.94815;
+    }
+    leakage_power () {
+      when : "!CK&Q";
+      value : 1.85862;
+    }
+    leakage_power () {
+      when : "CK&!Q";
+      value : 2.12198;
+    }
+    leakage_power () {
+      when : "CK&Q";
+      value : 2.03245;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00970356;
+      rise_capacitance : 0.00962205;
+      fall_capacitance : 0.00978506;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.180156, 0.200424, 0.703989");
+        }
+        fall_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.248145, 0.30863, 0.569036");
+        }
+      }
+      internal_power () {
+        rise_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0, 0, 0, 0");
+        }
+        fall_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0.0107831, 0.010682, 0.0104138, 0.0102586");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.312141, 0.330931, 0.385333, 0.53757", \
+            "0.325365, 0.344213, 0.398659, 0.55097", \
+            "0.398589, 0.417694, 0.472373, 0.625085", \
+            "0.492809, 0.511606, 0.565993, 0.718058" \
+          );
+        }
+        rise_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0335556, 0.0506674, 0.11572, 0.325232", \
+            "0.0337024, 0.0508035, 0.11577, 0.325322", \
+            "0.0343479, 0.0514292, 0.116147, 0.325788", \
+            "0.0336379, 0.0507117, 0.115806, 0.325229" \
+          );
+        }
+        cell_fall (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.314877, 0.33412, 0.386895, 0.522527", \
+            "0.327217, 0.346469, 0.399288, 0.534949", \
+            "0.397914, 0.417197, 0.470153, 0.605708", \
+            "0.493026, 0.512227, 0.564929, 0.70012" \
+          );
+        }
+        fall_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0335335, 0.0498892, 0.10435, 0.272038", \
+            "0.033537, 0.0499096, 0.104508, 0.271876", \
+            "0.0336118, 0.050007, 0.104977, 0.271449", \
+            "0.0334336, 0.0497602, 0.103892, 0.272479" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0311723, 0.0313113, 0.0315228, 0.0316533", \
+            "0.0307202, 0.0308431, 0.0310438, 0.0311776", \
+            "0.029415, 0.0295074, 0.0296843, 0.0298264", \
+            "0.0296091, 0.0297087, 0.029877, 0.0300191" \
+          );
+        }
+        fall_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0355125, 0.0357494, 0.036094, 0.0362526", \
+            "0.0349573, 0.03518, 0.0355138, 0.0356705", \
+            "0.0334409, 0.0336354, 0.0339332, 0.034074", \
+            "0.0344016, 0.0345511, 0.0348004, 0.0349096" \
           );
         }
       }

@@ -118,7 +118,7 @@ library (lark_tt) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0724121, 0.13351, 0.258675");
+          values ("0.0724121, 0.13351, 0.268689");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
@@ -751,6 +751,133 @@ library (lark_tt) {
             "0.0128142, 0.0129312, 0.0130816, 0.0131466", \
             "0.0126715, 0.0127433, 0.0128818, 0.0130002", \
             "0.0131034, 0.0131076, 0.0131871, 0.0133141" \
+          );
+        }
+      }
+    }
+  }
+  cell (lark_pl_div2) {
+    area : 72.576;
+    cell_leakage_power : 0.377999;
+    leakage_power () {
+      when : "!CK&!Q";
+      value : 0.42475;
+    }
+    leakage_power () {
+      when : "!CK&Q";
+      value : 0.421794;
+    }
+    leakage_power () {
+      when : "CK&!Q";
+      value : 0.334205;
+    }
+    leakage_power () {
+      when : "CK&Q";
+      value : 0.331249;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0100725;
+      rise_capacitance : 0.00998053;
+      fall_capacitance : 0.0101645;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.101221, 0.142974, 0.579939");
+        }
+        fall_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.161719, 0.228428, 0.42973");
+        }
+      }
+      internal_power () {
+        rise_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0, 0, 0, 0");
+        }
+        fall_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0.0138393, 0.0136189, 0.0131903, 0.0130529");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.189508, 0.20158, 0.236341, 0.333702", \
+            "0.203502, 0.215657, 0.250487, 0.348003", \
+            "0.265112, 0.277296, 0.31214, 0.409674", \
+            "0.332806, 0.34491, 0.379698, 0.476052" \
+          );
+        }
+        rise_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0211468, 0.0320712, 0.0740944, 0.209922", \
+            "0.0214063, 0.0324027, 0.074174, 0.210096", \
+            "0.0214766, 0.0324941, 0.0742212, 0.210151", \
+            "0.0213683, 0.0322666, 0.0743564, 0.214843" \
+          );
+        }
+        cell_fall (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.191891, 0.204067, 0.236636, 0.31803", \
+            "0.204859, 0.217048, 0.249694, 0.331053", \
+            "0.265834, 0.27802, 0.310667, 0.392034", \
+            "0.330939, 0.343046, 0.375471, 0.455562" \
+          );
+        }
+        fall_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0208511, 0.0309658, 0.0637306, 0.163521", \
+            "0.0208804, 0.0310064, 0.0639529, 0.163318", \
+            "0.0209069, 0.0309826, 0.0639618, 0.163342", \
+            "0.0206364, 0.0307147, 0.063042, 0.165464" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0381237, 0.0382212, 0.0384204, 0.0386224", \
+            "0.0371472, 0.0372388, 0.0374361, 0.0376412", \
+            "0.0355958, 0.0356836, 0.0358729, 0.0360677", \
+            "0.0407156, 0.0409181, 0.0411274, 0.041201" \
+          );
+        }
+        fall_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.043358, 0.043589, 0.043947, 0.0440967", \
+            "0.0420745, 0.0423137, 0.0426659, 0.0428148", \
+            "0.0408009, 0.0410372, 0.0413825, 0.0415242", \
+            "0.0426666, 0.0428101, 0.0430353, 0.0431092" \
           );
         }
       }

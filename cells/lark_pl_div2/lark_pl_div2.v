@@ -1,5 +1,6 @@
 // lark_pl_div2: function model written by lark_prescaler.verilog from
 // lark_prescaler/cells/lark_pl_div2.py.  Generated file.
+// Delays (ns): lib/lark_tt.lib, through lark_prescaler.specify.
 `timescale 1ns/1ps
 module lark_pl_div2 (CK, Q);
     input  CK;
@@ -8,4 +9,9 @@ module lark_pl_div2 (CK, Q);
     initial q = 1'b0;
     always @(posedge CK) q <= ~q;
     assign Q = q;
+    specify
+        (posedge CK => (Q : CK)) = (0.2157, 0.2170);
+        $width(posedge CK, 0.5799);
+        $width(negedge CK, 0.4297);
+    endspecify
 endmodule

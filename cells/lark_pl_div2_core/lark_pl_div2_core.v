@@ -11,7 +11,7 @@ module lark_pl_div2_core (P, PN, Q);
     always @(posedge P) q <= ~q;
     assign Q = q;
     specify
-        (posedge P => (Q : P)) = (0.1350, 0.1236);
-        $width(posedge P, 0.1128);
+        (posedge P => (Q : P)) = (0.1458, 0.1338);
+        $width(posedge P, 0.1130);
     endspecify
 endmodule

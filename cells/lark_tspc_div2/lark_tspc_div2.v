@@ -11,7 +11,7 @@ module lark_tspc_div2 (CK, Q);
     assign Q = q;
     specify
         (posedge CK => (Q : CK)) = (0.1022, 0.1442);
-        $width(posedge CK, 0.2587);
+        $width(posedge CK, 0.2687);
         $width(negedge CK, 0.2071);
     endspecify
 endmodule

@@ -54,8 +54,11 @@ assign Q = q;
 
 
 # Characterisation (lark_prescaler.characterise.toggle): Q toggles on each
-# rising CK.
-TOGGLE = {"clock": "CK", "out": "Q"}
+# rising CK.  The generator and the core take 310 ps at ss into the least
+# load, more than the characteriser's 300 ps base window, so each table
+# point's window and each normal clock phase of its probes are 300 ps
+# longer.
+TOGGLE = {"clock": "CK", "out": "Q", "tail_ps": 300}
 
 
 def state(ck: int, q: int) -> dict:

@@ -58,7 +58,7 @@ speed), and from the .ic state, where the floating stack nodes sit at their
 DC balance (as after a long idle clock phase: the limit as the phase grows)."""
 
 PULSE_SHARE = 1.25      # the specification's margin above the minimum pulse width
-KEYS = {"clock", "out", "complements", "pulse", "start"}
+KEYS = {"clock", "out", "complements", "pulse", "start", "tail_ps"}
 
 
 def describe(cell: str) -> "Toggle":
@@ -83,7 +83,11 @@ def describe(cell: str) -> "Toggle":
     start = d.get("start")
     if start is not None and not (isinstance(start, tuple) and len(start) == 2):
         raise CharError(f"{cell}: TOGGLE start {start!r} is not a (cell, instance) pair")
-    return Toggle(cell, d["clock"], d["out"], comp, bool(d.get("pulse", False)), m.state, start)
+    tail = d.get("tail_ps", 0)
+    if not isinstance(tail, (int, float)) or isinstance(tail, bool) or not 0 <= tail <= 2000:
+        raise CharError(f"{cell}: TOGGLE tail_ps {tail!r} is not a time from 0 to 2000 ps")
+    return Toggle(cell, d["clock"], d["out"], comp, bool(d.get("pulse", False)), m.state, start,
+                  tail * 1e-12)
 
 
 @dataclass(frozen=True)
@@ -95,6 +99,8 @@ class Toggle:
     pulse: bool                 # a pulse toggles Q (an edge otherwise)
     state: object               # state(clock level, q) -> .ic nets
     start: tuple | None = None  # (cell, instance) whose power-up state is this cell's
+    tail_s: float = 0.0         # added to each table point's window and each normal
+                                # clock phase of a probe, for a slow output
 
     @property
     def CELL(self):
@@ -163,6 +169,9 @@ class Toggle:
         if self.pulse:
             rise_pts = [replace(p, pulse_s=widths(p.tin_ns)) for p in rise_pts]
             fall_pts = [replace(p, pulse_s=widths(p.tin_ns)) for p in fall_pts]
+        if self.tail_s:
+            rise_pts = [replace(p, tail_s=p.tail_s + self.tail_s) for p in rise_pts]
+            fall_pts = [replace(p, tail_s=p.tail_s + self.tail_s) for p in fall_pts]
         res = ctx.runner.map({
             "rise": lambda: self.run(ctx, f"q_rise{name}", rise_pts),
             "fall": lambda: self.run(ctx, f"q_fall{name}", fall_pts),
@@ -202,7 +211,7 @@ class Toggle:
         work (see HISTORIES): a and b come to it through one normal clock cycle,
         c and d start in it from the .ic state."""
         w = w_ps * 1e-12
-        n = normal_phase_s(tin_ns)
+        n = normal_phase_s(tin_ns) + self.tail_s
         wave, edges, k, idle = clock_train(tin_ns, [w, n, n] if high else [n, w, n], preamble=1)
         stop = edges[-1] + n
         first = read_time(edges[k + 2] if high else edges[k + 1], tin_ns)
@@ -288,8 +297,9 @@ class Toggle:
         g = ctx.grid
         ckf = {}
         for q in (0, 1):
-            ckf[q] = line_points(g, f"k{q}_", self.levels(1, 0), self.state(1, q), {self.out: q},
-                                 self.INPUTS)
+            pts, tags = line_points(g, f"k{q}_", self.levels(1, 0), self.state(1, q), {self.out: q},
+                                    self.INPUTS)
+            ckf[q] = ([replace(p, tail_s=p.tail_s + self.tail_s) for p in pts], tags)
         tasks = {
             "delay": lambda: self.delay_tables(ctx, (g.transitions, g.loads)),
             "ck_fall": lambda: self.run(ctx, "ck_fall", ckf[0][0] + ckf[1][0]),
