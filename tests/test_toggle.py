@@ -312,7 +312,9 @@ def test_core_minimum_pulse_width_against_a_plain_deck(tmp_path, share, toggles)
 def test_divider_delays_against_a_plain_deck(tmp_path):
     """lark_pl_div2: two rising CK edges of 40 ps; Q rises on the first from
     the power-up state and falls on the second from where the first left
-    it; the Liberty's CK -> Q at (0.04 ns, 3 fF)."""
+    it; the Liberty's CK -> Q at (0.04 ns, 3 fF).  Its two Q edges lie
+    within 1% of each other, so a swap of the two would not show here; a
+    delay taken from CK's falling edge, 500 ps away, would."""
     from lark_prescaler.libread import table_at
     cell = "lark_pl_div2"
     lib = _liberty("lark", cell)
@@ -325,4 +327,3 @@ def test_divider_delays_against_a_plain_deck(tmp_path):
     rise, fall = (table_at(arc.one(k), (0.04, 0.003)) for k in ("cell_rise", "cell_fall"))
     assert r.values["drise"] * 1e9 == pytest.approx(rise, rel=0.03)
     assert r.values["dfall"] * 1e9 == pytest.approx(fall, rel=0.03)
-    assert abs(rise - fall) > 0.06 * min(rise, fall)          # a swapped edge shows
