@@ -27,9 +27,11 @@ DIVIDERS = (
     ("lark_tspc_div2", "lark_tspc_div2", "div2"),
     ("lark_tspc_div23, MC = 0 (divide by 2)", "lark_tspc_div23", "div23_mc0"),
     ("lark_tspc_div23, MC = 1 (divide by 3)", "lark_tspc_div23", "div23_mc1"),
+    ("lark_pl_div2", "lark_pl_div2", "pldiv2"),
     ("sg13g2_dfrbp_1, Q_N to D (kit reference)", REF, "ref"),
 )
 POWERUP = {"div2": "div2_powerup", "div23_mc0": "div23_powerup", "div23_mc1": "div23_powerup",
+           "pldiv2": "pldiv2_powerup",
            "ref": "ref_powerup"}
 
 

@@ -10,13 +10,13 @@ from lark_prescaler import datasheet, report_reference as rr, runrecord
 from lark_prescaler.cells import CELLS
 from lark_prescaler.report_reference import ReportError, ROOT
 
-ROWS = [f"{p}_{k}" for p in ("div2", "div23_mc0", "div23_mc1", "ref")
+ROWS = [f"{p}_{k}" for p in ("div2", "div23_mc0", "div23_mc1", "pldiv2", "ref")
         for k in ("fmax_tt", "fmax_ss", "function", "ecyc_total_2g", "ecyc_total_09_tt", "ecyc_total_09_ss")]
 
 
 def _vals(drop=None):
     v = {}
-    for r in ROWS + ["div2_powerup", "div23_powerup", "ref_powerup"]:
+    for r in ROWS + ["div2_powerup", "div23_powerup", "pldiv2_powerup", "ref_powerup"]:
         for c in ("tt", "ss"):
             v[(r, c)] = 1.0
     if drop:

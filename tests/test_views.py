@@ -192,7 +192,8 @@ def test_datasheet_refuses_a_pin_it_cannot_read(case, error, says):
         _datasheet(case)
 
 
-def test_verilog_of_a_cell_the_characteriser_does_not_take_has_no_specify(tmp_path):
+def test_verilog_of_a_cell_the_characteriser_does_not_take_has_no_specify(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "CELLS", tuple(c for c in verilog.CELLS if c != "lark_pl_div2"))
     out = tmp_path / "lark_pl_div2.v"
     verilog.write(get("lark_pl_div2"), out, LIBS / "none.lib")
     assert "specify" not in out.read_text()
