@@ -346,11 +346,12 @@ def test_interpolation_check_compares_mid_points():
     assert all(r[-1] > 1 for r in interp.compare(lib, mid, g))   # 6% off: past the bound
 
 
+@pytest.mark.parametrize("library", cli.LIBRARIES)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_committed_library_reads_with_no_warning(corner, tmp_path):
-    lib = ROOT / "lib" / f"lark_{corner}.lib"
+def test_committed_library_reads_with_no_warning(library, corner, tmp_path):
+    lib = ROOT / "lib" / f"{library}_{corner}.lib"
     if not lib.is_file():
-        pytest.fail(f"lib/lark_{corner}.lib is missing: run python -m lark_prescaler.characterise")
+        pytest.fail(f"lib/{lib.name} is missing: run python -m lark_prescaler.characterise")
     for tool in ("sta", "yosys"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on the PATH")
