@@ -3,7 +3,13 @@ PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core lark_pl_div2
+# the row cells of the cells configuration, the cores of the window
+# configuration, and the cells the characteriser takes
+ROW_CELLS  := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2
+CORE_CELLS := lark_pl_div2_core
+CHAR_CELLS := $(ROW_CELLS) $(CORE_CELLS)
 SIGNOFF_CONF := signoff/lark.toml
+WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
 
@@ -15,10 +21,11 @@ BUILD_CELL   := $(PY) -m lark_prescaler.build
 CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS), --jobs $(JOBS))
 
 GDS           := $(CELLS:%=build/gds/%.gds)
-EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED     := $(ROW_CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+CORE_EXTRACTED := $(CORE_CELLS:%=build/extracted/%.spice)
 LIBS          := $(foreach lib,lark lark_cores,build/lib/$(lib)_tt.lib build/lib/$(lib)_ss.lib)
-CHARACTERISED := $(foreach corner,tt ss,$(CELLS:%=build/characterise/$(corner)/%.json))
+CHARACTERISED := $(foreach corner,tt ss,$(CHAR_CELLS:%=build/characterise/$(corner)/%.json))
 # the modules that draw a GDS, and those that the characteriser runs
 GENERATOR     := $(wildcard lark_prescaler/cells/*.py) \
                  $(addprefix lark_prescaler/,build.py circuit.py sizingfile.py tomlfile.py \
@@ -62,6 +69,7 @@ install-views: $(addprefix view-,$(CELLS))
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
+	signoff extract $(WINDOW_CONF) $(CORE_CELLS)
 
 characterise: extract
 	$(CHARACTERISE)
@@ -118,6 +126,9 @@ sizing: $(VENV)/.done $(KIT_EXTRACTED)
 $(GDS): build/gds/%.gds: cells/%/sizing.toml $(GENERATOR) | $(VENV)/.done
 	$(BUILD_CELL) $*
 
+# a sub-cell's sizing file draws its parent too
+build/gds/lark_pl_div2.gds: cells/lark_pl_div2_core/sizing.toml
+
 .SECONDEXPANSION:
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(SIGNOFF_CONF) $*
@@ -125,7 +136,11 @@ $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 $(KIT_EXTRACTED) &:
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
 
-$(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CHARACTERISER)
+# the cores are no row cells: the window configuration holds them
+$(CORE_EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(WINDOW_CONF) $*
+
+$(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CORE_EXTRACTED) $(CHARACTERISER)
 	$(CHARACTERISE)
 
 test: $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
