@@ -99,10 +99,12 @@ def test_a_number_attribute_that_is_missing_or_garbled_is_an_error():
 
 
 def test_the_libraries_of_the_project_read_whole():
-    for corner in ("tt", "ss"):
-        lib = lr.read(CASES.parents[1] / "lib" / f"lark_{corner}.lib")
-        assert [c.args[0] for c in lib.find("cell")] == [
-            "lark_tspc_div2", "lark_tspc_div23", "lark_pgen", "lark_ppcla"]
+    from lark_prescaler.characterise.__main__ import LIBRARIES
+    for name, cells in LIBRARIES.items():
+        for corner in ("tt", "ss"):
+            lib = lr.read(CASES.parents[1] / "lib" / f"{name}_{corner}.lib")
+            assert [c.args[0] for c in lib.find("cell")] == list(cells)
+    assert LIBRARIES["lark"][-1] == "lark_pl_div2" and LIBRARIES["lark_cores"] == ("lark_pl_div2_core",)
 
 
 # specify: the largest value of every constraint table
