@@ -329,7 +329,7 @@ points at the other window corners and samples.
 | CDL schematic | `lark_prescaler.cdl`, from the circuit and the sizing file, never from a layout | cells/CELL/CELL.cdl |
 | GDS | the generator (section 1) | no: build/gds/CELL.gds |
 | LEF | `lark_prescaler.lef`, from the GDS | cells/CELL/CELL.lef |
-| Verilog | `lark_prescaler.verilog`, the cell's function, and a specify block from lib/lark_tt.lib (`lark_prescaler.specify`) | cells/CELL/CELL.v |
+| Verilog | `lark_prescaler.verilog`, the cell's function, and a specify block from the cell's Liberty at tt (`lark_prescaler.specify`) | cells/CELL/CELL.v |
 | Liberty | `lark_prescaler.characterise`, at tt and ss | lib/lark_tt.lib, lib/lark_ss.lib; the cores in lib/lark_cores_tt.lib, lib/lark_cores_ss.lib |
 | datasheet | `lark_prescaler.datasheet`, from the Liberty and the last whole signoff run | cells/CELL/CELL.md |
 
@@ -347,10 +347,13 @@ netlist they came from. A cell that fails leaves no library behind.
 A divide-by-2 cell is characterised from its description in its cell module
 (`TOGGLE` and `state`): its clock, its output, the clock's complements, whether
 an edge or a pulse toggles Q, and the nets of each state. The start state must
-be the `start` of signoff/lark.toml. From these the characteriser derives the
-runs, the ff group and the pins, so such a cell needs no characteriser module
-of its own. lark_tspc_div2, lark_pl_div2 and lark_pl_div2_core are
-characterised this way.
+be the `start` of signoff/lark.toml, or for a core the start of the instance
+that holds it. From these the characteriser derives the runs, the ff group and
+the pins, so such a cell needs no characteriser module of its own.
+lark_tspc_div2, lark_pl_div2 and lark_pl_div2_core are characterised this way.
+lark_pl_div2 takes 310 ps from CK to Q at ss into the least load, so its
+description lengthens each table window and each normal clock phase of its
+probes by 300 ps.
 
 The pulse-clocked cores are no row cells, so their Liberty is kept in a library
 of its own, lib/lark_cores_CORNER.lib, which the cells configuration does not
