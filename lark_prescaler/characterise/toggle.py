@@ -1,38 +1,19 @@
 """Divide-by-2 cells from their description: Q toggles on each rising edge
-of a clock (lark_tspc_div2, lark_pl_div2), or on each pulse of it
-(lark_pl_div2_core, whose P pulse comes with PN, P's exact complement).
+of a clock (lark_tspc_div2, lark_pl_div2) or on each pulse of it
+(lark_pl_div2_core, whose PN is P's exact complement).
 
-The description is the cell module's TOGGLE (the clock, the output, the
-complements of the clock, whether a pulse or an edge toggles) and its
-state(clock, q): the nets of each state as .ic levels, the clock low or
-high (high only where an edge toggles: a pulse held high is no state).  The
-start state, state(0, 0), must be the cells configuration's power-up state;
-a core, which is no row cell, names in TOGGLE's `start` the cell and
-instance whose power-up state it has.
-The Liberty follows: an ff clocked on the clock with next_state IQN, and
-Q's function IQ.
+The description is the cell module's TOGGLE and state(clock, q) (the design
+reference, section 6); the Liberty is an ff clocked on the clock with
+next_state IQN.  An edge-clocked cell's constraint probes test each state in
+both histories of HISTORIES.
 
-Runs where an edge toggles:
-1. Q rising: the clock 0 -> 1 from state (0, 0), transitions x loads
-   (delay, slew, energy, the clock's rising charge).
-2. Q falling: the same from state (0, 1).
-3. The clock falling with Q held, from both clock-high states, over
-   transitions (the clock's falling charge and passive energy).
-4. Minimum pulse width, high and low, over the constraint transitions:
-   copies in both states, in both histories of HISTORIES.
-5. Leakage of each `when` state (clock, Q) from its DC operating point
-   (dcleak).
-
-Runs where a pulse toggles:
-1. Minimum pulse width high over the constraint transitions: the least
-   width at which Q reaches its new rail from either state.  A pulse past
-   the feedback race toggles Q twice; that search ends below it and leaves
-   the race to the pulse window's benches.
-2. Q rising and Q falling tables, each point one pulse of PULSE_SHARE x
-   the minimum pulse width at its transition, the specification's
-   narrowest pulse (delay and slew from the rising edge, energy of the
-   whole pulse, the charge of each edge).
-3. Leakage of each state with the clock low from its DC operating point.
+A pulse-clocked cell has no state with its clock high: a pulse held high
+lets the feedback race.  Its minimum pulse width is the least width at which
+Q reaches its new rail from either state, since a pulse past the race
+toggles Q twice and fails any level read at the end; the race itself is for
+the window configuration's benches.  Each point of its delay tables is one
+pulse of PULSE_SHARE x that width, and its pins' charge comes from the
+sharpest row, whose pulses reach both rails.
 """
 from dataclasses import dataclass, replace
 from functools import partial
