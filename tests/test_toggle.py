@@ -26,7 +26,7 @@ def _with_module(monkeypatch, module):
     monkeypatch.setattr(toggle.cells, "get", lambda name: module)
 
 
-# --- the description -------------------------------------------------------------
+# the description
 
 def test_a_divider_is_derived_from_its_cell_module():
     d = toggle.describe("lark_tspc_div2")
@@ -94,7 +94,7 @@ def test_a_pulse_cell_without_widths_is_refused(monkeypatch):
         toggle.describe("nokit_core").delay_tables(None, ((0.01, 0.03), (0.001, 0.003)))
 
 
-# --- pulses in decks ---------------------------------------------------------------
+# pulses in decks
 
 def test_arc_pulse_is_the_margin_over_the_minimum_width():
     at = toggle._widths((0.01, 0.03, 0.07), [0.050, 0.060, 0.080])
@@ -155,7 +155,7 @@ def test_pulse_probe_reads_the_extreme_level():
                          ("P", "PN"), ("Q",), 0.001, dict(spec.copies), reads, spec.stop_s)
 
 
-# --- the cores' library ------------------------------------------------------------
+# the cores' library
 
 def test_a_library_of_own_grid_cells_heads_with_their_grid(monkeypatch):
     _with_module(monkeypatch, CORE)
@@ -215,7 +215,7 @@ def test_a_core_start_needs_its_holder_instance():
         moved.require_start()
 
 
-# --- second methods: plain decks against the committed Liberty at tt ---------------
+# second methods: plain decks against the committed Liberty at tt
 
 CASES = ROOT / "tests" / "cases" / "characterise"
 

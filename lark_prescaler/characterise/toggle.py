@@ -130,7 +130,7 @@ class Toggle:
                                                    self.state(ck, q))}
                 for ck in self.clock_levels for q in (0, 1)}
 
-    # --- runs -------------------------------------------------------------
+    # runs
 
     def run(self, ctx, name, points) -> dict:
         return run_table(ctx, name, points, self.complements or None)
@@ -183,7 +183,7 @@ class Toggle:
             return {"tables": 3, "batches": {"mpw": {"high": pulse}}}
         return {"tables": 4, "batches": {"mpw": {"high": pulse, "low": pulse}}}
 
-    # --- minimum pulse width ---------------------------------------------------
+    # minimum pulse width
 
     def _edge_mpw_spec(self, high: bool, tin_ns: float, w_ps: float) -> ProbeSpec:
         """Copies in both states toggle at each edge of a clock with one narrow
@@ -244,7 +244,7 @@ class Toggle:
             return [v * 1e-3 for v in ps_]
         return run_members(batch, {k: partial(table, k) for k in kinds})
 
-    # --- the whole cell ----------------------------------------------------------
+    # the whole cell
 
     def require_start(self, path=CONFIG) -> None:
         """State 0 is the power-up state: the cell's own in the cells
