@@ -58,15 +58,15 @@ library (lark_cores_ss) {
     index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
-    area : 43.5456;
-    cell_leakage_power : 1.31178;
+    area : 50.8032;
+    cell_leakage_power : 1.29069;
     leakage_power () {
       when : "!P&!Q";
-      value : 1.35603;
+      value : 1.33044;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 1.26754;
+      value : 1.25093;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138524;
-      rise_capacitance : 0.00138907;
-      fall_capacitance : 0.0013814;
+      capacitance : 0.00138096;
+      rise_capacitance : 0.0013849;
+      fall_capacitance : 0.00137702;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.124844, 0.138889, 0.157118");
+          values ("0.133486, 0.148504, 0.16521");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00133616;
-      rise_capacitance : 0.00133523;
-      fall_capacitance : 0.0013371;
+      capacitance : 0.00134315;
+      rise_capacitance : 0.00134353;
+      fall_capacitance : 0.00134276;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.196589, 0.222734, 0.292247, 0.44799", \
-            "0.208139, 0.230295, 0.293414, 0.448732", \
-            "0.222154, 0.242657, 0.301105, 0.455662" \
+            "0.211118, 0.239673, 0.313871, 0.472617", \
+            "0.221462, 0.244877, 0.310341, 0.468049", \
+            "0.235472, 0.257181, 0.317644, 0.474348" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0434415, 0.0698539, 0.135758, 0.329983", \
-            "0.0374642, 0.0598957, 0.128009, 0.329097", \
-            "0.0357583, 0.0548751, 0.12197, 0.327925" \
+            "0.0474773, 0.0752052, 0.142244, 0.333181", \
+            "0.0396375, 0.0624777, 0.131697, 0.331829", \
+            "0.0380897, 0.0574152, 0.125293, 0.330589" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.17578, 0.196784, 0.256105, 0.393711", \
-            "0.189218, 0.208948, 0.265164, 0.402183", \
-            "0.203194, 0.222764, 0.277227, 0.413419" \
+            "0.191137, 0.214618, 0.279002, 0.421952", \
+            "0.204245, 0.225609, 0.285277, 0.427167", \
+            "0.218178, 0.239244, 0.29658, 0.437466" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0345038, 0.0552095, 0.113738, 0.273391", \
-            "0.0332452, 0.0514203, 0.109612, 0.272523", \
-            "0.0332514, 0.0502777, 0.10693, 0.271509" \
+            "0.038813, 0.0611372, 0.121934, 0.279324", \
+            "0.0364617, 0.0552615, 0.115753, 0.277976", \
+            "0.036418, 0.0536941, 0.112336, 0.276812" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0174557, 0.0176797, 0.0179231, 0.0179287", \
-            "0.0176065, 0.0177527, 0.0179424, 0.0179684", \
-            "0.0176739, 0.0177779, 0.0179353, 0.0179758" \
+            "0.01819, 0.0188398, 0.0193284, 0.0193439", \
+            "0.0187768, 0.0190606, 0.0193337, 0.0193716", \
+            "0.0189692, 0.0191267, 0.0193217, 0.0193742" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0172915, 0.0173985, 0.0175404, 0.0176066", \
-            "0.0173083, 0.0174059, 0.0175436, 0.01761", \
-            "0.0173123, 0.0174045, 0.0175395, 0.0176061" \
+            "0.0187339, 0.0188933, 0.0190577, 0.0191378", \
+            "0.0187977, 0.0188969, 0.0190413, 0.0191222", \
+            "0.0187992, 0.0188796, 0.0190169, 0.0190982" \
           );
         }
       }

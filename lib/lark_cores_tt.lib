@@ -58,15 +58,15 @@ library (lark_cores_tt) {
     index_1 ("0.01, 0.04, 0.07");
   }
   cell (lark_pl_div2_core) {
-    area : 43.5456;
-    cell_leakage_power : 0.229369;
+    area : 50.8032;
+    cell_leakage_power : 0.23603;
     leakage_power () {
       when : "!P&!Q";
-      value : 0.227812;
+      value : 0.232037;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 0.230926;
+      value : 0.240024;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00142856;
-      rise_capacitance : 0.00143072;
-      fall_capacitance : 0.0014264;
+      capacitance : 0.00142459;
+      rise_capacitance : 0.00142648;
+      fall_capacitance : 0.0014227;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.0764453, 0.0936455, 0.11296");
+          values ("0.0810547, 0.0962524, 0.116105");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.0013644;
-      rise_capacitance : 0.00136093;
-      fall_capacitance : 0.00136787;
+      capacitance : 0.00137107;
+      rise_capacitance : 0.00136818;
+      fall_capacitance : 0.00137397;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.12048, 0.136764, 0.179995, 0.279164", \
-            "0.132756, 0.145828, 0.18296, 0.281485", \
-            "0.146858, 0.159629, 0.195468, 0.293514" \
+            "0.129815, 0.148017, 0.194717, 0.295686", \
+            "0.141678, 0.156068, 0.195707, 0.2958", \
+            "0.155272, 0.168856, 0.205791, 0.305027" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0262225, 0.0427987, 0.084958, 0.21237", \
-            "0.0222835, 0.0345156, 0.0775596, 0.211301", \
-            "0.0221728, 0.0335063, 0.0757026, 0.210688" \
+            "0.0294444, 0.0470418, 0.0895368, 0.214297", \
+            "0.0244442, 0.0376025, 0.0811977, 0.213193", \
+            "0.0238147, 0.0352406, 0.0775617, 0.212211" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.108185, 0.121275, 0.157388, 0.240009", \
-            "0.12145, 0.133774, 0.167294, 0.249045", \
-            "0.134891, 0.147224, 0.180287, 0.26139" \
+            "0.11809, 0.133001, 0.172699, 0.258927", \
+            "0.131126, 0.144615, 0.180622, 0.26582", \
+            "0.144511, 0.157827, 0.192649, 0.276858" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.021143, 0.0336191, 0.0686896, 0.164418", \
-            "0.0205933, 0.0310215, 0.0650584, 0.163344", \
-            "0.0205778, 0.0309384, 0.06407, 0.162621" \
+            "0.0242042, 0.0379073, 0.0742598, 0.168458", \
+            "0.0228401, 0.0338079, 0.0693841, 0.167259", \
+            "0.0227208, 0.0330537, 0.0673785, 0.166182" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.021703, 0.0218098, 0.0219873, 0.0221056", \
-            "0.0217358, 0.0218228, 0.0219912, 0.0221088", \
-            "0.0216979, 0.02178, 0.0219398, 0.0220585" \
+            "0.0235209, 0.0236325, 0.0238098, 0.0239396", \
+            "0.0235414, 0.0236203, 0.0237856, 0.0239185", \
+            "0.0235094, 0.0235806, 0.023737, 0.0238717" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.021138, 0.0212536, 0.0214274, 0.0215141", \
-            "0.0211477, 0.0212603, 0.021434, 0.0215217", \
-            "0.0211286, 0.0212353, 0.0214009, 0.0214872" \
+            "0.0231163, 0.023205, 0.0233726, 0.0234746", \
+            "0.0230784, 0.0231631, 0.0233304, 0.0234342", \
+            "0.0230426, 0.0231283, 0.0232966, 0.0234028" \
           );
         }
       }

@@ -757,23 +757,23 @@ library (lark_ss) {
     }
   }
   cell (lark_pl_div2) {
-    area : 72.576;
-    cell_leakage_power : 1.9903;
+    area : 79.8336;
+    cell_leakage_power : 1.97581;
     leakage_power () {
       when : "!CK&!Q";
-      value : 1.94815;
+      value : 1.93615;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 1.85862;
+      value : 1.85558;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 2.12198;
+      value : 2.09604;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 2.03245;
+      value : 2.01547;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00970356;
-      rise_capacitance : 0.00962205;
-      fall_capacitance : 0.00978506;
+      capacitance : 0.0108976;
+      rise_capacitance : 0.0108061;
+      fall_capacitance : 0.0109892;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.180156, 0.200424, 0.703989");
+          values ("0.168633, 0.19709, 0.389252");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.248145, 0.30863, 0.569036");
+          values ("0.258516, 0.321529, 0.610905");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0107831, 0.010682, 0.0104138, 0.0102586");
+          values ("0.0120342, 0.0119109, 0.0115947, 0.0114098");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.312141, 0.330931, 0.385333, 0.53757", \
-            "0.325365, 0.344213, 0.398659, 0.55097", \
-            "0.398589, 0.417694, 0.472373, 0.625085", \
-            "0.492809, 0.511606, 0.565993, 0.718058" \
+            "0.318258, 0.337882, 0.393132, 0.546519", \
+            "0.330961, 0.350593, 0.405842, 0.559237", \
+            "0.403506, 0.423239, 0.478555, 0.632144", \
+            "0.50369, 0.523415, 0.578712, 0.732105" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0335556, 0.0506674, 0.11572, 0.325232", \
-            "0.0337024, 0.0508035, 0.11577, 0.325322", \
-            "0.0343479, 0.0514292, 0.116147, 0.325788", \
-            "0.0336379, 0.0507117, 0.115806, 0.325229" \
+            "0.0353557, 0.0522641, 0.117415, 0.326963", \
+            "0.035348, 0.0522706, 0.117381, 0.326962", \
+            "0.0355334, 0.0524895, 0.117386, 0.327177", \
+            "0.0356797, 0.0524825, 0.11748, 0.327017" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.314877, 0.33412, 0.386895, 0.522527", \
-            "0.327217, 0.346469, 0.399288, 0.534949", \
-            "0.397914, 0.417197, 0.470153, 0.605708", \
-            "0.493026, 0.512227, 0.564929, 0.70012" \
+            "0.324902, 0.345545, 0.400535, 0.539168", \
+            "0.337258, 0.357915, 0.41293, 0.55174", \
+            "0.408715, 0.429405, 0.484542, 0.623531", \
+            "0.506176, 0.526823, 0.58183, 0.720622" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0335335, 0.0498892, 0.10435, 0.272038", \
-            "0.033537, 0.0499096, 0.104508, 0.271876", \
-            "0.0336118, 0.050007, 0.104977, 0.271449", \
-            "0.0334336, 0.0497602, 0.103892, 0.272479" \
+            "0.0365848, 0.0529136, 0.108854, 0.275635", \
+            "0.0366569, 0.0529495, 0.108928, 0.275513", \
+            "0.036752, 0.0530997, 0.109274, 0.275093", \
+            "0.0365686, 0.0529392, 0.108869, 0.275536" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0311723, 0.0313113, 0.0315228, 0.0316533", \
-            "0.0307202, 0.0308431, 0.0310438, 0.0311776", \
-            "0.029415, 0.0295074, 0.0296843, 0.0298264", \
-            "0.0296091, 0.0297087, 0.029877, 0.0300191" \
+            "0.0322789, 0.0325738, 0.0328816, 0.0330273", \
+            "0.0318776, 0.0321064, 0.0323769, 0.0325237", \
+            "0.0304354, 0.0305479, 0.0307422, 0.0308973", \
+            "0.0300952, 0.0301721, 0.0303344, 0.0304895" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0355125, 0.0357494, 0.036094, 0.0362526", \
-            "0.0349573, 0.03518, 0.0355138, 0.0356705", \
-            "0.0334409, 0.0336354, 0.0339332, 0.034074", \
-            "0.0344016, 0.0345511, 0.0348004, 0.0349096" \
+            "0.0362381, 0.036513, 0.0369294, 0.0371478", \
+            "0.0357448, 0.0359688, 0.0363543, 0.0365669", \
+            "0.034119, 0.0342576, 0.0345524, 0.0347254", \
+            "0.0343369, 0.0344559, 0.0347627, 0.0349472" \
           );
         }
       }

@@ -757,23 +757,23 @@ library (lark_tt) {
     }
   }
   cell (lark_pl_div2) {
-    area : 72.576;
-    cell_leakage_power : 0.377999;
+    area : 79.8336;
+    cell_leakage_power : 0.389121;
     leakage_power () {
       when : "!CK&!Q";
-      value : 0.42475;
+      value : 0.439169;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 0.421794;
+      value : 0.441086;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 0.334205;
+      value : 0.337156;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 0.331249;
+      value : 0.339073;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0100725;
-      rise_capacitance : 0.00998053;
-      fall_capacitance : 0.0101645;
+      capacitance : 0.0113559;
+      rise_capacitance : 0.011253;
+      fall_capacitance : 0.0114588;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.101221, 0.142974, 0.579939");
+          values ("0.0977637, 0.141757, 0.503239");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.161719, 0.228428, 0.42973");
+          values ("0.174395, 0.239792, 0.469094");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0138393, 0.0136189, 0.0131903, 0.0130529");
+          values ("0.0154962, 0.0152242, 0.0147197, 0.014551");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.189508, 0.20158, 0.236341, 0.333702", \
-            "0.203502, 0.215657, 0.250487, 0.348003", \
-            "0.265112, 0.277296, 0.31214, 0.409674", \
-            "0.332806, 0.34491, 0.379698, 0.476052" \
+            "0.194711, 0.207333, 0.242657, 0.340713", \
+            "0.20764, 0.220275, 0.255603, 0.353718", \
+            "0.270299, 0.283, 0.318376, 0.41659", \
+            "0.34065, 0.353395, 0.388814, 0.486921" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0211468, 0.0320712, 0.0740944, 0.209922", \
-            "0.0214063, 0.0324027, 0.074174, 0.210096", \
-            "0.0214766, 0.0324941, 0.0742212, 0.210151", \
-            "0.0213683, 0.0322666, 0.0743564, 0.214843" \
+            "0.0223133, 0.0332256, 0.0751977, 0.210948", \
+            "0.0223483, 0.0332568, 0.0751747, 0.211018", \
+            "0.0225158, 0.0333825, 0.0751863, 0.211142", \
+            "0.0227223, 0.0335483, 0.0754745, 0.211111" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.191891, 0.204067, 0.236636, 0.31803", \
-            "0.204859, 0.217048, 0.249694, 0.331053", \
-            "0.265834, 0.27802, 0.310667, 0.392034", \
-            "0.330939, 0.343046, 0.375471, 0.455562" \
+            "0.199251, 0.212365, 0.246491, 0.330225", \
+            "0.211973, 0.225099, 0.25927, 0.343061", \
+            "0.273742, 0.286888, 0.321138, 0.404901", \
+            "0.339905, 0.352987, 0.387029, 0.469742" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0208511, 0.0309658, 0.0637306, 0.163521", \
-            "0.0208804, 0.0310064, 0.0639529, 0.163318", \
-            "0.0209069, 0.0309826, 0.0639618, 0.163342", \
-            "0.0206364, 0.0307147, 0.063042, 0.165464" \
+            "0.0228531, 0.033007, 0.0667642, 0.166066", \
+            "0.0228886, 0.0330362, 0.0668876, 0.165947", \
+            "0.0229121, 0.0330868, 0.067022, 0.165813", \
+            "0.0227904, 0.0327871, 0.0664108, 0.166456" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0381237, 0.0382212, 0.0384204, 0.0386224", \
-            "0.0371472, 0.0372388, 0.0374361, 0.0376412", \
-            "0.0355958, 0.0356836, 0.0358729, 0.0360677", \
-            "0.0407156, 0.0409181, 0.0411274, 0.041201" \
+            "0.0396918, 0.03978, 0.0399871, 0.0402026", \
+            "0.0387195, 0.0388058, 0.0390048, 0.0392209", \
+            "0.0367767, 0.0368565, 0.0370425, 0.0372497", \
+            "0.0369546, 0.0370322, 0.0372172, 0.0373935" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.043358, 0.043589, 0.043947, 0.0440967", \
-            "0.0420745, 0.0423137, 0.0426659, 0.0428148", \
-            "0.0408009, 0.0410372, 0.0413825, 0.0415242", \
-            "0.0426666, 0.0428101, 0.0430353, 0.0431092" \
+            "0.044231, 0.0443791, 0.0447553, 0.0449646", \
+            "0.0430848, 0.0432334, 0.0435854, 0.0437777", \
+            "0.0412444, 0.0413841, 0.0416908, 0.0418549", \
+            "0.0428748, 0.042987, 0.043297, 0.0434625" \
           );
         }
       }

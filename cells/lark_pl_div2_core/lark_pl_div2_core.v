@@ -11,7 +11,7 @@ module lark_pl_div2_core (P, PN, Q);
     always @(posedge P) q <= ~q;
     assign Q = q;
     specify
-        (posedge P => (Q : P)) = (0.1458, 0.1338);
-        $width(posedge P, 0.1130);
+        (posedge P => (Q : P)) = (0.1561, 0.1446);
+        $width(posedge P, 0.1161);
     endspecify
 endmodule

@@ -86,7 +86,8 @@ its plan or a batch runs more rounds than its plan allows, so the count
 holds for every run that writes a library.  At the time per run of the
 2026-12-19 runs (587 runs in 96 s on 8 jobs and 238 s on 2), the bound
 would take about 410 s on 8 jobs and 1,010 s on 2, past the step's 900 s
-line on 2 cores; the runs made stay well inside it.  On 2 jobs with
-`--check-interp` (2026-12-20), lark_pl_div2_core made 28 runs at each corner
-and 2 more for the interpolation check, 60 in 10.5 s of wall time, and
-lark_pl_div2 35 at tt and 33 at ss with 2 more at each, 72 in 94 s.
+line on 2 cores; the runs made stay well inside it.  Run together on 2 jobs
+with `--check-interp` (2026-12-20, the cells of e470d3f), lark_pl_div2_core
+made 28 runs at each corner and lark_pl_div2 35 at tt and 31 at ss, with 2
+more for each cell's interpolation check at each corner, 122 runs in 83 s
+of wall time.
