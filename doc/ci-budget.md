@@ -42,9 +42,9 @@ sizing loop's one real evaluation of lark_tspc_div2 takes about 190 s of it
 The 2-core column is older: setup 53 s before the divider benches, and the
 characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A whole `make
 signoff` with lark_pl_div2 among the row cells, held to two CPUs by `taskset
--c 6,7` (tree e148f23, 2026-12-20 11:37 UTC), took 1249 s of wall time, with
-its checks side by side: spec 1124 s, arcs 860 s, logic 305 s, faults 122 s,
-abutment 100 s, routed 60 s and drc 37 s.  The signoff run alone thus takes
+-c 6,7` (tree 51f9a80, 2026-12-20 12:07 UTC), took 1218 s of wall time, with
+its checks side by side: spec 979 s, arcs 971 s, faults 238 s, logic 139 s,
+routed 49 s, drc 41 s and abutment 33 s.  The signoff run alone thus takes
 about as long on 2 cores as the 20 minutes that were planned here for all of
 CI.
 
