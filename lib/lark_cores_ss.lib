@@ -59,14 +59,14 @@ library (lark_cores_ss) {
   }
   cell (lark_pl_div2_core) {
     area : 50.8032;
-    cell_leakage_power : 1.29069;
+    cell_leakage_power : 1.30658;
     leakage_power () {
       when : "!P&!Q";
-      value : 1.33044;
+      value : 1.34042;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 1.25093;
+      value : 1.27275;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138096;
-      rise_capacitance : 0.0013849;
-      fall_capacitance : 0.00137702;
+      capacitance : 0.00138549;
+      rise_capacitance : 0.00138411;
+      fall_capacitance : 0.00138687;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.133486, 0.148504, 0.16521");
+          values ("0.136367, 0.149152, 0.165931");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00134315;
-      rise_capacitance : 0.00134353;
-      fall_capacitance : 0.00134276;
+      capacitance : 0.00133991;
+      rise_capacitance : 0.00133575;
+      fall_capacitance : 0.00134408;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.211118, 0.239673, 0.313871, 0.472617", \
-            "0.221462, 0.244877, 0.310341, 0.468049", \
-            "0.235472, 0.257181, 0.317644, 0.474348" \
+            "0.21495, 0.244073, 0.318942, 0.478302", \
+            "0.225953, 0.250732, 0.318491, 0.477075", \
+            "0.239684, 0.262132, 0.323761, 0.481122" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0474773, 0.0752052, 0.142244, 0.333181", \
-            "0.0396375, 0.0624777, 0.131697, 0.331829", \
-            "0.0380897, 0.0574152, 0.125293, 0.330589" \
+            "0.0484063, 0.0763091, 0.142985, 0.334133", \
+            "0.0418074, 0.0656819, 0.134527, 0.333141", \
+            "0.0393754, 0.0591542, 0.126725, 0.331716" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.191137, 0.214618, 0.279002, 0.421952", \
-            "0.204245, 0.225609, 0.285277, 0.427167", \
-            "0.218178, 0.239244, 0.29658, 0.437466" \
+            "0.196168, 0.220507, 0.286647, 0.430886", \
+            "0.209234, 0.231438, 0.293139, 0.436471", \
+            "0.223147, 0.244802, 0.303461, 0.445638" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.038813, 0.0611372, 0.121934, 0.279324", \
-            "0.0364617, 0.0552615, 0.115753, 0.277976", \
-            "0.036418, 0.0536941, 0.112336, 0.276812" \
+            "0.0402013, 0.0632822, 0.124417, 0.280838", \
+            "0.0378886, 0.0575724, 0.118685, 0.279702", \
+            "0.0375238, 0.055194, 0.11438, 0.278375" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.01819, 0.0188398, 0.0193284, 0.0193439", \
-            "0.0187768, 0.0190606, 0.0193337, 0.0193716", \
-            "0.0189692, 0.0191267, 0.0193217, 0.0193742" \
+            "0.0174004, 0.0188126, 0.0197182, 0.0197616", \
+            "0.0186427, 0.0192122, 0.019735, 0.0197857", \
+            "0.0190976, 0.0194072, 0.0197249, 0.0197853" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0187339, 0.0188933, 0.0190577, 0.0191378", \
-            "0.0187977, 0.0188969, 0.0190413, 0.0191222", \
-            "0.0187992, 0.0188796, 0.0190169, 0.0190982" \
+            "0.019072, 0.0192626, 0.0194398, 0.0195221", \
+            "0.0191581, 0.0192732, 0.0194238, 0.0195069", \
+            "0.0191729, 0.0192582, 0.0193972, 0.0194809" \
           );
         }
       }

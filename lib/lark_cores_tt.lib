@@ -59,14 +59,14 @@ library (lark_cores_tt) {
   }
   cell (lark_pl_div2_core) {
     area : 50.8032;
-    cell_leakage_power : 0.23603;
+    cell_leakage_power : 0.249434;
     leakage_power () {
       when : "!P&!Q";
-      value : 0.232037;
+      value : 0.254318;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 0.240024;
+      value : 0.244549;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00142459;
-      rise_capacitance : 0.00142648;
-      fall_capacitance : 0.0014227;
+      capacitance : 0.00141006;
+      rise_capacitance : 0.00142677;
+      fall_capacitance : 0.00139334;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.0810547, 0.0962524, 0.116105");
+          values ("0.0827832, 0.0983051, 0.116737");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00137107;
-      rise_capacitance : 0.00136818;
-      fall_capacitance : 0.00137397;
+      capacitance : 0.00135798;
+      rise_capacitance : 0.00133895;
+      fall_capacitance : 0.00137702;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.129815, 0.148017, 0.194717, 0.295686", \
-            "0.141678, 0.156068, 0.195707, 0.2958", \
-            "0.155272, 0.168856, 0.205791, 0.305027" \
+            "0.132246, 0.150903, 0.198091, 0.299402", \
+            "0.143882, 0.158477, 0.198178, 0.298447", \
+            "0.15779, 0.171712, 0.208977, 0.308466" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0294444, 0.0470418, 0.0895368, 0.214297", \
-            "0.0244442, 0.0376025, 0.0811977, 0.213193", \
-            "0.0238147, 0.0352406, 0.0775617, 0.212211" \
+            "0.0301725, 0.0479339, 0.0900704, 0.214886", \
+            "0.0248546, 0.0379245, 0.0811842, 0.213651", \
+            "0.0243171, 0.0358447, 0.0778967, 0.21278" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.11809, 0.133001, 0.172699, 0.258927", \
-            "0.131126, 0.144615, 0.180622, 0.26582", \
-            "0.144511, 0.157827, 0.192649, 0.276858" \
+            "0.12147, 0.137053, 0.178067, 0.265231", \
+            "0.134375, 0.148232, 0.184993, 0.271", \
+            "0.147774, 0.16148, 0.196975, 0.282002" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0242042, 0.0379073, 0.0742598, 0.168458", \
-            "0.0228401, 0.0338079, 0.0693841, 0.167259", \
-            "0.0227208, 0.0330537, 0.0673785, 0.166182" \
+            "0.0251556, 0.0395437, 0.0760577, 0.169517", \
+            "0.0235498, 0.0346674, 0.0705465, 0.168205", \
+            "0.0234875, 0.0339209, 0.068433, 0.167141" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0235209, 0.0236325, 0.0238098, 0.0239396", \
-            "0.0235414, 0.0236203, 0.0237856, 0.0239185", \
-            "0.0235094, 0.0235806, 0.023737, 0.0238717" \
+            "0.0239605, 0.0241534, 0.0243598, 0.0244921", \
+            "0.0240558, 0.0241584, 0.0243302, 0.0244653", \
+            "0.0240443, 0.0241243, 0.0242822, 0.0244191" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0231163, 0.023205, 0.0233726, 0.0234746", \
-            "0.0230784, 0.0231631, 0.0233304, 0.0234342", \
-            "0.0230426, 0.0231283, 0.0232966, 0.0234028" \
+            "0.0236527, 0.0237378, 0.0239027, 0.0240062", \
+            "0.0236107, 0.0236916, 0.0238569, 0.023963", \
+            "0.0235722, 0.0236546, 0.023821, 0.0239295" \
           );
         }
       }

@@ -758,22 +758,22 @@ library (lark_ss) {
   }
   cell (lark_pl_div2) {
     area : 79.8336;
-    cell_leakage_power : 1.97581;
+    cell_leakage_power : 1.9917;
     leakage_power () {
       when : "!CK&!Q";
-      value : 1.93615;
+      value : 1.94612;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 1.85558;
+      value : 1.8774;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 2.09604;
+      value : 2.10601;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 2.01547;
+      value : 2.03729;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,8 +782,8 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0108976;
-      rise_capacitance : 0.0108061;
+      capacitance : 0.0108977;
+      rise_capacitance : 0.0108062;
       fall_capacitance : 0.0109892;
       max_transition : 0.5;
       timing () {
@@ -791,11 +791,11 @@ library (lark_ss) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.168633, 0.19709, 0.389252");
+          values ("0.170361, 0.19911, 0.393242");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.258516, 0.321529, 0.610905");
+          values ("0.259092, 0.322245, 0.606224");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0120342, 0.0119109, 0.0115947, 0.0114098");
+          values ("0.0120341, 0.0119109, 0.0115947, 0.0114098");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.318258, 0.337882, 0.393132, 0.546519", \
-            "0.330961, 0.350593, 0.405842, 0.559237", \
-            "0.403506, 0.423239, 0.478555, 0.632144", \
-            "0.50369, 0.523415, 0.578712, 0.732105" \
+            "0.322173, 0.342138, 0.397545, 0.551253", \
+            "0.334874, 0.354845, 0.410251, 0.563974", \
+            "0.407435, 0.427509, 0.482976, 0.636923", \
+            "0.507634, 0.527697, 0.583156, 0.736874" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0353557, 0.0522641, 0.117415, 0.326963", \
-            "0.035348, 0.0522706, 0.117381, 0.326962", \
-            "0.0355334, 0.0524895, 0.117386, 0.327177", \
-            "0.0356797, 0.0524825, 0.11748, 0.327017" \
+            "0.0361115, 0.0528993, 0.117543, 0.327774", \
+            "0.0361015, 0.0529072, 0.117508, 0.327789", \
+            "0.0362923, 0.0531351, 0.117519, 0.328043", \
+            "0.0364306, 0.0531024, 0.117613, 0.327829" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.324902, 0.345545, 0.400535, 0.539168", \
-            "0.337258, 0.357915, 0.41293, 0.55174", \
-            "0.408715, 0.429405, 0.484542, 0.623531", \
-            "0.506176, 0.526823, 0.58183, 0.720622" \
+            "0.329838, 0.350932, 0.406616, 0.546301", \
+            "0.342198, 0.363316, 0.419024, 0.558821", \
+            "0.413676, 0.43483, 0.490699, 0.630507", \
+            "0.51111, 0.532199, 0.587907, 0.727712" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0365848, 0.0529136, 0.108854, 0.275635", \
-            "0.0366569, 0.0529495, 0.108928, 0.275513", \
-            "0.036752, 0.0530997, 0.109274, 0.275093", \
-            "0.0365686, 0.0529392, 0.108869, 0.275536" \
+            "0.0375899, 0.0539925, 0.109926, 0.276689", \
+            "0.0376207, 0.054018, 0.11002, 0.276549", \
+            "0.0377393, 0.0541357, 0.11041, 0.27609", \
+            "0.0375869, 0.0539781, 0.109959, 0.276574" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0322789, 0.0325738, 0.0328816, 0.0330273", \
-            "0.0318776, 0.0321064, 0.0323769, 0.0325237", \
-            "0.0304354, 0.0305479, 0.0307422, 0.0308973", \
-            "0.0300952, 0.0301721, 0.0303344, 0.0304895" \
+            "0.0322218, 0.032708, 0.0331746, 0.0333342", \
+            "0.031908, 0.0323001, 0.0327025, 0.0328621", \
+            "0.0307488, 0.0309298, 0.0311739, 0.0313334", \
+            "0.0304346, 0.0305147, 0.030679, 0.0308402" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0362381, 0.036513, 0.0369294, 0.0371478", \
-            "0.0357448, 0.0359688, 0.0363543, 0.0365669", \
-            "0.034119, 0.0342576, 0.0345524, 0.0347254", \
-            "0.0343369, 0.0344559, 0.0347627, 0.0349472" \
+            "0.0364515, 0.0367482, 0.0371668, 0.0373808", \
+            "0.0359679, 0.0362076, 0.0365888, 0.0367944", \
+            "0.0343955, 0.0345343, 0.0348102, 0.0349724", \
+            "0.0345816, 0.0347018, 0.0349985, 0.0351757" \
           );
         }
       }

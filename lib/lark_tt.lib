@@ -758,22 +758,22 @@ library (lark_tt) {
   }
   cell (lark_pl_div2) {
     area : 79.8336;
-    cell_leakage_power : 0.389121;
+    cell_leakage_power : 0.402525;
     leakage_power () {
       when : "!CK&!Q";
-      value : 0.439169;
+      value : 0.46145;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 0.441086;
+      value : 0.445613;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 0.337156;
+      value : 0.359437;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 0.339073;
+      value : 0.3436;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -791,11 +791,11 @@ library (lark_tt) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0977637, 0.141757, 0.503239");
+          values ("0.098916, 0.141574, 0.478696");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.174395, 0.239792, 0.469094");
+          values ("0.174971, 0.240585, 0.470644");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0154962, 0.0152242, 0.0147197, 0.014551");
+          values ("0.0154962, 0.0152243, 0.0147197, 0.0145511");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.194711, 0.207333, 0.242657, 0.340713", \
-            "0.20764, 0.220275, 0.255603, 0.353718", \
-            "0.270299, 0.283, 0.318376, 0.41659", \
-            "0.34065, 0.353395, 0.388814, 0.486921" \
+            "0.197133, 0.210018, 0.245465, 0.343695", \
+            "0.210061, 0.22296, 0.258412, 0.356707", \
+            "0.272764, 0.285706, 0.321193, 0.419613", \
+            "0.343134, 0.356138, 0.391687, 0.489955" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0223133, 0.0332256, 0.0751977, 0.210948", \
-            "0.0223483, 0.0332568, 0.0751747, 0.211018", \
-            "0.0225158, 0.0333825, 0.0751863, 0.211142", \
-            "0.0227223, 0.0335483, 0.0754745, 0.211111" \
+            "0.0229058, 0.0336631, 0.0752717, 0.211463", \
+            "0.0229459, 0.0336989, 0.0752476, 0.21154", \
+            "0.0229913, 0.0338568, 0.0753166, 0.211676", \
+            "0.0232916, 0.0339896, 0.0755966, 0.211575" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.199251, 0.212365, 0.246491, 0.330225", \
-            "0.211973, 0.225099, 0.25927, 0.343061", \
-            "0.273742, 0.286888, 0.321138, 0.404901", \
-            "0.339905, 0.352987, 0.387029, 0.469742" \
+            "0.202552, 0.215995, 0.250668, 0.335114", \
+            "0.215284, 0.228741, 0.263471, 0.347914", \
+            "0.277064, 0.290541, 0.325371, 0.409743", \
+            "0.343159, 0.356573, 0.391151, 0.474768" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0228531, 0.033007, 0.0667642, 0.166066", \
-            "0.0228886, 0.0330362, 0.0668876, 0.165947", \
-            "0.0229121, 0.0330868, 0.067022, 0.165813", \
-            "0.0227904, 0.0327871, 0.0664108, 0.166456" \
+            "0.0235521, 0.0337487, 0.0676055, 0.16683", \
+            "0.0236197, 0.0337851, 0.0677431, 0.166694", \
+            "0.0235943, 0.0338419, 0.0678884, 0.166544", \
+            "0.0234424, 0.0335625, 0.0672148, 0.167311" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0396918, 0.03978, 0.0399871, 0.0402026", \
-            "0.0387195, 0.0388058, 0.0390048, 0.0392209", \
-            "0.0367767, 0.0368565, 0.0370425, 0.0372497", \
-            "0.0369546, 0.0370322, 0.0372172, 0.0373935" \
+            "0.0402036, 0.040289, 0.040491, 0.0407089", \
+            "0.0393153, 0.0394006, 0.0395952, 0.0398114", \
+            "0.0374503, 0.0375298, 0.0377115, 0.0379172", \
+            "0.0372439, 0.0373155, 0.0374934, 0.0376781" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.044231, 0.0443791, 0.0447553, 0.0449646", \
-            "0.0430848, 0.0432334, 0.0435854, 0.0437777", \
-            "0.0412444, 0.0413841, 0.0416908, 0.0418549", \
-            "0.0428748, 0.042987, 0.043297, 0.0434625" \
+            "0.0446018, 0.0447508, 0.04511, 0.0453077", \
+            "0.0434756, 0.0436222, 0.0439502, 0.0441288", \
+            "0.041667, 0.0418013, 0.0420805, 0.0422315", \
+            "0.0432936, 0.0434127, 0.0437305, 0.0439002" \
           );
         }
       }

@@ -10,8 +10,8 @@ module lark_pl_div2 (CK, Q);
     always @(posedge CK) q <= ~q;
     assign Q = q;
     specify
-        (posedge CK => (Q : CK)) = (0.2203, 0.2251);
-        $width(posedge CK, 0.5032);
-        $width(negedge CK, 0.4691);
+        (posedge CK => (Q : CK)) = (0.2230, 0.2287);
+        $width(posedge CK, 0.4787);
+        $width(negedge CK, 0.4706);
     endspecify
 endmodule

@@ -87,7 +87,7 @@ holds for every run that writes a library.  At the time per run of the
 2026-12-19 runs (587 runs in 96 s on 8 jobs and 238 s on 2), the bound
 would take about 410 s on 8 jobs and 1,010 s on 2, past the step's 900 s
 line on 2 cores; the runs made stay well inside it.  Run together on 2 jobs
-with `--check-interp` (2026-12-20, the cells of e470d3f), lark_pl_div2_core
+with `--check-interp` (2026-12-20, the cells of b92443d), lark_pl_div2_core
 made 28 runs at each corner and lark_pl_div2 35 at tt and 31 at ss, with 2
-more for each cell's interpolation check at each corner, 122 runs in 83 s
+more for each cell's interpolation check at each corner, 122 runs in 104 s
 of wall time.
