@@ -3,9 +3,11 @@ PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core lark_pl_div2
-# the row cells of the cells configuration, and the cells the characteriser takes
+# the row cells of the cells configuration, the cores of the window
+# configuration, and the cells the characteriser takes
 ROW_CELLS  := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2
-CHAR_CELLS := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
+CORE_CELLS := lark_pl_div2_core
+CHAR_CELLS := $(ROW_CELLS) $(CORE_CELLS)
 SIGNOFF_CONF := signoff/lark.toml
 WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
@@ -21,7 +23,8 @@ CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS)
 GDS           := $(CELLS:%=build/gds/%.gds)
 EXTRACTED     := $(ROW_CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-LIBS          := build/lib/lark_tt.lib build/lib/lark_ss.lib
+CORE_EXTRACTED := $(CORE_CELLS:%=build/extracted/%.spice)
+LIBS          := $(foreach lib,lark lark_cores,build/lib/$(lib)_tt.lib build/lib/$(lib)_ss.lib)
 CHARACTERISED := $(foreach corner,tt ss,$(CHAR_CELLS:%=build/characterise/$(corner)/%.json))
 # the modules that draw a GDS, and those that the characteriser runs
 GENERATOR     := $(wildcard lark_prescaler/cells/*.py) \
@@ -67,15 +70,15 @@ install-views: $(addprefix view-,$(CELLS))
 extract: views
 	signoff extract $(SIGNOFF_CONF)
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
-	signoff extract $(WINDOW_CONF) lark_pl_div2_core
+	signoff extract $(WINDOW_CONF) $(CORE_CELLS)
 
 characterise: extract
 	$(CHARACTERISE)
 
 # Copies the Liberty to lib/ and rebuilds the views, whose specify blocks
-# come from lib/lark_tt.lib.
+# come from the libraries at tt.
 install-lib: characterise
-	mkdir -p lib && cp build/lib/lark_tt.lib build/lib/lark_ss.lib lib/
+	mkdir -p lib && cp $(LIBS) lib/
 	$(MAKE) install-views
 
 datasheets:
@@ -142,7 +145,11 @@ $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 $(KIT_EXTRACTED) &:
 	signoff extract $(SIGNOFF_CONF) $(KIT_CELLS)
 
-$(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CHARACTERISER)
+# the cores are no row cells: the window configuration holds them
+$(CORE_EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(WINDOW_CONF) $*
+
+$(LIBS) $(CHARACTERISED) &: $(EXTRACTED) $(CORE_EXTRACTED) $(CHARACTERISER)
 	$(CHARACTERISE)
 
 TEST_INPUTS := $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)

@@ -118,7 +118,7 @@ library (lark_ss) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.115625, 0.171992, 0.368708");
+          values ("0.115625, 0.171992, 0.381608");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
@@ -751,6 +751,133 @@ library (lark_ss) {
             "0.0106066, 0.010701, 0.0108159, 0.0108617", \
             "0.010462, 0.0105358, 0.0106481, 0.0107199", \
             "0.0104528, 0.0104941, 0.0105894, 0.0106887" \
+          );
+        }
+      }
+    }
+  }
+  cell (lark_pl_div2) {
+    area : 79.8336;
+    cell_leakage_power : 1.9917;
+    leakage_power () {
+      when : "!CK&!Q";
+      value : 1.94612;
+    }
+    leakage_power () {
+      when : "!CK&Q";
+      value : 1.8774;
+    }
+    leakage_power () {
+      when : "CK&!Q";
+      value : 2.10601;
+    }
+    leakage_power () {
+      when : "CK&Q";
+      value : 2.03729;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0108977;
+      rise_capacitance : 0.0108062;
+      fall_capacitance : 0.0109892;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.170361, 0.19911, 0.393242");
+        }
+        fall_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.259092, 0.322245, 0.606224");
+        }
+      }
+      internal_power () {
+        rise_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0, 0, 0, 0");
+        }
+        fall_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0.0120341, 0.0119109, 0.0115947, 0.0114098");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.322173, 0.342138, 0.397545, 0.551253", \
+            "0.334874, 0.354845, 0.410251, 0.563974", \
+            "0.407435, 0.427509, 0.482976, 0.636923", \
+            "0.507634, 0.527697, 0.583156, 0.736874" \
+          );
+        }
+        rise_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0361115, 0.0528993, 0.117543, 0.327774", \
+            "0.0361015, 0.0529072, 0.117508, 0.327789", \
+            "0.0362923, 0.0531351, 0.117519, 0.328043", \
+            "0.0364306, 0.0531024, 0.117613, 0.327829" \
+          );
+        }
+        cell_fall (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.329838, 0.350932, 0.406616, 0.546301", \
+            "0.342198, 0.363316, 0.419024, 0.558821", \
+            "0.413676, 0.43483, 0.490699, 0.630507", \
+            "0.51111, 0.532199, 0.587907, 0.727712" \
+          );
+        }
+        fall_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0375899, 0.0539925, 0.109926, 0.276689", \
+            "0.0376207, 0.054018, 0.11002, 0.276549", \
+            "0.0377393, 0.0541357, 0.11041, 0.27609", \
+            "0.0375869, 0.0539781, 0.109959, 0.276574" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0322218, 0.032708, 0.0331746, 0.0333342", \
+            "0.031908, 0.0323001, 0.0327025, 0.0328621", \
+            "0.0307488, 0.0309298, 0.0311739, 0.0313334", \
+            "0.0304346, 0.0305147, 0.030679, 0.0308402" \
+          );
+        }
+        fall_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0364515, 0.0367482, 0.0371668, 0.0373808", \
+            "0.0359679, 0.0362076, 0.0365888, 0.0367944", \
+            "0.0343955, 0.0345343, 0.0348102, 0.0349724", \
+            "0.0345816, 0.0347018, 0.0349985, 0.0351757" \
           );
         }
       }

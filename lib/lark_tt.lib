@@ -118,7 +118,7 @@ library (lark_tt) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0724121, 0.13351, 0.258675");
+          values ("0.0724121, 0.13351, 0.268689");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
@@ -751,6 +751,133 @@ library (lark_tt) {
             "0.0128142, 0.0129312, 0.0130816, 0.0131466", \
             "0.0126715, 0.0127433, 0.0128818, 0.0130002", \
             "0.0131034, 0.0131076, 0.0131871, 0.0133141" \
+          );
+        }
+      }
+    }
+  }
+  cell (lark_pl_div2) {
+    area : 79.8336;
+    cell_leakage_power : 0.402525;
+    leakage_power () {
+      when : "!CK&!Q";
+      value : 0.46145;
+    }
+    leakage_power () {
+      when : "!CK&Q";
+      value : 0.445613;
+    }
+    leakage_power () {
+      when : "CK&!Q";
+      value : 0.359437;
+    }
+    leakage_power () {
+      when : "CK&Q";
+      value : 0.3436;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0113559;
+      rise_capacitance : 0.011253;
+      fall_capacitance : 0.0114588;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.098916, 0.141574, 0.478696");
+        }
+        fall_constraint (lark_mpw_3) {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.174971, 0.240585, 0.470644");
+        }
+      }
+      internal_power () {
+        rise_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0, 0, 0, 0");
+        }
+        fall_power (lark_passive_4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          values ("0.0154962, 0.0152243, 0.0147197, 0.0145511");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.197133, 0.210018, 0.245465, 0.343695", \
+            "0.210061, 0.22296, 0.258412, 0.356707", \
+            "0.272764, 0.285706, 0.321193, 0.419613", \
+            "0.343134, 0.356138, 0.391687, 0.489955" \
+          );
+        }
+        rise_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0229058, 0.0336631, 0.0752717, 0.211463", \
+            "0.0229459, 0.0336989, 0.0752476, 0.21154", \
+            "0.0229913, 0.0338568, 0.0753166, 0.211676", \
+            "0.0232916, 0.0339896, 0.0755966, 0.211575" \
+          );
+        }
+        cell_fall (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.202552, 0.215995, 0.250668, 0.335114", \
+            "0.215284, 0.228741, 0.263471, 0.347914", \
+            "0.277064, 0.290541, 0.325371, 0.409743", \
+            "0.343159, 0.356573, 0.391151, 0.474768" \
+          );
+        }
+        fall_transition (lark_delay_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0235521, 0.0337487, 0.0676055, 0.16683", \
+            "0.0236197, 0.0337851, 0.0677431, 0.166694", \
+            "0.0235943, 0.0338419, 0.0678884, 0.166544", \
+            "0.0234424, 0.0335625, 0.0672148, 0.167311" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0402036, 0.040289, 0.040491, 0.0407089", \
+            "0.0393153, 0.0394006, 0.0395952, 0.0398114", \
+            "0.0374503, 0.0375298, 0.0377115, 0.0379172", \
+            "0.0372439, 0.0373155, 0.0374934, 0.0376781" \
+          );
+        }
+        fall_power (lark_energy_4x4) {
+          index_1 ("0.01, 0.04, 0.2, 0.5");
+          index_2 ("0.0005, 0.003, 0.012, 0.04");
+          values ( \
+            "0.0446018, 0.0447508, 0.04511, 0.0453077", \
+            "0.0434756, 0.0436222, 0.0439502, 0.0441288", \
+            "0.041667, 0.0418013, 0.0420805, 0.0422315", \
+            "0.0432936, 0.0434127, 0.0437305, 0.0439002" \
           );
         }
       }

@@ -62,11 +62,14 @@ real evaluation 90 s), 137 s for faults and template and 139 s for the rest.
 Every run of the three groups on 2 cores ended under the row's line, which
 is set for 8.
 
-The 2-core column's setup and characteriser figures are older.  Setup took
-53 s before the divider benches, and the characteriser 238 s with `--jobs 2`
-on 2026-12-19.  For planning on 2 cores, the divider benches are about 22
-CPU-minutes of the signoff run, so about 11 minutes of wall time, and CI
-takes about 20 minutes in all.
+The 2-core column is older: setup 53 s before the divider benches, and the
+characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A whole `make
+signoff` with lark_pl_div2 among the row cells, held to two CPUs by `taskset
+-c 6,7` (tree 51f9a80, 2026-12-20 12:07 UTC), took 1218 s of wall time, with
+its checks side by side: spec 979 s, arcs 971 s, faults 238 s, logic 139 s,
+routed 49 s, drc 41 s and abutment 33 s.  The signoff run alone thus takes
+about as long on 2 cores as the 20 minutes that were planned here for all of
+CI.
 
 ## 2. ngspice runs, dry count
 
@@ -78,7 +81,7 @@ tests/test_budget.py fails when a count exceeds its line here.
 |---|---|
 | signoff spec | 280 |
 | signoff faults | 40 |
-| characterise | 2200 |
+| characterise | 2600 |
 | signoff window spec | 300 |
 
 Counted on 2026-12-20 with lark_pl_div2's benches: 262 for the spec rows (per
@@ -109,15 +112,23 @@ of which its spec check took 170 s and the fault 82 s, the checks partly at
 once. It has not been timed inside `.ci/run`.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
-module in lark_prescaler.characterise): one run a table, and for each
-lockstep batch of searches the probes of its busiest member, since every
-round holds each member still searching.  A search runs at most 24 probes,
-its moved brackets included.  Counted: 1,099 runs a corner (lark_tspc_div2
-76, lark_tspc_div23 585, lark_pgen 1, lark_ppcla 437), 2,198 at tt and ss.
+module in lark_prescaler.characterise, or of its description for a
+divide-by-2 cell): one run a table, and for each lockstep batch of searches
+the probes of its busiest member, since every round holds each member still
+searching.  A search runs at most 24 probes, its moved brackets included.
+Counted: 1,250 runs a corner (lark_tspc_div2 76, lark_tspc_div23 585,
+lark_pgen 1, lark_ppcla 437, lark_pl_div2 76, lark_pl_div2_core 75), 2,500
+at tt and ss.  The line was 2,200 before lark_pl_div2 and its core, whose
+302 runs at both corners it could not hold, and is 2,600 since.
 lark_pgen's one run holds its CK -> P tables (both edges of P, 24 points)
 and CK's falling edges (4 points).
 The characteriser stops with an error when a cell's table runs differ from
 its plan or a batch runs more rounds than its plan allows, so the count
 holds for every run that writes a library.  At the time per run of the
 2026-12-19 runs (587 runs in 96 s on 8 jobs and 238 s on 2), the bound
-would take about 360 s on 8 jobs and 890 s on 2.
+would take about 410 s on 8 jobs and 1,010 s on 2, past the step's 900 s
+line on 2 cores; the runs made stay well inside it.  Run together on 2 jobs
+with `--check-interp` (2026-12-20, the cells of b92443d), lark_pl_div2_core
+made 28 runs at each corner and lark_pl_div2 35 at tt and 31 at ss, with 2
+more for each cell's interpolation check at each corner, 122 runs in 104 s
+of wall time.
