@@ -260,7 +260,7 @@ library (lark_tt) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.082207, 0.162359, 0.351101");
+          values ("0.082207, 0.162359, 0.354145");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -360,7 +361,8 @@ def test_make_block_stops_on_a_cell_the_netlist_leaves_out(tmp_path):
     r = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     code, out = _make_block(copy)
-    assert code != 0 and "cell lark_ppcla has no instance in the written netlist" in out
+    last = tomllib.loads((ROOT / "signoff/lark.toml").read_text())["library"]["cells"][-1]
+    assert code != 0 and f"cell {last} has no instance in the written netlist" in out
 
 
 # STA's slack on MC against a hand count from the two Liberty files

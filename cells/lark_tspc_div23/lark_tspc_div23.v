@@ -12,7 +12,7 @@ module lark_tspc_div23 (CK, MC, Q);
     assign Q = q2;
     specify
         (posedge CK => (Q : CK)) = (0.1187, 0.1488);
-        $width(posedge CK, 0.3511);
+        $width(posedge CK, 0.3541);
         $width(negedge CK, 0.2633);
         $setuphold(posedge CK, MC, 0.4780, 0.0215);
     endspecify

@@ -24,7 +24,7 @@ Runs:
    before the second and at the end; the narrow phase meets every transition
    of both counting modes.
 Every constraint probe tests each state in the two histories of
-tspc_div2.HISTORIES and takes the worse.  Measured at tt, MC 10 ps, CK
+toggle.HISTORIES and takes the worse.  Measured at tt, MC 10 ps, CK
 10 ps: the setup of MC rising grows with the CK low phase before MC's edge,
 128 ps at 0.1 ns, 132 ps at 1 ns, 138 ps at 30 ns, 144 ps at 300 ns and
 156 ps from the .ic state; qb2 sits at 1.34 V after y2 precharges.
@@ -168,7 +168,7 @@ def delay_tables(ctx, axes, name="") -> dict:
 
 def _setup_hold_spec(kind: str, mc_rise: bool, t_mc: float, t_ck: float, x_ps: float) -> ProbeSpec:
     """State 10, in which MC decides Q2, in the two histories of
-    tspc_div2.HISTORIES: copy a reaches it from 01 through one normal clock
+    toggle.HISTORIES: copy a reaches it from 01 through one normal clock
     cycle with the old MC, copy i starts in it from the .ic state.  setup:
     MC moves to its new level x before CK rises and must decide; hold: MC
     leaves its old level x after CK rises and the old level must decide.
@@ -210,7 +210,7 @@ def _mpw_spec(high: bool, t_ck: float, w_ps: float) -> ProbeSpec:
     """Copies count through two rising edges of a clock with one narrow
     phase (the first high one, or the low one between the edges); Q is read
     before the second edge and at the end.  Each state in the two histories
-    of tspc_div2.HISTORIES: after one normal clock cycle (p), from the .ic
+    of toggle.HISTORIES: after one normal clock cycle (p), from the .ic
     state (i)."""
     w = w_ps * 1e-12
     n = normal_phase_s(t_ck)
