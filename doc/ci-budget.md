@@ -42,11 +42,11 @@ sizing loop's one real evaluation of lark_tspc_div2 takes about 190 s of it
 The 2-core column is older: setup 53 s before the divider benches, and the
 characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A whole `make
 signoff` with lark_pl_div2 among the row cells, held to two CPUs by `taskset
--c 6,7` (tree 51f9a80, 2026-12-20 12:07 UTC), took 1218 s of wall time, with
-its checks side by side: spec 979 s, arcs 971 s, faults 238 s, logic 139 s,
-routed 49 s, drc 41 s and abutment 33 s.  The signoff run alone thus takes
-about as long on 2 cores as the 20 minutes that were planned here for all of
-CI.
+-c 6,7` (tree e90e425, 2026-12-20 12:34 UTC), took 682 s of wall time, with
+its checks side by side: spec 583 s, arcs 461 s, logic 157 s, faults 97 s,
+routed 71 s, drc 32 s and abutment 25 s.  Two such runs of the trees before
+(51f9a80 and e148f23), on the same two CPUs while other jobs shared the
+machine, took 1218 s and 1249 s.
 
 ## 2. ngspice runs, dry count
 
