@@ -45,8 +45,8 @@ signoff` with lark_pl_div2 among the row cells, held to two CPUs by `taskset
 -c 6,7` (tree e90e425, 2026-12-20 12:34 UTC), took 682 s of wall time, with
 its checks side by side: spec 583 s, arcs 461 s, logic 157 s, faults 97 s,
 routed 71 s, drc 32 s and abutment 25 s.  Two such runs of the trees before
-(51f9a80 and e148f23), on the same two CPUs while other jobs shared the
-machine, took 1218 s and 1249 s.
+(51f9a80 and e148f23) took 1218 s and 1249 s; what made them slower was not
+looked into.
 
 ## 2. ngspice runs, dry count
 
