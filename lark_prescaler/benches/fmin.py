@@ -156,11 +156,14 @@ def one_run(s: Setup, mode, position: int, phase: str, folder: Path) -> tuple:
     clock = StretchClock(F_WARM, WARM + position + 1, 0.5, phase, STRETCH_S)
     mc = (mode,) * clock.cycles if div.mode else None
     title = f"{div.cell} f_min: {phase} phase stretched after edge {clock.cycles}"
-    text = divider_deck(replace(s, header=s.header + (OPTIONS,)), clock, mc, None, title, div.dynamic)
+    # the state's static nets too, which state_at reads beside the dynamic ones
+    static = tuple(n for n in div.levels(div.states[0], mode) if n != div.out and n not in div.dynamic)
+    inner = div.dynamic + static
+    text = divider_deck(replace(s, header=s.header + (OPTIONS,)), clock, mc, None, title, inner)
     r = run(text, folder, [], clock.count)
     if r.status != PASS:
         raise BenchError(f"{_rel(folder)}: {r.detail}")
-    wave = read(folder / WAVE, vectors(div) + tuple(f"v(xdut.{n})" for n in div.dynamic), clock.stop)
+    wave = read(folder / WAVE, vectors(div) + tuple(f"v(xdut.{n})" for n in inner), clock.stop)
     times = holds(s, wave, clock)
     state = state_at(s, wave, clock.edge + SETTLE_S, mode) if phase == "low" else None
     return Hold(position, phase, state, times)
