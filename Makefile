@@ -2,8 +2,9 @@
 PY312   ?= $(shell pyenv prefix 3.12.1 2>/dev/null)/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla
+CELLS   := lark_tspc_div2 lark_tspc_div23 lark_pgen lark_ppcla lark_pl_div2_core lark_pl_div2
 SIGNOFF_CONF := signoff/lark.toml
+WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
 
@@ -27,10 +28,10 @@ CHARACTERISER := $(wildcard lark_prescaler/characterise/*.py) lark_prescaler/ben
                  signoff/lark.limits.toml
 
 .PHONY: all setup apt cells views install-views extract characterise install-lib datasheets \
-        block block-report signoff studies sizing reference test clean \
+        block block-report signoff signoff-window studies sizing reference test clean \
         $(addprefix cell-,$(CELLS)) $(addprefix view-,$(CELLS))
 
-all: views extract characterise block signoff
+all: views extract characterise block signoff signoff-window
 
 setup: apt $(VENV)/.done
 
@@ -76,7 +77,8 @@ datasheets:
 	$(PY) -m lark_prescaler.datasheet
 
 # The studies and second methods of the design reference, section 9; each
-# writes its report in reports/studies/.
+# writes its report in reports/studies/.  pulse_window measures the stand-in
+# of tests/cases/window until lark_pl_div2 is drawn.
 studies: extract
 	$(PY) -m lark_prescaler.study.min_pulse_width
 	$(PY) -m lark_prescaler.study.retention_decay
@@ -84,6 +86,8 @@ studies: extract
 	$(PY) -m lark_prescaler.study.divider_check
 	$(PY) -m lark_prescaler.study.fmax_check
 	$(PY) -m lark_prescaler.study.delay_vs_length
+	$(PY) -m lark_prescaler.study.fmin_check
+	$(PY) -m lark_prescaler.study.pulse_window --standin
 
 # The routed block of every row cell (flow/block) in build/block, which
 # signoff's routed check reads; OpenROAD takes BLOCK_THREADS threads.
@@ -102,6 +106,12 @@ signoff:
 	$(PY) -m lark_prescaler.runrecord start
 	signoff run $(SIGNOFF_CONF)
 	$(PY) -m lark_prescaler.runrecord finish
+
+# the window configuration, after the cells configuration
+signoff-window:
+	$(PY) -m lark_prescaler.runrecord start lark_window
+	signoff run $(WINDOW_CONF)
+	$(PY) -m lark_prescaler.runrecord finish lark_window
 
 reference:
 	$(PY) -m lark_prescaler.report_reference
