@@ -85,13 +85,14 @@ class Group:
     A width group scales the start widths of its devices by one factor from
     low to high; a device in two groups takes both factors.  A parameter
     group sets a value of the sizing file (delay.l in um, delay.depth a count)
-    from low to high.
+    from low to high, starting from `start`.
     """
     name: str
     devices: tuple
     param: str | None
     low: float
     high: float
+    start: float | None = None
 
 
 def _range(g: dict, where: str) -> tuple:
@@ -106,12 +107,20 @@ def load_groups(path, cell) -> tuple:
     """(sizing, start widths, groups) of the sizing loop, from `path`.
 
     The start widths are the [start] table where the loop has written its
-    final sizing into [w], else [w] itself.
+    final sizing into [w], else [w] itself; a parameter's start is in
+    [start.delay] beside them, else in [delay].
     """
     sizing = load(path, cell)
     data = tomlfile.load(path, "sizing file", SizingError)
     where = f"sizing file {path}"
-    start = data.get("start", data["w"])
+    start, start_delay = data.get("start", data["w"]), sizing.get("delay", {})
+    if isinstance(start, dict) and "delay" in start:
+        start = dict(start)
+        start_delay = start.pop("delay")
+        try:
+            cell.check_params({**sizing, "delay": start_delay})
+        except (AttributeError, KeyError, TypeError, ValueError) as exc:
+            raise SizingError(f"{where} [start.delay]: {exc}") from exc
     if not isinstance(start, dict) or set(start) != set(cell.WIDTHS):
         raise SizingError(f"{where}: [start] does not give one width for each device of [w]")
     start = {dev: check_width(dev, cell.WIDTHS[dev], w, f"{where} [start]") for dev, w in start.items()}
@@ -143,7 +152,7 @@ def load_groups(path, cell) -> tuple:
             table_name, key = param.split(".")
             if key not in sizing.get(table_name, {}):
                 raise SizingError(f"{gw}: {cell.NAME} has no {param}")
-            groups.append(Group(name, (), param, low, high))
+            groups.append(Group(name, (), param, low, high, float(start_delay[key])))
     if widths > MAX_GROUPS:
         raise SizingError(f"{where}: {widths} width groups; the sizing loop takes at most {MAX_GROUPS}")
     return sizing, start, tuple(groups)

@@ -1,5 +1,6 @@
 """The sizing loop: variables, objective, record, and real evaluations of
 lark_tspc_div2."""
+import re
 import shutil
 import time
 from pathlib import Path
@@ -12,7 +13,7 @@ from lark_prescaler.benches.spice import FAIL, PASS, Result
 from lark_prescaler.cells import get
 from lark_prescaler.sizing import evaluate as ev, record, variables
 from lark_prescaler.sizing.loop import Loop, LoopError, config
-from lark_prescaler.sizing.objective import FAILED_COST, TIE, Bounds, judge
+from lark_prescaler.sizing.objective import FAILED_COST, TIE, Bounds, Margin, judge
 from lark_prescaler.sizingfile import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,9 +96,18 @@ def test_delay_length_and_depth_are_read_as_variables():
     pgen = get("lark_pgen")
     s, start, groups = sizingfile.load_groups(CASES / "pgen_groups.toml", pgen)
     assert [g.param for g in groups] == ["delay.l", "delay.depth", None]
-    c = variables.candidate(s, start, pgen.WIDTHS, groups, [0.4321, 2.6, 1.0])
+    assert [g.start for g in groups] == [0.25, 2.0, None]
+    c = variables.candidate(s, start, pgen.WIDTHS, groups, [0.4321, 3.0, 1.0])
     assert c["delay"] == {"l": 0.43, "depth": 3}
     assert c["w"] == start
+
+
+def test_a_depth_that_is_not_whole_is_refused():
+    # the depth is screened at the start point, never searched
+    pgen = get("lark_pgen")
+    s, start, groups = sizingfile.load_groups(CASES / "pgen_groups.toml", pgen)
+    with pytest.raises(SizingError, match="delay.depth = 2.6 is not a whole number"):
+        variables.candidate(s, start, pgen.WIDTHS, groups, [0.25, 2.6, 1.0])
 
 
 def test_five_width_groups_are_refused(tmp_path):
@@ -237,7 +247,7 @@ def test_a_drc_failing_width_is_recorded_infeasible_with_its_reason(tmp_path):
 
 def test_a_bench_error_is_recorded_infeasible_never_a_figure(tmp_path, monkeypatch):
     # klayout-pex's netlist replaced by one cut off after a device
-    def truncated(cell, folder):
+    def truncated(cell, folder, circuit=None):
         net = folder / "truncated.spice"
         shutil.copy(CASES / "truncated.spice", net)
         return net
@@ -334,13 +344,13 @@ def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
     s, start, groups = sizingfile.load_groups(path, DIV2)
     x = [1.0, 1.0, 0.8, 1.1]
     c = variables.candidate(s, start, DIV2.WIDTHS, groups, x)
-    write_sizing(SimpleNamespace(sizing_path=path, start=start, module=DIV2), c)
+    write_sizing(SimpleNamespace(sizing_path=path, start=start, module=DIV2, groups=groups, sizing=s), c)
     s2, start2, groups2 = sizingfile.load_groups(path, DIV2)
     assert s2["w"] == c["w"] and s2["w"]["MNI"] == 0.48 and s2["w"]["MPI"] == 0.88
     assert start2 == start and groups2 == groups
     assert "# output inverter Q = !qb" in path.read_text()
     # the factors of a second final still scale the start
-    write_sizing(SimpleNamespace(sizing_path=path, start=start2, module=DIV2), c)
+    write_sizing(SimpleNamespace(sizing_path=path, start=start2, module=DIV2, groups=groups2, sizing=s2), c)
     assert sizingfile.load_groups(path, DIV2)[1] == start
 
 
@@ -360,3 +370,209 @@ def test_the_final_refuses_a_tree_git_cannot_name(monkeypatch, capsys):
         "started": "2026-12-20 00:00 UTC", "commit": None, "reason": "git did not run: nokit"})
     assert final.main_final("lark_tspc_div2") != 0
     assert "cannot name its tree" in capsys.readouterr().err
+
+
+# lark_pl_div2: the pulse window's margins as bounds, the depth screened
+
+PL = get("lark_pl_div2")
+MARGINS = (Margin("pl_div2_m_low", "m_low", 1.25), Margin("pl_div2_m_high", "m_high", 1.25))
+PL_BOUNDS = Bounds(61.69, 52.618, MARGINS)
+
+
+def _pl_figures(**over):
+    f = _figures(m_low_tt=1.5, m_high_tt=1.6, m_low_ss=1.4, m_high_ss=1.7)
+    f.update(over)
+    return f
+
+
+def test_the_loop_configuration_reads_the_margin_rows_of_the_window_limits():
+    c = config("lark_pl_div2")
+    assert c.bounds == PL_BOUNDS and c.bounds.margin_figures == ("m_low", "m_high")
+
+
+@pytest.mark.parametrize("key", ["m_low_tt", "m_high_tt", "m_low_ss", "m_high_ss"])
+def test_a_margin_just_below_its_row_is_infeasible_with_its_reason(key):
+    assert judge(_pl_figures(**{key: 1.25}), [], START, PL_BOUNDS).feasible
+    v = judge(_pl_figures(**{key: 1.2499}), [], START, PL_BOUNDS)
+    figure, corner = key.rsplit("_", 1)
+    row = "pl_div2_" + figure
+    assert not v.feasible and v.reasons == (f"{figure} at {corner} 1.2499 is below 1.25 (row {row})",)
+    assert v.cost == pytest.approx(1 - 1.2499 / 1.25)
+
+
+@pytest.mark.parametrize("low, high", [(1.1, 1.2), (1.2, 1.1)])
+def test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order(low, high):
+    v = judge(_pl_figures(m_low_ss=low, m_high_ss=high), [], START, PL_BOUNDS)
+    assert not v.feasible and len(v.reasons) == 2
+    assert v.cost == pytest.approx(2 - (low + high) / 1.25)
+
+
+def test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one():
+    f, kept = ev.margin_figures({c: {"edges": None, "p_top": 0.4, "m_low": 0.0, "m_low_ok": 0}
+                                 for c in ("tt", "ss")}, ("m_low", "m_high"))
+    assert f == {"m_low_tt": 0.0, "m_high_tt": None, "m_low_ss": 0.0, "m_high_ss": None}
+    v = judge(_pl_figures(**f), [], START, PL_BOUNDS)
+    assert not v.feasible and v.cost == pytest.approx(4)
+    assert "m_high at tt has no figure: P never crosses vdd/2 (row pl_div2_m_high)" in v.reasons
+
+
+def test_a_margin_bench_output_without_a_bound_figure_is_an_error():
+    out = {"edges": {"lead": 3e-11, "trail": 4e-11}, "w_pulse": 9e-11, "skew": 3e-11, "w_min": 5e-11,
+           "w_race": 2e-10, "m_low": 1.5}
+    with pytest.raises(bench_module.BenchError, match="margin tt printed no m_high"):
+        ev.margin_figures({"tt": out, "ss": out}, ("m_low", "m_high"))
+
+
+@pytest.mark.parametrize("row, match", [
+    ("nokit_m_low", "no row nokit_m_low with a min"),
+    ("pl_div2_m_low_probe", "judges 'margin_div2.m_low_ok', not a margin bench's m_low or m_high"),
+])
+def test_a_margin_row_the_loop_cannot_use_stops_it(tmp_path, row, match):
+    p = tmp_path / "loop.toml"
+    p.write_text((ROOT / "lark_prescaler/sizing/loop.toml").read_text().replace('"pl_div2_m_low"', f'"{row}"'))
+    with pytest.raises(LoopError, match=match):
+        config("lark_pl_div2", p)
+
+
+def test_a_margin_row_not_judged_at_ss_stops_the_loop(tmp_path):
+    text = (ROOT / "signoff/lark_window.limits.toml").read_text()
+    limits = tmp_path / "lark_window.limits.toml"
+    limits.write_text(text.replace('figure = "margin_div2.m_high"\nmin = 1.25\nunit = "(w_race + s) / (w_pulse + s)"\n'
+                                   'cell = "lark_pl_div2_core"\ncorners = ["tt", "ss", "ss_cold"]',
+                                   'figure = "margin_div2.m_high"\nmin = 1.25\nunit = "(w_race + s) / (w_pulse + s)"\n'
+                                   'cell = "lark_pl_div2_core"\ncorners = ["tt", "ss_cold"]'))
+    assert limits.read_text() != text
+    with pytest.raises(LoopError, match="row pl_div2_m_high is not judged at tt and ss"):
+        config("lark_pl_div2", window_limits=limits)
+
+
+@pytest.mark.parametrize("depth", [1.0, 4.0])
+def test_a_depth_just_past_its_range_is_refused(depth):
+    s, start, groups = sizingfile.load_groups(ROOT / "cells/lark_pl_div2/sizing.toml", PL)
+    g = next(g for g in groups if g.param == "delay.depth")
+    assert (g.low, g.high) == (2, 3) and depth in (g.low - 1, g.high + 1)
+    x = [depth if h is g else (h.start if h.param else 1.0) for h in groups]
+    with pytest.raises(SizingError, match="group delay_depth"):
+        variables.candidate(s, start, PL.WIDTHS, groups, x)
+
+
+def _pl_root(tmp_path, depth):
+    cells = tmp_path / "cells" / "lark_pl_div2"
+    cells.mkdir(parents=True)
+    text = (ROOT / "cells/lark_pl_div2/sizing.toml").read_text()
+    text, n = re.subn(r"^depth = \d", f"depth = {depth}", text, flags=re.M)
+    assert n == 1
+    (cells / "sizing.toml").write_text(text)
+    return tmp_path
+
+
+def test_a_start_depth_just_past_its_range_stops_the_loop(tmp_path):
+    loop = Loop("lark_pl_div2", 5, root=_pl_root(tmp_path, 4), csv=tmp_path / "pl.csv")
+    with pytest.raises(LoopError, match="the start's delay.depth = 4 is outside group delay_depth's range 2..3"):
+        loop.x0()
+
+
+def test_the_loop_does_not_clip_a_depth_past_its_range():
+    loop = Loop("lark_pl_div2", 5, root=ROOT, csv=Path("/nonexistent/pl.csv"))
+    x = loop.x0()
+    x[[g.param for g in loop.groups].index("delay.depth")] = 4.0
+    with pytest.raises(SizingError, match="group delay_depth"):
+        loop.candidate(x)
+
+
+class _Stub:
+    """Evaluations without tools: f_max by the stack depth and the delay
+    length, margins from the length, so the best depth is known."""
+
+    def __init__(self):
+        self.depths = []
+
+    def __call__(self, cell, s, folder, name, modes, jobs, around, at_once=1, margins=()):
+        depth, l = s["delay"]["depth"], s["delay"]["l"]
+        self.depths.append(depth)
+        f = 5.0 + (0.3 if depth == 2 else 0.0) - (l - 0.13)
+        o = ev.Outcome(times={st: 1.0 for st in ev.steps(margins)}, drc_lvs="pass")
+        o.figures = {"fmax_tt_ghz": f, "fmax_ss_ghz": f * 0.6, "ecyc_2g_fj": 30.0, "area_um2": 40.32,
+                     "function": 1, "powerup": 1}
+        o.figures.update({f"{m}_{c}": 1.3 + l for m in margins for c in ("tt", "ss")})
+        return o
+
+
+def test_the_depth_is_screened_at_the_start_and_the_better_kept(tmp_path, monkeypatch):
+    from lark_prescaler.sizing import loop as loop_module
+    stub = _Stub()
+    monkeypatch.setattr(loop_module, "evaluate", stub)
+    loop = Loop("lark_pl_div2", 8, root=_pl_root(tmp_path, 3), csv=tmp_path / "pl.csv")
+    loop.run()
+    rows = record.read(loop.csv, loop.groups, (), ("m_low", "m_high"))
+    assert len(rows) == 8 and stub.depths[:2] == [3, 2]
+    assert rows[1]["x_delay_depth"] == 2 and rows[1]["verdict"] == "feasible"
+    # every point of the search keeps the screened depth
+    assert all(r["x_delay_depth"] == 2 for r in rows[1:])
+    assert all(r["m_low_tt"] is not None and r["t_margin_s"] == 1.0 for r in rows)
+
+
+def test_a_screened_depth_that_loses_leaves_the_start_depth(tmp_path, monkeypatch):
+    from lark_prescaler.sizing import loop as loop_module
+    stub = _Stub()
+    monkeypatch.setattr(loop_module, "evaluate", stub)
+    loop = Loop("lark_pl_div2", 6, root=_pl_root(tmp_path, 2), csv=tmp_path / "pl.csv")
+    loop.run()
+    rows = loop.rows
+    assert stub.depths[:2] == [2, 3] and rows[1]["verdict"] == "infeasible"
+    assert all(r["x_delay_depth"] == 2 for r in rows[2:])
+
+
+def test_a_whole_record_of_lark_pl_div2_is_read_back_and_a_broken_depth_refused(tmp_path, monkeypatch):
+    from lark_prescaler.sizing import loop as loop_module
+    monkeypatch.setattr(loop_module, "evaluate", _Stub())
+    loop = Loop("lark_pl_div2", 3, root=_pl_root(tmp_path, 3), csv=tmp_path / "pl.csv")
+    loop.run()
+    text = loop.csv.read_text()
+    head = text.splitlines()[0].split(",")
+    assert head[head.index("powerup") + 1:head.index("drc_lvs")] == ["m_low_tt", "m_high_tt", "m_low_ss", "m_high_ss"]
+    lines = text.splitlines()
+    cells = lines[2].split(",")
+    cells[head.index("x_delay_depth")] = "2.5"
+    (tmp_path / "broken.csv").write_text("\n".join(lines[:2] + [",".join(cells)]) + "\n")
+    with pytest.raises(record.RecordError, match="line 3: x_delay_depth = 2.5 is not a whole stack depth"):
+        record.read(tmp_path / "broken.csv", loop.groups, (), ("m_low", "m_high"))
+    cells = lines[1].split(",")
+    cells[head.index("m_low_ss")] = "wide"
+    (tmp_path / "garbled.csv").write_text("\n".join([lines[0], ",".join(cells)]) + "\n")
+    with pytest.raises(record.RecordError, match="line 2: m_low_ss is 'wide'"):
+        record.read(tmp_path / "garbled.csv", loop.groups, (), ("m_low", "m_high"))
+
+
+def test_the_final_delay_goes_into_delay_and_the_start_into_start_delay(tmp_path):
+    from types import SimpleNamespace
+    from lark_prescaler.sizing.final import write_sizing
+    path = tmp_path / "sizing.toml"
+    shutil.copy(ROOT / "cells/lark_pl_div2/sizing.toml", path)
+    s, start, groups = sizingfile.load_groups(path, PL)
+    x = [0.2, 2.0, 1.2, 1.0, 0.9]
+    c = variables.candidate(s, start, PL.WIDTHS, groups, x)
+    write_sizing(SimpleNamespace(sizing_path=path, start=start, module=PL, groups=groups, sizing=s), c)
+    s2, start2, groups2 = sizingfile.load_groups(path, PL)
+    assert s2["delay"] == {"l": 0.2, "depth": 2} and s2["w"] == c["w"]
+    assert start2 == start and [g.start for g in groups2] == [g.start for g in groups]
+
+
+def test_a_divider_with_a_core_is_flattened_for_klayout_pex(tmp_path):
+    loop = Loop("lark_pl_div2", 5, root=ROOT, csv=tmp_path / "pl.csv")
+    circuits = ev.generate("lark_pl_div2", loop.candidate(loop.x0())[0], tmp_path)
+    assert list(circuits) == ["lark_pl_div2", "lark_pl_div2_core"]
+    gds, cdl = ev.flatten("lark_pl_div2", circuits["lark_pl_div2"], tmp_path)
+    text = cdl.read_text()
+    assert text.count(".SUBCKT") == 1 and "lark_pl_div2_core" not in text
+    # the core's inner nets by instance, its ports by the divider's nets
+    assert "MND1 CKD CK nd1 VSS sg13_lv_nmos" in text
+    assert "Mxcore_MNT xcore_s P xcore_D VSS sg13_lv_nmos" in text
+    assert "Mxcore_MPO Q xcore_qy VDD VDD sg13_lv_pmos" in text
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    assert [c.name for c in ly.top_cells()] == ["lark_pl_div2"] and ly.cells() == 1
+    labels = {s.text_string for layer in ly.layer_indexes()
+              for s in ly.top_cell().shapes(layer).each(kdb.Shapes.STexts)}
+    assert labels <= set(PL.PORTS) and "CK" in labels

@@ -20,7 +20,11 @@ def load(name: str, root=Path(".")):
     from .. import sizingfile
     cell = get(name)
     sizing = sizingfile.load(Path(root) / "cells" / name / "sizing.toml", cell)
-    circuit = cell.circuit(sizing)
+    return cell, sizing, with_children(name, cell.circuit(sizing), root)
+
+
+def with_children(name: str, circuit, root=Path(".")):
+    """circuit with each sub-cell's Circuit in its children, each sized by its own sizing file."""
     for inst, (sub, conns) in circuit.subcells.items():
         sub_cell, _, sub_circuit = load(sub, root)
         ports = set(sub_cell.PORTS)
@@ -28,4 +32,4 @@ def load(name: str, root=Path(".")):
             raise ValueError(f"{name}: instance {inst} of {sub} connects {sorted(conns)}, "
                              f"its ports are {sorted(ports)}")
         circuit.children[sub] = sub_circuit
-    return cell, sizing, circuit
+    return circuit

@@ -17,9 +17,10 @@ from pathlib import Path
 from ..benches import divider as bench
 from ..benches.spice import ROOT, BenchError, corner, corner_header
 from . import variables
+from .objective import CORNERS
 
 STEPS = ("generate", "drc_lvs", "extract", "bench")
-CORNERS = ("tt", "ss")
+MARGIN_STEP = "margin"
 ECYC_CORNER = "tt"
 KPEX = ROOT / ".venv" / "bin" / "kpex"
 # capacitance only (CC), as signoff's pex of these cells
@@ -39,6 +40,7 @@ class Outcome:
     times: dict = field(default_factory=dict)
     drc_lvs: str = ""
     per_tag: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)     # corner -> the margin bench's figures
     failed: bool = False            # no figure: a step stopped with an error
 
     def stop(self, why: str) -> "Outcome":
@@ -46,6 +48,11 @@ class Outcome:
         self.reasons.append(why)
         self.figures = {}
         return self
+
+
+def steps(margins=()) -> tuple:
+    """The evaluation's steps: the margin benches follow the divider bench where a cell has margin bounds."""
+    return STEPS + ((MARGIN_STEP,) if margins else ())
 
 
 def tags(modes) -> list:
@@ -57,24 +64,28 @@ def tags(modes) -> list:
 
 # the steps
 
-def generate(cell_name: str, sizing: dict, folder: Path) -> None:
-    """Sizing file, GDS, CDL and LEF of the candidate, by the generator of `make`."""
+def generate(cell_name: str, sizing: dict, folder: Path) -> dict:
+    """Sizing file, GDS, CDL and LEF of the candidate, by the generator of `make`,
+    and the same views of each sub-cell from its own sizing file: {cell: Circuit}."""
     from .. import cdl, lef, sizingfile
-    from ..cells import get
+    from ..cells import get, with_children
     from ..layoutgen import generate as draw
     cell = get(cell_name)
     path = folder / "sizing.toml"
     variables.write(sizing, path)
     s = sizingfile.load(path, cell)
-    circuit = cell.circuit(s)
-    gds = folder / f"{cell_name}.gds"
-    draw(circuit).write(str(gds))
-    cdl.write(cell, circuit, folder / f"{cell_name}.cdl")
-    lef.write(gds, cell_name, folder / f"{cell_name}.lef")
+    circuits = {cell_name: with_children(cell_name, cell.circuit(s), ROOT)}
+    circuits.update(circuits[cell_name].children)
+    for name, circuit in circuits.items():
+        gds = folder / f"{name}.gds"
+        draw(circuit).write(str(gds))
+        cdl.write(get(name), circuit, folder / f"{name}.cdl")
+        lef.write(gds, name, folder / f"{name}.lef")
+    return circuits
 
 
-def configuration(cell_name: str, name: str, folder: Path) -> Path:
-    """signoff/NAME.toml in the run folder: the limits file and this one cell."""
+def configuration(cells, name: str, folder: Path) -> Path:
+    """signoff/NAME.toml in the run folder: the limits file and these cells."""
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
     (folder / "lef").mkdir(exist_ok=True)
     shutil.copy(ROOT / "signoff" / "lark.limits.toml", folder / "signoff" / "lark.limits.toml")
@@ -84,7 +95,7 @@ def configuration(cell_name: str, name: str, folder: Path) -> Path:
         'include = "signoff/lark.limits.toml"\n'
         f'name = "{name}"\n\n'
         "[library]\n"
-        f'cells = ["{cell_name}"]\n'
+        f"cells = {json.dumps(list(cells))}\n"
         'layout = "{cell}.gds"\n'
         'schematic = "{cell}.cdl"\n'
         'lef = ["{cell}.lef", "lef/lark_site.lef"]\n'
@@ -92,9 +103,10 @@ def configuration(cell_name: str, name: str, folder: Path) -> Path:
     return conf
 
 
-def drc_lvs(cell_name: str, name: str, folder: Path) -> tuple:
-    """(status, area um2, reasons) from report.json of `signoff run --only drc,lvs`."""
-    conf = configuration(cell_name, name, folder)
+def drc_lvs(cells, name: str, folder: Path) -> tuple:
+    """(status, area um2 of the first cell, reasons) from report.json of `signoff run --only drc,lvs`."""
+    cell_name = cells[0]
+    conf = configuration(cells, name, folder)
     report = folder / "build" / "signoff" / name / "report.json"
     try:
         p = subprocess.run(["signoff", "run", str(conf.relative_to(folder)), "--only", "drc,lvs"],
@@ -149,12 +161,51 @@ def _xref(lvsdb: Path, cell_name: str) -> dict:
     return names
 
 
-def kpex(cell_name: str, folder: Path) -> Path:
-    """klayout-pex 2.5D netlist with the schematic's net names: folder/CELL.kpex.spice."""
-    out = folder / "kpex"
+def flatten(cell_name: str, circuit, folder: Path) -> tuple:
+    """(GDS, CDL) of the cell with its sub-cells dissolved, each sub-cell's inner
+    net and device named INSTANCE_NAME, as `signoff extract` names them."""
+    import klayout.db as kdb
+    from ..cdl import BULK, MODEL, _um
+    ly = kdb.Layout()
+    ly.read(str(folder / f"{cell_name}.gds"))
+    from ..cells import get
+    cell = get(cell_name)
+    top = ly.cell(cell_name)
+    top.flatten(-1, True)
+    # a sub-cell's pin labels would make its pins ports of the flat cell
+    for layer in ly.layer_indexes():
+        inner = [s for s in top.shapes(layer).each(kdb.Shapes.STexts) if s.text_string not in cell.PORTS]
+        for s in inner:
+            top.shapes(layer).erase(s)
+    gds = folder / f"{cell_name}.flat.gds"
+    ly.write(str(gds))
+    lines = [f".SUBCKT {cell_name} {' '.join(cell.PORTS)}"]
+
+    def devices(c, prefix, net):
+        for name, dv in c.devices.items():
+            lines.append(f"{'M' + prefix if prefix else ''}{name} {net(dv.d)} {net(dv.g)} {net(dv.s)} {BULK[dv.kind]} "
+                         f"{MODEL[dv.kind]} m=1 w={_um(dv.w)} l={_um(dv.l)} ng=1")
+        for inst, (sub, conns) in c.subcells.items():
+            devices(c.children[sub], f"{prefix}{inst}_",
+                    lambda n, inst=inst, conns=conns: net(conns[n]) if n in conns else f"{prefix}{inst}_{n}")
+
+    devices(circuit, "", lambda n: n)
+    cdl = folder / f"{cell_name}.flat.cdl"
+    cdl.write_text("\n".join(lines + [".ENDS", ""]))
+    return gds, cdl
+
+
+def kpex(cell_name: str, folder: Path, circuit=None) -> Path:
+    """klayout-pex 2.5D netlist with the schematic's net names: folder/CELL.kpex.spice.
+    A cell with sub-cells is extracted flat, since klayout-pex leaves the
+    sub-cell's pins as extra ports of the top cell."""
+    out = folder / "kpex" / cell_name
     raw = folder / f"{cell_name}.kpex.raw.spice"
-    cmd = [str(KPEX), "extract", *KPEX_ARGS, "--gds", str(folder / f"{cell_name}.gds"),
-           "--schematic", str(folder / f"{cell_name}.cdl"), "--cell", cell_name,
+    gds, cdl = folder / f"{cell_name}.gds", folder / f"{cell_name}.cdl"
+    if circuit is not None and circuit.subcells:
+        gds, cdl = flatten(cell_name, circuit, folder)
+    cmd = [str(KPEX), "extract", *KPEX_ARGS, "--gds", str(gds),
+           "--schematic", str(cdl), "--cell", cell_name,
            "--out-dir", str(out), "--out-netlist", str(raw)]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=KPEX_MINUTES * 60)
@@ -162,7 +213,7 @@ def kpex(cell_name: str, folder: Path) -> Path:
         raise EvaluationError(f"klayout-pex is missing ({KPEX.relative_to(ROOT)}): run `make setup`") from None
     except subprocess.TimeoutExpired:
         raise EvaluationError(f"klayout-pex took over {KPEX_MINUTES} minutes") from None
-    (folder / "kpex.log").write_text(p.stdout + p.stderr)
+    (folder / f"{cell_name}.kpex.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not raw.is_file():
         raise EvaluationError(f"klayout-pex exit {p.returncode}, netlist {'written' if raw.is_file() else 'missing'}")
     dbs = list(out.glob(f"*/{cell_name}.lvsdb.gz"))
@@ -221,6 +272,55 @@ def benches(cell_name: str, modes, netlist: Path, folder: Path, jobs: int, aroun
     return out, errors
 
 
+def _one_margin(cell_name, corner_name, netlists, folder) -> dict:
+    from ..benches import margin
+    from ..benches.fmin import WINDOW_LIMITS
+    from ..benches.pulsed_cells import pulsed
+    cell = pulsed(cell_name)
+    c = corner(corner_name, WINDOW_LIMITS)
+    s = margin.make_setup(cell, corner_header(c), c.vdd, (netlists[cell.cell], netlists[cell.core]),
+                          folder / f"{cell.cell}.cdl", folder / f"{cell.core}.cdl")
+    sub = folder / "margin" / corner_name
+    sub.mkdir(parents=True)
+    return margin.bench(s, sub, "bisect")
+
+
+def margin_benches(cell_name: str, netlists: dict, folder: Path, at_once=2) -> tuple:
+    """({corner: the margin bench's output}, [errors]): both window edges
+    bisected at each corner on the extracted divider and core."""
+    out, errors = {}, []
+    with open(folder / "margin.log", "w") as logf, contextlib.redirect_stderr(logf), \
+            ThreadPoolExecutor(max_workers=at_once) as pool:
+        futs = {c: pool.submit(_one_margin, cell_name, c, netlists, folder) for c in CORNERS}
+        for c, fut in futs.items():
+            try:
+                out[c] = fut.result()
+            except Exception as exc:            # any crash of a run is an error, never a figure
+                errors.append(f"margin {c}: {type(exc).__name__}: {exc}")
+    return out, errors
+
+
+MARGIN_FIGURES = ("w_pulse", "skew", "w_min", "w_race", "m_low", "m_high")
+
+
+def margin_figures(per_corner: dict, names) -> tuple:
+    """({NAME_CORNER: value}, {corner: widths and margins}).  A pulse that never
+    crosses vdd/2 gives m_low 0 and no other figure, which the bounds judge."""
+    f, kept = {}, {}
+    for c in CORNERS:
+        m = per_corner[c]
+        if m.get("edges") is not None:
+            missing = [n for n in (*names, *MARGIN_FIGURES) if n not in m]
+            if missing:
+                raise BenchError(f"margin {c} printed no {', '.join(missing)}")
+        kept[c] = {n: m.get(n) for n in MARGIN_FIGURES}
+        if m.get("edges") is not None:
+            kept[c].update(lead=m["edges"]["lead"], trail=m["edges"]["trail"])
+        for n in names:
+            f[f"{n}_{c}"] = m.get(n)
+    return f, kept
+
+
 def figures(per_tag: dict, modes) -> dict:
     """The loop's figures from the runs: worst f_max a corner, worst E_cyc, and verdicts."""
     f = {}
@@ -245,10 +345,11 @@ def figures(per_tag: dict, modes) -> dict:
 # the evaluation
 
 def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jobs=2,
-             around=None, extractor="kpex", at_once=2) -> Outcome:
+             around=None, extractor="kpex", at_once=2, margins=()) -> Outcome:
     """Generate, drc and lvs, extract, benches: an Outcome with figures or with
     the reason there are none.  extractor "signoff" takes `signoff extract`'s
-    netlist in place of klayout-pex's (the final re-measure)."""
+    netlist in place of klayout-pex's (the final re-measure).  margins names
+    the margin bench's figures to take at each corner, after the divider bench."""
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)               # one run folder an evaluation
@@ -264,25 +365,33 @@ def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jo
         step, t = s, now
 
     try:
-        generate(cell_name, sizing, folder)
+        circuits = generate(cell_name, sizing, folder)
         lap("drc_lvs")
-        o.drc_lvs, area, reasons = drc_lvs(cell_name, name, folder)
+        o.drc_lvs, area, reasons = drc_lvs(list(circuits), name, folder)
         if reasons:
             lap("extract")
             return o.stop("; ".join(reasons))
         o.figures["area_um2"] = area
         lap("extract")
         if extractor == "kpex":
-            netlist = kpex(cell_name, folder)
+            netlists = {c: kpex(c, folder, circuit) for c, circuit in circuits.items()}
         else:
-            netlist = signoff_extract(cell_name, name, folder)
+            netlists = signoff_extract(list(circuits), name, folder)
         lap("bench")
-        per_tag, errors = benches(cell_name, modes, netlist, folder, jobs, around or {}, at_once)
+        per_tag, errors = benches(cell_name, modes, netlists[cell_name], folder, jobs, around or {}, at_once)
         if errors:
             lap("done")
             return o.stop("; ".join(errors))
         o.figures.update(figures(per_tag, modes))
         o.per_tag = per_tag
+        if margins:
+            lap(MARGIN_STEP)
+            per_corner, errors = margin_benches(cell_name, netlists, folder, at_once)
+            if errors:
+                lap("done")
+                return o.stop("; ".join(errors))
+            found, o.margins = margin_figures(per_corner, margins)
+            o.figures.update(found)
         lap("done")
     except Exception as exc:                # a crash of any step is an infeasible point, never a figure
         failed = step
@@ -291,8 +400,8 @@ def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jo
     return o
 
 
-def signoff_extract(cell_name: str, name: str, folder: Path) -> Path:
-    """The netlist that `signoff extract` writes for the candidate, in the run folder."""
+def signoff_extract(cells, name: str, folder: Path) -> dict:
+    """{cell: the netlist that `signoff extract` writes} of the candidate, in the run folder."""
     conf = folder / "signoff" / f"{name}.toml"
     try:
         p = subprocess.run(["signoff", "extract", str(conf.relative_to(folder))], cwd=folder,
@@ -302,8 +411,10 @@ def signoff_extract(cell_name: str, name: str, folder: Path) -> Path:
     except subprocess.TimeoutExpired:
         raise EvaluationError(f"signoff extract took over {SIGNOFF_MINUTES} minutes") from None
     (folder / "extract.log").write_text(p.stdout + p.stderr)
-    net = folder / "build" / "extracted" / f"{cell_name}.spice"
-    if p.returncode != 0 or not net.is_file():
-        raise EvaluationError(f"signoff extract exit {p.returncode}, netlist {'written' if net.is_file() else 'missing'}")
-    return net
+    nets = {c: folder / "build" / "extracted" / f"{c}.spice" for c in cells}
+    missing = [c for c, net in nets.items() if not net.is_file()]
+    if p.returncode != 0 or missing:
+        raise EvaluationError(f"signoff extract exit {p.returncode}, netlist of {', '.join(missing) or 'every cell'} "
+                              f"{'missing' if missing else 'written'}")
+    return nets
 

@@ -9,8 +9,8 @@ from pathlib import Path
 from .. import runrecord, sizingfile
 from ..benches.spice import ROOT
 from . import record
-from .evaluate import CORNERS, STEPS, evaluate, tags
-from .loop import Loop, LoopError
+from .evaluate import CORNERS, evaluate, steps, tags
+from .loop import DEPTH, Loop, LoopError
 from .objective import judge
 
 
@@ -22,9 +22,9 @@ def remeasure(loop: Loop, row: dict, name: str) -> dict:
     around = {t: row[loop._fmax_col(t, c, m)] * 1e9 for t, c, m in tags(loop.conf.modes)
               if row[loop._fmax_col(t, c, m)] is not None}
     o = evaluate(loop.cell, s, folder, f"final-{loop.cell}-{name}", loop.conf.modes, loop.conf.jobs,
-                 around, extractor="signoff", at_once=loop.at_once)
+                 around, extractor="signoff", at_once=loop.at_once, margins=loop.margins)
     return {"k": row["k"], "sizes": row["sizes"], "failed": o.failed, "reasons": o.reasons,
-            "figures": o.figures, "runs": o.per_tag, "times": o.times}
+            "figures": o.figures, "runs": o.per_tag, "margins": o.margins, "times": o.times}
 
 
 def decide(start: dict, final: dict, loop: Loop) -> dict:
@@ -36,24 +36,38 @@ def decide(start: dict, final: dict, loop: Loop) -> dict:
     return {"feasible": v.feasible, "score": v.score, "reasons": list(v.reasons), "beats_start": beats}
 
 
-def write_sizing(loop: Loop, s: dict) -> None:
-    """The final widths into [w] of the sizing file; [start] keeps the start's."""
-    text = loop.sizing_path.read_text()
-    head, sep, rest = text.partition("\n[w]\n")
+def _set_table(text: str, table: str, values: dict, path) -> str:
+    head, sep, rest = text.partition(f"\n[{table}]")
     if not sep:
-        raise LoopError(f"{loop.sizing_path} has no [w] table")
+        raise LoopError(f"{path} has no [{table}] table")
     body, nxt, tail = rest.partition("\n[")
-    for dev, w in s["w"].items():
-        body, n = re.subn(rf"^({dev}\s*=\s*)[0-9.]+", rf"\g<1>{w:.3f}", body, flags=re.M)
+    for key, v in values.items():
+        body, n = re.subn(rf"^({key}\s*=\s*)[0-9.]+", rf"\g<1>{v}", body, flags=re.M)
         if n != 1:
-            raise LoopError(f"{loop.sizing_path}: [w] gives {dev} {n} times, not once")
-    out = head + sep + body + nxt + tail
+            raise LoopError(f"{path}: [{table}] gives {key} {n} times, not once")
+    return head + sep + body + nxt + tail
+
+
+def write_sizing(loop: Loop, s: dict) -> None:
+    """The final widths into [w] and parameters into [delay] of the sizing file;
+    [start] and [start.delay] keep the start's."""
+    path = loop.sizing_path
+    out = _set_table(path.read_text(), "w", {d: f"{w:.3f}" for d, w in s["w"].items()}, path)
+    params = [g for g in loop.groups if g.param]
+    if params:
+        out = _set_table(out, "delay", {k: (f"{v:.3f}" if k == "l" else str(v)) for k, v in s["delay"].items()
+                                        if f"delay.{k}" in {g.param for g in params}}, path)
     if "\n[start]\n" not in out:
         start = "\n".join(f"{d} = {w:.3f}" for d, w in loop.start.items())
         out = out.rstrip("\n") + ("\n\n# The start sizing of the sizing loop, from which its factors scale.\n"
                                   f"[start]\n{start}\n")
-    loop.sizing_path.write_text(out)
-    sizingfile.load_groups(loop.sizing_path, loop.module)
+        if params:
+            delay = loop.sizing["delay"]
+            start_delay = {**delay, **{g.param.split(".")[1]: g.start for g in params}}
+            out += "\n[start.delay]\n" + "\n".join(
+                f"{k} = {int(v) if k == 'depth' else f'{v:.3f}'}" for k, v in start_delay.items()) + "\n"
+    path.write_text(out)
+    sizingfile.load_groups(path, loop.module)
 
 
 def main_final(cell: str, at_once=None) -> int:
@@ -108,16 +122,28 @@ def _f(v, fmt="{:.3f}") -> str:
     return "none" if v is None else fmt.format(v)
 
 
+def _ps(v):
+    return None if v is None else v * 1e12
+
+
 def report(loop: Loop, out: dict) -> str:
     cell, rows = loop.cell, loop.rows
     start, final, verdict = out["start"], out["final"], out["verdict"]
     row_s, row_f = rows[0], rows[final["k"]]
+    depth = [g for g in loop.groups if g.param == DEPTH]
     lines = [f"# Sizing loop: {cell}", "",
              f"Run: `make sizing CELL={cell}` (`python -m lark_prescaler.sizing {cell}`), "
-             f"{len(rows)} evaluations of a budget of {loop.budget}, Nelder-Mead over "
-             f"{len(loop.groups)} grouped factors, one evaluation at a time, "
+             f"{len(rows)} evaluations of a budget of {loop.budget}, "
+             + (f"the stack depth screened at the start point over its range, then Nelder-Mead over the other "
+                f"{len(loop.groups) - len(depth)} variables" if depth else
+                f"Nelder-Mead over {len(loop.groups)} grouped factors")
+             + ", one evaluation at a time, "
              + ("one bench run at a time" if loop.at_once == 1 else f"{loop.at_once} bench runs at a time")
-             + f" of {loop.conf.jobs} ngspice runs each. The final re-measure ran on {out['commit']}"
+             + f" of {loop.conf.jobs} ngspice runs each"
+             + (f", then the margin benches of {' and '.join(CORNERS)}, "
+                + ("one at a time" if loop.at_once == 1 else f"{loop.at_once} at a time") + " of one ngspice run each"
+                if loop.margins else "")
+             + f". The final re-measure ran on {out['commit']}"
              f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "
              "The machine has 8 cores, shared with other jobs during the run.", ""]
     if loop.conf.earlier:
@@ -146,6 +172,20 @@ def report(loop: Loop, out: dict) -> str:
             for t, _, _ in tags(loop.conf.modes):
                 r = m["runs"].get(t, {})
                 lines.append(f"| {name} | {t} | {_f(r.get('fmax_ghz'), '{:.4f}')} | {_f(r.get('ecyc_total_2g_fj'), '{:.2f}')} |")
+    if loop.margins:
+        lines += ["", "Pulse window by the margin bench, both edges bisected (widths on P at vdd/2, "
+                  "s the skew that widens the open time):", "",
+                  "| point | corner | w_pulse (ps) | s (ps) | w_min (ps) | w_race (ps) | m_low | m_high |",
+                  "|---|---|---|---|---|---|---|---|"]
+        ps = "{:.2f}"
+        for name, m in (("start", start), ("final", final)):
+            for c in CORNERS:
+                r = m.get("margins", {}).get(c, {})
+                lines.append(f"| {name} | {c} | {_f(_ps(r.get('w_pulse')), ps)} | {_f(_ps(r.get('skew')), ps)} | "
+                             f"{_f(_ps(r.get('w_min')), ps)} | {_f(_ps(r.get('w_race')), ps)} | "
+                             f"{_f(r.get('m_low'), '{:.4f}')} | {_f(r.get('m_high'), '{:.4f}')} |")
+        bounds = ", ".join(f"{m.figure} at least {m.min:g} (row {m.row})" for m in loop.conf.bounds.margins)
+        lines += ["", f"Bounds at tt and ss: {bounds}."]
     sc = verdict["score"]
     lines += ["", f"Score of the final, min(f_tt / f_tt0, f_ss / f_ss0): {_f(sc, '{:.4f}')}; "
               + ("it beats the start, and cells/" + cell + "/sizing.toml holds its widths." if verdict["beats_start"]
@@ -175,7 +215,7 @@ def report(loop: Loop, out: dict) -> str:
     lines += ["", "## Time of one evaluation", "",
               f"Median over the {len(rows)} evaluations of the record, on 8 cores shared with other jobs:", "",
               "| step | median (s) |", "|---|---|"]
-    for st in STEPS:
+    for st in steps(loop.margins):
         vals = [r[f"t_{st}_s"] for r in rows if r[f"t_{st}_s"] is not None]
         lines.append(f"| {st} | {_f(statistics.median(vals) if vals else None, '{:.1f}')} |")
     tot = [r["t_total_s"] for r in rows if r["t_total_s"] is not None]

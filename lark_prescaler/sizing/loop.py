@@ -13,11 +13,13 @@ from .. import sizingfile, tomlfile
 from ..benches.spice import ROOT
 from ..cells import get
 from . import record, variables
-from .evaluate import STEPS, evaluate, tags
-from .objective import Bounds, judge
+from .evaluate import evaluate, steps, tags
+from .objective import CORNERS, Bounds, Margin, judge
 
 CONFIG = Path(__file__).with_name("loop.toml")
 LIMITS = ROOT / "signoff" / "lark.limits.toml"
+WINDOW_LIMITS = ROOT / "signoff" / "lark_window.limits.toml"
+DEPTH = "delay.depth"
 WORKER = "0"
 
 
@@ -46,7 +48,25 @@ def _limit(rows: list, names, path) -> float:
     return min(out)
 
 
-def config(cell: str, path=CONFIG, limits=LIMITS) -> Config:
+def _margins(names, path) -> tuple:
+    """Margin bounds from the pulse-window rows of the window configuration's limits file."""
+    spec = {r.get("name"): r for r in tomlfile.load(path, "limits file", LoopError).get("spec", [])
+            if isinstance(r, dict)}
+    out = []
+    for n in names:
+        r = spec.get(n)
+        if r is None or not isinstance(r.get("min"), (int, float)) or isinstance(r.get("min"), bool):
+            raise LoopError(f"limits file {path} has no row {n} with a min")
+        bench, _, figure = str(r.get("figure", "")).partition(".")
+        if not bench or figure not in ("m_low", "m_high"):
+            raise LoopError(f"limits file {path}: row {n} judges {r.get('figure')!r}, not a margin bench's m_low or m_high")
+        if not set(CORNERS) <= set(r.get("corners", [])):
+            raise LoopError(f"limits file {path}: row {n} is not judged at {' and '.join(CORNERS)}")
+        out.append(Margin(n, figure, float(r["min"])))
+    return tuple(out)
+
+
+def config(cell: str, path=CONFIG, limits=LIMITS, window_limits=WINDOW_LIMITS) -> Config:
     data = tomlfile.load(path, "sizing loop configuration", LoopError)
     c = data.get("cell", {}).get(cell)
     if not isinstance(c, dict):
@@ -75,8 +95,12 @@ def config(cell: str, path=CONFIG, limits=LIMITS) -> Config:
             and isinstance(earlier["commit"], str) and re.fullmatch(r"[0-9a-f]{7,40}", earlier["commit"])
             and isinstance(earlier["form"], str) and earlier["form"].strip()):
         raise LoopError(f"{path}: cell {cell}: earlier = {earlier!r} is not {{commit = hex, form = text}}")
-    return Config(budget, simplex, jobs, at_once, tuple(c.get("modes", ())), Bounds(ecyc, float(area)),
-                  earlier)
+    margin_rows = c.get("margin_rows", [])
+    if not isinstance(margin_rows, list) or not all(isinstance(n, str) for n in margin_rows):
+        raise LoopError(f"{path}: cell {cell}: margin_rows = {margin_rows!r} is not a list of row names")
+    margins = _margins(margin_rows, window_limits) if margin_rows else ()
+    return Config(budget, simplex, jobs, at_once, tuple(c.get("modes", ())),
+                  Bounds(ecyc, float(area), margins), earlier)
 
 
 class Budget(Exception):
@@ -98,7 +122,8 @@ class Loop:
         self.budget = budget or self.conf.budget
         self.at_once = at_once or self.conf.at_once
         self.csv = Path(csv) if csv else self.root / "reports" / "sizing" / f"{cell}.csv"
-        self.rows = record.read(self.csv, self.groups, self.conf.modes)
+        self.margins = self.conf.bounds.margin_figures
+        self.rows = record.read(self.csv, self.groups, self.conf.modes, self.margins)
         self.memo = {r["sizes"]: r for r in self.rows}
         self.calls = 0
 
@@ -107,14 +132,17 @@ class Loop:
         out = []
         for g in self.groups:
             if g.param:
-                table, key = g.param.split(".")
-                out.append(float(self.sizing[table][key]))
+                v = g.start
+                if not g.low <= v <= g.high:
+                    raise LoopError(f"{self.sizing_path}: the start's {g.param} = {v:g} is outside "
+                                    f"group {g.name}'s range {g.low:g}..{g.high:g}")
+                out.append(v)
             else:
                 out.append(1.0)
         return out
 
     def candidate(self, x) -> dict:
-        x = [min(max(float(v), g.low), g.high) for v, g in zip(x, self.groups)]
+        x = [float(v) if g.param == DEPTH else min(max(float(v), g.low), g.high) for v, g in zip(x, self.groups)]
         return variables.candidate(self.sizing, self.start, self.module.WIDTHS, self.groups, x), x
 
     def around(self) -> dict:
@@ -144,7 +172,7 @@ class Loop:
         folder = Path(folder) if folder else self.root / "build" / "sizing" / self.cell / WORKER / str(k)
         t = time.monotonic()
         o = evaluate(self.cell, s, folder, f"iter-{self.cell}-{WORKER}", self.conf.modes,
-                     self.conf.jobs, self.around(), at_once=self.at_once)
+                     self.conf.jobs, self.around(), at_once=self.at_once, margins=self.margins)
         total = time.monotonic() - t
         start = self.rows[0] if self.rows else None
         if start is None and o.failed:
@@ -154,12 +182,12 @@ class Loop:
                "verdict": "feasible" if v.feasible else "infeasible", "score": v.score, "cost": v.cost,
                "reasons": "; ".join(v.reasons), "t_total_s": total}
         row.update({f"x_{g.name}": val for g, val in zip(self.groups, x)})
-        for c in record.columns(self.groups, self.conf.modes):
-            if c.startswith(("fmax_", "ecyc_", "area_", "function", "powerup")):
+        for c in record.columns(self.groups, self.conf.modes, self.margins):
+            if c.startswith(("fmax_", "ecyc_", "area_", "function", "powerup", "m_low_", "m_high_")):
                 row[c] = o.figures.get(c)
-        row.update({f"t_{st}_s": o.times.get(st) for st in STEPS})
-        record.append(self.csv, self.groups, self.conf.modes, row)
-        row = record.read(self.csv, self.groups, self.conf.modes)[-1]
+        row.update({f"t_{st}_s": o.times.get(st) for st in steps(self.margins)})
+        record.append(self.csv, self.groups, self.conf.modes, row, self.margins)
+        row = record.read(self.csv, self.groups, self.conf.modes, self.margins)[-1]
         self.rows.append(row)
         self.memo[row["sizes"]] = row
         self.progress(row)
@@ -171,36 +199,62 @@ class Loop:
 
     def progress(self, row) -> None:
         b = self.best()
-        steps = {st: row[f"t_{st}_s"] for st in STEPS if row[f"t_{st}_s"] is not None}
-        longest = max(steps, key=steps.get) if steps else "none"
+        times = {st: row[f"t_{st}_s"] for st in steps(self.margins) if row[f"t_{st}_s"] is not None}
+        longest = max(times, key=times.get) if times else "none"
         score = f"{row['score']:.4f}" if row["score"] is not None else "none"
         best = f"{b['score']:.4f} (k {b['k']})" if b else "none feasible"
         print(f"{self.cell} {row['k'] + 1} of {self.budget}: {row['verdict']} score {score}; best {best}; "
-              f"longest step {longest} {steps.get(longest, 0):.1f} s of {row['t_total_s']:.1f} s"
+              f"longest step {longest} {times.get(longest, 0):.1f} s of {row['t_total_s']:.1f} s"
               + (f"; {row['reasons']}" if row["reasons"] else ""), flush=True)
 
     def cost(self, x) -> float:
         self.calls += 1
         return self.evaluate(x)["cost"]
 
-    def run(self) -> None:
-        """Nelder-Mead from the start, each evaluation recorded.  On a resume
-        the search is replayed: the recorded rows answer every point already
-        evaluated, so it continues where the record ends."""
-        x0 = self.x0()
-        self.evaluate(x0)
-        simplex = [x0]
+    def screen(self, x0) -> list:
+        """The start with each other whole stack depth of its range; the best
+        point, feasible first, then by score, keeps its depth for the search."""
+        points = [list(x0)]
         for i, g in enumerate(self.groups):
-            x = list(x0)
-            x[i] = max(g.low, x0[i] * self.conf.simplex) if not g.param else min(g.high, x0[i] / self.conf.simplex)
-            simplex.append(x)
-        bounds = [(g.low, g.high) for g in self.groups]
+            if g.param == DEPTH:
+                for d in range(int(g.low), int(g.high) + 1):
+                    if d != x0[i]:
+                        points.append([float(d) if j == i else v for j, v in enumerate(x0)])
+        rows = [self.evaluate(x) for x in points]
+        best = max((n for n, r in enumerate(rows) if r["verdict"] == "feasible"),
+                   key=lambda n: (rows[n]["score"], -n), default=0)
+        return points[best]
+
+    def run(self) -> None:
+        """Nelder-Mead from the start, each evaluation recorded.  The stack
+        depth is a whole number, so it is screened at the start point and
+        kept, and Nelder-Mead searches the other variables.  On a resume the
+        search is replayed: the recorded rows answer every point already
+        evaluated, so it continues where the record ends."""
         try:
-            minimize(self.cost, np.array(x0), method="Nelder-Mead", bounds=bounds,
-                     options={"initial_simplex": np.array(simplex), "maxfev": 4 * self.budget,
-                              "xatol": 0.005, "fatol": 0.002})
+            x0 = self.screen(self.x0())
         except Budget:
-            pass
+            x0 = None
+        free = [i for i, g in enumerate(self.groups) if g.param != DEPTH]
+        if x0 is not None and free:
+            def full(xf):
+                x = list(x0)
+                for i, v in zip(free, xf):
+                    x[i] = float(v)
+                return x
+
+            simplex = [[x0[i] for i in free]]
+            for n, i in enumerate(free):
+                g, x = self.groups[i], list(simplex[0])
+                x[n] = max(g.low, x0[i] * self.conf.simplex) if not g.param else min(g.high, x0[i] / self.conf.simplex)
+                simplex.append(x)
+            bounds = [(self.groups[i].low, self.groups[i].high) for i in free]
+            try:
+                minimize(lambda xf: self.cost(full(xf)), np.array(simplex[0]), method="Nelder-Mead",
+                         bounds=bounds, options={"initial_simplex": np.array(simplex), "maxfev": 4 * self.budget,
+                                                 "xatol": 0.005, "fatol": 0.002})
+            except Budget:
+                pass
         print(f"{self.cell}: {len(self.rows)} evaluations recorded in {self.csv.relative_to(self.root)}", flush=True)
 
 

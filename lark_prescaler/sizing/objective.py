@@ -2,6 +2,7 @@
 figures, and the verdict of a point against the loop's bounds."""
 from dataclasses import dataclass
 
+CORNERS = ("tt", "ss")
 # cost of a point with no figures (a failed step): above any point with figures
 FAILED_COST = 10.0
 # Searches end on one grid of rates, 1% apart, so two equal f_max differ
@@ -10,9 +11,22 @@ TIE = 1e-5
 
 
 @dataclass(frozen=True)
+class Margin:
+    """A pulse-window row of the window configuration, a lower bound at each corner."""
+    row: str
+    figure: str                 # the margin bench's figure: m_low or m_high
+    min: float
+
+
+@dataclass(frozen=True)
 class Bounds:
     ecyc_max_fj: float          # E_cyc at 2 GHz, tt
     area_max_um2: float
+    margins: tuple = ()         # Margin rows, judged at tt and ss
+
+    @property
+    def margin_figures(self) -> tuple:
+        return tuple(dict.fromkeys(m.figure for m in self.margins))
 
 
 @dataclass(frozen=True)
@@ -31,7 +45,7 @@ def judge(figures: dict, failed: list, start: dict, bounds: Bounds) -> Verdict:
         return Verdict(False, None, FAILED_COST, tuple(failed))
     reasons, short = [], 0.0
     ratios = {}
-    for c in ("tt", "ss"):
+    for c in CORNERS:
         f, f0 = figures[f"fmax_{c}_ghz"], start[f"fmax_{c}_ghz"]
         ratios[c] = f / f0
         if f < f0 * (1 - TIE):
@@ -53,6 +67,15 @@ def judge(figures: dict, failed: list, start: dict, bounds: Bounds) -> Verdict:
     if a > bounds.area_max_um2:
         reasons.append(f"area {a:.3f} um2 is above the bound {bounds.area_max_um2:.3f} um2")
         short += a / bounds.area_max_um2 - 1
+    for c in CORNERS:
+        for m in bounds.margins:
+            v = figures.get(f"{m.figure}_{c}")
+            if v is None:
+                reasons.append(f"{m.figure} at {c} has no figure: P never crosses vdd/2 (row {m.row})")
+                short += 1
+            elif v < m.min:
+                reasons.append(f"{m.figure} at {c} {v:.4f} is below {m.min:g} (row {m.row})")
+                short += 1 - v / m.min
     if reasons:
         return Verdict(False, score, short, tuple(reasons))
     return Verdict(True, score, -score, ())

@@ -6,7 +6,8 @@ garbled row stops the loop with its line number, never a skipped row.
 import csv
 import math
 
-from .evaluate import STEPS, tags
+from .evaluate import steps, tags
+from .objective import CORNERS
 
 VERDICTS = ("feasible", "infeasible")
 
@@ -15,16 +16,18 @@ class RecordError(ValueError):
     pass
 
 
-def columns(groups, modes) -> list:
+def columns(groups, modes, margins=()) -> list:
+    """margins: the margin bench's figures that bound the cell, a column each a corner."""
     cols = ["k", "folder"] + [f"x_{g.name}" for g in groups] + ["sizes"]
     cols += [f"fmax_{t}_ghz" for t, _, m in tags(modes) if m is not None]
-    cols += ["fmax_tt_ghz", "fmax_ss_ghz", "ecyc_2g_fj", "area_um2", "function", "powerup",
-             "drc_lvs", "verdict", "score", "cost", "reasons"]
-    cols += [f"t_{s}_s" for s in STEPS] + ["t_total_s"]
+    cols += ["fmax_tt_ghz", "fmax_ss_ghz", "ecyc_2g_fj", "area_um2", "function", "powerup"]
+    cols += [f"{m}_{c}" for c in CORNERS for m in margins]
+    cols += ["drc_lvs", "verdict", "score", "cost", "reasons"]
+    cols += [f"t_{s}_s" for s in steps(margins)] + ["t_total_s"]
     return cols
 
 
-FIGURES = ("fmax_", "ecyc_2g_fj", "area_um2", "function", "powerup", "score")
+FIGURES = ("fmax_", "ecyc_2g_fj", "area_um2", "function", "powerup", "score", "m_low_", "m_high_")
 
 
 def _number(text: str, where: str, blank=True):
@@ -39,9 +42,9 @@ def _number(text: str, where: str, blank=True):
     return v
 
 
-def read(path, groups, modes) -> list:
+def read(path, groups, modes, margins=()) -> list:
     """The rows of the record, each a dict of parsed values; [] when there is no file."""
-    cols = columns(groups, modes)
+    cols = columns(groups, modes, margins)
     if not path.exists():
         return []
     with open(path, newline="") as f:
@@ -66,6 +69,8 @@ def read(path, groups, modes) -> list:
             v = _number(raw[f"x_{g.name}"], f"{where}: x_{g.name}", blank=False)
             if not g.low - 1e-9 <= v <= g.high + 1e-9:
                 raise RecordError(f"{where}: x_{g.name} = {v} is outside its range {g.low}..{g.high}")
+            if g.param == "delay.depth" and v != round(v):
+                raise RecordError(f"{where}: x_{g.name} = {v} is not a whole stack depth")
             row[f"x_{g.name}"] = v
         if not raw["sizes"] or "=" not in raw["sizes"]:
             raise RecordError(f"{where}: sizes {raw['sizes']!r} name no device width")
@@ -95,8 +100,8 @@ def _text(v) -> str:
     return str(v)
 
 
-def append(path, groups, modes, row: dict) -> None:
-    cols = columns(groups, modes)
+def append(path, groups, modes, row: dict, margins=()) -> None:
+    cols = columns(groups, modes, margins)
     missing = [c for c in cols if c not in row]
     if missing:
         raise RecordError(f"row {row.get('k')} has no {', '.join(missing)}")

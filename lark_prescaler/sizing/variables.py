@@ -1,7 +1,6 @@
 """A candidate sizing from the loop's variables: start widths times the
 group factors, snapped to the kit's grid and clipped to the template."""
 import copy
-import math
 
 from ..sizingfile import W_MIN, SizingError, check_width, w_max
 
@@ -28,13 +27,16 @@ def widths(start: dict, kinds: dict, groups, x) -> dict:
 
 
 def params(groups, x) -> dict:
-    """{'delay.l': um, 'delay.depth': count} set by the parameter groups."""
+    """{'delay.l': um, 'delay.depth': count} set by the parameter groups; the
+    depth is screened, never searched, so a depth that is not whole is refused."""
     out = {}
     for g, v in zip(groups, x):
         if g.param == "delay.l":
             out[g.param] = snap(v, 0.005)
         elif g.param == "delay.depth":
-            out[g.param] = int(math.floor(v + 0.5))
+            if v != round(v):
+                raise SizingError(f"group {g.name}: delay.depth = {v!r} is not a whole number")
+            out[g.param] = int(round(v))
     return out
 
 
