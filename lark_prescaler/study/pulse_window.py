@@ -1,15 +1,8 @@
-"""The pulse window of a pulsed-latch divider at tt, ss and ss_cold: w_min,
-w_race, w_pulse, both skews and both margins from the margin bench, each
-window edge beside a pulse train on either side of it, and the core's
-minimum pulse width by the thesis's method beside lark_ppcla's (the design
-reference, sections 3 and 9).
+"""The pulse window of a pulsed-latch divider at tt, ss and ss_cold, each
+window edge beside a pulse train, and the core's minimum pulse width by the
+thesis's method (the design reference, sections 3 and 9).
 
     python -m lark_prescaler.study.pulse_window [--standin]
-
---standin measures the stand-in of tests/cases/window (lark_pgen driving
-lark_ppcla's devices with Q inverted back to D) where the divider is not
-drawn.  Writes reports/studies/pulse_window.md; runs in
-build/studies/pulse_window/.
 """
 import argparse
 import datetime
@@ -55,6 +48,8 @@ def train_deck(s: margin.Setup, w: float, e: margin.Edges) -> tuple:
              *[f".include {path}" for path in s.netlists], "VDD vdd 0 {vdd}",
              margin._pwl("VP", "p", pts_p), margin._pwl("VPN", "pn", pts_pn),
              instance("xcore", c.core, s.core_pins, {"P": "p", "PN": "pn", c.out: "q", "VDD": "vdd", "VSS": "0"}),
+             # Q alone: the DC point of the bare loop sat at 0.62 V, between the rails
+             ".ic v(q)=0",
              f".tran 1e-12 {stop:.6e} 0 2e-12", ".control", "set numdgt=10", "run", "set wr_singlescale",
              "set wr_vecnames", f"wrdata {TRAIN_WAVE} v(p) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -157,8 +152,8 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
          "The margin bench (`lark_prescaler.benches.margin`) measures P and PN on the divider's second",
          "pulse after a 40 ps CK edge, then bisects w_min (the least P width at which the core takes a",
          "step in every state) and w_race (the least at which one pulse takes more than one step in",
-         "some state) on the core, with P and PN PWL waveforms that keep the divider's edges (30 to",
-         "70% of vdd), P's top, PN's bottom and both skews, only the width changed. Widths are read",
+         "some state) on the core, with P and PN PWL waveforms that keep the divider's edges (40 to",
+         "60% of vdd), P's top, PN's bottom and both skews, only the width changed. Widths are read",
          "on P at vdd/2. The open time is the width plus s, the share of the skews that widens it",
          "(the leading skew where PN falls first, the trailing one where PN rises last).",
          "m_low = (w_pulse + s) / (w_min + s) and m_high = (w_race + s) / (w_pulse + s), each bound",
@@ -177,7 +172,7 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
         L.append(f"| {row['corner']} | {ps(e['w_pulse'])} | {ps(e['lead'])} | {ps(e['trail'])} | "
                  f"{ps(o['skew'])} | {ps(o['w_min'])} | {ps(o['w_race'])} | {o['m_low']:.3f} | {o['m_high']:.3f} |")
     L += ["", "## Each window edge beside a pulse train", "",
-          f"One core instance from its DC state (no `.ic`), {PULSES} pulses {GAP_S * 1e9:g} ns apart with the",
+          f"One core instance from its DC state (`.ic` on Q alone), {PULSES} pulses {GAP_S * 1e9:g} ns apart with the",
           "corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);",
           f"P's width at vdd/2 is read from the waveform and must lie within {WIDTH_TOL_S * 1e12:g} ps of the asked width.",
           "", "| corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |", "|---|---|---|---|---|---|---|"]
