@@ -285,6 +285,10 @@ def _one_margin(cell_name, corner_name, netlists, folder) -> dict:
     return margin.bench(s, sub, "bisect")
 
 
+def margin_at_once(at_once: int, jobs: int) -> int:
+    return min(len(CORNERS), at_once * jobs)
+
+
 def margin_benches(cell_name: str, netlists: dict, folder: Path, at_once=2) -> tuple:
     """({corner: the margin bench's output}, [errors]): both window edges
     bisected at each corner on the extracted divider and core."""
@@ -386,7 +390,8 @@ def evaluate(cell_name: str, sizing: dict, folder: Path, name: str, modes=(), jo
         o.per_tag = per_tag
         if margins:
             lap(MARGIN_STEP)
-            per_corner, errors = margin_benches(cell_name, netlists, folder, at_once)
+            # as many runs at once as a bench step, each margin bench being one ngspice run at a time
+            per_corner, errors = margin_benches(cell_name, netlists, folder, margin_at_once(at_once, jobs))
             if errors:
                 lap("done")
                 return o.stop("; ".join(errors))

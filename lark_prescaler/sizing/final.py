@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import runrecord, sizingfile
 from ..benches.spice import ROOT
 from . import record
-from .evaluate import CORNERS, evaluate, steps, tags
+from .evaluate import CORNERS, evaluate, margin_at_once, steps, tags
 from .loop import DEPTH, Loop, LoopError
 from .objective import judge
 
@@ -141,7 +141,7 @@ def report(loop: Loop, out: dict) -> str:
              + ("one bench run at a time" if loop.at_once == 1 else f"{loop.at_once} bench runs at a time")
              + f" of {loop.conf.jobs} ngspice runs each"
              + (f", then the margin benches of {' and '.join(CORNERS)}, "
-                + ("one at a time" if loop.at_once == 1 else f"{loop.at_once} at a time") + " of one ngspice run each"
+                + f"{margin_at_once(loop.at_once, loop.conf.jobs)} at a time of one ngspice run each"
                 if loop.margins else "")
              + f". The final re-measure ran on {out['commit']}"
              f"{' with uncommitted changes' if out['dirty'] else ''}, {out['date']}. "

@@ -86,9 +86,11 @@ def config(cell: str, path=CONFIG, limits=LIMITS, window_limits=WINDOW_LIMITS) -
     ecyc = _limit(rows, c.get("ecyc_rows", []), limits) if c.get("ecyc_rows") else None
     if ecyc is None:
         raise LoopError(f"{path}: cell {cell} names no ecyc_rows")
-    budget = c.get("budget", budget)
+    budget, jobs = c.get("budget", budget), c.get("jobs", jobs)
     if not isinstance(budget, int) or budget < 2:
         raise LoopError(f"{path}: budget = {budget!r} is not a count of at least 2 evaluations")
+    if not isinstance(jobs, int) or isinstance(jobs, bool) or jobs < 1:
+        raise LoopError(f"{path}: cell {cell}: jobs = {jobs!r} is not a positive count")
     earlier = c.get("earlier")
     if earlier is not None and not (
             isinstance(earlier, dict) and set(earlier) == {"commit", "form"}
