@@ -416,11 +416,31 @@ def test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_
     assert "m_high at tt has no figure: P never crosses vdd/2 (row pl_div2_m_high)" in v.reasons
 
 
+def _bisected(w_pulse=190e-12, w_min=100e-12, w_race=300e-12):
+    # the margin bench's output of a bisection, as margin.bench gives it
+    from dataclasses import asdict
+    from lark_prescaler.benches import margin
+    e = margin.Edges(w_pulse, 60e-12, 40e-12, 20e-12, 20e-12, 25e-12, 50e-12, 1.2, 0.05)
+    out = {"edges": asdict(e), "skew": e.skew, "mode": "bisect", "w_min": w_min, "w_race": w_race,
+           **margin.margins(e, w_min, w_race), "trace": []}
+    out["m_low_ok"], out["m_high_ok"] = int(out["m_low"] >= 1.25), int(out["m_high"] >= 1.25)
+    return out
+
+
+def test_the_margin_bench_output_gives_the_bounds_figures_and_the_window():
+    f, kept = ev.margin_figures({"tt": _bisected(), "ss": _bisected(w_min=200e-12)}, ("m_low", "m_high"))
+    # (190 + 60) / (100 + 60) and (300 + 60) / (190 + 60); at ss (190 + 60) / (200 + 60)
+    assert f["m_low_tt"] == pytest.approx(250 / 160) and f["m_high_tt"] == pytest.approx(360 / 250)
+    assert f["m_low_ss"] == pytest.approx(250 / 260)
+    assert kept["tt"]["w_pulse"] == 190e-12 and kept["tt"]["skew"] == pytest.approx(60e-12)
+    assert kept["ss"]["w_min"] == 200e-12 and kept["tt"]["trail"] == 40e-12
+
+
 def test_a_margin_bench_output_without_a_bound_figure_is_an_error():
-    out = {"edges": {"lead": 3e-11, "trail": 4e-11}, "w_pulse": 9e-11, "skew": 3e-11, "w_min": 5e-11,
-           "w_race": 2e-10, "m_low": 1.5}
+    out = _bisected()
+    del out["m_high"]
     with pytest.raises(bench_module.BenchError, match="margin tt printed no m_high"):
-        ev.margin_figures({"tt": out, "ss": out}, ("m_low", "m_high"))
+        ev.margin_figures({"tt": out, "ss": _bisected()}, ("m_low", "m_high"))
 
 
 @pytest.mark.parametrize("row, match", [

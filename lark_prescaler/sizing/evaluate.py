@@ -304,22 +304,24 @@ def margin_benches(cell_name: str, netlists: dict, folder: Path, at_once=2) -> t
     return out, errors
 
 
-MARGIN_FIGURES = ("w_pulse", "skew", "w_min", "w_race", "m_low", "m_high")
+MARGIN_FIGURES = ("skew", "w_min", "w_race", "m_low", "m_high")
+EDGE_FIGURES = ("w_pulse", "lead", "trail")
 
 
 def margin_figures(per_corner: dict, names) -> tuple:
-    """({NAME_CORNER: value}, {corner: widths and margins}).  A pulse that never
-    crosses vdd/2 gives m_low 0 and no other figure, which the bounds judge."""
+    """({NAME_CORNER: value}, {corner: widths, skews and margins}) from the
+    margin bench's bisections.  A pulse that never crosses vdd/2 gives m_low 0
+    and no other figure, which the bounds judge."""
     f, kept = {}, {}
     for c in CORNERS:
         m = per_corner[c]
-        if m.get("edges") is not None:
-            missing = [n for n in (*names, *MARGIN_FIGURES) if n not in m]
+        e = m.get("edges")
+        if e is not None:
+            missing = [n for n in (*names, *MARGIN_FIGURES) if n not in m] + [n for n in EDGE_FIGURES if n not in e]
             if missing:
                 raise BenchError(f"margin {c} printed no {', '.join(missing)}")
         kept[c] = {n: m.get(n) for n in MARGIN_FIGURES}
-        if m.get("edges") is not None:
-            kept[c].update(lead=m["edges"]["lead"], trail=m["edges"]["trail"])
+        kept[c].update({n: (e or {}).get(n) for n in EDGE_FIGURES})
         for n in names:
             f[f"{n}_{c}"] = m.get(n)
     return f, kept

@@ -137,8 +137,9 @@ Multi-bit pulsed-latch counter slices and a divide-by-4/5 are the next release.
 ### Sizing
 
 Each sizing file holds one width for each device, one channel length for the
-cell, and for lark_pgen the delay inverter's length and stack depth. The sizing
-file is the one source of sizes for the schematic and the layout.
+cell, and for lark_pgen and the pulsed-latch dividers' local generators the
+delay inverter's length and stack depth. The sizing file is the one source of
+sizes for the schematic and the layout.
 
 The sizing loop, `make sizing CELL=NAME` (`python -m lark_prescaler.sizing
 NAME`), tunes a cell for the highest input rate after extraction. Its variables
@@ -150,8 +151,12 @@ snapped to 10 nm and clipped to the template's limits (0.15 to 0.92 um NMOS,
 centres a device's contacts, so a width on an odd 5 nm puts them off the grid
 and fails the kit's deck. A width past a limit and a factor past its range are
 refused. A parameter group sets the delay inverter's length (`delay.l`, snapped
-to 5 nm) or its stack depth (`delay.depth`). The loop reads both now, and the
-pulsed-latch dividers will use them when they are drawn.
+to 5 nm) or its stack depth (`delay.depth`). The depth is a whole number, so
+Nelder-Mead never moves it. The loop evaluates the start at each other depth
+of the group's range, keeps the best of these points (a feasible one first,
+then by score, the start on a tie), and searches the other variables at that
+depth. A depth that is not whole or lies past its range is refused, and so is
+a start value past its group's range.
 
 | cell | group | devices | range |
 |---|---|---|---|
@@ -163,31 +168,48 @@ pulsed-latch dividers will use them when they are drawn.
 | | data | the other devices of both flip-flops, and the first one's input inverter MPD, MND | 0.5 to 1.3 |
 | | output | MPO1, MPO2, MNO1, MNO2 (two fingers) | 0.4 to 1.3 |
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
+| lark_pl_div2 | delay_length | delay.l of the local generator (um) | 0.13 to 0.40 |
+| | delay_depth | delay.depth, screened | 2 to 3 |
+| | delay | MND, MPD (the delay stack) | 0.5 to 1.5 |
+| | nand | MNA, MNB, MPA, MPB | 0.5 to 1.3 |
+| | output | MNO, MPO (the inverter driving the core's P) | 0.5 to 1.3 |
 
-The mode inverter of lark_tspc_div23 keeps its start widths.
+The mode inverter of lark_tspc_div23 keeps its start widths. The loop sizes
+lark_pl_div2's local generator only. Its core keeps its own sizing file, since
+the window configuration judges the core as a cell of its own.
 
 Each evaluation has its own run folder, build/sizing/CELL/WORKER/K/, which is a
 small project root, so that signoff writes only inside it.
 
 | step | what it does |
 |---|---|
-| generate | writes the candidate's sizing file and draws its GDS, CDL and LEF with the generator of `make` |
-| drc_lvs | `signoff run signoff/iter-CELL-WORKER.toml --only drc,lvs` on a configuration of the one cell that includes the limits file. Its report.json decides, and a failure is an infeasible point with its reason. The area is signoff's figure CELL.area_um2 |
-| extract | klayout-pex 2.5D (`kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`), with inner nets renamed to the schematic's through its LVS cross-reference |
+| generate | writes the candidate's sizing file and draws its GDS, CDL and LEF with the generator of `make`, and the same views of each sub-cell from the sub-cell's own sizing file |
+| drc_lvs | `signoff run signoff/iter-CELL-WORKER.toml --only drc,lvs` on a configuration of the cell and its sub-cells that includes the limits file. Its report.json decides, and a failure is an infeasible point with its reason. The area is signoff's figure CELL.area_um2 |
+| extract | klayout-pex 2.5D (`kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`) of the cell and of each sub-cell, with inner nets renamed to the schematic's through its LVS cross-reference |
 | bench | the divider bench at tt and ss, every mode: f_max, function, power-up and E_cyc at 2 GHz, tt. Each search starts in the eighth of the whole bracket that holds the last f_max, aligned to the whole bracket's bisection so that it ends on the same rates, and searches the whole bracket when f_max lies outside it |
+| margin | for a pulsed-latch divider, the margin bench at tt and ss on the extracted divider and core, both window edges bisected: m_low and m_high (section 3) |
+
+klayout-pex extracts a cell with a sub-cell flat. The loop dissolves the
+sub-cell in a copy of the GDS, drops its pin labels and writes a flat CDL
+whose inner nets are named INSTANCE_NET, as `signoff extract` names them. Left
+hierarchical, klayout-pex makes the sub-cell's inner pins extra ports of the
+top cell.
 
 A bench error is an infeasible point with its reason, and the record keeps no
 figure of it. The objective is min(f_tt / f_tt0, f_ss / f_ss0), f_tt0 and
 f_ss0 being the start's figures of the same evaluation. For a 2/3 divider each
 corner's f_max is the worse of the two modes. A point is infeasible when either
 corner falls below the start, function or power-up fails, E_cyc at 2 GHz, tt,
-exceeds the reference divider's at the same rate, or the area exceeds that of
-the kit flip-flop divider of the same function.
+exceeds the reference divider's at the same rate, the area exceeds that of
+the kit flip-flop divider of the same function, or a pulsed-latch divider's
+margin falls below its row of the window configuration at tt or ss. A pulse
+that never crosses vdd/2 gives m_low 0 and no m_high, and both count as short.
 
-| cell | E_cyc bound | area bound |
-|---|---|---|
-| lark_tspc_div2 | row div2_ecyc_total_2g of the limits file, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 |
-| lark_tspc_div23 | rows div23_mc0_ecyc_total_2g and div23_mc1_ecyc_total_2g, 61.69 fJ | two sg13g2_dfrbp_1 and one sg13g2_a21oi_1, 114.307 um2 |
+| cell | E_cyc bound | area bound | margin bounds |
+|---|---|---|---|
+| lark_tspc_div2 | row div2_ecyc_total_2g of the limits file, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 | |
+| lark_tspc_div23 | rows div23_mc0_ecyc_total_2g and div23_mc1_ecyc_total_2g, 61.69 fJ | two sg13g2_dfrbp_1 and one sg13g2_a21oi_1, 114.307 um2 | |
+| lark_pl_div2 | row div2_ecyc_total_2g, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 | rows pl_div2_m_low and pl_div2_m_high of the window's limits file, 1.25 each |
 
 The bounds, the budget and the first simplex are in
 lark_prescaler/sizing/loop.toml. scipy's Nelder-Mead minimises -score for a
@@ -202,7 +224,8 @@ a garbled row stops it with its line number.
 The final re-measures the start and the best feasible point on the netlists
 that `signoff extract` writes, and only these figures decide. Where the final
 beats the start at both corners, its widths go into the sizing file's [w]
-table, and its [start] table keeps the start, from which the factors scale.
+table and its length and depth into [delay], and its [start] and [start.delay]
+tables keep the start, from which the factors scale.
 reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 
 ## 3. Figures and their definitions
