@@ -543,6 +543,26 @@ def test_a_screened_depth_that_loses_leaves_the_start_depth(tmp_path, monkeypatc
     assert all(r["x_delay_depth"] == 2 for r in rows[2:])
 
 
+class _Wide(_Stub):
+    """Every point above the area bound, the shallower stack less so."""
+
+    def __call__(self, cell, s, *args, **kw):
+        o = super().__call__(cell, s, *args, **kw)
+        o.figures.update(fmax_tt_ghz=5.0, fmax_ss_ghz=3.0,
+                         area_um2=72.576 - (3.78 if s["delay"]["depth"] == 2 else 0.0))
+        return o
+
+
+@pytest.mark.parametrize("start, kept", [(3, 2), (2, 2)])
+def test_with_no_feasible_depth_the_least_short_is_kept(tmp_path, monkeypatch, start, kept):
+    from lark_prescaler.sizing import loop as loop_module
+    monkeypatch.setattr(loop_module, "evaluate", _Wide())
+    loop = Loop("lark_pl_div2", 4, root=_pl_root(tmp_path, start), csv=tmp_path / "pl.csv")
+    loop.run()
+    assert loop.rows[0]["verdict"] == loop.rows[1]["verdict"] == "infeasible"
+    assert all(r["x_delay_depth"] == kept for r in loop.rows[2:])
+
+
 def test_a_whole_record_of_lark_pl_div2_is_read_back_and_a_broken_depth_refused(tmp_path, monkeypatch):
     from lark_prescaler.sizing import loop as loop_module
     monkeypatch.setattr(loop_module, "evaluate", _Stub())

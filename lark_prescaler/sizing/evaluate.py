@@ -163,13 +163,13 @@ def _xref(lvsdb: Path, cell_name: str) -> dict:
 
 def flatten(cell_name: str, circuit, folder: Path) -> tuple:
     """(GDS, CDL) of the cell with its sub-cells dissolved, each sub-cell's inner
-    net and device named INSTANCE_NAME, as `signoff extract` names them."""
+    net named INSTANCE_NET, as `signoff extract` names them."""
     import klayout.db as kdb
     from ..cdl import BULK, MODEL, _um
-    ly = kdb.Layout()
-    ly.read(str(folder / f"{cell_name}.gds"))
     from ..cells import get
     cell = get(cell_name)
+    ly = kdb.Layout()
+    ly.read(str(folder / f"{cell_name}.gds"))
     top = ly.cell(cell_name)
     top.flatten(-1, True)
     # a sub-cell's pin labels would make its pins ports of the flat cell

@@ -214,8 +214,9 @@ class Loop:
         return self.evaluate(x)["cost"]
 
     def screen(self, x0) -> list:
-        """The start with each other whole stack depth of its range; the best
-        point, feasible first, then by score, keeps its depth for the search."""
+        """The start with each other whole stack depth of its range; the point
+        of least cost (a feasible one by score, else the least shortfall, the
+        start on a tie) keeps its depth for the search."""
         points = [list(x0)]
         for i, g in enumerate(self.groups):
             if g.param == DEPTH:
@@ -223,9 +224,7 @@ class Loop:
                     if d != x0[i]:
                         points.append([float(d) if j == i else v for j, v in enumerate(x0)])
         rows = [self.evaluate(x) for x in points]
-        best = max((n for n, r in enumerate(rows) if r["verdict"] == "feasible"),
-                   key=lambda n: (rows[n]["score"], -n), default=0)
-        return points[best]
+        return points[min(range(len(rows)), key=lambda n: (rows[n]["cost"], n))]
 
     def run(self) -> None:
         """Nelder-Mead from the start, each evaluation recorded.  The stack
