@@ -78,7 +78,8 @@ def main_final(cell: str, at_once=None) -> int:
         tree = runrecord.tree_now(loop.root)
         if tree["commit"] is None:
             raise LoopError(f"the final's report cannot name its tree: {tree['reason']}")
-        best = loop.best() or loop.rows[0]
+        # with no feasible point, the least short one shows how near the loop came
+        best = loop.best() or min(loop.rows, key=lambda r: (r["cost"], r["k"]))
         start = remeasure(loop, loop.rows[0], "start")
         final = remeasure(loop, best, "final") if best["k"] != 0 else start
         verdict = decide(start, final, loop)
@@ -156,6 +157,9 @@ def report(loop: Loop, out: dict) -> str:
         what = ", ".join(g.devices) if g.devices else g.param
         lines.append(f"| {g.name} | {what} | {g.low:g} to {g.high:g} | {row_s['x_' + g.name]:.4f} | "
                      f"{row_f['x_' + g.name]:.4f} |")
+    if not any(r["verdict"] == "feasible" for r in rows):
+        lines += ["", f"No point of the record is feasible, so the final is the point of least cost, "
+                  f"k = {final['k']} (cost {row_f['cost']:.4f}), the start's being {row_s['cost']:.4f}."]
     lines += ["", f"Final sizes (k = {final['k']}): {row_f['sizes']}.", "",
               "## Start and final on signoff extract netlists", "",
               "These figures decide. f_max per corner is the worst of the cell's modes.", "",
@@ -192,10 +196,13 @@ def report(loop: Loop, out: dict) -> str:
                  else "it does not beat the start, and cells/" + cell + "/sizing.toml keeps the start."
                  + (" Reasons: " + "; ".join(verdict["reasons"]) + "." if verdict["reasons"] else "")), "",
               "## The same two points by klayout-pex", "",
-              "| point | k | f_max tt (GHz) | f_max ss (GHz) | score | verdict |", "|---|---|---|---|---|---|"]
+              "| point | k | f_max tt (GHz) | f_max ss (GHz) | "
+              + "".join(f"{m} {c} | " for c in CORNERS for m in loop.margins) + "score | verdict |",
+              "|---|---|---|---|" + "---|" * (len(CORNERS) * len(loop.margins)) + "---|---|"]
     for name, r in (("start", row_s), ("final", row_f)):
         lines.append(f"| {name} | {r['k']} | {_f(r['fmax_tt_ghz'], '{:.4f}')} | {_f(r['fmax_ss_ghz'], '{:.4f}')} | "
-                     f"{_f(r['score'], '{:.4f}')} | {r['verdict']} |")
+                     + "".join(f"{_f(r[f'{m}_{c}'], '{:.4f}')} | " for c in CORNERS for m in loop.margins)
+                     + f"{_f(r['score'], '{:.4f}')} | {r['verdict']} |")
     kp = {c: (row_f[f"fmax_{c}_ghz"] or 0) / row_s[f"fmax_{c}_ghz"] for c in CORNERS}
     se = {c: (final["figures"].get(f"fmax_{c}_ghz") or 0) / start["figures"][f"fmax_{c}_ghz"] for c in CORNERS}
     same = all((kp[c] > 1) == (se[c] > 1) for c in CORNERS)
