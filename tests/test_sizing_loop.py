@@ -563,6 +563,24 @@ def test_with_no_feasible_depth_the_least_short_is_kept(tmp_path, monkeypatch, s
     assert all(r["x_delay_depth"] == kept for r in loop.rows[2:])
 
 
+@pytest.mark.parametrize("wide", [(0.0, 3.78), (3.78, 0.0)])
+def test_the_final_point_is_the_best_feasible_else_the_least_short(tmp_path, monkeypatch, wide):
+    from lark_prescaler.sizing import loop as loop_module
+    from lark_prescaler.sizing.final import final_point
+    stub = _Stub()
+    monkeypatch.setattr(loop_module, "evaluate", stub)
+    loop = Loop("lark_pl_div2", 6, root=_pl_root(tmp_path, 3), csv=tmp_path / "pl.csv")
+    loop.run()
+    assert final_point(loop) is loop.best() and loop.best()["verdict"] == "feasible"
+    # the same points above the area bound: none feasible, and of two unequal
+    # shortfalls in either order the smaller is taken
+    for r, extra in zip(loop.rows[:2], wide):
+        r.update(verdict="infeasible", cost=0.379 + extra)
+    for r in loop.rows[2:]:
+        r.update(verdict="infeasible", cost=1.0)
+    assert final_point(loop)["k"] == (0 if wide[0] == 0.0 else 1)
+
+
 def test_a_whole_record_of_lark_pl_div2_is_read_back_and_a_broken_depth_refused(tmp_path, monkeypatch):
     from lark_prescaler.sizing import loop as loop_module
     monkeypatch.setattr(loop_module, "evaluate", _Stub())

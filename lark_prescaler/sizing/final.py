@@ -70,6 +70,11 @@ def write_sizing(loop: Loop, s: dict) -> None:
     sizingfile.load_groups(path, loop.module)
 
 
+def final_point(loop: Loop) -> dict:
+    """The best feasible row; with none, the least short one, which shows how near the loop came."""
+    return loop.best() or min(loop.rows, key=lambda r: (r["cost"], r["k"]))
+
+
 def main_final(cell: str, at_once=None) -> int:
     try:
         loop = Loop(cell, at_once=at_once)
@@ -78,8 +83,7 @@ def main_final(cell: str, at_once=None) -> int:
         tree = runrecord.tree_now(loop.root)
         if tree["commit"] is None:
             raise LoopError(f"the final's report cannot name its tree: {tree['reason']}")
-        # with no feasible point, the least short one shows how near the loop came
-        best = loop.best() or min(loop.rows, key=lambda r: (r["cost"], r["k"]))
+        best = final_point(loop)
         start = remeasure(loop, loop.rows[0], "start")
         final = remeasure(loop, best, "final") if best["k"] != 0 else start
         verdict = decide(start, final, loop)
