@@ -45,7 +45,7 @@ under a ``brief:`` key.
      - the sizing objective accepted a move that lowers tt; 20 iterations do not fill the first simplex; klayout-pex ranking can differ from signoff extract
      - medium
      - ratio objective with no corner allowed to fall, at most 4 grouped factors, L and depth searched on the pulsed-latch dividers, start and final re-measured on signoff extract netlists
-     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex of 5 points was filled in lark_tspc_div2's run of 20 evaluations, while lark_tspc_div23's stopped at 4 (signoff/pending, brief:sizing:lark_tspc_div23); L and depth searched on the pulsed-latch dividers: nothing yet
+     - tests/test_sizing_loop.py: test_objective_with_tt_worse, test_objective_with_ss_worse, test_objective_takes_the_worse_corner_in_either_order, test_the_start_itself_is_feasible_and_a_hair_below_is_not, test_five_width_groups_are_refused, test_delay_length_and_depth_are_read_as_variables; the final re-measure of reports/sizing/lark_tspc_div2.md and lark_tspc_div23.md, with klayout-pex's ranking beside it; the first simplex of 5 points was filled in lark_tspc_div2's run of 20 evaluations, while lark_tspc_div23's stopped at 4 (signoff/pending, brief:sizing:lark_tspc_div23); L and depth on lark_pl_div2: the depth screened at the start and L searched (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_depth_that_is_not_whole_is_refused, test_a_depth_just_past_its_range_is_refused, test_a_start_depth_just_past_its_range_stops_the_loop, test_the_depth_is_screened_at_the_start_and_the_better_kept, test_with_no_feasible_depth_the_least_short_is_kept; lark_pl_div23: nothing yet
    * - R5
      - E_cyc from one shared supply counted the inv_2 driver and the load cell too
      - high
@@ -55,7 +55,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, open in ``signoff/pending`` until lark_pl_div2 and its core are drawn; the 2/3 divider's latch-to-latch race and the sizing loop's margin bounds: nothing yet
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, open in ``signoff/pending`` until lark_pl_div2 and its core are drawn; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high

@@ -28,8 +28,12 @@ ceiling and add up to more.
 
 `make sizing CELL=NAME` is not part of CI and has no line here. The sizing
 loop is a benchmark (the design reference, sections 2 and 10), counted in
-evaluations, 20 for lark_tspc_div2 and 10 for lark_tspc_div23, and timed in
-reports/sizing/CELL.md.
+evaluations, 20 for lark_tspc_div2, 10 for lark_tspc_div23 and 15 for
+lark_pl_div2, and timed in reports/sizing/CELL.md. An evaluation of
+lark_pl_div2 adds the margin step, two bisections of the pulse window at tt
+and ss on one ngspice run each. Its tests in `make test` run no evaluation of
+lark_pl_div2: they judge made-up figures, run the loop on a stand-in for the
+evaluation, and draw and flatten the cell once.
 
 The 8-core column is the run of `.ci/run` on a fresh clone of 2ff5ca8 with
 an empty HOME (2026-12-20 07:39 UTC, no other job on the machine): setup

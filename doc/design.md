@@ -583,13 +583,18 @@ faults, of the window configuration's rows and of the characteriser. tests/test_
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
 The sizing loop's budget is counted in evaluations, the start included: 20 for
-lark_tspc_div2 and 10 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
-Each search starts in an eighth of the whole bracket around the previous f_max.
-An evaluation runs its bench runs one at a time, two ngspice runs each
-(`AT_ONCE=2` runs two at a time). `make sizing` takes one cell at a time, resumes from
-reports/sizing/CELL.csv and is not run by CI. Its time is a benchmark, not a
-timed test: reports/sizing/CELL.md gives the median time of one evaluation and
-of each step.
+lark_tspc_div2, 10 for lark_tspc_div23 and 15 for lark_pl_div2
+(lark_prescaler/sizing/loop.toml). lark_pl_div2's 15 are the start, its other
+stack depth and 13 for Nelder-Mead over four variables, whose first simplex
+takes four. Each search starts in an eighth of the whole bracket around the
+previous f_max. An evaluation runs its bench runs one at a time, each with as
+many ngspice runs at once as the cell's `jobs`, two for the TSPC dividers and
+three for lark_pl_div2 (`AT_ONCE=2` runs two bench runs at a time). The margin
+step runs as many margin benches at once as a bench step has ngspice runs, at
+most one a corner, each bisection one ngspice run at a time. `make sizing`
+takes one cell at a time, resumes from reports/sizing/CELL.csv and is not run
+by CI. Its time is a benchmark, not a timed test: reports/sizing/CELL.md gives
+the median time of one evaluation and of each step.
 
 Runs share the cores by worker count, with one run folder a worker and one
 thread an ngspice run.
