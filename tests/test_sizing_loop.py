@@ -102,6 +102,15 @@ def test_delay_length_and_depth_are_read_as_variables():
     assert c["w"] == start
 
 
+@pytest.mark.parametrize("l, snapped", [(0.165, 0.16), (0.1751, 0.18), (0.2349, 0.23)])
+def test_the_delay_length_lands_on_10_nm(l, snapped):
+    # an odd 5 nm length failed gatpoly_drw_Offgrid in the first run on lark_pl_div2
+    pgen = get("lark_pgen")
+    s, start, groups = sizingfile.load_groups(CASES / "pgen_groups.toml", pgen)
+    c = variables.candidate(s, start, pgen.WIDTHS, groups, [l, 2.0, 1.0])
+    assert c["delay"]["l"] == snapped
+
+
 def test_a_depth_that_is_not_whole_is_refused():
     # the depth is screened at the start point, never searched
     pgen = get("lark_pgen")
@@ -579,6 +588,19 @@ def test_the_final_point_is_the_best_feasible_else_the_least_short(tmp_path, mon
     for r in loop.rows[2:]:
         r.update(verdict="infeasible", cost=1.0)
     assert final_point(loop)["k"] == (0 if wide[0] == 0.0 else 1)
+
+
+def test_a_factor_at_its_low_end_steps_up_in_the_first_simplex(tmp_path, monkeypatch):
+    from lark_prescaler.sizing import loop as loop_module
+    monkeypatch.setattr(loop_module, "evaluate", _Stub())
+    root = _pl_root(tmp_path, 3)
+    loop = Loop("lark_pl_div2", 7, root=root, csv=tmp_path / "pl.csv")
+    assert [(g.name, g.low) for g in loop.groups if g.name == "delay"] == [("delay", 1.0)]
+    loop.run()
+    # start, screened depth, then the simplex: delay.l up, the delay factor up, the others down
+    xs = [(r["x_delay_length"], r["x_delay"], r["x_nand"], r["x_output"]) for r in loop.rows[2:7]]
+    assert xs[0][0] == pytest.approx(0.16 / 0.85) and xs[1][1] == pytest.approx(1 / 0.85)
+    assert xs[2][2] == pytest.approx(0.85) and xs[3][3] == pytest.approx(0.85)
 
 
 def test_a_whole_record_of_lark_pl_div2_is_read_back_and_a_broken_depth_refused(tmp_path, monkeypatch):

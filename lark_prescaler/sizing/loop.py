@@ -247,7 +247,9 @@ class Loop:
             simplex = [[x0[i] for i in free]]
             for n, i in enumerate(free):
                 g, x = self.groups[i], list(simplex[0])
-                x[n] = max(g.low, x0[i] * self.conf.simplex) if not g.param else min(g.high, x0[i] / self.conf.simplex)
+                down = x0[i] * self.conf.simplex
+                # a parameter, or a factor already at its low end, steps up
+                x[n] = down if not g.param and down >= g.low else min(g.high, x0[i] / self.conf.simplex)
                 simplex.append(x)
             bounds = [(self.groups[i].low, self.groups[i].high) for i in free]
             try:

@@ -4,9 +4,11 @@ import copy
 
 from ..sizingfile import W_MIN, SizingError, check_width, w_max
 
-# Widths snap to 10 nm, twice the kit's grid: the generator centres contacts
-# in a device, so an odd multiple of 5 nm puts them off the grid
-# (cont_drw_Offgrid; tests/cases/sizing/drc_offgrid.toml).
+# Widths and the delay length snap to 10 nm, twice the kit's grid: the
+# generator centres contacts in a device and gates in a column, so an odd
+# multiple of 5 nm puts them off the grid (cont_drw_Offgrid,
+# tests/cases/sizing/drc_offgrid.toml; gatpoly_drw_Offgrid, rows 6, 10 and
+# 12 of lark_pl_div2's first record, commit 6ea9f6b).
 STEP = 0.01
 
 
@@ -32,7 +34,7 @@ def params(groups, x) -> dict:
     out = {}
     for g, v in zip(groups, x):
         if g.param == "delay.l":
-            out[g.param] = snap(v, 0.005)
+            out[g.param] = snap(v)
         elif g.param == "delay.depth":
             if v != round(v):
                 raise SizingError(f"group {g.name}: delay.depth = {v!r} is not a whole number")

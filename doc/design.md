@@ -150,11 +150,13 @@ snapped to 10 nm and clipped to the template's limits (0.15 to 0.92 um NMOS,
 0.15 to 1.24 um PMOS). The snap is twice the kit's grid because the generator
 centres a device's contacts, so a width on an odd 5 nm puts them off the grid
 and fails the kit's deck. A width past a limit and a factor past its range are
-refused. A parameter group sets the delay inverter's length (`delay.l`, snapped
-to 5 nm) or its stack depth (`delay.depth`). The depth is a whole number, so
-Nelder-Mead never moves it. The loop evaluates the start at each other depth
-of the group's range, keeps the best of these points (a feasible one first,
-then by score, the start on a tie), and searches the other variables at that
+refused. A parameter group sets the delay inverter's length (`delay.l`) or its
+stack depth (`delay.depth`). The length snaps to 10 nm as well, since the
+generator centres the gates of a column, and a length on an odd 5 nm failed
+gatpoly_drw_Offgrid. The depth is a whole number, so Nelder-Mead never moves
+it. The loop evaluates the start at each other depth of the group's range,
+keeps the point of least cost (a feasible one by score, else the least
+shortfall, the start on a tie), and searches the other variables at that
 depth. A depth that is not whole or lies past its range is refused, and so is
 a start value past its group's range.
 
