@@ -65,7 +65,7 @@ moves them:
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
 | `make studies` | reports/studies/*.md and *.svg |
 | `make signoff-window` | build/signoff/lark_window/, the window configuration's run and its tree.json, which `make datasheets` reads for f_min |
-| `make sizing CELL=NAME` | cells/NAME/sizing.toml (the final widths, where the final beats the start at both corners), reports/sizing/NAME.csv, NAME.final.json and NAME.md; it resumes from the CSV, and `BUDGET=N` sets the evaluations |
+| `make sizing CELL=NAME` | cells/NAME/sizing.toml (the final sizes, where the final beats the start at both corners), reports/sizing/NAME.csv, NAME.final.json and NAME.md; it resumes from the CSV, and `BUDGET=N` sets the evaluations |
 
 The [[rebuilt]] entries of `signoff/lark.toml` fail when a committed view
 differs from the one its sources make.
@@ -183,7 +183,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
 | `lark_prescaler/runrecord.py` | records the tree of each `make signoff` run (build/signoff/lark/tree.json), which the datasheets and the reference report name |
-| `lark_prescaler/sizing/` | the sizing loop: grouped factors from the sizing file, one evaluation (generate, signoff drc and lvs, klayout-pex, the divider bench at tt and ss), Nelder-Mead, the record and the final re-measure (`make sizing CELL=NAME`) |
+| `lark_prescaler/sizing/` | the sizing loop: grouped factors and the delay length and depth from the sizing file, one evaluation (generate, signoff drc and lvs, klayout-pex, the divider bench at tt and ss, and a pulsed-latch divider's margin benches), the depth screened, Nelder-Mead, the record and the final re-measure (`make sizing CELL=NAME`) |
 | `lark_prescaler/budget.py` | dry count of CI's ngspice runs against doc/ci-budget.md |
 | `lark_prescaler/study/` | studies and second methods: minimum pulse width with its waveform look, retention decay and its hand check, divider f_max and E_cyc checks, the f_max second simulation, the f_min check and the pulse window (`make studies`) |
 | `lib/` | committed Liberty, lark_tt.lib and lark_ss.lib (generated) |
