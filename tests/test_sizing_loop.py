@@ -345,6 +345,18 @@ def test_a_search_around_a_far_fmax_falls_back_to_the_whole_bracket():
     assert f == g and len(b.probed) > len(whole.probed)
 
 
+def test_a_rate_probed_again_by_the_whole_bracket_gets_a_folder_of_its_own():
+    # around 2.65 GHz the eighth runs from 4.47 to 2.59 GHz, and both fail at
+    # 2 GHz; the whole bracket then probes 4.47 GHz again
+    from concurrent.futures import ThreadPoolExecutor
+    b = _Threshold(2.0e9, 2.65e9)
+    with ThreadPoolExecutor(1) as pool:
+        f, _ = b.fmax(pool)
+    assert not b.errors and 2.0e9 / 1.01 < f <= 2.0e9
+    folders = [p for p in b.probed if p.startswith("fmax/")]
+    assert len(folders) == len(set(folders))
+
+
 def test_the_final_widths_go_into_w_and_the_start_stays_in_start(tmp_path):
     from types import SimpleNamespace
     from lark_prescaler.sizing.final import write_sizing

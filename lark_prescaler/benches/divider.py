@@ -257,11 +257,13 @@ class Bench:
 
     def fmax(self, pool) -> tuple:
         """(f_max, {share: Run}) or (None, {}) with the error recorded."""
-        runs = {}
+        runs, probes = {}, []
 
         def p(x):
+            # numbered by probe: the whole bracket may probe a rate the narrow one did
             f = math.exp(-x)
-            r = self._probe(f, f"fmax/{len(runs) + 1:02d}")
+            probes.append(x)
+            r = self._probe(f, f"fmax/{len(probes):02d}")
             runs[x] = r
             return r.result
 
