@@ -178,7 +178,11 @@ a start value past its group's range.
 
 The mode inverter of lark_tspc_div23 keeps its start widths. The loop sizes
 lark_pl_div2's local generator only. Its core keeps its own sizing file, since
-the window configuration judges the core as a cell of its own.
+the window configuration judges the core as a cell of its own. The delay
+group starts at 1 because the generator puts no contact in a diffusion end
+narrower than 0.30 um, the width of lark_pl_div2's MND. No point of
+lark_pl_div2's run meets every bound, so its sizing file keeps the start
+(signoff/pending, brief:sizing:lark_pl_div2).
 
 Each evaluation has its own run folder, build/sizing/CELL/WORKER/K/, which is a
 small project root, so that signoff writes only inside it.
