@@ -28,7 +28,7 @@ ceiling and add up to more.
 
 `make sizing CELL=NAME` is not part of CI and has no line here. The sizing
 loop is a benchmark (the design reference, sections 2 and 10), counted in
-evaluations, 20 for lark_tspc_div2, 10 for lark_tspc_div23 and 15 for
+evaluations, 20 for lark_tspc_div2, 10 for lark_tspc_div23 and 20 for
 lark_pl_div2, and timed in reports/sizing/CELL.md. An evaluation of
 lark_pl_div2 adds the margin step, two bisections of the pulse window at tt
 and ss on one ngspice run each. Its tests in `make test` run no evaluation of

@@ -589,9 +589,9 @@ faults, of the window configuration's rows and of the characteriser. tests/test_
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
 The sizing loop's budget is counted in evaluations, the start included: 20 for
-lark_tspc_div2, 10 for lark_tspc_div23 and 15 for lark_pl_div2
-(lark_prescaler/sizing/loop.toml). lark_pl_div2's 15 are the start, its other
-stack depth and 13 for Nelder-Mead over four variables, whose first simplex
+lark_tspc_div2, 10 for lark_tspc_div23 and 20 for lark_pl_div2
+(lark_prescaler/sizing/loop.toml). lark_pl_div2's 20 are the start, its other
+stack depth and 18 for Nelder-Mead over four variables, whose first simplex
 takes four. Each search starts in an eighth of the whole bracket around the
 previous f_max. An evaluation runs its bench runs one at a time, each with as
 many ngspice runs at once as the cell's `jobs`, two for the TSPC dividers and
