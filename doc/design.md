@@ -127,8 +127,13 @@ within one cycle. The first flip-flop samples its own small inverter of Q2's
 complement rather than Q, so that it neither loads Q nor waits for it, and the
 output inverter has two fingers because Q drives the next stage's CK. Both
 changes follow the study of what limits the cell's f_max
-(reports/studies/div23_limit.md). PN is P's complement. lark_pgen makes both and lark_ppcla
-takes both.
+(reports/studies/div23_limit.md). Its stage-3 clocked pull-downs MN14 and MN26
+start at 0.54 um because the characteriser's operating points with the clock
+stopped hang on gmin at tt with 0.63 or 0.50 um and not with 0.40 or 0.54 um.
+This is no margin. The stage-3 nodes float with the clock stopped, and their
+operating point is decided by leakage alone.
+
+PN is P's complement. lark_pgen makes both and lark_ppcla takes both.
 
 lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
 each pulse: a stacked inverter (MNE1, MPE1 and on, its depth and length in
@@ -426,6 +431,12 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 | lark_tspc_div23 | statetable of (Q1, Q2); CK -> Q; MC setup and hold against CK; CK minimum pulse width; leakage of each state |
 | lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
 | lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
+
+The MC setup and hold probes of lark_tspc_div23 read Q shortly after the last
+input edge and again 5 ns later, with CK still high. Near the hold of MC
+rising, a partly risen x2 discharges y2 slowly and Q flips after the first
+read. At tt, with MC 100 ps and CK 10 ps, the first read alone gave a hold of
+-182 ps (the Liberty of 9d4bf53) and both reads give -161 ps (08c5c5b).
 
 The reference report, `reports/reference.md`, puts our dividers beside the
 reference divider, from the last whole signoff run.
