@@ -85,8 +85,7 @@ def _levels(cell: str):
 CELLS = {
     "lark_tspc_div2": Divider(
         cell="lark_tspc_div2", clock="CK", out="Q", mode=None, reset=None, ties={},
-        ratios={None: 2}, start="qb=1", states=get("lark_tspc_div2").STATES,
-        dynamic=("x", "y", "qb"),
+        ratios={None: 2}, start="qb=1", states=get("lark_tspc_div2").STATES, dynamic=("x", "y", "qb"),
         model=Model("cells/lark_tspc_div2/lark_tspc_div2.v", "lark_tspc_div2", "CK", "Q",
                     init={"qb=1": "", "qb=0": "dut.q = 1'b1;"})),
     "lark_tspc_div23": Divider(

@@ -92,9 +92,9 @@ The run's results land in build/signoff/lark/, which each run empties first:
 `make` then runs the window configuration, `signoff/lark_window.toml`, whose
 results land in build/signoff/lark_window/ in the same form. It holds the
 window corners of the design reference, section 4, the TSPC cells' f_min rows
-at ff_hot and lark_pl_div2's pulse-margin rows. Until lark_pl_div2 and its
-core are drawn, their items stand in `signoff/pending` and the run ends
-`SIGNOFF OPEN`.
+at ff_hot, lark_pl_div2's pulse-margin rows and their planted fault. Its run
+of `make signoff-window` on 3741791 ended `SIGNOFF OPEN`, the high margin's
+misses standing in `signoff/pending`.
 
 ## Cells
 
@@ -135,6 +135,10 @@ Pulse and latch figures:
 | lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 2ff5ca8 |
 | lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
+
+f_min of the TSPC dividers at ff_hot and its 80-cycle check are in
+reports/studies/fmin_check.md, and lark_pl_div2's pulse window at tt, ss and
+ss_cold in reports/studies/pulse_window.md (`make studies`).
 
 ## What is drawn with klayout.db
 

@@ -274,7 +274,7 @@ reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 | w_min | The least width at vdd/2 of an ideal P pulse (PN its complement) at which lark_ppcla captures both a 1 and a 0. |
 | retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
 | stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
-| pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse moves the core's state in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
+| pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse leaves the core advanced in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
 | f_min | The lowest input rate of a TSPC cell. Each transient stretches one clock phase, and each dynamic node's time from that phase's edge to its crossing of vdd/2 is a hold. f_min is the longer phase's share of the period over the shortest hold of every phase and position of the mode's cycle. The share is 1/2, and 2/3 in divide-by-3, whose output hands the next stage a clock of 1:2 duty. |
 
 The specification asks each custom divider to beat the reference divider. The
@@ -327,6 +327,8 @@ microseconds.
 | ppcla_retention | deck, benches/ppcla_retention.sp | lark_ppcla | retention |
 | divider_div2, divider_div23_mc0, divider_div23_mc1, divider_pldiv2, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
 | divider_div2_powerup, divider_div23_powerup, divider_pldiv2_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
+| fmin_div2, fmin_div23_mc0, fmin_div23_mc1 (window) | command, `lark_prescaler.benches.fmin CELL [--mode M]` | each TSPC divider and mode | f_min |
+| margin_div2 (window) | command, `lark_prescaler.benches.margin lark_pl_div2` | lark_pl_div2 and lark_pl_div2_core | w_pulse, both skews, w_min, w_race, both margins |
 
 pgen_pulse drives CK with 40 ps edges and measures the second pulse, so that the
 first settles the delay stack. ppcla_retention stores opposite values in two
@@ -384,15 +386,21 @@ mismatch sample.
 | item | value |
 |---|---|
 | divider run | CK with 40 ps edges, Q loaded by 1 fF; P and PN on the second pulse |
-| edges | times at vdd/2, each edge's time from 40% to 60% of vdd, P's top and PN's bottom (at tt, lark_pl_div2's P peaks at 66% of vdd) |
-| core run | one instance a state from its `.ic`, one P/PN pulse of linear edges that keep the divider's slopes, levels and skews, only the width changed; the state read 5 ns after the pulse |
+| edges | each edge's time at vdd/2 and its slope there, taken from 40% to 60% of vdd, or over the middle half of how far a runt goes past vdd/2; P's top and PN's bottom are recorded |
+| core run | one instance a state from its `.ic`, one rail-to-rail P/PN pulse of linear edges with the divider's slopes and skews, only the width changed, so that a narrow pulse is a triangle like the divider's runt; the state read 5 ns after the pulse |
 | step | a move of the step net across both 30% and 70% of vdd |
-| w_min search | least width that steps every state, 5 ps (must fail) to 400 ps (must pass), to 0.5 ps |
 | w_race search | least width that steps some state twice, 5 ps (must fail) to 1000 ps (must pass), to 0.5 ps |
-| margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice |
+| w_min search | least width that leaves every state advanced, 5 ps (must fail) to the widest probe of the w_race search that did not race (must pass), to 0.5 ps |
+| margin points | (w_pulse + s) / 1.25 - s must step every state; 1.25 (w_pulse + s) - s must step no state twice; a low point below zero is a P that stays under vdd/2 |
 
-A step net undecided at the read is an error. A divider whose P never crosses
-vdd/2 has no pulse: the bench prints m_low = 0 and no high margin.
+A state still undecided at the read counts as not captured and as raced, the
+side that narrows the window: a bisection landed within a fraction of a
+picosecond of a metastable width at ss_cold. A state that steps and falls
+back has not captured: at ss_cold the core did so from Q = 0 with pulses of
+172 to 189 ps, while 200 ps captured. Where the widest pulse that did not race
+leaves some state unadvanced, the window is empty and the bench prints both
+margins as 0. A divider whose P never crosses vdd/2 has no pulse: the bench
+prints m_low = 0 and no high margin.
 
 ## 6. Characterisation and views
 
@@ -578,7 +586,7 @@ views (`make cell-CELL` or `make view-CELL`).
 | ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
 | tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
 | tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
-| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter cut from three devices a half to one, since it is drawn at the least length | spec:pl_div2_m_low |
+| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter length cut from 0.19 to 0.13 um | spec:pl_div2_m_low |
 
 ## 9. Studies and second methods
 
@@ -648,6 +656,6 @@ thread an ngspice run.
 | 4 | Liberty characteriser and datasheets of the central cells | built |
 | 5 | routed block with every row cell | built |
 | 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
-| 7 | pulsed-latch dividers with cores and margins; window configuration | lark_pl_div2 and its core drawn, with the divider rows of the cells configuration |
+| 7 | pulsed-latch dividers with cores and margins; window configuration | lark_pl_div2 and its core drawn, with the divider rows of the cells configuration; window configuration with f_min and lark_pl_div2's margin rows; lark_pl_div23 not drawn |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
 | 9 | next-release cells | not built |
