@@ -618,7 +618,8 @@ def test_a_factor_at_its_low_end_steps_up_in_the_first_simplex(tmp_path, monkeyp
     loop.run()
     # start, screened depth, then the simplex: delay.l up, the delay factor up, the others down
     xs = [(r["x_delay_length"], r["x_delay"], r["x_nand"], r["x_output"]) for r in loop.rows[2:7]]
-    assert xs[0][0] == pytest.approx(0.16 / 0.85) and xs[1][1] == pytest.approx(1 / 0.85)
+    l0 = next(g.start for g in loop.groups if g.param == "delay.l")
+    assert xs[0][0] == pytest.approx(l0 / 0.85) and xs[1][1] == pytest.approx(1 / 0.85)
     assert xs[2][2] == pytest.approx(0.85) and xs[3][3] == pytest.approx(0.85)
 
 
