@@ -199,7 +199,7 @@ has no [groups] table yet, and the loop has not run on it.
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
 | lark_pl_div2 | delay_length | delay.l of the local generator (um) | 0.13 to 0.40 |
 | | delay_depth | delay.depth, screened | 2 to 3 |
-| | delay | MND, MPD (the delay stack) | 0.5 to 1.5 |
+| | delay | MND (the delay stack's NMOS, which end the pulse) | 1.0 to 2.5 |
 | | nand | MNA, MNB, MPA, MPB | 0.5 to 1.3 |
 | | output | MNO, MPO (the inverter driving the core's P) | 0.5 to 1.3 |
 
