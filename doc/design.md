@@ -197,31 +197,52 @@ has no [groups] table yet, and the loop has not run on it.
 | | data | the other devices of both flip-flops, and the first one's input inverter MPD, MND | 0.5 to 1.3 |
 | | output | MPO1, MPO2, MNO1, MNO2 (two fingers) | 0.4 to 1.3 |
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
+| lark_pl_div2 | delay_length | delay.l of the local generator (um) | 0.13 to 0.40 |
+| | delay_depth | delay.depth, screened | 2 to 3 |
+| | delay | MND (the delay stack's NMOS, which end the pulse) | 1.0 to 2.5 |
+| | nand | MNA, MNB, MPA, MPB | 0.5 to 1.3 |
+| | output | MNO, MPO (the inverter driving the core's P) | 0.5 to 1.3 |
 
-The mode inverter of lark_tspc_div23 keeps its start widths.
+The mode inverter of lark_tspc_div23 keeps its start widths. The loop sizes
+lark_pl_div2's local generator only. Its core keeps its own sizing file, since
+the window configuration judges the core as a cell of its own. The delay
+group starts at 1 because the generator puts no contact in a diffusion end
+narrower than 0.30 um, the width of lark_pl_div2's MND. No point of
+lark_pl_div2's run meets every bound, so its sizing file keeps the start
+(signoff/pending, brief:sizing:lark_pl_div2).
 
 Each evaluation has its own run folder, build/sizing/CELL/WORKER/K/, which is a
 small project root, so that signoff writes only inside it.
 
 | step | what it does |
 |---|---|
-| generate | writes the candidate's sizing file and draws its GDS, CDL and LEF with the generator of `make` |
-| drc_lvs | `signoff run signoff/iter-CELL-WORKER.toml --only drc,lvs` on a configuration of the one cell that includes the limits file. Its report.json decides, and a failure is an infeasible point with its reason. The area is signoff's figure CELL.area_um2 |
-| extract | klayout-pex 2.5D (`kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`), with inner nets renamed to the schematic's through its LVS cross-reference |
+| generate | writes the candidate's sizing file and draws its GDS, CDL and LEF with the generator of `make`, and the same views of each sub-cell from the sub-cell's own sizing file |
+| drc_lvs | `signoff run signoff/iter-CELL-WORKER.toml --only drc,lvs` on a configuration of the cell and its sub-cells that includes the limits file. Its report.json decides, and a failure is an infeasible point with its reason. The area is signoff's figure CELL.area_um2 |
+| extract | klayout-pex 2.5D (`kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`) of the cell and of each sub-cell, with inner nets renamed to the schematic's through its LVS cross-reference |
 | bench | the divider bench at tt and ss, every mode: f_max, function, power-up and E_cyc at 2 GHz, tt. Each search starts in the eighth of the whole bracket that holds the last f_max, aligned to the whole bracket's bisection so that it ends on the same rates, and searches the whole bracket when f_max lies outside it |
+| margin | for a pulsed-latch divider, the margin bench at tt and ss on the extracted divider and core, both window edges bisected: m_low and m_high (section 3) |
+
+klayout-pex extracts a cell with a sub-cell flat. The loop dissolves the
+sub-cell in a copy of the GDS, drops its pin labels and writes a flat CDL
+whose inner nets are named INSTANCE_NET, as `signoff extract` names them. Left
+hierarchical, klayout-pex makes the sub-cell's inner pins extra ports of the
+top cell.
 
 A bench error is an infeasible point with its reason, and the record keeps no
 figure of it. The objective is min(f_tt / f_tt0, f_ss / f_ss0), f_tt0 and
 f_ss0 being the start's figures of the same evaluation. For a 2/3 divider each
 corner's f_max is the worse of the two modes. A point is infeasible when either
 corner falls below the start, function or power-up fails, E_cyc at 2 GHz, tt,
-exceeds the reference divider's at the same rate, or the area exceeds that of
-the kit flip-flop divider of the same function.
+exceeds the reference divider's at the same rate, the area exceeds that of
+the kit flip-flop divider of the same function, or a pulsed-latch divider's
+margin falls below its row of the window configuration at tt or ss. A pulse
+that never crosses vdd/2 gives m_low 0 and no m_high, and both count as short.
 
-| cell | E_cyc bound | area bound |
-|---|---|---|
-| lark_tspc_div2 | row div2_ecyc_total_2g of the limits file, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 |
-| lark_tspc_div23 | rows div23_mc0_ecyc_total_2g and div23_mc1_ecyc_total_2g, 61.69 fJ | two sg13g2_dfrbp_1 and one sg13g2_a21oi_1, 114.307 um2 |
+| cell | E_cyc bound | area bound | margin bounds |
+|---|---|---|---|
+| lark_tspc_div2 | row div2_ecyc_total_2g of the limits file, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 | |
+| lark_tspc_div23 | rows div23_mc0_ecyc_total_2g and div23_mc1_ecyc_total_2g, 61.69 fJ | two sg13g2_dfrbp_1 and one sg13g2_a21oi_1, 114.307 um2 | |
+| lark_pl_div2 | row div2_ecyc_total_2g, 61.69 fJ | sg13g2_dfrbp_1, 52.618 um2 | rows pl_div2_m_low and pl_div2_m_high of the window's limits file, 1.25 each |
 
 The bounds, the budget and the first simplex are in
 lark_prescaler/sizing/loop.toml. scipy's Nelder-Mead minimises -score for a
@@ -236,7 +257,8 @@ a garbled row stops it with its line number.
 The final re-measures the start and the best feasible point on the netlists
 that `signoff extract` writes, and only these figures decide. Where the final
 beats the start at both corners, its widths go into the sizing file's [w]
-table, and its [start] table keeps the start, from which the factors scale.
+table and its length and depth into [delay], and its [start] and [start.delay]
+tables keep the start, from which the factors scale.
 reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 
 ## 3. Figures and their definitions
@@ -633,13 +655,18 @@ faults, of the window configuration's rows and of the characteriser. tests/test_
 exceeds its line. The characteriser stops when a cell's runs leave its plan.
 
 The sizing loop's budget is counted in evaluations, the start included: 20 for
-lark_tspc_div2 and 10 for lark_tspc_div23 (lark_prescaler/sizing/loop.toml).
-Each search starts in an eighth of the whole bracket around the previous f_max.
-An evaluation runs its bench runs one at a time, two ngspice runs each
-(`AT_ONCE=2` runs two at a time). `make sizing` takes one cell at a time, resumes from
-reports/sizing/CELL.csv and is not run by CI. Its time is a benchmark, not a
-timed test: reports/sizing/CELL.md gives the median time of one evaluation and
-of each step.
+lark_tspc_div2, 10 for lark_tspc_div23 and 20 for lark_pl_div2
+(lark_prescaler/sizing/loop.toml). lark_pl_div2's 20 are the start, its other
+stack depth and 18 for Nelder-Mead over four variables, whose first simplex
+takes four. Each search starts in an eighth of the whole bracket around the
+previous f_max. An evaluation runs its bench runs one at a time, each with as
+many ngspice runs at once as the cell's `jobs`, two for the TSPC dividers and
+three for lark_pl_div2 (`AT_ONCE=2` runs two bench runs at a time). The margin
+step runs as many margin benches at once as a bench step has ngspice runs, at
+most one a corner, each bisection one ngspice run at a time. `make sizing`
+takes one cell at a time, resumes from reports/sizing/CELL.csv and is not run
+by CI. Its time is a benchmark, not a timed test: reports/sizing/CELL.md gives
+the median time of one evaluation and of each step.
 
 Runs share the cores by worker count, with one run folder a worker and one
 thread an ngspice run.
