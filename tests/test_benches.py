@@ -329,3 +329,24 @@ def test_probe_around_the_tt_figure(tmp_path):
     above = mpw.probe(1.05 * w_min, c, tmp_path / "above", netlist, pins)
     assert below.status == FAIL, below.detail
     assert above.status == PASS, above.detail
+
+
+# a run folder that is not empty
+
+def test_a_run_folder_in_the_tree_is_named_from_the_root():
+    folder = spice.ROOT / "build" / "tests" / "shown_case"
+    assert spice.shown(folder) == "build/tests/shown_case"
+
+
+def test_a_run_folder_outside_the_tree_keeps_its_whole_path(tmp_path):
+    assert spice.shown(tmp_path) == str(tmp_path)
+
+
+def test_a_full_run_folder_is_an_error_that_names_no_machine_path(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    folder = tmp_path / "runs" / "one"
+    folder.mkdir(parents=True)
+    (folder / "left.txt").write_text("x")
+    r = spice.run("* full folder\n.end\n", folder, [], 10)
+    assert r.status == ERROR
+    assert "runs/one is not empty" in r.detail and str(tmp_path) not in r.detail

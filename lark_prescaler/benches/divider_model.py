@@ -11,7 +11,7 @@ import subprocess
 from pathlib import Path
 
 from .divider_cells import Model
-from .spice import ROOT, BenchError
+from .spice import ROOT, BenchError, shown
 
 TB = "tb.v"
 HALF_NS = 10            # half period: longer than any model delay
@@ -62,7 +62,7 @@ def run_model(model: Model, cycles: int, mc: tuple | None, state: str | None, fo
             raise BenchError(f"{tool} is not on the PATH: the function model cannot run")
     folder.mkdir(parents=True, exist_ok=True)
     if any(folder.iterdir()):
-        raise BenchError(f"model run folder {folder} is not empty: one folder a run")
+        raise BenchError(f"model run folder {shown(folder)} is not empty: one folder a run")
     (folder / TB).write_text(bench_text(model, cycles, mc, model.init.get(state, "") if state else ""))
     comp = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", TB, str(src)],
                           cwd=folder, capture_output=True, text=True)

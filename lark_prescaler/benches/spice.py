@@ -50,7 +50,15 @@ class Result:
         return cls(ERROR, detail)
 
 
-# --- corners -----------------------------------------------------------------
+def shown(path: Path) -> str:
+    """A path as the project names it: relative to the root where it lies inside."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# corners
 
 @dataclass(frozen=True)
 class Corner:
@@ -119,7 +127,7 @@ def corner_header(c: Corner, root=None) -> list:
     return [f".lib {lib} mos_{c.process}", f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
 
 
-# --- subcircuits and the pin wrapper -----------------------------------------
+# subcircuits and the pin wrapper
 
 @dataclass(frozen=True)
 class Subckt:
@@ -221,7 +229,7 @@ def instance(name: str, cell: str, pins, nets: dict) -> str:
     return f"{name} " + " ".join(nets[p] for p in pins) + f" {cell}"
 
 
-# --- one ngspice run ---------------------------------------------------------
+# one ngspice run
 
 # Lines that make a run an error.  ngspice only warns on an .ic for a node that
 # does not exist, and that would start a probe from the wrong state.
@@ -321,7 +329,7 @@ def run(deck_text: str, folder, measures, points: int = MAX_POINTS) -> Result:
         return Result.error(f"$PDK_ROOT/{KIT}/{SPICEINIT} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     if any(folder.iterdir()):
-        return Result.error(f"run folder {folder} is not empty: one folder a run")
+        return Result.error(f"run folder {shown(folder)} is not empty: one folder a run")
     try:
         text = bounded(deck_text, points)
     except BenchError as exc:
