@@ -408,10 +408,11 @@ def _sizes(path):
             re.finditer(r"^MACRO (\S+)\n(?:(?!^END \1).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)}
 
 
-def test_cell_area_is_the_sum_of_the_lef_sizes(cells):
+def test_cell_area_is_the_sum_of_the_lef_sizes():
+    # the lark cells' LEFs of the log's own run, since a cell redrawn later moves its size
     sizes = _sizes(block.expand(block.KIT_LEF))
-    for c in cells:
-        sizes.update(_sizes(c.lef))
+    for name in CENTRAL:
+        sizes.update(_sizes(FIXTURES / "lef" / f"{name}.lef"))
     _, instances = block.read_netlist((CASES / "lark_block.v").read_text())
     hand = sum(sizes[i.master] for i in instances)
     f = block.figures((FIXTURES / "openroad.txt").read_text(), "openroad")

@@ -142,7 +142,7 @@ def test_deck_has_no_driver_and_3_ff_on_q():
 
 def test_deck_of_the_2_3_divider_holds_mc():
     pins = ("CK", "MC", "Q", "VDD", "VSS")
-    s = _setup("lark_tspc_div23", 1, pins, pins + ("qb1", "qb2", "x1", "y1", "x2", "y2"))
+    s = _setup("lark_tspc_div23", 1, pins, pins + ("qb1", "qb2", "d1", "x1", "y1", "x2", "y2"))
     d = fc.deck(s, 3e9)
     assert "VMC mc 0 {vdd}" in d and "wrdata wave.txt v(q) v(xdut.qb1)" in d
 

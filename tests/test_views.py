@@ -163,7 +163,8 @@ def test_verilog_without_a_readable_liberty_for_its_cell_is_an_error(tmp_path, c
 def _datasheet(case):
     lib = read(LIBS / case)
     vals = {(f"div2_{k}_{c}", c): 1.0 for k in ("fmax", "ecyc_total_09") for c in ("tt", "ss")}
-    return datasheet.render(CELL, {"tt": lib, "ss": lib}, vals, "signoff run of a test")
+    window = ({("div2_fmin", "ff_hot"): 1.0}, "window run of a test")
+    return datasheet.render(CELL, {"tt": lib, "ss": lib}, vals, "signoff run of a test", window)
 
 
 def test_datasheet_ports_and_delays_come_from_the_liberty():
