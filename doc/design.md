@@ -680,7 +680,7 @@ thread an ngspice run.
 | 3 | lark_tspc_div23; f_max, function, power-up and E_cyc benches; reference divider; its swap fault | built |
 | 4 | Liberty characteriser and datasheets of the central cells | built |
 | 5 | routed block with every row cell | built |
-| 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | not built |
+| 6 | sizing loop, one cell at a time; the studies of section 9 that are not built yet | built; run on lark_tspc_div2, lark_tspc_div23 and lark_pl_div2 |
 | 7 | pulsed-latch dividers with cores and margins; window configuration | lark_pl_div2 and its core drawn, with the divider rows of the cells configuration; window configuration with f_min and lark_pl_div2's margin rows; lark_pl_div23 not drawn |
 | 8 | lark_modctl, lark_ckbuf, lark_retime, lark_endtap; chain; demonstrator; `make sweep-temp` | not built |
 | 9 | next-release cells | not built |
