@@ -49,7 +49,7 @@ from .divider_model import run_model
 from .divider_wave import at, crossings, read
 from .spice import (ERROR, FAIL, KIT, PASS, ROOT, BenchError, Corner, Result,
                     corner, corner_header, extracted_netlist, pdk_root,
-                    read_subckt, run, wrapper_pins)
+                    read_subckt, run, shown, wrapper_pins)
 
 SETTLE, MEASURED = 16, 64
 CYCLES = SETTLE + MEASURED
@@ -68,13 +68,6 @@ PARTS = ("fmax", "powerup")    # f_max brings function and E_cyc with it
 def log(msg: str) -> None:
     # stderr; signoff reads both streams, so no line starts with `name =`.
     print(f"divider: {msg}", file=sys.stderr, flush=True)
-
-
-def _rel(path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # --- set-up --------------------------------------------------------------------
@@ -152,11 +145,11 @@ def _simulate(s: Setup, clock: Clock, mc, state, folder, title) -> tuple:
         return None, Result.error(str(exc))
     r = run(text, folder, [], clock.count)
     if r.status != PASS:
-        return None, Result.error(f"{_rel(folder)}: {r.detail}")
+        return None, Result.error(f"{shown(folder)}: {r.detail}")
     try:
         return read(Path(folder) / WAVE, vectors(s.div), clock.stop), None
     except BenchError as exc:
-        return None, Result.error(f"{_rel(folder)}: {exc}")
+        return None, Result.error(f"{shown(folder)}: {exc}")
 
 
 def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
@@ -185,9 +178,9 @@ def probe(s: Setup, f: float, folder, mc: int | None = None, high: float = 0.5) 
     try:
         got = decide(at(t, q, [clock.rise(0)]), s.vdd, LOW, HIGH)[0]
     except BenchError as exc:
-        return Run(Result.error(f"{_rel(folder)}: output before the first edge: {exc}"), f, Path(folder))
+        return Run(Result.error(f"{shown(folder)}: output before the first edge: {exc}"), f, Path(folder))
     if got != want:
-        return Run(Result.error(f"{_rel(folder)}: output before the first edge is {got}, "
+        return Run(Result.error(f"{shown(folder)}: output before the first edge is {got}, "
                                 f"the start state's is {want}: the start state did not take"), f, Path(folder))
     t0, t1 = clock.rise(SETTLE), clock.rise(CYCLES)
     edges = crossings(t, q, s.vdd / 2, rising=True)
@@ -357,7 +350,7 @@ class Bench:
             raise BenchError(f"C_in deck: {exc}") from None
         r = run(text, folder, ["q_rise", "q_fall"])
         if r.status != PASS:
-            raise BenchError(f"{_rel(folder)}: {r.detail}")
+            raise BenchError(f"{shown(folder)}: {r.detail}")
         cin = c_in(r.values["q_rise"], r.values["q_fall"], self.s.vdd)
         log(f"C_in({self.s.div.clock}) = {cin * 1e15:.4f} fF (fall gives back "
             f"{r.values['q_fall'] / self.s.vdd * 1e15:.4f} fF x vdd); C_load = {(cin + C_FIX_F) * 1e15:.4f} fF")
@@ -370,11 +363,11 @@ class Bench:
         r = run(driver_deck(self.s, clock, f"{self.s.div.cell} bench driver alone at {f / 1e9:.4f} GHz"),
                 folder, [], clock.count)
         if r.status != PASS:
-            raise BenchError(f"{_rel(folder)}: {r.detail}")
+            raise BenchError(f"{shown(folder)}: {r.detail}")
         try:
             wave = read(folder / WAVE, DRIVER_VECTORS, clock.stop)
         except BenchError as exc:
-            raise BenchError(f"{_rel(folder)}: {exc}") from None
+            raise BenchError(f"{shown(folder)}: {exc}") from None
         q = charge(wave["time"], wave["i(vdrv)"], clock.rise(SETTLE), clock.rise(CYCLES))
         log(f"{sub}: {f / 1e9:.4f} GHz: driver alone gives {q * 1e15:.3f} fC over {MEASURED} cycles")
         return q
@@ -499,7 +492,7 @@ def main(argv=None, env=None) -> int:
         shutil.rmtree(w.folder)     # one folder a run: nothing of an older run stays
     w.folder.mkdir(parents=True)
     log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), "
-        f"netlist {_rel(w.netlist)}, runs in {_rel(w.folder)}, {a.jobs} worker(s)")
+        f"netlist {shown(w.netlist)}, runs in {shown(w.folder)}, {a.jobs} worker(s)")
     b = Bench(s, a.mode, w.folder, a.jobs, (a.only,) if a.only else PARTS)
     b.all()
     return report(b)

@@ -16,7 +16,8 @@ from .divider import Where, make_setup, where_signoff
 from .divider_cells import Divider, divider
 from .divider_deck import LEAD_S, WAVE, Clock, Setup, divider_deck, vectors
 from .divider_wave import at, crossings, read
-from .spice import (PASS, ROOT, BenchError, corner, corner_header, extracted_netlist, run)
+from .spice import (PASS, ROOT, BenchError, corner, corner_header, extracted_netlist, run,
+                    shown)
 
 CELLS_CONF = ROOT / "signoff" / "lark.toml"
 WINDOW_LIMITS = ROOT / "signoff" / "lark_window.limits.toml"
@@ -162,7 +163,7 @@ def one_run(s: Setup, mode, position: int, phase: str, folder: Path) -> tuple:
     text = divider_deck(replace(s, header=s.header + (OPTIONS,)), clock, mc, None, title, inner)
     r = run(text, folder, [], clock.count)
     if r.status != PASS:
-        raise BenchError(f"{_rel(folder)}: {r.detail}")
+        raise BenchError(f"{shown(folder)}: {r.detail}")
     wave = read(folder / WAVE, vectors(div) + tuple(f"v(xdut.{n})" for n in inner), clock.stop)
     times = holds(s, wave, clock)
     state = state_at(s, wave, clock.edge + SETTLE_S, mode) if phase == "low" else None
@@ -212,13 +213,6 @@ def where_window(div: Divider, name: str, mode) -> Where:
     return Where(c.name, c.vdd, tuple(corner_header(c)), extracted_netlist(div.cell), RUNS / tag / c.name)
 
 
-def _rel(path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def main(argv=None, env=None) -> int:
     env = os.environ if env is None else env
     ap = argparse.ArgumentParser(prog="python -m lark_prescaler.benches.fmin",
@@ -242,7 +236,7 @@ def main(argv=None, env=None) -> int:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), runs in {_rel(folder)}")
+        log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), runs in {shown(folder)}")
         fig = bench(s, a.mode, folder)
     except BenchError as exc:
         log(f"error: {exc}")

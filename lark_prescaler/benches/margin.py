@@ -16,7 +16,8 @@ from .divider_wave import at, crossings, read
 from .fmin import WINDOW_LIMITS
 from .pulsed_cells import Pulsed, pulsed
 from .spice import (ERROR, FAIL, PASS, ROOT, BenchError, Result, corner, corner_header,
-                    extracted_netlist, instance, read_subckt, run, schematic, wrapper_pins)
+                    extracted_netlist, instance, read_subckt, run, schematic, shown,
+                    wrapper_pins)
 
 RUNS = ROOT / "build" / "benches" / "margin"
 MARGIN = 1.25                   # the specification's 25% on each side of the window
@@ -180,7 +181,7 @@ def measure(s: Setup, folder: Path) -> Edges:
     text, vectors = divider_deck(s)
     r = run(text, folder, [])
     if r.status != PASS:
-        raise BenchError(f"{_rel(folder)}: {r.detail}")
+        raise BenchError(f"{shown(folder)}: {r.detail}")
     return edges(read(folder / WAVE, vectors, DIVIDER_STOP_S), vectors, s.vdd)
 
 
@@ -264,7 +265,7 @@ def core_run(s: Setup, w: float, e: Edges, folder: Path) -> dict:
     text, vectors, stop = core_deck(s, w, e)
     r = run(text, folder, [])
     if r.status != PASS:
-        raise BenchError(f"{_rel(folder)}: {r.detail}")
+        raise BenchError(f"{shown(folder)}: {r.detail}")
     wave = read(folder / WAVE, vectors, stop)
     read_at = stop - 0.1 * READ_S
     return {state: steps(wave["time"], wave[vectors[2 + i]], s.vdd, s.cell.levels[state][s.cell.step], read_at)
@@ -400,13 +401,6 @@ def printed(out: dict) -> list:
     return [f"{k} = {fmt.format(values[k])}" for k, fmt, _ in FIGURES if values[k] is not None]
 
 
-def _rel(path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def from_signoff(cell: Pulsed, env) -> tuple:
     need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [k for k in need if not env.get(k)]
@@ -452,7 +446,7 @@ def main(argv=None, env=None) -> int:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        log(f"{cell.cell} at {where} ({vdd:g} V): {mode}, runs in {_rel(folder)}")
+        log(f"{cell.cell} at {where} ({vdd:g} V): {mode}, runs in {shown(folder)}")
         out = bench(s, folder, mode)
     except BenchError as exc:
         log(f"error: {exc}")

@@ -53,7 +53,7 @@ class Result:
 def shown(path: Path) -> str:
     """A path as the project names it: relative to the root where it lies inside."""
     try:
-        return str(Path(path).resolve().relative_to(ROOT))
+        return str(Path(path).relative_to(ROOT))
     except ValueError:
         return str(path)
 

@@ -17,23 +17,15 @@ weak feedback inverter, which must flip before the gate closes, keeps
 lark_ppcla's load.
 """
 from ..circuit import Circuit, Device, from_table
+from . import lark_ppcla
 
 NAME = "lark_pl_div2_core"
 PORTS = ("P", "PN", "Q", "VDD", "VSS")
 PININFO = {"P": "I", "PN": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 
-# name: (type, drain, gate, source)
+# name: (type, drain, gate, source): lark_ppcla's latch, and the driver of D
 DEVICES = {
-    "MNT": ("n", "s", "P", "D"),
-    "MPT": ("p", "s", "PN", "D"),
-    "MNF": ("n", "qy", "s", "VSS"),
-    "MPF": ("p", "qy", "s", "VDD"),
-    "MNO": ("n", "Q", "qy", "VSS"),
-    "MPO": ("p", "Q", "qy", "VDD"),
-    "MNB": ("n", "fb", "qy", "VSS"),
-    "MPB": ("p", "fb", "qy", "VDD"),
-    "MNG": ("n", "s", "PN", "fb"),
-    "MPG": ("p", "s", "P", "fb"),
+    **lark_ppcla.DEVICES,
     "MND": ("n", "D", "db", "VSS"),
     "MPD": ("p", "D", "db", "VDD"),
 }
