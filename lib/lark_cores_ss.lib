@@ -59,14 +59,14 @@ library (lark_cores_ss) {
   }
   cell (lark_pl_div2_core) {
     area : 50.8032;
-    cell_leakage_power : 1.30658;
+    cell_leakage_power : 1.31251;
     leakage_power () {
       when : "!P&!Q";
-      value : 1.34042;
+      value : 1.34247;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 1.27275;
+      value : 1.28254;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138549;
-      rise_capacitance : 0.00138411;
-      fall_capacitance : 0.00138687;
+      capacitance : 0.00138853;
+      rise_capacitance : 0.0013838;
+      fall_capacitance : 0.00139325;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.136367, 0.149152, 0.165931");
+          values ("0.136943, 0.149782, 0.166632");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00133991;
-      rise_capacitance : 0.00133575;
-      fall_capacitance : 0.00134408;
+      capacitance : 0.00133787;
+      rise_capacitance : 0.00133118;
+      fall_capacitance : 0.00134456;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.21495, 0.244073, 0.318942, 0.478302", \
-            "0.225953, 0.250732, 0.318491, 0.477075", \
-            "0.239684, 0.262132, 0.323761, 0.481122" \
+            "0.216501, 0.24612, 0.321768, 0.481422", \
+            "0.227309, 0.252414, 0.320705, 0.479538", \
+            "0.240952, 0.263591, 0.325491, 0.48303" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0484063, 0.0763091, 0.142985, 0.334133", \
-            "0.0418074, 0.0656819, 0.134527, 0.333141", \
-            "0.0393754, 0.0591542, 0.126725, 0.331716" \
+            "0.0491888, 0.0774048, 0.143896, 0.33448", \
+            "0.0423216, 0.0663927, 0.135134, 0.333453", \
+            "0.0397167, 0.0595896, 0.127011, 0.331962" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.196168, 0.220507, 0.286647, 0.430886", \
-            "0.209234, 0.231438, 0.293139, 0.436471", \
-            "0.223147, 0.244802, 0.303461, 0.445638" \
+            "0.197877, 0.222637, 0.289581, 0.434314", \
+            "0.210859, 0.233323, 0.295603, 0.439396", \
+            "0.224747, 0.246599, 0.305641, 0.448227" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0402013, 0.0632822, 0.124417, 0.280838", \
-            "0.0378886, 0.0575724, 0.118685, 0.279702", \
-            "0.0375238, 0.055194, 0.11438, 0.278375" \
+            "0.040879, 0.0643711, 0.125521, 0.281461", \
+            "0.0383206, 0.058223, 0.11952, 0.280281", \
+            "0.0379061, 0.0556964, 0.114969, 0.27891" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0174004, 0.0188126, 0.0197182, 0.0197616", \
-            "0.0186427, 0.0192122, 0.019735, 0.0197857", \
-            "0.0190976, 0.0194072, 0.0197249, 0.0197853" \
+            "0.0170281, 0.01873, 0.0198431, 0.0199053", \
+            "0.0185336, 0.019231, 0.0198689, 0.0199298", \
+            "0.0191116, 0.0194807, 0.0198627, 0.019929" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.019072, 0.0192626, 0.0194398, 0.0195221", \
-            "0.0191581, 0.0192732, 0.0194238, 0.0195069", \
-            "0.0191729, 0.0192582, 0.0193972, 0.0194809" \
+            "0.0191745, 0.0193846, 0.0195705, 0.0196534", \
+            "0.0192776, 0.0194, 0.0195538, 0.0196378", \
+            "0.0192986, 0.0193865, 0.0195267, 0.0196111" \
           );
         }
       }

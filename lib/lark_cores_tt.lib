@@ -59,14 +59,14 @@ library (lark_cores_tt) {
   }
   cell (lark_pl_div2_core) {
     area : 50.8032;
-    cell_leakage_power : 0.249434;
+    cell_leakage_power : 0.254422;
     leakage_power () {
       when : "!P&!Q";
-      value : 0.254318;
+      value : 0.262594;
     }
     leakage_power () {
       when : "!P&Q";
-      value : 0.244549;
+      value : 0.246251;
     }
     ff (IQ, IQN) {
       clocked_on : "P";
@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00141006;
-      rise_capacitance : 0.00142677;
-      fall_capacitance : 0.00139334;
+      capacitance : 0.00142377;
+      rise_capacitance : 0.00142646;
+      fall_capacitance : 0.00142107;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.0827832, 0.0983051, 0.116737");
+          values ("0.0833594, 0.0974263, 0.11752");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00135798;
-      rise_capacitance : 0.00133895;
-      fall_capacitance : 0.00137702;
+      capacitance : 0.00137392;
+      rise_capacitance : 0.00137034;
+      fall_capacitance : 0.0013775;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.132246, 0.150903, 0.198091, 0.299402", \
-            "0.143882, 0.158477, 0.198178, 0.298447", \
-            "0.15779, 0.171712, 0.208977, 0.308466" \
+            "0.133032, 0.151865, 0.199284, 0.300719", \
+            "0.145065, 0.160177, 0.200892, 0.301472", \
+            "0.15845, 0.172448, 0.209758, 0.309306" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0301725, 0.0479339, 0.0900704, 0.214886", \
-            "0.0248546, 0.0379245, 0.0811842, 0.213651", \
-            "0.0243171, 0.0358447, 0.0778967, 0.21278" \
+            "0.0304165, 0.0482852, 0.0903155, 0.215024", \
+            "0.025639, 0.0392417, 0.0824327, 0.21401", \
+            "0.0244912, 0.0359446, 0.0779051, 0.212874" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.12147, 0.137053, 0.178067, 0.265231", \
-            "0.134375, 0.148232, 0.184993, 0.271", \
-            "0.147774, 0.16148, 0.196975, 0.282002" \
+            "0.122573, 0.138389, 0.179846, 0.267338", \
+            "0.13551, 0.149607, 0.186999, 0.273458", \
+            "0.14881, 0.162632, 0.198317, 0.283592" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0251556, 0.0395437, 0.0760577, 0.169517", \
-            "0.0235498, 0.0346674, 0.0705465, 0.168205", \
-            "0.0234875, 0.0339209, 0.068433, 0.167141" \
+            "0.0255617, 0.0400766, 0.0766806, 0.169915", \
+            "0.023832, 0.035366, 0.0714565, 0.168728", \
+            "0.0237176, 0.0341982, 0.068728, 0.167466" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0239605, 0.0241534, 0.0243598, 0.0244921", \
-            "0.0240558, 0.0241584, 0.0243302, 0.0244653", \
-            "0.0240443, 0.0241243, 0.0242822, 0.0244191" \
+            "0.0240835, 0.0243215, 0.0245503, 0.0246835", \
+            "0.0242201, 0.0243456, 0.0245269, 0.0246628", \
+            "0.0242252, 0.024312, 0.0244725, 0.0246101" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0236527, 0.0237378, 0.0239027, 0.0240062", \
-            "0.0236107, 0.0236916, 0.0238569, 0.023963", \
-            "0.0235722, 0.0236546, 0.023821, 0.0239295" \
+            "0.0238337, 0.0239179, 0.0240821, 0.0241862", \
+            "0.0237934, 0.0238724, 0.0240372, 0.024144", \
+            "0.0237511, 0.0238326, 0.0239985, 0.0241079" \
           );
         }
       }

@@ -758,22 +758,22 @@ library (lark_ss) {
   }
   cell (lark_pl_div2) {
     area : 79.8336;
-    cell_leakage_power : 1.9917;
+    cell_leakage_power : 1.99548;
     leakage_power () {
       when : "!CK&!Q";
-      value : 1.94612;
+      value : 1.94333;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 1.8774;
+      value : 1.88234;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 2.10601;
+      value : 2.10862;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 2.03729;
+      value : 2.04764;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0108977;
-      rise_capacitance : 0.0108062;
-      fall_capacitance : 0.0109892;
+      capacitance : 0.0105002;
+      rise_capacitance : 0.0104121;
+      fall_capacitance : 0.0105884;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.170361, 0.19911, 0.393242");
+          values ("0.175547, 0.198587, 0.39221");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.259092, 0.322245, 0.606224");
+          values ("0.256211, 0.318662, 0.599484");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0120341, 0.0119109, 0.0115947, 0.0114098");
+          values ("0.0116201, 0.0115033, 0.0112009, 0.0110259");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.322173, 0.342138, 0.397545, 0.551253", \
-            "0.334874, 0.354845, 0.410251, 0.563974", \
-            "0.407435, 0.427509, 0.482976, 0.636923", \
-            "0.507634, 0.527697, 0.583156, 0.736874" \
+            "0.325327, 0.345439, 0.400934, 0.554792", \
+            "0.338206, 0.358337, 0.413843, 0.567751", \
+            "0.411421, 0.431721, 0.487365, 0.641675", \
+            "0.510195, 0.5304, 0.585957, 0.739818" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0361115, 0.0528993, 0.117543, 0.327774", \
-            "0.0361015, 0.0529072, 0.117508, 0.327789", \
-            "0.0362923, 0.0531351, 0.117519, 0.328043", \
-            "0.0364306, 0.0531024, 0.117613, 0.327829" \
+            "0.0363378, 0.0531658, 0.117545, 0.328021", \
+            "0.0363768, 0.0532061, 0.117528, 0.32808", \
+            "0.0368314, 0.0536172, 0.117711, 0.328536", \
+            "0.0366964, 0.0534272, 0.117649, 0.328075" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.329838, 0.350932, 0.406616, 0.546301", \
-            "0.342198, 0.363316, 0.419024, 0.558821", \
-            "0.413676, 0.43483, 0.490699, 0.630507", \
-            "0.51111, 0.532199, 0.587907, 0.727712" \
+            "0.332893, 0.354187, 0.410163, 0.550345", \
+            "0.345307, 0.366612, 0.422632, 0.562809", \
+            "0.416787, 0.438119, 0.494375, 0.634333", \
+            "0.513527, 0.534806, 0.590775, 0.730974" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0375899, 0.0539925, 0.109926, 0.276689", \
-            "0.0376207, 0.054018, 0.11002, 0.276549", \
-            "0.0377393, 0.0541357, 0.11041, 0.27609", \
-            "0.0375869, 0.0539781, 0.109959, 0.276574" \
+            "0.0380022, 0.0544351, 0.110492, 0.276805", \
+            "0.038032, 0.0544834, 0.11061, 0.276678", \
+            "0.0381254, 0.0545782, 0.111037, 0.27628", \
+            "0.0379745, 0.0543824, 0.110436, 0.276835" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0322218, 0.032708, 0.0331746, 0.0333342", \
-            "0.031908, 0.0323001, 0.0327025, 0.0328621", \
-            "0.0307488, 0.0309298, 0.0311739, 0.0313334", \
-            "0.0304346, 0.0305147, 0.030679, 0.0308402" \
+            "0.0322657, 0.0328121, 0.0333549, 0.0335213", \
+            "0.0319803, 0.032436, 0.0329084, 0.0330727", \
+            "0.0309997, 0.0312214, 0.0314992, 0.0316577", \
+            "0.0307789, 0.0308629, 0.0310285, 0.0311901" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0364515, 0.0367482, 0.0371668, 0.0373808", \
-            "0.0359679, 0.0362076, 0.0365888, 0.0367944", \
-            "0.0343955, 0.0345343, 0.0348102, 0.0349724", \
-            "0.0345816, 0.0347018, 0.0349985, 0.0351757" \
+            "0.0364279, 0.0366998, 0.0370856, 0.0372878", \
+            "0.0359408, 0.0361641, 0.0365092, 0.0366982", \
+            "0.0345014, 0.0346288, 0.0348627, 0.0350037", \
+            "0.0347495, 0.0348674, 0.0351505, 0.0353202" \
           );
         }
       }

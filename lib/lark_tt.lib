@@ -758,22 +758,22 @@ library (lark_tt) {
   }
   cell (lark_pl_div2) {
     area : 79.8336;
-    cell_leakage_power : 0.402525;
+    cell_leakage_power : 0.405978;
     leakage_power () {
       when : "!CK&!Q";
-      value : 0.46145;
+      value : 0.466306;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 0.445613;
+      value : 0.443893;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 0.359437;
+      value : 0.368062;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 0.3436;
+      value : 0.34565;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0113559;
-      rise_capacitance : 0.011253;
-      fall_capacitance : 0.0114588;
+      capacitance : 0.0109284;
+      rise_capacitance : 0.010829;
+      fall_capacitance : 0.0110279;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.098916, 0.141574, 0.478696");
+          values ("0.100645, 0.14216, 0.472683");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.174971, 0.240585, 0.470644");
+          values ("0.171514, 0.235831, 0.456923");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0154962, 0.0152243, 0.0147197, 0.0145511");
+          values ("0.0149446, 0.0146884, 0.0142097, 0.0140519");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.197133, 0.210018, 0.245465, 0.343695", \
-            "0.210061, 0.22296, 0.258412, 0.356707", \
-            "0.272764, 0.285706, 0.321193, 0.419613", \
-            "0.343134, 0.356138, 0.391687, 0.489955" \
+            "0.198728, 0.211703, 0.247213, 0.345568", \
+            "0.211953, 0.224967, 0.260504, 0.358967", \
+            "0.274669, 0.287768, 0.32337, 0.421984", \
+            "0.344357, 0.357462, 0.393072, 0.491397" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0229058, 0.0336631, 0.0752717, 0.211463", \
-            "0.0229459, 0.0336989, 0.0752476, 0.21154", \
-            "0.0229913, 0.0338568, 0.0753166, 0.211676", \
-            "0.0232916, 0.0339896, 0.0755966, 0.211575" \
+            "0.0229939, 0.0338779, 0.0753088, 0.211627", \
+            "0.0230712, 0.0339673, 0.075322, 0.211748", \
+            "0.023392, 0.0341318, 0.0753968, 0.211947", \
+            "0.0234901, 0.0342418, 0.0756226, 0.21169" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.202552, 0.215995, 0.250668, 0.335114", \
-            "0.215284, 0.228741, 0.263471, 0.347914", \
-            "0.277064, 0.290541, 0.325371, 0.409743", \
-            "0.343159, 0.356573, 0.391151, 0.474768" \
+            "0.204281, 0.217886, 0.252799, 0.337479", \
+            "0.217119, 0.230737, 0.265747, 0.35034", \
+            "0.278783, 0.292419, 0.327532, 0.412033", \
+            "0.344506, 0.358037, 0.392798, 0.476828" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0235521, 0.0337487, 0.0676055, 0.16683", \
-            "0.0236197, 0.0337851, 0.0677431, 0.166694", \
-            "0.0235943, 0.0338419, 0.0678884, 0.166544", \
-            "0.0234424, 0.0335625, 0.0672148, 0.167311" \
+            "0.0239038, 0.0340458, 0.0680223, 0.166954", \
+            "0.0239216, 0.0340986, 0.0681774, 0.166823", \
+            "0.0239683, 0.0341459, 0.0683156, 0.166716", \
+            "0.0237187, 0.0338434, 0.0674922, 0.16755" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0402036, 0.040289, 0.040491, 0.0407089", \
-            "0.0393153, 0.0394006, 0.0395952, 0.0398114", \
-            "0.0374503, 0.0375298, 0.0377115, 0.0379172", \
-            "0.0372439, 0.0373155, 0.0374934, 0.0376781" \
+            "0.040589, 0.0406754, 0.0408738, 0.0410914", \
+            "0.0397325, 0.0398181, 0.0400094, 0.040225", \
+            "0.0379631, 0.0380417, 0.0382213, 0.0384271", \
+            "0.0377163, 0.0377877, 0.0379631, 0.0381496" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0446018, 0.0447508, 0.04511, 0.0453077", \
-            "0.0434756, 0.0436222, 0.0439502, 0.0441288", \
-            "0.041667, 0.0418013, 0.0420805, 0.0422315", \
-            "0.0432936, 0.0434127, 0.0437305, 0.0439002" \
+            "0.0446463, 0.0447901, 0.0451132, 0.045292", \
+            "0.0435694, 0.0437042, 0.0439837, 0.0441392", \
+            "0.0419434, 0.0420655, 0.0423043, 0.0424378", \
+            "0.0437011, 0.0438263, 0.044157, 0.0443355" \
           );
         }
       }

@@ -15,19 +15,19 @@ MNG s PN fb VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
 MPG s P fb VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
 MND D db VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MPD D db VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
-MNE1 db qy ne1 VSS sg13_lv_nmos m=1 w=0.450u l=0.160u ng=1
-MNE2 ne1 qy VSS VSS sg13_lv_nmos m=1 w=0.450u l=0.160u ng=1
-MPE1 db qy pe1 VDD sg13_lv_pmos m=1 w=0.600u l=0.160u ng=1
-MPE2 pe1 qy VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.160u ng=1
+MNE1 db qy ne1 VSS sg13_lv_nmos m=1 w=0.450u l=0.170u ng=1
+MNE2 ne1 qy VSS VSS sg13_lv_nmos m=1 w=0.450u l=0.170u ng=1
+MPE1 db qy pe1 VDD sg13_lv_pmos m=1 w=0.600u l=0.170u ng=1
+MPE2 pe1 qy VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.170u ng=1
 .ENDS
 .SUBCKT lark_pl_div2 CK Q VDD VSS
 *.PININFO CK:I Q:O VDD:B VSS:B
-MND1 CKD CK nd1 VSS sg13_lv_nmos m=1 w=0.300u l=0.190u ng=1
-MND2 nd1 CK nd2 VSS sg13_lv_nmos m=1 w=0.300u l=0.190u ng=1
-MND3 nd2 CK VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.190u ng=1
-MPD1 CKD CK pd1 VDD sg13_lv_pmos m=1 w=1.200u l=0.190u ng=1
-MPD2 pd1 CK pd2 VDD sg13_lv_pmos m=1 w=1.200u l=0.190u ng=1
-MPD3 pd2 CK VDD VDD sg13_lv_pmos m=1 w=1.200u l=0.190u ng=1
+MND1 CKD CK nd1 VSS sg13_lv_nmos m=1 w=0.300u l=0.180u ng=1
+MND2 nd1 CK nd2 VSS sg13_lv_nmos m=1 w=0.300u l=0.180u ng=1
+MND3 nd2 CK VSS VSS sg13_lv_nmos m=1 w=0.300u l=0.180u ng=1
+MPD1 CKD CK pd1 VDD sg13_lv_pmos m=1 w=1.200u l=0.180u ng=1
+MPD2 pd1 CK pd2 VDD sg13_lv_pmos m=1 w=1.200u l=0.180u ng=1
+MPD3 pd2 CK VDD VDD sg13_lv_pmos m=1 w=1.200u l=0.180u ng=1
 MNA PN CK na VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MNB na CKD VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MPA PN CK VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.130u ng=1

@@ -15,8 +15,8 @@ MNG s PN fb VSS sg13_lv_nmos m=1 w=0.300u l=0.130u ng=1
 MPG s P fb VDD sg13_lv_pmos m=1 w=0.400u l=0.130u ng=1
 MND D db VSS VSS sg13_lv_nmos m=1 w=0.740u l=0.130u ng=1
 MPD D db VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
-MNE1 db qy ne1 VSS sg13_lv_nmos m=1 w=0.450u l=0.160u ng=1
-MNE2 ne1 qy VSS VSS sg13_lv_nmos m=1 w=0.450u l=0.160u ng=1
-MPE1 db qy pe1 VDD sg13_lv_pmos m=1 w=0.600u l=0.160u ng=1
-MPE2 pe1 qy VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.160u ng=1
+MNE1 db qy ne1 VSS sg13_lv_nmos m=1 w=0.450u l=0.170u ng=1
+MNE2 ne1 qy VSS VSS sg13_lv_nmos m=1 w=0.450u l=0.170u ng=1
+MPE1 db qy pe1 VDD sg13_lv_pmos m=1 w=0.600u l=0.170u ng=1
+MPE2 pe1 qy VDD VDD sg13_lv_pmos m=1 w=0.600u l=0.170u ng=1
 .ENDS

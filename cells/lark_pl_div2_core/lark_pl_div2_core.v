@@ -11,7 +11,7 @@ module lark_pl_div2_core (P, PN, Q);
     always @(posedge P) q <= ~q;
     assign Q = q;
     specify
-        (posedge P => (Q : P)) = (0.1585, 0.1482);
-        $width(posedge P, 0.1167);
+        (posedge P => (Q : P)) = (0.1602, 0.1496);
+        $width(posedge P, 0.1175);
     endspecify
 endmodule

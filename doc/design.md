@@ -144,7 +144,9 @@ than fb, so that the weak feedback inverter, which must flip before the gate
 closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
 swapped, so that P and PN leave it in the upper row beside the core's gates.
 Its sizing file, in lark_pgen's format, sets a deeper and wider delay stack
-than lark_pgen's and says why.
+than lark_pgen's and says why. The pulse widens against the core's window
+towards the hot corners and narrows towards the cold ones, so the stack's
+length sits between the low margin at fs_cold and the high one at ff_hot.
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
 by `signoff extract` and measured by the same benches. The benches drive every
@@ -611,7 +613,7 @@ views (`make cell-CELL` or `make view-CELL`).
 | ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
 | tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
 | tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
-| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter length cut from 0.19 to 0.13 um | spec:pl_div2_m_low |
+| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter length cut from 0.18 to 0.13 um | spec:pl_div2_m_low |
 
 ## 9. Studies and second methods
 
