@@ -12,14 +12,17 @@ from . import template as tp, tomlfile
 L_MIN = 0.13            # sg13_lv devices, Gat.a
 W_MIN = 0.15            # Act.a
 GRID = 0.005            # kit manufacturing grid
+# A gate is drawn centred on its column, so a length of an odd number of grid
+# steps puts its edges off the grid: 0.175 um came out 0.17 um in the layout.
+L_GRID = 2 * GRID
 
 
 class SizingError(ValueError):
     pass
 
 
-def _on_grid(v: float) -> bool:
-    return abs(v / GRID - round(v / GRID)) < 1e-6
+def _on_grid(v: float, grid: float = GRID) -> bool:
+    return abs(v / grid - round(v / grid)) < 1e-6
 
 
 def w_max(kind: str) -> float:
@@ -51,8 +54,8 @@ def load(path, cell) -> dict:
     if data.get("cell") != name:
         raise SizingError(f"sizing file {path} names cell {data.get('cell')!r}, not {name!r}")
     l = data.get("l")
-    if not isinstance(l, (int, float)) or l < L_MIN or not _on_grid(l):
-        raise SizingError(f"sizing file {path}: l = {l!r} is not a length >= {L_MIN} um on the {GRID} um grid")
+    if not isinstance(l, (int, float)) or isinstance(l, bool) or l < L_MIN or not _on_grid(l, L_GRID):
+        raise SizingError(f"sizing file {path}: l = {l!r} is not a length >= {L_MIN} um on the {L_GRID:g} um grid")
     widths = data.get("w")
     if not isinstance(widths, dict):
         raise SizingError(f"sizing file {path} has no [w] table")
@@ -70,6 +73,20 @@ def load(path, cell) -> dict:
         except (KeyError, TypeError, ValueError) as exc:
             raise SizingError(f"sizing file {path}: {exc}") from exc
     return data
+
+
+def check_delay(s: dict, l_max: float, depth_max: int) -> None:
+    """The [delay] table of a stacked delay inverter: its length from the
+    cell's l to l_max on the gate grid, its depth a whole number to depth_max."""
+    d = s.get("delay")
+    if not isinstance(d, dict):
+        raise KeyError("no [delay] table")
+    l, depth = d.get("l"), d.get("depth")
+    if not isinstance(l, (int, float)) or isinstance(l, bool) or not s["l"] <= l <= l_max \
+            or not _on_grid(l, L_GRID):
+        raise ValueError(f"delay.l = {l!r} is not a length from {s['l']} to {l_max} um on the {L_GRID:g} um grid")
+    if not isinstance(depth, int) or isinstance(depth, bool) or not 1 <= depth <= depth_max:
+        raise ValueError(f"delay.depth = {depth!r} is not a whole number from 1 to {depth_max}")
 
 
 # the sizing loop's variables

@@ -77,6 +77,16 @@ def test_short_channel_is_refused(tmp_path):
                         CELL)
 
 
+@pytest.mark.parametrize("l, ok", [(0.14, True), (0.135, False), (0.145, False)])
+def test_a_length_off_the_gate_grid_is_refused(tmp_path, l, ok):
+    p = _write(tmp_path, _good().replace("l = 0.13", f"l = {l}"))
+    if ok:
+        assert sizingfile.load(p, CELL)["l"] == l
+    else:
+        with pytest.raises(SizingError, match=f"l = {l} is not a length >= 0.13 um on the 0.01 um grid"):
+            sizingfile.load(p, CELL)
+
+
 def test_cdl_carries_the_sizing(tmp_path):
     s = sizingfile.load(_write(tmp_path, _good(MP4=1.1)), CELL)
     text = cdl.cdl_text(CELL, CELL.circuit(s))

@@ -149,6 +149,7 @@ def test_the_cores_p_pin_carries_the_generators_wire(divider):
     ("l", 2.005, r"delay.l = 2.005 is not a length from 0.13 to 2.0 um"),
     ("l", 0.125, r"delay.l = 0.125 is not a length from 0.13 to 2.0 um"),
     ("l", 0.162, r"delay.l = 0.162 is not a length"),
+    ("l", 0.175, r"delay.l = 0.175 is not a length from 0.13 to 2.0 um on the 0.01 um grid"),
 ])
 def test_core_stack_past_its_limits_is_refused(tmp_path, key, value, says):
     import re

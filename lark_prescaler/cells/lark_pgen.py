@@ -8,6 +8,7 @@ PN = 0 from a rising CK until CKD falls; the output inverter gives P.  `drive`
 sets the output inverter's fingers, so the pulsed-latch dividers reuse this
 generator and this sizing file for their local generators (review finding R1).
 """
+from .. import sizingfile
 from ..circuit import Circuit, Device
 
 NAME = "lark_pgen"
@@ -23,15 +24,8 @@ DRIVE_MAX = 4
 
 
 def check_params(s: dict) -> None:
-    d = s.get("delay")
-    if not isinstance(d, dict):
-        raise KeyError("no [delay] table")
-    l, depth, drive = d.get("l"), d.get("depth"), s.get("drive")
-    if not isinstance(l, (int, float)) or not s["l"] <= l <= DELAY_L_MAX \
-            or abs(l / 0.005 - round(l / 0.005)) > 1e-6:
-        raise ValueError(f"delay.l = {l!r} is not a length from {s['l']} to {DELAY_L_MAX} um on the 0.005 um grid")
-    if not isinstance(depth, int) or isinstance(depth, bool) or not 1 <= depth <= DEPTH_MAX:
-        raise ValueError(f"delay.depth = {depth!r} is not a whole number from 1 to {DEPTH_MAX}")
+    sizingfile.check_delay(s, DELAY_L_MAX, DEPTH_MAX)
+    drive = s.get("drive")
     if not isinstance(drive, int) or isinstance(drive, bool) or not 1 <= drive <= DRIVE_MAX:
         raise ValueError(f"drive = {drive!r} is not a whole number from 1 to {DRIVE_MAX}")
 

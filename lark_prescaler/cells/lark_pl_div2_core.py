@@ -16,6 +16,7 @@ toggles the latch twice.  D is taken from qy rather than fb, so that the
 weak feedback inverter, which must flip before the gate closes, keeps
 lark_ppcla's load.
 """
+from .. import sizingfile
 from ..circuit import Circuit, Device, from_table
 from . import lark_ppcla
 
@@ -59,15 +60,7 @@ DEPTH_MAX = 4
 
 
 def check_params(s: dict) -> None:
-    d = s.get("delay")
-    if not isinstance(d, dict):
-        raise KeyError("no [delay] table")
-    l, depth = d.get("l"), d.get("depth")
-    if not isinstance(l, (int, float)) or not s["l"] <= l <= DELAY_L_MAX \
-            or abs(l / 0.005 - round(l / 0.005)) > 1e-6:
-        raise ValueError(f"delay.l = {l!r} is not a length from {s['l']} to {DELAY_L_MAX} um on the 0.005 um grid")
-    if not isinstance(depth, int) or isinstance(depth, bool) or not 1 <= depth <= DEPTH_MAX:
-        raise ValueError(f"delay.depth = {depth!r} is not a whole number from 1 to {DEPTH_MAX}")
+    sizingfile.check_delay(s, DELAY_L_MAX, DEPTH_MAX)
 
 # each state's levels, with P low and PN high
 STATES = ("Q=0", "Q=1")
