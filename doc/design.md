@@ -186,8 +186,8 @@ snapped to 10 nm and clipped to the template's limits (0.15 to 0.92 um NMOS,
 centres a device's contacts, so a width on an odd 5 nm puts them off the grid
 and fails the kit's deck. A width past a limit and a factor past its range are
 refused. A parameter group sets the delay inverter's length (`delay.l`, snapped
-to 5 nm) or its stack depth (`delay.depth`). The loop reads both now. lark_pl_div2
-has no [groups] table yet, and the loop has not run on it.
+to 10 nm, since a gate is centred on its column too) or its stack depth
+(`delay.depth`). A sizing file refuses a length off the 10 nm grid.
 
 | cell | group | devices | range |
 |---|---|---|---|
