@@ -85,7 +85,8 @@ def window_bench_runs(bench: dict, corner: str, sample: int) -> int:
         if cell is None:
             raise BudgetError(f"f_min bench command names no known divider: {bench['command']}")
         mode = int(words[words.index("--mode") + 1]) if "--mode" in words else None
-        return len(fmin.PHASES) * DIVIDERS[cell].ratio(mode)
+        # a run for each phase and position, then the searches of the runs' periods
+        return len(fmin.PHASES) * DIVIDERS[cell].ratio(mode) + fmin.MAX_SEARCH
     if "lark_prescaler.benches.margin" in words:
         # the divider's run, then both bisections or the two margin points
         if corner in margin.BISECTED and not sample:

@@ -25,7 +25,7 @@ def test_divider_counts_by_part():
 
 def test_window_counts_by_bench_corner_and_sample():
     fm = {"name": "f", "command": "x -m lark_prescaler.benches.fmin lark_tspc_div23 --mode 1"}
-    assert budget.window_bench_runs(fm, "ff_hot", 0) == 6
+    assert budget.window_bench_runs(fm, "ff_hot", 0) == 6 + 24
     mg = {"name": "m", "command": "x -m lark_prescaler.benches.margin lark_pl_div2"}
     assert budget.window_bench_runs(mg, "tt", 0) == 33
     assert budget.window_bench_runs(mg, "tt", 4) == 3 and budget.window_bench_runs(mg, "ff_hot", 0) == 3

@@ -160,11 +160,11 @@ def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
     return div.levels(state or div.start, mc)[div.out]
 
 
-def probe(s: Setup, f: float, folder, mc: int | None = None, high: float = 0.5) -> Run:
+def probe(s: Setup, f: float, folder, mc: int | None = None, high: float = 0.5, step: float | None = None) -> Run:
     """pass, fail or error at input rate f from the start state (the design reference, section 5);
-    high is the share of the period that CK is high."""
+    high is the share of the period that CK is high, step a maximum time step below T/STEPS."""
     try:
-        clock = Clock(f, CYCLES, high)
+        clock = Clock(f, CYCLES, high, step)
         n = s.div.ratio(mc)
     except (BenchError, KeyError) as exc:
         return Run(Result.error(f"probe at {f!r} Hz: {exc}"), f, Path(folder))

@@ -38,6 +38,7 @@ class Clock:
     f: float                    # Hz
     cycles: int
     high: float = 0.5           # share of the period that CK is high
+    step: float | None = None   # a maximum time step below T/STEPS
 
     def __post_init__(self):
         if not (isinstance(self.f, (int, float)) and math.isfinite(self.f) and self.f > 0):
@@ -48,6 +49,9 @@ class Clock:
             raise BenchError(f"high share {self.high!r} of the period is not between 0 and 1")
         if min(self.high, 1 - self.high) * self.T < self.ramp:
             raise BenchError(f"a phase of {min(self.high, 1 - self.high) * self.T:.3e} s is shorter than the ramp")
+        if self.step is not None and not (isinstance(self.step, (int, float)) and math.isfinite(self.step)
+                                          and self.step > 0):
+            raise BenchError(f"maximum time step {self.step!r} is not a positive number")
 
     @property
     def T(self) -> float:
@@ -67,7 +71,7 @@ class Clock:
 
     @property
     def tmax(self) -> float:
-        return self.T / STEPS
+        return self.T / STEPS if self.step is None else min(self.T / STEPS, self.step)
 
     @property
     def count(self) -> int:

@@ -38,12 +38,14 @@ def check(cell: str, mode, folder) -> dict:
     fig = fmin.bench(s, mode, folder / "fmin")
     n = div.ratio(mode)
     high = high_share(fig, n)
-    # the bench's reltol: at the default 1e-3 the long phases' steps hasten the decay
+    # the bench's reltol and maximum step: at the default reltol of 1e-3 the
+    # long phases' steps hasten the decay, and at T/40 (9 ns at 2.8 MHz) a
+    # run stopped on a time step too small at the driver's inner node
     s = replace(s, header=s.header + (fmin.OPTIONS,))
     runs = []
     for share, want in SHARES:
         f = share * fig["fmin_mhz"] * 1e6
-        r = divider.probe(s, f, folder / f"at_{share:g}", mode, high)
+        r = divider.probe(s, f, folder / f"at_{share:g}", mode, high, fmin.MAX_STEP_S)
         runs.append((share, f, want, r.result))
         print(f"{cell} {mode}: {share:g} f_min = {f / 1e6:.4f} MHz: {r.result.status}: {r.result.detail}",
               flush=True)
@@ -60,7 +62,7 @@ def lowest(s, f_min: float, mode, high: float, folder):
 
     def probe(x):
         count[0] += 1
-        r = divider.probe(s, math.exp(x), folder / f"{count[0]:02d}", mode, high).result
+        r = divider.probe(s, math.exp(x), folder / f"{count[0]:02d}", mode, high, fmin.MAX_STEP_S).result
         print(f"  search {math.exp(x) / 1e6:.4f} MHz: {r.status}", flush=True)
         return r
 
@@ -87,14 +89,16 @@ def outcome(row: dict) -> str:
 def report(rows, head, dirty, when, version) -> str:
     L = ["# TSPC f_min at ff_hot, and 80-cycle runs around it", "",
          "Written by `python -m lark_prescaler.study.fmin_check`. f_min comes from the f_min bench",
-         "(`lark_prescaler.benches.fmin`): one transient a clock phase and a position of the mode's",
-         "cycle, that phase stretched to "
-         f"{fmin.STRETCH_S * 1e6:g} us, each dynamic net's time from the edge to its crossing of",
-         "vdd/2; f_min is the longer phase's share of the period over the shortest such time. The",
-         "check runs the divider bench's 80-cycle probe (16 cycles settling, 64 measured, the",
-         "phase-free compare and full swing) at 0.9 and 1.1 f_min, the longer phase being the one",
-         f"that set f_min, with the bench's `{fmin.OPTIONS}`.", "",
-         "| cell | MC | f_min (MHz) | shortest hold (ns) | set by | CK high share | 0.9 f_min | 1.1 f_min | outcome |",
+         "(`lark_prescaler.benches.fmin`). Each run stretches one clock phase at one position of the",
+         "mode's cycle and times each dynamic net that a stage reads from the edge to its crossing",
+         "of vdd/2. The phase before the stretch lasts as long as it does at the period under test,",
+         "whose longer phase is the stretched one, and a search per run finds the longest period",
+         f"whose stretched phase the nets hold, to {fmin.RESOLUTION:.0%}. f_min is the inverse of the",
+         "shortest such period. The check runs the divider bench's 80-cycle probe (16 cycles",
+         "settling, 64 measured, the phase-free compare and full swing) at 0.9 and 1.1 f_min, the",
+         f"longer phase being the one that set f_min, with the bench's `{fmin.OPTIONS}` and maximum",
+         f"step of {fmin.MAX_STEP_S * 1e9:g} ns.", "",
+         "| cell | MC | f_min (MHz) | phase at f_min (ns) | set by | CK high share | 0.9 f_min | 1.1 f_min | outcome |",
          "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         if "error" in row:

@@ -275,7 +275,7 @@ reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 | retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
 | stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
 | pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse leaves the core advanced in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
-| f_min | The lowest input rate of a TSPC cell. Each transient stretches one clock phase, and each dynamic node's time from that phase's edge to its crossing of vdd/2 is a hold. f_min is the longer phase's share of the period over the shortest hold of every phase and position of the mode's cycle. The share is 1/2, and 2/3 in divide-by-3, whose output hands the next stage a clock of 1:2 duty. |
+| f_min | The lowest input rate of a TSPC cell. Each transient runs the cell for two cycles of its mode at a period T, then stretches one clock phase. Each dynamic node that a stage reads in that phase has a hold, its time from the phase's edge to its crossing of vdd/2. The stretched phase takes the longer share of T, 1/2, or 2/3 in divide-by-3, whose output hands the next stage a clock of 1:2 duty. A run holds at T when every such node is decided after the edge and its hold is at least that share of T. f_min is the inverse of the longest T at which every phase and position of the mode's cycle holds. |
 
 The specification asks each custom divider to beat the reference divider. The
 f_max rows are bounded by the reference's f_max at the same corner. The row for
@@ -359,20 +359,42 @@ entry in signoff/lark.toml. It drives the divider bench's deck.
 
 | item | value |
 |---|---|
-| warm-up | the cell's `start` state, then 4 cycles at 1 GHz and one more a position |
-| stretch | 2 us of one phase, after edge 5 + k for each position k of the mode's cycle, both phases |
+| warm-up | the cell's `start` state, then 4 + 2N cycles at 1 GHz and one more a position |
+| slow cycles | in a search run, the last 2N of those periods at the period T under test, the stretched phase taking its share of T |
+| stretch | one phase after edge 5 + 2N + k for each position k of the mode's cycle, both phases; 2 us at 1 GHz, and in a search run 1.25 times the hold at 1 GHz, at most 2 us |
 | hold | from the stretched phase's edge at the cell's CK to the net's first crossing of vdd/2 after 0.3 ns |
-| state | read in each low-phase run from every net of the cell's states; the N positions must show N states |
+| state | read from every net of the cell's states in the stretched low phase, or before the stretched high phase's edge; the N positions must show N states |
+| search | each run's longest T, bracketed to 1%, at most 24 search runs a bench |
 | steps | at most 0.5 ns, with `.options reltol=1e-4 rshunt=1e15 xmu=0.4` |
 
-A net undecided 0.3 ns after the edge, a wrong count of edges at the cell's CK
-and a run in no state of the cell are errors. A mode in which no net crosses
-within the stretch prints the stretch's bound as its figure and says so. At
-the default reltol, a 47 ns hold moved by 10% between maximum steps of 0.5 and
-0.05 ns, and at 1e-4 by 0.1% between 0.5 and 0.2 ns. Without rshunt and xmu,
-runs with phases of hundreds of nanoseconds stopped on a time step too small
-at the driver's inner node. rshunt leaks under 1.5 fA from a net, against the
-nA that discharge one at ff_hot, and xmu moved no hold by 0.5%.
+A net counts only where a stage reads it. The bench takes the transistors of
+the extracted netlist and knows only CK's level, so every other gate may be
+on. A net is read in a phase when a transistor it gates joins a rail to a
+stage's output that is not at that rail's level, through transistors that
+CK holds on in that phase or in the next one, since the next phase's
+transistors see the net's level at the edge. A net is also read where its own
+stage does not drive it in the next phase for every level of the stage's other
+inputs. An unread net sets no hold until one of the outputs that left it
+unread crosses vdd/2. In lark_tspc_div23 with MC = 1, x2 shares its charge
+with d2 after CK rises while Q2 falls, and sits near vdd/2. y2 has evaluated
+low by then, and stage 1 drives x2 again while CK is low, so x2 is unread.
+
+Each run's search starts from its run at 1 GHz, whose hold sets the top of
+the bracket. It probes the period that the last hold gives, and halves the
+bracket where that guess fails or where a run fails outright. Where the slow
+cycles leave a read net undecided or the cell in a state unlike the run at
+1 GHz, the run fails at that period. A search stops where its run holds at a
+period at which another run already failed.
+
+In a run at 1 GHz, a read net undecided 0.3 ns after the edge and a run in
+no state of the cell are errors, and in any run a wrong count of edges at the
+cell's CK is one. A mode in which no net crosses within the stretch prints
+the stretch's bound as its figure and says so. At the default reltol, a 47 ns
+hold moved by 10% between maximum steps of 0.5 and 0.05 ns, and at 1e-4 by
+0.1% between 0.5 and 0.2 ns. Without rshunt and xmu, runs with phases of
+hundreds of nanoseconds stopped on a time step too small at the driver's
+inner node. rshunt leaks under 1.5 fA from a net, against the nA that
+discharge one at ff_hot, and xmu moved no hold by 0.5%.
 
 ### Margin bench
 
@@ -627,7 +649,7 @@ reports/studies/ that names its run. `make studies` runs them.
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
 | `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed, beside the same bench on the cell drawn at each length in a copy, passed by signoff's drc and lvs and extracted; at every length, a hand estimate (Q_load + Q_CK) / I_on of the schematic's falling edge |
-| `study.fmin_check` | f_min of the TSPC dividers at ff_hot | the divider bench's 80-cycle probe at 0.9 and 1.1 f_min, the phase that set f_min being the longer; where 1.1 f_min fails, the lowest rate that divides, bisected to 1% |
+| `study.fmin_check` | f_min of the TSPC dividers at ff_hot | the divider bench's 80-cycle probe at 0.9 and 1.1 f_min with the f_min bench's options and maximum step, the phase that set f_min being the longer; where 1.1 f_min fails, the lowest rate that divides, bisected to 1% |
 | `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at tt, ss and ss_cold; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state with `.ic` on Q alone, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's |
 
 The second method for w_min reads capture and the pulse's width from the
