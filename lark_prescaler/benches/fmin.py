@@ -42,8 +42,8 @@ PHASES = ("high", "low")
 SLOW_CYCLES = 2         # cycles of the mode at the period under test before the stretch
 RESOLUTION = 0.01       # relative, on the period of each run's search
 MAX_SEARCH = 24         # runs of a bench's searches, beside its 2 N runs at F_WARM
-# a search run's stretch, over the hold of its run at F_WARM: a longer
-# preceding phase only shortens a hold, and none is needed past the phase
+# a search run's stretch over its run's hold at F_WARM, which is the longer
+# phase of the longest period the search probes
 STRETCH_OVER = 1.25
 
 
