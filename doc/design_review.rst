@@ -75,7 +75,7 @@ under a ``brief:`` key.
      - f_min taken where leakage is least; the retention bench must outlast the node's decay
      - high
      - retention held 151 us, 13 times the decay without feedback at ss; f_min at ff_hot per mode with 1:2 duty
-     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: the window configuration's rows div2_fmin, div23_mc0_fmin and div23_mc1_fmin at ff_hot; tests/test_fmin.py: test_the_figure_takes_the_shortest_hold_in_either_order, test_divide_by_three_counts_the_long_phase_of_a_one_to_two_duty, test_a_decaying_net_is_timed_and_a_held_one_is_none, test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot, test_the_check_runs_the_long_phase_that_set_the_figure; the 80-cycle check of reports/studies/fmin_check.md, where lark_tspc_div2 does not divide at 1.1 f_min (``signoff/pending``, brief:benches:f_min)
+     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: the window configuration's rows div2_fmin, div23_mc0_fmin and div23_mc1_fmin at ff_hot; tests/test_fmin.py: test_the_figure_takes_the_shortest_period_in_either_order, test_divide_by_three_counts_the_long_phase_of_a_one_to_two_duty, test_a_run_in_divide_by_3_gives_the_stretched_phase_two_thirds_of_each_slow_period, test_a_read_net_is_timed_to_its_crossing, test_an_undecided_net_that_no_stage_reads_sets_no_hold, test_the_search_brackets_the_period_whose_phase_the_run_just_holds, test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot, test_slow_cycles_before_the_stretch_shorten_the_hold_of_lark_tspc_div2, test_x2_of_lark_tspc_div23_sharing_charge_after_y2_fell_sets_no_hold, test_the_check_runs_the_long_phase_that_set_the_figure; tests/test_readers.py; the 80-cycle check of reports/studies/fmin_check.md, where lark_tspc_div23 with MC = 0 divides at 0.9 f_min too (``signoff/pending``, brief:benches:f_min)
    * - R11
      - the chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs
      - medium
@@ -90,7 +90,7 @@ under a ``brief:`` key.
      - a fixed 1 ps step over microseconds: about 44 hours for one run
      - medium
      - PWL breakpoints and a maximum step per phase
-     - signoff row ppcla_retention (2 ns maximum step over the hold); tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step; f_min: a 0.5 ns maximum step over a 2 us stretch with PWL breakpoints at every edge, tests/test_fmin.py: test_stretched_phase_lasts_the_stretch
+     - signoff row ppcla_retention (2 ns maximum step over the hold); tests/test_divider.py: test_deck_has_separate_supplies_ic_and_a_scaled_step; f_min: a 0.5 ns maximum step over a 2 us stretch with PWL breakpoints at every edge, tests/test_fmin.py: test_the_stretched_phase_lasts_the_stretch
    * - R14
      - Nelder-Mead over ungrouped widths and four depths: 15 to 29 hours for ``make sizing``
      - medium
@@ -155,7 +155,7 @@ under a ``brief:`` key.
      - bisecting both edges at 8 corners and 30 samples takes 3,300 to 5,400 transients
      - medium
      - bisection at tt, ss and ss_cold; pass/fail probes at the margin points elsewhere, about 1,200 runs, counted
-     - tests/test_budget.py: test_window_counts_by_bench_corner_and_sample, test_every_step_within_its_line (218 runs for lark_pl_div2 and f_min, doc/ci-budget.md); lark_pl_div23: nothing yet
+     - tests/test_budget.py: test_window_counts_by_bench_corner_and_sample, test_every_step_within_its_line (290 runs for lark_pl_div2 and f_min, doc/ci-budget.md); lark_pl_div23: nothing yet
    * - case 1
      - pulsed-latch tail stages meet lark_modctl's MC during the pulse and are never signed off in a chain: N can be wrong
      - high

@@ -126,8 +126,8 @@ def fmin_lines(name: str, window: dict, label: str) -> list:
             raise DatasheetError(f"the window configuration's run lacks row {row} at ff_hot")
         lines.append(f"| {text} | {value:.2f} | MHz | signoff row {row} |")
     lines += ["", f"ff_hot = mos_ff, 1.32 V, 150 C, the leakiest corner; from the window configuration's {label}.",
-              "f_min is the longer clock phase's share of the period over the shortest time in which a "
-              "dynamic node crosses vdd/2 with one clock phase stretched."]
+              "f_min is the inverse of the longest period after whose cycles every dynamic node that a stage "
+              "reads keeps its side of vdd/2 over the longer clock phase, stretched."]
     return lines
 
 

@@ -163,6 +163,42 @@ def test_an_undecided_unread_net_counts_from_the_crossing_that_wakes_it():
     assert fmin.holds(_Setup, wave, _clock(), _stages())[0]["x"] == pytest.approx(200e-9 + 0.66e-6, rel=1e-3)
 
 
+@pytest.mark.parametrize("fall_s, want", [(0.28e-9, None), (0.32e-9, 0.32e-9)])
+def test_a_fall_just_before_the_read_is_a_logic_edge_and_just_after_it_a_hold(fall_s, want):
+    t = np.linspace(0, 20e-9, 20001)
+    ck = np.where(((t > 1e-9) & (t < 1.5e-9)) | ((t > 2e-9) & (t < 2.5e-9)) | (t > 3e-9), VDD, 0.0)
+    x = np.where(t < 3e-9 + fall_s, VDD, 0.0)
+    wave = {"time": t, "v(ck)": ck, "v(xdut.x)": x, "v(q)": np.full_like(t, VDD)}
+    got = fmin.holds(_Setup, wave, _clock(), _stages())[0]["x"]
+    assert got == want if want is None else got == pytest.approx(want, abs=2e-12)
+
+
+def _two_outputs():
+    # x pulls y and z down through CK's foot; both precharged while CK is low
+    ts = [readers.Transistor(f"MP{o}", "p", o, "ck", "vdd") for o in "yz"]
+    ts += [readers.Transistor(f"MN{o}", "n", o, "x", f"f{o}") for o in "yz"]
+    ts += [readers.Transistor(f"MF{o}", "n", f"f{o}", "ck", "vss") for o in "yz"]
+    ts += [readers.Transistor("MPX", "p", "x", "a", "vdd"), readers.Transistor("MNX", "n", "x", "a", "vss")]
+    ts += [readers.Transistor(f"MI{o}", "n", f"o{o}", o, "vss") for o in "yz"]
+    return readers.Stages(ts, ("CK", "A", "VDD", "VSS"), ("VDD", "VSS"), "CK")
+
+
+@pytest.mark.parametrize("y_at, z_at", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_an_unread_net_wakes_at_the_first_of_its_outputs_to_cross(y_at, z_at):
+    wave = _wave(lambda t: np.full_like(t, 0.745), _rise(0))
+    wave["v(xdut.y)"], wave["v(xdut.z)"] = _rise(y_at)(wave["time"]), _rise(z_at)(wave["time"])
+
+    class Div(_Div):
+        out = "Q"
+
+    class Setup(_Setup):
+        pins = ("CK", "A", "Q", "VDD", "VSS")
+        div = Div()
+    times, unread, _ = fmin.holds(Setup, wave, _clock(), _two_outputs())
+    assert unread == {"x": ("y", "z")}
+    assert times["x"] == pytest.approx(min(y_at, z_at) + 0.66e-6, rel=1e-3)
+
+
 @pytest.mark.parametrize("offset, error", [(0.1 * VDD - 0.01, True), (0.1 * VDD + 0.01, False)])
 def test_a_read_net_just_inside_the_undecided_band_is_an_error(offset, error):
     wave = _wave(lambda t: np.full_like(t, VDD / 2 + offset), lambda t: np.full_like(t, VDD))
@@ -184,6 +220,12 @@ def test_a_run_without_an_output_the_rule_needs_is_an_error():
     del wave["v(q)"]
     with pytest.raises(BenchError, match="wrote no v\\(q\\)"):
         fmin.holds(_Setup, wave, _clock(), _stages())
+
+
+@pytest.mark.parametrize("times", [{"x": 300e-9, "qb": 200e-9, "y": None}, {"qb": 200e-9, "x": 300e-9, "y": None}])
+def test_a_run_is_set_by_its_first_crossing_in_either_order(times):
+    assert fmin.Hold(0, "low", 9, "qb=0", times).shortest() == (200e-9, "qb")
+    assert fmin.Hold(0, "low", 9, "qb=0", {"y": None}).shortest() == (None, None)
 
 
 # --- the search of one run's period ------------------------------------------------

@@ -411,7 +411,7 @@ def bench(s: Setup, mode, folder: Path) -> dict:
             if h.undecided:
                 return 0.0, f"{h.undecided[0]} undecided at the read", reach
             if h.state != h0.state:
-                return 0.0, f"state {h.state or 'of none'}, not {h0.state}", reach
+                return 0.0, f"the cell in {h.state or 'no state'}, not {h0.state}", reach
             t, net = h.shortest()
             return t, net, reach
 
