@@ -1,21 +1,22 @@
 # TSPC f_min at ff_hot, and 80-cycle runs around it
 
 Written by `python -m lark_prescaler.study.fmin_check`. f_min comes from the f_min bench
-(`lark_prescaler.benches.fmin`). Each run stretches one clock phase at one position of the
-mode's cycle and times each dynamic net that a stage reads from the edge to its crossing
-of vdd/2. The phase before the stretch lasts as long as it does at the period under test,
-whose longer phase is the stretched one, and a search per run finds the longest period
-whose stretched phase the nets hold, to 1%. f_min is the inverse of the
-shortest such period. The check runs the divider bench's 80-cycle probe (16 cycles
-settling, 64 measured, the phase-free compare and full swing) at 0.9 and 1.1 f_min, the
-longer phase being the one that set f_min, with the bench's `.options reltol=1e-4 rshunt=1e15 xmu=0.4` and maximum
-step of 0.5 ns.
+(`lark_prescaler.benches.fmin`). Each run drives the cell for
+2 cycles of its mode at a period under test, then stretches one clock
+phase at one position of the mode's cycle, and times each dynamic net that a stage reads
+from the edge to its crossing of vdd/2. The stretched phase takes the longer share of the
+period. A search per run finds the longest period whose stretched phase the nets hold, to
+1%, and f_min is the inverse of the shortest such period. The column
+`set by` names what failed in the run just above it. The check runs the divider bench's
+80-cycle probe (16 cycles settling, 64 measured, the phase-free compare and full swing)
+at 0.9 and 1.1 f_min, the longer phase being the one that set f_min, with the bench's
+`.options reltol=1e-4 rshunt=1e15 xmu=0.4` and maximum step of 0.5 ns.
 
 | cell | MC | f_min (MHz) | phase at f_min (ns) | set by | CK high share | 0.9 f_min | 1.1 f_min | outcome |
 |---|---|---|---|---|---|---|---|---|
 | lark_tspc_div2 |  | 3.2750 | 152.673 | y undecided at the read, high phase after edge 10 | 0.5000 | fail | pass | divides at 1.1 f_min, fails at 0.9 f_min |
 | lark_tspc_div23 | 0 | 10.2987 | 48.550 | qb1 undecided at the read, low phase after edge 10 | 0.5000 | pass | pass | divides at 0.9 f_min too: the hold the figure counts on does not break the division there |
-| lark_tspc_div23 | 1 | 13.8074 | 48.283 | state of none, not 00, high phase after edge 13 | 0.6667 | fail | pass | divides at 1.1 f_min, fails at 0.9 f_min |
+| lark_tspc_div23 | 1 | 13.8074 | 48.283 | the cell in no state, not 00, high phase after edge 13 | 0.6667 | fail | pass | divides at 1.1 f_min, fails at 0.9 f_min |
 
 Misses and details of the check runs:
 
@@ -28,7 +29,7 @@ Misses and details of the check runs:
 
 ## The run
 
-- Date: 2026-12-20 15:40 UTC
-- Tree: `d38dba9`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 15:49 UTC
+- Tree: `3a45f4b`, no uncommitted changes (study reports excepted)
 - Corner: ff_hot of signoff/lark_window.limits.toml; ngspice-45; extracted netlists of `signoff extract signoff/lark.toml`.
 - Runs: `build/studies/fmin_check/` (not committed).
