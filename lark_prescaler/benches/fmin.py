@@ -137,7 +137,7 @@ class Hold:
     """One stretched run: each dynamic net's time from the edge to its crossing of vdd/2."""
     position: int
     phase: str
-    edge: int                   # the rising edge that starts or ends the phase before the stretch
+    edge: int                   # the rising edge of the stretched high phase, or of the one before the low
     state: str | None           # in the stretched phase (low) or before its edge (high)
     times: dict                 # net -> seconds, or None where it held over the stretch
     unread: dict = field(default_factory=dict)  # net -> outputs whose levels leave it unread
@@ -195,7 +195,7 @@ def holds(s: Setup, wave: dict, clock: StretchClock, cell: Stages, strict: bool 
     from the first crossing of one of them it counts again, as crossed if it
     had crossed or was undecided by then.  A net that a stage reads and that
     is undecided at the read is an error where `strict`, else a hold of 0:
-    the phase before left it there.
+    the slow cycles left it there.
     """
     t, vdd = wave["time"], s.vdd
     rising = clock.phase == "high"

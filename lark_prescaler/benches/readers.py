@@ -1,14 +1,6 @@
 """Which stages of a clocked CMOS cell read a net in a clock phase, from the
 transistors of its netlist (the design reference, section 5, f_min bench).
-
-A net is read in a phase when one of the transistors it gates can move a
-stage's output: a path through transistors that the clock does not hold off
-joins the transistor to its rail on one side and to an output on the other,
-and that output is not at the rail's level.  The phase's own clock level and
-the next phase's both count, since the next phase's transistors see the net's
-level at the edge.  A net is also read when it is not driven in the next
-phase for every level of its stage's other inputs, since its level then
-carries on.  Only the clock's level is known; every other gate may be on.
+Only the clock's level is known; every other gate may be on.
 """
 import itertools
 from dataclasses import dataclass
@@ -166,8 +158,11 @@ class Stages:
         return {m for ck in (0, 1) for m, _ in self.targets(net, ck)}
 
     def unread(self, net: str, ck: int, levels: dict):
-        """None where `net` is read in the phase at clock level ck; else the outputs whose
-        levels (net -> 0, 1 or None for undecided) leave it unread."""
+        """None where `net` is read in the phase at clock level ck, else the outputs whose
+        levels leave it unread.  A net is read where a transistor it gates can pull an
+        output off its level (levels: net -> 0, 1 or None for undecided) at this
+        phase's clock level or the next one's, whose transistors see the net at the
+        edge, or where its own stage does not drive it in the next phase."""
         net = net.lower()
         if net in self.ports:
             return None

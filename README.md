@@ -189,7 +189,7 @@ would still be the project's, so libread stays.
 | `lark_prescaler/templatecheck.py` | checks a generated GDS against the template |
 | `lark_prescaler/block.py`, `flow/block/` | the routed block: netlist and constraints from the cell list, its checks and report; OpenROAD, KLayout and OpenSTA scripts |
 | `lark_prescaler/pinaccess.py` | OpenROAD's pin access on every cell's LEF (`python -m lark_prescaler.pinaccess`, and a test) |
-| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc); the f_min bench (`fmin`) and the pulsed-latch margin bench (`margin`, its cells in `pulsed_cells`) of the window configuration |
+| `lark_prescaler/benches/` | ngspice runs, pass/fail/error results, pin wrapper, bracketed bisection; the divider bench (f_max, function, power-up, E_cyc); the f_min bench (`fmin`, which asks `readers` which stages read a net) and the pulsed-latch margin bench (`margin`, its cells in `pulsed_cells`) of the window configuration |
 | `lark_prescaler/characterise/` | Liberty from ngspice runs on the extracted netlists (`make characterise`) |
 | `lark_prescaler/libread.py`, `specify.py`, `datasheet.py`, `report_reference.py` | Liberty reader; Verilog specify blocks, datasheets and the reference report from the Liberty and the signoff run |
 | `lark_prescaler/runrecord.py` | records the tree of each `make signoff` run (build/signoff/lark/tree.json), which the datasheets and the reference report name |

@@ -105,10 +105,13 @@ spec row.  The logic, liberty and arcs checks'
 own runs are signoff's and not counted here.
 
 The window configuration's count takes each bench once at every corner and
-sample that one of its rows asks for. Counted on 2026-12-20: 218 runs. The
+sample that one of its rows asks for. Counted on 2026-12-20: 290 runs. The
 f_min benches run at ff_hot only, one run a phase and a position of the
-mode's cycle: 4 for lark_tspc_div2, 4 for lark_tspc_div23 at MC = 0 and 6 at
-MC = 1. The margin bench of lark_pl_div2 runs the divider once, then at tt,
+mode's cycle (4 for lark_tspc_div2, 4 for lark_tspc_div23 at MC = 0 and 6 at
+MC = 1), then at most 24 runs of the searches a bench, 86 runs in all. The
+window run of 3a45f4b (`--only pex,spec`) took 14, 8 and 14 search runs, and
+the three benches took 51, 97 and 162 s, two at once beside a study. The
+margin bench of lark_pl_div2 runs the divider once, then at tt,
 ss and ss_cold both bisections, at most 16 probes each (33 runs a corner),
 and at ff_hot, the four cross corners and the 30 samples at tt the two margin
 points (3 runs each, 105 in all). Every core run holds one instance a state,
@@ -119,7 +122,8 @@ lark_pl_div23 adds its own when it is drawn.
 The window run's 2-core time is `make signoff-window` on 3741791 under
 `taskset -c 0,1`, 2026-12-20 12:01 UTC, with other jobs on the machine: 252 s,
 of which its spec check took 170 s and the fault 82 s, the checks partly at
-once. It has not been timed inside `.ci/run`.
+once. That run's f_min benches had no searches. It has not been timed inside
+`.ci/run`.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
 module in lark_prescaler.characterise, or of its description for a
