@@ -378,6 +378,8 @@ inputs. An unread net sets no hold until one of the outputs that left it
 unread crosses vdd/2. In lark_tspc_div23 with MC = 1, x2 shares its charge
 with d2 after CK rises while Q2 falls, and sits near vdd/2. y2 has evaluated
 low by then, and stage 1 drives x2 again while CK is low, so x2 is unread.
+MC's level is not assumed either, so qb1 is read with MC = 0 too, as a
+switch to MC = 1 reads it.
 
 Each run's search starts from its run at 1 GHz, whose hold over the share
 gives the top of the bracket. It probes the period that the last hold gives,
@@ -385,7 +387,8 @@ kept inside the bracket. After a run that fails outright it probes 8, 16,
 32% below the top, and else halves the bracket. Where the slow cycles leave a
 read net undecided or the cell in a state unlike the run at 1 GHz, the run
 fails at that period. A search stops where its run holds at a period at
-which another run already failed. The figure is a period that a run held.
+which another run already failed. f_min is the inverse of a period that a
+run held.
 
 In a run at 1 GHz, a read net undecided 0.3 ns after the edge and a run in
 no state of the cell are errors, and in any run a wrong count of edges at the
