@@ -414,3 +414,10 @@ def test_the_committed_figure_of_lark_tspc_div23_in_divide_by_3_holds_at_1_1_and
     s = replace(s, header=s.header + (fmin.OPTIONS,))
     assert dv.probe(s, 1.1 * f_min, tmp_path / "above", 1, high, fmin.MAX_STEP_S).result.status == "pass"
     assert dv.probe(s, 0.9 * f_min, tmp_path / "below", 1, high, fmin.MAX_STEP_S).result.status == "fail"
+
+
+def test_the_log_names_what_leaves_a_net_unread_or_that_nothing_reads_it():
+    h = fmin.Hold(0, "high", 9, "00", {"x2": None, "qb1": None, "y2": 2e-9},
+                  unread={"x2": ("y2",), "qb1": ()})
+    assert fmin.described(h) == ("x2 held (unread while y2 keep their levels), "
+                                 "qb1 held (no stage reads it), y2 2.000 ns")

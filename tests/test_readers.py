@@ -87,10 +87,52 @@ def test_a_stage_of_as_many_inputs_as_searched_is_searched_and_one_more_is_not()
     assert not _parallel_stage(readers.MAX_INPUTS + 1).driven("o", 0)
 
 
+def _mode_stage(extra=()):
+    """o precharged by CK and pulled down through a foot in two branches:
+    one gated by mb = !M, one by a; b sits on a branch that mb also closes."""
+    ts = [readers.Transistor("MP", "p", "o", "ck", "vdd"),
+          readers.Transistor("MNF", "n", "o", "ck", "f"),
+          readers.Transistor("MNM", "n", "f", "mb", "vss"),
+          readers.Transistor("MNA", "n", "f", "a", "vss"),
+          readers.Transistor("MIP", "p", "mb", "m", "vdd"),
+          readers.Transistor("MIN", "n", "mb", "m", "vss"),
+          readers.Transistor("MR", "n", "r", "o", "vss"), *extra]
+    return ts
+
+
+@pytest.mark.parametrize("m, mb", [(0, 1), (1, 0)])
+def test_a_held_input_fixes_the_nets_that_follow_it(m, mb):
+    g = readers.Stages(_mode_stage(), ("CK", "M", "VDD", "VSS"), ("VDD", "VSS"), "CK", {"M": m})
+    assert g.held == {"m": m, "mb": mb}
+    assert g.tied == ({"f": "vss"} if mb else {})
+
+
+def test_a_branch_beside_one_held_on_reads_nothing_and_is_read_where_held_off():
+    ports = ("CK", "M", "VDD", "VSS")
+    on = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0})
+    off = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 1})
+    free = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK")
+    for ck in (0, 1):
+        assert on.unread("a", ck, {"o": 1}) == frozenset()
+        assert off.unread("a", ck, {"o": 1}) is None
+        assert free.unread("a", ck, {"o": 1}) is None
+
+
+@pytest.mark.parametrize("held, says", [
+    ({"Q": 0}, "held input Q"),
+    ({"M": 2}, "held input M = 2"),
+    ({"M": None}, "held input M = None"),
+    ({"CK": 1}, "held input CK"),
+])
+def test_a_held_input_that_is_no_port_level_or_is_the_clock_is_an_error(held, says):
+    with pytest.raises(BenchError, match=says):
+        readers.Stages(_mode_stage(), ("CK", "M", "VDD", "VSS"), ("VDD", "VSS"), "CK", held)
+
+
 # --- the dividers -----------------------------------------------------------------
 
-def _divider(cell, pins):
-    return readers.stages(extracted_netlist(cell), cell, pins, ("VDD", "VSS"), "CK")
+def _divider(cell, pins, held=None):
+    return readers.stages(extracted_netlist(cell), cell, pins, ("VDD", "VSS"), "CK", held)
 
 
 def test_x2_of_lark_tspc_div23_is_unread_after_y2_evaluated_low():
@@ -99,6 +141,14 @@ def test_x2_of_lark_tspc_div23_is_unread_after_y2_evaluated_low():
     assert g.unread("x2", 1, {"y2": 1}) is None
     # qb1 steers x2 through MC's gate, whose level the rule does not assume
     assert g.unread("qb1", 1, {"x2": 0}) is None and g.unread("qb1", 1, {"x2": 1}) is None
+
+
+def test_qb1_of_lark_tspc_div23_is_read_with_mc_held_at_1_and_not_at_0():
+    pins = ("CK", "MC", "Q", "VDD", "VSS")
+    levels = {"x2": 1, "y2": 1, "qb2": 0}
+    for ck in (0, 1):
+        assert _divider("lark_tspc_div23", pins, {"MC": 0}).unread("qb1", ck, levels) == frozenset()
+        assert _divider("lark_tspc_div23", pins, {"MC": 1}).unread("qb1", ck, levels) is None
 
 
 def test_every_net_of_lark_tspc_div2_but_x_is_read_in_either_phase():

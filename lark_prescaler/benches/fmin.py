@@ -150,8 +150,10 @@ class Hold:
         return min(crossed) if crossed else (None, None)
 
 
-def cell_stages(s: Setup) -> Stages:
-    return stages(s.netlist, s.div.cell, s.pins, s.div.supplies, s.div.clock)
+def cell_stages(s: Setup, mode) -> Stages:
+    """The cell's stages, with MC held at the mode's level."""
+    held = {s.div.mode: mode} if s.div.mode else None
+    return stages(s.netlist, s.div.cell, s.pins, s.div.supplies, s.div.clock, held)
 
 
 def wave_key(s: Setup, net: str) -> str:
@@ -265,7 +267,7 @@ def one_run(s: Setup, mode, position: int, phase: str, folder: Path, period=None
     (None: at F_WARM).  A run at a period is a probe: a read net undecided
     there holds for 0 s, and a state the nets do not show is None."""
     div = s.div
-    cell = cell_stages(s)
+    cell = cell_stages(s, mode)
     clock = stretch_clock(div.ratio(mode), position, phase, period, stretch)
     mc = (mode,) * clock.cycles if div.mode else None
     title = f"{div.cell} f_min: {phase} phase stretched after edge {clock.cycles}"
@@ -436,8 +438,10 @@ def described(h: Hold) -> str:
     parts = []
     for net, v in h.times.items():
         text = "held" if v is None else "undecided at the read" if net in h.undecided else f"{v * 1e9:.3f} ns"
-        if net in h.unread:
+        if net in h.unread and h.unread[net]:
             text += f" (unread while {', '.join(h.unread[net])} keep their levels)"
+        elif net in h.unread:
+            text += " (no stage reads it)"
         parts.append(f"{net} {text}")
     return ", ".join(parts)
 

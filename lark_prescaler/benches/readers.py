@@ -1,6 +1,8 @@
 """Which stages of a clocked CMOS cell read a net in a clock phase, from the
 transistors of its netlist (the design reference, section 5, f_min bench).
-Only the clock's level is known; every other gate may be on.
+The clock's level is known, and the levels of inputs held through the run
+(a divider's mode) with the static nets that follow from them; every other
+gate may be on.
 """
 import itertools
 from dataclasses import dataclass
@@ -60,7 +62,7 @@ def transistors(path, cell: str) -> tuple:
 class Stages:
     """The channel graph of one cell: rails, ports, outputs and stack nets."""
 
-    def __init__(self, devices, ports, rails, clock: str):
+    def __init__(self, devices, ports, rails, clock: str, held=None):
         self.devices = tuple(devices)
         self.rails = {"n": rails[1].lower(), "p": rails[0].lower()}
         self.ports = frozenset(p.lower() for p in ports)
@@ -68,14 +70,78 @@ class Stages:
         gates = {t.gate for t in self.devices}
         # a stack net joins channels only: no gate, no port, no rail
         self.outputs = (gates | self.ports) - set(self.rails.values())
+        self.held = {}
+        for net, level in (held or {}).items():
+            if net.lower() not in self.ports or net.lower() == self.clock or level not in (0, 1):
+                raise BenchError(f"held input {net} = {level!r} is no port of the cell at 0 or 1, or is its clock")
+            self.held[net.lower()] = level
+        self._follow_held()
+        self.tied = self._tied()
+
+    @staticmethod
+    def _conducts(t: Transistor, level: int) -> bool:
+        return level == (1 if t.kind == "n" else 0)
+
+    def _follow_held(self) -> None:
+        """Add every output whose stage's gates are all held, at the level it is pulled to."""
+        while True:
+            found = {}
+            for net in self.outputs - set(self.held) - self.ports:
+                stage = self.stage(net)
+                if not stage or not all(t.gate in self.held for t in stage):
+                    continue
+                on = [t for t in stage if self._conducts(t, self.held[t.gate])]
+                reached = {kind for kind, rail in self.rails.items() if self._joined(net, rail, on)}
+                if len(reached) == 1:
+                    found[net] = 0 if reached == {"n"} else 1
+            if not found:
+                return
+            self.held.update(found)
+
+    def _joined(self, net: str, rail: str, on) -> bool:
+        seen, todo = {net}, [net]
+        while todo:
+            here = todo.pop()
+            for t in on:
+                if here not in (t.drain, t.source):
+                    continue
+                there = t.source if here == t.drain else t.drain
+                if there == rail:
+                    return True
+                if there not in seen and there not in self.outputs and there not in self.rails.values():
+                    seen.add(there)
+                    todo.append(there)
+        return False
+
+    def _tied(self) -> dict:
+        """Stack nets joined to a rail through held-on transistors: that rail, whatever else is on."""
+        tied = {}
+        for rail in self.rails.values():
+            todo = [rail]
+            while todo:
+                here = todo.pop()
+                for t in self.devices:
+                    if t.gate not in self.held or not self._conducts(t, self.held[t.gate]) \
+                            or here not in (t.drain, t.source):
+                        continue
+                    there = t.source if here == t.drain else t.drain
+                    if there in self.outputs or there in self.rails.values() or there in tied:
+                        continue
+                    tied[there] = rail
+                    todo.append(there)
+        return tied
 
     def _off(self, t: Transistor, ck: int) -> bool:
-        return t.gate == self.clock and ck == (0 if t.kind == "n" else 1)
+        if t.gate == self.clock:
+            return not self._conducts(t, ck)
+        return t.gate in self.held and not self._conducts(t, self.held[t.gate])
 
     def _ends(self, net: str, ck: int, skip: Transistor) -> set:
         """Rails and outputs joined to `net` through stack nets, past transistors on at ck."""
         if net in self.rails.values() or net in self.outputs:
             return {net}
+        if net in self.tied:
+            return {self.tied[net]}
         seen, todo, ends = {net}, [net], set()
         while todo:
             here = todo.pop()
@@ -85,6 +151,8 @@ class Stages:
                 there = t.source if here == t.drain else t.drain
                 if there in self.rails.values() or there in self.outputs:
                     ends.add(there)
+                elif there in self.tied:
+                    ends.add(self.tied[there])
                 elif there not in seen:
                     seen.add(there)
                     todo.append(there)
@@ -130,12 +198,12 @@ class Stages:
     def driven(self, net: str, ck: int) -> bool:
         """True where `net` reaches a rail at clock level ck for every level of its stage's other inputs."""
         stage = self.stage(net)
-        inputs = sorted({t.gate for t in stage} - {self.clock})
+        inputs = sorted({t.gate for t in stage} - {self.clock} - set(self.held))
         if not stage or len(inputs) > MAX_INPUTS:
             return False
         for levels in itertools.product((0, 1), repeat=len(inputs)):
-            level = dict(zip(inputs, levels))
-            on = [t for t in stage if (ck if t.gate == self.clock else level[t.gate]) == (1 if t.kind == "n" else 0)]
+            level = {**self.held, **dict(zip(inputs, levels)), self.clock: ck}
+            on = [t for t in stage if self._conducts(t, level[t.gate])]
             seen, todo, reached = {net}, [net], False
             while todo and not reached:
                 here = todo.pop()
@@ -166,9 +234,13 @@ class Stages:
         net = net.lower()
         if net in self.ports:
             return None
+        found = [self.targets(net, level_ck) for level_ck in (ck, 1 - ck)]
+        if not any(found):
+            # no transistor it gates reaches an output in either phase
+            return frozenset()
         watch = set()
-        for level_ck in (ck, 1 - ck):
-            for m, pull in self.targets(net, level_ck):
+        for targets in found:
+            for m, pull in targets:
                 if pull is None or levels.get(m) is None or levels[m] != pull:
                     return None
                 watch.add(m)
@@ -177,5 +249,5 @@ class Stages:
         return frozenset(watch)
 
 
-def stages(path, cell: str, ports, rails, clock: str) -> Stages:
-    return Stages(transistors(path, cell), ports, rails, clock)
+def stages(path, cell: str, ports, rails, clock: str, held=None) -> Stages:
+    return Stages(transistors(path, cell), ports, rails, clock, held)

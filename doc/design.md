@@ -370,8 +370,9 @@ entry in signoff/lark.toml. It drives the divider bench's deck.
 | steps | at most 0.5 ns, with `.options reltol=1e-4 rshunt=1e15 xmu=0.4` |
 
 A net counts only where a stage reads it. The bench takes the transistors of
-the extracted netlist and knows only CK's level, so every other gate may be
-on. A net is read in a phase when a transistor it gates joins a rail to a
+the extracted netlist and knows CK's level and MC's, which the run holds,
+with the nets that follow from MC alone (MCB). Every other gate may be on. A
+stack net that held transistors join to a rail is that rail. A net is read in a phase when a transistor it gates joins a rail to a
 stage's output that is not at that rail's level, through transistors that
 CK holds on in that phase or in the next one, since the next phase's
 transistors see the net's level at the edge. A net is also read where its own
@@ -380,8 +381,9 @@ inputs. An unread net sets no hold until one of the outputs that left it
 unread crosses vdd/2. In lark_tspc_div23 with MC = 1, x2 shares its charge
 with d2 after CK rises while Q2 falls, and sits near vdd/2. y2 has evaluated
 low by then, and stage 1 drives x2 again while CK is low, so x2 is unread.
-MC's level is not assumed either, so qb1 is read with MC = 0 too, as a
-switch to MC = 1 reads it.
+With MC = 0, MCB ties d2 to VSS and opens the PMOS branch through qb1, so no
+stage reads qb1. The figure of a mode holds while MC stays at its level. A
+divider whose MC switches needs a rate above both modes' figures.
 
 Each run's search starts from its run at 1 GHz, whose hold over the share
 gives the top of the bracket. It probes the period that the last hold gives,
