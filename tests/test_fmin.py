@@ -421,3 +421,43 @@ def test_the_log_names_what_leaves_a_net_unread_or_that_nothing_reads_it():
                   unread={"x2": ("y2",), "qb1": ()})
     assert fmin.described(h) == ("x2 held (unread while y2 keep their levels), "
                                  "qb1 held (no stage reads it), y2 2.000 ns")
+
+
+class _ModeDiv:
+    out = "Q"
+    clock = "CK"
+    states = ("00", "01", "10", "11")
+
+    @staticmethod
+    def levels(state, mc):
+        q1, q2 = int(state[0]), int(state[1])
+        return {"qb1": 1 - q1, "Q": q2, "x2": q2 | (mc & q1)}
+
+
+class _ModeSetup:
+    vdd = VDD
+    pins = ("CK", "MC", "Q", "VDD", "VSS")
+    div = _ModeDiv()
+
+
+def _levels_wave(**volts):
+    t = np.linspace(0, 1e-9, 11)
+    return {"time": t, **{k: np.full_like(t, v) for k, v in volts.items()}}
+
+
+@pytest.mark.parametrize("qb1, state", [(VDD, "00"), (0.0, "10")])
+def test_the_state_reads_every_net_where_each_is_read(qb1, state):
+    wave = _levels_wave(**{"v(xdut.qb1)": qb1, "v(q)": 0.0, "v(xdut.x2)": 0.0})
+    assert fmin.state_at(_ModeSetup, wave, 0.5e-9, 0) == state
+
+
+@pytest.mark.parametrize("qb1", [VDD, 0.0, VDD / 2])
+def test_states_that_differ_only_in_a_net_no_stage_reads_are_one(qb1):
+    wave = _levels_wave(**{"v(xdut.qb1)": qb1, "v(q)": 0.0, "v(xdut.x2)": 0.0})
+    assert fmin.state_at(_ModeSetup, wave, 0.5e-9, 0, frozenset({"qb1"})) == "00"
+
+
+def test_a_wave_without_a_read_net_of_the_state_is_an_error():
+    wave = _levels_wave(**{"v(xdut.qb1)": VDD, "v(q)": 0.0})
+    with pytest.raises(BenchError, match="no v\\(xdut.x2\\)"):
+        fmin.state_at(_ModeSetup, wave, 0.5e-9, 0, frozenset({"qb1"}))

@@ -158,3 +158,10 @@ def test_every_net_of_lark_tspc_div2_but_x_is_read_in_either_phase():
     for net in ("y", "qb"):
         for ck in (0, 1):
             assert g.unread(net, ck, levels) is None
+
+
+def test_a_net_is_never_read_only_where_no_branch_it_gates_reaches_an_output():
+    ports = ("CK", "M", "VDD", "VSS")
+    assert readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0}).never_read("a")
+    assert not readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 1}).never_read("a")
+    assert not readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0}).never_read("M")

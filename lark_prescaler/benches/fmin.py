@@ -168,14 +168,18 @@ def wave_key(s: Setup, net: str) -> str:
     return f"v(xdut.{net.lower()})"
 
 
-def state_at(s: Setup, wave: dict, when: float, mc) -> str:
-    """The one state of the cell whose levels every net shows at time `when`."""
+def state_at(s: Setup, wave: dict, when: float, mc, unread=frozenset()) -> str:
+    """The first state of the cell whose levels every net shows at time `when`,
+    but the nets that no stage reads in the mode: states that differ only there
+    are one."""
     t, div = wave["time"], s.div
     seen = {}
     for state in div.states:
         levels = div.levels(state, mc)
         ok = True
         for net, level in levels.items():
+            if net.lower() in unread:
+                continue
             key = wave_key(s, net)
             if key not in wave:
                 raise BenchError(f"the run wrote no {key} for the state's net {net}")
@@ -283,11 +287,12 @@ def one_run(s: Setup, mode, position: int, phase: str, folder: Path, period=None
     wave = read(folder / WAVE, vectors(div) + tuple(f"v(xdut.{n})" for n in inner), clock.stop)
     times, unread, undecided = holds(s, wave, clock, cell, strict=period is None)
     when = clock.edge + (SETTLE_S if phase == "low" else -SETTLE_S)
+    idle = frozenset(n.lower() for n in div.levels(div.states[0], mode) if cell.never_read(n))
     if period is None:
-        state = state_at(s, wave, when, mode)
+        state = state_at(s, wave, when, mode, idle)
     else:
         try:
-            state = None if undecided else state_at(s, wave, when, mode)
+            state = None if undecided else state_at(s, wave, when, mode, idle)
         except BenchError:
             state = None
     return Hold(position, phase, clock.cycles, state, times, unread, undecided, period)

@@ -225,6 +225,11 @@ class Stages:
         """Every output whose level can decide whether `net` is read, in either phase."""
         return {m for ck in (0, 1) for m, _ in self.targets(net, ck)}
 
+    def never_read(self, net: str) -> bool:
+        """True where no transistor that `net` gates reaches an output in either phase."""
+        net = net.lower()
+        return net not in self.ports and not any(self.targets(net, ck) for ck in (0, 1))
+
     def unread(self, net: str, ck: int, levels: dict):
         """None where `net` is read in the phase at clock level ck, else the outputs whose
         levels leave it unread.  A net is read where a transistor it gates can pull an
@@ -234,10 +239,9 @@ class Stages:
         net = net.lower()
         if net in self.ports:
             return None
-        found = [self.targets(net, level_ck) for level_ck in (ck, 1 - ck)]
-        if not any(found):
-            # no transistor it gates reaches an output in either phase
+        if self.never_read(net):
             return frozenset()
+        found = [self.targets(net, level_ck) for level_ck in (ck, 1 - ck)]
         watch = set()
         for targets in found:
             for m, pull in targets:
