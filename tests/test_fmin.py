@@ -174,13 +174,14 @@ def test_a_fall_just_before_the_read_is_a_logic_edge_and_just_after_it_a_hold(fa
 
 
 def _two_outputs():
-    # x pulls y and z down through CK's foot; both precharged while CK is low
+    # x pulls y and z down through CK's foot; both precharged while CK is low and
+    # read by the ports OY and OZ
     ts = [readers.Transistor(f"MP{o}", "p", o, "ck", "vdd") for o in "yz"]
     ts += [readers.Transistor(f"MN{o}", "n", o, "x", f"f{o}") for o in "yz"]
     ts += [readers.Transistor(f"MF{o}", "n", f"f{o}", "ck", "vss") for o in "yz"]
     ts += [readers.Transistor("MPX", "p", "x", "a", "vdd"), readers.Transistor("MNX", "n", "x", "a", "vss")]
     ts += [readers.Transistor(f"MI{o}", "n", f"o{o}", o, "vss") for o in "yz"]
-    return readers.Stages(ts, ("CK", "A", "VDD", "VSS"), ("VDD", "VSS"), "CK")
+    return readers.Stages(ts, ("CK", "A", "OY", "OZ", "VDD", "VSS"), ("VDD", "VSS"), "CK")
 
 
 @pytest.mark.parametrize("y_at, z_at", [(100e-9, 300e-9), (300e-9, 100e-9)])

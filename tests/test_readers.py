@@ -88,27 +88,27 @@ def test_a_stage_of_as_many_inputs_as_searched_is_searched_and_one_more_is_not()
 
 
 def _mode_stage(extra=()):
-    """o precharged by CK and pulled down through a foot in two branches:
-    one gated by mb = !M, one by a; b sits on a branch that mb also closes."""
+    """o precharged by CK and pulled down through a foot in two branches, one
+    gated by mb = !M and one by a; o drives the output Y."""
     ts = [readers.Transistor("MP", "p", "o", "ck", "vdd"),
           readers.Transistor("MNF", "n", "o", "ck", "f"),
           readers.Transistor("MNM", "n", "f", "mb", "vss"),
           readers.Transistor("MNA", "n", "f", "a", "vss"),
           readers.Transistor("MIP", "p", "mb", "m", "vdd"),
           readers.Transistor("MIN", "n", "mb", "m", "vss"),
-          readers.Transistor("MR", "n", "r", "o", "vss"), *extra]
+          readers.Transistor("MR", "n", "y", "o", "vss"), *extra]
     return ts
 
 
 @pytest.mark.parametrize("m, mb", [(0, 1), (1, 0)])
 def test_a_held_input_fixes_the_nets_that_follow_it(m, mb):
-    g = readers.Stages(_mode_stage(), ("CK", "M", "VDD", "VSS"), ("VDD", "VSS"), "CK", {"M": m})
+    g = readers.Stages(_mode_stage(), ("CK", "M", "Y", "VDD", "VSS"), ("VDD", "VSS"), "CK", {"M": m})
     assert g.held == {"m": m, "mb": mb}
     assert g.tied == ({"f": "vss"} if mb else {})
 
 
 def test_a_branch_beside_one_held_on_reads_nothing_and_is_read_where_held_off():
-    ports = ("CK", "M", "VDD", "VSS")
+    ports = ("CK", "M", "Y", "VDD", "VSS")
     on = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0})
     off = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 1})
     free = readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK")
@@ -126,7 +126,7 @@ def test_a_branch_beside_one_held_on_reads_nothing_and_is_read_where_held_off():
 ])
 def test_a_held_input_that_is_no_port_level_or_is_the_clock_is_an_error(held, says):
     with pytest.raises(BenchError, match=says):
-        readers.Stages(_mode_stage(), ("CK", "M", "VDD", "VSS"), ("VDD", "VSS"), "CK", held)
+        readers.Stages(_mode_stage(), ("CK", "M", "Y", "VDD", "VSS"), ("VDD", "VSS"), "CK", held)
 
 
 # --- the dividers -----------------------------------------------------------------
@@ -161,7 +161,23 @@ def test_every_net_of_lark_tspc_div2_but_x_is_read_in_either_phase():
 
 
 def test_a_net_is_never_read_only_where_no_branch_it_gates_reaches_an_output():
-    ports = ("CK", "M", "VDD", "VSS")
+    ports = ("CK", "M", "Y", "VDD", "VSS")
     assert readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0}).never_read("a")
     assert not readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 1}).never_read("a")
     assert not readers.Stages(_mode_stage(), ports, ("VDD", "VSS"), "CK", {"M": 0}).never_read("M")
+
+
+@pytest.mark.parametrize("m, dead", [(0, True), (1, False)])
+def test_a_net_that_drives_only_never_read_nets_is_never_read(m, dead):
+    # a = !z: z reaches only a, which the held branch leaves unread with M = 0
+    extra = (readers.Transistor("MZP", "p", "a", "z", "vdd"), readers.Transistor("MZN", "n", "a", "z", "vss"))
+    g = readers.Stages(_mode_stage(extra), ("CK", "M", "Y", "VDD", "VSS"), ("VDD", "VSS"), "CK", {"M": m})
+    assert g.never_read("z") is dead and g.never_read("a") is dead
+    assert not g.never_read("o")
+
+
+def test_the_first_flip_flop_of_lark_tspc_div23_is_never_read_with_mc_held_at_0():
+    pins = ("CK", "MC", "Q", "VDD", "VSS")
+    for mc, dead in ((0, {"d1", "x1", "y1", "qb1"}), (1, set())):
+        g = _divider("lark_tspc_div23", pins, {"MC": mc})
+        assert {n for n in ("d1", "x1", "y1", "qb1", "x2", "y2", "qb2") if g.never_read(n)} == dead

@@ -77,6 +77,7 @@ class Stages:
             self.held[net.lower()] = level
         self._follow_held()
         self.tied = self._tied()
+        self._dead = None
 
     @staticmethod
     def _conducts(t: Transistor, level: int) -> bool:
@@ -226,9 +227,20 @@ class Stages:
         return {m for ck in (0, 1) for m, _ in self.targets(net, ck)}
 
     def never_read(self, net: str) -> bool:
-        """True where no transistor that `net` gates reaches an output in either phase."""
-        net = net.lower()
-        return net not in self.ports and not any(self.targets(net, ck) for ck in (0, 1))
+        """True where every output that a transistor `net` gates can reach, in
+        either phase, is itself never read: a held input can leave a whole
+        flip-flop driving nothing but its own stages."""
+        if self._dead is None:
+            reach = {m: {o for ck in (0, 1) for o, _ in self.targets(m, ck)}
+                     for m in self.outputs - self.ports}
+            dead = set(reach)
+            while True:
+                live = {m for m in dead if reach[m] - dead}
+                if not live:
+                    break
+                dead -= live
+            self._dead = frozenset(dead)
+        return net.lower() in self._dead
 
     def unread(self, net: str, ck: int, levels: dict):
         """None where `net` is read in the phase at clock level ck, else the outputs whose
