@@ -128,6 +128,9 @@ def fmin_lines(name: str, window: dict, label: str) -> list:
     lines += ["", f"ff_hot = mos_ff, 1.32 V, 150 C, the leakiest corner; from the window configuration's {label}.",
               "f_min is the inverse of the longest period after whose cycles every dynamic node that a stage "
               "reads keeps its side of vdd/2 over the longer clock phase, stretched."]
+    if len(rows) > 1:
+        lines.append("Each mode's figure holds while MC stays at its level. Where MC switches, "
+                     "the input rate must stay above both.")
     return lines
 
 

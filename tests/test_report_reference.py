@@ -228,6 +228,9 @@ def test_the_tspc_datasheets_take_f_min_from_the_window_run_and_refuse_a_missing
     lines = datasheet.fmin_lines("lark_tspc_div23", {("div23_mc0_fmin", "ff_hot"): 9.93,
                                                      ("div23_mc1_fmin", "ff_hot"): 14.05}, "run x")
     assert any("| 9.93 | MHz | signoff row div23_mc0_fmin |" in l for l in lines)
+    assert any("above both" in l for l in lines)
+    assert not any("above both" in l for l in datasheet.fmin_lines(
+        "lark_tspc_div2", {("div2_fmin", "ff_hot"): 3.28}, "run x"))
     assert datasheet.fmin_lines("lark_pgen", {}, "run x") == []
     with pytest.raises(datasheet.DatasheetError, match="div2_fmin"):
         datasheet.fmin_lines("lark_tspc_div2", {("div2_fmin", "tt"): 1.0}, "run x")

@@ -381,9 +381,13 @@ inputs. An unread net sets no hold until one of the outputs that left it
 unread crosses vdd/2. In lark_tspc_div23 with MC = 1, x2 shares its charge
 with d2 after CK rises while Q2 falls, and sits near vdd/2. y2 has evaluated
 low by then, and stage 1 drives x2 again while CK is low, so x2 is unread.
-With MC = 0, MCB ties d2 to VSS and opens the PMOS branch through qb1, so no
-stage reads qb1. The figure of a mode holds while MC stays at its level. A
-divider whose MC switches needs a rate above both modes' figures.
+A net whose transistors reach only nets that no stage reads is not read
+either. With MC = 0, MCB ties d2 to VSS and opens the PMOS branch through qb1,
+so no stage reads qb1, and the first flip-flop (d1, x1, y1, qb1) sets no hold.
+The state is read on the nets that some stage reads, so states that differ
+only in the first flip-flop are one. The figure of a mode holds while MC
+stays at its level. A divider whose MC switches needs a rate above both
+modes' figures.
 
 Each run's search starts from its run at 1 GHz, whose hold over the share
 gives the top of the bracket. It probes the period that the last hold gives,
