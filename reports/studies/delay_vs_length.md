@@ -148,8 +148,8 @@ samples, and stack depths other than the drawn 2.
 ## 5. The run
 
 - Command: `python -m lark_prescaler.study.delay_vs_length` (`make studies`)
-- Date: 2026-12-20 06:40 UTC
-- Tree: `1c7256d`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-20 15:52 UTC
+- Tree: `60838a1`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/delay_vs_length/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,
   `<delay.l>_extracted/`, and the drawn copies in `copies/<delay.l>/` (not committed).
 - Plot: `reports/studies/delay_vs_length.svg`, written by the same run with matplotlib.

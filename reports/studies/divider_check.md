@@ -41,80 +41,80 @@ reference asks in section 9 (figures that signoff does not re-simulate).
 
 | quantity | value |
 |---|---|
-| FO4 stage delay, fall / rise (ps) | 60.26 / 55.63 |
-| t_stage (ps) | 57.95 |
-| f_hand = 1 / (4 t_stage) (GHz) | 4.314 |
-| f_max, bench (GHz) | 5.3987 (11 probes) |
-| f_max / f_hand | 1.251 |
+| FO4 stage delay, fall / rise (ps) | 60.28 / 56.10 |
+| t_stage (ps) | 58.19 |
+| f_hand = 1 / (4 t_stage) (GHz) | 4.296 |
+| f_max, bench (GHz) | 5.5391 (11 probes) |
+| f_max / f_hand | 1.289 |
 
 | fixed run | rate (GHz) | expected | result | detail |
 |---|---|---|---|---|
-| 1.05 f_max | 5.6686 | fail | fail | output period 28 of 31 falls only to 0.243 V, not below 0.1 vdd: no decided low level |
-| 0.95 f_max | 5.1288 | pass | pass | 31 periods of 2 T, worst off by 0.0188 T; every period below 0.051 V and above 1.228 V |
+| 1.05 f_max | 5.8161 | fail | fail | output period 22 of 31 falls only to 0.331 V, not below 0.1 vdd: no decided low level |
+| 0.95 f_max | 5.2621 | pass | pass | 31 periods of 2 T, worst off by 0.0199 T; every period below 0.040 V and above 1.222 V |
 
 ### 2.2 E_cyc against the capacitances
 
 | net | rises per input cycle | wiring (fF) | devices (fF) | total (fF) |
 |---|---|---|---|---|
-| n1 | 0.5 | 0.081 | 1.325 | 1.406 |
-| n2 | 0.5 | 0.053 | 1.256 | 1.309 |
-| n3 | 0.5 | 0.049 | 1.256 | 1.305 |
-| q | 0.5 | 0.541 | 1.417 | 1.958 |
-| qb | 0.5 | 3.286 | 4.924 | 8.209 |
-| x | 0.5 | 1.780 | 2.360 | 4.140 |
-| y | 0.5 | 1.773 | 3.260 | 5.033 |
-| ck | 1 | 2.382 | 3.541 | 5.923 |
+| n1 | 0.5 | 0.076 | 1.297 | 1.374 |
+| n2 | 0.5 | 0.057 | 1.344 | 1.401 |
+| n3 | 0.5 | 0.051 | 1.344 | 1.395 |
+| q | 0.5 | 0.536 | 1.186 | 1.722 |
+| qb | 0.5 | 3.307 | 5.047 | 8.354 |
+| x | 0.5 | 1.739 | 2.600 | 4.339 |
+| y | 0.5 | 1.743 | 3.670 | 5.413 |
+| ck | 1 | 2.402 | 2.986 | 5.388 |
 
 | quantity | value |
 |---|---|
-| C_load = 1 fF + C_CK (fF) | 6.923 |
-| C_sw, the output with C_load (fF) | 15.142 |
-| C_sw vdd^2 (fJ) | 21.804 |
-| C_CK vdd^2 (fJ) | 8.530 |
-| C_load vdd^2 a_Q (fJ) | 4.985 |
-| E_hand (fJ) | 25.349 |
-| charge from VDUT over 64 cycles at 2 GHz (fC) | 1329.94 |
-| charge from VDRV, with the DUT / alone (fC) | 1560.74 / 1030.40 |
-| CK input charge, the difference (fC) | 530.34 |
+| C_load = 1 fF + C_CK (fF) | 6.388 |
+| C_sw, the output with C_load (fF) | 15.193 |
+| C_sw vdd^2 (fJ) | 21.878 |
+| C_CK vdd^2 (fJ) | 7.759 |
+| C_load vdd^2 a_Q (fJ) | 4.599 |
+| E_hand (fJ) | 25.037 |
+| charge from VDUT over 64 cycles at 2 GHz (fC) | 1326.83 |
+| charge from VDRV, with the DUT / alone (fC) | 1517.94 / 1030.40 |
+| CK input charge, the difference (fC) | 487.54 |
 | output rises in those cycles | 32 |
-| bench C_load = 1 fF + C_in(CK) (fF) | 7.269 (C_in 6.269) |
-| E_cyc at 2 GHz, bench (fJ) | 29.646 |
+| bench C_load = 1 fF + C_in(CK) (fF) | 6.804 (C_in 5.804) |
+| E_cyc at 2 GHz, bench (fJ) | 29.121 |
 
 | term | bench (fJ) | hand (fJ) | bench / hand |
 |---|---|---|---|
-| DUT supply less the load | 19.702 | 16.820 | 1.171 |
-| CK input | 9.944 | 8.530 | 1.166 |
-| E_cyc | 29.646 | 25.349 | 1.170 |
+| DUT supply less the load | 19.979 | 17.278 | 1.156 |
+| CK input | 9.141 | 7.759 | 1.178 |
+| E_cyc | 29.121 | 25.037 | 1.163 |
 
 Device terminal capacitances (fF):
 
 | device | terminal | net | C (fF) |
 |---|---|---|---|
-| X0 | g | qb | 0.766 |
-| X0 | s | x | 0.607 |
-| X1 | d | qb | 0.810 |
-| X1 | g | y | 0.919 |
-| X2 | d | n2 | 0.628 |
-| X2 | g | ck | 0.944 |
-| X3 | d | y | 0.743 |
-| X3 | g | x | 0.944 |
-| X3 | s | n2 | 0.628 |
-| X4 | g | qb | 0.919 |
-| X4 | s | q | 0.810 |
-| X5 | g | qb | 0.766 |
-| X5 | s | q | 0.607 |
-| X6 | g | qb | 0.919 |
-| X6 | s | n1 | 0.663 |
-| X7 | d | n1 | 0.663 |
-| X7 | g | ck | 0.919 |
-| X7 | s | x | 0.810 |
-| X8 | d | n3 | 0.628 |
-| X8 | g | y | 0.944 |
-| X9 | d | qb | 0.743 |
-| X9 | g | ck | 0.944 |
-| X9 | s | n3 | 0.628 |
-| X10 | d | y | 0.654 |
-| X10 | g | ck | 0.734 |
+| X0 | g | qb | 0.678 |
+| X0 | s | q | 0.539 |
+| X1 | g | qb | 0.995 |
+| X1 | s | x | 0.781 |
+| X2 | d | qb | 0.926 |
+| X2 | g | y | 1.058 |
+| X3 | d | n2 | 0.612 |
+| X3 | g | ck | 0.842 |
+| X4 | d | y | 0.917 |
+| X4 | g | x | 1.172 |
+| X4 | s | n2 | 0.731 |
+| X5 | g | qb | 0.725 |
+| X5 | s | q | 0.646 |
+| X6 | g | qb | 1.058 |
+| X6 | s | n1 | 0.705 |
+| X7 | d | y | 0.522 |
+| X7 | g | ck | 0.576 |
+| X8 | d | n1 | 0.593 |
+| X8 | g | ck | 0.725 |
+| X8 | s | x | 0.646 |
+| X9 | d | qb | 0.665 |
+| X9 | g | ck | 0.842 |
+| X9 | s | n3 | 0.612 |
+| X10 | d | n3 | 0.731 |
+| X10 | g | y | 1.172 |
 
 Misses and errors: none.
 
@@ -125,11 +125,7 @@ E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
 
 ## 3. The run
 
-- Date: 2026-12-20 05:22 UTC
-- Tree: `18d2d8d`, with uncommitted changes (study reports excepted) in:
-  `cells/lark_pgen/lark_pgen.md`
-  `cells/lark_ppcla/lark_ppcla.md`
-  `cells/lark_tspc_div2/lark_tspc_div2.md`
-  `cells/lark_tspc_div23/lark_tspc_div23.md`
+- Date: 2026-12-20 15:38 UTC
+- Tree: `60838a1`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.

@@ -36,21 +36,21 @@ another stimulus, and lark_tspc_div2's f_max beside a hand count of gate delays
 
 | cell | MC | corner | f_max, bench (GHz) | f_max, second (GHz) | second / bench | result |
 |---|---|---|---|---|---|---|
-| lark_tspc_div2 | - | tt | 5.3987 | 6.2248 | 1.153 | pass |
-| lark_tspc_div23 | 0 | tt | 3.6107 | 4.5995 | 1.274 | pass |
-| lark_tspc_div23 | 1 | tt | 3.5192 | 4.0987 | 1.165 | pass |
+| lark_tspc_div2 | - | tt | 5.5391 | 6.1358 | 1.108 | pass |
+| lark_tspc_div23 | 0 | tt | 4.3588 | 4.7000 | 1.078 | pass |
+| lark_tspc_div23 | 1 | tt | 4.2483 | 4.6327 | 1.090 | pass |
 | sg13g2_dfrbp_1 | - | tt | 3.2030 | 3.2314 | 1.009 | pass |
-| lark_tspc_div2 | - | ss | 3.3145 | 3.8138 | 1.151 | pass |
-| lark_tspc_div23 | 0 | ss | 2.1979 | 2.8180 | 1.282 | pass |
-| lark_tspc_div23 | 1 | ss | 2.1606 | 2.5660 | 1.188 | pass |
+| lark_tspc_div2 | - | ss | 3.3717 | 3.7864 | 1.123 | pass |
+| lark_tspc_div23 | 0 | ss | 2.6306 | 2.8795 | 1.095 | pass |
+| lark_tspc_div23 | 1 | ss | 2.5860 | 2.8589 | 1.106 | pass |
 | sg13g2_dfrbp_1 | - | ss | 1.9331 | 1.9514 | 1.009 | pass |
 
 Hand count, lark_tspc_div2:
 
 | corner | FO4 fall / rise (ps) | t_stage (ps) | f_hand (GHz) | f_max, bench (GHz) | bench / hand | result |
 |---|---|---|---|---|---|---|
-| tt | 60.26 / 55.63 | 57.95 | 4.3144 | 5.3987 | 1.251 | pass |
-| ss | 94.89 / 88.36 | 91.62 | 2.7286 | 3.3145 | 1.215 | pass |
+| tt | 60.28 / 56.10 | 58.19 | 4.2962 | 5.5391 | 1.289 | pass |
+| ss | 95.16 / 89.05 | 92.10 | 2.7143 | 3.3717 | 1.242 | pass |
 
 Errors: none.
 
@@ -60,8 +60,8 @@ samples.
 
 ## 3. The run
 
-- Date: 2026-12-20 04:49 UTC
-- Tree: `5e6dbb1`, no uncommitted changes (study reports excepted)
-- Command: `python -m lark_prescaler.study.fmax_check --jobs 2`
+- Date: 2026-12-20 15:50 UTC
+- Tree: `60838a1`, no uncommitted changes (study reports excepted)
+- Command: `python -m lark_prescaler.study.fmax_check --jobs 8`
 - Run folders: `build/studies/fmax_check/CORNER/CELL/` and `build/benches/divider/` (not committed).
 - Outcome: every comparison within its band.

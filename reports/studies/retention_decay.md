@@ -1,7 +1,7 @@
 # lark_ppcla: decay of the storage node without feedback
 
 Written by `python -m lark_prescaler.study.retention_decay`, 2026-12-20, on commit
-41e90aa (a clean tree), ngspice-45.
+60838a1 (a clean tree), ngspice-45.
 
 ## 1. What was run
 

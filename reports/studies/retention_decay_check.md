@@ -74,6 +74,6 @@ mismatch samples.
 
 ## 3. The run
 
-- Date: 2026-12-20 04:22 UTC
-- Tree: `41e90aa`, no uncommitted changes (this report excepted)
+- Date: 2026-12-20 15:37 UTC
+- Tree: `60838a1`, no uncommitted changes (this report excepted)
 - Run folders: `build/studies/retention_decay/check/trip`, `leak`, `cap` (not committed).
