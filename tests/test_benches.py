@@ -300,6 +300,17 @@ def test_criterion_limits(qa, qb, want):
     assert mpw.classify(qa, qb, 1.2).status == want
 
 
+@pytest.mark.parametrize("qa, qb, want", [
+    (1.079, 0.0, FAIL),         # Qa just short of 0.9 vdd: not captured
+    (1.081, 0.0, PASS),
+    (1.2, 0.121, FAIL),         # Qb just above 0.1 vdd: not captured
+    (1.2, 0.119, PASS),
+])
+def test_the_bisection_counts_an_undecided_q_as_not_captured(qa, qb, want):
+    r = mpw.classify(qa, qb, 1.2, undecided=FAIL)
+    assert r.status == want and ("undecided" in r.detail) == (want == FAIL)
+
+
 def test_pulse_narrower_than_its_ramps_is_refused():
     assert mpw.edges(20.0) == (100.0, 120.0, 120.0, 140.0)
     with pytest.raises(ValueError):

@@ -89,21 +89,25 @@ def deck(w_ps: float, c, netlist, pins) -> str:
     return "\n".join(lines) + "\n"
 
 
-def classify(qa: float, qb: float, vdd: float) -> Result:
-    """pass: both captured; fail: both decided, one or both missed; else error."""
+def classify(qa: float, qb: float, vdd: float, undecided: str = ERROR) -> Result:
+    """pass: both captured; fail: both decided, one or both missed; a Q still
+    undecided is an error, or a fail where `undecided` says so."""
     def level(v):
         return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
     a, b = level(qa), level(qb)
     seen = f"Qa = {qa:.4g} V, Qb = {qb:.4g} V"
     if a is None or b is None:
-        return Result.error(f"undecided: {seen} (between {LOW:g} and {HIGH:g} vdd)")
+        detail = f"undecided: {seen} (between {LOW:g} and {HIGH:g} vdd)"
+        if undecided == FAIL:
+            return Result(FAIL, f"{detail}, not captured", {"qa": qa, "qb": qb})
+        return Result.error(detail)
     if a == 1 and b == 0:
         return Result(PASS, f"both captured: {seen}", {"qa": qa, "qb": qb})
     missed = [n for n, ok in (("A (1)", a == 1), ("B (0)", b == 0)) if not ok]
     return Result(FAIL, f"{' and '.join(missed)} not captured: {seen}", {"qa": qa, "qb": qb})
 
 
-def probe(w_ps: float, c, folder, netlist, pins) -> Result:
+def probe(w_ps: float, c, folder, netlist, pins, undecided: str = ERROR) -> Result:
     try:
         text = deck(w_ps, c, netlist, pins)
     except (ValueError, BenchError) as exc:
@@ -111,7 +115,7 @@ def probe(w_ps: float, c, folder, netlist, pins) -> Result:
     r = run(text, folder, ["qa", "qb"])
     if r.status != PASS:
         return Result.error(f"{_rel(folder)}: {r.detail}")
-    return classify(r.values["qa"], r.values["qb"], c.vdd)
+    return classify(r.values["qa"], r.values["qb"], c.vdd, undecided)
 
 
 def look_deck(w_ps: float, c, netlist, pins) -> str:
@@ -258,14 +262,18 @@ def study_corner(name: str, netlist, pins) -> dict:
         shutil.rmtree(folder)        # one folder a run: no probe of an older study stays
     row["probes"] = {}                # w -> Result, for the report's Q table
 
-    def numbered(w):
+    def numbered(w, undecided=ERROR):
         n = len(row["probes"]) + 1
-        r = probe(w, c, folder / str(n), netlist, pins)
+        r = probe(w, c, folder / str(n), netlist, pins, undecided)
         row["probes"][w] = r
         print(f"{name} #{n}: w = {w:.4f} ps: {r.status}: {r.detail}", flush=True)
         return r
 
-    s = bisect(numbered, LO_PS, HI_PS, RES_PS, MAX_PROBES)
+    # A bisection probe still undecided at the read counts as not captured:
+    # the bisection can land within a fraction of a ps of a metastable width,
+    # as it did at ss, where Qa stood at 0.96 of 1.08 V 1 ns after a 78.79 ps
+    # pulse and at 1.075 V 0.3 ns later.  The second method keeps it an error.
+    s = bisect(lambda w: numbered(w, FAIL), LO_PS, HI_PS, RES_PS, MAX_PROBES)
     row["search"] = s
     if s.result.status != PASS:
         row["errors"].append(f"bisection: {s.result.detail}")
@@ -360,7 +368,8 @@ def report(rows, head, dirty, when, ok, version) -> str:
         f"5. Criterion: Q of each instance read {READ_PS:g} ps after the pulse ends (end of the",
         f"   falling ramp). Pass: Qa > {HIGH:g} vdd and Qb < {LOW:g} vdd. Fail: neither Q between",
         f"   {LOW:g} and {HIGH:g} vdd, and at least one instance did not capture. A Q between",
-        f"   {LOW:g} and {HIGH:g} vdd, an ngspice error or a missing measure is an error, never a figure.",
+        f"   {LOW:g} and {HIGH:g} vdd counts as not captured in the bisection's probes and is an",
+        "   error in the second method's; an ngspice error or a missing measure is an error, never a figure.",
         f"6. Search: bracketed bisection over w, {LO_PS:g} ps (must fail) to {HI_PS:g} ps (must pass),",
         f"   resolution {RES_PS:g} ps, at most {MAX_PROBES} probes a corner. w_min is the least width",
         "   that passed; the last failing width is less than the resolution below it.",
