@@ -1,6 +1,7 @@
-"""The pulse window of a pulsed-latch divider at tt, ss and ss_cold, each
-window edge beside a pulse train, and the core's minimum pulse width by the
-thesis's method (the design reference, sections 3 and 9).
+"""The pulse window of a pulsed-latch divider, both edges bisected at every
+corner of the window configuration, each window edge beside a pulse train,
+and the core's minimum pulse width by the thesis's method (the design
+reference, sections 3 and 9).
 
     python -m lark_prescaler.study.pulse_window [--standin]
 """
@@ -15,11 +16,10 @@ from ..benches.divider_wave import at, crossings, read
 from ..benches.fmin import WINDOW_LIMITS
 from ..benches.pulsed_cells import Pulsed, pulsed
 from ..benches.spice import (FAIL, PASS, ROOT, BenchError, Result, corner, corner_header,
-                             extracted_netlist, instance, run, schematic)
+                             extracted_netlist, instance, load_corners, run, schematic)
 from . import committed
 from .min_pulse_width import RAMP_PS, REPORT_REL as PPCLA_REPORT, ngspice_version, tree_lines, tree_state
 
-CORNERS = ("tt", "ss", "ss_cold")
 RUNS = ROOT / "build" / "studies" / "pulse_window"
 REPORT = ROOT / "reports" / "studies" / "pulse_window.md"
 REPORT_REL = "reports/studies/pulse_window.md"
@@ -35,6 +35,11 @@ LOOKS = (("w_min", 0.9, "misses"), ("w_min", 1.1, "one step"),
          ("w_race", 0.9, "one step"), ("w_race", 1.1, "races"))
 WIDTH_TOL_S = 0.5e-12
 TRAIN_WAVE = "train.txt"
+
+
+def corners(path=WINDOW_LIMITS) -> tuple:
+    """The window configuration's corners, in its limits file's order."""
+    return tuple(load_corners(path))
 
 
 def train_deck(s: margin.Setup, w: float, e: margin.Edges) -> tuple:
@@ -126,26 +131,33 @@ def study_corner(cell: Pulsed, name: str, netlists, cdl) -> dict:
     folder = RUNS / name
     out = margin.bench(s, folder / "bench", "bisect")
     row["out"] = out
-    if out["edges"] is None:
+    if out["edges"] is not None and "w_min" in out:
+        e = margin.Edges(**out["edges"])
+        row["looks"] = []
+        for edge, share, want in LOOKS:
+            w = share * out[edge]
+            r = train(s, w, e, folder / f"train_{edge}_{share:g}")
+            got = seen(r.values["counts"]) if r.status == PASS else "error"
+            print(f"{name}: train at {share:g} {edge} = {w * 1e12:.2f} ps: {got} ({r.detail})", flush=True)
+            row["looks"].append((edge, share, w, want, got, r))
+    # an error of the thesis method stays in its own row
+    try:
         row["thesis"] = thesis_wmin(s, folder / "thesis")
-        return row
-    e = margin.Edges(**out["edges"])
-    row["looks"] = []
-    for edge, share, want in LOOKS:
-        w = share * out[edge]
-        r = train(s, w, e, folder / f"train_{edge}_{share:g}")
-        got = seen(r.values["counts"]) if r.status == PASS else "error"
-        print(f"{name}: train at {share:g} {edge} = {w * 1e12:.2f} ps: {got} ({r.detail})", flush=True)
-        row["looks"].append((edge, share, w, want, got, r))
-    row["thesis"] = thesis_wmin(s, folder / "thesis")
-    print(f"{name}: thesis-method w_min {row['thesis'] * 1e12:.2f} ps", flush=True)
+        print(f"{name}: thesis-method w_min {row['thesis'] * 1e12:.2f} ps", flush=True)
+    except BenchError as exc:
+        row["thesis_error"] = str(exc)
+        print(f"pulse_window: {name}: thesis method: error: {exc}", file=sys.stderr, flush=True)
     return row
+
+
+def margin_cell(m: float) -> str:
+    return f"{m:.3f}" + ("" if m >= margin.MARGIN else f" (below {margin.MARGIN:g})")
 
 
 def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
     ps = lambda x: f"{x * 1e12:.2f}"
     subject = ("the stand-in of tests/cases/window (lark_pgen driving lark_ppcla's devices with Q "
-               "inverted back to D, schematic level), since lark_pl_div2 is not drawn yet") if standin \
+               "inverted back to D, schematic level)") if standin \
         else f"{cell.cell} and {cell.core}, extracted by `make extract` (signoff extract)"
     L = ["# Pulse window of the pulsed-latch divider", "",
          "Written by `python -m lark_prescaler.study.pulse_window" + (" --standin`." if standin else "`."),
@@ -159,7 +171,10 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
          "the width plus s, the share of the skews that widens it",
          "(the leading skew where PN falls first, the trailing one where PN rises last).",
          "m_low = (w_pulse + s) / (w_min + s) and m_high = (w_race + s) / (w_pulse + s), each bound",
-         "at 1.25.", "",
+         f"at {margin.MARGIN:g}.", "",
+         "Both edges are bisected at every corner of signoff/lark_window.limits.toml. The window",
+         f"configuration bisects them at {', '.join(margin.BISECTED)} only and probes the two margin",
+         "points elsewhere.", "",
          "## Figures", "",
          "| corner | w_pulse (ps) | skew leading (ps) | skew trailing (ps) | s (ps) | w_min (ps) | w_race (ps) | m_low | m_high |",
          "|---|---|---|---|---|---|---|---|---|"]
@@ -169,11 +184,17 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
             continue
         o, e = row["out"], row["out"]["edges"]
         if e is None:
-            L.append(f"| {row['corner']} | 0 (P peaks at {o['p_top']:.3f} V) | | | | | | 0 | no figure |")
+            L.append(f"| {row['corner']} | 0 (P peaks at {o['p_top']:.3f} V) | | | | | | "
+                     f"{margin_cell(0.0)} | no figure |")
             continue
-        L.append(f"| {row['corner']} | {ps(e['w_pulse'])} | {ps(e['lead'])} | {ps(e['trail'])} | "
-                 f"{ps(o['skew'])} | {ps(o['w_min'])} | {ps(o['w_race'])} | {o['m_low']:.3f} | {o['m_high']:.3f} |")
-    L += ["", "## Each window edge beside a pulse train", "",
+        edges = f"| {row['corner']} | {ps(e['w_pulse'])} | {ps(e['lead'])} | {ps(e['trail'])} | {ps(o['skew'])} |"
+        if "w_min" not in o:
+            L.append(f"{edges} empty window | empty window | {margin_cell(0.0)} | {margin_cell(0.0)} |")
+            continue
+        L.append(f"{edges} {ps(o['w_min'])} | {ps(o['w_race'])} | {margin_cell(o['m_low'])} | "
+                 f"{margin_cell(o['m_high'])} |")
+    L += ["", "An empty window is one where the widest pulse that does not race fails to capture in some state.",
+          "", "## Each window edge beside a pulse train", "",
           f"One core instance from its DC state (`.ic` on Q alone), {PULSES} pulses {GAP_S * 1e9:g} ns apart from "
           f"{LEAD_S * 1e9:g} ns on, with the",
           "corner's edges, Q's steps counted for each pulse on the port (hysteresis 30 and 70% of vdd);",
@@ -190,8 +211,9 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
           f"a 0 from D, {PPCLA_REPORT}).", "",
           "| corner | core (ps) | lark_ppcla (ps) |", "|---|---|---|"]
     for row in rows:
-        if "thesis" in row:
-            L.append(f"| {row['corner']} | {ps(row['thesis'])} | {ppcla.get(row['corner'], 'not run')} |")
+        if "thesis" in row or "thesis_error" in row:
+            core = ps(row["thesis"]) if "thesis" in row else f"error: {row['thesis_error']}"
+            L.append(f"| {row['corner']} | {core} | {ppcla.get(row['corner'], 'not run')} |")
     L += ["", "## The run", "", f"- Date: {when} UTC", *tree_lines(head, dirty),
           f"- Corners of signoff/lark_window.limits.toml; {version}; one thread, one folder a run",
           "  (build/studies/pulse_window/, not committed).", ""]
@@ -214,6 +236,7 @@ def main(argv=None) -> int:
             cell = pulsed("lark_pl_div2")
             netlists = (extracted_netlist(cell.cell), extracted_netlist(cell.core))
             cdl = (schematic(cell.cell), schematic(cell.core))
+        names = corners()
         text = (ROOT / PPCLA_REPORT).read_text()
         # lark_ppcla's study runs tt and ss only
         ppcla = {name: f"{committed.figure(text, PPCLA_REPORT, (name,), 'w_min (ps, width at vdd/2)'):.2f}"
@@ -225,13 +248,14 @@ def main(argv=None) -> int:
         shutil.rmtree(RUNS)
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     rows, ok = [], True
-    for name in CORNERS:
+    for name in names:
         try:
             rows.append(study_corner(cell, name, netlists, cdl))
         except BenchError as exc:
             rows.append({"corner": name, "error": str(exc)})
             print(f"pulse_window: {name}: error: {exc}", file=sys.stderr)
             ok = False
+    ok = ok and not any("thesis_error" in row for row in rows)
     ok = ok and all(got == want for row in rows for _, _, _, want, got, _ in row.get("looks", []))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(report(rows, cell, a.standin, head, dirty, when, version, ppcla))
