@@ -25,7 +25,8 @@ latches", section 4.2, Table 4.5, measured on the extracted netlist.
 5. Criterion: Q of each instance read 1000 ps after the pulse ends (end of the
    falling ramp). Pass: Qa > 0.9 vdd and Qb < 0.1 vdd. Fail: neither Q between
    0.1 and 0.9 vdd, and at least one instance did not capture. A Q between
-   0.1 and 0.9 vdd, an ngspice error or a missing measure is an error, never a figure.
+   0.1 and 0.9 vdd counts as not captured in the bisection's probes and is an
+   error in the second method's; an ngspice error or a missing measure is an error, never a figure.
 6. Search: bracketed bisection over w, 20 ps (must fail) to 300 ps (must pass),
    resolution 0.5 ps, at most 40 probes a corner. w_min is the least width
    that passed; the last failing width is less than the resolution below it.
@@ -44,36 +45,36 @@ latches", section 4.2, Table 4.5, measured on the extracted netlist.
 
 | corner | w_min (ps, width at vdd/2) | probes | 0.95 w_min | 1.05 w_min |
 |---|---|---|---|---|
-| tt | 52.27 | 12 | 49.65 ps: fail | 54.88 ps: pass |
-| ss | 79.88 | 12 | 75.89 ps: fail | 83.88 ps: pass |
+| tt | 51.45 | 12 | 48.87 ps: fail | 54.02 ps: pass |
+| ss | 79.06 | 12 | 75.11 ps: fail | 83.02 ps: pass |
 
 Q read 1000 ps after the pulse, at w_min and in the second method:
 
 | corner | run | w (ps) | Qa (V) | Qb (V) | result |
 |---|---|---|---|---|---|
-| tt | w_min | 52.27 | 1.200 | 0.000 | pass |
-| tt | 0.95 w_min | 49.65 | 0.000 | 0.000 | fail |
-| tt | 1.05 w_min | 54.88 | 1.200 | 0.000 | pass |
-| ss | w_min | 79.88 | 1.060 | 0.000 | pass |
-| ss | 0.95 w_min | 75.89 | 0.000 | 0.000 | fail |
-| ss | 1.05 w_min | 83.88 | 1.080 | 0.000 | pass |
+| tt | w_min | 51.45 | 1.200 | 0.000 | pass |
+| tt | 0.95 w_min | 48.87 | 0.000 | 0.000 | fail |
+| tt | 1.05 w_min | 54.02 | 1.200 | 0.000 | pass |
+| ss | w_min | 79.06 | 1.080 | 0.000 | pass |
+| ss | 0.95 w_min | 75.11 | 0.000 | 0.000 | fail |
+| ss | 1.05 w_min | 83.02 | 1.080 | 0.000 | pass |
 
 Waveform look (widths at vdd/2 read from the simulated P and PN):
 
 | corner | run | asked w (ps) | P width (ps) | PN width (ps) | Qa (V) | Qb (V) | expected | result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.8 w_min | 41.81 | 41.81 | 41.81 | 0.000 | 1.200 | fail | fail |
-| tt | 1.2 w_min | 62.72 | 62.72 | 62.72 | 1.200 | 0.000 | pass | pass |
-| ss | 0.8 w_min | 63.91 | 63.91 | 63.91 | 0.000 | 1.080 | fail | fail |
-| ss | 1.2 w_min | 95.86 | 95.86 | 95.86 | 1.080 | 0.000 | pass | pass |
+| tt | 0.8 w_min | 41.16 | 41.16 | 41.16 | 0.000 | 1.200 | fail | fail |
+| tt | 1.2 w_min | 61.73 | 61.73 | 61.73 | 1.200 | 0.000 | pass | pass |
+| ss | 0.8 w_min | 63.25 | 63.25 | 63.25 | 0.000 | 1.080 | fail | fail |
+| ss | 1.2 w_min | 94.88 | 94.87 | 94.88 | 1.080 | 0.000 | pass | pass |
 
 Not run: the window configuration's corners (ss_cold, ff_hot), mismatch
 samples, a loaded Q, and pulses from lark_pgen instead of ideal sources.
 
 ## 3. The run
 
-- Date: 2026-12-20 04:20 UTC
-- Tree: `41e90aa`, no uncommitted changes (this report excepted)
+- Date: 2026-12-20 15:54 UTC
+- Tree: `82f15e3`, no uncommitted changes (this report excepted)
 - Probe folders: `build/studies/min_pulse_width/<corner>/<n>/`, bisection probes
   first, then the two second-method runs; the looks in `look_0.8/` and `look_1.2/`
   (not committed).
