@@ -55,7 +55,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows on lark_pl_div2 as drawn in e470d3f, which meets both margins at tt, ss and ss_cold and misses the high one at ff_hot, sf_hot and fs_hot and in 3 of 30 samples (``signoff/pending``, reports/studies/pulse_window.md); the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows on lark_pl_div2, whose high-side misses at ff_hot, sf_hot and fs_hot on the form before 60838a1 left ``signoff/pending`` with that commit's longer delay stacks; reports/studies/pulse_window.md (run on 82f15e3, the cells of 60838a1) bisects both edges at all eight window corners, m_low 1.285 (fs_cold) to 1.886 (sf_hot) and m_high 1.290 (ff_hot) to 1.671 (fs_cold), each edge beside a pulse train that misses, steps once or races as expected; the study's corners, train judge and report: tests/test_study_pulse_window.py: test_the_corners_are_the_window_configurations_in_its_order, test_p_width_just_either_side_of_its_tolerance, test_a_margin_below_its_bound_is_marked, test_an_empty_window_no_pulse_and_errors_are_rows_of_their_own; the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high
@@ -165,7 +165,7 @@ under a ``brief:`` key.
      - ideal, skew-free P/PN pulses overstate the race margin by the P-to-PN skew
      - high
      - w_min and w_race bisected with the P/PN edges and skew of the extracted divider; w_pulse, w_min and w_race read on P at one threshold; the margin bench reports the skew
-     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; the skews of lark_pl_div2 in reports/studies/pulse_window.md; lark_pl_div23: nothing yet (``brief:review2:case2``)
+     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; the skews of lark_pl_div2 at all eight window corners in reports/studies/pulse_window.md (run on 82f15e3), leading 26.05 to 71.12 ps and trailing 36.62 to 97.01 ps; lark_pl_div23: nothing yet (``brief:review2:case2``)
    * - case 3
      - lark_modctl has no input for its divider's state, so a 2/3 stage can divide by 3 every time
      - high
@@ -175,7 +175,7 @@ under a ``brief:`` key.
      - pulse margins are not checked at the cross corners, where pulse width and race time move apart
      - high
      - mos_sf and mos_fs at 1.08 V and 1.32 V for both pulsed-latch dividers' margin rows, at temperatures stated with the window configuration
-     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration on lark_pl_div2; lark_pl_div23: nothing yet (``brief:review2:case4``)
+     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration on lark_pl_div2; both edges bisected at the four cross corners in reports/studies/pulse_window.md (run on 82f15e3), m_low 1.285 to 1.886 and m_high 1.293 to 1.671 there; lark_pl_div23: nothing yet (``brief:review2:case4``)
    * - I9-1
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high

@@ -538,7 +538,7 @@ def test_e_agree_refuses_unusable_figures(a, b):
 
 
 # lark_tspc_div2 at tt, 2 GHz: the charges of the bench's run and the hand terms of the
-# study run of 2026-12-20 (reports/studies/divider_check.md)
+# divider_check study run on 18d2d8d (2026-12-20 05:22 UTC)
 RUN = {"q": 1329.936e-15, "q_drv": 1560.740e-15, "q_alone": 1030.400e-15, "rises": 32,
        "c_load": 7.2692e-15, "vdd": 1.2, "cycles": 64}
 HAND = {"e_sw": 21.804e-15, "e_ck": 8.530e-15, "e_load": 4.985e-15, "e_hand": 25.349e-15}

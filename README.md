@@ -133,12 +133,12 @@ Pulse and latch figures:
 | figure | tt | ss | source |
 |---|---|---|---|
 | lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 2ff5ca8 |
-| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 52.27 | 79.88 | `make studies`, reports/studies/min_pulse_width.md |
+| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 51.45 | 79.06 | `make studies`, reports/studies/min_pulse_width.md (run on 82f15e3) |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 
 f_min of the TSPC dividers at ff_hot and its 80-cycle check are in
-reports/studies/fmin_check.md, and lark_pl_div2's pulse window at tt, ss and
-ss_cold in reports/studies/pulse_window.md (`make studies`).
+reports/studies/fmin_check.md, and lark_pl_div2's pulse window at every corner
+of the window configuration in reports/studies/pulse_window.md (`make studies`).
 
 ## What is drawn with klayout.db
 

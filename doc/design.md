@@ -624,13 +624,13 @@ reports/studies/ that names its run. `make studies` runs them.
 
 | study | figure | method |
 |---|---|---|
-| `study.min_pulse_width` | w_min at tt and ss | bracketed bisection over the width of an ideal P pulse, 20 ps (must fail) to 300 ps (must pass), to 0.5 ps |
+| `study.min_pulse_width` | w_min at tt and ss | bracketed bisection over the width of an ideal P pulse, 20 ps (must fail) to 300 ps (must pass), to 0.5 ps, a Q still undecided at the read counting as not captured |
 | `study.retention_decay` | decay time of the storage node without feedback, at ss | the retention drive on a copy with the planted feedback fault |
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
 | `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed, beside the same bench on the cell drawn at each length in a copy, passed by signoff's drc and lvs and extracted; at every length, a hand estimate (Q_load + Q_CK) / I_on of the schematic's falling edge |
 | `study.fmin_check` | f_min of the TSPC dividers at ff_hot | the divider bench's 80-cycle probe at 0.9 and 1.1 f_min, the phase that set f_min being the longer; where 1.1 f_min fails, the lowest rate that divides, bisected to 1% |
-| `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at tt, ss and ss_cold; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state with `.ic` on Q alone, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's |
+| `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at every corner of the window configuration, both edges bisected at each; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state with `.ic` on Q alone, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's |
 
 The second method for w_min reads capture and the pulse's width from the
 waveform of transients below and above w_min. The prediction of E_cyc is C_sw
