@@ -55,7 +55,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows , which lark_pl_div2 meets at every window corner and in all 30 samples since its stacks moved to 0.18 and 0.17 um (signoff run of `.ci/run` on a fresh clone of 60838a1); reports/studies/pulse_window.md (run on 82f15e3, the cells of 60838a1) bisects both edges at all eight window corners, m_low 1.285 (fs_cold) to 1.886 (sf_hot) and m_high 1.290 (ff_hot) to 1.671 (fs_cold), each edge beside a pulse train that misses, steps once or races as expected; the study's corners, train judge and report: tests/test_study_pulse_window.py: test_the_corners_are_the_window_configurations_in_its_order, test_p_width_just_either_side_of_its_tolerance, test_a_margin_below_its_bound_is_marked, test_an_empty_window_no_pulse_and_errors_are_rows_of_their_own; the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, which lark_pl_div2 meets at every window corner and in all 30 samples since its stacks moved to 0.18 and 0.17 um (signoff run of `.ci/run` on a fresh clone of 60838a1); reports/studies/pulse_window.md (run on 82f15e3, the cells of 60838a1) bisects both edges at all eight window corners, m_low 1.285 (fs_cold) to 1.886 (sf_hot) and m_high 1.290 (ff_hot) to 1.671 (fs_cold), each edge beside a pulse train that misses, steps once or races as expected; the study's corners, train judge and report: tests/test_study_pulse_window.py: test_the_corners_are_the_window_configurations_in_its_order, test_p_width_just_either_side_of_its_tolerance, test_a_margin_below_its_bound_is_marked, test_an_empty_window_no_pulse_and_errors_are_rows_of_their_own; the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high
