@@ -75,7 +75,7 @@ under a ``brief:`` key.
      - f_min taken where leakage is least; the retention bench must outlast the node's decay
      - high
      - retention held 151 us, 13 times the decay without feedback at ss; f_min at ff_hot per mode with 1:2 duty
-     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: the window configuration's rows div2_fmin, div23_mc0_fmin and div23_mc1_fmin at ff_hot; tests/test_fmin.py: test_the_figure_takes_the_shortest_period_in_either_order, test_divide_by_three_counts_the_long_phase_of_a_one_to_two_duty, test_a_run_in_divide_by_3_gives_the_stretched_phase_two_thirds_of_each_slow_period, test_a_read_net_is_timed_to_its_crossing, test_an_undecided_net_that_no_stage_reads_sets_no_hold, test_the_search_brackets_the_period_whose_phase_the_run_just_holds, test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot, test_slow_cycles_before_the_stretch_shorten_the_hold_of_lark_tspc_div2, test_x2_of_lark_tspc_div23_sharing_charge_after_y2_fell_sets_no_hold, test_the_check_runs_the_long_phase_that_set_the_figure; tests/test_readers.py; the 80-cycle check of reports/studies/fmin_check.md, where lark_tspc_div23 with MC = 0 divides at 0.9 f_min too (``signoff/pending``, brief:benches:f_min)
+     - signoff row ppcla_retention; fault ppcla_feedback_removed; ``make studies`` (retention_decay, retention_decay_check); f_min: the window configuration's rows div2_fmin, div23_mc0_fmin and div23_mc1_fmin at ff_hot; tests/test_fmin.py: test_the_figure_takes_the_shortest_period_in_either_order, test_divide_by_three_counts_the_long_phase_of_a_one_to_two_duty, test_a_run_in_divide_by_3_gives_the_stretched_phase_two_thirds_of_each_slow_period, test_a_read_net_is_timed_to_its_crossing, test_an_undecided_net_that_no_stage_reads_sets_no_hold, test_the_search_brackets_the_period_whose_phase_the_run_just_holds, test_one_stretched_low_phase_of_lark_tspc_div2_at_ff_hot, test_slow_cycles_before_the_stretch_shorten_the_hold_of_lark_tspc_div2, test_x2_of_lark_tspc_div23_sharing_charge_after_y2_fell_sets_no_hold, test_the_check_runs_the_long_phase_that_set_the_figure; tests/test_fmin.py: test_states_that_differ_only_in_a_net_no_stage_reads_are_one; tests/test_readers.py, with MC held: test_qb1_of_lark_tspc_div23_is_read_with_mc_held_at_1_and_not_at_0, test_the_first_flip_flop_of_lark_tspc_div23_is_never_read_with_mc_held_at_0; the 80-cycle check of reports/studies/fmin_check.md, where every figure fails at 0.9 f_min and divides at 1.1 f_min (run of ce40fe6)
    * - R11
      - the chain as a full Liberty cell (k = 4) costs about 5,000 constraint runs
      - medium
