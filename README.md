@@ -93,8 +93,7 @@ The run's results land in build/signoff/lark/, which each run empties first:
 results land in build/signoff/lark_window/ in the same form. It holds the
 window corners of the design reference, section 4, the TSPC cells' f_min rows
 at ff_hot, lark_pl_div2's pulse-margin rows and their planted fault. Its run
-of `make signoff-window` on 3741791 ended `SIGNOFF OPEN`, the high margin's
-misses standing in `signoff/pending`.
+in `.ci/run` on a fresh clone of 21de28e passed every row.
 
 ## Cells
 
@@ -104,15 +103,15 @@ misses standing in `signoff/pending`.
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN and pgen_arcs rows pass; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
-| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, f_max, function and power-up rows pass (`make signoff` on b92443d); liberty and arcs stand open in `signoff/pending` until its Liberty exists, and `make block` refuses it until then |
-| lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; not a row cell of `signoff/lark.toml` | P, PN -> Q | drawn; drc and lvs pass in a one-cell configuration; its window configuration is not built yet |
+| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration both pulse margins pass at every corner and sample |
+| lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; a cell of the window configuration, not of `signoff/lark.toml` | P, PN -> Q | drc, lvs, pex and lef pass in the window configuration; its Liberty (lib/lark_cores_*.lib) is read by no configuration (`signoff/pending`) |
 
-Each cell of the first four rows has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
+Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
 lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
 
-Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 07:44 UTC), `lvs` figure:
+Figures of the signoff run of `.ci/run` on a fresh clone of 21de28e (2026-12-20 16:33 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -120,10 +119,8 @@ Figures of the signoff run of `.ci/run` on a fresh clone of 2ff5ca8 (2026-12-20 
 | lark_tspc_div23 | 79.834 (10.56 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
-| lark_pl_div2 | 79.834 (10.56 x 7.56 um), from `make signoff` on b92443d | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
-
-The row of lark_tspc_div23 is of its present form, from the `lvs` figure of
-`signoff run signoff/lark.toml --only arcs,logic,liberty,rebuilt,lvs` on 08c5c5b.
+| lark_pl_div2 | 79.834 (10.56 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
+| lark_pl_div2_core | 50.803 (6.72 x 7.56 um), window configuration | |
 
 Divider figures of the same run, beside the kit flip-flop divider, are in
 reports/reference.md and on each datasheet.

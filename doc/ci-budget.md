@@ -9,18 +9,18 @@ names another run.
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 51 | 53 | 300 |
+| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 46 | 53 | 300 |
 | `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
 | `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
 | `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
 | `make` window run | `make signoff-window`: drc, lvs, pex and lef of 4 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 252 | 600 |
-| `make test` | pytest in three groups at once: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 907 tests | 175 | 156 | 300 |
-| total |  |  | 912 | not timed | 3600 |
+| `make test` | pytest in three groups at once: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 1,146 tests | 208 | 156 | 300 |
+| total |  |  | 978 | not timed | 3600 |
 
-The whole `.ci/run` on a fresh clone of 4fa2e24 with an empty HOME
-(2026-12-20 13:41 UTC, 8 cores) took 912 s: setup 51 s, `make` 686 s with
-both signoff runs, and `make test` 175 s for 907 tests in its three groups.
+The whole `.ci/run` on a fresh clone of 21de28e with an empty HOME
+(2026-12-20 16:27 UTC, 8 cores) took 978 s: setup 46 s, `make` 724 s with
+both signoff runs, and `make test` 208 s for 1,146 tests in its three groups.
 Its `make` was not split by step, so the characterise, block, signoff and
 window rows keep the figures of the runs their paragraphs name.
 

@@ -1,6 +1,6 @@
 # lark_block, the routed block
 
-Written by `python -m lark_prescaler.block report` from the run of `make block` on 4fa2e24 (2026-12-20 13:46 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
+Written by `python -m lark_prescaler.block report` from the run of `make block` on 21de28e (2026-12-20 16:32 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
 
 | figure | value |
 |---|---|
@@ -23,8 +23,8 @@ Written by `python -m lark_prescaler.block report` from the run of `make block` 
 
 | step | seconds |
 |---|---|
-| OpenROAD, floorplan to parasitics | 25.3 |
+| OpenROAD, floorplan to parasitics | 27.3 |
 | GDS merge (KLayout) | 0.3 |
-| STA (OpenSTA) | 0.1 |
-| `make block` in all | 25.8 |
-| signoff's routed check | 7.5 |
+| STA (OpenSTA) | 0.2 |
+| `make block` in all | 27.8 |
+| signoff's routed check | 9.4 |

@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-20 13:46 UTC on `4fa2e24`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-20 16:33 UTC on `21de28e`, a clean tree. Every figure is
 that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply and its CK input's charge
@@ -17,8 +17,8 @@ from the driver, less its load's C V^2.
 | lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.631 | not run (row at tt only) | 45.56 | matches | all states join |
 | lark_tspc_div23, MC = 1 (divide by 3) | tt | 4.248 | 57.30 | 54.64 | matches | all states join |
 | lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.586 | not run (row at tt only) | 44.16 | matches | all states join |
-| lark_pl_div2 | tt | 3.343 | 71.20 | 67.14 | matches | all states join |
-| lark_pl_div2 | ss | 2.179 | not run (row at tt only) | 53.65 | matches | all states join |
+| lark_pl_div2 | tt | 3.258 | 70.66 | 67.21 | matches | all states join |
+| lark_pl_div2 | ss | 2.106 | not run (row at tt only) | 53.82 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 61.69 | 60.30 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 48.64 | matches | all states join |
 
