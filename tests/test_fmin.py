@@ -425,6 +425,7 @@ def test_the_log_names_what_leaves_a_net_unread_or_that_nothing_reads_it():
 
 
 class _ModeDiv:
+    cell = "nokit_div23"
     out = "Q"
     clock = "CK"
     states = ("00", "01", "10", "11")
@@ -462,3 +463,13 @@ def test_a_wave_without_a_read_net_of_the_state_is_an_error():
     wave = _levels_wave(**{"v(xdut.qb1)": VDD, "v(q)": 0.0})
     with pytest.raises(BenchError, match="no v\\(xdut.x2\\)"):
         fmin.state_at(_ModeSetup, wave, 0.5e-9, 0, frozenset({"qb1"}))
+
+
+def test_nets_between_states_are_no_state_and_a_missing_net_is_another_error():
+    wave = _levels_wave(**{"v(xdut.qb1)": VDD, "v(q)": 0.0, "v(xdut.x2)": VDD})
+    with pytest.raises(fmin.NoState):
+        fmin.state_at(_ModeSetup, wave, 0.5e-9, 0)
+    del wave["v(xdut.x2)"]
+    with pytest.raises(BenchError) as info:
+        fmin.state_at(_ModeSetup, wave, 0.5e-9, 0)
+    assert not isinstance(info.value, fmin.NoState)

@@ -168,6 +168,10 @@ def wave_key(s: Setup, net: str) -> str:
     return f"v(xdut.{net.lower()})"
 
 
+class NoState(BenchError):
+    """The nets show no state of the cell."""
+
+
 def state_at(s: Setup, wave: dict, when: float, mc, unread=frozenset()) -> str:
     """The first state of the cell whose levels every net shows at time `when`,
     but the nets that no stage reads in the mode: states that differ only there
@@ -189,7 +193,7 @@ def state_at(s: Setup, wave: dict, when: float, mc, unread=frozenset()) -> str:
         if ok:
             return state
     shown = ", ".join(f"{n} = {v:.3f} V" for n, v in seen.items())
-    raise BenchError(f"the nets match no state of {div.cell} at {when * 1e9:.3f} ns: {shown}")
+    raise NoState(f"the nets match no state of {div.cell} at {when * 1e9:.3f} ns: {shown}")
 
 
 def holds(s: Setup, wave: dict, clock: StretchClock, cell: Stages, strict: bool = True) -> tuple:
@@ -293,7 +297,7 @@ def one_run(s: Setup, mode, position: int, phase: str, folder: Path, period=None
     else:
         try:
             state = None if undecided else state_at(s, wave, when, mode, idle)
-        except BenchError:
+        except NoState:
             state = None
     return Hold(position, phase, clock.cycles, state, times, unread, undecided, period)
 

@@ -205,20 +205,7 @@ class Stages:
         for levels in itertools.product((0, 1), repeat=len(inputs)):
             level = {**self.held, **dict(zip(inputs, levels)), self.clock: ck}
             on = [t for t in stage if self._conducts(t, level[t.gate])]
-            seen, todo, reached = {net}, [net], False
-            while todo and not reached:
-                here = todo.pop()
-                for t in on:
-                    if here not in (t.drain, t.source):
-                        continue
-                    there = t.source if here == t.drain else t.drain
-                    if there in self.rails.values():
-                        reached = True
-                        break
-                    if there not in seen and there not in self.outputs:
-                        seen.add(there)
-                        todo.append(there)
-            if not reached:
+            if not any(self._joined(net, rail, on) for rail in self.rails.values()):
                 return False
         return True
 

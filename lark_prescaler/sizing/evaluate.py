@@ -258,17 +258,22 @@ def benches(cell_name: str, modes, netlist: Path, folder: Path, jobs: int, aroun
     """({tag: figures}, [errors]) of every corner and mode, at_once runs at a time."""
     runs = tags(modes)
     last_mode = modes[-1] if modes else None
-    out, errors = {}, []
     with open(folder / "bench.log", "w") as logf, contextlib.redirect_stderr(logf), \
             ThreadPoolExecutor(max_workers=at_once) as pool:
         futs = {tag: pool.submit(_one_bench, cell_name, tag, c, m, netlist, folder / "bench", jobs,
                                  around.get(tag), m == last_mode)
                 for tag, c, m in runs}
-        for tag, fut in futs.items():
-            try:
-                out[tag] = fut.result()
-            except Exception as exc:            # any crash of a run is an error, never a figure
-                errors.append(f"bench {tag}: {type(exc).__name__}: {exc}")
+        return gathered(futs, "bench")
+
+
+def gathered(futs: dict, kind: str) -> tuple:
+    """({key: result}, [errors]) of a pool's runs."""
+    out, errors = {}, []
+    for key, fut in futs.items():
+        try:
+            out[key] = fut.result()
+        except Exception as exc:            # any crash of a run is an error, never a figure
+            errors.append(f"{kind} {key}: {type(exc).__name__}: {exc}")
     return out, errors
 
 
@@ -292,16 +297,10 @@ def margin_at_once(at_once: int, jobs: int) -> int:
 def margin_benches(cell_name: str, netlists: dict, folder: Path, at_once=2) -> tuple:
     """({corner: the margin bench's output}, [errors]): both window edges
     bisected at each corner on the extracted divider and core."""
-    out, errors = {}, []
     with open(folder / "margin.log", "w") as logf, contextlib.redirect_stderr(logf), \
             ThreadPoolExecutor(max_workers=at_once) as pool:
         futs = {c: pool.submit(_one_margin, cell_name, c, netlists, folder) for c in CORNERS}
-        for c, fut in futs.items():
-            try:
-                out[c] = fut.result()
-            except Exception as exc:            # any crash of a run is an error, never a figure
-                errors.append(f"margin {c}: {type(exc).__name__}: {exc}")
-    return out, errors
+        return gathered(futs, "margin")
 
 
 MARGIN_FIGURES = ("skew", "w_min", "w_race", "m_low", "m_high")
