@@ -29,7 +29,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import cells
 from ..benches.spice import (KIT, MOS_LIB, PASS, ROOT, BenchError, corner,
                              corner_header, extracted_netlist, instance, run,
-                             schematic, wrapper_pins)
+                             schematic, wrapper_pins, shown)
 from ..sizingfile import L_MIN, SizingError
 from .min_pulse_width import ngspice_version, tree_lines, tree_state
 
@@ -184,7 +184,7 @@ def delays(values: dict, vdd: float) -> dict:
 def point(header, body, pins, vdd: float, folder, title: str) -> dict:
     r = run(bench_deck(title, header, body, pins), folder, list(MEASURES), POINTS)
     if r.status != PASS:
-        raise BenchError(f"run {_rel(folder)}: {r.detail}")
+        raise BenchError(f"run {shown(folder)}: {r.detail}")
     return delays(r.values, vdd)
 
 
@@ -196,7 +196,7 @@ def schematic_point(cell, sizing, l: float, c, folder) -> dict:
 
 def extracted_point(c, folder, netlist, cdl) -> dict:
     pins = wrapper_pins(netlist, cdl, CELL)
-    title = f"{CELL} delay inverter, {_rel(netlist)}, corner {c.name}, extracted"
+    title = f"{CELL} delay inverter, {shown(netlist)}, corner {c.name}, extracted"
     return point(corner_header(c), [f".include {netlist}"], pins, c.vdd, folder, title)
 
 
@@ -235,7 +235,7 @@ def gate_problems(text: str) -> list:
 def _sh(cmd, cwd) -> None:
     r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     if r.returncode != 0:
-        raise BenchError(f"`{' '.join(cmd)}` failed in {_rel(cwd)}: {(r.stderr or r.stdout).strip()[-400:]}")
+        raise BenchError(f"`{' '.join(cmd)}` failed in {shown(cwd)}: {(r.stderr or r.stdout).strip()[-400:]}")
 
 
 def drawn_copy(l: float, work) -> tuple:
@@ -407,13 +407,13 @@ def hand(cell, sizing, l: float, c, folder) -> dict:
     dc, ac = hand_decks(cell, sizing, l, c)
     r = run(dc, folder / "dc", ["i_on", "i_half"], POINTS)
     if r.status != PASS:
-        raise BenchError(f"run {_rel(folder / 'dc')}: {r.detail}")
+        raise BenchError(f"run {shown(folder / 'dc')}: {r.detail}")
     # The stack draws current out of x, which ngspice counts negative in VX.
     i_on, i_half = -r.values["i_on"], -r.values["i_half"]
     names = [f"{x}_{k}" for k in range(CAP_POINTS) for x in "cm"]
     r = run(ac, folder / "ac", names, POINTS)
     if r.status != PASS:
-        raise BenchError(f"run {_rel(folder / 'ac')}: {r.detail}")
+        raise BenchError(f"run {shown(folder / 'ac')}: {r.detail}")
     volts, gate = sweep(c.vdd, c.vdd / 2), sweep(0.0, c.vdd)
     caps = [r.values[f"c_{k}"] for k in range(CAP_POINTS)]
     miller = [r.values[f"m_{k}"] for k in range(CAP_POINTS)]
@@ -425,13 +425,6 @@ def hand(cell, sizing, l: float, c, folder) -> dict:
 
 
 # the study
-
-def _rel(path) -> str:
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
 
 def measure(jobs: int = JOBS) -> dict:
     """Every run of the study; a run that fails leaves its reason, never a figure."""
@@ -727,7 +720,7 @@ def report(m, head, dirty, when, version) -> str:
           f"- Command: `python -m lark_prescaler.study.delay_vs_length` (`make studies`)",
           f"- Date: {when} UTC",
           *tree_lines(head, dirty),
-          f"- Run folders: `{_rel(RUNS)}/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,",
+          f"- Run folders: `{shown(RUNS)}/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,",
           "  `<delay.l>_extracted/`, and the drawn copies in `copies/<delay.l>/` (not committed).",
           f"- Plot: `{PLOT_REL}`, written by the same run with matplotlib.",
           ""]

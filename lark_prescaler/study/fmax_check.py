@@ -23,7 +23,7 @@ from ..benches.divider_compare import HIGH, LOW, decide, full_swing, phase_free
 from ..benches.divider_wave import at, crossings, read
 from ..benches.spice import (FAIL, KIT, MOS_LIB, PASS, ROOT, BenchError,
                              Result, corner, corner_header, extracted_netlist,
-                             instance, read_subckt, run, wrapper_pins)
+                             instance, read_subckt, run, wrapper_pins, shown)
 from . import committed
 from . import divider_check as dc
 from .min_pulse_width import ngspice_version, tree_lines, tree_state
@@ -189,11 +189,11 @@ def probe(s: Setup, f: float, folder) -> Result:
         return Result.error(str(exc))
     r = run(text, folder, [])
     if r.status != PASS:
-        return Result.error(f"{_rel(folder)}: {r.detail}")
+        return Result.error(f"{shown(folder)}: {r.detail}")
     try:
         wave = read(Path(folder) / WAVE, vectors(s), stop(f))
     except BenchError as exc:
-        return Result.error(f"{_rel(folder)}: {exc}")
+        return Result.error(f"{shown(folder)}: {exc}")
     return judge(s, f, wave)
 
 
@@ -279,13 +279,6 @@ def hand_count(name: str, folder) -> dict:
     fall, rise_ = dc.t_fo4(wave, c.vdd)
     t_stage = 0.5 * (fall + rise_)
     return {"fall": fall, "rise": rise_, "t_stage": t_stage, "f_hand": dc.f_hand(t_stage)}
-
-
-def _rel(path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # --- the study -------------------------------------------------------------------

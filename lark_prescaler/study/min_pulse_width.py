@@ -25,7 +25,7 @@ from ..benches.divider_wave import at, crossings, read
 from ..benches.spice import (ERROR, FAIL, KIT, MOS_LIB, PASS, ROOT,
                              BenchError, Result, corner, corner_header,
                              extracted_netlist, instance, read_subckt, run,
-                             schematic, wrapper_pins)
+                             schematic, wrapper_pins, shown)
 from . import committed
 
 CELL = "lark_ppcla"
@@ -114,7 +114,7 @@ def probe(w_ps: float, c, folder, netlist, pins, undecided: str = ERROR) -> Resu
         return Result.error(str(exc))
     r = run(text, folder, ["qa", "qb"])
     if r.status != PASS:
-        return Result.error(f"{_rel(folder)}: {r.detail}")
+        return Result.error(f"{shown(folder)}: {r.detail}")
     return classify(r.values["qa"], r.values["qb"], c.vdd, undecided)
 
 
@@ -201,13 +201,13 @@ def look(w_ps: float, c, folder, netlist, pins) -> Result:
         return Result.error(str(exc))
     r = run(text, folder, [])
     if r.status != PASS:
-        return Result.error(f"{_rel(folder)}: {r.detail}")
+        return Result.error(f"{shown(folder)}: {r.detail}")
     read_s = look_read_ps(w_ps) * 1e-12
     try:
         wave = read(folder / LOOK_WAVE, LOOK_VECTORS, read_s)
         return judge_look(wave, c.vdd, read_s)
     except BenchError as exc:
-        return Result.error(f"{_rel(folder)}: {exc}")
+        return Result.error(f"{shown(folder)}: {exc}")
 
 
 def committed_wmin(text: str, name: str) -> float:
@@ -228,13 +228,6 @@ def look_misses(share: float, w_ps: float, want: str, r: Result) -> list:
             out.append(f"look at {share:g} w_min: {name[2:].upper()} is {r.values[name] * 1e12:.2f} ps wide "
                        f"at vdd/2, asked {w_ps:.2f} ps (more than {WIDTH_TOL_PS:g} ps off)")
     return out
-
-
-def _rel(path) -> str:
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def setup():

@@ -25,7 +25,7 @@ import sys
 from pathlib import Path
 
 from ..benches.spice import (KIT, MOS_LIB, PASS, BenchError, _lines, corner,
-                             corner_header, instance, parse_output, read_subckt, run)
+                             corner_header, instance, parse_output, read_subckt, run, shown)
 from .min_pulse_width import ngspice_version, tree_state
 from .retention_decay import CELL, CORNER, D_TURNS_NS, WORK
 
@@ -157,16 +157,9 @@ def read_t_sim(log_text: str) -> float:
 
 # --- decks on the fault copy's netlist ---------------------------------------
 
-def _rel(path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def study_ran() -> None:
     if not COPY.is_dir() or not NETLIST.is_file() or not STUDY_LOG.is_file():
-        raise BenchError(f"the study's fault copy or run is missing ({_rel(NETLIST)}, {_rel(STUDY_LOG)}): "
+        raise BenchError(f"the study's fault copy or run is missing ({shown(NETLIST)}, {shown(STUDY_LOG)}): "
                          f"run the study first: {STUDY_CMD}")
 
 
@@ -179,7 +172,7 @@ def copy_netlist(netlist=None):
     sub = read_subckt(netlist, CELL)
     for net in (STORAGE, FORWARD):
         if net in sub.pins or net not in sub.nets:
-            raise BenchError(f"{_rel(netlist)}: {net} is not an internal net of {CELL}")
+            raise BenchError(f"{shown(netlist)}: {net} is not an internal net of {CELL}")
     lines = _lines(netlist.read_text())
     start = next(i for i, l in enumerate(lines)
                  if l.split()[0].lower() == ".subckt" and l.split()[1].lower() == CELL.lower())
@@ -191,10 +184,10 @@ def copy_netlist(netlist=None):
         # Only devices and capacitors: a resistor would split s, and the Cw sum would miss part of it.
         if (kind == "x" and toks[-1] in DEVICES) or kind == "c":
             continue
-        raise BenchError(f"{_rel(netlist)}: line {line!r} is neither an {' or '.join(DEVICES)} "
+        raise BenchError(f"{shown(netlist)}: line {line!r} is neither an {' or '.join(DEVICES)} "
                          "nor a wiring capacitor: the hand calculation knows no other element")
     if not any(l.split()[0][0].lower() == "x" for l in body):
-        raise BenchError(f"{_rel(netlist)}: {CELL} has no devices")
+        raise BenchError(f"{shown(netlist)}: {CELL} has no devices")
     return sub.pins, body
 
 
@@ -268,14 +261,14 @@ def cap_deck(c, pins, body) -> str:
 def _run(folder: Path, text: str, measures) -> dict:
     r = run(text, folder, measures)
     if r.status != PASS:
-        raise BenchError(f"run {_rel(folder)}: {r.detail}")
+        raise BenchError(f"run {shown(folder)}: {r.detail}")
     return r.values
 
 
 def study_matches(header) -> None:
     """The study's transient ran at this corner on this netlist."""
     if not STUDY_DECK.is_file():
-        raise BenchError(f"{_rel(STUDY_DECK)} is missing: run the study first: {STUDY_CMD}")
+        raise BenchError(f"{shown(STUDY_DECK)} is missing: run the study first: {STUDY_CMD}")
     lines = {l.strip() for l in STUDY_DECK.read_text().splitlines()}
     want = [*header, f".include {NETLIST}"]
     missing = [l for l in want if l not in lines]
@@ -329,7 +322,7 @@ def report(m, head, dirty, when, version) -> str:
         "",
         "## 1. What was run",
         "",
-        f"1. Netlist: the study's fault copy, `{_rel(NETLIST)}`, with s and qy",
+        f"1. Netlist: the study's fault copy, `{shown(NETLIST)}`, with s and qy",
         "   brought out as ports. Bias of the stored-0 hold: D = vdd, P = 0, PN = vdd",
         "   (input gate off), Q and fb free.",
         f"2. Corner {c.name}: mos_{c.process} of `$PDK_ROOT/{KIT}/{MOS_LIB}`, {c.vdd:.2f} V, {c.temp:g} C.",
@@ -384,7 +377,7 @@ def report(m, head, dirty, when, version) -> str:
         f"- Tree: `{head}`" + (", with uncommitted changes (this report excepted) in:" if dirty
                               else ", no uncommitted changes (this report excepted)"),
         *[f"  `{p}`" for p in dirty],
-        f"- Run folders: `{_rel(RUNS)}/trip`, `leak`, `cap` (not committed).",
+        f"- Run folders: `{shown(RUNS)}/trip`, `leak`, `cap` (not committed).",
         "",
     ]
     return "\n".join(L)
