@@ -13,9 +13,9 @@ WINDOW_CONF  := signoff/lark_window.toml
 # ngspice runs at once in the characteriser; empty takes one a core.
 JOBS    ?=
 
-# the kit cells that the benches use: the reference divider's flip-flop and
-# the input driver
-KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2
+# the kit cells that the benches use: the reference divider's flip-flop, the
+# divider bench's input driver and the capture bench's inverter
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_2 sg13g2_inv_1
 
 BUILD_CELL   := $(PY) -m lark_prescaler.build
 CHARACTERISE := $(PY) -m lark_prescaler.characterise --out build/lib$(if $(JOBS), --jobs $(JOBS))

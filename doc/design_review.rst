@@ -7,7 +7,9 @@ One row for each finding of the project's reviews:
   as R16 and R17;
 - T2-1 to T2-9 of its part "Review of the central cells";
 - cases 1 to 4 of the second review (issue 7);
-- I9-1 to I9-7, the items of issue 9.
+- I9-1 to I9-7, the items of issue 9;
+- I29, issue 29;
+- I30-1 and I30-2, the items of issue 30.
 
 Severity: **high** where a faulty cell or a wrong figure could pass sign-off,
 **medium** where a check, a test or a budget is weaker than asked with no wrong
@@ -55,7 +57,7 @@ under a ``brief:`` key.
      - the pulse window: zero margin at tt, no cross corners, the 2/3 divider's latch-to-latch race unmeasured, fixed width limits
      - high
      - cores with P and PN pins give w_min and w_race; margin rows per corner in the window configuration, with 30 samples at tt; margins bound the sizing loop
-     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, which lark_pl_div2 meets at every window corner and in all 30 samples since its stacks moved to 0.18 and 0.17 um (signoff run of `.ci/run` on a fresh clone of 60838a1); reports/studies/pulse_window.md (run on 82f15e3, the cells of 60838a1) bisects both edges at all eight window corners, m_low 1.285 (fs_cold) to 1.886 (sf_hot) and m_high 1.290 (ff_hot) to 1.671 (fs_cold), each edge beside a pulse train that misses, steps once or races as expected; the study's corners, train judge and report: tests/test_study_pulse_window.py: test_the_corners_are_the_window_configurations_in_its_order, test_p_width_just_either_side_of_its_tolerance, test_a_margin_below_its_bound_is_marked, test_an_empty_window_no_pulse_and_errors_are_rows_of_their_own; the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
+     - the margin bench on the stand-in of tests/cases/window: tests/test_margin.py: test_margins_count_the_skew_once, test_the_low_margin_just_either_side_of_its_bound, test_the_high_margin_just_either_side_of_its_bound, test_capture_needs_every_state_and_a_race_any_in_either_order, test_the_margin_points_are_the_bounds_widths, test_each_window_edge_of_the_stand_in_beside_a_pulse_train, test_the_probes_at_the_margin_points_agree_with_the_bisected_margins; the window configuration's rows pl_div2_m_low, pl_div2_m_high and their probe and sample rows, which lark_pl_div2 meets at every window corner and in all 30 samples (window run of d1d4ee2); reports/studies/pulse_window.md (run on d6f7225) bisects both edges at all eight window corners, m_low 1.465 (ss_cold) to 1.788 (ff_hot) and m_high 1.297 (sf_cold) to 1.487 (fs_cold), each edge beside a pulse train that misses, steps once or races as expected; the study's corners, train judge and report: tests/test_study_pulse_window.py: test_the_corners_are_the_window_configurations_in_its_order, test_p_width_just_either_side_of_its_tolerance, test_a_margin_below_its_bound_is_marked, test_an_empty_window_no_pulse_and_errors_are_rows_of_their_own; the window's fault pgen_delay_cut_margin; the sizing loop's margin bounds at tt and ss on lark_pl_div2 (reports/sizing/lark_pl_div2.md), tests/test_sizing_loop.py: test_a_margin_just_below_its_row_is_infeasible_with_its_reason, test_both_margins_short_at_one_corner_sum_their_shortfalls_in_either_order, test_a_pulse_that_never_crosses_vdd_2_misses_the_low_margin_and_has_no_high_one; the 2/3 divider's latch-to-latch race: nothing yet
    * - R7
      - dividers without reset start anywhere; a literal compare fails a good divider in the other phase; an unused state may lock up
      - high
@@ -165,7 +167,7 @@ under a ``brief:`` key.
      - ideal, skew-free P/PN pulses overstate the race margin by the P-to-PN skew
      - high
      - w_min and w_race bisected with the P/PN edges and skew of the extracted divider; w_pulse, w_min and w_race read on P at one threshold; the margin bench reports the skew
-     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_leading_p_at_tt; the skews of lark_pl_div2 at all eight window corners in reports/studies/pulse_window.md (run on 82f15e3), leading 26.05 to 71.12 ps and trailing 36.62 to 97.01 ps; lark_pl_div23: nothing yet (``brief:review2:case2``)
+     - the run of tests/cases/review2/case2_skew.sp (below); the margin bench: tests/test_margin.py: test_edges_read_back_the_widths_skews_and_edge_times, test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews, test_p_and_pn_swapped_give_negative_skews, test_the_stand_in_divider_gives_pn_trailing_p_at_tt; the skews of lark_pl_div2 at all eight window corners in reports/studies/pulse_window.md (run on d6f7225), PN 36.50 to 87.91 ps after P on both edges; lark_pl_div23: nothing yet (``brief:review2:case2``)
    * - case 3
      - lark_modctl has no input for its divider's state, so a 2/3 stage can divide by 3 every time
      - high
@@ -175,7 +177,7 @@ under a ``brief:`` key.
      - pulse margins are not checked at the cross corners, where pulse width and race time move apart
      - high
      - mos_sf and mos_fs at 1.08 V and 1.32 V for both pulsed-latch dividers' margin rows, at temperatures stated with the window configuration
-     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration on lark_pl_div2; both edges bisected at the four cross corners in reports/studies/pulse_window.md (run on 82f15e3), m_low 1.285 to 1.886 and m_high 1.293 to 1.671 there; lark_pl_div23: nothing yet (``brief:review2:case4``)
+     - the run of tests/cases/review2/case4_capture.sp (below); the cross corners and the rows pl_div2_m_low_probe and pl_div2_m_high_probe of the window configuration on lark_pl_div2; both edges bisected at the four cross corners in reports/studies/pulse_window.md (run on d6f7225), m_low 1.467 to 1.756 and m_high 1.297 to 1.487 there; lark_pl_div23: nothing yet (``brief:review2:case4``)
    * - I9-1
      - E_cyc is not like for like (T2-1), and its second method cannot fail on the driver's sign or a doubled load term (T2-6)
      - high
@@ -210,7 +212,22 @@ under a ``brief:`` key.
      - lark_pgen ships no timing; a TSPC divider with its clock stopped draws 13 to 40 uW at tt, stated nowhere
      - medium
      - lark_pgen's arcs at tt and ss and its specify block from them; the stopped-clock supply current on the TSPC dividers' datasheets
-     - lark_pgen's CK -> P arc in lib/lark_tt.lib and lib/lark_ss.lib and its specify block; the signoff row pgen_arcs and tests/test_pgen_check.py stand in for the logic and arcs items of lark_pgen, which signoff cannot judge ('tool:' rows in ``signoff/pending``); PN has no arc, since its low pulse stays above 20% of vdd at all but the sharpest edges into the least load; tests/test_characterise.py: test_stopped_clock_current_settles_at_the_dc_figure; tests/test_datasheet_figures.py
+     - lark_pgen's CK -> P arc in lib/lark_tt.lib and lib/lark_ss.lib and its specify block; the signoff row pgen_arcs and tests/test_pgen_check.py stand in for the logic and arcs items of lark_pgen, which signoff cannot judge ('tool:' rows in ``signoff/pending``); PN has no arc (``brief:liberty:lark_pgen_pn``); tests/test_characterise.py: test_stopped_clock_current_settles_at_the_dc_figure; tests/test_datasheet_figures.py
+   * - I29
+     - PN, the NAND's output, stayed above ground, so lark_ppcla took no 1 and lark_pl_div2 failed at -40 C
+     - high
+     - PN from an inverter on P, and latch figures taken with that PN
+     - rows pgen_ppcla_capture, pl_div2_ramp_*, pl_div2_chain, pl_div2_divide_samples_cold; tests/test_complement.py
+   * - I30-1
+     - lark_tspc_div2 raced through at ff_hot on 0.5 ns CK ramps, which its Liberty allowed
+     - high
+     - CK max_transition 0.4 ns in its Liberty and datasheet
+     - rows div2_ramp_max and the stretch row div2_ramp_500; tests/test_edges.py
+   * - I30-2
+     - lark_pgen's tables and the pgen_arcs check took each point as the first CK edge after power-up
+     - high
+     - each point after one full 4 ns clock cycle, the issue's point added to the check
+     - row pgen_arcs; tests/test_pgen_check.py, tests/test_characterise.py
 
 Runs of the second review
 -------------------------

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from .benches import divider as dv
-from .benches import fmin, margin
+from .benches import capture, edges, fmin, margin
 from .benches.divider_cells import CELLS as DIVIDERS
 from .characterise import __main__ as char
 from .characterise import pgen_check
@@ -47,6 +47,8 @@ def bench_runs(bench: dict) -> int:
         return divider_runs(cmd)
     if "lark_prescaler.characterise.pgen_check" in cmd:
         return pgen_check.RUNS
+    if "lark_prescaler.benches.capture" in cmd:
+        return capture.RUNS
     raise BudgetError(f"bench {bench.get('name')}: no count for its command {cmd!r}")
 
 
@@ -92,6 +94,16 @@ def window_bench_runs(bench: dict, corner: str, sample: int) -> int:
         if corner in margin.BISECTED and not sample:
             return 1 + 2 * margin.MAX_PROBES
         return 3
+    if "lark_prescaler.benches.capture" in words:
+        return capture.RUNS
+    if "lark_prescaler.benches.edges" in words:
+        # a run a ramp and one at the Liberty's limit where it is no such
+        # ramp, one for the chain, one for the probe at 1 GHz
+        runs = {"ramps": len(edges.RAMPS_PS) + 1, "chain": 1, "divide": 1}
+        only = words[words.index("--only") + 1] if "--only" in words else None
+        if only is not None and only not in runs:
+            raise BudgetError(f"edges bench command has an unknown part {only!r}: {bench['command']}")
+        return runs[only] if only else sum(runs.values())
     raise BudgetError(f"bench {bench.get('name')}: no count for its command {bench.get('command')!r}")
 
 

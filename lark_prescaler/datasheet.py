@@ -150,6 +150,14 @@ def pulse_row(name: str, libsd: dict, clock: str) -> str:
             f"{ps[1]:.1f} | ps | Liberty min_pulse_width |")
 
 
+
+def max_transition(pins, direction: str) -> str:
+    """An input's max_transition at tt and ss, once where they agree."""
+    if direction != "input":
+        return ""
+    values = [lr.number(pin, "max_transition") for pin in pins]
+    return f"{values[0]:g}" if len(set(values)) == 1 else " / ".join(f"{v:g}" for v in values)
+
 def render(name: str, libsd: dict, vals: dict, run: str, window: tuple = ({}, "")) -> str:
     cell = get(name)
     doc = (cell.__doc__ or "").strip().split("\n\n")
@@ -159,15 +167,18 @@ def render(name: str, libsd: dict, vals: dict, run: str, window: tuple = ({}, ""
              "## Function", "", " ".join(doc[0].split()), ""]
     if len(doc) > 1:
         lines += [" ".join(doc[1].split()), ""]
-    lines += ["## Ports", "", "| port | direction | capacitance tt (fF) | capacitance ss (fF) |",
-              "|---|---|---|---|"]
+    lines += ["## Ports", "",
+              "| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition (ns) |",
+              "|---|---|---|---|---|"]
     for p in cell.PORTS:
         if p in ("VDD", "VSS"):
-            lines.append(f"| {p} | supply | | |")
+            lines.append(f"| {p} | supply | | | |")
             continue
         direction = dict(I="input", O="output", B="inout")[cell.PININFO[p]]
-        caps = [capacitance(cell_group(libsd[c], name).one("pin", p), direction) for c in CORNERS]
-        lines.append(f"| {p} | {direction} | {caps[0]} | {caps[1]} |")
+        pins = [cell_group(libsd[c], name).one("pin", p) for c in CORNERS]
+        caps = [capacitance(pin, direction) for pin in pins]
+        limit = max_transition(pins, direction)
+        lines.append(f"| {p} | {direction} | {caps[0]} | {caps[1]} |" + (f" {limit} |" if limit else " |"))
     area = lr.number(cell_group(libsd["tt"], name), "area")
     lines += ["", "## Figures", "", "| figure | tt | ss | unit | source |", "|---|---|---|---|---|",
               f"| area | {area:.3f} | {area:.3f} | um2 | Liberty (signoff lvs figure) |"]
@@ -219,6 +230,9 @@ def render(name: str, libsd: dict, vals: dict, run: str, window: tuple = ({}, ""
                 raise DatasheetError(f"the run lacks row {row}")
             lines.append(f"| {label} | {tt:g} | {ss:g} | {unit} | signoff rows {base}* |")
     lines += ["", "Corners: tt = mos_tt, 1.20 V, 25 C; ss = mos_ss, 1.08 V, 125 C; on extracted netlists."]
+    note = getattr(cell, "FMAX_NOTE", None)
+    if note:
+        lines += ["", " ".join(note.split())]
     lines += fmin_lines(name, *window)
     lines += [""]
     if desc is not None and desc.pulse:

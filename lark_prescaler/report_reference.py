@@ -11,13 +11,16 @@ A missing run, row or figure is an error, never a blank.
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from . import runrecord
+from .cells import get as get_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = runrecord.RUN
 OUT = ROOT / "reports" / "reference.md"
+FMAX_OUT = ROOT / "reports" / "fmax.toml"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 REF = "sg13g2_dfrbp_1"
@@ -37,6 +40,11 @@ POWERUP = {"div2": "div2_powerup", "div23_mc0": "div23_powerup", "div23_mc1": "d
 
 class ReportError(RuntimeError):
     pass
+
+
+def fmax_note(cell: str) -> str | None:
+    """The cell module's words beside f_max; none for the kit reference."""
+    return None if cell == REF else getattr(get_cell(cell), "FMAX_NOTE", None)
 
 
 def values(run: Path) -> dict:
@@ -131,19 +139,39 @@ def render(vals: dict, report: dict, when: str, where: str) -> str:
           "   the driver are counted alike.",
           "2. E_cyc at 2 GHz is run at tt only: the reference does not reach 2 GHz at ss.",
           "3. lark_tspc_div23's f_max in each mode requires its first flip-flop (qb1)",
-          "   to divide too, so a switch of MC finds a valid state.", ""]
+          "   to divide too, so a switch of MC finds a valid state."]
+    notes = [(cell, fmax_note(cell)) for cell in dict.fromkeys(c for _, c, _ in DIVIDERS) if fmax_note(cell)]
+    for k, (cell, note) in enumerate(notes, 4):
+        L += textwrap.wrap(f"{k}. {cell}: {' '.join(note.split())}", 76, subsequent_indent="   ")
+    L.append("")
     return "\n".join(L)
+
+
+def fmax_table(vals: dict, when: str, where: str) -> str:
+    """Each divider's f_max per corner, the divider bench's starting points
+    under signoff (its --around-from)."""
+    L = ["# Written by `python -m lark_prescaler.report_reference` from the run",
+         f"# `signoff run signoff/lark.toml` of {when} on {where}: f_max in GHz.",
+         "# The divider bench starts each f_max search around these."]
+    for label, cell, p in DIVIDERS:
+        mode = re.search(r"MC = ([01])", label)
+        L += ["", f"[{cell}{'.mc' + mode.group(1) if mode else ''}]"]
+        L += [f"{c} = {get(vals, f'{p}_fmax_{c}', c):.4f}" for c in ("tt", "ss")]
+    return "\n".join(L) + "\n"
 
 
 def main(argv=None) -> int:
     try:
         report = runrecord.report(RUN)
         record = runrecord.tree(RUN)
-        text = render(values(RUN), report, record["started"], runrecord.describe(record))
+        vals, when, where = values(RUN), record["started"], runrecord.describe(record)
+        text = render(vals, report, when, where)
+        table = fmax_table(vals, when, where)
     except (ReportError, runrecord.RunError) as exc:
         print(f"report_reference: {exc}", file=sys.stderr)
         return 1
     OUT.write_text(text)
+    FMAX_OUT.write_text(table)
     print(text)
     return 0
 

@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00138853;
-      rise_capacitance : 0.0013838;
-      fall_capacitance : 0.00139325;
+      capacitance : 0.0013867;
+      rise_capacitance : 0.00138716;
+      fall_capacitance : 0.00138623;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.136943, 0.149782, 0.166632");
+          values ("0.142705, 0.142705, 0.148057");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00133787;
-      rise_capacitance : 0.00133118;
-      fall_capacitance : 0.00134456;
+      capacitance : 0.00131619;
+      rise_capacitance : 0.00130642;
+      fall_capacitance : 0.00132595;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.216501, 0.24612, 0.321768, 0.481422", \
-            "0.227309, 0.252414, 0.320705, 0.479538", \
-            "0.240952, 0.263591, 0.325491, 0.48303" \
+            "0.255626, 0.284532, 0.355739, 0.513715", \
+            "0.271169, 0.299992, 0.371089, 0.529", \
+            "0.282322, 0.309353, 0.37763, 0.535133" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0491888, 0.0774048, 0.143896, 0.33448", \
-            "0.0423216, 0.0663927, 0.135134, 0.333453", \
-            "0.0397167, 0.0595896, 0.127011, 0.331962" \
+            "0.0513917, 0.0751888, 0.137761, 0.332844", \
+            "0.0509375, 0.0749957, 0.137552, 0.332736", \
+            "0.047551, 0.070513, 0.134131, 0.332274" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.197877, 0.222637, 0.289581, 0.434314", \
-            "0.210859, 0.233323, 0.295603, 0.439396", \
-            "0.224747, 0.246599, 0.305641, 0.448227" \
+            "0.203034, 0.22349, 0.280981, 0.423394", \
+            "0.21442, 0.235469, 0.294101, 0.437421", \
+            "0.228049, 0.24999, 0.309088, 0.452859" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.040879, 0.0643711, 0.125521, 0.281461", \
-            "0.0383206, 0.058223, 0.11952, 0.280281", \
-            "0.0379061, 0.0556964, 0.114969, 0.27891" \
+            "0.0360964, 0.0526196, 0.11313, 0.27872", \
+            "0.0362885, 0.0540147, 0.115041, 0.279643", \
+            "0.0379424, 0.0555992, 0.115923, 0.2801" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0170281, 0.01873, 0.0198431, 0.0199053", \
-            "0.0185336, 0.019231, 0.0198689, 0.0199298", \
-            "0.0191116, 0.0194807, 0.0198627, 0.019929" \
+            "0.0165188, 0.0185272, 0.0200832, 0.0201517", \
+            "0.0169422, 0.0188219, 0.0201282, 0.0201963", \
+            "0.0180276, 0.0193219, 0.020224, 0.0202866" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0191745, 0.0193846, 0.0195705, 0.0196534", \
-            "0.0192776, 0.0194, 0.0195538, 0.0196378", \
-            "0.0192986, 0.0193865, 0.0195267, 0.0196111" \
+            "0.0192756, 0.0194193, 0.0195831, 0.0196665", \
+            "0.0192773, 0.0194054, 0.0195624, 0.0196458", \
+            "0.0192859, 0.0193952, 0.0195416, 0.019623" \
           );
         }
       }

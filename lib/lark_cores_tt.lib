@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00142377;
-      rise_capacitance : 0.00142646;
-      fall_capacitance : 0.00142107;
+      capacitance : 0.00142817;
+      rise_capacitance : 0.00142999;
+      fall_capacitance : 0.00142635;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.0833594, 0.0974263, 0.11752");
+          values ("0.0833594, 0.0864854, 0.102701");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00137392;
-      rise_capacitance : 0.00137034;
-      fall_capacitance : 0.0013775;
+      capacitance : 0.00134028;
+      rise_capacitance : 0.00133996;
+      fall_capacitance : 0.00134059;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.133032, 0.151865, 0.199284, 0.300719", \
-            "0.145065, 0.160177, 0.200892, 0.301472", \
-            "0.15845, 0.172448, 0.209758, 0.309306" \
+            "0.159213, 0.178376, 0.224271, 0.324932", \
+            "0.171131, 0.189214, 0.233532, 0.334002", \
+            "0.178757, 0.193161, 0.231474, 0.330853" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0304165, 0.0482852, 0.0903155, 0.215024", \
-            "0.025639, 0.0392417, 0.0824327, 0.21401", \
-            "0.0244912, 0.0359446, 0.0779051, 0.212874" \
+            "0.0332263, 0.0489204, 0.0881866, 0.214302", \
+            "0.0310647, 0.0462519, 0.0863003, 0.214064", \
+            "0.0250135, 0.0372974, 0.0789374, 0.212833" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.122573, 0.138389, 0.179846, 0.267338", \
-            "0.13551, 0.149607, 0.186999, 0.273458", \
-            "0.14881, 0.162632, 0.198317, 0.283592" \
+            "0.125124, 0.138465, 0.175223, 0.261772", \
+            "0.137519, 0.151629, 0.189238, 0.276498", \
+            "0.151074, 0.16506, 0.200754, 0.286652" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0255617, 0.0400766, 0.0766806, 0.169915", \
-            "0.023832, 0.035366, 0.0714565, 0.168728", \
-            "0.0237176, 0.0341982, 0.068728, 0.167466" \
+            "0.0223716, 0.0337429, 0.0708002, 0.168802", \
+            "0.0238817, 0.0353225, 0.0722779, 0.16952", \
+            "0.0240601, 0.0345068, 0.0690705, 0.168124" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0240835, 0.0243215, 0.0245503, 0.0246835", \
-            "0.0242201, 0.0243456, 0.0245269, 0.0246628", \
-            "0.0242252, 0.024312, 0.0244725, 0.0246101" \
+            "0.0242998, 0.0246263, 0.024892, 0.0250285", \
+            "0.0245809, 0.0248108, 0.0250324, 0.0251714", \
+            "0.0248133, 0.0249279, 0.0251014, 0.0252411" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0238337, 0.0239179, 0.0240821, 0.0241862", \
-            "0.0237934, 0.0238724, 0.0240372, 0.024144", \
-            "0.0237511, 0.0238326, 0.0239985, 0.0241079" \
+            "0.0238534, 0.0239379, 0.0241046, 0.0242106", \
+            "0.0238279, 0.0239131, 0.0240772, 0.0241808", \
+            "0.0237008, 0.0237758, 0.0239296, 0.0240321" \
           );
         }
       }

@@ -112,7 +112,7 @@ library (lark_ss) {
       capacitance : 0.00554502;
       rise_capacitance : 0.00558503;
       fall_capacitance : 0.00550502;
-      max_transition : 0.5;
+      max_transition : 0.4;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
@@ -426,9 +426,9 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00651947;
-      rise_capacitance : 0.00655146;
-      fall_capacitance : 0.00648747;
+      capacitance : 0.00779136;
+      rise_capacitance : 0.00779976;
+      fall_capacitance : 0.00778297;
       max_transition : 0.2;
     }
     pin (P) {
@@ -442,40 +442,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0915394, 0.102334, 0.114324", \
-            "0.103348, 0.114229, 0.126325", \
-            "0.129593, 0.140846, 0.153542", \
-            "0.16995, 0.18307, 0.197507" \
+            "0.0848805, 0.0877935, 0.0905963", \
+            "0.0966316, 0.0995079, 0.102321", \
+            "0.121768, 0.124661, 0.127483", \
+            "0.156936, 0.160017, 0.163004" \
           );
         }
         rise_transition (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0329446, 0.0409999, 0.0520092", \
-            "0.0328664, 0.0409727, 0.0521766", \
-            "0.0339584, 0.0427865, 0.0554721", \
-            "0.0389193, 0.0481323, 0.0626958" \
+            "0.0382926, 0.0415548, 0.0448426", \
+            "0.0383764, 0.0416152, 0.0448411", \
+            "0.0390434, 0.0422373, 0.0454793", \
+            "0.0429703, 0.0460131, 0.0491954" \
           );
         }
         cell_fall (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.275151, 0.280013, 0.283601", \
-            "0.286304, 0.291122, 0.294592", \
-            "0.307566, 0.312085, 0.314765", \
-            "0.34556, 0.349537, 0.350661" \
+            "0.355154, 0.358245, 0.361123", \
+            "0.3659, 0.368988, 0.371871", \
+            "0.387422, 0.390495, 0.393355", \
+            "0.426004, 0.42909, 0.431955" \
           );
         }
         fall_transition (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0371824, 0.0416308, 0.0467068", \
-            "0.0371117, 0.0416237, 0.0467793", \
-            "0.0372386, 0.0417922, 0.0475882", \
-            "0.0374315, 0.0421559, 0.0495099" \
+            "0.0487294, 0.0514941, 0.0542457", \
+            "0.0487746, 0.0514706, 0.0542176", \
+            "0.0487669, 0.0514907, 0.0542263", \
+            "0.0487162, 0.051475, 0.0542141" \
           );
         }
       }
@@ -590,7 +590,7 @@ library (lark_ss) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0804785, 0.146873, 0.306598");
+          values ("0.0845117, 0.139973, 0.300066");
         }
       }
       internal_power () {
@@ -757,23 +757,23 @@ library (lark_ss) {
     }
   }
   cell (lark_pl_div2) {
-    area : 79.8336;
-    cell_leakage_power : 1.99548;
+    area : 87.0912;
+    cell_leakage_power : 2.04316;
     leakage_power () {
       when : "!CK&!Q";
-      value : 1.94333;
+      value : 1.98466;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 1.88234;
+      value : 1.92367;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 2.10862;
+      value : 2.16265;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 2.04764;
+      value : 2.10166;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0105002;
-      rise_capacitance : 0.0104121;
-      fall_capacitance : 0.0105884;
+      capacitance : 0.00945925;
+      rise_capacitance : 0.00938199;
+      fall_capacitance : 0.0095365;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.175547, 0.198587, 0.39221");
+          values ("0.162871, 0.172033, 0.694582");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.256211, 0.318662, 0.599484");
+          values ("0.18707, 0.250207, 0.522306");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0116201, 0.0115033, 0.0112009, 0.0110259");
+          values ("0.0106053, 0.0105374, 0.0103265, 0.0101872");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.325327, 0.345439, 0.400934, 0.554792", \
-            "0.338206, 0.358337, 0.413843, 0.567751", \
-            "0.411421, 0.431721, 0.487365, 0.641675", \
-            "0.510195, 0.5304, 0.585957, 0.739818" \
+            "0.438159, 0.459382, 0.517185, 0.671508", \
+            "0.449345, 0.470629, 0.528497, 0.682793", \
+            "0.513681, 0.534932, 0.592765, 0.747082", \
+            "0.594078, 0.614356, 0.670174, 0.825447" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0363378, 0.0531658, 0.117545, 0.328021", \
-            "0.0363768, 0.0532061, 0.117528, 0.32808", \
-            "0.0368314, 0.0536172, 0.117711, 0.328536", \
-            "0.0366964, 0.0534272, 0.117649, 0.328075" \
+            "0.0388052, 0.0562744, 0.120605, 0.328391", \
+            "0.038898, 0.0563767, 0.120661, 0.328382", \
+            "0.0388124, 0.0563445, 0.120627, 0.328391", \
+            "0.0368584, 0.0537901, 0.118882, 0.328921" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.332893, 0.354187, 0.410163, 0.550345", \
-            "0.345307, 0.366612, 0.422632, 0.562809", \
-            "0.416787, 0.438119, 0.494375, 0.634333", \
-            "0.513527, 0.534806, 0.590775, 0.730974" \
+            "0.351249, 0.372423, 0.428239, 0.565549", \
+            "0.362388, 0.383567, 0.439369, 0.576643", \
+            "0.426634, 0.447815, 0.503628, 0.640921", \
+            "0.507032, 0.528196, 0.583993, 0.72264" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0380022, 0.0544351, 0.110492, 0.276805", \
-            "0.038032, 0.0544834, 0.11061, 0.276678", \
-            "0.0381254, 0.0545782, 0.111037, 0.27628", \
-            "0.0379745, 0.0543824, 0.110436, 0.276835" \
+            "0.0376916, 0.0540599, 0.109492, 0.274056", \
+            "0.0376805, 0.0540623, 0.109441, 0.274044", \
+            "0.037681, 0.0540827, 0.109489, 0.274056", \
+            "0.037719, 0.0541032, 0.110007, 0.274979" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0322657, 0.0328121, 0.0333549, 0.0335213", \
-            "0.0319803, 0.032436, 0.0329084, 0.0330727", \
-            "0.0309997, 0.0312214, 0.0314992, 0.0316577", \
-            "0.0307789, 0.0308629, 0.0310285, 0.0311901" \
+            "0.0392768, 0.0414515, 0.0442037, 0.0443861", \
+            "0.03942, 0.0416184, 0.043826, 0.0439929", \
+            "0.041299, 0.0422506, 0.0429719, 0.0431101", \
+            "0.0430079, 0.0431251, 0.0433225, 0.0434795" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0364279, 0.0366998, 0.0370856, 0.0372878", \
-            "0.0359408, 0.0361641, 0.0365092, 0.0366982", \
-            "0.0345014, 0.0346288, 0.0348627, 0.0350037", \
-            "0.0347495, 0.0348674, 0.0351505, 0.0353202" \
+            "0.0424494, 0.0428275, 0.0431837, 0.0433274", \
+            "0.0421748, 0.0424746, 0.0427838, 0.0429194", \
+            "0.0414884, 0.0416301, 0.0418386, 0.041953", \
+            "0.0420072, 0.0421479, 0.0424806, 0.0427087" \
           );
         }
       }

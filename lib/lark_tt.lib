@@ -112,7 +112,7 @@ library (lark_tt) {
       capacitance : 0.00567005;
       rise_capacitance : 0.00570429;
       fall_capacitance : 0.00563581;
-      max_transition : 0.5;
+      max_transition : 0.4;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
@@ -426,9 +426,9 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00675836;
-      rise_capacitance : 0.0067874;
-      fall_capacitance : 0.00672932;
+      capacitance : 0.00808096;
+      rise_capacitance : 0.00808256;
+      fall_capacitance : 0.00807936;
       max_transition : 0.2;
     }
     pin (P) {
@@ -442,40 +442,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0559063, 0.0621801, 0.0690756", \
-            "0.0681221, 0.0745648, 0.0817184", \
-            "0.0925744, 0.0998174, 0.107826", \
-            "0.12077, 0.130067, 0.140186" \
+            "0.0534099, 0.0552737, 0.0570699", \
+            "0.065319, 0.0671291, 0.0689399", \
+            "0.0872463, 0.0891837, 0.0910744", \
+            "0.111208, 0.11328, 0.11526" \
           );
         }
         rise_transition (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0196044, 0.0243048, 0.0305506", \
-            "0.0199961, 0.0248628, 0.0316872", \
-            "0.0223407, 0.0275071, 0.0358248", \
-            "0.0273241, 0.0331249, 0.0429044" \
+            "0.0246112, 0.026604, 0.0287812", \
+            "0.0247301, 0.026845, 0.0289681", \
+            "0.0267216, 0.0287255, 0.0307753", \
+            "0.0302715, 0.0321523, 0.0339831" \
           );
         }
         cell_fall (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.162, 0.164843, 0.166924", \
-            "0.171993, 0.174696, 0.176395", \
-            "0.192936, 0.195228, 0.195838", \
-            "0.228625, 0.230554, 0.230389" \
+            "0.207946, 0.209779, 0.211478", \
+            "0.218068, 0.219897, 0.221578", \
+            "0.239655, 0.241482, 0.243153", \
+            "0.27651, 0.278428, 0.280222" \
           );
         }
         fall_transition (lark_pgen_delay_4x3) {
           index_1 ("0.01, 0.04, 0.1, 0.2");
           index_2 ("0.0005, 0.001, 0.0015");
           values ( \
-            "0.0225844, 0.0253692, 0.0285451", \
-            "0.0225888, 0.0254347, 0.0288789", \
-            "0.0227605, 0.025666, 0.0301611", \
-            "0.0231231, 0.0261827, 0.0315201" \
+            "0.029948, 0.0316234, 0.0332947", \
+            "0.0299946, 0.0315397, 0.0333417", \
+            "0.0299915, 0.031549, 0.0333429", \
+            "0.030032, 0.0316917, 0.0332776" \
           );
         }
       }
@@ -590,7 +590,7 @@ library (lark_tt) {
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0505176, 0.109244, 0.205516");
+          values ("0.0493652, 0.10305, 0.197727");
         }
       }
       internal_power () {
@@ -757,23 +757,23 @@ library (lark_tt) {
     }
   }
   cell (lark_pl_div2) {
-    area : 79.8336;
-    cell_leakage_power : 0.405978;
+    area : 87.0912;
+    cell_leakage_power : 0.418018;
     leakage_power () {
       when : "!CK&!Q";
-      value : 0.466306;
+      value : 0.470382;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 0.443893;
+      value : 0.447971;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 0.368062;
+      value : 0.388064;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 0.34565;
+      value : 0.365653;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0109284;
-      rise_capacitance : 0.010829;
-      fall_capacitance : 0.0110279;
+      capacitance : 0.00976928;
+      rise_capacitance : 0.00968459;
+      fall_capacitance : 0.00985396;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.100645, 0.14216, 0.472683");
+          values ("0.0948828, 0.11979, 0.573492");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.171514, 0.235831, 0.456923");
+          values ("0.123691, 0.18631, 0.385429");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0149446, 0.0146884, 0.0142097, 0.0140519");
+          values ("0.0135555, 0.0133931, 0.013038, 0.0129017");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.198728, 0.211703, 0.247213, 0.345568", \
-            "0.211953, 0.224967, 0.260504, 0.358967", \
-            "0.274669, 0.287768, 0.32337, 0.421984", \
-            "0.344357, 0.357462, 0.393072, 0.491397" \
+            "0.267008, 0.280851, 0.317903, 0.416377", \
+            "0.278991, 0.29295, 0.330076, 0.428515", \
+            "0.331458, 0.345037, 0.381755, 0.480385", \
+            "0.38591, 0.398975, 0.434551, 0.533339" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0229939, 0.0338779, 0.0753088, 0.211627", \
-            "0.0230712, 0.0339673, 0.075322, 0.211748", \
-            "0.023392, 0.0341318, 0.0753968, 0.211947", \
-            "0.0234901, 0.0342418, 0.0756226, 0.21169" \
+            "0.0247572, 0.0361463, 0.0772037, 0.211746", \
+            "0.024999, 0.036367, 0.077233, 0.211758", \
+            "0.024346, 0.0354839, 0.0770249, 0.211772", \
+            "0.0232761, 0.0341367, 0.0756337, 0.2121" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.204281, 0.217886, 0.252799, 0.337479", \
-            "0.217119, 0.230737, 0.265747, 0.35034", \
-            "0.278783, 0.292419, 0.327532, 0.412033", \
-            "0.344506, 0.358037, 0.392798, 0.476828" \
+            "0.216186, 0.229705, 0.264416, 0.347233", \
+            "0.227852, 0.241345, 0.276029, 0.358799", \
+            "0.280812, 0.29431, 0.329079, 0.412098", \
+            "0.334783, 0.348285, 0.382987, 0.466353" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0239038, 0.0340458, 0.0680223, 0.166954", \
-            "0.0239216, 0.0340986, 0.0681774, 0.166823", \
-            "0.0239683, 0.0341459, 0.0683156, 0.166716", \
-            "0.0237187, 0.0338434, 0.0674922, 0.16755" \
+            "0.0236605, 0.0337769, 0.0670493, 0.16535", \
+            "0.0235434, 0.0337652, 0.0669555, 0.165349", \
+            "0.0236271, 0.0338205, 0.0674132, 0.165417", \
+            "0.0235749, 0.0337506, 0.067312, 0.195342" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.040589, 0.0406754, 0.0408738, 0.0410914", \
-            "0.0397325, 0.0398181, 0.0400094, 0.040225", \
-            "0.0379631, 0.0380417, 0.0382213, 0.0384271", \
-            "0.0377163, 0.0377877, 0.0379631, 0.0381496" \
+            "0.0540284, 0.0541239, 0.0543246, 0.0545502", \
+            "0.0532418, 0.0533315, 0.0535265, 0.0537489", \
+            "0.0524367, 0.0525127, 0.052697, 0.0529101", \
+            "0.0540202, 0.0540981, 0.0542989, 0.0545051" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0446463, 0.0447901, 0.0451132, 0.045292", \
-            "0.0435694, 0.0437042, 0.0439837, 0.0441392", \
-            "0.0419434, 0.0420655, 0.0423043, 0.0424378", \
-            "0.0437011, 0.0438263, 0.044157, 0.0443355" \
+            "0.0525317, 0.0526283, 0.0528324, 0.0529565", \
+            "0.0517505, 0.0518438, 0.0520391, 0.0521577", \
+            "0.0508405, 0.0509415, 0.0511476, 0.0512626", \
+            "0.0575334, 0.0579831, 0.0593303, 0.0604475" \
           );
         }
       }

@@ -332,12 +332,12 @@ def _tt_figure() -> float:
 def test_probe_around_the_tt_figure(tmp_path):
     w_min = _tt_figure()
     try:
-        netlist, pins = mpw.setup()
+        netlist, pins, inv = mpw.setup()
     except BenchError as exc:
         pytest.fail(str(exc))
     c = spice.corner("tt")
-    below = mpw.probe(0.95 * w_min, c, tmp_path / "below", netlist, pins)
-    above = mpw.probe(1.05 * w_min, c, tmp_path / "above", netlist, pins)
+    below = mpw.probe(0.95 * w_min, c, tmp_path / "below", netlist, pins, inv)
+    above = mpw.probe(1.05 * w_min, c, tmp_path / "above", netlist, pins, inv)
     assert below.status == FAIL, below.detail
     assert above.status == PASS, above.detail
 

@@ -33,6 +33,25 @@ def test_window_counts_by_bench_corner_and_sample():
         budget.window_bench_runs({"name": "n", "command": "x -m lark_prescaler.benches.fmin nokit_div2"}, "tt", 0)
 
 
+def test_the_capture_bench_is_one_run_a_corner_in_either_configuration():
+    cp = {"name": "capture", "command": "x -m lark_prescaler.benches.capture"}
+    assert budget.bench_runs(cp) == 1
+    assert budget.window_bench_runs(cp, "ss_cold", 0) == 1
+
+
+@pytest.mark.parametrize("only, runs", [("ramps", 4), ("chain", 1), ("divide", 1), (None, 6)])
+def test_edges_counts_by_part(only, runs):
+    cmd = "x -m lark_prescaler.benches.edges lark_pl_div2" + (f" --only {only}" if only else "")
+    assert budget.window_bench_runs({"name": "e", "command": cmd}, "ss_cold", 0) == runs
+    assert budget.window_bench_runs({"name": "e", "command": cmd}, "tt", 7) == runs
+
+
+def test_edges_part_unknown_is_an_error():
+    with pytest.raises(budget.BudgetError, match="unknown part"):
+        budget.window_bench_runs({"name": "e", "command": "x -m lark_prescaler.benches.edges lark_pl_div2 --only nokit"},
+                                 "tt", 0)
+
+
 def test_unknown_bench_or_divider_is_an_error():
     with pytest.raises(budget.BudgetError):
         budget.bench_runs({"name": "x", "command": "python -m nokit.bench"})

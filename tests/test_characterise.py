@@ -2,6 +2,7 @@
 missing and garbled inputs, the Liberty writer; one table point against a
 hand-set ngspice deck (tests/cases/characterise)."""
 import json
+import re
 import shutil
 import subprocess
 
@@ -12,6 +13,7 @@ from lark_prescaler.benches.spice import FAIL, PASS, Result
 from lark_prescaler.characterise import (__main__ as cli, common, dcleak, grid, interp, liberty,
                                          measure, runner as runner_mod, search, tables,
                                          toggle, tspc_div23, ppcla)
+from lark_prescaler.characterise import decks as decks_mod
 from lark_prescaler.characterise.decks import Point, edges_pwl
 from lark_prescaler.characterise.grid import GridError
 from lark_prescaler.characterise.runner import CharError, Runner
@@ -503,6 +505,7 @@ def test_interpolation_check_with_no_row_is_an_error():
 def _fake_runs(tmp_path, monkeypatch, fails):
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     monkeypatch.setattr(cli, "netlist_hash", lambda cell: "1" * 64)
+    monkeypatch.setattr(cli, "current_fixtures", lambda cell: {})
     monkeypatch.setattr(cli, "library", lambda name, corner, pairs, grid=None: f"library ({name}) {{\n}}\n")
     for cell in cli.CELLS:
         p = tmp_path / "build" / "tt" / f"{cell}.json"
@@ -588,3 +591,110 @@ def test_a_slow_edge_after_a_sharp_one_starts_where_its_ramp_does():
     assert c[-2:] == [(pytest.approx(e - 50e-12), 1), (pytest.approx(e + 50e-12), 0)]
     with pytest.raises(spice.BenchError, match="overlap"):
         edges_pwl(0, [100e-12, 154e-12], [10e-12, 100e-12])
+
+
+# --- lark_pgen: every point on a running clock -----------------------------------------------
+
+PGEN_PINS = ("CK", "P", "PN", "VDD", "VSS")
+
+
+def _pgen_values(measures, vdd):
+    """Figures of a run in which every point settles: P's rise 50 ps, its return 200 ps."""
+    out = {}
+    for m in measures:
+        tag, what = re.fullmatch(r"(p[rf]\d+_\d+|d\d+)_(.+)", m).groups()
+        out[m] = {"q": -1e-14, "l": -1e-10, "v_p": 0.0, "v_pn": vdd, "s": 3e-11,
+                  "c_ck": 7e-15 if tag.startswith("d") else -8e-15,
+                  "d": 2e-10 if tag.startswith("pf") else 5e-11}[what]
+    return out
+
+
+def _pgen_run(tmp_path, monkeypatch, change=lambda text: text):
+    from lark_prescaler.characterise import pgen
+    c = spice.corner("tt")
+    decks = []
+
+    def run(deck, folder, measures):
+        decks.append(deck)
+        text = "".join(f"{k} = {v:.6e}\n" for k, v in _pgen_values(measures, c.vdd).items())
+        return spice.parse_output(change(text), 0, measures)
+    monkeypatch.setattr(runner_mod, "run", run)
+    monkeypatch.setattr(pgen, "area_um2", lambda cell: 29.0)
+    ctx = common.Ctx(pgen.CELL, c, tmp_path / "cell.spice", PGEN_PINS, frozenset(), pgen.INPUTS,
+                     pgen.OUTPUTS, pgen.PGEN_GRID, Runner(tmp_path / "runs", 1))
+    return pgen, ctx, decks
+
+
+def _point_lines(deck, tag):
+    return deck[deck.index(f"* point {tag}:"):].split("* point")[1].splitlines()
+
+
+def _pwl(lines):
+    line = next(l for l in lines if l.startswith("alter @vck[pwl]"))
+    return [float(x) for x in line.split("= [")[1].rstrip(" ]").split()]
+
+
+def test_pgen_measures_every_point_after_a_pulse_of_a_running_clock(tmp_path, monkeypatch):
+    pgen, ctx, decks = _pgen_run(tmp_path, monkeypatch)
+    result = pgen.characterise(ctx)
+    assert ctx.runner.count == 1 and len(decks) == 1
+    g, vdd, deck = pgen.PGEN_GRID, ctx.corner.vdd, decks[0]
+    arc = result["arcs"][0]
+    assert [len(arc["cell_rise"]), len(arc["cell_rise"][0])] == [len(g.transitions), len(g.loads)]
+    assert arc["cell_rise"][0][0] == pytest.approx(0.05) and arc["cell_fall"][0][0] == pytest.approx(0.2)
+    assert result["pins"]["CK"]["fall_capacitance"] == pytest.approx(7e-15 / vdd * 1e12)
+    assert result["pins"]["CK"]["rise_capacitance"] == pytest.approx(8e-15 / vdd * 1e12)
+    # a rising point: CK rises, falls 2 ns later and rises again 4 ns after its first rise
+    r = 0.2e-9 / 0.6
+    rise = _point_lines(deck, "pr3_2")
+    assert _pwl(rise) == pytest.approx(
+        [0, 0, 100e-12, 0, 100e-12 + r, vdd, 2.1e-9, vdd, 2.1e-9 + r, 0, 4.1e-9, 0, 4.1e-9 + r, vdd])
+    mid = f"{0.5 * vdd:.6g}"
+    assert (f"meas tran pr3_2_d trig v(ck) val={mid} td=4095.0000p rise=1 "
+            f"targ v(p) val={mid} td=4095.0000p rise=1") in rise
+    assert any(l.startswith("meas tran pf3_2_d ") and "td=4095.0000p fall=1" in l
+               for l in _point_lines(deck, "pf3_2"))
+    # CK's falling charge: CK falls, rises 2 ns later and falls again at the measured edge
+    r = 0.01e-9 / 0.6
+    down = _point_lines(deck, "d0")
+    assert _pwl(down) == pytest.approx(
+        [0, vdd, 100e-12, vdd, 100e-12 + r, 0, 2.1e-9, 0, 2.1e-9 + r, vdd, 4.1e-9, vdd, 4.1e-9 + r, 0])
+    assert "meas tran d0_c_ck integ i(vck) from=4095.0000p to=5115.6667p" in down
+
+
+@pytest.mark.parametrize("change, why", [
+    (lambda text: text.replace("pf2_1_s = ", "* "), "missing measure.*pf2_1_s"),
+    (lambda text: text.replace("pr0_0_d = 5.000000e-11", "pr0_0_d = 5.0e-1l"), "unparsed"),
+    (lambda text: text.replace("d3_v_p = 0.000000e+00", "d3_v_p = 6.000000e-01"), "window too short"),
+])
+def test_pgen_table_with_a_missing_or_garbled_figure_fails(tmp_path, monkeypatch, change, why):
+    pgen, ctx, _ = _pgen_run(tmp_path, monkeypatch, change)
+    with pytest.raises(CharError, match=why):
+        pgen.characterise(ctx)
+
+
+@pytest.mark.parametrize("cycles, period", [(1, None), (0, 4e-9), (-1, 4e-9), (1.0, 4e-9),
+                                            (1, 0.0), (1, 3e-10)])
+def test_a_running_clock_needs_whole_cycles_longer_than_two_ramps(cycles, period):
+    # 3e-10 s: half a period is 150 ps, shorter than the 0.1 ns ramp's 167 ps
+    with pytest.raises(spice.BenchError, match="running clock|shorter than the ramp"):
+        Point("p0", 0.1, 0.001, {"CK": (0, 1)}, {}, {"P": 0}, "P", "rise", cycles=cycles,
+              period_s=period)
+    Point("p0", 0.1, 0.001, {"CK": (0, 1)}, {}, {"P": 0}, "P", "rise", cycles=1, period_s=4e-10)
+
+
+def test_a_point_without_cycles_is_the_first_edge_from_its_state():
+    pt = Point("p0", 0.04, 0.003, {"CK": (0, 1)}, {"qb": 1, "Q": 0}, {"Q": 1}, "Q", "rise")
+    assert pt.edge_s == 100e-12
+    deck = decks_mod.table_deck("t", "lark_tspc_div2", spice.corner("tt"), "cell.spice", DC_PINS,
+                                ("CK",), ("Q",), [pt])
+    assert "td=" not in deck
+    assert "alter @vck[pwl] = [ 0 0 1.000000e-10 0 1.666667e-10 1.2 ]" in deck
+
+
+def test_figures_of_a_running_clock_point_take_its_windows_at_the_measured_edge():
+    from dataclasses import replace
+    pt = replace(PT, cycles=2, period_s=4e-9)
+    assert pt.edge_s == pytest.approx(PT.edge_s + 8e-9) and pt.end_s == pytest.approx(PT.end_s + 8e-9)
+    f = measure.figures(pt, GOOD, 1.2, ("Q",))
+    assert f["energy_pj"] == pytest.approx(measure.figures(PT, GOOD, 1.2, ("Q",))["energy_pj"])

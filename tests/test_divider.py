@@ -636,7 +636,7 @@ def test_probe_div2_at_1ghz_tt(tmp_path):
 def test_pl_div2_states_come_from_its_cell_module():
     d = divider("lark_pl_div2")
     assert d.states == ("Q=0", "Q=1") and d.start == "Q=0" and d.ratio(None) == 2
-    assert d.levels("Q=0", None) == {"CKD": 1, "PN": 1, "P": 0, "xcore_s": 0, "xcore_qy": 1,
+    assert d.levels("Q=0", None) == {"CKD": 1, "nand": 1, "P": 0, "PN": 1, "xcore_s": 0, "xcore_qy": 1,
                                      "xcore_fb": 0, "xcore_db": 0, "xcore_D": 1, "Q": 0}
     assert d.levels("Q=1", None)["xcore_s"] == 1 and d.levels("Q=1", None)["xcore_D"] == 0
 
@@ -652,3 +652,43 @@ def test_pl_div2_start_is_the_start_nets_of_the_cells_configuration():
     levels = divider("lark_pl_div2").levels("Q=0", None)
     assert {k.lower(): (1 if v == "vdd" else 0) for k, v in start.items()} == \
         {k.lower(): v for k, v in levels.items()}
+
+
+# the f_max that signoff's searches start around (reports/fmax.toml)
+
+def _table(tmp_path, text):
+    path = tmp_path / "fmax.toml"
+    path.write_text(text)
+    return path
+
+
+def test_the_recorded_fmax_is_read_by_cell_mode_and_corner(tmp_path):
+    path = _table(tmp_path, "[lark_tspc_div2]\ntt = 5.5\nss = 3.3\n[lark_tspc_div23.mc1]\ntt = 4.2\n")
+    assert dv.recorded_fmax(path, divider("lark_tspc_div2"), None, "ss") == pytest.approx(3.3e9)
+    assert dv.recorded_fmax(path, divider("lark_tspc_div23"), 1, "tt") == pytest.approx(4.2e9)
+    assert dv.recorded_fmax(path, divider("lark_tspc_div23"), 0, "tt") is None
+    assert dv.recorded_fmax(path, divider("lark_pl_div2"), None, "tt") is None
+    assert dv.recorded_fmax(path, divider("lark_tspc_div2"), None, "ss_cold") is None
+
+
+@pytest.mark.parametrize("text, says", [("[lark_tspc_div2]\ntt = \"fast\"\n", "is not a rate"),
+                                        ("[lark_tspc_div2]\ntt = 40.0\n", "is not a rate"),
+                                        ("[lark_tspc_div2]\ntt = 0.5\n", "is not a rate"),
+                                        ("lark_tspc_div2 = 5.5\n", "not a table of corners"),
+                                        ("[lark_tspc_div2\ntt = 5.5\n", "not valid TOML")])
+def test_a_garbled_recorded_fmax_is_an_error(tmp_path, text, says):
+    with pytest.raises(BenchError, match=says):
+        dv.recorded_fmax(_table(tmp_path, text), divider("lark_tspc_div2"), None, "tt")
+
+
+def test_a_missing_recorded_fmax_file_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match="is missing"):
+        dv.recorded_fmax(tmp_path / "nosuch.toml", divider("lark_tspc_div2"), None, "tt")
+
+
+def test_the_committed_table_holds_every_divider_of_the_cells_configuration():
+    path = ROOT / "reports" / "fmax.toml"
+    for cell, mode in (("lark_tspc_div2", None), ("lark_tspc_div23", 0), ("lark_tspc_div23", 1),
+                       ("lark_pl_div2", None), ("sg13g2_dfrbp_1", None)):
+        for corner in ("tt", "ss"):
+            assert dv.recorded_fmax(path, divider(cell), mode, corner) is not None

@@ -301,15 +301,21 @@ def test_the_bench_without_signoff_or_a_corner_exits_one(capsys):
 
 # --- real runs on the stand-in ---------------------------------------------------------------
 
-def test_the_stand_in_divider_gives_pn_leading_p_at_tt(tmp_path):
+def test_the_stand_in_divider_gives_pn_trailing_p_at_tt(tmp_path):
     e = margin.measure(_standin_setup(), tmp_path / "divider")
-    assert 60e-12 < e.w_pulse < 150e-12
-    assert 10e-12 < e.lead < 60e-12 and 10e-12 < e.trail < 60e-12
+    assert 60e-12 < e.w_pulse < 250e-12
+    assert -60e-12 < e.lead < -10e-12 and -60e-12 < e.trail < -10e-12
+    assert e.skew == pytest.approx(-e.trail)
 
 
-def test_each_window_edge_of_the_stand_in_beside_a_pulse_train(tmp_path):
-    s = _standin_setup()
-    out = margin.bench(s, tmp_path / "bench", "bisect")
+@pytest.fixture(scope="module")
+def standin_bisected(tmp_path_factory):
+    """The stand-in's window, both edges bisected at tt, once for the tests below."""
+    return margin.bench(_standin_setup(), tmp_path_factory.mktemp("standin") / "bench", "bisect")
+
+
+def test_each_window_edge_of_the_stand_in_beside_a_pulse_train(tmp_path, standin_bisected):
+    s, out = _standin_setup(), standin_bisected
     assert out["w_min"] < out["w_race"]
     e = margin.Edges(**out["edges"])
     for edge, share, want in pulse_window.LOOKS:
@@ -318,8 +324,8 @@ def test_each_window_edge_of_the_stand_in_beside_a_pulse_train(tmp_path):
         assert pulse_window.seen(r.values["counts"]) == want, (edge, share, r.detail)
 
 
-def test_the_probes_at_the_margin_points_agree_with_the_bisected_margins(tmp_path):
-    s = _standin_setup()
-    out = margin.bench(s, tmp_path / "probe", "probe")
-    # the stand-in's w_min lies above its own pulse: the low point cannot capture
-    assert out["m_low_ok"] == 0 and out["m_high_ok"] == 1
+def test_the_probes_at_the_margin_points_agree_with_the_bisected_margins(tmp_path, standin_bisected):
+    bisected = standin_bisected
+    out = margin.bench(_standin_setup(), tmp_path / "probe", "probe")
+    assert out["m_low_ok"] == int(bisected["m_low"] >= margin.MARGIN)
+    assert out["m_high_ok"] == int(bisected["m_high"] >= margin.MARGIN)

@@ -234,3 +234,11 @@ def test_the_tspc_datasheets_take_f_min_from_the_window_run_and_refuse_a_missing
     assert datasheet.fmin_lines("lark_pgen", {}, "run x") == []
     with pytest.raises(datasheet.DatasheetError, match="div2_fmin"):
         datasheet.fmin_lines("lark_tspc_div2", {("div2_fmin", "tt"): 1.0}, "run x")
+
+
+def test_the_reference_report_gives_lark_pl_div2_the_words_beside_its_f_max(monkeypatch):
+    monkeypatch.setattr(rr, "area_and_count", lambda cell, report: (1.0, 1))
+    text = " ".join(rr.render(_vals(), {"verdict": "OPEN"}, "now", "tree").split())
+    assert "4. lark_pl_div2: f_max is measured at tt and ss only." in text
+    assert "No f_max is measured at 1.08 V and -40 C yet" in text
+    assert rr.fmax_note("lark_tspc_div2") is None and rr.fmax_note(rr.REF) is None

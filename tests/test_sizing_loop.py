@@ -305,8 +305,8 @@ def test_one_real_evaluation_of_lark_tspc_div2(tmp_path):
 class _Threshold(bench_module.Bench):
     """A bench whose probe passes below a set rate: no ngspice."""
 
-    def __init__(self, f_true, around):
-        self.f_true, self.around, self.errors, self.probed = f_true, around, [], []
+    def __init__(self, f_true, around, depth=bench_module.AROUND_DEPTH):
+        self.f_true, self.around, self.depth, self.errors, self.probed = f_true, around, depth, [], []
         self.at09 = self.drv09 = None
 
     def _probe(self, f, sub):
@@ -332,6 +332,34 @@ def test_a_search_around_the_last_fmax_ends_where_a_whole_search_does(f_true):
     assert len(set(found.values())) == 1
     f = found[None]
     assert f_true / 1.01 < f <= f_true
+
+
+@pytest.mark.parametrize("f_true", [3.31e9, 5.4e9, 9.61e9])
+def test_a_search_around_the_recorded_fmax_takes_six_probes_and_ends_where_a_whole_search_does(f_true):
+    from concurrent.futures import ThreadPoolExecutor
+    found = {}
+    for around, depth in ((None, bench_module.AROUND_DEPTH), (f_true * 1.02, bench_module.RECORDED_DEPTH),
+                          (f_true / 1.02, bench_module.RECORDED_DEPTH)):
+        b = _Threshold(f_true, around, depth)
+        with ThreadPoolExecutor(1) as pool:
+            found[around], _ = b.fmax(pool)
+        bisection = [p for p in b.probed if p.startswith("fmax/")]
+        assert not b.errors and len(bisection) <= (11 if around is None else 6 + 11)
+    assert len(set(found.values())) == 1
+
+
+def test_a_recorded_fmax_on_a_cells_edge_needs_no_whole_search():
+    from concurrent.futures import ThreadPoolExecutor
+    import math
+    x_lo = math.log(1 / bench_module.F_HI)
+    span = math.log(bench_module.F_HI / bench_module.F_LO) / 2 ** bench_module.RECORDED_DEPTH
+    edge = math.exp(-(x_lo + 20 * span))          # 2.586 GHz, as lark_tspc_div23 gave at ss
+    for f_true in (edge * 1.0001, edge / 1.0001):
+        b = _Threshold(f_true, round(edge / 1e6) * 1e6, bench_module.RECORDED_DEPTH)
+        with ThreadPoolExecutor(1) as pool:
+            f, _ = b.fmax(pool)
+        bisection = [p for p in b.probed if p.startswith("fmax/")]
+        assert not b.errors and f_true / 1.01 < f <= f_true and len(bisection) <= 7, bisection
 
 
 def test_a_search_around_a_far_fmax_falls_back_to_the_whole_bracket():

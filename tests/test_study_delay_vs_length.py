@@ -40,7 +40,7 @@ def test_only_the_delay_inverter_length_changes():
         want = 0.52 if name.startswith(d.DELAY_DEVICES) else base[name].l
         assert dv.l == pytest.approx(want)
         assert (dv.d, dv.g, dv.s, dv.w) == (base[name].d, base[name].g, base[name].s, base[name].w)
-    assert sizing["delay"]["l"] == 0.25, "the start sizing was changed in place"
+    assert sizing["delay"]["l"] == 0.30, "the start sizing was changed in place"
 
 
 @pytest.mark.parametrize("l", [0.13, 2.0])
@@ -80,7 +80,7 @@ def test_subckt_lines_are_kit_device_instances():
     lines = d.subckt(cell, d.swept(cell, sizing, 0.39))
     assert lines[0] == ".subckt lark_pgen CK P PN VDD VSS" and lines[-1] == ".ends lark_pgen"
     assert "XMND1 CKD CK nd1 VSS sg13_lv_nmos w=0.300u l=0.390u ng=1 m=1" in lines
-    assert "XMNB na CKD VSS VSS sg13_lv_nmos w=0.740u l=0.130u ng=1 m=1" in lines
+    assert "XMNB na CKD VSS VSS sg13_lv_nmos w=0.920u l=0.130u ng=1 m=1" in lines
 
 
 def test_ck_rises_first_and_alternates():

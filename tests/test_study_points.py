@@ -47,8 +47,8 @@ def test_fmax_hand_count_within_its_band(tmp_path):
 @pytest.mark.parametrize("share, want", mp.LOOK)
 def test_wmin_waveform_look(tmp_path, share, want):
     w = share * mp.committed_wmin(_report(mp.REPORT_REL), "tt")
-    netlist, pins = mp.setup()
-    r = mp.look(w, corner("tt"), tmp_path / "look", netlist, pins)
+    netlist, pins, inv = mp.setup()
+    r = mp.look(w, corner("tt"), tmp_path / "look", netlist, pins, inv)
     assert mp.look_misses(share, w, want, r) == []
 
 

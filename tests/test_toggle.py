@@ -6,7 +6,7 @@ import pytest
 
 from lark_prescaler.benches import spice
 from lark_prescaler.characterise import __main__ as cli
-from lark_prescaler.characterise import common, decks, grid, liberty, measure, toggle
+from lark_prescaler.characterise import common, complement, decks, grid, liberty, measure, toggle
 from lark_prescaler.characterise.decks import Point
 from lark_prescaler.characterise.runner import CharError, bound
 
@@ -18,8 +18,10 @@ def _core_state(p, q):
 
 
 CORE = SimpleNamespace(PININFO={"P": "I", "PN": "I", "Q": "O", "VDD": "B", "VSS": "B"},
-                       TOGGLE={"clock": "P", "out": "Q", "complements": {"PN": "P"}, "pulse": True},
+                       TOGGLE={"clock": "P", "out": "Q", "complements": {"PN": ("P", "lark_pl_div2")},
+                               "pulse": True},
                        state=_core_state)
+INVERTER = complement.Inverter("PN", "P", "lark_pl_div2", 0.4, 0.6, 0.13)
 
 
 def _with_module(monkeypatch, module):
@@ -48,7 +50,9 @@ def test_a_cell_with_no_description_is_refused(cell, why):
 
 @pytest.mark.parametrize("change, why", [
     ({"clock": "CK"}, "signal pins"),                        # a clock the cell does not have
-    ({"complements": {"PN": "Q"}}, "complements must be of the clock"),
+    ({"complements": {"PN": ("Q", "lark_pl_div2")}}, "complements must be of the clock"),
+    ({"complements": {"PN": "P"}}, "generator cell"),       # an exact complement, no generator
+    ({"complements": {"PN": ("P",)}}, "generator cell"),
     ({"mode": "MC"}, "TOGGLE keys"),                         # a divider with modes is no toggle
     ({"out": None}, "signal pins"),
 ])
@@ -62,6 +66,7 @@ def test_a_pulse_clocked_core_is_derived(monkeypatch):
     _with_module(monkeypatch, CORE)
     d = toggle.describe("nokit_core")
     assert d.INPUTS == ("P", "PN") and d.clock_levels == (0,)
+    assert d.COMPLEMENTS == {"PN": ("P", "lark_pl_div2")}
     assert d.levels(0, 1) == {"P": (0, 1), "PN": (1, 0)}
     # no state with P held high: a held pulse races
     assert d.dc_states() == {"!P&!Q": {"c0q0": ({"P": 0, "PN": 1}, _core_state(0, 0))},
@@ -142,17 +147,18 @@ def test_a_return_edge_charge_of_the_wrong_sign_is_an_error(key):
 
 
 def test_pulse_probe_reads_the_extreme_level():
-    d = toggle.Toggle("nokit_core", "P", "Q", {"PN": "P"}, True, _core_state)
+    d = toggle.Toggle("nokit_core", "P", "Q", {"PN": ("P", "lark_pl_div2")}, True, _core_state)
     spec = d._pulse_mpw_spec(0.01, 60.0)
     (_, _, _, ta), (_, _, _, tb) = spec.reads
     assert ta[0] == "max" and tb[0] == "min" and spec.want == {"qa": 1, "qb": 0}
-    pn = spec.copies["a"][1]["PN"]
-    assert [v for _, v in pn] == [1 - v for _, v in spec.copies["a"][1]["P"]]
+    # PN has no wave of its own: its fixture makes it from P
+    assert set(spec.copies["a"][1]) == {"P"}
     corner = SimpleNamespace(vdd=1.2, name="tt", process="tt", temp=25)
     reads = [("qa", "a", "Q", ta), ("bad", "a", "Q", ("max", 2e-10, 1e-10))]
     with pytest.raises(spice.BenchError, match="max or min"):
         decks.probe_deck("t", "nokit_core", corner, "n", ("P", "PN", "Q", "VDD", "VSS"),
-                         ("P", "PN"), ("Q",), 0.001, dict(spec.copies), reads, spec.stop_s)
+                         ("P", "PN"), ("Q",), 0.001, dict(spec.copies), reads, spec.stop_s,
+                         {"PN": INVERTER})
 
 
 # the cores' library
@@ -233,6 +239,14 @@ def _plain_deck(name: str, cell: str, pins: tuple, **fill) -> str:
     return text
 
 
+def _inverter_fill(generator: str) -> dict:
+    """The complement inverter's sizes, read from the generator's sizing file
+    apart from the characteriser's reading."""
+    import tomllib
+    s = tomllib.loads((ROOT / "cells" / generator / "sizing.toml").read_text())
+    return {"WN": f"{s['w']['MNC']:.3f}", "WP": f"{s['w']['MPC']:.3f}", "L": f"{s['l']:.3f}"}
+
+
 def _ic(state: dict, instance: str, outputs: dict) -> str:
     """.ic of a state: outputs on their outer nets, the rest inside the instance."""
     return " ".join(f"v({outputs[n]})={v * 1.2:g}" if n in outputs else f"v({instance}.{n.lower()})={v * 1.2:g}"
@@ -254,9 +268,9 @@ def _arc(cell_group, pin: str, related: str):
 
 
 def test_core_figures_against_a_plain_deck(tmp_path):
-    """Two P pulses of 1.25 x the Liberty's minimum width at 10 ps edges: Q
-    rises on the first from the .ic state and falls on the second from
-    where the first left it.  The Liberty's P -> Q delays and energy at
+    """Two P pulses of 1.25 x the Liberty's minimum width at 10 ps edges, PN
+    from an inverter of the generator's size: Q rises on the first from the
+    .ic state and falls on the second from where the first left it.  The Liberty's P -> Q delays and energy at
     (0.01 ns, 3 fF), P's rising and PN's falling capacitance: the mean of
     the two pulses, one from each state, whose charges differ by about 2
     to 1 (the Liberty's mean is over the four loads too)."""
@@ -269,7 +283,7 @@ def test_core_figures_against_a_plain_deck(tmp_path):
     d = toggle.describe(cell)
     deck = _plain_deck("pl_div2_core_two_pulses.cir", cell, ("P", "PN", "Q", "VDD", "VSS"),
                        W=f"{w_ps:.3f}", TURN=f"{100 + w_ps:.3f}", TURN2=f"{1100 + w_ps:.3f}",
-                       IC=_ic(d.STATE0, "x1", {"Q": "q"}))
+                       IC=_ic(d.STATE0, "x1", {"Q": "q"}), **_inverter_fill("lark_pl_div2"))
     r = spice.run(deck, tmp_path / "hand", ["drise", "dfall", "qp", "qpn", "qp2", "qpn2", "qdd"])
     assert r.status == spice.PASS, r.detail
     arc = _arc(lib, "Q", "P")
@@ -291,8 +305,8 @@ def test_core_figures_against_a_plain_deck(tmp_path):
 @pytest.mark.parametrize("share, toggles", [(0.9, False), (1.1, True)])
 def test_core_minimum_pulse_width_against_a_plain_deck(tmp_path, share, toggles):
     """One pulse at 0.9 and 1.1 x the Liberty's minimum width (10 ps edges)
-    into a copy from each state: at 1.1 both reach their new rail, at 0.9
-    at least one does not."""
+    into a copy from each state, each PN from an inverter of the generator's
+    size: at 1.1 both reach their new rail, at 0.9 at least one does not."""
     from lark_prescaler.libread import values
     cell = "lark_pl_div2_core"
     lib = _liberty("lark_cores", cell)
@@ -302,7 +316,7 @@ def test_core_minimum_pulse_width_against_a_plain_deck(tmp_path, share, toggles)
     d = toggle.describe(cell)
     ic = _ic(d.state(0, 0), "x1", {"Q": "q1"}) + " " + _ic(d.state(0, 1), "x2", {"Q": "q2"})
     deck = _plain_deck("pl_div2_core_one_pulse.cir", cell, ("P", "PN", "Q", "VDD", "VSS"),
-                       W=f"{w_ps:.3f}", IC=ic)
+                       W=f"{w_ps:.3f}", IC=ic, **_inverter_fill("lark_pl_div2"))
     r = spice.run(deck, tmp_path / "hand", ["q1max", "q2min"])
     assert r.status == spice.PASS, r.detail
     both = r.values["q1max"] > 0.9 * 1.2 and r.values["q2min"] < 0.1 * 1.2

@@ -169,8 +169,8 @@ def _datasheet(case):
 
 def test_datasheet_ports_and_delays_come_from_the_liberty():
     text = _datasheet("div2.lib").splitlines()
-    assert "| CK | input | 6.20 | 6.20 |" in text
-    assert "| Q | output | output | output |" in text
+    assert "| CK | input | 6.20 | 6.20 | 0.4 |" in text
+    assert "| Q | output | output | output | |" in text
     assert "| delay CK -> Q (rise), 40 ps edge, 3 fF | 80.0 | 80.0 | ps | Liberty |" in text
     assert "| delay CK -> Q (fall), 40 ps edge, 3 fF | 120.0 | 120.0 | ps | Liberty |" in text
 
@@ -187,6 +187,7 @@ def test_datasheet_delay_is_the_greater_of_an_arcs_timing_groups():
      rf"div2_garbled_capacitance\.lib, cell {CELL}, pin CK, capacitance: '0.0O62' is not a number"),
     ("div2_ck_output.lib", DatasheetError,
      rf"div2_ck_output\.lib, cell {CELL}, pin CK: direction output, the cell's port is an input"),
+    ("div2_no_max_transition.lib", LibertyError, rf"div2_no_max_transition\.lib, cell {CELL}, pin CK: no max_transition"),
 ])
 def test_datasheet_refuses_a_pin_it_cannot_read(case, error, says):
     with pytest.raises(error, match=says):

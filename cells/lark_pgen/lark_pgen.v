@@ -13,6 +13,6 @@ module lark_pgen (CK, P, PN);
     assign P = p;
     assign PN = ~p;
     specify
-        (posedge CK => (P : CK)) = (0.0817, 0.1764);
+        (posedge CK => (P : CK)) = (0.0689, 0.2216);
     endspecify
 endmodule

@@ -10,8 +10,8 @@ module lark_pl_div2 (CK, Q);
     always @(posedge CK) q <= ~q;
     assign Q = q;
     specify
-        (posedge CK => (Q : CK)) = (0.2250, 0.2307);
-        $width(posedge CK, 0.4727);
-        $width(negedge CK, 0.4569);
+        (posedge CK => (Q : CK)) = (0.2929, 0.2413);
+        $width(posedge CK, 0.5735);
+        $width(negedge CK, 0.3854);
     endspecify
 endmodule

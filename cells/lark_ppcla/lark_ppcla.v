@@ -14,7 +14,7 @@ module lark_ppcla (D, P, PN, Q);
     specify
         (posedge P => (Q : D)) = (0.1141, 0.1123);
         (D => Q) = (0.1048, 0.1056);
-        $width(posedge P, 0.2055);
+        $width(posedge P, 0.1977);
         $setuphold(negedge P, D, 0.3914, -0.0387);
     endspecify
 endmodule

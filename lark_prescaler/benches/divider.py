@@ -38,16 +38,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tomlfile
 from .bisect import bisect
 from .divider_cells import DRIVER, KIT_CDL, Divider, divider
-from .divider_compare import (HIGH, LOW, decide, full_swing, match_model, phase_free,
-                               sample_phase)
+from .divider_compare import HIGH, LOW, decide, divides, match_model, sample_phase
 from .divider_deck import (C_FIX_F, DRIVER_VECTORS, WAVE, Clock, Setup, cin_deck,
                            divider_deck, driver_deck, vectors)
 from .divider_energy import c_in, charge, ck_charge, e_cyc
 from .divider_model import run_model
 from .divider_wave import at, crossings, read
-from .spice import (ERROR, FAIL, KIT, PASS, ROOT, BenchError, Corner, Result,
+from .spice import (ERROR, FAIL, KIT, LIMITS, PASS, ROOT, BenchError, Corner, Result,
                     corner, corner_header, extracted_netlist, pdk_root,
                     read_subckt, run, shown, wrapper_pins)
 
@@ -57,8 +57,16 @@ F_LO, F_HI = 0.5e9, 40e9        # bracket: must pass, must fail
 RESOLUTION = 0.01               # relative, on the period
 MAX_PROBES = 14                 # 11 needed for this bracket and resolution
 AROUND_DEPTH = 3                # narrow bracket: an eighth of the whole, 8 probes
+# Under signoff each search starts around the f_max of the last reference
+# run (reports/fmax.toml), which moves less than the sizing loop's points:
+# a 32nd of the whole, 6 probes, a factor of 1.15 in rate.
+RECORDED_DEPTH = 5
+# The narrow bracket holds the cells within this share of the last f_max on
+# either side: a figure that a whole search found lies on a cell's edge.
+AROUND_SLACK = 0.02
 CHECKS = (0.25, 0.5, 0.75)
-PU_F, PU_CYCLES, MC_EVERY = 1e9, 48, 6
+# 24 cycles hold a 2/3 divider's join within N and four switches of a toggling MC
+PU_F, PU_CYCLES, MC_EVERY = 1e9, 24, 6
 ECYC_F = 2e9
 ECYC_SHARE = 0.9
 RUNS = ROOT / "build" / "benches" / "divider"
@@ -82,8 +90,8 @@ class Where:
     folder: Path
 
 
-def where_signoff(div: Divider, env) -> Where:
-    """Corner, models and netlist from signoff's environment."""
+def where_signoff(div: Divider, env, sub: str = "divider") -> Where:
+    """Corner, models and netlist from signoff's environment; the runs go under $SIGNOFF_DIR/sub."""
     need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [k for k in need if not env.get(k)]
     if missing:
@@ -103,13 +111,14 @@ def where_signoff(div: Divider, env) -> Where:
     # (`make extract`), and signoff's copy must hold the same cell.
     read_subckt(given, div.cell)
     netlist = extracted_netlist(div.cell) if div.kit else given
-    return Where(env["SIGNOFF_CORNER"], vdd, lines, netlist, Path(env["SIGNOFF_DIR"]) / "divider")
+    return Where(env["SIGNOFF_CORNER"], vdd, lines, netlist, Path(env["SIGNOFF_DIR"]) / sub)
 
 
-def where_corner(div: Divider, name: str, mode) -> Where:
-    c: Corner = corner(name)
+def where_corner(div: Divider, name: str, mode, limits=LIMITS, runs=RUNS) -> Where:
+    """A corner of `limits`; the runs go under runs/CELL/CORNER."""
+    c: Corner = corner(name, limits)
     tag = div.cell + (f"-mc{mode}" if div.mode else "")
-    return Where(c.name, c.vdd, tuple(corner_header(c)), extracted_netlist(div.cell), RUNS / tag / c.name)
+    return Where(c.name, c.vdd, tuple(corner_header(c)), extracted_netlist(div.cell), runs / tag / c.name)
 
 
 def make_setup(div: Divider, w: Where) -> Setup:
@@ -137,22 +146,22 @@ class Run:
     extra: dict = field(default_factory=dict)
 
 
-def _simulate(s: Setup, clock: Clock, mc, state, folder, title) -> tuple:
+def _simulate(s: Setup, clock: Clock, mc, state, folder, title, driven: bool = True) -> tuple:
     """(wave, None) or (None, error Result)."""
     try:
-        text = divider_deck(s, clock, mc, state, title)
+        text = divider_deck(s, clock, mc, state, title, driven=driven)
     except BenchError as exc:
         return None, Result.error(str(exc))
     r = run(text, folder, [], clock.count)
     if r.status != PASS:
         return None, Result.error(f"{shown(folder)}: {r.detail}")
     try:
-        return read(Path(folder) / WAVE, vectors(s.div), clock.stop), None
+        return read(Path(folder) / WAVE, vectors(s.div, driven), clock.stop), None
     except BenchError as exc:
         return None, Result.error(f"{shown(folder)}: {exc}")
 
 
-def _first_output(s: Setup, mc: int | None, state: str | None) -> int:
+def first_output(s: Setup, mc: int | None, state: str | None) -> int:
     """The output before the first edge: the state's, or 0 after a reset pulse."""
     div = s.div
     if state is None and div.reset:
@@ -165,40 +174,48 @@ def probe(s: Setup, f: float, folder, mc: int | None = None, high: float = 0.5, 
     high is the share of the period that CK is high, step a maximum time step below T/STEPS."""
     try:
         clock = Clock(f, CYCLES, high, step)
-        n = s.div.ratio(mc)
-    except (BenchError, KeyError) as exc:
+    except BenchError as exc:
         return Run(Result.error(f"probe at {f!r} Hz: {exc}"), f, Path(folder))
-    seq = (mc,) * CYCLES if s.div.mode else None
-    wave, err = _simulate(s, clock, seq, None, folder, f"{s.div.cell} probe at {f / 1e9:.4f} GHz")
+    return probe_clock(s, clock, SETTLE, folder, mc, f"{s.div.cell} probe at {f / 1e9:.4f} GHz")
+
+
+def start_held(s: Setup, t, v, clock: Clock, want: int, folder) -> Result | None:
+    """None when v is at the start level `want` before the first edge, else an
+    error: the .ic or reset did not take."""
+    try:
+        got = decide(at(t, v, [clock.rise(0)]), s.vdd, LOW, HIGH)[0]
+    except BenchError as exc:
+        return Result.error(f"{shown(folder)}: output before the first edge: {exc}")
+    if got != want:
+        return Result.error(f"{shown(folder)}: output before the first edge is {got}, "
+                            f"the start state's is {want}: the start state did not take")
+    return None
+
+
+def probe_clock(s: Setup, clock: Clock, settle: int, folder, mc: int | None = None, title: str = "",
+                driven: bool = True) -> Run:
+    """The probe on any clock: the cycles after the first `settle` are measured;
+    driven False puts the clock source on CK without the bench's two inverters."""
+    f = clock.f
+    try:
+        n = s.div.ratio(mc)
+    except KeyError as exc:
+        return Run(Result.error(f"probe at {f!r} Hz: no ratio for MC {exc}"), f, Path(folder))
+    measured = clock.cycles - settle
+    seq = (mc,) * clock.cycles if s.div.mode else None
+    wave, err = _simulate(s, clock, seq, None, folder, title or f"{s.div.cell} probe at {f / 1e9:.4f} GHz",
+                          driven)
     if err:
         return Run(err, f, Path(folder))
     t, q = wave["time"], wave["v(q)"]
-    # The start state must hold until the first edge: else the .ic or reset did not take.
-    want = _first_output(s, mc, None)
-    try:
-        got = decide(at(t, q, [clock.rise(0)]), s.vdd, LOW, HIGH)[0]
-    except BenchError as exc:
-        return Run(Result.error(f"{shown(folder)}: output before the first edge: {exc}"), f, Path(folder))
-    if got != want:
-        return Run(Result.error(f"{shown(folder)}: output before the first edge is {got}, "
-                                f"the start state's is {want}: the start state did not take"), f, Path(folder))
-    t0, t1 = clock.rise(SETTLE), clock.rise(CYCLES)
-    edges = crossings(t, q, s.vdd / 2, rising=True)
-    r = phase_free(edges, t0, t1, clock.T, n, MEASURED)
-    if r.status == PASS:
-        # The periods are right; each must also reach both decided levels.
-        sw = full_swing(t, q, edges[(edges >= t0) & (edges <= t1)], s.vdd)
-        if sw.status != PASS:
-            r = sw
-        else:
-            r = Result(PASS, f"{r.detail}; {sw.detail}", {**r.values, **sw.values})
+    bad = start_held(s, t, q, clock, first_output(s, mc, None), folder)
+    if bad:
+        return Run(bad, f, Path(folder))
+    t0, t1 = clock.rise(settle), clock.rise(clock.cycles)
+    r = divides(t, q, t0, t1, clock.T, n, measured, s.vdd)
     for net in s.div.watch if r.status == PASS else ():
         # A watched state bit divides like the output, with full swing.
-        v = wave[f"v(xdut.{net})"]
-        ew = crossings(t, v, s.vdd / 2, rising=True)
-        rw = phase_free(ew, t0, t1, clock.T, n, MEASURED)
-        if rw.status == PASS:
-            rw = full_swing(t, v, ew[(ew >= t0) & (ew <= t1)], s.vdd)
+        rw = divides(t, wave[f"v(xdut.{net})"], t0, t1, clock.T, n, measured, s.vdd)
         if rw.status != PASS:
             r = Result(rw.status, f"inner net {net}: {rw.detail}") if rw.status == FAIL else \
                 Result.error(f"inner net {net}: {rw.detail}")
@@ -234,11 +251,13 @@ def _bracket_error(search) -> str:
 class Bench:
     """One cell, one mode, one corner: the runs and figures of the divider bench."""
 
-    def __init__(self, s: Setup, mode, folder: Path, jobs: int, parts=PARTS, around=None):
+    def __init__(self, s: Setup, mode, folder: Path, jobs: int, parts=PARTS, around=None,
+                 depth=AROUND_DEPTH):
         self.s, self.mode, self.folder, self.jobs = s, mode, Path(folder), max(1, jobs)
         self.parts = set(parts)
-        # The sizing loop starts each search around the last f_max (Hz).
-        self.around = around
+        # The sizing loop and signoff start each search around the last f_max
+        # (Hz), in one of 2**depth cells of the whole bracket.
+        self.around, self.depth = around, depth
         self.n = s.div.ratio(mode)
         self.errors, self.figures, self.notes = [], {}, []
         self.at09 = self.drv09 = None
@@ -266,10 +285,13 @@ class Bench:
             # One cell of the whole bracket's bisection, aligned to it, so the
             # search ends on the same grid of rates as a whole search.
             x_lo, x_hi = math.log(1 / F_HI), math.log(1 / F_LO)
-            cells = 2 ** AROUND_DEPTH
+            cells = 2 ** self.depth
             span = (x_hi - x_lo) / cells
-            i = min(max(int((math.log(1 / self.around) - x_lo) // span), 0), cells - 1)
-            s = bisect(p, x_lo + i * span, x_lo + (i + 1) * span, math.log(1 + RESOLUTION), MAX_PROBES,
+
+            def cell(f):
+                return min(max(int((math.log(1 / f) - x_lo) // span), 0), cells - 1)
+            i, j = cell(self.around * (1 + AROUND_SLACK)), cell(self.around / (1 + AROUND_SLACK))
+            s = bisect(p, x_lo + i * span, x_lo + (j + 1) * span, math.log(1 + RESOLUTION), MAX_PROBES,
                        label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
             if s.result.status != PASS and s.trace[-1][1] != ERROR:
                 # f_max moved out of the narrow bracket: the whole bracket decides.
@@ -476,6 +498,9 @@ def main(argv=None, env=None) -> int:
                     help="worker processes, one ngspice run each (default: nproc)")
     ap.add_argument("--only", choices=PARTS,
                     help="fmax: f_max, function and E_cyc; powerup: the power-up runs alone")
+    ap.add_argument("--around-from", type=Path, metavar="TOML",
+                    help="start the f_max search around the cell's figure at this corner in this "
+                         "file (reports/fmax.toml)")
     a = ap.parse_args(argv)
     try:
         div = divider(a.cell)
@@ -485,6 +510,7 @@ def main(argv=None, env=None) -> int:
             raise BenchError(f"{div.cell} has no MC: --mode does not apply")
         w = where_corner(div, a.corner, a.mode) if a.corner else where_signoff(div, env)
         s = make_setup(div, w)
+        around = recorded_fmax(a.around_from, div, a.mode, w.name) if a.around_from else None
     except BenchError as exc:
         log(f"error: {exc}")
         return 1
@@ -493,9 +519,31 @@ def main(argv=None, env=None) -> int:
     w.folder.mkdir(parents=True)
     log(f"{div.cell}{f' MC = {a.mode}' if div.mode else ''} at {w.name} ({w.vdd:g} V), "
         f"netlist {shown(w.netlist)}, runs in {shown(w.folder)}, {a.jobs} worker(s)")
-    b = Bench(s, a.mode, w.folder, a.jobs, (a.only,) if a.only else PARTS)
+    if around:
+        log(f"f_max search around {around / 1e9:.4f} GHz, the figure in {shown(a.around_from)}")
+    b = Bench(s, a.mode, w.folder, a.jobs, (a.only,) if a.only else PARTS, around, RECORDED_DEPTH)
     b.all()
     return report(b)
+
+
+def recorded_fmax(path: Path, div: Divider, mode, corner_name: str) -> float | None:
+    """The cell's f_max in Hz at the corner from a file of reports/fmax.toml's
+    form, or None where it has none: a new cell, mode or corner."""
+    data = tomlfile.load(path, "f_max table", BenchError)
+    table = data.get(div.cell, {})
+    if div.mode:
+        table = table.get(f"mc{mode}", {}) if isinstance(table, dict) else None
+    if not isinstance(table, dict):
+        raise BenchError(f"{path}: {div.cell} is not a table of corners")
+    if corner_name not in table:
+        log(f"{path} has no f_max of {div.cell}{f' MC = {mode}' if div.mode else ''} at {corner_name}: "
+            f"the whole bracket is searched")
+        return None
+    v = table[corner_name]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not F_LO < v * 1e9 < F_HI:
+        raise BenchError(f"{path}: f_max {v!r} of {div.cell} at {corner_name} is not a rate in GHz "
+                         f"inside the bracket {F_LO / 1e9:g} to {F_HI / 1e9:g}")
+    return v * 1e9
 
 
 def report(b: Bench) -> int:

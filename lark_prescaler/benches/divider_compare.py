@@ -87,6 +87,20 @@ def full_swing(t, v, edges, vdd: float) -> Result:
                   {"worst_low_v": float(lows[k_low]), "worst_high_v": float(highs[k_high])})
 
 
+def divides(t, v, t0: float, t1: float, T: float, n: int, cycles: int, vdd: float) -> Result:
+    """phase_free over the rising edges of v in [t0, t1], then full_swing over
+    the periods between them: the periods are right and each reaches both
+    decided levels."""
+    edges = crossing_times(t, v, vdd / 2, True)
+    r = phase_free(edges, t0, t1, T, n, cycles)
+    if r.status != PASS:
+        return r
+    sw = full_swing(t, v, edges[(edges >= t0) & (edges <= t1)], vdd)
+    if sw.status != PASS:
+        return sw
+    return Result(PASS, f"{r.detail}; {sw.detail}", {**r.values, **sw.values})
+
+
 def sample_phase(t, v, level: float, ref: float, T: float, ks, grid: int = 200) -> float:
     """The sampling phase phi: samples at ref + (k + phi) T, k in ks.
 

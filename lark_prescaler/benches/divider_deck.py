@@ -6,7 +6,8 @@ instance of the same cell plus 1 fF.  Driver, DUT and load each have their own
 supply source (VDRV, VDUT, VLOAD, all at vdd); ground is shared.  The run
 writes time, v(q), v(ck), i(vdut) and i(vdrv) with `wrdata`; the bench reads
 that file.  The driver run is the same clock and driver with nothing on CK:
-its VDRV charge is the driver's own.
+its VDRV charge is the driver's own.  An undriven run puts the ideal source
+on CK itself and writes no i(vdrv).
 """
 import math
 from dataclasses import dataclass
@@ -25,11 +26,17 @@ C_FIX_F = 1e-15         # the fixed part of the load
 WAVE = "wave.txt"
 VECTORS = ("v(q)", "v(ck)", "i(vdut)", "i(vdrv)")
 DRIVER_VECTORS = ("v(ck)", "i(vdrv)")
+RESET_PULSE = ((0.0, 0), (RESET_S[0], 0), (RESET_S[1], 1))
 
 
-def vectors(div) -> tuple:
-    """What a run writes: VECTORS and the DUT's watched inner nets."""
-    return VECTORS + tuple(f"v(xdut.{n})" for n in div.watch)
+def vectors(div, driven: bool = True) -> tuple:
+    """What a run writes: VECTORS (without i(vdrv) when undriven) and the DUT's watched inner nets."""
+    own = VECTORS if driven else tuple(v for v in VECTORS if v != "i(vdrv)")
+    return own + tuple(f"v(xdut.{n})" for n in div.watch)
+
+
+def chain_vectors(stages: int) -> tuple:
+    return ("v(ck)",) + tuple(f"v(q{k})" for k in range(1, stages + 1))
 
 
 @dataclass(frozen=True)
@@ -39,6 +46,7 @@ class Clock:
     cycles: int
     high: float = 0.5           # share of the period that CK is high
     step: float | None = None   # a maximum time step below T/STEPS
+    ramp_time: float | None = None  # the source's ramp, 0 to 100 %; None: 10 % of T, at most RAMP_MAX_S
 
     def __post_init__(self):
         if not (isinstance(self.f, (int, float)) and math.isfinite(self.f) and self.f > 0):
@@ -47,6 +55,9 @@ class Clock:
             raise BenchError(f"cycle count {self.cycles!r} is not a positive whole number")
         if not (isinstance(self.high, (int, float)) and 0 < self.high < 1):
             raise BenchError(f"high share {self.high!r} of the period is not between 0 and 1")
+        if self.ramp_time is not None and not (isinstance(self.ramp_time, (int, float))
+                                               and math.isfinite(self.ramp_time) and self.ramp_time > 0):
+            raise BenchError(f"ramp time {self.ramp_time!r} is not a positive number")
         if min(self.high, 1 - self.high) * self.T < self.ramp:
             raise BenchError(f"a phase of {min(self.high, 1 - self.high) * self.T:.3e} s is shorter than the ramp")
         if self.step is not None and not (isinstance(self.step, (int, float)) and math.isfinite(self.step)
@@ -59,7 +70,7 @@ class Clock:
 
     @property
     def ramp(self) -> float:
-        return min(0.1 * self.T, RAMP_MAX_S)
+        return self.ramp_time if self.ramp_time is not None else min(0.1 * self.T, RAMP_MAX_S)
 
     def rise(self, k: float) -> float:
         """Time at which the source crosses vdd/2 rising in cycle k."""
@@ -145,13 +156,20 @@ def ic_line(s: Setup, inst: str, nets: dict, levels: dict) -> str:
     return ".ic " + " ".join(parts)
 
 
+def _driver(s: Setup) -> list:
+    """The bench's drive: VIN's ideal clock on `in` through two inverters to `ck`."""
+    return [instance("xdrv1", DRIVER, s.driver_pins, {"A": "in", "Y": "ckm", "VDD": "vdrv", "VSS": "0"}),
+            instance("xdrv2", DRIVER, s.driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"})]
+
+
 def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, title: str,
-                 inner: tuple = ()) -> str:
+                 inner: tuple = (), driven: bool = True) -> str:
     """A run of `clock.cycles` input cycles.
 
     mc: MC level for each edge (cells with MC); state: a power-up state set by
     .ic (None: the cell's start, or its reset pulse for a cell with reset);
-    inner: more DUT nets that the run writes after the usual vectors.
+    inner: more DUT nets that the run writes after the usual vectors;
+    driven: False puts the ideal source on CK, without the two inverters.
     """
     div = s.div
     if div.mode and (mc is None or len(mc) != clock.cycles or set(mc) - {0, 1}):
@@ -161,13 +179,15 @@ def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, ti
     dut = _nets(div, "", "ck", "q", "vdut", "rbd")
     load = _nets(div, "l", "q", "ql", "vload", "rbl")
     mc0 = mc[0] if mc else None
-    lines = [f"* {title}", *s.header,
-             f".include {s.driver}", f".include {s.netlist}",
-             "VDRV vdrv 0 {vdd}", "VDUT vdut 0 {vdd}", "VLOAD vload 0 {vdd}"]
-    lines += _pwl("VIN", "in", clock.points())
-    lines += [instance("xdrv1", DRIVER, s.driver_pins, {"A": "in", "Y": "ckm", "VDD": "vdrv", "VSS": "0"}),
-              instance("xdrv2", DRIVER, s.driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"}),
-              instance("xdut", div.cell, s.pins, dut),
+    lines = [f"* {title}", *s.header]
+    if driven:
+        lines += [f".include {s.driver}", f".include {s.netlist}", "VDRV vdrv 0 {vdd}"]
+    else:
+        lines.append(f".include {s.netlist}")
+    lines += ["VDUT vdut 0 {vdd}", "VLOAD vload 0 {vdd}"]
+    lines += _pwl("VIN", "in" if driven else "ck", clock.points())
+    lines += _driver(s) if driven else []
+    lines += [instance("xdut", div.cell, s.pins, dut),
               instance("xload", div.cell, s.pins, load),
               f"CFIX q 0 {C_FIX_F:g}"]
     if div.mode:
@@ -176,15 +196,42 @@ def divider_deck(s: Setup, clock: Clock, mc: tuple | None, state: str | None, ti
         else:
             lines += _pwl("VMC", "mc", clock.mc_points(mc))
     if div.reset:
-        pulse = [(0.0, 0), (RESET_S[0], 0), (RESET_S[1], 1)]
         # The load always starts from reset; the DUT too, unless a power-up state is set.
-        lines += _pwl("VRBL", "rbl", pulse)
-        lines += _pwl("VRBD", "rbd", pulse) if state is None else ["VRBD rbd 0 {vdd}"]
+        lines += _pwl("VRBL", "rbl", RESET_PULSE)
+        lines += _pwl("VRBD", "rbd", RESET_PULSE) if state is None else ["VRBD rbd 0 {vdd}"]
     else:
         lines.append(ic_line(s, "xload", load, div.levels(div.start, mc0)))
     if state is not None or not div.reset:
         lines.append(ic_line(s, "xdut", dut, div.levels(state or div.start, mc0)))
-    lines += _tran(clock, vectors(div) + tuple(f"v(xdut.{n})" for n in inner))
+    lines += _tran(clock, vectors(div, driven) + tuple(f"v(xdut.{n})" for n in inner))
+    return "\n".join(lines) + "\n"
+
+
+def chain_deck(s: Setup, clock: Clock, stages: int, title: str) -> str:
+    """`stages` instances in a row on the bench's drive, each CK the previous Q,
+    all from the start state; the last Q is loaded as in divider_deck."""
+    div = s.div
+    if div.mode:
+        raise BenchError(f"{div.cell} has MC: a chain of it is not built here")
+    if not (isinstance(stages, int) and stages >= 1):
+        raise BenchError(f"stage count {stages!r} is not a positive whole number")
+    lines = [f"* {title}", *s.header, f".include {s.driver}", f".include {s.netlist}",
+             "VDRV vdrv 0 {vdd}", "VDUT vdut 0 {vdd}", "VLOAD vload 0 {vdd}"]
+    lines += _pwl("VIN", "in", clock.points())
+    lines += _driver(s)
+    starts, ck = [], "ck"
+    for k in range(1, stages + 1):
+        nets = _nets(div, f"s{k}", ck, f"q{k}", "vdut", "rb")
+        lines.append(instance(f"xs{k}", div.cell, s.pins, nets))
+        starts.append((f"xs{k}", nets))
+        ck = f"q{k}"
+    load = _nets(div, "l", ck, "ql", "vload", "rb")
+    lines += [instance("xload", div.cell, s.pins, load), f"CFIX {ck} 0 {C_FIX_F:g}"]
+    if div.reset:
+        lines += _pwl("VRB", "rb", RESET_PULSE)
+    else:
+        lines += [ic_line(s, inst, nets, div.levels(div.start, None)) for inst, nets in starts + [("xload", load)]]
+    lines += _tran(clock, chain_vectors(stages))
     return "\n".join(lines) + "\n"
 
 
@@ -198,8 +245,7 @@ def driver_deck(s: Setup, clock: Clock, title: str) -> str:
     """The divider run's clock and driver with nothing on CK: the driver's own charge."""
     lines = [f"* {title}", *s.header, f".include {s.driver}", "VDRV vdrv 0 {vdd}"]
     lines += _pwl("VIN", "in", clock.points())
-    lines += [instance("xdrv1", DRIVER, s.driver_pins, {"A": "in", "Y": "ckm", "VDD": "vdrv", "VSS": "0"}),
-              instance("xdrv2", DRIVER, s.driver_pins, {"A": "ckm", "Y": "ck", "VDD": "vdrv", "VSS": "0"})]
+    lines += _driver(s)
     lines += _tran(clock, DRIVER_VECTORS)
     return "\n".join(lines) + "\n"
 

@@ -30,8 +30,8 @@ CK_FALL_S = 1.2e-9
 DIVIDER_STOP_S = 3.2e-9
 C_LOAD_F = 1e-15
 # Each edge is timed from 40% to 60% of vdd, or over the middle half of how
-# far its pulse goes past vdd/2 where that is less: lark_pl_div2's P peaks
-# at 66% of vdd at tt and below 60% at ss, and PN stays above 30%.
+# far its pulse goes past vdd/2 where that is less, for a runt that a short
+# delay stack makes.
 EDGE_SPAN = 0.2
 
 # the core's runs

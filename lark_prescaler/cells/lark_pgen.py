@@ -4,9 +4,14 @@ sg13_lv.
 
 CK -> P, PN.  A stacked delay inverter (depth devices in series in each half,
 channel length delay.l) makes CKD = !CK late; the NAND of CK and CKD gives
-PN = 0 from a rising CK until CKD falls; the output inverter gives P.  `drive`
-sets the output inverter's fingers, so the pulsed-latch dividers reuse this
-generator and this sizing file for their local generators (review finding R1).
+nand = 0 from a rising CK until CKD falls; the output inverter gives P and a
+further inverter PN = !P.  `drive` sets the output inverter's fingers, so the
+pulsed-latch dividers reuse this generator for their local generators, each
+from its own sizing file.
+
+PN is taken from P, not from the NAND: the NAND's output is a runt pulse
+(0.27 V at its lowest at tt), and the latch writes a 1 through the PMOS on
+PN.  PN lags P by one inverter delay.
 """
 from .. import sizingfile
 from ..circuit import Circuit, Device
@@ -16,7 +21,7 @@ PORTS = ("CK", "P", "PN", "VDD", "VSS")
 PININFO = {"CK": "I", "P": "O", "PN": "O", "VDD": "B", "VSS": "B"}
 
 WIDTHS = {"MND": "n", "MPD": "p", "MNA": "n", "MNB": "n", "MPA": "p", "MPB": "p",
-          "MNO": "n", "MPO": "p"}
+          "MNO": "n", "MPO": "p", "MNC": "n", "MPC": "p"}
 
 DELAY_L_MAX = 2.0
 DEPTH_MAX = 4
@@ -40,15 +45,18 @@ def circuit(s: dict) -> Circuit:
         for i in range(k):
             dev[f"M{kind.upper()}D{i + 1}"] = Device(kind, nets[i], "CK", nets[i + 1],
                                                      w[f"M{kind.upper()}D"], ld)
-    # NAND2: PN = !(CK & CKD)
-    dev["MNA"] = Device("n", "PN", "CK", "na", w["MNA"], l)
+    # NAND2: nand = !(CK & CKD)
+    dev["MNA"] = Device("n", "nand", "CK", "na", w["MNA"], l)
     dev["MNB"] = Device("n", "na", "CKD", "VSS", w["MNB"], l)
-    dev["MPA"] = Device("p", "PN", "CK", "VDD", w["MPA"], l)
-    dev["MPB"] = Device("p", "PN", "CKD", "VDD", w["MPB"], l)
-    # output inverter P = !PN, m fingers
+    dev["MPA"] = Device("p", "nand", "CK", "VDD", w["MPA"], l)
+    dev["MPB"] = Device("p", "nand", "CKD", "VDD", w["MPB"], l)
+    # output inverter P = !nand, m fingers
     for i in range(m):
-        dev[f"MNO{i + 1}"] = Device("n", "P", "PN", "VSS", w["MNO"], l)
-        dev[f"MPO{i + 1}"] = Device("p", "P", "PN", "VDD", w["MPO"], l)
+        dev[f"MNO{i + 1}"] = Device("n", "P", "nand", "VSS", w["MNO"], l)
+        dev[f"MPO{i + 1}"] = Device("p", "P", "nand", "VDD", w["MPO"], l)
+    # complement PN = !P
+    dev["MNC"] = Device("n", "PN", "P", "VSS", w["MNC"], l)
+    dev["MPC"] = Device("p", "PN", "P", "VDD", w["MPC"], l)
 
     # Lower row: the output fingers, then the NAND; the fingers alternate
     # P and the rail so that the rail slot meets the NAND's.
@@ -56,18 +64,19 @@ def circuit(s: dict) -> Circuit:
     lower = {
         "columns": [(f"MNO{i + 1}", f"MPO{i + 1}") for i in range(m)]
                    + [("MNB", "MPB"), ("MNA", "MPA")],
-        "n": fn + ["na", "PN"],
-        "p": [("VDD" if n == "VSS" else n) for n in fn] + ["PN", "VDD"],
+        "n": fn + ["na", "nand"],
+        "p": [("VDD" if n == "VSS" else n) for n in fn] + ["nand", "VDD"],
     }
-    # Upper row: the delay stack, rail at the left, CKD at the right.
+    # Upper row: the complement inverter, sharing its rail slot with the
+    # delay stack, rail towards it and CKD at the right.
     upper = {
-        "columns": [(f"MND{i}", f"MPD{i}") for i in range(k, 0, -1)],
-        "n": ["VSS"] + [f"nd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
-        "p": ["VDD"] + [f"pd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
+        "columns": [("MNC", "MPC")] + [(f"MND{i}", f"MPD{i}") for i in range(k, 0, -1)],
+        "n": ["PN", "VSS"] + [f"nd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
+        "p": ["PN", "VDD"] + [f"pd{i}" for i in range(k - 1, 0, -1)] + ["CKD"],
     }
     pins = {"CK": ("track", "clock"),
             "P": ("slot", "lower", "n", fn.index("P")),
-            "PN": ("slot", "lower", "n", m + 2)}
+            "PN": ("slot", "upper", "n", 0)}
     return Circuit(NAME, PORTS, dev, {"lower": lower, "upper": upper}, pins)
 
 

@@ -27,7 +27,7 @@ STATES = core.STATES
 def levels(state: str, mc=None) -> dict:
     """Levels of `state`, the core's nets named as the extracted netlist
     names them (instance_net)."""
-    at_rest = {"CKD": 1, "PN": 1, "P": 0}
+    at_rest = {"CKD": 1, "nand": 1, "P": 0, "PN": 1}
     inner = {f"{CORE}_{net}": v for net, v in core.levels(state).items() if net != "Q"}
     return {**at_rest, **inner, "Q": core.levels(state)["Q"]}
 
@@ -49,6 +49,16 @@ reg q;
 initial q = 1'b0;
 always @(posedge CK) q <= ~q;
 assign Q = q;
+"""
+
+
+# The datasheet's and the reference report's words beside f_max.
+FMAX_NOTE = """
+f_max is measured at tt and ss only. ss (1.08 V, 125 C) is not lark_pl_div2's
+slow end: at -40 C its core needs a longer pulse than at 125 C (w_min at
+ss_cold and ss, reports/studies/pulse_window.md) and its generator gives a
+shorter one. No f_max is measured at 1.08 V and -40 C yet, where the window
+configuration holds the cell to dividing at 1 GHz.
 """
 
 

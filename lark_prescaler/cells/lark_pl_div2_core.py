@@ -99,9 +99,10 @@ assign Q = q;
 
 
 # Characterisation (lark_prescaler.characterise.toggle): Q toggles on each P
-# pulse; its power-up state is the one of lark_pl_div2's instance xcore in
-# the cells configuration.
-TOGGLE = {"clock": "P", "out": "Q", "complements": {"PN": "P"}, "pulse": True,
+# pulse, PN made from P by the complement inverter of lark_pl_div2's
+# generator, which drives the core; its power-up state is the one of
+# lark_pl_div2's instance xcore in the cells configuration.
+TOGGLE = {"clock": "P", "out": "Q", "complements": {"PN": ("P", "lark_pl_div2")}, "pulse": True,
           "start": ("lark_pl_div2", "xcore")}
 
 

@@ -59,6 +59,11 @@ def circuit(sizing: dict) -> Circuit:
     return Circuit(NAME, PORTS, from_table(DEVICES, sizing), PLACEMENT, PINS)
 
 
+# Characterisation: PN as the library's generator makes it, from P through
+# lark_pgen's complement inverter (lark_prescaler.characterise.complement).
+COMPLEMENTS = {"PN": ("P", "lark_pgen")}
+
+
 # Verilog function: a latch, transparent while P = 1.  Power-up state Q = 0
 # (the `start` nets of signoff/lark.toml: s low).  PN is P's complement and
 # carries no function of its own.

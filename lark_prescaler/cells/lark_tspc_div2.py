@@ -75,8 +75,10 @@ assign Q = q;
 
 
 # Characterisation (lark_prescaler.characterise.toggle): Q toggles on each
-# rising CK.
-TOGGLE = {"clock": "CK", "out": "Q"}
+# rising CK.  CK's max_transition is 0.4 ns: with slower edges the clocked
+# PMOS and NMOS conduct together long enough at ff_hot for the state to race
+# through (0.45 ns gave an output period of 0.55 input periods, edges bench).
+TOGGLE = {"clock": "CK", "out": "Q", "clock_max_transition_ns": 0.4}
 
 
 def state(ck: int, q: int) -> dict:

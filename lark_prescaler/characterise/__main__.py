@@ -7,7 +7,7 @@ build/characterise/CORNER/CELL.json with the hash of the netlist they came
 from, and writes lib/LIBRARY_CORNER.lib from the figures of every cell of
 each library: lark, the row cells, and lark_cores, the pulse-clocked cores,
 which are no row cells.  A cell left out by --cells is taken from its earlier figures if
-they were made from the same netlist.  A cell that fails loses its earlier
+they were made from the same netlist and the same complement inverters.  A cell that fails loses its earlier
 figures, and a library that is not written is removed from the output
 folder.
 Prints the ngspice run count and the wall time per cell and corner.  Exits
@@ -25,6 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from importlib import import_module
 
 from ..benches.spice import ROOT, BenchError, extracted_netlist, load_corners
+from . import complement
 from .common import context
 from .grid import GRID, PULSE_GRID
 from .interp import check as interp_check
@@ -64,13 +65,24 @@ def netlist_hash(cell: str) -> str:
     return hashlib.sha256(extracted_netlist(cell).read_bytes()).hexdigest()
 
 
+def fixture_sizes(fixtures: dict) -> dict:
+    """pin -> [generator, MNC w, MPC w, l] of each complement inverter, as the figures keep them."""
+    return {pin: [f.generator, f.wn, f.wp, f.l] for pin, f in sorted(fixtures.items())}
+
+
+def current_fixtures(cell: str) -> dict:
+    m = module(cell)
+    return fixture_sizes(complement.inverters(cell, getattr(m, "COMPLEMENTS", None), m.INPUTS))
+
+
 def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=None) -> dict:
     m = module(cell)
     # the figures of an earlier run go first: a run that fails leaves none behind
     (BUILD / corner / f"{cell}.json").unlink(missing_ok=True)
     runner = Runner(BUILD / corner / cell, jobs, slots)
     runner.clear()
-    ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner, m.LIBERTY.get("grid", GRID))
+    ctx = context(cell, corner, m.INPUTS, m.OUTPUTS, runner, m.LIBERTY.get("grid", GRID),
+                  complements=getattr(m, "COMPLEMENTS", None))
     t = time.monotonic()
     result = m.characterise(ctx)
     result["runs"] = runner.count
@@ -79,6 +91,7 @@ def characterise(cell: str, corner: str, jobs: int, check_interp: bool, slots=No
     result["wall_s"] = round(time.monotonic() - t, 2)
     result["ngspice_s"] = round(runner.cpu_s, 2)
     result["netlist_sha256"] = netlist_hash(cell)
+    result["fixtures"] = fixture_sizes(ctx.fixtures)
     result["grid"] = {"transitions": ctx.grid.transitions, "loads": ctx.grid.loads,
                       "constraint": ctx.grid.constraint}
     print(f"{cell} {corner}: {result['runs']} ngspice runs, wall {result['wall_s']:.1f} s "
@@ -147,12 +160,17 @@ def _write_library(corner, name, cells, cells_done: dict, target: Path, failed) 
                 continue
             try:
                 current = netlist_hash(cell)
-            except BenchError as exc:
+                inverters = current_fixtures(cell)
+            except (BenchError, CharError) as exc:
                 missing.append(f"{cell}: {exc}")
                 continue
             if result.get("netlist_sha256") != current:
                 missing.append(f"{cell}: figures in {path.name} come from another netlist; "
                                "characterise it again")
+                continue
+            if result.get("fixtures", {}) != inverters:
+                missing.append(f"{cell}: figures in {path.name} come from another complement "
+                               "inverter; characterise it again")
                 continue
             print(f"{cell} {corner.name}: figures of an earlier run (same netlist)")
         else:

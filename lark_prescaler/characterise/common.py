@@ -2,12 +2,13 @@
 corner, grid, runner), its power-up state from the cells configuration, its
 area from the committed LEF."""
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tomlfile
 from ..benches.spice import (ROOT, BenchError, corner, corner_header, extracted_netlist,
                              read_subckt, schematic, wrapper_pins)
+from . import complement
 from .grid import GRID, Grid
 from .runner import CharError, Runner
 
@@ -26,11 +27,13 @@ class Ctx:
     outputs: tuple
     grid: Grid
     runner: Runner
+    fixtures: dict = field(default_factory=dict)    # complement pin -> complement.Inverter
 
 
 def context(cell: str, corner_name: str, inputs, outputs, runner: Runner,
-            grid: Grid = GRID, root=ROOT) -> Ctx:
-    """The cell's context; CharError if the corner, netlist or schematic is unusable."""
+            grid: Grid = GRID, root=ROOT, complements=None) -> Ctx:
+    """The cell's context; CharError if the corner, netlist or schematic is
+    unusable, or a complement's generator gives no inverter."""
     try:
         c = corner(corner_name)
         corner_header(c)
@@ -43,7 +46,8 @@ def context(cell: str, corner_name: str, inputs, outputs, runner: Runner,
     if signal != set(inputs) | set(outputs):
         raise CharError(f"{cell}: the netlist's signal pins {sorted(signal)} are not the "
                         f"characteriser's inputs {list(inputs)} and outputs {list(outputs)}")
-    return Ctx(cell, c, netlist, pins, nets, tuple(inputs), tuple(outputs), grid, runner)
+    fixtures = complement.inverters(cell, complements, inputs, root)
+    return Ctx(cell, c, netlist, pins, nets, tuple(inputs), tuple(outputs), grid, runner, fixtures)
 
 
 def check_state(ctx: Ctx, state: dict) -> None:

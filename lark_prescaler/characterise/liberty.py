@@ -16,6 +16,16 @@ class LibertyError(ValueError):
     """A result that cannot be written: missing, of the wrong shape or not a number."""
 
 
+def _max_transition(kind: dict, grid, where: str) -> float:
+    """An input pin's max_transition: its description's, within the grid, or
+    the grid's largest transition."""
+    limit = kind.get("max_transition", grid.transitions[-1])
+    if not grid.transitions[0] <= limit <= grid.transitions[-1]:
+        raise LibertyError(f"{where}: max_transition {limit} ns is outside the grid's "
+                           f"transitions {grid.transitions[0]} to {grid.transitions[-1]} ns")
+    return limit
+
+
 def num(v) -> str:
     if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v or v in (float("inf"), float("-inf")):
         raise LibertyError(f"{v!r} is not a finite number")
@@ -144,7 +154,7 @@ def cell_group(result: dict, static: dict, grid=GRID) -> list:
             fc = _need(got, "fall_capacitance", f"{name} pin {pin}")
             L += [f"{p}capacitance : {num((rc + fc) / 2)};",
                   f"{p}rise_capacitance : {num(rc)};", f"{p}fall_capacitance : {num(fc)};",
-                  f"{p}max_transition : {num(grid.transitions[-1])};"]
+                  f"{p}max_transition : {num(_max_transition(kind, grid, f'{name} pin {pin}'))};"]
         if "max_capacitance" in got:
             L.append(f"{p}max_capacitance : {num(got['max_capacitance'])};")
         for arc in result.get("arcs", []):

@@ -8,7 +8,8 @@ charge over swing (pF), and the leakage before the edge (nW).
   the window, times vdd, less the leakage over the window, less C_load vdd^2
   where the output rises (the load's charge comes from VDD then).
 - Capacitance: the charge the input's source gives (rising) or takes back
-  (falling) over the window, over vdd.
+  (falling) over the window, over vdd; for a complement pin, the charge its
+  fixture's output gives the pin.
 - Leakage: vdd times the mean supply current over the quiet time before the
   edge, from the point's .ic state (lark_ppcla's Liberty figure; the TSPC
   cells' Liberty leakage comes from dcleak, and this one is taken out of
@@ -27,11 +28,13 @@ from .runner import CharError
 SETTLED = 0.02          # outputs end within this share of vdd of their rail
 
 
-def run_table(ctx, name: str, points, complements=None) -> dict:
-    """tag -> figures of every point; one ngspice run."""
+def run_table(ctx, name: str, points, fixtures=None) -> dict:
+    """tag -> figures of every point; one ngspice run.  fixtures: the
+    complement pins made by fixtures, the cell's own where None; a complement
+    without one is driven from its levels."""
     deck = decks.table_deck(f"{ctx.cell} {name}, corner {ctx.corner.name}", ctx.cell,
                             ctx.corner, ctx.netlist, ctx.pins, ctx.inputs, ctx.outputs,
-                            points, complements)
+                            points, ctx.fixtures if fixtures is None else fixtures)
     values = ctx.runner.values(deck, name, decks.table_measures(points, ctx.outputs))
     return {pt.tag: figures(pt, values, ctx.corner.vdd, ctx.outputs) for pt in points}
 
@@ -49,7 +52,7 @@ def figures(pt: Point, values: dict, vdd: float, outputs) -> dict:
     if not i_leak > 0:
         raise CharError(f"{where}: supply current before the edge is {-i_leak:.3g} A, "
                         "not a positive leakage")
-    window = pt.end_s - (decks.T0 - decks.PRE)
+    window = pt.end_s - (pt.edge_s - decks.PRE)
     e = vdd * -values[f"{t}_q"] - vdd * i_leak * window
     rising = [o for o in outputs if pt.final[o] == 1 and pt.state.get(o, pt.final[o]) == 0]
     if pt.out is not None and pt.out_dir == "rise" and pt.out not in rising:

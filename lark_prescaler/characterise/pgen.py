@@ -6,14 +6,14 @@ two edges: cell_rise is CK to P rising, cell_fall CK to P falling again at
 the pulse's end.  The pulse width at P is the cell_fall table less the
 cell_rise table at the same point.  A falling CK changes no output.
 
-PN has no arc.  Its low pulse is a runt: the NAND's pull-down lets go
-before PN reaches 20% of vdd at every point of the grid but the sharpest
-edges into the least load (the sweep of PGEN_GRID's comment), so the
-library's 20-80% slew does not exist for it, and OpenSTA warns of an arc
-without one.
+PN has no arc.  It is P through one more inverter, full swing, and only P
+is timed (signoff/pending, brief:liberty:lark_pgen_pn).
 
 The tables are on the cell's own grid (PGEN_GRID): past it the pulse at P
-does not reach 80% of vdd.
+does not reach 80% of vdd.  Each point is an edge of a running clock,
+after one full cycle of PERIOD_S: the delay stack's floating inner nodes
+keep the charge of the pulse before, which the first edge after power-up
+lacks.
 
 Runs:
 1. One table deck: CK rising with each edge of P measured, transitions x
@@ -31,7 +31,9 @@ CELL = "lark_pgen"
 INPUTS = ("CK",)
 OUTPUTS = ("P", "PN")
 IDLE = {"P": 0, "PN": 1}        # with CK steady, the pulse is over
-TAIL_S = 1e-9                   # the pulse (165 ps at ss) and its delay end in this
+TAIL_S = 1e-9                   # P's return (cell_fall) ends in this
+PERIOD_S = 4e-9                 # the running clock of every point
+CYCLES = 1                      # ... and its full cycles before the measured edge
 RISE = {"CK": (0, 1)}
 # the measured output edge of each group of points, all from a rising CK
 EDGES = {"pr": ("P", "rise"), "pf": ("P", "fall")}
@@ -50,13 +52,17 @@ def plan(grid) -> dict:
     return {"tables": 1, "batches": {}}
 
 
+def running(points) -> list:
+    """The points on the running clock, each window long enough for P's return."""
+    return [replace(p, tail_s=max(p.tail_s, TAIL_S), cycles=CYCLES, period_s=PERIOD_S)
+            for p in points]
+
+
 def _arc_points(axes):
     points, tags = [], {}
     for key, (out, d) in EDGES.items():
         pts, tg = grid_points(axes, key, RISE, {}, IDLE, out, d, ("CK",))
-        # the pulse and its return end inside the window at every load
-        pts = [replace(p, tail_s=max(p.tail_s, TAIL_S)) for p in pts]
-        points += pts
+        points += running(pts)
         tags[key] = tg
     return points, tags
 
@@ -82,7 +88,7 @@ def characterise(ctx) -> dict:
     g = ctx.grid
     points, tags = _arc_points((g.transitions, g.loads))
     down, down_t = line_points(g, "d", {"CK": (1, 0)}, {}, IDLE, ("CK",), tail_s=TAIL_S)
-    figs = run_table(ctx, "ck_edges", points + down)
+    figs = run_table(ctx, "ck_edges", points + running(down))
     arcs = _arcs(figs, tags)
     up = [f["cap_CK_pf"] for k in tags for row in tags[k] for f in (figs[t] for t in row)]
     return {

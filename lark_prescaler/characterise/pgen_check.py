@@ -3,11 +3,12 @@
 signoff's logic and arcs checks read a cell's outputs once they have
 settled, and lark_pgen's P is back at 0 by then, so they judge none of its
 arcs (signoff/pending, the 'tool:' rows of lark_pgen).  This check stands in
-for the arcs check: at one grid point and one point between grid points,
-P's rise and its return are simulated on signoff's extracted netlist (a
-straight CK ramp, both outputs loaded alike) and the Liberty of the corner
-is looked up there.  Each delay and slew must lie within 5% or 2 ps of
-ngspice, the arcs check's bound.
+for the arcs check: at two grid points and one point between grid points,
+P's rise and its return on the characteriser's running clock are
+simulated on signoff's extracted netlist (straight CK ramps, both outputs
+loaded alike) and the Liberty of the corner is looked up there.  Each
+delay and slew must lie within 5% or 2 ps of ngspice, the arcs check's
+bound.
 
     python -m lark_prescaler.characterise.pgen_check           (as a signoff bench)
     python -m lark_prescaler.characterise.pgen_check --corner tt
@@ -18,7 +19,6 @@ share of its bound; exits non-zero when a run, a table or an input fails.
 import argparse
 import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 from .. import libread
@@ -28,12 +28,12 @@ from .common import Ctx
 from .grid import PGEN_GRID, GridError, interpolate
 from .interp import ABS_NS, REL
 from .measure import run_table
-from .pgen import CELL, IDLE, INPUTS, OUTPUTS, RISE, TAIL_S
+from .pgen import CELL, IDLE, INPUTS, OUTPUTS, RISE, running
 from .runner import CharError, Runner
 from .tables import grid_points
 
-# (transition ns, load pF): a grid point, and a point between grid points
-POINTS = ((0.04, 0.001), (0.15, 0.00125))
+# (transition ns, load pF): grid points, and a point between grid points
+POINTS = ((0.04, 0.001), (0.1, 0.0015), (0.15, 0.00125))
 RUNS = 1                # ngspice runs a corner (lark_prescaler.budget)
 TABLES = {"cell_rise": ("rise", "delay_ns"), "rise_transition": ("rise", "slew_ns"),
           "cell_fall": ("fall", "delay_ns"), "fall_transition": ("fall", "slew_ns")}
@@ -92,7 +92,7 @@ def simulate(ctx: Ctx) -> dict:
     for k, (t, c) in enumerate(POINTS):
         for d in ("rise", "fall"):
             pts, tg = grid_points(((t,), (c,)), f"{d[0]}{k}_", RISE, {}, IDLE, "P", d, ("CK",))
-            points += [replace(p, tail_s=max(p.tail_s, TAIL_S)) for p in pts]
+            points += running(pts)
             tags[(t, c, d)] = tg[0][0]
     figs = run_table(ctx, "pgen_check", points)
     return {(t, c): {name: figs[tags[(t, c, d)]][key] for name, (d, key) in TABLES.items()}

@@ -1,8 +1,14 @@
 """lark_ppcla: D, P, PN -> Q, a latch transparent while P = 1.
 
-PN is P's complement: in every run it is driven as the exact complement of
-P (same edge times, inverted levels).  It has no function of its own; the
-Liberty gives it a direction and a capacitance only.
+PN is P's exact complement in the delay tables, the runs without a Q change
+and the setup and hold probes, as signoff's arcs check simulates them.  In
+the minimum pulse width's probes it comes from P's source through lark_pgen's
+complement inverter (the cell module's COMPLEMENTS,
+lark_prescaler.characterise.complement), one inverter a latch, so that it
+trails P by one inverter delay as on lark_pgen, and a P that passes the
+check is a pulse that lark_pgen's PN lets the latch capture.  P's transition
+is the tables' index.  PN has no function of its own; the Liberty gives it a
+direction and a capacitance only.
 
 States: closed (P = 0): s = Q held by the feedback (fb = Q, qy = !Q);
 transparent (P = 1): s = D, Q = D.  The configuration's start is closed
@@ -16,11 +22,12 @@ Runs:
    with P = 0 (D's passive energy and charge).
 4. setup_falling and hold_falling of D against P, both D edges, over the
    constraint transitions of D and P (one search gives both for an edge).
-5. Minimum pulse width high on P.
+5. Minimum pulse width high on P, PN from the fixture.
 Leakage in the six states the runs start from (before their edges).
 """
 from functools import partial
 
+from ..cells.lark_ppcla import COMPLEMENTS
 from .common import area_um2, check_state, require_start
 from .decks import edges_pwl
 from .grid import ramp_s
@@ -35,8 +42,6 @@ from .tables import (CON_FIRST_PS, CON_MAX_PROBES, CON_RES_PS, CON_SPAN, CON_SPA
 CELL = "lark_ppcla"
 INPUTS = ("D", "P", "PN")
 OUTPUTS = ("Q",)
-COMPLEMENTS = {"PN": "P"}
-
 
 
 def state(p: int, q: int) -> dict:
@@ -60,8 +65,12 @@ def _lv(d, p):
     return {"D": d, "P": p, "PN": (1 - p[0], 1 - p[1])}
 
 
+def _complement(wave):
+    return [(t, 1 - v) for t, v in wave]
+
+
 def run(ctx, points, name):
-    return run_table(ctx, name, points, COMPLEMENTS)
+    return run_table(ctx, name, points, fixtures={})
 
 
 def delay_tables(ctx, axes, name="") -> dict:
@@ -88,8 +97,7 @@ def delay_tables(ctx, axes, name="") -> dict:
 # --- constraint probes ---------------------------------------------------------
 
 def _p_wave(tin_ns, edges, start):
-    w = edges_pwl(start, edges, ramp_s(tin_ns))
-    return w, [(t, 1 - v) for t, v in w]
+    return edges_pwl(start, edges, ramp_s(tin_ns))
 
 
 def _setup_hold_spec(kind: str, d_rise: bool, t_d: float, t_p: float, x_ps: float) -> ProbeSpec:
@@ -100,22 +108,23 @@ def _setup_hold_spec(kind: str, d_rise: bool, t_d: float, t_p: float, x_ps: floa
     rel = -x if kind == "setup" else x              # D's edge after P's
     tp = START_S + max(ramp_s(t_p) / 2, ramp_s(t_d) / 2 - rel)
     td = tp + rel
-    p, pn = _p_wave(t_p, [tp], 1)
+    p = _p_wave(t_p, [tp], 1)
     d = edges_pwl(old, [td], ramp_s(t_d))          # BenchError: D's edge before time 0
     read = max(tp + ramp_s(t_p) / 2, td + ramp_s(t_d) / 2) + SETTLE_S
-    return ProbeSpec({"a": (state(1, old), {"D": d, "P": p, "PN": pn})},
+    return ProbeSpec({"a": (state(1, old), {"D": d, "P": p, "PN": _complement(p)})},
                      (("q", "a", "Q", read),), {"q": 1 - old if kind == "setup" else old},
                      read + READ_BEFORE_S)
 
 
 def _mpw_spec(t_p: float, w_ps: float) -> ProbeSpec:
-    """A P pulse of width w: copy a catches a 1, copy b a 0 (both from closed)."""
+    """A P pulse of width w: copy a catches a 1, copy b a 0 (both from closed).
+    PN is left to the fixture."""
     w = w_ps * 1e-12
     tp = START_S + ramp_s(t_p) / 2
-    p, pn = _p_wave(t_p, [tp, tp + w], 0)
+    p = _p_wave(t_p, [tp, tp + w], 0)
     read = tp + w + ramp_s(t_p) / 2 + SETTLE_S
-    return ProbeSpec({"a": (state(0, 0), {"D": [(0.0, 1)], "P": p, "PN": pn}),
-                      "b": (state(0, 1), {"D": [(0.0, 0)], "P": p, "PN": pn})},
+    return ProbeSpec({"a": (state(0, 0), {"D": [(0.0, 1)], "P": p}),
+                      "b": (state(0, 1), {"D": [(0.0, 0)], "P": p})},
                      (("qa", "a", "Q", read), ("qb", "b", "Q", read)), {"qa": 1, "qb": 0},
                      read + READ_BEFORE_S)
 

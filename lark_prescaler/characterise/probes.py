@@ -82,7 +82,7 @@ class Lockstep:
         stop = max(s.stop_s for s in specs.values())
         deck = probe_deck(f"{ctx.cell} {self.name}, round {self.rounds}: " + ", ".join(sorted(specs)),
                           ctx.cell, ctx.corner, ctx.netlist, ctx.pins, ctx.inputs, ctx.outputs,
-                          ctx.grid.loads[0], copies, reads, stop)
+                          ctx.grid.loads[0], copies, reads, stop, ctx.fixtures)
         r = ctx.runner.run(deck, f"{self.name}_{self.rounds:03d}", [x[0] for x in reads])
         out = {}
         for m, spec in specs.items():

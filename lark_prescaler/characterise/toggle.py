@@ -1,6 +1,9 @@
 """Divide-by-2 cells from their description: Q toggles on each rising edge
 of a clock (lark_tspc_div2, lark_pl_div2) or on each pulse of it
-(lark_pl_div2_core, whose PN is P's exact complement).
+(lark_pl_div2_core, whose PN its generator's complement inverter makes from
+P: the description names the generator, and every transient drives PN
+through that inverter, lark_prescaler.characterise.complement).  The DC
+leakage runs hold PN at its level, where the inverter stands at DC.
 
 The description is the cell module's TOGGLE and state(clock, q) (the design
 reference, section 6); the Liberty is an ff clocked on the clock with
@@ -19,7 +22,7 @@ from dataclasses import dataclass, replace
 from functools import partial
 
 from .. import cells
-from . import dcleak
+from . import complement, dcleak
 from .common import CONFIG, area_um2, check_state, require_start, same_state, start_state
 from .decks import edges_pwl
 from .grid import PULSE_GRID, interpolate_1d, ramp_s
@@ -39,7 +42,7 @@ speed), and from the .ic state, where the floating stack nodes sit at their
 DC balance (as after a long idle clock phase: the limit as the phase grows)."""
 
 PULSE_SHARE = 1.25      # the specification's margin above the minimum pulse width
-KEYS = {"clock", "out", "complements", "pulse", "start", "tail_ps"}
+KEYS = {"clock", "out", "complements", "pulse", "start", "tail_ps", "clock_max_transition_ns"}
 
 
 def describe(cell: str) -> "Toggle":
@@ -55,10 +58,10 @@ def describe(cell: str) -> "Toggle":
     if set(d) - KEYS or not {"clock", "out"} <= set(d):
         raise CharError(f"{cell}: TOGGLE keys {sorted(d)}; it takes {sorted(KEYS)}, "
                         "clock and out at least")
-    comp = dict(d.get("complements", {}))
+    comp = complement.described(cell, d.get("complements"))
     pins = {p for p, kind in m.PININFO.items() if kind in ("I", "O")}
     named = {d["clock"], d["out"], *comp}
-    if named != pins or any(v != d["clock"] for v in comp.values()):
+    if named != pins or any(of != d["clock"] for of, _ in comp.values()):
         raise CharError(f"{cell}: TOGGLE names {sorted(map(str, named))}, the cell's signal pins are "
                         f"{sorted(pins)}; complements must be of the clock")
     start = d.get("start")
@@ -67,8 +70,13 @@ def describe(cell: str) -> "Toggle":
     tail = d.get("tail_ps", 0)
     if not isinstance(tail, (int, float)) or isinstance(tail, bool) or not 0 <= tail <= 2000:
         raise CharError(f"{cell}: TOGGLE tail_ps {tail!r} is not a time from 0 to 2000 ps")
+    limit = d.get("clock_max_transition_ns")
+    if limit is not None and (not isinstance(limit, (int, float)) or isinstance(limit, bool)
+                              or not 0 < limit <= 2):
+        raise CharError(f"{cell}: TOGGLE clock_max_transition_ns {limit!r} is not a time above 0 "
+                        "and at most 2 ns")
     return Toggle(cell, d["clock"], d["out"], comp, bool(d.get("pulse", False)), m.state, start,
-                  tail * 1e-12)
+                  tail * 1e-12, limit)
 
 
 @dataclass(frozen=True)
@@ -76,12 +84,13 @@ class Toggle:
     cell: str
     clock: str
     out: str
-    complements: dict           # pin -> the clock, of which it is the exact complement
+    complements: dict           # pin -> (the clock, the generator whose inverter makes it)
     pulse: bool                 # a pulse toggles Q (an edge otherwise)
     state: object               # state(clock level, q) -> .ic nets
     start: tuple | None = None  # (cell, instance) whose power-up state is this cell's
     tail_s: float = 0.0         # added to each table point's window and each normal
                                 # clock phase of a probe, for a slow output
+    clock_max_transition: float | None = None   # ns, below the grid's largest
 
     @property
     def CELL(self):
@@ -96,6 +105,10 @@ class Toggle:
         return (self.out,)
 
     @property
+    def COMPLEMENTS(self):
+        return self.complements
+
+    @property
     def STATE0(self):
         return self.state(0, 0)
 
@@ -107,6 +120,8 @@ class Toggle:
     @property
     def LIBERTY(self) -> dict:
         pins = {self.clock: {"direction": "input", "clock": True}}
+        if self.clock_max_transition is not None:
+            pins[self.clock]["max_transition"] = self.clock_max_transition
         pins.update({p: {"direction": "input"} for p in self.complements})
         pins[self.out] = {"direction": "output", "function": "IQ"}
         out = {"state": f'ff (IQ, IQN) {{\n  clocked_on : "{self.clock}";\n  next_state : "IQN";\n}}',
@@ -133,7 +148,7 @@ class Toggle:
     # runs
 
     def run(self, ctx, name, points) -> dict:
-        return run_table(ctx, name, points, self.complements or None)
+        return run_table(ctx, name, points)
 
     def delay_tables(self, ctx, axes, name="", widths=None) -> dict:
         """Clock -> Q tables over axes = (transitions, loads): arc key ->
@@ -221,9 +236,8 @@ class Toggle:
                          reads, {"qa": 1, "qb": 0}, stop)
 
     def _waves(self, clock_wave) -> dict:
-        out = {self.clock: clock_wave}
-        out.update({p: [(t, 1 - v) for t, v in clock_wave] for p in self.complements})
-        return out
+        """The driven inputs' waves: the clock alone, the fixtures make its complements."""
+        return {self.clock: clock_wave}
 
     def constraints(self, ctx) -> dict:
         """Minimum pulse width (ns): high, and low where an edge toggles; the

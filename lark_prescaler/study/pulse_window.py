@@ -207,9 +207,11 @@ def report(rows, cell, standin, head, dirty, when, version, ppcla) -> str:
             L.append(f"| {row['corner']} | {edge} | {share:g} | {ps(w)} | {want} | {got}{mark} | {counts} |")
     L += ["", "## Minimum pulse width by the thesis's method", "",
           f"Ideal P and PN, exact complements, {RAMP_PS:g} ps ramps from 0 to 100%, no skew; the least width at",
-          "vdd/2 at which one pulse leaves the core advanced in every state, beside lark_ppcla's (capturing a 1 and",
-          f"a 0 from D, {PPCLA_REPORT}).", "",
-          "| corner | core (ps) | lark_ppcla (ps) |", "|---|---|---|"]
+          "vdd/2 at which one pulse leaves the core advanced in every state. This figure bounds no row.",
+          f"lark_ppcla's w_min beside it (capturing a 1 and a 0 from D, {PPCLA_REPORT}) is not by the",
+          "thesis's method, since its PN comes from lark_pgen's complement inverter.", "",
+          "| corner | core, thesis's method (ps) | lark_ppcla, PN from lark_pgen's inverter (ps) |",
+          "|---|---|---|"]
     for row in rows:
         if "thesis" in row or "thesis_error" in row:
             core = ps(row["thesis"]) if "thesis" in row else f"error: {row['thesis_error']}"

@@ -10,7 +10,7 @@ library (div2) {
   cell (lark_tspc_div2) {
     area : 36.288;
     ff (IQ, IQN) { clocked_on : "CK"; next_state : "IQN"; }
-    pin (CK) { direction : output; clock : true; capacitance : 0.0062; }
+    pin (CK) { direction : output; clock : true; capacitance : 0.0062; max_transition : 0.4; }
     pin (Q) {
       direction : output; function : "IQ";
       timing () {

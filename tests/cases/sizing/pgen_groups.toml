@@ -15,8 +15,10 @@ MNA = 0.74          # NAND, NMOS on CK
 MNB = 0.74          # NAND, NMOS on CKD
 MPA = 0.60          # NAND, PMOS on CK
 MPB = 0.60          # NAND, PMOS on CKD
-MNO = 0.60          # output inverter PN -> P, each finger
+MNO = 0.60          # output inverter nand -> P, each finger
 MPO = 1.00
+MNC = 0.40          # complement inverter P -> PN
+MPC = 0.60
 
 # the delay inverter's length and depth as variables of the sizing loop
 [groups.delay_length]

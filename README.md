@@ -25,7 +25,7 @@ what is decided. The open items are in `signoff/pending`.
 | `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 65 s | A |
 | `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 665 s before the window run | A |
 | `make test` after `make` | the tests (851), in three pytest groups at once | 156 s on 2 cores | C |
-| `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1 and sg13g2_inv_2, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
+| `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1, sg13g2_inv_2 and sg13g2_inv_1, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
 | `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1173 s | A |
 
 Runs named in the table:
@@ -61,7 +61,7 @@ moves them:
 | `make install-views` | cells/CELL/CELL.cdl, .lef and .v of every cell |
 | `make install-lib` | lib/lark_tt.lib, lib/lark_ss.lib and the cores' lib/lark_cores_tt.lib, lib/lark_cores_ss.lib, then the views (the Verilog's specify blocks come from the libraries at tt) |
 | `make datasheets` | cells/CELL/CELL.md, from lib/ and the last whole signoff run |
-| `make reference` | reports/reference.md, from the last whole signoff run |
+| `make reference` | reports/reference.md and reports/fmax.toml (the f_max that the divider benches' searches start around under signoff), from the last whole signoff run |
 | `make block-report` | reports/block.md, from the last `make block` on a clean tree and the signoff run that judged its GDS |
 | `make studies` | reports/studies/*.md and *.svg |
 | `make signoff-window` | build/signoff/lark_window/, the window configuration's run and its tree.json, which `make datasheets` reads for f_min |
@@ -92,18 +92,21 @@ The run's results land in build/signoff/lark/, which each run empties first:
 `make` then runs the window configuration, `signoff/lark_window.toml`, whose
 results land in build/signoff/lark_window/ in the same form. It holds the
 window corners of the design reference, section 4, the TSPC cells' f_min rows
-at ff_hot, lark_pl_div2's pulse-margin rows and their planted fault. Its run
-in `.ci/run` on a fresh clone of 21de28e passed every row.
+at ff_hot, lark_pl_div2's pulse-margin rows and their planted fault, the
+capture row of lark_pgen with lark_ppcla, and the edges rows of lark_pl_div2
+and lark_tspc_div2 (slow CK ramps, a chain of three, the divider bench's
+probe on mismatch samples). lark_tspc_div2's row at 0.5 ns is a stretch
+row, since its Liberty allows 0.4 ns on CK, and it misses at ff_hot.
 
 ## Cells
 
 | cell | function | ports | state |
 |---|---|---|---|
-| lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
+| lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration it divides with CK ramps up to its Liberty's 0.4 ns at every corner |
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
-| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN and pgen_arcs rows pass; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
+| lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter, and an inverter on P for PN | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN, pgen_arcs and capture rows pass, the capture row at every corner of both configurations; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
-| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration both pulse margins pass at every corner and sample |
+| lark_pl_div2 | pulsed-latch divide-by-2: a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration both pulse margins pass at every corner and sample, and it divides with CK ramps of 0.1, 0.2 and 0.5 ns, in a chain of three, and on 30 mismatch samples at tt and at ss_cold |
 | lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; a cell of the window configuration, not of `signoff/lark.toml` | P, PN -> Q | drc, lvs, pex and lef pass in the window configuration; its Liberty (lib/lark_cores_*.lib) is read by no configuration (`signoff/pending`) |
 
 Each cell has a one-page datasheet, `cells/CELL/CELL.md`. The routed block
@@ -111,7 +114,7 @@ lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
 
-Figures of the signoff run of `.ci/run` on a fresh clone of 21de28e (2026-12-20 16:33 UTC), `lvs` figure:
+Figures of the signoff run of `make` on d1d4ee2 (2026-12-21 04:34 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -119,7 +122,7 @@ Figures of the signoff run of `.ci/run` on a fresh clone of 21de28e (2026-12-20 
 | lark_tspc_div23 | 79.834 (10.56 x 7.56 um) | |
 | lark_pgen | 29.030 (3.84 x 7.56 um) | |
 | lark_ppcla | 36.288 (4.80 x 7.56 um) | |
-| lark_pl_div2 | 79.834 (10.56 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
+| lark_pl_div2 | 87.091 (11.52 x 7.56 um) | sg13g2_dfrbp_1 with Q_N to D: 52.618 |
 | lark_pl_div2_core | 50.803 (6.72 x 7.56 um), window configuration | |
 
 Divider figures of the same run, beside the kit flip-flop divider, are in
@@ -129,8 +132,8 @@ Pulse and latch figures:
 
 | figure | tt | ss | source |
 |---|---|---|---|
-| lark_pgen pulse width at P, lark_ppcla load (ps) | 95.3 | 165.0 | signoff rows pgen_pulse_*, the run of 2ff5ca8 |
-| lark_ppcla minimum pulse width w_min (ps, width at vdd/2) | 51.45 | 79.06 | `make studies`, reports/studies/min_pulse_width.md (run on 82f15e3) |
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 154.1 | 268.1 | signoff rows pgen_pulse_*, the run of d1d4ee2 |
+| lark_ppcla minimum pulse width w_min (ps, width at vdd/2), PN from lark_pgen's complement inverter | 49.80 | 81.52 | `make studies`, reports/studies/min_pulse_width.md (run on d6f7225) |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 
 f_min of the TSPC dividers at ff_hot and its 80-cycle check are in

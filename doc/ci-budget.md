@@ -10,11 +10,11 @@ names another run.
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
 | `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 46 | 53 | 300 |
-| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 2 kit cells | 4 cells | in the signoff row | not timed | 120 |
+| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 3 kit cells | 4 cells | in the signoff row | not timed | 120 |
 | `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
 | `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 11 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
-| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 4 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 252 | 600 |
+| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 13 benches at 2 corners, the capture bench 29 core-seconds on 8 cores and 29 on 2; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
+| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 6 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault; the edges rows of lark_pl_div2 and lark_tspc_div2 at 8 corners, and lark_pl_div2's probe on 30 samples at tt and 30 at ss_cold; the capture bench at 8 corners, 112 core-seconds on 8 cores and 105 on 2 | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 1220 without the capture bench | 1500 |
 | `make test` | pytest in three groups at once: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 1,146 tests | 208 | 156 | 300 |
 | total |  |  | 978 | not timed | 3600 |
 
@@ -28,6 +28,14 @@ The block alone was timed with `make block` on 3104057 (2026-12-20 05:40
 UTC, 8 cores shared with other jobs): 18.5 s with OpenROAD on 3 threads (the
 default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD took about
 17 s.
+
+The capture bench's core-seconds in the signoff and window rows are the user
+and system time of `/usr/bin/time signoff sim signoff/lark.toml capture` and
+`signoff sim signoff/lark_window.toml capture` on d3868eb (2026-12-21 03:11
+UTC), on all 8 cores and under `taskset -c 6,7`, while other jobs held the
+load average between 22 and 27. Each includes signoff's extraction of
+lark_pgen and lark_ppcla. Their wall times were 17.2 s on 8 cores and 16.8 s
+on 2 for the cells configuration, and 53.2 s and 60.1 s for the window's.
 
 The total's line is the budget itself. The steps' lines are each step's own
 ceiling and add up to more.
@@ -92,10 +100,10 @@ tests/test_budget.py fails when a count exceeds its line here.
 | signoff spec | 280 |
 | signoff faults | 40 |
 | characterise | 2600 |
-| signoff window spec | 300 |
+| signoff window spec | 440 |
 
-Counted on 2026-12-20 with lark_pl_div2's benches: 262 for the spec rows (per
-corner: pgen_pulse 1, pgen_arcs 1, ppcla_retention 1; each divider `--only fmax`
+Counted on 2026-12-21 with the capture bench: 264 for the spec rows (per
+corner: pgen_pulse 1, pgen_arcs 1, ppcla_retention 1, capture 1; each divider `--only fmax`
 bench at most 22: 14 bisection probes, 3 re-checks, 2 E_cyc runs, 2 driver
 runs with nothing on CK (one for each E_cyc rate), 1 C_in run, for
 lark_tspc_div2, lark_tspc_div23 in each mode, lark_pl_div2 and the
@@ -104,8 +112,21 @@ reference, 12 for lark_tspc_div23), and 29 for the faults whose catch is a
 spec row.  The logic, liberty and arcs checks'
 own runs are signoff's and not counted here.
 
+lark_pgen's table deck and the pgen_arcs bench take each point after one
+full cycle of a 4 ns clock. This adds no run and lengthens each transient
+from about 1.2 to 5.2 ns. Timed back to back with `/usr/bin/time` on
+2026-12-21 at 04:43 UTC, on 8 cores with other jobs holding the load
+average near 7, `python -m lark_prescaler.characterise --cells lark_pgen`
+(both corners at once) took 29 core-seconds and 15 s of wall time on
+d4b0982, against 7.4 core-seconds and 4.3 s for the first edge of
+d1d4ee2. `python -m lark_prescaler.characterise.pgen_check` took 3.0
+core-seconds a corner for its six transients, against 1.0 for the four of
+d1d4ee2. On 2 cores the characterise step gains at most the 22
+core-seconds.
+
 The window configuration's count takes each bench once at every corner and
-sample that one of its rows asks for. Counted on 2026-12-20: 290 runs. The
+sample that one of its rows asks for. Counted on 2026-12-21: 430 runs. The
+capture bench runs one deck at each of the 8 corners. The
 f_min benches run at ff_hot only, one run a phase and a position of the
 mode's cycle (4 for lark_tspc_div2, 4 for lark_tspc_div23 at MC = 0 and 6 at
 MC = 1), then at most 24 runs of the searches a bench, 86 runs in all. The
@@ -119,11 +140,51 @@ so the states and the mode add no runs. The issue's plan of about 1,200
 transients counted a run a state and both pulsed-latch dividers;
 lark_pl_div23 adds its own when it is drawn.
 
-The window run's 2-core time is `make signoff-window` on 3741791 under
-`taskset -c 0,1`, 2026-12-20 12:01 UTC, with other jobs on the machine: 252 s,
-of which its spec check took 170 s and the fault 82 s, the checks partly at
-once. That run's f_min benches had no searches. It has not been timed inside
-`.ci/run`.
+The edges benches add 132 runs: at each of the 8 corners one run a ramp for
+lark_pl_div2 and for lark_tspc_div2 and one at the ramp of the cell's
+Liberty limit on CK where it is none of the three (counted for both cells,
+64 in all), one chain run of
+lark_pl_div2 (8), and the divider bench's probe at 1 GHz once a sample, 30 at
+tt and 30 at ss_cold (60). The line was 300 before them and the capture
+bench, against 290 runs, and is 440 since, for 430.
+
+The edges benches were timed with `/usr/bin/time signoff sim
+signoff/lark_window.toml BENCH`, every corner of the bench's rows in one
+call, and the probe with `--corner tt --samples 30` and `--corner ss_cold
+--samples 30`. Each call includes signoff's extraction of the cell. The
+ramps and chain calls ran the edges bench of 1c46366, on 2026-12-21 between
+02:58 and 03:28 UTC, with other jobs holding the machine's load average
+between 6 and 34. The probe calls ran the probe of 20 cycles on the working
+tree after d1d4ee2, on 2026-12-21 between 04:50 and 04:57 UTC, with one other
+job on the machine. The 2-core calls ran under `taskset -c 6,7`. Core-seconds
+are user plus system time.
+
+| bench | ngspice runs | 8 cores (s) | 8 cores (core-s) | 2 cores (s) | 2 cores (core-s) |
+|---|---|---|---|---|---|
+| edges_pl_div2_ramps, 8 corners | 24 | 18 | 57 | 31 | 59 |
+| edges_pl_div2_chain, 8 corners | 8 | 27 | 87 | 42 | 79 |
+| edges_div2_ramps, 8 corners | 24 | 9 | 31 | 18 | 30 |
+| edges_pl_div2_divide, 30 samples at tt | 30 | 20 | 125 | 62 | 119 |
+| edges_pl_div2_divide, 30 samples at ss_cold | 30 | 21 | 132 | 66 | 127 |
+
+A ramp run takes about 2.5 core-s, a chain run about 10 and a probe about 4:
+the probe runs 4 cycles of settling and 16 measured at 1 GHz, a quarter of
+the divider bench's 80. On the cells of 9e4b3e1 it still finds the 5 of 30
+samples at ss_cold that the 80 cycles found.
+
+The window run's 2-core time is `/usr/bin/time taskset -c 6,7 make
+signoff-window` on 786b109, 2026-12-21 03:29 UTC, with other jobs holding the
+machine's load average between 4 and 24: 1220 s of wall time and 2242
+core-s, of which its spec check took 1062 s, the fault 156 s and drc 102 s,
+the checks partly at once. Inside the spec check, side by side, the f_min
+benches took 89, 220 and 241 s with 14, 6 and 14 search runs, the margin
+bench 298 s, and the edges benches 473 s for the 60 samples, 37 s for the
+chain and 23 and 13 s for the ramps. The run of 3741791 before the edges
+benches (`taskset -c 0,1`, 2026-12-20 12:01 UTC) took 252 s, with no f_min
+searches. The step's line was 600 s before the edges benches and is 1500 s
+since. That run's probe took 80 cycles a sample, and the edges benches' calls
+took about 840 core-s. With the probe of 20 cycles they take about 430
+(the table above). The window run has not been timed inside `.ci/run`.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
 module in lark_prescaler.characterise, or of its description for a

@@ -93,9 +93,9 @@ is not written.
 |---|---|---|
 | lark_tspc_div2 | divide by 2: a TSPC flip-flop with its output fed back, and an output inverter | 4.80 x 7.56 |
 | lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage, the output inverter in two fingers | 10.56 x 7.56 |
-| lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1) | 3.84 x 7.56 |
+| lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1), and an inverter on P for PN | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
-| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 10.56 x 7.56 |
+| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 11.52 x 7.56 |
 | lark_pl_div2_core | one modified PPCLA latch, D from qy through two inverters | 6.72 x 7.56 |
 
 | cell | port | direction | pin |
@@ -133,7 +133,11 @@ stopped hang on gmin at tt with 0.63 or 0.50 um and not with 0.40 or 0.54 um.
 This is no margin. The stage-3 nodes float with the clock stopped, and their
 operating point is decided by leakage alone.
 
-PN is P's complement. lark_pgen makes both and lark_ppcla takes both.
+lark_pgen makes P with the NAND and its output inverter, and PN with one
+more inverter on P, so PN is P's full-swing complement and trails it by one
+inverter delay. lark_ppcla writes a 1 through the PMOS on PN, so PN is not
+taken from the NAND, whose output stays well above ground through a pulse
+(0.27 V at its lowest at tt). lark_ppcla takes both.
 
 lark_pl_div2_core is lark_ppcla's latch, whose storage node s toggles on
 each pulse: a stacked inverter (MNE1, MPE1 and on, its depth and length in
@@ -142,11 +146,14 @@ and the loop s, qy, db, D sets the race limit w_race. The stack lengthens
 the loop for the race limit, and the loop's length also bounds f_max. D is taken from qy rather
 than fb, so that the weak feedback inverter, which must flip before the gate
 closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
-swapped, so that P and PN leave it in the upper row beside the core's gates.
+swapped, so that P leaves it in the upper row beside the core's gates.
 Its sizing file, in lark_pgen's format, sets a deeper and wider delay stack
-than lark_pgen's and says why. The pulse widens against the core's window
-towards the hot corners and narrows towards the cold ones, so the stack's
-length sits between the low margin at fs_cold and the high one at ff_hot.
+than lark_pgen's, whose length sits between the core's low margin at the
+cold corners and its high margin at the hot ones, and says why. The stack
+and the complement inverter share one row of four columns, which makes the
+generator 4.80 um wide. A double stack fits in three columns, but at the
+cold corners its pulse falls short of the core's window (m_low 1.08 at
+ss_cold and fs_cold at 0.23 um, margin bench).
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
 by `signoff extract` and measured by the same benches. The benches drive every
@@ -273,7 +280,8 @@ reports/sizing/CELL.md gives both points' figures beside klayout-pex's.
 | E_cyc | The energy per input cycle drawn for the cell, including the charge its own CK (and MC) input takes from the driver: the DUT's supply, plus the driver's supply charge with the DUT less the driver's own with no DUT at the same rate, less C_load V^2 per output rising edge that the DUT charges. The same for the reference divider. Taken only where the function passes at that rate, at 2 GHz (at tt) and at 0.9 f_max. |
 | area | prBoundary width x 7.56 um: signoff's figure CELL.area_um2. |
 | pulse width | The time P of lark_pgen spends above vdd/2 after a rising CK, loaded by one lark_ppcla P/PN pair. In the same run PN spends a matching time below vdd/2. |
-| w_min | The least width at vdd/2 of an ideal P pulse (PN its complement) at which lark_ppcla captures both a 1 and a 0. |
+| w_min | The least width at vdd/2 of an ideal P pulse at which lark_ppcla captures both a 1 and a 0, with PN made from that P by lark_pgen's complement inverter. |
+| capture | lark_ppcla on lark_pgen's P and PN takes D on every pulse: with D 1, 0, 1, ... between pulses, Q read 0.9 ns after each rising CK is D's level, above 0.8 vdd or below 0.2 vdd. |
 | retention | lark_ppcla holds its state with P = 0 while D opposes it. The figure is the worse output's distance from the wrong rail over the hold, as a share of vdd. The hold is at least 100 us and at least ten times the decay time of a storage node without feedback at ss. |
 | stopped-clock supply current | The supply current of a TSPC divider with CK stopped high and with CK stopped low, once its dynamic nodes have settled. |
 | pulse margins | The open time of the latch's gate is the P width plus the skew s, from the earlier of PN's fall and P's rise to the later of P's fall and PN's rise. With PN leading on both edges, s is the leading skew (PN fall to P rise). Where PN rises after P falls, that trailing skew adds too. The rows are m_low = (w_pulse + s) / (w_min + s) >= 1.25 and m_high = (w_race + s) / (w_pulse + s) >= 1.25, so the skew counts once. w_pulse, w_min and w_race are read on P at vdd/2. w_min is the least width at which one pulse leaves the core advanced in every state. w_race is the least width at which one pulse advances the state by more than one step in any state and mode. |
@@ -311,7 +319,8 @@ serve the margin rows, since NMOS and PMOS moving apart move the pulse width
 and the race time apart. Each cross corner takes the temperature of the
 extreme corner at its supply, ss_cold at 1.08 V and ff_hot at 1.32 V, so that
 it differs from that corner only in NMOS and PMOS moving apart. The window
-configuration also runs 30 mismatch samples at tt. `make sweep-temp`, from -40 to 150 C
+configuration also runs 30 mismatch samples at tt, and the edges bench's
+probe 30 more at ss_cold. `make sweep-temp`, from -40 to 150 C
 in 10 C steps at 1.08, 1.20 and 1.32 V, is not built yet and is not run in CI.
 
 ## 5. Benches
@@ -326,11 +335,14 @@ microseconds.
 | bench | kind | cell | figures |
 |---|---|---|---|
 | pgen_pulse | deck, benches/pgen_pulse.sp | lark_pgen | pulse width at P and PN |
+| pgen_arcs | command, `lark_prescaler.characterise.pgen_check` | lark_pgen | the CK -> P tables against ngspice on a running clock, as a share of the 5%-or-2-ps bound |
 | ppcla_retention | deck, benches/ppcla_retention.sp | lark_ppcla | retention |
+| capture (cells, window) | command, `lark_prescaler.benches.capture` | lark_pgen and lark_ppcla | capture, wrong ones and zeros |
 | divider_div2, divider_div23_mc0, divider_div23_mc1, divider_pldiv2, divider_ref | command, `lark_prescaler.benches.divider CELL --only fmax` | each divider and mode | f_max, function, E_cyc |
 | divider_div2_powerup, divider_div23_powerup, divider_pldiv2_powerup, divider_ref_powerup | command, `--only powerup` | each divider | power-up |
 | fmin_div2, fmin_div23_mc0, fmin_div23_mc1 (window) | command, `lark_prescaler.benches.fmin CELL [--mode M]` | each TSPC divider and mode | f_min |
 | margin_div2 (window) | command, `lark_prescaler.benches.margin lark_pl_div2` | lark_pl_div2 and lark_pl_div2_core | w_pulse, both skews, w_min, w_race, both margins |
+| edges_pl_div2_ramps, edges_pl_div2_chain, edges_pl_div2_divide, edges_div2_ramps (window) | command, `lark_prescaler.benches.edges CELL --only PART` | lark_pl_div2, lark_tspc_div2 | divides on slow CK ramps, in a chain of three, and at 1 GHz |
 
 pgen_pulse drives CK with 40 ps edges and measures the second pulse, so that the
 first settles the delay stack. ppcla_retention stores opposite values in two
@@ -346,9 +358,9 @@ with a 2 ns maximum step over the hold.
 | supplies | driver VDRV, DUT VDUT and load VLOAD, each at vdd; ground shared |
 | start | the cell's `start` nets of signoff/lark.toml as .ic; the reference gets a reset pulse |
 | time step | at most a fortieth of the input period |
-| f_max search | bracketed bisection over the period, 0.5 GHz (must pass) to 40 GHz (must fail), to 1%, at most 14 probes |
+| f_max search | bracketed bisection over the period, 0.5 GHz (must pass) to 40 GHz (must fail), to 1%, at most 14 probes. Under signoff (`--around-from reports/fmax.toml`) it starts in the 32nd of that bracket that holds the f_max of the last reference run, aligned to the whole bracket's bisection so that it ends on the same rates, and searches the whole bracket where f_max lies outside it. `make reference` writes reports/fmax.toml with reports/reference.md |
 | compare | phase-free: each output period within a quarter input period of N periods |
-| power-up | 48 cycles at 1 GHz, MC toggling every 6 cycles in the toggling pattern |
+| power-up | 24 cycles at 1 GHz, MC toggling every 6 cycles in the toggling pattern, four switches |
 
 A divider that fails at 0.5 GHz or passes at 40 GHz has no f_max. A run whose
 output leaves its start level before the first edge is an error.
@@ -436,6 +448,56 @@ leaves some state unadvanced, the window is empty and the bench prints both
 margins as 0. A divider whose P never crosses vdd/2 has no pulse: the bench
 prints m_low = 0 and no high margin.
 
+### Capture bench
+
+The capture bench puts lark_pgen's P and PN on lark_ppcla's, as the routed
+block wires them, and reads whether the latch takes D on every pulse. One
+deck holds two such pairs, which differ only in how CK reaches the generator.
+
+| item | value |
+|---|---|
+| CK | period 2 ns, high 1 ns, 8 rising edges; one pair from an ideal source with 40 ps edges (0 to 100%), the other through an sg13g2_inv_1 from such a source |
+| D | an sg13g2_inv_1 whose input moves on each falling CK, so that D is 1, 0, 1, ... at the rising edges, the first over the start's 0 |
+| load | Q into an sg13g2_inv_1 |
+| start | lark_ppcla's `start` nets of signoff/lark.toml as .ic |
+| read | Q 0.9 ns after each rising CK at the generator, crossing vdd/2; above 0.8 vdd is 1, below 0.2 vdd is 0 |
+| figures | captured (1 when Q is D after every pulse of both pairs), wrong_ones and wrong_zeros (pulses after which Q missed a 1 or a 0), pulses, and pn_bottom (PN's shallowest low over the pulses, a share of vdd) |
+
+A Q between the two levels counts as wrong on the side of the D it missed. A
+CK with other than 8 rising edges, a D unlike the stimulus and a Q off the
+start before the first pulse are errors. Under signoff the two cells come
+from signoff's netlist and the inverter from
+build/extracted/sg13g2_inv_1.spice. With `--corner` all three come from
+build/extracted/, or from the folder that `--extracted` names.
+
+### Edges bench
+
+The edges bench takes any divider without MC from the divider bench's
+descriptions and runs the divider bench's deck, probe and compare in three
+parts. Each part is its own [[bench]] entry of the window configuration, so
+that the mismatch samples run only the probe.
+
+| part | input | cycles settling, measured | figures |
+|---|---|---|---|
+| ramps | 250 MHz from an ideal PWL source on CK itself, one run for each straight ramp of 0.1, 0.2 and 0.5 ns from 20% to 80% of vdd, and one at the cell's CK max_transition in its Liberty where that is none of them | 2, 8 | divides_ramp_100, divides_ramp_200, divides_ramp_500, divides_ramp_max, ramp_max_ps |
+| chain | three instances at 1 GHz, the first on the divider bench's drive, each next CK the previous Q | 4, 24 | divides_chain |
+| divide | the divider bench's drive and compare at 1 GHz | 4, 16 | divides_1g, delay_1g_ps |
+
+Each instance starts from the cell's `start` state, and the reference's share
+one reset pulse. The last Q of each part is loaded as in the divider bench; a
+chain stage's Q drives the next stage's CK alone. Stage k of the chain must
+divide by N^k, and every part is judged by the divider bench's compare: each
+output period within a quarter input period of its ratio, with full swing. A
+figure is 1 where the cell divides and 0 where it does not.
+
+The ramps are straight, so their 0-100% time is the 20-80% time over 0.6
+(0.833 ns for 0.5 ns). The Liberty's limit is the greater of the CK pin's
+max_transition in lib/lark_tt.lib and lib/lark_ss.lib, 0.5 ns for
+lark_pl_div2 and 0.4 ns for lark_tspc_div2. delay_1g_ps is the mean time from CK's rise at the
+cell's pin to each Q edge, both at vdd/2, printed where the probe divides.
+signoff needs such an analog figure beside a 0/1 figure to see that mismatch
+acts on the samples.
+
 ## 6. Characterisation and views
 
 | view | written by | committed |
@@ -453,13 +515,41 @@ make now.
 
 The characteriser runs ngspice on the extracted netlists. It instantiates pins
 by name through a wrapper, runs one table per ngspice process, and simulates
-only the edge it measures, from an .ic state. Constraint searches are bracketed
+only the edge it measures, from an .ic state. lark_pgen's edges are taken on
+a running clock instead. Each is the second rising or falling edge of a 4 ns
+clock, since the delay stack's floating inner nodes keep the charge of the
+pulse before, which the first edge after power-up lacks. The bench pgen_arcs
+simulates lark_pgen's CK -> P arc the same way at two grid points and one
+point between them, and holds the tables to 5% or 2 ps. Constraint searches are bracketed
 from the neighbouring grid point and take at most 24 probes. It keeps each
 cell's figures in `build/characterise/CORNER/CELL.json` with the hash of the
 netlist they came from. A cell that fails leaves no library behind.
 
+A complement pin is driven as the library's generator makes it where the
+cell's own figures depend on it alone. The cell module names the pin, the pin
+it complements and the generator, lark_pgen for lark_ppcla's PN and
+lark_pl_div2 for lark_pl_div2_core's. Such a transient drives the pin from
+the complemented pin's source through a copy of the generator's complement
+inverter, MNC and MPC as its sizing file sizes them, one copy a cell
+instance. The inverter has a supply of its own, so the cell's internal
+energy holds none of the inverter's, and its gate follows the source through
+a controlled source, so that the source's charge is the cell's pin alone.
+The tables' transitions are those of the complemented pin. The DC leakage
+runs hold the complement at its level, where the inverter stands at DC.
+Figures kept from an earlier run are taken only if the inverter's sizes are
+the same too.
+
+lark_pl_div2_core takes its PN from the inverter in every transient.
+lark_ppcla takes it so only for its minimum pulse width on P, so that a P
+which passes that check is one that lark_pgen's PN lets it capture. Its
+delay tables, energy, pin charge, setup and hold take PN as P's exact
+complement, since signoff's arcs check simulates them so and holds the
+tables to 5% or 2 ps. On lark_pgen's PN, which trails P by one inverter
+delay, the latch takes a 1 later than its P -> Q table says
+(``brief:liberty:lark_ppcla_pn``).
+
 A divide-by-2 cell is characterised from its description in its cell module
-(`TOGGLE` and `state`): its clock, its output, the clock's complements, whether
+(`TOGGLE` and `state`): its clock, its output, the clock's complements with their generator, whether
 an edge or a pulse toggles Q, and the nets of each state. The start state must
 be the `start` of signoff/lark.toml, or for a core the start of the instance
 that holds it. From these the characteriser derives the runs, the ff group and
@@ -492,11 +582,11 @@ or 2 ps of ngspice at the mid-points (`--check-interp`).
 
 | cell | Liberty |
 |---|---|
-| lark_tspc_div2 | ff; CK -> Q rising_edge; CK minimum pulse width; leakage of each state from its DC operating point |
+| lark_tspc_div2 | ff; CK -> Q rising_edge; CK minimum pulse width; CK max_transition 0.4 ns, since slower edges let the state race through at ff_hot; leakage of each state from its DC operating point |
 | lark_pl_div2 | as lark_tspc_div2 |
 | lark_pl_div2_core | ff clocked on P; PN an input without function; P -> Q rising_edge; P minimum pulse width; leakage of each state with P low |
 | lark_tspc_div23 | statetable of (Q1, Q2); CK -> Q; MC setup and hold against CK; CK minimum pulse width; leakage of each state |
-| lark_pgen | pins, capacitance and area; the arcs CK rise -> P rise and CK rise -> PN fall, from which its specify block comes |
+| lark_pgen | pins, capacitance and area; the arc CK rise -> P (both edges of the pulse), from which its specify block comes; no arc on PN |
 | lark_ppcla | latch enabled by P; P -> Q and D -> Q while P = 1; D setup and hold against P falling; P minimum pulse width; leakage of each state |
 
 The MC setup and hold probes of lark_tspc_div23 read Q shortly after the last
@@ -542,9 +632,10 @@ rows. Its run lands in build/signoff/lark_window/, with its own tree.json.
 
 | cell | why it is listed | checks |
 |---|---|---|
-| lark_tspc_div2, lark_tspc_div23 | the f_min benches measure them | drc, lvs, pex, lef |
-| lark_pl_div2 | the margin bench measures its P and PN | drc, lvs, pex, lef |
+| lark_tspc_div2, lark_tspc_div23 | the f_min benches measure them, and the edges bench lark_tspc_div2 | drc, lvs, pex, lef |
+| lark_pl_div2 | the margin bench measures its P and PN, and the edges bench the divider | drc, lvs, pex, lef |
 | lark_pl_div2_core | the margin bench bisects its window | drc, lvs, pex, lef |
+| lark_pgen, lark_ppcla | the capture bench runs them at every corner | drc, lvs, pex, lef |
 
 | rows | figure | bound | corners |
 |---|---|---|---|
@@ -552,6 +643,12 @@ rows. Its run lands in build/signoff/lark_window/, with its own tree.json.
 | pl_div2_m_low, pl_div2_m_high | m_low, m_high | at least 1.25 | tt, ss, ss_cold |
 | pl_div2_m_low_probe, pl_div2_m_high_probe | the margin points pass (1) | 1 | ff_hot and the four cross corners |
 | pl_div2_m_low_samples, pl_div2_m_high_samples | the margin points pass (1) | 1 | 30 mismatch samples at tt |
+| pgen_ppcla_capture | capture | 1 | every corner |
+| pl_div2_ramp_100, pl_div2_ramp_200, pl_div2_ramp_500, div2_ramp_100, div2_ramp_200 | divides at 250 MHz on CK ramps of 0.1, 0.2, 0.5 ns (1) | 1 | every corner |
+| div2_ramp_max | divides at 250 MHz on CK ramps of its Liberty's CK max_transition (1) | 1 | every corner |
+| div2_ramp_500 | divides at 250 MHz on CK ramps of 0.5 ns, past lark_tspc_div2's limit (1) | 1, stretch | every corner |
+| pl_div2_chain | every stage of three divides at 1 GHz (1) | 1 | every corner |
+| pl_div2_divide_samples, pl_div2_divide_samples_cold | the divider bench's probe divides at 1 GHz (1) | 1 | 30 mismatch samples at tt, 30 at ss_cold |
 
 The specification gives f_min no number. Its bound is the divider bench's
 lowest rate, 0.5 GHz, at which every divider of the cells configuration must
@@ -641,11 +738,11 @@ views (`make cell-CELL` or `make view-CELL`).
 | fault | patch | what it breaks | fails |
 |---|---|---|---|
 | tspc_inner_cut | tspc_inner_cut.patch | a diffusion link cut inside lark_tspc_div2's MN3-MN2 series stack, so no gate floats | lvs:lark_tspc_div2 |
-| pgen_delay_cut_pulse | pgen_delay_cut.patch | lark_pgen's delay inverter length cut from 0.25 to 0.13 um | spec:pgen_pulse_min_tt |
+| pgen_delay_cut_pulse | pgen_delay_cut.patch | lark_pgen's delay inverter cut to one device of 0.13 um in each half | spec:pgen_pulse_min_tt |
 | ppcla_feedback_removed | ppcla_feedback_removed.patch | lark_ppcla's feedback pass gate removed from sizing, schematic and layout | spec:ppcla_retention |
 | tspc_div23_ck_mc_swap | tspc_div23_ck_mc_swap.patch | lark_tspc_div23's CK and MC swapped in schematic and layout | logic |
 | tspc_div23_ck_mc_swap_powerup | the same | the same | spec:div23_powerup |
-| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter length cut from 0.18 to 0.13 um | spec:pl_div2_m_low |
+| pgen_delay_cut_margin (window) | pgen_delay_cut_margin.patch | lark_pl_div2's delay inverter cut to one device of 0.13 um in each half | spec:pl_div2_m_low |
 
 ## 9. Studies and second methods
 
@@ -656,16 +753,16 @@ reports/studies/ that names its run. `make studies` runs them.
 
 | study | figure | method |
 |---|---|---|
-| `study.min_pulse_width` | w_min at tt and ss | bracketed bisection over the width of an ideal P pulse, 20 ps (must fail) to 300 ps (must pass), to 0.5 ps, a Q still undecided at the read counting as not captured |
+| `study.min_pulse_width` | w_min at tt and ss | bracketed bisection over the width of an ideal P pulse, PN from lark_pgen's complement inverter, 20 ps (must fail) to 300 ps (must pass), to 0.5 ps, a Q still undecided at the read counting as not captured |
 | `study.retention_decay` | decay time of the storage node without feedback, at ss | the retention drive on a copy with the planted feedback fault |
 | `study.retention_decay_check` | the same | hand integral of C_s dV / I(V) from the extracted capacitance and the DC leakage current |
 | `study.divider_check` | f_max and E_cyc | f_max against a hand count of gate delays and a second simulation with another stimulus; E_cyc against the whole figure predicted from the extracted capacitances |
 | `study.delay_vs_length` | delay of lark_pgen's delay inverter against its length, at tt and ss, beside the thesis's Table 4.1 | schematic-level sweep from 0.13 to 1.04 um with only the delay inverter's length changed, beside the same bench on the cell drawn at each length in a copy, passed by signoff's drc and lvs and extracted; at every length, a hand estimate (Q_load + Q_CK) / I_on of the schematic's falling edge |
 | `study.fmin_check` | f_min of the TSPC dividers at ff_hot | the divider bench's 80-cycle probe at 0.9 and 1.1 f_min with the f_min bench's options and maximum step, the phase that set f_min being the longer; where 1.1 f_min fails, the lowest rate that divides, bisected to 1% |
-| `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at every corner of the window configuration, both edges bisected at each; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state with `.ic` on Q alone, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's |
+| `study.pulse_window` | w_min, w_race, w_pulse, both skews and both margins at every corner of the window configuration, both edges bisected at each; the core's minimum pulse width by the thesis's method | the margin bench, then a train of 4 pulses at 0.9 and 1.1 of each window edge on one core from its DC state with `.ic` on Q alone, Q's steps counted on the port; the thesis's method with ideal complementary pulses of 20 ps ramps, beside lark_ppcla's w_min, and bounding no row |
 
-The second method for w_min reads capture and the pulse's width from the
-waveform of transients below and above w_min. The prediction of E_cyc is C_sw
+The second method for w_min reads capture and P's width from the waveform of
+transients below and above w_min, with PN made as in the bisection. The prediction of E_cyc is C_sw
 V^2 of the inner nets (each net's capacitance times its rising edges per input
 cycle), plus C_CK V^2 and C_MC V^2 per MC toggle, less C_load V^2 per output
 rising edge. Each study's band and its reason are stated in its report. CI runs

@@ -10,9 +10,9 @@ bench runs on the cell drawn at that length and extracted.
 
 1. Circuit: lark_pgen from its circuit and `cells/lark_pgen/sizing.toml`, written as an
    ngspice subcircuit of the kit's sg13_lv_nmos and sg13_lv_pmos, with only the delay
-   inverter's length delay.l changed (drawn: 0.25 um, depth 2).
+   inverter's length delay.l changed (drawn: 0.30 um, depth 2).
    Its stack devices are 0.30 um (NMOS) and 0.40 um (PMOS) wide. Its load is
-   the NAND input it drives in the cell, MNB (0.74 um) and MPB (0.60 um) at
+   the NAND input it drives in the cell, MNB (0.92 um) and MPB (0.60 um) at
    l = 0.13 um; P and PN are unloaded. No wiring parasitics: junction areas
    are the model's own from the widths.
 2. Lengths: k x 0.13 um for k = 1 to 8, and the drawn length.
@@ -43,15 +43,15 @@ bench runs on the cell drawn at that length and extracted.
 
 | delay.l (um) | tt t_fall (ps) | tt t_fall, extracted (ps) | tt t_rise (ps) | tt t_rise, extracted (ps) | ss t_fall (ps) | ss t_fall, extracted (ps) | ss t_rise (ps) | ss t_rise, extracted (ps) |
 |---|---|---|---|---|---|---|---|---|
-| 0.130 | 51.9 | 56.9 | 72.2 | 83.7 | 78.1 | 88.6 | 106.7 | 127.4 |
-| 0.250 (drawn) | 65.7 | 71.7 | 145.6 | 167.7 | 104.0 | 116.8 | 215.5 | 252.9 |
-| 0.260 | 67.1 | 73.2 | 151.9 | 174.9 | 106.6 | 119.7 | 225.4 | 264.2 |
-| 0.390 | 92.7 | 100.3 | 242.9 | 279.0 | 153.3 | 169.6 | 366.7 | 427.0 |
-| 0.520 | 128.5 | 138.8 | 347.6 | 397.7 | 217.2 | 239.4 | 530.1 | 613.8 |
-| 0.650 | 171.4 | 193.4 | 465.4 | 580.8 | 292.1 | 337.3 | 712.9 | 900.0 |
-| 0.780 | 220.5 | 248.6 | 596.4 | 738.7 | 375.0 | 433.6 | 913.0 | 1149.5 |
-| 0.910 | 274.5 | 310.4 | 740.8 | 908.0 | 464.8 | 537.5 | 1128.8 | 1413.0 |
-| 1.040 | 332.2 | 376.6 | 898.5 | 1088.7 | 561.5 | 646.6 | 1360.7 | 1687.8 |
+| 0.130 | 54.3 | 61.5 | 76.8 | 92.0 | 82.0 | 96.4 | 113.7 | 140.4 |
+| 0.260 | 70.4 | 79.2 | 161.4 | 191.8 | 112.3 | 130.0 | 238.9 | 289.1 |
+| 0.300 (drawn) | 77.9 | 87.0 | 189.4 | 224.5 | 125.9 | 144.3 | 281.9 | 339.9 |
+| 0.390 | 98.4 | 109.5 | 257.7 | 305.0 | 162.8 | 185.9 | 387.7 | 465.4 |
+| 0.520 | 135.6 | 150.8 | 368.6 | 434.9 | 229.4 | 260.8 | 559.8 | 668.6 |
+| 0.650 | 180.3 | 208.2 | 493.5 | 628.1 | 307.3 | 364.3 | 752.5 | 969.3 |
+| 0.780 | 231.2 | 266.3 | 632.5 | 798.7 | 393.4 | 466.0 | 963.7 | 1237.8 |
+| 0.910 | 287.3 | 331.0 | 785.7 | 980.8 | 486.7 | 574.4 | 1191.6 | 1520.9 |
+| 1.040 | 347.1 | 400.4 | 952.3 | 1173.7 | 586.6 | 687.1 | 1436.4 | 1816.2 |
 
 Check, each delay rising with the length at each corner: passed.
 
@@ -67,13 +67,13 @@ delay over the delay at the least length, 60 nm there and 0.13 um here.
 
 | L / L_min | thesis L (nm) | thesis delay (ps) | thesis ratio | delay.l (um) | tt t_p (ps) | tt ratio | ss t_p (ps) | ss ratio |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 60 | 7.705 | 1.00 | 0.13 | 62.0 | 1.00 | 92.4 | 1.00 |
-| 2 | 120 | 17.56 | 2.28 | 0.26 | 109.5 | 1.77 | 166.0 | 1.80 |
-| 3 | 180 | 26.99 | 3.50 | 0.39 | 167.8 | 2.70 | 260.0 | 2.81 |
-| 4 | 240 | 36.65 | 4.76 | 0.52 | 238.0 | 3.84 | 373.6 | 4.04 |
-| 5 | 300 | 47.04 | 6.11 | 0.65 | 318.4 | 5.13 | 502.5 | 5.44 |
+| 1 | 60 | 7.705 | 1.00 | 0.13 | 65.6 | 1.00 | 97.9 | 1.00 |
+| 2 | 120 | 17.56 | 2.28 | 0.26 | 115.9 | 1.77 | 175.6 | 1.79 |
+| 3 | 180 | 26.99 | 3.50 | 0.39 | 178.0 | 2.72 | 275.3 | 2.81 |
+| 4 | 240 | 36.65 | 4.76 | 0.52 | 252.1 | 3.85 | 394.6 | 4.03 |
+| 5 | 300 | 47.04 | 6.11 | 0.65 | 336.9 | 5.14 | 529.9 | 5.42 |
 
-t_p = (t_fall + t_rise) / 2. From L_min to 5 L_min the delay rises 5.13 x at tt and 5.44 x at ss,
+t_p = (t_fall + t_rise) / 2. From L_min to 5 L_min the delay rises 5.14 x at tt and 5.42 x at ss,
 the thesis's 6.11 x.
 
 ## 4. Hand estimate
@@ -94,47 +94,47 @@ asked of every length at both corners.
 
 | corner | delay.l (um) | I_on (uA) | Q_load (fC) | Q_CK (fC) | t_hand (ps) | t_fall (ps) | t_hand / t_fall |
 |---|---|---|---|---|---|---|---|
-| tt | 0.130 | 60.95 | 1.889 | 0.689 | 42.3 | 51.9 | 0.814 |
-| tt | 0.250 | 53.55 | 1.916 | 1.361 | 61.2 | 65.7 | 0.932 |
-| tt | 0.260 | 52.76 | 1.918 | 1.415 | 63.2 | 67.1 | 0.941 |
-| tt | 0.390 | 42.73 | 1.942 | 2.121 | 95.1 | 92.7 | 1.026 |
-| tt | 0.520 | 35.15 | 1.969 | 2.826 | 136.4 | 128.5 | 1.062 |
-| tt | 0.650 | 29.71 | 1.998 | 3.529 | 186.1 | 171.4 | 1.085 |
-| tt | 0.780 | 25.67 | 2.029 | 4.226 | 243.6 | 220.5 | 1.105 |
-| tt | 0.910 | 22.59 | 2.060 | 4.916 | 308.8 | 274.5 | 1.125 |
-| tt | 1.040 | 20.16 | 2.092 | 5.597 | 381.4 | 332.2 | 1.148 |
-| ss | 0.130 | 31.89 | 1.627 | 0.595 | 69.7 | 78.1 | 0.892 |
-| ss | 0.250 | 27.00 | 1.650 | 1.146 | 103.5 | 104.0 | 0.996 |
-| ss | 0.260 | 26.53 | 1.652 | 1.190 | 107.1 | 106.6 | 1.004 |
-| ss | 0.390 | 20.92 | 1.672 | 1.762 | 164.1 | 153.3 | 1.071 |
-| ss | 0.520 | 16.95 | 1.696 | 2.331 | 237.6 | 217.2 | 1.094 |
-| ss | 0.650 | 14.19 | 1.721 | 2.897 | 325.4 | 292.1 | 1.114 |
-| ss | 0.780 | 12.19 | 1.747 | 3.457 | 426.8 | 375.0 | 1.138 |
-| ss | 0.910 | 10.69 | 1.774 | 4.006 | 541.0 | 464.8 | 1.164 |
-| ss | 1.040 | 9.51 | 1.801 | 4.543 | 667.1 | 561.5 | 1.188 |
+| tt | 0.130 | 60.95 | 1.995 | 0.855 | 46.8 | 54.3 | 0.861 |
+| tt | 0.260 | 52.76 | 2.025 | 1.581 | 68.3 | 70.4 | 0.970 |
+| tt | 0.300 | 49.51 | 2.032 | 1.798 | 77.3 | 77.9 | 0.993 |
+| tt | 0.390 | 42.73 | 2.049 | 2.287 | 101.5 | 98.4 | 1.032 |
+| tt | 0.520 | 35.15 | 2.076 | 2.992 | 144.2 | 135.6 | 1.063 |
+| tt | 0.650 | 29.71 | 2.105 | 3.695 | 195.2 | 180.3 | 1.083 |
+| tt | 0.780 | 25.67 | 2.136 | 4.392 | 254.2 | 231.2 | 1.100 |
+| tt | 0.910 | 22.59 | 2.167 | 5.082 | 320.9 | 287.3 | 1.117 |
+| tt | 1.040 | 20.16 | 2.199 | 5.763 | 395.0 | 347.1 | 1.138 |
+| ss | 0.130 | 31.89 | 1.739 | 0.687 | 76.1 | 82.0 | 0.928 |
+| ss | 0.260 | 26.53 | 1.763 | 1.283 | 114.8 | 112.3 | 1.022 |
+| ss | 0.300 | 24.66 | 1.769 | 1.459 | 130.9 | 125.9 | 1.040 |
+| ss | 0.390 | 20.92 | 1.784 | 1.854 | 173.9 | 162.8 | 1.068 |
+| ss | 0.520 | 16.95 | 1.807 | 2.424 | 249.6 | 229.4 | 1.088 |
+| ss | 0.650 | 14.19 | 1.832 | 2.990 | 339.8 | 307.3 | 1.106 |
+| ss | 0.780 | 12.19 | 1.858 | 3.549 | 443.5 | 393.4 | 1.127 |
+| ss | 0.910 | 10.69 | 1.885 | 4.099 | 560.1 | 486.7 | 1.151 |
+| ss | 1.040 | 9.51 | 1.913 | 4.636 | 688.6 | 586.6 | 1.174 |
 
 At the drawn length and tt, Q_load alone, C_load V / (2 I_on) with C_load = Q_load /
-(vdd / 2) = 3.194 fF, gives 35.8 ps, 0.545 of t_fall. The coupled charge Q_CK grows
+(vdd / 2) = 3.386 fF, gives 41.0 ps, 0.527 of t_fall. The coupled charge Q_CK grows
 with the gate area of the delay devices, so without it the estimate falls further
-behind as L grows. I_on at V_CKD = vdd/2 is 48.10 uA, 90% of I_on.
+behind as L grows. I_on at V_CKD = vdd/2 is 44.64 uA, 90% of I_on.
 
 C_CKD and C_M at the drawn length, tt:
 
 | V_CKD (V) | C_CKD (fF) | V_CK (V) | C_M (fF) |
 |---|---|---|---|
-| 1.200 | 2.764 | 0.000 | 1.397 |
-| 1.150 | 2.762 | 0.100 | 1.397 |
-| 1.100 | 2.760 | 0.200 | 1.422 |
-| 1.050 | 2.759 | 0.300 | 1.670 |
-| 1.000 | 2.759 | 0.400 | 1.725 |
-| 0.950 | 2.762 | 0.500 | 1.548 |
-| 0.900 | 2.773 | 0.600 | -1.285 |
-| 0.850 | 2.806 | 0.700 | 1.597 |
-| 0.800 | 2.870 | 0.800 | 1.440 |
-| 0.750 | 2.972 | 0.900 | 1.109 |
-| 0.700 | 3.146 | 1.000 | 0.910 |
-| 0.650 | 3.600 | 1.100 | 0.916 |
-| 0.600 | 9.946 | 1.200 | 0.926 |
+| 1.200 | 3.126 | 0.000 | 1.636 |
+| 1.150 | 3.124 | 0.100 | 1.636 |
+| 1.100 | 3.121 | 0.200 | 1.693 |
+| 1.050 | 3.119 | 0.300 | 1.932 |
+| 1.000 | 3.118 | 0.400 | 2.023 |
+| 0.950 | 3.121 | 0.500 | 1.725 |
+| 0.900 | 3.131 | 0.600 | 0.804 |
+| 0.850 | 3.163 | 0.700 | 1.905 |
+| 0.800 | 3.226 | 0.800 | 1.683 |
+| 0.750 | 3.324 | 0.900 | 1.232 |
+| 0.700 | 3.483 | 1.000 | 1.004 |
+| 0.650 | 3.853 | 1.100 | 1.011 |
+| 0.600 | 6.572 | 1.200 | 1.022 |
 
 The NAND's trip point shows as one point in each column (C_CKD near vdd/2, C_M
 near CK = vdd/2), where PN swings and couples back through MNB and MPB. The
@@ -148,8 +148,8 @@ samples, and stack depths other than the drawn 2.
 ## 5. The run
 
 - Command: `python -m lark_prescaler.study.delay_vs_length` (`make studies`)
-- Date: 2026-12-20 15:52 UTC
-- Tree: `60838a1`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-21 05:02 UTC
+- Tree: `d6f7225`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/delay_vs_length/<corner>/<delay.l>/`, `<delay.l>_hand/dc`, `ac`,
   `<delay.l>_extracted/`, and the drawn copies in `copies/<delay.l>/` (not committed).
 - Plot: `reports/studies/delay_vs_length.svg`, written by the same run with matplotlib.

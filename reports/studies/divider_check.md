@@ -125,7 +125,7 @@ E_hand), partial swings of the stack nodes n1, n2, n3 (counted as full swings).
 
 ## 3. The run
 
-- Date: 2026-12-20 15:38 UTC
-- Tree: `60838a1`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-21 04:58 UTC
+- Tree: `d6f7225`, no uncommitted changes (study reports excepted)
 - Run folders: `build/studies/divider_check/` (bench/, fixed/, fo4/, caps/; not committed).
 - Outcome: both comparisons agree and both fixed runs gave the expected result.

@@ -60,8 +60,8 @@ samples.
 
 ## 3. The run
 
-- Date: 2026-12-20 15:50 UTC
-- Tree: `60838a1`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-21 05:16 UTC
+- Tree: `d6f7225`, no uncommitted changes (study reports excepted)
 - Command: `python -m lark_prescaler.study.fmax_check --jobs 8`
 - Run folders: `build/studies/fmax_check/CORNER/CELL/` and `build/benches/divider/` (not committed).
 - Outcome: every comparison within its band.

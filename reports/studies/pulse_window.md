@@ -22,14 +22,14 @@ points elsewhere.
 
 | corner | w_pulse (ps) | skew leading (ps) | skew trailing (ps) | s (ps) | w_min (ps) | w_race (ps) | m_low | m_high |
 |---|---|---|---|---|---|---|---|---|
-| tt | 195.63 | 38.52 | 54.00 | 38.52 | 119.77 | 322.25 | 1.479 | 1.541 |
-| ss_cold | 289.62 | 71.12 | 97.01 | 71.12 | 199.41 | 510.76 | 1.333 | 1.613 |
-| ss | 350.66 | 66.08 | 92.36 | 66.08 | 197.35 | 517.08 | 1.582 | 1.399 |
-| ff_hot | 181.44 | 26.05 | 36.62 | 26.05 | 85.24 | 241.60 | 1.864 | 1.290 |
-| sf_cold | 249.93 | 49.70 | 75.19 | 49.70 | 147.73 | 409.22 | 1.518 | 1.532 |
-| fs_cold | 220.57 | 56.36 | 71.48 | 56.36 | 159.22 | 406.30 | 1.285 | 1.671 |
-| sf_hot | 217.00 | 31.06 | 49.03 | 31.06 | 100.48 | 289.70 | 1.886 | 1.293 |
-| fs_hot | 206.60 | 36.41 | 43.08 | 36.41 | 104.82 | 286.30 | 1.721 | 1.328 |
+| tt | 176.72 | -51.41 | -51.74 | 51.74 | 94.67 | 273.18 | 1.560 | 1.422 |
+| ss_cold | 282.44 | -87.91 | -85.34 | 85.34 | 165.71 | 429.62 | 1.465 | 1.400 |
+| ss | 298.80 | -86.10 | -84.41 | 84.41 | 155.81 | 444.20 | 1.595 | 1.379 |
+| ff_hot | 145.52 | -37.86 | -36.50 | 36.50 | 65.32 | 210.02 | 1.788 | 1.354 |
+| sf_cold | 239.66 | -70.22 | -61.28 | 61.28 | 131.71 | 329.06 | 1.559 | 1.297 |
+| fs_cold | 209.29 | -63.46 | -70.40 | 70.40 | 120.24 | 345.57 | 1.467 | 1.487 |
+| sf_hot | 170.74 | -43.02 | -43.17 | 43.17 | 78.61 | 244.03 | 1.756 | 1.343 |
+| fs_hot | 159.23 | -38.97 | -51.70 | 51.70 | 70.13 | 258.12 | 1.731 | 1.469 |
 
 An empty window is one where the widest pulse that does not race fails to capture in some state.
 
@@ -41,46 +41,47 @@ P's width at vdd/2 is read from the waveform and must lie within 0.5 ps of the a
 
 | corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |
 |---|---|---|---|---|---|---|
-| tt | w_min | 0.9 | 107.79 | misses | misses | [0, 0, 0, 0] |
-| tt | w_min | 1.1 | 131.74 | one step | one step | [1, 1, 1, 1] |
-| tt | w_race | 0.9 | 290.03 | one step | one step | [1, 1, 1, 1] |
-| tt | w_race | 1.1 | 354.48 | races | races | [2, 2, 2, 2] |
-| ss_cold | w_min | 0.9 | 179.47 | misses | misses | [1, 0, 0, 0] |
-| ss_cold | w_min | 1.1 | 219.35 | one step | one step | [1, 1, 1, 1] |
-| ss_cold | w_race | 0.9 | 459.68 | one step | one step | [1, 1, 1, 1] |
-| ss_cold | w_race | 1.1 | 561.84 | races | races | [1, 2, 2, 2] |
-| ss | w_min | 0.9 | 177.61 | misses | misses | [0, 0, 0, 0] |
-| ss | w_min | 1.1 | 217.08 | one step | one step | [1, 1, 1, 1] |
-| ss | w_race | 0.9 | 465.37 | one step | one step | [1, 1, 1, 1] |
-| ss | w_race | 1.1 | 568.78 | races | races | [2, 2, 2, 2] |
-| ff_hot | w_min | 0.9 | 76.72 | misses | misses | [1, 0, 0, 0] |
-| ff_hot | w_min | 1.1 | 93.77 | one step | one step | [1, 1, 1, 1] |
-| ff_hot | w_race | 0.9 | 217.44 | one step | one step | [1, 1, 1, 1] |
-| ff_hot | w_race | 1.1 | 265.76 | races | races | [1, 2, 2, 2] |
-| sf_cold | w_min | 0.9 | 132.95 | misses | misses | [1, 0, 0, 0] |
-| sf_cold | w_min | 1.1 | 162.50 | one step | one step | [1, 1, 1, 1] |
-| sf_cold | w_race | 0.9 | 368.30 | one step | one step | [1, 1, 1, 1] |
-| sf_cold | w_race | 1.1 | 450.14 | races | races | [1, 2, 2, 2] |
-| fs_cold | w_min | 0.9 | 143.30 | misses | misses | [0, 0, 0, 0] |
-| fs_cold | w_min | 1.1 | 175.14 | one step | one step | [1, 1, 1, 1] |
-| fs_cold | w_race | 0.9 | 365.67 | one step | one step | [1, 1, 1, 1] |
-| fs_cold | w_race | 1.1 | 446.93 | races | races | [2, 2, 2, 2] |
-| sf_hot | w_min | 0.9 | 90.43 | misses | misses | [0, 0, 0, 0] |
-| sf_hot | w_min | 1.1 | 110.53 | one step | one step | [1, 1, 1, 1] |
-| sf_hot | w_race | 0.9 | 260.73 | one step | one step | [1, 1, 1, 1] |
-| sf_hot | w_race | 1.1 | 318.67 | races | races | [2, 2, 2, 2] |
-| fs_hot | w_min | 0.9 | 94.34 | misses | misses | [1, 0, 0, 0] |
-| fs_hot | w_min | 1.1 | 115.30 | one step | one step | [1, 1, 1, 1] |
-| fs_hot | w_race | 0.9 | 257.67 | one step | one step | [1, 1, 1, 1] |
-| fs_hot | w_race | 1.1 | 314.93 | races | races | [1, 2, 2, 2] |
+| tt | w_min | 0.9 | 85.20 | misses | misses | [0, 0, 0, 0] |
+| tt | w_min | 1.1 | 104.14 | one step | one step | [1, 1, 1, 1] |
+| tt | w_race | 0.9 | 245.87 | one step | one step | [1, 1, 1, 1] |
+| tt | w_race | 1.1 | 300.50 | races | races | [1, 2, 2, 2] |
+| ss_cold | w_min | 0.9 | 149.14 | misses | misses | [1, 0, 0, 0] |
+| ss_cold | w_min | 1.1 | 182.28 | one step | one step | [1, 1, 1, 1] |
+| ss_cold | w_race | 0.9 | 386.66 | one step | one step | [1, 1, 1, 1] |
+| ss_cold | w_race | 1.1 | 472.59 | races | races | [2, 2, 2, 2] |
+| ss | w_min | 0.9 | 140.23 | misses | misses | [0, 0, 0, 0] |
+| ss | w_min | 1.1 | 171.39 | one step | one step | [1, 1, 1, 1] |
+| ss | w_race | 0.9 | 399.78 | one step | one step | [1, 1, 1, 1] |
+| ss | w_race | 1.1 | 488.62 | races | races | [1, 2, 2, 2] |
+| ff_hot | w_min | 0.9 | 58.79 | misses | misses | [1, 0, 0, 0] |
+| ff_hot | w_min | 1.1 | 71.86 | one step | one step | [1, 1, 1, 1] |
+| ff_hot | w_race | 0.9 | 189.02 | one step | one step | [1, 1, 1, 1] |
+| ff_hot | w_race | 1.1 | 231.03 | races | races | [2, 2, 2, 2] |
+| sf_cold | w_min | 0.9 | 118.54 | misses | misses | [1, 0, 0, 0] |
+| sf_cold | w_min | 1.1 | 144.88 | one step | one step | [1, 1, 1, 1] |
+| sf_cold | w_race | 0.9 | 296.15 | one step | one step | [1, 1, 1, 1] |
+| sf_cold | w_race | 1.1 | 361.96 | races | races | [2, 2, 2, 2] |
+| fs_cold | w_min | 0.9 | 108.22 | misses | misses | [0, 0, 0, 0] |
+| fs_cold | w_min | 1.1 | 132.27 | one step | one step | [1, 1, 1, 1] |
+| fs_cold | w_race | 0.9 | 311.02 | one step | one step | [1, 1, 1, 1] |
+| fs_cold | w_race | 1.1 | 380.13 | races | races | [1, 2, 2, 2] |
+| sf_hot | w_min | 0.9 | 70.75 | misses | misses | [0, 0, 0, 0] |
+| sf_hot | w_min | 1.1 | 86.48 | one step | one step | [1, 1, 1, 1] |
+| sf_hot | w_race | 0.9 | 219.63 | one step | one step | [1, 1, 1, 1] |
+| sf_hot | w_race | 1.1 | 268.44 | races | races | [1, 2, 2, 2] |
+| fs_hot | w_min | 0.9 | 63.12 | misses | misses | [0, 0, 0, 0] |
+| fs_hot | w_min | 1.1 | 77.15 | one step | one step | [1, 1, 1, 1] |
+| fs_hot | w_race | 0.9 | 232.31 | one step | one step | [1, 1, 1, 1] |
+| fs_hot | w_race | 1.1 | 283.93 | races | races | [2, 2, 2, 2] |
 
 ## Minimum pulse width by the thesis's method
 
 Ideal P and PN, exact complements, 20 ps ramps from 0 to 100%, no skew; the least width at
-vdd/2 at which one pulse leaves the core advanced in every state, beside lark_ppcla's (capturing a 1 and
-a 0 from D, reports/studies/min_pulse_width.md).
+vdd/2 at which one pulse leaves the core advanced in every state. This figure bounds no row.
+lark_ppcla's w_min beside it (capturing a 1 and a 0 from D, reports/studies/min_pulse_width.md) is not by the
+thesis's method, since its PN comes from lark_pgen's complement inverter.
 
-| corner | core (ps) | lark_ppcla (ps) |
+| corner | core, thesis's method (ps) | lark_ppcla, PN from lark_pgen's inverter (ps) |
 |---|---|---|
 | tt | 83.16 | 51.45 |
 | ss_cold | 133.21 | not run |
@@ -93,7 +94,7 @@ a 0 from D, reports/studies/min_pulse_width.md).
 
 ## The run
 
-- Date: 2026-12-20 15:54 UTC
-- Tree: `82f15e3`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-21 04:57 UTC
+- Tree: `d6f7225`, no uncommitted changes (study reports excepted)
 - Corners of signoff/lark_window.limits.toml; ngspice-45; one thread, one folder a run
   (build/studies/pulse_window/, not committed).
