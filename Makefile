@@ -158,10 +158,12 @@ TEST_INPUTS := $(VENV)/.done $(EXTRACTED) $(KIT_EXTRACTED) $(CHARACTERISED)
 # run folder outside the work tree (tests of runs outside git need one).  The
 # group rest takes every file that the others do not name.  -k lets every
 # group finish and print its failures, and the target fails when any does.
-TEST_GROUPS := sizing layout rest
+TEST_GROUPS := sizing layout pins window rest
 TEST_FILES_sizing := tests/test_sizing_loop.py
 TEST_FILES_layout := tests/test_faults.py tests/test_template.py
-TEST_FILES_rest   := $(foreach f,$(TEST_FILES_sizing) $(TEST_FILES_layout),--ignore=$(f))
+TEST_FILES_pins   := tests/test_pin_access.py
+TEST_FILES_window := tests/test_fmin.py tests/test_margin.py
+TEST_FILES_rest   := $(foreach f,$(TEST_FILES_sizing) $(TEST_FILES_layout) $(TEST_FILES_pins) $(TEST_FILES_window),--ignore=$(f))
 .PHONY: $(TEST_GROUPS:%=test-%)
 
 test: $(TEST_INPUTS)

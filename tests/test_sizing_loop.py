@@ -328,7 +328,7 @@ def test_a_search_around_the_last_fmax_ends_where_a_whole_search_does(f_true):
             found[around], _ = b.fmax(pool)
         assert not b.errors
         bisection = [p for p in b.probed if p.startswith("fmax/")]
-        assert len(bisection) <= (11 if around is None else 8 + 11)
+        assert len(bisection) <= (11 if around is None else bench_module.MAX_PROBES)
     assert len(set(found.values())) == 1
     f = found[None]
     assert f_true / 1.01 < f <= f_true
@@ -344,7 +344,7 @@ def test_a_search_around_the_recorded_fmax_takes_six_probes_and_ends_where_a_who
         with ThreadPoolExecutor(1) as pool:
             found[around], _ = b.fmax(pool)
         bisection = [p for p in b.probed if p.startswith("fmax/")]
-        assert not b.errors and len(bisection) <= (11 if around is None else 6 + 11)
+        assert not b.errors and len(bisection) <= (11 if around is None else bench_module.MAX_PROBES)
     assert len(set(found.values())) == 1
 
 

@@ -55,7 +55,7 @@ SETTLE, MEASURED = 16, 64
 CYCLES = SETTLE + MEASURED
 F_LO, F_HI = 0.5e9, 40e9        # bracket: must pass, must fail
 RESOLUTION = 0.01               # relative, on the period
-MAX_PROBES = 14                 # 11 needed for this bracket and resolution
+MAX_PROBES = 14                 # 11 needed for this bracket and resolution, 2 more for a missed narrow one
 AROUND_DEPTH = 3                # narrow bracket: an eighth of the whole, 8 probes
 # Under signoff each search starts around the f_max of the last reference
 # run (reports/fmax.toml), which moves less than the sizing loop's points:
@@ -298,8 +298,9 @@ class Bench:
                 log(f"around {self.around / 1e9:.4f} GHz: {s.result.detail}; searching the whole bracket")
                 s = None
         if s is None:
-            s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION), MAX_PROBES,
-                       label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
+            # the narrow bracket's end probes count against the same bound
+            s = bisect(p, math.log(1 / F_HI), math.log(1 / F_LO), math.log(1 + RESOLUTION),
+                       MAX_PROBES - len(probes), label=lambda x: f"{math.exp(-x) / 1e9:.4g} GHz")
         if s.result.status != PASS:
             self.errors.append(f"f_max: {_bracket_error(s)}")
             return None, {}
@@ -494,7 +495,7 @@ def main(argv=None, env=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--mode", type=int, choices=(0, 1), help="MC level, for a divider with MC")
     ap.add_argument("--corner", help="a corner of signoff/lark.limits.toml (else signoff's)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="worker processes, one ngspice run each (default: nproc)")
     ap.add_argument("--only", choices=PARTS,
                     help="fmax: f_max, function and E_cyc; powerup: the power-up runs alone")

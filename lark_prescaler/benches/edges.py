@@ -211,7 +211,7 @@ def main(argv=None, env=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--corner", help="a corner of signoff/lark_window.limits.toml (else signoff's)")
     ap.add_argument("--only", choices=PARTS, help="one part (default: all three)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="worker threads, one ngspice run each (default: nproc)")
     a = ap.parse_args(argv)
     parts = (a.only,) if a.only else PARTS

@@ -192,7 +192,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", choices=CORNERS, help="one corner (default: both)")
     ap.add_argument("--cells", nargs="+", choices=CELLS, metavar="CELL",
                     help=f"cells to characterise (default: all: {' '.join(CELLS)})")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="ngspice processes at once (default: the number of cores)")
     ap.add_argument("--out", help="folder of the written libraries (default: lib/); "
                                   "CI writes build/lib and compares it with lib/")

@@ -439,7 +439,7 @@ def report(o, head, dirty, when, version) -> str:
 
 
 def main() -> int:
-    jobs = os.cpu_count() or 1
+    jobs = len(os.sched_getaffinity(0))
     try:
         head, dirty = tree_state(REPORT_REL)
         version = ngspice_version()

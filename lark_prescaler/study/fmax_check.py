@@ -416,7 +416,7 @@ def report(rows, hands, head, dirty, when, version, jobs) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lark_prescaler.study.fmax_check")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="ngspice runs at a time (default: nproc)")
     a = ap.parse_args(argv)
     try:

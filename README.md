@@ -22,26 +22,25 @@ what is decided. The open items are in `signoff/pending`.
 
 | command | what it does | time | run |
 |---|---|---|---|
-| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 65 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 665 s before the window run | A |
-| `make test` after `make` | the tests (851), in three pytest groups at once | 156 s on 2 cores | C |
+| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 47 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 903 s | A |
+| `make test` after `make` | the tests (1,305), in five pytest groups at once | 370 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1, sg13g2_inv_2 and sg13g2_inv_1, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
-| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1173 s | A |
+| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1321 s | A |
 
 Runs named in the table:
 
-- A: `.ci/run` on a fresh clone of 2ff5ca8 with an empty HOME, 8 cores,
-  2026-12-20 07:39 UTC, with no other job on the machine.
+- A: `.ci/run` on a fresh clone of aaa5371 with an empty HOME, 8 cores,
+  2026-12-21 07:59 UTC, with no other job on the machine. It used 5,366
+  core-seconds (CI budget, section 1).
 - B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
   2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
   characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
-- C: d61ba1d on 2 of the 8 cores (`taskset -c 6,7`) shared with other jobs,
-  2026-12-20 10:14 UTC (CI budget, section 1).
 
 `make test` builds by file: what `make` has built is up to date, so after `make`
 it only runs the tests. `JOBS=N` sets the characteriser's ngspice runs at once
-(the default is one a core). `make test-sizing`, `make test-layout` and
-`make test-rest` run one of the test groups.
+(the default is one a core). `make test-sizing`, `make test-layout`, `make test-pins`,
+`make test-window` and `make test-rest` run one of the test groups.
 
 Per-cell targets:
 
@@ -114,7 +113,7 @@ lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
 
-Figures of the signoff run of `make` on d1d4ee2 (2026-12-21 04:34 UTC), `lvs` figure:
+Figures of the signoff run of `make` on aaa5371 (2026-12-21 08:05 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|
@@ -132,7 +131,7 @@ Pulse and latch figures:
 
 | figure | tt | ss | source |
 |---|---|---|---|
-| lark_pgen pulse width at P, lark_ppcla load (ps) | 154.1 | 268.1 | signoff rows pgen_pulse_*, the run of d1d4ee2 |
+| lark_pgen pulse width at P, lark_ppcla load (ps) | 154.1 | 268.1 | signoff rows pgen_pulse_*, the run of aaa5371 |
 | lark_ppcla minimum pulse width w_min (ps, width at vdd/2), PN from lark_pgen's complement inverter | 49.80 | 81.52 | `make studies`, reports/studies/min_pulse_width.md (run on d6f7225) |
 | lark_ppcla storage decay without feedback (us) | | 11.3 | `make studies`, reports/studies/retention_decay.md |
 

@@ -104,7 +104,9 @@ tests/test_budget.py fails when a count exceeds its line here.
 
 Counted on 2026-12-21 with the capture bench: 264 for the spec rows (per
 corner: pgen_pulse 1, pgen_arcs 1, ppcla_retention 1, capture 1; each divider `--only fmax`
-bench at most 22: 14 bisection probes, 3 re-checks, 2 E_cyc runs, 2 driver
+bench at most 22: 14 bisection probes (the search starts in a 32nd of the
+bracket around the figure of reports/fmax.toml, and when that misses, its two
+end probes count against the whole search's 14), 3 re-checks, 2 E_cyc runs, 2 driver
 runs with nothing on CK (one for each E_cyc rate), 1 C_in run, for
 lark_tspc_div2, lark_tspc_div23 in each mode, lark_pl_div2 and the
 reference; power-up 2 runs for lark_tspc_div2, lark_pl_div2 and the

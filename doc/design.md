@@ -779,8 +779,8 @@ devices with Q inverted back to D, at schematic level.
 
 ## 10. Budgets
 
-CI (`.ci/run`) ends within 60 minutes on 8 cores and is planned to finish on
-2. doc/ci-budget.md counts it step by step, with each step's line, and
+CI (`.ci/run`) ends within 60 minutes on 8 cores and on 2, and takes at most
+7,000 core-seconds. doc/ci-budget.md counts it step by step, with each step's line, and
 `lark_prescaler.budget` dry-counts the ngspice runs of signoff's spec rows and
 faults, of the window configuration's rows and of the characteriser. tests/test_budget.py fails when a count
 exceeds its line. The characteriser stops when a cell's runs leave its plan.

@@ -1,6 +1,6 @@
 # lark_block, the routed block
 
-Written by `python -m lark_prescaler.block report` from the run of `make block` on d1d4ee2 (2026-12-21 04:33 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
+Written by `python -m lark_prescaler.block report` from the run of `make block` on aaa5371 (2026-12-21 08:04 UTC, a clean tree) and the whole signoff run (signoff/lark.toml) that judged its GDS. The block and its flow are described in the design reference, section 7.
 
 | figure | value |
 |---|---|
@@ -23,8 +23,8 @@ Written by `python -m lark_prescaler.block report` from the run of `make block` 
 
 | step | seconds |
 |---|---|
-| OpenROAD, floorplan to parasitics | 77.3 |
-| GDS merge (KLayout) | 0.4 |
-| STA (OpenSTA) | 0.2 |
-| `make block` in all | 78.0 |
-| signoff's routed check | 42.4 |
+| OpenROAD, floorplan to parasitics | 75.1 |
+| GDS merge (KLayout) | 0.5 |
+| STA (OpenSTA) | 0.3 |
+| `make block` in all | 75.9 |
+| signoff's routed check | 13.2 |

@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-21 04:34 UTC on `d1d4ee2`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-21 08:05 UTC on `aaa5371`, a clean tree. Every figure is
 that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply and its CK input's charge
