@@ -361,3 +361,31 @@ def test_a_full_run_folder_is_an_error_that_names_no_machine_path(tmp_path, monk
     r = spice.run("* full folder\n.end\n", folder, [], 10)
     assert r.status == ERROR
     assert "runs/one is not empty" in r.detail and str(tmp_path) not in r.detail
+
+
+# signoff's settings of a bench run
+
+def _signoff_env(tmp_path, header=".lib x mos_tt\n.param vdd=1.2\n"):
+    (tmp_path / "h.spice").write_text(header)
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cell.spice"), "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def test_signoff_settings_are_read_as_given(tmp_path):
+    r = spice.signoff_run(_signoff_env(tmp_path))
+    assert (r.corner, r.vdd, r.netlist, r.folder) == ("tt", 1.2, tmp_path / "cell.spice", tmp_path / "run")
+    assert r.header == (".lib x mos_tt", ".param vdd=1.2")
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"SIGNOFF_DIR": ""}, "signoff set no SIGNOFF_DIR"),
+    ({"SIGNOFF_VDD": "1.2 V"}, "SIGNOFF_VDD '1.2 V' is not a number"),
+    ({"SIGNOFF_HEADER": "/nonexistent/h.spice"}, "is missing")])
+def test_a_missing_or_garbled_signoff_setting_is_an_error(tmp_path, change, says):
+    with pytest.raises(BenchError, match=re.escape(says)):
+        spice.signoff_run({**_signoff_env(tmp_path), **change})
+
+
+def test_a_signoff_header_that_loads_no_models_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match="loads no models"):
+        spice.signoff_run(_signoff_env(tmp_path, ".temp 25\n.param vdd=1.2\n"))

@@ -16,7 +16,7 @@ from .divider_cells import KIT_CDL
 from .divider_wave import at, crossings, read
 from .fmin import CELLS_CONF, WINDOW_LIMITS
 from .spice import (KIT, PASS, ROOT, BenchError, corner, corner_header, instance, pdk_root,
-                    read_subckt, run, schematic, shown, wrapper_pins)
+                    read_subckt, run, schematic, shown, signoff_run, wrapper_pins)
 
 FOLDER = ROOT / "build" / "benches" / "capture"
 RUNS = 1                        # ngspice runs a corner (lark_prescaler.budget)
@@ -256,24 +256,10 @@ def printed(out: dict) -> list:
 # --- where it runs -------------------------------------------------------------------
 
 def from_signoff(env) -> tuple:
-    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [k for k in need if not env.get(k)]
-    if missing:
-        raise BenchError(f"not run by signoff, or signoff set no {', '.join(missing)}: use --corner")
-    try:
-        vdd = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number") from None
-    header = Path(env["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
-    lines = [l for l in header.read_text().splitlines() if l.strip()]
-    if not any(l.lower().startswith((".lib", ".include")) for l in lines):
-        raise BenchError(f"SIGNOFF_HEADER {header} loads no models")
+    r = signoff_run(env)
     # signoff gives the project's cells, and `make extract` the kit inverter
     inverter = extracted(INVERTER, ROOT / "build" / "extracted")
-    return (env["SIGNOFF_CORNER"], lines, vdd, (Path(env["SIGNOFF_NETLIST"]),), inverter,
-            Path(env["SIGNOFF_DIR"]) / "capture")
+    return r.corner, list(r.header), r.vdd, (r.netlist,), inverter, r.folder / "capture"
 
 
 def extracted(cell: str, folder: Path) -> Path:

@@ -49,7 +49,7 @@ from .divider_model import run_model
 from .divider_wave import at, crossings, read
 from .spice import (ERROR, FAIL, KIT, LIMITS, PASS, ROOT, BenchError, Corner, Result,
                     corner, corner_header, extracted_netlist, pdk_root,
-                    read_subckt, run, shown, wrapper_pins)
+                    read_subckt, run, shown, signoff_run, wrapper_pins)
 
 SETTLE, MEASURED = 16, 64
 CYCLES = SETTLE + MEASURED
@@ -92,26 +92,13 @@ class Where:
 
 def where_signoff(div: Divider, env, sub: str = "divider") -> Where:
     """Corner, models and netlist from signoff's environment; the runs go under $SIGNOFF_DIR/sub."""
-    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [k for k in need if not env.get(k)]
-    if missing:
-        raise BenchError(f"not run by signoff, or signoff set no {', '.join(missing)}: use --corner")
-    try:
-        vdd = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number") from None
-    header = Path(env["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
-    lines = tuple(l for l in header.read_text().splitlines() if l.strip())
-    if not any(l.lower().startswith((".lib", ".include")) for l in lines):
-        raise BenchError(f"SIGNOFF_HEADER {header} loads no models")
-    given = Path(env["SIGNOFF_NETLIST"])
+    r = signoff_run(env)
+    given = r.netlist
     # signoff gives the bench's cell; the reference is read from build/extracted/
     # (`make extract`), and signoff's copy must hold the same cell.
     read_subckt(given, div.cell)
     netlist = extracted_netlist(div.cell) if div.kit else given
-    return Where(env["SIGNOFF_CORNER"], vdd, lines, netlist, Path(env["SIGNOFF_DIR"]) / sub)
+    return Where(r.corner, r.vdd, r.header, netlist, r.folder / sub)
 
 
 def where_corner(div: Divider, name: str, mode, limits=LIMITS, runs=RUNS) -> Where:

@@ -17,7 +17,7 @@ from .fmin import WINDOW_LIMITS
 from .pulsed_cells import Pulsed, pulsed
 from .spice import (ERROR, FAIL, PASS, ROOT, BenchError, Result, corner, corner_header,
                     extracted_netlist, instance, read_subckt, run, schematic, shown,
-                    wrapper_pins)
+                    signoff_run, wrapper_pins)
 
 RUNS = ROOT / "build" / "benches" / "margin"
 MARGIN = 1.25                   # the specification's 25% on each side of the window
@@ -402,22 +402,11 @@ def printed(out: dict) -> list:
 
 
 def from_signoff(cell: Pulsed, env) -> tuple:
-    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [k for k in need if not env.get(k)]
-    if missing:
-        raise BenchError(f"not run by signoff, or signoff set no {', '.join(missing)}: use --corner")
-    try:
-        vdd = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number") from None
-    header = Path(env["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
-    lines = [l for l in header.read_text().splitlines() if l.strip()]
+    r = signoff_run(env)
     sample = bool(env.get("SIGNOFF_SEED"))
-    mode = "bisect" if env["SIGNOFF_CORNER"] in BISECTED and not sample else "probe"
-    return (env["SIGNOFF_CORNER"] + (f" sample {env['SIGNOFF_SEED']}" if sample else ""), lines, vdd,
-            (Path(env["SIGNOFF_NETLIST"]),), Path(env["SIGNOFF_DIR"]) / "margin", mode)
+    mode = "bisect" if r.corner in BISECTED and not sample else "probe"
+    return (r.corner + (f" sample {env['SIGNOFF_SEED']}" if sample else ""), list(r.header), r.vdd,
+            (r.netlist,), r.folder / "margin", mode)
 
 
 def from_corner(cell: Pulsed, name: str) -> tuple:

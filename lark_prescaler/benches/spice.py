@@ -127,6 +127,35 @@ def corner_header(c: Corner, root=None) -> list:
     return [f".lib {lib} mos_{c.process}", f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
 
 
+@dataclass(frozen=True)
+class SignoffRun:
+    corner: str
+    vdd: float
+    header: tuple               # the model, temperature and supply lines
+    netlist: Path
+    folder: Path
+
+
+def signoff_run(env) -> SignoffRun:
+    """The corner, models, netlist and run folder that `signoff sim` gives a bench."""
+    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [k for k in need if not env.get(k)]
+    if missing:
+        raise BenchError(f"not run by signoff, or signoff set no {', '.join(missing)}: use --corner")
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number") from None
+    header = Path(env["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
+    lines = tuple(l for l in header.read_text().splitlines() if l.strip())
+    if not any(l.lower().startswith((".lib", ".include")) for l in lines):
+        raise BenchError(f"SIGNOFF_HEADER {header} loads no models")
+    return SignoffRun(env["SIGNOFF_CORNER"], vdd, lines, Path(env["SIGNOFF_NETLIST"]),
+                      Path(env["SIGNOFF_DIR"]))
+
+
 # subcircuits and the pin wrapper
 
 @dataclass(frozen=True)

@@ -1,44 +1,58 @@
 # CI budget
 
-Budget (the design reference, section 10): `.ci/run` ends within 60 minutes on 8 cores
-and is planned to finish on 2.  Each step below was timed by `.ci/run`'s own
-step timer on a fresh clone of main with an empty HOME, unless the text
-names another run.
+Budget (the design reference, section 10): `.ci/run` ends within 60 minutes
+on 8 cores and on 2, and takes at most 7,000 core-seconds. Core-seconds are
+the user and system time of a step's processes, which `.ci/run` prints with
+each step's wall time.
 
 ## 1. Steps, counted and timed
 
+The figures come from two runs of `.ci/run` on fresh clones of 2e01e8c with an
+empty HOME and no other job on the machine, one on all 8 cores (2026-12-21
+09:22 UTC) and one held to two by `taskset -c 0,1` (2026-12-21 09:46 UTC).
+`.ci/run` times `make` as one step. Its parts are read off the times at which
+each part wrote its last file.
+
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 46 | 53 | 300 |
-| `make` views and extract | 4 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 4 cells and 3 kit cells | 4 cells | in the signoff row | not timed | 120 |
-| `make` characterise | lark_prescaler.characterise: 4 cells at tt and ss into build/lib (590 ngspice runs: lark_tspc_div2 35 + 33, lark_tspc_div23 172 + 181, lark_pgen 1 + 1, lark_ppcla 78 + 89) | 1 run | 193 | 238 | 900 |
-| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 15 | not timed | 120 |
-| `make` signoff run | drc 4 cells; abutment 1 array; lvs + pex 4 cells; lef 12 items; original 4; rebuilt 14 views; logic 17 items; arcs 105 items; spec: rows from 13 benches at 2 corners, the capture bench 29 core-seconds on 8 cores and 29 on 2; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 457 | not timed | 2400 |
-| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 6 cells; f_min at ff_hot; the margin rows of lark_pl_div2 at 8 corners and 30 samples; its fault; the edges rows of lark_pl_div2 and lark_tspc_div2 at 8 corners, and lark_pl_div2's probe on 30 samples at tt and 30 at ss_cold; the capture bench at 8 corners, 112 core-seconds on 8 cores and 105 on 2 | 1 run; ngspice runs in section 2 | not timed in `.ci/run` | 1220 without the capture bench | 1500 |
-| `make test` | pytest in three groups at once: template on every cell, views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, faults, budget, run records, pin access, the block's writer and flow on copies, the studies' points, the sizing loop with one real evaluation | 1,146 tests | 208 | 156 | 300 |
-| total |  |  | 978 | not timed | 3600 |
+| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 63 | 64 | 300 |
+| `make` views and extract | 6 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 6 cells and 3 kit cells | 6 cells | 28 | 43 | 120 |
+| `make` characterise | lark_prescaler.characterise: 6 cells at tt and ss into build/lib, 727 ngspice runs | 1 run | 344 | 870 | 900 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 67 | 52 | 120 |
+| `make` signoff run | drc 5 cells; abutment 1 array; lvs and pex 5 cells; lef 15 items; original 5; rebuilt 22 views; logic 21 items; arcs 128 items; spec 29 items from 13 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 368 | 1173 | 2400 |
+| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 6 cells; spec 20 items from 9 benches (f_min at ff_hot; lark_pl_div2's margins at 8 corners and 30 samples; the capture bench at 8 corners; the edges benches at 8 corners and the probe on 30 samples at tt and 30 at ss_cold); 1 fault | 1 run; ngspice runs in section 2 | 241 | 781 | 1500 |
+| `make test` | pytest in five groups at once: the sizing loop with one real evaluation; faults and template; pin access; the f_min and margin benches; the rest (views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, budget, run records, the block's writer and flow on copies, the studies' points) | 1,305 tests | 174 | 410 | 300 |
+| total |  |  | 1287 | 3395 | 3600 |
 
-The whole `.ci/run` on a fresh clone of 21de28e with an empty HOME
-(2026-12-20 16:27 UTC, 8 cores) took 978 s: setup 46 s, `make` 724 s with
-both signoff runs, and `make test` 208 s for 1,146 tests in its three groups.
-Its `make` was not split by step, so the characterise, block, signoff and
-window rows keep the figures of the runs their paragraphs name.
+| `.ci/run` step | 8 cores (core-s) | 2 cores (core-s) | line (core-s) |
+|---|---|---|---|
+| `make setup` | 60 | 62 | |
+| `make` | 5,435 | 5,673 | |
+| `make test` | 887 | 814 | |
+| total | 6,385 | 6,551 | 7,000 |
 
-The block alone was timed with `make block` on 3104057 (2026-12-20 05:40
-UTC, 8 cores shared with other jobs): 18.5 s with OpenROAD on 3 threads (the
-default) and 18.3 s on 2 (`BLOCK_THREADS=2`), of which OpenROAD took about
-17 s.
+The total's lines are the budget itself. The steps' lines are each step's own
+ceiling and add up to more. On 2 cores `make test` runs past its line by 110 s,
+and the run ends 205 s inside the hour and 449 core-seconds inside the
+7,000. The cores were busy for 97 % of `make`'s wall time there, so its time
+on 2 cores is its core-seconds over two.
 
-The capture bench's core-seconds in the signoff and window rows are the user
-and system time of `/usr/bin/time signoff sim signoff/lark.toml capture` and
-`signoff sim signoff/lark_window.toml capture` on d3868eb (2026-12-21 03:11
-UTC), on all 8 cores and under `taskset -c 6,7`, while other jobs held the
-load average between 22 and 27. Each includes signoff's extraction of
-lark_pgen and lark_ppcla. Their wall times were 17.2 s on 8 cores and 16.8 s
-on 2 for the cells configuration, and 53.2 s and 60.1 s for the window's.
+The same run on 8 cores of aaa5371 (2026-12-21 07:57 UTC), whose `make test`
+ran in three groups, took 1321 s and 5,366 core-seconds, of which `make` took
+903 s and 4,498 core-seconds. Between the two commits `make` changed only in
+the default number of ngspice jobs, which is 8 on this machine either way.
+The characteriser's ngspice runs took 15 % longer in all in the run of
+2e01e8c, so on this machine the figures move by about that much from run to
+run.
 
-The total's line is the budget itself. The steps' lines are each step's own
-ceiling and add up to more.
+The capture bench's core-seconds are the user and system time of
+`/usr/bin/time signoff sim signoff/lark.toml capture` and `signoff sim
+signoff/lark_window.toml capture` on d3868eb (2026-12-21 03:11 UTC), on all 8
+cores and under `taskset -c 6,7`, while other jobs held the load average
+between 22 and 27. Each includes signoff's extraction of lark_pgen and
+lark_ppcla. The cells configuration's call took 29 core-seconds on 8 cores and
+29 on 2 (17.2 s and 16.8 s of wall time), the window's 112 and 105 (53.2 s and
+60.1 s).
 
 `make sizing CELL=NAME` is not part of CI and has no line here. The sizing
 loop is a benchmark (the design reference, sections 2 and 10), counted in
@@ -48,46 +62,6 @@ lark_pl_div2 adds the margin step, two bisections of the pulse window at tt
 and ss on one ngspice run each. Its tests in `make test` run no evaluation of
 lark_pl_div2: they judge made-up figures, run the loop on a stand-in for the
 evaluation, and draw and flatten the cell once.
-
-The 8-core column is the run of `.ci/run` on a fresh clone of 2ff5ca8 with
-an empty HOME (2026-12-20 07:39 UTC, no other job on the machine): setup
-65 s, `make` 665 s (of which the characteriser's own wall time was 193 s and
-`make block` 15 s, so views, extraction and the signoff run took 457 s),
-tests 443 s.  The signoff run's checks ran in parallel; their own times were
-spec 305 s, arcs 155 s, faults 102 s, logic 74 s, abutment 36 s, drc 19 s,
-routed 18 s and the rest under 2 s.  That `make test` was one pytest, and
-the sizing loop's one real evaluation of lark_tspc_div2 took about 190 s of
-it.
-
-Since d61ba1d, `make test` runs three pytest groups at once: the sizing
-loop's tests, the faults' and template's tests, and the rest.  The real
-evaluation runs its tt and ss benches at once, and its searches start
-around the f_max of the start's recorded row, as on a resume of the loop.
-The two faults that plant one patch share its build.  `.ci/run` has not
-been run since, so the 8-core column still holds the one pytest's 443 s.
-
-The old and new `make test` were timed back to back on 2 of the machine's
-cores (`taskset -c 6,7`, `/usr/bin/time make test`) on 2026-12-20 between
-09:55 and 10:20 UTC, while other jobs held the load average between 4 and 11.
-
-| commit | make test | wall time (s) |
-|---|---|---|
-| 1113782 | one pytest | 318 and 326 |
-| d61ba1d | three groups | 212, 156, and 154 with an empty HOME |
-
-In the 156 s run the groups' own times were 156 s for the sizing loop (its
-real evaluation 90 s), 137 s for faults and template and 139 s for the rest.
-Every run of the three groups on 2 cores ended under the row's line, which
-is set for 8.
-
-The 2-core column is older: setup 53 s before the divider benches, and the
-characteriser run with `--jobs 2` on 2026-12-19 (238 s).  A whole `make
-signoff` with lark_pl_div2 among the row cells, held to two CPUs by `taskset
--c 6,7` (tree e90e425, 2026-12-20 12:34 UTC), took 682 s of wall time, with
-its checks side by side: spec 583 s, arcs 461 s, logic 157 s, faults 97 s,
-routed 71 s, drc 32 s and abutment 25 s.  Two such runs of the trees before
-(51f9a80 and e148f23) took 1218 s and 1249 s; what made them slower was not
-looked into.
 
 ## 2. ngspice runs, dry count
 
@@ -186,7 +160,8 @@ benches (`taskset -c 0,1`, 2026-12-20 12:01 UTC) took 252 s, with no f_min
 searches. The step's line was 600 s before the edges benches and is 1500 s
 since. That run's probe took 80 cycles a sample, and the edges benches' calls
 took about 840 core-s. With the probe of 20 cycles they take about 430
-(the table above). The window run has not been timed inside `.ci/run`.
+(the table above). Inside `.ci/run` the window run takes the time of
+section 1.
 
 The characteriser's count comes from each cell's plan (the `plan` of its
 module in lark_prescaler.characterise, or of its description for a
