@@ -43,7 +43,10 @@ ran in three groups, took 1321 s and 5,366 core-seconds, of which `make` took
 the default number of ngspice jobs, which is 8 on this machine either way.
 The characteriser's ngspice runs took 15 % longer in all in the run of
 2e01e8c, so on this machine the figures move by about that much from run to
-run.
+run. The run of aba9ff1 on 8 cores (2026-12-21 10:48 UTC) did the same work
+but for the benches' reading of signoff's settings. It took 1408 s and 7,034
+core-seconds, past the budget, of which `make` took 1183 s and 6,118
+core-seconds and `make test` 156 s and 848. signoff/pending holds the miss.
 
 The capture bench's core-seconds are the user and system time of
 `/usr/bin/time signoff sim signoff/lark.toml capture` and `signoff sim
