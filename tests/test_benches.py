@@ -12,7 +12,7 @@ from lark_prescaler.study import min_pulse_width as mpw
 ROOT = spice.ROOT
 
 
-# --- bisection ---------------------------------------------------------------
+# bisection
 
 def _step(threshold, log=None):
     """A monotone probe: pass at and above threshold."""
@@ -99,7 +99,7 @@ def test_an_error_result_is_never_a_figure():
         Result(ERROR)
 
 
-# --- ngspice output ----------------------------------------------------------
+# ngspice output
 
 GOOD = """
 No. of Data Rows : 621
@@ -200,7 +200,7 @@ def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     assert r.status == ERROR and "ngspice" in r.detail
 
 
-# --- pin wrapper -------------------------------------------------------------
+# pin wrapper
 
 CDL = ".SUBCKT lark_ppcla D P PN Q VDD VSS\nMNT s P D VSS sg13_lv_nmos w=0.5u l=0.13u\n.ENDS\n"
 NETS = {"D": "da", "P": "p", "PN": "pn", "Q": "qa", "VDD": "vdd", "VSS": "0"}
@@ -247,7 +247,7 @@ def test_instance_with_a_pin_left_open_is_an_error():
         spice.instance("xa", "lark_ppcla", pins, {k: v for k, v in NETS.items() if k != "PN"})
 
 
-# --- corners -----------------------------------------------------------------
+# corners
 
 def test_committed_corners_give_the_header():
     c = spice.corner("ss")
@@ -286,7 +286,7 @@ def test_process_without_a_model_section_is_an_error():
         spice.corner_header(spice.Corner("x", "nokit", 1.2, 25))
 
 
-# --- the probe's criterion -----------------------------------------------------
+# the probe's criterion
 
 @pytest.mark.parametrize("qa, qb, want", [
     (1.081, 0.119, PASS),       # just past 0.9 vdd and 0.1 vdd at 1.2 V
@@ -317,7 +317,7 @@ def test_pulse_narrower_than_its_ramps_is_refused():
         mpw.edges(19.99)
 
 
-# --- one real probe at tt ------------------------------------------------------
+# one real probe at tt
 
 def _tt_figure() -> float:
     report = ROOT / mpw.REPORT_REL

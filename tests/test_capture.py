@@ -13,7 +13,7 @@ PULSES = capture.PULSES
 EXTRACTED = ROOT / "build" / "extracted"
 
 
-# --- the judge -------------------------------------------------------------------------
+# the judge
 
 @pytest.mark.parametrize("d, share, ones, zeros", [(1, 0.81, 0, 0), (1, 0.79, 1, 0),
                                                    (0, 0.19, 0, 0), (0, 0.21, 0, 1)])
@@ -61,7 +61,7 @@ def test_d_moves_only_on_falling_ck():
     assert capture.data_bits()[:2] == (1, 0) and PULSES >= 6
 
 
-# --- the waveform file -----------------------------------------------------------------
+# the waveform file
 
 def _wave(folder, q=None, q_before=0.0, bits=None, skip=None, drop=None):
     """A waveform file in the bench's form: q[pair][k] is Q (share of vdd)
@@ -134,7 +134,7 @@ def test_a_start_state_that_did_not_take_is_an_error(tmp_path):
         capture.judged(_wave(tmp_path, q_before=0.5), VDD, 0)
 
 
-# --- inputs ----------------------------------------------------------------------------
+# inputs
 
 def _header():
     c = corner("tt", capture.WINDOW_LIMITS)
@@ -210,7 +210,7 @@ def test_extracted_without_a_corner_exits_one(capsys):
     assert "needs --corner" in capsys.readouterr().err
 
 
-# --- a real run --------------------------------------------------------------------------
+# a real run
 
 def test_a_run_at_tt_is_read_as_its_waveform_shows(tmp_path):
     _, header, vdd, cells, inverter, _ = capture.from_corner("tt")

@@ -24,7 +24,7 @@ ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases" / "characterise"
 
 
-# --- grid limits: a look-up outside the table is refused ----------------------
+# grid limits: a look-up outside the table is refused
 
 TABLE = [[1.0, 2.0], [3.0, 4.0]]
 I1, I2 = (0.01, 0.5), (0.0005, 0.04)
@@ -73,7 +73,7 @@ def test_library_grid_and_ramp():
         grid.ramp_s(0.0)
 
 
-# --- the slowest side state -----------------------------------------------------
+# the slowest side state
 
 def _st(delay, slew, energy):
     return {"delay": [[delay, 0.2]], "slew": [[slew, 0.05]], "energy": [[energy, 0.01]]}
@@ -103,7 +103,7 @@ def test_statetable_is_the_next_state_function(monkeypatch):
         tspc_div23.check_statetable()
 
 
-# --- bracketed searches -----------------------------------------------------------
+# bracketed searches
 
 def _threshold(t, log=None):
     def probe(x):
@@ -178,7 +178,7 @@ def test_hold_comes_from_the_setup_search(band):
             assert band - t <= hold[i][j] <= band - t + 1.0
 
 
-# --- runs: garbled output, folders, figures ------------------------------------------
+# runs: garbled output, folders, figures
 
 def test_garbled_ngspice_output_is_an_error(tmp_path, monkeypatch):
     text = "p0_d = 1.2e-10\np0_s = nan-ish\n"
@@ -247,7 +247,7 @@ def test_edges_keep_their_width_at_half_swing():
         edges_pwl(0, [100e-12, 110e-12], [50e-12, 20e-12])
 
 
-# --- missing or garbled inputs -----------------------------------------------------
+# missing or garbled inputs
 
 def test_missing_netlist_says_make_extract(tmp_path):
     with pytest.raises(CharError, match="make extract"):
@@ -291,7 +291,7 @@ def test_area_needs_the_lef(tmp_path):
     assert common.area_um2("lark_tspc_div2") == pytest.approx(36.288)
 
 
-# --- the Liberty writer ---------------------------------------------------------------
+# the Liberty writer
 
 @pytest.mark.parametrize("v", [float("nan"), float("inf"), "0.1", True, None])
 def test_a_value_that_is_not_a_number_is_refused(v):
@@ -367,7 +367,7 @@ def test_committed_library_reads_with_no_warning(library, corner, tmp_path):
         assert not bad, bad
 
 
-# --- one table point against a hand-set ngspice deck --------------------------------------
+# one table point against a hand-set ngspice deck
 
 def _div2_deck(name: str) -> str:
     """A deck of tests/cases/characterise on lark_tspc_div2's extracted netlist."""
@@ -394,7 +394,7 @@ def test_table_point_against_a_hand_set_deck(tmp_path):
     assert f["slew_ns"] == pytest.approx(r.values["slew"] * 1e9, rel=0.02)
 
 
-# --- static leakage: DC operating point of each state ---------------------------------
+# static leakage: DC operating point of each state
 
 DC_PINS = ("CK", "Q", "VDD", "VSS")
 DC_STATES = {"c0q0": ({"CK": 0}, {"qb": 1, "Q": 0, "X": 0, "Y": 1})}
@@ -462,7 +462,7 @@ def test_garbled_op_output_is_an_error(tmp_path, monkeypatch):
         r.values("* t\n.end\n", "dc_leakage", dcleak.names("c0q0", ("Q",)))
 
 
-# --- the interpolation check's bound and its worst row ---------------------------------
+# the interpolation check's bound and its worst row
 
 @pytest.mark.parametrize("sim, error, ok", [
     (0.010, 0.0019, True),      # 5% is 0.5 ps: the 2 ps floor holds
@@ -500,7 +500,7 @@ def test_interpolation_check_with_no_row_is_an_error():
         cli.interp_summary([])
 
 
-# --- a cell that fails leaves no library behind ------------------------------------------
+# a cell that fails leaves no library behind
 
 def _fake_runs(tmp_path, monkeypatch, fails):
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
@@ -560,7 +560,7 @@ def test_a_cell_run_that_fails_deletes_its_earlier_figures(tmp_path, monkeypatch
     assert not old.exists()
 
 
-# --- stopped clock: the DC operating point against a long transient -----------------------
+# stopped clock: the DC operating point against a long transient
 
 @pytest.mark.parametrize("corner", ["ss", "tt"])
 def test_stopped_clock_current_settles_at_the_dc_figure(corner, tmp_path):
@@ -593,7 +593,7 @@ def test_a_slow_edge_after_a_sharp_one_starts_where_its_ramp_does():
         edges_pwl(0, [100e-12, 154e-12], [10e-12, 100e-12])
 
 
-# --- lark_pgen: every point on a running clock -----------------------------------------------
+# lark_pgen: every point on a running clock
 
 PGEN_PINS = ("CK", "P", "PN", "VDD", "VSS")
 

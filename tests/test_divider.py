@@ -31,7 +31,7 @@ def _edges(n=2, first=0.3, count=None):
     return [T0 + (first + n * k) * T for k in ks]
 
 
-# --- phase-free compare ------------------------------------------------------
+# phase-free compare
 
 def test_least_periods():
     assert least_periods(64, 2) == 31 and least_periods(64, 3) == 20
@@ -85,7 +85,7 @@ def test_unusable_input_is_an_error():
     assert phase_free(_edges(), T1, T0, T, 2, 64).status == ERROR
 
 
-# --- levels and samples ----------------------------------------------------------
+# levels and samples
 
 def _square(lows, highs, dt=1e-12):
     """A waveform of periods 2 T from T0: low for 0.5 T, then high, at levels taken in turn."""
@@ -154,7 +154,7 @@ def test_sample_phase_sees_a_short_low_pulse():
     assert all(a != b for a, b in zip(bits, bits[1:]))
 
 
-# --- model compare -------------------------------------------------------------
+# model compare
 
 DIV3 = [0] + [(0, 1, 0)[(j + 1) % 3] for j in range(30)]     # before the first edge, then after each
 # A model output with no period (MC toggling), so that each lag is told apart.
@@ -185,7 +185,7 @@ def test_samples_past_the_model_are_an_error():
     assert match_model({}, DIV3, 3).status == ERROR
 
 
-# --- function models under Icarus ------------------------------------------------
+# function models under Icarus
 
 def test_div2_model_from_start_and_from_qb0(tmp_path):
     m = CELLS["lark_tspc_div2"].model
@@ -228,7 +228,7 @@ def test_missing_icarus_is_an_error(tmp_path, monkeypatch):
         run_model(CELLS["lark_tspc_div2"].model, 4, None, None, tmp_path / "run")
 
 
-# --- waveform file ---------------------------------------------------------------
+# waveform file
 
 def _wave(path, rows, head="time v(q) v(ck) i(vdut) i(vdrv)"):
     path.write_text(head + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in r) for r in rows) + "\n")
@@ -259,7 +259,7 @@ def test_missing_waveform_is_an_error(tmp_path):
         read(tmp_path / "none", VECTORS, 1e-9)
 
 
-# --- decks, pins and set-up --------------------------------------------------------
+# decks, pins and set-up
 
 CDL = ROOT / "cells" / "lark_tspc_div2" / "lark_tspc_div2.cdl"
 
@@ -356,7 +356,7 @@ def test_unusable_command_lines_fail(argv, why, capsys, monkeypatch):
     assert why in capsys.readouterr().err
 
 
-# --- the bracket, with fake probes -----------------------------------------------
+# the bracket, with fake probes
 
 def _bench(monkeypatch, threshold, tmp_path, bad_share=None):
     """A Bench whose probe passes at and below `threshold` Hz (fails at bad_share f_max too)."""
@@ -395,7 +395,7 @@ def test_failed_recheck_is_an_error(monkeypatch, tmp_path):
     assert any("re-check at 0.5" in e for e in b.errors)
 
 
-# --- E_cyc arithmetic ------------------------------------------------------------
+# E_cyc arithmetic
 
 def test_charge_of_a_constant_current():
     t = np.array([0.0, 0.3e-9, 1.0e-9, 2.0e-9])
@@ -497,7 +497,7 @@ def test_clock_count_bounds_a_run_by_its_steps():
     assert 3 * c.stop / c.tmax < c.count < 5 * c.stop / c.tmax + EDGE_POINTS * 80
 
 
-# --- E_cyc second method (study.divider_check) ---------------------------------------
+# E_cyc second method (study.divider_check)
 
 CAPS = {"q": (0.5e-15, 1.5e-15), "qb": (3e-15, 5e-15), "ck": (2e-15, 4e-15)}
 HALF = {"q": 0.5, "qb": 0.5}
@@ -583,7 +583,7 @@ def test_load_left_on_misses():
     assert not got["supply"][1] and got["supply"][0] > 1.4
 
 
-# --- what the bench prints -------------------------------------------------------
+# what the bench prints
 
 def test_figures_are_printed_only_without_errors(tmp_path, capsys):
     b = dv.Bench(_setup(), None, tmp_path, 1)
@@ -618,7 +618,7 @@ def test_search_error_names_the_rate_in_ghz(monkeypatch, tmp_path):
     assert "-24.4" not in b.errors[0]
 
 
-# --- one real probe ------------------------------------------------------------------
+# one real probe
 
 def test_probe_div2_at_1ghz_tt(tmp_path):
     div = divider("lark_tspc_div2")

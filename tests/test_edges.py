@@ -27,7 +27,7 @@ def _kit_setup():
                  frozenset(n.lower() for n in sub.nets), Path("inv.spice"), ("Y", "A", "VDD", "VSS"))
 
 
-# --- ramps ---------------------------------------------------------------------
+# ramps
 
 @pytest.mark.parametrize("ps, full_ps", [(100, 166.667), (200, 333.333), (500, 833.333)])
 def test_ramp_20_80_to_the_pwl_0_100(ps, full_ps):
@@ -68,7 +68,7 @@ def test_undriven_deck_puts_the_source_on_ck():
     assert vectors(s.div, False) == ("v(q)", "v(ck)", "i(vdut)")
 
 
-# --- chain deck ------------------------------------------------------------------
+# chain deck
 
 def test_chain_deck_clocks_each_stage_from_the_last():
     d = chain_deck(_setup(), edges.chain_clock(), 3, "t").splitlines()
@@ -97,7 +97,7 @@ def test_chain_of_a_cell_with_mc_is_refused():
         chain_deck(_setup(), edges.chain_clock(), 0, "t")
 
 
-# --- the stages' judge -------------------------------------------------------------
+# the stages' judge
 
 def _wave(clock, periods, vdd=1.2, dt=2e-12):
     """v(q1..): square waves of the given periods (in T), rising 0.3 T after a CK rise."""
@@ -162,7 +162,7 @@ def test_no_stage_is_an_error():
     assert edges.worst([]).status == ERROR
 
 
-# --- CK to Q ---------------------------------------------------------------------------
+# CK to Q
 
 def test_ck_to_q_against_a_hand_number():
     # CK rises every ns from 1 ns; Q moves 0.3 ns and 0.5 ns after alternate rises
@@ -186,7 +186,7 @@ def test_ck_to_q_without_an_edge_or_before_ck_is_an_error():
         edges.ck_to_q(t, ck, np.where(t >= 1e-9, 1.2, 0.0), 1.2, 0, 4e-9)
 
 
-# --- inputs and what the bench prints ------------------------------------------------
+# inputs and what the bench prints
 
 @pytest.mark.parametrize("argv, why", [
     (["nokit_div"], "knows no cell"),
@@ -289,7 +289,7 @@ def test_only_the_part_asked_for_runs(tmp_path, monkeypatch):
     assert called == ["divide"] and figures == {"divides_1g": 0} and not errors
 
 
-# --- one real run ---------------------------------------------------------------------
+# one real run
 
 def test_chain_of_three_pl_div2_at_tt(tmp_path):
     div = divider("lark_pl_div2")

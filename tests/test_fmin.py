@@ -16,7 +16,7 @@ VDD = 1.32
 CASES = Path(__file__).resolve().parent / "cases" / "fmin"
 
 
-# --- the stretched clock -------------------------------------------------------
+# the stretched clock
 
 def _durations(c):
     pts = c.points()
@@ -80,7 +80,7 @@ def test_a_slow_phase_just_over_two_ramps_is_drawn():
     fmin.StretchClock(1e9, 5, stretch=1e-6, slow=2, period=2 * ramp * 3 * 1.01, long=2 / 3)
 
 
-# --- the nets' holds -------------------------------------------------------------
+# the nets' holds
 
 class _Div:
     dynamic = ("x",)
@@ -229,7 +229,7 @@ def test_a_run_is_set_by_its_first_crossing_in_either_order(times):
     assert fmin.Hold(0, "low", 9, "qb=0", {"y": None}).shortest() == (None, None)
 
 
-# --- the search of one run's period ------------------------------------------------
+# the search of one run's period
 
 def _hold(h_of_T, reach=2e-6):
     calls = []
@@ -308,7 +308,7 @@ def test_the_next_period(lo, top, guess, down, want):
     assert fmin.next_period(lo, top, guess, down) == pytest.approx(want)
 
 
-# --- the figure ------------------------------------------------------------------
+# the figure
 
 def _run(phase, edge, lo, net="x"):
     h = fmin.Hold(0, phase, edge, "s", {})
@@ -340,7 +340,7 @@ def test_no_run_is_an_error():
         fmin.figure([], 2)
 
 
-# --- inputs -----------------------------------------------------------------------
+# inputs
 
 def test_precharge_comes_from_the_cells_configuration():
     assert fmin.precharge("lark_tspc_div2") == "!CK"
@@ -372,7 +372,7 @@ def test_the_check_runs_the_long_phase_that_set_the_figure():
                                  3) == pytest.approx(1 / 3)
 
 
-# --- real runs at ff_hot ------------------------------------------------------------
+# real runs at ff_hot
 
 def _setup(cell, mode):
     div = divider(cell)

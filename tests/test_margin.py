@@ -26,7 +26,7 @@ def _sample(pts, t):
     return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
 
 
-# --- waveforms -----------------------------------------------------------------------
+# waveforms
 
 @pytest.mark.parametrize("w", [5e-12, 20e-12, 60e-12, 300e-12])
 def test_p_is_w_wide_at_vdd_2_and_pn_keeps_both_skews(w):
@@ -72,7 +72,7 @@ def test_ideal_edges_have_no_skew_and_rail_to_rail_levels():
     assert e.p_rise == pytest.approx(4e-12)          # 20% of a 20 ps ramp
 
 
-# --- edges on the divider ----------------------------------------------------------------
+# edges on the divider
 
 def _divider_wave(swap=False, top=VDD):
     t = np.linspace(0, margin.DIVIDER_STOP_S, 32001)
@@ -121,7 +121,7 @@ def test_a_pn_that_never_falls_is_an_error():
         margin.edges(wave, ("v(p)", "v(pn)"), VDD)
 
 
-# --- steps -------------------------------------------------------------------------------
+# steps
 
 def _step_wave(levels):
     """A step net through the given levels, 100 points each."""
@@ -201,7 +201,7 @@ def test_no_capturing_width_below_the_race_is_an_empty_window():
         margin.window(_Core(rule))
 
 
-# --- margins and their points ---------------------------------------------------------------
+# margins and their points
 
 def test_margins_count_the_skew_once():
     e = _edges(w_pulse=100e-12, lead=30e-12, trail=40e-12)
@@ -245,7 +245,7 @@ def test_no_pulse_prints_a_missed_low_margin_and_no_high_one():
     assert not any(l.startswith(("m_high", "skew")) for l in lines)
 
 
-# --- set-up ------------------------------------------------------------------------------
+# set-up
 
 def _standin_setup(name="tt"):
     c = corner(name, WINDOW_LIMITS)
@@ -299,7 +299,7 @@ def test_the_bench_without_signoff_or_a_corner_exits_one(capsys):
     assert "m_low" not in capsys.readouterr().out
 
 
-# --- real runs on the stand-in ---------------------------------------------------------------
+# real runs on the stand-in
 
 def test_the_stand_in_divider_gives_pn_trailing_p_at_tt(tmp_path):
     e = margin.measure(_standin_setup(), tmp_path / "divider")

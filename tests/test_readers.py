@@ -16,7 +16,7 @@ def two_stage(name="two_stage.spice"):
     return readers.stages(CASES / name, "two_stage", PORTS, ("VDD", "VSS"), "CK")
 
 
-# --- the netlist ------------------------------------------------------------------
+# the netlist
 
 def test_each_transistor_keeps_its_kind_and_nets_in_lower_case():
     found = {t.name: t for t in readers.transistors(CASES / "two_stage.spice", "two_stage")}
@@ -41,7 +41,7 @@ def test_a_netlist_without_the_cell_is_an_error():
         readers.transistors(CASES / "two_stage.spice", "nokit_cell")
 
 
-# --- the rules --------------------------------------------------------------------
+# the rules
 
 def test_x_feeds_y_only_through_the_foot_that_ck_turns_on():
     g = two_stage()
@@ -129,7 +129,7 @@ def test_a_held_input_that_is_no_port_level_or_is_the_clock_is_an_error(held, sa
         readers.Stages(_mode_stage(), ("CK", "M", "Y", "VDD", "VSS"), ("VDD", "VSS"), "CK", held)
 
 
-# --- the dividers -----------------------------------------------------------------
+# the dividers
 
 def _divider(cell, pins, held=None):
     return readers.stages(extracted_netlist(cell), cell, pins, ("VDD", "VSS"), "CK", held)

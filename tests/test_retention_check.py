@@ -7,7 +7,7 @@ from lark_prescaler.study import retention_decay_check as rc
 C = 4e-15                          # F
 
 
-# --- the integral ------------------------------------------------------------
+# the integral
 
 def test_constant_current_gives_c_v_over_i():
     v = rc.voltage_grid(0.5, 10)
@@ -58,7 +58,7 @@ def test_bad_grid_is_an_error(v_trip, n):
         rc.voltage_grid(v_trip, n)
 
 
-# --- the factor-1.5 comparison -----------------------------------------------
+# the factor-1.5 comparison
 
 @pytest.mark.parametrize("ratio, ok", [
     (1.5 * 0.9999, True), (1.5 * 1.0001, False),          # upper limit
@@ -83,7 +83,7 @@ def test_wrong_sign_or_garbled_time_is_an_error(t_hand, t_sim):
         rc.agreement(t_hand, t_sim)
 
 
-# --- capacitance: wiring lines and the cross-check ---------------------------
+# capacitance: wiring lines and the cross-check
 
 LINES = ["X0 qy s VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
          "Cw4 D s 2.7381e-16", "Cw20 VDD s 0.41395f", "Cw26 qy s 2.9989e-16",
@@ -128,7 +128,7 @@ def test_probe_subckt_without_capacitors():
     assert not any(l.startswith("C") for l in sub)
 
 
-# --- the study's figure ------------------------------------------------------
+# the study's figure
 
 LOG = "ta_flip             =   1.00197e-04\ntb_flip             =   1.12667e-05\n"
 

@@ -15,7 +15,7 @@ from lark_prescaler.study.committed import figure
 BAND = dl.GAIN_BAND
 
 
-# --- verdict band ----------------------------------------------------------------
+# verdict band
 
 @pytest.mark.parametrize("r, want", [
     (1 + BAND * 1.01, "gains"), (1 + BAND * 0.99, "none"),
@@ -50,7 +50,7 @@ def test_garbled_f_max_is_an_error(f, base):
         dl.ratio(f, base)
 
 
-# --- greatest ---------------------------------------------------------------------
+# greatest
 
 def test_greatest_in_both_orders():
     assert dl.greatest({"a": 1.10, "b": 1.20}) == "b"
@@ -66,7 +66,7 @@ def test_greatest_of_nothing_a_tie_or_garbled_is_an_error(ratios):
         dl.greatest(ratios)
 
 
-# --- edge times -------------------------------------------------------------------
+# edge times
 
 def ramps(t_rise, t_fall=None, vdd=1.2, period=500e-12, cycles=6, step=1e-12):
     """Trapezoid wave: a rise of t_rise and a fall of t_fall (0 to 100%) every period."""
@@ -105,7 +105,7 @@ def test_edge_time_with_garbled_vdd_is_an_error(vdd):
         dl.edge_time(t, v, vdd, True, 0, t[-1])
 
 
-# --- netlist edits ------------------------------------------------------------------
+# netlist edits
 
 NETLIST = """* test
 .subckt lark_tspc_div23 CK MC Q VDD VSS
@@ -210,7 +210,7 @@ def test_feed_of_mixed_gates_is_an_error():
         dl.feeds_from_q({"MP11": ("p", "a1", "Q", "VDD"), "MN11": ("n", "x1", dl.FEED, "VSS")})
 
 
-# --- one real point -------------------------------------------------------------------
+# one real point
 
 def current_section(text: str) -> str:
     tail = dl.section_tail()
@@ -278,7 +278,7 @@ def test_the_feed_variant_passes_at_its_reported_f_max(tmp_path):
     assert bench.probe(s, f, tmp_path / "run", 1).result.status == PASS
 
 
-# --- the edge cross-check --------------------------------------------------------------
+# the edge cross-check
 
 @pytest.mark.parametrize("share, ok", [(1 + dl.EDGE_BAND * 0.99, True), (1 + dl.EDGE_BAND * 1.01, False),
                                        (1 - dl.EDGE_BAND * 0.99, True), (1 - dl.EDGE_BAND * 1.01, False)])

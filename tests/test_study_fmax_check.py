@@ -11,7 +11,7 @@ from lark_prescaler.study.committed import figure
 VDD = 1.2
 
 
-# --- bands -------------------------------------------------------------------
+# bands
 
 @pytest.mark.parametrize("band", [fc.BAND, fc.HAND_BAND])
 @pytest.mark.parametrize("ratio, ok", [(0.9999, True), (1.0001, False)])
@@ -57,7 +57,7 @@ def test_edge_points_decide_the_band():
     assert lo == pytest.approx(5e9 / 1.1) and hi == pytest.approx(8e9)
 
 
-# --- the bench's figure ------------------------------------------------------
+# the bench's figure
 
 def test_bench_figure():
     assert fc.bench_figure("function = 1\nfmax_ghz = 5.3987\necyc_2g_fj = 19.7\n", 0) == pytest.approx(5.3987e9)
@@ -103,7 +103,7 @@ def test_committed_reader_takes_its_own_column():
     assert figure(text, "r", ("tt",), "b") == 2.5 and figure(text, "r", ("tt",), "a") == 1.5
 
 
-# --- the stimulus and the deck -----------------------------------------------
+# the stimulus and the deck
 
 def test_clock_has_15_ps_ramps():
     pts = fc.clock_points(5e9, 2)
@@ -159,7 +159,7 @@ def test_deck_with_a_state_net_missing_is_an_error():
         fc.deck(s, 5e9)
 
 
-# --- judging a waveform ------------------------------------------------------
+# judging a waveform
 
 def _wave(f, n=2, start=0, runt=None, drop=None):
     """Q as a clean divide-by-n square wave, toggling 20 ps after each CK edge."""

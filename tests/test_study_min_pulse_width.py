@@ -12,7 +12,7 @@ VDD = 1.2
 INVERTER = Inverter("PN", "P", "lark_pgen", 0.4, 0.6, 0.13)
 
 
-# --- the look: pulse widths on the waveform ----------------------------------
+# the look: pulse widths on the waveform
 
 def _pulses(t, spans, low_first=True):
     v = np.zeros_like(t)
@@ -130,7 +130,7 @@ def test_each_instance_takes_pn_from_its_own_inverter_on_p(make):
                 "w=0.600u l=0.130u ng=1 m=1") in lines
 
 
-# --- the committed figure ------------------------------------------------------
+# the committed figure
 
 REPORT = """| corner | w_min (ps, width at vdd/2) | probes | 0.95 w_min | 1.05 w_min |
 |---|---|---|---|---|

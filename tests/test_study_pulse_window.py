@@ -14,7 +14,7 @@ from lark_prescaler.study import pulse_window as pw
 VDD = 1.2
 
 
-# --- corners ---------------------------------------------------------------------------
+# corners
 
 def test_the_corners_are_the_window_configurations_in_its_order():
     names = [c["name"] for c in tomllib.loads(WINDOW_LIMITS.read_text())["corner"]]
@@ -41,7 +41,7 @@ def test_a_garbled_limits_file_is_an_error(tmp_path):
         pw.corners(path)
 
 
-# --- the pulse train -------------------------------------------------------------------
+# the pulse train
 
 @pytest.mark.parametrize("counts, want", [
     ([1, 1, 1, 1], "one step"),
@@ -129,7 +129,7 @@ def test_a_train_short_of_a_pulse_is_an_error():
     assert r.status == ERROR and "expected" in r.detail
 
 
-# --- the report --------------------------------------------------------------------------
+# the report
 
 def _row(name, w_pulse, lead, trail, w_min, w_race):
     e = margin.Edges(w_pulse, lead, trail, 10e-12, 10e-12, 10e-12, 10e-12, VDD, 0.0)

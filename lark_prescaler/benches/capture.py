@@ -15,8 +15,9 @@ from .. import tomlfile
 from .divider_cells import KIT_CDL
 from .divider_wave import at, crossings, read
 from .fmin import CELLS_CONF, WINDOW_LIMITS
-from .spice import (KIT, PASS, ROOT, BenchError, corner, corner_header, instance, pdk_root,
-                    read_subckt, run, schematic, shown, signoff_run, wrapper_pins)
+from .spice import (KIT, PASS, ROOT, BenchError, corner, corner_header, extracted_netlist,
+                    instance, pdk_root, read_subckt, run, schematic, shown, signoff_run,
+                    wrapper_pins)
 
 FOLDER = ROOT / "build" / "benches" / "capture"
 RUNS = 1                        # ngspice runs a corner (lark_prescaler.budget)
@@ -100,7 +101,7 @@ def make_setup(header, vdd: float, cells, inverter, conf=CELLS_CONF) -> Setup:
     return Setup(tuple(header), vdd, netlists, pins[PGEN], pins[LATCH], pins[INVERTER], start)
 
 
-# --- the deck ----------------------------------------------------------------------
+# the deck
 
 def rises() -> list:
     return [FIRST_S + k * PERIOD_S for k in range(PULSES)]
@@ -165,7 +166,7 @@ def deck(s: Setup) -> str:
     return "\n".join(lines) + "\n"
 
 
-# --- reading the run ---------------------------------------------------------------
+# reading the run
 
 def decided(v: float, vdd: float):
     """1 or 0, or None between the decision levels."""
@@ -253,12 +254,12 @@ def printed(out: dict) -> list:
     return [f"{k} = {fmt.format(out[k])}" for k, fmt in FORMATS.items()]
 
 
-# --- where it runs -------------------------------------------------------------------
+# where it runs
 
 def from_signoff(env) -> tuple:
     r = signoff_run(env)
     # signoff gives the project's cells, and `make extract` the kit inverter
-    inverter = extracted(INVERTER, ROOT / "build" / "extracted")
+    inverter = extracted_netlist(INVERTER)
     return r.corner, list(r.header), r.vdd, (r.netlist,), inverter, r.folder / "capture"
 
 

@@ -78,7 +78,7 @@ def log(msg: str) -> None:
     print(f"divider: {msg}", file=sys.stderr, flush=True)
 
 
-# --- set-up --------------------------------------------------------------------
+# set-up
 
 @dataclass(frozen=True)
 class Where:
@@ -93,11 +93,10 @@ class Where:
 def where_signoff(div: Divider, env, sub: str = "divider") -> Where:
     """Corner, models and netlist from signoff's environment; the runs go under $SIGNOFF_DIR/sub."""
     r = signoff_run(env)
-    given = r.netlist
     # signoff gives the bench's cell; the reference is read from build/extracted/
     # (`make extract`), and signoff's copy must hold the same cell.
-    read_subckt(given, div.cell)
-    netlist = extracted_netlist(div.cell) if div.kit else given
+    read_subckt(r.netlist, div.cell)
+    netlist = extracted_netlist(div.cell) if div.kit else r.netlist
     return Where(r.corner, r.vdd, r.header, netlist, r.folder / sub)
 
 
@@ -121,7 +120,7 @@ def make_setup(div: Divider, w: Where) -> Setup:
     return Setup(div, w.header, w.vdd, w.netlist, pins, nets, drv, drv_pins)
 
 
-# --- one run -------------------------------------------------------------------
+# one run
 
 @dataclass
 class Run:
@@ -219,7 +218,7 @@ def sampled(s: Setup, wave: dict, clock: Clock, first: int) -> dict:
     return dict(zip(ks, bits))
 
 
-# --- figures -------------------------------------------------------------------
+# figures
 
 def _bracket_error(search) -> str:
     """The search's error in GHz: its probes run over x = ln(1/f)."""

@@ -119,7 +119,7 @@ def _tran(stop: float, vectors) -> list:
             "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVE} {' '.join(vectors)}", ".endc", ".end"]
 
 
-# --- P and PN on the divider ------------------------------------------------------
+# P and PN on the divider
 
 def divider_deck(s: Setup) -> tuple:
     (r1, r2), f1 = CK_RISES_S, CK_FALL_S
@@ -185,7 +185,7 @@ def measure(s: Setup, folder: Path) -> Edges:
     return edges(read(folder / WAVE, vectors, DIVIDER_STOP_S), vectors, s.vdd)
 
 
-# --- the core ----------------------------------------------------------------------
+# the core
 
 def pulse(up: float, down: float, k_up: float, k_down: float, base: float, peak: float,
           mid: float) -> list:

@@ -285,7 +285,7 @@ def table_measures(points, outputs) -> list:
     return [n for pt in points for n in measure_names(pt, outputs)]
 
 
-# --- probe decks: one transient with explicit waveforms ------------------------
+# probe decks: one transient with explicit waveforms
 
 def pwl(corners, vdd: float) -> str:
     """PWL text from (time s, level 0..1) corners; times must not fall."""

@@ -94,7 +94,7 @@ def delay_tables(ctx, axes, name="") -> dict:
             "D->Q": arc(res["dr"], dr_t, res["df"], df_t), "_figs": res}
 
 
-# --- constraint probes ---------------------------------------------------------
+# constraint probes
 
 def _p_wave(tin_ns, edges, start):
     return edges_pwl(start, edges, ramp_s(tin_ns))

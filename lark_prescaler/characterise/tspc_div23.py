@@ -164,7 +164,7 @@ def delay_tables(ctx, axes, name="") -> dict:
             "_figs": res, "_slowest": {"rise": r["state"], "fall": f["state"]}}
 
 
-# --- constraint probes ---------------------------------------------------------
+# constraint probes
 
 def _setup_hold_spec(kind: str, mc_rise: bool, t_mc: float, t_ck: float, x_ps: float) -> ProbeSpec:
     """State 10, in which MC decides Q2, in the two histories of

@@ -53,7 +53,7 @@ WORK = ROOT / "build" / "studies" / "div23_limit"
 REPORT_REL = "reports/studies/div23_limit.md"
 
 
-# --- netlist edits ---------------------------------------------------------------
+# netlist edits
 
 @dataclass(frozen=True)
 class Edit:
@@ -151,7 +151,7 @@ def apply(text: str, edits, devices: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-# --- variants ------------------------------------------------------------------
+# variants
 
 @dataclass(frozen=True)
 class Variant:
@@ -227,7 +227,7 @@ def variants(devices: dict, dc_in: float, driver_pins: tuple) -> list:
     ]
 
 
-# --- picks ---------------------------------------------------------------------
+# picks
 
 def _positive(x, what: str) -> float:
     if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
@@ -287,7 +287,7 @@ def edge_time(t, v, vdd: float, rising: bool, t_from: float, t_to: float) -> flo
     return float(np.median(spans))
 
 
-# --- runs ----------------------------------------------------------------------
+# runs
 
 @dataclass(frozen=True)
 class Point:
@@ -422,7 +422,7 @@ def study(jobs: int) -> dict:
     return out
 
 
-# --- report --------------------------------------------------------------------
+# report
 
 CAUSES = {
     "output_only": "FF1 failing first: Q alone against Q and qb1",

@@ -77,7 +77,7 @@ CLOCK_RISES = 1.0
 RAMP = (50e-12, 150e-12, 350e-12)   # ramp start, ramp end, stop
 
 
-# --- the netlist -------------------------------------------------------------
+# the netlist
 
 def devices(path, cell=CELL) -> list:
     """(name, model, {d, g, s, b: net}, params text) of every MOS line of `cell`."""
@@ -177,7 +177,7 @@ def f_hand(t_stage: float, stages: int = STAGES_PER_PERIOD) -> float:
     return 1.0 / (stages * t_stage)
 
 
-# --- small runs ----------------------------------------------------------------
+# small runs
 
 def _inverter(devs) -> tuple:
     """The output inverter: the nmos and pmos with gate qb and a terminal on Q."""
@@ -251,7 +251,7 @@ def _run_wave(deck, folder, name, vectors, stop):
     return read(folder / name, vectors, stop)
 
 
-# --- the study ---------------------------------------------------------------
+# the study
 
 def study(jobs: int) -> dict:
     div = dv.divider(CELL)

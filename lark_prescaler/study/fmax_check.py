@@ -87,7 +87,7 @@ def setup(point: Point) -> Setup:
     return Setup(point, c.vdd, tuple(corner_header(c)), netlist, pins, nets)
 
 
-# --- the deck ----------------------------------------------------------------
+# the deck
 
 def clock_points(f: float, cycles: int = CYCLES) -> list:
     """(time, level) corners of CK: `cycles` periods at rate f after LEAD_S."""
@@ -155,7 +155,7 @@ def deck(s: Setup, f: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-# --- judging a run -------------------------------------------------------------
+# judging a run
 
 def judge(s: Setup, f: float, wave: dict) -> Result:
     """pass when Q (and each watched net) divides by N with full swing over the measured cycles."""
@@ -212,7 +212,7 @@ def fmax(s: Setup, folder) -> tuple:
     return math.exp(-found.x), found.probes
 
 
-# --- comparisons -----------------------------------------------------------------
+# comparisons
 
 def within(a: float, b: float, band: tuple) -> tuple:
     """(a / b, low <= a / b <= high) for band = (low, high)."""
@@ -281,7 +281,7 @@ def hand_count(name: str, folder) -> dict:
     return {"fall": fall, "rise": rise_, "t_stage": t_stage, "f_hand": dc.f_hand(t_stage)}
 
 
-# --- the study -------------------------------------------------------------------
+# the study
 
 def study(jobs: int) -> tuple:
     if WORK.exists():

@@ -49,7 +49,7 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-# --- arithmetic (no ngspice) -------------------------------------------------
+# arithmetic (no ngspice)
 
 def _finite(x, what: str) -> float:
     if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
@@ -155,7 +155,7 @@ def read_t_sim(log_text: str) -> float:
     return t
 
 
-# --- decks on the fault copy's netlist ---------------------------------------
+# decks on the fault copy's netlist
 
 def study_ran() -> None:
     if not COPY.is_dir() or not NETLIST.is_file() or not STUDY_LOG.is_file():
