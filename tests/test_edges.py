@@ -42,6 +42,14 @@ def test_pwl_crosses_20_and_80_percent_one_ramp_apart():
     assert t80 - t20 == pytest.approx(0.5e-9)
 
 
+@pytest.mark.parametrize("ps", [100, 200, 400, 500])
+def test_ramp_runs_step_5_ps_whatever_the_ramp(ps):
+    s = _setup()
+    d = divider_deck(s, edges.ramp_clock(ps * 1e-12), None, None, "t", driven=False).splitlines()
+    tran = next(l for l in d if l.startswith(".tran")).split()
+    assert float(tran[1]) == float(tran[4]) == pytest.approx(5e-12)
+
+
 @pytest.mark.parametrize("bad", [0, -1e-10, float("nan"), float("inf"), "0.5n"])
 def test_unusable_ramp_is_an_error(bad):
     with pytest.raises(BenchError, match="ramp"):

@@ -29,6 +29,9 @@ RAMP_F = 250e6
 RAMPS_PS = (100, 200, 500)
 RAMP_SPAN = 0.6                 # 20 % to 80 % of a straight ramp
 RAMP_SETTLE, RAMP_MEASURED = 2, 8
+# A step of T/40 (100 ps here) steps over the pulse: at ff_hot lark_pl_div2
+# seemed to divide on 0.5 ns ramps with it, and raced with steps of 20, 5 and 2 ps.
+RAMP_STEP_S = 5e-12
 
 # chain: the first CK on the divider bench's drive
 CHAIN_F = 1e9
@@ -68,7 +71,7 @@ def max_transition_ps(cell: str, pin: str, libs=LIBS) -> int:
 
 
 def ramp_clock(rise_20_80: float) -> Clock:
-    return Clock(RAMP_F, RAMP_SETTLE + RAMP_MEASURED, ramp_time=full_ramp(rise_20_80))
+    return Clock(RAMP_F, RAMP_SETTLE + RAMP_MEASURED, step=RAMP_STEP_S, ramp_time=full_ramp(rise_20_80))
 
 
 def ramp(s: Setup, ps: int, folder: Path) -> Result:
