@@ -9,7 +9,8 @@ One row for each finding of the project's reviews:
 - cases 1 to 4 of the second review (issue 7);
 - I9-1 to I9-7, the items of issue 9;
 - I29, issue 29;
-- I30-1 and I30-2, the items of issue 30.
+- I30-1 and I30-2, the items of issue 30;
+- I36, issue 36.
 
 Severity: **high** where a faulty cell or a wrong figure could pass sign-off,
 **medium** where a check, a test or a budget is weaker than asked with no wrong
@@ -228,6 +229,11 @@ under a ``brief:`` key.
      - high
      - each point after one full 4 ns clock cycle, the issue's point added to the check
      - row pgen_arcs; tests/test_pgen_check.py, tests/test_characterise.py
+   * - I36
+     - lark_pl_div2 raced on 0.5 ns CK ramps at 1.32 V, within its Liberty; a 100 ps bench step hid it
+     - high
+     - a two-inverter clock buffer before the generator; ramp runs step 5 ps
+     - rows pl_div2_ramp_*; tests/test_edges.py
 
 Runs of the second review
 -------------------------

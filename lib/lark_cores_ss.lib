@@ -75,24 +75,24 @@ library (lark_cores_ss) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.0013867;
-      rise_capacitance : 0.00138716;
-      fall_capacitance : 0.00138623;
+      capacitance : 0.00139691;
+      rise_capacitance : 0.00138455;
+      fall_capacitance : 0.00140927;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.142705, 0.142705, 0.148057");
+          values ("0.139248, 0.141859, 0.144519");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00131619;
-      rise_capacitance : 0.00130642;
-      fall_capacitance : 0.00132595;
+      capacitance : 0.00131524;
+      rise_capacitance : 0.00130263;
+      fall_capacitance : 0.00132785;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.255626, 0.284532, 0.355739, 0.513715", \
-            "0.271169, 0.299992, 0.371089, 0.529", \
-            "0.282322, 0.309353, 0.37763, 0.535133" \
+            "0.249587, 0.278977, 0.351384, 0.509643", \
+            "0.262926, 0.291056, 0.361351, 0.519202", \
+            "0.275777, 0.303099, 0.372313, 0.530085" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0513917, 0.0751888, 0.137761, 0.332844", \
-            "0.0509375, 0.0749957, 0.137552, 0.332736", \
-            "0.047551, 0.070513, 0.134131, 0.332274" \
+            "0.0518329, 0.0764264, 0.139274, 0.333135", \
+            "0.0493912, 0.0733356, 0.136602, 0.332657", \
+            "0.0477015, 0.0713582, 0.135352, 0.332551" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.203034, 0.22349, 0.280981, 0.423394", \
-            "0.21442, 0.235469, 0.294101, 0.437421", \
-            "0.228049, 0.24999, 0.309088, 0.452859" \
+            "0.202536, 0.223332, 0.282815, 0.426031", \
+            "0.214242, 0.235423, 0.295313, 0.43915", \
+            "0.2285, 0.250983, 0.312813, 0.457781" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0360964, 0.0526196, 0.11313, 0.27872", \
-            "0.0362885, 0.0540147, 0.115041, 0.279643", \
-            "0.0379424, 0.0555992, 0.115923, 0.2801" \
+            "0.0357497, 0.0540435, 0.11595, 0.279579", \
+            "0.0364009, 0.0548487, 0.116868, 0.280192", \
+            "0.038819, 0.0578042, 0.119923, 0.281361" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_ss) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0165188, 0.0185272, 0.0200832, 0.0201517", \
-            "0.0169422, 0.0188219, 0.0201282, 0.0201963", \
-            "0.0180276, 0.0193219, 0.020224, 0.0202866" \
+            "0.0164401, 0.0184647, 0.0200497, 0.0201186", \
+            "0.0172423, 0.0189552, 0.0200968, 0.0201618", \
+            "0.0179631, 0.0192636, 0.0201678, 0.0202304" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0192756, 0.0194193, 0.0195831, 0.0196665", \
-            "0.0192773, 0.0194054, 0.0195624, 0.0196458", \
-            "0.0192859, 0.0193952, 0.0195416, 0.019623" \
+            "0.0192602, 0.0194232, 0.0195955, 0.0196797", \
+            "0.0192741, 0.0194092, 0.0195698, 0.0196536", \
+            "0.0192809, 0.0194047, 0.0195585, 0.0196408" \
           );
         }
       }

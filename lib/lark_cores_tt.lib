@@ -75,24 +75,24 @@ library (lark_cores_tt) {
     pin (P) {
       direction : input;
       clock : true;
-      capacitance : 0.00142817;
-      rise_capacitance : 0.00142999;
-      fall_capacitance : 0.00142635;
+      capacitance : 0.00141392;
+      rise_capacitance : 0.00142758;
+      fall_capacitance : 0.00140026;
       max_transition : 0.07;
       timing () {
         related_pin : "P";
         timing_type : min_pulse_width;
         rise_constraint (lark_pulse_mpw_3) {
           index_1 ("0.01, 0.04, 0.07");
-          values ("0.0833594, 0.0864854, 0.102701");
+          values ("0.0816309, 0.084692, 0.103748");
         }
       }
     }
     pin (PN) {
       direction : input;
-      capacitance : 0.00134028;
-      rise_capacitance : 0.00133996;
-      fall_capacitance : 0.00134059;
+      capacitance : 0.00134434;
+      rise_capacitance : 0.0013438;
+      fall_capacitance : 0.00134489;
       max_transition : 0.07;
     }
     pin (Q) {
@@ -107,36 +107,36 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.159213, 0.178376, 0.224271, 0.324932", \
-            "0.171131, 0.189214, 0.233532, 0.334002", \
-            "0.178757, 0.193161, 0.231474, 0.330853" \
+            "0.155777, 0.175346, 0.222054, 0.322868", \
+            "0.167501, 0.185907, 0.230966, 0.3316", \
+            "0.174012, 0.188032, 0.225679, 0.324958" \
           );
         }
         rise_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0332263, 0.0489204, 0.0881866, 0.214302", \
-            "0.0310647, 0.0462519, 0.0863003, 0.214064", \
-            "0.0250135, 0.0372974, 0.0789374, 0.212833" \
+            "0.033636, 0.0499199, 0.0891583, 0.214457", \
+            "0.031392, 0.0470105, 0.0872221, 0.21423", \
+            "0.0243752, 0.0363121, 0.0781468, 0.212695" \
           );
         }
         cell_fall (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.125124, 0.138465, 0.175223, 0.261772", \
-            "0.137519, 0.151629, 0.189238, 0.276498", \
-            "0.151074, 0.16506, 0.200754, 0.286652" \
+            "0.124868, 0.138565, 0.176689, 0.263708", \
+            "0.137702, 0.152228, 0.191598, 0.279499", \
+            "0.150754, 0.164673, 0.200404, 0.28643" \
           );
         }
         fall_transition (lark_pulse_delay_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0223716, 0.0337429, 0.0708002, 0.168802", \
-            "0.0238817, 0.0353225, 0.0722779, 0.16952", \
-            "0.0240601, 0.0345068, 0.0690705, 0.168124" \
+            "0.0224798, 0.0349211, 0.0726247, 0.16931", \
+            "0.0243892, 0.0368354, 0.0746671, 0.170207", \
+            "0.0238608, 0.0343146, 0.0692439, 0.16824" \
           );
         }
       }
@@ -146,18 +146,18 @@ library (lark_cores_tt) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0242998, 0.0246263, 0.024892, 0.0250285", \
-            "0.0245809, 0.0248108, 0.0250324, 0.0251714", \
-            "0.0248133, 0.0249279, 0.0251014, 0.0252411" \
+            "0.0242517, 0.0245839, 0.0248523, 0.0249884", \
+            "0.0245165, 0.024749, 0.0249719, 0.0251104", \
+            "0.0247399, 0.0248425, 0.0250133, 0.0251525" \
           );
         }
         fall_power (lark_pulse_energy_3x4) {
           index_1 ("0.01, 0.04, 0.07");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0238534, 0.0239379, 0.0241046, 0.0242106", \
-            "0.0238279, 0.0239131, 0.0240772, 0.0241808", \
-            "0.0237008, 0.0237758, 0.0239296, 0.0240321" \
+            "0.0238673, 0.0239531, 0.0241203, 0.0242268", \
+            "0.0238469, 0.0239322, 0.0240967, 0.0242006", \
+            "0.0237107, 0.0237893, 0.0239476, 0.0240521" \
           );
         }
       }

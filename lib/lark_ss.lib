@@ -757,23 +757,23 @@ library (lark_ss) {
     }
   }
   cell (lark_pl_div2) {
-    area : 87.0912;
-    cell_leakage_power : 2.04316;
+    area : 101.606;
+    cell_leakage_power : 2.63245;
     leakage_power () {
       when : "!CK&!Q";
-      value : 1.98466;
+      value : 2.67727;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 1.92367;
+      value : 2.61628;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 2.16265;
+      value : 2.64861;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 2.10166;
+      value : 2.58763;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_ss) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00945925;
-      rise_capacitance : 0.00938199;
-      fall_capacitance : 0.0095365;
+      capacitance : 0.00242643;
+      rise_capacitance : 0.0024257;
+      fall_capacitance : 0.00242716;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.162871, 0.172033, 0.694582");
+          values ("0.166904, 0.19194, 0.407872");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.18707, 0.250207, 0.522306");
+          values ("0.24123, 0.245754, 0.407029");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_ss) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0106053, 0.0105374, 0.0103265, 0.0101872");
+          values ("0.0172024, 0.0171203, 0.0169086, 0.0168412");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.438159, 0.459382, 0.517185, 0.671508", \
-            "0.449345, 0.470629, 0.528497, 0.682793", \
-            "0.513681, 0.534932, 0.592765, 0.747082", \
-            "0.594078, 0.614356, 0.670174, 0.825447" \
+            "0.547845, 0.568318, 0.624209, 0.778355", \
+            "0.561121, 0.581595, 0.637491, 0.791639", \
+            "0.635085, 0.655568, 0.711474, 0.865628", \
+            "0.74693, 0.767449, 0.823409, 0.97758" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0388052, 0.0562744, 0.120605, 0.328391", \
-            "0.038898, 0.0563767, 0.120661, 0.328382", \
-            "0.0388124, 0.0563445, 0.120627, 0.328391", \
-            "0.0368584, 0.0537901, 0.118882, 0.328921" \
+            "0.0370839, 0.0540874, 0.118074, 0.328071", \
+            "0.0370669, 0.0540861, 0.118081, 0.328074", \
+            "0.0370566, 0.0540834, 0.118098, 0.328081", \
+            "0.0372035, 0.0541327, 0.118189, 0.328101" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.351249, 0.372423, 0.428239, 0.565549", \
-            "0.362388, 0.383567, 0.439369, 0.576643", \
-            "0.426634, 0.447815, 0.503628, 0.640921", \
-            "0.507032, 0.528196, 0.583993, 0.72264" \
+            "0.498189, 0.519391, 0.575284, 0.713845", \
+            "0.511467, 0.532666, 0.588561, 0.72712", \
+            "0.585415, 0.60662, 0.662515, 0.801067", \
+            "0.697189, 0.718405, 0.77429, 0.91281" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0376916, 0.0540599, 0.109492, 0.274056", \
-            "0.0376805, 0.0540623, 0.109441, 0.274044", \
-            "0.037681, 0.0540827, 0.109489, 0.274056", \
-            "0.037719, 0.0541032, 0.110007, 0.274979" \
+            "0.0376122, 0.0540406, 0.110342, 0.275174", \
+            "0.03761, 0.0540371, 0.110342, 0.275173", \
+            "0.0376303, 0.0540203, 0.110331, 0.275164", \
+            "0.0375974, 0.0540296, 0.110288, 0.275128" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_ss) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0392768, 0.0414515, 0.0442037, 0.0443861", \
-            "0.03942, 0.0416184, 0.043826, 0.0439929", \
-            "0.041299, 0.0422506, 0.0429719, 0.0431101", \
-            "0.0430079, 0.0431251, 0.0433225, 0.0434795" \
+            "0.0473599, 0.0513446, 0.0573305, 0.0579312", \
+            "0.0484764, 0.0517902, 0.0573725, 0.0578781", \
+            "0.0518595, 0.0536736, 0.0575245, 0.0577712", \
+            "0.0565324, 0.0570703, 0.0576215, 0.0577787" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0424494, 0.0428275, 0.0431837, 0.0433274", \
-            "0.0421748, 0.0424746, 0.0427838, 0.0429194", \
-            "0.0414884, 0.0416301, 0.0418386, 0.041953", \
-            "0.0420072, 0.0421479, 0.0424806, 0.0427087" \
+            "0.0491507, 0.0548668, 0.0581144, 0.0583447", \
+            "0.0505493, 0.0556384, 0.0580377, 0.0582581", \
+            "0.0558139, 0.057171, 0.0578285, 0.0580193", \
+            "0.0572922, 0.0574379, 0.0577051, 0.0578687" \
           );
         }
       }

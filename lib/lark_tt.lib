@@ -757,23 +757,23 @@ library (lark_tt) {
     }
   }
   cell (lark_pl_div2) {
-    area : 87.0912;
-    cell_leakage_power : 0.418018;
+    area : 101.606;
+    cell_leakage_power : 0.546167;
     leakage_power () {
       when : "!CK&!Q";
-      value : 0.470382;
+      value : 0.59212;
     }
     leakage_power () {
       when : "!CK&Q";
-      value : 0.447971;
+      value : 0.569708;
     }
     leakage_power () {
       when : "CK&!Q";
-      value : 0.388064;
+      value : 0.522626;
     }
     leakage_power () {
       when : "CK&Q";
-      value : 0.365653;
+      value : 0.500215;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -782,20 +782,20 @@ library (lark_tt) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00976928;
-      rise_capacitance : 0.00968459;
-      fall_capacitance : 0.00985396;
+      capacitance : 0.00247786;
+      rise_capacitance : 0.00247692;
+      fall_capacitance : 0.00247881;
       max_transition : 0.5;
       timing () {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.0948828, 0.11979, 0.573492");
+          values ("0.101221, 0.137281, 0.286573");
         }
         fall_constraint (lark_mpw_3) {
           index_1 ("0.01, 0.1, 0.5");
-          values ("0.123691, 0.18631, 0.385429");
+          values ("0.154805, 0.163512, 0.289213");
         }
       }
       internal_power () {
@@ -805,7 +805,7 @@ library (lark_tt) {
         }
         fall_power (lark_passive_4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
-          values ("0.0135555, 0.0133931, 0.013038, 0.0129017");
+          values ("0.0216576, 0.0214983, 0.0212471, 0.0213952");
         }
       }
     }
@@ -821,40 +821,40 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.267008, 0.280851, 0.317903, 0.416377", \
-            "0.278991, 0.29295, 0.330076, 0.428515", \
-            "0.331458, 0.345037, 0.381755, 0.480385", \
-            "0.38591, 0.398975, 0.434551, 0.533339" \
+            "0.336024, 0.349317, 0.385119, 0.483563", \
+            "0.348913, 0.362205, 0.398009, 0.496452", \
+            "0.413457, 0.426762, 0.462593, 0.561039", \
+            "0.490914, 0.504246, 0.540127, 0.638581" \
           );
         }
         rise_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0247572, 0.0361463, 0.0772037, 0.211746", \
-            "0.024999, 0.036367, 0.077233, 0.211758", \
-            "0.024346, 0.0354839, 0.0770249, 0.211772", \
-            "0.0232761, 0.0341367, 0.0756337, 0.2121" \
+            "0.023673, 0.0345033, 0.0756561, 0.211582", \
+            "0.0236644, 0.0344942, 0.0756517, 0.211582", \
+            "0.023584, 0.0345254, 0.0757062, 0.211587", \
+            "0.0236252, 0.0345779, 0.0757913, 0.211599" \
           );
         }
         cell_fall (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.216186, 0.229705, 0.264416, 0.347233", \
-            "0.227852, 0.241345, 0.276029, 0.358799", \
-            "0.280812, 0.29431, 0.329079, 0.412098", \
-            "0.334783, 0.348285, 0.382987, 0.466353" \
+            "0.307089, 0.320617, 0.355425, 0.439016", \
+            "0.319978, 0.333503, 0.368312, 0.451902", \
+            "0.384489, 0.398011, 0.432815, 0.516388", \
+            "0.461873, 0.475411, 0.510213, 0.593758" \
           );
         }
         fall_transition (lark_delay_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0236605, 0.0337769, 0.0670493, 0.16535", \
-            "0.0235434, 0.0337652, 0.0669555, 0.165349", \
-            "0.0236271, 0.0338205, 0.0674132, 0.165417", \
-            "0.0235749, 0.0337506, 0.067312, 0.195342" \
+            "0.023516, 0.0337869, 0.0677257, 0.16598", \
+            "0.0235151, 0.0337852, 0.0677299, 0.165979", \
+            "0.0236055, 0.0337651, 0.0677322, 0.165956", \
+            "0.023647, 0.0337709, 0.0676946, 0.16593" \
           );
         }
       }
@@ -864,20 +864,20 @@ library (lark_tt) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0540284, 0.0541239, 0.0543246, 0.0545502", \
-            "0.0532418, 0.0533315, 0.0535265, 0.0537489", \
-            "0.0524367, 0.0525127, 0.052697, 0.0529101", \
-            "0.0540202, 0.0540981, 0.0542989, 0.0545051" \
+            "0.0713446, 0.071478, 0.0716898, 0.0719356", \
+            "0.0712221, 0.0713333, 0.0715336, 0.0717784", \
+            "0.0709958, 0.0710506, 0.0712211, 0.071459", \
+            "0.0710638, 0.0711013, 0.0712568, 0.0714803" \
           );
         }
         fall_power (lark_energy_4x4) {
           index_1 ("0.01, 0.04, 0.2, 0.5");
           index_2 ("0.0005, 0.003, 0.012, 0.04");
           values ( \
-            "0.0525317, 0.0526283, 0.0528324, 0.0529565", \
-            "0.0517505, 0.0518438, 0.0520391, 0.0521577", \
-            "0.0508405, 0.0509415, 0.0511476, 0.0512626", \
-            "0.0575334, 0.0579831, 0.0593303, 0.0604475" \
+            "0.0712297, 0.0713661, 0.0716685, 0.0718521", \
+            "0.0710755, 0.0712111, 0.0715118, 0.0716942", \
+            "0.0707686, 0.0709017, 0.0711934, 0.0713669", \
+            "0.0708157, 0.0709447, 0.0712215, 0.071378" \
           );
         }
       }

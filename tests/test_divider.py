@@ -636,8 +636,8 @@ def test_probe_div2_at_1ghz_tt(tmp_path):
 def test_pl_div2_states_come_from_its_cell_module():
     d = divider("lark_pl_div2")
     assert d.states == ("Q=0", "Q=1") and d.start == "Q=0" and d.ratio(None) == 2
-    assert d.levels("Q=0", None) == {"CKD": 1, "nand": 1, "P": 0, "PN": 1, "xcore_s": 0, "xcore_qy": 1,
-                                     "xcore_fb": 0, "xcore_db": 0, "xcore_D": 1, "Q": 0}
+    assert d.levels("Q=0", None) == {"CKB": 1, "CKI": 0, "CKD": 1, "nand": 1, "P": 0, "PN": 1, "xcore_s": 0,
+                                     "xcore_qy": 1, "xcore_fb": 0, "xcore_db": 0, "xcore_D": 1, "Q": 0}
     assert d.levels("Q=1", None)["xcore_s"] == 1 and d.levels("Q=1", None)["xcore_D"] == 0
 
 

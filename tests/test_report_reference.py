@@ -117,6 +117,7 @@ def test_the_report_names_the_tree_of_the_run_not_of_the_writing(tmp_path, monke
     (tmp_path / "repo" / "a.txt").write_text("changed after the run\n")
     monkeypatch.setattr(rr, "RUN", run)
     monkeypatch.setattr(rr, "OUT", tmp_path / "reference.md")
+    monkeypatch.setattr(rr, "FMAX_OUT", tmp_path / "fmax.toml")
     monkeypatch.setattr(rr, "area_and_count", lambda cell, report: (1.0, 1))
     assert rr.main() == 0
     text = (tmp_path / "reference.md").read_text()

@@ -641,6 +641,12 @@ def test_a_factor_at_its_low_end_steps_up_in_the_first_simplex(tmp_path, monkeyp
     from lark_prescaler.sizing import loop as loop_module
     monkeypatch.setattr(loop_module, "evaluate", _Stub())
     root = _pl_root(tmp_path, 3)
+    # the delay factor's range starts at the start width
+    path = root / "cells/lark_pl_div2/sizing.toml"
+    text, n = re.subn(r'(\[groups\.delay\]\ndevices = \["MND"\]\nrange = )\[[^]]*\]', r"\g<1>[1.0, 2.0]",
+                      path.read_text())
+    assert n == 1
+    path.write_text(text)
     loop = Loop("lark_pl_div2", 7, root=root, csv=tmp_path / "pl.csv")
     assert [(g.name, g.low) for g in loop.groups if g.name == "delay"] == [("delay", 1.0)]
     loop.run()
@@ -694,7 +700,7 @@ def test_a_divider_with_a_core_is_flattened_for_klayout_pex(tmp_path):
     text = cdl.read_text()
     assert text.count(".SUBCKT") == 1 and "lark_pl_div2_core" not in text
     # the core's inner nets by instance, its ports by the divider's nets
-    assert "MND1 CKD CK nd1 VSS sg13_lv_nmos" in text
+    assert "MND1 CKD CKI nd1 VSS sg13_lv_nmos" in text and "MNI1 CKB CK VSS VSS sg13_lv_nmos" in text
     assert "Mxcore_MNT xcore_s P xcore_D VSS sg13_lv_nmos" in text
     assert "Mxcore_MPO Q xcore_qy VDD VDD sg13_lv_pmos" in text
     import klayout.db as kdb

@@ -10,8 +10,8 @@ module lark_pl_div2 (CK, Q);
     always @(posedge CK) q <= ~q;
     assign Q = q;
     specify
-        (posedge CK => (Q : CK)) = (0.2929, 0.2413);
-        $width(posedge CK, 0.5735);
-        $width(negedge CK, 0.3854);
+        (posedge CK => (Q : CK)) = (0.3622, 0.3335);
+        $width(posedge CK, 0.2866);
+        $width(negedge CK, 0.2892);
     endspecify
 endmodule

@@ -11,7 +11,7 @@ module lark_pl_div2_core (P, PN, Q);
     always @(posedge P) q <= ~q;
     assign Q = q;
     specify
-        (posedge P => (Q : P)) = (0.1892, 0.1516);
-        $width(posedge P, 0.1027);
+        (posedge P => (Q : P)) = (0.1859, 0.1522);
+        $width(posedge P, 0.1037);
     endspecify
 endmodule

@@ -35,20 +35,20 @@ def check_params(s: dict) -> None:
         raise ValueError(f"drive = {drive!r} is not a whole number from 1 to {DRIVE_MAX}")
 
 
-def circuit(s: dict) -> Circuit:
+def circuit(s: dict, clock: str = "CK") -> Circuit:
     w, l = s["w"], s["l"]
     k, ld, m = s["delay"]["depth"], s["delay"]["l"], s["drive"]
     dev = {}
-    # delay inverter: CKD .. nd1 .. VSS and CKD .. pd1 .. VDD, every gate on CK
+    # delay inverter: CKD .. nd1 .. VSS and CKD .. pd1 .. VDD, every gate on the clock
     for kind, rail, pre in (("n", "VSS", "nd"), ("p", "VDD", "pd")):
         nets = ["CKD"] + [f"{pre}{i}" for i in range(1, k)] + [rail]
         for i in range(k):
-            dev[f"M{kind.upper()}D{i + 1}"] = Device(kind, nets[i], "CK", nets[i + 1],
+            dev[f"M{kind.upper()}D{i + 1}"] = Device(kind, nets[i], clock, nets[i + 1],
                                                      w[f"M{kind.upper()}D"], ld)
     # NAND2: nand = !(CK & CKD)
-    dev["MNA"] = Device("n", "nand", "CK", "na", w["MNA"], l)
+    dev["MNA"] = Device("n", "nand", clock, "na", w["MNA"], l)
     dev["MNB"] = Device("n", "na", "CKD", "VSS", w["MNB"], l)
-    dev["MPA"] = Device("p", "nand", "CK", "VDD", w["MPA"], l)
+    dev["MPA"] = Device("p", "nand", clock, "VDD", w["MPA"], l)
     dev["MPB"] = Device("p", "nand", "CKD", "VDD", w["MPB"], l)
     # output inverter P = !nand, m fingers
     for i in range(m):

@@ -95,7 +95,7 @@ is not written.
 | lark_tspc_div23 | divide by 2 (MC = 0) or by 3 (MC = 1): two TSPC flip-flops, the mode gate merged into the second's first stage, the output inverter in two fingers | 10.56 x 7.56 |
 | lark_pgen | rising-edge pulse generator: NAND and inverter with a double-stacked delay inverter (the thesis, section 4.1), and an inverter on P for PN | 3.84 x 7.56 |
 | lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 (the thesis, section 4.2) | 4.80 x 7.56 |
-| lark_pl_div2 | pulsed-latch divide by 2: a local generator and lark_pl_div2_core as a sub-cell | 11.52 x 7.56 |
+| lark_pl_div2 | pulsed-latch divide by 2: a clock buffer, a local generator and lark_pl_div2_core as a sub-cell | 13.44 x 7.56 |
 | lark_pl_div2_core | one modified PPCLA latch, D from qy through two inverters | 6.72 x 7.56 |
 
 | cell | port | direction | pin |
@@ -145,15 +145,18 @@ the core's [delay] table) and an inverter (MND, MPD) make D = !s from qy,
 and the loop s, qy, db, D sets the race limit w_race. The stack lengthens
 the loop for the race limit, and the loop's length also bounds f_max. D is taken from qy rather
 than fb, so that the weak feedback inverter, which must flip before the gate
-closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit with its rows
-swapped, so that P leaves it in the upper row beside the core's gates.
-Its sizing file, in lark_pgen's format, sets a deeper and wider delay stack
-than lark_pgen's, whose length sits between the core's low margin at the
-cold corners and its high margin at the hot ones, and says why. The stack
-and the complement inverter share one row of four columns, which makes the
-generator 4.80 um wide. A double stack fits in three columns, but at the
-cold corners its pulse falls short of the core's window (m_low 1.08 at
-ss_cold and fs_cold at 0.23 um, margin bench).
+closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit behind a clock buffer of two
+inverters, which gives the NAND and the delay stack one sharp edge (CKI). On
+CK itself the NAND would turn on at a lower level than the stack turns over,
+and the pulse would widen with a slow CK edge until the core raced. Its
+sizing file, in lark_pgen's format with the buffer's widths added, sets a
+deeper and wider delay stack than lark_pgen's, whose NMOS width sits between
+the core's low margin at the cold corners and its high margin, and says why.
+P and PN end their rows beside the core's gates, the output inverter above
+the complement inverter, since their wiring lowers f_max. The upper row holds
+the buffer, a spacer column, the NAND and the output inverter, six columns,
+which makes the generator 6.72 um wide. The lower row holds the stack and the
+complement inverter behind two spacer columns.
 
 The reference divider is the kit's sg13g2_dfrbp_1 with Q_N fed to D, extracted
 by `signoff extract` and measured by the same benches. The benches drive every
@@ -483,6 +486,9 @@ that the mismatch samples run only the probe.
 | chain | three instances at 1 GHz, the first on the divider bench's drive, each next CK the previous Q | 4, 24 | divides_chain |
 | divide | the divider bench's drive and compare at 1 GHz | 4, 16 | divides_1g, delay_1g_ps |
 
+The ramps part steps 5 ps at most. The divider bench's fortieth of the
+period, 100 ps at 250 MHz, steps over a pulsed-latch divider's pulse.
+
 Each instance starts from the cell's `start` state, and the reference's share
 one reset pulse. The last Q of each part is loaded as in the divider bench; a
 chain stage's Q drives the next stage's CK alone. Stage k of the chain must
@@ -555,7 +561,7 @@ be the `start` of signoff/lark.toml, or for a core the start of the instance
 that holds it. From these the characteriser derives the runs, the ff group and
 the pins, so such a cell needs no characteriser module of its own.
 lark_tspc_div2, lark_pl_div2 and lark_pl_div2_core are characterised this way.
-lark_pl_div2 takes 310 ps from CK to Q at ss into the least load, so its
+lark_pl_div2 takes 548 ps from CK to Q at ss into the least load, so its
 description lengthens each table window and each normal clock phase of its
 probes by 300 ps.
 

@@ -22,14 +22,14 @@ points elsewhere.
 
 | corner | w_pulse (ps) | skew leading (ps) | skew trailing (ps) | s (ps) | w_min (ps) | w_race (ps) | m_low | m_high |
 |---|---|---|---|---|---|---|---|---|
-| tt | 176.72 | -51.41 | -51.74 | 51.74 | 94.67 | 273.18 | 1.560 | 1.422 |
-| ss_cold | 282.44 | -87.91 | -85.34 | 85.34 | 165.71 | 429.62 | 1.465 | 1.400 |
-| ss | 298.80 | -86.10 | -84.41 | 84.41 | 155.81 | 444.20 | 1.595 | 1.379 |
-| ff_hot | 145.52 | -37.86 | -36.50 | 36.50 | 65.32 | 210.02 | 1.788 | 1.354 |
-| sf_cold | 239.66 | -70.22 | -61.28 | 61.28 | 131.71 | 329.06 | 1.559 | 1.297 |
-| fs_cold | 209.29 | -63.46 | -70.40 | 70.40 | 120.24 | 345.57 | 1.467 | 1.487 |
-| sf_hot | 170.74 | -43.02 | -43.17 | 43.17 | 78.61 | 244.03 | 1.756 | 1.343 |
-| fs_hot | 159.23 | -38.97 | -51.70 | 51.70 | 70.13 | 258.12 | 1.731 | 1.469 |
+| tt | 180.27 | -37.08 | -40.48 | 40.48 | 83.95 | 273.18 | 1.774 | 1.421 |
+| ss_cold | 289.98 | -64.11 | -66.42 | 66.42 | 144.68 | 428.65 | 1.688 | 1.389 |
+| ss | 300.04 | -61.57 | -66.05 | 66.05 | 136.10 | 444.20 | 1.811 | 1.394 |
+| ff_hot | 144.91 | -26.02 | -27.71 | 27.71 | 57.73 | 210.02 | 2.020 | 1.377 |
+| sf_cold | 241.29 | -53.15 | -46.00 | 46.00 | 117.70 | 331.48 | 1.755 | 1.314 |
+| fs_cold | 221.22 | -47.33 | -55.39 | 55.39 | 107.99 | 344.60 | 1.693 | 1.446 |
+| sf_hot | 174.40 | -36.29 | -31.29 | 31.29 | 78.57 | 246.95 | 1.872 | 1.353 |
+| fs_hot | 169.43 | -33.06 | -36.47 | 36.47 | 72.27 | 263.47 | 1.894 | 1.457 |
 
 An empty window is one where the widest pulse that does not race fails to capture in some state.
 
@@ -41,38 +41,38 @@ P's width at vdd/2 is read from the waveform and must lie within 0.5 ps of the a
 
 | corner | edge | share | P width (ps) | expected | seen | Q steps by pulse |
 |---|---|---|---|---|---|---|
-| tt | w_min | 0.9 | 85.20 | misses | misses | [0, 0, 0, 0] |
-| tt | w_min | 1.1 | 104.14 | one step | one step | [1, 1, 1, 1] |
+| tt | w_min | 0.9 | 75.55 | misses | misses | [0, 0, 0, 0] |
+| tt | w_min | 1.1 | 92.34 | one step | one step | [1, 1, 1, 1] |
 | tt | w_race | 0.9 | 245.87 | one step | one step | [1, 1, 1, 1] |
 | tt | w_race | 1.1 | 300.50 | races | races | [1, 2, 2, 2] |
-| ss_cold | w_min | 0.9 | 149.14 | misses | misses | [1, 0, 0, 0] |
-| ss_cold | w_min | 1.1 | 182.28 | one step | one step | [1, 1, 1, 1] |
-| ss_cold | w_race | 0.9 | 386.66 | one step | one step | [1, 1, 1, 1] |
-| ss_cold | w_race | 1.1 | 472.59 | races | races | [2, 2, 2, 2] |
-| ss | w_min | 0.9 | 140.23 | misses | misses | [0, 0, 0, 0] |
-| ss | w_min | 1.1 | 171.39 | one step | one step | [1, 1, 1, 1] |
+| ss_cold | w_min | 0.9 | 130.21 | misses | misses | [1, 0, 0, 0] |
+| ss_cold | w_min | 1.1 | 159.15 | one step | one step | [1, 1, 1, 1] |
+| ss_cold | w_race | 0.9 | 385.79 | one step | one step | [1, 1, 1, 1] |
+| ss_cold | w_race | 1.1 | 471.52 | races | races | [2, 1, 1, 2] |
+| ss | w_min | 0.9 | 122.49 | misses | misses | [0, 0, 0, 0] |
+| ss | w_min | 1.1 | 149.71 | one step | one step | [1, 1, 1, 1] |
 | ss | w_race | 0.9 | 399.78 | one step | one step | [1, 1, 1, 1] |
 | ss | w_race | 1.1 | 488.62 | races | races | [1, 2, 2, 2] |
-| ff_hot | w_min | 0.9 | 58.79 | misses | misses | [1, 0, 0, 0] |
-| ff_hot | w_min | 1.1 | 71.86 | one step | one step | [1, 1, 1, 1] |
+| ff_hot | w_min | 0.9 | 51.96 | misses | misses | [0, 0, 0, 0] |
+| ff_hot | w_min | 1.1 | 63.51 | one step | one step | [1, 1, 1, 1] |
 | ff_hot | w_race | 0.9 | 189.02 | one step | one step | [1, 1, 1, 1] |
 | ff_hot | w_race | 1.1 | 231.03 | races | races | [2, 2, 2, 2] |
-| sf_cold | w_min | 0.9 | 118.54 | misses | misses | [1, 0, 0, 0] |
-| sf_cold | w_min | 1.1 | 144.88 | one step | one step | [1, 1, 1, 1] |
-| sf_cold | w_race | 0.9 | 296.15 | one step | one step | [1, 1, 1, 1] |
-| sf_cold | w_race | 1.1 | 361.96 | races | races | [2, 2, 2, 2] |
-| fs_cold | w_min | 0.9 | 108.22 | misses | misses | [0, 0, 0, 0] |
-| fs_cold | w_min | 1.1 | 132.27 | one step | one step | [1, 1, 1, 1] |
-| fs_cold | w_race | 0.9 | 311.02 | one step | one step | [1, 1, 1, 1] |
-| fs_cold | w_race | 1.1 | 380.13 | races | races | [1, 2, 2, 2] |
-| sf_hot | w_min | 0.9 | 70.75 | misses | misses | [0, 0, 0, 0] |
-| sf_hot | w_min | 1.1 | 86.48 | one step | one step | [1, 1, 1, 1] |
-| sf_hot | w_race | 0.9 | 219.63 | one step | one step | [1, 1, 1, 1] |
-| sf_hot | w_race | 1.1 | 268.44 | races | races | [1, 2, 2, 2] |
-| fs_hot | w_min | 0.9 | 63.12 | misses | misses | [0, 0, 0, 0] |
-| fs_hot | w_min | 1.1 | 77.15 | one step | one step | [1, 1, 1, 1] |
-| fs_hot | w_race | 0.9 | 232.31 | one step | one step | [1, 1, 1, 1] |
-| fs_hot | w_race | 1.1 | 283.93 | races | races | [2, 2, 2, 2] |
+| sf_cold | w_min | 0.9 | 105.93 | misses | misses | [1, 0, 0, 0] |
+| sf_cold | w_min | 1.1 | 129.47 | one step | one step | [1, 1, 1, 1] |
+| sf_cold | w_race | 0.9 | 298.34 | one step | one step | [1, 1, 1, 1] |
+| sf_cold | w_race | 1.1 | 364.63 | races | races | [1, 1, 2, 2] |
+| fs_cold | w_min | 0.9 | 97.19 | misses | misses | [0, 0, 0, 0] |
+| fs_cold | w_min | 1.1 | 118.79 | one step | one step | [1, 1, 1, 1] |
+| fs_cold | w_race | 0.9 | 310.14 | one step | one step | [1, 1, 1, 1] |
+| fs_cold | w_race | 1.1 | 379.06 | races | races | [1, 2, 2, 2] |
+| sf_hot | w_min | 0.9 | 70.71 | misses | misses | [0, 0, 0, 0] |
+| sf_hot | w_min | 1.1 | 86.43 | one step | one step | [1, 1, 1, 1] |
+| sf_hot | w_race | 0.9 | 222.25 | one step | one step | [1, 1, 1, 1] |
+| sf_hot | w_race | 1.1 | 271.64 | races | races | [1, 2, 2, 2] |
+| fs_hot | w_min | 0.9 | 65.04 | misses | misses | [0, 0, 0, 0] |
+| fs_hot | w_min | 1.1 | 79.49 | one step | one step | [1, 1, 1, 1] |
+| fs_hot | w_race | 0.9 | 237.12 | one step | one step | [1, 1, 1, 1] |
+| fs_hot | w_race | 1.1 | 289.81 | races | races | [2, 2, 2, 2] |
 
 ## Minimum pulse width by the thesis's method
 
@@ -83,9 +83,9 @@ thesis's method, since its PN comes from lark_pgen's complement inverter.
 
 | corner | core, thesis's method (ps) | lark_ppcla, PN from lark_pgen's inverter (ps) |
 |---|---|---|
-| tt | 83.16 | 51.45 |
+| tt | 83.16 | 49.80 |
 | ss_cold | 133.21 | not run |
-| ss | 130.68 | 79.06 |
+| ss | 130.68 | 81.52 |
 | ff_hot | 57.71 | not run |
 | sf_cold | 101.89 | not run |
 | fs_cold | 108.15 | not run |
@@ -94,7 +94,26 @@ thesis's method, since its PN comes from lark_pgen's complement inverter.
 
 ## The run
 
-- Date: 2026-12-21 04:57 UTC
-- Tree: `d6f7225`, no uncommitted changes (study reports excepted)
+- Date: 2026-12-21 16:52 UTC
+- Tree: `b7425d9`, with uncommitted changes (study reports excepted) in:
+  `README.md`
+  `cells/lark_pl_div2/lark_pl_div2.cdl`
+  `cells/lark_pl_div2/lark_pl_div2.lef`
+  `cells/lark_pl_div2/lark_pl_div2.v`
+  `cells/lark_pl_div2/sizing.toml`
+  `cells/lark_pl_div2_core/lark_pl_div2_core.v`
+  `doc/design.md`
+  `doc/design_review.rst`
+  `lark_prescaler/cells/lark_pgen.py`
+  `lark_prescaler/cells/lark_pl_div2.py`
+  `lark_prescaler/cells/lark_ppcla.py`
+  `lark_prescaler/datasheet.py`
+  `lib/lark_cores_ss.lib`
+  `lib/lark_cores_tt.lib`
+  `lib/lark_ss.lib`
+  `lib/lark_tt.lib`
+  `signoff/lark.toml`
+  `tests/test_datasheet_figures.py`
+  `tests/test_divider.py`
 - Corners of signoff/lark_window.limits.toml; ngspice-45; one thread, one folder a run
   (build/studies/pulse_window/, not committed).
