@@ -158,6 +158,16 @@ def max_transition(pins, direction: str) -> str:
     values = [lr.number(pin, "max_transition") for pin in pins]
     return f"{values[0]:g}" if len(set(values)) == 1 else " / ".join(f"{v:g}" for v in values)
 
+def notes(cell) -> list:
+    """Paragraphs under the figures: the cell module's FMAX_NOTE, then its DATASHEET_NOTE."""
+    out = []
+    for attr in ("FMAX_NOTE", "DATASHEET_NOTE"):
+        text = getattr(cell, attr, None)
+        if text:
+            out += ["", " ".join(text.split())]
+    return out
+
+
 def render(name: str, libsd: dict, vals: dict, run: str, window: tuple = ({}, "")) -> str:
     cell = get(name)
     doc = (cell.__doc__ or "").strip().split("\n\n")
@@ -230,9 +240,7 @@ def render(name: str, libsd: dict, vals: dict, run: str, window: tuple = ({}, ""
                 raise DatasheetError(f"the run lacks row {row}")
             lines.append(f"| {label} | {tt:g} | {ss:g} | {unit} | signoff rows {base}* |")
     lines += ["", "Corners: tt = mos_tt, 1.20 V, 25 C; ss = mos_ss, 1.08 V, 125 C; on extracted netlists."]
-    note = getattr(cell, "FMAX_NOTE", None)
-    if note:
-        lines += ["", " ".join(note.split())]
+    lines += notes(cell)
     lines += fmin_lines(name, *window)
     lines += [""]
     if desc is not None and desc.pulse:

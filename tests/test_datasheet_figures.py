@@ -1,5 +1,7 @@
 """The datasheet figures of the characteriser's part: the stopped-clock supply
 current from the Liberty's leakage states, and lark_pgen's delays."""
+from types import SimpleNamespace
+
 import pytest
 
 from lark_prescaler import datasheet, libread
@@ -38,3 +40,17 @@ def test_committed_libraries_give_both_dividers_their_rows():
         assert "CK stopped low" in rows[0] and "CK stopped high" in rows[1]
     assert datasheet.stopped_clock_rows("lark_pgen", libs) == []
     assert datasheet.stopped_clock_rows("lark_ppcla", libs) == []
+
+
+@pytest.mark.parametrize("cell, want", [
+    (SimpleNamespace(FMAX_NOTE="f_max\n  at tt.", DATASHEET_NOTE="PN\nlater."), ["", "f_max at tt.", "", "PN later."]),
+    (SimpleNamespace(DATASHEET_NOTE=" PN later. "), ["", "PN later."]),
+    (SimpleNamespace(), []),
+])
+def test_notes_follow_the_figures_f_max_first(cell, want):
+    assert datasheet.notes(cell) == want
+
+
+def test_lark_ppcla_names_the_pn_of_its_tables():
+    (text,) = [line for line in datasheet.notes(datasheet.get("lark_ppcla")) if line]
+    assert "exact complement" in text and "117.8 against 99.3 ps at tt" in text

@@ -73,3 +73,12 @@ initial q = 1'b0;
 always @(*) if (P) q = D;
 assign Q = q;
 """
+
+
+# The datasheet's words under the figures.
+DATASHEET_NOTE = """
+P -> Q, setup and hold are taken with PN as P's exact complement. With
+lark_pgen's PN, which trails P by one inverter delay, P -> Q rising is later:
+117.8 against 99.3 ps at tt and 191.7 against 159.8 ps at ss, at a 0.01 ns
+edge into 3 fF (characteriser on df7abe4).
+"""

@@ -106,7 +106,7 @@ row, since its Liberty allows 0.4 ns on CK, and it misses at ff_hot.
 | lark_tspc_div2 | divide-by-2, TSPC flip-flop with its output fed back, output inverter | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration it divides with CK ramps up to its Liberty's 0.4 ns at every corner |
 | lark_tspc_div23 | divide-by-2 (MC = 0) or 3 (MC = 1), two TSPC flip-flops, mode gate merged into the second's first stage | CK, MC -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass |
 | lark_pgen | rising-edge pulse generator: NAND + inverter with a double-stacked delay inverter, and an inverter on P for PN | CK -> P, PN | drc, lvs, pex, lef, original, abutment, liberty and the pulse-width, PN, pgen_arcs and capture rows pass, the capture row at every corner of both configurations; logic and arcs stand open in `signoff/pending` ('tool:': signoff cannot see a pulse that ends within one CK edge), the pgen_arcs row standing in |
-| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1 | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
+| lark_ppcla | modified PPCLA pulsed latch, transparent while P = 1. Its P -> Q, setup and hold take PN as P's exact complement. With lark_pgen's PN, one inverter delay behind P, P -> Q rising is later, as its datasheet gives | D, P, PN -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, retention row pass |
 | lark_pl_div2 | pulsed-latch divide-by-2: a two-inverter clock buffer, a local pulse generator (lark_pgen's circuit, its own sizing file) and lark_pl_div2_core as a sub-cell | CK -> Q | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, f_max, function and power-up rows pass; in the window configuration both pulse margins pass at every corner and sample, and it divides with CK ramps of 0.1, 0.2 and 0.5 ns, in a chain of three, and on 30 mismatch samples at tt and at ss_cold |
 | lark_pl_div2_core | one modified PPCLA latch with D = !Q from qy through two inverters; a cell of the window configuration, not of `signoff/lark.toml` | P, PN -> Q | drc, lvs, pex and lef pass in the window configuration; its Liberty (lib/lark_cores_*.lib) is read by no configuration (`signoff/pending`) |
 
