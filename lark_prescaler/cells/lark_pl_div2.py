@@ -1,14 +1,13 @@
-"""lark_pl_div2: pulsed-latch divide-by-2, a local pulse generator and
-lark_pl_div2_core placed beside it as a sub-cell.
-
-The generator is lark_pgen's circuit, drawn from this cell's own sizing file
-in lark_pgen's format, so that its delay length, stack depth and widths can
-change here without changing lark_pgen.  Its P and PN drive the core's, which
-toggles Q on each pulse.
+"""lark_pl_div2: pulsed-latch divide-by-2, a clock buffer and a local pulse
+generator with lark_pl_div2_core placed beside them as a sub-cell.
 
 Two inverters buffer CK into the generator's clock CKI, so that the NAND and
 the delay stack see one sharp edge.  The NAND turns on at a lower level than
-the stack turns over, and on CK itself the pulse would widen with a slow edge.
+the stack turns over, and on CK itself the pulse would widen with a slow
+edge.  The generator is lark_pgen's circuit, drawn from this cell's own
+sizing file in lark_pgen's format, so that its delay length, stack depth and
+widths can change here without changing lark_pgen.  Its P and PN drive the
+core's, which toggles Q on each pulse.
 """
 from dataclasses import replace
 

@@ -22,22 +22,22 @@ what is decided. The open items are in `signoff/pending`.
 
 | command | what it does | time | run |
 |---|---|---|---|
-| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 63 s | A |
-| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 1049 s | A |
-| `make test` after `make` | the tests (1,305), in five pytest groups at once | 174 s | A |
+| `make setup` | `patch` if missing, and `.venv` with the packages of pyproject.toml | 51 s | A |
+| `make` | every cell's views (build/gds, build/views), the extracted netlists (build/extracted), the Liberty (build/lib), the routed block (build/block), then `signoff run signoff/lark.toml` and `signoff run signoff/lark_window.toml` | 997 s | A |
+| `make test` after `make` | the tests (1,318), in five pytest groups at once | 157 s | A |
 | `make test` on a fresh clone after `make setup` | builds what the tests read (views, extracted netlists of the cells and of the kit cells sg13g2_dfrbp_1, sg13g2_inv_2 and sg13g2_inv_1, the characteriser's records), then the tests | 576 s with `JOBS=2` | B |
-| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1287 s, and 3395 s on 2 cores | A, C |
+| `.ci/run` | `make setup`, prints `signoff/pending`, `make`, `make test`; fails when any of them fails | 1207 s, and 2811 s on 2 cores | A, C |
 
 Runs named in the table:
 
-- A: `.ci/run` on a fresh clone of 2e01e8c with an empty HOME, 8 cores,
-  2026-12-21 09:22 UTC, with no other job on the machine. It took 6,385
+- A: `.ci/run` on a fresh clone of 7747a7b with an empty HOME, 8 cores,
+  2026-12-21 17:18 UTC, with no other job on the machine. It took 6,479
   core-seconds (CI budget, section 1).
 - B: a fresh clone of 13ba56f on 8 cores shared with five other jobs,
   2026-12-20: `make setup` 58 s, then `make test JOBS=2` 576 s, of which the
   characteriser took 454 s on 2 jobs and pytest 80 s (312 tests passed).
-- C: `.ci/run` as in A, held to two cores by `taskset -c 0,1`, 2026-12-21 09:46
-  UTC, 6,551 core-seconds.
+- C: `.ci/run` as in A, held to two cores by `taskset -c 0,1`, 2026-12-21 17:39
+  UTC, 5,418 core-seconds.
 
 `make test` builds by file: what `make` has built is up to date, so after `make`
 it only runs the tests. `JOBS=N` sets the characteriser's ngspice runs at once

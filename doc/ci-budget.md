@@ -7,46 +7,40 @@ each step's wall time.
 
 ## 1. Steps, counted and timed
 
-The figures come from two runs of `.ci/run` on fresh clones of 2e01e8c with an
+The figures come from two runs of `.ci/run` on fresh clones of 7747a7b with an
 empty HOME and no other job on the machine, one on all 8 cores (2026-12-21
-09:22 UTC) and one held to two by `taskset -c 0,1` (2026-12-21 09:46 UTC).
+17:18 UTC) and one held to two by `taskset -c 0,1` (2026-12-21 17:39 UTC).
 `.ci/run` times `make` as one step. Its parts are read off the times at which
 each part wrote its last file.
 
 | step | what runs | count | 8 cores (s) | 2 cores (s) | line (s) |
 |---|---|---|---|---|---|
-| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 63 | 64 | 300 |
-| `make` views and extract | 6 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 6 cells and 3 kit cells | 6 cells | 28 | 43 | 120 |
-| `make` characterise | lark_prescaler.characterise: 6 cells at tt and ss into build/lib, 727 ngspice runs | 1 run | 344 | 870 | 900 |
-| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 67 | 52 | 120 |
-| `make` signoff run | drc 5 cells; abutment 1 array; lvs and pex 5 cells; lef 15 items; original 5; rebuilt 22 views; logic 21 items; arcs 128 items; spec 29 items from 13 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 368 | 1173 | 2400 |
-| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 6 cells; spec 20 items from 9 benches (f_min at ff_hot; lark_pl_div2's margins at 8 corners and 30 samples; the capture bench at 8 corners; the edges benches at 8 corners and the probe on 30 samples at tt and 30 at ss_cold); 1 fault | 1 run; ngspice runs in section 2 | 241 | 781 | 1500 |
-| `make test` | pytest in five groups at once: the sizing loop with one real evaluation; faults and template; pin access; the f_min and margin benches; the rest (views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, budget, run records, the block's writer and flow on copies, the studies' points) | 1,305 tests | 174 | 410 | 300 |
-| total |  |  | 1287 | 3395 | 3600 |
+| `make setup` | venv from Python 3.12; pip installs the 8 pinned packages and pytest with their dependencies | 1 install | 51 | 53 | 300 |
+| `make` views and extract | 6 cell generators (PDKMaster, router, GDS, CDL, LEF, Verilog); `signoff extract` of 6 cells and 3 kit cells | 6 cells | 32 | 46 | 120 |
+| `make` characterise | lark_prescaler.characterise: 6 cells at tt and ss into build/lib, 725 ngspice runs | 1 run | 289 | 809 | 900 |
+| `make` block | `make block`: the netlist, OpenROAD (floorplan, power grid, placement, filler, routing with at most 64 detailed-route iterations, OpenRCX), the KLayout merge, OpenSTA | 1 run, 12 cells | 55 | 48 | 120 |
+| `make` signoff run | drc 5 cells; abutment 1 array; lvs and pex 5 cells; lef 15 items; original 5; rebuilt 22 views; logic 21 items; arcs 128 items; spec 29 items from 13 benches at 2 corners; faults 6 (a patched copy each); routed 1 block | 1 run; ngspice runs in section 2 | 329 | 818 | 2400 |
+| `make` window run | `make signoff-window`: drc, lvs, pex and lef of 6 cells; spec 20 items from 9 benches (f_min at ff_hot; lark_pl_div2's margins at 8 corners and 30 samples; the capture bench at 8 corners; the edges benches at 8 corners and the probe on 30 samples at tt and 30 at ss_cold); 1 fault | 1 run; ngspice runs in section 2 | 292 | 754 | 1500 |
+| `make test` | pytest in five groups at once: the sizing loop with one real evaluation; faults and template; pin access; the f_min and margin benches; the rest (views, Liberty reading, benches, divider bench, characteriser, studies with one real point of each second method, budget, run records, the block's writer and flow on copies, the studies' points) | 1,318 tests | 157 | 281 | 300 |
+| total |  |  | 1207 | 2811 | 3600 |
 
 | `.ci/run` step | 8 cores (core-s) | 2 cores (core-s) | line (core-s) |
 |---|---|---|---|
-| `make setup` | 60 | 62 | |
-| `make` | 5,435 | 5,673 | |
-| `make test` | 887 | 814 | |
-| total | 6,385 | 6,551 | 7,000 |
+| `make setup` | 48 | 50 | |
+| `make` | 5,646 | 4,813 | |
+| `make test` | 785 | 555 | |
+| total | 6,479 | 5,418 | 7,000 |
 
 The total's lines are the budget itself. The steps' lines are each step's own
-ceiling and add up to more. On 2 cores `make test` runs past its line by 110 s,
-and the run ends 205 s inside the hour and 449 core-seconds inside the
-7,000. The cores were busy for 97 % of `make`'s wall time there, so its time
-on 2 cores is its core-seconds over two.
+ceiling and add up to more. On 8 cores the run ends 521 core-seconds inside
+the 7,000, and on 2 cores 789 s inside the hour.
 
-The same run on 8 cores of aaa5371 (2026-12-21 07:57 UTC), whose `make test`
-ran in three groups, took 1321 s and 5,366 core-seconds, of which `make` took
-903 s and 4,498 core-seconds. Between the two commits `make` changed only in
-the default number of ngspice jobs, which is 8 on this machine either way.
-The characteriser's ngspice runs took 15 % longer in all in the run of
-2e01e8c, so on this machine the figures move by about that much from run to
-run. The run of aba9ff1 on 8 cores (2026-12-21 10:48 UTC) did the same work
-but for the benches' reading of signoff's settings. It took 1408 s and 7,034
-core-seconds, past the budget, of which `make` took 1183 s and 6,118
-core-seconds and `make test` 156 s and 848. signoff/pending holds the miss.
+On this machine the figures move by up to a third with nothing else running.
+The same `make` of aaa5371 and aba9ff1 took 4,498 core-seconds at 07:57 UTC
+and 6,118 at 10:48 UTC, and the run of aba9ff1 on 8 cores, 1408 s and 7,034
+core-seconds in all, went past the budget. On 2 cores the run of 2e01e8c at
+09:46 UTC took 3395 s and 6,551 core-seconds, with `make test` at 410 s, past
+its line, where the run of 7747a7b, with more work, took 2811 s.
 
 The capture bench's core-seconds are the user and system time of
 `/usr/bin/time signoff sim signoff/lark.toml capture` and `signoff sim
@@ -131,22 +125,27 @@ The edges benches were timed with `/usr/bin/time signoff sim
 signoff/lark_window.toml BENCH`, every corner of the bench's rows in one
 call, and the probe with `--corner tt --samples 30` and `--corner ss_cold
 --samples 30`. Each call includes signoff's extraction of the cell. The
-ramps and chain calls ran the edges bench of 1c46366, on 2026-12-21 between
-02:58 and 03:28 UTC, with other jobs holding the machine's load average
-between 6 and 34. The probe calls ran the probe of 20 cycles on the working
+ramps calls ran the edges bench of 7747a7b, whose ramp runs step 5 ps, on
+2026-12-21, the 2-core ones at 17:42 UTC beside the 2-core run of `.ci/run`
+on cores 0 and 1, the 8-core ones at 18:28 UTC with no other job. The chain
+calls ran the edges bench of 1c46366, on 2026-12-21 between 02:58 and 03:28
+UTC, with other jobs holding the machine's load average between 6 and 34.
+The probe calls ran the probe of 20 cycles on the working
 tree after d1d4ee2, on 2026-12-21 between 04:50 and 04:57 UTC, with one other
 job on the machine. The 2-core calls ran under `taskset -c 6,7`. Core-seconds
 are user plus system time.
 
 | bench | ngspice runs | 8 cores (s) | 8 cores (core-s) | 2 cores (s) | 2 cores (core-s) |
 |---|---|---|---|---|---|
-| edges_pl_div2_ramps, 8 corners | 24 | 18 | 57 | 31 | 59 |
+| edges_pl_div2_ramps, 8 corners | 24 | 43 | 329 | 204 | 395 |
 | edges_pl_div2_chain, 8 corners | 8 | 27 | 87 | 42 | 79 |
-| edges_div2_ramps, 8 corners | 24 | 9 | 31 | 18 | 30 |
+| edges_div2_ramps, 8 corners | 32 | 24 | 172 | 82 | 161 |
 | edges_pl_div2_divide, 30 samples at tt | 30 | 20 | 125 | 62 | 119 |
 | edges_pl_div2_divide, 30 samples at ss_cold | 30 | 21 | 132 | 66 | 127 |
 
-A ramp run takes about 2.5 core-s, a chain run about 10 and a probe about 4:
+A ramp run of lark_pl_div2 takes 14 to 16 core-s and one of lark_tspc_div2
+about 5, a chain run about 10 and a probe about 4. With the divider bench's
+step of T/40 a ramp run took about 2.5 core-s.
 the probe runs 4 cycles of settling and 16 measured at 1 GHz, a quarter of
 the divider bench's 80. On the cells of 9e4b3e1 it still finds the 5 of 30
 samples at ss_cold that the 80 cycles found.

@@ -211,15 +211,17 @@ to 10 nm, since a gate is centred on its column too) or its stack depth
 | | pn | every PMOS but MPM | 0.6 to 1.3 |
 | lark_pl_div2 | delay_length | delay.l of the local generator (um) | 0.13 to 0.40 |
 | | delay_depth | delay.depth, screened | 2 to 3 |
-| | delay | MND (the delay stack's NMOS, which end the pulse) | 1.0 to 2.5 |
+| | delay | MND (the delay stack's NMOS, which end the pulse) | 0.66 to 2.0 |
 | | nand | MNA, MNB, MPA, MPB | 0.5 to 1.3 |
-| | output | MNO, MPO (the inverter driving the core's P) | 0.5 to 1.3 |
+| | output | MNO, MPO (the inverter driving the core's P) | 0.5 to 1.0 |
 
 The mode inverter of lark_tspc_div23 keeps its start widths. The loop sizes
-lark_pl_div2's local generator only. Its core keeps its own sizing file, since
+lark_pl_div2's local generator only, and its clock buffer and complement
+inverter keep their start widths. Its core keeps its own sizing file, since
 the window configuration judges the core as a cell of its own. The delay
-group starts at 1 because the generator puts no contact in a diffusion end
-narrower than 0.30 um, the width of lark_pl_div2's MND. No point of
+group keeps MND between 0.30 um, below which the generator puts no contact
+in a diffusion end, and 0.92 um, the template's widest NMOS. The output
+group stops at 1 because MPO starts at the widest PMOS, 1.24 um. No point of
 lark_pl_div2's run meets every bound, so its sizing file keeps the start
 (signoff/pending, brief:sizing:lark_pl_div2).
 

@@ -1,7 +1,7 @@
 # Reference: our dividers beside the kit's flip-flop divider
 
 Written by `python -m lark_prescaler.report_reference` from the run
-`signoff run signoff/lark.toml` of 2026-12-21 08:05 UTC on `aaa5371`, a clean tree. Every figure is
+`signoff run signoff/lark.toml` of 2026-12-21 17:25 UTC on `7747a7b`, a clean tree. Every figure is
 that run's, on extracted netlists (the design reference, section 3): f_max by the
 divider bench's bracketed bisection, function and power-up against the
 Verilog models, E_cyc from the DUT's own supply and its CK input's charge
@@ -17,8 +17,8 @@ from the driver, less its load's C V^2.
 | lark_tspc_div23, MC = 0 (divide by 2) | ss | 2.631 | not run (row at tt only) | 45.56 | matches | all states join |
 | lark_tspc_div23, MC = 1 (divide by 3) | tt | 4.248 | 57.30 | 54.64 | matches | all states join |
 | lark_tspc_div23, MC = 1 (divide by 3) | ss | 2.586 | not run (row at tt only) | 44.16 | matches | all states join |
-| lark_pl_div2 | tt | 3.430 | 78.93 | 76.25 | matches | all states join |
-| lark_pl_div2 | ss | 2.124 | not run (row at tt only) | 61.22 | matches | all states join |
+| lark_pl_div2 | tt | 3.430 | 94.69 | 89.03 | matches | all states join |
+| lark_pl_div2 | ss | 2.161 | not run (row at tt only) | 71.43 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | tt | 3.203 | 61.69 | 60.30 | matches | all states join |
 | sg13g2_dfrbp_1, Q_N to D (kit reference) | ss | 1.933 | not run (row at tt only) | 48.64 | matches | all states join |
 
@@ -28,7 +28,7 @@ from the driver, less its load's C V^2.
 |---|---|---|---|
 | lark_tspc_div2 | 36.288 | 11 | signoff lvs figure, cells/CELL/CELL.cdl |
 | lark_tspc_div23 | 79.834 | 30 | signoff lvs figure, cells/CELL/CELL.cdl |
-| lark_pl_div2 | 87.091 | 14 | signoff lvs figure, cells/CELL/CELL.cdl |
+| lark_pl_div2 | 101.606 | 18 | signoff lvs figure, cells/CELL/CELL.cdl |
 | sg13g2_dfrbp_1 | 52.618 | 34 | kit LEF SIZE, kit CDL |
 
 ## 3. Notes
