@@ -158,6 +158,7 @@ def max_transition(pins, direction: str) -> str:
     values = [lr.number(pin, "max_transition") for pin in pins]
     return f"{values[0]:g}" if len(set(values)) == 1 else " / ".join(f"{v:g}" for v in values)
 
+
 def notes(cell) -> list:
     """Paragraphs under the figures: the cell module's FMAX_NOTE, then its DATASHEET_NOTE."""
     out = []

@@ -29,8 +29,8 @@ RAMP_F = 250e6
 RAMPS_PS = (100, 200, 500)
 RAMP_SPAN = 0.6                 # 20 % to 80 % of a straight ramp
 RAMP_SETTLE, RAMP_MEASURED = 2, 8
-# A step of T/40 (100 ps here) steps over the pulse: at ff_hot lark_pl_div2
-# seemed to divide on 0.5 ns ramps with it, and raced with steps of 20, 5 and 2 ps.
+# A few ps, not a share of the period: T/40 (100 ps here) steps over a
+# pulsed-latch divider's pulse, and a race within one pulse goes unseen.
 RAMP_STEP_S = 5e-12
 
 # chain: the first CK on the divider bench's drive

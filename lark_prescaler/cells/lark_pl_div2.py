@@ -46,9 +46,10 @@ def circuit(sizing: dict):
               "MPI2": Device("p", "CKI", "CKB", "VDD", w["MPI2"], l)}
     conns = {"P": "P", "PN": "PN", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
     # P and PN end their rows at the core's side, the output inverter's last
-    # finger above the complement inverter, so that both nets stay short:
-    # their wiring sets f_max.  The buffer leads the upper row under the
-    # clock track, and the lower row is pushed right by spacer columns.
+    # finger above the complement inverter, so that both nets stay short,
+    # since their wire capacitance lowers f_max.  The buffer leads the upper
+    # row under the clock track, and the lower row is pushed right by spacer
+    # columns.
     fingers = ["VSS" if i % 2 == 0 else "P" for i in range(m + 1)]
     upper = {
         "columns": [("MNI1", "MPI1"), ("MNI2", "MPI2"), (None, None), ("MNA", "MPA"), ("MNB", "MPB")]
