@@ -115,7 +115,7 @@ lark_block places and routes every cell with kit glue (`make block`,
 reports/block.md). Every other cell of the design reference stands in
 `signoff/pending` (`brief:cell:` rows).
 
-Figures of the signoff run of `make` on aaa5371 (2026-12-21 08:05 UTC), `lvs` figure:
+Figures of the signoff run of `make` on 7747a7b (2026-12-21 17:25 UTC), `lvs` figure:
 
 | cell | area (um2) | kit reference |
 |---|---|---|

@@ -145,8 +145,9 @@ the core's [delay] table) and an inverter (MND, MPD) make D = !s from qy,
 and the loop s, qy, db, D sets the race limit w_race. The stack lengthens
 the loop for the race limit, and the loop's length also bounds f_max. D is taken from qy rather
 than fb, so that the weak feedback inverter, which must flip before the gate
-closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's circuit behind a clock buffer of two
-inverters, which gives the NAND and the delay stack one sharp edge (CKI). On
+closes, keeps lark_ppcla's load. lark_pl_div2's generator is lark_pgen's
+circuit behind a clock buffer of two inverters, which gives the NAND and the
+delay stack one sharp edge (CKI). On
 CK itself the NAND would turn on at a lower level than the stack turns over,
 and the pulse would widen with a slow CK edge until the core raced. Its
 sizing file, in lark_pgen's format with the buffer's widths added, sets a
